@@ -1,0 +1,37 @@
+CELLS := vco div2 c2c div8 refbuf pfd cp_prop cp_int lpf bias
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/rimtank.toml
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test signoff lock clean $(addprefix bench-,vco pump divider buffer pfd bias loop)
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/xschemrc: $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+	mkdir -p $(dir $@)
+	cp $< $@
+
+# xschem exits 1 without a netlist when the user folder is missing
+build/xschem/%.spice: xschem/%.sch build/xschem/xschemrc
+	mkdir -p $(HOME)/.xschem
+	xschem --rcfile build/xschem/xschemrc -n -s -q -x --no_x --tcl 'set undo_type memory' -o build/xschem $<
+	test -s $@
+
+bench-%: netlists
+	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff: netlists
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

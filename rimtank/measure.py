@@ -1,0 +1,169 @@
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if t.size < 2:
+        raise MeasurementError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _waveform(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, t_start=0.0):
+    """Mean frequency from the rising crossings after t_start."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= t_start]
+    if edges.size < 3:
+        raise MeasurementError(f"only {edges.size} rising crossings of {level} after {t_start}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(t, v, level, t_start=0.0):
+    """Mean share of each whole period spent above level, in percent."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= t_start]
+    if rises.size < 2:
+        raise MeasurementError("fewer than two whole periods")
+    shares = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in one period")
+        shares.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(shares))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge time less reference edge time, for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, which must lie
+    within half a reference period, and consecutive reference edges must pair
+    with consecutive feedback edges; otherwise the loop is not locked.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise MeasurementError("too few edges to pair")
+    period = float(np.median(np.diff(ref_edges)))
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, max(fb_edges.size - 1, 1))
+    after = np.minimum(index, fb_edges.size - 1)
+    closer = np.abs(fb_edges[after] - ref_edges) < np.abs(fb_edges[index - 1] - ref_edges)
+    nearest = np.where(closer, after, index - 1)
+    errors = fb_edges[nearest] - ref_edges
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasurementError("a feedback edge is more than half a period from its reference edge")
+    if np.any(np.diff(nearest) != 1):
+        raise MeasurementError("feedback edges do not pair one to one with reference edges")
+    return errors
+
+
+def residual(ref_edges, fb_edges, cycles=10):
+    """Largest magnitude of the phase error over the last cycles, in seconds."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles:
+        raise MeasurementError(f"only {ref_edges.size} reference edges for {cycles} cycles")
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    last = ref_edges[-cycles:]
+    # a feedback edge still to come after the run's end would pair wrongly
+    if fb_edges.size == 0 or fb_edges[-1] < last[-1] - 0.5 * float(np.median(np.diff(ref_edges))):
+        raise MeasurementError("the run ends before the last feedback edge")
+    return float(np.max(np.abs(phase_errors(last, fb_edges))))
+
+
+def band_overlap_pct(bands):
+    """Least overlap of adjacent bands as a share of the narrower one.
+
+    bands: (low, high) frequency of each band, in code order.  A gap gives a
+    negative share.
+    """
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2 or bands.shape[0] < 2:
+        raise MeasurementError("need at least two (low, high) bands")
+    if not np.all(np.isfinite(bands)):
+        raise MeasurementError("band edge is not finite")
+    if np.any(bands[:, 1] <= bands[:, 0]):
+        raise MeasurementError("a band's high edge is not above its low edge")
+    shares = []
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        overlap = min(high_a, high_b) - max(low_a, low_b)
+        shares.append(100.0 * overlap / min(high_a - low_a, high_b - low_b))
+    return float(min(shares))
+
+
+def tone(t, v, frequency_hz, periods):
+    """Complex amplitude (peak) of v at frequency_hz over the last whole periods."""
+    t, v = _waveform(t, v)
+    span = periods / frequency_hz
+    start = t[-1] - span
+    if start < t[0]:
+        raise MeasurementError(f"waveform is shorter than {periods} periods")
+    grid = np.linspace(start, t[-1], 64 * periods, endpoint=False)
+    samples = np.interp(grid, t, v)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency_hz * grid))
+
+
+def spur_dbc(t, v, f_ref, kv_hz_per_v, periods=8):
+    """Reference spur from control-voltage ripple, narrowband FM.
+
+    v and kv_hz_per_v may be sequences (vtp with Kvp, vti with Kvi); their
+    tones add as phasors before the spur is taken.
+    """
+    if np.ndim(v) == 1 and np.ndim(kv_hz_per_v) == 0:
+        v, kv_hz_per_v = [v], [kv_hz_per_v]
+    if len(v) != len(kv_hz_per_v):
+        raise MeasurementError("one gain is needed for each control voltage")
+    deviation = sum(gain * tone(t, node, f_ref, periods) for node, gain in zip(v, kv_hz_per_v))
+    index = abs(deviation) / f_ref
+    if index == 0:
+        raise MeasurementError("no ripple at the reference frequency")
+    return float(20.0 * np.log10(index / 2.0))
+
+
+def static_error(offsets, charges):
+    """Offset at which the net charge a cycle crosses zero, interpolated.
+
+    offsets in any unit, in rising order; charges of the same length.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasurementError("need at least two offsets with a charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("offset or charge is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("offsets must rise")
+    for index in range(offsets.size - 1):
+        q0, q1 = charges[index], charges[index + 1]
+        if q0 == 0:
+            return float(offsets[index])
+        if q0 * q1 < 0:
+            return float(offsets[index] - q0 * (offsets[index + 1] - offsets[index]) / (q1 - q0))
+    if charges[-1] == 0:
+        return float(offsets[-1])
+    raise MeasurementError("net charge keeps one sign over the offsets tried")

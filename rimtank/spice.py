@@ -1,0 +1,111 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+SIGNOFF_KEYS = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP")
+
+# lines of an ngspice log that void a run
+FAILURE_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"simulation interrupted",
+        r"\bfailed!",
+        r"could not find a valid modelname",
+        r"unknown subckt",
+        r"no such vector",
+        r"singular matrix",
+        r"gmin stepping failed",
+        r"source stepping failed",
+    )
+]
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+
+
+def signoff_env():
+    """The corner settings that signoff passes to a command bench."""
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get("SIGNOFF_" + key)]
+    if missing:
+        raise SimulationError("missing signoff setting: " + ", ".join("SIGNOFF_" + key for key in missing))
+    env = {key.lower(): os.environ["SIGNOFF_" + key] for key in SIGNOFF_KEYS}
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    env["process"] = os.environ.get("SIGNOFF_PROCESS", "")
+    env["root"] = os.getcwd()
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise SimulationError(f"signoff {key} file not found: {env[key]}")
+    return env
+
+
+def check_log(log, name="deck"):
+    for line in log.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{name}: {line.strip()}")
+
+
+def run(deck_text, name, workdir):
+    """Write NAME.sp in workdir, run ngspice in batch and return its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=workdir,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    log = result.stdout
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    check_log(log, name)
+    return log
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no data file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        rows = handle.read()
+    if not names or not rows.strip():
+        raise SimulationError(f"{path}: empty")
+    try:
+        data = np.loadtxt(rows.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable data ({error})") from None
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def measures(log):
+    """Results of .meas and print lines, name = value."""
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def header_lines(env):
+    return f".include {env['header']}\n.include {env['netlist']}\n"

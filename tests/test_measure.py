@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from rimtank import measure
+from rimtank.measure import MeasurementError
+
+
+def square(frequency, duty, t_stop, steps_per_period=400, delay=0.0):
+    t = np.linspace(0.0, t_stop, int(t_stop * frequency * steps_per_period) + 1)
+    phase = ((t - delay) * frequency) % 1.0
+    return t, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_crossings_of_a_sine_at_known_times():
+    t = np.linspace(0.25e-9, 3.75e-9, 3501)
+    v = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    rises = measure.crossings(t, v, 0.9, "rise")
+    falls = measure.crossings(t, v, 0.9, "fall")
+    assert rises == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-13)
+    assert falls == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], abs=1e-13)
+
+
+def test_nearest_feedback_edge_may_come_first():
+    ref = np.arange(20) * 6.4e-9 + 1e-9
+    assert measure.phase_errors(ref[1:], ref + 4.0e-9) == pytest.approx(np.full(19, -2.4e-9))
+
+
+def test_frequency_of_a_sine():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 1.8 + 0.45 * np.sin(2 * np.pi * 2.5e9 * t)
+    assert measure.frequency(t, v, 1.8, 2e-9) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_duty_cycle_tells_high_from_low():
+    t, v = square(1e9, 0.3, 20e-9)
+    assert measure.duty_cycle(t, v, 0.9, 1e-9) == pytest.approx(30.0, abs=0.5)
+    assert measure.duty_cycle(t, 1.8 - v, 0.9, 1e-9) == pytest.approx(70.0, abs=0.5)
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(20) * 6.4e-9 + 1e-9
+    lagging = ref + 30e-12
+    assert measure.phase_errors(ref, lagging) == pytest.approx(np.full(20, 30e-12))
+    assert measure.phase_errors(lagging, ref) == pytest.approx(np.full(20, -30e-12))
+
+
+def test_residual_is_absolute_and_takes_the_last_cycles():
+    ref = np.arange(40) * 6.4e-9 + 1e-9
+    errors = np.zeros(40)
+    errors[:30] = 300e-12
+    errors[-4] = -12e-12
+    errors[-7] = 5e-12
+    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12)
+    errors[-4] = 5e-12
+    errors[-7] = -12e-12
+    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12)
+
+
+def test_residual_keeps_a_constant_offset():
+    ref = np.arange(40) * 6.4e-9 + 1e-9
+    assert measure.residual(ref, ref + 200e-12, 10) == pytest.approx(200e-12)
+
+
+def test_residual_fails_when_unlocked_or_short():
+    ref = np.arange(40) * 6.4e-9 + 1e-9
+    slipping = np.arange(40) * 8.0e-9 + 1e-9
+    with pytest.raises(MeasurementError):
+        measure.residual(ref, slipping, 10)
+    with pytest.raises(MeasurementError):
+        measure.residual(ref, np.delete(ref, 35), 10)
+    with pytest.raises(MeasurementError):
+        measure.residual(ref[:5], ref[:5], 10)
+    with pytest.raises(MeasurementError):
+        measure.residual(ref, ref[:-3], 10)
+
+
+def test_band_overlap_picks_the_worst_pair_in_either_order():
+    bands = [(2.40, 2.47), (2.44, 2.51), (2.50, 2.57)]
+    # pairs: 0.03/0.07 = 42.9 %, 0.01/0.07 = 14.3 %
+    assert measure.band_overlap_pct(bands) == pytest.approx(100 / 7, rel=1e-6)
+    assert measure.band_overlap_pct(bands[::-1]) == pytest.approx(100 / 7, rel=1e-6)
+    bands = [(2.40, 2.47), (2.46, 2.53), (2.50, 2.56)]
+    # pairs: 0.01/0.07 = 14.3 %, 0.03/0.06 = 50 %
+    assert measure.band_overlap_pct(bands) == pytest.approx(100 / 7, rel=1e-6)
+
+
+def test_band_overlap_uses_the_narrower_band():
+    assert measure.band_overlap_pct([(1.0, 2.0), (1.5, 3.5)]) == pytest.approx(50.0)
+    assert measure.band_overlap_pct([(1.5, 3.5), (1.0, 2.0)]) == pytest.approx(50.0)
+
+
+def test_band_gap_is_negative():
+    assert measure.band_overlap_pct([(1.0, 2.0), (2.5, 3.5)]) == pytest.approx(-50.0)
+
+
+def test_spur_of_a_known_ripple():
+    f_ref = 156.25e6
+    t = np.linspace(0, 16 / f_ref, 16 * 256 + 1)
+    ripple = 1e-3 * np.cos(2 * np.pi * f_ref * t + 0.3)
+    # 1 mV at 100 MHz/V is 100 kHz deviation: index 6.4e-4, spur 20 log(3.2e-4)
+    expected = 20 * np.log10(100e3 / f_ref / 2)
+    assert measure.spur_dbc(t, 0.85 + ripple, f_ref, 100e6) == pytest.approx(expected, abs=0.05)
+    assert measure.spur_dbc(t, 0.85 + 2 * ripple, f_ref, 100e6) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_spur_adds_paths_as_phasors():
+    f_ref = 156.25e6
+    t = np.linspace(0, 16 / f_ref, 16 * 256 + 1)
+    ripple = 1e-3 * np.sin(2 * np.pi * f_ref * t)
+    single = measure.spur_dbc(t, ripple, f_ref, 100e6)
+    together = measure.spur_dbc(t, [ripple, ripple], f_ref, [100e6, 100e6])
+    cancelled = measure.spur_dbc(t, [ripple, 0.5 * ripple], f_ref, [100e6, -100e6])
+    assert together == pytest.approx(single + 6.02, abs=0.05)
+    assert cancelled == pytest.approx(single - 6.02, abs=0.05)
+
+
+def test_static_error_interpolates_the_zero():
+    assert measure.static_error([-20, 0, 20], [-3.0, -1.0, 1.0]) == pytest.approx(10.0)
+    assert measure.static_error([-20, 0, 20], [3.0, 1.0, -1.0]) == pytest.approx(10.0)
+    assert measure.static_error([-20, 0, 20], [-1.0, 1.0, 3.0]) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: measure.frequency([0, 1e-9], [0, 1], 0.5),
+        lambda: measure.frequency(np.linspace(0, 1, 5), [0, 1, np.nan, 1, 0], 0.5),
+        lambda: measure.crossings([0, 1, 2], [0, 1], 0.5),
+        lambda: measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "up"),
+        lambda: measure.band_overlap_pct([(2.5, 2.4), (2.45, 2.6)]),
+        lambda: measure.band_overlap_pct([(2.4, 2.5)]),
+        lambda: measure.static_error([-20, 0, 20], [1.0, 2.0, 3.0]),
+        lambda: measure.static_error([0, -20], [1.0, -1.0]),
+        lambda: measure.spur_dbc(np.linspace(0, 1e-9, 10), np.zeros(10), 156.25e6, 1e8),
+        lambda: measure.duty_cycle([0, 1, 2], [0, 0, 0], 0.5),
+    ],
+)
+def test_garbled_input_fails(call):
+    with pytest.raises(MeasurementError):
+        call()

@@ -1,0 +1,54 @@
+import pytest
+
+from rimtank import spice
+from rimtank.spice import SimulationError
+
+
+def test_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0.0 1.0 2.0\n 1e-9 1.5 2.5\n")
+    data = spice.read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert data["v(b)"].tolist() == [2.0, 2.5]
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", " time v(a)\n", " time v(a)\n 0.0 1.0 2.0\n", " time v(a)\n 0.0 x\n"],
+)
+def test_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path)
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_measures_read_meas_lines():
+    log = "tp                  =  3.632538e-08\nvmax = 2.67 at=  8.6e-08\nNo. of Data Rows : 9\n"
+    assert spice.measures(log) == {"tp": 3.632538e-08, "vmax": 2.67}
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: measure  tp  when(WHEN) : out of interval",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.9e-15",
+        " meas tran tp2 when v(outp)=1.8 rise=200 failed!",
+        "run simulation(s) aborted",
+    ],
+)
+def test_failed_runs_are_caught(line):
+    with pytest.raises(SimulationError):
+        spice.check_log("Circuit: x\n" + line + "\n")
+
+
+def test_missing_signoff_settings_fail(monkeypatch):
+    for key in spice.SIGNOFF_KEYS:
+        monkeypatch.delenv("SIGNOFF_" + key, raising=False)
+    with pytest.raises(SimulationError):
+        spice.signoff_env()
