@@ -5,7 +5,9 @@ SIGNOFF_CONFIG := signoff/rimtank.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff lock clean $(addprefix bench-,vco pump divider buffer pfd bias loop)
+BEHAVIOURAL ?= all
+
+.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(addprefix bench-,vco pump divider buffer pfd bias loop)
 
 all: netlists
 
@@ -23,6 +25,14 @@ build/xschem/%.spice: xschem/%.sch build/xschem/xschemrc
 
 bench-%: netlists
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
+
+# whole loop on behavioural blocks, outside signoff
+loop-behavioural:
+	$(PYTHON) -m benches.loop --corner $(CORNER) --behavioural all --workdir build/loop-behavioural
+
+# transistor cells with the blocks named in BEHAVIOURAL swapped out, e.g. BEHAVIOURAL=vco,div2
+loop-mixed: netlists
+	RIMTANK_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

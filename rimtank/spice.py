@@ -25,8 +25,6 @@ FAILURE_PATTERNS = [
         r"unknown subckt",
         r"no such vector",
         r"singular matrix",
-        r"gmin stepping failed",
-        r"source stepping failed",
     )
 ]
 

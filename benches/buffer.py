@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rimtank import measure, spice
+
+FREQUENCY = 2.5e9
+TANK_PEAK = 0.45
+SOURCE_OHMS = 50
+TANK_LOAD = 50e-15
+STEPS_PER_CYCLE = 200
+CYCLES = 30
+MEASURED_CYCLES = 10
+
+
+def deck(env, data_file):
+    vdd = env["vdd"]
+    period = 1 / FREQUENCY
+    step = period / STEPS_PER_CYCLE
+    return f"""* output converter at 2.5 GHz
+.include {env['header']}
+.include {env['netlist']}
+
+* tank stand-in
+Vtankp tankp_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {FREQUENCY:.6e} 0 0 0)
+Vtankn tankn_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {FREQUENCY:.6e} 0 0 180)
+Rtankp tankp_src tankp {SOURCE_OHMS}
+Rtankn tankn_src tankn {SOURCE_OHMS}
+Ctankp tankp 0 {TANK_LOAD:.3e}
+Ctankn tankn 0 {TANK_LOAD:.3e}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vdd_c2c vdd_c2c 0 {vdd}
+
+Xc2c tankp tankn clk_out clk_outb vdd_c2c 0 c2c
+
+* clk_out load: wire and the receiving inverter
+Cw_clk_out clk_out 0 20f
+Cw_clk_outb clk_outb 0 5f
+XMload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+Cw_load load 0 5f
+
+.options method=trap
+.tran {step:.4e} {CYCLES * period:.4e} 0 {step:.4e}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(clk_out) i(vdd_c2c)
+.endc
+.end
+"""
+
+
+def main():
+    env = spice.signoff_env()
+    data_file = Path(env["dir"]) / "buffer.dat"
+    spice.run(deck(env, data_file.name), "buffer", env["dir"])
+    data = spice.read_wrdata(data_file)
+    time = data["time"]
+    level = env["vdd"] / 2
+
+    rises = measure.crossings(time, data["v(clk_out)"], level, "rise")
+    if rises.size < MEASURED_CYCLES + 1:
+        raise measure.MeasurementError(f"only {rises.size} rising edges on clk_out")
+    start, stop = rises[-MEASURED_CYCLES - 1], rises[-1]
+    duty = measure.duty_cycle(time, data["v(clk_out)"], level, start)
+
+    inside = (time >= start) & (time <= stop)
+    current = -np.trapezoid(data["i(vdd_c2c)"][inside], time[inside]) / (stop - start)
+
+    print(f"duty_pct = {duty:.3f}")
+    print(f"c2c_power_mw = {current * env['vdd'] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"buffer: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,160 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rimtank import measure, spice
+
+RATIO = 16
+TANK_PEAK = 0.45
+SOURCE_OHMS = 50
+TANK_LOAD = 50e-15
+IDIV = 100e-6
+STEPS_PER_CYCLE = 50
+
+SETTLE = 4e-9
+SETTLE_PERIODS = 2
+COUNT_PERIODS = 8
+
+NOMINAL_GHZ = 2.5
+SWEEP_GHZ = (2.5, 2.75, 3.0, 3.25, 3.5, 4.0, 5.0, 6.0, 7.0, 8.0)
+BISECT_STEPS = 3
+
+
+def includes(env):
+    return f".include {env['header']}\n.include {env['netlist']}\n"
+
+
+def window(freq_hz):
+    out_period = RATIO / freq_hz
+    start = SETTLE + SETTLE_PERIODS * out_period
+    return start, start + COUNT_PERIODS * out_period
+
+
+def chain_deck(env, freq_hz, data_file):
+    vdd = env["vdd"]
+    step = 1 / (freq_hz * STEPS_PER_CYCLE)
+    _, stop = window(freq_hz)
+    stop += 0.5 * RATIO / freq_hz
+    return f"""* divide-by-16 chain at {freq_hz / 1e9:.4g} GHz
+{includes(env)}
+* tank stand-in
+Vtankp tankp_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {freq_hz:.6e} 0 0 0)
+Vtankn tankn_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {freq_hz:.6e} 0 0 180)
+Rtankp tankp_src tankp {SOURCE_OHMS}
+Rtankn tankn_src tankn {SOURCE_OHMS}
+Ctankp tankp 0 {TANK_LOAD:.3e}
+Ctankn tankn 0 {TANK_LOAD:.3e}
+
+* supplies, one meter a block
+Vdd vdd 0 {vdd}
+Vdd_div2 vdd_div2 0 {vdd}
+Vdd_c2c vdd_c2c 0 {vdd}
+
+* idiv in place of the bias mirror
+Iidiv vdd_div2 idiv {IDIV:.3e}
+
+* chain, wire loads as in the core
+Xdiv2 tankp tankn div2p div2n idiv vdd_div2 0 div2
+Xc2c div2p div2n divclk divclkb vdd_c2c 0 c2c
+Xdiv8 divclk fb vdd 0 div8
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+Cw_div2p div2p 0 10f
+Cw_div2n div2n 0 10f
+Cw_divclk divclk 0 10f
+Cw_fb fb 0 30f
+Cw_up up 0 10f
+Cw_upb upb 0 10f
+Cw_dn dn 0 10f
+Cw_dnb dnb 0 10f
+
+* ref is held low, so dn stays set and fb drives the same gates every cycle.
+* a ref switching at the fb rate stalled the solver (timestep too small) where its edges met those of fb.
+Vref ref 0 0
+
+* the latches are symmetric, so the master is started from one state as noise would.
+* divclk is started low because the converter's symmetric operating point leaves it at mid-rail,
+* where the dc solution of the tspc stages falls back to gmin stepping.
+.ic v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd - 0.5:.3f} v(divclk)=0
+
+.options method=trap
+.tran {step:.4e} {stop:.4e} 0 {step:.4e}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(fb) v(divclk) i(vdd_div2) i(vdd_c2c)
+.endc
+.end
+"""
+
+
+def run_chain(env, freq_hz):
+    name = f"chain_{freq_hz / 1e6:.0f}mhz"
+    data_file = Path(env["dir"]) / f"{name}.dat"
+    spice.run(chain_deck(env, freq_hz, data_file.name), name, env["dir"])
+    return spice.read_wrdata(data_file)
+
+
+def divides(env, freq_hz, data):
+    start, stop = window(freq_hz)
+    edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    counted = edges[(edges >= start) & (edges < stop)]
+    return counted.size == COUNT_PERIODS
+
+
+def block_currents(env, data):
+    start, stop = window(NOMINAL_GHZ * 1e9)
+    inside = (data["time"] >= start) & (data["time"] < stop)
+    time = data["time"][inside]
+    span = time[-1] - time[0]
+    div2 = -np.trapezoid(data["i(vdd_div2)"][inside], time) / span
+    c2c = -np.trapezoid(data["i(vdd_c2c)"][inside], time) / span
+    return div2, c2c
+
+
+def highest_frequency(env, nominal):
+    passed = None
+    failed = None
+    for freq_ghz in SWEEP_GHZ:
+        freq_hz = freq_ghz * 1e9
+        data = nominal if freq_ghz == NOMINAL_GHZ else run_chain(env, freq_hz)
+        if divides(env, freq_hz, data):
+            passed = freq_hz
+        else:
+            failed = freq_hz
+            break
+    if passed is None:
+        raise measure.MeasurementError(f"the chain does not divide by {RATIO} at {SWEEP_GHZ[0]} GHz")
+    if failed is None:
+        return passed
+
+    for _ in range(BISECT_STEPS):
+        middle = 0.5 * (passed + failed)
+        if divides(env, middle, run_chain(env, middle)):
+            passed = middle
+        else:
+            failed = middle
+    return passed
+
+
+def main():
+    env = spice.signoff_env()
+    nominal = run_chain(env, NOMINAL_GHZ * 1e9)
+    if not divides(env, NOMINAL_GHZ * 1e9, nominal):
+        raise measure.MeasurementError(f"the chain does not divide by {RATIO} at {NOMINAL_GHZ} GHz")
+    div2_amps, c2c_amps = block_currents(env, nominal)
+    f_max = highest_frequency(env, nominal)
+
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"div2_ma = {div2_amps * 1e3:.4f}")
+    print(f"c2c_ma = {c2c_amps * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,152 @@
+import sys
+
+import numpy as np
+
+from rimtank import measure, spice
+
+REF_PERIOD = 6.4e-9
+DIV_PERIOD = REF_PERIOD / 8
+STEP = DIV_PERIOD / 200
+RAMP = 1e-9
+FIRST_EDGE = 2e-9
+SETTLE_CYCLES = 4
+BLOCK_CYCLES = 4
+LEADS = (0.0, 50e-12, -50e-12)
+EDGE = 100e-12
+
+CIRCUIT = """
+.subckt c2c_driver in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+.ends
+
+Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
+Vss vss 0 0
+
+Vref refsrc 0 {ref_source}
+Rref refsrc ref 50
+Xrefbuf ref refo clk vdd vss refbuf
+Cclk clk 0 20f
+
+Vdiv divsrc 0 pulse(0 {{vdd}} 1.5n 50p 50p 350p 800p)
+Rdiv divsrc divdrive 50
+Xdriver divdrive divclk vdd vss c2c_driver
+Xdiv8 divclk fb vdd vss div8
+Clogic fb 0 10f
+
+Xpfd refo fb up upb dn dnb vdd vss pfd
+Cw1 up 0 5f
+Cw2 upb 0 5f
+Cw3 dn 0 5f
+Cw4 dnb 0 5f
+
+* pump outputs held mid-window, since the filter is not in this bench
+Xprop up upb dn dnb vss vss vss vss vdd vss vss vdd vtp iref_p vdd vss cp_prop
+Vtp vtp 0 0.85
+Iprop vdd iref_p 25u
+Xint up upb dn dnb vss vti iref_i vdd vss cp_int
+Vti vti 0 0.85
+Iint vdd iref_i 25u
+"""
+
+
+def deck(env, title, ref_source, stop):
+    circuit = CIRCUIT.format(ramp=RAMP, ref_source=ref_source)
+    return (f"* {title}\n{spice.header_lines(env)}{circuit}\n"
+            f".options method=trap reltol=1e-4\n"
+            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}\n"
+            f"wrdata {title}.dat v(ref) v(refo) v(fb) v(up) v(upb) v(dn) v(dnb)\n"
+            f".endc\n.end\n")
+
+
+def simulate(env, title, ref_source, stop):
+    spice.run(deck(env, title, ref_source, stop), title, env["dir"])
+    return spice.read_wrdata(f"{env['dir']}/{title}.dat")
+
+
+def pulses(t, v, level):
+    """(rise, fall) of every whole pulse above level."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            result.append((rise, later[0]))
+    return result
+
+
+def pulse_near(pulses_list, time, window):
+    found = [pulse for pulse in pulses_list if abs(pulse[0] - time) < window]
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{len(found)} pulses start within {window * 1e12:.0f} ps of {time * 1e9:.3f} ns")
+    return found[0]
+
+
+def main():
+    env = spice.signoff_env()
+    vdd = env["vdd"]
+    level = vdd / 2
+    cycles = SETTLE_CYCLES + BLOCK_CYCLES * len(LEADS)
+    stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
+
+    # find where fb lands and how long refbuf takes
+    width = REF_PERIOD / 2 - EDGE
+    source = f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {REF_PERIOD:.4g})"
+    data = simulate(env, "pfd_align", source, stop)
+    t = data["time"]
+    refo_edges = measure.crossings(t, data["v(refo)"], level, "rise")
+    fb_edges = measure.crossings(t, data["v(fb)"], level, "rise")
+    starts = FIRST_EDGE + REF_PERIOD * np.arange(cycles + 1)
+    late = starts[SETTLE_CYCLES:]
+    refo_late = np.array([refo_edges[refo_edges > start][0] for start in late])
+    delay = float(np.median(refo_late - late))
+    fb_edges = fb_edges[fb_edges > FIRST_EDGE + REF_PERIOD]
+    if fb_edges.size < cycles:
+        raise measure.MeasurementError(f"only {fb_edges.size} fb edges for {cycles} cycles")
+
+    # place each ref edge against its fb edge
+    schedule = [0.0] * SETTLE_CYCLES + [lead for lead in LEADS for _ in range(BLOCK_CYCLES)]
+    points = [(0.0, 0.0)]
+    for fb_edge, lead in zip(fb_edges[:cycles], schedule):
+        rise = fb_edge - lead - delay
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REF_PERIOD / 2, vdd), (rise + REF_PERIOD / 2 + EDGE, 0.0)]
+    if points[1][0] <= 0:
+        raise measure.MeasurementError("first fb edge too early to place a ref edge before it")
+    source = "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+    stop = fb_edges[cycles - 1] + REF_PERIOD / 2
+    data = simulate(env, "pfd_offsets", source, stop)
+    t = data["time"]
+    refo_edges = measure.crossings(t, data["v(refo)"], level, "rise")
+    up = pulses(t, data["v(up)"], level)
+    dn = pulses(t, data["v(dn)"], level)
+
+    # widths by cycle
+    results = {lead: {"up": [], "dn": [], "both": []} for lead in LEADS}
+    for index, (fb_edge, lead) in enumerate(zip(fb_edges[:cycles], schedule)):
+        if index < SETTLE_CYCLES:
+            continue
+        refo_edge = refo_edges[np.argmin(np.abs(refo_edges - fb_edge))]
+        if abs((fb_edge - refo_edge) - lead) > 2e-12:
+            raise measure.MeasurementError(f"ref leads fb by {(fb_edge - refo_edge) * 1e12:.1f} ps, not {lead * 1e12:.0f} ps")
+        up_pulse = pulse_near(up, refo_edge, 0.5e-9)
+        dn_pulse = pulse_near(dn, fb_edge, 0.5e-9)
+        results[lead]["up"].append(up_pulse[1] - up_pulse[0])
+        results[lead]["dn"].append(dn_pulse[1] - dn_pulse[0])
+        results[lead]["both"].append(min(up_pulse[1], dn_pulse[1]) - max(up_pulse[0], dn_pulse[0]))
+
+    reset = np.mean(results[0.0]["both"])
+    if reset <= 0:
+        raise measure.MeasurementError("up and dn never high together at zero offset")
+    print(f"reset_ps = {reset * 1e12:.1f}")
+    print(f"up_ps_at_50 = {np.mean(results[50e-12]['up']) * 1e12:.1f}")
+    print(f"dn_ps_at_50 = {np.mean(results[-50e-12]['dn']) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"pfd bench: {error}", file=sys.stderr)
+        sys.exit(1)

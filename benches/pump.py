@@ -1,0 +1,299 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rimtank import measure, spice
+
+REF_PERIOD = 6.4e-9
+EDGE = 100e-12
+SOURCE_OHMS = 50
+CLOCK_START = 4e-9
+MAX_STEP = 10e-12
+
+VI0 = 0.85
+VP0 = 0.85
+WINDOW = (0.35, 1.35)
+LOCK_CODE = 16
+TRIM_CODE = 7
+BAND = 4
+
+OFFSETS = (-20e-12, 0.0, 20e-12)
+CYCLES_PER_OFFSET = 3
+LEAK_STEP = 0.05
+
+SPUR_CYCLES = 16
+SPUR_PERIODS = 8
+FORCE_TIME = 120e-9
+
+VCO_STEP = 7e-12
+VCO_RUN = 24e-9
+VCO_SETTLE = 10e-9
+VCO_POINTS = (("vtp", 0.80), ("vtp", 0.90), ("vti", 0.80), ("vti", 0.90))
+RAMPS = {"vtp": (12e-9, 15e-9), "vti": (18e-9, 21e-9)}
+RAMP_LEVELS = (0.80, 0.90)
+RAMP_MARGIN = 2e-9
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def level_sources(prefix, net, value, width, vdd):
+    return "\n".join(f"V{prefix}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(bits(value, width)))
+
+
+def clock_pwl(rises, vdd, t_stop):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    points.append((t_stop, 0.0))
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
+
+
+def vco_deck(env):
+    vdd = env["vdd"]
+    coil = Path(env["root"]) / "spice" / "coil.spice"
+    runs = []
+    for index, (node, level) in enumerate(VCO_POINTS):
+        other, other_level = ("vti", VI0) if node == "vtp" else ("vtp", VP0)
+        # reset, or the next run starts from the last state instead of the operating point
+        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {level} {VCO_RUN:.6e} {level} ]",
+                 f"alter @V{other}[pwl] = [ 0 {other_level} {VCO_RUN:.6e} {other_level} ]",
+                 f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}",
+                 f"wrdata vco{index}.txt v(outp) v(outn)", "destroy all"]
+
+    # control-port loads from the charge drawn by a ramp on each port
+    low, high = RAMP_LEVELS
+    runs.append("reset")
+    for node, (start, stop) in RAMPS.items():
+        runs.append(f"alter @V{node}[pwl] = [ 0 {low} {start:.6e} {low} {stop:.6e} {high} {VCO_RUN:.6e} {high} ]")
+    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt i(vvtp) i(vvti)"]
+
+    return f"""pump bench, oscillator gains and control-port loads
+.include {env['header']}
+.include {env['netlist']}
+.include {coil}
+.option method=trap
+
+Xbias vss ivco idiv iref_p iref_i vdd vss bias
+Xlpf vtp_filter vti_filter vb vdd vdd vss lpf
+Xvco outp outn vti vtp vb b0 b1 b2 ivco vdd vss vco
+Xcoil outp outn vdd coil
+Xdiv2 outp outn div_p div_n idiv vdd vss div2
+Xdiv_buffer div_p div_n div_out div_outb vdd vss c2c
+Xout_buffer outp outn clk_out clk_outb vdd vss c2c
+
+* next stages of the buffers
+Cdiv8 div_out 0 5f
+Cwire clk_out 0 20f
+Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1
+Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vvtp vtp 0 pwl(0 {VP0} {VCO_RUN:.6e} {VP0})
+Vvti vti 0 pwl(0 {VI0} {VCO_RUN:.6e} {VI0})
+{level_sources("b", "b", BAND, 3, vdd)}
+
+* starts the tank off its balanced operating point
+Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
+
+{control(runs)}
+"""
+
+
+def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold_vti=False):
+    """pfd, both pumps, loop filter and bias.
+
+    Every pump deck holds the same instances in the same order, so a mismatch
+    sample draws the same devices in each of them.
+    """
+    vdd = env["vdd"]
+    ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
+    fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
+    held = f"Vvti vti 0 {VI0}" if hold_vti else ""
+    return f"""{title}
+.include {env['header']}
+.include {env['netlist']}
+.option method=trap
+
+Xbias vss ivco idiv iref_p iref_i vdd vss bias
+Xpfd ref fb up upb dn dnb vdd vss pfd
+Xprop up upb dn dnb p0 p1 p2 p3 p4 force_up force_dn en vtp_pump iref_p vdd vss cp_prop
+Xint up upb dn dnb hold vti_pump iref_i vdd vss cp_int
+Xlpf vtp vti vb preset vdd vss lpf
+
+* the oscillator's control ports, measured in the vco deck
+Cvco_vtp vtp 0 {loads['vtp']:.4e}
+Cvco_vti vti 0 {loads['vti']:.4e}
+
+* the oscillator's own divider bias and the unused bias outputs
+Rivco ivco 0 5k
+Ridiv idiv 0 5k
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vprop_meter vtp_pump vtp 0
+Vint_meter vti_pump vti 0
+{held}
+
+Vref ref_source 0 pwl({clock_pwl(ref_rises, vdd, t_stop)})
+Rref ref_source ref {SOURCE_OHMS}
+Vfb fb_source 0 pwl({clock_pwl(fb_rises, vdd, t_stop)})
+Rfb fb_source fb {SOURCE_OHMS}
+
+{level_sources("p", "p", code, 5, vdd)}
+Ven en 0 {vdd}
+{controls}
+
+* without a starting point for the control nodes, gmin stepping wanders and fails
+.nodeset v(vtp)={VP0} v(vti)={VI0}
+.option itl1=500 itl2=500
+
+{control(analyses)}
+"""
+
+
+def static_deck(env, loads):
+    delays = [offset for offset in OFFSETS for _ in range(CYCLES_PER_OFFSET)]
+    t_stop = CLOCK_START + len(delays) * REF_PERIOD
+    vdd = env["vdd"]
+    controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 0"
+    # small steps, so each point starts from the last one
+    analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
+                "alter Vhold dc = 0",
+                f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata static.txt i(vint_meter)"]
+    return pump_deck(env, "pump bench, static phase error", loads, LOCK_CODE, delays, t_stop, controls, analyses,
+                     hold_vti=True)
+
+
+def spur_deck(env, loads, offset):
+    t_stop = CLOCK_START + SPUR_CYCLES * REF_PERIOD
+    vdd = env["vdd"]
+    controls = (f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 0\n"
+                f"Vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    analyses = [f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata spur.txt v(vtp) v(vti)"]
+    return pump_deck(env, "pump bench, reference spur", loads, LOCK_CODE, [offset] * SPUR_CYCLES, t_stop,
+                     controls, analyses)
+
+
+def force_deck(env, loads):
+    vdd = env["vdd"]
+    switch = FORCE_TIME
+    t_stop = 2 * FORCE_TIME
+    controls = (f"Vforce_up force_up 0 pwl({pwl([(0, vdd), (switch, vdd), (switch + EDGE, 0)])})\n"
+                f"Vforce_dn force_dn 0 pwl({pwl([(0, 0), (switch, 0), (switch + EDGE, vdd)])})\n"
+                f"Vhold hold 0 {vdd}\nVpreset preset 0 {vdd}")
+    analyses = [f"tran 100p {t_stop:.6e} 0 100p", "wrdata force.txt v(vtp)"]
+    return pump_deck(env, "pump bench, forced levels", loads, TRIM_CODE, [], t_stop, controls, analyses)
+
+
+def vco_results(work):
+    frequencies = []
+    for index in range(len(VCO_POINTS)):
+        wave = spice.read_wrdata(work / f"vco{index}.txt")
+        swing = wave["v(outp)"] - wave["v(outn)"]
+        frequencies.append(measure.frequency(wave["time"], swing, 0.0, VCO_SETTLE))
+    kvp = (frequencies[1] - frequencies[0]) / (VCO_POINTS[1][1] - VCO_POINTS[0][1])
+    kvi = (frequencies[3] - frequencies[2]) / (VCO_POINTS[3][1] - VCO_POINTS[2][1])
+
+    ramp = spice.read_wrdata(work / "ramp.txt")
+    t = ramp["time"]
+    loads = {}
+    for node, (start, stop) in RAMPS.items():
+        inside = (t >= start - RAMP_MARGIN) & (t <= stop + RAMP_MARGIN)
+        # the source's current runs into its positive node, so the port draws the negative of it
+        charge = -np.trapezoid(ramp[f"i(v{node})"][inside], t[inside])
+        loads[node] = charge / (RAMP_LEVELS[1] - RAMP_LEVELS[0])
+        if not loads[node] > 0:
+            raise measure.MeasurementError(f"{node} load is not a capacitance: {loads[node]:.3e} F")
+    return kvp, kvi, loads
+
+
+def cycle_charges(t, current):
+    """Net charge of the last cycle at each offset, over a period centred on the reference edge."""
+    charges = []
+    for group in range(len(OFFSETS)):
+        edge = CLOCK_START + ((group + 1) * CYCLES_PER_OFFSET - 1) * REF_PERIOD
+        inside = (t >= edge - REF_PERIOD / 2) & (t <= edge + REF_PERIOD / 2)
+        if np.count_nonzero(inside) < 100:
+            raise measure.MeasurementError("too few points in a charge window")
+        charges.append(np.trapezoid(current[inside], t[inside]))
+    return np.array(charges)
+
+
+def static_error(work):
+    leak = spice.read_wrdata(work / "leak.txt")
+    sweep = leak["v-sweep"]
+    held = {}
+    for voltage in (WINDOW[0], VI0, WINDOW[1]):
+        nearest = int(np.argmin(np.abs(sweep - voltage)))
+        if abs(sweep[nearest] - voltage) > LEAK_STEP / 4:
+            raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
+        held[voltage] = float(leak["i(vint_meter)"][nearest])
+
+    wave = spice.read_wrdata(work / "static.txt")
+    charges = cycle_charges(wave["time"], wave["i(vint_meter)"])
+    offsets = np.array(OFFSETS)
+    centre = measure.static_error(offsets, charges)
+
+    # held-off current at the window ends, beyond what the centre already holds
+    worst = abs(centre)
+    for voltage in WINDOW:
+        extra = (held[voltage] - held[VI0]) * REF_PERIOD
+        worst = max(worst, abs(measure.static_error(offsets, charges + extra)))
+    return centre, worst, held
+
+
+def forced_levels(work):
+    wave = spice.read_wrdata(work / "force.txt")
+    t, vtp = wave["time"], wave["v(vtp)"]
+    return float(np.interp(FORCE_TIME - 1e-9, t, vtp)), float(np.interp(2 * FORCE_TIME - 1e-9, t, vtp))
+
+
+def main():
+    env = spice.signoff_env()
+    work = Path(env["dir"])
+
+    spice.run(vco_deck(env), "pump_vco", work)
+    kvp, kvi, loads = vco_results(work)
+
+    spice.run(static_deck(env, loads), "pump_static", work)
+    offset, error, held = static_error(work)
+
+    spice.run(spur_deck(env, loads, offset), "pump_spur", work)
+    wave = spice.read_wrdata(work / "spur.txt")
+    spur = measure.spur_dbc(wave["time"], [wave["v(vtp)"], wave["v(vti)"]], 1 / REF_PERIOD, [kvp, kvi],
+                            periods=SPUR_PERIODS)
+
+    spice.run(force_deck(env, loads), "pump_force", work)
+    force_up, force_dn = forced_levels(work)
+
+    print(f"static_error_ps = {error * 1e12:.3f}")
+    print(f"static_offset_ps = {offset * 1e12:.3f}")
+    print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
+    print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
+    print(f"vtp_load_pf = {loads['vtp'] * 1e12:.3f}")
+    print(f"vti_load_pf = {loads['vti'] * 1e12:.3f}")
+    print(f"vtp_force_up_v = {force_up:.4f}")
+    print(f"vtp_force_dn_v = {force_dn:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
