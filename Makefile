@@ -7,7 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 BEHAVIOURAL ?= all
 
-.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(addprefix bench-,vco pump divider buffer pfd bias loop)
+BENCHES := vco pump divider buffer pfd bias loop
+
+.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
 
 all: netlists
 
@@ -23,7 +25,10 @@ build/xschem/%.spice: xschem/%.sch build/xschem/xschemrc
 	xschem --rcfile build/xschem/xschemrc -n -s -q -x --no_x --tcl 'set undo_type memory' -o build/xschem $<
 	test -s $@
 
-bench-%: netlists
+schematics:
+	for cell in $(filter-out __init__,$(basename $(notdir $(wildcard tools/cells/*.py)))); do $(PYTHON) -m tools.cells.$$cell || exit 1; done
+
+$(BENCHES:%=bench-%): bench-%: netlists
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
 
 # whole loop on behavioural blocks, outside signoff

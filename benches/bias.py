@@ -123,7 +123,11 @@ wrdata {data} {vectors}
 .end
 """
     spice.run(deck, "bias_compliance", env["dir"])
-    sweep = spice.read_wrdata(data)
+    return compliance_spread(spice.read_wrdata(data))
+
+
+def compliance_spread(sweep):
+    """Worst change of an output current over the compliance points, in percent of its middle value."""
     worst = 0.0
     for name in OUTPUTS:
         current = np.interp(COMPLIANCE, column(sweep, "v-sweep"), column(sweep, f"i(vm_{name})"))
@@ -158,7 +162,12 @@ print vb_noise_nv
 .endc
 .end
 """
-    values = spice.measures(spice.run(deck, "lpf_noise", env["dir"]))
+    return noise_figures(spice.run(deck, "lpf_noise", env["dir"]))
+
+
+def noise_figures(log):
+    """vp0 and vb noise in nV/rtHz from the printed lines of the noise run."""
+    values = spice.measures(log)
     missing = [name for name in ("vp0_noise_nv", "vb_noise_nv") if name not in values]
     if missing:
         raise spice.SimulationError("noise run lacks " + ", ".join(missing))

@@ -56,13 +56,10 @@ wrdata {data_file} v(clk_out) i(vdd_c2c)
 """
 
 
-def main():
-    env = spice.signoff_env()
-    data_file = Path(env["dir"]) / "buffer.dat"
-    spice.run(deck(env, data_file.name), "buffer", env["dir"])
-    data = spice.read_wrdata(data_file)
+def output_figures(data, vdd):
+    """Duty cycle in percent and converter power in mW over the last whole cycles."""
     time = data["time"]
-    level = env["vdd"] / 2
+    level = vdd / 2
 
     rises = measure.crossings(time, data["v(clk_out)"], level, "rise")
     if rises.size < MEASURED_CYCLES + 1:
@@ -72,9 +69,17 @@ def main():
 
     inside = (time >= start) & (time <= stop)
     current = -np.trapezoid(data["i(vdd_c2c)"][inside], time[inside]) / (stop - start)
+    return duty, current * vdd * 1e3
+
+
+def main():
+    env = spice.signoff_env()
+    data_file = Path(env["dir"]) / "buffer.dat"
+    spice.run(deck(env, data_file.name), "buffer", env["dir"])
+    duty, power = output_figures(spice.read_wrdata(data_file), env["vdd"])
 
     print(f"duty_pct = {duty:.3f}")
-    print(f"c2c_power_mw = {current * env['vdd'] * 1e3:.4f}")
+    print(f"c2c_power_mw = {power:.4f}")
 
 
 if __name__ == "__main__":

@@ -35,6 +35,7 @@ Xdiv8 divclk fb vdd vss div8
 Clogic fb 0 10f
 
 Xpfd refo fb up upb dn dnb vdd vss pfd
+* wire to both pumps
 Cw1 up 0 5f
 Cw2 upb 0 5f
 Cw3 dn 0 5f
@@ -53,6 +54,7 @@ Iint vdd iref_i 25u
 def deck(env, title, ref_source, stop):
     circuit = CIRCUIT.format(ramp=RAMP, ref_source=ref_source)
     return (f"* {title}\n{spice.header_lines(env)}{circuit}\n"
+            f"* at the default reltol, ngspice stops with timestep too small on an edge of the 1.25 GHz source\n"
             f".options method=trap reltol=1e-4\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}\n"
@@ -77,11 +79,24 @@ def pulses(t, v, level):
     return result
 
 
-def pulse_near(pulses_list, time, window):
-    found = [pulse for pulse in pulses_list if abs(pulse[0] - time) < window]
+def pulse_after(candidates, time, window):
+    found = [pulse for pulse in candidates if 0 < pulse[0] - time < window]
     if len(found) != 1:
-        raise measure.MeasurementError(f"{len(found)} pulses start within {window * 1e12:.0f} ps of {time * 1e9:.3f} ns")
+        raise measure.MeasurementError(f"{len(found)} pulses start within {window * 1e12:.0f} ps after {time * 1e9:.3f} ns")
     return found[0]
+
+
+def first_after(edges, time):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise measure.MeasurementError(f"no edge after {time * 1e9:.3f} ns")
+    return later[0]
+
+
+def nearest(edges, time):
+    if edges.size == 0:
+        raise measure.MeasurementError("no edges")
+    return edges[np.argmin(np.abs(edges - time))]
 
 
 def main():
@@ -100,7 +115,7 @@ def main():
     fb_edges = measure.crossings(t, data["v(fb)"], level, "rise")
     starts = FIRST_EDGE + REF_PERIOD * np.arange(cycles + 1)
     late = starts[SETTLE_CYCLES:]
-    refo_late = np.array([refo_edges[refo_edges > start][0] for start in late])
+    refo_late = np.array([first_after(refo_edges, start) for start in late])
     delay = float(np.median(refo_late - late))
     fb_edges = fb_edges[fb_edges > FIRST_EDGE + REF_PERIOD]
     if fb_edges.size < cycles:
@@ -127,18 +142,18 @@ def main():
     for index, (fb_edge, lead) in enumerate(zip(fb_edges[:cycles], schedule)):
         if index < SETTLE_CYCLES:
             continue
-        refo_edge = refo_edges[np.argmin(np.abs(refo_edges - fb_edge))]
+        refo_edge = nearest(refo_edges, fb_edge)
         if abs((fb_edge - refo_edge) - lead) > 2e-12:
             raise measure.MeasurementError(f"ref leads fb by {(fb_edge - refo_edge) * 1e12:.1f} ps, not {lead * 1e12:.0f} ps")
-        up_pulse = pulse_near(up, refo_edge, 0.5e-9)
-        dn_pulse = pulse_near(dn, fb_edge, 0.5e-9)
+        up_pulse = pulse_after(up, refo_edge, 1e-9)
+        dn_pulse = pulse_after(dn, fb_edge, 1e-9)
         results[lead]["up"].append(up_pulse[1] - up_pulse[0])
         results[lead]["dn"].append(dn_pulse[1] - dn_pulse[0])
         results[lead]["both"].append(min(up_pulse[1], dn_pulse[1]) - max(up_pulse[0], dn_pulse[0]))
 
+    if min(results[0.0]["both"]) <= 0:
+        raise measure.MeasurementError("up and dn not high together at zero offset")
     reset = np.mean(results[0.0]["both"])
-    if reset <= 0:
-        raise measure.MeasurementError("up and dn never high together at zero offset")
     print(f"reset_ps = {reset * 1e12:.1f}")
     print(f"up_ps_at_50 = {np.mean(results[50e-12]['up']) * 1e12:.1f}")
     print(f"dn_ps_at_50 = {np.mean(results[-50e-12]['dn']) * 1e12:.1f}")

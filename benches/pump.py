@@ -13,6 +13,7 @@ MAX_STEP = 10e-12
 
 VI0 = 0.85
 VP0 = 0.85
+VB = 1.15
 WINDOW = (0.35, 1.35)
 LOCK_CODE = 16
 TRIM_CODE = 7
@@ -39,8 +40,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def level_sources(prefix, net, value, width, vdd):
-    return "\n".join(f"V{prefix}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(bits(value, width)))
+def level_sources(net, value, width, vdd):
+    return "\n".join(f"V{net}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(bits(value, width)))
 
 
 def clock_pwl(rises, vdd, t_stop):
@@ -77,7 +78,7 @@ def vco_deck(env):
     runs.append("reset")
     for node, (start, stop) in RAMPS.items():
         runs.append(f"alter @V{node}[pwl] = [ 0 {low} {start:.6e} {low} {stop:.6e} {high} {VCO_RUN:.6e} {high} ]")
-    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt i(vvtp) i(vvti)"]
+    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti)"]
 
     return f"""pump bench, oscillator gains and control-port loads
 .include {env['header']}
@@ -85,8 +86,6 @@ def vco_deck(env):
 .include {coil}
 .option method=trap
 
-Xbias vss ivco idiv iref_p iref_i vdd vss bias
-Xlpf vtp_filter vti_filter vb vdd vdd vss lpf
 Xvco outp outn vti vtp vb b0 b1 b2 ivco vdd vss vco
 Xcoil outp outn vdd coil
 Xdiv2 outp outn div_p div_n idiv vdd vss div2
@@ -96,14 +95,22 @@ Xout_buffer outp outn clk_out clk_outb vdd vss c2c
 * next stages of the buffers
 Cdiv8 div_out 0 5f
 Cwire clk_out 0 20f
-Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1
-Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1
+Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {{vdd}}
 Vss vss 0 0
+
+* bias and varactor reference from the bench, as the bias cell and lpf with them send the
+* operating point search through the varactor model's overflow (cosh) in some samples
+Iivco vdd ivco 100u
+Iidiv vdd idiv 100u
+Vvb vb_source 0 {VB}
+Rvb vb_source vb 1k
+
 Vvtp vtp 0 pwl(0 {VP0} {VCO_RUN:.6e} {VP0})
 Vvti vti 0 pwl(0 {VI0} {VCO_RUN:.6e} {VI0})
-{level_sources("b", "b", BAND, 3, vdd)}
+{level_sources("b", BAND, 3, vdd)}
 
 * starts the tank off its balanced operating point
 Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
@@ -133,15 +140,16 @@ Xprop up upb dn dnb p0 p1 p2 p3 p4 force_up force_dn en vtp_pump iref_p vdd vss 
 Xint up upb dn dnb hold vti_pump iref_i vdd vss cp_int
 Xlpf vtp vti vb preset vdd vss lpf
 
-* the oscillator's control ports, measured in the vco deck
+* the vco's control ports as loads measured in the vco deck. With the vco cell itself in
+* this deck, gmin stepping drives its varactor model out of range (cosh) and the run fails.
 Cvco_vtp vtp 0 {loads['vtp']:.4e}
 Cvco_vti vti 0 {loads['vti']:.4e}
 
-* the oscillator's own divider bias and the unused bias outputs
+* stand-ins for the bias diodes of the vco and div2
 Rivco ivco 0 5k
 Ridiv idiv 0 5k
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vprop_meter vtp_pump vtp 0
 Vint_meter vti_pump vti 0
@@ -152,7 +160,7 @@ Rref ref_source ref {SOURCE_OHMS}
 Vfb fb_source 0 pwl({clock_pwl(fb_rises, vdd, t_stop)})
 Rfb fb_source fb {SOURCE_OHMS}
 
-{level_sources("p", "p", code, 5, vdd)}
+{level_sources("p", code, 5, vdd)}
 Ven en 0 {vdd}
 {controls}
 
@@ -173,7 +181,7 @@ def static_deck(env, loads):
     analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
                 "alter Vhold dc = 0",
                 f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata static.txt i(vint_meter)"]
-    return pump_deck(env, "pump bench, static phase error", loads, LOCK_CODE, delays, t_stop, controls, analyses,
+    return pump_deck(env, "pump bench, static phase offset", loads, LOCK_CODE, delays, t_stop, controls, analyses,
                      hold_vti=True)
 
 
@@ -209,11 +217,18 @@ def vco_results(work):
 
     ramp = spice.read_wrdata(work / "ramp.txt")
     t = ramp["time"]
+    edges = measure.crossings(t, ramp["v(outp)"] - ramp["v(outn)"], 0.0, "rise")
     loads = {}
     for node, (start, stop) in RAMPS.items():
-        inside = (t >= start - RAMP_MARGIN) & (t <= stop + RAMP_MARGIN)
+        # whole oscillator periods, so the port's ripple current integrates to nothing
+        first = edges[edges >= start - RAMP_MARGIN]
+        last = edges[edges <= stop + RAMP_MARGIN]
+        if first.size == 0 or last.size == 0 or last[-1] <= first[0]:
+            raise measure.MeasurementError(f"no oscillation around the {node} ramp")
+        current = ramp[f"i(v{node})"]
+        drawn = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
         # the source's current runs into its positive node, so the port draws the negative of it
-        charge = -np.trapezoid(ramp[f"i(v{node})"][inside], t[inside])
+        charge = -(np.interp(last[-1], t, drawn) - np.interp(first[0], t, drawn))
         loads[node] = charge / (RAMP_LEVELS[1] - RAMP_LEVELS[0])
         if not loads[node] > 0:
             raise measure.MeasurementError(f"{node} load is not a capacitance: {loads[node]:.3e} F")

@@ -113,6 +113,7 @@ def vco_devices(netlist_text):
     if not ports:
         raise spice.SimulationError("no vco subcircuit in the netlist")
 
+    # junctions to the substrate are left out, since only oxide carries the 1.95 V limit
     pairs = []
     for line in lines:
         tokens = line.lower().split()
@@ -178,7 +179,7 @@ def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False)
                        supply=supply_value, sources=sources, runs="\n".join(runs))
 
 
-def analyse(env, path, probes):
+def analyse(path, probes):
     wave = spice.read_wrdata(path)
     time = wave["time"]
     differential = wave["v(outp)"] - wave["v(outn)"]
@@ -207,7 +208,7 @@ def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False):
     deck = write_deck(env, name, points, temperature, supply, vtp_ramp)
     spice.run(deck, name, env["dir"])
     probes = stress_probes(env)
-    return [analyse(env, Path(env["dir"]) / f"{name}_{index}.txt", probes) for index in range(len(points))]
+    return [analyse(Path(env["dir"]) / f"{name}_{index}.txt", probes) for index in range(len(points))]
 
 
 def sweep(env, bands=BANDS, vti_values=(WINDOW[0], VTI_MIDDLE, WINDOW[1]), name="sweep",
@@ -253,7 +254,11 @@ def pick(table, target_hz=TARGET_HZ):
 
 
 def vtp_load(env):
-    """Capacitance on vtp from the charge drawn while vtp ramps, with the oscillator running."""
+    """Capacitance on vtp from the charge drawn while vtp ramps, with the oscillator running.
+
+    The varactor gates hold their charge through the 100k bias resistors over the 10 ns ramp,
+    so this is the load that the loop sees above a few hundred kHz.
+    """
     result = simulate(env, [(4, VTI_MIDDLE, VP0)], "vtp_load", vtp_ramp=True)[0]
     wave = result["wave"]
     time = wave["time"]
@@ -334,7 +339,7 @@ def main():
         "swing_v": middle["amplitude"],
         "stress_v": stress,
         "tail_ma": middle["tail"] * 1e3,
-        "power_mw": middle["supply_current"] * (env["vdd"]) * 1e3,
+        "power_mw": middle["supply_current"] * env["vdd"] * 1e3,
         "band_2g5": band,
         "vti_2g5_v": vti,
         "drift_margin_v": margin,
@@ -347,6 +352,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, KeyError) as error:
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -76,8 +76,8 @@ Second review
    * - S1
      - At the worst corner the bank step is about 46 MHz and the band span about 62 MHz, so a band chosen half a step from its centre keeps about 8 MHz of reach. A drift of 25 mV in vb or in the varactor's C-V curve uses that, so a part calibrated at -40 C can lose its integral path at 125 C. Every row calibrates and measures at one temperature.
      - serious
-     - SEE_S1_FIX
-     - SEE_S1_COVER
+     - The main varactor is sized (121 units of 2 by 0.18 um) so that the vti for 2.5 GHz stays inside the window when the band is held from the corner's temperature to the other end, at either supply, with half a bank step of search error. Kvi rises to about 150 MHz/V at mid-window as a result.
+     - The project's own row drift_margin (vco bench, figure drift_worst_v, at least 0 V) at every corner.
    * - S2
      - residual_ps as a departure from its mean over ten cycles passes a loop with a constant 200 ps error (integral path stuck, the proportional path holding the offset) and an unsettled loop that rings about its mean.
      - serious

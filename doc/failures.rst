@@ -11,3 +11,96 @@ Time step stalled at a reference edge
 
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.
+
+Oscillator
+----------
+
+Varactor units counted twice
+   The kit varactor's netlist line passes both VM and m, so ngspice builds VM squared units. Each varactor's VM is now chosen as the square root of the units wanted, and the note beside it says so.
+
+Swing too small with a 2 nH coil
+   The swing was 0.27 V a side, because the first estimate used 4/pi in place of 2/pi for the fundamental of the switched tail current. The coil is now 3.2 nH differential.
+
+Low varactor Q
+   Wide varactor units had a Q of 1 to 3, because the kit model's gate resistance grows with W/L. The varactors are now built of small 2 by 0.18 um units.
+
+Kvp six times too high
+   The first proportional varactor gave 1320 MHz/V, because the kit's C-V curve is steeper than the hand estimate. It was rescaled to 169 units from the measured slope.
+
+No drift margin at slow
+   The vti for 2.5 GHz left the window when the band chosen at one temperature end was run at the other (-0.03 V at ss), because the C-V curve is flat near 0.35 V and the frequency moves with amplitude. The main varactor grew from 81 to 121 units.
+
+Slow start at slow and hot
+   At ss, 125 C, band 0 the swing grew by only 0.31 a nanosecond, because the pair's gm was marginal against a coil Q of 7.6 and the bank switch loss. The pair is now 80 um wide.
+
+Slow tail bias after a supply ramp
+   The tail reached 0.9 mA 1 us after a supply ramp at ss, because the 100 kohm and 5 pF filter on the tail gate was too slow. The filter resistor is now 20 kohm.
+
+Bank inverters pushed above vdd
+   At ff the outputs of the bank's bit inverters rose above vdd with tank ripple coupled through the switches. The inverters were widened to 4 um and 2 um.
+
+Batched sweep started from a wrong state
+   In a deck that runs several transients after alter, the second transient did not start from the operating point (tail at 0 V, gates at 4.8 V). The oscillator bench now resets before each point.
+
+Divide-by-2 and CML-to-CMOS converter
+-------------------------------------
+
+Latch gain below one
+   div2 stayed in a symmetric state at tt with regular-threshold devices and 560 ohm loads. The loads are now 827 ohm and the pairs wider.
+
+Swing decayed at slow and hot
+   At ss and 125 C the tail node sat at 0.15 V and the regular devices' threshold was 0.68 to 0.74 V, so the off clock device never turned off. The clock, sense and hold pairs are now low-threshold devices, and the tail device uses 2 um fingers at L of 0.3 um.
+
+Tails in triode
+   With the input common mode at 1.0 V the tails sat in triode (0.16 V). The common mode is now 0.62 of vdd.
+
+Converter short of full swing at 2.5 GHz
+   The first c2c reached only 1.59 V at tt and 1.28 V at ss at 2.5 GHz. Its front end was doubled, a second inverter stage added, and the drivers enlarged.
+
+Output duty at fast
+   With a 2 to 1 driver the duty cycle was 47.2% at ff. The driver is now 10 um over 4 um, which gives 48.7 to 52.4% at every case run.
+
+Mid-rail start of the divide-by-8 clock
+   The converter's symmetric operating point left the divide-by-8 clock at mid-rail, and the TSPC stages then pushed the operating point into gmin stepping. The divider bench starts that net low.
+
+Divide-by-8, reference buffer and PFD
+-------------------------------------
+
+Reset ended before the outputs swung
+   The PFD's reset first sensed the flip-flop nodes directly, so the reset pulse ended before the output stage could swing, and at ff neither up nor dn appeared at zero offset. The reset now senses after the restore inverter, which puts the output's first stage inside the reset loop.
+
+Restore inverter overloaded
+   The restore inverter drove the pass gate and the large driver behind it, so its output reached only 1.2 V and dn never rose at zero offset at tt. The stage sizes are now tapered.
+
+Reset pulse too long
+   A NAND followed by an inverter delay chain gave a reset of 210 to 290 ps. The delay inverters were removed, the NAND and the reset inverter widened, and a reset pull-up added on each flip-flop node, which gives 140 ps at tt.
+
+Unequal edges at the PFD inputs
+   fb rose in 61 ps and refo in 33 ps, which gave about 20 ps of PFD offset. The divide-by-8 output inverter was enlarged and the reference buffer's reduced, so the edges now match within 1.5 ps at tt.
+
+Flip-flop node leaked at slow and hot
+   With fb stopped, a flip-flop node leaked from 1.71 V to 1.07 V in 2 us at ss and 125 C. A weak keeper (0.42 um by 1 um) holds it.
+
+Time step stalled at a clock edge in the PFD bench
+   The PFD bench stopped with "timestep too small" on an edge of its 1.25 GHz pulse source at default tolerances. The bench runs with reltol of 1e-4.
+
+Loop filter and bias
+--------------------
+
+Buffers starved by regular PMOS
+   pfet_01v8 needs about 1.4 V of source-gate voltage at these currents, so the buffers' loads starved and vb stuck at 1.0 V. The buffers' PMOS devices are now pfet_01v8_lvt.
+
+Vp0 buffer noise
+   The Vp0 buffer gave 15.5 nV/rtHz at 1 MHz, because its input pair's gm was low. The pair was widened, its tail raised to 140 uA and the divider filter capacitor to 20 pF (6.7 nV/rtHz at tt, 9.4 at slow).
+
+Vp0 sink short at slow
+   The Vp0 buffer could not sink the forced proportional current at slow. Its sink is now 360 uA and the output PMOS has L of 1 um.
+
+Preset settling at slow
+   C1 was still 6 mV from Vi0 after 0.9 us at slow. The Vi0 buffer's tail is now 80 uA and is switched by preset, so it draws nothing in normal operation.
+
+Mirror compliance at slow
+   The bias outputs lost 15% of their current near 0.6 V at ss, because the mirrors' saturation voltage was too large. The mirror unit is now 80 um by 4 um.
+
+Beta multiplier current
+   The beta multiplier first ran at 30 uA. Its resistor was lengthened to 22.2 um.

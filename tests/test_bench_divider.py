@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from benches import divider
+from rimtank import spice
+from rimtank.measure import MeasurementError
+
+ENV = {"vdd": 1.8, "dir": "unused", "header": "header.spice", "netlist": "cells.spice"}
+
+
+def chain_data(freq_hz, ratio=16, swing=1.8, delay=1.3e-9, div2_amps=1.5e-3, c2c_amps=0.35e-3):
+    """fb of a chain dividing by ratio, with linear 50 ps edges, and the two block supplies."""
+    out_period = ratio / freq_hz
+    _, stop = divider.window(freq_hz)
+    stop += 0.5 * divider.RATIO / freq_hz
+    time = np.linspace(0.0, stop, int(stop / out_period * 400) + 1)
+    phase = ((time - delay) / out_period) % 1.0
+    inside_high = np.where(phase < 0.5, np.minimum(phase, 0.5 - phase), -np.minimum(phase - 0.5, 1.0 - phase))
+    fb = swing * np.clip(0.5 + inside_high * out_period / 50e-12, 0.0, 1.0)
+    ripple = np.sin(2 * np.pi * freq_hz * time)
+    return {
+        "time": time,
+        "v(fb)": fb,
+        "v(divclk)": np.zeros_like(time),
+        "i(vdd_div2)": -(div2_amps + 0.4e-3 * ripple),
+        "i(vdd_c2c)": -(c2c_amps + 0.2e-3 * ripple),
+    }
+
+
+def test_window_counts_whole_output_periods():
+    start, stop = divider.window(2.5e9)
+    assert start == pytest.approx(4e-9 + 2 * 6.4e-9)
+    assert stop - start == pytest.approx(8 * 6.4e-9)
+
+
+@pytest.mark.parametrize("delay", [0.2e-9, 1.3e-9, 5.9e-9])
+def test_divide_by_16_is_counted(delay):
+    assert divider.divides(ENV, 2.5e9, chain_data(2.5e9, delay=delay))
+
+
+@pytest.mark.parametrize(
+    "data",
+    [
+        chain_data(2.5e9, ratio=8),
+        chain_data(2.5e9, ratio=32),
+        chain_data(2.5e9, ratio=15),
+        chain_data(2.5e9, ratio=17),
+        chain_data(2.5e9, swing=0.8),
+        {**chain_data(2.5e9), "v(fb)": np.zeros_like(chain_data(2.5e9)["time"])},
+    ],
+    ids=["by_8", "by_32", "by_15", "by_17", "small_swing", "stuck"],
+)
+def test_wrong_division_is_not_counted(data):
+    assert not divider.divides(ENV, 2.5e9, data)
+
+
+def test_divides_uses_the_corner_supply():
+    data = chain_data(2.5e9, swing=0.9)
+    assert divider.divides({"vdd": 1.71}, 2.5e9, data)
+    assert not divider.divides({"vdd": 1.89}, 2.5e9, data)
+
+
+def test_block_currents_are_kept_apart():
+    div2, c2c = divider.block_currents(ENV, chain_data(2.5e9))
+    assert div2 == pytest.approx(1.5e-3, rel=2e-3)
+    assert c2c == pytest.approx(0.35e-3, rel=2e-3)
+    div2, c2c = divider.block_currents(ENV, chain_data(2.5e9, div2_amps=0.35e-3, c2c_amps=1.5e-3))
+    assert div2 == pytest.approx(0.35e-3, rel=2e-3)
+    assert c2c == pytest.approx(1.5e-3, rel=2e-3)
+
+
+@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
+@pytest.mark.parametrize("missing", ["v(fb)", "i(vdd_div2)", "i(vdd_c2c)"])
+def test_missing_vector_fails(missing):
+    data = chain_data(2.5e9)
+    del data[missing]
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        divider.divides(ENV, 2.5e9, data)
+        divider.block_currents(ENV, data)
+
+
+@pytest.mark.xfail(strict=True, raises=IndexError, reason="an empty window raises IndexError, not the bench's own error")
+def test_run_ending_before_the_window_fails():
+    data = {key: value[:200] for key, value in chain_data(2.5e9).items()}
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        divider.block_currents(ENV, data)
+
+
+def test_garbled_waveform_fails():
+    data = chain_data(2.5e9)
+    data["v(fb)"][500] = np.nan
+    with pytest.raises(MeasurementError):
+        divider.divides(ENV, 2.5e9, data)
+
+
+class Chain:
+    """Stands in for run_chain: divides by 16 wherever good(freq_hz) holds, else by 8."""
+
+    def __init__(self, good):
+        self.good = good
+        self.runs = []
+
+    def __call__(self, env, freq_hz):
+        self.runs.append(freq_hz)
+        return chain_data(freq_hz, 16 if self.good(freq_hz) else 8)
+
+
+def test_highest_frequency_bisects_the_first_failure(monkeypatch):
+    chain = Chain(lambda freq_hz: freq_hz <= 3.1e9)
+    monkeypatch.setattr(divider, "run_chain", chain)
+    # passes 3.0, fails 3.25, then 3.125 fails, 3.0625 and 3.09375 pass
+    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(3.09375e9)
+    assert 2.5e9 not in chain.runs
+    assert chain.runs[-3:] == pytest.approx([3.125e9, 3.0625e9, 3.09375e9])
+
+
+def test_highest_frequency_stops_at_the_first_failure(monkeypatch):
+    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: freq_hz <= 3.1e9 or freq_hz >= 5e9))
+    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(3.09375e9)
+
+
+def test_highest_frequency_is_the_sweep_top_when_all_pass(monkeypatch):
+    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: True))
+    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(8e9)
+
+
+def test_highest_frequency_fails_at_the_nominal_frequency(monkeypatch):
+    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: True))
+    with pytest.raises(MeasurementError):
+        divider.highest_frequency(ENV, chain_data(2.5e9, ratio=8))
+
+
+def test_main_prints_the_signoff_figures(monkeypatch, capsys):
+    monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
+    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: freq_hz <= 3.1e9))
+    divider.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_max_ghz"]) == pytest.approx(3.09375, abs=1e-4)
+    assert float(printed["div2_ma"]) == pytest.approx(1.5, rel=2e-3)
+    assert float(printed["c2c_ma"]) == pytest.approx(0.35, rel=2e-3)
+
+
+def test_main_fails_when_the_chain_does_not_divide(monkeypatch):
+    monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
+    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: False))
+    with pytest.raises(MeasurementError):
+        divider.main()

@@ -1,0 +1,372 @@
+import numpy as np
+import pytest
+
+from benches import vco
+from rimtank import spice
+from rimtank.measure import MeasurementError
+
+CARRIER = 2.5e9
+
+NETLIST = """\
+* The cells of bench vco
+* vco
+.subckt vco outp outn vti vtp vb b0 b1 b2 ibias vdd vss
+XM1 outp outn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XM5 bn0 b0
++ vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 mult=1 m=1
+XC5 outp gmp sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1 m=1
+XC6 gmp vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=11 m=11
+XR2 vb gmp vss sky130_fd_pr__res_high_po W=0.35 L=100 mult=1 m=1
+* XM9 a b c d sky130_fd_pr__nfet_01v8
+Cw1 tail vss 20f m=1
+.ends vco
+
+* vco_bank
+.subckt vco_bank x y vss
+XM1 x y vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+.ends vco_bank
+
+* div2
+.subckt div2 inp inn outp outn ibias vdd vss
+XM1 outp inp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
+.ends div2
+"""
+
+
+def frequency_table(shift=0.0, bands=vco.BANDS):
+    """Bands 41 MHz apart at three points of the window, 150 MHz/V, band 0 at 2.40 GHz mid-window."""
+    return {(band, vti): 2.40e9 + 41e6 * band + 150e6 * (vti - vco.VTI_MIDDLE) + shift
+            for band in bands for vti in (vco.WINDOW[0], vco.VTI_MIDDLE, vco.WINDOW[1])}
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments=" ")
+    return path
+
+
+def tank_columns(time, amplitude=0.45):
+    carrier = np.sin(2 * np.pi * CARRIER * time)
+    # the swing overshoots to about 0.6 V near 5 ns and has settled well before 14 ns
+    envelope = amplitude * (np.minimum(1.0, 0.2 + time / 4e-9) + np.exp(-((time - 5e-9) / 2e-9) ** 2) / 3)
+    return {"v(outp)": 1.8 + envelope * carrier, "v(outn)": 1.8 - envelope * carrier}
+
+
+# netlist parsing
+
+def test_devices_of_the_vco_subcircuit_only():
+    ports, pairs = vco.vco_devices(NETLIST)
+    assert ports == "outp outn vti vtp vb b0 b1 b2 ibias vdd vss".split()
+    assert pairs == [
+        ("xm1", "outp", "outn"), ("xm1", "outn", "tail"), ("xm1", "outp", "tail"),
+        ("xm5", "bn0", "b0"), ("xm5", "b0", "vdd"), ("xm5", "bn0", "vdd"),
+        ("xc6", "gmp", "vti"),
+    ]
+
+
+def test_devices_of_an_xschem_netlist():
+    text = NETLIST.replace(".subckt vco ", "**.subckt vco ").replace(".ends vco\n", "**.ends\n")
+    assert vco.vco_devices(text) == vco.vco_devices(NETLIST)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        NETLIST.split("* vco_bank")[1],
+        ".subckt vco outp outn vti vtp vb b0 b1 b2 ibias vdd vss\n"
+        "XR2 vb gmp vss sky130_fd_pr__res_high_po W=0.35 L=100\n.ends vco\n",
+        "",
+    ],
+    ids=["no_vco", "no_device", "empty"],
+)
+def test_netlist_without_vco_devices_fails(text):
+    with pytest.raises(spice.SimulationError):
+        vco.vco_devices(text)
+
+
+PORTS_AND_CONNECTIONS = ("outp outn vti vtp vb b0 b1 b2 ibias vdd vss".split(),
+                         "outp outn vti vtp vb b0 b1 b2 ibias vdd 0".split())
+
+
+def test_probes_name_bench_nets_for_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    probes = vco.stress_probes({"netlist": str(netlist)})
+    assert probes[:3] == [
+        ("xm1", "v(outp)", "v(outn)"), ("xm1", "v(outn)", "v(xvco.tail)"), ("xm1", "v(outp)", "v(xvco.tail)"),
+    ]
+    assert probes[-1] == ("xc6", "v(xvco.gmp)", "v(vti)")
+    # vss is ground in the bench, so it has no vector
+    assert vco.probe("vss", *PORTS_AND_CONNECTIONS) is None
+    assert vco.probe("b2", *PORTS_AND_CONNECTIONS) == "v(b2)"
+
+
+# one operating point
+
+def oscillator_run(path, drop=None):
+    time = np.linspace(0.0, vco.STOP, 5001)
+    columns = {"time": time} | tank_columns(time)
+    ripple = 1e-3 * np.cos(2 * np.pi * 2 * CARRIER * time)
+    starting = time < 12e-9
+    columns["i(vct)"] = np.where(starting, 5e-3, 3.0e-3) + ripple
+    columns["i(vsupply)"] = -np.where(starting, 5e-3, 3.1e-3) - ripple
+    columns["v(vdd)"] = np.full_like(time, 1.8)
+    columns["v(vti)"] = np.full_like(time, 0.35)
+    columns["v(xvco.gmp)"] = 1.15 + 0.45 * np.sin(2 * np.pi * CARRIER * time)
+    columns["v(xvco.bn0)"] = np.full_like(time, 0.2)
+    if drop:
+        del columns[drop]
+    return write_wrdata(path, columns)
+
+
+STRESS_PROBES = [
+    ("xm1", "v(outp)", "v(outn)"),
+    ("xc6", "v(xvco.gmp)", "v(vti)"),
+    ("xm5", "v(xvco.bn0)", "v(vdd)"),
+    ("xm3", "v(xvco.bn0)", None),
+]
+
+
+def test_operating_point_figures(tmp_path):
+    result = vco.analyse(oscillator_run(tmp_path / "run.txt"), STRESS_PROBES)
+    assert result["frequency"] == pytest.approx(CARRIER, rel=1e-4)
+    assert result["amplitude"] == pytest.approx(0.45, rel=1e-3)
+    assert result["tail"] == pytest.approx(3.0e-3, rel=1e-3)
+    assert result["supply_current"] == pytest.approx(3.1e-3, rel=1e-3)
+    # vdd less bn0
+    assert result["stress"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_is_the_worst_pair_in_either_order(tmp_path, order):
+    path = oscillator_run(tmp_path / "run.txt")
+    assert vco.analyse(path, STRESS_PROBES[1:][::order])["stress"] == pytest.approx(1.6)
+    # outp less outn peaks at 1.2 V in the overshoot, gmp less vti at 1.15 + 0.45 - 0.35
+    assert vco.analyse(path, STRESS_PROBES[:2][::order])["stress"] == pytest.approx(1.25, abs=1e-3)
+
+
+def test_stopped_oscillator_fails(tmp_path):
+    time = np.linspace(0.0, vco.STOP, 5001)
+    columns = {"time": time} | tank_columns(time, amplitude=0.0)
+    columns |= {"i(vct)": np.full_like(time, 3e-3), "i(vsupply)": np.full_like(time, -3e-3)}
+    with pytest.raises(MeasurementError):
+        vco.analyse(write_wrdata(tmp_path / "run.txt", columns), STRESS_PROBES[:1])
+
+
+def test_garbled_run_file_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(outp) v(outn)\n 0.0 1.8\n")
+    with pytest.raises(spice.SimulationError):
+        vco.analyse(path, STRESS_PROBES[:1])
+
+
+@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
+@pytest.mark.parametrize("drop", ["v(outn)", "i(vct)", "i(vsupply)", "v(xvco.gmp)"])
+def test_missing_vector_fails(tmp_path, drop):
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        vco.analyse(oscillator_run(tmp_path / "run.txt", drop), STRESS_PROBES)
+
+
+# bands and the choice of band
+
+def test_band_curve_is_sorted_by_vti():
+    table = dict(reversed(list(frequency_table().items())))
+    vti, frequency = vco.band_curve(table, 2)
+    assert vti.tolist() == [0.35, 0.85, 1.35]
+    assert frequency == pytest.approx([2.407e9, 2.482e9, 2.557e9])
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        {(2, 0.85): 2.48e9},
+        {(1, 0.35): 2.40e9, (1, 1.35): 2.50e9},
+        {(2, 0.35): 2.40e9, (2, 0.85): 2.45e9, (2, 1.35): 2.45e9},
+        {(2, 0.35): 2.50e9, (2, 0.85): 2.45e9, (2, 1.35): 2.40e9},
+    ],
+    ids=["one_point", "band_absent", "flat", "falling"],
+)
+def test_broken_band_curve_fails(table):
+    with pytest.raises(MeasurementError):
+        vco.band_curve(table, 2)
+
+
+def test_vti_inside_and_outside_the_band():
+    table = frequency_table()
+    assert vco.vti_for(table, 3, 2.538e9) == pytest.approx(0.95)
+    assert vco.vti_for(table, 0, 2.5e9) == pytest.approx(0.85 + 0.1e9 / 150e6)
+    assert vco.vti_for(table, 7, 2.5e9) == pytest.approx(0.85 - 0.187e9 / 150e6)
+
+
+def test_vti_extrapolates_from_the_end_segments():
+    table = {(5, 0.35): 2.40e9, (5, 0.85): 2.45e9, (5, 1.35): 2.47e9}
+    assert vco.vti_for(table, 5, 2.48e9) == pytest.approx(1.6)
+    assert vco.vti_for(table, 5, 2.39e9) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("target, band, vti", [(2.538e9, 3, 0.95), (2.549e9, 4, 0.75), (2.5e9, 2, 0.97)])
+def test_pick_takes_the_band_nearest_at_mid_window(target, band, vti):
+    assert vco.pick(frequency_table(), target) == (band, pytest.approx(vti))
+    assert vco.pick(dict(reversed(list(frequency_table().items()))), target) == (band, pytest.approx(vti))
+
+
+def test_pick_off_the_range_takes_the_end_band():
+    assert vco.pick(frequency_table(), 2.2e9) == (0, pytest.approx(0.85 - 0.2e9 / 150e6))
+    assert vco.pick(frequency_table(), 2.8e9) == (7, pytest.approx(0.85 + 0.113e9 / 150e6))
+
+
+# vtp load
+
+def vtp_ramp_wave(capacitance, leak=2e-6, amplitude=0.45):
+    time = np.linspace(0.0, vco.STOP, 20001)
+    t0, t1, v0, v1 = vco.RAMP
+    vtp = np.interp(time, [0.0, t0, t1], [v0, v0, v1])
+    slope = np.where((time > t0) & (time < t1), (v1 - v0) / (t1 - t0), 0.0)
+    ripple = 5e-6 * np.sin(2 * np.pi * 2 * CARRIER * time)
+    wave = {"time": time, "v(vtp)": vtp, "i(vtp_src)": -(capacitance * slope + leak + ripple)}
+    return wave | tank_columns(time, amplitude)
+
+
+class Simulation:
+    """Stands in for simulate and hands back one prepared wave."""
+
+    def __init__(self, wave):
+        self.wave = wave
+        self.options = None
+
+    def __call__(self, env, points, name, **options):
+        self.options = options
+        return [{"wave": self.wave}]
+
+
+@pytest.mark.parametrize("capacitance", [0.9e-12, 1.8e-12])
+def test_vtp_load_from_the_ramp_charge(monkeypatch, capacitance):
+    simulation = Simulation(vtp_ramp_wave(capacitance))
+    monkeypatch.setattr(vco, "simulate", simulation)
+    assert vco.vtp_load({}) == pytest.approx(capacitance, rel=1e-2)
+    assert simulation.options == {"vtp_ramp": True}
+
+
+def test_vtp_load_ignores_a_steady_leak(monkeypatch):
+    monkeypatch.setattr(vco, "simulate", Simulation(vtp_ramp_wave(0.9e-12, leak=-40e-6)))
+    assert vco.vtp_load({}) == pytest.approx(0.9e-12, rel=1e-2)
+
+
+def test_vtp_load_without_oscillation_fails(monkeypatch):
+    monkeypatch.setattr(vco, "simulate", Simulation(vtp_ramp_wave(0.9e-12, amplitude=0.0)))
+    with pytest.raises(MeasurementError):
+        vco.vtp_load({})
+
+
+@pytest.mark.xfail(strict=True, reason="a vtp that does not move divides by zero and gives inf or nan")
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_vtp_load_without_ramp_fails(monkeypatch):
+    wave = vtp_ramp_wave(0.9e-12)
+    wave["v(vtp)"] = np.full_like(wave["time"], 0.8)
+    monkeypatch.setattr(vco, "simulate", Simulation(wave))
+    with pytest.raises(MeasurementError):
+        vco.vtp_load({})
+
+
+# drift margin
+
+class DriftSweeps:
+    """Stands in for sweep: each temperature end and supply shifts the band's frequency."""
+
+    def __init__(self, shifts):
+        self.shifts = shifts
+        self.runs = []
+
+    def __call__(self, env, bands, **options):
+        self.runs.append((options["temperature"], options["supply"]))
+        return frequency_table(self.shifts.get((options["temperature"], options["supply"]), 0.0), bands)
+
+
+# band 2 gives 2.5 GHz at vti 0.97 V, and the targets half a step (20.5 MHz) away at 0.7133 and 0.9867 V
+# a shift of -30 MHz raises each vti by 0.2 V, and one of +45 MHz lowers it by 0.3 V
+@pytest.mark.parametrize(
+    "shifts, nominal, worst",
+    [
+        # 1.17 V is 0.18 V from the top edge and the lower target, at 0.4133 V, 0.0633 V from the bottom
+        ({(125.0, 1.71): -30e6, (-40.0, 1.89): 45e6}, 0.18, 0.0633333),
+        ({(-40.0, 1.71): -30e6, (125.0, 1.89): 45e6}, 0.18, 0.0633333),
+        # 1.27 V is 0.08 V from the top edge and the upper target, at 1.2867 V, 0.0633 V from it
+        ({(125.0, 1.71): 30e6, (-40.0, 1.89): -45e6}, 0.08, 0.0633333),
+        ({(-40.0, 1.71): 30e6, (125.0, 1.89): -45e6}, 0.08, 0.0633333),
+    ],
+    ids=["hot_high", "cold_high", "hot_low", "cold_low"],
+)
+def test_drift_margin_takes_the_worst_table_and_target(monkeypatch, shifts, nominal, worst):
+    sweeps = DriftSweeps(shifts)
+    monkeypatch.setattr(vco, "sweep", sweeps)
+    assert vco.drift_margin({"temp": 27.0}, frequency_table(), 2, 0.97) == pytest.approx((nominal, worst), abs=1e-6)
+    assert sorted(sweeps.runs) == [(-40.0, 1.71), (-40.0, 1.89), (125.0, 1.71), (125.0, 1.89)]
+
+
+def test_drift_margin_without_drift_is_the_window_distance(monkeypatch):
+    monkeypatch.setattr(vco, "sweep", DriftSweeps({}))
+    nominal, worst = vco.drift_margin({"temp": 27.0}, frequency_table(), 2, 0.97)
+    assert nominal == pytest.approx(1.35 - 0.97)
+    assert worst == pytest.approx(1.35 - 0.9866667, abs=1e-6)
+
+
+def test_drift_margin_outside_the_window_is_negative(monkeypatch):
+    monkeypatch.setattr(vco, "sweep", DriftSweeps({(125.0, 1.71): -90e6}))
+    nominal, _ = vco.drift_margin({"temp": 27.0}, frequency_table(), 2, 0.97)
+    assert nominal == pytest.approx(1.35 - 1.57)
+
+
+@pytest.mark.parametrize("temp, ends", [(-40.0, [125.0]), (125.0, [-40.0])])
+def test_drift_margin_sweeps_only_the_other_end(monkeypatch, temp, ends):
+    sweeps = DriftSweeps({})
+    monkeypatch.setattr(vco, "sweep", sweeps)
+    vco.drift_margin({"temp": temp}, frequency_table(), 2, 0.97)
+    assert sorted(sweeps.runs) == [(end, supply) for end in ends for supply in vco.DRIFT_SUPPLIES]
+
+
+# printed figures
+
+def operating_point(band, vti, vtp):
+    return 2.40e9 + 41e6 * band + 150e6 * (vti - 0.85) + 245e6 * (vtp - 0.85)
+
+
+@pytest.mark.parametrize("worst_point", [0, -1])
+def test_main_prints_the_signoff_figures(monkeypatch, capsys, worst_point):
+    def simulate(env, points, name, **options):
+        results = []
+        for point in points:
+            middle = point == (4, vco.VTI_MIDDLE, vco.VP0)
+            results.append({
+                "frequency": operating_point(*point),
+                "amplitude": 0.45 if middle else 0.3,
+                "stress": 1.2,
+                "tail": 3.0e-3 if middle else 2.0e-3,
+                "supply_current": 3.1e-3 if middle else 2.0e-3,
+            })
+        results[worst_point]["stress"] = 1.7
+        return results
+
+    monkeypatch.setattr(spice, "signoff_env", lambda: {"vdd": 1.8, "temp": 27.0})
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "vtp_load", lambda env: 0.9e-12)
+    monkeypatch.setattr(vco, "drift_margin", lambda env, table, band, vti: (0.3463, 0.208))
+    vco.main()
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed == pytest.approx({
+        "f_low_ghz": 2.325,
+        "f_high_ghz": 2.762,
+        "overlap_pct": 100 * (150 - 41) / 150,
+        "step_mhz": 41.0,
+        "kvi_mhz_per_v": 150.0,
+        "kvp_mhz_per_v": 245.0,
+        "cvtp_pf": 0.9,
+        "swing_v": 0.45,
+        "stress_v": 1.7,
+        "tail_ma": 3.0,
+        "power_mw": 3.1 * 1.8,
+        "band_2g5": 2,
+        "vti_2g5_v": 0.97,
+        "drift_margin_v": 0.3463,
+        "drift_worst_v": 0.208,
+    }, rel=1e-3)

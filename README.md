@@ -38,7 +38,8 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one a cell |
+| xschem/ | leaf schematics, one a cell, written by `make schematics` |
+| tools/ | the schematic writer and one description a cell |
 | spice/ | pll_core.spice (the cells wired), coil.spice, behavioural/ |
 | benches/ | command benches run by signoff, one a bench |
 | rimtank/ | measurement and ngspice helpers used by the benches |
