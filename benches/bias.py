@@ -19,6 +19,9 @@ START_TOLERANCE = 0.05
 # supply current left in the bias cell with pd high
 OFF_LIMIT_UA = 1.0
 COMPLIANCE = (0.6, 1.0, 1.4)
+SWEEP_TOLERANCE = 1e-6
+# an output outside this share of its nominal current is dead or runaway
+LIVE_RANGE = (0.25, 3.0)
 NOISE_FREQUENCY = 1e6
 
 PTRIM_CODE = 16
@@ -128,9 +131,21 @@ wrdata {data} {vectors}
 
 def compliance_spread(sweep):
     """Worst change of an output current over the compliance points, in percent of its middle value."""
+    voltage = column(sweep, "v-sweep")
+    if voltage.size < 2 or np.any(np.diff(voltage) <= 0):
+        raise spice.SimulationError("the compliance sweep does not rise")
+    # np.interp holds the end values outside the sweep, which would read as a flat current
+    if voltage[0] > COMPLIANCE[0] + SWEEP_TOLERANCE or voltage[-1] < COMPLIANCE[-1] - SWEEP_TOLERANCE:
+        raise spice.SimulationError(
+            f"the compliance sweep covers {voltage[0]:.3g} to {voltage[-1]:.3g} V, "
+            f"not {COMPLIANCE[0]} to {COMPLIANCE[-1]} V")
+
     worst = 0.0
     for name in OUTPUTS:
-        current = np.interp(COMPLIANCE, column(sweep, "v-sweep"), column(sweep, f"i(vm_{name})"))
+        current = np.interp(COMPLIANCE, voltage, column(sweep, f"i(vm_{name})"))
+        middle = current[1] * 1e6
+        if not middle > LIVE_RANGE[0] * NOMINAL_UA[name]:
+            raise spice.SimulationError(f"{name} carries only {middle:.3g} uA at {COMPLIANCE[1]} V")
         worst = max(worst, 100.0 * (current.max() - current.min()) / current[1])
     return worst
 
@@ -177,7 +192,10 @@ def noise_figures(log):
 def column(data, key):
     if key not in data:
         raise spice.SimulationError(f"simulation data lacks {key}")
-    return data[key]
+    values = np.asarray(data[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError(f"{key} holds a value that is not finite")
+    return values
 
 
 def window_mean(t, values, start, stop):
@@ -211,7 +229,7 @@ def startup_checks(data, settled):
     for name in OUTPUTS:
         current = column(data, f"i(vm_{name})") * 1e6
         target = settled[f"{name}_ua"]
-        if not 0.25 * NOMINAL_UA[name] < target < 3 * NOMINAL_UA[name]:
+        if not LIVE_RANGE[0] * NOMINAL_UA[name] < target < LIVE_RANGE[1] * NOMINAL_UA[name]:
             failures.append(f"{name} settles at {target:.2f} uA, far from {NOMINAL_UA[name]} uA")
             continue
 

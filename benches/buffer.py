@@ -56,19 +56,30 @@ wrdata {data_file} v(clk_out) i(vdd_c2c)
 """
 
 
+def column(data, key):
+    if key not in data:
+        raise spice.SimulationError(f"simulation data lacks {key}")
+    values = np.asarray(data[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{key} holds a value that is not finite")
+    return values
+
+
 def output_figures(data, vdd):
     """Duty cycle in percent and converter power in mW over the last whole cycles."""
-    time = data["time"]
+    time = column(data, "time")
+    clock = column(data, "v(clk_out)")
+    supply = column(data, "i(vdd_c2c)")
     level = vdd / 2
 
-    rises = measure.crossings(time, data["v(clk_out)"], level, "rise")
+    rises = measure.crossings(time, clock, level, "rise")
     if rises.size < MEASURED_CYCLES + 1:
         raise measure.MeasurementError(f"only {rises.size} rising edges on clk_out")
     start, stop = rises[-MEASURED_CYCLES - 1], rises[-1]
-    duty = measure.duty_cycle(time, data["v(clk_out)"], level, start)
+    duty = measure.duty_cycle(time, clock, level, start)
 
     inside = (time >= start) & (time <= stop)
-    current = -np.trapezoid(data["i(vdd_c2c)"][inside], time[inside]) / (stop - start)
+    current = -np.trapezoid(supply[inside], time[inside]) / (stop - start)
     return duty, current * vdd * 1e3
 
 

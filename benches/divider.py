@@ -97,20 +97,42 @@ def run_chain(env, freq_hz):
     return spice.read_wrdata(data_file)
 
 
-def divides(env, freq_hz, data):
+def column(data, key):
+    if key not in data:
+        raise spice.SimulationError(f"simulation data lacks {key}")
+    values = np.asarray(data[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{key} holds a value that is not finite")
+    return values
+
+
+def counting_window(data, freq_hz):
+    time = column(data, "time")
     start, stop = window(freq_hz)
-    edges = measure.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    if time.size < 2:
+        raise measure.MeasurementError(f"the run holds {time.size} time points")
+    if time[0] > start or time[-1] < stop:
+        raise measure.MeasurementError(
+            f"the run spans {time[0]:.4g} to {time[-1]:.4g} s, short of the window {start:.4g} to {stop:.4g} s")
+    return time, start, stop
+
+
+def divides(env, freq_hz, data):
+    time, start, stop = counting_window(data, freq_hz)
+    edges = measure.crossings(time, column(data, "v(fb)"), env["vdd"] / 2, "rise")
     counted = edges[(edges >= start) & (edges < stop)]
     return counted.size == COUNT_PERIODS
 
 
 def block_currents(env, data):
-    start, stop = window(NOMINAL_GHZ * 1e9)
-    inside = (data["time"] >= start) & (data["time"] < stop)
-    time = data["time"][inside]
+    time, start, stop = counting_window(data, NOMINAL_GHZ * 1e9)
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("fewer than two time points inside the counting window")
+    time = time[inside]
     span = time[-1] - time[0]
-    div2 = -np.trapezoid(data["i(vdd_div2)"][inside], time) / span
-    c2c = -np.trapezoid(data["i(vdd_c2c)"][inside], time) / span
+    div2 = -np.trapezoid(column(data, "i(vdd_div2)")[inside], time) / span
+    c2c = -np.trapezoid(column(data, "i(vdd_c2c)")[inside], time) / span
     return div2, c2c
 
 

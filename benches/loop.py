@@ -28,15 +28,21 @@ def bits(value, width):
 
 def strip_subcircuits(netlist_text, names):
     """The netlist without the subcircuits that behavioural blocks replace."""
-    kept, skipping = [], False
+    kept, skipping = [], None
     for line in netlist_text.splitlines():
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = True
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            if skipping:
+                raise spice.SimulationError(f"subcircuit {skipping} has no .ends before {words[1]}")
+            if words[1].lower() in names:
+                skipping = words[1]
         if not skipping:
             kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
+        if skipping and keyword == ".ends":
+            skipping = None
+    if skipping:
+        raise spice.SimulationError(f"subcircuit {skipping} has no .ends")
     return "\n".join(kept) + "\n"
 
 
@@ -118,10 +124,19 @@ wrdata {data_file} v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
 """
 
 
+def column(data, key):
+    if key not in data:
+        raise spice.SimulationError(f"simulation data lacks {key}")
+    values = np.asarray(data[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{key} holds a value that is not finite")
+    return values
+
+
 def edges(data, vdd):
-    time = data["time"]
-    ref = measure.crossings(time, data["v(xcore.refo)"], vdd / 2, "rise")
-    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    time = column(data, "time")
+    ref = measure.crossings(time, column(data, "v(xcore.refo)"), vdd / 2, "rise")
+    fb = measure.crossings(time, column(data, "v(fb)"), vdd / 2, "rise")
     return ref, fb
 
 
@@ -154,7 +169,10 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
     if fb.size < 2:
         raise measure.MeasurementError("the divider gave fewer than two edges before the enable")
     last_fb = fb[-1]
-    last_ref = ref[ref <= last_fb + REF_PERIOD / 2][-1]
+    leading = ref[ref <= last_fb + REF_PERIOD / 2]
+    if leading.size == 0:
+        raise measure.MeasurementError("no reference edge before the last divider edge of the prerun")
+    last_ref = leading[-1]
     shift = (last_fb - last_ref - PHASE_STEP) % REF_PERIOD
     ref_delay = 1e-9 + shift
 
@@ -166,9 +184,9 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
     residual = measure.residual(ref, fb, 10)
 
     outside = np.nonzero(np.abs(errors) >= RESIDUAL_LIMIT)[0]
-    time = data["time"]
+    time = column(data, "time")
     last = time >= time[-1] - 200e-9
-    supply = -np.trapezoid(data["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0])
+    supply = -np.trapezoid(column(data, "i(vdd)")[last], time[last]) / (time[last][-1] - time[last][0])
 
     figures = {
         "residual_ps": residual * 1e12,
@@ -177,10 +195,11 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
         "band": preset["band"],
         "ptrim": preset["ptrim"],
         "vti_start_v": preset["vti"],
-        "vti_end_v": float(data["v(xcore.vti)"][-1]),
-        "vtp_end_v": float(data["v(xcore.vtp)"][-1]),
+        "vti_end_v": float(column(data, "v(xcore.vti)")[-1]),
+        "vtp_end_v": float(column(data, "v(xcore.vtp)")[-1]),
     }
-    if outside.size < errors.size:
+    # a loop whose last error is still outside the limit has not settled
+    if outside.size == 0 or outside[-1] + 1 < errors.size:
         settled = ref[1:][outside[-1] + 1] if outside.size else ref[1]
         figures["settle_us"] = (settled - ENABLE_TIME) * 1e6
     np.savetxt(workdir / "phase_error.txt", np.column_stack([ref[1:], errors]), header="time error")

@@ -179,25 +179,34 @@ def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False)
                        supply=supply_value, sources=sources, runs="\n".join(runs))
 
 
+def column(wave, key):
+    if key not in wave:
+        raise spice.SimulationError(f"simulation data lacks {key}")
+    values = np.asarray(wave[key], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{key} holds a value that is not finite")
+    return values
+
+
 def analyse(path, probes):
     wave = spice.read_wrdata(path)
-    time = wave["time"]
-    differential = wave["v(outp)"] - wave["v(outn)"]
+    time = column(wave, "time")
+    differential = column(wave, "v(outp)") - column(wave, "v(outn)")
     frequency = measure.frequency(time, differential, 0.0, SETTLED)
 
     settled = time >= SETTLED
-    outp = wave["v(outp)"][settled]
+    outp = column(wave, "v(outp)")[settled]
     stress = 0.0
     for _, a, b in probes:
-        va = wave[a] if a else 0.0
-        vb = wave[b] if b else 0.0
+        va = column(wave, a) if a else 0.0
+        vb = column(wave, b) if b else 0.0
         stress = max(stress, float(np.max(np.abs(va - vb))))
-    supply_current = -float(np.mean(wave["i(vsupply)"][settled]))
+    supply_current = -float(np.mean(column(wave, "i(vsupply)")[settled]))
     return {
         "frequency": frequency,
         "amplitude": float(outp.max() - outp.min()) / 2.0,
         "stress": stress,
-        "tail": float(np.mean(wave["i(vct)"][settled])),
+        "tail": float(np.mean(column(wave, "i(vct)")[settled])),
         "supply_current": supply_current,
         "wave": wave,
     }
@@ -261,22 +270,28 @@ def vtp_load(env):
     """
     result = simulate(env, [(4, VTI_MIDDLE, VP0)], "vtp_load", vtp_ramp=True)[0]
     wave = result["wave"]
-    time = wave["time"]
-    edges = measure.crossings(time, wave["v(outp)"] - wave["v(outn)"], 0.0, "rise")
+    time = column(wave, "time")
+    vtp = column(wave, "v(vtp)")
+    edges = measure.crossings(time, column(wave, "v(outp)") - column(wave, "v(outn)"), 0.0, "rise")
 
     # whole carrier periods only, so the ripple at twice the carrier drops out
     before = edges[(edges > SETTLED - 6e-9) & (edges < RAMP[0])]
     during = edges[(edges > RAMP[0] + 1e-9) & (edges < RAMP[1])]
     if before.size < 3 or during.size < 3:
         raise measure.MeasurementError("too few periods around the vtp ramp")
-    drawn = -wave["i(vtp_src)"]
+    drawn = -column(wave, "i(vtp_src)")
 
     def charge(start, stop):
         keep = (time >= start) & (time <= stop)
         return float(np.trapezoid(drawn[keep], time[keep]))
 
+    # the source drives vtp directly, so a step far short of the applied ramp means a broken run
+    step = float(np.interp(during[-1], time, vtp) - np.interp(during[0], time, vtp))
+    applied = (RAMP[3] - RAMP[2]) / (RAMP[1] - RAMP[0]) * (during[-1] - during[0])
+    if not step / applied > 0.5:
+        raise measure.MeasurementError(f"vtp moved {step:.4g} V during the ramp, against {applied:.4g} V applied")
+
     baseline = charge(before[0], before[-1]) / (before[-1] - before[0])
-    step = float(np.interp(during[-1], time, wave["v(vtp)"]) - np.interp(during[0], time, wave["v(vtp)"]))
     return (charge(during[0], during[-1]) - baseline * (during[-1] - during[0])) / step
 
 

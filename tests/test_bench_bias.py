@@ -133,7 +133,6 @@ def test_compliance_missing_vector_fails():
         bias.compliance_spread(sweep)
 
 
-@pytest.mark.xfail(strict=True, reason="a dead output gives 0/0, which max() drops, so the figure reads as healthy")
 @pytest.mark.filterwarnings("ignore:invalid value:RuntimeWarning")
 def test_compliance_dead_output_fails():
     sweep = compliance_sweep()
@@ -142,7 +141,6 @@ def test_compliance_dead_output_fails():
         bias.compliance_spread(sweep)
 
 
-@pytest.mark.xfail(strict=True, reason="np.interp holds the last value, so a sweep that stops short reads as flat")
 def test_compliance_short_sweep_fails():
     sweep = {key: value[:9] for key, value in compliance_sweep().items()}
     with pytest.raises((SimulationError, MeasurementError)):

@@ -76,7 +76,6 @@ def test_broken_clock_fails(change):
         buffer.output_figures(data, 1.8)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
 @pytest.mark.parametrize("missing", ["v(clk_out)", "i(vdd_c2c)"])
 def test_missing_vector_fails(missing):
     time, clk = clock([0.47] * 30)

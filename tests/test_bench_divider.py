@@ -69,7 +69,6 @@ def test_block_currents_are_kept_apart():
     assert c2c == pytest.approx(1.5e-3, rel=2e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
 @pytest.mark.parametrize("missing", ["v(fb)", "i(vdd_div2)", "i(vdd_c2c)"])
 def test_missing_vector_fails(missing):
     data = chain_data(2.5e9)
@@ -79,11 +78,18 @@ def test_missing_vector_fails(missing):
         divider.block_currents(ENV, data)
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError, reason="an empty window raises IndexError, not the bench's own error")
 def test_run_ending_before_the_window_fails():
     data = {key: value[:200] for key, value in chain_data(2.5e9).items()}
     with pytest.raises((spice.SimulationError, MeasurementError)):
         divider.block_currents(ENV, data)
+
+
+def test_run_ending_inside_the_window_fails():
+    data = chain_data(2.5e9)
+    _, stop = divider.window(2.5e9)
+    data = {key: value[data["time"] < stop - 5e-9] for key, value in data.items()}
+    with pytest.raises(MeasurementError):
+        divider.divides(ENV, 2.5e9, data)
 
 
 def test_garbled_waveform_fails():

@@ -62,7 +62,6 @@ def test_strip_without_names_keeps_the_netlist():
     assert loop.strip_subcircuits(NETLIST, {"pfd"}) == NETLIST
 
 
-@pytest.mark.xfail(strict=True, reason="an unterminated subcircuit swallows the rest of the netlist without an error")
 def test_strip_of_an_unterminated_subcircuit_fails():
     text = NETLIST.replace(".ends vco\n", "")
     with pytest.raises((spice.SimulationError, MeasurementError, ValueError)):
@@ -115,7 +114,6 @@ def test_edges_of_reference_and_feedback(tmp_path, vdd):
     assert fb == pytest.approx(fb_rises, abs=1e-13)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
 def test_edges_with_a_missing_vector_fail(tmp_path):
     columns = loop_columns(1e-9 + PERIOD * np.arange(6), 2.7e-9 + PERIOD * np.arange(6), 40e-9)
     del columns["v(fb)"]
@@ -232,3 +230,13 @@ def test_loop_that_does_not_settle_has_no_settling_time(tmp_path, monkeypatch):
     assert "settle_us" not in figures
     assert figures["residual_ps"] == pytest.approx(30.0, abs=1e-3)
     assert figures["first_error_ps"] == pytest.approx(-30.0, abs=1e-3)
+
+
+def test_loop_that_leaves_the_limit_at_the_end_has_no_settling_time(tmp_path, monkeypatch):
+    env = loop_env(tmp_path)
+    errors = ERRORS.copy()
+    errors[-1] = 25e-12
+    monkeypatch.setattr(spice, "run", LoopRuns(tmp_path, errors))
+    figures = loop.run_loop(env, set(loop.CELLS), tmp_path, LOCK_RUN)
+    assert "settle_us" not in figures
+    assert figures["residual_ps"] == pytest.approx(25.0, abs=1e-3)

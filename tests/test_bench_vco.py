@@ -160,11 +160,20 @@ def test_garbled_run_file_fails(tmp_path):
         vco.analyse(path, STRESS_PROBES[:1])
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="a missing vector raises KeyError, not the bench's own error")
 @pytest.mark.parametrize("drop", ["v(outn)", "i(vct)", "i(vsupply)", "v(xvco.gmp)"])
 def test_missing_vector_fails(tmp_path, drop):
     with pytest.raises((spice.SimulationError, MeasurementError)):
         vco.analyse(oscillator_run(tmp_path / "run.txt", drop), STRESS_PROBES)
+
+
+@pytest.mark.parametrize("vector", ["i(vct)", "i(vsupply)", "v(xvco.bn0)"])
+def test_vector_that_is_not_finite_fails(tmp_path, vector):
+    path = oscillator_run(tmp_path / "run.txt")
+    wave = spice.read_wrdata(path)
+    wave[vector][-10] = np.nan
+    write_wrdata(path, wave)
+    with pytest.raises(MeasurementError):
+        vco.analyse(path, STRESS_PROBES)
 
 
 # bands and the choice of band
@@ -258,7 +267,6 @@ def test_vtp_load_without_oscillation_fails(monkeypatch):
         vco.vtp_load({})
 
 
-@pytest.mark.xfail(strict=True, reason="a vtp that does not move divides by zero and gives inf or nan")
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_vtp_load_without_ramp_fails(monkeypatch):
     wave = vtp_ramp_wave(0.9e-12)
