@@ -101,8 +101,8 @@ Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
-* bias and varactor reference from the bench, as the bias cell and lpf with them send the
-* operating point search through the varactor model's overflow (cosh) in some samples
+* bias current and vb from the bench. With the bias cell and lpf here, the operating point
+* search drives the varactor model out of range (cosh) in some mismatch samples.
 Iivco vdd ivco 100u
 Iidiv vdd idiv 100u
 Vvb vb_source 0 {VB}

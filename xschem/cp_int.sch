@@ -370,7 +370,7 @@ C {lab_pin.sym} 3160 1170 0 0 {name=l157 lab=dn_off}
 C {lab_pin.sym} 3160 1230 0 0 {name=l158 lab=vss}
 T {wire load} 3120 1250 0 0 0.2 0.2 {}
 T {dump amplifier, n-input half} 240 1390 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M36 W=6 L=2 nf=2 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M36 W=6 L=2 nf=2 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -378,8 +378,8 @@ C {lab_pin.sym} 280 1500 0 0 {name=l159 lab=iref}
 C {lab_pin.sym} 320 1470 0 1 {name=l160 lab=tail_n}
 C {lab_pin.sym} 320 1530 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 320 1500 0 1 {name=l162 lab=vss}
-T {80 uA tail, 16 units from iref} 230 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1500 0 0 {name=M37 W=20 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {160 uA tail, 32 units from iref} 230 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1500 0 0 {name=M37 W=40 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 580 1470 0 1 {name=l164 lab=amp_a}
 C {lab_pin.sym} 580 1530 0 1 {name=l165 lab=tail_n}
 C {lab_pin.sym} 580 1500 0 1 {name=l166 lab=vss}
 T {lvt pair follows out up to 1.35 V at 1.71 V} 490 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1500 0 0 {name=M38 W=20 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 1500 0 0 {name=M38 W=40 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -396,8 +396,8 @@ C {lab_pin.sym} 800 1500 0 0 {name=l167 lab=dump}
 C {lab_pin.sym} 840 1470 0 1 {name=l168 lab=dump}
 C {lab_pin.sym} 840 1530 0 1 {name=l169 lab=tail_n}
 C {lab_pin.sym} 840 1500 0 1 {name=l170 lab=vss}
-T {matched to the other input} 750 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1500 0 0 {name=M39 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {wide for gm, dump within about 10 mV of out over the window} 750 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1500 0 0 {name=M39 W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -405,8 +405,8 @@ C {lab_pin.sym} 1060 1500 0 0 {name=l171 lab=amp_a}
 C {lab_pin.sym} 1100 1470 0 1 {name=l172 lab=vdd}
 C {lab_pin.sym} 1100 1530 0 1 {name=l173 lab=amp_a}
 C {lab_pin.sym} 1100 1500 0 1 {name=l174 lab=vdd}
-T {lvt load keeps the pair saturated at 1.35 V} 1010 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1500 0 0 {name=M40 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {wide lvt load, low Vsg for less offset at 1.35 V} 1010 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1500 0 0 {name=M40 W=80 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -416,7 +416,7 @@ C {lab_pin.sym} 1360 1530 0 1 {name=l177 lab=dump}
 C {lab_pin.sym} 1360 1500 0 1 {name=l178 lab=vdd}
 T {matched to the load diode} 1270 1550 0 0 0.2 0.2 {}
 T {dump amplifier, p-input half} 240 1690 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=M41 W=12 L=2 nf=2 mult=16 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=M41 W=12 L=2 nf=2 mult=32 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -424,8 +424,8 @@ C {lab_pin.sym} 280 1800 0 0 {name=l179 lab=bias_p}
 C {lab_pin.sym} 320 1770 0 1 {name=l180 lab=vdd}
 C {lab_pin.sym} 320 1830 0 1 {name=l181 lab=tail_p}
 C {lab_pin.sym} 320 1800 0 1 {name=l182 lab=vdd}
-T {80 uA tail from bias_p} 230 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1800 0 0 {name=M42 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {160 uA tail from bias_p} 230 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1800 0 0 {name=M42 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 580 1770 0 1 {name=l184 lab=tail_p}
 C {lab_pin.sym} 580 1830 0 1 {name=l185 lab=amp_b}
 C {lab_pin.sym} 580 1800 0 1 {name=l186 lab=vdd}
 T {lvt pair follows out down to 0.35 V} 490 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1800 0 0 {name=M43 W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1800 0 0 {name=M43 W=80 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -442,8 +442,8 @@ C {lab_pin.sym} 800 1800 0 0 {name=l187 lab=dump}
 C {lab_pin.sym} 840 1770 0 1 {name=l188 lab=tail_p}
 C {lab_pin.sym} 840 1830 0 1 {name=l189 lab=dump}
 C {lab_pin.sym} 840 1800 0 1 {name=l190 lab=vdd}
-T {matched to the other input} 750 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1800 0 0 {name=M44 W=10 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {wide for gm, dump within about 10 mV of out over the window} 750 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1800 0 0 {name=M44 W=60 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -451,8 +451,8 @@ C {lab_pin.sym} 1060 1800 0 0 {name=l191 lab=amp_b}
 C {lab_pin.sym} 1100 1770 0 1 {name=l192 lab=amp_b}
 C {lab_pin.sym} 1100 1830 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 1100 1800 0 1 {name=l194 lab=vss}
-T {lvt load keeps the pair saturated at 0.35 V} 1010 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 1800 0 0 {name=M45 W=10 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {wide lvt load, low Vgs for less offset at 0.35 V} 1010 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 1800 0 0 {name=M45 W=60 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
