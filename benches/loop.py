@@ -83,7 +83,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
 * reference through the source impedance of an on-die clock net
-* smooth 100 ps edges, because pulse breakpoints stalled the time step (see doc/failures.rst)
+* smooth 100 ps edges, because the breakpoints of a pulse source stalled the time step
 Bref ref_source 0 V={{0.5*vdd*(1 + tanh({EDGE_SHARPNESS}*sin(2*pi*(time - {ref_delay:.6e})/{REF_PERIOD:.6e})))}}
 Rref ref_source ref 50
 

@@ -84,6 +84,24 @@ Flip-flop node leaked at slow and hot
 Time step stalled at a clock edge in the PFD bench
    The PFD bench stopped with "timestep too small" on an edge of its 1.25 GHz pulse source at default tolerances. The bench runs with reltol of 1e-4.
 
+Charge pumps
+------------
+
+Slow dump-switch turn-off in the up pump
+   The static phase error was -34 ps, because the stacked PMOS in the dump-switch driver gave 150 ps edges. The switches were widened and the drivers resized for equal up and down charge.
+
+Static error set by the PFD's edge shape
+   A stand-in PFD and the real one gave static errors about 25 ps apart, because the switch drivers took the PFD outputs directly. Inverters now buffer the PFD outputs inside each pump.
+
+Static error grew at the window ends
+   The error reached -18 ps and +15 ps at the ends of the window at tt. The up and down currents differ there, the difference flows into the dump follower, and its 20 mV offset shares charge at each switching. An ideal follower gave a flat error, which confirmed the cause. cp_int's dump amplifier now has twice the tail current and pair width, with wide low-threshold loads.
+
+Operating point lost in the pump bench
+   With the oscillator cell in the pump decks, gmin stepping drove the kit varactor model out of range (an overflow in cosh), and without it the bias and loop filter cells each needed gmin stepping. The pump decks load vtp and vti with the oscillator's port capacitance measured in the same run, set nodesets on vtp and vti, and raise the iteration limits. The gain deck takes its oscillator bias and vb from the bench.
+
+Scattered port loads
+   The measured vtp and vti loads scattered by about 30% between samples, because the charge integral ended on partial oscillator cycles. It now runs over whole periods.
+
 Loop filter and bias
 --------------------
 

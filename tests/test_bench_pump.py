@@ -1,0 +1,406 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import pump
+from rimtank import spice
+from rimtank.measure import MeasurementError
+
+PERIOD = pump.REF_PERIOD
+OSCILLATOR = 2.5e9
+KVP = 245e6
+KVI = 65e6
+LOADS = {"vtp": 0.9e-12, "vti": 0.3e-12}
+I_PUMP = 160e-6
+RESET = 120e-12
+HELD = {0.35: 0.30e-6, 0.85: 0.05e-6, 1.35: -0.075e-6}
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, fmt="%.12g", header=" ".join(names), comments=" ")
+    return path
+
+
+def write_all(work, waves):
+    for name, columns in waves.items():
+        write_wrdata(Path(work) / name, columns)
+
+
+# oscillator gains and control-port loads
+
+def tank(time, frequency, amplitude=0.45):
+    # start-up at 90 % of the frequency, over before the settling time
+    phase = np.where(time < 8e-9, 0.9 * frequency * time, frequency * time)
+    swing = amplitude * np.sin(2 * np.pi * phase)
+    return {"v(outp)": 1.8 + swing, "v(outn)": 1.8 - swing}
+
+
+def point_frequency(node, level, kvp=KVP, kvi=KVI):
+    vtp, vti = (level, pump.VI0) if node == "vtp" else (pump.VP0, level)
+    return OSCILLATOR + kvp * (vtp - pump.VP0) + kvi * (vti - pump.VI0)
+
+
+def vco_waves(kvp=KVP, kvi=KVI, loads=LOADS, sign=1.0, ripple=100e-6, quiet_after=None):
+    time = np.arange(0.0, pump.VCO_RUN, 5e-12)
+    waves = {}
+    for index, (node, level) in enumerate(pump.VCO_POINTS):
+        waves[f"vco{index}.txt"] = {"time": time} | tank(time, point_frequency(node, level, kvp, kvi))
+
+    amplitude = 0.45 if quiet_after is None else np.where(time < quiet_after, 0.45, 0.0)
+    ramp = {"time": time} | tank(time, OSCILLATOR, amplitude)
+    low, high = pump.RAMP_LEVELS
+    for node, (start, stop) in pump.RAMPS.items():
+        # a raised-cosine ramp, so the sampled current integrates to the full step
+        inside = np.clip((time - start) / (stop - start), 0.0, 1.0)
+        slope = (high - low) * np.pi / (2 * (stop - start)) * np.sin(np.pi * inside)
+        # the varactor current at the oscillator frequency, which cancels only over whole periods
+        carrier = ripple * np.sin(2 * np.pi * OSCILLATOR * time + 0.3)
+        # the source delivers the ramp's charge, so its current reads negative
+        ramp[f"i(v{node})"] = -sign * loads[node] * slope + carrier
+    waves["ramp.txt"] = ramp
+    return waves
+
+
+@pytest.mark.parametrize("kvp, kvi", [(KVP, KVI), (KVI, KVP)])
+def test_gains_and_loads(tmp_path, kvp, kvi):
+    write_all(tmp_path, vco_waves(kvp, kvi))
+    measured_kvp, measured_kvi, loads = pump.vco_results(tmp_path)
+    assert measured_kvp == pytest.approx(kvp, rel=1e-3)
+    assert measured_kvi == pytest.approx(kvi, rel=1e-3)
+    assert loads["vtp"] == pytest.approx(LOADS["vtp"], rel=1e-3)
+    assert loads["vti"] == pytest.approx(LOADS["vti"], rel=1e-3)
+
+
+def test_loads_follow_each_port(tmp_path):
+    write_all(tmp_path, vco_waves(loads={"vtp": 0.25e-12, "vti": 1.5e-12}))
+    _, _, loads = pump.vco_results(tmp_path)
+    assert loads["vtp"] == pytest.approx(0.25e-12, rel=1e-3)
+    assert loads["vti"] == pytest.approx(1.5e-12, rel=1e-3)
+
+
+def test_load_that_delivers_charge_fails(tmp_path):
+    write_all(tmp_path, vco_waves(sign=-1.0))
+    with pytest.raises(MeasurementError):
+        pump.vco_results(tmp_path)
+
+
+@pytest.mark.parametrize("quiet_after", [0.0, 16e-9], ids=["no_oscillation", "stops_before_vti_ramp"])
+def test_loads_without_oscillation_fail(tmp_path, quiet_after):
+    write_all(tmp_path, vco_waves(quiet_after=quiet_after))
+    with pytest.raises(MeasurementError):
+        pump.vco_results(tmp_path)
+
+
+def test_stopped_oscillator_at_one_point_fails(tmp_path):
+    waves = vco_waves()
+    time = waves["vco2.txt"]["time"]
+    waves["vco2.txt"] |= tank(time, OSCILLATOR, np.where(time < 9e-9, 0.45, 0.0))
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError):
+        pump.vco_results(tmp_path)
+
+
+def test_garbled_or_missing_vco_file_fails(tmp_path):
+    waves = vco_waves()
+    del waves["vco3.txt"]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError):
+        pump.vco_results(tmp_path)
+    (tmp_path / "vco3.txt").write_text(" time v(outp) v(outn)\n 0 1.8 1.8\n 1e-12 1.8\n")
+    with pytest.raises(spice.SimulationError):
+        pump.vco_results(tmp_path)
+
+
+@pytest.mark.parametrize("vector", ["v(outp)", "v(outn)"])
+def test_vector_that_is_not_finite_fails(tmp_path, vector):
+    waves = vco_waves()
+    waves["ramp.txt"][vector][3000] = np.nan
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError):
+        pump.vco_results(tmp_path)
+
+
+# static phase offset and leakage
+
+def static_columns(centre=3e-12, step=10e-12, stop=None):
+    """Pump current of a cycle at each fb delay, with zero net charge at centre.
+
+    Up and dn carry the same current and dn clears centre after up, so the net
+    charge of a cycle is I_PUMP (delay - centre). The first two cycles at each
+    delay hold 30 ps more of up as they settle.
+    """
+    delays = [offset for offset in pump.OFFSETS for _ in range(pump.CYCLES_PER_OFFSET)]
+    up, dn = [], []
+    for cycle, delay in enumerate(delays):
+        edge = pump.CLOCK_START + cycle * PERIOD
+        clear = edge + max(delay, 0.0) + RESET
+        settling = 30e-12 if cycle % pump.CYCLES_PER_OFFSET != pump.CYCLES_PER_OFFSET - 1 else 0.0
+        up.append((edge, clear + settling))
+        dn.append((edge + delay, clear + centre))
+
+    def corners(pulses):
+        times, values = [0.0], [0.0]
+        for start, end in pulses:
+            times += [start - 2.5e-12, start + 2.5e-12, end - 2.5e-12, end + 2.5e-12]
+            values += [0.0, I_PUMP, I_PUMP, 0.0]
+        return np.array(times), np.array(values)
+
+    if stop is None:
+        stop = pump.CLOCK_START + len(delays) * PERIOD
+    up_t, up_i = corners(up)
+    dn_t, dn_i = corners(dn)
+    time = np.union1d(np.arange(0.0, stop, step), np.concatenate([up_t, dn_t]))
+    time = time[time <= stop]
+    return {"time": time, "i(vint_meter)": np.interp(time, up_t, up_i) - np.interp(time, dn_t, dn_i)}
+
+
+def leak_columns(held=HELD, top=pump.WINDOW[1]):
+    sweep = np.round(np.arange(pump.WINDOW[0], top + 1e-6, pump.LEAK_STEP), 6)
+    return {"v-sweep": sweep, "i(vint_meter)": np.interp(sweep, list(held), list(held.values()))}
+
+
+def charge(delay, centre=3e-12):
+    return I_PUMP * (delay - centre)
+
+
+def test_charge_of_the_last_cycle_at_each_offset():
+    wave = static_columns()
+    charges = pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
+    assert charges == pytest.approx([charge(offset) for offset in pump.OFFSETS], abs=1e-20)
+
+
+def test_charge_window_is_whole_and_centred():
+    # one pulse 3 ns before each counted edge and one 3 ns after it, both inside the window
+    time = np.linspace(0.0, pump.CLOCK_START + 9 * PERIOD, 20001)
+    current = np.zeros_like(time)
+    for group, sign in enumerate((1.0, -1.0, 2.0)):
+        edge = pump.CLOCK_START + ((group + 1) * pump.CYCLES_PER_OFFSET - 1) * PERIOD
+        before = np.abs(time - edge + 3e-9) < 50e-12
+        after = np.abs(time - edge - 3e-9) < 50e-12
+        current += sign * 10e-6 * (before + 2.0 * after)
+    charges = pump.cycle_charges(time, current)
+    whole = 10e-6 * 100e-12 * 3.0
+    assert charges == pytest.approx([whole, -whole, 2.0 * whole], rel=0.05)
+
+
+def test_charge_window_with_too_few_points_fails():
+    wave = static_columns(step=200e-12)
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
+
+
+def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
+    env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
+    deck = pump.static_deck(env, LOADS)
+
+    def rises(source):
+        numbers = [float(item) for item in re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M).group(1).split()]
+        times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+        return times[1:][(values[:-1] == 0) & (values[1:] > 0)] - pump.EDGE
+
+    ref, fb = rises("Vref"), rises("Vfb")
+    for group, offset in enumerate(pump.OFFSETS):
+        cycle = (group + 1) * pump.CYCLES_PER_OFFSET - 1
+        assert ref[cycle] == pytest.approx(pump.CLOCK_START + cycle * PERIOD, abs=1e-15)
+        assert fb[cycle] - ref[cycle] == pytest.approx(offset, abs=1e-15)
+
+
+# with HELD, the window ends add 1.6 fC and -0.8 fC a cycle to the centre's charge, that is -10 ps and +5 ps
+@pytest.mark.parametrize(
+    "held, centre, worst",
+    [
+        (HELD, 3e-12, 8e-12),
+        ({0.35: -0.075e-6, 0.85: 0.05e-6, 1.35: 0.30e-6}, 3e-12, 8e-12),
+        ({0.35: 0.55e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, 3e-12, 17e-12),
+        ({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, -3e-12, 3e-12),
+    ],
+    ids=["low_end", "high_end", "far_side", "no_leak"],
+)
+def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
+    write_all(tmp_path, {"leak.txt": leak_columns(held), "static.txt": static_columns(centre)})
+    offset, error, measured = pump.static_error(tmp_path)
+    assert offset == pytest.approx(centre, abs=1e-15)
+    assert error == pytest.approx(worst, abs=1e-15)
+    assert measured == pytest.approx(held)
+
+
+def test_leakage_sweep_short_of_the_window_fails(tmp_path):
+    write_all(tmp_path, {"leak.txt": leak_columns(top=1.2), "static.txt": static_columns()})
+    with pytest.raises(MeasurementError):
+        pump.static_error(tmp_path)
+
+
+def test_charge_of_one_sign_fails(tmp_path):
+    write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(centre=30e-12)})
+    with pytest.raises(MeasurementError):
+        pump.static_error(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["leak.txt", "static.txt"])
+def test_static_vector_that_is_not_finite_fails(tmp_path, name):
+    waves = {"leak.txt": leak_columns(), "static.txt": static_columns()}
+    # the top of the sweep, and a point inside the window of the second offset
+    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], pump.CLOCK_START + 5 * PERIOD)
+    waves[name]["i(vint_meter)"][index] = np.nan
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError):
+        pump.static_error(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["leak.txt", "static.txt"])
+def test_missing_static_file_fails(tmp_path, missing):
+    waves = {"leak.txt": leak_columns(), "static.txt": static_columns()}
+    del waves[missing]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError):
+        pump.static_error(tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="cycle_charges counts the points of a window but not its span, "
+                                       "so a run that ends inside the last window is integrated in part")
+def test_static_run_that_ends_inside_the_last_window_fails(tmp_path):
+    last_edge = pump.CLOCK_START + (len(pump.OFFSETS) * pump.CYCLES_PER_OFFSET - 1) * PERIOD
+    write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(stop=last_edge + 50e-12)})
+    with pytest.raises(MeasurementError):
+        pump.static_error(tmp_path)
+
+
+# forced levels
+
+def force_columns(up=1.25, dn=0.45, stop=2 * pump.FORCE_TIME, tau=5e-9):
+    time = np.arange(0.0, stop + 50e-12, 100e-12)
+    rising = up - (up - pump.VP0) * np.exp(-time / tau)
+    turn = up - (up - pump.VP0) * np.exp(-pump.FORCE_TIME / tau)
+    falling = dn + (turn - dn) * np.exp(-(time - pump.FORCE_TIME) / tau)
+    return {"time": time, "v(vtp)": np.where(time <= pump.FORCE_TIME, rising, falling)}
+
+
+@pytest.mark.parametrize("up, dn", [(1.25, 0.45), (1.05, 0.62)])
+def test_forced_levels(tmp_path, up, dn):
+    write_all(tmp_path, {"force.txt": force_columns(up, dn)})
+    assert pump.forced_levels(tmp_path) == pytest.approx((up, dn), abs=1e-4)
+
+
+def test_missing_force_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump.forced_levels(tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="forced_levels reads vtp with np.interp, which passes a nan through")
+def test_force_run_that_is_not_finite_fails(tmp_path):
+    wave = force_columns()
+    wave["v(vtp)"][-100:] = np.nan
+    write_all(tmp_path, {"force.txt": wave})
+    with pytest.raises(MeasurementError):
+        pump.forced_levels(tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="forced_levels reads vtp with np.interp, which holds the last value "
+                                       "of a run that ends early")
+def test_force_run_that_ends_early_fails(tmp_path):
+    write_all(tmp_path, {"force.txt": force_columns(stop=1.5 * pump.FORCE_TIME)})
+    with pytest.raises(MeasurementError):
+        pump.forced_levels(tmp_path)
+
+
+# printed figures
+
+RIPPLE = {"v(vtp)": 1e-3, "v(vti)": 0.2e-3}
+
+
+def spur_columns(ripple=RIPPLE):
+    time = np.arange(0.0, pump.CLOCK_START + pump.SPUR_CYCLES * PERIOD + 10e-12, 20e-12)
+    tone = np.cos(2 * np.pi * time / PERIOD)
+    return {"time": time} | {vector: 0.85 + size * tone for vector, size in ripple.items()}
+
+
+class PumpRuns:
+    """Stands in for spice.run and writes the prepared files that each deck asks for."""
+
+    def __init__(self, waves):
+        self.waves = waves
+        self.decks = {}
+
+    def __call__(self, deck_text, name, workdir):
+        self.decks[name] = deck_text
+        for file in re.findall(r"^wrdata (\S+)", deck_text, re.M):
+            if file in self.waves:
+                write_wrdata(Path(workdir) / file, self.waves[file])
+        return ""
+
+
+def bench_waves(held=HELD):
+    return vco_waves() | {"leak.txt": leak_columns(held), "static.txt": static_columns(),
+                          "spur.txt": spur_columns(), "force.txt": force_columns()}
+
+
+def run_main(tmp_path, monkeypatch, capsys, runs):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "run", runs)
+    pump.main()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# the largest held current is 0.30 uA, and the worst end moves the zero 5 ps or 14 ps from the centre
+@pytest.mark.parametrize(
+    "held, worst",
+    [
+        (HELD, 8.0),
+        ({0.35: -0.075e-6, 0.85: 0.05e-6, 1.35: 0.30e-6}, 8.0),
+        ({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: -0.30e-6}, 17.0),
+    ],
+    ids=["low_end", "high_end", "negative"],
+)
+def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, worst):
+    runs = PumpRuns(bench_waves(held))
+    printed = run_main(tmp_path, monkeypatch, capsys, runs)
+    # narrowband FM: each port's ripple times its gain, in phase, over the reference frequency
+    spur = 20 * np.log10((KVP * RIPPLE["v(vtp)"] + KVI * RIPPLE["v(vti)"]) * PERIOD / 2)
+    assert printed == pytest.approx({
+        "static_error_ps": worst,
+        "static_offset_ps": 3.0,
+        "held_current_pa": 0.30e6,
+        "spur_dbc": spur,
+        "kvp_mhz_per_v": 245.0,
+        "kvi_mhz_per_v": 65.0,
+        "vtp_load_pf": 0.9,
+        "vti_load_pf": 0.3,
+        "vtp_force_up_v": 1.25,
+        "vtp_force_dn_v": 0.45,
+    }, rel=2e-3, abs=2e-3)
+    assert list(runs.decks) == ["pump_vco", "pump_static", "pump_spur", "pump_force"]
+
+    # the measured loads reach the pump decks, and the spur run places fb at the measured offset
+    for name in ("pump_static", "pump_spur", "pump_force"):
+        for node, load in LOADS.items():
+            value = float(re.search(rf"^Cvco_{node} {node} 0 (\S+)$", runs.decks[name], re.M).group(1))
+            assert value == pytest.approx(load, rel=1e-2)
+    fb = re.search(r"^Vfb fb_source 0 pwl\(\S+ \S+ (\S+)", runs.decks["pump_spur"], re.M).group(1)
+    assert float(fb) == pytest.approx(pump.CLOCK_START + 3e-12, abs=1e-16)
+
+
+def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
+    waves = bench_waves()
+    waves["spur.txt"]["v(vti)"][-20] = np.nan
+    with pytest.raises(MeasurementError):
+        run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves))
+
+
+@pytest.mark.xfail(raises=KeyError, strict=True,
+                   reason="the bench indexes the wrdata columns directly, so a missing vector raises KeyError")
+@pytest.mark.parametrize(
+    "file, vector",
+    [("vco1.txt", "v(outn)"), ("ramp.txt", "i(vvti)"), ("leak.txt", "v-sweep"), ("static.txt", "i(vint_meter)"),
+     ("spur.txt", "v(vtp)"), ("force.txt", "v(vtp)")],
+)
+def test_missing_vector_fails(tmp_path, monkeypatch, capsys, file, vector):
+    waves = bench_waves()
+    del waves[file][vector]
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves))
