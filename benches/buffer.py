@@ -56,20 +56,11 @@ wrdata {data_file} v(clk_out) i(vdd_c2c)
 """
 
 
-def column(data, key):
-    if key not in data:
-        raise spice.SimulationError(f"simulation data lacks {key}")
-    values = np.asarray(data[key], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{key} holds a value that is not finite")
-    return values
-
-
 def output_figures(data, vdd):
     """Duty cycle in percent and converter power in mW over the last whole cycles."""
-    time = column(data, "time")
-    clock = column(data, "v(clk_out)")
-    supply = column(data, "i(vdd_c2c)")
+    time = spice.column(data, "time")
+    clock = spice.column(data, "v(clk_out)")
+    supply = spice.column(data, "i(vdd_c2c)")
     level = vdd / 2
 
     rises = measure.crossings(time, clock, level, "rise")

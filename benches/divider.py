@@ -97,17 +97,8 @@ def run_chain(env, freq_hz):
     return spice.read_wrdata(data_file)
 
 
-def column(data, key):
-    if key not in data:
-        raise spice.SimulationError(f"simulation data lacks {key}")
-    values = np.asarray(data[key], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{key} holds a value that is not finite")
-    return values
-
-
 def counting_window(data, freq_hz):
-    time = column(data, "time")
+    time = spice.column(data, "time")
     start, stop = window(freq_hz)
     if time.size < 2:
         raise measure.MeasurementError(f"the run holds {time.size} time points")
@@ -119,7 +110,7 @@ def counting_window(data, freq_hz):
 
 def divides(env, freq_hz, data):
     time, start, stop = counting_window(data, freq_hz)
-    edges = measure.crossings(time, column(data, "v(fb)"), env["vdd"] / 2, "rise")
+    edges = measure.crossings(time, spice.column(data, "v(fb)"), env["vdd"] / 2, "rise")
     counted = edges[(edges >= start) & (edges < stop)]
     return counted.size == COUNT_PERIODS
 
@@ -131,8 +122,8 @@ def block_currents(env, data):
         raise measure.MeasurementError("fewer than two time points inside the counting window")
     time = time[inside]
     span = time[-1] - time[0]
-    div2 = -np.trapezoid(column(data, "i(vdd_div2)")[inside], time) / span
-    c2c = -np.trapezoid(column(data, "i(vdd_c2c)")[inside], time) / span
+    div2 = -np.trapezoid(spice.column(data, "i(vdd_div2)")[inside], time) / span
+    c2c = -np.trapezoid(spice.column(data, "i(vdd_c2c)")[inside], time) / span
     return div2, c2c
 
 

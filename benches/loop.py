@@ -124,19 +124,10 @@ wrdata {data_file} v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
 """
 
 
-def column(data, key):
-    if key not in data:
-        raise spice.SimulationError(f"simulation data lacks {key}")
-    values = np.asarray(data[key], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{key} holds a value that is not finite")
-    return values
-
-
 def edges(data, vdd):
-    time = column(data, "time")
-    ref = measure.crossings(time, column(data, "v(xcore.refo)"), vdd / 2, "rise")
-    fb = measure.crossings(time, column(data, "v(fb)"), vdd / 2, "rise")
+    time = spice.column(data, "time")
+    ref = measure.crossings(time, spice.column(data, "v(xcore.refo)"), vdd / 2, "rise")
+    fb = measure.crossings(time, spice.column(data, "v(fb)"), vdd / 2, "rise")
     return ref, fb
 
 
@@ -184,9 +175,9 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
     residual = measure.residual(ref, fb, 10)
 
     outside = np.nonzero(np.abs(errors) >= RESIDUAL_LIMIT)[0]
-    time = column(data, "time")
+    time = spice.column(data, "time")
     last = time >= time[-1] - 200e-9
-    supply = -np.trapezoid(column(data, "i(vdd)")[last], time[last]) / (time[last][-1] - time[last][0])
+    supply = -np.trapezoid(spice.column(data, "i(vdd)")[last], time[last]) / (time[last][-1] - time[last][0])
 
     figures = {
         "residual_ps": residual * 1e12,
@@ -195,8 +186,8 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
         "band": preset["band"],
         "ptrim": preset["ptrim"],
         "vti_start_v": preset["vti"],
-        "vti_end_v": float(column(data, "v(xcore.vti)")[-1]),
-        "vtp_end_v": float(column(data, "v(xcore.vtp)")[-1]),
+        "vti_end_v": float(spice.column(data, "v(xcore.vti)")[-1]),
+        "vtp_end_v": float(spice.column(data, "v(xcore.vtp)")[-1]),
     }
     # a loop whose last error is still outside the limit has not settled
     if outside.size == 0 or outside[-1] + 1 < errors.size:

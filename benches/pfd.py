@@ -12,6 +12,7 @@ FIRST_EDGE = 2e-9
 SETTLE_CYCLES = 4
 BLOCK_CYCLES = 4
 LEADS = (0.0, 50e-12, -50e-12)
+SCHEDULE = (0.0,) * SETTLE_CYCLES + tuple(lead for lead in LEADS for _ in range(BLOCK_CYCLES))
 EDGE = 100e-12
 
 CIRCUIT = """
@@ -99,47 +100,46 @@ def nearest(edges, time):
     return edges[np.argmin(np.abs(edges - time))]
 
 
-def main():
-    env = spice.signoff_env()
-    vdd = env["vdd"]
-    level = vdd / 2
-    cycles = SETTLE_CYCLES + BLOCK_CYCLES * len(LEADS)
-    stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
+def alignment(data, level, cycles):
+    """refbuf delay and the fb edges of the counted cycles, from the run with a plain ref clock."""
+    time = spice.column(data, "time")
+    refo_edges = measure.crossings(time, spice.column(data, "v(refo)"), level, "rise")
+    fb_edges = measure.crossings(time, spice.column(data, "v(fb)"), level, "rise")
 
-    # find where fb lands and how long refbuf takes
-    width = REF_PERIOD / 2 - EDGE
-    source = f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {REF_PERIOD:.4g})"
-    data = simulate(env, "pfd_align", source, stop)
-    t = data["time"]
-    refo_edges = measure.crossings(t, data["v(refo)"], level, "rise")
-    fb_edges = measure.crossings(t, data["v(fb)"], level, "rise")
     starts = FIRST_EDGE + REF_PERIOD * np.arange(cycles + 1)
     late = starts[SETTLE_CYCLES:]
     refo_late = np.array([first_after(refo_edges, start) for start in late])
     delay = float(np.median(refo_late - late))
+
     fb_edges = fb_edges[fb_edges > FIRST_EDGE + REF_PERIOD]
     if fb_edges.size < cycles:
         raise measure.MeasurementError(f"only {fb_edges.size} fb edges for {cycles} cycles")
+    return delay, fb_edges[:cycles]
 
-    # place each ref edge against its fb edge
-    schedule = [0.0] * SETTLE_CYCLES + [lead for lead in LEADS for _ in range(BLOCK_CYCLES)]
+
+def ref_pwl(fb_edges, schedule, delay, vdd):
+    """ref source whose refo edge leads each fb edge by the lead of its cycle."""
+    if len(fb_edges) != len(schedule):
+        raise measure.MeasurementError(f"{len(fb_edges)} fb edges for {len(schedule)} cycles")
     points = [(0.0, 0.0)]
-    for fb_edge, lead in zip(fb_edges[:cycles], schedule):
+    for fb_edge, lead in zip(fb_edges, schedule):
         rise = fb_edge - lead - delay
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REF_PERIOD / 2, vdd), (rise + REF_PERIOD / 2 + EDGE, 0.0)]
     if points[1][0] <= 0:
         raise measure.MeasurementError("first fb edge too early to place a ref edge before it")
-    source = "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
-    stop = fb_edges[cycles - 1] + REF_PERIOD / 2
-    data = simulate(env, "pfd_offsets", source, stop)
-    t = data["time"]
-    refo_edges = measure.crossings(t, data["v(refo)"], level, "rise")
-    up = pulses(t, data["v(up)"], level)
-    dn = pulses(t, data["v(dn)"], level)
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
-    # widths by cycle
+
+def widths(time, data, fb_edges, schedule, level):
+    """up, dn and overlap widths of each counted cycle, by lead of ref over fb."""
+    if len(fb_edges) != len(schedule):
+        raise measure.MeasurementError(f"{len(fb_edges)} fb edges for {len(schedule)} cycles")
+    refo_edges = measure.crossings(time, spice.column(data, "v(refo)"), level, "rise")
+    up = pulses(time, spice.column(data, "v(up)"), level)
+    dn = pulses(time, spice.column(data, "v(dn)"), level)
+
     results = {lead: {"up": [], "dn": [], "both": []} for lead in LEADS}
-    for index, (fb_edge, lead) in enumerate(zip(fb_edges[:cycles], schedule)):
+    for index, (fb_edge, lead) in enumerate(zip(fb_edges, schedule)):
         if index < SETTLE_CYCLES:
             continue
         refo_edge = nearest(refo_edges, fb_edge)
@@ -150,13 +150,41 @@ def main():
         results[lead]["up"].append(up_pulse[1] - up_pulse[0])
         results[lead]["dn"].append(dn_pulse[1] - dn_pulse[0])
         results[lead]["both"].append(min(up_pulse[1], dn_pulse[1]) - max(up_pulse[0], dn_pulse[0]))
+    return results
 
+
+def figures(results):
+    """Reset pulse at zero offset and the widened up and dn pulses, in ps."""
+    for lead in LEADS:
+        if not all(results[lead].values()):
+            raise measure.MeasurementError(f"no counted cycle at {lead * 1e12:.0f} ps")
     if min(results[0.0]["both"]) <= 0:
         raise measure.MeasurementError("up and dn not high together at zero offset")
-    reset = np.mean(results[0.0]["both"])
-    print(f"reset_ps = {reset * 1e12:.1f}")
-    print(f"up_ps_at_50 = {np.mean(results[50e-12]['up']) * 1e12:.1f}")
-    print(f"dn_ps_at_50 = {np.mean(results[-50e-12]['dn']) * 1e12:.1f}")
+    return {
+        "reset_ps": np.mean(results[0.0]["both"]) * 1e12,
+        "up_ps_at_50": np.mean(results[50e-12]["up"]) * 1e12,
+        "dn_ps_at_50": np.mean(results[-50e-12]["dn"]) * 1e12,
+    }
+
+
+def main():
+    env = spice.signoff_env()
+    vdd = env["vdd"]
+    level = vdd / 2
+    cycles = len(SCHEDULE)
+    stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
+
+    # find where fb lands and how long refbuf takes
+    width = REF_PERIOD / 2 - EDGE
+    source = f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {REF_PERIOD:.4g})"
+    delay, fb_edges = alignment(simulate(env, "pfd_align", source, stop), level, cycles)
+
+    # place each ref edge against its fb edge
+    data = simulate(env, "pfd_offsets", ref_pwl(fb_edges, SCHEDULE, delay, vdd), fb_edges[-1] + REF_PERIOD / 2)
+
+    results = widths(spice.column(data, "time"), data, fb_edges, SCHEDULE, level)
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.1f}")
 
 
 if __name__ == "__main__":

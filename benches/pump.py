@@ -25,6 +25,7 @@ LEAK_STEP = 0.05
 
 SPUR_CYCLES = 16
 SPUR_PERIODS = 8
+SPUR_STOP = CLOCK_START + SPUR_CYCLES * REF_PERIOD
 FORCE_TIME = 120e-9
 
 VCO_STEP = 7e-12
@@ -186,7 +187,7 @@ def static_deck(env, loads):
 
 
 def spur_deck(env, loads, offset):
-    t_stop = CLOCK_START + SPUR_CYCLES * REF_PERIOD
+    t_stop = SPUR_STOP
     vdd = env["vdd"]
     controls = (f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 0\n"
                 f"Vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
@@ -210,14 +211,14 @@ def vco_results(work):
     frequencies = []
     for index in range(len(VCO_POINTS)):
         wave = spice.read_wrdata(work / f"vco{index}.txt")
-        swing = wave["v(outp)"] - wave["v(outn)"]
-        frequencies.append(measure.frequency(wave["time"], swing, 0.0, VCO_SETTLE))
+        swing = spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
+        frequencies.append(measure.frequency(spice.column(wave, "time"), swing, 0.0, VCO_SETTLE))
     kvp = (frequencies[1] - frequencies[0]) / (VCO_POINTS[1][1] - VCO_POINTS[0][1])
     kvi = (frequencies[3] - frequencies[2]) / (VCO_POINTS[3][1] - VCO_POINTS[2][1])
 
     ramp = spice.read_wrdata(work / "ramp.txt")
-    t = ramp["time"]
-    edges = measure.crossings(t, ramp["v(outp)"] - ramp["v(outn)"], 0.0, "rise")
+    t = spice.column(ramp, "time")
+    edges = measure.crossings(t, spice.column(ramp, "v(outp)") - spice.column(ramp, "v(outn)"), 0.0, "rise")
     loads = {}
     for node, (start, stop) in RAMPS.items():
         # whole oscillator periods, so the port's ripple current integrates to nothing
@@ -225,7 +226,10 @@ def vco_results(work):
         last = edges[edges <= stop + RAMP_MARGIN]
         if first.size == 0 or last.size == 0 or last[-1] <= first[0]:
             raise measure.MeasurementError(f"no oscillation around the {node} ramp")
-        current = ramp[f"i(v{node})"]
+        if first[0] > start or last[-1] < stop:
+            raise measure.MeasurementError(
+                f"oscillation from {first[0] * 1e9:.2f} to {last[-1] * 1e9:.2f} ns does not span the {node} ramp")
+        current = spice.column(ramp, f"i(v{node})")
         drawn = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
         # the source's current runs into its positive node, so the port draws the negative of it
         charge = -(np.interp(last[-1], t, drawn) - np.interp(first[0], t, drawn))
@@ -235,30 +239,48 @@ def vco_results(work):
     return kvp, kvi, loads
 
 
+def check_time(t, values):
+    if t.shape != values.shape or t.size < 2:
+        raise measure.MeasurementError("time and value must be equal vectors of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise measure.MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise measure.MeasurementError("time runs backwards")
+
+
 def cycle_charges(t, current):
     """Net charge of the last cycle at each offset, over a period centred on the reference edge."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_time(t, current)
     charges = []
     for group in range(len(OFFSETS)):
         edge = CLOCK_START + ((group + 1) * CYCLES_PER_OFFSET - 1) * REF_PERIOD
-        inside = (t >= edge - REF_PERIOD / 2) & (t <= edge + REF_PERIOD / 2)
+        start, stop = edge - REF_PERIOD / 2, edge + REF_PERIOD / 2
+        inside = (t >= start) & (t <= stop)
         if np.count_nonzero(inside) < 100:
             raise measure.MeasurementError("too few points in a charge window")
+        # a run that stops inside the window would give the charge of part of a cycle
+        if t[0] > start or t[-1] < stop:
+            raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                                           f"not the charge window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
         charges.append(np.trapezoid(current[inside], t[inside]))
     return np.array(charges)
 
 
 def static_error(work):
     leak = spice.read_wrdata(work / "leak.txt")
-    sweep = leak["v-sweep"]
+    sweep = spice.column(leak, "v-sweep")
+    leakage = spice.column(leak, "i(vint_meter)")
     held = {}
     for voltage in (WINDOW[0], VI0, WINDOW[1]):
         nearest = int(np.argmin(np.abs(sweep - voltage)))
         if abs(sweep[nearest] - voltage) > LEAK_STEP / 4:
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
-        held[voltage] = float(leak["i(vint_meter)"][nearest])
+        held[voltage] = float(leakage[nearest])
 
     wave = spice.read_wrdata(work / "static.txt")
-    charges = cycle_charges(wave["time"], wave["i(vint_meter)"])
+    charges = cycle_charges(spice.column(wave, "time"), spice.column(wave, "i(vint_meter)"))
     offsets = np.array(OFFSETS)
     centre = measure.static_error(offsets, charges)
 
@@ -270,10 +292,29 @@ def static_error(work):
     return centre, worst, held
 
 
+def spur(wave, kvp, kvi):
+    """Reference spur in dBc from the vtp and vti ripple over the last periods of the spur run."""
+    t = spice.column(wave, "time")
+    # the tone is taken back from the last point, so an early end would move it into the settling
+    if t[-1] < SPUR_STOP - MAX_STEP:
+        raise measure.MeasurementError(f"the spur run ends at {t[-1] * 1e9:.2f} ns, not {SPUR_STOP * 1e9:.2f} ns")
+    ripple = [spice.column(wave, "v(vtp)"), spice.column(wave, "v(vti)")]
+    return measure.spur_dbc(t, ripple, 1 / REF_PERIOD, [kvp, kvi], periods=SPUR_PERIODS)
+
+
+def value_at(t, values, time):
+    check_time(t, values)
+    # np.interp would hold the last value of a run that ends early
+    if not t[0] <= time <= t[-1]:
+        raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                                       f"not {time * 1e9:.2f} ns")
+    return float(np.interp(time, t, values))
+
+
 def forced_levels(work):
     wave = spice.read_wrdata(work / "force.txt")
-    t, vtp = wave["time"], wave["v(vtp)"]
-    return float(np.interp(FORCE_TIME - 1e-9, t, vtp)), float(np.interp(2 * FORCE_TIME - 1e-9, t, vtp))
+    t, vtp = spice.column(wave, "time"), spice.column(wave, "v(vtp)")
+    return value_at(t, vtp, FORCE_TIME - 1e-9), value_at(t, vtp, 2 * FORCE_TIME - 1e-9)
 
 
 def main():
@@ -287,9 +328,7 @@ def main():
     offset, error, held = static_error(work)
 
     spice.run(spur_deck(env, loads, offset), "pump_spur", work)
-    wave = spice.read_wrdata(work / "spur.txt")
-    spur = measure.spur_dbc(wave["time"], [wave["v(vtp)"], wave["v(vti)"]], 1 / REF_PERIOD, [kvp, kvi],
-                            periods=SPUR_PERIODS)
+    spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
 
     spice.run(force_deck(env, loads), "pump_force", work)
     force_up, force_dn = forced_levels(work)
@@ -297,7 +336,7 @@ def main():
     print(f"static_error_ps = {error * 1e12:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.3f}")
     print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
+    print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
     print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
     print(f"vtp_load_pf = {loads['vtp'] * 1e12:.3f}")

@@ -179,34 +179,25 @@ def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False)
                        supply=supply_value, sources=sources, runs="\n".join(runs))
 
 
-def column(wave, key):
-    if key not in wave:
-        raise spice.SimulationError(f"simulation data lacks {key}")
-    values = np.asarray(wave[key], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{key} holds a value that is not finite")
-    return values
-
-
 def analyse(path, probes):
     wave = spice.read_wrdata(path)
-    time = column(wave, "time")
-    differential = column(wave, "v(outp)") - column(wave, "v(outn)")
+    time = spice.column(wave, "time")
+    differential = spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
     frequency = measure.frequency(time, differential, 0.0, SETTLED)
 
     settled = time >= SETTLED
-    outp = column(wave, "v(outp)")[settled]
+    outp = spice.column(wave, "v(outp)")[settled]
     stress = 0.0
     for _, a, b in probes:
-        va = column(wave, a) if a else 0.0
-        vb = column(wave, b) if b else 0.0
+        va = spice.column(wave, a) if a else 0.0
+        vb = spice.column(wave, b) if b else 0.0
         stress = max(stress, float(np.max(np.abs(va - vb))))
-    supply_current = -float(np.mean(column(wave, "i(vsupply)")[settled]))
+    supply_current = -float(np.mean(spice.column(wave, "i(vsupply)")[settled]))
     return {
         "frequency": frequency,
         "amplitude": float(outp.max() - outp.min()) / 2.0,
         "stress": stress,
-        "tail": float(np.mean(column(wave, "i(vct)")[settled])),
+        "tail": float(np.mean(spice.column(wave, "i(vct)")[settled])),
         "supply_current": supply_current,
         "wave": wave,
     }
@@ -270,16 +261,16 @@ def vtp_load(env):
     """
     result = simulate(env, [(4, VTI_MIDDLE, VP0)], "vtp_load", vtp_ramp=True)[0]
     wave = result["wave"]
-    time = column(wave, "time")
-    vtp = column(wave, "v(vtp)")
-    edges = measure.crossings(time, column(wave, "v(outp)") - column(wave, "v(outn)"), 0.0, "rise")
+    time = spice.column(wave, "time")
+    vtp = spice.column(wave, "v(vtp)")
+    edges = measure.crossings(time, spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)"), 0.0, "rise")
 
     # whole carrier periods only, so the ripple at twice the carrier drops out
     before = edges[(edges > SETTLED - 6e-9) & (edges < RAMP[0])]
     during = edges[(edges > RAMP[0] + 1e-9) & (edges < RAMP[1])]
     if before.size < 3 or during.size < 3:
         raise measure.MeasurementError("too few periods around the vtp ramp")
-    drawn = -column(wave, "i(vtp_src)")
+    drawn = -spice.column(wave, "i(vtp_src)")
 
     def charge(start, stop):
         keep = (time >= start) & (time <= stop)

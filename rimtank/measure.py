@@ -138,6 +138,8 @@ def spur_dbc(t, v, f_ref, kv_hz_per_v, periods=8):
         v, kv_hz_per_v = [v], [kv_hz_per_v]
     if len(v) != len(kv_hz_per_v):
         raise MeasurementError("one gain is needed for each control voltage")
+    if all(np.ptp(np.asarray(node, dtype=float)) == 0 for node in v):
+        raise MeasurementError("control voltages are flat")
     deviation = sum(gain * tone(t, node, f_ref, periods) for node, gain in zip(v, kv_hz_per_v))
     index = abs(deviation) / f_ref
     if index == 0:

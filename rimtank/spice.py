@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rimtank.measure import MeasurementError
+
 
 class SimulationError(RuntimeError):
     pass
@@ -93,6 +95,16 @@ def read_wrdata(path):
     if data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    """One vector of a wrdata table, every value finite."""
+    if name not in data:
+        raise SimulationError(f"simulation data lacks {name}")
+    values = np.asarray(data[name], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
 
 
 def measures(log):

@@ -15,7 +15,7 @@ Xdiv8 divclk fb vdd vss div8
 Cw_div2p div2p vss 10f
 Cw_div2n div2n vss 10f
 Cw_divclk divclk vss 10f
-Cw_fb fb vss 30f
+Cw_fb fb vss 10f
 
 * output driver
 Xc2c_out outp outn clk_out clk_outb vdd vss c2c
@@ -24,7 +24,7 @@ Cw_clk_outb clk_outb vss 5f
 * reference and phase detector
 Xrefbuf ref refo clk vdd vss refbuf
 Xpfd refo fb up upb dn dnb vdd vss pfd
-Cw_refo refo vss 30f
+Cw_refo refo vss 10f
 Cw_up up vss 10f
 Cw_upb upb vss 10f
 Cw_dn dn vss 10f

@@ -97,6 +97,151 @@ def test_edges_that_are_not_there_fail():
         pfd.nearest(np.array([]), 2e-9)
 
 
+# alignment, placement and widths
+
+CYCLES = len(pfd.SCHEDULE)
+
+
+def columns(waves, stop):
+    """wrdata columns of piecewise-linear waves given by their corners, on a fine grid."""
+    time = np.union1d(np.concatenate([times for times, _ in waves.values()]), np.linspace(0.0, stop, 20001))
+    time = time[(time >= 0.0) & (time <= stop)]
+    return {"time": time} | {name: np.interp(time, times, values) for name, (times, values) in waves.items()}
+
+
+def clock(rises):
+    return pulse_corners([(rise, rise + PERIOD / 2) for rise in rises])
+
+
+def alignment_columns(delay=REFBUF_DELAY, refo_cycles=CYCLES + 1, fb_cycles=CYCLES + 2):
+    stop = pfd.FIRST_EDGE + (CYCLES + 1) * PERIOD
+    ref_rises = pfd.FIRST_EDGE + PERIOD * np.arange(refo_cycles)
+    fb_rises = FB_FIRST + PERIOD * np.arange(fb_cycles)
+    return columns({"v(refo)": clock(ref_rises + delay), "v(fb)": clock(fb_rises)}, stop)
+
+
+def test_alignment_finds_the_delay_and_the_counted_fb_edges():
+    delay, fb_edges = pfd.alignment(alignment_columns(), VDD / 2, CYCLES)
+    assert delay == pytest.approx(REFBUF_DELAY, abs=1e-15)
+    # the first fb edge falls inside the first ref period and is skipped
+    assert fb_edges == pytest.approx(FB_FIRST + PERIOD * np.arange(1, CYCLES + 1), abs=1e-15)
+
+
+def test_alignment_with_too_few_fb_edges_fails():
+    with pytest.raises(MeasurementError, match=f"only {CYCLES - 1} fb edges"):
+        pfd.alignment(alignment_columns(fb_cycles=CYCLES), VDD / 2, CYCLES)
+
+
+def test_alignment_without_a_late_refo_edge_fails():
+    with pytest.raises(MeasurementError, match="no edge after"):
+        pfd.alignment(alignment_columns(refo_cycles=CYCLES), VDD / 2, CYCLES)
+
+
+@pytest.mark.parametrize("vector", ["time", "v(refo)", "v(fb)"])
+def test_alignment_missing_vector_fails(vector):
+    data = alignment_columns()
+    del data[vector]
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        pfd.alignment(data, VDD / 2, CYCLES)
+
+
+FB_EDGES = FB_FIRST + PERIOD * np.arange(1, CYCLES + 1)
+
+
+def test_ref_source_places_each_edge_by_its_lead():
+    source = pfd.ref_pwl(FB_EDGES, pfd.SCHEDULE, REFBUF_DELAY, VDD)
+    times, values = source_corners(source, VDD, 0.0)
+    rises = times[1:][(values[:-1] == 0) & (values[1:] > 0)] - pfd.EDGE
+    assert rises + REFBUF_DELAY == pytest.approx(FB_EDGES - np.array(pfd.SCHEDULE), abs=1e-13)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_ref_source_before_time_zero_fails():
+    with pytest.raises(MeasurementError, match="too early"):
+        pfd.ref_pwl(FB_EDGES - FB_EDGES[0] + 100e-12, pfd.SCHEDULE, REFBUF_DELAY, VDD)
+
+
+def test_ref_source_for_another_count_of_cycles_fails():
+    with pytest.raises(MeasurementError, match="cycles"):
+        pfd.ref_pwl(FB_EDGES[:-1], pfd.SCHEDULE, REFBUF_DELAY, VDD)
+
+
+def offset_columns(shift=0.0, skip_up=None):
+    """refo at its placed edge moved by shift, and up and dn that clear RESET after the later edge."""
+    refo_rises = FB_EDGES - np.array(pfd.SCHEDULE) + shift
+    up, dn = [], []
+    for cycle, (refo, fb) in enumerate(zip(refo_rises, FB_EDGES)):
+        clear = max(refo, fb) + CLOCK_TO_Q + RESET
+        if cycle != skip_up:
+            up.append((refo + CLOCK_TO_Q, clear + UP_LATE))
+        dn.append((fb + CLOCK_TO_Q, clear))
+    stop = FB_EDGES[-1] + PERIOD / 2
+    return columns({"v(refo)": clock(refo_rises), "v(up)": pulse_corners(up), "v(dn)": pulse_corners(dn)}, stop)
+
+
+def measure_widths(data, fb_edges=FB_EDGES):
+    return pfd.widths(spice.column(data, "time"), data, fb_edges, pfd.SCHEDULE, VDD / 2)
+
+
+def test_widths_by_lead():
+    results = measure_widths(offset_columns())
+    for lead in pfd.LEADS:
+        assert results[lead]["up"] == pytest.approx([max(lead, 0.0) + RESET + UP_LATE] * pfd.BLOCK_CYCLES, abs=1e-15)
+        assert results[lead]["dn"] == pytest.approx([max(-lead, 0.0) + RESET] * pfd.BLOCK_CYCLES, abs=1e-15)
+        assert results[lead]["both"] == pytest.approx([RESET] * pfd.BLOCK_CYCLES, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_widths_with_refo_off_its_place_fail(shift):
+    with pytest.raises(MeasurementError, match="ref leads fb"):
+        measure_widths(offset_columns(shift))
+
+
+def test_widths_keep_a_small_placement_error():
+    results = measure_widths(offset_columns(1e-12))
+    assert results[50e-12]["up"] == pytest.approx([49e-12 + RESET + UP_LATE] * pfd.BLOCK_CYCLES, abs=1e-15)
+
+
+def test_widths_with_a_missing_up_pulse_fail():
+    with pytest.raises(MeasurementError, match="0 pulses"):
+        measure_widths(offset_columns(skip_up=CYCLES - 1))
+
+
+def test_widths_of_another_count_of_cycles_fail():
+    with pytest.raises(MeasurementError, match="cycles"):
+        measure_widths(offset_columns(), FB_EDGES[:-1])
+
+
+@pytest.mark.parametrize("vector", ["v(refo)", "v(up)", "v(dn)"])
+def test_widths_missing_vector_fails(vector):
+    data = offset_columns()
+    del data[vector]
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        measure_widths(data)
+
+
+def results_of(both=(RESET,) * 4, up=(50e-12 + RESET + UP_LATE,) * 4, dn=(50e-12 + RESET,) * 4):
+    return {0.0: {"up": [RESET + UP_LATE] * 4, "dn": [RESET] * 4, "both": list(both)},
+            50e-12: {"up": list(up), "dn": [RESET] * 4, "both": [RESET] * 4},
+            -50e-12: {"up": [RESET + UP_LATE] * 4, "dn": list(dn), "both": [RESET] * 4}}
+
+
+def test_figures_from_widths():
+    assert pfd.figures(results_of(both=(110e-12, 130e-12))) == pytest.approx(
+        {"reset_ps": 120.0, "up_ps_at_50": 178.0, "dn_ps_at_50": 170.0}, abs=1e-9)
+
+
+@pytest.mark.parametrize("both", [(RESET, 0.0), (RESET, -20e-12)], ids=["touching", "apart"])
+def test_figures_without_overlap_fail(both):
+    with pytest.raises(MeasurementError, match="not high together"):
+        pfd.figures(results_of(both=both))
+
+
+def test_figures_without_a_counted_cycle_fail():
+    with pytest.raises(MeasurementError, match="no counted cycle at 50 ps"):
+        pfd.figures(results_of(up=()))
+
+
 # printed figures from a behavioural pfd
 
 def source_corners(source, vdd, stop):
@@ -115,7 +260,7 @@ def source_corners(source, vdd, stop):
     return np.array(times), np.array(values)
 
 
-def tristate(ref_edges, fb_edges, resets):
+def tristate(ref_edges, fb_edges, reset):
     """up and dn of a tri-state pfd: each edge sets its side, and both clear a reset delay after the later one."""
     events = sorted([(time, "up") for time in ref_edges] + [(time, "dn") for time in fb_edges])
     high = {}
@@ -124,7 +269,7 @@ def tristate(ref_edges, fb_edges, resets):
         high.setdefault(side, time + CLOCK_TO_Q)
         if len(high) == 2:
             # the reset delay alternates about its mean, and up clears a little after dn
-            clear = max(high.values()) + resets + (6e-12 if len(up) % 2 else -6e-12)
+            clear = max(high.values()) + reset + (6e-12 if len(up) % 2 else -6e-12)
             up.append((high["up"], clear + UP_LATE))
             dn.append((high["dn"], clear))
             high = {}
@@ -134,8 +279,7 @@ def tristate(ref_edges, fb_edges, resets):
 class PfdRuns:
     """Stands in for spice.run: refbuf as a plain delay, fb from a fixed clock, and a tri-state pfd."""
 
-    def __init__(self, workdir, delays=None, reset=RESET, apart=(), drop=None, fb=True):
-        self.workdir = workdir
+    def __init__(self, delays=None, reset=RESET, apart=(), drop=None, fb=True):
         self.delays = {"pfd_align": REFBUF_DELAY, "pfd_offsets": REFBUF_DELAY} | (delays or {})
         self.reset = reset
         self.apart = apart
@@ -182,9 +326,12 @@ class PfdRuns:
         return ""
 
 
+def bench_env(tmp_path):
+    return {"dir": str(tmp_path), "vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
+
+
 def run_main(tmp_path, monkeypatch, capsys, runs):
-    env = {"dir": str(tmp_path), "vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
-    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run", runs)
     pfd.main()
     return {name: float(value) for name, value in
@@ -192,7 +339,7 @@ def run_main(tmp_path, monkeypatch, capsys, runs):
 
 
 def test_main_prints_reset_and_widths(tmp_path, monkeypatch, capsys):
-    runs = PfdRuns(tmp_path)
+    runs = PfdRuns()
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
     # ref leading by 50 ps widens up by 50 ps, and fb leading widens dn
     assert printed == pytest.approx({
@@ -205,20 +352,20 @@ def test_main_prints_reset_and_widths(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("reset", [100e-12, 150e-12])
 def test_reset_follows_the_pfd(tmp_path, monkeypatch, capsys, reset):
-    printed = run_main(tmp_path, monkeypatch, capsys, PfdRuns(tmp_path, reset=reset))
+    printed = run_main(tmp_path, monkeypatch, capsys, PfdRuns(reset=reset))
     assert printed["reset_ps"] == pytest.approx(reset * 1e12, abs=0.051)
     assert printed["dn_ps_at_50"] == pytest.approx((50e-12 + reset) * 1e12, abs=0.051)
 
 
 @pytest.mark.parametrize("change", [5e-12, -5e-12])
 def test_ref_edge_off_its_place_fails(tmp_path, monkeypatch, capsys, change):
-    runs = PfdRuns(tmp_path, delays={"pfd_offsets": REFBUF_DELAY + change})
-    with pytest.raises(MeasurementError):
+    runs = PfdRuns(delays={"pfd_offsets": REFBUF_DELAY + change})
+    with pytest.raises(MeasurementError, match="ref leads fb"):
         run_main(tmp_path, monkeypatch, capsys, runs)
 
 
 def test_small_placement_error_is_kept(tmp_path, monkeypatch, capsys):
-    runs = PfdRuns(tmp_path, delays={"pfd_offsets": REFBUF_DELAY + 1e-12})
+    runs = PfdRuns(delays={"pfd_offsets": REFBUF_DELAY + 1e-12})
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
     # refo 1 ps late takes 1 ps off the lead of ref, so up is 1 ps shorter and dn 1 ps longer
     assert printed["up_ps_at_50"] == pytest.approx((49e-12 + RESET + UP_LATE) * 1e12, abs=0.051)
@@ -230,36 +377,34 @@ def test_small_placement_error_is_kept(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("cycle", [1 + pfd.SETTLE_CYCLES, pfd.SETTLE_CYCLES + pfd.BLOCK_CYCLES],
                          ids=["first", "last"])
 def test_one_cycle_without_overlap_at_zero_offset_fails(tmp_path, monkeypatch, capsys, cycle):
-    with pytest.raises(MeasurementError):
-        run_main(tmp_path, monkeypatch, capsys, PfdRuns(tmp_path, apart=[cycle]))
+    with pytest.raises(MeasurementError, match="not high together"):
+        run_main(tmp_path, monkeypatch, capsys, PfdRuns(apart=[cycle]))
 
 
 def test_missing_fb_fails(tmp_path, monkeypatch, capsys):
-    with pytest.raises(MeasurementError):
-        run_main(tmp_path, monkeypatch, capsys, PfdRuns(tmp_path, fb=False))
+    with pytest.raises(MeasurementError, match="fb edges"):
+        run_main(tmp_path, monkeypatch, capsys, PfdRuns(fb=False))
 
 
-def test_garbled_data_file_fails(tmp_path, monkeypatch, capsys):
+def test_garbled_data_file_fails(tmp_path, monkeypatch):
     def run(deck_text, name, workdir):
         (tmp_path / f"{name}.dat").write_text(" time v(ref) v(refo)\n 0 0 0\n 1e-9 1.8\n")
         return ""
 
-    monkeypatch.setattr(spice, "signoff_env", lambda: {"dir": str(tmp_path), "vdd": VDD, "header": "h", "netlist": "n"})
+    monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         pfd.main()
 
 
 def test_missing_data_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "signoff_env", lambda: {"dir": str(tmp_path), "vdd": VDD, "header": "h", "netlist": "n"})
+    monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
     with pytest.raises(spice.SimulationError):
         pfd.main()
 
 
-@pytest.mark.xfail(raises=KeyError, strict=True,
-                   reason="main indexes the wrdata columns directly, so a missing vector raises KeyError")
 @pytest.mark.parametrize("vector", ["v(refo)", "v(fb)", "v(up)", "v(dn)"])
 def test_missing_vector_fails(tmp_path, monkeypatch, capsys, vector):
     with pytest.raises((spice.SimulationError, MeasurementError)):
-        run_main(tmp_path, monkeypatch, capsys, PfdRuns(tmp_path, drop=vector))
+        run_main(tmp_path, monkeypatch, capsys, PfdRuns(drop=vector))

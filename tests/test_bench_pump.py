@@ -71,27 +71,27 @@ def test_gains_and_loads(tmp_path, kvp, kvi):
     measured_kvp, measured_kvi, loads = pump.vco_results(tmp_path)
     assert measured_kvp == pytest.approx(kvp, rel=1e-3)
     assert measured_kvi == pytest.approx(kvi, rel=1e-3)
-    assert loads["vtp"] == pytest.approx(LOADS["vtp"], rel=1e-3)
-    assert loads["vti"] == pytest.approx(LOADS["vti"], rel=1e-3)
+    assert loads["vtp"] == pytest.approx(LOADS["vtp"], rel=1e-3, abs=0)
+    assert loads["vti"] == pytest.approx(LOADS["vti"], rel=1e-3, abs=0)
 
 
 def test_loads_follow_each_port(tmp_path):
     write_all(tmp_path, vco_waves(loads={"vtp": 0.25e-12, "vti": 1.5e-12}))
     _, _, loads = pump.vco_results(tmp_path)
-    assert loads["vtp"] == pytest.approx(0.25e-12, rel=1e-3)
-    assert loads["vti"] == pytest.approx(1.5e-12, rel=1e-3)
+    assert loads["vtp"] == pytest.approx(0.25e-12, rel=1e-3, abs=0)
+    assert loads["vti"] == pytest.approx(1.5e-12, rel=1e-3, abs=0)
 
 
 def test_load_that_delivers_charge_fails(tmp_path):
     write_all(tmp_path, vco_waves(sign=-1.0))
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="not a capacitance"):
         pump.vco_results(tmp_path)
 
 
 @pytest.mark.parametrize("quiet_after", [0.0, 16e-9], ids=["no_oscillation", "stops_before_vti_ramp"])
 def test_loads_without_oscillation_fail(tmp_path, quiet_after):
     write_all(tmp_path, vco_waves(quiet_after=quiet_after))
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no oscillation"):
         pump.vco_results(tmp_path)
 
 
@@ -115,12 +115,24 @@ def test_garbled_or_missing_vco_file_fails(tmp_path):
         pump.vco_results(tmp_path)
 
 
-@pytest.mark.parametrize("vector", ["v(outp)", "v(outn)"])
-def test_vector_that_is_not_finite_fails(tmp_path, vector):
+@pytest.mark.parametrize("file, vector", [("vco1.txt", "v(outp)"), ("ramp.txt", "v(outn)"), ("ramp.txt", "i(vvtp)")])
+def test_vector_that_is_not_finite_fails(tmp_path, file, vector):
     waves = vco_waves()
-    waves["ramp.txt"][vector][3000] = np.nan
+    # at 15 ns, inside the settled run and the vtp charge window
+    waves[file][vector][3000] = np.nan
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
+        pump.vco_results(tmp_path)
+
+
+@pytest.mark.parametrize("quiet", [(0.0, 12.5e-9), (20e-9, pump.VCO_RUN)],
+                         ids=["starts_in_vtp_ramp", "stops_in_vti_ramp"])
+def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
+    waves = vco_waves()
+    time = waves["ramp.txt"]["time"]
+    waves["ramp.txt"] |= tank(time, OSCILLATOR, np.where((time >= quiet[0]) & (time < quiet[1]), 0.0, 0.45))
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError, match="does not span"):
         pump.vco_results(tmp_path)
 
 
@@ -184,13 +196,28 @@ def test_charge_window_is_whole_and_centred():
         current += sign * 10e-6 * (before + 2.0 * after)
     charges = pump.cycle_charges(time, current)
     whole = 10e-6 * 100e-12 * 3.0
-    assert charges == pytest.approx([whole, -whole, 2.0 * whole], rel=0.05)
+    assert charges == pytest.approx([whole, -whole, 2.0 * whole], rel=0.05, abs=0)
 
 
 def test_charge_window_with_too_few_points_fails():
     wave = static_columns(step=200e-12)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="too few points"):
         pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
+
+
+def test_charge_window_before_the_run_starts_fails():
+    wave = static_columns()
+    late = wave["time"] >= pump.CLOCK_START + 2 * PERIOD - 100e-12
+    with pytest.raises(MeasurementError, match="charge window"):
+        pump.cycle_charges(wave["time"][late], wave["i(vint_meter)"][late])
+
+
+def test_charge_of_a_run_whose_time_runs_backwards_fails():
+    wave = static_columns()
+    time = wave["time"].copy()
+    time[2000], time[2001] = time[2001], time[2000]
+    with pytest.raises(MeasurementError, match="backwards"):
+        pump.cycle_charges(time, wave["i(vint_meter)"])
 
 
 def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
@@ -217,26 +244,28 @@ def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
         ({0.35: -0.075e-6, 0.85: 0.05e-6, 1.35: 0.30e-6}, 3e-12, 8e-12),
         ({0.35: 0.55e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, 3e-12, 17e-12),
         ({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, -3e-12, 3e-12),
+        # both ends pull the zero 2 ps and 4 ps towards no offset, so the centre is the worst
+        ({0.35: 0.10e-6, 0.85: 0.05e-6, 1.35: 0.15e-6}, 3e-12, 3e-12),
     ],
-    ids=["low_end", "high_end", "far_side", "no_leak"],
+    ids=["low_end", "high_end", "far_side", "no_leak", "ends_inward"],
 )
 def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
     write_all(tmp_path, {"leak.txt": leak_columns(held), "static.txt": static_columns(centre)})
     offset, error, measured = pump.static_error(tmp_path)
     assert offset == pytest.approx(centre, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
-    assert measured == pytest.approx(held)
+    assert measured == pytest.approx(held, abs=1e-15)
 
 
 def test_leakage_sweep_short_of_the_window_fails(tmp_path):
     write_all(tmp_path, {"leak.txt": leak_columns(top=1.2), "static.txt": static_columns()})
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no point at 1.35"):
         pump.static_error(tmp_path)
 
 
 def test_charge_of_one_sign_fails(tmp_path):
     write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(centre=30e-12)})
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="one sign"):
         pump.static_error(tmp_path)
 
 
@@ -260,8 +289,6 @@ def test_missing_static_file_fails(tmp_path, missing):
         pump.static_error(tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="cycle_charges counts the points of a window but not its span, "
-                                       "so a run that ends inside the last window is integrated in part")
 def test_static_run_that_ends_inside_the_last_window_fails(tmp_path):
     last_edge = pump.CLOCK_START + (len(pump.OFFSETS) * pump.CYCLES_PER_OFFSET - 1) * PERIOD
     write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(stop=last_edge + 50e-12)})
@@ -290,7 +317,6 @@ def test_missing_force_file_fails(tmp_path):
         pump.forced_levels(tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="forced_levels reads vtp with np.interp, which passes a nan through")
 def test_force_run_that_is_not_finite_fails(tmp_path):
     wave = force_columns()
     wave["v(vtp)"][-100:] = np.nan
@@ -299,11 +325,17 @@ def test_force_run_that_is_not_finite_fails(tmp_path):
         pump.forced_levels(tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="forced_levels reads vtp with np.interp, which holds the last value "
-                                       "of a run that ends early")
 def test_force_run_that_ends_early_fails(tmp_path):
     write_all(tmp_path, {"force.txt": force_columns(stop=1.5 * pump.FORCE_TIME)})
     with pytest.raises(MeasurementError):
+        pump.forced_levels(tmp_path)
+
+
+def test_force_run_that_starts_late_fails(tmp_path):
+    wave = force_columns()
+    late = wave["time"] >= 2 * pump.FORCE_TIME - 0.5e-9
+    write_all(tmp_path, {"force.txt": {name: values[late] for name, values in wave.items()}})
+    with pytest.raises(MeasurementError, match="the run covers"):
         pump.forced_levels(tmp_path)
 
 
@@ -316,6 +348,40 @@ def spur_columns(ripple=RIPPLE):
     time = np.arange(0.0, pump.CLOCK_START + pump.SPUR_CYCLES * PERIOD + 10e-12, 20e-12)
     tone = np.cos(2 * np.pi * time / PERIOD)
     return {"time": time} | {vector: 0.85 + size * tone for vector, size in ripple.items()}
+
+
+def expected_spur(ripple=RIPPLE):
+    # narrowband FM: each port's ripple times its gain, in phase, over the reference frequency
+    return 20 * np.log10((KVP * ripple["v(vtp)"] + KVI * ripple["v(vti)"]) * PERIOD / 2)
+
+
+@pytest.mark.parametrize("ripple", [RIPPLE, {"v(vtp)": 0.1e-3, "v(vti)": 2e-3}])
+def test_spur_of_a_known_ripple(ripple):
+    assert pump.spur(spur_columns(ripple), KVP, KVI) == pytest.approx(expected_spur(ripple), abs=1e-3)
+
+
+def test_spur_follows_the_gains():
+    # twice both gains is twice the deviation, so 6 dB more
+    assert pump.spur(spur_columns(), 2 * KVP, 2 * KVI) == pytest.approx(expected_spur() + 20 * np.log10(2), abs=1e-3)
+
+
+def test_spur_run_that_ends_early_fails():
+    wave = spur_columns()
+    early = wave["time"] <= pump.SPUR_STOP - PERIOD
+    with pytest.raises(MeasurementError, match="ends at"):
+        pump.spur({name: values[early] for name, values in wave.items()}, KVP, KVI)
+
+
+@pytest.mark.parametrize("vector", ["time", "v(vtp)", "v(vti)"])
+def test_spur_of_a_garbled_run_fails(vector):
+    missing = spur_columns()
+    del missing[vector]
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        pump.spur(missing, KVP, KVI)
+    not_finite = spur_columns()
+    not_finite[vector][-5] = np.inf
+    with pytest.raises(MeasurementError, match="not finite"):
+        pump.spur(not_finite, KVP, KVI)
 
 
 class PumpRuns:
@@ -360,13 +426,11 @@ def run_main(tmp_path, monkeypatch, capsys, runs):
 def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, worst):
     runs = PumpRuns(bench_waves(held))
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
-    # narrowband FM: each port's ripple times its gain, in phase, over the reference frequency
-    spur = 20 * np.log10((KVP * RIPPLE["v(vtp)"] + KVI * RIPPLE["v(vti)"]) * PERIOD / 2)
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
         "held_current_pa": 0.30e6,
-        "spur_dbc": spur,
+        "spur_dbc": expected_spur(),
         "kvp_mhz_per_v": 245.0,
         "kvi_mhz_per_v": 65.0,
         "vtp_load_pf": 0.9,
@@ -380,7 +444,7 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
     for name in ("pump_static", "pump_spur", "pump_force"):
         for node, load in LOADS.items():
             value = float(re.search(rf"^Cvco_{node} {node} 0 (\S+)$", runs.decks[name], re.M).group(1))
-            assert value == pytest.approx(load, rel=1e-2)
+            assert value == pytest.approx(load, rel=1e-2, abs=0)
     fb = re.search(r"^Vfb fb_source 0 pwl\(\S+ \S+ (\S+)", runs.decks["pump_spur"], re.M).group(1)
     assert float(fb) == pytest.approx(pump.CLOCK_START + 3e-12, abs=1e-16)
 
@@ -392,8 +456,6 @@ def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
         run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves))
 
 
-@pytest.mark.xfail(raises=KeyError, strict=True,
-                   reason="the bench indexes the wrdata columns directly, so a missing vector raises KeyError")
 @pytest.mark.parametrize(
     "file, vector",
     [("vco1.txt", "v(outn)"), ("ramp.txt", "i(vvti)"), ("leak.txt", "v-sweep"), ("static.txt", "i(vint_meter)"),

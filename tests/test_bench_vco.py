@@ -252,13 +252,13 @@ class Simulation:
 def test_vtp_load_from_the_ramp_charge(monkeypatch, capacitance):
     simulation = Simulation(vtp_ramp_wave(capacitance))
     monkeypatch.setattr(vco, "simulate", simulation)
-    assert vco.vtp_load({}) == pytest.approx(capacitance, rel=1e-2)
+    assert vco.vtp_load({}) == pytest.approx(capacitance, rel=1e-2, abs=0)
     assert simulation.options == {"vtp_ramp": True}
 
 
 def test_vtp_load_ignores_a_steady_leak(monkeypatch):
     monkeypatch.setattr(vco, "simulate", Simulation(vtp_ramp_wave(0.9e-12, leak=-40e-6)))
-    assert vco.vtp_load({}) == pytest.approx(0.9e-12, rel=1e-2)
+    assert vco.vtp_load({}) == pytest.approx(0.9e-12, rel=1e-2, abs=0)
 
 
 def test_vtp_load_without_oscillation_fails(monkeypatch):

@@ -16,13 +16,13 @@ def test_crossings_of_a_sine_at_known_times():
     v = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
     rises = measure.crossings(t, v, 0.9, "rise")
     falls = measure.crossings(t, v, 0.9, "fall")
-    assert rises == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-13)
+    assert rises == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-14)
     assert falls == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], abs=1e-13)
 
 
 def test_nearest_feedback_edge_may_come_first():
     ref = np.arange(20) * 6.4e-9 + 1e-9
-    assert measure.phase_errors(ref[1:], ref + 4.0e-9) == pytest.approx(np.full(19, -2.4e-9))
+    assert measure.phase_errors(ref[1:], ref + 4.0e-9) == pytest.approx(np.full(19, -2.4e-9), abs=1e-16)
 
 
 def test_frequency_of_a_sine():
@@ -40,8 +40,8 @@ def test_duty_cycle_tells_high_from_low():
 def test_phase_error_sign_and_size():
     ref = np.arange(20) * 6.4e-9 + 1e-9
     lagging = ref + 30e-12
-    assert measure.phase_errors(ref, lagging) == pytest.approx(np.full(20, 30e-12))
-    assert measure.phase_errors(lagging, ref) == pytest.approx(np.full(20, -30e-12))
+    assert measure.phase_errors(ref, lagging) == pytest.approx(np.full(20, 30e-12), abs=1e-16)
+    assert measure.phase_errors(lagging, ref) == pytest.approx(np.full(20, -30e-12), abs=1e-16)
 
 
 def test_residual_is_absolute_and_takes_the_last_cycles():
@@ -50,15 +50,15 @@ def test_residual_is_absolute_and_takes_the_last_cycles():
     errors[:30] = 300e-12
     errors[-4] = -12e-12
     errors[-7] = 5e-12
-    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12)
+    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12, abs=1e-16)
     errors[-4] = 5e-12
     errors[-7] = -12e-12
-    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12)
+    assert measure.residual(ref, ref + errors, 10) == pytest.approx(12e-12, abs=1e-16)
 
 
 def test_residual_keeps_a_constant_offset():
     ref = np.arange(40) * 6.4e-9 + 1e-9
-    assert measure.residual(ref, ref + 200e-12, 10) == pytest.approx(200e-12)
+    assert measure.residual(ref, ref + 200e-12, 10) == pytest.approx(200e-12, abs=1e-16)
 
 
 def test_residual_fails_when_unlocked_or_short():
@@ -133,6 +133,7 @@ def test_static_error_interpolates_the_zero():
         lambda: measure.static_error([0, -20], [1.0, -1.0]),
         lambda: measure.spur_dbc(np.linspace(0, 1e-9, 10), np.zeros(10), 156.25e6, 1e8),
         lambda: measure.duty_cycle([0, 1, 2], [0, 0, 0], 0.5),
+        lambda: measure.spur_dbc(np.linspace(0, 1e-7, 1000), np.full(1000, 0.85), 156.25e6, 1e8),
     ],
 )
 def test_garbled_input_fails(call):

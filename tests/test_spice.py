@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from rimtank import spice
+from rimtank.measure import MeasurementError
 from rimtank.spice import SimulationError
 
 
@@ -26,6 +28,25 @@ def test_wrdata_garbled_fails(tmp_path, text):
 def test_wrdata_missing_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_column_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1e-9 1.5\n")
+    values = spice.column(spice.read_wrdata(path), "v(a)")
+    assert values.dtype == float
+    assert values.tolist() == [1.0, 1.5]
+
+
+def test_column_that_is_missing_fails():
+    with pytest.raises(SimulationError, match="lacks v\\(b\\)"):
+        spice.column({"time": np.zeros(3), "v(a)": np.zeros(3)}, "v(b)")
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+def test_column_that_is_not_finite_fails(value):
+    with pytest.raises(MeasurementError, match="not finite"):
+        spice.column({"v(a)": np.array([0.0, value, 1.0])}, "v(a)")
 
 
 def test_measures_read_meas_lines():
