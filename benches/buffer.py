@@ -3,12 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import stimulus
 from rimtank import measure, spice
 
 FREQUENCY = 2.5e9
-TANK_PEAK = 0.45
-SOURCE_OHMS = 50
-TANK_LOAD = 50e-15
 STEPS_PER_CYCLE = 200
 CYCLES = 30
 MEASURED_CYCLES = 10
@@ -22,14 +20,7 @@ def deck(env, data_file):
 .include {env['header']}
 .include {env['netlist']}
 
-* tank stand-in
-Vtankp tankp_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {FREQUENCY:.6e} 0 0 0)
-Vtankn tankn_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {FREQUENCY:.6e} 0 0 180)
-Rtankp tankp_src tankp {SOURCE_OHMS}
-Rtankn tankn_src tankn {SOURCE_OHMS}
-Ctankp tankp 0 {TANK_LOAD:.3e}
-Ctankn tankn 0 {TANK_LOAD:.3e}
-
+{stimulus.tank(vdd, FREQUENCY)}
 * supplies
 Vdd vdd 0 {vdd}
 Vdd_c2c vdd_c2c 0 {vdd}

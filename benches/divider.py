@@ -3,12 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import stimulus
 from rimtank import measure, spice
 
 RATIO = 16
-TANK_PEAK = 0.45
-SOURCE_OHMS = 50
-TANK_LOAD = 50e-15
 IDIV = 100e-6
 STEPS_PER_CYCLE = 50
 
@@ -38,14 +36,7 @@ def chain_deck(env, freq_hz, data_file):
     stop += 0.5 * RATIO / freq_hz
     return f"""* divide-by-16 chain at {freq_hz / 1e9:.4g} GHz
 {includes(env)}
-* tank stand-in
-Vtankp tankp_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {freq_hz:.6e} 0 0 0)
-Vtankn tankn_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {freq_hz:.6e} 0 0 180)
-Rtankp tankp_src tankp {SOURCE_OHMS}
-Rtankn tankn_src tankn {SOURCE_OHMS}
-Ctankp tankp 0 {TANK_LOAD:.3e}
-Ctankn tankn 0 {TANK_LOAD:.3e}
-
+{stimulus.tank(vdd, freq_hz)}
 * supplies, one meter a block
 Vdd vdd 0 {vdd}
 Vdd_div2 vdd_div2 0 {vdd}

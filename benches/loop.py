@@ -131,6 +131,22 @@ def edges(data, vdd):
     return ref, fb
 
 
+def reference_delay(fb):
+    """Delay of the reference source that puts fb PHASE_STEP behind the first reference edge after the enable.
+
+    fb edges of the open-loop prerun are carried forward at their own period, so the
+    oscillator's offset from 2.5 GHz does not add to the step.
+    """
+    if fb.size < 2:
+        raise measure.MeasurementError("the divider gave fewer than two edges before the enable")
+    period = fb[-1] - fb[-2]
+    if abs(period - REF_PERIOD) > 0.1 * REF_PERIOD:
+        raise measure.MeasurementError(f"the divider's period is {period * 1e9:.3f} ns before the enable")
+    cycles = np.floor((ENABLE_TIME + PHASE_STEP - fb[-1]) / period) + 1
+    first_ref = fb[-1] + cycles * period - PHASE_STEP
+    return first_ref % REF_PERIOD
+
+
 def behavioural_preset(band=4):
     """Band and vti for 2.5 GHz on the behavioural oscillator's own equation."""
     vco = BEHAVIOURAL_VCO
@@ -156,22 +172,14 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
 
     # open-loop run up to the enable to place the reference edge
     spice.run(loop_deck(includes, preset, 1e-9, ENABLE_TIME, "prerun.dat"), "prerun", workdir)
-    ref, fb = edges(spice.read_wrdata(workdir / "prerun.dat"), vdd)
-    if fb.size < 2:
-        raise measure.MeasurementError("the divider gave fewer than two edges before the enable")
-    last_fb = fb[-1]
-    leading = ref[ref <= last_fb + REF_PERIOD / 2]
-    if leading.size == 0:
-        raise measure.MeasurementError("no reference edge before the last divider edge of the prerun")
-    last_ref = leading[-1]
-    shift = (last_fb - last_ref - PHASE_STEP) % REF_PERIOD
-    ref_delay = 1e-9 + shift
+    _, fb = edges(spice.read_wrdata(workdir / "prerun.dat"), vdd)
+    ref_delay = reference_delay(fb)
 
     spice.run(loop_deck(includes, preset, ref_delay, ENABLE_TIME + lock_run, "loop.dat"), "loop", workdir)
     data = spice.read_wrdata(workdir / "loop.dat")
     ref, fb = edges(data, vdd)
     ref = ref[ref > ENABLE_TIME]
-    errors = measure.phase_errors(ref[1:], fb)
+    errors = measure.phase_errors(ref, fb)
     residual = measure.residual(ref, fb, 10)
 
     outside = np.nonzero(np.abs(errors) >= RESIDUAL_LIMIT)[0]
@@ -191,9 +199,9 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
     }
     # a loop whose last error is still outside the limit has not settled
     if outside.size == 0 or outside[-1] + 1 < errors.size:
-        settled = ref[1:][outside[-1] + 1] if outside.size else ref[1]
+        settled = ref[outside[-1] + 1] if outside.size else ref[0]
         figures["settle_us"] = (settled - ENABLE_TIME) * 1e6
-    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref[1:], errors]), header="time error")
+    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref, errors]), header="time error")
     return figures
 
 

@@ -1,5 +1,7 @@
 * rimtank core: the leaf cells wired by hand, with the coil outside them
 * wire loads are estimates for a floorplan of about 400 um by 300 um
+* refbuf, pfd and the output of div8 sit together, so refo and fb carry 10 fF each;
+* the run of fb to the logic is part of the load that the benches place on fb
 .subckt pll_core ref clk_out clk fb b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd vdd vss
 
 * tank

@@ -187,9 +187,9 @@ class LoopRuns:
             columns = loop_columns(ref, ref + 1.7e-9, loop.ENABLE_TIME)
         else:
             t_stop = loop.ENABLE_TIME + LOCK_RUN
-            ref = 2.2e-9 + PERIOD * np.arange(69)
-            # errors are taken from the second reference edge after the enable
-            errors = np.concatenate([np.full(7, 500e-12), self.errors])
+            ref = 2.2e-9 + PERIOD * np.arange(68)
+            # errors are taken from the first reference edge after the enable
+            errors = np.concatenate([np.full(6, 500e-12), self.errors])
             columns = loop_columns(ref, ref + errors, t_stop)
         write_wrdata(self.workdir / f"{name}.dat", columns)
         return ""
@@ -212,8 +212,8 @@ def test_loop_figures(tmp_path, monkeypatch):
     assert "(time - 2.200000e-09)" in runs.decks["loop"]
     assert figures["first_error_ps"] == pytest.approx(480.0, abs=1e-3)
     assert figures["residual_ps"] == pytest.approx(12.0, abs=1e-3)
-    # the first error under 20 ps is the 31st, at the 32nd reference edge after the enable
-    assert figures["settle_us"] == pytest.approx((2.2e-9 + 37 * PERIOD - loop.ENABLE_TIME) * 1e6, abs=1e-6)
+    # the first error under 20 ps is the 31st, at the 31st reference edge after the enable
+    assert figures["settle_us"] == pytest.approx((2.2e-9 + 36 * PERIOD - loop.ENABLE_TIME) * 1e6, abs=1e-6)
     assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-3)
     assert figures["vti_end_v"] == pytest.approx(0.8628)
     assert figures["vtp_end_v"] == pytest.approx(0.8419)
@@ -240,3 +240,25 @@ def test_loop_that_leaves_the_limit_at_the_end_has_no_settling_time(tmp_path, mo
     figures = loop.run_loop(env, set(loop.CELLS), tmp_path, LOCK_RUN)
     assert "settle_us" not in figures
     assert figures["residual_ps"] == pytest.approx(25.0, abs=1e-3)
+
+
+# reference placement from the prerun
+
+def test_reference_delay_carries_the_divider_period_forward():
+    fb = np.array([28.7e-9, 35.0e-9])
+    # next fb at 41.3 ns, so the first reference edge after the enable sits at 40.8 ns
+    assert loop.reference_delay(fb) == pytest.approx(40.8e-9 % PERIOD, abs=1e-15)
+    fb_slow = np.array([28.5e-9, 35.0e-9])
+    assert loop.reference_delay(fb_slow) == pytest.approx(41.0e-9 % PERIOD, abs=1e-15)
+
+
+def test_reference_delay_skips_an_edge_before_the_enable():
+    fb = np.array([27.6e-9, 34.0e-9])
+    # 39.9 ns would come before the enable at 40 ns, so the next cycle is taken
+    assert loop.reference_delay(fb) == pytest.approx(46.3e-9 % PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("fb", [np.array([35e-9]), np.array([30e-9, 35e-9]), np.array([27e-9, 35e-9])])
+def test_reference_delay_fails_without_a_divider_period(fb):
+    with pytest.raises(MeasurementError):
+        loop.reference_delay(fb)
