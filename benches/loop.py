@@ -12,6 +12,7 @@ CELLS = ("vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lp
 REF_PERIOD = 6.4e-9
 PHASE_STEP = 500e-12
 ENABLE_TIME = 40e-9
+PRERUN_DELAY = 1e-9
 LOCK_RUN = 3e-6
 MAX_STEP = 8e-12
 PTRIM = 16
@@ -131,8 +132,20 @@ def edges(data, vdd):
     return ref, fb
 
 
-def reference_delay(fb):
-    """Delay of the reference source that puts fb PHASE_STEP behind the first reference edge after the enable.
+def buffer_delay(refo, source_delay):
+    """Delay from the reference source's edges to refo, the PFD's input."""
+    if refo.size < 2:
+        raise measure.MeasurementError("the reference buffer gave fewer than two edges")
+    lags = (refo - source_delay) % REF_PERIOD
+    # spread about the first lag, so a delay near a whole period does not wrap
+    spread = (lags - lags[0] + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    if np.ptp(spread) > 0.05 * REF_PERIOD:
+        raise measure.MeasurementError("the reference buffer's delay is not steady")
+    return float((lags[0] + np.median(spread)) % REF_PERIOD)
+
+
+def reference_delay(fb, refbuf_delay):
+    """Delay of the reference source that puts fb PHASE_STEP behind refo at the first edge after the enable.
 
     fb edges of the open-loop prerun are carried forward at their own period, so the
     oscillator's offset from 2.5 GHz does not add to the step.
@@ -143,8 +156,8 @@ def reference_delay(fb):
     if abs(period - REF_PERIOD) > 0.1 * REF_PERIOD:
         raise measure.MeasurementError(f"the divider's period is {period * 1e9:.3f} ns before the enable")
     cycles = np.floor((ENABLE_TIME + PHASE_STEP - fb[-1]) / period) + 1
-    first_ref = fb[-1] + cycles * period - PHASE_STEP
-    return first_ref % REF_PERIOD
+    first_refo = fb[-1] + cycles * period - PHASE_STEP
+    return (first_refo - refbuf_delay) % REF_PERIOD
 
 
 def behavioural_preset(band=4):
@@ -171,9 +184,9 @@ def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
     vdd = env["vdd"]
 
     # open-loop run up to the enable to place the reference edge
-    spice.run(loop_deck(includes, preset, 1e-9, ENABLE_TIME, "prerun.dat"), "prerun", workdir)
-    _, fb = edges(spice.read_wrdata(workdir / "prerun.dat"), vdd)
-    ref_delay = reference_delay(fb)
+    spice.run(loop_deck(includes, preset, PRERUN_DELAY, ENABLE_TIME, "prerun.dat"), "prerun", workdir)
+    refo, fb = edges(spice.read_wrdata(workdir / "prerun.dat"), vdd)
+    ref_delay = reference_delay(fb, buffer_delay(refo, PRERUN_DELAY))
 
     spice.run(loop_deck(includes, preset, ref_delay, ENABLE_TIME + lock_run, "loop.dat"), "loop", workdir)
     data = spice.read_wrdata(workdir / "loop.dat")

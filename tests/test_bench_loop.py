@@ -246,19 +246,40 @@ def test_loop_that_leaves_the_limit_at_the_end_has_no_settling_time(tmp_path, mo
 
 def test_reference_delay_carries_the_divider_period_forward():
     fb = np.array([28.7e-9, 35.0e-9])
-    # next fb at 41.3 ns, so the first reference edge after the enable sits at 40.8 ns
-    assert loop.reference_delay(fb) == pytest.approx(40.8e-9 % PERIOD, abs=1e-15)
+    # next fb at 41.3 ns, so refo's first edge after the enable sits at 40.8 ns
+    assert loop.reference_delay(fb, 0.0) == pytest.approx(40.8e-9 % PERIOD, abs=1e-15)
     fb_slow = np.array([28.5e-9, 35.0e-9])
-    assert loop.reference_delay(fb_slow) == pytest.approx(41.0e-9 % PERIOD, abs=1e-15)
+    assert loop.reference_delay(fb_slow, 0.0) == pytest.approx(41.0e-9 % PERIOD, abs=1e-15)
+
+
+def test_reference_delay_allows_for_the_buffer():
+    fb = np.array([28.7e-9, 35.0e-9])
+    # the source edge leads refo by the buffer's 150 ps
+    assert loop.reference_delay(fb, 150e-12) == pytest.approx(40.65e-9 % PERIOD, abs=1e-15)
 
 
 def test_reference_delay_skips_an_edge_before_the_enable():
     fb = np.array([27.6e-9, 34.0e-9])
     # 39.9 ns would come before the enable at 40 ns, so the next cycle is taken
-    assert loop.reference_delay(fb) == pytest.approx(46.3e-9 % PERIOD, abs=1e-15)
+    assert loop.reference_delay(fb, 0.0) == pytest.approx(46.3e-9 % PERIOD, abs=1e-15)
 
 
 @pytest.mark.parametrize("fb", [np.array([35e-9]), np.array([30e-9, 35e-9]), np.array([27e-9, 35e-9])])
 def test_reference_delay_fails_without_a_divider_period(fb):
     with pytest.raises(MeasurementError):
-        loop.reference_delay(fb)
+        loop.reference_delay(fb, 0.0)
+
+
+def test_buffer_delay_from_refo_edges():
+    refo = 1e-9 + 165e-12 + PERIOD * np.arange(6)
+    assert loop.buffer_delay(refo, 1e-9) == pytest.approx(165e-12, abs=1e-15)
+    assert loop.buffer_delay(refo, 1.1e-9) == pytest.approx(65e-12, abs=1e-15)
+
+
+def test_buffer_delay_fails_on_unsteady_or_missing_edges():
+    refo = 1e-9 + 165e-12 + PERIOD * np.arange(6)
+    refo[3] += 1e-9
+    with pytest.raises(MeasurementError):
+        loop.buffer_delay(refo, 1e-9)
+    with pytest.raises(MeasurementError):
+        loop.buffer_delay(refo[:1], 1e-9)
