@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of rimtank was reviewed before any circuit was designed, by reading it against the specification and working concrete cases through it by hand. A second reading of the plan and the specification followed, with two more cases. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
+The plan of rimtank was reviewed before any circuit was designed. Each case was worked from the plan's numbers and the kit's model files, and none was simulated at the time. A second reading of the plan against the specification gave two more cases, also without simulation. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
 
 First review
 ------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building rimtank, with its cause and the fix that was made.
+Each entry is a failure met while building rimtank, with its cause and the fix that was made. The figures in these notes come from the block's own bench or from short decks of the same block, simulated on the schematic at the corner named. The slow and fast figures of single blocks were run with corner settings written like signoff's, not through signoff, unless the note says otherwise.
 
 Loop bench
 ----------
@@ -10,7 +10,7 @@ Time step stalled at a reference edge
    The transistor loop stopped with "timestep too small" at 62 ns, and a mixed loop (behavioural oscillator, transistor dividers) at 74 ns and 80 ns, each time exactly at a breakpoint of the reference's pulse source after about ten cycles. The failing node named in the log changed from run to run (a band-code source, the hold source, the reference source). The reference is now a smooth source, tanh(22.4 sin(2 pi f t)), whose 10% to 90% edges take the same 100 ps and which sets no breakpoints. The same decks then ran to the end with trap integration and unchanged tolerances.
 
 Static offset from unequal PFD input edges
-   The first whole-loop runs settled with a constant error of 10 ps at tt, 22 ps at slow and 3 ps at fast, fb lagging. The top level put 30 fF of estimated wire on refo and on fb, and refbuf's small output inverter then gave refo a 10% to 90% edge of 365 ps against 161 ps on fb, so the PFD switched on refo later than at its midpoint. refbuf, the PFD and div8's output are placed together, so the estimate is now 10 fF on each, which matches the loads that the reference buffer was sized for. The residual became 0.3 ps at tt and 6.7 ps at slow.
+   The first whole-loop runs settled with a constant error of 10 ps at tt, 22 ps at slow and 3 ps at fast, fb lagging. The top level put 30 fF of estimated wire on refo and on fb, and refbuf's small output inverter then gave refo a 10% to 90% edge of 365 ps against 161 ps on fb, so the PFD switched on refo later than at its midpoint. refbuf, the PFD and div8's output are placed together, so the estimate is now 10 fF on each, which matches the loads that the reference buffer was sized for. The loop bench, run with the same settings as signoff's tt and slow corners, then gave a residual of 0.3 ps at tt and 6.7 ps at slow (schematic).
 
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.
