@@ -2,7 +2,8 @@ import sys
 
 import numpy as np
 
-from rimtank import spice
+from benches import stimulus
+from rimtank import measure, spice
 
 RAMP = 1e-6
 SETTLED = (28e-6, 30e-6)
@@ -30,10 +31,6 @@ BAND = 4
 CORE_DEVICE = "@m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]"
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def level(bit):
     return "vdd_load" if bit else "0"
 
@@ -45,8 +42,8 @@ def circuit(supply, pd, preset):
     starts and the run can take long steps. The bias inputs of vco, div2 and
     both pumps see the same operating point as in the loop.
     """
-    code = " ".join(level(bit) for bit in bits(PTRIM_CODE, 5))
-    band = " ".join(level(bit) for bit in bits(BAND, 3))
+    code = " ".join(level(bit) for bit in stimulus.bits(PTRIM_CODE, 5))
+    band = " ".join(level(bit) for bit in stimulus.bits(BAND, 3))
     return f"""
 Vbias vdd_bias 0 {supply}
 Vlpf vdd_lpf 0 {supply}
@@ -131,7 +128,7 @@ wrdata {data} {vectors}
 
 def compliance_spread(sweep):
     """Worst change of an output current over the compliance points, in percent of its middle value."""
-    voltage = column(sweep, "v-sweep")
+    voltage = spice.column(sweep, "v-sweep")
     if voltage.size < 2 or np.any(np.diff(voltage) <= 0):
         raise spice.SimulationError("the compliance sweep does not rise")
     # np.interp holds the end values outside the sweep, which would read as a flat current
@@ -142,7 +139,7 @@ def compliance_spread(sweep):
 
     worst = 0.0
     for name in OUTPUTS:
-        current = np.interp(COMPLIANCE, voltage, column(sweep, f"i(vm_{name})"))
+        current = np.interp(COMPLIANCE, voltage, spice.column(sweep, f"i(vm_{name})"))
         middle = current[1] * 1e6
         if not middle > LIVE_RANGE[0] * NOMINAL_UA[name]:
             raise spice.SimulationError(f"{name} carries only {middle:.3g} uA at {COMPLIANCE[1]} V")
@@ -156,7 +153,7 @@ def noise(env):
     The vco is left out because its varactor fails the operating point, and
     ivco and idiv are shorted to ground, which the noise at vp0 does not see.
     """
-    code = " ".join(level(bit) for bit in bits(PTRIM_CODE, 5))
+    code = " ".join(level(bit) for bit in stimulus.bits(PTRIM_CODE, 5))
     deck = f"""loop filter reference noise
 {spice.header_lines(env)}
 Vbias vdd_bias 0 'vdd'
@@ -189,15 +186,6 @@ def noise_figures(log):
     return values["vp0_noise_nv"], values["vb_noise_nv"]
 
 
-def column(data, key):
-    if key not in data:
-        raise spice.SimulationError(f"simulation data lacks {key}")
-    values = np.asarray(data[key], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise spice.SimulationError(f"{key} holds a value that is not finite")
-    return values
-
-
 def window_mean(t, values, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 10:
@@ -206,28 +194,28 @@ def window_mean(t, values, start, stop):
 
 
 def figures(data):
-    t = column(data, "time")
-    vdd = column(data, "v(vdd_bias)")
+    t = spice.column(data, "time")
+    vdd = spice.column(data, "v(vdd_bias)")
     values = {
-        "iref_ua": window_mean(t, column(data, "core"), *SETTLED) * 1e6,
+        "iref_ua": window_mean(t, spice.column(data, "core"), *SETTLED) * 1e6,
     }
     for name in OUTPUTS:
-        values[f"{name}_ua"] = window_mean(t, column(data, f"i(vm_{name})"), *SETTLED) * 1e6
-    values["bias_power_mw"] = window_mean(t, -column(data, "i(vbias)") * vdd, *SETTLED) * 1e3
-    values["lpf_power_mw"] = window_mean(t, -column(data, "i(vlpf)") * vdd, T_STOP - 1e-6, T_STOP) * 1e3
-    values["vp0_v"] = window_mean(t, column(data, "v(xlpf.vp0)"), *SETTLED)
-    values["vi0_v"] = window_mean(t, column(data, "v(xlpf.vi0)"), *SETTLED)
-    values["vb_v"] = window_mean(t, column(data, "v(vb)"), *SETTLED)
+        values[f"{name}_ua"] = window_mean(t, spice.column(data, f"i(vm_{name})"), *SETTLED) * 1e6
+    values["bias_power_mw"] = window_mean(t, -spice.column(data, "i(vbias)") * vdd, *SETTLED) * 1e3
+    values["lpf_power_mw"] = window_mean(t, -spice.column(data, "i(vlpf)") * vdd, T_STOP - 1e-6, T_STOP) * 1e3
+    values["vp0_v"] = window_mean(t, spice.column(data, "v(xlpf.vp0)"), *SETTLED)
+    values["vi0_v"] = window_mean(t, spice.column(data, "v(xlpf.vi0)"), *SETTLED)
+    values["vb_v"] = window_mean(t, spice.column(data, "v(vb)"), *SETTLED)
     return values
 
 
 def startup_checks(data, settled):
     """Start-up time after the ramp, current left in power down, restart."""
-    t = column(data, "time")
+    t = spice.column(data, "time")
     failures = []
     startup = 0.0
     for name in OUTPUTS:
-        current = column(data, f"i(vm_{name})") * 1e6
+        current = spice.column(data, f"i(vm_{name})") * 1e6
         target = settled[f"{name}_ua"]
         if not LIVE_RANGE[0] * NOMINAL_UA[name] < target < LIVE_RANGE[1] * NOMINAL_UA[name]:
             failures.append(f"{name} settles at {target:.2f} uA, far from {NOMINAL_UA[name]} uA")
@@ -245,7 +233,7 @@ def startup_checks(data, settled):
     if startup > SETTLED[0]:
         failures.append(f"outputs took {startup * 1e6:.2f} us to start")
 
-    off = -window_mean(t, column(data, "i(vbias)"), PD_LOW - 0.3e-6, PD_LOW) * 1e6
+    off = -window_mean(t, spice.column(data, "i(vbias)"), PD_LOW - 0.3e-6, PD_LOW) * 1e6
     if off > OFF_LIMIT_UA:
         failures.append(f"bias draws {off:.3f} uA with pd high")
     return startup, off, failures
@@ -275,6 +263,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"bias: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import stimulus
 from rimtank import measure, spice
 
 CELLS = ("vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lpf", "bias")
@@ -20,10 +21,6 @@ RESIDUAL_LIMIT = 20e-12
 EDGE_SHARPNESS = 22.4
 
 BEHAVIOURAL_VCO = {"f_center": 2.5e9, "kvi": 65e6, "kvp": 245e6, "band_step": 41e6}
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
 
 
 def strip_subcircuits(netlist_text, names):
@@ -70,8 +67,8 @@ def model_includes(env, behavioural, workdir):
 
 def loop_deck(includes, preset, ref_delay, t_stop, data_file):
     """The whole loop from preset codes, pumps enabled at ENABLE_TIME."""
-    band_bits = bits(preset["band"], 3)
-    trim_bits = bits(preset["ptrim"], 5)
+    band_bits = stimulus.bits(preset["band"], 3)
+    trim_bits = stimulus.bits(preset["ptrim"], 5)
     on = ENABLE_TIME
     controls = [f"Vb{index} b{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(band_bits)]
     controls += [f"Vp{index} p{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(trim_bits)]

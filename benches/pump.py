@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import stimulus
 from rimtank import measure, spice
 
 REF_PERIOD = 6.4e-9
@@ -37,12 +38,8 @@ RAMP_LEVELS = (0.80, 0.90)
 RAMP_MARGIN = 2e-9
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def level_sources(net, value, width, vdd):
-    return "\n".join(f"V{net}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(bits(value, width)))
+    return "\n".join(f"V{net}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(stimulus.bits(value, width)))
 
 
 def clock_pwl(rises, vdd, t_stop):

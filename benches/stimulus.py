@@ -3,6 +3,11 @@ SOURCE_OHMS = 50
 TANK_LOAD = 50e-15
 
 
+def bits(value, width):
+    """Code bits, least significant first."""
+    return [(value >> index) & 1 for index in range(width)]
+
+
 def tank(vdd, frequency):
     """Differential sine at the tank's common mode, through a source impedance and the tank's wiring."""
     return f"""* tank stand-in
