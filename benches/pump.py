@@ -48,7 +48,7 @@ def clock_pwl(rises, vdd, t_stop):
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     points.append((t_stop, 0.0))
-    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+    return pwl(points)
 
 
 def pwl(points):
