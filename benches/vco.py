@@ -92,26 +92,7 @@ set wr_vecnames
 
 def vco_devices(netlist_text):
     """Terminal pairs of the oscillator's MOSFETs and varactors, as (device, net, net)."""
-    lines = []
-    inside = False
-    ports = []
-    for raw in netlist_text.splitlines():
-        line = raw.strip()
-        head = re.match(r"^\**\.subckt\s+vco\s+(.*)$", line, re.IGNORECASE)
-        if head:
-            inside = True
-            ports = head.group(1).lower().split()
-            continue
-        if inside and re.match(r"^\**\.ends", line, re.IGNORECASE):
-            break
-        if not inside:
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    if not ports:
-        raise spice.SimulationError("no vco subcircuit in the netlist")
+    ports, lines = spice.subcircuit(netlist_text, "vco")
 
     # junctions to the substrate are left out, since only oxide carries the 1.95 V limit
     pairs = []

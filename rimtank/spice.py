@@ -63,8 +63,18 @@ def run(deck_text, name, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
+    return run_file(deck, workdir, name)
+
+
+def run_file(deck, workdir, name=None):
+    """Run a deck file in batch with workdir as the working folder; the log is NAME.log there."""
+    deck = Path(deck).resolve()
+    workdir = Path(workdir)
+    name = name or deck.stem
+    if not deck.is_file():
+        raise SimulationError(f"no deck {deck}")
     result = subprocess.run(
-        ["ngspice", "-b", deck.name],
+        ["ngspice", "-b", str(deck)],
         cwd=workdir,
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
@@ -119,3 +129,29 @@ def measures(log):
 
 def header_lines(env):
     return f".include {env['header']}\n.include {env['netlist']}\n"
+
+
+def subcircuit(netlist_text, name):
+    """Ports and element lines of one subcircuit, continuations joined and comments dropped.
+
+    Both the plain form and xschem's commented form (**.subckt, **.ends) are read.
+    """
+    head = re.compile(rf"^\**\.subckt\s+{re.escape(name)}\s+(.*)$", re.IGNORECASE)
+    lines = []
+    ports = None
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if ports is None:
+            match = head.match(line)
+            if match:
+                ports = match.group(1).lower().split()
+            continue
+        if re.match(r"^\**\.ends", line, re.IGNORECASE):
+            return ports, lines
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    if ports is None:
+        raise SimulationError(f"no {name} subcircuit in the netlist")
+    raise SimulationError(f"the {name} subcircuit has no end")

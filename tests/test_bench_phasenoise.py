@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import phasenoise
+from rimtank import spice
+from rimtank.measure import MeasurementError
+
+NETLIST = """\
+* The cells of bench phasenoise
+* vco
+.subckt vco outp outn vti vtp vb b0 b1 b2 ibias vdd vss
+XM1 outp outn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 m=1
+XM2 outn outp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 m=1
+XM3 tail nbias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=60 nf=30 m=1
+XC1 tail vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 mf=1 m=1
+XM4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1
+XR1 nbias ibias vss sky130_fd_pr__res_high_po w=0.35 l=20 mult=1 m=1
+XC5 outp gmp sky130_fd_pr__cap_mim_m3_1 w=37 l=37 mf=1 m=1
+XC6 gmp vti vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=11 m=11
+XR2 vb gmp vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XC9 outn gmn sky130_fd_pr__cap_mim_m3_1 w=37 l=37 mf=1 m=1
+XC10 gmn vti vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=11 m=11
+XR4 vb gmn vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XC7 outp gpp sky130_fd_pr__cap_mim_m3_1 w=46 l=46 mf=1 m=1
+XC8 gpp vtp
++ vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=13 m=13
+XR3 vb gpp vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XC11 outn gpn sky130_fd_pr__cap_mim_m3_1 w=46 l=46 mf=1 m=1
+XC12 gpn vtp vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=13 m=13
+XR5 vb gpn vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XM8 sp0 bn0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=2 m=1
+Cw3 tail vss 5f m=1
+.ends vco
+
+* div2
+.subckt div2 inp inn outp outn ibias vdd vss
+XM1 outp inp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
+XC1 tail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
+.ends div2
+"""
+
+PERIOD = 400e-12
+
+
+# netlist copy
+
+def test_topology_of_the_vco_cell():
+    topology = phasenoise.vco_topology(NETLIST)
+    assert topology["tail"] == "tail"
+    assert topology["tail_cap"] == "xc1"
+    assert topology["gates"] == {"main_p": "gmp", "main_n": "gmn", "prop_p": "gpp", "prop_n": "gpn"}
+
+
+def test_probe_copy_brings_out_the_tail_and_gates():
+    text = phasenoise.probe_netlist(NETLIST, shaped=True)
+    ports, lines = spice.subcircuit(text, "vco_probe")
+    assert ports[-5:] == ["tail", "gmp", "gmn", "gpp", "gpn"]
+    assert any(line.startswith("XC1 tail vss") for line in lines)
+    # the cell itself stays as it is
+    assert spice.subcircuit(text, "vco")[1] == spice.subcircuit(NETLIST, "vco")[1]
+
+
+def test_unshaped_copy_loses_only_the_tail_capacitor():
+    shaped = spice.subcircuit(phasenoise.probe_netlist(NETLIST, shaped=True), "vco_probe")[1]
+    unshaped = spice.subcircuit(phasenoise.probe_netlist(NETLIST, shaped=False), "vco_probe")[1]
+    assert [line for line in shaped if line not in unshaped] == [line for line in shaped if line.startswith("XC1 ")]
+    assert len(unshaped) == len(shaped) - 1
+    # div2's own tail capacitor is untouched
+    assert "XC1 tail vss sky130_fd_pr__cap_mim_m3_1 w=10" in phasenoise.probe_netlist(NETLIST, shaped=False)
+
+
+def test_vco_without_a_tail_capacitor_fails():
+    text = NETLIST.replace("XC1 tail vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 mf=1 m=1\n", "")
+    with pytest.raises(spice.SimulationError, match="one MIM"):
+        phasenoise.vco_topology(text)
+
+
+def test_varactor_on_an_unknown_well_fails():
+    with pytest.raises(spice.SimulationError):
+        phasenoise.vco_topology(NETLIST.replace("XC6 gmp vti", "XC6 gmp vb"))
+
+
+def test_groups_of_devices():
+    topology = phasenoise.vco_topology(NETLIST)
+    assert phasenoise.group_of("xtank.xvco.xm1", topology) == "pair"
+    assert phasenoise.group_of("xtank.xvco.xm3", topology) == "tail"
+    assert phasenoise.group_of("xtank.xvco.xm4", topology) == "bias"
+    assert phasenoise.group_of("xtank.xvco.xr2.r0", topology) == "gate"
+    assert phasenoise.group_of("xtank.xvco.xm8", topology) == "bank"
+    assert phasenoise.group_of("xtank.xcoil.r1", topology) == "coil"
+    assert phasenoise.group_of("xtank.xlpf.xm6", topology) == "lpf"
+    assert phasenoise.group_of("xtank.xdiv2.xm1", topology) == "loads"
+
+
+def test_held_sign_of_the_pair_is_source_less_drain():
+    topology = phasenoise.vco_topology(NETLIST)
+    weights = {"outp": np.array([3.0, -1.0]), "outn": np.array([-3.0, 1.0]), "tail": np.array([0.5, 0.5])}
+    assert phasenoise.held_sign("xtank.xvco.xm1", topology, weights).tolist() == [-2.5, 1.5]
+    assert phasenoise.held_sign("xtank.xvco.xm2", topology, weights).tolist() == [3.5, -0.5]
+    assert phasenoise.held_sign("xtank.xvco.xm3", topology, weights).tolist() == [-0.5, -0.5]
+    assert phasenoise.held_sign("xtank.xbias.xm5", topology, weights).tolist() == [0.5, 0.5]
+
+
+# kick responses
+
+def kicked_crossings(shifts, starts, drift=0.0, count=400):
+    """Rising crossings of a carrier whose period drifts, each kick delaying all later ones."""
+    index = np.arange(count)
+    times = index * PERIOD + 0.5 * drift * index ** 2
+    for shift, start in zip(shifts, starts):
+        times = np.where(times > start + 5e-12, times + shift, times)
+    return times
+
+
+def test_kick_shifts_and_phases_are_recovered():
+    starts = np.array([20.25, 60.5, 100.75, 140.1]) * PERIOD
+    shifts = np.array([0.6e-12, -0.3e-12, 0.05e-12, -0.45e-12])
+    crossings = kicked_crossings(shifts, starts)
+    found, phases = phasenoise.kick_shifts(crossings, starts, PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    # each kick's phase is read against the crossings as the earlier kicks left them
+    earlier = np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    expected = 2 * math.pi * (np.array([0.25, 0.5, 0.75, 0.1]) - earlier / PERIOD)
+    assert phases == pytest.approx(expected, abs=1e-6)
+
+
+def test_kick_shifts_survive_a_slow_drift_of_the_period():
+    starts = np.array([40.3, 80.3, 120.3]) * PERIOD
+    shifts = np.array([0.2e-12, 0.4e-12, -0.1e-12])
+    # the period grows 1e-5 over 100 cycles, as the varactor gates settle
+    crossings = kicked_crossings(shifts, starts, drift=4e-17)
+    found, _ = phasenoise.kick_shifts(crossings, starts, PERIOD)
+    assert found == pytest.approx(shifts, abs=5e-16)
+
+
+def test_a_delay_reads_as_a_positive_shift_and_a_lost_phase():
+    starts = np.array([30.5]) * PERIOD
+    crossings = kicked_crossings([1e-12], starts)
+    found, _ = phasenoise.kick_shifts(crossings, starts, PERIOD)
+    assert found[0] > 0
+    assert -2 * math.pi * found[0] / PERIOD < 0
+
+
+def test_kicks_out_of_order_fail():
+    crossings = kicked_crossings([0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        phasenoise.kick_shifts(crossings, np.array([60.5, 20.5]) * PERIOD, PERIOD)
+
+
+def test_kicks_too_close_for_their_windows_fail():
+    crossings = kicked_crossings([0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(MeasurementError, match="closer"):
+        phasenoise.kick_shifts(crossings, np.array([20.5, 21.5]) * PERIOD, PERIOD)
+
+
+# noise results
+
+def test_noise_contributions_are_keyed_by_instance_and_component():
+    data = {
+        "frequency": np.array([1e6, 2.5e9]),
+        "onoise_spectrum": np.array([1.0, 1.0]),
+        "onoise.m.xtank.xvco.xm1.msky130_fd_pr__nfet_01v8.id": np.array([2e-20, 2e-20]),
+        "onoise.m.xtank.xvco.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([5e-19, 2e-22]),
+        "onoise_r.xtank.xcoil.r1_thermal": np.array([1e-21, 1e-21]),
+    }
+    values = phasenoise.noise_contributions(data)
+    assert set(values) == {("xtank.xvco.xm1", "id"), ("xtank.xvco.xm1", "1overf"), ("xtank.xcoil.r1", "thermal")}
+    assert values[("xtank.xvco.xm1", "1overf")].tolist() == [5e-19, 2e-22]
+
+
+def test_negative_noise_fails():
+    data = {"onoise.m.xtank.xvco.xm8.msky130_fd_pr__nfet_g5v0d10v5.id": np.array([-1e-20, -1e-20])}
+    with pytest.raises(MeasurementError, match="negative"):
+        phasenoise.noise_contributions(data)
+
+
+def test_noise_data_without_devices_fails():
+    with pytest.raises(MeasurementError):
+        phasenoise.noise_contributions({"frequency": np.array([1e6]), "onoise_spectrum": np.array([1.0])})

@@ -1,0 +1,192 @@
+import math
+
+import numpy as np
+import pytest
+
+from rimtank import noise
+from rimtank.measure import MeasurementError
+
+# proportional path alone with a 2 MHz crossover: Kvp Ip R = 2 pi 16 * 2 MHz
+FIRST_ORDER = dict(kvp=2e8, ip=1e-4, r=2 * math.pi * 16 * 2e6 / (2e8 * 1e-4), kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+
+
+def first_order():
+    return noise.Loop(**FIRST_ORDER)
+
+
+def slow_loop():
+    """A loop whose bandwidth sits far below the band, so the oscillator passes unfiltered."""
+    return noise.Loop(kvp=1.0, ip=1e-9, r=1.0, kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+
+
+def fast_loop():
+    """A loop whose bandwidth sits far above the band, so the reference passes at N squared."""
+    return noise.Loop(kvp=2e8, ip=1e-2, r=1e6, kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+
+
+# ISF conversion
+
+def test_white_isf_of_a_sine_matches_the_closed_form():
+    # Gamma = sin, q_max = 1 pC, 1e-22 A^2/Hz: L = Gamma_rms^2 S / (2 q^2 w^2)
+    x = 2 * math.pi * np.arange(64) / 64
+    h = np.sin(x) / 1e-12
+    value = noise.white_isf(h, 1e-22, 1e6)
+    assert value == pytest.approx(0.5 * 1e-22 / 1e-24 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9)
+    assert noise.dbc(value) == pytest.approx(-121.98, abs=0.01)
+
+
+def test_white_isf_doubles_with_the_density():
+    h = np.ones(8)
+    assert noise.white_isf(h, 2e-22, 1e6) == pytest.approx(2 * noise.white_isf(h, 1e-22, 1e6))
+
+
+def test_flicker_of_an_odd_isf_cancels_and_of_an_even_one_does_not():
+    x = 2 * math.pi * np.arange(64) / 64
+    weighted = np.sin(x) ** 2 * 1e-20
+    assert noise.signed_flicker(weighted, np.sin(x), 1e6) == pytest.approx(0.0, abs=1e-40)
+    constant = np.full(64, 4e-20)
+    expected = (2e-10) ** 2 / (2 * (2 * math.pi * 1e6) ** 2)
+    assert noise.signed_flicker(constant, np.ones(64), 1e6) == pytest.approx(expected)
+    assert noise.flicker_isf(np.ones(64), constant, 1e6) == pytest.approx(expected)
+
+
+def test_modulation_of_one_hz_per_root_hz():
+    assert noise.modulation(1.0, 1e6) == pytest.approx(5e-13)
+
+
+@pytest.mark.parametrize("bad", [[1e-22, -1e-22], [np.nan, 1e-22]])
+def test_garbled_densities_fail(bad):
+    with pytest.raises(MeasurementError):
+        noise.white_isf([1.0, 1.0], bad, 1e6)
+
+
+def test_dbc_of_zero_fails():
+    with pytest.raises(MeasurementError):
+        noise.dbc(0.0)
+
+
+def test_isf_statistics_of_a_shifted_sine():
+    x = np.sort(np.random.default_rng(1).uniform(0, 2 * math.pi, 40))
+    rms, dc = noise.isf_statistics(x, 0.3 + np.cos(x))
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.5), rel=0.01)
+    assert dc == pytest.approx(0.3, abs=0.01)
+
+
+def test_periodic_interpolation_wraps_and_averages_repeats():
+    phase = np.array([0.0, math.pi, math.pi, 1.5 * math.pi])
+    values = np.array([0.0, 1.0, 3.0, 1.0])
+    assert noise.periodic(phase, values, [math.pi])[0] == pytest.approx(2.0)
+    # halfway from 1.5 pi to 2 pi, which is the value at 0
+    assert noise.periodic(phase, values, [1.75 * math.pi])[0] == pytest.approx(0.5)
+
+
+# loop transfer functions
+
+def test_first_order_loop_at_its_crossover():
+    loop = first_order()
+    transfer = loop.transfers([2e6, 2e5])
+    assert transfer["oscillator"][0] == pytest.approx(0.5, rel=1e-3)
+    assert transfer["oscillator"][1] == pytest.approx(1 / 101, rel=1e-3)
+    assert transfer["reference"][0] / 16 ** 2 == pytest.approx(0.5, rel=1e-3)
+    assert transfer["reference"][1] / 16 ** 2 == pytest.approx(100 / 101, rel=1e-3)
+    assert loop.bandwidth() == pytest.approx(2e6, rel=0.01)
+
+
+def test_open_loop_has_the_integral_path():
+    loop = noise.Loop(kvp=2e8, ip=1e-4, r=1e4, kvi=1.5e8, ii=5e-5, c1=200e-12, c3=1e-21)
+    f = 1e3
+    expected = (2e8 * 1e-4 * 1e4 + 1.5e8 * 5e-5 / (2j * math.pi * f * 200e-12)) / (16 * 2j * math.pi * f)
+    assert loop.open_loop([f])[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampling_delay_costs_phase():
+    plain = first_order()
+    late = noise.Loop(**FIRST_ORDER, delay=3.2e-9)
+    lag = np.angle(plain.open_loop([2e6])[0]) - np.angle(late.open_loop([2e6])[0])
+    assert lag == pytest.approx(2 * math.pi * 2e6 * 3.2e-9, rel=1e-6)
+
+
+def test_pump_noise_reads_as_a_phase_error_inside_the_bandwidth():
+    # far inside the loop, pump noise i_n looks like a phase error 2 pi i_n / Ip at the reference
+    loop = first_order()
+    transfer = loop.transfers([1e3])
+    assert transfer["pump_p"][0] == pytest.approx((2 * math.pi * 16 / 1e-4) ** 2, rel=1e-3)
+
+
+# jitter budget
+
+def test_unfiltered_white_plateau_integrates_to_its_closed_form():
+    level = -110.0
+    density = 2 * 10 ** (level / 10)
+    total, table = noise.budget(slow_loop(), {"oscillator": ("oscillator", density)})
+    # sqrt(2e-11 * 19.99e6) / (2 pi 2.5 GHz)
+    assert total == pytest.approx(1.2729e-12, rel=2e-3)
+    assert total == pytest.approx(noise.jitter_from_plateau(level), rel=2e-3)
+    assert table["oscillator"] == pytest.approx(total)
+
+
+def test_reference_inside_a_wide_loop_comes_out_times_n():
+    density = 1e-14
+    total, _ = noise.budget(fast_loop(), {"reference": ("reference", density)})
+    expected = math.sqrt(16 ** 2 * density * (20e6 - 10e3)) / (2 * math.pi * 2.5e9)
+    assert total == pytest.approx(expected, rel=0.02)
+
+
+def test_table_adds_in_squares_to_the_total():
+    sources = {
+        "oscillator": ("oscillator", 2e-11),
+        "reference": ("reference", 1e-15),
+        "pump": ("pump_p", 1e-23),
+        "resistor": ("vtp", 1e-16),
+        "integral": ("pump_i", 4e-24),
+    }
+    total, table = noise.budget(first_order(), sources)
+    assert set(table) == set(sources)
+    assert math.sqrt(sum(value ** 2 for value in table.values())) == pytest.approx(total, rel=1e-12)
+    assert all(value > 0 for value in table.values())
+
+
+def test_tabulated_density_matches_a_flat_number():
+    flat, _ = noise.budget(first_order(), {"osc": ("oscillator", 1e-12)})
+    table, _ = noise.budget(first_order(), {"osc": ("oscillator", ([1e3, 1e8], [1e-12, 1e-12]))})
+    assert table == pytest.approx(flat, rel=1e-9)
+
+
+def test_more_noise_gives_more_jitter_in_either_order():
+    loop = first_order()
+    small, _ = noise.budget(loop, {"a": ("vtp", 1e-16)})
+    large, _ = noise.budget(loop, {"a": ("vtp", 4e-16)})
+    assert large == pytest.approx(2 * small, rel=1e-9)
+    total, table = noise.budget(loop, {"b": ("vtp", 4e-16), "a": ("vtp", 1e-16)})
+    assert table["b"] == pytest.approx(2 * table["a"], rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "sources",
+    [
+        {},
+        {"x": ("ripple", 1e-12)},
+        {"x": ("oscillator", -1e-12)},
+        {"x": ("oscillator", float("nan"))},
+        {"x": ("oscillator", ([1e6, 1e5], [1e-12, 1e-12]))},
+        {"x": ("oscillator", ([1e5, 1e6], [1e-12]))},
+        {"x": ("oscillator", "loud")},
+        {"x": 1e-12},
+    ],
+)
+def test_garbled_sources_fail(sources):
+    with pytest.raises(MeasurementError):
+        noise.budget(first_order(), sources)
+
+
+@pytest.mark.parametrize("field", ["kvp", "ip", "r", "c1", "c3", "n", "f_ref"])
+def test_loop_without_a_positive_part_fails(field):
+    values = dict(FIRST_ORDER)
+    values[field] = 0.0
+    with pytest.raises(MeasurementError):
+        noise.budget(noise.Loop(**{**values}), {"x": ("oscillator", 1e-12)})
+
+
+def test_budget_needs_a_loop():
+    with pytest.raises(MeasurementError):
+        noise.budget(FIRST_ORDER, {"x": ("oscillator", 1e-12)})
