@@ -9,7 +9,7 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias loop phasenoise
 
-.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
+.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
 
 all: netlists
 
@@ -50,3 +50,9 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# jitter budget at one corner, outside the sign-off configuration (an estimate)
+noise-budget: netlists
+	mkdir -p build
+	printf 'include = "$(SIGNOFF_CONFIG)"\n\n[[bench]]\nname = "budget"\ncommand = "$(PYTHON) -m benches.noise_budget"\ncell = ["vco", "div2", "c2c", "lpf", "bias", "cp_prop", "cp_int"]\n' > build/noise-budget.toml
+	signoff sim build/noise-budget.toml budget --corner $(CORNER) -j 1 --out build/signoff/noise-budget-$(CORNER)

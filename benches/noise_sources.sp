@@ -31,6 +31,11 @@ xlpf vtp vti vb 0 vdd 0 lpf
 cvtp vtp 0 {cvtp}
 vhold_vti vti 0 dc 0.85
 
+* a second filter with vtp forced either side of Vp0, for R as the pump sees it
+xlpf_r vtp_r vti_r vb_r 0 vdd 0 lpf
+vforce vtp_r 0 dc 0.8
+vhold_vti_r vti_r 0 dc 0.85
+
 * the default solver, since KLU breaks .noise
 .control
 set num_threads=1
@@ -46,5 +51,12 @@ wrdata noise_int.txt onoise_spectrum
 noise v(xlpf.vp0) vinput dec 10 10k 20meg
 setplot noise5
 wrdata noise_vp0.txt onoise_spectrum
+op
+let current_low = i(vforce)
+print current_low
+alter vforce dc = 0.9
+op
+let current_high = i(vforce)
+print current_high
 .endc
 .end

@@ -1,13 +1,8 @@
-"""Oscillator phase noise at 1 MHz offset, an estimate from the ISF and .noise.
+"""Oscillator phase noise at 1 MHz offset, and the gain of tail current shaping.
 
-The oscillator runs in band 4 with vti and vtp held at 0.85 V by bench sources, vb
-from the lpf cell and its tail current from the bias cell. Three decks measure it:
-phasenoise_kick.sp kicks charge into outp and into the tail (the ISF),
-phasenoise_noise.sp takes device noise into the tank at twelve frozen points of the
-cycle, and phasenoise_gates.sp takes the noise of the varactor gates and vb, which
-moves the frequency through the gains that phasenoise_gain.sp measures. The same is
-done for the core with its tail capacitor taken out, for the shaping gain.
-ngspice has no periodic noise analysis, so every figure printed here is an estimate.
+Every figure here is an estimate from the ISF and .noise, because ngspice has no
+periodic noise analysis. The tail capacitor's effect follows the IEEE conference
+paper on integrated LC oscillators, section V.A (tail current shaping).
 """
 
 import math
@@ -22,7 +17,6 @@ from rimtank import measure, noise, spice
 
 BENCHES = Path(__file__).resolve().parent
 OFFSET = 1e6
-CONTROL = 0.85
 GAIN_STEP = 0.02
 POINTS = 12
 SETTLED = 8e-9
@@ -38,6 +32,8 @@ SLOT_PERIODS = 8
 KICK_SHARE = 0.01
 # crossings read for each state, before the next kick
 WINDOW_PERIODS = 3
+# largest share of the total that devices with negative kit noise may carry
+NEGATIVE_SHARE = 0.01
 
 GROUPS = (
     ("cross pair", "pair"),
@@ -113,11 +109,14 @@ def probe_netlist(netlist_text, shaped=True):
     return netlist_text.rstrip() + "\n\n* vco with probe ports, written by the phase-noise bench\n" + "\n".join(probe) + "\n"
 
 
-def write_include(folder, env, netlist, params):
+def write_include(folder, env, netlist, params, stage):
+    """phasenoise.inc for the next deck, and a copy named after the stage to rerun it by hand."""
     lines = [f".include {env['header']}", f".include {netlist}",
              f".include {Path(env['root']) / 'spice' / 'coil.spice'}"]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
-    (Path(folder) / "phasenoise.inc").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    (Path(folder) / "phasenoise.inc").write_text(text)
+    (Path(folder) / f"{stage}.inc").write_text(text)
 
 
 def coil_inductance(root):
@@ -143,6 +142,8 @@ def kick_shifts(crossings, starts, period, window_periods=WINDOW_PERIODS):
     from the crossings in the window before kick k + 1 (before the end of the record for
     the last), the state before the first kick likewise. Each pair of windows is fitted
     with one common period and an offset each, so a slow drift of the period drops out.
+    Every window holds the same number of crossings, so a period that drifts linearly
+    in time (the bias still settling) cancels exactly.
     Returns (shift in s, phase in rad of each kick's start after the last rising crossing).
     """
     crossings = np.asarray(crossings, dtype=float)
@@ -152,13 +153,14 @@ def kick_shifts(crossings, starts, period, window_periods=WINDOW_PERIODS):
     if not period > 0:
         raise measure.MeasurementError("period must be positive")
     ends = np.append(starts, crossings[-1] + period / 2)
-    if np.any(np.diff(ends) < (window_periods + 1) * period):
+    if np.any(np.diff(ends) < (window_periods + 1.5) * period):
         raise measure.MeasurementError("kicks lie closer than their crossing windows and a period to settle")
     windows = []
     for end in ends:
-        inside = crossings[(crossings >= end - window_periods * period) & (crossings < end)]
-        if inside.size < 3:
-            raise measure.MeasurementError(f"only {inside.size} crossings before {end:.4g} s")
+        # the same count in every window, so a period that drifts linearly drops out of the fit
+        inside = crossings[crossings < end][-window_periods:]
+        if inside.size < window_periods or inside[0] < end - (window_periods + 0.5) * period:
+            raise measure.MeasurementError(f"crossings missing in the {window_periods} periods before {end:.4g} s")
         windows.append(inside)
 
     anchor = windows[0][0]
@@ -244,12 +246,14 @@ def frozen_points(kick):
 NOISE_NAME = re.compile(r"^onoise[._]([a-z]+)\.(.+)$")
 
 
-def noise_contributions(data):
+def noise_contributions(data, negative=None):
     """Density of every device's noise at the output, keyed (device, component).
 
     ngspice names a contribution onoise.m.PATH.COMPONENT for a MOSFET and
     onoise_r.PATH_COMPONENT for a resistor; the kit's model instance at the end of
-    a MOSFET's path is dropped, so the key is the instance in the cell.
+    a MOSFET's path is dropped, so the key is the instance in the cell. The kit gives
+    a fully-on switch a negative channel noise; with a set in negative, such a
+    device is counted at its magnitude and named there, otherwise it fails.
     """
     values = {}
     for name, column in data.items():
@@ -270,9 +274,12 @@ def noise_contributions(data):
         column = np.asarray(column, dtype=float)
         if not np.all(np.isfinite(column)):
             raise measure.MeasurementError(f"{name} holds a value that is not finite")
-        if np.any(column < 0):
-            raise measure.MeasurementError(f"{name} is negative, as the kit gives for a fully-on thick-oxide switch")
         key = (".".join(parts), component)
+        if np.any(column < 0):
+            if negative is None:
+                raise measure.MeasurementError(f"{name} is negative, as the kit gives for a fully-on switch")
+            negative.add(key[0])
+            column = np.abs(column)
         values[key] = values.get(key, 0.0) + column
     if not values:
         raise measure.MeasurementError("no device noise contributions in the noise data")
@@ -329,10 +336,11 @@ def held_sign(device, topology, weights):
     return weights["tail"]
 
 
-def phase_noise(topology, weights, points, gate_data):
+def phase_noise(topology, weights, points, gate_data, negative):
     """L at 1 MHz by source, {(group, mechanism): L}, linear.
 
     points: the noise data of each frozen point, rows at 1 MHz and at the carrier.
+    Devices whose noise the kit gives negative are added to the set negative.
     """
     omega = 2.0 * math.pi * OFFSET
     table = {}
@@ -346,7 +354,7 @@ def phase_noise(topology, weights, points, gate_data):
         frequency = spice.column(data, "frequency")
         if frequency.size != 2 or not frequency[0] < frequency[1]:
             raise measure.MeasurementError("a frozen point's noise needs the offset and the carrier")
-        for (device, component), column in noise_contributions(data).items():
+        for (device, component), column in noise_contributions(data, negative).items():
             if component == "1overf":
                 flicker.setdefault(device, np.zeros(len(points)))[index] += column[0]
             else:
@@ -368,8 +376,15 @@ def phase_noise(topology, weights, points, gate_data):
     at = int(np.argmin(np.abs(np.log(frequency / OFFSET))))
     if abs(frequency[at] / OFFSET - 1) > 0.01:
         raise measure.MeasurementError("the gate noise sweep misses 1 MHz")
-    for (device, _), column in noise_contributions(gate_data).items():
+    for (device, _), column in noise_contributions(gate_data, negative).items():
         add(group_of(device, topology), "modulation", noise.modulation(float(column[at]), OFFSET))
+
+    # a device with negative noise must stay too small to move the total
+    suspect = sum(value for device, values in white.items() if device in negative
+                  for value in [float(np.mean(values)) / (2.0 * omega ** 2)])
+    if suspect > NEGATIVE_SHARE * sum(table.values()):
+        raise measure.MeasurementError(f"devices with negative noise ({', '.join(sorted(negative))}) "
+                                       f"carry {100 * suspect / sum(table.values()):.2g}% of the total")
     return table
 
 
@@ -382,7 +397,7 @@ def analyse_core(env, shaped):
     netlist.write_text(probe_netlist(netlist_text, shaped))
 
     # frequency and gains
-    write_include(folder, env, netlist, {})
+    write_include(folder, env, netlist, {}, "gain")
     spice.run_file(BENCHES / "phasenoise_gain.sp", folder)
     frequency, amplitude, gains = frequency_gains(folder)
     period = 1.0 / frequency
@@ -394,7 +409,7 @@ def analyse_core(env, shaped):
     # charge_swing into outp alone moves the differential voltage by its amplitude
     charge_swing = 2.0 * amplitude / (omega0 ** 2 * inductance)
     charge = KICK_SHARE * charge_swing
-    write_include(folder, env, netlist, {"t0": period, "qtank": charge, "qtail": charge})
+    write_include(folder, env, netlist, {"t0": period, "qtank": charge, "qtail": charge}, "kick")
     spice.run_file(BENCHES / "phasenoise_kick.sp", folder)
     kick = isf(folder, period, charge)
 
@@ -412,16 +427,24 @@ def analyse_core(env, shaped):
     for j in range(POINTS):
         params = {"f0": frequency, "vp": frozen["outp"][j], "vn": frozen["outn"][j], "vt": frozen["tail"][j],
                   "hp": weights["outp"][j], "hn": weights["outn"][j], "ht": weights["tail"][j]}
-        write_include(folder, env, netlist, params)
+        write_include(folder, env, netlist, params, f"noise_{j}")
         spice.run_file(BENCHES / "phasenoise_noise.sp", folder, f"phasenoise_noise_{j}")
         points.append(spice.read_wrdata(folder / "noise_point.txt"))
         (folder / "noise_point.txt").rename(folder / f"noise_point_{j}.txt")
 
     # frequency noise of the gates, each at half its control node's gain with the sign reversed
-    write_include(folder, env, netlist, {"kmain": -gains["vti"] / 2.0, "kprop": -gains["vtp"] / 2.0})
+    write_include(folder, env, netlist, {"kmain": -gains["vti"] / 2.0, "kprop": -gains["vtp"] / 2.0}, "gates")
     spice.run_file(BENCHES / "phasenoise_gates.sp", folder)
     gate_data = spice.read_wrdata(folder / "noise_gates.txt")
-    table = phase_noise(topology, weights, points, gate_data)
+    negative = set()
+    table = phase_noise(topology, weights, points, gate_data, negative)
+
+    # phase noise against offset: white falls as 1/f^2, flicker as 1/f^3, the gates with their own spectrum
+    offsets = spice.column(gate_data, "frequency")
+    white = sum(value for (_, mechanism), value in table.items() if mechanism == "white")
+    flicker = sum(value for (_, mechanism), value in table.items() if mechanism == "flicker")
+    gates = spice.column(gate_data, "onoise_spectrum")
+    single_sideband = white * (OFFSET / offsets) ** 2 + flicker * (OFFSET / offsets) ** 3 + gates / (2.0 * offsets ** 2)
 
     tank_rms, tank_dc = noise.isf_statistics(tank_phase, tank_response * charge_swing)
     tail_rms, tail_dc = noise.isf_statistics(tail_phase, tail_response * charge_swing)
@@ -429,7 +452,19 @@ def analyse_core(env, shaped):
         "frequency": frequency, "amplitude": amplitude, "gains": gains, "table": table,
         "isf": {"tank_rms": tank_rms, "tank_dc": tank_dc, "tail_rms": tail_rms, "tail_dc": tail_dc},
         "kicks": kick, "charge_swing": charge_swing, "folder": folder,
+        "spectrum": (offsets, single_sideband), "negative": negative,
     }
+
+
+def oscillator_source(env):
+    """The shaped oscillator's own phase noise as a jitter budget source, an estimate.
+
+    Runs the bench's decks in env's run folder and returns ("oscillator", (f, S_phi))
+    with S_phi = 2 L(f) in rad^2/Hz from 10 kHz to 20 MHz, and the analysis itself.
+    """
+    core = analyse_core(env, True)
+    offsets, single_sideband = core["spectrum"]
+    return ("oscillator", (offsets, 2.0 * single_sideband)), core
 
 
 def total(table):
@@ -492,6 +527,8 @@ def main():
         figures[f"pn_{group}_dbc"] = noise.dbc(value)
     figures["cpu_s"] = cpu
     print("phase noise figures are estimates from the ISF and .noise (no periodic noise analysis)")
+    for name in sorted(shaped["negative"] | unshaped["negative"]):
+        print(f"note: the kit gives {name} negative channel noise (a fully-on switch), counted at its magnitude")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

@@ -125,3 +125,12 @@ Mirror compliance at slow
 
 Beta multiplier current
    The beta multiplier first ran at 30 uA. Its resistor was lengthened to 22.2 um.
+
+Phase-noise bench
+-----------------
+
+Frozen points stalled in gmin stepping
+   The first noise deck held all twelve frozen points of the cycle as copies of the oscillator, each with its own bias and loop filter cells, in one circuit. Its operating point needed gmin stepping and took 54 s at slow, against 1.1 s for one copy. The deck now holds one point and runs once for each, with the offset and the carrier as the two points of one noise analysis, so the twelve points take about 14 s.
+
+Kick phases bunched
+   The kick trains were first laid out with the period of the gain runs, which use an 8 ps step. Trap integration at that step runs the oscillator about 0.1% slow, so the kicks walked 21.6 degrees a slot instead of 18 (slow). The carrier is now taken from a run at the kick run's own 2 ps step, and the kick run's period is read from its crossings before the first kick.

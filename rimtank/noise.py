@@ -1,11 +1,10 @@
 """Phase noise and jitter estimates from impulse sensitivity and .noise results.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
-every figure here is an estimate: device noise from .noise at frozen points of the
-cycle, turned into phase through the impulse sensitivity function (ISF) measured
-with charge kicks, as in the ISF method of the paper on LC oscillator design
-trade-offs and tail current shaping (section III, device noise to phase noise
-conversion). Densities are single-sided throughout.
+every figure here is an estimate. Device noise comes from .noise at frozen points of
+the cycle and turns into phase through the impulse sensitivity function measured with
+charge kicks, after the IEEE conference paper on integrated LC oscillators, section
+III (device noise to phase noise conversion). Densities are single-sided throughout.
 """
 
 import math
@@ -117,79 +116,75 @@ def periodic(phase, values, at):
 
 @dataclass
 class Loop:
-    """Parameters of the dual-path loop, as measured on the blocks at one corner.
+    """Parameters of the dual-path loop at one corner.
 
-    kvp, kvi: oscillator gains of vtp and vti in Hz/V. ip, ii: DC currents of the
-    proportional and integral pumps in A. gain_p, gain_i: each pump's charge gain,
-    its charge per unit of phase offset over its DC current (1 when the currents
-    settle inside the PFD reset). r: loop filter resistor in ohm. c1: integral
-    capacitor in F. c3: C3 plus the proportional varactor's load Cvtp, in F.
-    n: division ratio. f_ref: reference frequency in Hz. delay: sampling delay in s
-    (about half a reference period for a sampled PFD).
+    kvp, kvi: oscillator gains of vtp and vti in Hz/V. ip, ii: the pumps' charge
+    gains in A (charge per unit of phase offset, which is the DC current only when
+    the currents settle inside the PFD's reset). r: loop filter resistor in ohm.
+    c1: integral capacitor in F. cp: C3 with the proportional varactor's load on
+    vtp, in F. n: division ratio. f_ref: reference frequency in Hz. delay: the
+    phase detector's sampling delay in s, half a reference period unless given.
     """
 
     kvp: float
     kvi: float
+    r: float
     ip: float
     ii: float
-    r: float
     c1: float
-    c3: float
-    gain_p: float = 1.0
-    gain_i: float = 1.0
+    cp: float
     n: int = 16
     f_ref: float = 156.25e6
-    delay: float = 0.0
+    delay: float | None = None
 
-    def check(self):
-        for name in ("kvp", "kvi", "ip", "ii", "r", "c1", "c3", "gain_p", "gain_i", "n", "f_ref"):
+    def __post_init__(self):
+        for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise MeasurementError(f"loop parameter {name} = {value!r} must be a positive number")
-        if not (math.isfinite(self.delay) and self.delay >= 0):
-            raise MeasurementError(f"loop parameter delay = {self.delay!r} must be zero or more")
+        if self.delay is None:
+            self.delay = 0.5 / self.f_ref
+        elif not (math.isfinite(self.delay) and self.delay >= 0):
+            raise MeasurementError(f"sampling delay {self.delay!r} must be zero or more")
 
-    def proportional_impedance(self, s):
-        """vtp over the proportional pump's current: R with C3 and Cvtp across vtp."""
-        return self.r / (1.0 + s * self.r * self.c3)
 
-    def open_loop(self, f):
-        """L(s) at frequencies f (Hz), phase of the divided output over the phase error."""
-        self.check()
-        s = 2j * math.pi * np.asarray(f, dtype=float)
-        proportional = self.kvp * self.ip * self.gain_p * self.proportional_impedance(s)
-        integral = self.kvi * self.ii * self.gain_i / (s * self.c1)
-        return (proportional + integral) / (self.n * s) * np.exp(-s * self.delay)
+def open_loop(loop, f):
+    """L(s) = (Kvp R Ip / (1 + s R Cp) + Kvi Ii / (s C1)) exp(-s Td) / (N s) at frequencies f."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    paths = loop.kvp * loop.r * loop.ip / (1 + s * loop.r * loop.cp) + loop.kvi * loop.ii / (s * loop.c1)
+    return paths * np.exp(-s * loop.delay) / (loop.n * s)
 
-    def transfers(self, f):
-        """Magnitude squared of the transfer from each kind of source to the output phase.
 
-        oscillator: rad/rad (high-pass); reference: rad at the reference input
-        (low-pass, times N); pump_p, pump_i: A at the pump output; vtp: V in series
-        with R (its thermal noise, the Vp0 buffer).
-        """
-        f = np.asarray(f, dtype=float)
-        s = 2j * math.pi * f
-        loop = self.open_loop(f)
-        closed = 1.0 / (1.0 + loop)
-        vco_p = 2.0 * math.pi * self.kvp / s
-        vco_i = 2.0 * math.pi * self.kvi / s
-        return {
-            "oscillator": np.abs(closed) ** 2,
-            "reference": np.abs(self.n * loop * closed) ** 2,
-            "pump_p": np.abs(vco_p * self.proportional_impedance(s) * closed) ** 2,
-            "pump_i": np.abs(vco_i / (s * self.c1) * closed) ** 2,
-            "vtp": np.abs(vco_p / (1.0 + s * self.r * self.c3) * closed) ** 2,
-        }
+def transfers(loop, f):
+    """Magnitude squared of the transfer from each kind of source to the output phase.
 
-    def bandwidth(self):
-        """-3 dB frequency of the closed loop's reference transfer, in Hz."""
-        f = np.logspace(4, 9, 4000)
-        gain = self.transfers(f)["reference"] / self.n ** 2
-        below = np.nonzero(gain < 0.5)[0]
-        if below.size == 0:
-            raise MeasurementError("closed loop never falls 3 dB below 1 GHz")
-        return float(f[below[0]])
+    oscillator: rad/rad, high-passed by the loop. reference: rad at the reference
+    input, low-passed and times N. pump_p, pump_i: A at each pump's output, per unit
+    of its own DC current's gain. vtp: V in series with R (its thermal noise, the
+    Vp0 buffer).
+    """
+    f = np.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    gain = open_loop(loop, f)
+    closed = 1.0 / (1.0 + gain)
+    proportional = 2.0 * math.pi * loop.kvp / s / (1.0 + s * loop.r * loop.cp)
+    return {
+        "oscillator": np.abs(closed) ** 2,
+        "reference": np.abs(loop.n * gain * closed) ** 2,
+        "pump_p": np.abs(proportional * loop.r * closed) ** 2,
+        "pump_i": np.abs(2.0 * math.pi * loop.kvi / (s * s * loop.c1) * closed) ** 2,
+        "vtp": np.abs(proportional * closed) ** 2,
+    }
+
+
+def bandwidth(loop):
+    """-3 dB frequency of the closed loop's reference transfer, in Hz."""
+    f = np.logspace(4, math.log10(loop.f_ref / 2), 4000)
+    gain = transfers(loop, f)["reference"] / loop.n ** 2
+    below = np.nonzero(gain < 0.5)[0]
+    if below.size == 0:
+        raise MeasurementError("the closed loop never falls 3 dB below half the reference")
+    return float(f[below[0]])
 
 
 KINDS = ("oscillator", "reference", "pump_p", "pump_i", "vtp")
@@ -224,7 +219,7 @@ def density(source, f):
 def budget(loop, sources, band=BAND):
     """Integrated jitter of the closed loop and its table by source.
 
-    loop: a Loop. sources: {name: (kind, density)} with kind one of
+    loop: a Loop (or any object with its fields). sources: {name: (kind, density)} with kind one of
       oscillator  free-running oscillator phase noise S_phi in rad^2/Hz
       reference   phase noise at the reference input in rad^2/Hz (reference buffer,
                   dividers referred to the input)
@@ -235,16 +230,17 @@ def budget(loop, sources, band=BAND):
     and density a number (white) or a (frequencies, values) table.
     Returns (rms jitter in s, {name: rms jitter in s}); the squares add to the total.
     """
-    if not isinstance(loop, Loop):
-        raise MeasurementError("loop must be a Loop")
-    loop.check()
+    missing = [name for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref", "delay")
+               if not hasattr(loop, name)]
+    if missing:
+        raise MeasurementError("loop lacks " + ", ".join(missing))
     if not sources:
         raise MeasurementError("no noise sources given")
     low, high = band
     if not 0 < low < high:
         raise MeasurementError(f"integration band {band!r} is not rising")
     f = np.logspace(math.log10(low), math.log10(high), GRID_POINTS)
-    transfer = loop.transfers(f)
+    transfer = transfers(loop, f)
     carrier = loop.n * loop.f_ref
 
     table = {}
@@ -312,6 +308,8 @@ def measure_sources(env, workdir, code, cvtp, on_time, f_ref=156.25e6):
     cp_int). code: the proportional pump's code. cvtp: the proportional varactor's
     load on vtp in F. on_time: how long both pumps are on in each reference period
     (the PFD reset), in s. Each pump's noise while on is scaled by its on-time share.
+    Returns the sources and R in ohm as the pump sees it (the Vp0 buffer's output
+    resistance included), whose thermal noise is taken at the corner's temperature.
     """
     if not 0 <= code < 32 or int(code) != code:
         raise MeasurementError(f"proportional code {code!r} is not 0 to 31")
@@ -325,7 +323,14 @@ def measure_sources(env, workdir, code, cvtp, on_time, f_ref=156.25e6):
     lines += [f".param {name}={value}" for name, value in bits.items()]
     lines.append(f".param cvtp={cvtp:.6g}")
     (workdir / "noise_sources.inc").write_text("\n".join(lines) + "\n")
-    spice.run_file(SOURCES_DECK, workdir)
+    log = spice.run_file(SOURCES_DECK, workdir)
+    currents = spice.measures(log)
+    if "current_low" not in currents or "current_high" not in currents:
+        raise MeasurementError("the noise sources run printed no resistor currents")
+    step = currents["current_low"] - currents["current_high"]
+    if not step > 0:
+        raise MeasurementError("vtp drew no more current above Vp0 than below it")
+    resistance = 0.1 / step
 
     def spectrum(name):
         data = spice.read_wrdata(workdir / f"noise_{name}.txt")
@@ -334,8 +339,10 @@ def measure_sources(env, workdir, code, cvtp, on_time, f_ref=156.25e6):
     prop_f, prop = spectrum("prop")
     int_f, integral = spectrum("int")
     vp0_f, vp0 = spectrum("vp0")
-    return {
+    sources = {
         "proportional pump": ("pump_p", (prop_f, prop * share)),
         "integral pump": ("pump_i", (int_f, integral * share)),
         "Vp0 buffer": ("vtp", (vp0_f, vp0)),
+        "loop filter resistor": ("vtp", resistor_density(resistance, float(env["temp"]))),
     }
+    return sources, resistance

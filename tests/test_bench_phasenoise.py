@@ -179,3 +179,11 @@ def test_negative_noise_fails():
 def test_noise_data_without_devices_fails():
     with pytest.raises(MeasurementError):
         phasenoise.noise_contributions({"frequency": np.array([1e6]), "onoise_spectrum": np.array([1.0])})
+
+
+def test_negative_noise_can_be_counted_at_its_magnitude_and_named():
+    data = {"onoise.m.xtank.xvco.xm8.msky130_fd_pr__nfet_01v8.id": np.array([-1e-20, 2e-20])}
+    negative = set()
+    values = phasenoise.noise_contributions(data, negative)
+    assert negative == {"xtank.xvco.xm8"}
+    assert values[("xtank.xvco.xm8", "id")].tolist() == [1e-20, 2e-20]

@@ -3,11 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from rimtank import noise
+from rimtank import noise, spice
 from rimtank.measure import MeasurementError
 
 # proportional path alone with a 2 MHz crossover: Kvp Ip R = 2 pi 16 * 2 MHz
-FIRST_ORDER = dict(kvp=2e8, ip=1e-4, r=2 * math.pi * 16 * 2e6 / (2e8 * 1e-4), kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+FIRST_ORDER = dict(kvp=2e8, ip=1e-4, r=2 * math.pi * 16 * 2e6 / (2e8 * 1e-4), kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
 
 
 def first_order():
@@ -16,12 +16,12 @@ def first_order():
 
 def slow_loop():
     """A loop whose bandwidth sits far below the band, so the oscillator passes unfiltered."""
-    return noise.Loop(kvp=1.0, ip=1e-9, r=1.0, kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+    return noise.Loop(kvp=1.0, ip=1e-9, r=1.0, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
 
 
 def fast_loop():
     """A loop whose bandwidth sits far above the band, so the reference passes at N squared."""
-    return noise.Loop(kvp=2e8, ip=1e-2, r=1e6, kvi=1.0, ii=1e-12, c1=1.0, c3=1e-21)
+    return noise.Loop(kvp=2e8, ip=1e-2, r=1e6, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
 
 
 # ISF conversion
@@ -84,32 +84,37 @@ def test_periodic_interpolation_wraps_and_averages_repeats():
 
 def test_first_order_loop_at_its_crossover():
     loop = first_order()
-    transfer = loop.transfers([2e6, 2e5])
+    transfer = noise.transfers(loop, [2e6, 2e5])
     assert transfer["oscillator"][0] == pytest.approx(0.5, rel=1e-3)
     assert transfer["oscillator"][1] == pytest.approx(1 / 101, rel=1e-3)
     assert transfer["reference"][0] / 16 ** 2 == pytest.approx(0.5, rel=1e-3)
     assert transfer["reference"][1] / 16 ** 2 == pytest.approx(100 / 101, rel=1e-3)
-    assert loop.bandwidth() == pytest.approx(2e6, rel=0.01)
+    assert noise.bandwidth(loop) == pytest.approx(2e6, rel=0.01)
 
 
 def test_open_loop_has_the_integral_path():
-    loop = noise.Loop(kvp=2e8, ip=1e-4, r=1e4, kvi=1.5e8, ii=5e-5, c1=200e-12, c3=1e-21)
+    loop = noise.Loop(kvp=2e8, ip=1e-4, r=1e4, kvi=1.5e8, ii=5e-5, c1=200e-12, cp=1e-21, delay=0.0)
     f = 1e3
     expected = (2e8 * 1e-4 * 1e4 + 1.5e8 * 5e-5 / (2j * math.pi * f * 200e-12)) / (16 * 2j * math.pi * f)
-    assert loop.open_loop([f])[0] == pytest.approx(expected, rel=1e-9)
+    assert noise.open_loop(loop, [f])[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampling_delay_defaults_to_half_a_reference_period():
+    loop = noise.Loop(**{**FIRST_ORDER, "delay": None})
+    assert loop.delay == pytest.approx(3.2e-9)
 
 
 def test_sampling_delay_costs_phase():
     plain = first_order()
-    late = noise.Loop(**FIRST_ORDER, delay=3.2e-9)
-    lag = np.angle(plain.open_loop([2e6])[0]) - np.angle(late.open_loop([2e6])[0])
+    late = noise.Loop(**{**FIRST_ORDER, "delay": 3.2e-9})
+    lag = np.angle(noise.open_loop(plain, [2e6])[0]) - np.angle(noise.open_loop(late, [2e6])[0])
     assert lag == pytest.approx(2 * math.pi * 2e6 * 3.2e-9, rel=1e-6)
 
 
 def test_pump_noise_reads_as_a_phase_error_inside_the_bandwidth():
     # far inside the loop, pump noise i_n looks like a phase error 2 pi i_n / Ip at the reference
     loop = first_order()
-    transfer = loop.transfers([1e3])
+    transfer = noise.transfers(loop, [1e3])
     assert transfer["pump_p"][0] == pytest.approx((2 * math.pi * 16 / 1e-4) ** 2, rel=1e-3)
 
 
@@ -179,14 +184,44 @@ def test_garbled_sources_fail(sources):
         noise.budget(first_order(), sources)
 
 
-@pytest.mark.parametrize("field", ["kvp", "ip", "r", "c1", "c3", "n", "f_ref"])
+@pytest.mark.parametrize("field", ["kvp", "ip", "r", "c1", "cp", "n", "f_ref"])
 def test_loop_without_a_positive_part_fails(field):
     values = dict(FIRST_ORDER)
     values[field] = 0.0
     with pytest.raises(MeasurementError):
-        noise.budget(noise.Loop(**{**values}), {"x": ("oscillator", 1e-12)})
+        noise.budget(noise.Loop(**values), {"x": ("oscillator", 1e-12)})
 
 
 def test_budget_needs_a_loop():
     with pytest.raises(MeasurementError):
         noise.budget(FIRST_ORDER, {"x": ("oscillator", 1e-12)})
+
+
+# sources
+
+def test_resistor_thermal_noise():
+    assert noise.resistor_density(1e3, 27.0) == pytest.approx(1.6576e-17, rel=1e-4)
+    assert noise.resistor_density(1e3, 125.0) / noise.resistor_density(1e3, 27.0) == pytest.approx(398.15 / 300.15)
+
+
+def test_switching_jitter_of_ten_femtofarads():
+    assert noise.switching_jitter(10e-15, 1e10, 27.0) == pytest.approx(64.37e-15, rel=1e-3)
+
+
+def test_reference_density_integrates_back_to_the_edge_jitter():
+    density = noise.reference_density([0.6e-12, 0.8e-12])
+    assert density == pytest.approx(1.2336e-14, rel=1e-3)
+    assert math.sqrt(density * 156.25e6 / 2) / (2 * math.pi * 156.25e6) == pytest.approx(1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("code, on_time", [(32, 190e-12), (-1, 190e-12), (2.5, 190e-12), (16, 0.0), (16, 7e-9)])
+def test_source_run_refuses_a_garbled_setting(tmp_path, code, on_time):
+    env = {"header": "absent", "netlist": "absent", "temp": 125.0}
+    with pytest.raises(MeasurementError):
+        noise.measure_sources(env, tmp_path, code, 1e-12, on_time)
+
+
+def test_source_run_without_its_files_fails(tmp_path):
+    env = {"header": str(tmp_path / "absent.spice"), "netlist": str(tmp_path / "absent.spice"), "temp": 125.0}
+    with pytest.raises((MeasurementError, spice.SimulationError)):
+        noise.measure_sources(env, tmp_path, 16, 1e-12, 190e-12)
