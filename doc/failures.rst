@@ -134,3 +134,6 @@ Frozen points stalled in gmin stepping
 
 Kick phases bunched
    The kick trains were first laid out with the period of the gain runs, which use an 8 ps step. Trap integration at that step runs the oscillator about 0.1% slow, so the kicks walked 21.6 degrees a slot instead of 18 (slow). The carrier is now taken from a run at the kick run's own 2 ps step, and the kick run's period is read from its crossings before the first kick.
+
+Negative switch noise at fast
+   At fast the frozen-point noise run stopped on a negative channel noise of the bank's bit 0 switch (xm8, fully on in band 4), the kit's model giving a switch in deep triode a negative thermal noise. Its magnitude is about 0.01% of the total. The bench now counts such a device at its magnitude, names it in a note, and fails only if it would carry more than 1% of the total.

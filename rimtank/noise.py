@@ -301,13 +301,31 @@ def reference_density(edge_jitters, f_ref=156.25e6):
     return variance / (f_ref / 2.0)
 
 
+def chopped(density, share):
+    """Mean density of a noise current that reaches the output for a share of each period.
+
+    The white floor (the density's least value) folds in from every harmonic of the
+    switching and scales with the share; the excess above it is flicker, far below
+    the switching rate, whose amplitude scales with the share, so its density with
+    the share squared.
+    """
+    values = _finite_array(density, "density")
+    if np.any(values < 0):
+        raise MeasurementError("a noise density is negative")
+    if not 0 < share <= 1:
+        raise MeasurementError(f"share {share!r} is not between 0 and 1")
+    floor = float(np.min(values))
+    return share * floor + share ** 2 * (values - floor)
+
+
 def measure_sources(env, workdir, code, cvtp, on_time, f_ref=156.25e6):
     """Noise of both pumps and of the Vp0 buffer at the corner, as budget sources.
 
     env: the corner's signoff settings (header, netlist with bias, lpf, cp_prop and
     cp_int). code: the proportional pump's code. cvtp: the proportional varactor's
     load on vtp in F. on_time: how long both pumps are on in each reference period
-    (the PFD reset), in s. Each pump's noise while on is scaled by its on-time share.
+    (the PFD reset), in s. Each pump's noise while on is scaled by its on-time share
+    (its flicker by the share squared, see chopped).
     Returns the sources and R in ohm as the pump sees it (the Vp0 buffer's output
     resistance included), whose thermal noise is taken at the corner's temperature.
     """
@@ -340,8 +358,8 @@ def measure_sources(env, workdir, code, cvtp, on_time, f_ref=156.25e6):
     int_f, integral = spectrum("int")
     vp0_f, vp0 = spectrum("vp0")
     sources = {
-        "proportional pump": ("pump_p", (prop_f, prop * share)),
-        "integral pump": ("pump_i", (int_f, integral * share)),
+        "proportional pump": ("pump_p", (prop_f, chopped(prop, share))),
+        "integral pump": ("pump_i", (int_f, chopped(integral, share))),
         "Vp0 buffer": ("vtp", (vp0_f, vp0)),
         "loop filter resistor": ("vtp", resistor_density(resistance, float(env["temp"]))),
     }

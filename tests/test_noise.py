@@ -225,3 +225,15 @@ def test_source_run_without_its_files_fails(tmp_path):
     env = {"header": str(tmp_path / "absent.spice"), "netlist": str(tmp_path / "absent.spice"), "temp": 125.0}
     with pytest.raises((MeasurementError, spice.SimulationError)):
         noise.measure_sources(env, tmp_path, 16, 1e-12, 190e-12)
+
+
+def test_chopped_noise_keeps_the_floor_times_the_share_and_flicker_times_its_square():
+    density = np.array([1e-21, 2e-22, 1e-22])
+    assert noise.chopped(density, 0.03) == pytest.approx([0.03e-22 + 0.0009 * 9e-22, 0.03e-22 + 0.0009e-22, 0.03e-22])
+    assert noise.chopped(density, 1.0) == pytest.approx(density)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.5, float("nan")])
+def test_chopped_noise_needs_a_share(share):
+    with pytest.raises(MeasurementError):
+        noise.chopped([1e-22, 1e-22], share)
