@@ -28,7 +28,9 @@ NOISE_FREQUENCY = 1e6
 PTRIM_CODE = 16
 BAND = 4
 
-CORE_DEVICE = "@m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]"
+CORE_DEVICE = "@m.xbias.xmr19.msky130_fd_pr__nfet_01v8[id]"
+# the sense diode carries a quarter of one ptat and one ctat leg
+SENSE_SCALE = 4
 
 
 def level(bit):
@@ -91,7 +93,7 @@ save all {CORE_DEVICE}
 * every node starts at zero with the supplies, so the run skips the
 * operating point, in which the kit varactor overflows its cosh
 tran {STEP:.3e} {T_STOP:.3e} 0 {STEP:.3e} uic
-let core = {CORE_DEVICE}
+let core = {SENSE_SCALE} * {CORE_DEVICE}
 wrdata {data} {vectors}
 .endc
 .end

@@ -20,6 +20,7 @@ PIN_OFFSETS = {
     "res_high_po": {"a": (0, -30), "b": (0, 30), "c": (-20, 0)},
     "cap_var_lvt": {"a": (0, -30), "b": (0, 30), "c": (-40, 20)},
     "capa": {"a": (0, -30), "b": (0, 30)},
+    "pnp_05v5": {"a": (20, 30), "b": (-20, 0), "c": (20, -30)},
 }
 
 SYMBOL_LINE = re.compile(r"^C \{(?:sky130_fd_pr/)?(\w+)\.sym\} (-?\d+) (-?\d+) 0 0 \{name=(\w+)")
@@ -41,6 +42,7 @@ def probe_sheet():
     sheet.res_high_po("res_high_po", "a b c", W=0.35, L=10, note="probe")
     sheet.cap_var_lvt("cap_var_lvt", "a b c", W=2, L=0.18, note="probe")
     sheet.wire_load("capa", "a b", "1f")
+    sheet.pnp_05v5("pnp_05v5", "a b c", size="W3p40L3p40", note="probe")
     return sheet
 
 
@@ -78,8 +80,10 @@ def test_ports_come_first_in_order():
         lambda sheet: sheet.res_high_po("R1", "a b c", W=1, L=10, note="probe"),
         lambda sheet: sheet.pfet_01v8("M1", "a b c d", W=1, L=0.15, note=""),
         lambda sheet: sheet.pfet_01v8("M1", "a b c d", W=1, L=0.15, note="W {2x}"),
+        lambda sheet: sheet.pnp_05v5("Q1", "a b c", size="W1p00L1p00", note="probe"),
     ],
-    ids=["unknown symbol", "missing gate net", "missing capacitor net", "width off the kit grid", "no note", "brace"],
+    ids=["unknown symbol", "missing gate net", "missing capacitor net", "width off the kit grid", "no note", "brace",
+         "pnp size not in the kit"],
 )
 def test_bad_device_is_refused(place):
     with pytest.raises(SheetError):

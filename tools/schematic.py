@@ -15,6 +15,7 @@ MOS_AREA = (
 )
 
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+PNP_SIZES = ("W0p68L0p68", "W3p40L3p40")
 
 # pin offsets from the symbol origin, in the order that a description lists its nets
 NMOS_PINS = (("d", 20, -30), ("g", -20, 0), ("s", 20, 30), ("b", 20, 0))
@@ -24,6 +25,7 @@ CAPACITOR_PINS = (("c0", 0, -30), ("c1", 0, 30))
 RESISTOR_PINS = (("p", 0, -30), ("m", 0, 30), ("b", -20, 0))
 VARACTOR_PINS = (("c0", 0, -30), ("c1", 0, 30), ("b", -40, 20))
 WIRE_PINS = (("p", 0, -30), ("m", 0, 30))
+PNP_PINS = (("c", 20, 30), ("b", -20, 0), ("e", 20, -30))
 
 MOS_ATTRIBUTES = "name={name} W={W} L={L} nf={nf} mult={mult} model={model} spiceprefix=X\n" + MOS_AREA
 
@@ -46,6 +48,11 @@ SYMBOLS = {
         "sky130_fd_pr/cap_var_lvt.sym",
         VARACTOR_PINS,
         "name={name} model={model} W={W} L={L} VM={VM} spiceprefix=X",
+    ),
+    "pnp_05v5": (
+        "sky130_fd_pr/pnp_05v5.sym",
+        PNP_PINS,
+        "name={name} model=pnp_05v5_{size} m=1 spiceprefix=X",
     ),
     "capa": ("capa.sym", WIRE_PINS, 'name={name} m=1 value={value} footprint=1206 device="wire load"'),
 }
@@ -132,6 +139,11 @@ class Sheet:
 
     def cap_var_lvt(self, name, nets, *, W, L, VM=1, note):
         self.add("cap_var_lvt", name, nets, note, W=W, L=L, VM=VM)
+
+    def pnp_05v5(self, name, nets, *, size, note):
+        if size not in PNP_SIZES:
+            raise SheetError(f"{self.cell}: {name} has size {size}, not one of the kit sizes {PNP_SIZES}")
+        self.add("pnp_05v5", name, nets, note, size=size)
 
     def wire_load(self, name, nets, value):
         self.add("capa", name, nets, "wire load", value=value)

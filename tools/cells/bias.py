@@ -1,31 +1,27 @@
+from tools import bandgap
 from tools.schematic import Sheet
 
 sheet = Sheet("bias", "pd:in ivco:out idiv:out iref_p:out iref_i:out vdd:inout vss:inout")
 
-# beta multiplier
-sheet.nfet_01v8("M1", "vn vn vss vss", W=4, L=2, note="unit diode, long for matching and low lambda")
-sheet.nfet_01v8("M2", "vp vn rs vss", W=4, L=2, mult=4, note="four M1 units, K = 4")
-sheet.res_high_po("R1", "rs vss vss", W=1.41, L=22.2, note="sets 25 uA, wide for matching")
-sheet.pfet_01v8_lvt("M3", "vn vp vdd vdd", W=80, L=4,
-                    note="lvt mirror unit, long and wide for output resistance and headroom")
-sheet.pfet_01v8_lvt("M4", "vp vp vdd vdd", W=80, L=4, note="as M3")
+# reference
+bandgap.place(sheet, ptat_length=19, pull_up_gate="pd",
+              ptat_note="R0, dVbe/R0 weighted against Vbe/R1 so the sum holds flat over temperature")
 
 # mirrored outputs
-sheet.pfet_01v8_lvt("M5", "ivco vp vdd vdd", W=80, L=4, mult=4, note="four units, 100 uA, holds to 1.4 V")
-sheet.pfet_01v8_lvt("M6", "idiv vp vdd vdd", W=80, L=4, mult=4, note="four units, 100 uA, holds to 1.4 V")
+sheet.pfet_01v8_lvt("M5", "ivco ptat_gate vdd vdd", W=40, L=4, mult=4,
+                    note="four ptat legs, half of 100 uA, holds to 1.4 V")
+sheet.pfet_01v8_lvt("M6", "ivco ctat_gate vdd vdd", W=40, L=4, mult=4, note="four ctat legs, the other half")
+sheet.pfet_01v8_lvt("M1", "idiv ptat_gate vdd vdd", W=40, L=4, mult=4, note="as M5")
+sheet.pfet_01v8_lvt("M2", "idiv ctat_gate vdd vdd", W=40, L=4, mult=4, note="as M6")
 
 # power down
 sheet.nfet_01v8("M7", "pdb pd vss vss", W=0.42, L=0.15, note="minimum inverter")
 sheet.pfet_01v8("M8", "pdb pd vdd vdd", W=0.84, L=0.15, note="minimum inverter")
-sheet.pfet_01v8("M9", "vp pdb vdd vdd", W=1, L=0.15, note="pulls the mirror gates to vdd")
-sheet.nfet_01v8("M10", "vn pd vss vss", W=1, L=0.15, note="pulls the core gates to vss")
+sheet.pfet_01v8("M9", "ptat_gate pdb vdd vdd", W=1, L=0.15, note="pulls the mirror gates to vdd")
+sheet.pfet_01v8("M3", "ctat_gate pdb vdd vdd", W=1, L=0.15, note="as M9")
+sheet.nfet_01v8("M10", "vn pd vss vss", W=1, L=0.15, note="pulls the tail gates to vss")
 sheet.pfet_01v8("M11", "ga pdb vdd vdd", W=1, L=0.15, note="pulls the V/R gates to vdd")
-
-# start-up
-sheet.pfet_01v8("M12", "su pd vdd vdd", W=0.42, L=8, note="weak pull-up, under 1 uA")
-sheet.nfet_01v8("M13", "su vn vss vss", W=1, L=0.5, note="senses core current, holds su low once running")
-sheet.nfet_01v8("M14", "vp su vss vss", W=1, L=0.5, note="kicks the mirror gates down from the zero state")
-sheet.nfet_01v8("M15", "su pd vss vss", W=0.42, L=0.15, note="disables start-up in power down")
+sheet.nfet_01v8("M15", "kick pd vss vss", W=0.42, L=0.15, note="disables start-up in power down")
 
 # supply divider
 sheet.res_high_po("R2", "vdd vx vss", W=0.35, L=100,
@@ -39,7 +35,7 @@ sheet.nfet_01v8_lvt("M17", "ga vx vtail vss", W=4, L=2, note="lvt pair, input at
 sheet.nfet_01v8_lvt("M18", "vd vr vtail vss", W=4, L=2, note="as M17")
 sheet.pfet_01v8_lvt("M19", "vd vd vdd vdd", W=4, L=1, note="lvt load for headroom at 1.71 V")
 sheet.pfet_01v8_lvt("M20", "ga vd vdd vdd", W=4, L=1, note="as M19")
-sheet.nfet_01v8("M21", "vtail vn vss vss", W=4, L=2, note="tail 25 uA from the core")
+sheet.nfet_01v8("M21", "vtail vn vss vss", W=4, L=2, note="tail 25 uA from the sense diode")
 sheet.cap_mim_m3_1("C2", "ga vdd", W=25, L=25, MF=16, note="20 pF, dominant pole of the V/R loop")
 
 # V/R pass device and resistor
@@ -64,8 +60,9 @@ sheet.wire_load("Cw1", "ivco vss", "20f")
 sheet.wire_load("Cw2", "idiv vss", "20f")
 sheet.wire_load("Cw3", "iref_p vss", "20f")
 sheet.wire_load("Cw4", "iref_i vss", "20f")
-sheet.wire_load("Cw5", "vp vss", "5f")
+sheet.wire_load("Cw5", "ptat_gate vss", "5f")
 sheet.wire_load("Cw6", "vn vss", "5f")
+sheet.wire_load("Cw8", "ctat_gate vss", "5f")
 sheet.wire_load("Cw7", "ga vss", "5f")
 
 if __name__ == "__main__":
