@@ -229,8 +229,10 @@ def startup_checks(data, settled):
         if outside.size:
             startup = max(startup, t[outside[-1] + 1])
 
-        if abs(current[-1] - target) > START_TOLERANCE * target:
-            failures.append(f"{name} did not restart after pd: {current[-1]:.2f} uA against {target:.2f} uA")
+        # a mean, because div2 may run free on idiv after the restart
+        restarted = window_mean(t, current, T_STOP - 1e-6, T_STOP)
+        if abs(restarted - target) > START_TOLERANCE * target:
+            failures.append(f"{name} did not restart after pd: {restarted:.2f} uA against {target:.2f} uA")
 
     if startup > SETTLED[0]:
         failures.append(f"outputs took {startup * 1e6:.2f} us to start")

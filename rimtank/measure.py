@@ -169,3 +169,19 @@ def static_error(offsets, charges):
     if charges[-1] == 0:
         return float(offsets[-1])
     raise MeasurementError("net charge keeps one sign over the offsets tried")
+
+
+def settling_time(t, v, final, band):
+    """Time from which v stays within band of final to the end of the record, interpolated at the last exit."""
+    t, v = _waveform(t, v)
+    if not band > 0:
+        raise MeasurementError(f"settling band must be positive, not {band}")
+    error = np.abs(v - final)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == v.size - 1:
+        raise MeasurementError(f"still {error[-1]:.4g} from {final:.4g} at the end of the record")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))

@@ -22,22 +22,19 @@ sheet.res_high_po("R2", "vdd nbias vss", W=0.35, L=100,
 sheet.nfet_01v8("M5", "nbias nbias vss vss", W=2, L=2, note="10 uA unit diode, long for matching")
 
 # reference
-bandgap.place(sheet, ptat_length=28, pull_up_gate="vss", sense="rsense",
+bandgap.place(sheet, ptat_length=26.7, pull_up_gate="vss", sense="rsense",
               ptat_note="R0, weighted so that the current times a res_high_po holds flat over temperature")
-sheet.pfet_01v8_lvt("M24", "ref115 ptat_gate vdd vdd", W=40, L=4, mult=4, note="four ptat legs into the string")
-sheet.pfet_01v8_lvt("M25", "ref115 ctat_gate vdd vdd", W=40, L=4, mult=4,
-                    note="four ctat legs, 83 uA in all, so the taps settle C4 and C5 fast")
-sheet.res_high_po("R3", "ref115 ref085 vss", W=1.41, L=15.4, note="string, 0.3 V")
-sheet.res_high_po("R5", "ref085 vss vss", W=1.41, L=44.2, note="string, 0.85 V, so Vp0 and Vi0 sit mid-window")
+sheet.pfet_01v8_lvt("M24", "ref115 ptat_gate vdd vdd", W=40, L=4, mult=8, note="eight ptat legs into the string")
+sheet.pfet_01v8_lvt("M25", "ref115 ctat_gate vdd vdd", W=40, L=4, mult=8,
+                    note="eight ctat legs, 166 uA in all, so the 0.85 V tap settles C4 fast in preset")
+sheet.res_high_po("R3", "ref115 ref085 vss", W=2.85, L=15.4, note="string, 0.3 V")
+sheet.res_high_po("R5", "ref085 vss vss", W=2.85, L=44.8, note="string, 0.85 V, so Vp0 and Vi0 sit mid-window")
 
 # reference filters, bypassed while preset is high
 sheet.res_high_po("R6", "ref085 ref085f vss", W=0.35, L=760,
                   note="about 800k, filter pole near 10 kHz with C4, keeps the reference's noise off Vp0")
 sheet.cap_mim_m3_1("C4", "ref085f vss", W=25, L=25, MF=16, note="20 pF")
-sheet.nfet_01v8_lvt("M26", "ref085 preset ref085f vss", W=2, L=0.15, note="bypasses R6 in preset, lvt for 0.85 V")
-sheet.res_high_po("R7", "ref115 ref115f vss", W=0.35, L=95, note="as R6")
-sheet.cap_mim_m3_1("C5", "ref115f vss", W=25, L=25, MF=8, note="10 pF")
-sheet.pfet_01v8_lvt("M27", "ref115 presetb ref115f vdd", W=2, L=0.35, note="bypasses R7 in preset, p for 1.15 V")
+sheet.nfet_01v8_lvt("M26", "ref085 preset ref085f vss", W=4, L=0.15, note="bypasses R6 in preset, lvt for 0.85 V")
 
 # vp0 buffer, two stages
 sheet.nfet_01v8_lvt("M6", "p_d1 vp0 p_tail vss", W=120, L=0.5,
@@ -65,7 +62,7 @@ sheet.nfet_01v8("M23", "i_gate preset vss vss", W=4, L=0.15, note="buffer runs o
 sheet.cap_mim_m3_1("C7", "vi0 vss", W=32, L=32, note="2 pF, dominant pole and switch charge")
 
 # vb buffer and output filter
-sheet.nfet_01v8_lvt("M18", "b_d1 ref115f b_tail vss", W=40, L=1, note="lvt pair")
+sheet.nfet_01v8_lvt("M18", "b_d1 ref115 b_tail vss", W=40, L=1, note="lvt pair, unfiltered input, R9 and C8 filter")
 sheet.nfet_01v8_lvt("M19", "vbo vbo b_tail vss", W=40, L=1, note="as M18")
 sheet.pfet_01v8_lvt("M20", "b_d1 b_d1 vdd vdd", W=8, L=1, note="lvt load for headroom at 1.71 V")
 sheet.pfet_01v8_lvt("M21", "vbo b_d1 vdd vdd", W=8, L=1, note="as M20")
