@@ -7,7 +7,6 @@ from benches import stimulus
 from rimtank import measure, spice
 
 RATIO = 16
-IDIV = 100e-6
 STEPS_PER_CYCLE = 50
 
 SETTLE = 4e-9
@@ -41,9 +40,11 @@ def chain_deck(env, freq_hz, data_file):
 Vdd vdd 0 {vdd}
 Vdd_div2 vdd_div2 0 {vdd}
 Vdd_c2c vdd_c2c 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
 
-* idiv in place of the bias mirror
-Iidiv vdd_div2 idiv {IDIV:.3e}
+* idiv from the bias cell at the corner, its other outputs into ground
+Xbias 0 0 idiv_out 0 0 vdd_bias 0 bias
+Vm_idiv idiv_out idiv 0
 
 * chain, wire loads as in the core
 Xdiv2 tankp tankn div2p div2n idiv vdd_div2 0 div2
@@ -75,7 +76,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data_file} v(fb) v(divclk) i(vdd_div2) i(vdd_c2c)
+wrdata {data_file} v(fb) v(divclk) i(vdd_div2) i(vdd_c2c) i(vm_idiv)
 .endc
 .end
 """
@@ -118,6 +119,15 @@ def block_currents(env, data):
     return div2, c2c
 
 
+def bias_current(data):
+    """Mean idiv that the bias cell gives div2 over the counting window at the nominal frequency."""
+    time, start, stop = counting_window(data, NOMINAL_GHZ * 1e9)
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("fewer than two time points inside the counting window")
+    return float(np.mean(spice.column(data, "i(vm_idiv)")[inside]))
+
+
 def highest_frequency(env, nominal):
     passed = None
     failed = None
@@ -149,11 +159,13 @@ def main():
     if not divides(env, NOMINAL_GHZ * 1e9, nominal):
         raise measure.MeasurementError(f"the chain does not divide by {RATIO} at {NOMINAL_GHZ} GHz")
     div2_amps, c2c_amps = block_currents(env, nominal)
+    idiv_amps = bias_current(nominal)
     f_max = highest_frequency(env, nominal)
 
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"div2_ma = {div2_amps * 1e3:.4f}")
     print(f"c2c_ma = {c2c_amps * 1e3:.4f}")
+    print(f"idiv_ua = {idiv_amps * 1e6:.2f}")
 
 
 if __name__ == "__main__":

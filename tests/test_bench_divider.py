@@ -4,11 +4,12 @@ import pytest
 from benches import divider
 from rimtank import spice
 from rimtank.measure import MeasurementError
+from rimtank.spice import SimulationError
 
 ENV = {"vdd": 1.8, "dir": "unused", "header": "header.spice", "netlist": "cells.spice"}
 
 
-def chain_data(freq_hz, ratio=16, swing=1.8, delay=1.3e-9, div2_amps=1.5e-3, c2c_amps=0.35e-3):
+def chain_data(freq_hz, ratio=16, swing=1.8, delay=1.3e-9, div2_amps=1.5e-3, c2c_amps=0.35e-3, idiv_amps=97e-6):
     """fb of a chain dividing by ratio, with linear 50 ps edges, and the two block supplies."""
     out_period = ratio / freq_hz
     _, stop = divider.window(freq_hz)
@@ -24,6 +25,7 @@ def chain_data(freq_hz, ratio=16, swing=1.8, delay=1.3e-9, div2_amps=1.5e-3, c2c
         "v(divclk)": np.zeros_like(time),
         "i(vdd_div2)": -(div2_amps + 0.4e-3 * ripple),
         "i(vdd_c2c)": -(c2c_amps + 0.2e-3 * ripple),
+        "i(vm_idiv)": idiv_amps + 5e-6 * ripple,
     }
 
 
@@ -144,6 +146,7 @@ def test_main_prints_the_signoff_figures(monkeypatch, capsys):
     assert float(printed["f_max_ghz"]) == pytest.approx(3.09375, abs=1e-4)
     assert float(printed["div2_ma"]) == pytest.approx(1.5, rel=2e-3)
     assert float(printed["c2c_ma"]) == pytest.approx(0.35, rel=2e-3)
+    assert float(printed["idiv_ua"]) == pytest.approx(97, rel=2e-3)
 
 
 def test_main_fails_when_the_chain_does_not_divide(monkeypatch):
@@ -151,3 +154,20 @@ def test_main_fails_when_the_chain_does_not_divide(monkeypatch):
     monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: False))
     with pytest.raises(MeasurementError):
         divider.main()
+
+
+def test_bias_current_is_the_mean_over_the_window():
+    data = chain_data(2.5e9)
+    time = data["time"]
+    start, stop = divider.window(2.5e9)
+    # a step outside the window must not reach the mean
+    data["i(vm_idiv)"] = np.where(time < start, 150e-6, 97e-6 + 5e-6 * np.sin(2 * np.pi * 2.5e9 * time))
+    assert divider.bias_current(data) == pytest.approx(97e-6, rel=2e-3)
+    assert divider.bias_current(chain_data(2.5e9, idiv_amps=61e-6)) == pytest.approx(61e-6, rel=2e-3)
+
+
+def test_bias_current_needs_its_meter():
+    data = chain_data(2.5e9)
+    del data["i(vm_idiv)"]
+    with pytest.raises(SimulationError):
+        divider.bias_current(data)

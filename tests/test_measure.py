@@ -139,3 +139,30 @@ def test_static_error_interpolates_the_zero():
 def test_garbled_input_fails(call):
     with pytest.raises(MeasurementError):
         call()
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_of_an_exponential_from_either_side(sign):
+    t = np.linspace(0.0, 10e-6, 100001)
+    v = 1.15 - sign * 1.15 * np.exp(-t / 0.5e-6)
+    assert measure.settling_time(t, v, 1.15, 5e-3) == pytest.approx(0.5e-6 * np.log(1.15 / 5e-3), rel=1e-3)
+
+
+def test_settling_counts_the_last_exit_from_the_band():
+    t = np.linspace(0.0, 4e-6, 4001)
+    v = np.where((t > 2e-6) & (t < 2.5e-6), 0.9, 0.85)
+    assert measure.settling_time(t, v, 0.85, 5e-3) == pytest.approx(2.5e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize(
+    "values, band",
+    [
+        (np.linspace(0.0, 0.9, 11), 5e-3),
+        (np.full(11, 1.0), 0.0),
+        (np.array([1.0] * 10 + [np.nan]), 5e-3),
+    ],
+    ids=["still moving at the end", "no band", "not finite"],
+)
+def test_settling_refuses_an_undecided_record(values, band):
+    with pytest.raises(MeasurementError):
+        measure.settling_time(np.linspace(0.0, 1e-6, values.size), values, 1.0, band)
