@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco
 from rimtank import measure, noise, spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -109,10 +110,20 @@ def probe_netlist(netlist_text, shaped=True):
     return netlist_text.rstrip() + "\n\n* vco with probe ports, written by the phase-noise bench\n" + "\n".join(probe) + "\n"
 
 
-def write_include(folder, env, netlist, params, stage):
+def tank_nodesets(env):
+    """.nodeset of the bias and lpf cells inside the bench's tank, from their own operating point.
+
+    Without it the operating point needs gmin stepping, which drives the varactor model
+    out of range (cosh).
+    """
+    line = vco.bias_nodesets(env, "phasenoise_op")
+    return line.replace("v(xbias.", "v(xtank.xbias.").replace("v(xlpf.", "v(xtank.xlpf.")
+
+
+def write_include(folder, env, netlist, params, stage, nodesets):
     """phasenoise.inc for the next deck, and a copy named after the stage to rerun it by hand."""
     lines = [f".include {env['header']}", f".include {netlist}",
-             f".include {Path(env['root']) / 'spice' / 'coil.spice'}"]
+             f".include {Path(env['root']) / 'spice' / 'coil.spice'}", nodesets]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
     text = "\n".join(lines) + "\n"
     (Path(folder) / "phasenoise.inc").write_text(text)
@@ -388,7 +399,7 @@ def phase_noise(topology, weights, points, gate_data, negative):
     return table
 
 
-def analyse_core(env, shaped):
+def analyse_core(env, shaped, nodesets):
     folder = Path(env["dir"]) / ("shaped" if shaped else "unshaped")
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(env["netlist"]).read_text()
@@ -397,7 +408,7 @@ def analyse_core(env, shaped):
     netlist.write_text(probe_netlist(netlist_text, shaped))
 
     # frequency and gains
-    write_include(folder, env, netlist, {}, "gain")
+    write_include(folder, env, netlist, {}, "gain", nodesets)
     spice.run_file(BENCHES / "phasenoise_gain.sp", folder)
     frequency, amplitude, gains = frequency_gains(folder)
     period = 1.0 / frequency
@@ -409,7 +420,7 @@ def analyse_core(env, shaped):
     # charge_swing into outp alone moves the differential voltage by its amplitude
     charge_swing = 2.0 * amplitude / (omega0 ** 2 * inductance)
     charge = KICK_SHARE * charge_swing
-    write_include(folder, env, netlist, {"t0": period, "qtank": charge, "qtail": charge}, "kick")
+    write_include(folder, env, netlist, {"t0": period, "qtank": charge, "qtail": charge}, "kick", nodesets)
     spice.run_file(BENCHES / "phasenoise_kick.sp", folder)
     kick = isf(folder, period, charge)
 
@@ -427,13 +438,14 @@ def analyse_core(env, shaped):
     for j in range(POINTS):
         params = {"f0": frequency, "vp": frozen["outp"][j], "vn": frozen["outn"][j], "vt": frozen["tail"][j],
                   "hp": weights["outp"][j], "hn": weights["outn"][j], "ht": weights["tail"][j]}
-        write_include(folder, env, netlist, params, f"noise_{j}")
+        write_include(folder, env, netlist, params, f"noise_{j}", nodesets)
         spice.run_file(BENCHES / "phasenoise_noise.sp", folder, f"phasenoise_noise_{j}")
         points.append(spice.read_wrdata(folder / "noise_point.txt"))
         (folder / "noise_point.txt").rename(folder / f"noise_point_{j}.txt")
 
     # frequency noise of the gates, each at half its control node's gain with the sign reversed
-    write_include(folder, env, netlist, {"kmain": -gains["vti"] / 2.0, "kprop": -gains["vtp"] / 2.0}, "gates")
+    gate_gains = {"kmain": -gains["vti"] / 2.0, "kprop": -gains["vtp"] / 2.0}
+    write_include(folder, env, netlist, gate_gains, "gates", nodesets)
     spice.run_file(BENCHES / "phasenoise_gates.sp", folder)
     gate_data = spice.read_wrdata(folder / "noise_gates.txt")
     negative = set()
@@ -462,7 +474,7 @@ def oscillator_source(env):
     Runs the bench's decks in env's run folder and returns ("oscillator", (f, S_phi))
     with S_phi = 2 L(f) in rad^2/Hz from 10 kHz to 20 MHz, and the analysis itself.
     """
-    core = analyse_core(env, True)
+    core = analyse_core(env, True, tank_nodesets(env))
     offsets, single_sideband = core["spectrum"]
     return ("oscillator", (offsets, 2.0 * single_sideband)), core
 
@@ -503,8 +515,9 @@ def by_group(table):
 def main():
     env = spice.signoff_env()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    shaped = analyse_core(env, True)
-    unshaped = analyse_core(env, False)
+    nodesets = tank_nodesets(env)
+    shaped = analyse_core(env, True, nodesets)
+    unshaped = analyse_core(env, False, nodesets)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
 
