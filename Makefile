@@ -9,11 +9,18 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias loop
 
-.PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
+.PHONY: all netlists model test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) model
+
+# behavioural oscillator for the loop model
+model: build/model/vco.osdi
+
+build/model/vco.osdi: model/vco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 build/xschem/xschemrc: $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 	mkdir -p $(dir $@)

@@ -2,12 +2,13 @@ from tools.schematic import Sheet
 
 sheet = Sheet("cp_int", "up:in upb:in dn:in dnb:in hold:in out:out iref:in vdd:inout vss:inout")
 
-sheet.title("reference and 160 uA mirrors, 5 uA units")
+sheet.title("reference and 80 uA mirrors, 5 uA units")
 sheet.nfet_01v8("M1", "iref iref vss vss", W=6, L=2, nf=2, mult=5, note="diode for the 25 uA iref, L=2 for matching")
 sheet.nfet_01v8("M2", "bias_p iref vss vss", W=6, L=2, nf=2, mult=5, note="25 uA into the p diode")
 sheet.pfet_01v8("M3", "bias_p bias_p vdd vdd", W=12, L=2, nf=2, mult=5, note="p diode, 5 units like the n diode")
-sheet.pfet_01v8("M4", "source bias_p vdd vdd", W=12, L=2, nf=2, mult=32, note="32 units give 160 uA")
-sheet.nfet_01v8("M5", "sink iref vss vss", W=6, L=2, nf=2, mult=32, note="32 units give 160 uA")
+sheet.pfet_01v8("M4", "source bias_p vdd vdd", W=12, L=2, nf=2, mult=16,
+                note="16 units give 80 uA, integral zero near fc/6 with C1 at Kvi of 150 MHz/V")
+sheet.nfet_01v8("M5", "sink iref vss vss", W=6, L=2, nf=2, mult=16, note="16 units give 80 uA, as the source")
 sheet.cap_mim_m3_1("C1", "bias_p vdd", W=10, L=10, note="200 fF against kickback from the source")
 sheet.cap_mim_m3_1("C2", "iref vss", W=10, L=10, note="200 fF against kickback from the sink")
 

@@ -5,8 +5,10 @@ sheet = Sheet("lpf", "vtp:inout vti:inout vb:out preset:in vdd:inout vss:inout")
 # loop filter
 sheet.res_high_po("R1", "vp0 vtp vss", W=1.41, L=14.45,
                   note="R 3.6k, same width as the pump reference resistor in bias")
-sheet.cap_mim_m3_1("C3", "vtp vss", W=22, L=22, note="about 1 pF, pole with R1 and the varactor load")
-sheet.cap_mim_m3_1("C1", "vti vss", W=25, L=25, MF=16, note="20 pF in 16 plates")
+sheet.cap_mim_m3_1("C3", "vtp vss", W=22, L=22, MF=3,
+                   note="about 3 pF in 3 plates, pole near 5 fc with R1 and the varactor load")
+sheet.cap_mim_m3_1("C1", "vti vss", W=25, L=25, MF=18,
+                   note="23 pF in 18 plates, integral zero near fc/6 with 80 uA")
 
 # preset switch
 sheet.nfet_01v8("M1", "vti preset vi0 vss", W=4, L=0.15,

@@ -1,0 +1,498 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import pump, vco
+from rimtank import loop as equations
+from rimtank import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "model" / "loop.sp"
+OSDI = ROOT / "build" / "model" / "vco.osdi"
+LOGIC = ROOT / "build" / "logic" / "rimtank_logic_cosim.so"
+
+N = 16
+F_REF = 156.25e6
+REF_PERIOD = 1 / F_REF
+TARGET_HZ = N * F_REF
+BANDS = tuple(range(8))
+VTI_GRID = (0.35, 0.6, 0.85, 1.1, 1.35)
+VTP_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+
+# logic constants, as the RTL has them
+CLOCK_HZ = F_REF / 2
+PRESET_BAND = 4
+BAND_CYCLES = 256
+TRIM_CYCLES = 1024
+MEASURE_CODE = 3
+PTRIM_MAX = 31
+GAIN_K = 1086
+
+LOCK_CODE = 16
+GAIN_DELAYS = (0.0, -20e-12, 0.0, 20e-12, 2e-9)
+PLATEAU = (1.0e-9, 1.8e-9)
+FILTER_DEVICES = ("xr1", "xc3", "xc1")
+
+PHASE_LIMIT = 20e-12
+ENABLE_TIME = 20e-9
+STEP_CYCLES = 470
+COLD_START = 80e-6
+LOCK_HOLD = 2e-6
+MAX_STEP = 20e-12
+
+# idealised oscillator, pumps at their design currents, loop filter at its design values
+NOMINAL = {
+    "vdd": 1.8, "vp0": 0.85, "vi0": 0.85, "vb": 1.15,
+    "vti_grid": VTI_GRID,
+    "table": {band: [TARGET_HZ + 41e6 * (band - 3.5) + 150e6 * (v - 0.85) for v in VTI_GRID] for band in BANDS},
+    "vtp_grid": tuple(0.85 + offset for offset in VTP_OFFSETS),
+    "vtp_offsets": tuple(240e6 * offset for offset in VTP_OFFSETS),
+    "vtp_frequency": TARGET_HZ,
+    "kvp": 240e6, "kvi": 150e6, "cvtp": 0.9e-12, "cvti": 1.5e-12,
+    "iu_p": 15.625e-6, "ii": 80e-6, "gain_p": 1.0, "gain_i": 1.0,
+    "r": 3.6e3, "c3": 3e-12, "c1": 24e-12,
+    "force_up": 0.85 + 3 * 15.625e-6 * 3.6e3, "force_dn": 0.85 - 3 * 15.625e-6 * 3.6e3,
+    "filter": ["R1 vp0 vtp 3.6k", "C3 vtp vss 3p", "C1 vti vss 24p"],
+}
+
+
+def subcircuit_lines(netlist_text, name):
+    """Device lines of one subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if re.match(rf"^\**\.subckt\s+{name}\s", line, re.IGNORECASE):
+            inside = True
+            continue
+        if inside and re.match(r"^\**\.ends", line, re.IGNORECASE):
+            return lines
+        if not inside:
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    raise spice.SimulationError(f"no complete subcircuit {name} in the netlist")
+
+
+def filter_devices(netlist_text):
+    """lpf's R1, C3 and C1 instance lines, as the kit devices that they are."""
+    found = {line.split()[0].lower(): line for line in subcircuit_lines(netlist_text, "lpf")}
+    missing = [name for name in FILTER_DEVICES if name not in found]
+    if missing:
+        raise spice.SimulationError("lpf lacks " + ", ".join(missing))
+    return [found[name] for name in FILTER_DEVICES]
+
+
+def interpolate(x, grid, values):
+    """Piecewise-linear through the table, extended along the end segments, as vco.va does."""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=float)
+    segment = int(np.clip(np.searchsorted(grid, x) - 1, 0, grid.size - 2))
+    x0, x1 = grid[segment], grid[segment + 1]
+    return float(values[segment] + (values[segment + 1] - values[segment]) * (x - x0) / (x1 - x0))
+
+
+def frequency(fits, band, vti, vtp):
+    """Oscillator frequency of the model at a band and control voltages."""
+    base = interpolate(vti, fits["vti_grid"], fits["table"][band])
+    offset = interpolate(vtp, fits["vtp_grid"], fits["vtp_offsets"])
+    return base + offset * (base / fits["vtp_frequency"]) ** 3
+
+
+def vti_for(fits, band, target_hz=TARGET_HZ):
+    """vti at which the band's table meets target_hz with vtp at Vp0, along the end segments outside it."""
+    grid = np.asarray(fits["vti_grid"], dtype=float)
+    table = np.asarray(fits["table"][band], dtype=float)
+    if np.any(np.diff(table) <= 0):
+        raise measure.MeasurementError(f"band {band} does not rise with vti")
+    segment = int(np.clip(np.searchsorted(table, target_hz) - 1, 0, grid.size - 2))
+    f0, f1 = table[segment], table[segment + 1]
+    return float(grid[segment] + (grid[segment + 1] - grid[segment]) * (target_hz - f0) / (f1 - f0))
+
+
+def window_count(fits, band, vti, vtp, clock_cycles):
+    """fb edges that the logic counts over clock_cycles of its clock."""
+    return int(round(frequency(fits, band, vti, vtp) / N * clock_cycles / CLOCK_HZ))
+
+
+def codes(fits, gain_k=GAIN_K):
+    """Band, ptrim and starting vti that the logic reaches at this corner.
+
+    The band search counts at vti = Vi0 and vtp = Vp0: band 4, then two steps
+    either way, then one, then the neighbour on the target's side, and keeps the
+    first band of least distance from the target count.  The trim forces vtp to
+    the measured levels at the measurement code, counts each for TRIM_CYCLES and
+    takes round(K / D), as the RTL does.  vti is where the chosen band's table
+    meets 2.5 GHz with vtp at Vp0, so a phase step starts in lock.
+    """
+    target = BAND_CYCLES * 2
+    band, best, best_error = PRESET_BAND, None, None
+    counts = {}
+    for step in range(4):
+        count = window_count(fits, band, fits["vi0"], fits["vp0"], BAND_CYCLES)
+        counts[band] = count
+        error = abs(count - target)
+        if best is None or error < best_error:
+            best, best_error = band, error
+        slow = count < target
+        if step == 0:
+            band = band + 2 if slow else band - 2
+        elif step == 1:
+            band = band + 1 if slow else band - 1
+        elif step == 2:
+            if slow and band == 7:
+                break
+            band = band + 1 if slow else band - 1
+    up = window_count(fits, best, fits["vi0"], fits["force_up"], TRIM_CYCLES)
+    down = window_count(fits, best, fits["vi0"], fits["force_dn"], TRIM_CYCLES)
+    difference = up - down
+    if difference <= 0:
+        ptrim = PTRIM_MAX
+    else:
+        ptrim = min((2 * gain_k + difference) // (2 * difference), PTRIM_MAX)
+    return {"band": best, "ptrim": int(ptrim), "vti": vti_for(fits, best), "counts": counts,
+            "trim_difference": difference, "band_error": best_error}
+
+
+def loop_equations(fits, ptrim, band, vti):
+    """The loop's small-signal model at the trimmed code and the locked vti."""
+    grid = np.asarray(fits["vti_grid"])
+    segment = int(np.clip(np.searchsorted(grid, vti) - 1, 0, grid.size - 2))
+    table = fits["table"][band]
+    kvi = (table[segment + 1] - table[segment]) / (grid[segment + 1] - grid[segment])
+    return equations.Loop(kvp=fits["kvp"], kvi=kvi, r=fits["r"], ip=fits["gain_p"] * fits["iu_p"] * ptrim,
+                          ii=fits["gain_i"] * fits["ii"], c1=fits["c1"] + fits["cvti"],
+                          cp=fits["c3"] + fits["cvtp"], n=N, f_ref=F_REF)
+
+
+# block measurements at the corner
+
+def oscillator_tables(env, workdir, vp0, vb, bands):
+    """Frequency of every band over the vti grid with vtp at Vp0, and the vtp table near 2.5 GHz."""
+    saved = (vco.VB, env["dir"])
+    vco.VB, env["dir"] = vb, str(workdir)
+    try:
+        points = [(band, vti, vp0) for band in bands for vti in VTI_GRID]
+        results = vco.simulate(env, points, "model_bands")
+        table = {band: [results[bands.index(band) * len(VTI_GRID) + index]["frequency"]
+                        for index in range(len(VTI_GRID))] for band in bands}
+        middle = {band: table[band][VTI_GRID.index(0.85)] for band in bands}
+        band = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
+        vti = vti_for({"vti_grid": VTI_GRID, "table": table}, band)
+        vti = float(np.clip(vti, VTI_GRID[0], VTI_GRID[-1]))
+        points = [(band, vti, vp0 + offset) for offset in VTP_OFFSETS]
+        results = vco.simulate(env, points, "model_vtp")
+    finally:
+        vco.VB, env["dir"] = saved
+    frequencies = [result["frequency"] for result in results]
+    centre = frequencies[VTP_OFFSETS.index(0.0)]
+    return table, {"vtp_grid": tuple(vp0 + offset for offset in VTP_OFFSETS),
+                   "vtp_offsets": tuple(value - centre for value in frequencies),
+                   "vtp_frequency": centre}
+
+
+def filter_levels(env, workdir, loads):
+    """Vp0, Vi0, vb and the forced vtp levels at the measurement code, from lpf and cp_prop at dc."""
+    vdd = env["vdd"]
+    controls = f"Vforce_up force_up 0 {vdd}\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 {vdd}"
+    analyses = ["op", "let forced_up = v(vtp)", "let vp0 = v(xlpf.vp0)", "let vi0 = v(xlpf.vi0)", "let vb = v(vb)",
+                "print forced_up vp0 vi0 vb",
+                "alter Vforce_up dc = 0", f"alter Vforce_dn dc = {vdd}",
+                "op", "let forced_dn = v(vtp)", "print forced_dn"]
+    deck = pump.pump_deck(env, "model bench, filter levels", loads, MEASURE_CODE, [], 10e-9, controls, analyses)
+    values = spice.measures(spice.run(deck, "model_levels", workdir))
+    missing = [name for name in ("forced_up", "forced_dn", "vp0", "vi0", "vb") if name not in values]
+    if missing:
+        raise measure.MeasurementError("filter deck printed no " + ", ".join(missing))
+    return values
+
+
+def pump_currents(t, current, delays):
+    """Net charge of each reference cycle, and the plateau current of the last, long cycle."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for index in range(len(delays)):
+        edge = pump.CLOCK_START + index * REF_PERIOD
+        start, stop = edge - REF_PERIOD / 2, edge + REF_PERIOD / 2
+        if t[0] > start or t[-1] < stop:
+            raise measure.MeasurementError(f"the run does not cover cycle {index}")
+        inside = (t >= start) & (t <= stop)
+        charges.append(float(np.trapezoid(current[inside], t[inside])))
+    edge = pump.CLOCK_START + (len(delays) - 1) * REF_PERIOD
+    plateau = (t >= edge + PLATEAU[0]) & (t <= edge + PLATEAU[1])
+    if np.count_nonzero(plateau) < 10:
+        raise measure.MeasurementError("too few points on the current plateau")
+    return charges, float(np.mean(current[plateau]))
+
+
+def charge_gain(charges, plateau, small=20e-12):
+    """Charge per unit offset over the dc current, from the -small and +small cycles."""
+    if not plateau > 0:
+        raise measure.MeasurementError(f"the plateau current is not positive: {plateau:.3e} A")
+    return (charges[3] - charges[1]) / (2 * small) / plateau
+
+
+def pump_gains(env, workdir, loads):
+    """Each pump's dc current and its charge gain near zero offset."""
+    vdd = env["vdd"]
+    stop = pump.CLOCK_START + len(GAIN_DELAYS) * REF_PERIOD
+    controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 0\nVpreset preset 0 0"
+    analyses = [f"tran {pump.MAX_STEP:.3e} {stop:.6e} 0 {pump.MAX_STEP:.3e}",
+                "wrdata model_gains.txt i(vprop_meter) i(vint_meter)"]
+    deck = pump.pump_deck(env, "model bench, pump charge gains", loads, LOCK_CODE, list(GAIN_DELAYS), stop,
+                          controls, analyses, True)
+    spice.run(deck, "model_gains", workdir)
+    wave = spice.read_wrdata(Path(workdir) / "model_gains.txt")
+    t = spice.column(wave, "time")
+    figures = {}
+    for name, vector in (("p", "i(vprop_meter)"), ("i", "i(vint_meter)")):
+        charges, plateau = pump_currents(t, spice.column(wave, vector), GAIN_DELAYS)
+        figures["gain_" + name] = charge_gain(charges, plateau)
+        figures["dc_" + name] = plateau
+    if vdd <= 0:
+        raise measure.MeasurementError("supply is not positive")
+    return figures
+
+
+def fit(env, workdir, bands=None):
+    """Block figures at the corner, measured through the corner's header and netlist.
+
+    Returns a dict: vdd; vp0, vi0, vb (V, from lpf); vti_grid and table (Hz of each
+    band at each vti with vtp at Vp0); vtp_grid, vtp_offsets and vtp_frequency (the
+    frequency change against vtp near 2.5 GHz, and the frequency where it was
+    taken); kvp and kvi (Hz/V, small-signal, band 4 at mid-window, from the pump
+    bench's oscillator deck); cvtp and cvti (F, the oscillator's loads on its
+    control ports); iu_p (A per code step) and ii (A), the pumps' dc currents;
+    gain_p and gain_i, their charge over dc gains; force_up and force_dn, vtp
+    forced at the trim's measurement code; r, c3 and c1 as lpf's devices give
+    them at this corner; filter, lpf's R1, C3 and C1 instance lines, and models,
+    the corner's header that they need.  bands
+    limits the oscillator table (default every band).
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bands = list(BANDS if bands is None else bands)
+
+    spice.run(pump.vco_deck(env), "model_ports", workdir)
+    kvp, kvi, loads = pump.vco_results(workdir)
+    levels = filter_levels(env, workdir, loads)
+    currents = pump_gains(env, workdir, loads)
+    table, vtp_table = oscillator_tables(env, workdir, levels["vp0"], levels["vb"], bands)
+
+    iu_p = currents["dc_p"] / LOCK_CODE
+    r = (levels["forced_up"] - levels["forced_dn"]) / (2 * MEASURE_CODE * iu_p)
+    fits = {
+        "vdd": env["vdd"], "vp0": levels["vp0"], "vi0": levels["vi0"], "vb": levels["vb"],
+        "vti_grid": VTI_GRID, "table": table, **vtp_table,
+        "kvp": kvp, "kvi": kvi, "cvtp": loads["vtp"], "cvti": loads["vti"],
+        "iu_p": iu_p, "ii": currents["dc_i"], "gain_p": currents["gain_p"], "gain_i": currents["gain_i"],
+        "force_up": levels["forced_up"], "force_dn": levels["forced_dn"],
+        "filter": filter_devices(Path(env["netlist"]).read_text()), "models": env["header"], "r": r,
+    }
+    fits.update(filter_values(env, workdir))
+    return fits
+
+
+def filter_values(env, workdir):
+    """C3 and C1 at the corner, from an ac run of lpf's own devices."""
+    lines = filter_devices(Path(env["netlist"]).read_text())
+    deck = f"""model bench, loop filter capacitors
+.include {env['header']}
+Vp vp0 0 0
+{chr(10).join(lines)}
+Vvtp vtp 0 dc 0 ac 1
+Vvti vti 0 dc 0 ac 1
+Vss vss 0 0
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let c3 = -imag(i(vvtp))/(2*pi*1meg)
+let c1 = -imag(i(vvti))/(2*pi*1meg)
+print c3 c1
+.endc
+.end
+"""
+    values = spice.measures(spice.run(deck, "model_filter", workdir))
+    if "c3" not in values or "c1" not in values:
+        raise measure.MeasurementError("filter deck printed no capacitance")
+    return {"c3": abs(values["c3"]), "c1": abs(values["c1"])}
+
+
+# the model deck
+
+def model_card(fits):
+    values = {"vdd": fits["vdd"], "vb0": fits["vb"]}
+    for index, vti in enumerate(fits["vti_grid"]):
+        values[f"vti{index}"] = vti
+    for band in BANDS:
+        for index, value in enumerate(fits["table"][band]):
+            values[f"f{band}_{index}"] = value
+    for index, (vtp, offset) in enumerate(zip(fits["vtp_grid"], fits["vtp_offsets"])):
+        values[f"vtp{index}"] = vtp
+        values[f"df{index}"] = offset
+    values["f_vtp"] = fits["vtp_frequency"]
+    body = "\n".join(f"+ {name}={value:.9g}" for name, value in values.items())
+    return ".model vco_fit vco\n" + body
+
+
+def parameter_file(fits, run, logic_model=None):
+    """Text of parameters.spice for model/loop.sp."""
+    values = {
+        "vdd": fits["vdd"], "f_ref": F_REF, "ref_delay": 0.0, "clk_delay": 0.2e-9,
+        "edge_sharpness": 22.4, "edge_width": 0.02, "state_tau": 20e-12, "reset_tau": 100e-12, "compliance": 0.15,
+        "iu_p": fits["iu_p"], "gain_p": fits["gain_p"], "ii": fits["ii"], "gain_i": fits["gain_i"],
+        "vp0": fits["vp0"], "vi0": fits["vi0"], "vb0": fits["vb"], "reference_tau": 0.2e-6, "reference_start": 1,
+        "preset_ohms": 1e3, "preset_current": 80e-6, "cvtp": fits["cvtp"], "cvti": fits["cvti"],
+        "band": 4, "ptrim": 16, "vti_start": fits["vi0"], "enable_time": ENABLE_TIME, "reset_time": 50e-9,
+        "record_step": REF_PERIOD, "stop_time": 3e-6, "max_step": MAX_STEP,
+    }
+    unknown = set(run) - set(values) - {"waveforms", "logic"}
+    if unknown:
+        raise ValueError("unknown model parameters: " + ", ".join(sorted(unknown)))
+    values.update({key: value for key, value in run.items() if key in values})
+    lines = ["* written by benches/model.py"]
+    if fits.get("models"):
+        lines.append(f".include {fits['models']}")
+    if run.get("waveforms"):
+        lines += [".control", "set waveforms", ".endc"]
+    lines += [f".param {name}={value:.9g}" for name, value in values.items()]
+    lines += ["", model_card(fits), "", ".subckt model_filter vtp vti vp0 vss", *fits["filter"], ".ends model_filter",
+              ""]
+    if run.get("logic"):
+        if logic_model is None:
+            raise ValueError("a run with the logic needs its shared object")
+        lines += [f'.model logic_model d_cosim simulation="{logic_model}"', f".include {ROOT / 'model/logic.spice'}"]
+    else:
+        lines.append(f".include {ROOT / 'model/held.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(fits, run, workdir, name):
+    """Run model/loop.sp in workdir/name with the given run parameters."""
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise spice.SimulationError(f"{OSDI} is missing; make model builds it")
+    logic_model = None
+    if run.get("logic"):
+        if not LOGIC.is_file():
+            raise spice.SimulationError(f"{LOGIC} is missing; the logic's make target builds it")
+        logic_model = LOGIC
+    (folder / "parameters.spice").write_text(parameter_file(fits, run, logic_model))
+    # the deck finds the oscillator beside model/, so its copy in the run folder names it in full
+    deck = DECK.read_text().replace("../build/model/vco.osdi", str(OSDI))
+    return folder, spice.run(deck, "loop", folder)
+
+
+def phase_step(env, fits, codes, workdir, step=500e-12, cycles=STEP_CYCLES):
+    """Phase step of the model without the logic, from the given codes.
+
+    The oscillator starts at the band, ptrim and vti of codes; the pumps are
+    enabled at ENABLE_TIME and the first reference edge after it leads the
+    feedback edge by step.  Returns (reference edge times, feedback edge times,
+    settled vti), times in seconds from the start of the run; pair them with
+    rimtank.measure.phase_errors.
+    """
+    vdd = fits["vdd"]
+    fb_period = N / frequency(fits, codes["band"], codes["vti"], fits["vp0"])
+    # feedback edges at whole fb periods from zero; the reference edge after the enable leads by step
+    first_fb = np.ceil((ENABLE_TIME + step) / fb_period) * fb_period
+    run = {"band": codes["band"], "ptrim": codes["ptrim"], "vti_start": codes["vti"],
+           "ref_delay": (first_fb - step) % REF_PERIOD, "stop_time": ENABLE_TIME + cycles * REF_PERIOD,
+           "waveforms": True}
+    folder, _ = run_model(fits, run, workdir, "phase_step")
+    data = spice.read_wrdata(folder / "loop.txt")
+    time = spice.column(data, "time")
+    ref = measure.crossings(time, spice.column(data, "v(ref)"), vdd / 2, "rise")
+    fb = measure.crossings(time, spice.column(data, "v(fb)"), vdd / 2, "rise")
+    return ref[ref > ENABLE_TIME], fb, float(spice.column(data, "v(vti)")[-1])
+
+
+def phase_error_record(time, cycles, ref_delay=0.0):
+    """Feedback edge less reference edge from the divided phase, wrapped into half a period either way."""
+    reference = (np.asarray(time) - ref_delay) * F_REF
+    offset = reference - np.asarray(cycles)
+    return (offset - np.round(offset)) / F_REF
+
+
+def lock_time(time, errors, limit=PHASE_LIMIT, hold=LOCK_HOLD):
+    """First time after which every error stays within limit, held for at least hold until the end."""
+    time = np.asarray(time, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if time.size < 2 or time.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("phase error record is empty or garbled")
+    outside = np.nonzero(np.abs(errors) >= limit)[0]
+    settled = time[0] if outside.size == 0 else (time[outside[-1] + 1] if outside[-1] + 1 < time.size else None)
+    if settled is None or time[-1] - settled < hold:
+        raise measure.MeasurementError(f"the phase error does not stay under {limit * 1e12:.0f} ps "
+                                       f"for the last {hold * 1e6:.1f} us")
+    return float(settled)
+
+
+def code_of(record, names, vdd):
+    bits = [int(spice.column(record, f"v({name})")[-1] > vdd / 2) for name in names]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def cold_start(fits, workdir, stop=COLD_START):
+    """Reset with the references at zero, band search, trim, release and lock, with the logic."""
+    run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD}
+    folder, _ = run_model(fits, run, workdir, "cold_start")
+    record = spice.read_wrdata(folder / "record.txt")
+    time = spice.column(record, "time")
+    errors = phase_error_record(time, spice.column(record, "v(cycles)"))
+    vdd = fits["vdd"]
+    return {"lock_us": lock_time(time, errors) * 1e6,
+            "band": code_of(record, ("b0", "b1", "b2"), vdd),
+            "ptrim": code_of(record, ("p0", "p1", "p2", "p3", "p4"), vdd),
+            "locked": int(spice.column(record, "v(locked)")[-1] > vdd / 2),
+            "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="behavioural loop model at the corner")
+    parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
+    args = parser.parse_args()
+    env = spice.signoff_env()
+    workdir = Path(env["dir"])
+
+    fits = fit(env, workdir)
+    chosen = codes(fits)
+    for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1"):
+        print(f"fit_{name} = {fits[name]:.6g}")
+    print(f"trim_difference = {chosen['trim_difference']}")
+
+    if args.loop:
+        from benches import loop
+        return loop.after_model(env, fits, chosen, workdir)
+
+    started = cold_start(fits, workdir)
+    model = loop_equations(fits, started["ptrim"], started["band"], vti_for(fits, started["band"]))
+    figures = {
+        "lock_us": started["lock_us"],
+        "band": started["band"],
+        "ptrim": started["ptrim"],
+        "locked": started["locked"],
+        "cal_fail": started["cal_fail"],
+        "bw_mhz": equations.bandwidth_hz(model) / 1e6,
+        "pm_deg": equations.phase_margin_deg(model),
+        "fc_mhz": equations.crossover_hz(model) / 1e6,
+        "fz_mhz": model.zero_hz / 1e6,
+        "pole_mhz": model.pole_hz / 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+rimtank behavioural loop
+* run from a folder that holds parameters.spice, e.g. a copy of model/nominal.spice
+.include parameters.spice
+
+.control
+pre_osdi ../build/model/vco.osdi
+.endc
+
+.func high(x) {0.5*(1 + tanh((x)/edge_width))}
+.func level(v) {high((v) - vdd/2)}
+.func conducting(state) {min(1, max(0, ((state) - 0.15)/0.7))}
+
+* reference at the pfd, and the logic clock at half its rate
+* smooth edges, because the breakpoints of a pulse source stall the time step
+Bref ref 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*f_ref*(time - ref_delay))))}
+Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*f_ref*(time - ref_delay - clk_delay))))}
+
+* oscillator, divided by 16, and its phase in divided cycles
+Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
+
+* references from zero, as after reset
+Vp0_final vp0_final 0 {vp0}
+Rp0 vp0_final vp0 1k
+Cp0 vp0 0 {reference_tau/1k}
+Vb_final vb_final 0 {vb0}
+Rvb vb_final vb 1k
+Cvb vb 0 {reference_tau/1k}
+Vi0_final vi0_final 0 {vi0}
+Rvi0 vi0_final vi0 1k
+Cvi0 vi0 0 {reference_tau/1k}
+
+* pfd: two master-slave flip-flops with d high, states from 0 to 1
+Cup_master up_master 0 1p
+Cup up 0 1p
+Cdn_master dn_master 0 1p
+Cdn dn 0 1p
+Bup_master 0 up_master I={1p/state_tau*((1 - level(v(ref)))*(1 - v(up_master)) - high(v(reset) - 0.5)*v(up_master))}
+Bup 0 up I={1p/state_tau*(level(v(ref))*(1 - high(v(reset) - 0.5))*(v(up_master) - v(up)) - high(v(reset) - 0.5)*v(up))}
+Bdn_master 0 dn_master I={1p/state_tau*((1 - level(v(fb)))*(1 - v(dn_master)) - high(v(reset) - 0.5)*v(dn_master))}
+Bdn 0 dn I={1p/state_tau*(level(v(fb))*(1 - high(v(reset) - 0.5))*(v(dn_master) - v(dn)) - high(v(reset) - 0.5)*v(dn))}
+
+* reset: set once both are up, after the reset path's delay, and held until both are down
+Creset reset 0 1p
+Breset 0 reset I={1p/reset_tau*(max(high(v(up) - 0.5)*high(v(dn) - 0.5),
++ (1 - (1 - high(v(up) - 0.05))*(1 - high(v(dn) - 0.05)))*high(v(reset) - 0.5)) - v(reset))}
+
+* leaks give the held states a dc path at the operating point
+Rup_master up_master 0 1g
+Rup up 0 1g
+Rdn_master dn_master 0 1g
+Rdn dn 0 1g
+Rreset reset 0 1g
+
+* pump codes and controls as levels
+Bcode code 0 V={level(v(p0)) + 2*level(v(p1)) + 4*level(v(p2)) + 8*level(v(p3)) + 16*level(v(p4))}
+Bforcing forcing 0 V={max(level(v(force_up)), level(v(force_dn)))}
+
+* proportional pump: charge gain on the pfd's pulses, dc current when forced, stops near the rails
+Bprop 0 vtp I={level(v(cp_en))*v(code)*iu_p*(
++ ((1 - v(forcing))*gain_p*conducting(v(up)) + level(v(force_up)))*high(vdd - compliance - v(vtp))
++ - ((1 - v(forcing))*gain_p*conducting(v(dn)) + level(v(force_dn)))*high(v(vtp) - compliance))}
+
+* integral pump, off while held
+Bint 0 vti I={(1 - level(v(hold)))*gain_i*ii*(conducting(v(up))*high(vdd - compliance - v(vti)) - conducting(v(dn))*high(v(vti) - compliance))}
+
+* loop filter as in lpf, and the oscillator's own loads on vtp and vti
+Xfilter vtp vti vp0 0 model_filter
+Cvtp vtp 0 {cvtp}
+Cvti vti 0 {cvti}
+
+* vti preset to vi0 through the switch, slewed by the vi0 buffer
+Bpreset 0 vti I={level(v(preset))*preset_current*tanh((v(vi0) - v(vti))/(preset_current*preset_ohms))}
+
+.ic v(vti)={vti_start} v(vtp)={reference_start*vp0}
++ v(vp0)={reference_start*vp0} v(vb)={reference_start*vb0} v(vi0)={reference_start*vi0}
++ v(up_master)=0 v(up)=0 v(dn_master)=0 v(dn)=0 v(reset)=0
+.options method=trap
+.tran {record_step} {stop_time} 0 {max_step}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+if $?waveforms
+  wrdata loop.txt v(ref) v(fb) v(cycles) v(vti) v(vtp) v(up) v(dn)
+end
+linearize v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+wrdata record.txt v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+.endc
+.end
