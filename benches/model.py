@@ -39,9 +39,9 @@ FILTER_DEVICES = ("xr1", "xc3", "xc1")
 PHASE_LIMIT = 20e-12
 ENABLE_TIME = 20e-9
 STEP_CYCLES = 470
-COLD_START = 80e-6
+COLD_START = 62e-6
 LOCK_HOLD = 2e-6
-MAX_STEP = 20e-12
+MAX_STEP = 100e-12
 
 # idealised oscillator, pumps at their design currents, loop filter at its design values
 NOMINAL = {
@@ -444,6 +444,9 @@ def cold_start(fits, workdir, stop=COLD_START):
     run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD}
     folder, _ = run_model(fits, run, workdir, "cold_start")
     record = spice.read_wrdata(folder / "record.txt")
+    # linearize runs one grid step past the stop time
+    inside = spice.column(record, "time") <= stop
+    record = {name: values[inside] for name, values in record.items()}
     time = spice.column(record, "time")
     errors = phase_error_record(time, spice.column(record, "v(cycles)"))
     vdd = fits["vdd"]

@@ -40,9 +40,11 @@ Bdn_master 0 dn_master I={1p/state_tau*((1 - level(v(fb)))*(1 - v(dn_master)) - 
 Bdn 0 dn I={1p/state_tau*(level(v(fb))*(1 - high(v(reset) - 0.5))*(v(dn_master) - v(dn)) - high(v(reset) - 0.5)*v(dn))}
 
 * reset: set once both are up, after the reset path's delay, and held until both are down
+* it is also held while neither pump follows the pfd, which spares the solver the pfd's edges
 Creset reset 0 1p
-Breset 0 reset I={1p/reset_tau*(max(high(v(up) - 0.5)*high(v(dn) - 0.5),
-+ (1 - (1 - high(v(up) - 0.05))*(1 - high(v(dn) - 0.05)))*high(v(reset) - 0.5)) - v(reset))}
+Breset 0 reset I={1p/reset_tau*(max(max(high(v(up) - 0.5)*high(v(dn) - 0.5),
++ (1 - (1 - high(v(up) - 0.05))*(1 - high(v(dn) - 0.05)))*high(v(reset) - 0.5)),
++ min(1, 1 - level(v(cp_en)) + v(forcing))*level(v(hold))) - v(reset))}
 
 * leaks give the held states a dc path at the operating point
 Rup_master up_master 0 1g
@@ -74,11 +76,15 @@ Bpreset 0 vti I={level(v(preset))*preset_current*tanh((v(vi0) - v(vti))/(preset_
 .ic v(vti)={vti_start} v(vtp)={reference_start*vp0}
 + v(vp0)={reference_start*vp0} v(vb)={reference_start*vb0} v(vi0)={reference_start*vi0}
 + v(up_master)=0 v(up)=0 v(dn_master)=0 v(dn)=0 v(reset)=0
-.options method=trap
+.options method=trap reltol=1e-4
 .tran {record_step} {stop_time} 0 {max_step}
 
 .control
 set num_threads=1
+save v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+if $?waveforms
+  save v(ref) v(fb) v(up) v(dn)
+end
 run
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@
 
 * codes and run
 .param band=4 ptrim=14 vti_start=0.713 enable_time=20n
-.param record_step=5n stop_time=3u max_step=20p
+.param record_step=5n stop_time=3u max_step=100p
 
 .control
 set waveforms

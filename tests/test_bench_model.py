@@ -1,0 +1,204 @@
+import copy
+
+import numpy as np
+import pytest
+
+from benches import model
+from rimtank import spice
+from rimtank.measure import MeasurementError
+
+NETLIST = """\
+* lpf
+.subckt lpf vtp vti vb preset vdd vss
+XR1 vtp vp0 vss sky130_fd_pr__res_high_po W=1.41 L=14.45 mult=1 m=1
+XC3 vtp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=3 m=3
+XC1 vti vss sky130_fd_pr__cap_mim_m3_1
++ W=25 L=25 MF=18 m=18
+XM1 vti preset vi0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
+.ends lpf
+"""
+
+
+def fits(**changes):
+    values = copy.deepcopy(model.NOMINAL)
+    values.update(changes)
+    return values
+
+
+# oscillator tables
+
+def test_interpolation_joins_the_points_and_extends_the_ends():
+    grid, values = (0.0, 1.0, 2.0), (0.0, 10.0, 30.0)
+    assert model.interpolate(0.5, grid, values) == pytest.approx(5.0)
+    assert model.interpolate(1.5, grid, values) == pytest.approx(20.0)
+    assert model.interpolate(-1.0, grid, values) == pytest.approx(-10.0)
+    assert model.interpolate(3.0, grid, values) == pytest.approx(50.0)
+
+
+def test_nominal_oscillator_meets_its_own_equation():
+    nominal = fits()
+    assert model.frequency(nominal, 4, 0.85, 0.85) == pytest.approx(2.5e9 + 20.5e6)
+    assert model.frequency(nominal, 3, 0.95, 0.85) == pytest.approx(2.5e9 - 20.5e6 + 15e6)
+    assert model.frequency(nominal, 4, 0.85, 0.95) == pytest.approx(2.5205e9 + 24e6 * (2.5205 / 2.5) ** 3)
+
+
+def test_vti_for_target_inside_and_outside_the_table():
+    nominal = fits()
+    assert model.vti_for(nominal, 4) == pytest.approx(0.85 - 20.5 / 150, abs=1e-9)
+    assert model.vti_for(nominal, 0) == pytest.approx(0.85 + 143.5 / 150, abs=1e-9)
+
+
+def test_a_band_that_falls_with_vti_fails():
+    table = dict(model.NOMINAL["table"])
+    table[2] = list(reversed(table[2]))
+    with pytest.raises(MeasurementError):
+        model.vti_for(fits(table=table), 2)
+
+
+# logic arithmetic
+
+def test_nominal_codes():
+    chosen = model.codes(fits())
+    # band 4 at mid-window counts 516, band 3 counts 508: band 4 is met first and kept
+    assert chosen["counts"][4] == 516
+    assert chosen["counts"][3] == 508
+    assert chosen["band"] == 4
+    # forced levels at 0.85 -+ 0.169 V: 2 x 0.169 x 240 MHz/V over 16, for 1024 clocks at 78.125 MHz,
+    # with the vtp slope scaled from 2.5 GHz to band 4's 2.5205 GHz as f cubed
+    expected = 2 * 0.16875 * 240e6 * (2.5205 / 2.5) ** 3 / 16 * 1024 / 78.125e6
+    assert chosen["trim_difference"] == pytest.approx(expected, abs=1)
+    assert chosen["ptrim"] == (2 * model.GAIN_K + chosen["trim_difference"]) // (2 * chosen["trim_difference"])
+
+
+def test_band_search_goes_down_for_a_fast_oscillator():
+    table = {band: [value + 100e6 for value in values] for band, values in model.NOMINAL["table"].items()}
+    chosen = model.codes(fits(table=table))
+    assert chosen["band"] in (1, 2)
+    assert model.frequency(fits(table=table), chosen["band"], 0.85, 0.85) == pytest.approx(2.5e9, abs=25e6)
+
+
+def test_band_search_reaches_band_0_and_band_7():
+    low = {band: [value + 160e6 for value in values] for band, values in model.NOMINAL["table"].items()}
+    high = {band: [value - 160e6 for value in values] for band, values in model.NOMINAL["table"].items()}
+    assert model.codes(fits(table=low))["band"] == 0
+    assert model.codes(fits(table=high))["band"] == 7
+
+
+def test_half_the_gain_doubles_the_trim_code():
+    half = fits(vtp_offsets=tuple(value / 2 for value in model.NOMINAL["vtp_offsets"]))
+    assert model.codes(half)["ptrim"] == pytest.approx(2 * model.codes(fits())["ptrim"], abs=1)
+
+
+def test_no_trim_gain_ends_at_the_top_code():
+    flat = fits(vtp_offsets=(0.0,) * 5)
+    assert model.codes(flat)["ptrim"] == model.PTRIM_MAX
+
+
+# lock time from the phase record
+
+def test_phase_error_from_the_divided_phase():
+    time = np.array([0.0, 6.4e-9, 12.8e-9])
+    behind = np.array([0.0, 1.0, 2.0]) - 500e-12 * model.F_REF
+    assert model.phase_error_record(time, behind) == pytest.approx([500e-12] * 3)
+    ahead = np.array([0.0, 1.0, 2.0]) + 100e-12 * model.F_REF
+    assert model.phase_error_record(time, ahead) == pytest.approx([-100e-12] * 3)
+    # a whole cycle slipped reads as no error
+    assert model.phase_error_record(time, behind + 1) == pytest.approx([500e-12] * 3)
+
+
+def test_lock_time_is_the_start_of_the_last_stretch_inside():
+    time = np.arange(0, 10e-6, 10e-9)
+    errors = np.where(time < 3e-6, 1e-9, 5e-12)
+    errors[400] = -30e-12
+    assert model.lock_time(time, errors) == pytest.approx(4.01e-6)
+
+
+def test_lock_time_fails_when_the_last_stretch_is_short():
+    time = np.arange(0, 10e-6, 10e-9)
+    errors = np.where(time < 9e-6, 1e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        model.lock_time(time, errors)
+    with pytest.raises(MeasurementError):
+        model.lock_time(time, np.full(time.size, 1e-9))
+
+
+def test_lock_time_fails_on_garbled_input():
+    with pytest.raises(MeasurementError):
+        model.lock_time([0.0], [0.0])
+    with pytest.raises(MeasurementError):
+        model.lock_time([0.0, 1e-6, 2e-6], [0.0, float("nan"), 0.0])
+
+
+# pump gains
+
+def test_charge_gain_of_an_ideal_pump():
+    current = 100e-6
+    charges = [0.0, -20e-12 * current, 0.0, 20e-12 * current, 2e-9 * current]
+    assert model.charge_gain(charges, current) == pytest.approx(1.0)
+    assert model.charge_gain([c * 1.65 for c in charges], current) == pytest.approx(1.65)
+    # an inverted pump reads negative
+    assert model.charge_gain([-c for c in charges], current) == pytest.approx(-1.0)
+
+
+def test_charge_gain_fails_without_a_plateau():
+    with pytest.raises(MeasurementError):
+        model.charge_gain([0.0] * 5, 0.0)
+
+
+def test_pump_currents_from_a_pulse_train():
+    period = model.REF_PERIOD
+    t = np.linspace(0, model.pump.CLOCK_START + len(model.GAIN_DELAYS) * period, 200001)
+    current = np.zeros_like(t)
+    for index, delay in enumerate(model.GAIN_DELAYS):
+        edge = model.pump.CLOCK_START + index * period
+        start, stop = sorted((edge, edge + delay))
+        current[(t >= start) & (t < stop)] = 100e-6 * np.sign(delay)
+    charges, plateau = model.pump_currents(t, current, model.GAIN_DELAYS)
+    assert plateau == pytest.approx(100e-6)
+    assert charges[3] == pytest.approx(2e-15, rel=0.02)
+    assert charges[1] == pytest.approx(-2e-15, rel=0.02)
+    assert model.charge_gain(charges, plateau) == pytest.approx(1.0, rel=0.02)
+
+
+def test_pump_currents_fail_on_a_short_run():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasurementError):
+        model.pump_currents(t, np.zeros_like(t), model.GAIN_DELAYS)
+
+
+# loop filter devices and the parameter file
+
+def test_filter_devices_come_from_lpf():
+    lines = model.filter_devices(NETLIST)
+    assert [line.split()[0] for line in lines] == ["XR1", "XC3", "XC1"]
+    assert lines[2].endswith("W=25 L=25 MF=18 m=18")
+
+
+def test_filter_devices_fail_without_lpf_or_a_device():
+    with pytest.raises(spice.SimulationError):
+        model.filter_devices(NETLIST.replace("lpf", "other"))
+    with pytest.raises(spice.SimulationError):
+        model.filter_devices(NETLIST.replace("XC3", "XC9"))
+
+
+def test_parameter_file_holds_the_fit_and_the_run():
+    text = model.parameter_file(fits(), {"band": 3, "ptrim": 12, "waveforms": True})
+    assert ".param band=3" in text
+    assert ".param ptrim=12" in text
+    assert "set waveforms" in text
+    assert "+ f3_2=2.4795e+09" in text
+    assert "held.spice" in text
+
+
+def test_parameter_file_refuses_an_unknown_parameter():
+    with pytest.raises(ValueError):
+        model.parameter_file(fits(), {"bnad": 3})
+    with pytest.raises(ValueError):
+        model.parameter_file(fits(), {"logic": True})
+
+
+def test_nominal_deck_parameters_match_the_nominal_set():
+    text = (model.ROOT / "model" / "nominal.spice").read_text()
+    for name in ("iu_p", "ii", "vp0", "vi0"):
+        value = float(text.split(f" {name}=")[1].split()[0].rstrip("u")) * (1e-6 if name in ("iu_p", "ii") else 1)
+        assert value == pytest.approx(model.NOMINAL[name])
