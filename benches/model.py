@@ -340,8 +340,21 @@ def model_card(fits):
     return ".model vco_fit vco\n" + body
 
 
+IDLE_REGISTERS = "\n".join(["* register port idle"] + [f"V{name} {name} 0 0" for name in (
+    "reg_we", "reg_addr3", "reg_addr2", "reg_addr1", "reg_addr0",
+    *(f"reg_wdata{bit}" for bit in range(7, -1, -1)))])
+
+
 def parameter_file(fits, run, logic_model=None):
-    """Text of parameters.spice for model/loop.sp."""
+    """Text of parameters.spice for model/loop.sp.
+
+    fits: block figures as fit() returns them, or NOMINAL.  run: the deck's
+    parameters to change (band, ptrim, vti_start, ref_delay, stop_time and the
+    others listed below), with waveforms to write the full waveforms, logic to
+    close the loop through the RTL, and registers, SPICE lines that drive the
+    register port's nodes (reg_we, reg_addr3..0, reg_wdata7..0) in place of
+    IDLE_REGISTERS.
+    """
     values = {
         "vdd": fits["vdd"], "f_ref": F_REF, "ref_delay": 0.0, "clk_delay": 0.2e-9,
         "edge_sharpness": 22.4, "edge_width": 0.02, "state_tau": 20e-12, "reset_tau": 100e-12, "compliance": 0.15,
@@ -351,7 +364,7 @@ def parameter_file(fits, run, logic_model=None):
         "band": 4, "ptrim": 16, "vti_start": fits["vi0"], "enable_time": ENABLE_TIME, "reset_time": 50e-9,
         "record_step": REF_PERIOD, "stop_time": 3e-6, "max_step": MAX_STEP,
     }
-    unknown = set(run) - set(values) - {"waveforms", "logic"}
+    unknown = set(run) - set(values) - {"waveforms", "logic", "registers"}
     if unknown:
         raise ValueError("unknown model parameters: " + ", ".join(sorted(unknown)))
     values.update({key: value for key, value in run.items() if key in values})
@@ -367,6 +380,7 @@ def parameter_file(fits, run, logic_model=None):
         if logic_model is None:
             raise ValueError("a run with the logic needs its shared object")
         lines += [f'.model logic_model d_cosim simulation="{logic_model}"', f".include {ROOT / 'model/logic.spice'}"]
+        lines.append(run.get("registers", IDLE_REGISTERS))
     else:
         lines.append(f".include {ROOT / 'model/held.spice'}")
     return "\n".join(lines) + "\n"
