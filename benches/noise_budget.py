@@ -12,14 +12,18 @@ from pathlib import Path
 
 from benches import phasenoise
 from rimtank import measure, noise, spice
+from rimtank.loop import Loop, bandwidth_hz, phase_margin_deg
 
-# loop after trim, from the architecture's loop table: Kvp R Ip = 2 pi N fc, fz = fc / 6
+# loop after trim: the trim target Kvp R Ip = 2 pi N fc, the lpf and cp_int cells' design
+# values, and the varactors' loads on vtp and vti as the model takes them nominally
 CROSSOVER = 2.2e6
-ZERO_RATIO = 6.0
-C1 = 20e-12
-C3 = 1e-12
+C1 = 23e-12
+C3 = 3e-12
+VTP_LOAD = 0.9e-12
+VTI_LOAD = 1.5e-12
+INTEGRAL_CURRENT = 80e-6
 PUMP_UNIT = 15.625e-6
-VTP_LOAD = 0.65e-12
+CODES = (1, 31)
 
 # both pumps run for the PFD's reset in every reference period (pfd bench, slow)
 ON_TIME = 192e-12
@@ -30,13 +34,16 @@ EDGE_CAPACITANCE = 10e-15
 EDGE_SLEW = 0.8 * 1.71 / 61e-12
 
 
-def design_loop(kvp, kvi, resistance, n=16, f_ref=156.25e6):
-    """The trimmed loop for measured gains and R: pump currents from the trim target."""
+def trimmed_code(kvp, resistance, n=16):
+    """Proportional code whose Kvp R Ip lies nearest the trim target."""
     target = 2.0 * math.pi * n * CROSSOVER
-    ip = target / (kvp * resistance)
-    omega_c = target / n
-    ii = C1 * omega_c / ZERO_RATIO * target / kvi
-    return noise.Loop(kvp=kvp, kvi=kvi, r=resistance, ip=ip, ii=ii, c1=C1, cp=C3 + VTP_LOAD, n=n, f_ref=f_ref)
+    return min(CODES[1], max(CODES[0], round(target / (kvp * resistance * PUMP_UNIT))))
+
+
+def trimmed_loop(kvp, kvi, resistance, code, n=16, f_ref=156.25e6):
+    """The loop at the trimmed code, pump charge gains taken as their DC currents."""
+    return Loop(kvp=kvp, kvi=kvi, r=resistance, ip=code * PUMP_UNIT, ii=INTEGRAL_CURRENT,
+                c1=C1 + VTI_LOAD, cp=C3 + VTP_LOAD, n=n, f_ref=f_ref)
 
 
 def main():
@@ -44,16 +51,13 @@ def main():
     oscillator, core = phasenoise.oscillator_source(env)
     kvp, kvi = core["gains"]["vtp"], core["gains"]["vti"]
 
-    # pumps at the code that the trim would choose with the R measured here
-    code = None
-    sources, resistance = None, None
-    for _ in range(2):
-        loop_code = 16 if code is None else code
-        sources, resistance = noise.measure_sources(env, Path(env["dir"]) / "sources", loop_code, VTP_LOAD, ON_TIME)
-        loop = design_loop(kvp, kvi, resistance)
-        code = min(31, max(1, round(loop.ip / PUMP_UNIT)))
-        if code == loop_code:
-            break
+    # R does not depend on the code, so a first run at the preset code finds the trimmed one
+    workdir = Path(env["dir"]) / "sources"
+    sources, resistance = noise.measure_sources(env, workdir, 16, VTP_LOAD, ON_TIME)
+    code = trimmed_code(kvp, resistance)
+    if code != 16:
+        sources, resistance = noise.measure_sources(env, workdir, code, VTP_LOAD, ON_TIME)
+    loop = trimmed_loop(kvp, kvi, resistance, code)
 
     sigma = noise.switching_jitter(EDGE_CAPACITANCE, EDGE_SLEW, env["temp"])
     sources["oscillator"] = oscillator
@@ -71,9 +75,11 @@ def main():
         "kvp_mhz_per_v": kvp / 1e6,
         "kvi_mhz_per_v": kvi / 1e6,
         "r_kohm": resistance / 1e3,
+        "ptrim": code,
         "ip_ua": loop.ip * 1e6,
         "ii_ua": loop.ii * 1e6,
-        "bw_mhz": noise.bandwidth(loop) / 1e6,
+        "bw_mhz": bandwidth_hz(loop) / 1e6,
+        "pm_deg": phase_margin_deg(loop),
     }
     for name, value in table.items():
         figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15

@@ -8,12 +8,12 @@ III (device noise to phase noise conversion). Densities are single-sided through
 """
 
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from rimtank import spice
+from rimtank.loop import open_loop
 from rimtank.measure import MeasurementError
 
 BAND = (10e3, 20e6)
@@ -114,54 +114,12 @@ def periodic(phase, values, at):
 
 # loop transfer functions and the jitter budget
 
-@dataclass
-class Loop:
-    """Parameters of the dual-path loop at one corner.
-
-    kvp, kvi: oscillator gains of vtp and vti in Hz/V. ip, ii: the pumps' charge
-    gains in A (charge per unit of phase offset, which is the DC current only when
-    the currents settle inside the PFD's reset). r: loop filter resistor in ohm.
-    c1: integral capacitor in F. cp: C3 with the proportional varactor's load on
-    vtp, in F. n: division ratio. f_ref: reference frequency in Hz. delay: the
-    phase detector's sampling delay in s, half a reference period unless given.
-    """
-
-    kvp: float
-    kvi: float
-    r: float
-    ip: float
-    ii: float
-    c1: float
-    cp: float
-    n: int = 16
-    f_ref: float = 156.25e6
-    delay: float | None = None
-
-    def __post_init__(self):
-        for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref"):
-            value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise MeasurementError(f"loop parameter {name} = {value!r} must be a positive number")
-        if self.delay is None:
-            self.delay = 0.5 / self.f_ref
-        elif not (math.isfinite(self.delay) and self.delay >= 0):
-            raise MeasurementError(f"sampling delay {self.delay!r} must be zero or more")
-
-
-def open_loop(loop, f):
-    """L(s) = (Kvp R Ip / (1 + s R Cp) + Kvi Ii / (s C1)) exp(-s Td) / (N s) at frequencies f."""
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    paths = loop.kvp * loop.r * loop.ip / (1 + s * loop.r * loop.cp) + loop.kvi * loop.ii / (s * loop.c1)
-    return paths * np.exp(-s * loop.delay) / (loop.n * s)
-
-
 def transfers(loop, f):
     """Magnitude squared of the transfer from each kind of source to the output phase.
 
     oscillator: rad/rad, high-passed by the loop. reference: rad at the reference
-    input, low-passed and times N. pump_p, pump_i: A at each pump's output, per unit
-    of its own DC current's gain. vtp: V in series with R (its thermal noise, the
-    Vp0 buffer).
+    input, low-passed and times N. pump_p, pump_i: A of noise at each pump's output.
+    vtp: V in series with R (its thermal noise, the Vp0 buffer).
     """
     f = np.asarray(f, dtype=float)
     s = 2j * math.pi * f
@@ -175,16 +133,6 @@ def transfers(loop, f):
         "pump_i": np.abs(2.0 * math.pi * loop.kvi / (s * s * loop.c1) * closed) ** 2,
         "vtp": np.abs(proportional * closed) ** 2,
     }
-
-
-def bandwidth(loop):
-    """-3 dB frequency of the closed loop's reference transfer, in Hz."""
-    f = np.logspace(4, math.log10(loop.f_ref / 2), 4000)
-    gain = transfers(loop, f)["reference"] / loop.n ** 2
-    below = np.nonzero(gain < 0.5)[0]
-    if below.size == 0:
-        raise MeasurementError("the closed loop never falls 3 dB below half the reference")
-    return float(f[below[0]])
 
 
 KINDS = ("oscillator", "reference", "pump_p", "pump_i", "vtp")
@@ -219,7 +167,8 @@ def density(source, f):
 def budget(loop, sources, band=BAND):
     """Integrated jitter of the closed loop and its table by source.
 
-    loop: a Loop (or any object with its fields). sources: {name: (kind, density)} with kind one of
+    loop: a rimtank.loop.Loop, whose pump gains ip and ii are charge gains in A.
+    sources: {name: (kind, density)} with kind one of
       oscillator  free-running oscillator phase noise S_phi in rad^2/Hz
       reference   phase noise at the reference input in rad^2/Hz (reference buffer,
                   dividers referred to the input)

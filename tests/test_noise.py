@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rimtank import noise, spice
+from rimtank.loop import Loop, bandwidth_hz
 from rimtank.measure import MeasurementError
 
 # proportional path alone with a 2 MHz crossover: Kvp Ip R = 2 pi 16 * 2 MHz
@@ -11,17 +12,17 @@ FIRST_ORDER = dict(kvp=2e8, ip=1e-4, r=2 * math.pi * 16 * 2e6 / (2e8 * 1e-4), kv
 
 
 def first_order():
-    return noise.Loop(**FIRST_ORDER)
+    return Loop(**FIRST_ORDER)
 
 
 def slow_loop():
     """A loop whose bandwidth sits far below the band, so the oscillator passes unfiltered."""
-    return noise.Loop(kvp=1.0, ip=1e-9, r=1.0, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
+    return Loop(kvp=1.0, ip=1e-9, r=1.0, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
 
 
 def fast_loop():
     """A loop whose bandwidth sits far above the band, so the reference passes at N squared."""
-    return noise.Loop(kvp=2e8, ip=1e-2, r=1e6, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
+    return Loop(kvp=2e8, ip=1e-2, r=1e6, kvi=1.0, ii=1e-12, c1=1.0, cp=1e-21, delay=0.0)
 
 
 # ISF conversion
@@ -89,26 +90,7 @@ def test_first_order_loop_at_its_crossover():
     assert transfer["oscillator"][1] == pytest.approx(1 / 101, rel=1e-3)
     assert transfer["reference"][0] / 16 ** 2 == pytest.approx(0.5, rel=1e-3)
     assert transfer["reference"][1] / 16 ** 2 == pytest.approx(100 / 101, rel=1e-3)
-    assert noise.bandwidth(loop) == pytest.approx(2e6, rel=0.01)
-
-
-def test_open_loop_has_the_integral_path():
-    loop = noise.Loop(kvp=2e8, ip=1e-4, r=1e4, kvi=1.5e8, ii=5e-5, c1=200e-12, cp=1e-21, delay=0.0)
-    f = 1e3
-    expected = (2e8 * 1e-4 * 1e4 + 1.5e8 * 5e-5 / (2j * math.pi * f * 200e-12)) / (16 * 2j * math.pi * f)
-    assert noise.open_loop(loop, [f])[0] == pytest.approx(expected, rel=1e-9)
-
-
-def test_sampling_delay_defaults_to_half_a_reference_period():
-    loop = noise.Loop(**{**FIRST_ORDER, "delay": None})
-    assert loop.delay == pytest.approx(3.2e-9)
-
-
-def test_sampling_delay_costs_phase():
-    plain = first_order()
-    late = noise.Loop(**{**FIRST_ORDER, "delay": 3.2e-9})
-    lag = np.angle(noise.open_loop(plain, [2e6])[0]) - np.angle(noise.open_loop(late, [2e6])[0])
-    assert lag == pytest.approx(2 * math.pi * 2e6 * 3.2e-9, rel=1e-6)
+    assert bandwidth_hz(loop) == pytest.approx(2e6, rel=0.01)
 
 
 def test_pump_noise_reads_as_a_phase_error_inside_the_bandwidth():
@@ -182,14 +164,6 @@ def test_more_noise_gives_more_jitter_in_either_order():
 def test_garbled_sources_fail(sources):
     with pytest.raises(MeasurementError):
         noise.budget(first_order(), sources)
-
-
-@pytest.mark.parametrize("field", ["kvp", "ip", "r", "c1", "cp", "n", "f_ref"])
-def test_loop_without_a_positive_part_fails(field):
-    values = dict(FIRST_ORDER)
-    values[field] = 0.0
-    with pytest.raises(MeasurementError):
-        noise.budget(noise.Loop(**values), {"x": ("oscillator", 1e-12)})
 
 
 def test_budget_needs_a_loop():
