@@ -19,6 +19,7 @@ from rimtank import measure, noise, spice
 BENCHES = Path(__file__).resolve().parent
 OFFSET = 1e6
 GAIN_STEP = 0.02
+GAIN_TIME_STEP = 8e-12
 POINTS = 12
 SETTLED = 8e-9
 
@@ -204,7 +205,7 @@ def kick_starts(period):
 
 
 def frequency_gains(folder):
-    """Oscillation frequency, differential amplitude and the gains of vti, vtp and vb in Hz/V."""
+    """Frequency, differential amplitude and the gains of vti, vtp and vb in Hz/V, at the gain runs' step."""
     def frequency(name):
         wave = spice.read_wrdata(Path(folder) / f"gain_{name}.txt")
         time = spice.column(wave, "time")
@@ -212,11 +213,20 @@ def frequency_gains(folder):
         return measure.frequency(time, differential, 0.0, SETTLED)
 
     base = frequency("base")
-    wave = spice.read_wrdata(Path(folder) / "gain_carrier.txt")
+    wave = spice.read_wrdata(Path(folder) / "gain_base.txt")
     settled = spice.column(wave, "time") >= SETTLED
     differential = (spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)"))[settled]
     gains = {name: (frequency(name) - base) / GAIN_STEP for name in ("vti", "vtp", "vb")}
-    return frequency("carrier"), float(np.ptp(differential)) / 2.0, gains
+    return base, float(np.ptp(differential)) / 2.0, gains
+
+
+def trap_corrected(frequency, step=GAIN_TIME_STEP):
+    """Frequency of the oscillator with trap integration's slowing at a fixed step taken out.
+
+    Trap runs a resonator slow by about (w h)^2 / 12, 0.13% at 8 ps, which would make the
+    kick trains walk unevenly around the cycle.
+    """
+    return frequency / (1.0 - (2.0 * math.pi * frequency * step) ** 2 / 12.0)
 
 
 def isf(folder, slot_period, charge):
@@ -410,12 +420,12 @@ def analyse_core(env, shaped, nodesets):
     # frequency and gains
     write_include(folder, env, netlist, {}, "gain", nodesets)
     spice.run_file(BENCHES / "phasenoise_gain.sp", folder)
-    frequency, amplitude, gains = frequency_gains(folder)
-    period = 1.0 / frequency
+    layout_frequency, amplitude, gains = frequency_gains(folder)
+    period = 1.0 / trap_corrected(layout_frequency)
 
     # impulse sensitivity
     inductance = coil_inductance(env["root"])
-    omega0 = 2.0 * math.pi * frequency
+    omega0 = 2.0 * math.pi / period
     # a single-ended node of the differential tank holds 2 / (w0^2 Ldiff), so a kick of
     # charge_swing into outp alone moves the differential voltage by its amplitude
     charge_swing = 2.0 * amplitude / (omega0 ** 2 * inductance)
@@ -423,6 +433,7 @@ def analyse_core(env, shaped, nodesets):
     write_include(folder, env, netlist, {"t0": period, "qtank": charge, "qtail": charge}, "kick", nodesets)
     spice.run_file(BENCHES / "phasenoise_kick.sp", folder)
     kick = isf(folder, period, charge)
+    frequency = 1.0 / kick["period"]
 
     # device noise at frozen points of the cycle
     theta = 2.0 * math.pi * np.arange(POINTS) / POINTS

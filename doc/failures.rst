@@ -142,7 +142,10 @@ Frozen points stalled in gmin stepping
    The first noise deck held all twelve frozen points of the cycle as copies of the oscillator, each with its own bias and loop filter cells, in one circuit. Its operating point needed gmin stepping and took 54 s at slow, against 1.1 s for one copy. The deck now holds one point and runs once for each, with the offset and the carrier as the two points of one noise analysis, so the twelve points take about 14 s.
 
 Kick phases bunched
-   The kick trains were first laid out with the period of the gain runs, which use an 8 ps step. Trap integration at that step runs the oscillator about 0.1% slow, so the kicks walked 21.6 degrees a slot instead of 18 (slow). The carrier is now taken from a run at the kick run's own 2 ps step, and the kick run's period is read from its crossings before the first kick.
+   The kick trains were first laid out with the period of the gain runs, which use an 8 ps step. Trap integration at that step runs the oscillator about 0.13% slow, so the kicks walked 21.6 degrees a slot instead of 18 (slow). The layout now takes that slowing out, (w h)^2 / 12, which leaves the trains within 0.04% of the kick run's own period at every corner, and the analysis reads the period from the kick run's crossings before the first kick.
 
 Negative switch noise at fast
    At fast the frozen-point noise run stopped on a negative channel noise of the bank's bit 0 switch (xm8, fully on in band 4), the kit's model giving a switch in deep triode a negative thermal noise. Its magnitude is about 0.01% of the total. The bench now counts such a device at its magnitude, names it in a note, and fails only if it would carry more than 1% of the total.
+
+Varactor gates and vb moved the frequency
+   With 100 kohm gate-bias resistors and vb taken from a divider of the supply, the phase-noise bench gave -109.5 dBc/Hz at 1 MHz at slow, half of it from frequency modulation by the gate resistors (-115.5 dBc/Hz) and by the vb buffer (-115.6 dBc/Hz). With the gates biased through 1 Mohm and vb from a PNP reference in the loop filter, filtered after its buffer, both fell below -147 dBc/Hz, and the bench gave -113.0 dBc/Hz at slow, now set by the cross pair (-114.5) and the coil (-119.7).
