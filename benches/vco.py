@@ -1,5 +1,6 @@
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -8,35 +9,71 @@ from rimtank import measure, spice
 
 WINDOW = (0.35, 1.35)
 VTI_MIDDLE = 0.85
-VP0 = 0.85
-VB = 1.15
 TARGET_HZ = 2.5e9
 BANDS = range(8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (1.71, 1.89)
 
+# band and vti of the gain points
+GAIN_BAND = 4
+KVI_STEP = 0.05
+# vtp offsets from Vp0: small-signal Kvp, and the swing that the trim forces
+KVP_STEP = 0.02
+FORCE_STEP = 0.15
+# supply offsets for the pushing figure, everything on the one supply
+PUSH_STEP = 0.09
+
 STEP = 7e-12
 STOP = 20e-9
 SETTLED = 14e-9
 RAMP = (10e-9, 20e-9, 0.80, 0.90)
+# share of the settled swing that marks the end of the start-up
+STARTED = 0.9
 
-# lpf outputs as the oscillator sees them
-SOURCE_CIRCUIT = """\
+# vti comes through this from the bench, so that lpf's C1 holds it at the carrier as the integral pump does
+VTI_OHMS = "100k"
+# current forced into vtp for the measurement of lpf's R, which sets the currents of the vtp offsets
+R_PROBE_AMPS = 10e-6
+# AC sweep for the gate nodes' time constant
+GATE_AC = (1e3, 1e9)
+
+# a point runs band at vti, with vtp moved off Vp0 by vtp_step through lpf's R
+Point = namedtuple("Point", "band vti vtp_step", defaults=(0.0,))
+
+# lpf's vtp output reaches the oscillator, and a DC current into vtp stands in for the forced proportional pump
+VTP_FROM_LPF = """\
+ivtp 0 vtp dc 0
+"""
+
+# the oscillator's vtp port driven alone, lpf's own vtp left on its R and C3
+VTP_RAMP = """\
+vtp_src vtp 0 pwl(0 {v0} {t0} {v0} {t1} {v1})
+"""
+
+# bias and lpf alone, with resistors for the diodes that they feed, for the starting point of the decks
+OPERATING_POINT = """\
+* rimtank oscillator, operating point of bias and lpf for {name}
+.include {header}
+.include {netlist}
+{temperature}
+vrefs vddr 0 dc {supply}
+xbias 0 ivco idiv iref_p iref_i vddr 0 bias
+riref_p iref_p 0 28k
+riref_i iref_i 0 28k
+rivco ivco 0 11k
+ridiv idiv 0 8k
+xlpf vtp vti vb 0 vddr 0 lpf
 vti_src vti_s 0 dc {vti}
-rti vti_s vti 1k
-cti vti 0 20p
-{vtp_circuit}
-vb_src vb_s 0 dc {vb}
-rvb vb_s vb 1k
-"""
+rti vti_s vti {vti_ohms}
 
-VTP_FILTERED = """\
-vtp_src vtp_s 0 dc {vtp}
-rtp vtp_s vtp 3.6k
-ctp vtp 0 1p
+.control
+set num_threads=1
+set width=300
+op
+print all > {name}_op.txt
+.endc
+.end
 """
-
-VTP_RAMP = "vtp_src vtp 0 pwl(0 {v0} {t0} {v0} {t1} {v1})\n"
 
 DECK = """\
 * rimtank oscillator, {name}
@@ -45,18 +82,34 @@ DECK = """\
 .include {coil}
 {temperature}
 .option method=trap
+{nodesets}
 
-* supplies
+* supplies, all at one level: the oscillator core (power_mw), its loads, and lpf with bias
 vsupply vdd 0 dc {supply}
 vloads vddl 0 dc {supply}
+vrefs vddr 0 dc {supply}
 vct vdd ct dc 0
-iosc vdd ibias dc 100u
-idiv vddl idiv dc 100u
 
+* bias and loop filter as in the core: bias on, preset low
+xbias 0 ivco_bias idiv iref_p iref_i vddr 0 bias
+vm_ivco ivco_bias ivco dc 0
+riref_p iref_p 0 28k
+riref_i iref_i 0 28k
+xlpf {lpf_vtp} vti vb_lpf 0 vddr 0 lpf
+vm_vb vb_lpf vb dc 0 ac 1
+cw_vtp vtp 0 20f
+cw_vti vti 0 20f
+cw_vb vb 0 10f
+cw_ivco ivco 0 20f
+cw_idiv idiv 0 20f
+
+* vti from the bench, held at the carrier by lpf's C1
+vti_src vti_s 0 dc {vti}
+rti vti_s vti {vti_ohms}
+{vtp_circuit}
 * oscillator and its coil
 xcoil outp outn ct coil
-xvco outp outn vti vtp vb b0 b1 b2 ibias vdd 0 vco
-{sources}
+xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco
 vbit0 b0 0 dc 0
 vbit1 b1 0 dc 0
 vbit2 b2 0 dc 0
@@ -88,7 +141,6 @@ set wr_vecnames
 .endc
 .end
 """
-
 
 def vco_devices(netlist_text):
     """Terminal pairs of the oscillator's MOSFETs and varactors, as (device, net, net)."""
@@ -141,42 +193,120 @@ def probe(net, ports, connections):
 
 def stress_probes(env):
     ports, pairs = vco_devices(Path(env["netlist"]).read_text())
-    connections = "outp outn vti vtp vb b0 b1 b2 ibias vdd 0".split()
+    connections = "outp outn vti vtp vb b0 b1 b2 ivco vdd 0".split()
     return [(device, probe(a, ports, connections), probe(b, ports, connections)) for device, a, b in pairs]
 
 
-def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False):
-    """One deck that runs every point in turn: a point is (band, vti, vtp)."""
-    supply_value = "{vdd}" if supply is None else f"{supply}"
-    bit_high = env["vdd"] if supply is None else supply
+# vectors that every run writes beside the stress probes
+RUN_VECTORS = {"v(outp)", "v(outn)", "i(vct)", "i(vsupply)", "i(vm_ivco)", "v(vtp)", "v(vti)", "v(vb)",
+               "v(xlpf.vp0)"}
+
+
+def point_runs(name, index, point, supply, vtp_ramp, vectors):
+    """Control lines of one transient: bank bits, vti and the vtp offset."""
+    # a second tran after alter alone starts from a state that is not the operating point
+    runs = ["reset"]
+    for bit in range(3):
+        runs.append(f"alter vbit{bit} dc = {supply * ((point.band >> bit) & 1)}")
+    runs.append(f"alter vti_src dc = {point.vti}")
+    if not vtp_ramp:
+        # the current that moves vtp by vtp_step through lpf's R, as the trim's forced pump does
+        runs.append(f"let ivtp_dc = {point.vtp_step} / $r_lpf")
+        runs.append("alter ivtp dc = $&ivtp_dc")
+    runs.append(f"tran {STEP} {STOP} 0 {STEP}")
+    runs.append(f"wrdata {name}_{index}.txt " + " ".join(vectors))
+    runs.append("destroy all")
+    return runs
+
+
+def temperature_line(temperature):
+    return "" if temperature is None else f".temp {temperature}"
+
+
+def bias_nodesets(env, name, temperature=None, supply=None):
+    """.nodeset line for the inner nodes of bias and lpf, from their own operating point.
+
+    Without it the operating point of the whole deck needs gmin stepping, which drives the
+    varactor model out of range (cosh) at some bands.
+    """
+    supply = env["vdd"] if supply is None else supply
+    deck = OPERATING_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
+                                  temperature=temperature_line(temperature), supply=supply, vti=VTI_MIDDLE,
+                                  vti_ohms=VTI_OHMS)
+    spice.run(deck, f"{name}_op", env["dir"])
+    values = spice.measures((Path(env["dir"]) / f"{name}_op.txt").read_text())
+    return nodeset_line(values)
+
+
+def nodeset_line(values):
+    """.nodeset of every node one level inside bias and lpf, leaving device nodes and branches out."""
+    nodes = {name: value for name, value in values.items()
+             if re.fullmatch(r"x(bias|lpf)\.\w+", name)}
+    if not any(name.startswith("xbias.") for name in nodes) or not any(name.startswith("xlpf.") for name in nodes):
+        raise spice.SimulationError("the operating point of bias and lpf lacks their nodes")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(nodes.items()))
+
+
+def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False, gate_ac=False, nodesets=""):
+    """One deck that runs every point in turn, each a Point, at one temperature and supply."""
+    supply = env["vdd"] if supply is None else supply
     if vtp_ramp:
         vtp_circuit = VTP_RAMP.format(t0=RAMP[0], t1=RAMP[1], v0=RAMP[2], v1=RAMP[3])
+        lpf_vtp = "vtp_lpf"
     else:
-        vtp_circuit = VTP_FILTERED.format(vtp=VP0)
-    sources = SOURCE_CIRCUIT.format(vti=VTI_MIDDLE, vb=VB, vtp_circuit=vtp_circuit)
+        vtp_circuit = VTP_FROM_LPF
+        lpf_vtp = "vtp"
 
-    vectors = {"v(outp)", "v(outn)", "i(vct)", "i(vsupply)", "i(vtp_src)", "v(vtp)"}
+    vectors = set(RUN_VECTORS)
+    if vtp_ramp:
+        vectors.add("i(vtp_src)")
     for _, a, b in stress_probes(env):
         vectors.update(node for node in (a, b) if node)
     vectors = sorted(vectors)
 
     runs = []
-    for index, (band, vti, vtp) in enumerate(points):
-        # a second tran after alter alone starts from a state that is not the operating point
-        runs.append("reset")
-        for bit in range(3):
-            runs.append(f"alter vbit{bit} dc = {bit_high * ((band >> bit) & 1)}")
-        runs.append(f"alter vti_src dc = {vti}")
-        if not vtp_ramp:
-            runs.append(f"alter vtp_src dc = {vtp}")
-        runs.append(f"tran {STEP} {STOP} 0 {STEP}")
-        runs.append(f"wrdata {name}_{index}.txt " + " ".join(vectors))
-        runs.append("destroy all")
+    if not vtp_ramp:
+        # lpf's R at the corner, from the step that a small forced current gives at the operating point
+        runs += [f"alter ivtp dc = {R_PROBE_AMPS}", "op",
+                 f"let r_probe = (v(vtp) - v(xlpf.vp0)) / {R_PROBE_AMPS}",
+                 'set r_lpf = "$&r_probe"', "echo r_lpf = $r_lpf", "destroy all"]
+    if gate_ac:
+        # gate nodes against vb at the operating point, for their time constant
+        runs += ["reset", f"ac dec 20 {GATE_AC[0]} {GATE_AC[1]}",
+                 "let h_main = mag(v(xvco.gmp) / v(vb))", "let h_prop = mag(v(xvco.gpp) / v(vb))",
+                 f"wrdata {name}_gate.txt h_main h_prop", "destroy all"]
+    for index, point in enumerate(points):
+        runs += point_runs(name, index, point, supply, vtp_ramp, vectors)
 
-    temperature_line = "" if temperature is None else f".temp {temperature}"
     return DECK.format(name=name, header=env["header"], netlist=env["netlist"],
-                       coil=Path(env["root"]) / "spice" / "coil.spice", temperature=temperature_line,
-                       supply=supply_value, sources=sources, runs="\n".join(runs))
+                       coil=Path(env["root"]) / "spice" / "coil.spice", temperature=temperature_line(temperature),
+                       nodesets=nodesets, supply=supply, vti=VTI_MIDDLE, vti_ohms=VTI_OHMS, lpf_vtp=lpf_vtp,
+                       vtp_circuit=vtp_circuit, runs="\n".join(runs))
+
+
+def start_time(time, differential, share=STARTED):
+    """Time at which a period's peak first reaches share of the settled peak."""
+    edges = crossings_index(time, differential)
+    if edges.size < 4:
+        raise measure.MeasurementError(f"only {edges.size} periods to follow the start-up")
+    peaks = np.maximum.reduceat(differential, edges)[:-1]
+    starts = time[edges[:-1]]
+    settled = peaks[starts >= SETTLED]
+    if settled.size < 2:
+        raise measure.MeasurementError("too few settled periods to judge the start-up")
+    reached = np.nonzero(peaks >= share * float(np.mean(settled)))[0]
+    return float(starts[reached[0]])
+
+
+def crossings_index(time, value):
+    """Sample indices just after each rising zero crossing."""
+    above = value >= 0.0
+    return np.nonzero(~above[:-1] & above[1:])[0] + 1
+
+
+def settled_mean(wave, name):
+    time = spice.column(wave, "time")
+    return float(np.mean(spice.column(wave, name)[time >= SETTLED]))
 
 
 def analyse(path, probes):
@@ -199,24 +329,48 @@ def analyse(path, probes):
         "stress": stress,
         "tail": float(np.mean(spice.column(wave, "i(vct)")[settled])),
         "supply_current": supply_current,
+        "ivco": settled_mean(wave, "i(vm_ivco)"),
+        "vtp": settled_mean(wave, "v(vtp)"),
+        "vp0": settled_mean(wave, "v(xlpf.vp0)"),
+        "vb": settled_mean(wave, "v(vb)"),
+        "start": start_time(time, differential),
         "wave": wave,
     }
 
 
-def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False):
-    """Run the points in one deck and return one result for each."""
-    deck = write_deck(env, name, points, temperature, supply, vtp_ramp)
+def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, gate_ac=False):
+    """Run the points in one deck, at one temperature and supply, and return one result for each."""
+    nodesets = bias_nodesets(env, name, temperature, supply)
+    deck = write_deck(env, name, points, temperature, supply, vtp_ramp, gate_ac, nodesets)
     spice.run(deck, name, env["dir"])
     probes = stress_probes(env)
     return [analyse(Path(env["dir"]) / f"{name}_{index}.txt", probes) for index in range(len(points))]
 
 
+def gate_time_constants(path):
+    """Time constants of the main and proportional gate nodes, from the -3 dB point of vb to each gate."""
+    wave = spice.read_wrdata(path)
+    frequency = spice.column(wave, "frequency")
+    taus = []
+    for name in ("h_main", "h_prop"):
+        gain = spice.column(wave, name)
+        # the gain is flat at 1 below the pole and falls through 1/sqrt(2) once
+        below = np.nonzero(gain < gain[0] / np.sqrt(2.0))[0]
+        if gain[0] < 0.9 or below.size == 0 or below[0] == 0:
+            raise measure.MeasurementError(f"{name} has no single pole in the AC sweep")
+        index = below[0]
+        level = np.log(gain[0] / np.sqrt(2.0))
+        corner = np.exp(np.interp(level, np.log(gain[[index, index - 1]]), np.log(frequency[[index, index - 1]])))
+        taus.append(1.0 / (2.0 * np.pi * corner))
+    return tuple(taus)
+
+
 def sweep(env, bands=BANDS, vti_values=(WINDOW[0], VTI_MIDDLE, WINDOW[1]), name="sweep",
           temperature=None, supply=None):
     """Frequency in Hz for every band and vti, keyed (band, vti), with vtp at Vp0."""
-    points = [(band, vti, VP0) for band in bands for vti in vti_values]
+    points = [Point(band, vti) for band in bands for vti in vti_values]
     results = simulate(env, points, name, temperature, supply)
-    return {(band, vti): result["frequency"] for (band, vti, _), result in zip(points, results)}
+    return {(point.band, point.vti): result["frequency"] for point, result in zip(points, results)}
 
 
 def band_curve(table, band):
@@ -256,10 +410,10 @@ def pick(table, target_hz=TARGET_HZ):
 def vtp_load(env):
     """Capacitance on vtp from the charge drawn while vtp ramps, with the oscillator running.
 
-    The varactor gates hold their charge through the 100k bias resistors over the 10 ns ramp,
-    so this is the load that the loop sees above a few hundred kHz.
+    The varactor gates hold their charge through the 1 Mohm bias resistors over the 10 ns ramp,
+    so this is the load that the loop sees above a few tens of kHz. lpf's own R and C3 are not in it.
     """
-    result = simulate(env, [(4, VTI_MIDDLE, VP0)], "vtp_load", vtp_ramp=True)[0]
+    result = simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], "vtp_load", vtp_ramp=True)[0]
     wave = result["wave"]
     time = spice.column(wave, "time")
     vtp = spice.column(wave, "v(vtp)")
@@ -310,25 +464,45 @@ def drift_margin(env, table, band, vti_here):
     return nominal, worst
 
 
+def slope(low, high, key="vtp"):
+    """Frequency change over the change of a measured voltage between two runs."""
+    span = high[key] - low[key]
+    if not abs(span) > 1e-3:
+        raise measure.MeasurementError(f"{key} moved {span:.3g} V between the gain points")
+    return (high["frequency"] - low["frequency"]) / span
+
+
 def main():
     env = spice.signoff_env()
+    vdd = env["vdd"]
 
-    # bands over the window, with the points for Kvi and Kvp
+    # bands over the window, with the points for Kvi, Kvp, the trim's forced swing and supply pushing
     vti_values = (WINDOW[0], VTI_MIDDLE, WINDOW[1])
-    points = [(band, vti, VP0) for band in BANDS for vti in vti_values]
-    points += [(4, VTI_MIDDLE - 0.05, VP0), (4, VTI_MIDDLE + 0.05, VP0)]
-    points += [(4, VTI_MIDDLE, VP0 - 0.05), (4, VTI_MIDDLE, VP0 + 0.05)]
-    results = simulate(env, points, "bands")
-    frequency = {point: result["frequency"] for point, result in zip(points, results)}
-    table = {(band, vti): frequency[(band, vti, VP0)] for band in BANDS for vti in vti_values}
+    points = [Point(band, vti) for band in BANDS for vti in vti_values]
+    gain = {
+        "kvi": (Point(GAIN_BAND, VTI_MIDDLE - KVI_STEP), Point(GAIN_BAND, VTI_MIDDLE + KVI_STEP)),
+        "kvp": (Point(GAIN_BAND, VTI_MIDDLE, -KVP_STEP), Point(GAIN_BAND, VTI_MIDDLE, KVP_STEP)),
+        "force": (Point(GAIN_BAND, VTI_MIDDLE, -FORCE_STEP), Point(GAIN_BAND, VTI_MIDDLE, FORCE_STEP)),
+    }
+    points += [point for pair in gain.values() for point in pair]
+    results = simulate(env, points, "bands", gate_ac=True)
+    result = dict(zip(points, results))
+    table = {(point.band, point.vti): result[point]["frequency"] for point in points[:len(BANDS) * len(vti_values)]}
 
     bands = [(min(table[(band, vti)] for vti in vti_values), max(table[(band, vti)] for vti in vti_values))
              for band in BANDS]
     overlap = measure.band_overlap_pct(bands)
-    kvi = (frequency[(4, VTI_MIDDLE + 0.05, VP0)] - frequency[(4, VTI_MIDDLE - 0.05, VP0)]) / 0.1
-    kvp = (frequency[(4, VTI_MIDDLE, VP0 + 0.05)] - frequency[(4, VTI_MIDDLE, VP0 - 0.05)]) / 0.1
-    middle = results[points.index((4, VTI_MIDDLE, VP0))]
-    stress = max(result["stress"] for result in results)
+    kvi = (result[gain["kvi"][1]]["frequency"] - result[gain["kvi"][0]]["frequency"]) / (2 * KVI_STEP)
+    kvp = slope(*(result[point] for point in gain["kvp"]))
+    force = slope(*(result[point] for point in gain["force"]))
+    # the whole oscillator, with lpf and bias, on a supply moved either way
+    low, high = (simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], name, supply=round(vdd + step, 4))[0]
+                 for name, step in (("push_low", -PUSH_STEP), ("push_high", PUSH_STEP)))
+    pushing = (high["frequency"] - low["frequency"]) / (2 * PUSH_STEP)
+    middle = result[Point(GAIN_BAND, VTI_MIDDLE)]
+    band_results = results[:len(table)]
+    stress = max(each["stress"] for each in results)
+    tau_main, tau_prop = gate_time_constants(Path(env["dir"]) / "bands_gate.txt")
 
     cvtp = vtp_load(env)
     band, vti = pick(table)
@@ -341,11 +515,19 @@ def main():
         "step_mhz": (bands[7][0] - bands[0][0]) / 7 / 1e6,
         "kvi_mhz_per_v": kvi / 1e6,
         "kvp_mhz_per_v": kvp / 1e6,
+        "kvp_force_ratio": force / kvp,
         "cvtp_pf": cvtp * 1e12,
+        "supply_pushing_mhz_per_v": pushing / 1e6,
         "swing_v": middle["amplitude"],
         "stress_v": stress,
+        "start_ns": max(each["start"] for each in band_results) * 1e9,
         "tail_ma": middle["tail"] * 1e3,
-        "power_mw": middle["supply_current"] * env["vdd"] * 1e3,
+        "ivco_ua": middle["ivco"] * 1e6,
+        "power_mw": middle["supply_current"] * vdd * 1e3,
+        "vb_v": middle["vb"],
+        "vp0_v": middle["vp0"],
+        "gate_tau_main_us": tau_main * 1e6,
+        "gate_tau_prop_us": tau_prop * 1e6,
         "band_2g5": band,
         "vti_2g5_v": vti,
         "drift_margin_v": margin,

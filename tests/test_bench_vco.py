@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -110,6 +112,10 @@ def oscillator_run(path, drop=None):
     starting = time < 12e-9
     columns["i(vct)"] = np.where(starting, 5e-3, 3.0e-3) + ripple
     columns["i(vsupply)"] = -np.where(starting, 5e-3, 3.1e-3) - ripple
+    columns["i(vm_ivco)"] = np.where(starting, 90e-6, 101e-6)
+    columns["v(vtp)"] = 0.87 + 2e-3 * np.sin(2 * np.pi * 2 * CARRIER * time)
+    columns["v(xlpf.vp0)"] = np.full_like(time, 0.85)
+    columns["v(vb)"] = np.where(starting, 1.1, 1.15)
     columns["v(vdd)"] = np.full_like(time, 1.8)
     columns["v(vti)"] = np.full_like(time, 0.35)
     columns["v(xvco.gmp)"] = 1.15 + 0.45 * np.sin(2 * np.pi * CARRIER * time)
@@ -135,6 +141,13 @@ def test_operating_point_figures(tmp_path):
     assert result["supply_current"] == pytest.approx(3.1e-3, rel=1e-3)
     # vdd less bn0
     assert result["stress"] == pytest.approx(1.6)
+    # the bias and control nodes are read over the settled part only
+    assert result["ivco"] == pytest.approx(101e-6)
+    assert result["vtp"] == pytest.approx(0.87, abs=1e-4)
+    assert result["vp0"] == pytest.approx(0.85)
+    assert result["vb"] == pytest.approx(1.15)
+    # the envelope passes 0.9 of its settled value near 2.5 ns, helped by the overshoot
+    assert 2.0e-9 < result["start"] < 2.9e-9
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -160,7 +173,7 @@ def test_garbled_run_file_fails(tmp_path):
         vco.analyse(path, STRESS_PROBES[:1])
 
 
-@pytest.mark.parametrize("drop", ["v(outn)", "i(vct)", "i(vsupply)", "v(xvco.gmp)"])
+@pytest.mark.parametrize("drop", ["v(outn)", "i(vct)", "i(vsupply)", "v(xvco.gmp)", "i(vm_ivco)", "v(xlpf.vp0)"])
 def test_missing_vector_fails(tmp_path, drop):
     with pytest.raises((spice.SimulationError, MeasurementError)):
         vco.analyse(oscillator_run(tmp_path / "run.txt", drop), STRESS_PROBES)
@@ -174,6 +187,108 @@ def test_vector_that_is_not_finite_fails(tmp_path, vector):
     write_wrdata(path, wave)
     with pytest.raises(MeasurementError):
         vco.analyse(path, STRESS_PROBES)
+
+
+# start-up
+
+@pytest.mark.parametrize("rise", [1e-9, 3e-9])
+def test_start_time_follows_the_envelope(rise):
+    time = np.linspace(0.0, vco.STOP, 40001)
+    envelope = 0.9 * (1.0 - np.exp(-time / rise))
+    differential = envelope * np.sin(2 * np.pi * CARRIER * time)
+    # 0.9 of the settled peak is reached at rise times ln 10, within a period
+    assert vco.start_time(time, differential) == pytest.approx(rise * np.log(10.0), abs=1.0 / CARRIER)
+
+
+def test_start_time_without_oscillation_fails():
+    time = np.linspace(0.0, vco.STOP, 4001)
+    with pytest.raises(MeasurementError):
+        vco.start_time(time, 1e-3 * np.ones_like(time))
+
+
+def test_start_time_of_an_oscillation_that_dies_fails():
+    time = np.linspace(0.0, vco.STOP, 40001)
+    differential = np.where(time < 10e-9, 0.5, 0.0) * np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeasurementError):
+        vco.start_time(time, differential)
+
+
+# gate nodes
+
+def gate_sweep(path, tau_main, tau_prop):
+    frequency = np.logspace(3, 9, 121)
+    columns = {"frequency": frequency}
+    for name, tau in (("h_main", tau_main), ("h_prop", tau_prop)):
+        columns[name] = 1.0 / np.abs(1.0 + 2j * np.pi * frequency * tau)
+    return write_wrdata(path, columns)
+
+
+def test_gate_time_constants_from_the_pole(tmp_path):
+    taus = vco.gate_time_constants(gate_sweep(tmp_path / "gate.txt", 3.5e-6, 5.3e-6))
+    assert taus == pytest.approx((3.5e-6, 5.3e-6), rel=0.02)
+
+
+def test_gate_without_a_pole_in_the_sweep_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        vco.gate_time_constants(gate_sweep(tmp_path / "gate.txt", 3.5e-6, 1e-12))
+
+
+# deck
+
+@pytest.fixture
+def deck_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    return {"netlist": str(netlist), "header": "header.spice", "root": str(tmp_path), "vdd": 1.71}
+
+
+def test_deck_takes_bias_vb_and_vp0_from_the_cells(deck_env):
+    deck = vco.write_deck(deck_env, "bands", [vco.Point(4, 0.85)], supply=1.62, nodesets=".nodeset v(xbias.vn)=0.6")
+    lines = deck.splitlines()
+    # one supply level for the oscillator, its loads and the bias and lpf cells
+    assert {"vsupply vdd 0 dc 1.62", "vloads vddl 0 dc 1.62", "vrefs vddr 0 dc 1.62"} <= set(lines)
+    assert ".nodeset v(xbias.vn)=0.6" in lines
+    assert "xbias 0 ivco_bias idiv iref_p iref_i vddr 0 bias" in lines
+    assert "xlpf vtp vti vb_lpf 0 vddr 0 lpf" in lines
+    assert "xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco" in lines
+    # no ideal bias current, vb or vtp source
+    assert not [line for line in lines if re.match(r"^i(osc|div)\b", line)]
+    assert not [line for line in lines if re.match(r"^v(b|tp)_src\b", line)]
+    assert "rti vti_s vti 100k" in lines
+
+
+def test_each_point_sets_its_bits_and_vtp_offset(deck_env):
+    points = [vco.Point(5, 0.35), vco.Point(4, 0.85, -0.15)]
+    control = vco.write_deck(deck_env, "bands", points, supply=1.62).split(".control")[1]
+    # lpf's R is measured once, before the points, and each point starts with a reset
+    head, first, second = control.split("reset\n")
+    assert "op" in head.splitlines() and "tran" not in head
+    assert "alter vbit0 dc = 1.62" in first
+    assert "alter vbit1 dc = 0" in first and "alter vbit2 dc = 1.62" in first
+    assert "alter vti_src dc = 0.35" in first
+    assert "let ivtp_dc = 0.0 / $r_lpf" in first
+    assert "alter vbit2 dc = 1.62" in second and "alter vbit0 dc = 0" in second
+    assert "let ivtp_dc = -0.15 / $r_lpf" in second
+    assert "wrdata bands_1.txt" in second
+
+
+def test_nodesets_take_the_inner_nodes_of_bias_and_lpf():
+    values = {"xbias.vn": 0.61, "xlpf.vp0": 0.85, "xlpf.xm1.msky130_fd_pr__nfet_01v8": 0.2, "vb": 1.15,
+              "xbias.xm3.body": 1.8}
+    assert vco.nodeset_line(values) == ".nodeset v(xbias.vn)=0.61 v(xlpf.vp0)=0.85"
+
+
+def test_nodesets_without_the_cells_fail():
+    with pytest.raises(spice.SimulationError):
+        vco.nodeset_line({"xbias.vn": 0.61, "vb": 1.15})
+
+
+def test_ramp_deck_drives_the_vtp_port_alone(deck_env):
+    deck = vco.write_deck(deck_env, "vtp_load", [vco.Point(4, 0.85)], vtp_ramp=True)
+    assert "xlpf vtp_lpf vti vb_lpf 0 vddr 0 lpf" in deck.splitlines()
+    assert "vtp_src vtp 0 pwl" in deck
+    assert "ivtp" not in deck and "$r_lpf" not in deck
+    assert "i(vtp_src)" in deck
 
 
 # bands and the choice of band
@@ -334,47 +449,80 @@ def test_drift_margin_sweeps_only_the_other_end(monkeypatch, temp, ends):
 
 # printed figures
 
-def operating_point(band, vti, vtp):
-    return 2.40e9 + 41e6 * band + 150e6 * (vti - 0.85) + 245e6 * (vtp - 0.85)
+# lpf's R reads 2% above the 3.6k that the offsets assume, so vtp moves 1.02 times the offset
+VTP_SCALE = 1.02
+VP0 = 0.85
+PUSHING = -120e6
+
+
+def operating_point(point, supply):
+    """Frequency of a point: the varactor curve compresses as k (1 - 4 u^2), so the forced slope reads low."""
+    dv = point.vtp_step * VTP_SCALE
+    return (2.40e9 + 41e6 * point.band + 150e6 * (point.vti - 0.85) + 245e6 * (dv - 4 * dv ** 3)
+            + PUSHING * (supply - 1.8))
 
 
 @pytest.mark.parametrize("worst_point", [0, -1])
 def test_main_prints_the_signoff_figures(monkeypatch, capsys, worst_point):
     def simulate(env, points, name, **options):
+        supply = options.get("supply", 1.8)
+        assert options == ({"gate_ac": True} if name == "bands" else {"supply": supply})
         results = []
         for point in points:
-            middle = point == (4, vco.VTI_MIDDLE, vco.VP0)
+            middle = point == vco.Point(4, vco.VTI_MIDDLE)
             results.append({
-                "frequency": operating_point(*point),
+                "frequency": operating_point(point, supply),
                 "amplitude": 0.45 if middle else 0.3,
                 "stress": 1.2,
                 "tail": 3.0e-3 if middle else 2.0e-3,
                 "supply_current": 3.1e-3 if middle else 2.0e-3,
+                "ivco": 101e-6 if middle else 90e-6,
+                "vtp": VP0 + point.vtp_step * VTP_SCALE,
+                "vp0": VP0,
+                "vb": 1.15,
+                "start": 4e-9 if point.band == 0 else 2e-9,
             })
         results[worst_point]["stress"] = 1.7
         return results
 
-    monkeypatch.setattr(spice, "signoff_env", lambda: {"vdd": 1.8, "temp": 27.0})
+    monkeypatch.setattr(spice, "signoff_env", lambda: {"vdd": 1.8, "temp": 27.0, "dir": "run"})
     monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "gate_time_constants", lambda path: (3.5e-6, 5.3e-6))
     monkeypatch.setattr(vco, "vtp_load", lambda env: 0.9e-12)
     monkeypatch.setattr(vco, "drift_margin", lambda env, table, band, vti: (0.3463, 0.208))
     vco.main()
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    small = 1 - 4 * (0.02 * VTP_SCALE) ** 2
+    forced = 1 - 4 * (0.15 * VTP_SCALE) ** 2
     assert printed == pytest.approx({
         "f_low_ghz": 2.325,
         "f_high_ghz": 2.762,
         "overlap_pct": 100 * (150 - 41) / 150,
         "step_mhz": 41.0,
         "kvi_mhz_per_v": 150.0,
-        "kvp_mhz_per_v": 245.0,
+        # slopes over the measured vtp, not over the offsets asked for
+        "kvp_mhz_per_v": 245.0 * small,
+        "kvp_force_ratio": forced / small,
         "cvtp_pf": 0.9,
+        "supply_pushing_mhz_per_v": -120.0,
         "swing_v": 0.45,
         "stress_v": 1.7,
+        "start_ns": 4.0,
         "tail_ma": 3.0,
+        "ivco_ua": 101.0,
         "power_mw": 3.1 * 1.8,
+        "vb_v": 1.15,
+        "vp0_v": 0.85,
+        "gate_tau_main_us": 3.5,
+        "gate_tau_prop_us": 5.3,
         "band_2g5": 2,
         "vti_2g5_v": 0.97,
         "drift_margin_v": 0.3463,
         "drift_worst_v": 0.208,
     }, rel=1e-3)
+
+
+def test_gain_points_that_do_not_move_vtp_fail():
+    with pytest.raises(MeasurementError):
+        vco.slope({"frequency": 2.5e9, "vtp": 0.85}, {"frequency": 2.51e9, "vtp": 0.8505})

@@ -18,6 +18,7 @@ PIN_OFFSETS = {
     "pfet_01v8_lvt": {"a": (20, 30), "b": (-20, 0), "c": (20, -30), "d": (20, 0)},
     "cap_mim_m3_1": {"a": (0, -30), "b": (0, 30)},
     "res_high_po": {"a": (0, -30), "b": (0, 30), "c": (-20, 0)},
+    "res_xhigh_po": {"a": (0, -30), "b": (0, 30), "c": (-20, 0)},
     "cap_var_lvt": {"a": (0, -30), "b": (0, 30), "c": (-40, 20)},
     "capa": {"a": (0, -30), "b": (0, 30)},
 }
@@ -39,6 +40,7 @@ def probe_sheet():
         getattr(sheet, model)(model, "a b c d", W=1, L=0.15, note="probe")
     sheet.cap_mim_m3_1("cap_mim_m3_1", "a b", W=5, L=5, note="probe")
     sheet.res_high_po("res_high_po", "a b c", W=0.35, L=10, note="probe")
+    sheet.res_xhigh_po("res_xhigh_po", "a b c", W=0.35, L=10, note="probe")
     sheet.cap_var_lvt("cap_var_lvt", "a b c", W=2, L=0.18, note="probe")
     sheet.wire_load("capa", "a b", "1f")
     return sheet
@@ -76,10 +78,12 @@ def test_ports_come_first_in_order():
         lambda sheet: sheet.nfet_01v8("M1", "a b c", W=1, L=0.15, note="probe"),
         lambda sheet: sheet.cap_mim_m3_1("C1", "a", W=5, L=5, note="probe"),
         lambda sheet: sheet.res_high_po("R1", "a b c", W=1, L=10, note="probe"),
+        lambda sheet: sheet.res_xhigh_po("R1", "a b c", W=0.5, L=10, note="probe"),
         lambda sheet: sheet.pfet_01v8("M1", "a b c d", W=1, L=0.15, note=""),
         lambda sheet: sheet.pfet_01v8("M1", "a b c d", W=1, L=0.15, note="W {2x}"),
     ],
-    ids=["unknown symbol", "missing gate net", "missing capacitor net", "width off the kit grid", "no note", "brace"],
+    ids=["unknown symbol", "missing gate net", "missing capacitor net", "width off the kit grid",
+         "xhigh width off the kit grid", "no note", "brace"],
 )
 def test_bad_device_is_refused(place):
     with pytest.raises(SheetError):

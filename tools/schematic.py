@@ -15,12 +15,14 @@ MOS_AREA = (
 )
 
 RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+# the kit draws res_xhigh_po at the same widths (its res_xhigh_po_0p35 to _5p73 cells)
+RES_XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 # pin offsets from the symbol origin, in the order that a description lists its nets
 NMOS_PINS = (("d", 20, -30), ("g", -20, 0), ("s", 20, 30), ("b", 20, 0))
 PMOS_PINS = (("d", 20, 30), ("g", -20, 0), ("s", 20, -30), ("b", 20, 0))
 CAPACITOR_PINS = (("c0", 0, -30), ("c1", 0, 30))
-# xschem netlists res_high_po as M P B, so its two ends read swapped in the .spice
+# xschem netlists res_high_po and res_xhigh_po as M P B, so their two ends read swapped in the .spice
 RESISTOR_PINS = (("p", 0, -30), ("m", 0, 30), ("b", -20, 0))
 VARACTOR_PINS = (("c0", 0, -30), ("c1", 0, 30), ("b", -40, 20))
 WIRE_PINS = (("p", 0, -30), ("m", 0, 30))
@@ -39,6 +41,11 @@ SYMBOLS = {
     ),
     "res_high_po": (
         "sky130_fd_pr/res_high_po.sym",
+        RESISTOR_PINS,
+        "name={name} W={W} L={L} model={model} spiceprefix=X mult={mult}",
+    ),
+    "res_xhigh_po": (
+        "sky130_fd_pr/res_xhigh_po.sym",
         RESISTOR_PINS,
         "name={name} W={W} L={L} model={model} spiceprefix=X mult={mult}",
     ),
@@ -129,6 +136,11 @@ class Sheet:
         if W not in RES_HIGH_PO_WIDTHS:
             raise SheetError(f"{self.cell}: {name} has W={W}, not one of the kit widths {RES_HIGH_PO_WIDTHS}")
         self.add("res_high_po", name, nets, note, W=W, L=L, mult=mult)
+
+    def res_xhigh_po(self, name, nets, *, W, L, mult=1, note):
+        if W not in RES_XHIGH_PO_WIDTHS:
+            raise SheetError(f"{self.cell}: {name} has W={W}, not one of the kit widths {RES_XHIGH_PO_WIDTHS}")
+        self.add("res_xhigh_po", name, nets, note, W=W, L=L, mult=mult)
 
     def cap_var_lvt(self, name, nets, *, W, L, VM=1, note):
         self.add("cap_var_lvt", name, nets, note, W=W, L=L, VM=VM)
