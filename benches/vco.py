@@ -50,8 +50,12 @@ VTP_RAMP = """\
 vtp_src vtp 0 pwl(0 {v0} {t0} {v0} {t1} {v1})
 """
 
-# bias and lpf alone, with resistors for the diodes that they feed, for the starting point of the decks
-OPERATING_POINT = """\
+# The operating point of the whole deck fails without a starting point: gmin and source stepping drive the
+# varactor model out of range (cosh). Bias and lpf are solved first, then the oscillator cell alone with its
+# tank ports at the supply, one band at a time, and their nodes start the deck of that band.
+
+# bias and lpf alone, with resistors for the diodes that they feed
+REFERENCE_POINT = """\
 * rimtank oscillator, operating point of bias and lpf for {name}
 .include {header}
 .include {netlist}
@@ -70,7 +74,31 @@ rti vti_s vti {vti_ohms}
 set num_threads=1
 set width=300
 op
-print all > {name}_op.txt
+print all > {name}_refs.txt
+.endc
+.end
+"""
+
+# the oscillator cell alone, tank ports at the supply, fed as bias and lpf feed it
+OSCILLATOR_POINT = """\
+* rimtank oscillator, operating point of the oscillator cell for {name}
+.include {header}
+.include {netlist}
+{temperature}
+vsupply vdd 0 dc {supply}
+vb vb 0 dc {vb}
+vtp vtp 0 dc {vtp}
+vti vti 0 dc {vti}
+iosc vdd ivco dc {ivco}
+vbit0 b0 0 dc 0
+vbit1 b1 0 dc 0
+vbit2 b2 0 dc 0
+xvco vdd vdd vti vtp vb b0 b1 b2 ivco vdd 0 vco
+
+.control
+set num_threads=1
+set width=300
+{runs}
 .endc
 .end
 """
@@ -110,9 +138,7 @@ rti vti_s vti {vti_ohms}
 * oscillator and its coil
 xcoil outp outn ct coil
 xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco
-vbit0 b0 0 dc 0
-vbit1 b1 0 dc 0
-vbit2 b2 0 dc 0
+{bits}
 
 * loads as in the core: wire, divide-by-2 with its buffer, output buffer
 cw_outp outp 0 20f
@@ -202,13 +228,10 @@ RUN_VECTORS = {"v(outp)", "v(outn)", "i(vct)", "i(vsupply)", "i(vm_ivco)", "v(vt
                "v(xlpf.vp0)"}
 
 
-def point_runs(name, index, point, supply, vtp_ramp, vectors):
-    """Control lines of one transient: bank bits, vti and the vtp offset."""
+def point_runs(name, index, point, vtp_ramp, vectors):
+    """Control lines of one transient: vti and the vtp offset."""
     # a second tran after alter alone starts from a state that is not the operating point
-    runs = ["reset"]
-    for bit in range(3):
-        runs.append(f"alter vbit{bit} dc = {supply * ((point.band >> bit) & 1)}")
-    runs.append(f"alter vti_src dc = {point.vti}")
+    runs = ["reset", f"alter vti_src dc = {point.vti}"]
     if not vtp_ramp:
         # the current that moves vtp by vtp_step through lpf's R, as the trim's forced pump does
         runs.append(f"let ivtp_dc = {point.vtp_step} / $r_lpf")
@@ -223,33 +246,66 @@ def temperature_line(temperature):
     return "" if temperature is None else f".temp {temperature}"
 
 
-def bias_nodesets(env, name, temperature=None, supply=None):
-    """.nodeset line for the inner nodes of bias and lpf, from their own operating point.
+def bit_levels(band, supply):
+    return [supply if (band >> bit) & 1 else 0 for bit in range(3)]
 
-    Without it the operating point of the whole deck needs gmin stepping, which drives the
-    varactor model out of range (cosh) at some bands.
-    """
-    supply = env["vdd"] if supply is None else supply
-    deck = OPERATING_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
+
+def bit_sources(band, supply):
+    return "\n".join(f"vbit{bit} b{bit} 0 dc {level}" for bit, level in enumerate(bit_levels(band, supply)))
+
+
+def node_values(path):
+    """Node voltages from a print all file, keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no operating point file {path}")
+    return spice.measures(path.read_text())
+
+
+def reference_point(env, name, temperature, supply):
+    """Operating point of bias and lpf at this temperature and supply."""
+    deck = REFERENCE_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
                                   temperature=temperature_line(temperature), supply=supply, vti=VTI_MIDDLE,
                                   vti_ohms=VTI_OHMS)
-    spice.run(deck, f"{name}_op", env["dir"])
-    values = spice.measures((Path(env["dir"]) / f"{name}_op.txt").read_text())
-    return nodeset_line(values)
+    spice.run(deck, f"{name}_refs", env["dir"])
+    return node_values(Path(env["dir"]) / f"{name}_refs.txt")
 
 
-def nodeset_line(values):
-    """.nodeset of every node one level inside bias and lpf, leaving device nodes and branches out."""
-    nodes = {name: value for name, value in values.items()
-             if re.fullmatch(r"x(bias|lpf)\.\w+", name)}
-    if not any(name.startswith("xbias.") for name in nodes) or not any(name.startswith("xlpf.") for name in nodes):
-        raise spice.SimulationError("the operating point of bias and lpf lacks their nodes")
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(nodes.items()))
+def oscillator_points(env, name, bands, temperature, supply, refs):
+    """Operating point of the oscillator cell for each band, fed with the bias and lpf outputs in refs."""
+    for node in ("vb", "vtp", "ivco"):
+        if node not in refs:
+            raise spice.SimulationError(f"the operating point of bias and lpf lacks {node}")
+    runs = []
+    for band in bands:
+        runs.append("reset")
+        runs += [f"alter vbit{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, supply))]
+        runs += ["op", f"print all > {name}_vco_{band}.txt", "destroy all"]
+    # the reference point loads ivco with 11k in place of the oscillator's mirror diode
+    deck = OSCILLATOR_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
+                                   temperature=temperature_line(temperature), supply=supply, vb=refs["vb"],
+                                   vtp=refs["vtp"], vti=VTI_MIDDLE, ivco=refs["ivco"] / 11e3, runs="\n".join(runs))
+    spice.run(deck, f"{name}_vco", env["dir"])
+    return {band: node_values(Path(env["dir"]) / f"{name}_vco_{band}.txt") for band in bands}
+
+
+def nodeset_lines(values):
+    """.nodeset of every node one level inside bias, lpf and vco, leaving device nodes and branches out."""
+    nodes = {name: value for name, value in values.items() if re.fullmatch(r"x(bias|lpf|vco)\.\w+", name)}
+    for cell in ("bias", "lpf", "vco"):
+        if not any(name.startswith(f"x{cell}.") for name in nodes):
+            raise spice.SimulationError(f"the starting point lacks the nodes of {cell}")
+    items = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+    return "\n".join(".nodeset " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
 
 
 def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False, gate_ac=False, nodesets=""):
-    """One deck that runs every point in turn, each a Point, at one temperature and supply."""
+    """One deck that runs every point in turn, each a Point of one band, at one temperature and supply."""
     supply = env["vdd"] if supply is None else supply
+    bands = {point.band for point in points}
+    if len(bands) != 1:
+        raise ValueError(f"a deck runs one band, not {sorted(bands)}")
+    band = bands.pop()
     if vtp_ramp:
         vtp_circuit = VTP_RAMP.format(t0=RAMP[0], t1=RAMP[1], v0=RAMP[2], v1=RAMP[3])
         lpf_vtp = "vtp_lpf"
@@ -276,12 +332,12 @@ def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False,
                  "let h_main = mag(v(xvco.gmp) / v(vb))", "let h_prop = mag(v(xvco.gpp) / v(vb))",
                  f"wrdata {name}_gate.txt h_main h_prop", "destroy all"]
     for index, point in enumerate(points):
-        runs += point_runs(name, index, point, supply, vtp_ramp, vectors)
+        runs += point_runs(name, index, point, vtp_ramp, vectors)
 
     return DECK.format(name=name, header=env["header"], netlist=env["netlist"],
                        coil=Path(env["root"]) / "spice" / "coil.spice", temperature=temperature_line(temperature),
                        nodesets=nodesets, supply=supply, vti=VTI_MIDDLE, vti_ohms=VTI_OHMS, lpf_vtp=lpf_vtp,
-                       vtp_circuit=vtp_circuit, runs="\n".join(runs))
+                       vtp_circuit=vtp_circuit, bits=bit_sources(band, supply), runs="\n".join(runs))
 
 
 def start_time(time, differential, share=STARTED):
@@ -339,12 +395,28 @@ def analyse(path, probes):
 
 
 def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, gate_ac=False):
-    """Run the points in one deck, at one temperature and supply, and return one result for each."""
-    nodesets = bias_nodesets(env, name, temperature, supply)
-    deck = write_deck(env, name, points, temperature, supply, vtp_ramp, gate_ac, nodesets)
-    spice.run(deck, name, env["dir"])
+    """Run the points at one temperature and supply, one deck a band, and return one result for each.
+
+    With gate_ac, the deck of the first band also writes NAME_gate.txt for the gate time constants.
+    """
+    supply = env["vdd"] if supply is None else supply
+    bands = list(dict.fromkeys(point.band for point in points))
+    refs = reference_point(env, name, temperature, supply)
+    starts = oscillator_points(env, name, bands, temperature, supply, refs)
     probes = stress_probes(env)
-    return [analyse(Path(env["dir"]) / f"{name}_{index}.txt", probes) for index in range(len(points))]
+    results = {}
+    for band in bands:
+        indices = [index for index, point in enumerate(points) if point.band == band]
+        deck_name = name if len(bands) == 1 else f"{name}_b{band}"
+        first = band == bands[0]
+        deck = write_deck(env, deck_name, [points[index] for index in indices], temperature, supply, vtp_ramp,
+                          gate_ac and first, nodeset_lines(refs | starts[band]))
+        spice.run(deck, deck_name, env["dir"])
+        if gate_ac and first and deck_name != name:
+            (Path(env["dir"]) / f"{deck_name}_gate.txt").replace(Path(env["dir"]) / f"{name}_gate.txt")
+        for order, index in enumerate(indices):
+            results[index] = analyse(Path(env["dir"]) / f"{deck_name}_{order}.txt", probes)
+    return [results[index] for index in range(len(points))]
 
 
 def gate_time_constants(path):

@@ -257,30 +257,84 @@ def test_deck_takes_bias_vb_and_vp0_from_the_cells(deck_env):
     assert "rti vti_s vti 100k" in lines
 
 
-def test_each_point_sets_its_bits_and_vtp_offset(deck_env):
-    points = [vco.Point(5, 0.35), vco.Point(4, 0.85, -0.15)]
-    control = vco.write_deck(deck_env, "bands", points, supply=1.62).split(".control")[1]
+def test_a_deck_holds_its_band_in_the_bit_sources(deck_env):
+    points = [vco.Point(5, 0.35), vco.Point(5, 0.85, -0.15)]
+    deck = vco.write_deck(deck_env, "bands", points, supply=1.62)
+    assert {"vbit0 b0 0 dc 1.62", "vbit1 b1 0 dc 0", "vbit2 b2 0 dc 1.62"} <= set(deck.splitlines())
+    control = deck.split(".control")[1]
     # lpf's R is measured once, before the points, and each point starts with a reset
     head, first, second = control.split("reset\n")
     assert "op" in head.splitlines() and "tran" not in head
-    assert "alter vbit0 dc = 1.62" in first
-    assert "alter vbit1 dc = 0" in first and "alter vbit2 dc = 1.62" in first
     assert "alter vti_src dc = 0.35" in first
     assert "let ivtp_dc = 0.0 / $r_lpf" in first
-    assert "alter vbit2 dc = 1.62" in second and "alter vbit0 dc = 0" in second
+    assert "alter vti_src dc = 0.85" in second
     assert "let ivtp_dc = -0.15 / $r_lpf" in second
     assert "wrdata bands_1.txt" in second
+    assert "alter vbit" not in control
 
 
-def test_nodesets_take_the_inner_nodes_of_bias_and_lpf():
+def test_a_deck_of_two_bands_is_refused(deck_env):
+    with pytest.raises(ValueError):
+        vco.write_deck(deck_env, "bands", [vco.Point(5, 0.35), vco.Point(4, 0.35)])
+
+
+def test_nodesets_take_the_inner_nodes_of_bias_lpf_and_vco():
     values = {"xbias.vn": 0.61, "xlpf.vp0": 0.85, "xlpf.xm1.msky130_fd_pr__nfet_01v8": 0.2, "vb": 1.15,
-              "xbias.xm3.body": 1.8}
-    assert vco.nodeset_line(values) == ".nodeset v(xbias.vn)=0.61 v(xlpf.vp0)=0.85"
+              "xvco.sp0": 1.15, "xvco.xc6.p2": 0.85}
+    assert vco.nodeset_lines(values) == ".nodeset v(xbias.vn)=0.61 v(xlpf.vp0)=0.85 v(xvco.sp0)=1.15"
+
+
+def test_long_nodesets_are_split_over_lines():
+    values = {f"xbias.n{index:02d}": 0.5 for index in range(10)} | {"xlpf.vp0": 0.85, "xvco.sp0": 0.0}
+    lines = vco.nodeset_lines(values).splitlines()
+    assert [line.count("v(") for line in lines] == [8, 4]
+    assert all(line.startswith(".nodeset ") for line in lines)
 
 
 def test_nodesets_without_the_cells_fail():
     with pytest.raises(spice.SimulationError):
-        vco.nodeset_line({"xbias.vn": 0.61, "vb": 1.15})
+        vco.nodeset_lines({"xbias.vn": 0.61, "xlpf.vp0": 0.85, "vb": 1.15})
+
+
+class StartingDecks:
+    """Stands in for ngspice on the starting-point decks and the band decks, and writes their files."""
+
+    def __init__(self, directory):
+        self.directory = directory
+        self.decks = []
+
+    def __call__(self, deck, name, workdir):
+        self.decks.append((name, deck))
+        if name.endswith("_refs"):
+            (self.directory / f"{name}.txt").write_text(
+                "vb = 1.15\nvtp = 0.85\nivco = 1.1\nxbias.vn = 0.6\nxlpf.vp0 = 0.85\n")
+        elif name.endswith("_vco"):
+            for band in re.findall(r"> \w+_vco_(\d)\.txt", deck):
+                (self.directory / f"{name}_{band}.txt").write_text(f"xvco.sp0 = {band}\n")
+        elif "gate" in deck:
+            (self.directory / f"{name}_gate.txt").write_text("gate")
+        return ""
+
+
+def test_simulate_runs_a_deck_for_each_band_from_its_own_starting_point(monkeypatch, deck_env, tmp_path):
+    runs = StartingDecks(tmp_path)
+    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(vco, "analyse", lambda path, probes: path.name)
+    env = deck_env | {"dir": str(tmp_path)}
+    points = [vco.Point(4, 0.35), vco.Point(2, 0.35), vco.Point(4, 0.85), vco.Point(4, 0.85, 0.02)]
+    results = vco.simulate(env, points, "bands", temperature=125.0, supply=1.71, gate_ac=True)
+    assert results == ["bands_b4_0.txt", "bands_b2_0.txt", "bands_b4_1.txt", "bands_b4_2.txt"]
+    assert [name for name, _ in runs.decks] == ["bands_refs", "bands_vco", "bands_b4", "bands_b2"]
+    decks = dict(runs.decks)
+    assert all(".temp 125.0" in deck for deck in decks.values())
+    # each band starts from the oscillator's own operating point at that band, and only the first runs the AC
+    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=4" in decks["bands_b4"]
+    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=2" in decks["bands_b2"]
+    assert "ac dec" in decks["bands_b4"] and "ac dec" not in decks["bands_b2"]
+    assert (tmp_path / "bands_gate.txt").is_file()
+    # the oscillator alone takes the bias current that the reference point gave into its 11k
+    assert "iosc vdd ivco dc 0.0001" in decks["bands_vco"]
+    assert "vb vb 0 dc 1.15" in decks["bands_vco"]
 
 
 def test_ramp_deck_drives_the_vtp_port_alone(deck_env):
