@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 BEHAVIOURAL ?= all
 
-BENCHES := vco pump divider buffer pfd bias loop
+BENCHES := vco pump divider buffer pfd bias lpf loop
 
 .PHONY: all netlists test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
 

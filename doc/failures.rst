@@ -125,3 +125,28 @@ Mirror compliance at slow
 
 Beta multiplier current
    The beta multiplier first ran at 30 uA. Its resistor was lengthened to 22.2 um.
+
+Oscillator bias followed temperature
+   The beta multiplier's output rose about 0.4% a degree, so the oscillator's tail mirror gave 61 uA slow and cold (ss, 1.71 V, -40 C) and 184 uA fast and hot (ff, 1.71 V, 125 C) against 101 uA at tt. ivco and idiv now come from a current reference on vertical PNPs, Vbe/R1 in one loop and dVbe/R0 in another, weighted so that the sum holds flat over temperature. The bias bench gives 83.4 uA slow and cold, 107.0 uA fast and hot and 94.4 uA at tt.
+
+Loop filter references followed the supply
+   lpf divided vdd, so vb was 0.639 vdd and Vp0 0.472 vdd (639 and 472 mV/V). They now come from a second copy of the PNP reference inside lpf, weighted so that its current times a res_high_po is flat, into a resistor string. The lpf bench gives 27 mV/V for vb and 5.9 mV/V for Vp0 at slow, and vb within 1.136 to 1.158 V over the corners, the crossings and the supply range.
+
+Second operating point of the first reference
+   The first reference had one amplifier, with Vbe/R1 resistors across both PNP branches. At fast the operating point came out at half current with both PNPs nearly off (0.66 V on both emitters, where 0.85 V is right), because with the PNPs off both inputs follow the same resistor and the amplifier has nothing to correct. The dVbe loop and the Vbe/R1 loop now have an amplifier each, and the only other state, zero current, is left by the start-up.
+
+Reference start-up slow at slow
+   The Vbe/R1 loop's amplifier slewed about 14 pF of mirror gates with 6 uA of tail, so Vp0 settled 2.65 us after the supply ramp at slow. The tails now carry 25 uA, the start-up kicks both mirror gates, and the amplifier loads are sized like the mirror legs, which also removed a 2.8 mV systematic offset. Vp0 now settles in 1.59 us at slow.
+
+Reference filters slower than the settle time
+   The filters on the 0.85 V and 1.15 V references had time constants near 3.5 and 1.7 us. While preset is high, switches now bypass the Vp0 filter resistor and vb's output filter resistor, and the 1.15 V tap feeds the vb buffer directly, since vb is filtered after the buffer. The string carries 166 uA so that its 0.85 V tap charges the filter capacitor in about 0.1 us. The lpf bench gives 1.59 us for Vp0, 1.84 us for vti and 3.44 us for vb at slow from a cold start, where vb waits for the varactor gate nodes behind it.
+
+vb buffer noise on the varactor gates
+   The vb buffer gave 18.3 nV/rtHz at 1 MHz at slow, common to all four varactor gates. A 500 kohm and 20 pF filter after the buffer brings it to 3.6 nV/rtHz (bias bench, slow).
+
+Power-down leakage fast and hot
+   With the PNP reference the bias cell drew 1.04 uA with pd high at ff and 125 C, through the lvt mirror legs. The reference's sense legs are now a quarter leg each, which gives 0.95 uA against the bench's 1 uA.
+
+Restart read during free running
+   After pd, div2 can run free on idiv with its input held, so idiv ripples by about 14 uA and the bias bench read a failed restart from its last sample at fast. The restart check now takes the mean over the last microsecond.
+

@@ -1,0 +1,227 @@
+Crossings
+=========
+
+The sign-off corners pair ss with 125 C and res and cap high, and ff with -40 C and res and cap low, so a block whose figure follows temperature and process in opposite directions can look steady at every corner and still fail between them. The bias, loop filter and divider benches were therefore run once, outside CI, at the two crossings of process and temperature that the specification's ranges allow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Passives
+     - Temperature
+     - Supply
+     - Run
+   * - slow and cold
+     - ss
+     - high
+     - -40 C
+     - 1.71 V
+     - ``signoff sim signoff/rimtank.toml BENCH --corner slow --at temp=-40 --at vdd=1.71 -j 1``
+   * - fast and hot
+     - ff
+     - low
+     - 125 C
+     - 1.71 V
+     - ``signoff sim signoff/rimtank.toml BENCH --corner fast --at temp=125 --at vdd=1.71 -j 1``
+   * - ss, low passives
+     - ss
+     - low
+     - 125 C
+     - 1.71 V
+     - by hand, see below
+   * - ff, high passives
+     - ff
+     - high
+     - -40 C
+     - 1.89 V
+     - by hand, see below
+
+``signoff sim`` cannot cross the passives against the transistors: ``--at res=low`` only writes ``.param res=low`` into the header, and the deck then fails. Those two cases were run by calling the bench modules directly (``python3 -m benches.BENCH``) with the SIGNOFF variables set by hand and a copy of the corner's header in which the resistor and capacitor include lines were swapped. They are not signoff runs.
+
+Every figure below is from the schematic netlists of this revision, one run each, with the corners beside them for comparison.
+
+Bias
+----
+
+The oscillator's tail reference (ivco) and the divider's (idiv) are mirrored from a current reference on vertical PNPs, Vbe/R1 plus dVbe/R0, weighted so that the current holds flat over temperature. The spread that is left is the res_high_po corner spread (about 13% either way), because the current is a voltage over that resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ivco_ua
+     - idiv_ua
+     - irefp_ua
+     - pd_supply_ua
+     - startup_us
+   * - tt
+     - 94.4
+     - 95.1
+     - 25.2
+     - 0.016
+     - 2.34
+   * - slow
+     - 82.2
+     - 83.0
+     - 20.1
+     - 0.231
+     - 2.90
+   * - fast
+     - 108.6
+     - 109.4
+     - 31.6
+     - 0.009
+     - 1.88
+   * - slow and cold
+     - 83.4
+     - 84.1
+     - 21.8
+     - 0.001
+     - 3.13
+   * - fast and hot
+     - 107.0
+     - 108.0
+     - 26.4
+     - 0.954
+     - 2.01
+   * - ss, low passives
+     - 109.3
+     - 110.7
+     - 26.7
+     - 0.086
+     - 2.21
+   * - ff, high passives
+     - 81.5
+     - 82.0
+     - 23.7
+     - 0.213
+     - 2.58
+
+ivco stays within 14.6% of the middle of its range (95.4 uA) in every case, where the beta multiplier gave 61 uA slow and cold and 184 uA fast and hot. The pump references (irefp, irefi) are still vdd/2 over res_high_po, so they follow the supply and the resistor corner as before. The bench's own power-down limit of 1 uA is met fast and hot with 5% to spare, because the lvt mirrors leak there.
+
+Loop filter
+-----------
+
+vb, Vp0 and Vi0 come from a second copy of the PNP reference inside lpf, weighted so that its current times a res_high_po holds flat over temperature, and driven into a resistor string. Settling is from a supply ramp with preset high and every node at zero, to within 5 mV of the value at the end of preset. The gates are the four varactor gate nodes of the oscillator, through this revision's 100 kohm gate resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vb_v
+     - Vp0 (V)
+     - Vi0 (V)
+     - vb (mV/V)
+     - Vp0 (mV/V)
+     - Vi0 (mV/V)
+     - vp0, vti settle (us)
+     - vb, gates settle (us)
+   * - tt
+     - 1.152
+     - 0.852
+     - 0.849
+     - 24
+     - 4.5
+     - 19
+     - 1.11, 1.36
+     - 2.45, 3.36
+   * - slow
+     - 1.152
+     - 0.854
+     - 0.850
+     - 27
+     - 5.9
+     - 21
+     - 1.59, 1.84
+     - 3.44, 4.54
+   * - fast
+     - 1.140
+     - 0.841
+     - 0.840
+     - 22
+     - 3.4
+     - 18
+     - 1.10, 1.10
+     - 1.72, 2.44
+   * - slow and cold
+     - 1.153
+     - 0.855
+     - 0.850
+     - 23
+     - 2.7
+     - 18
+     - 1.49, 2.11
+     - 3.17, 4.22
+   * - fast and hot
+     - 1.137
+     - 0.842
+     - 0.839
+     - 28
+     - 7.5
+     - 22
+     - 1.86, 1.91
+     - 2.80, 3.58
+   * - ss, low passives
+     - 1.152
+     - 0.856
+     - 0.850
+     - 29
+     - 3.7
+     - 23
+     - 1.61, 1.71
+     - 2.75, 3.37
+   * - ff, high passives
+     - 1.139
+     - 0.840
+     - 0.840
+     - 21
+     - 3.3
+     - 17
+     - 1.22, 1.36
+     - 2.12, 3.28
+
+The voltages are at the case's own supply. vb stays within 1.136 to 1.158 V and Vp0 within 0.840 to 0.856 V over every case and supply. With the oscillator's gate resistors at 1.12 Mohm (res_xhigh_po, 0.35 by 152 um, put into the same deck by hand at slow) the gates settle in 29.2 us, while vb, Vp0, Vi0 and vti settle as in the table.
+
+Dividers
+--------
+
+The divide-by-16 chain takes idiv from the bias cell at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f_max_ghz
+     - idiv_ua
+     - div2_ma
+   * - tt
+     - at least 8.0
+     - 95.1
+     - 1.40
+   * - slow
+     - 6.50
+     - 83.0
+     - 1.18
+   * - fast
+     - at least 8.0
+     - 109.4
+     - 1.62
+   * - slow and cold
+     - 4.125
+     - 84.1
+     - 1.20
+   * - fast and hot
+     - at least 8.0
+     - 108.0
+     - 1.55
+   * - ss, low passives
+     - 6.375
+     - 110.7
+     - 1.44
+   * - ff, high passives
+     - at least 8.0
+     - 82.0
+     - 1.23
+
+The sweep stops at 8 GHz. Slow and cold is the weakest case, still above the 2.75 GHz of the divider margin. div2_ma no longer holds idiv, which now comes from the bias cell's own supply.
