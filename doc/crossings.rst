@@ -225,3 +225,120 @@ The divide-by-16 chain takes idiv from the bias cell at the corner.
      - 1.23
 
 The sweep stops at 8 GHz. Slow and cold is the weakest case, still above the 2.75 GHz of the divider margin. div2_ma no longer holds idiv, which now comes from the bias cell's own supply.
+
+Oscillator
+----------
+
+The oscillator bench takes ivco, idiv, vb and Vp0 from the bias and lpf cells at the case's supply and temperature, so every figure below includes the bias spread of the tables above. The two crossings of process and temperature were run through ``signoff sim`` with ``--at``. The two crossings of passives against transistors were also run through ``signoff sim``, with a scratch configuration that includes ``signoff/rimtank.toml`` and adds two corners, ``ss_rc_low`` (process ss, res and cap low, 125 C, 1.71 V) and ``ff_rc_high`` (process ff, res and cap high, -40 C, 1.89 V). The header that signoff wrote for them includes the rescap files of the named passives corner, so these are signoff runs:
+
+.. code-block:: toml
+
+   include = "signoff/rimtank.toml"
+
+   [[corner]]
+   name = "ss_rc_low"
+   process = "ss"
+   vdd = 1.71
+   temp = 125
+   res = "low"
+   cap = "low"
+
+   [[corner]]
+   name = "ff_rc_high"
+   process = "ff"
+   vdd = 1.89
+   temp = -40
+   res = "high"
+   cap = "high"
+
+Each case was run once on the schematic netlists (``signoff sim CONFIG vco --corner NAME [--at ...]``). The limits are at most 2.45 GHz for f_low_ghz, at least 2.55 GHz for f_high_ghz, at least 20% for overlap_pct and at least 0 V for drift_worst_v.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_pct
+     - drift_worst_v
+     - swing_v
+     - tail_ma
+     - stress_v
+     - kvi, kvp (MHz/V)
+     - kvp_force_ratio
+   * - tt
+     - 2.296
+     - 2.709
+     - 60.0
+     - 0.208
+     - 0.435
+     - 2.84
+     - 1.842
+     - 172, 257
+     - 0.956
+   * - slow
+     - 2.240
+     - 2.681
+     - 48.3
+     - 0.162
+     - 0.272
+     - 2.46
+     - 1.750
+     - 184, 256
+     - 0.943
+   * - fast
+     - 2.332
+     - 2.687
+     - 63.3
+     - 0.212
+     - 0.603
+     - 3.24
+     - 1.921
+     - 128, 205
+     - 0.971
+   * - slow and cold
+     - 2.266
+     - 2.675
+     - 43.8
+     - 0.016
+     - 0.517
+     - 2.55
+     - 1.759
+     - 119, 167
+     - 0.977
+   * - fast and hot
+     - 2.301
+     - 2.707
+     - 69.0
+     - **-0.103**
+     - 0.333
+     - 3.12
+     - 1.747
+     - 190, 304
+     - 0.932
+   * - ss, low passives
+     - 2.4496
+     - 2.871
+     - 59.0
+     - 0.082
+     - 0.444
+     - 3.28
+     - 1.763
+     - 169, 237
+     - 0.972
+   * - ff, high passives
+     - 2.154
+     - 2.5521
+     - 58.9
+     - 0.162
+     - 0.407
+     - 2.44
+     - 1.917
+     - 148, 237
+     - 0.948
+
+Supply pushing stays within -16 to -1 MHz/V in every case, and the start-up from the bench's kick to 90% of the settled swing takes at most 6.5 ns (slow).
+
+The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop and was not done. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
+
+The passives crossings meet every row, but range_low holds by 0.4 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 2.1 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.

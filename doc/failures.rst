@@ -45,6 +45,9 @@ Bank inverters pushed above vdd
 Batched sweep started from a wrong state
    In a deck that runs several transients after alter, the second transient did not start from the operating point (tail at 0 V, gates at 4.8 V). The oscillator bench now resets before each point.
 
+Operating point lost with bias and lpf in the oscillator deck
+   With the bias and lpf cells feeding the oscillator in its bench, the deck's operating point needed gmin stepping, and at -40 C the stepping drove the varactor model out of range (cosh), which voids the run. Nodesets on bias and lpf alone were enough at 27 C and 125 C but not at -40 C, and nodesets on the bank nodes helped only when they matched the band. The bench now solves bias and lpf alone, then the oscillator cell alone for each band with its tank ports at the supply, and starts a deck for each band from those nodes. No band deck needs stepping since, at tt, slow, fast or the crossings.
+
 Divide-by-2 and CML-to-CMOS converter
 -------------------------------------
 
