@@ -50,9 +50,9 @@ VTP_RAMP = """\
 vtp_src vtp 0 pwl(0 {v0} {t0} {v0} {t1} {v1})
 """
 
-# The operating point of the whole deck fails without a starting point: gmin and source stepping drive the
-# varactor model out of range (cosh). Bias and lpf are solved first, then the oscillator cell alone with its
-# tank ports at the supply, one band at a time, and their nodes start the deck of that band.
+# the operating point of the whole deck fails without a starting point, because gmin and source stepping drive
+# the varactor model out of range (cosh). Bias and lpf are solved first, then the oscillator cell alone with its
+# tank ports at the supply, one band at a time, and their nodes only start the deck of that band.
 
 # bias and lpf alone, with resistors for the diodes that they feed
 REFERENCE_POINT = """\
@@ -568,9 +568,9 @@ def main():
     kvp = slope(*(result[point] for point in gain["kvp"]))
     force = slope(*(result[point] for point in gain["force"]))
     # the whole oscillator, with lpf and bias, on a supply moved either way
-    low, high = (simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], name, supply=round(vdd + step, 4))[0]
-                 for name, step in (("push_low", -PUSH_STEP), ("push_high", PUSH_STEP)))
-    pushing = (high["frequency"] - low["frequency"]) / (2 * PUSH_STEP)
+    pushed_low, pushed_high = (simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], name, supply=round(vdd + step, 4))[0]
+                               for name, step in (("push_low", -PUSH_STEP), ("push_high", PUSH_STEP)))
+    pushing = (pushed_high["frequency"] - pushed_low["frequency"]) / (2 * PUSH_STEP)
     middle = result[Point(GAIN_BAND, VTI_MIDDLE)]
     band_results = results[:len(table)]
     stress = max(each["stress"] for each in results)
