@@ -606,7 +606,7 @@ def main():
         "drift_worst_v": worst,
     }
     for key, value in figures.items():
-        print(f"{key} = {value:.4g}")
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
