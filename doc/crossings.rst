@@ -339,6 +339,6 @@ Each case was run once on the schematic netlists (``signoff sim CONFIG vco --cor
 
 Supply pushing stays within -16 to -1 MHz/V in every case, and the start-up from the bench's kick to 90% of the settled swing takes at most 6.5 ns (slow).
 
-The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop and was not done. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
+The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop. A trial on a scratch copy, not committed, with 169 units a side in place of 121 (VM of 13), coupling capacitors of 43.7 um in place of 37 um and fixed tank capacitors of 22.9 um in place of 24.37 um, gave drift_worst_v of 0.289 V at tt, 0.178 V slow and cold and 0.025 V fast and hot, with every other row met in those three cases. Kvi rose to 251 MHz/V at tt and 266 MHz/V fast and hot, and the swing fell by 3% at tt. The closed loop was not run with it. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
 
 The passives crossings meet every row, but range_low holds by 0.4 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 2.1 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
