@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 BEHAVIOURAL ?= all
 
-BENCHES := vco pump divider buffer pfd bias loop phasenoise
+BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
 .PHONY: all netlists model test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
 

@@ -18,6 +18,7 @@ from rimtank import measure, noise, spice
 
 BENCHES = Path(__file__).resolve().parent
 OFFSET = 1e6
+BAND = 4
 GAIN_STEP = 0.02
 GAIN_TIME_STEP = 8e-12
 POINTS = 12
@@ -112,13 +113,14 @@ def probe_netlist(netlist_text, shaped=True):
 
 
 def tank_nodesets(env):
-    """.nodeset of the bias and lpf cells inside the bench's tank, from their own operating point.
+    """.nodeset of the bias, lpf and vco cells inside the bench's tank, from their own operating points.
 
     Without it the operating point needs gmin stepping, which drives the varactor model
     out of range (cosh).
     """
-    line = vco.bias_nodesets(env, "phasenoise_op")
-    return line.replace("v(xbias.", "v(xtank.xbias.").replace("v(xlpf.", "v(xtank.xlpf.")
+    refs = vco.reference_point(env, "phasenoise", None, env["vdd"])
+    cell = vco.oscillator_points(env, "phasenoise", [BAND], None, env["vdd"], refs)[BAND]
+    return vco.nodeset_lines({**refs, **cell}).replace("v(x", "v(xtank.x")
 
 
 def write_include(folder, env, netlist, params, stage, nodesets):

@@ -1,0 +1,344 @@
+Crossings
+=========
+
+The sign-off corners pair ss with 125 C and res and cap high, and ff with -40 C and res and cap low, so a block whose figure follows temperature and process in opposite directions can look steady at every corner and still fail between them. The bias, loop filter and divider benches were therefore run once, outside CI, at the two crossings of process and temperature that the specification's ranges allow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Passives
+     - Temperature
+     - Supply
+     - Run
+   * - slow and cold
+     - ss
+     - high
+     - -40 C
+     - 1.71 V
+     - ``signoff sim signoff/rimtank.toml BENCH --corner slow --at temp=-40 --at vdd=1.71 -j 1``
+   * - fast and hot
+     - ff
+     - low
+     - 125 C
+     - 1.71 V
+     - ``signoff sim signoff/rimtank.toml BENCH --corner fast --at temp=125 --at vdd=1.71 -j 1``
+   * - ss, low passives
+     - ss
+     - low
+     - 125 C
+     - 1.71 V
+     - by hand, see below
+   * - ff, high passives
+     - ff
+     - high
+     - -40 C
+     - 1.89 V
+     - by hand, see below
+
+``signoff sim`` cannot cross the passives against the transistors: ``--at res=low`` only writes ``.param res=low`` into the header, and the deck then fails. Those two cases were run by calling the bench modules directly (``python3 -m benches.BENCH``) with the SIGNOFF variables set by hand and a copy of the corner's header in which the resistor and capacitor include lines were swapped. They are not signoff runs.
+
+Every figure below is from the schematic netlists of this revision, one run each, with the corners beside them for comparison.
+
+Bias
+----
+
+The oscillator's tail reference (ivco) and the divider's (idiv) are mirrored from a current reference on vertical PNPs, Vbe/R1 plus dVbe/R0, weighted so that the current holds flat over temperature. The spread that is left is the res_high_po corner spread (about 13% either way), because the current is a voltage over that resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ivco_ua
+     - idiv_ua
+     - irefp_ua
+     - pd_supply_ua
+     - startup_us
+   * - tt
+     - 94.4
+     - 95.1
+     - 25.2
+     - 0.016
+     - 2.34
+   * - slow
+     - 82.2
+     - 83.0
+     - 20.1
+     - 0.231
+     - 2.90
+   * - fast
+     - 108.6
+     - 109.4
+     - 31.6
+     - 0.009
+     - 1.88
+   * - slow and cold
+     - 83.4
+     - 84.1
+     - 21.8
+     - 0.001
+     - 3.13
+   * - fast and hot
+     - 107.0
+     - 108.0
+     - 26.4
+     - 0.954
+     - 2.01
+   * - ss, low passives
+     - 109.3
+     - 110.7
+     - 26.7
+     - 0.086
+     - 2.21
+   * - ff, high passives
+     - 81.5
+     - 82.0
+     - 23.7
+     - 0.213
+     - 2.58
+
+ivco stays within 14.6% of the middle of its range (95.4 uA) in every case, where the beta multiplier gave 61 uA slow and cold and 184 uA fast and hot. The pump references (irefp, irefi) are still vdd/2 over res_high_po, so they follow the supply and the resistor corner as before. The bench's own power-down limit of 1 uA is met fast and hot with 5% to spare, because the lvt mirrors leak there.
+
+Loop filter
+-----------
+
+vb, Vp0 and Vi0 come from a second copy of the PNP reference inside lpf, weighted so that its current times a res_high_po holds flat over temperature, and driven into a resistor string. Settling is from a supply ramp with preset high and every node at zero, to within 5 mV of the value at the end of preset. The gates are the four varactor gate nodes of the oscillator, through this revision's 100 kohm gate resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vb_v
+     - Vp0 (V)
+     - Vi0 (V)
+     - vb (mV/V)
+     - Vp0 (mV/V)
+     - Vi0 (mV/V)
+     - vp0, vti settle (us)
+     - vb, gates settle (us)
+   * - tt
+     - 1.152
+     - 0.852
+     - 0.849
+     - 24
+     - 4.5
+     - 19
+     - 1.11, 1.36
+     - 2.45, 3.36
+   * - slow
+     - 1.152
+     - 0.854
+     - 0.850
+     - 27
+     - 5.9
+     - 21
+     - 1.59, 1.84
+     - 3.44, 4.54
+   * - fast
+     - 1.140
+     - 0.841
+     - 0.840
+     - 22
+     - 3.4
+     - 18
+     - 1.10, 1.10
+     - 1.72, 2.44
+   * - slow and cold
+     - 1.153
+     - 0.855
+     - 0.850
+     - 23
+     - 2.7
+     - 18
+     - 1.49, 2.11
+     - 3.17, 4.22
+   * - fast and hot
+     - 1.137
+     - 0.842
+     - 0.839
+     - 28
+     - 7.5
+     - 22
+     - 1.86, 1.91
+     - 2.80, 3.58
+   * - ss, low passives
+     - 1.152
+     - 0.856
+     - 0.850
+     - 29
+     - 3.7
+     - 23
+     - 1.61, 1.71
+     - 2.75, 3.37
+   * - ff, high passives
+     - 1.139
+     - 0.840
+     - 0.840
+     - 21
+     - 3.3
+     - 17
+     - 1.22, 1.36
+     - 2.12, 3.28
+
+The voltages are at the case's own supply. vb stays within 1.136 to 1.158 V and Vp0 within 0.840 to 0.856 V over every case and supply. With the oscillator's gate resistors at 1.12 Mohm (res_xhigh_po, 0.35 by 152 um, put into the same deck by hand at slow) the gates settle in 29.2 us, while vb, Vp0, Vi0 and vti settle as in the table.
+
+Dividers
+--------
+
+The divide-by-16 chain takes idiv from the bias cell at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f_max_ghz
+     - idiv_ua
+     - div2_ma
+   * - tt
+     - at least 8.0
+     - 95.1
+     - 1.40
+   * - slow
+     - 6.50
+     - 83.0
+     - 1.18
+   * - fast
+     - at least 8.0
+     - 109.4
+     - 1.62
+   * - slow and cold
+     - 4.125
+     - 84.1
+     - 1.20
+   * - fast and hot
+     - at least 8.0
+     - 108.0
+     - 1.55
+   * - ss, low passives
+     - 6.375
+     - 110.7
+     - 1.44
+   * - ff, high passives
+     - at least 8.0
+     - 82.0
+     - 1.23
+
+The sweep stops at 8 GHz. Slow and cold is the weakest case, still above the 2.75 GHz of the divider margin. div2_ma no longer holds idiv, which now comes from the bias cell's own supply.
+
+Oscillator
+----------
+
+The oscillator bench takes ivco, idiv, vb and Vp0 from the bias and lpf cells at the case's supply and temperature, so every figure below includes the bias spread of the tables above. The two crossings of process and temperature were run through ``signoff sim`` with ``--at``. The two crossings of passives against transistors were also run through ``signoff sim``, with a scratch configuration that includes ``signoff/rimtank.toml`` and adds two corners, ``ss_rc_low`` (process ss, res and cap low, 125 C, 1.71 V) and ``ff_rc_high`` (process ff, res and cap high, -40 C, 1.89 V). The header that signoff wrote for them includes the rescap files of the named passives corner, so these are signoff runs:
+
+.. code-block:: toml
+
+   include = "signoff/rimtank.toml"
+
+   [[corner]]
+   name = "ss_rc_low"
+   process = "ss"
+   vdd = 1.71
+   temp = 125
+   res = "low"
+   cap = "low"
+
+   [[corner]]
+   name = "ff_rc_high"
+   process = "ff"
+   vdd = 1.89
+   temp = -40
+   res = "high"
+   cap = "high"
+
+Each case was run once on the schematic netlists (``signoff sim CONFIG vco --corner NAME [--at ...]``). The limits are at most 2.45 GHz for f_low_ghz, at least 2.55 GHz for f_high_ghz, at least 20% for overlap_pct and at least 0 V for drift_worst_v.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_pct
+     - drift_worst_v
+     - swing_v
+     - tail_ma
+     - stress_v
+     - kvi, kvp (MHz/V)
+     - kvp_force_ratio
+   * - tt
+     - 2.296
+     - 2.709
+     - 60.0
+     - 0.208
+     - 0.435
+     - 2.84
+     - 1.842
+     - 172, 257
+     - 0.956
+   * - slow
+     - 2.240
+     - 2.681
+     - 48.3
+     - 0.162
+     - 0.272
+     - 2.46
+     - 1.750
+     - 184, 256
+     - 0.943
+   * - fast
+     - 2.332
+     - 2.687
+     - 63.3
+     - 0.212
+     - 0.603
+     - 3.24
+     - 1.921
+     - 128, 205
+     - 0.971
+   * - slow and cold
+     - 2.266
+     - 2.675
+     - 43.8
+     - 0.016
+     - 0.517
+     - 2.55
+     - 1.759
+     - 119, 167
+     - 0.977
+   * - fast and hot
+     - 2.301
+     - 2.707
+     - 69.0
+     - **-0.103**
+     - 0.333
+     - 3.12
+     - 1.747
+     - 190, 304
+     - 0.932
+   * - ss, low passives
+     - 2.4496
+     - 2.871
+     - 59.0
+     - 0.082
+     - 0.444
+     - 3.28
+     - 1.763
+     - 169, 237
+     - 0.972
+   * - ff, high passives
+     - 2.154
+     - 2.5521
+     - 58.9
+     - 0.162
+     - 0.407
+     - 2.44
+     - 1.917
+     - 148, 237
+     - 0.948
+
+Supply pushing stays within -16 to -1 MHz/V in every case, and the start-up from the bench's kick to 90% of the settled swing takes at most 6.5 ns (slow).
+
+The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop. A trial on a scratch copy, not committed, with 169 units a side in place of 121 (VM of 13), coupling capacitors of 43.7 um in place of 37 um and fixed tank capacitors of 22.9 um in place of 24.37 um, gave drift_worst_v of 0.289 V at tt, 0.178 V slow and cold and 0.025 V fast and hot, with every other row met in those three cases. Kvi rose to 251 MHz/V at tt and 266 MHz/V fast and hot, and the swing fell by 3% at tt. The closed loop was not run with it. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
+
+The passives crossings meet every row, but range_low holds by 0.4 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 2.1 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
