@@ -50,3 +50,28 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# logic
+LOGIC_RTL := $(wildcard rtl/rimtank_logic*.sv)
+LOGIC_COSIM := build/logic/rimtank_logic_cosim.so
+
+.PHONY: lint-logic synth-logic cosim-logic
+
+lint-logic:
+	verilator --lint-only -Wall --top-module rimtank_logic $(LOGIC_RTL)
+
+# the cell list must hold no latch
+synth-logic:
+	mkdir -p build/logic
+	yosys -p 'read_slang $(LOGIC_RTL); synth -top rimtank_logic; check -assert; tee -o build/logic/cells.txt stat' > build/logic/synth.log
+	grep -q -E '[0-9]+ +cells' build/logic/cells.txt
+	! grep -i -E 'latch|[$$]_?sr' build/logic/cells.txt
+
+cosim-logic: $(LOGIC_COSIM)
+
+# vlnggen names the library after the first .v file and exits 0 on failure
+$(LOGIC_COSIM): rtl/rimtank_logic_cosim.v $(LOGIC_RTL)
+	mkdir -p build/logic
+	rm -rf $@ build/logic/rimtank_logic_cosim_obj_dir
+	cd build/logic && ngspice -b /usr/local/share/ngspice/scripts/vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1
+	test -s $@
