@@ -1,0 +1,213 @@
+Logic
+=====
+
+The logic brings the loop up from preset codes, chooses the oscillator's band by counting, trims the proportional pump's current so that the loop gain meets its target, and then watches the loop for lock. It runs on clk, the 156.25 MHz reference divided by two in refbuf, so the sequencer and the registers work before the oscillator starts. The divider output fb is counted in its own clock domain by a 4-bit counter, and the count crosses into clk as a Gray code through two flip-flops. In clk it is turned back to binary, and the difference from the previous cycle is added to the window counts.
+
+The RTL is in ``rtl/``, one module a file, with ``rimtank_logic`` at the top. ``make lint-logic`` runs Verilator with ``-Wall``, and ``make synth-logic`` runs Yosys and fails on any latch in the cell list. ``make cosim-logic`` builds ``build/logic/rimtank_logic_cosim.so`` for d_cosim, and ``spice/logic.spice`` wraps it with its bridges for the model's decks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_i
+     - in
+     - 78.125 MHz clock from refbuf
+   * - rst_ni
+     - in
+     - reset, asserted low and asynchronously, released on clk inside the block after two edges
+   * - fb_i
+     - in
+     - divider output, 156.25 MHz in lock
+   * - reg_addr_i[3:0], reg_wdata_i[7:0], reg_we_i
+     - in
+     - register write, sampled on the rising edge of clk
+   * - reg_rdata_o[7:0]
+     - out
+     - register addressed by reg_addr_i on the previous edge
+   * - band_o[2:0]
+     - out
+     - bank code, a higher code gives a higher frequency
+   * - ptrim_o[4:0]
+     - out
+     - proportional pump's current code
+   * - hold_o
+     - out
+     - integral pump held off
+   * - preset_o
+     - out
+     - vti preset to Vi0, reference filters in their fast mode
+   * - force_up_o, force_dn_o
+     - out
+     - proportional pump forced fully up or down
+   * - cp_en_o
+     - out
+     - proportional pump enabled
+   * - pd_o
+     - out
+     - bias powered down, asserted while enable is clear
+   * - locked_o
+     - out
+     - lock detected
+   * - lol_o
+     - out
+     - loss of lock seen since the status was last cleared
+   * - cal_fail_o
+     - out
+     - calibration failed since the status was last cleared
+
+Every output comes from a flip-flop, or from a multiplexer of flip-flops in the case of band_o, ptrim_o and pd_o.
+
+Sequence
+--------
+
+The sequencer starts after reset when enable is set, which is its reset value. Clearing enable returns it at once to the reset state, and setting enable again restarts the whole sequence. Times below are in cycles of clk (12.8 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 14 46
+
+   * - Step
+     - Cycles
+     - Time
+     - Outputs
+   * - Reset and idle
+     - 1 after release
+     - 
+     - band 4, ptrim 16, preset and hold asserted, cp_en and force low
+   * - Settle
+     - 625
+     - 8.0 us
+     - as in reset
+   * - Band search
+     - 4 windows of 16 + 256
+     - 13.9 us
+     - band under test, otherwise as in reset
+   * - Trim, forced up
+     - 16 + 1024
+     - 13.3 us
+     - ptrim 3, cp_en and force_up asserted
+   * - Trim, forced down
+     - 16 + 1024
+     - 13.3 us
+     - ptrim 3, cp_en and force_dn asserted
+   * - Division
+     - code + 1, at most 32
+     - 0.4 us
+     - as in reset, ptrim 3
+   * - Release
+     - windows of 256
+     - 3.3 us a window
+     - preset and hold low, cp_en high, chosen codes
+
+The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``) stands at 8 us until the lpf bench gives the settling of the references at slow. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
+
+Band search
+~~~~~~~~~~~
+
+The first window counts band 4. A count below 512 means that the oscillator is slow, so the next band is higher, and a count at or above 512 gives a lower band. The second window steps by two and the third by one, which settles three bits on an odd code. The fourth window counts the neighbour of that code on the target's side, so bands 0 and 7 can be chosen. It is left out when band 7 is still slow. The band whose count lies nearest 512 among all four windows is kept.
+
+Trim
+~~~~
+
+The proportional pump is forced up at the measurement code (ptrim 3) for 2048 reference cycles and then down for as many, while fb is counted. With D the count up less the count down, the code is round(K / D), limited to 0 to 31. K is the target gain's count difference times the measurement code. For Kvp R Ip of 221 MHz it is 1086, so D is about 68 counts at ptrim 3 and the code is 16. The division is a loop of subtractions, one a cycle. A D of zero or less gives code 31.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+After release the logic counts fb in windows of 256 cycles. Lock is declared after four consecutive windows within one count of 512. Once locked, a window more than two counts away clears locked_o and sets the lol status. Lock can be declared again after four more good windows.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+cal_fail is set when the chosen band's count lies more than 4 counts (half a bank step) from 512, or when the trim code ends at 0 or 31. The loop is still released on the best codes.
+
+Registers
+---------
+
+Registers are 8 bits wide. A write takes effect on the clock edge where reg_we_i is high. Writes in the first two cycles after reset is released are lost, because the block's own reset is still asserted. Unused bits read as zero, and unused addresses read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 14 10 52
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x0
+     - CONTROL
+     - 0 enable
+     - 0x01
+     - the sequencer runs while set
+   * - 0x1
+     - BAND_OVERRIDE
+     - 3 override, 2:0 code
+     - 0x04
+     - while override is set, band_o takes the code and the band search is skipped
+   * - 0x2
+     - PTRIM_OVERRIDE
+     - 5 override, 4:0 code
+     - 0x10
+     - while override is set, ptrim_o takes the code and the trim is skipped
+   * - 0x3
+     - BAND
+     - 2:0, read only
+     - 0x04
+     - band chosen by the search, or the band under test during it
+   * - 0x4
+     - PTRIM
+     - 4:0, read only
+     - 0x10
+     - trim code chosen, or the code in use during calibration
+   * - 0x5
+     - STATUS
+     - 0 locked seen, 1 lol, 2 cal_fail, 3 locked (read only)
+     - 0x00
+     - bits 0 to 2 are sticky and cleared by writing 1
+   * - 0x6
+     - GAIN_LOW
+     - 7:0
+     - 0x3E
+     - K, low byte
+   * - 0x7
+     - GAIN_HIGH
+     - 3:0
+     - 0x04
+     - K, high bits
+   * - 0x8
+     - COUNT_LOW
+     - 7:0, read only
+     - 0x00
+     - count of the last window, low byte
+   * - 0x9
+     - COUNT_HIGH
+     - 3:0, read only
+     - 0x00
+     - count of the last window, high bits
+
+The overrides are read when the settle time ends, so they must be written before then to skip a step. Their codes reach the outputs at once in any state. A status event in the same cycle as a write that clears it wins, so no event is lost.
+
+Co-simulation
+-------------
+
+``rtl/rimtank_logic_cosim.v`` gives d_cosim one input and one output vector, because vlnggen reorders ports. d_cosim lists each vector on the instance line from its most significant bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Vector
+     - Bits, most significant first
+   * - in_i[15:0]
+     - clk, rst_n, fb, reg_we, reg_addr[3:0], reg_wdata[7:0]
+   * - out_o[24:0]
+     - band[2:0], ptrim[4:0], hold, preset, force_up, force_dn, cp_en, pd, locked, lol, cal_fail, reg_rdata[7:0]
+
+The subcircuit ``rimtank_logic`` in ``spice/logic.spice`` takes every port as an analog node, with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``rimtank_logic_sim``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
