@@ -24,7 +24,7 @@ Bfb fb 0 V={0.5*vdd*(1 + tanh(20*sin(2*pi*v(phase))))}
 
 Xlogic clk rst_n fb reg reg reg reg reg reg reg reg reg reg reg reg reg
 + b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail
-+ r7 r6 r5 r4 r3 r2 r1 r0 vdd 0 rimtank_logic
++ r7 r6 r5 r4 r3 r2 r1 r0 0 rimtank_logic
 
 .control
 set num_threads=1

@@ -4,12 +4,16 @@
 // in_i:   15 clk, 14 rst_n, 13 fb, 12 reg_we, 11:8 reg_addr[3:0], 7:0 reg_wdata[7:0]
 // out_o:  24:22 band[2:0], 21:17 ptrim[4:0], 16 hold, 15 preset, 14 force_up,
 //         13 force_dn, 12 cp_en, 11 pd, 10 locked, 9 lol, 8 cal_fail, 7:0 reg_rdata[7:0]
-module rimtank_logic_cosim (
+module rimtank_logic_cosim #(
+  parameter int unsigned SettleCycles = 625
+) (
   input  logic [15:0] in_i,
   output logic [24:0] out_o
 );
 
-  rimtank_logic u_logic (
+  rimtank_logic #(
+    .SettleCycles (SettleCycles)
+  ) u_logic (
     .clk_i       (in_i[15]),
     .rst_ni      (in_i[14]),
     .fb_i        (in_i[13]),

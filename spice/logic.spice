@@ -2,7 +2,7 @@
 * rimtank_logic_sim, a d_cosim model whose simulation is rimtank_logic_cosim.so
 .subckt rimtank_logic clk rst_n fb reg_we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
 + b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail
-+ r7 r6 r5 r4 r3 r2 r1 r0 vdd vss
++ r7 r6 r5 r4 r3 r2 r1 r0 vss
 .param vdd=1.8
 
 * inputs, thresholds at the middle of the supply
