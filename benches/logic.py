@@ -106,3 +106,415 @@ def released(state):
         if state[name] != wanted:
             problems.append(f"{name} is {int(state[name])} after release")
     return problems
+
+
+# cases closed around the model
+
+CLK_PERIOD = 12.8e-9
+F_REF = 156.25e6
+F_TARGET = 2.5e9
+BAND_STEP = 41e6
+KVI = 150e6
+KVP = 240e6
+VTI_POINTS = (0.35, 0.6, 0.85, 1.1, 1.35)
+VTP_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+VI0 = 0.85
+VP0 = 0.85
+RESET_TIME = 100e-9
+MAX_STEP = 100e-12
+RECORD_STEP = 10e-9
+SETTLE_CYCLES = 625
+GAP_CYCLES = 16
+BAND_CYCLES = 256
+TRIM_CYCLES = 1024
+GAIN_K = 1086
+HALF_STEP_COUNTS = 4
+# one count of a band window, in Hz at the oscillator
+COUNT_HZ = 16 / (BAND_CYCLES * CLK_PERIOD)
+SIGNALS = tuple(f"b{index}" for index in range(3)) + tuple(f"p{index}" for index in range(5)) + CONTROLS
+
+ADDR_BAND_OVERRIDE = 0x1
+ADDR_PTRIM_OVERRIDE = 0x2
+
+
+def band_frequencies(target_band):
+    """Band centres at vti = Vi0, placed so that 2.5 GHz falls at target_band (a fraction between bands)."""
+    return [F_TARGET + BAND_STEP * (band - target_band) for band in range(8)]
+
+
+def window_counts(frequencies):
+    """Counts of one band-search window for each band frequency."""
+    return [frequency / COUNT_HZ for frequency in frequencies]
+
+
+def expected_bands(frequencies):
+    """Bands that a search may keep: within one count of the best, since a window reads +-1."""
+    errors = [abs(count - F_TARGET / COUNT_HZ) for count in window_counts(frequencies)]
+    best = min(errors)
+    return [band for band, error in enumerate(errors) if error <= best + 1], best
+
+
+def oscillator_model(target_band, name="vco_fit"):
+    """The model line of the oscillator with its band tables shifted."""
+    parameters = ["vdd=1.8", f"vb0={1.15}", "kvb=0"]
+    parameters += [f"vti{index}={value}" for index, value in enumerate(VTI_POINTS)]
+    for band, centre in enumerate(band_frequencies(target_band)):
+        parameters += [f"f{band}_{index}={centre + KVI * (vti - VI0):.6e}" for index, vti in enumerate(VTI_POINTS)]
+    parameters += [f"vtp{index}={value}" for index, value in enumerate(VTP_POINTS)]
+    parameters += [f"df{index}={KVP * (vtp - VP0):.6e}" for index, vtp in enumerate(VTP_POINTS)]
+    parameters.append(f"f_vtp={F_TARGET:.6e}")
+    lines = [f".model {name} vco"] + [f"+ {' '.join(parameters[i:i + 6])}" for i in range(0, len(parameters), 6)]
+    return "\n".join(lines)
+
+
+def register_sources(writes):
+    """Sources on the register port. Each write lasts 2.5 clock periods, so at least two rising edges take it."""
+    names = ["reg_we"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(8)]
+    starts = [start for start, _, _ in writes]
+    if any(later - earlier < 3 * CLK_PERIOD for earlier, later in zip(starts, starts[1:])):
+        raise MeasurementError("register writes must come in order, at least three clock periods apart")
+    lines = []
+    for name in names:
+        points = ["0 0"]
+        for start, address, data in writes:
+            if name == "reg_we":
+                level = 1
+            elif name.startswith("a"):
+                level = (address >> int(name[1:])) & 1
+            else:
+                level = (data >> int(name[1:])) & 1
+            stop = start + 2.5 * CLK_PERIOD
+            points += [f"{start:.6e} 0", f"{start + 100e-12:.6e} {{{level}*vdd}}",
+                       f"{stop:.6e} {{{level}*vdd}}", f"{stop + 100e-12:.6e} 0"]
+        lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+@dataclass
+class Run:
+    name: str
+    target_band: float
+    probes: dict
+    writes: list = field(default_factory=list)
+    quiet: dict = field(default_factory=dict)
+    ref_step: tuple | None = None
+
+    @property
+    def stop(self):
+        return max(self.probes.values()) + 50e-9
+
+
+def measure_lines(run):
+    """Logic outputs at each probe time, and the largest and least value of each over each quiet interval."""
+    lines = []
+    for probe, time in run.probes.items():
+        lines += [f".meas tran {signal}_at_{probe} find v({signal}) at={time:.6e}" for signal in SIGNALS]
+    for interval, (start, stop) in run.quiet.items():
+        for signal in SIGNALS:
+            lines.append(f".meas tran {signal}_max_{interval} max v({signal}) from={start:.6e} to={stop:.6e}")
+            lines.append(f".meas tran {signal}_min_{interval} min v({signal}) from={start:.6e} to={stop:.6e}")
+    return "\n".join(lines)
+
+
+def probe_state(values, probe, vdd):
+    """Codes and flags at a probe, from the measured voltages."""
+    try:
+        volts = {signal: values[f"{signal}_at_{probe}"] for signal in SIGNALS}
+    except KeyError as missing:
+        raise MeasurementError(f"no measurement {missing.args[0]}") from None
+    state = {name: volts[name] > 0.5 * vdd for name in CONTROLS}
+    state["band"] = sum(int(volts[f"b{index}"] > 0.5 * vdd) << index for index in range(3))
+    state["ptrim"] = sum(int(volts[f"p{index}"] > 0.5 * vdd) << index for index in range(5))
+    return state
+
+
+def held_over(values, interval, vdd):
+    """Signals that stayed at one level over an interval, with that level."""
+    held = {}
+    for signal in SIGNALS:
+        try:
+            high = values[f"{signal}_max_{interval}"]
+            low = values[f"{signal}_min_{interval}"]
+        except KeyError as missing:
+            raise MeasurementError(f"no measurement {missing.args[0]}") from None
+        if high < 0.5 * vdd:
+            held[signal] = False
+        elif low > 0.5 * vdd:
+            held[signal] = True
+    return held
+
+
+def phase_errors(time, cycles, f_ref, ref_delay, start, stop):
+    """Feedback phase against the reference, in seconds, at each reference edge in [start, stop]."""
+    edges = np.arange(np.ceil((start - ref_delay) * f_ref), np.floor((stop - ref_delay) * f_ref) + 1) / f_ref + ref_delay
+    if edges.size == 0:
+        raise MeasurementError(f"no reference edge between {start:.3g} and {stop:.3g} s")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("the phase record does not span the interval")
+    lag = np.interp(edges, time, cycles) - f_ref * (edges - ref_delay)
+    return -((lag + 0.5) % 1.0 - 0.5) / f_ref
+
+
+def trim_difference(time, cycles, ptrim, measure_code=3):
+    """Count up less count down of the trim, from the oscillator's own phase over the logic's windows."""
+    measuring = np.nonzero(ptrim == measure_code)[0]
+    if measuring.size == 0:
+        raise MeasurementError(f"ptrim never sat at the measurement code {measure_code}")
+    start = time[measuring[0]]
+    up = (start + GAP_CYCLES * CLK_PERIOD, start + (GAP_CYCLES + TRIM_CYCLES) * CLK_PERIOD)
+    down_start = start + (2 * GAP_CYCLES + TRIM_CYCLES) * CLK_PERIOD
+    down = (down_start, down_start + TRIM_CYCLES * CLK_PERIOD)
+    if down[1] > time[measuring[-1]] + RECORD_STEP:
+        raise MeasurementError("the trim ended before its second window")
+
+    def count(window):
+        return np.interp(window[1], time, cycles) - np.interp(window[0], time, cycles)
+
+    return count(up) - count(down)
+
+
+# sequence times from reset, with a margin of a few clock periods
+SETTLE_END = RESET_TIME + (SETTLE_CYCLES + 8) * CLK_PERIOD
+SEARCH_END = SETTLE_END + 4 * (GAP_CYCLES + BAND_CYCLES) * CLK_PERIOD
+TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
+REF_DELAY = -500e-12
+REF_STEP_TIME = 70e-6
+REF_STEP = 0.05
+PHASE_LIMIT = 20e-12
+PTRIM_OVERRIDE_16 = 0x30
+BAND_OVERRIDE_6 = 0x0E
+PTRIM_OVERRIDE_20 = 0x34
+
+# each run stops a little after its last probe
+RUNS = (
+    Run("lock", 4.15, {"before_step": REF_STEP_TIME - 0.1e-6, "end": 77e-6}, ref_step=(REF_STEP_TIME, REF_STEP)),
+    Run("between", 2.4, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),
+    Run("band0", 0.1, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),
+    Run("band7", 6.9, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),
+    Run("unreachable", 9.4, {"end": TRIM_END + 2e-6}),
+    Run("override", 5.3, {"written": 1.5e-6, "end": SETTLE_END + 4e-6},
+        writes=[(1e-6, ADDR_BAND_OVERRIDE, BAND_OVERRIDE_6), (1.1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_20)],
+        quiet={"after_write": (1.2e-6, SETTLE_END + 4e-6)}),
+)
+
+
+@dataclass
+class Result:
+    run: Run
+    values: dict
+    time: np.ndarray
+    cycles: np.ndarray
+    ptrim: np.ndarray
+    vdd: float
+
+    def state(self, probe):
+        return probe_state(self.values, probe, self.vdd)
+
+
+def band_problems(result, state, allow_cal_fail=False):
+    bands, error = expected_bands(band_frequencies(result.run.target_band))
+    problems = []
+    if state["band"] not in bands:
+        problems.append(f"band {state['band']}, expected {' or '.join(map(str, bands))}")
+    if error > HALF_STEP_COUNTS + 1.5 and not state["cal_fail"]:
+        problems.append(f"cal_fail low with the best band {error:.1f} counts away")
+    if error < HALF_STEP_COUNTS - 0.5 and state["cal_fail"] and not allow_cal_fail:
+        problems.append(f"cal_fail high with a band {error:.1f} counts away")
+    return problems
+
+
+def trim_problems(result, state):
+    difference = trim_difference(result.time, result.cycles, result.ptrim)
+    expected = int(np.clip(np.floor(GAIN_K / difference + 0.5), 0, 31)) if difference > 0 else 31
+    if abs(state["ptrim"] - expected) > 1:
+        return [f"ptrim {state['ptrim']}, expected {expected} from a count difference of {difference:.1f}"]
+    return []
+
+
+def check_normal(result):
+    state = result.state("before_step")
+    problems = band_problems(result, state) + trim_problems(result, state) + released(state)
+    for name, wanted in (("locked", True), ("lol", False), ("cal_fail", False)):
+        if state[name] != wanted:
+            problems.append(f"{name} is {int(state[name])} before the step")
+    probe = result.run.probes["before_step"]
+    errors = phase_errors(result.time, result.cycles, F_REF, REF_DELAY, probe - 10 / F_REF, probe)
+    worst = float(np.max(np.abs(errors)))
+    if worst >= PHASE_LIMIT:
+        problems.append(f"phase error {worst * 1e12:.1f} ps over the last ten reference cycles")
+    return problems
+
+
+def check_loss_of_lock(result):
+    before, after = result.state("before_step"), result.state("end")
+    problems = []
+    if not before["locked"] or before["lol"]:
+        problems.append("not locked, or lol already set, before the step")
+    if after["locked"] or not after["lol"]:
+        problems.append(f"locked {int(after['locked'])} and lol {int(after['lol'])} after the step")
+    return problems
+
+
+def check_band_case(result):
+    state = result.state("end")
+    problems = band_problems(result, state) + released(state)
+    if state["ptrim"] != 16:
+        problems.append(f"ptrim {state['ptrim']} under an override of 16")
+    return problems
+
+
+def check_unreachable(result):
+    state = result.state("end")
+    problems = band_problems(result, state, allow_cal_fail=True) + trim_problems(result, state) + released(state)
+    if not state["cal_fail"]:
+        problems.append("cal_fail low")
+    if state["locked"]:
+        problems.append("locked with every band out of reach")
+    return problems
+
+
+def check_override(result):
+    problems = []
+    for probe in ("written", "end"):
+        state = result.state(probe)
+        if (state["band"], state["ptrim"]) != (6, 20):
+            problems.append(f"band {state['band']} and ptrim {state['ptrim']} at {probe}, overridden to 6 and 20")
+    state = result.state("end")
+    problems += released(state)
+    if state["cal_fail"]:
+        problems.append("cal_fail set with both steps skipped")
+    held = held_over(result.values, "after_write", result.vdd)
+    for signal, level in (("force_up", False), ("force_dn", False), ("b0", False), ("b1", True), ("b2", True),
+                          ("p2", True), ("p4", True), ("p0", False), ("p1", False), ("p3", False)):
+        if held.get(signal) != level:
+            problems.append(f"{signal} moved or sat at the wrong level after the override")
+    return problems
+
+
+CASES = (
+    ("normal_lock", "lock", check_normal),
+    ("between_bands", "between", check_band_case),
+    ("band_0", "band0", check_band_case),
+    ("band_7", "band7", check_band_case),
+    ("calibration_fails", "unreachable", check_unreachable),
+    ("loss_of_lock", "lock", check_loss_of_lock),
+    ("register_override", "override", check_override),
+)
+
+
+# the model deck and its parameters
+
+MODEL = ROOT / "model"
+LOGIC_PORTS = ("clk rst_n fb reg_we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0\n"
+               "+ b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail\n"
+               "+ r7 r6 r5 r4 r3 r2 r1 r0 0")
+
+
+def nominal_parameters(text):
+    """The model's nominal parameters without its oscillator line, its held codes or its control block."""
+    kept, skipping, in_model = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".control":
+            skipping = True
+        if skipping:
+            skipping = keyword != ".endc"
+            continue
+        if in_model and keyword.startswith("+"):
+            continue
+        in_model = keyword == ".model" and len(words) > 1 and words[1].lower() == "vco_fit"
+        if in_model or (keyword == ".include" and "held" in line):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def parameters(run, cosim, model=MODEL):
+    """The include that the model deck reads: nominal values, shifted tables, the logic and what is measured."""
+    step_time, step = run.ref_step if run.ref_step else (run.stop, 0.0)
+    return f"""* logic bench, run {run.name}
+{nominal_parameters((Path(model) / "nominal.spice").read_text())}
+
+.param stop_time={run.stop:.6e} max_step={MAX_STEP:.3e} record_step={RECORD_STEP:.3e}
+.param f_ref={F_REF:.6e} ref_delay={REF_DELAY:.3e} vi0={VI0} vp0={VP0} reset_time={RESET_TIME:.3e}
+.param ref_step={step} ref_step_time={step_time:.6e}
+{oscillator_model(run.target_band)}
+
+* the time-step control that the deck has without the logic's bridges
+.control
+set xtrtol=7
+.endc
+
+* the logic, reset at reset_time, and its register port
+.include {ROOT / "spice/logic.spice"}
+.model rimtank_logic_sim d_cosim simulation="{cosim}" delay=300p
+Vrst_n rst_n 0 pwl(0 0 {{reset_time}} 0 {{reset_time + 100p}} {{vdd}})
+{register_sources(run.writes)}
+Xlogic {LOGIC_PORTS} rimtank_logic
+
+{measure_lines(run)}
+"""
+
+
+def run_model(run, workdir, cosim, model=MODEL):
+    folder = Path(workdir) / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "parameters.spice").write_text(parameters(run, cosim, model))
+    log = spice.run((Path(model) / "loop.sp").read_text(), "loop", folder)
+    record = spice.read_wrdata(folder / "record.txt")
+    time = spice.column(record, "time")
+    ptrim = sum((spice.column(record, f"v(p{index})") > 0.9).astype(int) << index for index in range(5))
+    return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, 1.8)
+
+
+def build_cosim(workdir):
+    """The logic compiled for d_cosim from the RTL in this tree."""
+    folder = Path(workdir) / "cosim"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / "rtl/rimtank_logic_cosim.v"), *RTL]
+    run_step(["sh", "-c", f"cd {folder} && ngspice -b /usr/local/share/ngspice/scripts/vlnggen {' '.join(sources)}"],
+             "vlnggen", workdir)
+    library = folder / "rimtank_logic_cosim.so"
+    if not library.is_file():
+        raise spice.SimulationError("vlnggen left no rimtank_logic_cosim.so, see vlnggen.log")
+    return library
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench: lint, synthesis, reset test and cases around the model")
+    parser.add_argument("--workdir", help="run folder outside signoff")
+    parser.add_argument("--runs", help="comma-separated runs to make, all by default")
+    parser.add_argument("--model", default=str(MODEL), help="folder of the model's loop.sp and nominal.spice")
+    args = parser.parse_args()
+    workdir = Path(args.workdir or spice.signoff_env()["dir"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    try:
+        run_step(["make", "-C", str(ROOT), "lint-logic"], "lint", workdir)
+        run_step(["make", "-C", str(ROOT), "synth-logic"], "synth", workdir)
+        unknowns = reset_test(workdir)
+        cosim = build_cosim(workdir)
+        chosen = set(args.runs.split(",")) if args.runs else {run.name for run in RUNS}
+        results = {run.name: run_model(run, workdir, cosim, args.model) for run in RUNS if run.name in chosen}
+    except (spice.SimulationError, MeasurementError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    for name, run_name, check in CASES:
+        if run_name not in results:
+            continue
+        try:
+            problems = check(results[run_name])
+        except MeasurementError as error:
+            problems = [f"unmeasured: {error}"]
+        failures += bool(problems)
+        print(f"case {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -27,6 +27,8 @@ FAILURE_PATTERNS = [
         r"unknown subckt",
         r"no such vector",
         r"singular matrix",
+        r"cannot open shared library",
+        r"failed to load",
     )
 ]
 

@@ -61,6 +61,8 @@ def test_measures_read_meas_lines():
         "doAnalyses: TRAN:  Timestep too small; time = 1.9e-15",
         " meas tran tp2 when v(outp)=1.8 rise=200 failed!",
         "run simulation(s) aborted",
+        "Cannot open shared library logic.so: logic.so: cannot open shared object file: No such file or directory",
+        "Instance: a.xlogic.alogic   Message: d_cosim failed to load simulation binary logic.so.",
     ],
 )
 def test_failed_runs_are_caught(line):
