@@ -41,5 +41,6 @@ echo locked = $&locked_end
 echo cal_fail = $&cal_fail_end
 echo preset = $&preset_end
 wrdata build/logic/logic_demo.txt v(band) v(code) v(preset) v(force) v(locked) v(cal_fail)
+quit
 .endc
 .end
