@@ -279,7 +279,7 @@ SEARCH_END = SETTLE_END + 4 * (GAP_CYCLES + BAND_CYCLES) * CLK_PERIOD
 TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
 REF_DELAY = -500e-12
 REF_STEP_TIME = 70e-6
-REF_STEP = 0.05
+REF_STEP = 0.10
 PHASE_LIMIT = 20e-12
 PTRIM_OVERRIDE_16 = 0x30
 BAND_OVERRIDE_6 = 0x0E
@@ -500,6 +500,18 @@ def main():
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+
+    for run_name, result in results.items():
+        for probe in result.run.probes:
+            state = result.state(probe)
+            flags = " ".join(name for name in CONTROLS if state[name]) or "none"
+            print(f"run {run_name} at {probe}: band {state['band']}, ptrim {state['ptrim']}, high: {flags}")
+        if np.any(result.ptrim == 3):
+            try:
+                difference = trim_difference(result.time, result.cycles, result.ptrim)
+                print(f"run {run_name}: trim count difference {difference:.1f} from the oscillator's phase")
+            except MeasurementError as error:
+                print(f"run {run_name}: trim count difference unmeasured, {error}")
 
     failures = 0
     for name, run_name, check in CASES:
