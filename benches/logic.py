@@ -280,7 +280,9 @@ TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
 REF_DELAY = -500e-12
 REF_STEP_TIME = 70e-6
 REF_STEP = 0.10
-PHASE_LIMIT = 20e-12
+# the logic's duty ends at frequency lock, so this only shows that the loop holds phase;
+# settling to 20 ps is the model bench's lock_time row
+PHASE_LIMIT = 0.1 / F_REF
 PTRIM_OVERRIDE_16 = 0x30
 BAND_OVERRIDE_6 = 0x0E
 PTRIM_OVERRIDE_20 = 0x34
@@ -453,6 +455,7 @@ Vrst_n rst_n 0 pwl(0 0 {{reset_time}} 0 {{reset_time + 100p}} {{vdd}})
 {register_sources(run.writes)}
 Xlogic {LOGIC_PORTS} rimtank_logic
 
+.save {" ".join(f"v({signal})" for signal in SIGNALS)}
 {measure_lines(run)}
 """
 
@@ -462,6 +465,10 @@ def run_model(run, workdir, cosim, model=MODEL):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "parameters.spice").write_text(parameters(run, cosim, model))
     log = spice.run((Path(model) / "loop.sp").read_text(), "loop", folder)
+    # batch mode runs the analysis again unless the control block quits, and d_cosim keeps its state
+    analyses = log.count("Measurements for Transient Analysis")
+    if analyses != 1:
+        raise spice.SimulationError(f"{run.name}: the deck ran {analyses} analyses, not one")
     record = spice.read_wrdata(folder / "record.txt")
     time = spice.column(record, "time")
     ptrim = sum((spice.column(record, f"v(p{index})") > 0.9).astype(int) << index for index in range(5))
@@ -512,6 +519,14 @@ def main():
                 print(f"run {run_name}: trim count difference {difference:.1f} from the oscillator's phase")
             except MeasurementError as error:
                 print(f"run {run_name}: trim count difference unmeasured, {error}")
+        if "before_step" in result.run.probes:
+            probe = result.run.probes["before_step"]
+            try:
+                errors = phase_errors(result.time, result.cycles, F_REF, REF_DELAY, probe - 10 / F_REF, probe)
+                print(f"run {run_name}: largest phase error {np.max(np.abs(errors)) * 1e12:.1f} ps "
+                      "over the ten reference cycles before the step")
+            except MeasurementError as error:
+                print(f"run {run_name}: phase error unmeasured, {error}")
 
     failures = 0
     for name, run_name, check in CASES:

@@ -125,3 +125,9 @@ Mirror compliance at slow
 
 Beta multiplier current
    The beta multiplier first ran at 30 uA. Its resistor was lengthened to 22.2 um.
+
+Logic
+-----
+
+Loss of lock missed after a reference step
+   In the logic bench, a reference step of 5% left lol low and locked high: in the model with nominal parameters, band 4 reached the new 2.625 GHz with vti at its compliance limit (1.66 V), because the oscillator's table extends past the window's end, so every window still counted within one of 512. The case now steps the reference by 10%, beyond the reach of both paths, and lol is set with locked cleared (model, nominal parameters, one run).
