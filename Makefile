@@ -55,7 +55,7 @@ clean:
 LOGIC_RTL := $(wildcard rtl/rimtank_logic*.sv)
 LOGIC_COSIM := build/logic/rimtank_logic_cosim.so
 
-.PHONY: lint-logic synth-logic cosim-logic
+.PHONY: lint-logic synth-logic cosim-logic reset-logic standin-logic
 
 lint-logic:
 	verilator --lint-only -Wall --top-module rimtank_logic $(LOGIC_RTL)
@@ -75,3 +75,17 @@ $(LOGIC_COSIM): rtl/rimtank_logic_cosim.v $(LOGIC_RTL)
 	rm -rf $@ build/logic/rimtank_logic_cosim_obj_dir
 	cd build/logic && ngspice -b /usr/local/share/ngspice/scripts/vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1
 	test -s $@
+
+# every output known after reset, with fb running and stopped
+reset-logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp benches/logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/reset.vvp | tee build/logic/reset.log
+	grep -q '^reset_unknowns = 0$$' build/logic/reset.log
+
+# the sequence against a counter model of the oscillator
+standin-logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/standin.vvp benches/logic_standin_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/standin.vvp | tee build/logic/standin.log
+	grep -q '^failures = 0$$' build/logic/standin.log
