@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import model
 from rimtank import spice
 from rimtank.measure import MeasurementError
 
@@ -113,13 +114,8 @@ def released(state):
 CLK_PERIOD = 12.8e-9
 F_REF = 156.25e6
 F_TARGET = 2.5e9
-BAND_STEP = 41e6
-KVI = 150e6
-KVP = 240e6
-VTI_POINTS = (0.35, 0.6, 0.85, 1.1, 1.35)
-VTP_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
-VI0 = 0.85
-VP0 = 0.85
+VI0 = model.NOMINAL["vi0"]
+VP0 = model.NOMINAL["vp0"]
 RESET_TIME = 100e-9
 MAX_STEP = 100e-12
 RECORD_STEP = 10e-9
@@ -137,9 +133,18 @@ ADDR_BAND_OVERRIDE = 0x1
 ADDR_PTRIM_OVERRIDE = 0x2
 
 
+def table_shift(target_band):
+    """Shift of the model's nominal tables that puts 2.5 GHz at target_band, a fraction between band centres."""
+    centres = [values[model.VTI_GRID.index(VI0)] for _, values in sorted(model.NOMINAL["table"].items())]
+    lower = int(np.clip(np.floor(target_band), 0, len(centres) - 2))
+    position = centres[lower] + (target_band - lower) * (centres[lower + 1] - centres[lower])
+    return F_TARGET - position
+
+
 def band_frequencies(target_band):
-    """Band centres at vti = Vi0, placed so that 2.5 GHz falls at target_band (a fraction between bands)."""
-    return [F_TARGET + BAND_STEP * (band - target_band) for band in range(8)]
+    """Band centres at vti = Vi0 after the shift."""
+    shift = table_shift(target_band)
+    return [values[model.VTI_GRID.index(VI0)] + shift for _, values in sorted(model.NOMINAL["table"].items())]
 
 
 def window_counts(frequencies):
@@ -154,17 +159,11 @@ def expected_bands(frequencies):
     return [band for band, error in enumerate(errors) if error <= best + 1], best
 
 
-def oscillator_model(target_band, name="vco_fit"):
-    """The model line of the oscillator with its band tables shifted."""
-    parameters = ["vdd=1.8", f"vb0={1.15}", "kvb=0"]
-    parameters += [f"vti{index}={value}" for index, value in enumerate(VTI_POINTS)]
-    for band, centre in enumerate(band_frequencies(target_band)):
-        parameters += [f"f{band}_{index}={centre + KVI * (vti - VI0):.6e}" for index, vti in enumerate(VTI_POINTS)]
-    parameters += [f"vtp{index}={value}" for index, value in enumerate(VTP_POINTS)]
-    parameters += [f"df{index}={KVP * (vtp - VP0):.6e}" for index, vtp in enumerate(VTP_POINTS)]
-    parameters.append(f"f_vtp={F_TARGET:.6e}")
-    lines = [f".model {name} vco"] + [f"+ {' '.join(parameters[i:i + 6])}" for i in range(0, len(parameters), 6)]
-    return "\n".join(lines)
+def oscillator_fits(target_band):
+    """The model's nominal figures with every band moved so that 2.5 GHz falls at target_band."""
+    shift = table_shift(target_band)
+    table = {band: [value + shift for value in values] for band, values in model.NOMINAL["table"].items()}
+    return dict(model.NOMINAL, table=table)
 
 
 def register_sources(writes):
@@ -407,6 +406,8 @@ CASES = (
 # the model deck and its parameters
 
 MODEL = ROOT / "model"
+# the deck names the oscillator from a folder beside model/, so a run folder's copy names it in full
+OSDI_LINE = "../build/model/vco.osdi"
 LOGIC_PORTS = ("clk rst_n fb reg_we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0\n"
                "+ b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail\n"
                "+ r7 r6 r5 r4 r3 r2 r1 r0 0")
@@ -432,20 +433,22 @@ def nominal_parameters(text):
     return "\n".join(kept)
 
 
-def parameters(run, cosim, model=MODEL):
+def parameters(run, cosim, model_dir=MODEL):
     """The include that the model deck reads: nominal values, shifted tables, the logic and what is measured."""
     step_time, step = run.ref_step if run.ref_step else (run.stop, 0.0)
     return f"""* logic bench, run {run.name}
-{nominal_parameters((Path(model) / "nominal.spice").read_text())}
+{nominal_parameters((Path(model_dir) / "nominal.spice").read_text())}
 
 .param stop_time={run.stop:.6e} max_step={MAX_STEP:.3e} record_step={RECORD_STEP:.3e}
 .param f_ref={F_REF:.6e} ref_delay={REF_DELAY:.3e} vi0={VI0} vp0={VP0} reset_time={RESET_TIME:.3e}
 .param ref_step={step} ref_step_time={step_time:.6e}
-{oscillator_model(run.target_band)}
+{model.model_card(oscillator_fits(run.target_band))}
 
-* the time-step control that the deck has without the logic's bridges
+* the time-step control of a deck without bridges, and ngspice's default tolerance: the cases
+* judge counts and codes, not the phase-step accuracy that the deck's own options are set for
 .control
 set xtrtol=7
+option reltol=1e-3
 .endc
 
 * the logic, reset at reset_time, and its register port
@@ -460,11 +463,14 @@ Xlogic {LOGIC_PORTS} rimtank_logic
 """
 
 
-def run_model(run, workdir, cosim, model=MODEL):
+def run_model(run, workdir, cosim, model_dir=MODEL):
     folder = Path(workdir) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "parameters.spice").write_text(parameters(run, cosim, model))
-    log = spice.run((Path(model) / "loop.sp").read_text(), "loop", folder)
+    (folder / "parameters.spice").write_text(parameters(run, cosim, model_dir))
+    deck = (Path(model_dir) / "loop.sp").read_text()
+    if OSDI_LINE not in deck:
+        raise spice.SimulationError(f"the model deck no longer loads {OSDI_LINE}")
+    log = spice.run(deck.replace(OSDI_LINE, str(model.OSDI)), "loop", folder)
     # batch mode runs the analysis again unless the control block quits, and d_cosim keeps its state
     analyses = log.count("Measurements for Transient Analysis")
     if analyses != 1:
@@ -500,6 +506,7 @@ def main():
     try:
         run_step(["make", "-C", str(ROOT), "lint-logic"], "lint", workdir)
         run_step(["make", "-C", str(ROOT), "synth-logic"], "synth", workdir)
+        run_step(["make", "-C", str(ROOT), "model"], "model", workdir)
         unknowns = reset_test(workdir)
         cosim = build_cosim(workdir)
         chosen = set(args.runs.split(",")) if args.runs else {run.name for run in RUNS}

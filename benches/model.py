@@ -343,7 +343,7 @@ def model_card(fits):
 def parameter_file(fits, run, logic_model=None):
     """Text of parameters.spice for model/loop.sp."""
     values = {
-        "vdd": fits["vdd"], "f_ref": F_REF, "ref_delay": 0.0, "clk_delay": 0.2e-9,
+        "vdd": fits["vdd"], "f_ref": F_REF, "ref_delay": 0.0, "clk_delay": 0.2e-9, "ref_step": 0.0, "ref_step_time": 0.0,
         "edge_sharpness": 22.4, "edge_width": 0.02, "state_tau": 20e-12, "reset_tau": 100e-12, "compliance": 0.15,
         "iu_p": fits["iu_p"], "gain_p": fits["gain_p"], "ii": fits["ii"], "gain_i": fits["gain_i"],
         "vp0": fits["vp0"], "vi0": fits["vi0"], "vb0": fits["vb"], "reference_tau": 0.2e-6, "reference_start": 1,

@@ -12,8 +12,10 @@ pre_osdi ../build/model/vco.osdi
 
 * reference at the pfd, and the logic clock at half its rate
 * smooth edges, because the breakpoints of a pulse source stall the time step
-Bref ref 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*f_ref*(time - ref_delay))))}
-Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*f_ref*(time - ref_delay - clk_delay))))}
+* ref_step raises the reference frequency by that fraction from ref_step_time on
+.func ref_cycles(t) {f_ref*(t - ref_delay + ref_step*max(0, t - ref_step_time))}
+Bref ref 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time))))}
+Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*ref_cycles(time - clk_delay))))}
 
 * oscillator, divided by 16, and its phase in divided cycles
 Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
@@ -93,5 +95,7 @@ if $?waveforms
 end
 linearize v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
 wrdata record.txt v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+* batch mode would run the analysis again, with d_cosim's state left from this run
+quit
 .endc
 .end

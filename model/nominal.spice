@@ -2,7 +2,7 @@
 * Kvi 150 MHz/V, Kvp 240 MHz/V), pumps at their design currents, and a loop filter of plain
 * R and C at the design values. Not a fit to any corner.
 .param vdd=1.8
-.param f_ref=156.25e6 ref_delay=-500p clk_delay=0.2n
+.param f_ref=156.25e6 ref_delay=-500p clk_delay=0.2n ref_step=0 ref_step_time=0
 .param edge_sharpness=22.4 edge_width=0.02
 .param state_tau=20p reset_tau=100p compliance=0.15
 

@@ -3,12 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import logic
+from benches import logic, model
 from rimtank import spice
 from rimtank.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
+STEP = 41e6
 
 
 # reset test output
@@ -129,15 +130,15 @@ def test_window_count_is_512_at_the_target():
 
 def test_band_frequencies_put_the_target_at_a_fraction():
     frequencies = logic.band_frequencies(2.4)
-    assert frequencies[2] == pytest.approx(2.5e9 - 0.4 * logic.BAND_STEP)
-    assert frequencies[3] == pytest.approx(2.5e9 + 0.6 * logic.BAND_STEP)
+    assert frequencies[2] == pytest.approx(2.5e9 - 0.4 * STEP)
+    assert frequencies[3] == pytest.approx(2.5e9 + 0.6 * STEP)
     assert frequencies[7] > frequencies[0]
 
 
 def test_expected_band_is_the_nearest():
     bands, error = logic.expected_bands(logic.band_frequencies(2.4))
     assert bands == [2]
-    assert error == pytest.approx(0.4 * logic.BAND_STEP / logic.COUNT_HZ)
+    assert error == pytest.approx(0.4 * STEP / logic.COUNT_HZ)
 
 
 def test_expected_bands_take_both_of_a_near_tie():
@@ -150,13 +151,19 @@ def test_expected_band_at_the_ends():
     assert logic.expected_bands(logic.band_frequencies(9.4))[0] == [7]
 
 
-def test_oscillator_tables_are_shifted_and_sloped():
-    text = logic.oscillator_model(4.0)
-    values = dict(word.split("=") for line in text.splitlines()[1:] for word in line[1:].split())
-    assert float(values["f4_2"]) == pytest.approx(2.5e9)
-    assert float(values["f4_3"]) - float(values["f4_2"]) == pytest.approx(logic.KVI * 0.25)
-    assert float(values["f5_2"]) - float(values["f4_2"]) == pytest.approx(logic.BAND_STEP)
-    assert float(values["df3"]) == pytest.approx(logic.KVP * 0.2)
+def test_oscillator_tables_are_shifted_and_keep_their_slope():
+    fits = logic.oscillator_fits(4.0)
+    middle = model.VTI_GRID.index(logic.VI0)
+    assert fits["table"][4][middle] == pytest.approx(2.5e9)
+    nominal = model.NOMINAL["table"][4]
+    assert fits["table"][4][-1] - fits["table"][4][0] == pytest.approx(nominal[-1] - nominal[0])
+    assert fits["table"][5][middle] - fits["table"][4][middle] == pytest.approx(STEP)
+    assert fits["vtp_offsets"] == model.NOMINAL["vtp_offsets"]
+
+
+def test_targets_beyond_the_last_band_extend_its_step():
+    assert logic.band_frequencies(9.0)[7] == pytest.approx(2.5e9 - 2 * STEP)
+    assert logic.band_frequencies(-1.0)[0] == pytest.approx(2.5e9 + STEP)
 
 
 # register port and measurements
