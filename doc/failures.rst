@@ -134,3 +134,9 @@ Integral zero close to the crossover
 
 Model PFD left a standing pump current
    The first behavioural PFD ended its reset as soon as either flip-flop state fell below half, so the states stopped near 0.35 of their swing and both pumps drove a standing current. In the nominal phase step the error wandered by 10 to 15 ps after settling, and one cycle in about twenty moved vti by 0.7 mV. The reset now holds until both states are near zero, and the pumps conduct only above 0.15 of a state's swing; the same step then stays within 1 ps after settling.
+
+Logic
+-----
+
+Loss of lock missed after a reference step
+   In the logic bench, a reference step of 5% left lol low and locked high: in the model with nominal parameters, band 4 reached the new 2.625 GHz with vti at its compliance limit (1.66 V), because the oscillator's table extends past the window's end, so every window still counted within one of 512. The case now steps the reference by 10%, beyond the reach of both paths, and lol is set with locked cleared (model, nominal parameters, one run).
