@@ -17,12 +17,23 @@ VP0 = 0.85
 VB = 1.15
 WINDOW = (0.35, 1.35)
 LOCK_CODE = 16
-TRIM_CODE = 7
+TRIM_CODE = 3
 BAND = 4
 
-OFFSETS = (-20e-12, 0.0, 20e-12)
-CYCLES_PER_OFFSET = 3
 LEAK_STEP = 0.05
+
+# fb delay of each reference cycle in the charge runs, the first cycle only settles the pumps
+SMALL_OFFSET = 20e-12
+LARGE_OFFSET = 200e-12
+PLATEAU_OFFSET = 2e-9
+SCHEDULE = (0.0, -SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
+OFFSETS = (-SMALL_OFFSET, 0.0, SMALL_OFFSET)
+GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
+# after the leading edge of a plateau cycle, once the switching has settled
+PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
+# the middle level first, since the static error is taken there
+CHARGE_LEVELS = (VI0, WINDOW[0], WINDOW[1])
+METERS = {"int": "i(vint_meter)", "prop": "i(vprop_meter)"}
 
 SPUR_CYCLES = 16
 SPUR_PERIODS = 8
@@ -117,7 +128,7 @@ Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
 """
 
 
-def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold_vti=False):
+def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold=False):
     """pfd, both pumps, loop filter and bias.
 
     Every pump deck holds the same instances in the same order, so a mismatch
@@ -126,7 +137,7 @@ def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, ho
     vdd = env["vdd"]
     ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
     fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
-    held = f"Vvti vti 0 {VI0}" if hold_vti else ""
+    held = f"Vvti vti 0 {VI0}\nVvtp vtp 0 {VP0}" if hold else ""
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
@@ -170,17 +181,24 @@ Ven en 0 {vdd}
 """
 
 
+def charge_file(index):
+    return f"charge{index}.txt"
+
+
 def static_deck(env, loads):
-    delays = [offset for offset in OFFSETS for _ in range(CYCLES_PER_OFFSET)]
-    t_stop = CLOCK_START + len(delays) * REF_PERIOD
+    t_stop = CLOCK_START + len(SCHEDULE) * REF_PERIOD
     vdd = env["vdd"]
     controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 0"
     # small steps, so each point starts from the last one
     analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
-                "alter Vhold dc = 0",
-                f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata static.txt i(vint_meter)"]
-    return pump_deck(env, "pump bench, static phase offset", loads, LOCK_CODE, delays, t_stop, controls, analyses,
-                     hold_vti=True)
+                "alter Vhold dc = 0"]
+    # both outputs held, so each pump's charge is taken at the level named
+    for index, level in enumerate(CHARGE_LEVELS):
+        analyses += [f"alter Vvti dc = {level}", f"alter Vvtp dc = {level}",
+                     f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}",
+                     f"wrdata {charge_file(index)} {' '.join(METERS.values())}", "destroy all"]
+    return pump_deck(env, "pump bench, static phase offset and charge gain", loads, LOCK_CODE, SCHEDULE, t_stop,
+                     controls, analyses, hold=True)
 
 
 def spur_deck(env, loads, offset):
@@ -245,28 +263,96 @@ def check_time(t, values):
         raise measure.MeasurementError("time runs backwards")
 
 
+def cycle_edge(cycle):
+    return CLOCK_START + cycle * REF_PERIOD
+
+
+def cycle_of(delay):
+    """Last cycle of the schedule with this fb delay."""
+    if delay not in SCHEDULE:
+        raise measure.MeasurementError(f"no cycle with an fb delay of {delay * 1e12:.0f} ps")
+    return len(SCHEDULE) - 1 - SCHEDULE[::-1].index(delay)
+
+
+def window(t, start, stop, points):
+    # a run that stops inside the window would give part of it
+    if t[0] > start or t[-1] < stop:
+        raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                                       f"not the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < points:
+        raise measure.MeasurementError(f"too few points from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return inside
+
+
 def cycle_charges(t, current):
-    """Net charge of the last cycle at each offset, over a period centred on the reference edge."""
+    """Net charge of every cycle of the schedule, over a period centred on its reference edge."""
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
     check_time(t, current)
     charges = []
-    for group in range(len(OFFSETS)):
-        edge = CLOCK_START + ((group + 1) * CYCLES_PER_OFFSET - 1) * REF_PERIOD
-        start, stop = edge - REF_PERIOD / 2, edge + REF_PERIOD / 2
-        inside = (t >= start) & (t <= stop)
-        if np.count_nonzero(inside) < 100:
-            raise measure.MeasurementError("too few points in a charge window")
-        # a run that stops inside the window would give the charge of part of a cycle
-        if t[0] > start or t[-1] < stop:
-            raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
-                                           f"not the charge window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    for cycle in range(len(SCHEDULE)):
+        edge = cycle_edge(cycle)
+        inside = window(t, edge - REF_PERIOD / 2, edge + REF_PERIOD / 2, 100)
         charges.append(np.trapezoid(current[inside], t[inside]))
     return np.array(charges)
 
 
+def plateau(t, current, delay):
+    """Mean current inside the long pulse of the plateau cycle whose fb delay is given."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_time(t, current)
+    cycle = cycle_of(delay)
+    leading = cycle_edge(cycle) + min(delay, 0.0)
+    inside = window(t, leading + PLATEAU_WINDOW[0], leading + PLATEAU_WINDOW[1], 10)
+    return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def charge_gains(work):
+    """Charge gain and DC current of each pump, by output level and fb delay.
+
+    The gain is the net charge per unit of fb delay, from the zero-delay cycle,
+    over the DC current in the same direction (up for fb lagging, down for fb
+    leading).  Returns {(pump, level, delay): (gain, current)}.
+    """
+    results = {}
+    zero = cycle_of(0.0)
+    for index, level in enumerate(CHARGE_LEVELS):
+        wave = spice.read_wrdata(Path(work) / charge_file(index))
+        t = spice.column(wave, "time")
+        for pump, meter in METERS.items():
+            current = spice.column(wave, meter)
+            charges = cycle_charges(t, current)
+            up = plateau(t, current, PLATEAU_OFFSET)
+            down = -plateau(t, current, -PLATEAU_OFFSET)
+            if not (up > 0 and down > 0):
+                raise measure.MeasurementError(f"{pump} pump at {level} V: plateau currents {up:.3e} A up and "
+                                               f"{down:.3e} A down do not both flow")
+            for delay in GAIN_OFFSETS:
+                dc = up if delay > 0 else down
+                gain = (charges[cycle_of(delay)] - charges[zero]) / delay / dc
+                results[(pump, level, delay)] = (float(gain), dc)
+    return results
+
+
+def farthest_from_one(gains):
+    """The gain farthest from 1, with its sign of error kept."""
+    gains = np.asarray(list(gains), dtype=float)
+    if gains.size == 0:
+        raise measure.MeasurementError("no charge gains")
+    if not np.all(np.isfinite(gains)):
+        raise measure.MeasurementError("a charge gain is not finite")
+    return float(gains[np.argmax(np.abs(gains - 1.0))])
+
+
+def gain_name(pump, level, delay):
+    side = "lag" if delay > 0 else "lead"
+    return f"{pump}_{side}_{abs(delay) * 1e12:.0f}ps_{level:.2f}".replace(".", "v")
+
+
 def static_error(work):
-    leak = spice.read_wrdata(work / "leak.txt")
+    leak = spice.read_wrdata(Path(work) / "leak.txt")
     sweep = spice.column(leak, "v-sweep")
     leakage = spice.column(leak, "i(vint_meter)")
     held = {}
@@ -276,8 +362,9 @@ def static_error(work):
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 
-    wave = spice.read_wrdata(work / "static.txt")
-    charges = cycle_charges(spice.column(wave, "time"), spice.column(wave, "i(vint_meter)"))
+    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(VI0)))
+    every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
+    charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
     offsets = np.array(OFFSETS)
     centre = measure.static_error(offsets, charges)
 
@@ -323,6 +410,7 @@ def main():
 
     spice.run(static_deck(env, loads), "pump_static", work)
     offset, error, held = static_error(work)
+    gains = charge_gains(work)
 
     spice.run(spur_deck(env, loads, offset), "pump_spur", work)
     spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
@@ -340,6 +428,14 @@ def main():
     print(f"vti_load_pf = {loads['vti'] * 1e12:.3f}")
     print(f"vtp_force_up_v = {force_up:.4f}")
     print(f"vtp_force_dn_v = {force_dn:.4f}")
+    print(f"vtp_force_step_v = {(force_up - force_dn) / 2:.4f}")
+    for (pump, level, delay), (gain, _) in gains.items():
+        print(f"charge_gain_{gain_name(pump, level, delay)} = {gain:.4f}")
+    for (pump, level, delay), (_, current) in gains.items():
+        if abs(delay) == SMALL_OFFSET:
+            direction = "up" if delay > 0 else "dn"
+            print(f"dc_current_{pump}_{direction}_ua_{level:.2f}".replace(".", "v") + f" = {current * 1e6:.3f}")
+    print(f"charge_gain_worst = {farthest_from_one(gain for gain, _ in gains.values()):.4f}")
 
 
 if __name__ == "__main__":

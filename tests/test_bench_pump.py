@@ -136,38 +136,56 @@ def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
         pump.vco_results(tmp_path)
 
 
-# static phase offset and leakage
+# static phase offset, leakage and charge gains
 
-def static_columns(centre=3e-12, step=10e-12, stop=None):
-    """Pump current of a cycle at each fb delay, with zero net charge at centre.
+CURRENTS = {"int": (160e-6, 150e-6), "prop": (250e-6, 240e-6)}
 
-    Up and dn carry the same current and dn clears centre after up, so the net
-    charge of a cycle is I_PUMP (delay - centre). The first two cycles at each
-    delay hold 30 ps more of up as they settle.
+
+def schedule_columns(centre=3e-12, step=10e-12, stop=None, gains=None, currents=CURRENTS):
+    """Each pump's current over the charge schedule.
+
+    Both pulses end RESET after the later edge, and dn's end lies centre later,
+    so with equal currents the net charge of a cycle is I (delay - centre).
+    gains maps (pump, delay) to a stretch of the leading pulse by (gain - 1)
+    times the delay, which scales that cycle's extra charge by gain.  The up
+    and dn currents of a pump are its entry in currents.
     """
-    delays = [offset for offset in pump.OFFSETS for _ in range(pump.CYCLES_PER_OFFSET)]
-    up, dn = [], []
-    for cycle, delay in enumerate(delays):
-        edge = pump.CLOCK_START + cycle * PERIOD
-        clear = edge + max(delay, 0.0) + RESET
-        settling = 30e-12 if cycle % pump.CYCLES_PER_OFFSET != pump.CYCLES_PER_OFFSET - 1 else 0.0
-        up.append((edge, clear + settling))
-        dn.append((edge + delay, clear + centre))
-
-    def corners(pulses):
-        times, values = [0.0], [0.0]
-        for start, end in pulses:
-            times += [start - 2.5e-12, start + 2.5e-12, end - 2.5e-12, end + 2.5e-12]
-            values += [0.0, I_PUMP, I_PUMP, 0.0]
-        return np.array(times), np.array(values)
-
+    gains = gains or {}
     if stop is None:
-        stop = pump.CLOCK_START + len(delays) * PERIOD
-    up_t, up_i = corners(up)
-    dn_t, dn_i = corners(dn)
-    time = np.union1d(np.arange(0.0, stop, step), np.concatenate([up_t, dn_t]))
-    time = time[time <= stop]
-    return {"time": time, "i(vint_meter)": np.interp(time, up_t, up_i) - np.interp(time, dn_t, dn_i)}
+        stop = pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD
+    columns = {}
+    grid = np.arange(0.0, stop, step)
+    for name, meter in pump.METERS.items():
+        up_current, down_current = currents[name]
+        up, dn = [], []
+        for cycle, delay in enumerate(pump.SCHEDULE):
+            ref = pump.CLOCK_START + cycle * PERIOD
+            fb = ref + delay
+            clear = max(ref, fb) + RESET
+            stretch = (gains.get((name, delay), 1.0) - 1.0) * abs(delay)
+            up.append((ref - (stretch if delay > 0 else 0.0), clear))
+            dn.append((fb - (stretch if delay < 0 else 0.0), clear + centre))
+        up_t, up_i = pulse_corners(up, up_current)
+        dn_t, dn_i = pulse_corners(dn, down_current)
+        grid = np.union1d(grid, np.concatenate([up_t, dn_t]))
+        columns[meter] = (up_t, up_i, dn_t, dn_i)
+    grid = grid[(grid >= 0.0) & (grid <= stop)]
+    result = {"time": grid}
+    for meter, (up_t, up_i, dn_t, dn_i) in columns.items():
+        result[meter] = np.interp(grid, up_t, up_i) - np.interp(grid, dn_t, dn_i)
+    return result
+
+
+def pulse_corners(pulses, current):
+    times, values = [0.0], [0.0]
+    for start, end in pulses:
+        times += [start - 2.5e-12, start + 2.5e-12, end - 2.5e-12, end + 2.5e-12]
+        values += [0.0, current, current, 0.0]
+    return np.array(times), np.array(values)
+
+
+def charge_waves(centre=3e-12, **options):
+    return {pump.charge_file(index): schedule_columns(centre, **options) for index in range(len(pump.CHARGE_LEVELS))}
 
 
 def leak_columns(held=HELD, top=pump.WINDOW[1]):
@@ -175,52 +193,49 @@ def leak_columns(held=HELD, top=pump.WINDOW[1]):
     return {"v-sweep": sweep, "i(vint_meter)": np.interp(sweep, list(held), list(held.values()))}
 
 
-def charge(delay, centre=3e-12):
-    return I_PUMP * (delay - centre)
-
-
-def test_charge_of_the_last_cycle_at_each_offset():
-    wave = static_columns()
+def test_charge_of_every_cycle():
+    wave = schedule_columns(currents={"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)})
     charges = pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
-    assert charges == pytest.approx([charge(offset) for offset in pump.OFFSETS], abs=1e-20)
+    assert charges == pytest.approx([I_PUMP * (delay - 3e-12) for delay in pump.SCHEDULE], abs=1e-20)
 
 
 def test_charge_window_is_whole_and_centred():
-    # one pulse 3 ns before each counted edge and one 3 ns after it, both inside the window
-    time = np.linspace(0.0, pump.CLOCK_START + 9 * PERIOD, 20001)
+    # one pulse 3 ns before each edge and one 3 ns after it, both inside the window
+    time = np.linspace(0.0, pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD, 40001)
     current = np.zeros_like(time)
-    for group, sign in enumerate((1.0, -1.0, 2.0)):
-        edge = pump.CLOCK_START + ((group + 1) * pump.CYCLES_PER_OFFSET - 1) * PERIOD
+    signs = np.arange(1, len(pump.SCHEDULE) + 1) * (-1.0) ** np.arange(len(pump.SCHEDULE))
+    for cycle, sign in enumerate(signs):
+        edge = pump.CLOCK_START + cycle * PERIOD
         before = np.abs(time - edge + 3e-9) < 50e-12
         after = np.abs(time - edge - 3e-9) < 50e-12
         current += sign * 10e-6 * (before + 2.0 * after)
-    charges = pump.cycle_charges(time, current)
     whole = 10e-6 * 100e-12 * 3.0
-    assert charges == pytest.approx([whole, -whole, 2.0 * whole], rel=0.05, abs=0)
+    assert pump.cycle_charges(time, current) == pytest.approx(signs * whole, rel=0.05, abs=0)
 
 
 def test_charge_window_with_too_few_points_fails():
-    wave = static_columns(step=200e-12)
+    wave = schedule_columns(step=200e-12)
+    sparse = wave["time"][::40]
     with pytest.raises(MeasurementError, match="too few points"):
-        pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
+        pump.cycle_charges(sparse, np.interp(sparse, wave["time"], wave["i(vint_meter)"]))
 
 
 def test_charge_window_before_the_run_starts_fails():
-    wave = static_columns()
-    late = wave["time"] >= pump.CLOCK_START + 2 * PERIOD - 100e-12
-    with pytest.raises(MeasurementError, match="charge window"):
+    wave = schedule_columns()
+    late = wave["time"] >= pump.CLOCK_START + 2 * PERIOD
+    with pytest.raises(MeasurementError, match="the run covers"):
         pump.cycle_charges(wave["time"][late], wave["i(vint_meter)"][late])
 
 
 def test_charge_of_a_run_whose_time_runs_backwards_fails():
-    wave = static_columns()
+    wave = schedule_columns()
     time = wave["time"].copy()
     time[2000], time[2001] = time[2001], time[2000]
     with pytest.raises(MeasurementError, match="backwards"):
         pump.cycle_charges(time, wave["i(vint_meter)"])
 
 
-def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
+def test_edges_of_the_deck_follow_the_schedule():
     env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
     deck = pump.static_deck(env, LOADS)
 
@@ -230,10 +245,13 @@ def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
         return times[1:][(values[:-1] == 0) & (values[1:] > 0)] - pump.EDGE
 
     ref, fb = rises("Vref"), rises("Vfb")
-    for group, offset in enumerate(pump.OFFSETS):
-        cycle = (group + 1) * pump.CYCLES_PER_OFFSET - 1
-        assert ref[cycle] == pytest.approx(pump.CLOCK_START + cycle * PERIOD, abs=1e-15)
-        assert fb[cycle] - ref[cycle] == pytest.approx(offset, abs=1e-15)
+    assert ref == pytest.approx(pump.CLOCK_START + np.arange(len(pump.SCHEDULE)) * PERIOD, abs=1e-15)
+    assert fb - ref == pytest.approx(pump.SCHEDULE, abs=1e-15)
+    # each charge run holds both outputs at its own level
+    for index, level in enumerate(pump.CHARGE_LEVELS):
+        block = deck.split(f"wrdata {pump.charge_file(index)}")[0].rsplit("tran", 1)[0]
+        assert f"alter Vvti dc = {level}" in block.rsplit("destroy all", 1)[-1]
+        assert f"alter Vvtp dc = {level}" in block.rsplit("destroy all", 1)[-1]
 
 
 # with HELD, the window ends add 1.6 fC and -0.8 fC a cycle to the centre's charge, that is -10 ps and +5 ps
@@ -250,7 +268,8 @@ def test_windows_sit_on_the_last_cycle_of_each_offset_in_the_deck():
     ids=["low_end", "high_end", "far_side", "no_leak", "ends_inward"],
 )
 def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
-    write_all(tmp_path, {"leak.txt": leak_columns(held), "static.txt": static_columns(centre)})
+    equal = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
+    write_all(tmp_path, {"leak.txt": leak_columns(held)} | charge_waves(centre, currents=equal))
     offset, error, measured = pump.static_error(tmp_path)
     assert offset == pytest.approx(centre, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
@@ -258,31 +277,31 @@ def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
 
 
 def test_leakage_sweep_short_of_the_window_fails(tmp_path):
-    write_all(tmp_path, {"leak.txt": leak_columns(top=1.2), "static.txt": static_columns()})
+    write_all(tmp_path, {"leak.txt": leak_columns(top=1.2)} | charge_waves())
     with pytest.raises(MeasurementError, match="no point at 1.35"):
         pump.static_error(tmp_path)
 
 
 def test_charge_of_one_sign_fails(tmp_path):
-    write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(centre=30e-12)})
+    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(centre=30e-12))
     with pytest.raises(MeasurementError, match="one sign"):
         pump.static_error(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["leak.txt", "static.txt"])
+@pytest.mark.parametrize("name", ["leak.txt", "charge0.txt"])
 def test_static_vector_that_is_not_finite_fails(tmp_path, name):
-    waves = {"leak.txt": leak_columns(), "static.txt": static_columns()}
-    # the top of the sweep, and a point inside the window of the second offset
-    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], pump.CLOCK_START + 5 * PERIOD)
+    waves = {"leak.txt": leak_columns()} | charge_waves()
+    # the top of the sweep, and a point inside the window of the zero-offset cycle
+    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], pump.CLOCK_START + 2 * PERIOD)
     waves[name]["i(vint_meter)"][index] = np.nan
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
         pump.static_error(tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["leak.txt", "static.txt"])
+@pytest.mark.parametrize("missing", ["leak.txt", "charge0.txt"])
 def test_missing_static_file_fails(tmp_path, missing):
-    waves = {"leak.txt": leak_columns(), "static.txt": static_columns()}
+    waves = {"leak.txt": leak_columns()} | charge_waves()
     del waves[missing]
     write_all(tmp_path, waves)
     with pytest.raises(spice.SimulationError):
@@ -290,10 +309,100 @@ def test_missing_static_file_fails(tmp_path, missing):
 
 
 def test_static_run_that_ends_inside_the_last_window_fails(tmp_path):
-    last_edge = pump.CLOCK_START + (len(pump.OFFSETS) * pump.CYCLES_PER_OFFSET - 1) * PERIOD
-    write_all(tmp_path, {"leak.txt": leak_columns(), "static.txt": static_columns(stop=last_edge + 50e-12)})
+    last_edge = pump.CLOCK_START + (len(pump.SCHEDULE) - 1) * PERIOD
+    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(stop=last_edge + 50e-12))
     with pytest.raises(MeasurementError):
         pump.static_error(tmp_path)
+
+
+def test_charge_gains_of_settled_pumps(tmp_path):
+    write_all(tmp_path, charge_waves())
+    gains = pump.charge_gains(tmp_path)
+    assert len(gains) == 2 * len(pump.CHARGE_LEVELS) * len(pump.GAIN_OFFSETS)
+    for (name, level, delay), (gain, current) in gains.items():
+        assert gain == pytest.approx(1.0, abs=2e-3)
+        assert current == pytest.approx(CURRENTS[name][0 if delay > 0 else 1], rel=1e-3)
+
+
+@pytest.mark.parametrize("name, delay, gain", [
+    ("int", pump.SMALL_OFFSET, 1.65),
+    ("int", -pump.LARGE_OFFSET, 0.8),
+    ("prop", -pump.SMALL_OFFSET, 1.2),
+    ("prop", pump.LARGE_OFFSET, 0.5),
+])
+def test_charge_gain_of_one_pump_and_direction(tmp_path, name, delay, gain):
+    write_all(tmp_path, charge_waves(gains={(name, delay): gain}))
+    gains = pump.charge_gains(tmp_path)
+    for key, (measured, _) in gains.items():
+        expected = gain if key[0] == name and key[2] == delay else 1.0
+        assert measured == pytest.approx(expected, abs=3e-3), key
+
+
+def test_charge_gain_at_one_level(tmp_path):
+    waves = charge_waves()
+    # the low end alone at half gain
+    waves[pump.charge_file(1)] = schedule_columns(gains={("int", pump.SMALL_OFFSET): 0.5})
+    write_all(tmp_path, waves)
+    gains = pump.charge_gains(tmp_path)
+    assert gains[("int", pump.WINDOW[0], pump.SMALL_OFFSET)][0] == pytest.approx(0.5, abs=3e-3)
+    assert gains[("int", pump.VI0, pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
+    assert gains[("int", pump.WINDOW[1], pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
+
+
+def test_charge_gain_of_a_pump_that_only_sinks_fails(tmp_path):
+    write_all(tmp_path, charge_waves(currents={"int": (0.0, 150e-6), "prop": (250e-6, 240e-6)}))
+    with pytest.raises(MeasurementError, match="do not both flow"):
+        pump.charge_gains(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["charge1.txt", "charge2.txt"])
+def test_charge_gain_without_a_level_fails(tmp_path, missing):
+    waves = charge_waves()
+    del waves[missing]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError):
+        pump.charge_gains(tmp_path)
+
+
+def test_charge_gain_of_a_garbled_run_fails(tmp_path):
+    waves = charge_waves()
+    del waves["charge2.txt"]["i(vprop_meter)"]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        pump.charge_gains(tmp_path)
+    (tmp_path / "charge2.txt").write_text(" time i(vint_meter) i(vprop_meter)\n 0 1e-6 1e-6\n 1e-12 oops 2e-6\n")
+    with pytest.raises(spice.SimulationError):
+        pump.charge_gains(tmp_path)
+
+
+def test_charge_gain_of_a_run_that_stops_in_the_plateau_fails(tmp_path):
+    last_edge = pump.CLOCK_START + (len(pump.SCHEDULE) - 1) * PERIOD
+    write_all(tmp_path, charge_waves(stop=last_edge + 1.2e-9))
+    with pytest.raises(MeasurementError, match="the run covers"):
+        pump.charge_gains(tmp_path)
+
+
+@pytest.mark.parametrize("gains, worst", [
+    ([1.05, 0.92], 0.92),
+    ([0.92, 1.05], 0.92),
+    ([1.12, 0.95], 1.12),
+    ([0.95, 1.12], 1.12),
+    ([1.0], 1.0),
+    ([0.99, 1.3, 0.65, 1.01], 0.65),
+])
+def test_farthest_from_one(gains, worst):
+    assert pump.farthest_from_one(gains) == worst
+
+
+@pytest.mark.parametrize("gains", [[], [1.0, np.nan], [np.inf, 1.0]])
+def test_farthest_from_one_of_nothing_or_garbage_fails(gains):
+    with pytest.raises(MeasurementError):
+        pump.farthest_from_one(gains)
+
+
+def test_gain_names():
+    assert pump.gain_name("int", 0.35, 20e-12) == "int_lag_20ps_0v35"
+    assert pump.gain_name("prop", 1.35, -200e-12) == "prop_lead_200ps_1v35"
 
 
 # forced levels
@@ -400,8 +509,10 @@ class PumpRuns:
 
 
 def bench_waves(held=HELD):
-    return vco_waves() | {"leak.txt": leak_columns(held), "static.txt": static_columns(),
-                          "spur.txt": spur_columns(), "force.txt": force_columns()}
+    # equal integral currents, so the static offset is the centre's 3 ps
+    currents = {"int": (I_PUMP, I_PUMP), "prop": CURRENTS["prop"]}
+    return vco_waves() | charge_waves(currents=currents) | {"leak.txt": leak_columns(held),
+                                                          "spur.txt": spur_columns(), "force.txt": force_columns()}
 
 
 def run_main(tmp_path, monkeypatch, capsys, runs):
@@ -426,6 +537,10 @@ def run_main(tmp_path, monkeypatch, capsys, runs):
 def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, worst):
     runs = PumpRuns(bench_waves(held))
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
+    printed = {name: value for name, value in printed.items() if not name.startswith("dc_current_")} | {
+        name: printed[name] for name in ("dc_current_int_up_ua_0v35", "dc_current_int_dn_ua_0v85",
+                                         "dc_current_prop_up_ua_1v35", "dc_current_prop_dn_ua_0v85")} | {
+        "dc_count": len([name for name in printed if name.startswith("dc_current_")])}
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
@@ -437,7 +552,15 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
         "vti_load_pf": 0.3,
         "vtp_force_up_v": 1.25,
         "vtp_force_dn_v": 0.45,
-    }, rel=2e-3, abs=2e-3)
+        "vtp_force_step_v": 0.40,
+        "charge_gain_worst": 1.0,
+        "dc_current_int_up_ua_0v35": 160.0,
+        "dc_current_int_dn_ua_0v85": 160.0,
+        "dc_current_prop_up_ua_1v35": 250.0,
+        "dc_current_prop_dn_ua_0v85": 240.0,
+        "dc_count": 12,
+    } | {f"charge_gain_{pump.gain_name(name, level, delay)}": 1.0 for name in pump.METERS
+         for level in pump.CHARGE_LEVELS for delay in pump.GAIN_OFFSETS}, rel=2e-3, abs=2e-3)
     assert list(runs.decks) == ["pump_vco", "pump_static", "pump_spur", "pump_force"]
 
     # the measured loads reach the pump decks, and the spur run places fb at the measured offset
@@ -458,7 +581,8 @@ def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize(
     "file, vector",
-    [("vco1.txt", "v(outn)"), ("ramp.txt", "i(vvti)"), ("leak.txt", "v-sweep"), ("static.txt", "i(vint_meter)"),
+    [("vco1.txt", "v(outn)"), ("ramp.txt", "i(vvti)"), ("leak.txt", "v-sweep"), ("charge0.txt", "i(vint_meter)"),
+     ("charge1.txt", "i(vprop_meter)"),
      ("spur.txt", "v(vtp)"), ("force.txt", "v(vtp)")],
 )
 def test_missing_vector_fails(tmp_path, monkeypatch, capsys, file, vector):

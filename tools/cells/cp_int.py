@@ -87,7 +87,8 @@ sheet.nfet_01v8_lvt("M44", "amp_b amp_b vss vss", W=60, L=2, note="wide lvt load
 sheet.nfet_01v8_lvt("M45", "dump amp_b vss vss", W=60, L=2, note="matched to the load diode")
 
 # dump hold
-sheet.cap_mim_m3_1("C3", "dump vss", W=22, L=22, note="1 pF holds dump while the switches move")
+sheet.cap_mim_m3_1("C3", "dump vss", W=22, L=22, MF=4,
+                   note="4 pF, so dump moves little while one switch leads the other")
 sheet.wire_load("Cw8", "dump vss", "5f")
 
 if __name__ == "__main__":

@@ -169,7 +169,8 @@ sheet.nfet_01v8_lvt("M104", "amp_b amp_b vss vss", W=10, L=2, note="lvt load kee
 sheet.nfet_01v8_lvt("M105", "dump amp_b vss vss", W=10, L=2, note="matched to the load diode")
 
 # dump hold
-sheet.cap_mim_m3_1("C3", "dump vss", W=22, L=22, note="1 pF holds dump while the switches move")
+sheet.cap_mim_m3_1("C3", "dump vss", W=22, L=22, MF=4,
+                   note="4 pF, so dump moves little while one switch leads the other")
 sheet.wire_load("Cw8", "dump vss", "5f")
 
 if __name__ == "__main__":

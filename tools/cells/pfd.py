@@ -69,10 +69,24 @@ sheet.pfet_01v8("MPDC", "dnb dt vdd vdd", W=2.52, L=0.15, note="2:1")
 sheet.nfet_01v8("MNDC", "dnb dt vss vss", W=1.26, L=0.15, note="drives the switch gates of both pumps")
 
 sheet.title("reset, its loop through qu and ui sets the pulse width")
-sheet.pfet_01v8("MR1", "rstb ui vdd vdd", W=1.68, L=0.15, note="nand of ui and di")
-sheet.pfet_01v8("MR2", "rstb di vdd vdd", W=1.68, L=0.15, note="nand of ui and di")
-sheet.nfet_01v8("MR3", "rstb ui rm vss", W=2.52, L=0.15, note="stacked, wider than the pmos")
-sheet.nfet_01v8("MR4", "rm di vss vss", W=2.52, L=0.15, note="stacked, wider than the pmos")
+# own taps of qu and qd, so the nand's load on ui and di does not depend on the other input
+sheet.pfet_01v8("MPUR", "ur qu vdd vdd", W=1.68, L=0.15, note="2:1")
+sheet.nfet_01v8("MNUR", "ur qu vss vss", W=0.84, L=0.15, note="drives the nand only")
+sheet.pfet_01v8("MPDR", "dr qd vdd vdd", W=1.68, L=0.15, note="2:1")
+sheet.nfet_01v8("MNDR", "dr qd vss vss", W=0.84, L=0.15, note="drives the nand only")
+sheet.pfet_01v8("MR1", "both ur vdd vdd", W=1.68, L=0.15, note="nand of ur and dr")
+sheet.pfet_01v8("MR2", "both dr vdd vdd", W=1.68, L=0.15, note="nand of ur and dr")
+sheet.nfet_01v8("MR3", "both ur rm vss", W=2.52, L=0.15, note="stacked, wider than the pmos")
+sheet.nfet_01v8("MR4", "rm dr vss vss", W=2.52, L=0.15, note="stacked, wider than the pmos")
+
+# reset delay
+sheet.pfet_01v8("MPR5", "slow_in both vdd vdd", W=1, L=0.15, note="drives the delay resistor")
+sheet.nfet_01v8("MNR5", "slow_in both vss vss", W=0.5, L=0.15, note="drives the delay resistor")
+sheet.res_high_po("RD", "slow_in slow vss", W=0.35, L=4,
+                  note="with CD and the weak driver, up and dn stay high until both pumps' currents settle")
+sheet.cap_mim_m3_1("CD", "slow vss", W=3, L=3, note="reset of 360 to 620 ps over the corners")
+sheet.pfet_01v8("MPR6", "rstb slow vdd vdd", W=2, L=0.15, note="squares the slow edge")
+sheet.nfet_01v8("MNR6", "rstb slow vss vss", W=1, L=0.15, note="squares the slow edge")
 
 # reset driver
 sheet.pfet_01v8("MPRB", "rst rstb vdd vdd", W=3.36, L=0.15, note="2:1")
@@ -81,8 +95,8 @@ sheet.nfet_01v8("MNRB", "rst rstb vss vss", W=1.68, L=0.15, note="drives both re
 # wire loads
 sheet.wire_load("Cw1", "rst vss", "5f")
 sheet.wire_load("Cw2", "rstb vss", "2f")
-sheet.wire_load("Cw3", "ui vss", "2f")
-sheet.wire_load("Cw4", "di vss", "2f")
+sheet.wire_load("Cw3", "ur vss", "2f")
+sheet.wire_load("Cw4", "dr vss", "2f")
 
 if __name__ == "__main__":
     sheet.main()
