@@ -12,10 +12,10 @@ SOURCE_OHMS = 50
 CLOCK_START = 4e-9
 MAX_STEP = 10e-12
 
-VI0 = 0.85
-VP0 = 0.85
-VB = 1.15
+MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
+VB_CEILING = 1.6
+VB_GUESS = MIDDLE + 0.3
 LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
@@ -32,7 +32,7 @@ GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # after the leading edge of a plateau cycle, once the switching has settled
 PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
 # the middle level first, since the static error is taken there
-CHARGE_LEVELS = (VI0, WINDOW[0], WINDOW[1])
+CHARGE_LEVELS = (MIDDLE, WINDOW[0], WINDOW[1])
 METERS = {"int": "i(vint_meter)", "prop": "i(vprop_meter)"}
 
 SPUR_CYCLES = 16
@@ -43,9 +43,10 @@ FORCE_TIME = 120e-9
 VCO_STEP = 7e-12
 VCO_RUN = 24e-9
 VCO_SETTLE = 10e-9
-VCO_POINTS = (("vtp", 0.80), ("vtp", 0.90), ("vti", 0.80), ("vti", 0.90))
+# steps from the loop filter's own Vp0 and Vi0
+VCO_POINTS = (("vtp", -0.05), ("vtp", 0.05), ("vti", -0.05), ("vti", 0.05))
 RAMPS = {"vtp": (12e-9, 15e-9), "vti": (18e-9, 21e-9)}
-RAMP_LEVELS = (0.80, 0.90)
+RAMP_LEVELS = (-0.05, 0.05)
 RAMP_MARGIN = 2e-9
 
 
@@ -70,15 +71,23 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
+def diode(name, node, model, width, length, fingers=1, units=1):
+    """A copy of the input diode of a block that a bias output drives."""
+    return (f"X{name} {node} {node} 0 0 sky130_fd_pr__{model} l={length} w={width} nf={fingers} mult={units} "
+            f"m={units} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+            f"pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+            f"nrd='0.29 / W' nrs='0.29 / W'")
+
+
 def vco_deck(env):
     vdd = env["vdd"]
     coil = Path(env["root"]) / "spice" / "coil.spice"
-    runs = []
-    for index, (node, level) in enumerate(VCO_POINTS):
-        other, other_level = ("vti", VI0) if node == "vtp" else ("vtp", VP0)
+    runs = ["op", "wrdata references.txt v(vtp_filter) v(vti_filter) v(vb) v(ivco) v(idiv)", "destroy all"]
+    for index, (node, step) in enumerate(VCO_POINTS):
+        other = "vti" if node == "vtp" else "vtp"
         # reset, or the next run starts from the last state instead of the operating point
-        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {level} {VCO_RUN:.6e} {level} ]",
-                 f"alter @V{other}[pwl] = [ 0 {other_level} {VCO_RUN:.6e} {other_level} ]",
+        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {step} {VCO_RUN:.6e} {step} ]",
+                 f"alter @V{other}[pwl] = [ 0 0 {VCO_RUN:.6e} 0 ]",
                  f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}",
                  f"wrdata vco{index}.txt v(outp) v(outn)", "destroy all"]
 
@@ -87,7 +96,7 @@ def vco_deck(env):
     runs.append("reset")
     for node, (start, stop) in RAMPS.items():
         runs.append(f"alter @V{node}[pwl] = [ 0 {low} {start:.6e} {low} {stop:.6e} {high} {VCO_RUN:.6e} {high} ]")
-    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti)"]
+    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti) v(vtp) v(vti)"]
 
     return f"""pump bench, oscillator gains and control-port loads
 .include {env['header']}
@@ -100,6 +109,8 @@ Xcoil outp outn vdd coil
 Xdiv2 outp outn div_p div_n idiv vdd vss div2
 Xdiv_buffer div_p div_n div_out div_outb vdd vss c2c
 Xout_buffer outp outn clk_out clk_outb vdd vss c2c
+Xbias vss ivco idiv iref_p iref_i vdd vss bias
+Xlpf vtp_filter vti_filter vb preset vdd vss lpf
 
 * next stages of the buffers
 Cdiv8 div_out 0 5f
@@ -107,22 +118,27 @@ Cwire clk_out 0 20f
 Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* the pumps' reference inputs
+{diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
+{diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
+
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
+Vpreset preset 0 {{vdd}}
 
-* bias current and vb from the bench. With the bias cell and lpf here, the operating point
-* search drives the varactor model out of range (cosh) in some mismatch samples.
-Iivco vdd ivco 100u
-Iidiv vdd idiv 100u
-Vvb vb_source 0 {VB}
-Rvb vb_source vb 1k
-
-Vvtp vtp 0 pwl(0 {VP0} {VCO_RUN:.6e} {VP0})
-Vvti vti 0 pwl(0 {VI0} {VCO_RUN:.6e} {VI0})
+* Each port is forced from the filter's own reference, which carries no dc current. With
+* preset high, the vti port of the filter sits on its Vi0 buffer.
+Vvtp vtp vtp_filter pwl(0 0 {VCO_RUN:.6e} 0)
+Vvti vti vti_filter pwl(0 0 {VCO_RUN:.6e} 0)
 {level_sources("b", BAND, 3, vdd)}
 
 * starts the tank off its balanced operating point
 Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
+
+* Starting guesses for the operating point. Without them, gmin stepping drives the varactor
+* model out of range (cosh) in most mismatch samples.
+.nodeset v(vb)={VB_GUESS} v(xvco.gmp)={VB_GUESS} v(xvco.gmn)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
+.nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
 
 {control(runs)}
 """
@@ -137,7 +153,7 @@ def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, ho
     vdd = env["vdd"]
     ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
     fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
-    held = f"Vvti vti 0 {VI0}\nVvtp vtp 0 {VP0}" if hold else ""
+    held = f"Vvti vti 0 {MIDDLE}\nVvtp vtp 0 {MIDDLE}" if hold else ""
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
@@ -154,9 +170,9 @@ Xlpf vtp vti vb preset vdd vss lpf
 Cvco_vtp vtp 0 {loads['vtp']:.4e}
 Cvco_vti vti 0 {loads['vti']:.4e}
 
-* stand-ins for the bias diodes of the vco and div2
-Rivco ivco 0 5k
-Ridiv idiv 0 5k
+* the bias inputs of the vco and div2, which are not in this deck
+{diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
+{diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -174,7 +190,7 @@ Ven en 0 {vdd}
 {controls}
 
 * without a starting point for the control nodes, gmin stepping wanders and fails
-.nodeset v(vtp)={VP0} v(vti)={VI0}
+.nodeset v(vtp)={MIDDLE} v(vti)={MIDDLE}
 .option itl1=500 itl2=500
 
 {control(analyses)}
@@ -248,10 +264,31 @@ def vco_results(work):
         drawn = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
         # the source's current runs into its positive node, so the port draws the negative of it
         charge = -(np.interp(last[-1], t, drawn) - np.interp(first[0], t, drawn))
-        loads[node] = charge / (RAMP_LEVELS[1] - RAMP_LEVELS[0])
+        # the filter's reference sags as the port draws charge, so the step is taken from the port itself
+        voltage = spice.column(ramp, f"v({node})")
+        step = np.interp(last[-1], t, voltage) - np.interp(first[0], t, voltage)
+        if not step > (RAMP_LEVELS[1] - RAMP_LEVELS[0]) / 2:
+            raise measure.MeasurementError(f"{node} moved {step * 1e3:.1f} mV over its ramp")
+        loads[node] = charge / step
         if not loads[node] > 0:
             raise measure.MeasurementError(f"{node} load is not a capacitance: {loads[node]:.3e} F")
     return kvp, kvi, loads
+
+
+def references(work):
+    """Vp0, Vi0 and vb from the loop filter at the oscillator deck's operating point."""
+    data = spice.read_wrdata(Path(work) / "references.txt")
+    values = {}
+    # vb sits above the window, about 0.3 V over its middle
+    for name, vector, low, high in (("vp0", "v(vtp_filter)", *WINDOW), ("vi0", "v(vti_filter)", *WINDOW),
+                                    ("vb", "v(vb)", MIDDLE, VB_CEILING)):
+        column = spice.column(data, vector)
+        if column.size != 1:
+            raise measure.MeasurementError(f"{vector}: {column.size} operating points, not one")
+        values[name] = float(column[0])
+        if not low <= values[name] <= high:
+            raise measure.MeasurementError(f"{name} of {values[name]:.3f} V is not a working reference")
+    return values
 
 
 def check_time(t, values):
@@ -356,13 +393,13 @@ def static_error(work):
     sweep = spice.column(leak, "v-sweep")
     leakage = spice.column(leak, "i(vint_meter)")
     held = {}
-    for voltage in (WINDOW[0], VI0, WINDOW[1]):
+    for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
         nearest = int(np.argmin(np.abs(sweep - voltage)))
         if abs(sweep[nearest] - voltage) > LEAK_STEP / 4:
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 
-    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(VI0)))
+    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(MIDDLE)))
     every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
     charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
     offsets = np.array(OFFSETS)
@@ -371,7 +408,7 @@ def static_error(work):
     # held-off current at the window ends, beyond what the centre already holds
     worst = abs(centre)
     for voltage in WINDOW:
-        extra = (held[voltage] - held[VI0]) * REF_PERIOD
+        extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
         worst = max(worst, abs(measure.static_error(offsets, charges + extra)))
     return centre, worst, held
 
@@ -407,6 +444,7 @@ def main():
 
     spice.run(vco_deck(env), "pump_vco", work)
     kvp, kvi, loads = vco_results(work)
+    levels = references(work)
 
     spice.run(static_deck(env, loads), "pump_static", work)
     offset, error, held = static_error(work)
@@ -426,6 +464,8 @@ def main():
     print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
     print(f"vtp_load_pf = {loads['vtp'] * 1e12:.3f}")
     print(f"vti_load_pf = {loads['vti'] * 1e12:.3f}")
+    for name, value in levels.items():
+        print(f"{name}_v = {value:.4f}")
     print(f"vtp_force_up_v = {force_up:.4f}")
     print(f"vtp_force_dn_v = {force_dn:.4f}")
     print(f"vtp_force_step_v = {(force_up - force_dn) / 2:.4f}")

@@ -14,6 +14,7 @@ KVP = 245e6
 KVI = 65e6
 LOADS = {"vtp": 0.9e-12, "vti": 0.3e-12}
 I_PUMP = 160e-6
+VP0 = 0.80
 RESET = 120e-12
 HELD = {0.35: 0.30e-6, 0.85: 0.05e-6, 1.35: -0.075e-6}
 
@@ -39,16 +40,15 @@ def tank(time, frequency, amplitude=0.45):
     return {"v(outp)": 1.8 + swing, "v(outn)": 1.8 - swing}
 
 
-def point_frequency(node, level, kvp=KVP, kvi=KVI):
-    vtp, vti = (level, pump.VI0) if node == "vtp" else (pump.VP0, level)
-    return OSCILLATOR + kvp * (vtp - pump.VP0) + kvi * (vti - pump.VI0)
+def point_frequency(node, step, kvp=KVP, kvi=KVI):
+    return OSCILLATOR + (kvp if node == "vtp" else kvi) * step
 
 
-def vco_waves(kvp=KVP, kvi=KVI, loads=LOADS, sign=1.0, ripple=100e-6, quiet_after=None):
+def vco_waves(kvp=KVP, kvi=KVI, loads=LOADS, sign=1.0, ripple=100e-6, quiet_after=None, sag=1.0):
     time = np.arange(0.0, pump.VCO_RUN, 5e-12)
     waves = {}
-    for index, (node, level) in enumerate(pump.VCO_POINTS):
-        waves[f"vco{index}.txt"] = {"time": time} | tank(time, point_frequency(node, level, kvp, kvi))
+    for index, (node, step) in enumerate(pump.VCO_POINTS):
+        waves[f"vco{index}.txt"] = {"time": time} | tank(time, point_frequency(node, step, kvp, kvi))
 
     amplitude = 0.45 if quiet_after is None else np.where(time < quiet_after, 0.45, 0.0)
     ramp = {"time": time} | tank(time, OSCILLATOR, amplitude)
@@ -61,8 +61,15 @@ def vco_waves(kvp=KVP, kvi=KVI, loads=LOADS, sign=1.0, ripple=100e-6, quiet_afte
         carrier = ripple * np.sin(2 * np.pi * OSCILLATOR * time + 0.3)
         # the source delivers the ramp's charge, so its current reads negative
         ramp[f"i(v{node})"] = -sign * loads[node] * slope + carrier
+        ramp[f"v({node})"] = 0.85 + low + sag * (high - low) * (1 - np.cos(np.pi * inside)) / 2
     waves["ramp.txt"] = ramp
+    waves["references.txt"] = reference_columns()
     return waves
+
+
+def reference_columns(vp0=0.80, vi0=0.85, vb=1.15):
+    return {"v(vtp_filter)": np.array([vp0]), "v(vti_filter)": np.array([vi0]), "v(vb)": np.array([vb]),
+            "v(ivco)": np.array([0.7]), "v(idiv)": np.array([0.6])}
 
 
 @pytest.mark.parametrize("kvp, kvi", [(KVP, KVI), (KVI, KVP)])
@@ -80,6 +87,20 @@ def test_loads_follow_each_port(tmp_path):
     _, _, loads = pump.vco_results(tmp_path)
     assert loads["vtp"] == pytest.approx(0.25e-12, rel=1e-3, abs=0)
     assert loads["vti"] == pytest.approx(1.5e-12, rel=1e-3, abs=0)
+
+
+def test_load_follows_the_port_step(tmp_path):
+    # the port moves 80 % of the source's step while drawing the same charge
+    write_all(tmp_path, vco_waves(sag=0.8))
+    _, _, loads = pump.vco_results(tmp_path)
+    assert loads["vtp"] == pytest.approx(LOADS["vtp"] / 0.8, rel=1e-3, abs=0)
+    assert loads["vti"] == pytest.approx(LOADS["vti"] / 0.8, rel=1e-3, abs=0)
+
+
+def test_port_that_does_not_move_fails(tmp_path):
+    write_all(tmp_path, vco_waves(sag=0.1))
+    with pytest.raises(MeasurementError, match="moved"):
+        pump.vco_results(tmp_path)
 
 
 def test_load_that_delivers_charge_fails(tmp_path):
@@ -115,7 +136,8 @@ def test_garbled_or_missing_vco_file_fails(tmp_path):
         pump.vco_results(tmp_path)
 
 
-@pytest.mark.parametrize("file, vector", [("vco1.txt", "v(outp)"), ("ramp.txt", "v(outn)"), ("ramp.txt", "i(vvtp)")])
+@pytest.mark.parametrize("file, vector", [("vco1.txt", "v(outp)"), ("ramp.txt", "v(outn)"), ("ramp.txt", "i(vvtp)"),
+                                          ("ramp.txt", "v(vtp)")])
 def test_vector_that_is_not_finite_fails(tmp_path, file, vector):
     waves = vco_waves()
     # at 15 ns, inside the settled run and the vtp charge window
@@ -134,6 +156,31 @@ def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError, match="does not span"):
         pump.vco_results(tmp_path)
+
+
+# references from the loop filter
+
+@pytest.mark.parametrize("vp0, vi0, vb", [(0.80, 0.85, 1.15), (0.90, 0.82, 0.98)])
+def test_references_of_the_filter(tmp_path, vp0, vi0, vb):
+    write_wrdata(tmp_path / "references.txt", reference_columns(vp0, vi0, vb))
+    assert pump.references(tmp_path) == pytest.approx({"vp0": vp0, "vi0": vi0, "vb": vb}, abs=1e-9)
+
+
+@pytest.mark.parametrize("columns", [
+    reference_columns(vb=0.0),
+    reference_columns(vp0=1.79),
+    {name: np.array([value[0], value[0]]) for name, value in reference_columns().items()},
+    {name: value for name, value in reference_columns().items() if name != "v(vb)"},
+], ids=["dead_vb", "vp0_at_the_rail", "two_points", "no_vb"])
+def test_references_that_are_garbled_fail(tmp_path, columns):
+    write_wrdata(tmp_path / "references.txt", columns)
+    with pytest.raises((MeasurementError, spice.SimulationError)):
+        pump.references(tmp_path)
+
+
+def test_references_without_their_file_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump.references(tmp_path)
 
 
 # static phase offset, leakage and charge gains
@@ -345,7 +392,7 @@ def test_charge_gain_at_one_level(tmp_path):
     write_all(tmp_path, waves)
     gains = pump.charge_gains(tmp_path)
     assert gains[("int", pump.WINDOW[0], pump.SMALL_OFFSET)][0] == pytest.approx(0.5, abs=3e-3)
-    assert gains[("int", pump.VI0, pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
+    assert gains[("int", pump.MIDDLE, pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
     assert gains[("int", pump.WINDOW[1], pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
 
 
@@ -409,8 +456,8 @@ def test_gain_names():
 
 def force_columns(up=1.25, dn=0.45, stop=2 * pump.FORCE_TIME, tau=5e-9):
     time = np.arange(0.0, stop + 50e-12, 100e-12)
-    rising = up - (up - pump.VP0) * np.exp(-time / tau)
-    turn = up - (up - pump.VP0) * np.exp(-pump.FORCE_TIME / tau)
+    rising = up - (up - VP0) * np.exp(-time / tau)
+    turn = up - (up - VP0) * np.exp(-pump.FORCE_TIME / tau)
     falling = dn + (turn - dn) * np.exp(-(time - pump.FORCE_TIME) / tau)
     return {"time": time, "v(vtp)": np.where(time <= pump.FORCE_TIME, rising, falling)}
 
@@ -553,6 +600,9 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
         "vtp_force_up_v": 1.25,
         "vtp_force_dn_v": 0.45,
         "vtp_force_step_v": 0.40,
+        "vp0_v": 0.80,
+        "vi0_v": 0.85,
+        "vb_v": 1.15,
         "charge_gain_worst": 1.0,
         "dc_current_int_up_ua_0v35": 160.0,
         "dc_current_int_dn_ua_0v85": 160.0,
