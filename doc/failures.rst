@@ -84,6 +84,12 @@ Unequal edges at the PFD inputs
 Flip-flop node leaked at slow and hot
    With fb stopped, a flip-flop node leaked from 1.71 V to 1.07 V in 2 us at ss and 125 C. A weak keeper (0.42 um by 1 um) holds it.
 
+Pump charge gain above the DC current
+   The reset lasted 104 to 192 ps, shorter than the pumps' switching, so neither pump's current reached a plateau inside it. In the pump bench at tt the integral pump delivered 263 to 267 uA of net charge per unit of phase offset against its 160 uA mirror (a charge gain of 1.65). An inverter with a weak driver, a 4 kohm res_high_po and a 3 by 3 um MIM capacitor now sit between the reset NAND and rstb, so the reset lasts about 470 ps at tt, 360 ps at fast and 620 ps at slow. The worst charge gain at tt is 1.06 (pump bench, no mismatch).
+
+Up edge moved with the other input
+   With the longer reset, the charge gain at 20 ps still read 1.07 to 1.17 at tt. The reset NAND loaded ui and di, so the rising edge of up came 2 to 4 ps earlier when it led dn than when dn led, and the difference of the up and dn widths was 21.5 ps for 20 ps of offset. The NAND now takes its inputs from its own inverters on qu and qd, and the width difference follows the offset within 0.2 ps at tt and slow.
+
 Time step stalled at a clock edge in the PFD bench
    The PFD bench stopped with "timestep too small" on an edge of its 1.25 GHz pulse source at default tolerances. The bench runs with reltol of 1e-4.
 
@@ -100,10 +106,19 @@ Static error grew at the window ends
    The error reached -18 ps and +15 ps at the ends of the window at tt. The up and down currents differ there, the difference flows into the dump follower, and its 20 mV offset shares charge at each switching. An ideal follower gave a flat error, which confirmed the cause. cp_int's dump amplifier now has twice the tail current and pair width, with wide low-threshold loads.
 
 Operating point lost in the pump bench
-   With the oscillator cell in the pump decks, gmin stepping drove the kit varactor model out of range (an overflow in cosh), and without it the bias and loop filter cells each needed gmin stepping. The pump decks load vtp and vti with the oscillator's port capacitance measured in the same run, set nodesets on vtp and vti, and raise the iteration limits. The gain deck takes its oscillator bias and vb from the bench.
+   With the oscillator cell in the pump decks, gmin stepping drove the kit varactor model out of range (an overflow in cosh), and without it the bias and loop filter cells each needed gmin stepping. The pump decks load vtp and vti with the oscillator's port capacitance measured in the same run, set nodesets on vtp and vti, and raise the iteration limits. The gain deck first took its oscillator bias and vb from the bench, until starting guesses let the cells in (below).
 
 Scattered port loads
    The measured vtp and vti loads scattered by about 30% between samples, because the charge integral ended on partial oscillator cycles. It now runs over whole periods.
+
+Dump node moved while one switch led
+   With 1 pF on the dump node, the pump whose switch leads pushes its whole current into dump until the other switch follows, so at 200 ps of offset dump moved by up to 50 mV and the charge of the source and sink nodes followed it. The proportional pump's charge gain read 0.85 at 1.35 V with fb leading (tt). Both pumps now hold dump on 4 pF, and the same case reads 0.96.
+
+Static offset from the pumps' switch-on
+   With the longer reset the static offset at tt grew from 0.2 ps to 13.2 ps (pump bench, no mismatch). The integral pump's sink node dips while its switches change over and then recovers through the output, which adds dn charge at every reset. It stays inside the budget. A slower dn_on driver (W of 7 um in place of 10) removes most of it, but moved the charge gain at fast and 1.35 V to 1.15, so the driver was left as it was.
+
+Operating point lost in the oscillator deck with the bias and filter cells
+   With bias and lpf in the pump bench's oscillator deck, gmin stepping drove the varactor model out of range (cosh) at tt in five of eight mismatch seeds. Starting guesses for vb, the four varactor gates, the tank and the control ports remove it in all eight.
 
 Loop filter and bias
 --------------------
