@@ -12,17 +12,28 @@ SOURCE_OHMS = 50
 CLOCK_START = 4e-9
 MAX_STEP = 10e-12
 
-VI0 = 0.85
-VP0 = 0.85
-VB = 1.15
+MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
+VB_CEILING = 1.6
+VB_GUESS = MIDDLE + 0.3
 LOCK_CODE = 16
-TRIM_CODE = 7
+TRIM_CODE = 3
 BAND = 4
 
-OFFSETS = (-20e-12, 0.0, 20e-12)
-CYCLES_PER_OFFSET = 3
 LEAK_STEP = 0.05
+
+# fb delay of each reference cycle in the charge runs, the first cycle only settles the pumps
+SMALL_OFFSET = 20e-12
+LARGE_OFFSET = 200e-12
+PLATEAU_OFFSET = 2e-9
+SCHEDULE = (0.0, -SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
+OFFSETS = (-SMALL_OFFSET, 0.0, SMALL_OFFSET)
+GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
+# after the leading edge of a plateau cycle, once the switching has settled
+PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
+# the middle level first, since the static error is taken there
+CHARGE_LEVELS = (MIDDLE, WINDOW[0], WINDOW[1])
+METERS = {"int": "i(vint_meter)", "prop": "i(vprop_meter)"}
 
 SPUR_CYCLES = 16
 SPUR_PERIODS = 8
@@ -32,9 +43,10 @@ FORCE_TIME = 120e-9
 VCO_STEP = 7e-12
 VCO_RUN = 24e-9
 VCO_SETTLE = 10e-9
-VCO_POINTS = (("vtp", 0.80), ("vtp", 0.90), ("vti", 0.80), ("vti", 0.90))
+# steps from the loop filter's own Vp0 and Vi0
+VCO_POINTS = (("vtp", -0.05), ("vtp", 0.05), ("vti", -0.05), ("vti", 0.05))
 RAMPS = {"vtp": (12e-9, 15e-9), "vti": (18e-9, 21e-9)}
-RAMP_LEVELS = (0.80, 0.90)
+RAMP_LEVELS = (-0.05, 0.05)
 RAMP_MARGIN = 2e-9
 
 
@@ -59,15 +71,23 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
+def diode(name, node, model, width, length, fingers=1, units=1):
+    """A copy of the input diode of a block that a bias output drives."""
+    return (f"X{name} {node} {node} 0 0 sky130_fd_pr__{model} l={length} w={width} nf={fingers} mult={units} "
+            f"m={units} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+            f"pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+            f"nrd='0.29 / W' nrs='0.29 / W'")
+
+
 def vco_deck(env):
     vdd = env["vdd"]
     coil = Path(env["root"]) / "spice" / "coil.spice"
-    runs = []
-    for index, (node, level) in enumerate(VCO_POINTS):
-        other, other_level = ("vti", VI0) if node == "vtp" else ("vtp", VP0)
+    runs = ["op", "wrdata references.txt v(vtp_filter) v(vti_filter) v(vb) v(ivco) v(idiv)", "destroy all"]
+    for index, (node, step) in enumerate(VCO_POINTS):
+        other = "vti" if node == "vtp" else "vtp"
         # reset, or the next run starts from the last state instead of the operating point
-        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {level} {VCO_RUN:.6e} {level} ]",
-                 f"alter @V{other}[pwl] = [ 0 {other_level} {VCO_RUN:.6e} {other_level} ]",
+        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {step} {VCO_RUN:.6e} {step} ]",
+                 f"alter @V{other}[pwl] = [ 0 0 {VCO_RUN:.6e} 0 ]",
                  f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}",
                  f"wrdata vco{index}.txt v(outp) v(outn)", "destroy all"]
 
@@ -76,7 +96,7 @@ def vco_deck(env):
     runs.append("reset")
     for node, (start, stop) in RAMPS.items():
         runs.append(f"alter @V{node}[pwl] = [ 0 {low} {start:.6e} {low} {stop:.6e} {high} {VCO_RUN:.6e} {high} ]")
-    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti)"]
+    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti) v(vtp) v(vti)"]
 
     return f"""pump bench, oscillator gains and control-port loads
 .include {env['header']}
@@ -89,6 +109,8 @@ Xcoil outp outn vdd coil
 Xdiv2 outp outn div_p div_n idiv vdd vss div2
 Xdiv_buffer div_p div_n div_out div_outb vdd vss c2c
 Xout_buffer outp outn clk_out clk_outb vdd vss c2c
+Xbias vss ivco idiv iref_p iref_i vdd vss bias
+Xlpf vtp_filter vti_filter vb preset vdd vss lpf
 
 * next stages of the buffers
 Cdiv8 div_out 0 5f
@@ -96,28 +118,33 @@ Cwire clk_out 0 20f
 Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* the pumps' reference inputs
+{diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
+{diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
+
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
+Vpreset preset 0 {{vdd}}
 
-* bias current and vb from the bench. With the bias cell and lpf here, the operating point
-* search drives the varactor model out of range (cosh) in some mismatch samples.
-Iivco vdd ivco 100u
-Iidiv vdd idiv 100u
-Vvb vb_source 0 {VB}
-Rvb vb_source vb 1k
-
-Vvtp vtp 0 pwl(0 {VP0} {VCO_RUN:.6e} {VP0})
-Vvti vti 0 pwl(0 {VI0} {VCO_RUN:.6e} {VI0})
+* Each port is forced from the filter's own reference, which carries no dc current. With
+* preset high, the vti port of the filter sits on its Vi0 buffer.
+Vvtp vtp vtp_filter pwl(0 0 {VCO_RUN:.6e} 0)
+Vvti vti vti_filter pwl(0 0 {VCO_RUN:.6e} 0)
 {level_sources("b", BAND, 3, vdd)}
 
 * starts the tank off its balanced operating point
 Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
 
+* Starting guesses for the operating point. Without them, gmin stepping drives the varactor
+* model out of range (cosh) in most mismatch samples.
+.nodeset v(vb)={VB_GUESS} v(xvco.gmp)={VB_GUESS} v(xvco.gmn)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
+.nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
+
 {control(runs)}
 """
 
 
-def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold_vti=False):
+def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold=False):
     """pfd, both pumps, loop filter and bias.
 
     Every pump deck holds the same instances in the same order, so a mismatch
@@ -126,7 +153,7 @@ def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, ho
     vdd = env["vdd"]
     ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
     fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
-    held = f"Vvti vti 0 {VI0}" if hold_vti else ""
+    held = f"Vvti vti 0 {MIDDLE}\nVvtp vtp 0 {MIDDLE}" if hold else ""
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
@@ -143,9 +170,9 @@ Xlpf vtp vti vb preset vdd vss lpf
 Cvco_vtp vtp 0 {loads['vtp']:.4e}
 Cvco_vti vti 0 {loads['vti']:.4e}
 
-* stand-ins for the bias diodes of the vco and div2
-Rivco ivco 0 5k
-Ridiv idiv 0 5k
+* the bias inputs of the vco and div2, which are not in this deck
+{diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
+{diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -163,24 +190,31 @@ Ven en 0 {vdd}
 {controls}
 
 * without a starting point for the control nodes, gmin stepping wanders and fails
-.nodeset v(vtp)={VP0} v(vti)={VI0}
+.nodeset v(vtp)={MIDDLE} v(vti)={MIDDLE}
 .option itl1=500 itl2=500
 
 {control(analyses)}
 """
 
 
+def charge_file(index):
+    return f"charge{index}.txt"
+
+
 def static_deck(env, loads):
-    delays = [offset for offset in OFFSETS for _ in range(CYCLES_PER_OFFSET)]
-    t_stop = CLOCK_START + len(delays) * REF_PERIOD
+    t_stop = CLOCK_START + len(SCHEDULE) * REF_PERIOD
     vdd = env["vdd"]
     controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 0"
     # small steps, so each point starts from the last one
     analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
-                "alter Vhold dc = 0",
-                f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata static.txt i(vint_meter)"]
-    return pump_deck(env, "pump bench, static phase offset", loads, LOCK_CODE, delays, t_stop, controls, analyses,
-                     hold_vti=True)
+                "alter Vhold dc = 0"]
+    # both outputs held, so each pump's charge is taken at the level named
+    for index, level in enumerate(CHARGE_LEVELS):
+        analyses += [f"alter Vvti dc = {level}", f"alter Vvtp dc = {level}",
+                     f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}",
+                     f"wrdata {charge_file(index)} {' '.join(METERS.values())}", "destroy all"]
+    return pump_deck(env, "pump bench, static phase offset and charge gain", loads, LOCK_CODE, SCHEDULE, t_stop,
+                     controls, analyses, hold=True)
 
 
 def spur_deck(env, loads, offset):
@@ -230,10 +264,31 @@ def vco_results(work):
         drawn = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
         # the source's current runs into its positive node, so the port draws the negative of it
         charge = -(np.interp(last[-1], t, drawn) - np.interp(first[0], t, drawn))
-        loads[node] = charge / (RAMP_LEVELS[1] - RAMP_LEVELS[0])
+        # the filter's reference sags as the port draws charge, so the step is taken from the port itself
+        voltage = spice.column(ramp, f"v({node})")
+        step = np.interp(last[-1], t, voltage) - np.interp(first[0], t, voltage)
+        if not step > (RAMP_LEVELS[1] - RAMP_LEVELS[0]) / 2:
+            raise measure.MeasurementError(f"{node} moved {step * 1e3:.1f} mV over its ramp")
+        loads[node] = charge / step
         if not loads[node] > 0:
             raise measure.MeasurementError(f"{node} load is not a capacitance: {loads[node]:.3e} F")
     return kvp, kvi, loads
+
+
+def references(work):
+    """Vp0, Vi0 and vb from the loop filter at the oscillator deck's operating point."""
+    data = spice.read_wrdata(Path(work) / "references.txt")
+    values = {}
+    # vb sits above the window, about 0.3 V over its middle
+    for name, vector, low, high in (("vp0", "v(vtp_filter)", *WINDOW), ("vi0", "v(vti_filter)", *WINDOW),
+                                    ("vb", "v(vb)", MIDDLE, VB_CEILING)):
+        column = spice.column(data, vector)
+        if column.size != 1:
+            raise measure.MeasurementError(f"{vector}: {column.size} operating points, not one")
+        values[name] = float(column[0])
+        if not low <= values[name] <= high:
+            raise measure.MeasurementError(f"{name} of {values[name]:.3f} V is not a working reference")
+    return values
 
 
 def check_time(t, values):
@@ -245,46 +300,115 @@ def check_time(t, values):
         raise measure.MeasurementError("time runs backwards")
 
 
+def cycle_edge(cycle):
+    return CLOCK_START + cycle * REF_PERIOD
+
+
+def cycle_of(delay):
+    """Last cycle of the schedule with this fb delay."""
+    if delay not in SCHEDULE:
+        raise measure.MeasurementError(f"no cycle with an fb delay of {delay * 1e12:.0f} ps")
+    return len(SCHEDULE) - 1 - SCHEDULE[::-1].index(delay)
+
+
+def window(t, start, stop, points):
+    # a run that stops inside the window would give part of it
+    if t[0] > start or t[-1] < stop:
+        raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
+                                       f"not the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < points:
+        raise measure.MeasurementError(f"too few points from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return inside
+
+
 def cycle_charges(t, current):
-    """Net charge of the last cycle at each offset, over a period centred on the reference edge."""
+    """Net charge of every cycle of the schedule, over a period centred on its reference edge."""
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
     check_time(t, current)
     charges = []
-    for group in range(len(OFFSETS)):
-        edge = CLOCK_START + ((group + 1) * CYCLES_PER_OFFSET - 1) * REF_PERIOD
-        start, stop = edge - REF_PERIOD / 2, edge + REF_PERIOD / 2
-        inside = (t >= start) & (t <= stop)
-        if np.count_nonzero(inside) < 100:
-            raise measure.MeasurementError("too few points in a charge window")
-        # a run that stops inside the window would give the charge of part of a cycle
-        if t[0] > start or t[-1] < stop:
-            raise measure.MeasurementError(f"the run covers {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, "
-                                           f"not the charge window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    for cycle in range(len(SCHEDULE)):
+        edge = cycle_edge(cycle)
+        inside = window(t, edge - REF_PERIOD / 2, edge + REF_PERIOD / 2, 100)
         charges.append(np.trapezoid(current[inside], t[inside]))
     return np.array(charges)
 
 
+def plateau(t, current, delay):
+    """Mean current inside the long pulse of the plateau cycle whose fb delay is given."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_time(t, current)
+    cycle = cycle_of(delay)
+    leading = cycle_edge(cycle) + min(delay, 0.0)
+    inside = window(t, leading + PLATEAU_WINDOW[0], leading + PLATEAU_WINDOW[1], 10)
+    return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def charge_gains(work):
+    """Charge gain and DC current of each pump, by output level and fb delay.
+
+    The gain is the net charge per unit of fb delay, from the zero-delay cycle,
+    over the DC current in the same direction (up for fb lagging, down for fb
+    leading).  Returns {(pump, level, delay): (gain, current)}.
+    """
+    results = {}
+    zero = cycle_of(0.0)
+    for index, level in enumerate(CHARGE_LEVELS):
+        wave = spice.read_wrdata(Path(work) / charge_file(index))
+        t = spice.column(wave, "time")
+        for pump, meter in METERS.items():
+            current = spice.column(wave, meter)
+            charges = cycle_charges(t, current)
+            up = plateau(t, current, PLATEAU_OFFSET)
+            down = -plateau(t, current, -PLATEAU_OFFSET)
+            if not (up > 0 and down > 0):
+                raise measure.MeasurementError(f"{pump} pump at {level} V: plateau currents {up:.3e} A up and "
+                                               f"{down:.3e} A down do not both flow")
+            for delay in GAIN_OFFSETS:
+                dc = up if delay > 0 else down
+                gain = (charges[cycle_of(delay)] - charges[zero]) / delay / dc
+                results[(pump, level, delay)] = (float(gain), dc)
+    return results
+
+
+def farthest_from_one(gains):
+    """The gain farthest from 1, with its sign of error kept."""
+    gains = np.asarray(list(gains), dtype=float)
+    if gains.size == 0:
+        raise measure.MeasurementError("no charge gains")
+    if not np.all(np.isfinite(gains)):
+        raise measure.MeasurementError("a charge gain is not finite")
+    return float(gains[np.argmax(np.abs(gains - 1.0))])
+
+
+def gain_name(pump, level, delay):
+    side = "lag" if delay > 0 else "lead"
+    return f"{pump}_{side}_{abs(delay) * 1e12:.0f}ps_{level:.2f}".replace(".", "v")
+
+
 def static_error(work):
-    leak = spice.read_wrdata(work / "leak.txt")
+    leak = spice.read_wrdata(Path(work) / "leak.txt")
     sweep = spice.column(leak, "v-sweep")
     leakage = spice.column(leak, "i(vint_meter)")
     held = {}
-    for voltage in (WINDOW[0], VI0, WINDOW[1]):
+    for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
         nearest = int(np.argmin(np.abs(sweep - voltage)))
         if abs(sweep[nearest] - voltage) > LEAK_STEP / 4:
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 
-    wave = spice.read_wrdata(work / "static.txt")
-    charges = cycle_charges(spice.column(wave, "time"), spice.column(wave, "i(vint_meter)"))
+    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(MIDDLE)))
+    every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
+    charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
     offsets = np.array(OFFSETS)
     centre = measure.static_error(offsets, charges)
 
     # held-off current at the window ends, beyond what the centre already holds
     worst = abs(centre)
     for voltage in WINDOW:
-        extra = (held[voltage] - held[VI0]) * REF_PERIOD
+        extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
         worst = max(worst, abs(measure.static_error(offsets, charges + extra)))
     return centre, worst, held
 
@@ -320,9 +444,11 @@ def main():
 
     spice.run(vco_deck(env), "pump_vco", work)
     kvp, kvi, loads = vco_results(work)
+    levels = references(work)
 
     spice.run(static_deck(env, loads), "pump_static", work)
     offset, error, held = static_error(work)
+    gains = charge_gains(work)
 
     spice.run(spur_deck(env, loads, offset), "pump_spur", work)
     spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
@@ -338,8 +464,18 @@ def main():
     print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
     print(f"vtp_load_pf = {loads['vtp'] * 1e12:.3f}")
     print(f"vti_load_pf = {loads['vti'] * 1e12:.3f}")
+    for name, value in levels.items():
+        print(f"{name}_v = {value:.4f}")
     print(f"vtp_force_up_v = {force_up:.4f}")
     print(f"vtp_force_dn_v = {force_dn:.4f}")
+    print(f"vtp_force_step_v = {(force_up - force_dn) / 2:.4f}")
+    for (pump, level, delay), (gain, _) in gains.items():
+        print(f"charge_gain_{gain_name(pump, level, delay)} = {gain:.4f}")
+    for (pump, level, delay), (_, current) in gains.items():
+        if abs(delay) == SMALL_OFFSET:
+            direction = "up" if delay > 0 else "dn"
+            print(f"dc_current_{pump}_{direction}_ua_{level:.2f}".replace(".", "v") + f" = {current * 1e6:.3f}")
+    print(f"charge_gain_worst = {farthest_from_one(gain for gain, _ in gains.values()):.4f}")
 
 
 if __name__ == "__main__":
