@@ -61,21 +61,7 @@ NOMINAL = {
 
 def subcircuit_lines(netlist_text, name):
     """Device lines of one subcircuit, continuations joined."""
-    lines, inside = [], False
-    for raw in netlist_text.splitlines():
-        line = raw.strip()
-        if re.match(rf"^\**\.subckt\s+{name}\s", line, re.IGNORECASE):
-            inside = True
-            continue
-        if inside and re.match(r"^\**\.ends", line, re.IGNORECASE):
-            return lines
-        if not inside:
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    raise spice.SimulationError(f"no complete subcircuit {name} in the netlist")
+    return spice.subcircuit(netlist_text, name)[1]
 
 
 def filter_devices(netlist_text):

@@ -155,3 +155,15 @@ Logic
 
 Loss of lock missed after a reference step
    In the logic bench, a reference step of 5% left lol low and locked high: in the model with nominal parameters, band 4 reached the new 2.625 GHz with vti at its compliance limit (1.66 V), because the oscillator's table extends past the window's end, so every window still counted within one of 512. The case now steps the reference by 10%, beyond the reach of both paths, and lol is set with locked cleared (model, nominal parameters, one run).
+
+Phase-noise bench
+-----------------
+
+Frozen points stalled in gmin stepping
+   The first noise deck held all twelve frozen points of the cycle as copies of the oscillator, each with its own bias and loop filter cells, in one circuit. Its operating point needed gmin stepping and took 54 s at slow, against 1.1 s for one copy. The deck now holds one point and runs once for each, with the offset and the carrier as the two points of one noise analysis, so the twelve points take about 14 s.
+
+Kick phases bunched
+   The kick trains were first laid out with the period of the gain runs, which use an 8 ps step. Trap integration at that step runs the oscillator about 0.1% slow, so the kicks walked 21.6 degrees a slot instead of 18 (slow). The carrier is now taken from a run at the kick run's own 2 ps step, and the kick run's period is read from its crossings before the first kick.
+
+Negative switch noise at fast
+   At fast the frozen-point noise run stopped on a negative channel noise of the bank's bit 0 switch (xm8, fully on in band 4), the kit's model giving a switch in deep triode a negative thermal noise. Its magnitude is about 0.01% of the total. The bench now counts such a device at its magnitude, names it in a note, and fails only if it would carry more than 1% of the total.
