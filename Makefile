@@ -15,8 +15,8 @@ all: netlists
 
 netlists: $(NETLISTS) model
 
-# behavioural oscillator for the loop model
-model: build/model/vco.osdi
+# behavioural oscillator and the logic's shared object for the loop model
+model: build/model/vco.osdi build/logic/rimtank_logic_cosim.so
 
 build/model/vco.osdi: model/vco.va
 	mkdir -p $(dir $@)

@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import pump, vco
 from rimtank import loop as equations
-from rimtank import measure, spice
+from rimtank import measure, noise, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "model" / "loop.sp"
@@ -157,91 +157,48 @@ def loop_equations(fits, ptrim, band, vti):
 
 # block measurements at the corner
 
-def oscillator_tables(env, workdir, vp0, vb, bands):
-    """Frequency of every band over the vti grid with vtp at Vp0, and the vtp table near 2.5 GHz."""
-    saved = (vco.VB, env["dir"])
-    vco.VB, env["dir"] = vb, str(workdir)
-    try:
-        points = [(band, vti, vp0) for band in bands for vti in VTI_GRID]
-        results = vco.simulate(env, points, "model_bands")
-        table = {band: [results[bands.index(band) * len(VTI_GRID) + index]["frequency"]
-                        for index in range(len(VTI_GRID))] for band in bands}
-        middle = {band: table[band][VTI_GRID.index(0.85)] for band in bands}
-        band = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
-        vti = vti_for({"vti_grid": VTI_GRID, "table": table}, band)
-        vti = float(np.clip(vti, VTI_GRID[0], VTI_GRID[-1]))
-        points = [(band, vti, vp0 + offset) for offset in VTP_OFFSETS]
-        results = vco.simulate(env, points, "model_vtp")
-    finally:
-        vco.VB, env["dir"] = saved
-    frequencies = [result["frequency"] for result in results]
+def oscillator_tables(env, workdir, bands):
+    """Frequency of every band over the vti grid with vtp at Vp0, and the vtp table near 2.5 GHz.
+
+    The oscillator bench's decks take vb, Vp0 and the bias currents from the bias and lpf cells,
+    and move vtp off Vp0 by a dc current through lpf's R, as the trim's forced pump does.
+    """
+    local = dict(env, dir=str(workdir))
+    points = [vco.Point(band, vti) for band in bands for vti in VTI_GRID]
+    results = vco.simulate(local, points, "model_bands")
+    table = {band: [results[bands.index(band) * len(VTI_GRID) + index]["frequency"]
+                    for index in range(len(VTI_GRID))] for band in bands}
+    middle = {band: table[band][VTI_GRID.index(0.85)] for band in bands}
+    band = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
+    vti = float(np.clip(vti_for({"vti_grid": VTI_GRID, "table": table}, band), VTI_GRID[0], VTI_GRID[-1]))
+    results = vco.simulate(local, [vco.Point(band, vti, offset) for offset in VTP_OFFSETS], "model_vtp")
+    return table, vtp_table([result["vtp"] for result in results], [result["frequency"] for result in results])
+
+
+def vtp_table(vtp, frequencies):
+    """Frequency change against the measured vtp, taken from the point at Vp0."""
+    vtp = np.asarray(vtp, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtp.shape != (len(VTP_OFFSETS),) or frequencies.shape != vtp.shape:
+        raise measure.MeasurementError(f"the vtp table needs {len(VTP_OFFSETS)} points")
+    if np.any(np.diff(vtp) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasurementError("frequency does not rise with vtp")
     centre = frequencies[VTP_OFFSETS.index(0.0)]
-    return table, {"vtp_grid": tuple(vp0 + offset for offset in VTP_OFFSETS),
-                   "vtp_offsets": tuple(value - centre for value in frequencies),
-                   "vtp_frequency": centre}
+    return {"vtp_grid": tuple(float(value) for value in vtp),
+            "vtp_offsets": tuple(float(value - centre) for value in frequencies), "vtp_frequency": float(centre)}
 
 
-def filter_levels(env, workdir, loads):
-    """Vp0, Vi0, vb and the forced vtp levels at the measurement code, from lpf and cp_prop at dc."""
-    vdd = env["vdd"]
-    controls = f"Vforce_up force_up 0 {vdd}\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 {vdd}"
-    analyses = ["op", "let forced_up = v(vtp)", "let vp0 = v(xlpf.vp0)", "let vi0 = v(xlpf.vi0)", "let vb = v(vb)",
-                "print forced_up vp0 vi0 vb",
-                "alter Vforce_up dc = 0", f"alter Vforce_dn dc = {vdd}",
-                "op", "let forced_dn = v(vtp)", "print forced_dn"]
-    deck = pump.pump_deck(env, "model bench, filter levels", loads, MEASURE_CODE, [], 10e-9, controls, analyses)
-    values = spice.measures(spice.run(deck, "model_levels", workdir))
-    missing = [name for name in ("forced_up", "forced_dn", "vp0", "vi0", "vb") if name not in values]
-    if missing:
-        raise measure.MeasurementError("filter deck printed no " + ", ".join(missing))
-    return values
+def pump_figures(gains, level=pump.MIDDLE, delay=pump.SMALL_OFFSET):
+    """Each pump's charge gain and dc current at the middle of the window, both directions averaged.
 
-
-def pump_currents(t, current, delays):
-    """Net charge of each reference cycle, and the plateau current of the last, long cycle."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    charges = []
-    for index in range(len(delays)):
-        edge = pump.CLOCK_START + index * REF_PERIOD
-        start, stop = edge - REF_PERIOD / 2, edge + REF_PERIOD / 2
-        if t[0] > start or t[-1] < stop:
-            raise measure.MeasurementError(f"the run does not cover cycle {index}")
-        inside = (t >= start) & (t <= stop)
-        charges.append(float(np.trapezoid(current[inside], t[inside])))
-    edge = pump.CLOCK_START + (len(delays) - 1) * REF_PERIOD
-    plateau = (t >= edge + PLATEAU[0]) & (t <= edge + PLATEAU[1])
-    if np.count_nonzero(plateau) < 10:
-        raise measure.MeasurementError("too few points on the current plateau")
-    return charges, float(np.mean(current[plateau]))
-
-
-def charge_gain(charges, plateau, small=20e-12):
-    """Charge per unit offset over the dc current, from the -small and +small cycles."""
-    if not plateau > 0:
-        raise measure.MeasurementError(f"the plateau current is not positive: {plateau:.3e} A")
-    return (charges[3] - charges[1]) / (2 * small) / plateau
-
-
-def pump_gains(env, workdir, loads):
-    """Each pump's dc current and its charge gain near zero offset."""
-    vdd = env["vdd"]
-    stop = pump.CLOCK_START + len(GAIN_DELAYS) * REF_PERIOD
-    controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 0\nVpreset preset 0 0"
-    analyses = [f"tran {pump.MAX_STEP:.3e} {stop:.6e} 0 {pump.MAX_STEP:.3e}",
-                "wrdata model_gains.txt i(vprop_meter) i(vint_meter)"]
-    deck = pump.pump_deck(env, "model bench, pump charge gains", loads, LOCK_CODE, list(GAIN_DELAYS), stop,
-                          controls, analyses, True)
-    spice.run(deck, "model_gains", workdir)
-    wave = spice.read_wrdata(Path(workdir) / "model_gains.txt")
-    t = spice.column(wave, "time")
+    gains as pump.charge_gains returns them: {(pump, level, delay): (gain, dc current)}.
+    """
     figures = {}
-    for name, vector in (("p", "i(vprop_meter)"), ("i", "i(vint_meter)")):
-        charges, plateau = pump_currents(t, spice.column(wave, vector), GAIN_DELAYS)
-        figures["gain_" + name] = charge_gain(charges, plateau)
-        figures["dc_" + name] = plateau
-    if vdd <= 0:
-        raise measure.MeasurementError("supply is not positive")
+    for name in ("prop", "int"):
+        entries = [gains.get((name, level, sign * delay)) for sign in (1, -1)]
+        if None in entries:
+            raise measure.MeasurementError(f"no {name} pump gain at {level} V and {delay * 1e12:.0f} ps")
+        figures[name] = (float(np.mean([gain for gain, _ in entries])), float(np.mean([dc for _, dc in entries])))
     return figures
 
 
@@ -257,28 +214,31 @@ def fit(env, workdir, bands=None):
     gain_p and gain_i, their charge over dc gains; force_up and force_dn, vtp
     forced at the trim's measurement code; r, c3 and c1 as lpf's devices give
     them at this corner; filter, lpf's R1, C3 and C1 instance lines, and models,
-    the corner's header that they need.  bands
-    limits the oscillator table (default every band).
+    the corner's header that they need.  bands limits the oscillator table
+    (default every band).
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     bands = list(BANDS if bands is None else bands)
+    if pump.TRIM_CODE != MEASURE_CODE:
+        raise measure.MeasurementError(f"the pump bench forces at code {pump.TRIM_CODE}, the logic at {MEASURE_CODE}")
 
     spice.run(pump.vco_deck(env), "model_ports", workdir)
     kvp, kvi, loads = pump.vco_results(workdir)
-    levels = filter_levels(env, workdir, loads)
-    currents = pump_gains(env, workdir, loads)
-    table, vtp_table = oscillator_tables(env, workdir, levels["vp0"], levels["vb"], bands)
+    references = pump.references(workdir)
+    spice.run(pump.static_deck(env, loads), "model_charge", workdir)
+    gains = pump_figures(pump.charge_gains(workdir))
+    spice.run(pump.force_deck(env, loads), "model_force", workdir)
+    force_up, force_dn = pump.forced_levels(workdir)
+    table, vtp = oscillator_tables(env, workdir, bands)
 
-    iu_p = currents["dc_p"] / LOCK_CODE
-    r = (levels["forced_up"] - levels["forced_dn"]) / (2 * MEASURE_CODE * iu_p)
+    iu_p = gains["prop"][1] / pump.LOCK_CODE
     fits = {
-        "vdd": env["vdd"], "vp0": levels["vp0"], "vi0": levels["vi0"], "vb": levels["vb"],
-        "vti_grid": VTI_GRID, "table": table, **vtp_table,
+        "vdd": env["vdd"], **references, "vti_grid": VTI_GRID, "table": table, **vtp,
         "kvp": kvp, "kvi": kvi, "cvtp": loads["vtp"], "cvti": loads["vti"],
-        "iu_p": iu_p, "ii": currents["dc_i"], "gain_p": currents["gain_p"], "gain_i": currents["gain_i"],
-        "force_up": levels["forced_up"], "force_dn": levels["forced_dn"],
-        "filter": filter_devices(Path(env["netlist"]).read_text()), "models": env["header"], "r": r,
+        "iu_p": iu_p, "ii": gains["int"][1], "gain_p": gains["prop"][0], "gain_i": gains["int"][0],
+        "force_up": force_up, "force_dn": force_dn, "r": (force_up - force_dn) / (2 * MEASURE_CODE * iu_p),
+        "filter": filter_devices(Path(env["netlist"]).read_text()), "models": env["header"],
     }
     fits.update(filter_values(env, workdir))
     return fits
@@ -457,6 +417,18 @@ def cold_start(fits, workdir, stop=COLD_START):
             "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
 
 
+def jitter(env, workdir, model, ptrim, cvtp):
+    """Integrated jitter of the trimmed loop from the noise budget, an estimate, and its table by source."""
+    from benches import noise_budget, phasenoise
+
+    oscillator, _ = phasenoise.oscillator_source(dict(env, dir=str(workdir)))
+    sources, _ = noise.measure_sources(env, Path(workdir) / "noise_sources", ptrim, cvtp, noise_budget.ON_TIME)
+    sigma = noise.switching_jitter(noise_budget.EDGE_CAPACITANCE, noise_budget.EDGE_SLEW, env["temp"])
+    sources["oscillator"] = oscillator
+    sources["reference path"] = ("reference", noise.reference_density([sigma] * noise_budget.EDGES, F_REF))
+    return noise.budget(model, sources)
+
+
 def main():
     parser = argparse.ArgumentParser(description="behavioural loop model at the corner")
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
@@ -488,6 +460,14 @@ def main():
         "fz_mhz": model.zero_hz / 1e6,
         "pole_mhz": model.pole_hz / 1e6,
     }
+    # the specification sets jitter at the slow corner
+    if env["corner"] == "slow":
+        total, table = jitter(env, workdir / "jitter", model, started["ptrim"], fits["cvtp"])
+        print("jitter is an estimate from the noise budget, not from a noise simulation of the loop")
+        figures["jitter_ps"] = total * 1e12
+        for name, value in table.items():
+            figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -129,41 +129,35 @@ def test_lock_time_fails_on_garbled_input():
         model.lock_time([0.0, 1e-6, 2e-6], [0.0, float("nan"), 0.0])
 
 
-# pump gains
+# pump and oscillator figures
 
-def test_charge_gain_of_an_ideal_pump():
-    current = 100e-6
-    charges = [0.0, -20e-12 * current, 0.0, 20e-12 * current, 2e-9 * current]
-    assert model.charge_gain(charges, current) == pytest.approx(1.0)
-    assert model.charge_gain([c * 1.65 for c in charges], current) == pytest.approx(1.65)
-    # an inverted pump reads negative
-    assert model.charge_gain([-c for c in charges], current) == pytest.approx(-1.0)
+def test_pump_figures_average_both_directions():
+    gains = {("prop", 0.85, 20e-12): (1.2, 250e-6), ("prop", 0.85, -20e-12): (1.0, 230e-6),
+             ("int", 0.85, 20e-12): (0.9, 70e-6), ("int", 0.85, -20e-12): (1.1, 90e-6),
+             ("int", 0.35, 20e-12): (5.0, 1e-6)}
+    figures = model.pump_figures(gains)
+    assert figures["prop"] == pytest.approx((1.1, 240e-6))
+    assert figures["int"] == pytest.approx((1.0, 80e-6))
 
 
-def test_charge_gain_fails_without_a_plateau():
+def test_pump_figures_fail_without_a_direction():
     with pytest.raises(MeasurementError):
-        model.charge_gain([0.0] * 5, 0.0)
+        model.pump_figures({("prop", 0.85, 20e-12): (1.0, 1e-4), ("int", 0.85, 20e-12): (1.0, 1e-4),
+                            ("int", 0.85, -20e-12): (1.0, 1e-4)})
 
 
-def test_pump_currents_from_a_pulse_train():
-    period = model.REF_PERIOD
-    t = np.linspace(0, model.pump.CLOCK_START + len(model.GAIN_DELAYS) * period, 200001)
-    current = np.zeros_like(t)
-    for index, delay in enumerate(model.GAIN_DELAYS):
-        edge = model.pump.CLOCK_START + index * period
-        start, stop = sorted((edge, edge + delay))
-        current[(t >= start) & (t < stop)] = 100e-6 * np.sign(delay)
-    charges, plateau = model.pump_currents(t, current, model.GAIN_DELAYS)
-    assert plateau == pytest.approx(100e-6)
-    assert charges[3] == pytest.approx(2e-15, rel=0.02)
-    assert charges[1] == pytest.approx(-2e-15, rel=0.02)
-    assert model.charge_gain(charges, plateau) == pytest.approx(1.0, rel=0.02)
+def test_vtp_table_from_the_point_at_vp0():
+    table = model.vtp_table([0.55, 0.7, 0.85, 1.0, 1.15], [2.40e9, 2.44e9, 2.47e9, 2.49e9, 2.50e9])
+    assert table["vtp_frequency"] == pytest.approx(2.47e9)
+    assert table["vtp_offsets"] == pytest.approx((-70e6, -30e6, 0.0, 20e6, 30e6))
+    assert table["vtp_grid"][2] == pytest.approx(0.85)
 
 
-def test_pump_currents_fail_on_a_short_run():
-    t = np.linspace(0, 10e-9, 1001)
+def test_vtp_table_fails_when_frequency_falls_or_points_are_missing():
     with pytest.raises(MeasurementError):
-        model.pump_currents(t, np.zeros_like(t), model.GAIN_DELAYS)
+        model.vtp_table([0.55, 0.7, 0.85, 1.0, 1.15], [2.50e9, 2.49e9, 2.47e9, 2.44e9, 2.40e9])
+    with pytest.raises(MeasurementError):
+        model.vtp_table([0.7, 0.85, 1.0], [2.44e9, 2.47e9, 2.49e9])
 
 
 # loop filter devices and the parameter file
