@@ -20,16 +20,10 @@ Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*ref_cycles(time - clk_dela
 * oscillator, divided by 16, and its phase in divided cycles
 Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
 
-* references from zero, as after reset
-Vp0_final vp0_final 0 {vp0}
-Rp0 vp0_final vp0 1k
-Cp0 vp0 0 {reference_tau/1k}
-Vb_final vb_final 0 {vb0}
-Rvb vb_final vb 1k
-Cvb vb 0 {reference_tau/1k}
-Vi0_final vi0_final 0 {vi0}
-Rvi0 vi0_final vi0 1k
-Cvi0 vi0 0 {reference_tau/1k}
+* references from zero after reset, with the buffers' low output impedance
+Bvp0 vp0 0 V={vp0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
+Bvb vb 0 V={vb0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
+Bvi0 vi0 0 V={vi0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
 
 * pfd: two master-slave flip-flops with d high, states from 0 to 1
 Cup_master up_master 0 1p
@@ -76,7 +70,6 @@ Cvti vti 0 {cvti}
 Bpreset 0 vti I={level(v(preset))*preset_current*tanh((v(vi0) - v(vti))/(preset_current*preset_ohms))}
 
 .ic v(vti)={vti_start} v(vtp)={reference_start*vp0}
-+ v(vp0)={reference_start*vp0} v(vb)={reference_start*vb0} v(vi0)={reference_start*vi0}
 + v(up_master)=0 v(up)=0 v(dn_master)=0 v(dn)=0 v(reset)=0
 .options method=trap reltol=1e-4
 .tran {record_step} {stop_time} 0 {max_step}
