@@ -25,8 +25,9 @@ INTEGRAL_CURRENT = 80e-6
 PUMP_UNIT = 15.625e-6
 CODES = (1, 31)
 
-# both pumps run for the PFD's reset in every reference period (pfd bench, slow)
-ON_TIME = 192e-12
+# both pumps run for the PFD's reset in every reference period: the pfd cell's delayed reset
+# lasts 360 to 620 ps over the corners, the long end at slow
+ON_TIME = 620e-12
 
 # reference path: refbuf (2), PFD input, div2 and its converter (2), div8 (3)
 EDGES = 8
