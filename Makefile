@@ -13,7 +13,7 @@ BENCHES := vco pump divider buffer pfd bias loop
 
 all: netlists
 
-netlists: $(NETLISTS) model
+netlists: $(NETLISTS) model cosim-logic
 
 # behavioural oscillator for the loop model
 model: build/model/vco.osdi

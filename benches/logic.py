@@ -481,19 +481,6 @@ def run_model(run, workdir, cosim, model_dir=MODEL):
     return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, 1.8)
 
 
-def build_cosim(workdir):
-    """The logic compiled for d_cosim from the RTL in this tree."""
-    folder = Path(workdir) / "cosim"
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / "rtl/rimtank_logic_cosim.v"), *RTL]
-    run_step(["sh", "-c", f"cd {folder} && ngspice -b /usr/local/share/ngspice/scripts/vlnggen {' '.join(sources)}"],
-             "vlnggen", workdir)
-    library = folder / "rimtank_logic_cosim.so"
-    if not library.is_file():
-        raise spice.SimulationError("vlnggen left no rimtank_logic_cosim.so, see vlnggen.log")
-    return library
-
-
 def main():
     parser = argparse.ArgumentParser(description="logic bench: lint, synthesis, reset test and cases around the model")
     parser.add_argument("--workdir", help="run folder outside signoff")
@@ -508,7 +495,8 @@ def main():
         run_step(["make", "-C", str(ROOT), "synth-logic"], "synth", workdir)
         run_step(["make", "-C", str(ROOT), "model"], "model", workdir)
         unknowns = reset_test(workdir)
-        cosim = build_cosim(workdir)
+        run_step(["make", "-C", str(ROOT), "cosim-logic"], "cosim", workdir)
+        cosim = model.LOGIC
         chosen = set(args.runs.split(",")) if args.runs else {run.name for run in RUNS}
         results = {run.name: run_model(run, workdir, cosim, args.model) for run in RUNS if run.name in chosen}
     except (spice.SimulationError, MeasurementError, OSError) as error:

@@ -211,3 +211,38 @@ Co-simulation
      - band[2:0], ptrim[4:0], hold, preset, force_up, force_dn, cp_en, pd, locked, lol, cal_fail, reg_rdata[7:0]
 
 The subcircuit ``rimtank_logic`` in ``spice/logic.spice`` takes every port as an analog node, with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``rimtank_logic_sim``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
+
+Verification
+------------
+
+``make reset-logic`` runs the reset test in Icarus. Two instances are reset together, one with fb running and one with fb stopped, and every output is sampled on each rising clock edge from the assertion of reset, through a second reset asserted between edges, to 3000 edges later. It prints the number of outputs seen unknown or floating as ``reset_unknowns``. ``make standin-logic`` runs the sequence in Icarus against a counter model of the oscillator.
+
+The logic bench (``benches/logic.py``) lints and synthesises the RTL, runs the reset test, and closes the loop around the model deck (``model/loop.sp``) with its nominal parameters. The oscillator's tables are shifted as a whole to place 2.5 GHz where each case needs it, in fractions of a band from the band centres at Vi0. The bench prints ``failures`` (the cases that failed) and ``reset_unknowns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Case
+     - Target
+     - Checked
+   * - normal_lock
+     - band 4 plus 0.15
+     - band, trim code within one of round(K / D) with D taken from the oscillator's own phase, release, locked without lol or cal_fail, phase error under a tenth of a period
+   * - between_bands
+     - band 2 plus 0.4
+     - band 2, cal_fail low, release (trim skipped by override)
+   * - band_0, band_7
+     - band 0 plus 0.1, band 6.9
+     - band 0 or 7, cal_fail low, release (trim skipped by override)
+   * - calibration_fails
+     - 2.4 bands above band 7
+     - band 7, cal_fail high, trim code as in normal_lock, release, not locked
+   * - loss_of_lock
+     - as normal_lock, then the reference 10% higher
+     - locked cleared and lol set
+   * - register_override
+     - band 5 plus 0.3
+     - band 6 and ptrim 20 from the write on, no forcing, release at the end of the settle time
+
+The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance for the logic's bridges, because they judge counts and codes, not the phase-step accuracy that the deck's own options serve.
