@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// counter model of the oscillator; a released loop pulls fb onto the
-// reference when the band reaches it, and rails at the band's edge otherwise
+// The oscillator is a counter model. Once released, the loop pulls fb onto the
+// reference when the band reaches it and holds it at the band's edge otherwise.
 module logic_standin_tb;
 
   localparam real BandStep = 41.0e6;

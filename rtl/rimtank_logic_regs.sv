@@ -46,7 +46,7 @@ module rimtank_logic_regs #(
   logic        cal_fail_q, cal_fail_d;
   logic [7:0]  rdata_q, rdata_d;
 
-  // writes; a status event in the same cycle wins over its clear
+  // writes, where a status event beats a clear in the same cycle
   always_comb begin
     enable_d      = enable_q;
     band_ovr_d    = band_ovr_q;

@@ -223,7 +223,7 @@ module rimtank_logic_seq #(
           timer_d      = '0;
           last_count_d = window_count;
           state_d      = StDivide;
-          // round(K / D) as floor((2 K + D) / (2 D)); no gain at all ends at the top code
+          // round(K / D) as floor((2 K + D) / (2 D)), and no gain at all gives the top code
           if (gain_difference[CountWidth] || gain_difference == '0) begin
             remainder_d = '0;
             divisor_d   = 13'd1;
