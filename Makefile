@@ -7,16 +7,16 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 BEHAVIOURAL ?= all
 
-BENCHES := vco pump divider buffer pfd bias loop
+BENCHES := vco pump divider buffer pfd bias loop phasenoise
 
-.PHONY: all netlists model test signoff lock clean loop-behavioural loop-mixed $(BENCHES:%=bench-%)
+.PHONY: all netlists model test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
 
 all: netlists
 
 netlists: $(NETLISTS) model cosim-logic
 
-# behavioural oscillator for the loop model
-model: build/model/vco.osdi
+# behavioural oscillator and the logic's shared object for the loop model
+model: build/model/vco.osdi build/logic/rimtank_logic_cosim.so
 
 build/model/vco.osdi: model/vco.va
 	mkdir -p $(dir $@)
@@ -96,3 +96,9 @@ standin-logic:
 	iverilog -g2012 -o build/logic/standin.vvp benches/logic_standin_tb.sv $(LOGIC_RTL)
 	vvp -n build/logic/standin.vvp | tee build/logic/standin.log
 	grep -q '^failures = 0$$' build/logic/standin.log
+
+# jitter budget at one corner, outside the sign-off configuration (an estimate)
+noise-budget: netlists
+	mkdir -p build
+	printf 'include = "$(SIGNOFF_CONFIG)"\n\n[[bench]]\nname = "budget"\ncommand = "$(PYTHON) -m benches.noise_budget"\ncell = ["vco", "div2", "c2c", "lpf", "bias", "cp_prop", "cp_int"]\n' > build/noise-budget.toml
+	signoff sim build/noise-budget.toml budget --corner $(CORNER) -j 1 --out build/signoff/noise-budget-$(CORNER)
