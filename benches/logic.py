@@ -168,7 +168,7 @@ def oscillator_fits(target_band):
 
 def register_sources(writes):
     """Sources on the register port. Each write lasts 2.5 clock periods, so at least two rising edges take it."""
-    names = ["reg_we"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(8)]
+    names = ["reg_we"] + [f"reg_addr{index}" for index in range(4)] + [f"reg_wdata{index}" for index in range(8)]
     starts = [start for start, _, _ in writes]
     if any(later - earlier < 3 * CLK_PERIOD for earlier, later in zip(starts, starts[1:])):
         raise MeasurementError("register writes must come in order, at least three clock periods apart")
@@ -178,10 +178,10 @@ def register_sources(writes):
         for start, address, data in writes:
             if name == "reg_we":
                 level = 1
-            elif name.startswith("a"):
-                level = (address >> int(name[1:])) & 1
+            elif name.startswith("reg_addr"):
+                level = (address >> int(name[len("reg_addr"):])) & 1
             else:
-                level = (data >> int(name[1:])) & 1
+                level = (data >> int(name[len("reg_wdata"):])) & 1
             stop = start + 2.5 * CLK_PERIOD
             points += [f"{start:.6e} 0", f"{start + 100e-12:.6e} {{{level}*vdd}}",
                        f"{stop:.6e} {{{level}*vdd}}", f"{stop + 100e-12:.6e} 0"]
@@ -276,7 +276,7 @@ def trim_difference(time, cycles, ptrim, measure_code=3):
 SETTLE_END = RESET_TIME + (SETTLE_CYCLES + 8) * CLK_PERIOD
 SEARCH_END = SETTLE_END + 4 * (GAP_CYCLES + BAND_CYCLES) * CLK_PERIOD
 TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
-REF_DELAY = -500e-12
+REF_DELAY = 0.0
 REF_STEP_TIME = 70e-6
 REF_STEP = 0.10
 # the logic's duty ends at frequency lock, so this only shows that the loop holds phase;
@@ -403,47 +403,15 @@ CASES = (
 )
 
 
-# the model deck and its parameters
+# the model deck with the logic in the loop
 
-MODEL = ROOT / "model"
-# the deck names the oscillator from a folder beside model/, so a run folder's copy names it in full
-OSDI_LINE = "../build/model/vco.osdi"
-LOGIC_PORTS = ("clk rst_n fb reg_we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0\n"
-               "+ b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail\n"
-               "+ r7 r6 r5 r4 r3 r2 r1 r0 0")
-
-
-def nominal_parameters(text):
-    """The model's nominal parameters without its oscillator line, its held codes or its control block."""
-    kept, skipping, in_model = [], False, False
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".control":
-            skipping = True
-        if skipping:
-            skipping = keyword != ".endc"
-            continue
-        if in_model and keyword.startswith("+"):
-            continue
-        in_model = keyword == ".model" and len(words) > 1 and words[1].lower() == "vco_fit"
-        if in_model or (keyword == ".include" and "held" in line):
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-def parameters(run, cosim, model_dir=MODEL):
-    """The include that the model deck reads: nominal values, shifted tables, the logic and what is measured."""
+def parameters(run):
+    """The model's parameter file at its nominal figures, with shifted tables, and what the bench measures."""
     step_time, step = run.ref_step if run.ref_step else (run.stop, 0.0)
-    return f"""* logic bench, run {run.name}
-{nominal_parameters((Path(model_dir) / "nominal.spice").read_text())}
-
-.param stop_time={run.stop:.6e} max_step={MAX_STEP:.3e} record_step={RECORD_STEP:.3e}
-.param f_ref={F_REF:.6e} ref_delay={REF_DELAY:.3e} vi0={VI0} vp0={VP0} reset_time={RESET_TIME:.3e}
-.param ref_step={step} ref_step_time={step_time:.6e}
-{model.model_card(oscillator_fits(run.target_band))}
-
+    settings = {"logic": True, "registers": register_sources(run.writes), "stop_time": run.stop,
+                "max_step": MAX_STEP, "record_step": RECORD_STEP, "ref_delay": REF_DELAY, "reset_time": RESET_TIME,
+                "ref_step": step, "ref_step_time": step_time}
+    return model.parameter_file(oscillator_fits(run.target_band), settings, model.LOGIC) + f"""
 * the time-step control of a deck without bridges, and ngspice's default tolerance: the cases
 * judge counts and codes, not the phase-step accuracy that the deck's own options are set for
 .control
@@ -451,23 +419,20 @@ set xtrtol=7
 option reltol=1e-3
 .endc
 
-* the logic, reset at reset_time, and its register port
-.include {ROOT / "spice/logic.spice"}
-.model rimtank_logic_sim d_cosim simulation="{cosim}" delay=300p
-Vrst_n rst_n 0 pwl(0 0 {{reset_time}} 0 {{reset_time + 100p}} {{vdd}})
-{register_sources(run.writes)}
-Xlogic {LOGIC_PORTS} rimtank_logic
-
 .save {" ".join(f"v({signal})" for signal in SIGNALS)}
 {measure_lines(run)}
 """
 
 
-def run_model(run, workdir, cosim, model_dir=MODEL):
+# the deck names the oscillator from a folder beside model/, so a run folder's copy names it in full
+OSDI_LINE = "../build/model/vco.osdi"
+
+
+def run_model(run, workdir):
     folder = Path(workdir) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "parameters.spice").write_text(parameters(run, cosim, model_dir))
-    deck = (Path(model_dir) / "loop.sp").read_text()
+    (folder / "parameters.spice").write_text(parameters(run))
+    deck = model.DECK.read_text()
     if OSDI_LINE not in deck:
         raise spice.SimulationError(f"the model deck no longer loads {OSDI_LINE}")
     log = spice.run(deck.replace(OSDI_LINE, str(model.OSDI)), "loop", folder)
@@ -477,15 +442,15 @@ def run_model(run, workdir, cosim, model_dir=MODEL):
         raise spice.SimulationError(f"{run.name}: the deck ran {analyses} analyses, not one")
     record = spice.read_wrdata(folder / "record.txt")
     time = spice.column(record, "time")
-    ptrim = sum((spice.column(record, f"v(p{index})") > 0.9).astype(int) << index for index in range(5))
-    return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, 1.8)
+    vdd = model.NOMINAL["vdd"]
+    ptrim = sum((spice.column(record, f"v(p{index})") > 0.5 * vdd).astype(int) << index for index in range(5))
+    return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, vdd)
 
 
 def main():
     parser = argparse.ArgumentParser(description="logic bench: lint, synthesis, reset test and cases around the model")
     parser.add_argument("--workdir", help="run folder outside signoff")
     parser.add_argument("--runs", help="comma-separated runs to make, all by default")
-    parser.add_argument("--model", default=str(MODEL), help="folder of the model's loop.sp and nominal.spice")
     args = parser.parse_args()
     workdir = Path(args.workdir or spice.signoff_env()["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -496,9 +461,8 @@ def main():
         run_step(["make", "-C", str(ROOT), "model"], "model", workdir)
         unknowns = reset_test(workdir)
         run_step(["make", "-C", str(ROOT), "cosim-logic"], "cosim", workdir)
-        cosim = model.LOGIC
         chosen = set(args.runs.split(",")) if args.runs else {run.name for run in RUNS}
-        results = {run.name: run_model(run, workdir, cosim, args.model) for run in RUNS if run.name in chosen}
+        results = {run.name: run_model(run, workdir) for run in RUNS if run.name in chosen}
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ Logic
 
 The logic brings the loop up from preset codes, chooses the oscillator's band by counting, trims the proportional pump's current so that the loop gain meets its target, and then watches the loop for lock. It runs on clk, the 156.25 MHz reference divided by two in refbuf, so the sequencer and the registers work before the oscillator starts. The divider output fb is counted in its own clock domain by a 4-bit counter, and the count crosses into clk as a Gray code through two flip-flops. In clk it is turned back to binary, and the difference from the previous cycle is added to the window counts.
 
-The RTL is in ``rtl/``, one module a file, with ``rimtank_logic`` at the top. ``make lint-logic`` runs Verilator with ``-Wall``, and ``make synth-logic`` runs Yosys and fails on any latch in the cell list. ``make cosim-logic`` builds ``build/logic/rimtank_logic_cosim.so`` for d_cosim, and ``spice/logic.spice`` wraps it with its bridges for the model's decks.
+The RTL is in ``rtl/``, one module a file, with ``rimtank_logic`` at the top. ``make lint-logic`` runs Verilator with ``-Wall``, and ``make synth-logic`` runs Yosys and fails on any latch in the cell list. ``make cosim-logic`` builds ``build/logic/rimtank_logic_cosim.so`` for d_cosim, and ``model/logic.spice`` places it in the model's decks with its bridges.
 
 Ports
 -----
@@ -210,7 +210,7 @@ Co-simulation
    * - out_o[24:0]
      - band[2:0], ptrim[4:0], hold, preset, force_up, force_dn, cp_en, pd, locked, lol, cal_fail, reg_rdata[7:0]
 
-The subcircuit ``rimtank_logic`` in ``spice/logic.spice`` takes every port as an analog node, with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``rimtank_logic_sim``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
+``model/logic.spice`` connects every port to an analog node of the same name (the register port as reg_we, reg_addr3 to reg_addr0, reg_wdata7 to reg_wdata0 and reg_rdata7 to reg_rdata0), with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``logic_model`` and the parameter ``reset_time``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
 
 Verification
 ------------

@@ -1,16 +1,29 @@
 rimtank logic in d_cosim against a band-coded oscillator, no phase loop
 * run from the project root after make cosim-logic: ngspice -b model/logic_demo.sp
 
-.param vdd=1.8 fref=156.25meg band_step=41meg gain=221meg target_band=5
-.include spice/logic.spice
-.model rimtank_logic_sim d_cosim simulation="build/logic/rimtank_logic_cosim.so" delay=300p
+.param vdd=1.8 fref=156.25meg band_step=41meg gain=221meg target_band=5 reset_time=100n
+.model logic_model d_cosim simulation="build/logic/rimtank_logic_cosim.so"
+.include model/logic.spice
 
 Vdd vdd 0 {vdd}
 
 * reference clock halved, smooth so it sets no breakpoints
 Bclk clk 0 V={0.5*vdd*(1 + tanh(20*sin(pi*fref*time)))}
-Vrst rst_n 0 pwl(0 0 100n 0 110n {vdd})
-Vreg reg 0 0
+
+* register port idle
+Vreg_we reg_we 0 0
+Vreg_addr3 reg_addr3 0 0
+Vreg_addr2 reg_addr2 0 0
+Vreg_addr1 reg_addr1 0 0
+Vreg_addr0 reg_addr0 0 0
+Vreg_wdata7 reg_wdata7 0 0
+Vreg_wdata6 reg_wdata6 0 0
+Vreg_wdata5 reg_wdata5 0 0
+Vreg_wdata4 reg_wdata4 0 0
+Vreg_wdata3 reg_wdata3 0 0
+Vreg_wdata2 reg_wdata2 0 0
+Vreg_wdata1 reg_wdata1 0 0
+Vreg_wdata0 reg_wdata0 0 0
 
 * oscillator divided by 16: frequency from the band code and the forced pump
 Bband band 0 V={u(v(b0)-0.5*vdd) + 2*u(v(b1)-0.5*vdd) + 4*u(v(b2)-0.5*vdd)}
@@ -21,10 +34,6 @@ Bphase 0 phase I={v(freq)}
 Cphase phase 0 1
 .ic v(phase)=0
 Bfb fb 0 V={0.5*vdd*(1 + tanh(20*sin(2*pi*v(phase))))}
-
-Xlogic clk rst_n fb reg reg reg reg reg reg reg reg reg reg reg reg reg
-+ b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail
-+ r7 r6 r5 r4 r3 r2 r1 r0 0 rimtank_logic
 
 .control
 set num_threads=1

@@ -176,8 +176,8 @@ def source_levels(line):
 def test_register_write_drives_address_and_data_bits():
     lines = {line.split()[0]: line for line in logic.register_sources([(1e-6, 0x5, 0x34)]).splitlines()}
     assert source_levels(lines["Vreg_we"]) == [1, 1]
-    assert [source_levels(lines[f"Va{index}"])[0] for index in range(4)] == [1, 0, 1, 0]
-    assert [source_levels(lines[f"Vd{index}"])[0] for index in range(8)] == [0, 0, 1, 0, 1, 1, 0, 0]
+    assert [source_levels(lines[f"Vreg_addr{index}"])[0] for index in range(4)] == [1, 0, 1, 0]
+    assert [source_levels(lines[f"Vreg_wdata{index}"])[0] for index in range(8)] == [0, 0, 1, 0, 1, 1, 0, 0]
 
 
 def test_register_writes_out_of_order_fail():
@@ -288,23 +288,11 @@ def test_trim_difference_without_a_trim_fails():
         logic.trim_difference(time, cycles, short)
 
 
-# the model's nominal parameters
-
-NOMINAL = """* nominal
-.param vdd=1.8
-.control
-set waveforms
-.endc
-.model vco_fit vco vdd=1.8
-+ kvb=0
-.model other r
-.include held.spice
-.param band=4
-"""
-
-
-def test_nominal_parameters_drop_the_oscillator_the_held_codes_and_the_control_block():
-    text = logic.nominal_parameters(NOMINAL)
-    assert ".param vdd=1.8" in text and ".param band=4" in text and ".model other r" in text
-    for gone in ("vco_fit", "kvb", "held.spice", ".control", "waveforms", ".endc"):
-        assert gone not in text
+def test_parameter_file_puts_the_logic_in_the_loop():
+    run = logic.RUNS[-1]
+    text = logic.parameters(run)
+    assert f'simulation="{model.LOGIC}"' in text
+    assert "model/logic.spice" in text and "held.spice" not in text
+    assert "Vreg_we reg_we 0 pwl(" in text
+    assert ".save v(b0)" in text and ".meas tran lol_at_end" in text
+    assert f"stop_time={run.stop:.9g}" in text
