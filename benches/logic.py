@@ -111,19 +111,18 @@ def released(state):
 
 # cases closed around the model
 
-CLK_PERIOD = 12.8e-9
-F_REF = 156.25e6
-F_TARGET = 2.5e9
+F_REF = model.F_REF
+F_TARGET = model.TARGET_HZ
+CLK_PERIOD = 1 / model.CLOCK_HZ
 VI0 = model.NOMINAL["vi0"]
-VP0 = model.NOMINAL["vp0"]
 RESET_TIME = 100e-9
 MAX_STEP = 100e-12
 RECORD_STEP = 10e-9
+BAND_CYCLES = model.BAND_CYCLES
+TRIM_CYCLES = model.TRIM_CYCLES
+GAIN_K = model.GAIN_K
 SETTLE_CYCLES = 625
 GAP_CYCLES = 16
-BAND_CYCLES = 256
-TRIM_CYCLES = 1024
-GAIN_K = 1086
 HALF_STEP_COUNTS = 4
 # one count of a band window, in Hz at the oscillator
 COUNT_HZ = 16 / (BAND_CYCLES * CLK_PERIOD)
@@ -254,7 +253,7 @@ def phase_errors(time, cycles, f_ref, ref_delay, start, stop):
     return -((lag + 0.5) % 1.0 - 0.5) / f_ref
 
 
-def trim_difference(time, cycles, ptrim, measure_code=3):
+def trim_difference(time, cycles, ptrim, measure_code=model.MEASURE_CODE):
     """Count up less count down of the trim, from the oscillator's own phase over the logic's windows."""
     measuring = np.nonzero(ptrim == measure_code)[0]
     if measuring.size == 0:
@@ -472,7 +471,7 @@ def main():
             state = result.state(probe)
             flags = " ".join(name for name in CONTROLS if state[name]) or "none"
             print(f"run {run_name} at {probe}: band {state['band']}, ptrim {state['ptrim']}, high: {flags}")
-        if np.any(result.ptrim == 3):
+        if np.any(result.ptrim == model.MEASURE_CODE):
             try:
                 difference = trim_difference(result.time, result.cycles, result.ptrim)
                 print(f"run {run_name}: trim count difference {difference:.1f} from the oscillator's phase")
