@@ -29,6 +29,7 @@ TRIM_CYCLES = 1024
 MEASURE_CODE = 3
 PTRIM_MAX = 31
 GAIN_K = 1086
+TARGET_GAIN = 2 * np.pi * N * 2.2e6
 
 LOCK_CODE = 16
 GAIN_DELAYS = (0.0, -20e-12, 0.0, 20e-12, 2e-9)
@@ -440,6 +441,9 @@ def main():
     for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1"):
         print(f"fit_{name} = {fits[name]:.6g}")
     print(f"trim_difference = {chosen['trim_difference']}")
+    # the logic's K that would meet the target gain here, with the small-signal Kvp and the charge gain
+    ideal_code = TARGET_GAIN / (fits["kvp"] * fits["r"] * fits["iu_p"] * fits["gain_p"])
+    print(f"trim_k_for_target = {chosen['trim_difference'] * ideal_code:.1f}")
 
     if args.loop:
         from benches import loop

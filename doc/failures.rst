@@ -150,6 +150,9 @@ Integral zero close to the crossover
 Model PFD left a standing pump current
    The first behavioural PFD ended its reset as soon as either flip-flop state fell below half, so the states stopped near 0.35 of their swing and both pumps drove a standing current. In the nominal phase step the error wandered by 10 to 15 ps after settling, and one cycle in about twenty moved vti by 0.7 mV. The reset now holds until both states are near zero, and the pumps conduct only above 0.15 of a state's swing; the same step then stays within 1 ps after settling.
 
+Model references added to R1
+   The model's references first rose through 1 kohm and 200 pF, so the forced trim current also dropped across that resistor, and in the cold start at tt the model's trim forced vtp 0.214 V either side of Vp0 where the transistors force 0.170 V. The logic then chose ptrim 14 in place of about 17. Vp0, Vi0 and vb are now ideal sources in the model that rise with the same time constant.
+
 Logic
 -----
 
