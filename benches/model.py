@@ -421,6 +421,7 @@ def jitter(env, workdir, model, ptrim, cvtp):
     """Integrated jitter of the trimmed loop from the noise budget, an estimate, and its table by source."""
     from benches import noise_budget, phasenoise
 
+    Path(workdir).mkdir(parents=True, exist_ok=True)
     oscillator, _ = phasenoise.oscillator_source(dict(env, dir=str(workdir)))
     sources, _ = noise.measure_sources(env, Path(workdir) / "noise_sources", ptrim, cvtp, noise_budget.ON_TIME)
     sigma = noise.switching_jitter(noise_budget.EDGE_CAPACITANCE, noise_budget.EDGE_SLEW, env["temp"])
