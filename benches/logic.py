@@ -278,8 +278,8 @@ TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
 REF_DELAY = 0.0
 REF_STEP_TIME = 70e-6
 REF_STEP = 0.10
-# the logic's duty ends at frequency lock, so this only shows that the loop holds phase;
-# settling to 20 ps is the model bench's lock_time row
+# the loop only has to hold phase here: at the bench's tolerances its phase wanders by
+# up to about 0.4 ns, and settling to 20 ps is the model bench's lock_time row
 PHASE_LIMIT = 0.1 / F_REF
 PTRIM_OVERRIDE_16 = 0x30
 BAND_OVERRIDE_6 = 0x0E

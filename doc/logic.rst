@@ -245,4 +245,4 @@ The logic bench (``benches/logic.py``) lints and synthesises the RTL, runs the r
      - band 5 plus 0.3
      - band 6 and ptrim 20 from the write on, no forcing, release at the end of the settle time
 
-The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance for the logic's bridges, because they judge counts and codes, not the phase-step accuracy that the deck's own options serve.
+The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance in spite of the logic's bridges, because they judge counts and codes, and this keeps the bench near 6 CPU minutes. At these tolerances the phase of the locked loop wanders by up to about 0.4 ns, so the phase check of normal_lock only shows that the loop holds phase. With the deck's own options the same run settles under 2 ps by 54 us (model, nominal parameters), at about three times the CPU time.
