@@ -105,7 +105,7 @@ The sequencer starts after reset when enable is set, which is its reset value. C
      - 3.3 us a window
      - preset and hold low, cp_en high, chosen codes
 
-The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``) stands at 8 us until the lpf bench gives the settling of the references at slow. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
+The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``, 8 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 8 us as a project row. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
 
 Band search
 ~~~~~~~~~~~
