@@ -13,7 +13,7 @@ BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
 all: netlists
 
-netlists: $(NETLISTS) model
+netlists: $(NETLISTS) model cosim-logic
 
 # behavioural oscillator and the logic's shared object for the loop model
 model: build/model/vco.osdi build/logic/rimtank_logic_cosim.so

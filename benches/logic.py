@@ -111,19 +111,18 @@ def released(state):
 
 # cases closed around the model
 
-CLK_PERIOD = 12.8e-9
-F_REF = 156.25e6
-F_TARGET = 2.5e9
+F_REF = model.F_REF
+F_TARGET = model.TARGET_HZ
+CLK_PERIOD = 1 / model.CLOCK_HZ
 VI0 = model.NOMINAL["vi0"]
-VP0 = model.NOMINAL["vp0"]
 RESET_TIME = 100e-9
 MAX_STEP = 100e-12
 RECORD_STEP = 10e-9
+BAND_CYCLES = model.BAND_CYCLES
+TRIM_CYCLES = model.TRIM_CYCLES
+GAIN_K = model.GAIN_K
 SETTLE_CYCLES = 625
 GAP_CYCLES = 16
-BAND_CYCLES = 256
-TRIM_CYCLES = 1024
-GAIN_K = 1086
 HALF_STEP_COUNTS = 4
 # one count of a band window, in Hz at the oscillator
 COUNT_HZ = 16 / (BAND_CYCLES * CLK_PERIOD)
@@ -168,7 +167,7 @@ def oscillator_fits(target_band):
 
 def register_sources(writes):
     """Sources on the register port. Each write lasts 2.5 clock periods, so at least two rising edges take it."""
-    names = ["reg_we"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(8)]
+    names = ["reg_we"] + [f"reg_addr{index}" for index in range(4)] + [f"reg_wdata{index}" for index in range(8)]
     starts = [start for start, _, _ in writes]
     if any(later - earlier < 3 * CLK_PERIOD for earlier, later in zip(starts, starts[1:])):
         raise MeasurementError("register writes must come in order, at least three clock periods apart")
@@ -178,10 +177,10 @@ def register_sources(writes):
         for start, address, data in writes:
             if name == "reg_we":
                 level = 1
-            elif name.startswith("a"):
-                level = (address >> int(name[1:])) & 1
+            elif name.startswith("reg_addr"):
+                level = (address >> int(name[len("reg_addr"):])) & 1
             else:
-                level = (data >> int(name[1:])) & 1
+                level = (data >> int(name[len("reg_wdata"):])) & 1
             stop = start + 2.5 * CLK_PERIOD
             points += [f"{start:.6e} 0", f"{start + 100e-12:.6e} {{{level}*vdd}}",
                        f"{stop:.6e} {{{level}*vdd}}", f"{stop + 100e-12:.6e} 0"]
@@ -254,7 +253,7 @@ def phase_errors(time, cycles, f_ref, ref_delay, start, stop):
     return -((lag + 0.5) % 1.0 - 0.5) / f_ref
 
 
-def trim_difference(time, cycles, ptrim, measure_code=3):
+def trim_difference(time, cycles, ptrim, measure_code=model.MEASURE_CODE):
     """Count up less count down of the trim, from the oscillator's own phase over the logic's windows."""
     measuring = np.nonzero(ptrim == measure_code)[0]
     if measuring.size == 0:
@@ -276,11 +275,11 @@ def trim_difference(time, cycles, ptrim, measure_code=3):
 SETTLE_END = RESET_TIME + (SETTLE_CYCLES + 8) * CLK_PERIOD
 SEARCH_END = SETTLE_END + 4 * (GAP_CYCLES + BAND_CYCLES) * CLK_PERIOD
 TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
-REF_DELAY = -500e-12
+REF_DELAY = 0.0
 REF_STEP_TIME = 70e-6
 REF_STEP = 0.10
-# the logic's duty ends at frequency lock, so this only shows that the loop holds phase;
-# settling to 20 ps is the model bench's lock_time row
+# the loop only has to hold phase here: at the bench's tolerances its phase wanders by
+# up to about 0.4 ns, and settling to 20 ps is the model bench's lock_time row
 PHASE_LIMIT = 0.1 / F_REF
 PTRIM_OVERRIDE_16 = 0x30
 BAND_OVERRIDE_6 = 0x0E
@@ -403,47 +402,15 @@ CASES = (
 )
 
 
-# the model deck and its parameters
+# the model deck with the logic in the loop
 
-MODEL = ROOT / "model"
-# the deck names the oscillator from a folder beside model/, so a run folder's copy names it in full
-OSDI_LINE = "../build/model/vco.osdi"
-LOGIC_PORTS = ("clk rst_n fb reg_we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0\n"
-               "+ b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd locked lol cal_fail\n"
-               "+ r7 r6 r5 r4 r3 r2 r1 r0 0")
-
-
-def nominal_parameters(text):
-    """The model's nominal parameters without its oscillator line, its held codes or its control block."""
-    kept, skipping, in_model = [], False, False
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".control":
-            skipping = True
-        if skipping:
-            skipping = keyword != ".endc"
-            continue
-        if in_model and keyword.startswith("+"):
-            continue
-        in_model = keyword == ".model" and len(words) > 1 and words[1].lower() == "vco_fit"
-        if in_model or (keyword == ".include" and "held" in line):
-            continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-def parameters(run, cosim, model_dir=MODEL):
-    """The include that the model deck reads: nominal values, shifted tables, the logic and what is measured."""
+def parameters(run):
+    """The model's parameter file at its nominal figures, with shifted tables, and what the bench measures."""
     step_time, step = run.ref_step if run.ref_step else (run.stop, 0.0)
-    return f"""* logic bench, run {run.name}
-{nominal_parameters((Path(model_dir) / "nominal.spice").read_text())}
-
-.param stop_time={run.stop:.6e} max_step={MAX_STEP:.3e} record_step={RECORD_STEP:.3e}
-.param f_ref={F_REF:.6e} ref_delay={REF_DELAY:.3e} vi0={VI0} vp0={VP0} reset_time={RESET_TIME:.3e}
-.param ref_step={step} ref_step_time={step_time:.6e}
-{model.model_card(oscillator_fits(run.target_band))}
-
+    settings = {"logic": True, "registers": register_sources(run.writes), "stop_time": run.stop,
+                "max_step": MAX_STEP, "record_step": RECORD_STEP, "ref_delay": REF_DELAY, "reset_time": RESET_TIME,
+                "ref_step": step, "ref_step_time": step_time}
+    return model.parameter_file(oscillator_fits(run.target_band), settings, model.LOGIC) + f"""
 * the time-step control of a deck without bridges, and ngspice's default tolerance: the cases
 * judge counts and codes, not the phase-step accuracy that the deck's own options are set for
 .control
@@ -451,23 +418,20 @@ set xtrtol=7
 option reltol=1e-3
 .endc
 
-* the logic, reset at reset_time, and its register port
-.include {ROOT / "spice/logic.spice"}
-.model rimtank_logic_sim d_cosim simulation="{cosim}" delay=300p
-Vrst_n rst_n 0 pwl(0 0 {{reset_time}} 0 {{reset_time + 100p}} {{vdd}})
-{register_sources(run.writes)}
-Xlogic {LOGIC_PORTS} rimtank_logic
-
 .save {" ".join(f"v({signal})" for signal in SIGNALS)}
 {measure_lines(run)}
 """
 
 
-def run_model(run, workdir, cosim, model_dir=MODEL):
+# the deck names the oscillator from a folder beside model/, so a run folder's copy names it in full
+OSDI_LINE = "../build/model/vco.osdi"
+
+
+def run_model(run, workdir):
     folder = Path(workdir) / run.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "parameters.spice").write_text(parameters(run, cosim, model_dir))
-    deck = (Path(model_dir) / "loop.sp").read_text()
+    (folder / "parameters.spice").write_text(parameters(run))
+    deck = model.DECK.read_text()
     if OSDI_LINE not in deck:
         raise spice.SimulationError(f"the model deck no longer loads {OSDI_LINE}")
     log = spice.run(deck.replace(OSDI_LINE, str(model.OSDI)), "loop", folder)
@@ -477,28 +441,15 @@ def run_model(run, workdir, cosim, model_dir=MODEL):
         raise spice.SimulationError(f"{run.name}: the deck ran {analyses} analyses, not one")
     record = spice.read_wrdata(folder / "record.txt")
     time = spice.column(record, "time")
-    ptrim = sum((spice.column(record, f"v(p{index})") > 0.9).astype(int) << index for index in range(5))
-    return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, 1.8)
-
-
-def build_cosim(workdir):
-    """The logic compiled for d_cosim from the RTL in this tree."""
-    folder = Path(workdir) / "cosim"
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / "rtl/rimtank_logic_cosim.v"), *RTL]
-    run_step(["sh", "-c", f"cd {folder} && ngspice -b /usr/local/share/ngspice/scripts/vlnggen {' '.join(sources)}"],
-             "vlnggen", workdir)
-    library = folder / "rimtank_logic_cosim.so"
-    if not library.is_file():
-        raise spice.SimulationError("vlnggen left no rimtank_logic_cosim.so, see vlnggen.log")
-    return library
+    vdd = model.NOMINAL["vdd"]
+    ptrim = sum((spice.column(record, f"v(p{index})") > 0.5 * vdd).astype(int) << index for index in range(5))
+    return Result(run, spice.measures(log), time, spice.column(record, "v(cycles)"), ptrim, vdd)
 
 
 def main():
     parser = argparse.ArgumentParser(description="logic bench: lint, synthesis, reset test and cases around the model")
     parser.add_argument("--workdir", help="run folder outside signoff")
     parser.add_argument("--runs", help="comma-separated runs to make, all by default")
-    parser.add_argument("--model", default=str(MODEL), help="folder of the model's loop.sp and nominal.spice")
     args = parser.parse_args()
     workdir = Path(args.workdir or spice.signoff_env()["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -508,9 +459,9 @@ def main():
         run_step(["make", "-C", str(ROOT), "synth-logic"], "synth", workdir)
         run_step(["make", "-C", str(ROOT), "model"], "model", workdir)
         unknowns = reset_test(workdir)
-        cosim = build_cosim(workdir)
+        run_step(["make", "-C", str(ROOT), "cosim-logic"], "cosim", workdir)
         chosen = set(args.runs.split(",")) if args.runs else {run.name for run in RUNS}
-        results = {run.name: run_model(run, workdir, cosim, args.model) for run in RUNS if run.name in chosen}
+        results = {run.name: run_model(run, workdir) for run in RUNS if run.name in chosen}
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -520,7 +471,7 @@ def main():
             state = result.state(probe)
             flags = " ".join(name for name in CONTROLS if state[name]) or "none"
             print(f"run {run_name} at {probe}: band {state['band']}, ptrim {state['ptrim']}, high: {flags}")
-        if np.any(result.ptrim == 3):
+        if np.any(result.ptrim == model.MEASURE_CODE):
             try:
                 difference = trim_difference(result.time, result.cycles, result.ptrim)
                 print(f"run {run_name}: trim count difference {difference:.1f} from the oscillator's phase")

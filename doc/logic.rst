@@ -3,7 +3,7 @@ Logic
 
 The logic brings the loop up from preset codes, chooses the oscillator's band by counting, trims the proportional pump's current so that the loop gain meets its target, and then watches the loop for lock. It runs on clk, the 156.25 MHz reference divided by two in refbuf, so the sequencer and the registers work before the oscillator starts. The divider output fb is counted in its own clock domain by a 4-bit counter, and the count crosses into clk as a Gray code through two flip-flops. In clk it is turned back to binary, and the difference from the previous cycle is added to the window counts.
 
-The RTL is in ``rtl/``, one module a file, with ``rimtank_logic`` at the top. ``make lint-logic`` runs Verilator with ``-Wall``, and ``make synth-logic`` runs Yosys and fails on any latch in the cell list. ``make cosim-logic`` builds ``build/logic/rimtank_logic_cosim.so`` for d_cosim, and ``spice/logic.spice`` wraps it with its bridges for the model's decks.
+The RTL is in ``rtl/``, one module a file, with ``rimtank_logic`` at the top. ``make lint-logic`` runs Verilator with ``-Wall``, and ``make synth-logic`` runs Yosys and fails on any latch in the cell list. ``make cosim-logic`` builds ``build/logic/rimtank_logic_cosim.so`` for d_cosim, and ``model/logic.spice`` places it in the model's decks with its bridges.
 
 Ports
 -----
@@ -105,7 +105,7 @@ The sequencer starts after reset when enable is set, which is its reset value. C
      - 3.3 us a window
      - preset and hold low, cp_en high, chosen codes
 
-The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``) stands at 8 us until the lpf bench gives the settling of the references at slow. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
+The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``, 8 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 8 us as a project row. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
 
 Band search
 ~~~~~~~~~~~
@@ -210,4 +210,39 @@ Co-simulation
    * - out_o[24:0]
      - band[2:0], ptrim[4:0], hold, preset, force_up, force_dn, cp_en, pd, locked, lol, cal_fail, reg_rdata[7:0]
 
-The subcircuit ``rimtank_logic`` in ``spice/logic.spice`` takes every port as an analog node, with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``rimtank_logic_sim``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
+``model/logic.spice`` connects every port to an analog node of the same name (the register port as reg_we, reg_addr3 to reg_addr0, reg_wdata7 to reg_wdata0 and reg_rdata7 to reg_rdata0), with adc bridges at half the supply on the inputs and dac bridges of 100 ps edges on the outputs. The calling deck defines the d_cosim model ``logic_model`` and the parameter ``reset_time``. ``model/logic_demo.sp`` runs it by hand against an oscillator whose frequency follows the band code and the forced pump, with no phase loop.
+
+Verification
+------------
+
+``make reset-logic`` runs the reset test in Icarus. Two instances are reset together, one with fb running and one with fb stopped, and every output is sampled on each rising clock edge from the assertion of reset, through a second reset asserted between edges, to 3000 edges later. It prints the number of outputs seen unknown or floating as ``reset_unknowns``. ``make standin-logic`` runs the sequence in Icarus against a counter model of the oscillator.
+
+The logic bench (``benches/logic.py``) lints and synthesises the RTL, runs the reset test, and closes the loop around the model deck (``model/loop.sp``) with its nominal parameters. The oscillator's tables are shifted as a whole to place 2.5 GHz where each case needs it, in fractions of a band from the band centres at Vi0. The bench prints ``failures`` (the cases that failed) and ``reset_unknowns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Case
+     - Target
+     - Checked
+   * - normal_lock
+     - band 4 plus 0.15
+     - band, trim code within one of round(K / D) with D taken from the oscillator's own phase, release, locked without lol or cal_fail, phase error under a tenth of a period
+   * - between_bands
+     - band 2 plus 0.4
+     - band 2, cal_fail low, release (trim skipped by override)
+   * - band_0, band_7
+     - band 0 plus 0.1, band 6.9
+     - band 0 or 7, cal_fail low, release (trim skipped by override)
+   * - calibration_fails
+     - 2.4 bands above band 7
+     - band 7, cal_fail high, trim code as in normal_lock, release, not locked
+   * - loss_of_lock
+     - as normal_lock, then the reference 10% higher
+     - locked cleared and lol set
+   * - register_override
+     - band 5 plus 0.3
+     - band 6 and ptrim 20 from the write on, no forcing, release at the end of the settle time
+
+The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance in spite of the logic's bridges, because they judge counts and codes, and this keeps the bench near 6 CPU minutes. At these tolerances the phase of the locked loop wanders by up to about 0.4 ns, so the phase check of normal_lock only shows that the loop holds phase. With the deck's own options the same run settles under 2 ps by 54 us (model, nominal parameters), at about three times the CPU time.
