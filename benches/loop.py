@@ -106,6 +106,8 @@ Vcp_en cp_en 0 pwl(0 0 {on:.6e} 0 {on + 100e-12:.6e} {{vdd}})
 Vhold hold 0 pwl(0 {{vdd}} {on:.6e} {{vdd}} {on + 100e-12:.6e} 0)
 
 .ic v(xcore.vti)={preset['vti']:.4f} v(xcore.vtp)=0.85
+* without a guess for vb the operating point's first steps overflow the varactor model
+.nodeset v(xcore.vb)=1.15
 .options method=trap
 .tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}
 

@@ -150,3 +150,6 @@ Power-down leakage fast and hot
 Restart read during free running
    After pd, div2 can run free on idiv with its input held, so idiv ripples by about 14 uA and the bias bench read a failed restart from its last sample at fast. The restart check now takes the mean over the last microsecond.
 
+
+Varactor model overflow in the loop's operating point
+   With the PNP reference in lpf, the first Newton steps of the whole loop's operating point drove vb far enough that the kit varactor's cosh overflowed, and the loop bench stopped on the error line. The solver recovered, but a run that prints an error is not taken. A nodeset of 1.15 V on vb in the loop deck removes it at tt, slow, fast and both crossings (prerun deck run by hand). signoff drops a .nodeset placed inside a cell's netlist, so the guess must sit in the deck.
