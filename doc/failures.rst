@@ -200,3 +200,6 @@ Negative switch noise at fast
 
 Varactor gates and vb moved the frequency
    With 100 kohm gate-bias resistors and vb taken from a divider of the supply, the phase-noise bench gave -109.5 dBc/Hz at 1 MHz at slow, half of it from frequency modulation by the gate resistors (-115.5 dBc/Hz) and by the vb buffer (-115.6 dBc/Hz). With the gates biased through 1 Mohm and vb from a PNP reference in the loop filter, filtered after its buffer, both fell below -147 dBc/Hz, and the bench gave -113.0 dBc/Hz at slow, now set by the cross pair (-114.5) and the coil (-119.7).
+
+Varactor model overflow in the loop's operating point
+   With the PNP reference in lpf, the first Newton steps of the whole loop's operating point drove vb far enough that the kit varactor's cosh overflowed, and the loop bench stopped on the error line. The solver recovered, but a run that prints an error is not taken. A nodeset of 1.15 V on vb in the loop deck removes it at tt, slow, fast and both crossings (prerun deck run by hand). signoff drops a .nodeset placed inside a cell's netlist, so the guess must sit in the deck.
