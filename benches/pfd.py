@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+from benches import stimulus
 from rimtank import measure, spice
 
 REF_PERIOD = 6.4e-9
@@ -45,15 +46,20 @@ Cw4 dnb 0 5f
 * pump outputs held mid-window, since the filter is not in this bench
 Xprop up upb dn dnb vss vss vss vss vdd vss vss vdd vtp iref_p vdd vss cp_prop
 Vtp vtp 0 0.85
-Iprop vdd iref_p 25u
 Xint up upb dn dnb vss vti iref_i vdd vss cp_int
 Vti vti 0 0.85
-Iint vdd iref_i 25u
+
+* pump references from the bias cell, whose other outputs feed copies of the vco and div2 inputs
+Xbias vss ivco idiv iref_p iref_i vdd vss bias
+{ivco}
+{idiv}
 """
 
 
 def deck(env, title, ref_source, stop):
-    circuit = CIRCUIT.format(ramp=RAMP, ref_source=ref_source)
+    circuit = CIRCUIT.format(ramp=RAMP, ref_source=ref_source,
+                             ivco=stimulus.diode("ivco", "ivco", "nfet_01v8", 2, 0.5),
+                             idiv=stimulus.diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4))
     return (f"* {title}\n{spice.header_lines(env)}{circuit}\n"
             f"* at the default reltol, ngspice stops with timestep too small on an edge of the 1.25 GHz source\n"
             f".options method=trap reltol=1e-4\n"

@@ -71,14 +71,6 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
-def diode(name, node, model, width, length, fingers=1, units=1):
-    """A copy of the input diode of a block that a bias output drives."""
-    return (f"X{name} {node} {node} 0 0 sky130_fd_pr__{model} l={length} w={width} nf={fingers} mult={units} "
-            f"m={units} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-            f"pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            f"nrd='0.29 / W' nrs='0.29 / W'")
-
-
 def vco_deck(env):
     vdd = env["vdd"]
     coil = Path(env["root"]) / "spice" / "coil.spice"
@@ -119,8 +111,8 @@ Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=
 Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the pumps' reference inputs
-{diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
-{diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
+{stimulus.diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
+{stimulus.diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -171,8 +163,8 @@ Cvco_vtp vtp 0 {loads['vtp']:.4e}
 Cvco_vti vti 0 {loads['vti']:.4e}
 
 * the bias inputs of the vco and div2, which are not in this deck
-{diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
-{diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
+{stimulus.diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
+{stimulus.diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
