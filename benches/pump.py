@@ -27,7 +27,7 @@ SMALL_OFFSET = 20e-12
 LARGE_OFFSET = 200e-12
 PLATEAU_OFFSET = 2e-9
 SCHEDULE = (0.0, -SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
-OFFSETS = (-SMALL_OFFSET, 0.0, SMALL_OFFSET)
+OFFSETS = (-LARGE_OFFSET, -SMALL_OFFSET, 0.0, SMALL_OFFSET, LARGE_OFFSET)
 GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # after the leading edge of a plateau cycle, once the switching has settled
 PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
@@ -381,6 +381,13 @@ def gain_name(pump, level, delay):
 
 
 def static_error(work):
+    """Static offset at the window's middle, and the worst magnitude over the window.
+
+    The offset at each level is where the integral pump's net charge a cycle
+    crosses zero, with the pump running and its output held there.  The held
+    leakage at the window's ends, shifted onto the middle's charges, is taken
+    as well.  Returns (middle offset, worst magnitude, {level: offset}, held).
+    """
     leak = spice.read_wrdata(Path(work) / "leak.txt")
     sweep = spice.column(leak, "v-sweep")
     leakage = spice.column(leak, "i(vint_meter)")
@@ -391,18 +398,22 @@ def static_error(work):
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 
-    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(MIDDLE)))
-    every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
-    charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
     offsets = np.array(OFFSETS)
-    centre = measure.static_error(offsets, charges)
+    levels = {}
+    for index, level in enumerate(CHARGE_LEVELS):
+        wave = spice.read_wrdata(Path(work) / charge_file(index))
+        every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
+        charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
+        levels[level] = measure.static_error(offsets, charges)
+        if level == MIDDLE:
+            middle = charges
+    worst = max(abs(offset) for offset in levels.values())
 
-    # held-off current at the window ends, beyond what the centre already holds
-    worst = abs(centre)
+    # held-off current at the window ends, beyond what the middle already holds
     for voltage in WINDOW:
         extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
-        worst = max(worst, abs(measure.static_error(offsets, charges + extra)))
-    return centre, worst, held
+        worst = max(worst, abs(measure.static_error(offsets, middle + extra)))
+    return levels[MIDDLE], worst, levels, held
 
 
 def spur(wave, kvp, kvi):
@@ -439,7 +450,7 @@ def main():
     levels = references(work)
 
     spice.run(static_deck(env, loads), "pump_static", work)
-    offset, error, held = static_error(work)
+    offset, error, offsets, held = static_error(work)
     gains = charge_gains(work)
 
     spice.run(spur_deck(env, loads, offset), "pump_spur", work)
@@ -450,6 +461,8 @@ def main():
 
     print(f"static_error_ps = {error * 1e12:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.3f}")
+    for level in WINDOW:
+        print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
     print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")

@@ -317,10 +317,33 @@ def test_edges_of_the_deck_follow_the_schedule():
 def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
     equal = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
     write_all(tmp_path, {"leak.txt": leak_columns(held)} | charge_waves(centre, currents=equal))
-    offset, error, measured = pump.static_error(tmp_path)
+    offset, error, levels, measured = pump.static_error(tmp_path)
     assert offset == pytest.approx(centre, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
     assert measured == pytest.approx(held, abs=1e-15)
+    assert levels == pytest.approx({level: centre for level in pump.CHARGE_LEVELS}, abs=1e-15)
+
+
+# the pump running at each end of the window, on top of the middle's offset of 3 ps
+@pytest.mark.parametrize("low, high, worst", [
+    (-30e-12, 45e-12, 45e-12),
+    (45e-12, -30e-12, 45e-12),
+    (-50e-12, 20e-12, 50e-12),
+    (20e-12, -50e-12, 50e-12),
+    (1e-12, -2e-12, 3e-12),
+    (-120e-12, 60e-12, 120e-12),
+])
+def test_static_error_takes_the_worst_level(tmp_path, low, high, worst):
+    equal = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
+    flat = {0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}
+    waves = {"leak.txt": leak_columns(flat)}
+    for index, centre in enumerate((3e-12, low, high)):
+        waves[pump.charge_file(index)] = schedule_columns(centre, currents=equal)
+    write_all(tmp_path, waves)
+    offset, error, levels, _ = pump.static_error(tmp_path)
+    assert offset == pytest.approx(3e-12, abs=1e-15)
+    assert error == pytest.approx(worst, abs=1e-15)
+    assert levels == pytest.approx({pump.MIDDLE: 3e-12, pump.WINDOW[0]: low, pump.WINDOW[1]: high}, abs=1e-15)
 
 
 def test_leakage_sweep_short_of_the_window_fails(tmp_path):
@@ -330,7 +353,7 @@ def test_leakage_sweep_short_of_the_window_fails(tmp_path):
 
 
 def test_charge_of_one_sign_fails(tmp_path):
-    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(centre=30e-12))
+    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(centre=300e-12))
     with pytest.raises(MeasurementError, match="one sign"):
         pump.static_error(tmp_path)
 
@@ -591,6 +614,8 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
+        "static_offset_ps_0v35": 3.0,
+        "static_offset_ps_1v35": 3.0,
         "held_current_pa": 0.30e6,
         "spur_dbc": expected_spur(),
         "kvp_mhz_per_v": 245.0,
