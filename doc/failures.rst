@@ -117,6 +117,9 @@ Dump node moved while one switch led
 Static offset from the pumps' switch-on
    With the longer reset the static offset at tt grew from 0.2 ps to 13.2 ps (pump bench, no mismatch). The integral pump's sink node dips while its switches change over and then recovers through the output, which adds dn charge at every reset. It stays inside the budget. A slower dn_on driver (W of 7 um in place of 10) removes most of it, but moved the charge gain at fast and 1.35 V to 1.15, so the driver was left as it was.
 
+Static error at the window's ends
+   The static error was first taken with the integral pump running at mid-window only, and the window's ends entered only through the leakage with the pump held. With the pump running and its output held at 0.35 V and 1.35 V, the zero of its net charge lies at -31.5 ps and +44.8 ps at tt (pump bench, no mismatch), and reaches 62 ps at 1.35 V in the worst of 10 mismatch samples. The short reset of the first design gave -8.7 ps and +2.2 ps in the same deck, because its switching transients never completed. Three parts add up: the sink current rises by 5% from 0.35 V to 1.35 V while the source current stays flat, and the 470 ps reset turns that into charge; the dump amplifier sits 10 mV above out at 0.35 V and 9 mV below it at 1.35 V, and the source and sink nodes carry that step into out at every switch-on (an ideal follower in its place gives -19.6 ps and +31.6 ps); and the sink node's dip at switch-on grows towards the top of the window. A shorter reset (CD of 1.5 um) gives -26.0 ps and +36.7 ps with a worst charge gain of 1.12. No fix is in place. The bench now prints the offset at each end (static_offset_ps_0v35, static_offset_ps_1v35), and static_error_ps is the worst of the three levels.
+
 Operating point lost in the oscillator deck with the bias and filter cells
    With bias and lpf in the pump bench's oscillator deck, gmin stepping drove the varactor model out of range (cosh) at tt in five of eight mismatch seeds. Starting guesses for vb, the four varactor gates, the tank and the control ports remove it in all eight.
 
