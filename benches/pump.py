@@ -27,7 +27,7 @@ SMALL_OFFSET = 20e-12
 LARGE_OFFSET = 200e-12
 PLATEAU_OFFSET = 2e-9
 SCHEDULE = (0.0, -SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
-OFFSETS = (-SMALL_OFFSET, 0.0, SMALL_OFFSET)
+OFFSETS = (-LARGE_OFFSET, -SMALL_OFFSET, 0.0, SMALL_OFFSET, LARGE_OFFSET)
 GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # after the leading edge of a plateau cycle, once the switching has settled
 PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
@@ -71,14 +71,6 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
-def diode(name, node, model, width, length, fingers=1, units=1):
-    """A copy of the input diode of a block that a bias output drives."""
-    return (f"X{name} {node} {node} 0 0 sky130_fd_pr__{model} l={length} w={width} nf={fingers} mult={units} "
-            f"m={units} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-            f"pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            f"nrd='0.29 / W' nrs='0.29 / W'")
-
-
 def vco_deck(env):
     vdd = env["vdd"]
     coil = Path(env["root"]) / "spice" / "coil.spice"
@@ -119,8 +111,8 @@ Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=
 Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the pumps' reference inputs
-{diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
-{diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
+{stimulus.diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
+{stimulus.diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -171,8 +163,8 @@ Cvco_vtp vtp 0 {loads['vtp']:.4e}
 Cvco_vti vti 0 {loads['vti']:.4e}
 
 * the bias inputs of the vco and div2, which are not in this deck
-{diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
-{diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
+{stimulus.diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
+{stimulus.diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -389,6 +381,13 @@ def gain_name(pump, level, delay):
 
 
 def static_error(work):
+    """Static offset at the window's middle, and the worst magnitude over the window.
+
+    The offset at each level is where the integral pump's net charge a cycle
+    crosses zero, with the pump running and its output held there.  The held
+    leakage at the window's ends, shifted onto the middle's charges, is taken
+    as well.  Returns (middle offset, worst magnitude, {level: offset}, held).
+    """
     leak = spice.read_wrdata(Path(work) / "leak.txt")
     sweep = spice.column(leak, "v-sweep")
     leakage = spice.column(leak, "i(vint_meter)")
@@ -399,18 +398,22 @@ def static_error(work):
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 
-    wave = spice.read_wrdata(Path(work) / charge_file(CHARGE_LEVELS.index(MIDDLE)))
-    every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
-    charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
     offsets = np.array(OFFSETS)
-    centre = measure.static_error(offsets, charges)
+    levels = {}
+    for index, level in enumerate(CHARGE_LEVELS):
+        wave = spice.read_wrdata(Path(work) / charge_file(index))
+        every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
+        charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
+        levels[level] = measure.static_error(offsets, charges)
+        if level == MIDDLE:
+            middle = charges
+    worst = max(abs(offset) for offset in levels.values())
 
-    # held-off current at the window ends, beyond what the centre already holds
-    worst = abs(centre)
+    # held-off current at the window ends, beyond what the middle already holds
     for voltage in WINDOW:
         extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
-        worst = max(worst, abs(measure.static_error(offsets, charges + extra)))
-    return centre, worst, held
+        worst = max(worst, abs(measure.static_error(offsets, middle + extra)))
+    return levels[MIDDLE], worst, levels, held
 
 
 def spur(wave, kvp, kvi):
@@ -447,7 +450,7 @@ def main():
     levels = references(work)
 
     spice.run(static_deck(env, loads), "pump_static", work)
-    offset, error, held = static_error(work)
+    offset, error, offsets, held = static_error(work)
     gains = charge_gains(work)
 
     spice.run(spur_deck(env, loads, offset), "pump_spur", work)
@@ -458,6 +461,8 @@ def main():
 
     print(f"static_error_ps = {error * 1e12:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.3f}")
+    for level in WINDOW:
+        print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
     print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
