@@ -145,7 +145,7 @@ Loop model and loop sizing
 --------------------------
 
 Integral zero close to the crossover
-   The main varactor was enlarged for the drift margin, so Kvi came out near 165 MHz/V at tt in place of the 65 MHz/V of the first plan. With the integral pump's 160 uA on C1 of 20 pF and the integral pump's measured charge gain of 1.71, the integral zero sat at 1.48 MHz against a crossover of 2.6 MHz, and the loop's equations with the tt block figures gave a phase margin of 52.5 degrees. C3 of 1 pF with R1 of 3.6 kohm and the 0.95 pF vtp load also put the vtp pole at 23 MHz, ten times the crossover where the plan asks for about five, so the reference ripple on vtp was filtered less than planned. Ii is now 80 uA (16 units of 5 uA), C1 23 pF (18 plates) and C3 3 pF (3 plates): the zero falls near fc/6 at 150 MHz/V and the pole near 11 MHz.
+   The main varactor was enlarged for the drift margin, so Kvi came out near 165 MHz/V at tt in place of the 65 MHz/V of the first plan. With the integral pump's 160 uA on C1 of 20 pF and the integral pump's measured charge gain of 1.71, the integral zero sat at 1.48 MHz against a crossover of 2.6 MHz, and the loop's equations with the tt block figures gave a phase margin of 52.5 degrees. C3 of 1 pF with R1 of 3.6 kohm and the 0.95 pF vtp load also put the vtp pole at 23 MHz, ten times the crossover where the plan asks for about five, so the reference ripple on vtp was filtered less than planned. Ii is now 80 uA (16 units of 5 uA), C1 23 pF (18 plates) and C3 3 pF (3 plates): the zero falls near fc/6 at 150 MHz/V and the pole near 11 MHz. With the delayed PFD reset (charge gains of 1.03 and 1.01) the model bench then gave 66.7 degrees and a closed-loop bandwidth of 3.84 MHz at tt after trim, with the integral zero at 0.35 MHz and the pole at 11.1 MHz.
 
 Model PFD left a standing pump current
    The first behavioural PFD ended its reset as soon as either flip-flop state fell below half, so the states stopped near 0.35 of their swing and both pumps drove a standing current. In the nominal phase step the error wandered by 10 to 15 ps after settling, and one cycle in about twenty moved vti by 0.7 mV. The reset now holds until both states are near zero, and the pumps conduct only above 0.15 of a state's swing; the same step then stays within 1 ps after settling.
