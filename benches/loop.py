@@ -1,24 +1,25 @@
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import stimulus
 from rimtank import measure, spice
 
 CELLS = ("vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lpf", "bias")
+DECK = Path(__file__).with_name("loop.sp")
+SETUP = "loop_setup.spice"
 REF_PERIOD = 6.4e-9
 PHASE_STEP = 500e-12
 ENABLE_TIME = 40e-9
 PRERUN_DELAY = 1e-9
-LOCK_RUN = 3e-6
-MAX_STEP = 8e-12
 PTRIM = 16
-RESIDUAL_LIMIT = 20e-12
-# tanh(k sin) passes 10% to 90% of its swing in 2.2/k radians: 100 ps at 156.25 MHz
-EDGE_SHARPNESS = 22.4
+VP0_GUESS = 0.85
+CYCLES = 100
+SETTLING_BAND = 20e-12
+FINAL_CYCLES = 10
 
 BEHAVIOURAL_VCO = {"f_center": 2.5e9, "kvi": 65e6, "kvp": 245e6, "band_step": 41e6}
 
@@ -51,7 +52,7 @@ def model_includes(env, behavioural, workdir):
         netlist = Path(env["netlist"]).read_text()
         if behavioural:
             netlist = strip_subcircuits(netlist, behavioural)
-        cells = workdir / "cells.spice"
+        cells = Path(workdir).resolve() / "cells.spice"
         cells.write_text(netlist)
         lines.append(f".include {cells}")
     else:
@@ -65,60 +66,20 @@ def model_includes(env, behavioural, workdir):
     return "\n".join(lines)
 
 
-def loop_deck(includes, preset, ref_delay, t_stop, data_file):
-    """The whole loop from preset codes, pumps enabled at ENABLE_TIME."""
-    band_bits = stimulus.bits(preset["band"], 3)
-    trim_bits = stimulus.bits(preset["ptrim"], 5)
-    on = ENABLE_TIME
-    controls = [f"Vb{index} b{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(band_bits)]
-    controls += [f"Vp{index} p{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(trim_bits)]
-    return f"""rimtank loop from preset codes
-{includes}
+def setup(includes, start, ref_delay, t_stop):
+    """The include of benches/loop.sp: corner, cells, codes, start of vti and the reference's delay."""
+    return (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
+            f".param band={start['band']} ptrim={start['ptrim']} vti_start={start['vti']:.5f} "
+            f"vtp_start={start.get('vtp', VP0_GUESS):.5f}\n"
+            f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
 
-* supplies
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
 
-* reference through the source impedance of an on-die clock net
-* smooth 100 ps edges, because the breakpoints of a pulse source stalled the time step
-Bref ref_source 0 V={{0.5*vdd*(1 + tanh({EDGE_SHARPNESS}*sin(2*pi*(time - {ref_delay:.6e})/{REF_PERIOD:.6e})))}}
-Rref ref_source ref 50
-
-* start-up kick into one side of the tank, standing in for noise
-Ikick 0 xcore.outp pwl(0 0 20p 500u 120p 500u 140p 0)
-
-Xcore ref clk_out clk fb b0 b1 b2 p0 p1 p2 p3 p4 hold preset force_up force_dn cp_en pd vdd vss pll_core
-
-* loads: logic clock and feedback, output clock tree input
-Cclk clk 0 20f
-Cfb_logic fb 0 10f
-Cout clk_out 0 20f
-XMoutn out_load clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoutp out_load clk_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* codes and loop controls
-{chr(10).join(controls)}
-Vforce_up force_up 0 0
-Vforce_dn force_dn 0 0
-Vpreset preset 0 0
-Vpd pd 0 0
-Vcp_en cp_en 0 pwl(0 0 {on:.6e} 0 {on + 100e-12:.6e} {{vdd}})
-Vhold hold 0 pwl(0 {{vdd}} {on:.6e} {{vdd}} {on + 100e-12:.6e} 0)
-
-.ic v(xcore.vti)={preset['vti']:.4f} v(xcore.vtp)=0.85
-.options method=trap
-.tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}
-
-.control
-set num_threads=1
-save v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_file} v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
-.endc
-.end
-"""
+def run_deck(setup_text, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SETUP).write_text(setup_text)
+    spice.run(DECK.read_text(), "loop", folder)
+    return spice.read_wrdata(folder / "loop.dat")
 
 
 def edges(data, vdd):
@@ -156,6 +117,14 @@ def reference_delay(fb, refbuf_delay):
     return (first_refo - refbuf_delay) % REF_PERIOD
 
 
+def cycle_mean(time, values, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
 def behavioural_preset(band=4):
     """Band and vti for 2.5 GHz on the behavioural oscillator's own equation."""
     vco = BEHAVIOURAL_VCO
@@ -163,7 +132,7 @@ def behavioural_preset(band=4):
     return {"band": band, "vti": 0.85 - offset / vco["kvi"], "ptrim": PTRIM}
 
 
-def transistor_preset(env):
+def sweep_preset(env):
     from benches import vco
 
     table = vco.sweep(env)
@@ -171,62 +140,147 @@ def transistor_preset(env):
     return {"band": int(band), "vti": float(vti), "ptrim": PTRIM}
 
 
-def run_loop(env, behavioural, workdir, lock_run=LOCK_RUN):
+def load_model():
+    """benches.model, or None on a revision whose model has no phase step yet."""
+    try:
+        model = importlib.import_module("benches.model")
+    except ModuleNotFoundError as error:
+        if error.name != "benches.model":
+            raise
+        return None
+    return model if hasattr(model, "phase_step") else None
+
+
+def model_response(model, env, fits, codes, workdir, cycles):
+    """Start of the transistor loop from the model's codes and settled vti, and the model's own response."""
+    # one cycle more, so the last reference edge's feedback edge falls inside the model's run
+    ref, fb, vti = model.phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
+    start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti), "vtp": float(fits["vp0"])}
+    ref = np.asarray(ref, dtype=float)
+    ref = ref[ref > model.ENABLE_TIME][:cycles]
+    if ref.size < cycles:
+        raise measure.MeasurementError(f"the model gave {ref.size} reference edges after the enable, not {cycles}")
+    return start, measure.step_response(ref, fb, model.ENABLE_TIME)
+
+
+def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
+    """Phase step on the loop deck from the start codes, and its figures."""
+    workdir = Path(workdir)
     includes = model_includes(env, behavioural, workdir)
-    if "vco" in behavioural:
-        preset = behavioural_preset()
-    else:
-        preset = transistor_preset(env)
     vdd = env["vdd"]
 
     # open-loop run up to the enable to place the reference edge
-    spice.run(loop_deck(includes, preset, PRERUN_DELAY, ENABLE_TIME, "prerun.dat"), "prerun", workdir)
-    refo, fb = edges(spice.read_wrdata(workdir / "prerun.dat"), vdd)
+    data = run_deck(setup(includes, start, PRERUN_DELAY, ENABLE_TIME), workdir / "prerun")
+    refo, fb = edges(data, vdd)
     ref_delay = reference_delay(fb, buffer_delay(refo, PRERUN_DELAY))
 
-    spice.run(loop_deck(includes, preset, ref_delay, ENABLE_TIME + lock_run, "loop.dat"), "loop", workdir)
-    data = spice.read_wrdata(workdir / "loop.dat")
+    # half a period past the last reference edge, so its feedback edge is in the run
+    t_stop = ENABLE_TIME + (cycles + 0.5) * REF_PERIOD
+    data = run_deck(setup(includes, start, ref_delay, t_stop), workdir / "step")
     ref, fb = edges(data, vdd)
-    ref = ref[ref > ENABLE_TIME]
-    errors = measure.phase_errors(ref, fb)
-    residual = measure.residual(ref, fb, 10)
+    ref = ref[ref > ENABLE_TIME][:cycles]
+    if ref.size < cycles:
+        raise measure.MeasurementError(f"{ref.size} reference edges after the enable, not {cycles}")
+    times, errors = measure.step_response(ref, fb, ENABLE_TIME)
+    np.savetxt(workdir / "phase_error.txt", np.column_stack([times, errors]), header="time error")
 
-    outside = np.nonzero(np.abs(errors) >= RESIDUAL_LIMIT)[0]
     time = spice.column(data, "time")
-    last = time >= time[-1] - 200e-9
-    supply = -np.trapezoid(spice.column(data, "i(vdd)")[last], time[last]) / (time[last][-1] - time[last][0])
-
-    figures = {
-        "residual_ps": residual * 1e12,
-        "power_mw": supply * vdd * 1e3,
+    vti = spice.column(data, "v(xcore.vti)")
+    last = (ref[-FINAL_CYCLES - 1], ref[-1])
+    return {
+        "response": (times, errors),
+        "residual_ps": measure.residual(ref, fb, FINAL_CYCLES) * 1e12,
+        "power_mw": -cycle_mean(time, spice.column(data, "i(vdd)"), *last) * vdd * 1e3,
+        "vti_drift_mv": (cycle_mean(time, vti, *last) - float(np.interp(ENABLE_TIME, time, vti))) * 1e3,
         "first_error_ps": errors[0] * 1e12,
-        "band": preset["band"],
-        "ptrim": preset["ptrim"],
-        "vti_start_v": preset["vti"],
-        "vti_end_v": float(spice.column(data, "v(xcore.vti)")[-1]),
-        "vtp_end_v": float(spice.column(data, "v(xcore.vtp)")[-1]),
+        "vtp_end_v": cycle_mean(time, spice.column(data, "v(xcore.vtp)"), *last),
     }
-    # a loop whose last error is still outside the limit has not settled
-    if outside.size == 0 or outside[-1] + 1 < errors.size:
-        settled = ref[outside[-1] + 1] if outside.size else ref[0]
-        figures["settle_us"] = (settled - ENABLE_TIME) * 1e6
-    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref, errors]), header="time error")
-    return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="closed loop from preset codes")
+def step_figures(response):
+    times, errors = response
+    return {
+        "peak_ps": measure.overshoot(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e12,
+        "settling_us": measure.settling_time(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e6,
+    }
+
+
+def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
+    """Transistor loop from start, against the model's response where one is given.
+
+    Returns (name, value, run) in printing order, run naming the view that gave the figure.
+    """
+    view = "behavioural" if behavioural == set(CELLS) else "mixed" if behavioural else "schematic"
+    result = transistor_step(env, behavioural, start, workdir, cycles)
+    listed = [(name, result[name], view) for name in ("residual_ps", "power_mw", "vti_drift_mv", "first_error_ps")]
+    listed += [(name, start[name], "start") for name in ("band", "ptrim")]
+    listed += [("vti_start_v", start["vti"], "start"), ("vtp_end_v", result["vtp_end_v"], view)]
+    measured = step_figures(result["response"])
+    listed += [(f"{view}_{name}", value, view) for name, value in measured.items()]
+    if predicted is None:
+        return listed
+
+    model = step_figures(predicted)
+    listed += [(f"model_{name}", value, "model") for name, value in model.items()]
+    comparison = "model against schematic"
+    listed.append(("peak_error_pct", measure.agreement_pct(model["peak_ps"], measured["peak_ps"]), comparison))
+    listed.append(("settling_error_pct", measure.agreement_pct(model["settling_us"], measured["settling_us"]),
+                   comparison))
+    return listed
+
+
+def report(listed):
+    for name, value, run in listed:
+        print(f"{name} = {value:.6g} ({run})")
+
+
+def behavioural_cells(text):
+    """Cells named in a comma-separated list, or every cell for all."""
+    cells = set(CELLS) if text == "all" else {cell for cell in text.split(",") if cell}
+    unknown = cells - set(CELLS)
+    if unknown:
+        raise ValueError("unknown cells: " + ", ".join(sorted(unknown)))
+    return cells
+
+
+def bench(env, behavioural, workdir, cycles=CYCLES, fits=None, codes=None):
+    """Start codes from the model, or where it cannot serve from a preset, then the transistor loop."""
+    model = None if "vco" in behavioural else load_model()
+    predicted = None
+    if "vco" in behavioural:
+        start = behavioural_preset()
+    elif model:
+        if fits is None:
+            fits = model.fit(env, workdir)
+            codes = model.codes(fits)
+        start, predicted = model_response(model, env, fits, codes, workdir, cycles)
+    else:
+        start = sweep_preset(env)
+
+    # the comparison is made only on the whole transistor loop
+    return figures(env, behavioural, start, None if behavioural else predicted, workdir, cycles)
+
+
+def after_model(env, fits, codes, workdir, cycles=CYCLES):
+    """The loop bench's part after the model's fits and codes at the same corner."""
+    behavioural = behavioural_cells(os.environ.get("RIMTANK_BEHAVIOURAL", ""))
+    report(bench(env, behavioural, workdir, cycles, fits, codes))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase step of the closed loop on transistors, against the model")
     parser.add_argument("--behavioural", default=os.environ.get("RIMTANK_BEHAVIOURAL", ""),
                         help="comma-separated cells to replace by their behavioural models, or all")
     parser.add_argument("--corner", help="run outside signoff at this process (behavioural blocks only)")
     parser.add_argument("--workdir", default="build/loop")
-    parser.add_argument("--lock-run", type=float, default=LOCK_RUN, help="seconds of closed loop")
-    args = parser.parse_args()
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the enable")
+    args = parser.parse_args(argv)
 
-    behavioural = set(CELLS) if args.behavioural == "all" else {c for c in args.behavioural.split(",") if c}
-    unknown = behavioural - set(CELLS)
-    if unknown:
-        parser.error("unknown cells: " + ", ".join(sorted(unknown)))
+    try:
+        behavioural = behavioural_cells(args.behavioural)
+    except ValueError as error:
+        parser.error(str(error))
 
     if args.corner:
         if behavioural != set(CELLS):
@@ -241,12 +295,11 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     try:
-        figures = run_loop(env, behavioural, workdir, args.lock_run)
+        listed = bench(env, behavioural, workdir, args.cycles)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(listed)
     return 0
 
 

@@ -169,3 +169,85 @@ def static_error(offsets, charges):
     if charges[-1] == 0:
         return float(offsets[-1])
     raise MeasurementError("net charge keeps one sign over the offsets tried")
+
+
+def step_response(ref_edges, fb_edges, enable):
+    """Phase error of a phase step at the PFD inputs, one value a reference cycle.
+
+    Returns the time of each reference edge after the enable, counted from the first
+    of them, and the feedback edge less that reference edge (positive when fb lags).
+    Time starts at the first reference edge rather than at the enable because the
+    pumps first act there, and the part of a period between the two differs from
+    one run to the next.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.ndim != 1 or not np.all(np.isfinite(ref_edges)):
+        raise MeasurementError("reference edges must be finite and one-dimensional")
+    ref = ref_edges[ref_edges > enable]
+    if ref.size < 2:
+        raise MeasurementError("fewer than two reference edges after the enable")
+    return ref - ref[0], phase_errors(ref, fb_edges)
+
+
+def _settled_step(times, errors, band, cycles):
+    """Checked response and its departure from the mean of its last cycles."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError("times and errors must be equal one-dimensional arrays")
+    if times.size < cycles + 2:
+        raise MeasurementError(f"{times.size} cycles of response, fewer than {cycles + 2}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("the response holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("the response's times do not rise")
+    departure = errors - np.mean(errors[-cycles:])
+    if np.any(np.abs(departure[-cycles:]) > band):
+        raise MeasurementError("the response has not settled within its last cycles")
+    if abs(departure[0]) <= band:
+        raise MeasurementError("the response starts inside the settling band")
+    return times, departure
+
+
+def overshoot(times, errors, band=20e-12, cycles=10):
+    """Peak of a phase-step response beyond its final value, as a magnitude in seconds.
+
+    The final value is the mean error over the last cycles, so a static phase error
+    is not counted as overshoot. After the error first reaches the final value, the
+    largest departure on the far side is taken. The overshoot depends on the loop's
+    damping (the integral zero against the crossover, and the C3 pole), which the
+    comparison of the model with the transistors is meant to test, whereas the first
+    error is set by the bench. A response that never passes its final value fails,
+    since a zero would make the comparison meaningless.
+    """
+    _, departure = _settled_step(times, errors, band, cycles)
+    far_side = -np.sign(departure[0]) * departure
+    crossed = np.nonzero(far_side > 0)[0]
+    if crossed.size == 0:
+        raise MeasurementError("the response never reaches its final value")
+    return float(np.max(far_side[crossed[0]:]))
+
+
+def settling_time(times, errors, band=20e-12, cycles=10):
+    """Time after which the error stays within band of its final value, in seconds.
+
+    The final value is the mean error over the last cycles, so the band is centred on
+    each loop's own static phase error, and the last cycles must lie inside it. The
+    time is interpolated between the last cycle outside the band and the next, so it
+    is not rounded to whole reference periods.
+    """
+    times, departure = _settled_step(times, errors, band, cycles)
+    magnitude = np.abs(departure)
+    last = np.nonzero(magnitude > band)[0][-1]
+    share = (magnitude[last] - band) / (magnitude[last] - magnitude[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]))
+
+
+def agreement_pct(value, reference):
+    """Distance of value from reference, in per cent of the reference's magnitude."""
+    value, reference = float(value), float(reference)
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise MeasurementError("a figure to compare is not finite")
+    if reference == 0:
+        raise MeasurementError("the reference figure is zero")
+    return 100.0 * abs(value - reference) / abs(reference)

@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -164,34 +165,47 @@ def test_preset_gives_2g5_on_the_behavioural_equation(band):
 
 # closed-loop figures from prepared runs
 
-LOCK_RUN = 0.4e-6
-ERRORS = np.concatenate([
-    np.linspace(480e-12, 25e-12, 30),
-    np.tile([10e-12, -6e-12], 11),
-    [3e-12, -12e-12, 7e-12, 4e-12, 4e-12, 4e-12, 4e-12, 4e-12, 4e-12, 4e-12],
+T_ENABLE = loop.ENABLE_TIME
+ERRORS = 1e-12 * np.concatenate([
+    np.linspace(500, -50, 12),
+    [-80, -90, -70, -40, -21, -15, -8, -4],
+    np.tile([10, -6], 11),
+    [3, -12, 7, 4, 4, 4, 4, 4, 4, 4],
 ])
+CYCLES = ERRORS.size
+FINAL = 2.6e-12
+# overshoot: -90 ps against the final 2.6 ps; settling: |-21 - 2.6| = 23.6 ps at cycle 16 to 17.6 ps at 17
+PEAK_PS = 92.6
+SETTLING = 16.6 * PERIOD
+
+
+def vti_ramp(time, t_stop):
+    return 0.84 + 0.0228 * time / t_stop
 
 
 class LoopRuns:
     """Stands in for spice.run: a prerun with fb 1.7 ns after ref, then the closed loop with the given errors."""
 
-    def __init__(self, workdir, errors=ERRORS):
-        self.workdir = workdir
+    def __init__(self, errors=ERRORS):
         self.errors = errors
-        self.decks = {}
+        self.setups = {}
 
     def __call__(self, deck_text, name, workdir):
-        self.decks[name] = deck_text
-        if name == "prerun":
+        workdir = Path(workdir)
+        assert deck_text == loop.DECK.read_text()
+        self.setups[workdir.name] = (workdir / loop.SETUP).read_text()
+        if workdir.name == "prerun":
             ref = 1e-9 + PERIOD * np.arange(7)
-            columns = loop_columns(ref, ref + 1.7e-9, loop.ENABLE_TIME)
+            columns = loop_columns(ref, ref + 1.7e-9, T_ENABLE)
         else:
-            t_stop = loop.ENABLE_TIME + LOCK_RUN
-            ref = 2.2e-9 + PERIOD * np.arange(68)
-            # errors are taken from the first reference edge after the enable
-            errors = np.concatenate([np.full(6, 500e-12), self.errors])
+            t_stop = T_ENABLE + (self.errors.size + 0.5) * PERIOD
+            ref = 2.2e-9 + PERIOD * np.arange(self.errors.size + 7)
+            # six edges before the enable, and one after the last that the run leaves unpaired
+            errors = np.concatenate([np.full(6, 500e-12), self.errors, [0.0]])
             columns = loop_columns(ref, ref + errors, t_stop)
-        write_wrdata(self.workdir / f"{name}.dat", columns)
+            columns["v(xcore.vti)"] = vti_ramp(columns["time"], t_stop)
+            columns["v(xcore.vtp)"] = np.where(columns["time"] < T_ENABLE, 0.85, 0.8419)
+        write_wrdata(workdir / f"{name}.dat", columns)
         return ""
 
 
@@ -203,43 +217,181 @@ def loop_env(tmp_path):
 
 def test_loop_figures(tmp_path, monkeypatch):
     env = loop_env(tmp_path)
-    runs = LoopRuns(tmp_path)
+    runs = LoopRuns()
     monkeypatch.setattr(spice, "run", runs)
-    figures = loop.run_loop(env, set(loop.CELLS), tmp_path, LOCK_RUN)
+    figures = loop.transistor_step(env, set(loop.CELLS), loop.behavioural_preset(), tmp_path, CYCLES)
     assert (tmp_path / "cells.spice").read_text() == loop.strip_subcircuits(NETLIST, set(loop.CELLS))
 
     # the reference is moved so that fb lags it by the 500 ps phase step at the enable
-    assert "(time - 2.200000e-09)" in runs.decks["loop"]
-    assert figures["first_error_ps"] == pytest.approx(480.0, abs=1e-3)
+    assert "ref_delay=2.200000e-09" in runs.setups["step"]
+    assert "ref_delay=1.000000e-09" in runs.setups["prerun"]
+    assert f"tstop={T_ENABLE + (CYCLES + 0.5) * PERIOD:.6e}" in runs.setups["step"]
+    assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000" in runs.setups["step"]
+    assert figures["first_error_ps"] == pytest.approx(500.0, abs=1e-3)
     assert figures["residual_ps"] == pytest.approx(12.0, abs=1e-3)
-    # the first error under 20 ps is the 31st, at the 31st reference edge after the enable
-    assert figures["settle_us"] == pytest.approx((2.2e-9 + 36 * PERIOD - loop.ENABLE_TIME) * 1e6, abs=1e-6)
-    assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-3)
-    assert figures["vti_end_v"] == pytest.approx(0.8628)
-    assert figures["vtp_end_v"] == pytest.approx(0.8419)
-    assert (figures["band"], figures["ptrim"]) == (4, 16)
-    assert figures["vti_start_v"] == pytest.approx(loop.behavioural_preset()["vti"])
+    assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-6)
+
+    # vti is a ramp, so its mean over the last ten cycles is its value at their middle
+    t_stop = T_ENABLE + (CYCLES + 0.5) * PERIOD
+    last = 2.2e-9 + PERIOD * (6 + CYCLES - 6)
+    drift = vti_ramp(last, t_stop) - vti_ramp(T_ENABLE, t_stop)
+    assert figures["vti_drift_mv"] == pytest.approx(drift * 1e3, rel=1e-6)
+    assert figures["vtp_end_v"] == pytest.approx(0.8419, abs=1e-9)
+
+    times, errors = figures["response"]
+    assert errors == pytest.approx(ERRORS, abs=1e-15)
+    assert times == pytest.approx(PERIOD * np.arange(CYCLES), abs=1e-15)
     saved = np.loadtxt(tmp_path / "phase_error.txt")
     assert saved[:, 1] == pytest.approx(ERRORS, abs=1e-15)
+    assert loop.step_figures(figures["response"]) == {
+        "peak_ps": pytest.approx(PEAK_PS, abs=1e-6), "settling_us": pytest.approx(SETTLING * 1e6, abs=1e-9)}
 
 
-def test_loop_that_does_not_settle_has_no_settling_time(tmp_path, monkeypatch):
-    env = loop_env(tmp_path)
-    monkeypatch.setattr(spice, "run", LoopRuns(tmp_path, np.full(ERRORS.size, -30e-12)))
-    figures = loop.run_loop(env, set(loop.CELLS), tmp_path, LOCK_RUN)
-    assert "settle_us" not in figures
-    assert figures["residual_ps"] == pytest.approx(30.0, abs=1e-3)
-    assert figures["first_error_ps"] == pytest.approx(-30.0, abs=1e-3)
-
-
-def test_loop_that_leaves_the_limit_at_the_end_has_no_settling_time(tmp_path, monkeypatch):
+def test_loop_that_does_not_settle_fails(tmp_path, monkeypatch):
     env = loop_env(tmp_path)
     errors = ERRORS.copy()
-    errors[-1] = 25e-12
-    monkeypatch.setattr(spice, "run", LoopRuns(tmp_path, errors))
-    figures = loop.run_loop(env, set(loop.CELLS), tmp_path, LOCK_RUN)
-    assert "settle_us" not in figures
-    assert figures["residual_ps"] == pytest.approx(25.0, abs=1e-3)
+    errors[-1] = 40e-12
+    monkeypatch.setattr(spice, "run", LoopRuns(errors))
+    figures = loop.transistor_step(env, set(loop.CELLS), loop.behavioural_preset(), tmp_path, CYCLES)
+    assert figures["residual_ps"] == pytest.approx(40.0, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        loop.step_figures(figures["response"])
+
+
+def test_loop_short_of_cycles_fails(tmp_path, monkeypatch):
+    env = loop_env(tmp_path)
+    monkeypatch.setattr(spice, "run", LoopRuns(ERRORS[:-5]))
+    with pytest.raises(MeasurementError):
+        loop.transistor_step(env, set(loop.CELLS), loop.behavioural_preset(), tmp_path, CYCLES)
+
+
+class Model:
+    """Stands in for benches.model: codes, a settled vti and a phase-step response of its own."""
+
+    ENABLE_TIME = 20e-9
+
+    def __init__(self, errors):
+        self.errors = errors
+        self.calls = []
+
+    def fit(self, env, workdir):
+        self.calls.append(("fit", Path(workdir).name))
+        return {"vp0": 0.8312}
+
+    def codes(self, fits):
+        assert fits == {"vp0": 0.8312}
+        return {"band": 5, "ptrim": 11}
+
+    def phase_step(self, env, fits, codes, workdir, step, cycles):
+        self.calls.append(("phase_step", codes["band"], step, cycles))
+        ref = 1.3e-9 + PERIOD * np.arange(cycles + 3)
+        errors = np.concatenate([np.full(3, 80e-12), self.errors, np.zeros(cycles - self.errors.size)])
+        return ref[ref > self.ENABLE_TIME], ref + errors, 0.9123
+
+
+def model_errors():
+    # the model settles one cycle later and overshoots to -110 ps
+    errors = np.concatenate([[500e-12], ERRORS[:-1]])
+    errors[14] = -110e-12
+    errors[-10] = 4e-12
+    return errors
+
+
+def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
+    model = Model(model_errors())
+    runs = LoopRuns()
+    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(loop, "load_model", lambda: model)
+    listed = loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)
+    figures = {name: (value, run) for name, value, run in listed}
+
+    assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, CYCLES + 1)]
+    assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120" in runs.setups["step"]
+    assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
+    assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
+    assert figures["model_peak_ps"] == (pytest.approx(112.6, abs=1e-6), "model")
+    assert figures["model_settling_us"] == (pytest.approx((SETTLING + PERIOD) * 1e6, abs=1e-9), "model")
+    assert figures["peak_error_pct"][0] == pytest.approx(100 * 20 / PEAK_PS, abs=1e-6)
+    assert figures["settling_error_pct"][0] == pytest.approx(100 / 16.6, abs=1e-6)
+    assert figures["band"] == (5, "start")
+
+
+def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", LoopRuns())
+    monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
+    monkeypatch.delenv("RIMTANK_BEHAVIOURAL", raising=False)
+    codes = {"band": 5, "ptrim": 11, "vti": 0.9}
+    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312}, codes, tmp_path, CYCLES) == 0
+    lines = capsys.readouterr().out.splitlines()
+    runs = {}
+    for line in lines:
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|start|model against schematic)\)", line)
+        assert match, line
+        runs[match.group(1)] = match.group(3)
+    assert runs["residual_ps"] == runs["power_mw"] == runs["vti_drift_mv"] == "schematic"
+    assert runs["model_peak_ps"] == runs["model_settling_us"] == "model"
+    assert runs["peak_error_pct"] == runs["settling_error_pct"] == "model against schematic"
+
+
+def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeypatch, capsys):
+    runs = LoopRuns()
+    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
+    monkeypatch.setenv("RIMTANK_BEHAVIOURAL", "div2")
+    codes = {"band": 5, "ptrim": 11, "vti": 0.9}
+    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312}, codes, tmp_path, CYCLES) == 0
+    listed = [re.fullmatch(r"(\w+) = \S+ \((.*)\)", line).groups() for line in capsys.readouterr().out.splitlines()]
+    names = dict(listed)
+    assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["step"]
+    assert names["residual_ps"] == "mixed" and "mixed_peak_ps" in names
+    assert "peak_error_pct" not in names and "model_peak_ps" not in names
+
+
+def test_bench_without_a_model_prints_no_agreement(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", LoopRuns())
+    monkeypatch.setattr(loop, "load_model", lambda: None)
+    monkeypatch.setattr(loop, "sweep_preset", lambda env: {"band": 3, "vti": 0.77, "ptrim": 16})
+    names = [name for name, _, _ in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)]
+    assert "residual_ps" in names and "schematic_settling_us" in names
+    assert "peak_error_pct" not in names and "settling_error_pct" not in names
+
+
+def test_failed_simulation_makes_the_bench_fail(tmp_path, monkeypatch):
+    def failing(deck_text, name, workdir):
+        raise spice.SimulationError("loop: timestep too small")
+
+    monkeypatch.setattr(spice, "run", failing)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["loop", "--corner", "tt", "--behavioural", "all",
+                                      "--workdir", str(tmp_path / "run")])
+    assert loop.main() == 1
+
+
+# the deck and the bench agree
+
+def deck_parameters():
+    values = {}
+    for line in loop.DECK.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            values.update(item.split("=") for item in line.split()[1:])
+    return values
+
+
+def test_deck_timing_matches_the_bench():
+    parameters = deck_parameters()
+    assert spice_number(parameters["period"]) == pytest.approx(loop.REF_PERIOD)
+    assert spice_number(parameters["enable"]) == pytest.approx(loop.ENABLE_TIME)
+
+
+def test_deck_reads_the_setup_and_writes_what_the_bench_reads():
+    text = loop.DECK.read_text()
+    assert f".include {loop.SETUP}" in text
+    written = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert written.split()[1] == "loop.dat"
+    assert {"v(xcore.refo)", "v(fb)", "v(xcore.vti)", "v(xcore.vtp)", "i(vdd)"} <= set(written.split()[2:])
+    for name in ("band", "ptrim", "vti_start", "vtp_start", "ref_delay", "tstop"):
+        assert re.search(rf"\b{name}\b", text)
+        assert re.search(rf"\b{name}=", loop.setup("", {"band": 1, "ptrim": 2, "vti": 0.5}, 1e-9, 1e-6))
 
 
 # reference placement from the prerun
@@ -283,3 +435,11 @@ def test_buffer_delay_fails_on_unsteady_or_missing_edges():
         loop.buffer_delay(refo, 1e-9)
     with pytest.raises(MeasurementError):
         loop.buffer_delay(refo[:1], 1e-9)
+
+
+def test_unknown_behavioural_cells_are_refused():
+    assert loop.behavioural_cells("vco,div2") == {"vco", "div2"}
+    assert loop.behavioural_cells("all") == set(loop.CELLS)
+    assert loop.behavioural_cells("") == set()
+    with pytest.raises(ValueError):
+        loop.behavioural_cells("vco,nocell")

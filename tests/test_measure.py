@@ -139,3 +139,112 @@ def test_static_error_interpolates_the_zero():
 def test_garbled_input_fails(call):
     with pytest.raises(MeasurementError):
         call()
+
+
+# phase-step response
+
+PERIOD = 6.4e-9
+STEP = 1e-12 * np.array([500, 300, 100, -40, -80, -60, -10, 5, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0])
+
+
+def step_times(size=STEP.size, period=PERIOD):
+    return period * np.arange(size)
+
+
+def test_step_response_counts_from_the_first_edge_after_the_enable():
+    ref = 1e-9 + PERIOD * np.arange(30)
+    fb = ref + np.concatenate([np.full(9, 3e-9), STEP])
+    times, errors = measure.step_response(ref, fb, 56e-9)
+    # the enable at 56 ns falls between the 9th and 10th reference edges
+    assert times == pytest.approx(step_times(), abs=1e-16)
+    assert errors == pytest.approx(STEP, abs=1e-16)
+    times, errors = measure.step_response(fb, ref, 56.5e-9)
+    assert errors == pytest.approx(-STEP, abs=1e-16)
+
+
+def test_step_response_fails_without_edges_after_the_enable():
+    ref = 1e-9 + PERIOD * np.arange(30)
+    with pytest.raises(MeasurementError):
+        measure.step_response(ref, ref, ref[-1])
+    with pytest.raises(MeasurementError):
+        measure.step_response(np.where(ref > 60e-9, np.nan, ref), ref, 0.0)
+
+
+def test_overshoot_of_a_known_response():
+    assert measure.overshoot(step_times(), STEP) == pytest.approx(80e-12, abs=1e-16)
+    # a leading fb, a static error and a longer period change nothing
+    assert measure.overshoot(step_times(), -STEP) == pytest.approx(80e-12, abs=1e-16)
+    assert measure.overshoot(step_times(), STEP + 7e-12) == pytest.approx(80e-12, abs=1e-16)
+    assert measure.overshoot(2 * step_times(), STEP) == pytest.approx(80e-12, abs=1e-16)
+    assert measure.overshoot(step_times(), 2 * STEP, band=40e-12) == pytest.approx(160e-12, abs=1e-16)
+
+
+def test_overshoot_is_the_larger_lobe_in_either_order():
+    first = STEP.copy()
+    first[[4, 8, 9]] = [-80e-12, -30e-12, -15e-12]
+    second = STEP.copy()
+    second[[4, 8, 9]] = [-30e-12, -80e-12, -15e-12]
+    assert measure.overshoot(step_times(), first) == pytest.approx(80e-12, abs=1e-16)
+    assert measure.overshoot(step_times(), second) == pytest.approx(80e-12, abs=1e-16)
+
+
+def test_overshoot_ignores_the_step_side():
+    # 150 ps on the step's own side after the crossing is not overshoot
+    rebound = STEP.copy()
+    rebound[6] = 150e-12
+    assert measure.overshoot(step_times(), rebound) == pytest.approx(80e-12, abs=1e-16)
+
+
+def test_settling_time_of_a_known_response():
+    # last outside the 20 ps band: -60 ps at cycle 5; -10 ps at cycle 6, so 0.8 of a period on
+    assert measure.settling_time(step_times(), STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.settling_time(step_times(), -STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.settling_time(step_times(), STEP + 7e-12) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.settling_time(2 * step_times(), STEP) == pytest.approx(11.6 * PERIOD, abs=1e-16)
+    # a 50 ps band: -60 ps to -10 ps crosses 50 ps a fifth of the way
+    assert measure.settling_time(step_times(), STEP, band=50e-12) == pytest.approx(5.2 * PERIOD, abs=1e-16)
+
+
+def test_settling_time_takes_the_last_exit_in_either_order():
+    late = STEP.copy()
+    late[7] = -25e-12
+    assert measure.settling_time(step_times(), late) == pytest.approx(7.2 * PERIOD, abs=1e-16)
+    early = STEP.copy()
+    early[[5, 7]] = [-25e-12, -60e-12]
+    # the second exit, -60 ps at cycle 7 to 0 at cycle 8, crosses 20 ps two thirds of the way
+    assert measure.settling_time(step_times(), early) == pytest.approx((7 + 2 / 3) * PERIOD, abs=1e-16)
+
+
+@pytest.mark.parametrize("figure", [measure.overshoot, measure.settling_time])
+def test_step_figures_fail_on_a_bad_response(figure):
+    times = step_times()
+    unsettled = STEP.copy()
+    unsettled[-3] = 25e-12
+    no_step = STEP * 0.03
+    garbled = STEP.copy()
+    garbled[4] = np.nan
+    backwards = times.copy()
+    backwards[[3, 4]] = backwards[[4, 3]]
+    for bad_times, bad_errors in [(times, unsettled), (times, no_step), (times, garbled), (backwards, STEP),
+                                  (times[:-1], STEP), (times[:11], STEP[:11])]:
+        with pytest.raises(MeasurementError):
+            figure(bad_times, bad_errors)
+
+
+def test_overshoot_fails_when_the_final_value_is_never_reached():
+    creeping = 1e-12 * np.concatenate([[500, 300, 150, 80, 40, 25, 12, 6, 3, 1], np.zeros(11)])
+    with pytest.raises(MeasurementError):
+        measure.overshoot(step_times(), creeping)
+
+
+def test_agreement_in_either_order():
+    assert measure.agreement_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert measure.agreement_pct(100.0, 120.0) == pytest.approx(100 / 6)
+    assert measure.agreement_pct(-90.0, -100.0) == pytest.approx(10.0)
+    assert measure.agreement_pct(50.0, 100.0) == pytest.approx(50.0)
+
+
+def test_agreement_fails_on_a_zero_or_garbled_reference():
+    for value, reference in [(1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)]:
+        with pytest.raises(MeasurementError):
+            measure.agreement_pct(value, reference)
