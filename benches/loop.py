@@ -201,7 +201,7 @@ def step_figures(response):
     times, errors = response
     return {
         "peak_ps": measure.overshoot(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e12,
-        "settling_us": measure.settling_time(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e6,
+        "settling_us": measure.step_settling(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e6,
     }
 
 

@@ -171,6 +171,22 @@ def static_error(offsets, charges):
     raise MeasurementError("net charge keeps one sign over the offsets tried")
 
 
+def settling_time(t, v, final, band):
+    """Time from which v stays within band of final to the end of the record, interpolated at the last exit."""
+    t, v = _waveform(t, v)
+    if not band > 0:
+        raise MeasurementError(f"settling band must be positive, not {band}")
+    error = np.abs(v - final)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == v.size - 1:
+        raise MeasurementError(f"still {error[-1]:.4g} from {final:.4g} at the end of the record")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
 def step_response(ref_edges, fb_edges, enable):
     """Phase error of a phase step at the PFD inputs, one value a reference cycle.
 
@@ -228,8 +244,8 @@ def overshoot(times, errors, band=20e-12, cycles=10):
     return float(np.max(far_side[crossed[0]:]))
 
 
-def settling_time(times, errors, band=20e-12, cycles=10):
-    """Time after which the error stays within band of its final value, in seconds.
+def step_settling(times, errors, band=20e-12, cycles=10):
+    """Time after which a phase-step response stays within band of its final value, in seconds.
 
     The final value is the mean error over the last cycles, so the band is centred on
     each loop's own static phase error, and the last cycles must lie inside it. The
@@ -237,10 +253,7 @@ def settling_time(times, errors, band=20e-12, cycles=10):
     is not rounded to whole reference periods.
     """
     times, departure = _settled_step(times, errors, band, cycles)
-    magnitude = np.abs(departure)
-    last = np.nonzero(magnitude > band)[0][-1]
-    share = (magnitude[last] - band) / (magnitude[last] - magnitude[last + 1])
-    return float(times[last] + share * (times[last + 1] - times[last]))
+    return settling_time(times, departure, 0.0, band)
 
 
 def agreement_pct(value, reference):

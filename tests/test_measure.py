@@ -195,27 +195,27 @@ def test_overshoot_ignores_the_step_side():
     assert measure.overshoot(step_times(), rebound) == pytest.approx(80e-12, abs=1e-16)
 
 
-def test_settling_time_of_a_known_response():
+def test_step_settling_of_a_known_response():
     # last outside the 20 ps band: -60 ps at cycle 5; -10 ps at cycle 6, so 0.8 of a period on
-    assert measure.settling_time(step_times(), STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
-    assert measure.settling_time(step_times(), -STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
-    assert measure.settling_time(step_times(), STEP + 7e-12) == pytest.approx(5.8 * PERIOD, abs=1e-16)
-    assert measure.settling_time(2 * step_times(), STEP) == pytest.approx(11.6 * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), -STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), STEP + 7e-12) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    assert measure.step_settling(2 * step_times(), STEP) == pytest.approx(11.6 * PERIOD, abs=1e-16)
     # a 50 ps band: -60 ps to -10 ps crosses 50 ps a fifth of the way
-    assert measure.settling_time(step_times(), STEP, band=50e-12) == pytest.approx(5.2 * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), STEP, band=50e-12) == pytest.approx(5.2 * PERIOD, abs=1e-16)
 
 
-def test_settling_time_takes_the_last_exit_in_either_order():
+def test_step_settling_takes_the_last_exit_in_either_order():
     late = STEP.copy()
     late[7] = -25e-12
-    assert measure.settling_time(step_times(), late) == pytest.approx(7.2 * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), late) == pytest.approx(7.2 * PERIOD, abs=1e-16)
     early = STEP.copy()
     early[[5, 7]] = [-25e-12, -60e-12]
     # the second exit, -60 ps at cycle 7 to 0 at cycle 8, crosses 20 ps two thirds of the way
-    assert measure.settling_time(step_times(), early) == pytest.approx((7 + 2 / 3) * PERIOD, abs=1e-16)
+    assert measure.step_settling(step_times(), early) == pytest.approx((7 + 2 / 3) * PERIOD, abs=1e-16)
 
 
-@pytest.mark.parametrize("figure", [measure.overshoot, measure.settling_time])
+@pytest.mark.parametrize("figure", [measure.overshoot, measure.step_settling])
 def test_step_figures_fail_on_a_bad_response(figure):
     times = step_times()
     unsettled = STEP.copy()
@@ -248,3 +248,30 @@ def test_agreement_fails_on_a_zero_or_garbled_reference():
     for value, reference in [(1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)]:
         with pytest.raises(MeasurementError):
             measure.agreement_pct(value, reference)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_of_an_exponential_from_either_side(sign):
+    t = np.linspace(0.0, 10e-6, 100001)
+    v = 1.15 - sign * 1.15 * np.exp(-t / 0.5e-6)
+    assert measure.settling_time(t, v, 1.15, 5e-3) == pytest.approx(0.5e-6 * np.log(1.15 / 5e-3), rel=1e-3)
+
+
+def test_settling_counts_the_last_exit_from_the_band():
+    t = np.linspace(0.0, 4e-6, 4001)
+    v = np.where((t > 2e-6) & (t < 2.5e-6), 0.9, 0.85)
+    assert measure.settling_time(t, v, 0.85, 5e-3) == pytest.approx(2.5e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize(
+    "values, band",
+    [
+        (np.linspace(0.0, 0.9, 11), 5e-3),
+        (np.full(11, 1.0), 0.0),
+        (np.array([1.0] * 10 + [np.nan]), 5e-3),
+    ],
+    ids=["still moving at the end", "no band", "not finite"],
+)
+def test_settling_refuses_an_undecided_record(values, band):
+    with pytest.raises(MeasurementError):
+        measure.settling_time(np.linspace(0.0, 1e-6, values.size), values, 1.0, band)
