@@ -17,6 +17,7 @@ ENABLE_TIME = 40e-9
 PRERUN_DELAY = 1e-9
 PTRIM = 16
 VP0_GUESS = 0.85
+VB_GUESS = 1.15
 CYCLES = 100
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
@@ -70,7 +71,7 @@ def setup(includes, start, ref_delay, t_stop):
     """The include of benches/loop.sp: corner, cells, codes, start of vti and the reference's delay."""
     return (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
             f".param band={start['band']} ptrim={start['ptrim']} vti_start={start['vti']:.5f} "
-            f"vtp_start={start.get('vtp', VP0_GUESS):.5f}\n"
+            f"vtp_start={start.get('vtp', VP0_GUESS):.5f} vb_guess={start.get('vb', VB_GUESS):.5f}\n"
             f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
 
 
@@ -155,7 +156,8 @@ def model_response(model, env, fits, codes, workdir, cycles):
     """Start of the transistor loop from the model's codes and settled vti, and the model's own response."""
     # one cycle more, so the last reference edge's feedback edge falls inside the model's run
     ref, fb, vti = model.phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
-    start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti), "vtp": float(fits["vp0"])}
+    start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti),
+             "vtp": float(fits["vp0"]), "vb": float(fits["vb"])}
     ref = np.asarray(ref, dtype=float)
     ref = ref[ref > model.ENABLE_TIME][:cycles]
     if ref.size < cycles:
@@ -184,6 +186,7 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
     times, errors = measure.step_response(ref, fb, ENABLE_TIME)
     np.savetxt(workdir / "phase_error.txt", np.column_stack([times, errors]), header="time error")
 
+    # after a pure phase step vti comes back to its start, so a drift shows a start off frequency
     time = spice.column(data, "time")
     vti = spice.column(data, "v(xcore.vti)")
     last = (ref[-FINAL_CYCLES - 1], ref[-1])

@@ -1,6 +1,6 @@
 rimtank loop, phase step from preset codes
 * loop_setup.spice sits in the run folder and holds the corner with its cells, and the
-* parameters band, ptrim, vti_start, vtp_start, ref_delay and tstop
+* parameters band, ptrim, vti_start, vtp_start, vb_guess, ref_delay and tstop
 .include loop_setup.spice
 
 .param period=6.4n enable=40n
@@ -47,9 +47,12 @@ Vpd pd 0 0
 Vcp_en cp_en 0 pwl(0 0 {enable} 0 {enable + 100p} {vdd})
 Vhold hold 0 pwl(0 {vdd} {enable} {vdd} {enable + 100p} 0)
 
-* vtp starts near Vp0, because left free it sends the varactor model out of range (cosh)
-* in the operating point; it settles to Vp0 through the filter resistor before the enable
+* vtp starts near Vp0 and settles to it through the filter resistor before the enable.
+* Left free, or without the guesses at vb and the varactor gates, the operating point goes
+* to gmin stepping, which sends the varactor model out of range (cosh).
 .ic v(xcore.vti)={vti_start} v(xcore.vtp)={vtp_start}
+.nodeset v(xcore.vb)={vb_guess} v(xcore.xvco.gmp)={vb_guess} v(xcore.xvco.gmn)={vb_guess}
+.nodeset v(xcore.xvco.gpp)={vb_guess} v(xcore.xvco.gpn)={vb_guess} v(xcore.outp)={vdd} v(xcore.outn)={vdd}
 .options method=trap
 .csparam tstop={tstop}
 

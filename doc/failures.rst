@@ -13,7 +13,7 @@ Static offset from unequal PFD input edges
    The first whole-loop runs settled with a constant error of 10 ps at tt, 22 ps at slow and 3 ps at fast, fb lagging. The top level put 30 fF of estimated wire on refo and on fb, and refbuf's small output inverter then gave refo a 10% to 90% edge of 365 ps against 161 ps on fb, so the PFD switched on refo later than at its midpoint. refbuf, the PFD and div8's output are placed together, so the estimate is now 10 fF on each, which matches the loads that the reference buffer was sized for. The loop bench, run with the same settings as signoff's tt and slow corners, then gave a residual of 0.3 ps at tt and 6.7 ps at slow (schematic).
 
 Operating point lost with vtp left free
-   With only vti given an initial condition, the loop deck's operating point at tt went into gmin stepping and the kit varactor model reported a cosh argument of -1844, out of range, in the proportional varactor. ngspice completed the operating point, but the log carries an error and the run is void. vtp now starts near Vp0 (the model's fitted Vp0, or 0.85 V before the model runs) and relaxes to the lpf's Vp0 through the filter resistor well before the pumps are enabled. The same prerun then gave no error.
+   With only vti given an initial condition, the loop deck's operating point at tt went into gmin stepping and the kit varactor model reported a cosh argument of -1844, out of range, in the proportional varactor. With the 1 Mohm varactor gate bias the same happened with vtp set as well (-2136). ngspice completed the operating point, but the log carries an error and the run is void. vtp now starts near Vp0 (the model's fitted Vp0) and relaxes to the lpf's own Vp0 before the pumps are enabled, and the deck gives vb, the four varactor gates and the tank nodes starting guesses (.nodeset) at the model's fitted vb and at vdd. The prerun at tt then went through dynamic gmin stepping without an error.
 
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.

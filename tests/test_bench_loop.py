@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -226,7 +227,7 @@ def test_loop_figures(tmp_path, monkeypatch):
     assert "ref_delay=2.200000e-09" in runs.setups["step"]
     assert "ref_delay=1.000000e-09" in runs.setups["prerun"]
     assert f"tstop={T_ENABLE + (CYCLES + 0.5) * PERIOD:.6e}" in runs.setups["step"]
-    assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000" in runs.setups["step"]
+    assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000 vb_guess=1.15000" in runs.setups["step"]
     assert figures["first_error_ps"] == pytest.approx(500.0, abs=1e-3)
     assert figures["residual_ps"] == pytest.approx(12.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-6)
@@ -276,10 +277,10 @@ class Model:
 
     def fit(self, env, workdir):
         self.calls.append(("fit", Path(workdir).name))
-        return {"vp0": 0.8312}
+        return {"vp0": 0.8312, "vb": 1.1711}
 
     def codes(self, fits):
-        assert fits == {"vp0": 0.8312}
+        assert fits == {"vp0": 0.8312, "vb": 1.1711}
         return {"band": 5, "ptrim": 11}
 
     def phase_step(self, env, fits, codes, workdir, step, cycles):
@@ -306,7 +307,7 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     figures = {name: (value, run) for name, value, run in listed}
 
     assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, CYCLES + 1)]
-    assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120" in runs.setups["step"]
+    assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["step"]
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
     assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
     assert figures["model_peak_ps"] == (pytest.approx(112.6, abs=1e-6), "model")
@@ -321,7 +322,7 @@ def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, caps
     monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
     monkeypatch.delenv("RIMTANK_BEHAVIOURAL", raising=False)
     codes = {"band": 5, "ptrim": 11, "vti": 0.9}
-    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312}, codes, tmp_path, CYCLES) == 0
+    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312, "vb": 1.1711}, codes, tmp_path, CYCLES) == 0
     lines = capsys.readouterr().out.splitlines()
     runs = {}
     for line in lines:
@@ -339,7 +340,7 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
     monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
     monkeypatch.setenv("RIMTANK_BEHAVIOURAL", "div2")
     codes = {"band": 5, "ptrim": 11, "vti": 0.9}
-    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312}, codes, tmp_path, CYCLES) == 0
+    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312, "vb": 1.1711}, codes, tmp_path, CYCLES) == 0
     listed = [re.fullmatch(r"(\w+) = \S+ \((.*)\)", line).groups() for line in capsys.readouterr().out.splitlines()]
     names = dict(listed)
     assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["step"]
@@ -389,7 +390,7 @@ def test_deck_reads_the_setup_and_writes_what_the_bench_reads():
     written = next(line for line in text.splitlines() if line.startswith("wrdata"))
     assert written.split()[1] == "loop.dat"
     assert {"v(xcore.refo)", "v(fb)", "v(xcore.vti)", "v(xcore.vtp)", "i(vdd)"} <= set(written.split()[2:])
-    for name in ("band", "ptrim", "vti_start", "vtp_start", "ref_delay", "tstop"):
+    for name in ("band", "ptrim", "vti_start", "vtp_start", "vb_guess", "ref_delay", "tstop"):
         assert re.search(rf"\b{name}\b", text)
         assert re.search(rf"\b{name}=", loop.setup("", {"band": 1, "ptrim": 2, "vti": 0.5}, 1e-9, 1e-6))
 
@@ -443,3 +444,27 @@ def test_unknown_behavioural_cells_are_refused():
     assert loop.behavioural_cells("") == set()
     with pytest.raises(ValueError):
         loop.behavioural_cells("vco,nocell")
+
+
+def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
+    from benches import model
+
+    for key, value in {"HEADER": tmp_path / "header.spice", "NETLIST": tmp_path / "netlist.spice", "DIR": tmp_path,
+                       "CORNER": "tt", "VDD": "1.8", "TEMP": "27"}.items():
+        monkeypatch.setenv("SIGNOFF_" + key, str(value))
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "netlist.spice").write_text(NETLIST)
+    fits = {name: 1.0 for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i",
+                                   "r", "c3", "c1")}
+    chosen = {"band": 5, "ptrim": 11, "vti": 0.9, "trim_difference": 40}
+    calls = []
+    monkeypatch.setattr(model, "fit", lambda env, workdir: fits)
+    monkeypatch.setattr(model, "codes", lambda given: chosen)
+    monkeypatch.setattr(loop, "after_model", lambda *args: calls.append(args) or 0)
+    monkeypatch.setattr(sys, "argv", ["model", "--loop"])
+    assert model.main() == 0
+    (env, given_fits, given_codes, workdir), = calls
+    assert (given_fits, given_codes, Path(workdir)) == (fits, chosen, tmp_path)
+    assert env["corner"] == "tt"
+    benches = tomllib.loads((ROOT / "signoff/rimtank.toml").read_text())["bench"]
+    assert next(bench for bench in benches if bench["name"] == "loop")["command"] == "python3 -m benches.model --loop"
