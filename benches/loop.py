@@ -18,6 +18,7 @@ PRERUN_DELAY = 1e-9
 PTRIM = 16
 VP0_GUESS = 0.85
 VB_GUESS = 1.15
+VARACTOR_GATES = ("gmp", "gmn", "gpp", "gpn")
 CYCLES = 100
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
@@ -67,12 +68,18 @@ def model_includes(env, behavioural, workdir):
     return "\n".join(lines)
 
 
-def setup(includes, start, ref_delay, t_stop):
-    """The include of benches/loop.sp: corner, cells, codes, start of vti and the reference's delay."""
-    return (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
+def setup(includes, start, ref_delay, t_stop, gates=True):
+    """The include of benches/loop.sp: corner, cells, codes, start values and the reference's delay.
+
+    gates adds guesses at the transistor oscillator's varactor gates, which the behavioural one lacks.
+    """
+    text = (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
             f".param band={start['band']} ptrim={start['ptrim']} vti_start={start['vti']:.5f} "
             f"vtp_start={start.get('vtp', VP0_GUESS):.5f} vb_guess={start.get('vb', VB_GUESS):.5f}\n"
             f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
+    if gates:
+        text += ".nodeset " + " ".join(f"v(xcore.xvco.{gate})={{vb_guess}}" for gate in VARACTOR_GATES) + "\n"
+    return text
 
 
 def run_deck(setup_text, folder):
@@ -170,15 +177,16 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
     workdir = Path(workdir)
     includes = model_includes(env, behavioural, workdir)
     vdd = env["vdd"]
+    gates = "vco" not in behavioural
 
     # open-loop run up to the enable to place the reference edge
-    data = run_deck(setup(includes, start, PRERUN_DELAY, ENABLE_TIME), workdir / "prerun")
+    data = run_deck(setup(includes, start, PRERUN_DELAY, ENABLE_TIME, gates), workdir / "prerun")
     refo, fb = edges(data, vdd)
     ref_delay = reference_delay(fb, buffer_delay(refo, PRERUN_DELAY))
 
     # half a period past the last reference edge, so its feedback edge is in the run
     t_stop = ENABLE_TIME + (cycles + 0.5) * REF_PERIOD
-    data = run_deck(setup(includes, start, ref_delay, t_stop), workdir / "step")
+    data = run_deck(setup(includes, start, ref_delay, t_stop, gates), workdir / "step")
     ref, fb = edges(data, vdd)
     ref = ref[ref > ENABLE_TIME][:cycles]
     if ref.size < cycles:

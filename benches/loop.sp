@@ -48,11 +48,11 @@ Vcp_en cp_en 0 pwl(0 0 {enable} 0 {enable + 100p} {vdd})
 Vhold hold 0 pwl(0 {vdd} {enable} {vdd} {enable + 100p} 0)
 
 * vtp starts near Vp0 and settles to it through the filter resistor before the enable.
-* Left free, or without the guesses at vb and the varactor gates, the operating point goes
-* to gmin stepping, which sends the varactor model out of range (cosh).
+* Left free, or without guesses at vb and the varactor gates (in loop_setup.spice, for the
+* transistor oscillator), the operating point goes to gmin stepping, which sends the varactor
+* model out of range (cosh).
 .ic v(xcore.vti)={vti_start} v(xcore.vtp)={vtp_start}
-.nodeset v(xcore.vb)={vb_guess} v(xcore.xvco.gmp)={vb_guess} v(xcore.xvco.gmn)={vb_guess}
-.nodeset v(xcore.xvco.gpp)={vb_guess} v(xcore.xvco.gpn)={vb_guess} v(xcore.outp)={vdd} v(xcore.outn)={vdd}
+.nodeset v(xcore.vb)={vb_guess} v(xcore.outp)={vdd} v(xcore.outn)={vdd}
 .options method=trap
 .csparam tstop={tstop}
 

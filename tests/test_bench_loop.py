@@ -228,6 +228,8 @@ def test_loop_figures(tmp_path, monkeypatch):
     assert "ref_delay=1.000000e-09" in runs.setups["prerun"]
     assert f"tstop={T_ENABLE + (CYCLES + 0.5) * PERIOD:.6e}" in runs.setups["step"]
     assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000 vb_guess=1.15000" in runs.setups["step"]
+    # the behavioural oscillator has no varactor gates to guess
+    assert "xvco" not in runs.setups["step"] and "xvco" not in runs.setups["prerun"]
     assert figures["first_error_ps"] == pytest.approx(500.0, abs=1e-3)
     assert figures["residual_ps"] == pytest.approx(12.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-6)
@@ -308,6 +310,9 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
 
     assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, CYCLES + 1)]
     assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["step"]
+    for gate in ("gmp", "gmn", "gpp", "gpn"):
+        assert f"v(xcore.xvco.{gate})={{vb_guess}}" in runs.setups["step"]
+        assert f"v(xcore.xvco.{gate})={{vb_guess}}" in runs.setups["prerun"]
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
     assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
     assert figures["model_peak_ps"] == (pytest.approx(112.6, abs=1e-6), "model")
