@@ -137,7 +137,7 @@ def behavioural_preset(band=4):
     """Band and vti for 2.5 GHz on the behavioural oscillator's own equation."""
     vco = BEHAVIOURAL_VCO
     offset = vco["band_step"] * (band - 3.5) + vco["f_center"] - 2.5e9
-    return {"band": band, "vti": 0.85 - offset / vco["kvi"], "ptrim": PTRIM}
+    return {"band": band, "vti": 0.85 - offset / vco["kvi"], "ptrim": PTRIM, "source": "behavioural preset"}
 
 
 def sweep_preset(env):
@@ -145,7 +145,7 @@ def sweep_preset(env):
 
     table = vco.sweep(env)
     band, vti = vco.pick(table, 2.5e9)
-    return {"band": int(band), "vti": float(vti), "ptrim": PTRIM}
+    return {"band": int(band), "vti": float(vti), "ptrim": PTRIM, "source": "oscillator sweep"}
 
 
 def load_model():
@@ -164,7 +164,7 @@ def model_response(model, env, fits, codes, workdir, cycles):
     # one cycle more, so the last reference edge's feedback edge falls inside the model's run
     ref, fb, vti = model.phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
     start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti),
-             "vtp": float(fits["vp0"]), "vb": float(fits["vb"])}
+             "vtp": float(fits["vp0"]), "vb": float(fits["vb"]), "source": "model"}
     ref = np.asarray(ref, dtype=float)
     ref = ref[ref > model.ENABLE_TIME][:cycles]
     if ref.size < cycles:
@@ -224,8 +224,8 @@ def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
     view = "behavioural" if behavioural == set(CELLS) else "mixed" if behavioural else "schematic"
     result = transistor_step(env, behavioural, start, workdir, cycles)
     listed = [(name, result[name], view) for name in ("residual_ps", "power_mw", "vti_drift_mv", "first_error_ps")]
-    listed += [(name, start[name], "start") for name in ("band", "ptrim")]
-    listed += [("vti_start_v", start["vti"], "start"), ("vtp_end_v", result["vtp_end_v"], view)]
+    listed += [(name, start[name], start["source"]) for name in ("band", "ptrim")]
+    listed += [("vti_start_v", start["vti"], start["source"]), ("vtp_end_v", result["vtp_end_v"], view)]
     measured = step_figures(result["response"])
     listed += [(f"{view}_{name}", value, view) for name, value in measured.items()]
     if predicted is None:

@@ -151,8 +151,9 @@ def test_preset_constants_match_the_behavioural_oscillator():
 
 
 def test_preset_values():
-    assert loop.behavioural_preset() == {"band": 4, "vti": pytest.approx(0.85 - 20.5e6 / 65e6), "ptrim": 16}
-    assert loop.behavioural_preset(3) == {"band": 3, "vti": pytest.approx(0.85 + 20.5e6 / 65e6), "ptrim": 16}
+    assert loop.behavioural_preset() == {"band": 4, "vti": pytest.approx(0.85 - 20.5e6 / 65e6), "ptrim": 16,
+                                         "source": "behavioural preset"}
+    assert loop.behavioural_preset(3)["vti"] == pytest.approx(0.85 + 20.5e6 / 65e6)
 
 
 @pytest.mark.parametrize("band", range(8))
@@ -319,7 +320,8 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     assert figures["model_settling_us"] == (pytest.approx((SETTLING + PERIOD) * 1e6, abs=1e-9), "model")
     assert figures["peak_error_pct"][0] == pytest.approx(100 * 20 / PEAK_PS, abs=1e-6)
     assert figures["settling_error_pct"][0] == pytest.approx(100 / 16.6, abs=1e-6)
-    assert figures["band"] == (5, "start")
+    assert figures["band"] == (5, "model")
+    assert figures["vti_start_v"] == (pytest.approx(0.9123), "model")
 
 
 def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, capsys):
@@ -331,7 +333,7 @@ def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, caps
     lines = capsys.readouterr().out.splitlines()
     runs = {}
     for line in lines:
-        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|start|model against schematic)\)", line)
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|model against schematic)\)", line)
         assert match, line
         runs[match.group(1)] = match.group(3)
     assert runs["residual_ps"] == runs["power_mw"] == runs["vti_drift_mv"] == "schematic"
@@ -356,7 +358,8 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
 def test_bench_without_a_model_prints_no_agreement(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", LoopRuns())
     monkeypatch.setattr(loop, "load_model", lambda: None)
-    monkeypatch.setattr(loop, "sweep_preset", lambda env: {"band": 3, "vti": 0.77, "ptrim": 16})
+    monkeypatch.setattr(loop, "sweep_preset", lambda env: {"band": 3, "vti": 0.77, "ptrim": 16,
+                                                             "source": "oscillator sweep"})
     names = [name for name, _, _ in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)]
     assert "residual_ps" in names and "schematic_settling_us" in names
     assert "peak_error_pct" not in names and "settling_error_pct" not in names
