@@ -206,7 +206,7 @@ def step_response(ref_edges, fb_edges, enable):
 
 
 def _settled_step(times, errors, band, cycles):
-    """Checked response and its departure from the mean of its last cycles."""
+    """Checked phase-step response, settled within band over its last cycles."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.ndim != 1 or times.shape != errors.shape:
@@ -217,43 +217,43 @@ def _settled_step(times, errors, band, cycles):
         raise MeasurementError("the response holds a value that is not finite")
     if np.any(np.diff(times) <= 0):
         raise MeasurementError("the response's times do not rise")
-    departure = errors - np.mean(errors[-cycles:])
-    if np.any(np.abs(departure[-cycles:]) > band):
+    if np.any(np.abs(errors[-cycles:]) > band):
         raise MeasurementError("the response has not settled within its last cycles")
-    if abs(departure[0]) <= band:
+    if abs(errors[0]) <= band:
         raise MeasurementError("the response starts inside the settling band")
-    return times, departure
+    return times, errors
 
 
 def overshoot(times, errors, band=20e-12, cycles=10):
-    """Peak of a phase-step response beyond its final value, as a magnitude in seconds.
+    """Peak of a phase-step response past zero error, as a magnitude in seconds.
 
-    The final value is the mean error over the last cycles, so a static phase error
-    is not counted as overshoot. After the error first reaches the final value, the
-    largest departure on the far side is taken. The overshoot depends on the loop's
-    damping (the integral zero against the crossover, and the C3 pole), which the
-    comparison of the model with the transistors is meant to test, whereas the first
-    error is set by the bench. A response that never passes its final value fails,
-    since a zero would make the comparison meaningless.
+    After the error first crosses zero, the largest error on the far side is taken.
+    The overshoot follows the loop's damping (the integral zero against the crossover,
+    and the C3 pole), which is what the comparison of the model with the transistors
+    tests, whereas the first error is set by the bench. It is taken about zero, the
+    lock point, and not about the mean of the last cycles: when a run starts slightly
+    off frequency the integral path is still pulling the error back at the end of a
+    short run, and that mean would stand in for a final value not yet reached. The
+    static phase error, a few ps, is judged on the pump bench. A response that never
+    crosses zero fails, since a zero would make the comparison meaningless.
     """
-    _, departure = _settled_step(times, errors, band, cycles)
-    far_side = -np.sign(departure[0]) * departure
+    _, errors = _settled_step(times, errors, band, cycles)
+    far_side = -np.sign(errors[0]) * errors
     crossed = np.nonzero(far_side > 0)[0]
     if crossed.size == 0:
-        raise MeasurementError("the response never reaches its final value")
+        raise MeasurementError("the response never crosses zero")
     return float(np.max(far_side[crossed[0]:]))
 
 
 def step_settling(times, errors, band=20e-12, cycles=10):
-    """Time after which a phase-step response stays within band of its final value, in seconds.
+    """Time after which a phase-step response stays within band of zero error, in seconds.
 
-    The final value is the mean error over the last cycles, so the band is centred on
-    each loop's own static phase error, and the last cycles must lie inside it. The
-    time is interpolated between the last cycle outside the band and the next, so it
-    is not rounded to whole reference periods.
+    The band is the lock row's 20 ps, about zero for the reason given under overshoot,
+    and the last cycles must lie inside it. The time is interpolated between the last
+    cycle outside the band and the next, so it is not rounded to whole reference periods.
     """
-    times, departure = _settled_step(times, errors, band, cycles)
-    return settling_time(times, departure, 0.0, band)
+    times, errors = _settled_step(times, errors, band, cycles)
+    return settling_time(times, errors, 0.0, band)
 
 
 def agreement_pct(value, reference):

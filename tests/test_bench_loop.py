@@ -175,10 +175,9 @@ ERRORS = 1e-12 * np.concatenate([
     [3, -12, 7, 4, 4, 4, 4, 4, 4, 4],
 ])
 CYCLES = ERRORS.size
-FINAL = 2.6e-12
-# overshoot: -90 ps against the final 2.6 ps; settling: |-21 - 2.6| = 23.6 ps at cycle 16 to 17.6 ps at 17
-PEAK_PS = 92.6
-SETTLING = 16.6 * PERIOD
+# overshoot: -90 ps; settling: -21 ps at cycle 16 to -15 ps at cycle 17 crosses 20 ps a sixth of the way
+PEAK_PS = 90.0
+SETTLING = (16 + 1 / 6) * PERIOD
 
 
 def vti_ramp(time, t_stop):
@@ -297,7 +296,6 @@ def model_errors():
     # the model settles one cycle later and overshoots to -110 ps
     errors = np.concatenate([[500e-12], ERRORS[:-1]])
     errors[14] = -110e-12
-    errors[-10] = 4e-12
     return errors
 
 
@@ -316,10 +314,10 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
         assert f"v(xcore.xvco.{gate})={{vb_guess}}" in runs.setups["prerun"]
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
     assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
-    assert figures["model_peak_ps"] == (pytest.approx(112.6, abs=1e-6), "model")
+    assert figures["model_peak_ps"] == (pytest.approx(110.0, abs=1e-6), "model")
     assert figures["model_settling_us"] == (pytest.approx((SETTLING + PERIOD) * 1e6, abs=1e-9), "model")
     assert figures["peak_error_pct"][0] == pytest.approx(100 * 20 / PEAK_PS, abs=1e-6)
-    assert figures["settling_error_pct"][0] == pytest.approx(100 / 16.6, abs=1e-6)
+    assert figures["settling_error_pct"][0] == pytest.approx(100 / (16 + 1 / 6), abs=1e-6)
     assert figures["band"] == (5, "model")
     assert figures["vti_start_v"] == (pytest.approx(0.9123), "model")
 

@@ -172,10 +172,11 @@ def test_step_response_fails_without_edges_after_the_enable():
 
 def test_overshoot_of_a_known_response():
     assert measure.overshoot(step_times(), STEP) == pytest.approx(80e-12, abs=1e-16)
-    # a leading fb, a static error and a longer period change nothing
+    # a leading fb and a longer period change nothing
     assert measure.overshoot(step_times(), -STEP) == pytest.approx(80e-12, abs=1e-16)
-    assert measure.overshoot(step_times(), STEP + 7e-12) == pytest.approx(80e-12, abs=1e-16)
     assert measure.overshoot(2 * step_times(), STEP) == pytest.approx(80e-12, abs=1e-16)
+    # a static error of 7 ps on the step's side takes 7 ps off the overshoot
+    assert measure.overshoot(step_times(), STEP + 7e-12) == pytest.approx(73e-12, abs=1e-16)
     assert measure.overshoot(step_times(), 2 * STEP, band=40e-12) == pytest.approx(160e-12, abs=1e-16)
 
 
@@ -199,7 +200,8 @@ def test_step_settling_of_a_known_response():
     # last outside the 20 ps band: -60 ps at cycle 5; -10 ps at cycle 6, so 0.8 of a period on
     assert measure.step_settling(step_times(), STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
     assert measure.step_settling(step_times(), -STEP) == pytest.approx(5.8 * PERIOD, abs=1e-16)
-    assert measure.step_settling(step_times(), STEP + 7e-12) == pytest.approx(5.8 * PERIOD, abs=1e-16)
+    # with 7 ps added: -53 ps at cycle 5 to -3 ps at cycle 6 crosses 20 ps 0.66 of the way
+    assert measure.step_settling(step_times(), STEP + 7e-12) == pytest.approx(5.66 * PERIOD, abs=1e-16)
     assert measure.step_settling(2 * step_times(), STEP) == pytest.approx(11.6 * PERIOD, abs=1e-16)
     # a 50 ps band: -60 ps to -10 ps crosses 50 ps a fifth of the way
     assert measure.step_settling(step_times(), STEP, band=50e-12) == pytest.approx(5.2 * PERIOD, abs=1e-16)
@@ -231,7 +233,7 @@ def test_step_figures_fail_on_a_bad_response(figure):
             figure(bad_times, bad_errors)
 
 
-def test_overshoot_fails_when_the_final_value_is_never_reached():
+def test_overshoot_fails_when_zero_is_never_crossed():
     creeping = 1e-12 * np.concatenate([[500, 300, 150, 80, 40, 25, 12, 6, 3, 1], np.zeros(11)])
     with pytest.raises(MeasurementError):
         measure.overshoot(step_times(), creeping)
