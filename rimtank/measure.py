@@ -185,3 +185,82 @@ def settling_time(t, v, final, band):
         raise MeasurementError(f"still {error[-1]:.4g} from {final:.4g} at the end of the record")
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def step_response(ref_edges, fb_edges, enable):
+    """Phase error of a phase step at the PFD inputs, one value a reference cycle.
+
+    Returns the time of each reference edge after the enable, counted from the first
+    of them, and the feedback edge less that reference edge (positive when fb lags).
+    Time starts at the first reference edge rather than at the enable because the
+    pumps first act there, and the part of a period between the two differs from
+    one run to the next.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.ndim != 1 or not np.all(np.isfinite(ref_edges)):
+        raise MeasurementError("reference edges must be finite and one-dimensional")
+    ref = ref_edges[ref_edges > enable]
+    if ref.size < 2:
+        raise MeasurementError("fewer than two reference edges after the enable")
+    return ref - ref[0], phase_errors(ref, fb_edges)
+
+
+def _settled_step(times, errors, band, cycles):
+    """Checked phase-step response, settled within band over its last cycles."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError("times and errors must be equal one-dimensional arrays")
+    if times.size < cycles + 2:
+        raise MeasurementError(f"{times.size} cycles of response, fewer than {cycles + 2}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("the response holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("the response's times do not rise")
+    if np.any(np.abs(errors[-cycles:]) > band):
+        raise MeasurementError("the response has not settled within its last cycles")
+    if abs(errors[0]) <= band:
+        raise MeasurementError("the response starts inside the settling band")
+    return times, errors
+
+
+def overshoot(times, errors, band=20e-12, cycles=10):
+    """Peak of a phase-step response past zero error, as a magnitude in seconds.
+
+    After the error first crosses zero, the largest error on the far side is taken.
+    The overshoot follows the loop's damping (the integral zero against the crossover,
+    and the C3 pole), which is what the comparison of the model with the transistors
+    tests, whereas the first error is set by the bench. It is taken about zero, the
+    lock point, and not about the mean of the last cycles: when a run starts slightly
+    off frequency the integral path is still pulling the error back at the end of a
+    short run, and that mean would stand in for a final value not yet reached. The
+    static phase error, a few ps, is judged on the pump bench. A response that never
+    crosses zero fails, since a zero would make the comparison meaningless.
+    """
+    _, errors = _settled_step(times, errors, band, cycles)
+    far_side = -np.sign(errors[0]) * errors
+    crossed = np.nonzero(far_side > 0)[0]
+    if crossed.size == 0:
+        raise MeasurementError("the response never crosses zero")
+    return float(np.max(far_side[crossed[0]:]))
+
+
+def step_settling(times, errors, band=20e-12, cycles=10):
+    """Time after which a phase-step response stays within band of zero error, in seconds.
+
+    The band is the lock row's 20 ps, about zero for the reason given under overshoot,
+    and the last cycles must lie inside it. The time is interpolated between the last
+    cycle outside the band and the next, so it is not rounded to whole reference periods.
+    """
+    times, errors = _settled_step(times, errors, band, cycles)
+    return settling_time(times, errors, 0.0, band)
+
+
+def agreement_pct(value, reference):
+    """Distance of value from reference, in per cent of the reference's magnitude."""
+    value, reference = float(value), float(reference)
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise MeasurementError("a figure to compare is not finite")
+    if reference == 0:
+        raise MeasurementError("the reference figure is zero")
+    return 100.0 * abs(value - reference) / abs(reference)
