@@ -39,6 +39,35 @@ Slow start at slow and hot
 Slow tail bias after a supply ramp
    The tail reached 0.9 mA 1 us after a supply ramp at ss, because the 100 kohm and 5 pF filter on the tail gate was too slow. The filter resistor is now 20 kohm.
 
+Bias flicker through the tail at fast
+   At fast the oscillator's 1 MHz phase noise was -102.8 dBc/Hz, and 94% of it was flicker noise of the bias cell and of the mirror diode M4 reaching the tail gate. With the shaping capacitor the tail's impulse sensitivity has a dc part of 0.35 at fast, so slow changes of the tail current move the phase, and the 20 kohm and 5 pF filter on the tail gate had its corner near 1.6 MHz. The filter now has two sections, 20 kohm into 25 pF and then 100 kohm (res_xhigh_po) into the 5 pF on the tail gate. The first section's small resistor keeps it from loading the second, which keeps the start-up short. The phasenoise bench (signoff sim, schematic, an estimate) gives these figures at 1 MHz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Total before (dBc/Hz)
+        - Total after (dBc/Hz)
+        - Bias flicker before (dBc/Hz)
+        - Bias flicker after (dBc/Hz)
+      * - fast
+        - -102.8
+        - -113.9
+        - -103.0
+        - -120.2
+      * - tt
+        - -117.6
+        - -118.8
+        - -124.4
+        - -145.3
+      * - slow
+        - -113.0
+        - -113.1
+        - -146.3
+        - -170.2
+
+   The tail device's own flicker (-116.3 dBc/Hz) now leads at fast. The gain of the tail capacitor over the core without it falls from 3.5 to 2.9 dB at tt and from 2.2 to 1.9 dB at slow, because the core without the capacitor also gains from the quieter bias. After a supply ramp at slow the tail current comes within 5% of its final value 5.3 us after the ramp and within 1% after 7.2 us (0.44 and 0.71 us before), inside the logic's 8 us settle time.
+
 Bank inverters pushed above vdd
    At ff the outputs of the bank's bit inverters rose above vdd with tank ripple coupled through the switches. The inverters were widened to 4 um and 2 um.
 

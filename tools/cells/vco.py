@@ -13,9 +13,14 @@ sheet.cap_mim_m3_1("C1", "tail vss", W=38.6, L=38.6,
 
 # tail bias
 sheet.nfet_01v8("M4", "ibias ibias vss vss", W=2, L=0.5, note="mirror diode, takes the 100 uA input")
-sheet.res_high_po("R1", "ibias nbias vss", W=0.35, L=20,
-                  note="20k with the 5 pF keeps diode noise off the tail gate, small for a fast start")
-sheet.cap_mim_m3_1("C2", "nbias vss", W=50, L=50, note="5 pF, pole near 1.6 MHz")
+sheet.res_high_po("R1", "ibias nfilt vss", W=0.35, L=20,
+                  note="20k into 25 pF, first of two sections, low so that it barely loads the second")
+sheet.cap_mim_m3_1("C19", "nfilt vss", W=25, L=25, MF=20,
+                   note="25 pF, with R1 a pole near 300 kHz at tt")
+sheet.res_xhigh_po("R12", "nfilt nbias vss", W=0.35, L=13.6,
+                   note="100k into the 5 pF, second section, together 17 to 21 dB on bias and diode flicker at 1 MHz")
+sheet.cap_mim_m3_1("C2", "nbias vss", W=50, L=50,
+                   note="5 pF holds the tail gate against the ripple of the tail through M3")
 
 # fixed tank capacitance
 sheet.cap_mim_m3_1("C3", "outp vss", W=24.37, L=24.37, note="fixed tank capacitance, centres the range at tt")
@@ -92,6 +97,7 @@ sheet.wire_load("Cw1", "outp vss", "30f")
 sheet.wire_load("Cw2", "outn vss", "30f")
 sheet.wire_load("Cw3", "tail vss", "5f")
 sheet.wire_load("Cw4", "nbias vss", "2f")
+sheet.wire_load("Cw8", "nfilt vss", "2f")
 sheet.wire_load("Cw5", "bn0 vss", "3f")
 sheet.wire_load("Cw6", "bn1 vss", "3f")
 sheet.wire_load("Cw7", "bn2 vss", "3f")
