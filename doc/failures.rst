@@ -85,7 +85,7 @@ Flip-flop node leaked at slow and hot
    With fb stopped, a flip-flop node leaked from 1.71 V to 1.07 V in 2 us at ss and 125 C. A weak keeper (0.42 um by 1 um) holds it.
 
 Pump charge gain above the DC current
-   The reset lasted 104 to 192 ps, shorter than the pumps' switching, so neither pump's current reached a plateau inside it. In the pump bench at tt the integral pump delivered 263 to 267 uA of net charge per unit of phase offset against its 160 uA mirror (a charge gain of 1.65). An inverter with a weak driver, a 4 kohm res_high_po and a 3 by 3 um MIM capacitor now sit between the reset NAND and rstb, so the reset lasts about 470 ps at tt, 360 ps at fast and 620 ps at slow. The worst charge gain at tt is 1.06 (pump bench, no mismatch).
+   The reset lasted 104 to 192 ps, shorter than the pumps' switching, so neither pump's current reached a plateau inside it. In the pump bench at tt the integral pump delivered 263 to 267 uA of net charge per unit of phase offset against its 160 uA mirror (a charge gain of 1.65). An inverter with a weak driver, a 4 kohm res_high_po and a 3 by 3 um MIM capacitor now sit between the reset NAND and rstb, so the reset lasts 458 ps at tt, 345 ps at fast and 626 ps at slow (pfd bench). The worst charge gain at tt is 1.06 (pump bench, no mismatch).
 
 Up edge moved with the other input
    With the longer reset, the charge gain at 20 ps still read 1.07 to 1.17 at tt. The reset NAND loaded ui and di, so the rising edge of up came 2 to 4 ps earlier when it led dn than when dn led, and the difference of the up and dn widths was 21.5 ps for 20 ps of offset. The NAND now takes its inputs from its own inverters on qu and qd, and the width difference follows the offset within 0.2 ps at tt and slow.
@@ -118,7 +118,7 @@ Static offset from the pumps' switch-on
    With the longer reset the static offset at tt grew from 0.2 ps to 13.2 ps (pump bench, no mismatch). The integral pump's sink node dips while its switches change over and then recovers through the output, which adds dn charge at every reset. It stays inside the budget. A slower dn_on driver (W of 7 um in place of 10) removes most of it, but moved the charge gain at fast and 1.35 V to 1.15, so the driver was left as it was.
 
 Static error at the window's ends
-   The static error was first taken with the integral pump running at mid-window only, and the window's ends entered only through the leakage with the pump held. With the pump running and its output held at 0.35 V and 1.35 V, the zero of its net charge lies at -31.5 ps and +44.8 ps at tt (pump bench, no mismatch), and reaches 62 ps at 1.35 V in the worst of 10 mismatch samples. The short reset of the first design gave -8.7 ps and +2.2 ps in the same deck, because its switching transients never completed. Three parts add up: the sink current rises by 5% from 0.35 V to 1.35 V while the source current stays flat, and the 470 ps reset turns that into charge; the dump amplifier sits 10 mV above out at 0.35 V and 9 mV below it at 1.35 V, and the source and sink nodes carry that step into out at every switch-on (an ideal follower in its place gives -19.6 ps and +31.6 ps); and the sink node's dip at switch-on grows towards the top of the window. A shorter reset (CD of 1.5 um) gives -26.0 ps and +36.7 ps with a worst charge gain of 1.12. No fix is in place. The bench now prints the offset at each end (static_offset_ps_0v35, static_offset_ps_1v35), and static_error_ps is the worst of the three levels.
+   The static error was first taken with the integral pump running at mid-window only, and the window's ends entered only through the leakage with the pump held. With the pump running and its output held at 0.35 V and 1.35 V, the zero of its net charge lies at -31.5 ps and +44.8 ps at tt (pump bench, no mismatch), and reaches 62 ps at tt, 79 ps at slow and 52 ps at fast at 1.35 V in the worst of 10 mismatch samples. The short reset of the first design gave -8.7 ps and +2.2 ps in the same deck, because its switching transients never completed. Three parts add up: the sink current rises by 5% from 0.35 V to 1.35 V while the source current stays flat, and the reset turns that into charge; the dump amplifier sits 10 mV above out at 0.35 V and 9 mV below it at 1.35 V, and the source and sink nodes carry that step into out at every switch-on (an ideal follower in its place gives -19.6 ps and +31.6 ps); and the sink node's dip at switch-on grows towards the top of the window. A shorter reset (CD of 1.5 um) gives -26.0 ps and +36.7 ps with a worst charge gain of 1.12. No fix is in place. The bench now prints the offset at each end (static_offset_ps_0v35, static_offset_ps_1v35), and static_error_ps is the worst of the three levels.
 
 Operating point lost in the oscillator deck with the bias and filter cells
    With bias and lpf in the pump bench's oscillator deck, gmin stepping drove the varactor model out of range (cosh) at tt in five of eight mismatch seeds. Starting guesses for vb, the four varactor gates, the tank and the control ports remove it in all eight.

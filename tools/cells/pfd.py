@@ -84,7 +84,7 @@ sheet.pfet_01v8("MPR5", "slow_in both vdd vdd", W=1, L=0.15, note="drives the de
 sheet.nfet_01v8("MNR5", "slow_in both vss vss", W=0.5, L=0.15, note="drives the delay resistor")
 sheet.res_high_po("RD", "slow_in slow vss", W=0.35, L=4,
                   note="with CD and the weak driver, up and dn stay high until both pumps' currents settle")
-sheet.cap_mim_m3_1("CD", "slow vss", W=3, L=3, note="reset of 360 to 620 ps over the corners")
+sheet.cap_mim_m3_1("CD", "slow vss", W=3, L=3, note="reset of 345 to 626 ps over the corners")
 sheet.pfet_01v8("MPR6", "rstb slow vdd vdd", W=2, L=0.15, note="squares the slow edge")
 sheet.nfet_01v8("MNR6", "rstb slow vss vss", W=1, L=0.15, note="squares the slow edge")
 
