@@ -205,3 +205,17 @@ def test_main_prints_the_figures_and_fails_on_a_check(monkeypatch, capsys, late,
         "vp0_noise_nv": 6.695,
         "vb_noise_nv": 13.64,
     }, rel=4e-3)
+
+
+@pytest.mark.parametrize("offset_ua, restarted", [(0.0, True), (12.0, False)])
+def test_restart_is_judged_on_the_mean_of_a_free_running_load(offset_ua, restarted):
+    data = ramp_data()
+    time = data["time"]
+    after = time > bias.PD_LOW + 1e-6
+    # div2 running free on idiv after the restart
+    ripple = 14e-6 * np.sign(np.sin(2 * np.pi * 77e6 * time))
+    data["i(vm_idiv)"] = np.where(after, data["i(vm_idiv)"] + ripple + offset_ua * 1e-6, data["i(vm_idiv)"])
+    _, _, failures = bias.startup_checks(data, bias.figures(data))
+    assert (failures == []) == restarted
+    if not restarted:
+        assert failures[0].startswith("idiv did not restart")
