@@ -342,3 +342,50 @@ Supply pushing stays within -16 to -1 MHz/V in every case, and the start-up from
 The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop. A trial on a scratch copy, not committed, with 169 units a side in place of 121 (VM of 13), coupling capacitors of 43.7 um in place of 37 um and fixed tank capacitors of 22.9 um in place of 24.37 um, gave drift_worst_v of 0.289 V at tt, 0.178 V slow and cold and 0.025 V fast and hot, with every other row met in those three cases. Kvi rose to 251 MHz/V at tt and 266 MHz/V fast and hot, and the swing fell by 3% at tt. The closed loop was not run with it. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
 
 The passives crossings meet every row, but range_low holds by 0.4 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 2.1 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
+
+PFD and pumps
+-------------
+
+The pfd and pump benches were run through ``signoff sim`` at slow and cold and at fast and hot, without mismatch (``--samples 0``), on the schematic netlists. The two cases with the passives crossed against the transistors were not run for them. The pump decks hold the PFD, both pumps, the loop filter and the bias cell, with the oscillator's gain and port loads measured in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow and cold
+     - fast and hot, 1.71 V
+     - Limit
+   * - pfd reset_ps
+     - 641.3
+     - 412.6
+     - printed
+   * - pump static_error_ps (worst of the window's middle and ends)
+     - 81.7
+     - 42.6
+     - at most 50 ps
+   * - pump static_offset_ps at 0.35, 0.85 and 1.35 V
+     - -19.6, 39.2, 81.7
+     - -36.3, 9.2, 42.6
+     - printed
+   * - pump spur_dbc
+     - -64.57
+     - -71.10
+     - at most -42 dBc
+   * - pump charge_gain_worst
+     - 1.157
+     - 1.056
+     - 0.9 to 1.1 (project row)
+   * - pump vtp_force_up_v and vtp_force_dn_v, ptrim 3
+     - 1.011 and 0.694
+     - 1.005 and 0.678
+     - inside 0.35 to 1.35 V
+   * - integral pump DC current up and down at 0.85 V
+     - 131.5 and 136.6 uA
+     - 162.8 and 164.1 uA
+     - printed
+   * - kvp_mhz_per_v and kvi_mhz_per_v
+     - 166.0 and 120.5
+     - 306.4 and 181.9
+     - printed
+
+The PFD works at both crossings. Slow and cold misses two rows. The static error reaches 81.7 ps at the top of the window and 39.2 ps at its middle, because the integral pump's sink current exceeds its source current by 5.1 uA at 0.85 V and 6.7 uA at 1.35 V, and the 641 ps reset turns that into charge. The proportional pump's charge gain reads 1.157 at 20 ps with fb leading at 1.35 V, the case that also misses at the slow corner. Neither is mended yet (see the design failures, "Static error at the window's ends"). The case is proposed as a project row on the pump bench at the slow corner with `at = {temp = [-40]}`, holding static_error_ps to 50 ps and charge_gain_worst to 0.9 to 1.1, without mismatch samples.
