@@ -121,7 +121,7 @@ RECORD_STEP = 10e-9
 BAND_CYCLES = model.BAND_CYCLES
 TRIM_CYCLES = model.TRIM_CYCLES
 GAIN_K = model.GAIN_K
-SETTLE_CYCLES = 625
+SETTLE_CYCLES = 1875
 GAP_CYCLES = 16
 HALF_STEP_COUNTS = 4
 # one count of a band window, in Hz at the oscillator
@@ -276,7 +276,7 @@ SETTLE_END = RESET_TIME + (SETTLE_CYCLES + 8) * CLK_PERIOD
 SEARCH_END = SETTLE_END + 4 * (GAP_CYCLES + BAND_CYCLES) * CLK_PERIOD
 TRIM_END = SEARCH_END + (2 * (GAP_CYCLES + TRIM_CYCLES) + 33) * CLK_PERIOD
 REF_DELAY = 0.0
-REF_STEP_TIME = 70e-6
+REF_STEP_TIME = 73e-6
 REF_STEP = 0.10
 # the loop only has to hold phase here: at the bench's tolerances its phase wanders by
 # up to about 0.4 ns, and settling to 20 ps is the model bench's lock_time row
@@ -287,7 +287,7 @@ PTRIM_OVERRIDE_20 = 0x34
 
 # each run stops a little after its last probe
 RUNS = (
-    Run("lock", 4.15, {"before_step": REF_STEP_TIME - 0.1e-6, "end": 77e-6}, ref_step=(REF_STEP_TIME, REF_STEP)),
+    Run("lock", 4.15, {"before_step": REF_STEP_TIME - 0.1e-6, "end": 80e-6}, ref_step=(REF_STEP_TIME, REF_STEP)),
     Run("between", 2.4, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),
     Run("band0", 0.1, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),
     Run("band7", 6.9, {"end": SEARCH_END + 2e-6}, writes=[(1e-6, ADDR_PTRIM_OVERRIDE, PTRIM_OVERRIDE_16)]),

@@ -91,29 +91,29 @@ module logic_standin_tb;
   initial begin
     // band 4 centred on the target
     restart(2.5e9 - 4 * BandStep + 2.0e6);
-    #66us;
+    #72us;
     check("normal", band == 4 && ptrim == 16 && locked && !cal_fail && !preset && !hold && cp_en);
 
     // between bands 2 and 3, nearer 3
     restart(2.5e9 - 2.6 * BandStep);
-    #66us;
+    #72us;
     check("between", band == 3 && locked && !cal_fail);
 
     restart(2.5e9);
-    #66us;
+    #72us;
     check("band0", band == 0 && locked && !cal_fail);
 
     restart(2.5e9 - 7 * BandStep);
-    #66us;
+    #72us;
     check("band7", band == 7 && locked && !cal_fail);
 
     // every band too slow
     restart(2.5e9 - 7 * BandStep - 100e6);
-    #66us;
+    #72us;
     check("cal_fail", band == 7 && cal_fail && !locked && !preset && !hold && cp_en);
 
     restart(2.5e9 - 5 * BandStep);
-    #66us;
+    #72us;
     check("lock before step", band == 5 && locked && !lol);
     ref_freq = 156.25e6 * 1.03;
     #8us;
@@ -126,7 +126,7 @@ module logic_standin_tb;
     write(4'h2, 8'h34);
     forced = 1'b0;
     moved = 1'b0;
-    #40us;
+    #44us;
     check("override", band == 3 && ptrim == 20 && locked && !cal_fail && !forced && !moved);
     write(4'h5, 8'h00);
     @(negedge clk);

@@ -7,8 +7,10 @@ from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
 
-# a node has settled once it stays this close to its value at the end of preset
-BAND = 5e-3
+# a node has settled once it stays this close to its value at the end of preset. 12 mV on the four gates
+# together moves the oscillator by one count of the band search (4.9 MHz at about -390 MHz/V), and every
+# other node here moves it less
+BAND = 12e-3
 FINAL_WINDOW = 1e-6
 # largest drift over the final window that still counts as settled
 DRIFT_LIMIT = 1e-3

@@ -112,7 +112,7 @@ def sizing(kvp_r_ip, kvi, fc_ratio_zero=6.0, n=16):
     return omega_c / fc_ratio_zero * kvp_r_ip / kvi
 
 
-def trim_constant(kvp_r_ip, measure_code, cycles=2048, n=16, f_ref=156.25e6):
+def trim_constant(kvp_r_ip, measure_code, cycles=1024, n=16, f_ref=156.25e6):
     """Count difference times code that meets kvp_r_ip.
 
     The trim forces vtp to Vp0 plus and minus Ip R at measure_code for cycles

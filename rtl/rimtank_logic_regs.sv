@@ -1,5 +1,5 @@
 module rimtank_logic_regs #(
-  parameter logic [11:0] GainReset = 12'd1086
+  parameter logic [11:0] GainReset = 12'd543
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

@@ -1,8 +1,8 @@
 module rimtank_logic_seq #(
-  parameter int unsigned SettleCycles    = 625,
+  parameter int unsigned SettleCycles    = 1875,
   parameter int unsigned GapCycles       = 16,
   parameter int unsigned BandCycles      = 256,
-  parameter int unsigned TrimCycles      = 1024,
+  parameter int unsigned TrimCycles      = 512,
   parameter int unsigned BandTarget      = 512,
   parameter int unsigned BandHalfStep    = 4,
   parameter int unsigned LockTolerance   = 1,

@@ -43,6 +43,13 @@ def test_gates_give_their_slowest(constants):
         expected(1.15, 2.0e-6), rel=1e-2)
 
 
+def test_a_gate_falling_from_the_tank_settles_to_one_count():
+    # 0.4 V above vb with a 3 us time constant comes within 12 mV after 3 ln(400 / 12) = 10.52 us
+    data = start_data()
+    data[lpf.GATES[3]] = 1.15 + 0.4 * np.exp(-data["time"] / 3e-6)
+    assert lpf.settling(data)["gates"] == pytest.approx(10.52e-6, rel=2e-3)
+
+
 def test_a_reference_still_moving_before_release_fails():
     with pytest.raises(MeasurementError):
         lpf.settling(start_data(drift=3e-3))

@@ -63,9 +63,9 @@ def test_nominal_codes():
     assert chosen["counts"][4] == 516
     assert chosen["counts"][3] == 508
     assert chosen["band"] == 4
-    # forced levels at 0.85 -+ 0.169 V: 2 x 0.169 x 240 MHz/V over 16, for 1024 clocks at 78.125 MHz,
+    # forced levels at 0.85 -+ 0.169 V: 2 x 0.169 x 240 MHz/V over 16, for 512 clocks at 78.125 MHz,
     # with the vtp slope scaled from 2.5 GHz to band 4's 2.5205 GHz as f cubed
-    expected = 2 * 0.16875 * 240e6 * (2.5205 / 2.5) ** 3 / 16 * 1024 / 78.125e6
+    expected = 2 * 0.16875 * 240e6 * (2.5205 / 2.5) ** 3 / 16 * 512 / 78.125e6
     assert chosen["trim_difference"] == pytest.approx(expected, abs=1)
     assert chosen["ptrim"] == (2 * model.GAIN_K + chosen["trim_difference"]) // (2 * chosen["trim_difference"])
 

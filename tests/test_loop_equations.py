@@ -64,8 +64,8 @@ def test_sizing_puts_the_zero_where_asked():
 
 
 def test_trim_constant_for_the_design_gain():
-    assert loop.trim_constant(PROPORTIONAL, 3) == pytest.approx(1087, abs=1)
-    assert loop.trim_constant(2 * PROPORTIONAL, 3) == pytest.approx(2 * 1087, abs=2)
+    assert loop.trim_constant(PROPORTIONAL, 3) == pytest.approx(543.5, abs=0.5)
+    assert loop.trim_constant(2 * PROPORTIONAL, 3) == pytest.approx(2 * 543.5, abs=1)
 
 
 def test_open_loop_phase_starts_at_minus_180():

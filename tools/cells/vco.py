@@ -25,25 +25,25 @@ sheet.cap_mim_m3_1("C4", "outn vss", W=24.37, L=24.37, note="fixed tank capacita
 sheet.cap_mim_m3_1("C5", "outp gmp", W=37, L=37, note="coupling, 5.6 times the varactor Cmax")
 sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=11,
                   note="VM applies twice (VM and m), so 121 units, wide for drift margin")
-sheet.res_xhigh_po("R2", "gmp vb vss", W=0.35, L=152,
-                   note="gate bias at vb, 1.12M at tt and 1.0M at slow, noise corner under 50 kHz")
+sheet.res_xhigh_po("R2", "gmp vb vss", W=0.35, L=138,
+                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
 sheet.cap_mim_m3_1("C9", "outn gmn", W=37, L=37, note="coupling, 5.6 times the varactor Cmax")
 sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=11,
                   note="VM applies twice (VM and m), so 121 units, wide for drift margin")
-sheet.res_xhigh_po("R4", "gmn vb vss", W=0.35, L=152,
-                   note="gate bias at vb, 1.12M at tt and 1.0M at slow, noise corner under 50 kHz")
+sheet.res_xhigh_po("R4", "gmn vb vss", W=0.35, L=138,
+                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
 
 # proportional varactors on vtp
 sheet.cap_mim_m3_1("C7", "outp gpp", W=46, L=46, note="coupling, 6.2 times the varactor Cmax")
 sheet.cap_var_lvt("C8", "gpp vtp vss", W=2, L=0.18, VM=13,
                   note="VM applies twice (VM and m), so 169 units for Kvp near 245 MHz/V")
-sheet.res_xhigh_po("R3", "gpp vb vss", W=0.35, L=152,
-                   note="gate bias at vb, 1.12M at tt and 1.0M at slow, noise corner under 50 kHz")
+sheet.res_xhigh_po("R3", "gpp vb vss", W=0.35, L=138,
+                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
 sheet.cap_mim_m3_1("C11", "outn gpn", W=46, L=46, note="coupling, 6.2 times the varactor Cmax")
 sheet.cap_var_lvt("C12", "gpn vtp vss", W=2, L=0.18, VM=13,
                   note="VM applies twice (VM and m), so 169 units for Kvp near 245 MHz/V")
-sheet.res_xhigh_po("R5", "gpn vb vss", W=0.35, L=152,
-                   note="gate bias at vb, 1.12M at tt and 1.0M at slow, noise corner under 50 kHz")
+sheet.res_xhigh_po("R5", "gpn vb vss", W=0.35, L=138,
+                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
 
 # bank bit 0
 sheet.pfet_01v8("M5", "bn0 b0 vdd vdd", W=4, L=0.15,
