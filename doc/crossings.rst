@@ -181,7 +181,7 @@ vb, Vp0 and Vi0 come from a second copy of the PNP reference inside lpf, weighte
      - 1.22, 1.36
      - 2.12, 3.28
 
-The voltages are at the case's own supply. vb stays within 1.136 to 1.158 V and Vp0 within 0.840 to 0.856 V over every case and supply. With the oscillator's gate resistors at 1.12 Mohm (res_xhigh_po, 0.35 by 152 um, put into the same deck by hand at slow) the gates settle in 29.2 us, while vb, Vp0, Vi0 and vti settle as in the table.
+The voltages are at the case's own supply. vb stays within 1.136 to 1.158 V and Vp0 within 0.840 to 0.856 V over every case and supply. With the oscillator's gate resistors at 1.12 Mohm (res_xhigh_po, 0.35 by 152 um, put into the same deck by hand at slow) the gates settle in 29.2 us, while vb, Vp0, Vi0 and vti settle as in the table. The cell now holds 1.02 Mohm (0.35 by 138 um), and the lpf bench judges settling to 12 mV, one count of the band search. These crossings have not been run again since.
 
 Dividers
 --------

@@ -81,20 +81,20 @@ The sequencer starts after reset when enable is set, which is its reset value. C
      - 
      - band 4, ptrim 16, preset and hold asserted, cp_en and force low
    * - Settle
-     - 625
-     - 8.0 us
+     - 1875
+     - 24.0 us
      - as in reset
    * - Band search
      - 4 windows of 16 + 256
      - 13.9 us
      - band under test, otherwise as in reset
    * - Trim, forced up
-     - 16 + 1024
-     - 13.3 us
+     - 16 + 512
+     - 6.8 us
      - ptrim 3, cp_en and force_up asserted
    * - Trim, forced down
-     - 16 + 1024
-     - 13.3 us
+     - 16 + 512
+     - 6.8 us
      - ptrim 3, cp_en and force_dn asserted
    * - Division
      - code + 1, at most 32
@@ -105,7 +105,7 @@ The sequencer starts after reset when enable is set, which is its reset value. C
      - 3.3 us a window
      - preset and hold low, cp_en high, chosen codes
 
-The loop is released about 48.8 us after reset with the typical trim code. The settle time (``SettleCycles``, 8 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 8 us as a project row. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
+The loop is released about 51.7 us after reset with the typical trim code. The settle time (``SettleCycles``, 24 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 24 us as a project row. A node counts as settled within 12 mV of its final value, because 12 mV on the four varactor gates together moves the oscillator by one count of the band search (about -390 MHz/V). The gates are the slowest nodes. At power-up the tank couples them up towards vdd, and they fall to vb through their 1 Mohm bias resistors with time constants of several microseconds. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
 
 Band search
 ~~~~~~~~~~~
@@ -115,7 +115,7 @@ The first window counts band 4. A count below 512 means that the oscillator is s
 Trim
 ~~~~
 
-The proportional pump is forced up at the measurement code (ptrim 3) for 2048 reference cycles and then down for as many, while fb is counted. With D the count up less the count down, the code is round(K / D), limited to 0 to 31. K is the target gain's count difference times the measurement code. For Kvp R Ip of 221 MHz it is 1086, so D is about 68 counts at ptrim 3 and the code is 16. The division is a loop of subtractions, one a cycle. A D of zero or less gives code 31.
+The proportional pump is forced up at the measurement code (ptrim 3) for 1024 reference cycles and then down for as many, while fb is counted. With D the count up less the count down, the code is round(K / D), limited to 0 to 31. K is the count difference at the measurement code of a pump whose code 16 meets the target gain, times 16. For Kvp R Ip of 221 MHz it is 543, so D is about 34 counts at ptrim 3 and the code is 16. One count of D is then about 3% of the gain. The division is a loop of subtractions, one a cycle. A D of zero or less gives code 31.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -174,12 +174,12 @@ Registers are 8 bits wide. A write takes effect on the clock edge where reg_we_i
    * - 0x6
      - GAIN_LOW
      - 7:0
-     - 0x3E
+     - 0x1F
      - K, low byte
    * - 0x7
      - GAIN_HIGH
      - 3:0
-     - 0x04
+     - 0x02
      - K, high bits
    * - 0x8
      - COUNT_LOW
@@ -245,4 +245,4 @@ The logic bench (``benches/logic.py``) lints and synthesises the RTL, runs the r
      - band 5 plus 0.3
      - band 6 and ptrim 20 from the write on, no forcing, release at the end of the settle time
 
-The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance in spite of the logic's bridges, because they judge counts and codes, and this keeps the bench near 6 CPU minutes. At these tolerances the phase of the locked loop wanders by up to about 0.4 ns, so the phase check of normal_lock only shows that the loop holds phase. With the deck's own options the same run settles under 2 ps by 54 us (model, nominal parameters), at about three times the CPU time.
+The bench's runs use ngspice's default relative tolerance and the usual truncation tolerance in spite of the logic's bridges, because they judge counts and codes, and this keeps the bench near 6 CPU minutes. At these tolerances the phase of the locked loop wanders by up to about 0.4 ns, so the phase check of normal_lock only shows that the loop holds phase. With the deck's own options the same run settled under 2 ps about 5 us after release (model, nominal parameters, run with the earlier 8 us settle time and trim windows of 2048 reference cycles), at about three times the CPU time.
