@@ -192,6 +192,9 @@ Logic
 Loss of lock missed after a reference step
    In the logic bench, a reference step of 5% left lol low and locked high: in the model with nominal parameters, band 4 reached the new 2.625 GHz with vti at its compliance limit (1.66 V), because the oscillator's table extends past the window's end, so every window still counted within one of 512. The case now steps the reference by 10%, beyond the reach of both paths, and lol is set with locked cleared (model, nominal parameters, one run).
 
+Band search ahead of the varactor gates
+   With the varactor gates biased through 1.12 Mohm (res_xhigh_po, 0.35 by 152 um), the vco bench gave gate time constants of 4.3 us (main) and 6.6 us (proportional) at slow. After a supply ramp the tank couples the gates up towards vdd, and the lpf bench with those resistors, run by hand at slow, took about 29 us to bring them within 5 mV of vb. The sequencer waited 8 us, so the band search would have counted while the gates still moved the oscillator, and a plain wait of 29 us would have pushed the model's lock time (49.3 us at tt and 51.4 us at slow with the 8 us wait) close to 60 us. Moving vb through lpf by 20 mV either way moved the oscillator by -399 MHz/V (band 4, tt, a hand run of the vco bench's deck), so 12 mV on the gates is one count of the band search, and the lpf bench now judges settling to 12 mV. The gate resistors are now 0.35 by 138 um (1.02 Mohm at tt, 1.17 Mohm at slow), the settle time is 1875 cycles (24 us), and each trim window is 1024 reference cycles with K halved to 543. The lpf bench gives 20.8 us at slow, 18.0 us at tt and 14.8 us at fast, and the vco bench gives gate time constants of 3.2 and 4.8 us at tt. The model bench gives a lock time of 52.7 us at slow (band 5, ptrim 16, 3.55 MHz, 65.7 degrees) and 52.9 us at tt (band 4, ptrim 18, 4.07 MHz, 66.6 degrees).
+
 Phase-noise bench
 -----------------
 
