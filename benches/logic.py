@@ -123,7 +123,7 @@ TRIM_CYCLES = model.TRIM_CYCLES
 GAIN_K = model.GAIN_K
 SETTLE_CYCLES = 1875
 GAP_CYCLES = 16
-HALF_STEP_COUNTS = 4
+HALF_STEP_COUNTS = 6
 # one count of a band window, in Hz at the oscillator
 COUNT_HZ = 16 / (BAND_CYCLES * CLK_PERIOD)
 SIGNALS = tuple(f"b{index}" for index in range(3)) + tuple(f"p{index}" for index in range(5)) + CONTROLS

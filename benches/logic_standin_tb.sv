@@ -7,6 +7,8 @@ module logic_standin_tb;
   localparam real BandStep = 41.0e6;
   localparam real Reach = 33.0e6;
   localparam real GainPerCode = 221.0e6 / 16.0;
+  // the forced step reads this share of the small-signal gain, as the oscillator bench's kvp_force_ratio
+  localparam real ForcedShare = 0.95;
 
   real ref_freq = 156.25e6;
   real band_zero = 2.5e9;
@@ -41,8 +43,8 @@ module logic_standin_tb;
   function automatic real oscillator(input logic [2:0] code);
     real free;
     free = band_zero + BandStep * code;
-    if (cp_en && force_up) free += GainPerCode * ptrim;
-    if (cp_en && force_dn) free -= GainPerCode * ptrim;
+    if (cp_en && force_up) free += ForcedShare * GainPerCode * ptrim;
+    if (cp_en && force_dn) free -= ForcedShare * GainPerCode * ptrim;
     if (!preset && !hold) begin
       if (16.0 * ref_freq > free + Reach) return free + Reach;
       if (16.0 * ref_freq < free - Reach) return free - Reach;

@@ -115,7 +115,7 @@ The first window counts band 4. A count below 512 means that the oscillator is s
 Trim
 ~~~~
 
-The proportional pump is forced up at the measurement code (ptrim 3) for 1024 reference cycles and then down for as many, while fb is counted. With D the count up less the count down, the code is round(K / D), limited to 0 to 31. K is the count difference at the measurement code of a pump whose code 16 meets the target gain, times 16. For Kvp R Ip of 221 MHz it is 543, so D is about 34 counts at ptrim 3 and the code is 16. One count of D is then about 3% of the gain. The division is a loop of subtractions, one a cycle. A D of zero or less gives code 31.
+The proportional pump is forced up at the measurement code (ptrim 3) for 1024 reference cycles and then down for as many, while fb is counted. With D the count up less the count down, the code is round(K / D), limited to 0 to 31. K is the count difference at the measurement code of a pump whose code 16 meets the target gain, times 16. For Kvp R Ip of 221 MHz and a forced step that reads the small-signal gain it is 543. The forced step of about 0.17 V reads 0.94 to 0.97 of the small-signal gain (vco bench, kvp_force_ratio), so K is 510, and D is about 32 counts at ptrim 3 for code 16. One count of D is then about 3% of the gain. The division is a loop of subtractions, one a cycle. A D of zero or less gives code 31.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -125,7 +125,7 @@ After release the logic counts fb in windows of 256 cycles. Lock is declared aft
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
 
-cal_fail is set when the chosen band's count lies more than 4 counts (half a bank step) from 512, or when the trim code ends at 0 or 31. The loop is still released on the best codes.
+cal_fail is set when the chosen band's count lies more than 6 counts from 512, half of the largest bank step (about 53 MHz at slow, 5.4 counts), or when the trim code ends at 0 or 31. The loop is still released on the best codes.
 
 Registers
 ---------
@@ -174,12 +174,12 @@ Registers are 8 bits wide. A write takes effect on the clock edge where reg_we_i
    * - 0x6
      - GAIN_LOW
      - 7:0
-     - 0x1F
+     - 0xFE
      - K, low byte
    * - 0x7
      - GAIN_HIGH
      - 3:0
-     - 0x02
+     - 0x01
      - K, high bits
    * - 0x8
      - COUNT_LOW

@@ -1,6 +1,6 @@
 module rimtank_logic #(
   parameter int unsigned SettleCycles = 1875,
-  parameter logic [11:0] GainReset    = 12'd543
+  parameter logic [11:0] GainReset    = 12'd510
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,

@@ -1,5 +1,5 @@
 module rimtank_logic_regs #(
-  parameter logic [11:0] GainReset = 12'd543
+  parameter logic [11:0] GainReset = 12'd510
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

@@ -4,7 +4,7 @@ module rimtank_logic_seq #(
   parameter int unsigned BandCycles      = 256,
   parameter int unsigned TrimCycles      = 512,
   parameter int unsigned BandTarget      = 512,
-  parameter int unsigned BandHalfStep    = 4,
+  parameter int unsigned BandHalfStep    = 6,
   parameter int unsigned LockTolerance   = 1,
   parameter int unsigned UnlockTolerance = 2,
   parameter int unsigned LockWindows     = 4,
