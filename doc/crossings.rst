@@ -37,7 +37,7 @@ The sign-off corners pair ss with 125 C and res and cap high, and ff with -40 C 
      - 1.89 V
      - by hand, see below
 
-``signoff sim`` cannot cross the passives against the transistors: ``--at res=low`` only writes ``.param res=low`` into the header, and the deck then fails. Those two cases were run by calling the bench modules directly (``python3 -m benches.BENCH``) with the SIGNOFF variables set by hand and a copy of the corner's header in which the resistor and capacitor include lines were swapped. They are not signoff runs.
+``--at res=low`` does not cross the passives against the transistors: it only writes ``.param res=low`` into the header, and the deck then fails. A scratch configuration that includes ``signoff/rimtank.toml`` and adds the two corners (see Oscillator) does, and the oscillator's cases were run that way. The bias, loop filter and divider cases were run before that was found, by calling the bench modules directly (``python3 -m benches.BENCH``) with the SIGNOFF variables set by hand and a copy of the corner's header in which the resistor and capacitor include lines were swapped. Those are not signoff runs.
 
 Every figure below is from the schematic netlists of this revision, one run each, with the corners beside them for comparison.
 
