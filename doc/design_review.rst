@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of rimtank was reviewed before any circuit was designed. Each case was worked from the plan's numbers and the kit's model files, and none was simulated at the time. A second reading of the plan against the specification gave two more cases, also without simulation. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
+The plan of rimtank was reviewed before any circuit was designed. Each case was worked from the plan's numbers and the kit's model files, and none was simulated at the time. A second reading of the plan against the specification gave two more cases, also without simulation. A third review, of the first closed loop, read the schematics, the benches and the run folders of a whole sign-off run, and its cases were worked from those runs. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -83,3 +83,46 @@ Second review
      - serious
      - residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out.
      - rimtank.measure.residual and its tests (a constant offset is kept, the worst of unequal errors is found in either order), used by the loop bench.
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The PFD's reset (104 to 192 ps) ended before the pump currents settled, so the integral pump delivered 1.65 times its 160 uA mirror per unit of phase offset at tt (1.2 to 2.0 over the corners and samples). The trim forces DC currents, so a bandwidth trimmed to 3.3 MHz landed near 5 MHz in lock.
+     - serious
+     - @L1_FIX@
+     - @L1_COVER@
+   * - L2
+     - Forcing vtp 0.39 V either side of Vp0 (ptrim 7) read 0.71 to 0.85 of the small-signal Kvp, so the trimmed crossover landed 1.18 to 1.41 times high.
+     - serious
+     - The trim forces at ptrim 3, about 0.17 V either side of Vp0, over two windows of 1024 reference cycles. The forced step reads 0.94 to 0.97 of the small-signal gain, and K (510) takes that into account.
+     - vco bench: kvp_force_ratio at every corner. pump bench: vtp_force_up_v, vtp_force_dn_v and vtp_force_step_v at ptrim 3. bandwidth (model, after the trim by the RTL) at every corner.
+   * - L3
+     - The reference filters in lpf settled in 1.7 to 4.5 us while the sequencer waited 1 us, so the first band-search steps counted about 60 MHz wrong. Once the gate-bias resistors were raised to 1 Mohm (L5), the varactor gates took about 29 us at slow to settle within 5 mV.
+     - serious
+     - Preset bypasses the Vp0 and vb filter resistors. The sequencer waits 1875 cycles of clk (24 us) after reset, which covers settling of vb, Vp0, Vi0, vti and the varactor gates to 12 mV (one count of the band search at the gates' -399 MHz/V). The gate resistors are 1.02 Mohm, and the trim windows were halved to keep the lock time.
+     - lpf bench: settle_us at every corner, held by the project row reference_settling (at most 24 us). lock_time (model) from reset with the references at zero.
+   * - L4
+     - lpf divided vdd for vb and Vp0 while the oscillator benches held them fixed, so the drift row was not true (1.71 to 1.89 V moved the oscillator by -24 MHz at slow), and supply ripple reached the varactor gates.
+     - serious
+     - vb, Vp0 and Vi0 come from a PNP reference inside lpf (vb moves 22 to 28 mV per volt of supply). The vco and pump benches take vb, Vp0, Vi0 and the bias currents from the lpf and bias cells at the corner's supply, and the drift case runs them at the other supply.
+     - vco bench: drift_margin at every corner and supply_pushing_mhz_per_v at DC (not at the reference frequency). lpf bench: the supply figures.
+   * - L5
+     - The 100 kohm gate-bias resistors and vb's buffer moved the oscillator's frequency: -115.5 and -115.6 dBc/Hz at 1 MHz at slow, giving -109.5 dBc/Hz in all against -108.
+     - serious
+     - Gate-bias resistors of 1.02 Mohm (res_xhigh_po), and vb filtered after its buffer (500 kohm and 20 pF, bypassed in preset). The gate nodes and vb enter the phasenoise bench as modulation sources.
+     - phase_noise at slow, with the table by source in the phasenoise bench's run folder. The larger gate time constant is covered under L3.
+   * - L6
+     - The beta multiplier's current rose about 0.4% a degree, so the oscillator's tail mirror got 61 uA at ss, 1.71 V, -40 C and 184 uA at ff, 1.71 V, 125 C, which the corner pairing hid.
+     - serious
+     - ivco and idiv come from a current reference on vertical PNPs, weighted so that it holds flat over temperature. The spread left is the resistor's corner spread, within 15% of 95 uA. The oscillator and divider benches take their currents from the bias cell.
+     - The project row tail_bias (bias bench, ivco between 81 and 110 uA at -40 C and 125 C at every corner, 1.71 V). The record of Crossings, where the drift margin with fast devices at 125 C and 1.71 V is still missed and stands in the pending list.
