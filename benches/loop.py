@@ -20,6 +20,7 @@ VP0_GUESS = 0.85
 VB_GUESS = 1.15
 VARACTOR_GATES = ("gmp", "gmn", "gpp", "gpn")
 CYCLES = 100
+MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
 
@@ -159,8 +160,11 @@ def load_model():
     return model if hasattr(model, "phase_step") else None
 
 
-def model_response(model, env, fits, codes, workdir, cycles):
-    """Start of the transistor loop from the model's codes and settled vti, and the model's own response."""
+def model_response(model, env, fits, codes, workdir, cycles=MODEL_CYCLES):
+    """Start of the transistor loop from the model's codes and settled vti, and the model's own response.
+
+    The model runs longer than the transistors because it is cheap, so its slower tail settles inside its run.
+    """
     # one cycle more, so the last reference edge's feedback edge falls inside the model's run
     ref, fb, vti = model.phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
     start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti),
@@ -231,7 +235,12 @@ def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
     if predicted is None:
         return listed
 
-    model = step_figures(predicted)
+    # an unsettled model leaves the agreement rows without a figure, and the transistor rows stand
+    try:
+        model = step_figures(predicted)
+    except measure.MeasurementError as error:
+        print(f"loop: the model's phase step: {error}", file=sys.stderr)
+        return listed
     listed += [(f"model_{name}", value, "model") for name, value in model.items()]
     comparison = "model against schematic"
     listed.append(("peak_error_pct", measure.agreement_pct(model["peak_ps"], measured["peak_ps"]), comparison))
@@ -264,7 +273,7 @@ def bench(env, behavioural, workdir, cycles=CYCLES, fits=None, codes=None):
         if fits is None:
             fits = model.fit(env, workdir)
             codes = model.codes(fits)
-        start, predicted = model_response(model, env, fits, codes, workdir, cycles)
+        start, predicted = model_response(model, env, fits, codes, workdir)
     else:
         start = sweep_preset(env)
 

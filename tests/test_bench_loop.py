@@ -307,7 +307,7 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     listed = loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)
     figures = {name: (value, run) for name, value, run in listed}
 
-    assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, CYCLES + 1)]
+    assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, loop.MODEL_CYCLES + 1)]
     assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["step"]
     for gate in ("gmp", "gmn", "gpp", "gpn"):
         assert f"v(xcore.xvco.{gate})={{vb_guess}}" in runs.setups["step"]
@@ -351,6 +351,18 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
     assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["step"]
     assert names["residual_ps"] == "mixed" and "mixed_peak_ps" in names
     assert "peak_error_pct" not in names and "model_peak_ps" not in names
+
+
+def test_unsettled_model_leaves_the_agreement_without_figures(tmp_path, monkeypatch, capsys):
+    errors = model_errors()
+    monkeypatch.setattr(spice, "run", LoopRuns())
+    # the model's error is still 30 ps at the end of its run
+    unsettled = Model(np.concatenate([errors, np.full(loop.MODEL_CYCLES - errors.size, 30e-12)]))
+    monkeypatch.setattr(loop, "load_model", lambda: unsettled)
+    names = {name: run for name, _, run in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)}
+    assert names["residual_ps"] == names["power_mw"] == "schematic"
+    assert not {"model_peak_ps", "peak_error_pct", "settling_error_pct"} & set(names)
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_bench_without_a_model_prints_no_agreement(tmp_path, monkeypatch):
