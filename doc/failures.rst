@@ -15,6 +15,15 @@ Static offset from unequal PFD input edges
 Operating point lost with vtp left free
    With only vti given an initial condition, the loop deck's operating point at tt went into gmin stepping and the kit varactor model reported a cosh argument of -1844, out of range, in the proportional varactor. With the 1 Mohm varactor gate bias the same happened with vtp set as well (-2136). ngspice completed the operating point, but the log carries an error and the run is void. vtp now starts near Vp0 (the model's fitted Vp0) and relaxes to the lpf's own Vp0 before the pumps are enabled, and the deck gives vb, the four varactor gates and the tank nodes starting guesses (.nodeset) at the model's fitted vb and at vdd. The prerun at tt then went through dynamic gmin stepping without an error.
 
+Phase step started off frequency
+   The transistor loop first started from the band and vti of its own oscillator sweep, made with vb held at 1.15 V, so at fast (vb 1.207 V from the lpf) the oscillator started about 15 MHz off, vti moved 0.11 V during the run and the error fell in a straight line while the integral path slewed. The loop now starts from the model's band, ptrim and settled vti, with vb from the lpf, and the bench prints the vti drift over the run (mean over the last ten cycles less the value at the enable). With the sweep's start the drift was 9.3 mV at tt (100 cycles, before the oscillator's 1 Mohm gate bias was merged); with the model's codes it is 7.2 mV at tt, 14.2 mV at slow and 11.6 mV at fast. After 100 cycles vti is still returning from the charge that the step put on C1 (the model's own vti sits 10 mV above its start at the same time at tt), so most of what remains is the step's tail and not a start off frequency.
+
+Step figures read about an unsettled final value
+   The overshoot and settling time were first taken about the mean error of the last ten cycles. The model's error after the step decays slowly and was still -15 ps there at tt, so its overshoot read 17.5 ps and its settling 0.151 us. Both are now taken about zero error, the lock point, with the last ten cycles required inside the 20 ps band: 32.9 ps and 0.515 us for the model at tt.
+
+Model's step unsettled within the transistors' run
+   At slow the model's error was still -21 ps after the 100 reference cycles of the transistor run, so the step figures could not be measured and the bench exited without the transistor rows, whose loop had settled (residual 4.9 ps). The model, which runs a hundred cycles in about five seconds, now runs its step for 470 cycles, and a model step that still cannot be measured leaves only the two agreement rows without a figure.
+
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.
 
