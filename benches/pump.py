@@ -20,7 +20,9 @@ LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
 
-LEAK_STEP = 0.05
+# the window's ends and middle, the only points read
+LEAK_STEP = (WINDOW[1] - WINDOW[0]) / 2
+LEAK_TOLERANCE = 1e-3
 
 # fb delay of each reference cycle in the charge runs, the first cycle only settles the pumps
 SMALL_OFFSET = 20e-12
@@ -197,7 +199,6 @@ def static_deck(env, loads):
     t_stop = CLOCK_START + len(SCHEDULE) * REF_PERIOD
     vdd = env["vdd"]
     controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 0"
-    # small steps, so each point starts from the last one
     analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
                 "alter Vhold dc = 0"]
     # both outputs held, so each pump's charge is taken at the level named
@@ -394,7 +395,7 @@ def static_error(work):
     held = {}
     for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
         nearest = int(np.argmin(np.abs(sweep - voltage)))
-        if abs(sweep[nearest] - voltage) > LEAK_STEP / 4:
+        if abs(sweep[nearest] - voltage) > LEAK_TOLERANCE:
             raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
         held[voltage] = float(leakage[nearest])
 

@@ -274,6 +274,23 @@ def test_charge_window_before_the_run_starts_fails():
         pump.cycle_charges(wave["time"][late], wave["i(vint_meter)"][late])
 
 
+def test_leakage_sweep_holds_the_window_ends_and_middle():
+    env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
+    deck = pump.static_deck(env, LOADS)
+    start, stop, step = (float(value) for value in re.search(r"^dc Vvti (\S+) (\S+) (\S+)$", deck, re.M).groups())
+    points = np.arange(start, stop + step / 2, step)
+    assert points == pytest.approx([pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]], abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [2e-3, -2e-3])
+def test_leakage_sweep_off_its_points_fails(tmp_path, shift):
+    columns = leak_columns()
+    columns["v-sweep"] = columns["v-sweep"] + shift
+    write_all(tmp_path, {"leak.txt": columns} | charge_waves())
+    with pytest.raises(MeasurementError, match="no point at"):
+        pump.static_error(tmp_path)
+
+
 def test_charge_of_a_run_whose_time_runs_backwards_fails():
     wave = schedule_columns()
     time = wave["time"].copy()
