@@ -230,7 +230,12 @@ def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
     listed = [(name, result[name], view) for name in ("residual_ps", "power_mw", "vti_drift_mv", "first_error_ps")]
     listed += [(name, start[name], start["source"]) for name in ("band", "ptrim")]
     listed += [("vti_start_v", start["vti"], start["source"]), ("vtp_end_v", result["vtp_end_v"], view)]
-    measured = step_figures(result["response"])
+    # a step that cannot be measured leaves the agreement rows without a figure, and the lock rows stand
+    try:
+        measured = step_figures(result["response"])
+    except measure.MeasurementError as error:
+        print(f"loop: the transistors' phase step: {error}", file=sys.stderr)
+        return listed
     listed += [(f"{view}_{name}", value, view) for name, value in measured.items()]
     if predicted is None:
         return listed

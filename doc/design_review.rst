@@ -99,8 +99,8 @@ Review of the first closed loop
    * - L1
      - The PFD's reset (104 to 192 ps) ended before the pump currents settled, so the integral pump delivered 1.65 times its 160 uA mirror per unit of phase offset at tt (1.2 to 2.0 over the corners and samples). The trim forces DC currents, so a bandwidth trimmed to 3.3 MHz landed near 5 MHz in lock.
      - serious
-     - @L1_FIX@
-     - @L1_COVER@
+     - A weak inverter, a 4 kohm res_high_po and a 3 by 3 um MIM delay the PFD's reset to 345 to 626 ps. That raised the integral pump's static error at the window's ends, so its mirrors were cascoded and its dump-switch drivers retimed, which brings the static error back under 42 ps. The charge gain is still outside 0.9 to 1.1: the proportional pump reads 1.13 to 1.20 at slow, and the integral pump at 20 ps reads 0.83 to 1.21 at fast. The model takes the measured gains.
+     - pump bench, 10 samples: static_phase_error and the project row charge_gain (still pending) at every corner. bandwidth (model, with the measured gains).
    * - L2
      - Forcing vtp 0.39 V either side of Vp0 (ptrim 7) read 0.71 to 0.85 of the small-signal Kvp, so the trimmed crossover landed 1.18 to 1.41 times high.
      - serious

@@ -167,7 +167,7 @@ Static error at the window's ends
 Late switch-over at the window's ends
    Near 0.35 V the PMOS switches of cp_int have little gate drive, so at each switch-on the out switch took the current late in its gate's edge while the dump switch let go early, and the source node's recovery then flowed into out as up charge. Near 1.35 V the NMOS switches did the same with down charge. The reset of 458 ps lets that recovery finish inside every pulse, so all of it counts, where the short reset of the first design cut it off. The sink mirror also gained about 5% over the window through its output resistance. Three changes in cp_int fix it, and the reset is unchanged. The sink mirror and the p diode's feed sit under cascodes whose gates are lifted by 5.2 kohm of res_high_po in the reference path, and the reference diode has its own cascode, so every NMOS mirror runs at the same drain level of about 0.13 V. The dump switches' turn-off drivers are widened (M24 and M25 to 60 um, M34 and M35 to 5.7 um), so each dump switch lets go as its out switch takes the current at either end of the window. The up pulse's start (M22 and M23, 12 um) balances the remaining charge between tt and slow. In short decks of the static runs alone (no mismatch) the offsets at 0.35, 0.85 and 1.35 V moved from -39.8, 11.1 and 51.8 ps to 9.9, 22.9 and 11.0 ps at tt (the tt figures before are from the pump bench), and are -21.0, 5.1 and -20.2 ps at slow and 15.0, 23.5 and 19.5 ps at fast.
 
-   With 10 mismatch samples the pump bench now gives static_error_ps of 9.0 to 35.2 ps at tt and 15.1 to 41.3 ps at slow, against 37 to 62 ps and 50 to 79 ps before. The spur stays at -67.4 dBc or lower at tt and -64.3 dBc or lower at slow. The worst charge gain is 0.91 to 1.11 at tt, where the integral pump at 20 ps and 0.35 V leaves 0.9 to 1.1 in two samples, and 1.13 to 1.20 at slow, where the proportional pump at 20 ps, fb leading and 1.35 V stays above 1.1 as before.
+   With 10 mismatch samples the pump bench now gives static_error_ps of 9.0 to 35.2 ps at tt and 15.1 to 41.3 ps at slow, against 37 to 62 ps and 50 to 79 ps before. The spur stays at -67.4 dBc or lower at tt and -64.3 dBc or lower at slow. The worst charge gain is 0.91 to 1.11 at tt, where the integral pump at 20 ps and 0.35 V leaves 0.9 to 1.1 in two samples, and 1.13 to 1.20 at slow, where the proportional pump at 20 ps, fb leading and 1.35 V stays above 1.1 as before. At fast it gives 8.7 to 34.4 ps, against 34 to 52 ps before, with the spur at -72.6 dBc or lower and the worst charge gain 0.83 to 1.21.
 
 Operating point lost in the oscillator deck with the bias and filter cells
    With bias and lpf in the pump bench's oscillator deck, gmin stepping drove the varactor model out of range (cosh) at tt in five of eight mismatch seeds. Starting guesses for vb, the four varactor gates, the tank and the control ports remove it in all eight.

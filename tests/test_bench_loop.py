@@ -486,3 +486,18 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
     assert env["corner"] == "tt"
     benches = tomllib.loads((ROOT / "signoff/rimtank.toml").read_text())["bench"]
     assert next(bench for bench in benches if bench["name"] == "loop")["command"] == "python3 -m benches.model --loop"
+
+
+def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch, capsys):
+    # an overdamped step that decays from 500 ps without crossing zero has no overshoot to compare
+    times = np.arange(100) * loop.REF_PERIOD
+    errors = 500e-12 * np.exp(-times / 60e-9) + 1e-12
+    result = {"residual_ps": 1.0, "power_mw": 12.0, "vti_drift_mv": 4.0, "first_error_ps": 500.0,
+              "vtp_end_v": 0.85, "response": (times, errors)}
+    monkeypatch.setattr(loop, "transistor_step", lambda *args: result)
+    start = {"band": 4, "ptrim": 16, "vti": 0.86, "source": "model"}
+    listed = loop.figures(loop_env(tmp_path), set(), start, (times, errors), tmp_path, CYCLES)
+    names = {name: value for name, value, _ in listed}
+    assert names["residual_ps"] == 1.0 and names["power_mw"] == 12.0
+    assert not {"schematic_peak_ps", "peak_error_pct", "settling_error_pct"} & set(names)
+    assert "never crosses zero" in capsys.readouterr().err
