@@ -24,6 +24,9 @@ Step figures read about an unsettled final value
 Model's step unsettled within the transistors' run
    At slow the model's error was still -21 ps after the 100 reference cycles of the transistor run, so the step figures could not be measured and the bench exited without the transistor rows, whose loop had settled (residual 4.9 ps). The model, which runs a hundred cycles in about five seconds, now runs its step for 470 cycles, and a model step that still cannot be measured leaves only the two agreement rows without a figure.
 
+Transistor step without overshoot at slow
+   In the whole sign-off run after the integral pump was cascoded, the transistors' phase step at slow decayed from 500 ps without crossing zero, so the overshoot measurement raised an error and the loop bench stopped before it printed residual_ps, which failed the lock row at slow. The bench now leaves only the agreement figures out when the transistors' step cannot be measured, and still prints the lock and power figures.
+
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.
 
