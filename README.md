@@ -48,9 +48,9 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | model | lock_us, reset to under 20 ps (model) | 52.9 | 52.7 | 52.4 | at most 60 us |
 | model | band and ptrim chosen by the logic (model) | 4, 16 | 5, 15 | 4, 19 | printed |
 | model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) | | 0.56 | | at most 1.5 ps at slow |
-| loop | residual_ps, phase error left after the step (rows lock_typical and lock) | 15.5 | @RS@ | 11.9 | at most 20 ps |
-| loop | power_mw, in lock | 13.6 | @PS@ | 16.8 | at most 40 mW at tt |
-| loop | vti_drift_mv, over the run | 8.3 | @VS@ | 10.1 | printed |
+| loop | residual_ps, phase error left after the step (rows lock_typical and lock) | 15.5 | 15.6 | 11.9 | at most 20 ps |
+| loop | power_mw, in lock | 13.6 | 11.1 | 16.8 | at most 40 mW at tt |
+| loop | vti_drift_mv, over the run | 8.3 | 16.8 | 10.1 | printed |
 | loop | peak_error_pct, model against schematic | 108 | not measured | 67 | at most 20%, not met |
 | loop | settling_error_pct, model against schematic | 215 | not measured | 41 | at most 20%, not met |
 | lpf | settle_us, references and varactor gates to 12 mV (project row reference_settling) | 18.0 | 20.8 | 14.8 | at most 24 us |
