@@ -63,7 +63,7 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | logic | reset_unknowns, Icarus (no corners) | 0 | | | at most 0 |
 | buffer | duty_pct, clk_out | 50.4 | 52.4 | 48.8 | stretch, 45 to 55% |
 
-The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 100 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors'. The 100 cycles end on the step's tail, so residual_ps there is not read in lock. Later runs of 220 cycles (signoff sim of the loop bench on a work branch, schematic, with the integral pump's revised drivers) show the transistor loop coming to rest 29.8 ps (tt), 17.5 ps (slow) and 31.4 ps (fast) behind the reference, where the pump bench's static deck puts the integral pump's zero of net charge at 14.8, 4.0 and 16.8 ps. The lock rows are therefore not truly met at tt and fast, and the cause of the remaining 13 ps is open. The PFD's two inputs arrive with unequal edges (176 ps from refbuf against 104 ps from div8, 10 to 90%, at tt). The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
+The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 100 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors'. The 100 cycles end on the step's tail, so residual_ps there is not read in lock. Later runs of 220 cycles (signoff sim of the loop bench on a work branch, schematic, with the integral pump's revised drivers) show the transistor loop coming to rest 29.8 ps (tt), 17.5 ps (slow) and 31.4 ps (fast) behind the reference, where the pump bench's static deck, run by the same loop benches at their lock vti, puts the integral pump's zero of net charge at 14.8, 4.0 and 16.8 ps. The lock rows are therefore not truly met at tt and fast, and the cause of the remaining 13 ps is open. The PFD's two inputs arrive with unequal edges (176 ps from refbuf against 104 ps from div8, 10 to 90%, in the tt run of those). The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
 Four figures are not met and stand in `signoff/pending`. The model overshoots more and settles later than the transistors in the phase step, so both agreement rows miss. The pumps' charge gain, which the project holds to 0.9 to 1.1, misses at every corner, although the model takes the measured gains. With fast devices at 125 C and 1.71 V, a crossing that no corner holds, the drift margin is -0.03 V (project row drift_margin_fast_hot). The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
