@@ -7,11 +7,12 @@ from rimtank import measure, spice
 
 REF_PERIOD = 6.4e-9
 DIV_PERIOD = REF_PERIOD / 8
-STEP = DIV_PERIOD / 200
+STEP = DIV_PERIOD / 100
 RAMP = 1e-9
 FIRST_EDGE = 2e-9
-SETTLE_CYCLES = 4
-BLOCK_CYCLES = 4
+# widths repeat to 0.02 ps from the first cycle on, so two cycles settle and two are counted
+SETTLE_CYCLES = 2
+BLOCK_CYCLES = 2
 LEADS = (0.0, 50e-12, -50e-12)
 SCHEDULE = (0.0,) * SETTLE_CYCLES + tuple(lead for lead in LEADS for _ in range(BLOCK_CYCLES))
 EDGE = 100e-12

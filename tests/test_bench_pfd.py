@@ -372,8 +372,8 @@ def test_small_placement_error_is_kept(tmp_path, monkeypatch, capsys):
     assert printed["dn_ps_at_50"] == pytest.approx((51e-12 + RESET) * 1e12, abs=0.051)
 
 
-# the stand-in's first fb edge comes before the bench's first one, so its fb edges 5 to 8 are
-# the counted cycles at zero offset
+# the stand-in's first fb edge comes before the bench's first one, so its fb edges from
+# SETTLE_CYCLES + 1 to SETTLE_CYCLES + BLOCK_CYCLES are the counted cycles at zero offset
 @pytest.mark.parametrize("cycle", [1 + pfd.SETTLE_CYCLES, pfd.SETTLE_CYCLES + pfd.BLOCK_CYCLES],
                          ids=["first", "last"])
 def test_one_cycle_without_overlap_at_zero_offset_fails(tmp_path, monkeypatch, capsys, cycle):
