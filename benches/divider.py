@@ -8,6 +8,9 @@ from rimtank import measure, spice
 
 RATIO = 16
 STEPS_PER_CYCLE = 50
+# runs of the sweep only count fb edges, and the solver's own error control still places the
+# steps on the latches' edges, so a fixed step half as fine leaves each pass or fail as it was
+SWEEP_STEPS_PER_CYCLE = 25
 
 SETTLE = 4e-9
 SETTLE_PERIODS = 2
@@ -28,9 +31,9 @@ def window(freq_hz):
     return start, start + COUNT_PERIODS * out_period
 
 
-def chain_deck(env, freq_hz, data_file):
+def chain_deck(env, freq_hz, data_file, steps_per_cycle=STEPS_PER_CYCLE):
     vdd = env["vdd"]
-    step = 1 / (freq_hz * STEPS_PER_CYCLE)
+    step = 1 / (freq_hz * steps_per_cycle)
     _, stop = window(freq_hz)
     stop += 0.5 * RATIO / freq_hz
     return f"""* divide-by-16 chain at {freq_hz / 1e9:.4g} GHz
@@ -82,10 +85,10 @@ wrdata {data_file} v(fb) v(divclk) i(vdd_div2) i(vdd_c2c) i(vm_idiv)
 """
 
 
-def run_chain(env, freq_hz):
+def run_chain(env, freq_hz, steps_per_cycle=STEPS_PER_CYCLE):
     name = f"chain_{freq_hz / 1e6:.0f}mhz"
     data_file = Path(env["dir"]) / f"{name}.dat"
-    spice.run(chain_deck(env, freq_hz, data_file.name), name, env["dir"])
+    spice.run(chain_deck(env, freq_hz, data_file.name, steps_per_cycle), name, env["dir"])
     return spice.read_wrdata(data_file)
 
 
@@ -133,7 +136,7 @@ def highest_frequency(env, nominal):
     failed = None
     for freq_ghz in SWEEP_GHZ:
         freq_hz = freq_ghz * 1e9
-        data = nominal if freq_ghz == NOMINAL_GHZ else run_chain(env, freq_hz)
+        data = nominal if freq_ghz == NOMINAL_GHZ else run_chain(env, freq_hz, SWEEP_STEPS_PER_CYCLE)
         if divides(env, freq_hz, data):
             passed = freq_hz
         else:
@@ -146,7 +149,7 @@ def highest_frequency(env, nominal):
 
     for _ in range(BISECT_STEPS):
         middle = 0.5 * (passed + failed)
-        if divides(env, middle, run_chain(env, middle)):
+        if divides(env, middle, run_chain(env, middle, SWEEP_STEPS_PER_CYCLE)):
             passed = middle
         else:
             failed = middle

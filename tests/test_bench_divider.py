@@ -107,9 +107,11 @@ class Chain:
     def __init__(self, good):
         self.good = good
         self.runs = []
+        self.steps = []
 
-    def __call__(self, env, freq_hz):
+    def __call__(self, env, freq_hz, steps_per_cycle=divider.STEPS_PER_CYCLE):
         self.runs.append(freq_hz)
+        self.steps.append(steps_per_cycle)
         return chain_data(freq_hz, 16 if self.good(freq_hz) else 8)
 
 
@@ -120,6 +122,15 @@ def test_highest_frequency_bisects_the_first_failure(monkeypatch):
     assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(3.09375e9)
     assert 2.5e9 not in chain.runs
     assert chain.runs[-3:] == pytest.approx([3.125e9, 3.0625e9, 3.09375e9])
+    assert set(chain.steps) == {divider.SWEEP_STEPS_PER_CYCLE}
+
+
+def test_chain_steps_per_cycle():
+    env = dict(ENV, header="header.spice", netlist="cells.spice")
+    fine = divider.chain_deck(env, 2.5e9, "fine.dat")
+    coarse = divider.chain_deck(env, 2.5e9, "coarse.dat", divider.SWEEP_STEPS_PER_CYCLE)
+    assert f".tran {8e-12:.4e} " in fine
+    assert f".tran {1 / (2.5e9 * divider.SWEEP_STEPS_PER_CYCLE):.4e} " in coarse
 
 
 def test_highest_frequency_stops_at_the_first_failure(monkeypatch):
