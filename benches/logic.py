@@ -116,7 +116,9 @@ F_TARGET = model.TARGET_HZ
 CLK_PERIOD = 1 / model.CLOCK_HZ
 VI0 = model.NOMINAL["vi0"]
 RESET_TIME = 100e-9
-MAX_STEP = 100e-12
+# the cases read codes and flags, and the solver's own control still places the steps on the
+# clock and reference edges, so the step limit only bounds the quiet stretches between them
+MAX_STEP = 400e-12
 RECORD_STEP = 10e-9
 BAND_CYCLES = model.BAND_CYCLES
 TRIM_CYCLES = model.TRIM_CYCLES
