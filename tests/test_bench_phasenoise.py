@@ -187,3 +187,37 @@ def test_negative_noise_can_be_counted_at_its_magnitude_and_named():
     values = phasenoise.noise_contributions(data, negative)
     assert negative == {"xtank.xvco.xm8"}
     assert values[("xtank.xvco.xm8", "id")].tolist() == [1e-20, 2e-20]
+
+
+# noise deck at every frozen point
+
+TEMPLATE = (phasenoise.BENCHES / "phasenoise_noise.sp").read_text()
+
+
+def test_points_deck_sets_each_point_before_its_analysis():
+    deck = phasenoise.points_deck(TEMPLATE, [{"vp": 1.25, "ht": -2e11}, {"vp": 0.5, "ht": 3e11}])
+    control = deck.split(".control\n")[1].splitlines()
+    analyses = [index for index, line in enumerate(control) if line.startswith("noise v(phase)")]
+    assert len(analyses) == 2
+    first, second = analyses
+    assert control[first - 3:first] == ["alterparam vp = 1.25", "alterparam ht = -2e+11", "reset"]
+    assert control[second - 3:second] == ["alterparam vp = 0.5", "alterparam ht = 3e+11", "reset"]
+    assert "wrdata noise_point_0.txt all" in control[first:second]
+    assert control[second:].index("wrdata noise_point_1.txt all") > 0
+    assert f".include {phasenoise.BENCHES / 'phasenoise_tank.spice'}" in deck
+    assert deck.rstrip().endswith(".endc\n.end")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("noise v(phase)", "op"),
+    lambda text: text.replace(".control", "* control"),
+    lambda text: text.replace(".include phasenoise_tank.spice", ".include tank.spice"),
+], ids=["no_analysis", "no_control", "no_tank"])
+def test_points_deck_from_an_unexpected_template_fails(change):
+    with pytest.raises(spice.SimulationError):
+        phasenoise.points_deck(change(TEMPLATE), [{"vp": 1.0}])
+
+
+def test_points_deck_without_points_fails():
+    with pytest.raises(spice.SimulationError):
+        phasenoise.points_deck(TEMPLATE, [])
