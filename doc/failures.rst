@@ -259,5 +259,5 @@ Varactor gates and vb moved the frequency
 Varactor model overflow in the loop's operating point
    With the PNP reference in lpf, the first Newton steps of the whole loop's operating point drove vb far enough that the kit varactor's cosh overflowed, and the loop bench stopped on the error line. The solver recovered, but a run that prints an error is not taken. A nodeset of 1.15 V on vb in the loop deck removes it at tt, slow, fast and both crossings (prerun deck run by hand). signoff drops a .nodeset placed inside a cell's netlist, so the guess must sit in the deck.
 
-Kick run too coarse at 3 ps
+Faster kick runs moved the impulse sensitivity
    To shorten the bench, the kick deck of the shaped core at slow was run by hand at a 3 ps step in place of 2 ps, with signoff's own settings. It took 55 s of CPU time against about 85 s, but the impulse sensitivity moved more than the figures allow: isf_rms 0.7618 to 0.7599, isf_dc -0.00664 to -0.00606 and isf_tail_rms 0.0762 to 0.0772 (schematic, slow, from the kick run alone). Device bypass (.option bypass=1) at 2 ps took 74 s and moved it too: isf_rms 0.7618 to 0.7647, isf_dc -0.00664 to -0.0113 and isf_tail_rms 0.0762 to 0.0788 (same run). The kick run stays at 2 ps without bypass. The bench's time was cut by running the twelve frozen points in one deck instead, which loads the kit's models once and gives the same noise data to the last digit.
