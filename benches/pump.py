@@ -10,7 +10,10 @@ REF_PERIOD = 6.4e-9
 EDGE = 100e-12
 SOURCE_OHMS = 50
 CLOCK_START = 4e-9
-MAX_STEP = 10e-12
+MAX_STEP = 20e-12
+# The truncation error sets the step. With the default chgtol of 1e-14 the femtofarad nodes of the
+# switches escape that control, and a fixed step of 10 ps put up to 0.14 of error on the 20 ps gains.
+STEP_OPTIONS = ".option method=trap trtol=1 chgtol=1e-16 klu"
 
 MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
@@ -24,11 +27,13 @@ BAND = 4
 LEAK_STEP = (WINDOW[1] - WINDOW[0]) / 2
 LEAK_TOLERANCE = 1e-3
 
-# fb delay of each reference cycle in the charge runs, the first cycle only settles the pumps
+# fb delay of each reference cycle in the charge runs
 SMALL_OFFSET = 20e-12
 LARGE_OFFSET = 200e-12
 PLATEAU_OFFSET = 2e-9
-SCHEDULE = (0.0, -SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
+# the proportional pump's dump node takes about five cycles to leave its operating point
+SETTLING_CYCLES = 5
+SCHEDULE = (0.0,) * SETTLING_CYCLES + (-SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
 OFFSETS = (-LARGE_OFFSET, -SMALL_OFFSET, 0.0, SMALL_OFFSET, LARGE_OFFSET)
 GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # after the leading edge of a plateau cycle, once the switching has settled
@@ -151,7 +156,7 @@ def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, ho
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
-.option method=trap
+{STEP_OPTIONS}
 
 Xbias vss ivco idiv iref_p iref_i vdd vss bias
 Xpfd ref fb up upb dn dnb vdd vss pfd
