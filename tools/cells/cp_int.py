@@ -15,8 +15,8 @@ sheet.pfet_01v8("M3", "bias_p bias_p vdd vdd", W=12, L=2, nf=2, mult=5, note="p 
 sheet.pfet_01v8("M4", "source bias_p vdd vdd", W=12, L=2, nf=2, mult=16,
                 note="16 units give 80 uA, integral zero near fc/6 with C1 at Kvi of 150 MHz/V")
 sheet.nfet_01v8("M5", "sink_m gate_n vss vss", W=6, L=2, nf=2, mult=16, note="16 units give 80 uA, as the source")
-sheet.nfet_01v8("M48", "sink iref sink_m vss", W=40, L=0.5,
-                note="cascode, flat sink current over the window, leaves 0.3 V at 0.35 V")
+sheet.nfet_01v8("M48", "sink iref sink_m vss", W=64, L=0.5,
+                note="cascode at M46's current density, so M5 sits at M1's drain level and sinks the full 80 uA")
 sheet.cap_mim_m3_1("C1", "bias_p vdd", W=10, L=10, note="200 fF against kickback from the source")
 sheet.cap_mim_m3_1("C2", "gate_n vss", W=10, L=10, note="200 fF against kickback from the sink")
 
@@ -43,8 +43,8 @@ sheet.nfet_01v8("M15", "dn_in dnb vss vss", W=1.5, L=0.15, note="small load on t
 sheet.pfet_01v8("M16", "dnb_in dn vdd vdd", W=3.75, L=0.15, note="small load on the pfd")
 sheet.nfet_01v8("M17", "dnb_in dn vss vss", W=1.5, L=0.15, note="small load on the pfd")
 
-# up and dn driver sizes are set together for equal charge over the window at tt and slow, with the pfd driving
-# the pump bench
+# up and dn driver sizes are set together for equal charge over the window at every corner, with the pfd
+# driving the pump bench
 sheet.title("switch drivers, up")
 sheet.pfet_01v8("M18", "run hold vdd vdd", W=0.84, L=0.15, note="static level, minimum size")
 sheet.nfet_01v8("M19", "run hold vss vss", W=0.42, L=0.15, note="static level, minimum size")
@@ -53,9 +53,9 @@ sheet.nfet_01v8("M19", "run hold vss vss", W=0.42, L=0.15, note="static level, m
 sheet.pfet_01v8("M20", "up_on_b up_in vdd vdd", W=10, L=0.15,
                 note="ends the up pulse, sized with the dn drivers for equal charge")
 sheet.pfet_01v8("M21", "up_on_b run vdd vdd", W=10, L=0.15, note="static input, same size")
-sheet.nfet_01v8("M22", "up_on_b up_in up_on_b_n vss", W=12, L=0.15,
-                note="starts the up pulse, stacked, early enough to balance the dn charge")
-sheet.nfet_01v8("M23", "up_on_b_n run vss vss", W=12, L=0.15, note="static input at the rail")
+sheet.nfet_01v8("M22", "up_on_b up_in up_on_b_n vss", W=18, L=0.15,
+                note="starts the up pulse, stacked, wide so the up switch turns on with the dn switch")
+sheet.nfet_01v8("M23", "up_on_b_n run vss vss", W=18, L=0.15, note="static input at the rail")
 
 # up_off_b nor
 sheet.pfet_01v8("M24", "up_off_b_p hold vdd vdd", W=60, L=0.15, note="static input at the rail")
@@ -66,8 +66,9 @@ sheet.nfet_01v8("M27", "up_off_b hold vss vss", W=3, L=0.15, note="static input,
 
 sheet.title("switch drivers, down")
 # dn_on nor
-sheet.pfet_01v8("M28", "dn_on_p hold vdd vdd", W=10, L=0.15, note="static input at the rail")
-sheet.pfet_01v8("M29", "dn_on dnb_in dn_on_p vdd", W=10, L=0.15, note="starts the dn pulse, stacked")
+sheet.pfet_01v8("M28", "dn_on_p hold vdd vdd", W=7, L=0.15, note="static input at the rail")
+sheet.pfet_01v8("M29", "dn_on dnb_in dn_on_p vdd", W=7, L=0.15,
+                note="starts the dn pulse, stacked, slow enough that dn does not lead up at switch-on")
 sheet.nfet_01v8("M30", "dn_on dnb_in vss vss", W=3, L=0.15, note="ends the dn pulse")
 sheet.nfet_01v8("M31", "dn_on hold vss vss", W=3, L=0.15, note="static input, same size")
 
