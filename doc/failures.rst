@@ -175,6 +175,11 @@ Late switch-over at the window's ends
 Operating point lost in the oscillator deck with the bias and filter cells
    With bias and lpf in the pump bench's oscillator deck, gmin stepping drove the varactor model out of range (cosh) at tt in five of eight mismatch seeds. Starting guesses for vb, the four varactor gates, the tank and the control ports remove it in all eight.
 
+Charge gain read through a fixed time step
+   The charge decks of the pump bench ran at a fixed 10 ps step with ngspice's default chgtol of 1e-14, so the femtofarad nodes of the switches and their drivers escaped the truncation-error control. At tt without mismatch, the integral pump's gains at 20 ps and 0.35 V read 1.091 with fb lagging and 0.959 with fb leading, where the same deck with its step set by the truncation error (trtol of 1, chgtol of 1e-16, KLU, steps of at most 20 ps) reads 1.012 and 1.008. The static offsets read 0.6 to 1.2 ps high. In decks run outside signoff's ngspice settings, step limits of 5 ps and 1 ps agree with the truncation-error step within 0.006 in every gain and 0.3 ps in every offset, and the truncation-error step runs the three charge decks in 64 s where the 5 ps limit takes 109 s. The proportional pump's dump node also needs about five reference cycles to leave its operating point, so its gain at 20 ps, fb leading and 1.35 V read 1.071 after the single settling cycle and 1.032 after five (tt). The charge runs now settle for five cycles before they measure.
+
+   This is the second attempt at the charge_gain row. Without mismatch the worst charge gain is now 1.051 at tt, 1.047 at slow and 1.042 at fast (pump bench, schematic), against 1.090 at tt and 1.168 at slow before. The static offsets at 0.35, 0.85 and 1.35 V are 9.7, 23.7 and 11.9 ps at tt, -16.5, 8.1 and -15.4 ps at slow, and 16.9, 24.9 and 18.5 ps at fast (same runs). The mismatch samples were not run with this change alone.
+
 Loop filter and bias
 --------------------
 

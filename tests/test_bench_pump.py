@@ -411,6 +411,22 @@ def test_charge_gains_of_settled_pumps(tmp_path):
         assert current == pytest.approx(CURRENTS[name][0 if delay > 0 else 1], rel=1e-3)
 
 
+def test_settling_cycles_are_not_measured(tmp_path):
+    assert pump.SCHEDULE[:pump.SETTLING_CYCLES] == (0.0,) * pump.SETTLING_CYCLES
+    waves = charge_waves(currents={"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)})
+    # a dump node still drifting over the settling cycles, far larger than any measured charge
+    for columns in waves.values():
+        time = columns["time"]
+        drifting = time < pump.cycle_edge(pump.SETTLING_CYCLES - 1)
+        for meter in pump.METERS.values():
+            columns[meter] = columns[meter] + np.where(drifting, 50e-6, 0.0)
+    write_all(tmp_path, {"leak.txt": leak_columns()} | waves)
+    gains = pump.charge_gains(tmp_path)
+    assert all(gain == pytest.approx(1.0, abs=2e-3) for gain, _ in gains.values())
+    offset, _, _, _ = pump.static_error(tmp_path)
+    assert offset == pytest.approx(3e-12, abs=1e-15)
+
+
 @pytest.mark.parametrize("name, delay, gain", [
     ("int", pump.SMALL_OFFSET, 1.65),
     ("int", -pump.LARGE_OFFSET, 0.8),
