@@ -180,6 +180,11 @@ Charge gain read through a fixed time step
 
    This is the second attempt at the charge_gain row. Without mismatch the worst charge gain is now 1.051 at tt, 1.047 at slow and 1.042 at fast (pump bench, schematic), against 1.090 at tt and 1.168 at slow before. The static offsets at 0.35, 0.85 and 1.35 V are 9.7, 23.7 and 11.9 ps at tt, -16.5, 8.1 and -15.4 ps at slow, and 16.9, 24.9 and 18.5 ps at fast (same runs). The mismatch samples were not run with this change alone.
 
+Dn charge at the integral pump's switch-on
+   In the zero-offset cycle at 0.85 V (tt, no mismatch) the integral pump's dn switch took its current ahead of the up switch, which put 4.9 fC of dn charge into out at every switch-on, and the end of the pulse returned only 2.6 fC of it. The sink cascode (M48, 40 um at 80 uA) also ran at a higher current density than the reference cascode, so M5 sat below M1's drain level and the sink ran 1 to 2% short of the source. M48 is now 64 um wide, at M46's density. The dn_on driver's stacked PMOS (M28 and M29) is narrowed from 10 um to 7 um and the up_on_b driver's stacked NMOS (M22 and M23) is widened from 12 um to 18 um. The switch-on charge stays at -4.9 fC, but the end of the pulse now returns 4.3 fC, most likely because the changed gate loads on up_in and dnb_in let up end later and dn earlier at reset. With M48 at 64 um, narrowing M28 and M29 to 5 um alone gave 4.9, 17.0 and 0.0 ps at 0.35, 0.85 and 1.35 V (tt, static deck only), and the cascode alone moved the offsets by 12 to 16 ps towards dn. Without mismatch the offsets at 0.35, 0.85 and 1.35 V are now -0.7, 11.8 and -2.4 ps at tt, -10.4, 9.0 and -15.5 ps at slow, and 4.2, 11.7 and 4.4 ps at fast (pump bench, schematic), against 9.7, 23.7 and 11.9, -16.5, 8.1 and -15.4, and 16.9, 24.9 and 18.5 ps before. The window's ends still lie 19 to 25 ps below its middle at slow.
+
+   This is the third attempt at the charge_gain row, and it meets the row at every corner. With 10 mismatch samples (`signoff sim signoff/rimtank.toml pump` at each corner, schematic) the worst charge gain is 1.047 to 1.055 at tt, 0.941 to 1.054 at slow and 0.958 to 1.045 at fast. static_error_ps is 6.5 to 23.9 ps at tt, 12.5 to 40.7 ps at slow and 6.0 to 19.6 ps at fast, and the spur is at most -64.7 dBc at tt, -64.0 dBc at slow and -67.7 dBc at fast. Slow keeps the least margin on the static error, since its offset at 1.35 V reaches -40.7 ps in the worst sample. At slow and -40 C without mismatch (`--at temp=-40`), the static error is 34.0 ps at 1.35 V and the worst charge gain 1.054.
+
 Loop filter and bias
 --------------------
 

@@ -54,7 +54,7 @@ sheet.pfet_01v8("M20", "up_on_b up_in vdd vdd", W=10, L=0.15,
                 note="ends the up pulse, sized with the dn drivers for equal charge")
 sheet.pfet_01v8("M21", "up_on_b run vdd vdd", W=10, L=0.15, note="static input, same size")
 sheet.nfet_01v8("M22", "up_on_b up_in up_on_b_n vss", W=18, L=0.15,
-                note="starts the up pulse, stacked, wide so the up switch turns on with the dn switch")
+                note="starts the up pulse, stacked, sized with M28 and M29 for zero net charge at mid-window")
 sheet.nfet_01v8("M23", "up_on_b_n run vss vss", W=18, L=0.15, note="static input at the rail")
 
 # up_off_b nor
@@ -68,7 +68,7 @@ sheet.title("switch drivers, down")
 # dn_on nor
 sheet.pfet_01v8("M28", "dn_on_p hold vdd vdd", W=7, L=0.15, note="static input at the rail")
 sheet.pfet_01v8("M29", "dn_on dnb_in dn_on_p vdd", W=7, L=0.15,
-                note="starts the dn pulse, stacked, slow enough that dn does not lead up at switch-on")
+                note="starts the dn pulse, stacked, sized with M22 and M23 for zero net charge at mid-window")
 sheet.nfet_01v8("M30", "dn_on dnb_in vss vss", W=3, L=0.15, note="ends the dn pulse")
 sheet.nfet_01v8("M31", "dn_on hold vss vss", W=3, L=0.15, note="static input, same size")
 
