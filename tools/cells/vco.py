@@ -26,17 +26,38 @@ sheet.cap_mim_m3_1("C2", "nbias vss", W=50, L=50,
 sheet.cap_mim_m3_1("C3", "outp vss", W=24.37, L=24.37, note="fixed tank capacitance, centres the range at tt")
 sheet.cap_mim_m3_1("C4", "outn vss", W=24.37, L=24.37, note="fixed tank capacitance, centres the range at tt")
 
-# main varactors on vti
-sheet.cap_mim_m3_1("C5", "outp gmp", W=37, L=37, note="coupling, 5.6 times the varactor Cmax")
-sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=11,
-                  note="VM applies twice (VM and m), so 121 units, wide for drift margin")
-sheet.res_xhigh_po("R2", "gmp vb vss", W=0.35, L=138,
-                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C9", "outn gmn", W=37, L=37, note="coupling, 5.6 times the varactor Cmax")
-sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=11,
-                  note="VM applies twice (VM and m), so 121 units, wide for drift margin")
-sheet.res_xhigh_po("R4", "gmn vb vss", W=0.35, L=138,
-                   note="gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners")
+# main varactors on vti, in two halves whose gates sit either side of vb
+sheet.cap_mim_m3_1("C5", "outp gmp", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=8,
+                  note="VM applies twice (VM and m), so 64 units, the half at vb_high")
+sheet.res_xhigh_po("R2", "gmp vb_high vss", W=0.35, L=138,
+                   note="gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners")
+sheet.cap_mim_m3_1("C9", "outn gmn", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=8,
+                  note="VM applies twice (VM and m), so 64 units, the half at vb_high")
+sheet.res_xhigh_po("R4", "gmn vb_high vss", W=0.35, L=138,
+                   note="gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners")
+sheet.cap_mim_m3_1("C20", "outp gmp_low", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C21", "gmp_low vti vss", W=2, L=0.18, VM=8,
+                  note="VM applies twice (VM and m), so 64 units, the half at vb_low")
+sheet.res_xhigh_po("R13", "gmp_low vb_low vss", W=0.35, L=138,
+                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
+sheet.cap_mim_m3_1("C22", "outn gmn_low", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C23", "gmn_low vti vss", W=2, L=0.18, VM=8,
+                  note="VM applies twice (VM and m), so 64 units, the half at vb_low")
+sheet.res_xhigh_po("R14", "gmn_low vb_low vss", W=0.35, L=138,
+                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
+
+# gate levels either side of vb
+sheet.nfet_01v8("M20", "vb_low nbias vss vss", W=0.42, L=10, note="draws about 1 uA from vb_low, off the tail gate")
+sheet.nfet_01v8("M21", "pshift nbias vss vss", W=0.42, L=10, note="copy of M20 for the source side")
+sheet.pfet_01v8("M22", "pshift pshift vdd vdd", W=16, L=4, note="mirror diode of the source side")
+sheet.pfet_01v8("M23", "vb_high pshift vdd vdd", W=16, L=4,
+                note="feeds vb_high the current that M20 takes from vb_low, so vb carries none")
+sheet.res_xhigh_po("R15", "vb_high vb vss", W=0.35, L=27, note="200k, 0.2 V above vb at 1 uA")
+sheet.res_xhigh_po("R16", "vb vb_low vss", W=0.35, L=27, note="200k, 0.2 V below vb at 1 uA")
+sheet.cap_mim_m3_1("C24", "vb_high vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
+sheet.cap_mim_m3_1("C25", "vb_low vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
 
 # proportional varactors on vtp
 sheet.cap_mim_m3_1("C7", "outp gpp", W=46, L=46, note="coupling, 6.2 times the varactor Cmax")
