@@ -23,28 +23,28 @@ sheet.cap_mim_m3_1("C2", "nbias vss", W=50, L=50,
                    note="5 pF holds the tail gate against the ripple of the tail through M3")
 
 # fixed tank capacitance
-sheet.cap_mim_m3_1("C3", "outp vss", W=24.37, L=24.37, note="fixed tank capacitance, centres the range at tt")
-sheet.cap_mim_m3_1("C4", "outn vss", W=24.37, L=24.37, note="fixed tank capacitance, centres the range at tt")
+sheet.cap_mim_m3_1("C3", "outp vss", W=23.28, L=23.28, note="fixed tank capacitance, centres the range at tt")
+sheet.cap_mim_m3_1("C4", "outn vss", W=23.28, L=23.28, note="fixed tank capacitance, centres the range at tt")
 
 # main varactors on vti, in two halves whose gates sit either side of vb
-sheet.cap_mim_m3_1("C5", "outp gmp", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=8,
-                  note="VM applies twice (VM and m), so 64 units, the half at vb_high")
+sheet.cap_mim_m3_1("C5", "outp gmp", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_high")
 sheet.res_xhigh_po("R2", "gmp vb_high vss", W=0.35, L=138,
                    note="gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C9", "outn gmn", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=8,
-                  note="VM applies twice (VM and m), so 64 units, the half at vb_high")
+sheet.cap_mim_m3_1("C9", "outn gmn", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_high")
 sheet.res_xhigh_po("R4", "gmn vb_high vss", W=0.35, L=138,
                    note="gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C20", "outp gmp_low", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C21", "gmp_low vti vss", W=2, L=0.18, VM=8,
-                  note="VM applies twice (VM and m), so 64 units, the half at vb_low")
+sheet.cap_mim_m3_1("C20", "outp gmp_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C21", "gmp_low vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
 sheet.res_xhigh_po("R13", "gmp_low vb_low vss", W=0.35, L=138,
                    note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C22", "outn gmn_low", W=26.9, L=26.9, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C23", "gmn_low vti vss", W=2, L=0.18, VM=8,
-                  note="VM applies twice (VM and m), so 64 units, the half at vb_low")
+sheet.cap_mim_m3_1("C22", "outn gmn_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C23", "gmn_low vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
 sheet.res_xhigh_po("R14", "gmn_low vb_low vss", W=0.35, L=138,
                    note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
 
