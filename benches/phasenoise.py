@@ -55,8 +55,9 @@ GROUPS = (
 def vco_topology(netlist_text):
     """Nets and devices of the vco cell that the bench needs.
 
-    Returns a dict with the tail net, the varactor gate nets (main_p, main_n,
-    prop_p, prop_n), the tail capacitor's name, and each device's (model, nets).
+    Returns a dict with the tail net, the varactor gate nets of each path side (main_p, main_n,
+    prop_p, prop_n, a list each), the nets that bias the gates through their resistors, the tail
+    capacitor's name, and each device's (model, nets).
     """
     ports, lines = spice.subcircuit(netlist_text, "vco")
     devices = {}
@@ -81,6 +82,7 @@ def vco_topology(netlist_text):
     if len(tail_caps) != 1:
         raise spice.SimulationError(f"expected one MIM from {tail} to {ground}, found {len(tail_caps)}")
 
+    # a path may hold several varactors on one side, each on its own gate net
     gates = {}
     for name, (model, nets) in devices.items():
         if "cap_var" not in model:
@@ -92,10 +94,40 @@ def vco_topology(netlist_text):
         sides = {terminal for other in coupling for terminal in devices[other][1][:2]} & {"outp", "outn"}
         if path is None or len(sides) != 1:
             raise spice.SimulationError(f"varactor {name} is not coupled to one tank node with vti or vtp as its well")
-        gates[f"{path}_{'p' if sides.pop() == 'outp' else 'n'}"] = gate
+        side = gates.setdefault(f"{path}_{'p' if sides.pop() == 'outp' else 'n'}", [])
+        if gate not in side:
+            side.append(gate)
     if sorted(gates) != ["main_n", "main_p", "prop_n", "prop_p"]:
         raise spice.SimulationError(f"varactor gates found: {sorted(gates)}")
-    return {"ports": ports, "tail": tail, "gates": gates, "tail_cap": tail_caps[0], "devices": devices}
+
+    # the far ends of the gate resistors, where they are not ports, carry the gate bias
+    gate_nets = {net for side in gates.values() for net in side}
+    bias_nets = {net for model, nets in devices.values() if "res" in model and gate_nets & set(nets[:2])
+                 for net in nets[:2]} - gate_nets - set(ports)
+    return {"ports": ports, "tail": tail, "gates": gates, "bias_nets": bias_nets, "tail_cap": tail_caps[0],
+            "devices": devices}
+
+
+def gate_ports(topology):
+    """Port of each path side in vco_probe, and the lines that make it.
+
+    A side with one gate brings that net out. A side with several brings out their mean through a noiseless
+    controlled source, so each gate enters the frequency noise at an equal share of the side's gain, because
+    the gain runs measure only the sum.
+    """
+    ground = topology["ports"][-1]
+    ports, lines = [], []
+    for key in ("main_p", "main_n", "prop_p", "prop_n"):
+        nets = topology["gates"][key]
+        if len(nets) == 1:
+            ports.append(nets[0])
+            continue
+        mean = f"{key}_mean"
+        controls = " ".join(f"{net} {ground}" for net in nets)
+        weights = " ".join(f"{1.0 / len(nets):.9g}" for _ in nets)
+        lines.append(f"e{key}_mean {mean} {ground} poly({len(nets)}) {controls} 0 {weights}")
+        ports.append(mean)
+    return ports, lines
 
 
 def probe_netlist(netlist_text, shaped=True):
@@ -104,10 +136,10 @@ def probe_netlist(netlist_text, shaped=True):
     With shaped false the tail-shaping MIM is left out of vco_probe.
     """
     topology = vco_topology(netlist_text)
-    gates = topology["gates"]
-    extra = [topology["tail"], gates["main_p"], gates["main_n"], gates["prop_p"], gates["prop_n"]]
+    gates, means = gate_ports(topology)
+    extra = [topology["tail"], *gates]
     _, lines = spice.subcircuit(netlist_text, "vco")
-    body = [line for line in lines if shaped or line.split()[0].lower() != topology["tail_cap"]]
+    body = [line for line in lines if shaped or line.split()[0].lower() != topology["tail_cap"]] + means
     probe = [f".subckt vco_probe {' '.join(topology['ports'] + extra)}", *body, ".ends vco_probe"]
     return netlist_text.rstrip() + "\n\n* vco with probe ports, written by the phase-noise bench\n" + "\n".join(probe) + "\n"
 
@@ -327,12 +359,14 @@ def group_of(device, topology):
         return "loads"
     model, nets = topology["devices"].get(parts[1], ("", []))
     tail = topology["tail"]
-    gates = set(topology["gates"].values())
+    gates = {net for side in topology["gates"].values() for net in side}
     if "fet" in model and {nets[0], nets[1]} == {"outp", "outn"}:
         return "pair"
     if "fet" in model and nets[0] == tail:
         return "tail"
     if "res" in model and gates & set(nets[:2]):
+        return "gate"
+    if topology.get("bias_nets", set()) & set(nets):
         return "gate"
     if "fet" in model and "ibias" in nets or ("res" in model and "ibias" in nets):
         return "bias"

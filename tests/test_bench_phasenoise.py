@@ -50,7 +50,40 @@ def test_topology_of_the_vco_cell():
     topology = phasenoise.vco_topology(NETLIST)
     assert topology["tail"] == "tail"
     assert topology["tail_cap"] == "xc1"
-    assert topology["gates"] == {"main_p": "gmp", "main_n": "gmn", "prop_p": "gpp", "prop_n": "gpn"}
+    assert topology["gates"] == {"main_p": ["gmp"], "main_n": ["gmn"], "prop_p": ["gpp"], "prop_n": ["gpn"]}
+    assert topology["bias_nets"] == set()
+
+
+# the main varactor in two halves, gates biased from vb_high and vb_low
+SPLIT = NETLIST.replace("XR2 vb gmp", "XR2 vb_high gmp").replace("XR4 vb gmn", "XR4 vb_high gmn").replace(
+    "XR5 vb gpn vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1\n",
+    "XR5 vb gpn vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1\n"
+    "XC20 outp gmp_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1\n"
+    "XC21 gmp_low vti vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=9 m=9\n"
+    "XR13 gmp_low vb_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=138 mult=1 m=1\n"
+    "XC22 outn gmn_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1\n"
+    "XC23 gmn_low vti vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm=9 m=9\n"
+    "XR14 gmn_low vb_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=138 mult=1 m=1\n"
+    "XM20 vb_low nbias vss vss sky130_fd_pr__nfet_01v8 l=10 w=0.42 nf=1 m=1\n"
+    "XR15 vb vb_high vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 mult=1 m=1\n")
+
+
+def test_topology_of_a_split_main_varactor():
+    topology = phasenoise.vco_topology(SPLIT)
+    assert topology["gates"] == {"main_p": ["gmp", "gmp_low"], "main_n": ["gmn", "gmn_low"],
+                                 "prop_p": ["gpp"], "prop_n": ["gpn"]}
+    assert topology["bias_nets"] == {"vb_high", "vb_low"}
+    assert phasenoise.group_of("xtank.xvco.xr13.r0", topology) == "gate"
+    assert phasenoise.group_of("xtank.xvco.xr15.r0", topology) == "gate"
+    assert phasenoise.group_of("xtank.xvco.xm20", topology) == "gate"
+    assert phasenoise.group_of("xtank.xvco.xm8", topology) == "bank"
+
+
+def test_probe_copy_brings_out_the_mean_of_split_gates():
+    ports, lines = spice.subcircuit(phasenoise.probe_netlist(SPLIT), "vco_probe")
+    assert ports[-5:] == ["tail", "main_p_mean", "main_n_mean", "gpp", "gpn"]
+    assert "emain_p_mean main_p_mean vss poly(2) gmp vss gmp_low vss 0 0.5 0.5" in lines
+    assert "emain_n_mean main_n_mean vss poly(2) gmn vss gmn_low vss 0 0.5 0.5" in lines
 
 
 def test_probe_copy_brings_out_the_tail_and_gates():
