@@ -49,8 +49,12 @@ sheet.res_xhigh_po("R14", "gmn_low vb_low vss", W=0.35, L=138,
                    note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
 
 # gate levels either side of vb
-sheet.nfet_01v8("M20", "vb_low nbias vss vss", W=0.42, L=10, note="draws about 1 uA from vb_low, off the tail gate")
-sheet.nfet_01v8("M21", "pshift nbias vss vss", W=0.42, L=10, note="copy of M20 for the source side")
+sheet.nfet_01v8("M20", "sink_low nbias vss vss", W=0.42, L=10, note="draws about 1 uA from vb_low, off the tail gate")
+sheet.nfet_01v8("M24", "vb_low vb sink_low vss", W=2, L=1,
+                note="cascode at vb, holds the drains of M20 and M21 level")
+sheet.nfet_01v8("M21", "sink_high nbias vss vss", W=0.42, L=10, note="copy of M20 for the source side")
+sheet.nfet_01v8("M25", "pshift vb sink_high vss", W=2, L=1,
+                note="cascode at vb, so the copy does not follow the supply through the PMOS diode")
 sheet.pfet_01v8("M22", "pshift pshift vdd vdd", W=16, L=4, note="mirror diode of the source side")
 sheet.pfet_01v8("M23", "vb_high pshift vdd vdd", W=16, L=4,
                 note="feeds vb_high the current that M20 takes from vb_low, so vb carries none")
