@@ -267,81 +267,81 @@ Each case was run once on the schematic netlists (``signoff sim CONFIG vco --cor
      - kvi, kvp (MHz/V)
      - kvp_force_ratio
    * - tt
-     - 2.296
-     - 2.709
-     - 60.0
-     - 0.208
-     - 0.435
-     - 2.84
+     - 2.2875
+     - 2.7251
+     - 66.3
+     - 0.240
+     - 0.437
+     - 2.83
      - 1.842
-     - 172, 257
-     - 0.956
+     - 173, 250
+     - 0.954
    * - slow
-     - 2.240
-     - 2.681
-     - 48.3
-     - 0.162
+     - 2.2424
+     - 2.7171
+     - 58.7
+     - 0.159
      - 0.272
-     - 2.46
-     - 1.750
-     - 184, 256
-     - 0.943
+     - 2.47
+     - 1.751
+     - 159, 263
+     - 0.937
    * - fast
-     - 2.332
-     - 2.687
-     - 63.3
-     - 0.212
-     - 0.603
-     - 3.24
+     - 2.3147
+     - 2.6844
+     - 70.7
+     - 0.303
+     - 0.592
+     - 3.23
      - 1.921
-     - 128, 205
-     - 0.971
+     - 144, 199
+     - 0.969
    * - slow and cold
-     - 2.266
-     - 2.675
-     - 43.8
-     - 0.016
-     - 0.517
-     - 2.55
-     - 1.759
-     - 119, 167
-     - 0.977
+     - 2.2714
+     - 2.7041
+     - 52.8
+     - 0.127
+     - 0.518
+     - 2.54
+     - 1.761
+     - 130, 169
+     - 0.975
    * - fast and hot
-     - 2.301
-     - 2.707
-     - 69.0
-     - **-0.103**
-     - 0.333
-     - 3.12
-     - 1.747
-     - 190, 304
-     - 0.932
+     - 2.2793
+     - 2.7080
+     - 74.4
+     - 0.156
+     - 0.331
+     - 3.14
+     - 1.746
+     - 189, 289
+     - 0.951
    * - ss, low passives
-     - 2.4496
-     - 2.871
-     - 59.0
-     - 0.082
-     - 0.444
-     - 3.28
-     - 1.763
-     - 169, 237
-     - 0.972
+     - 2.4433
+     - 2.8945
+     - 67.0
+     - 0.137
+     - 0.443
+     - 3.23
+     - 1.764
+     - 186, 239
+     - 0.966
    * - ff, high passives
-     - 2.154
-     - 2.5521
-     - 58.9
-     - 0.162
-     - 0.407
+     - 2.1437
+     - 2.5574
+     - 64.0
+     - 0.153
+     - 0.413
      - 2.44
      - 1.917
-     - 148, 237
-     - 0.948
+     - 137, 226
+     - 0.950
 
-Supply pushing stays within -16 to -1 MHz/V in every case, and the start-up from the bench's kick to 90% of the settled swing takes at most 6.5 ns (slow).
+Supply pushing lies between -24 and -6 MHz/V (ss with low passives and fast), and the start-up from the bench's kick to 90% of the settled swing takes at most 6.9 ns (slow). vb reads 1.131 to 1.148 V at the oscillator.
 
-The drift margin fails fast and hot. The C-V step of the main varactor moves with process: at ss the lower half of the window (vti 0.35 to 0.85 V) tunes band 5 by 65 MHz and the upper half by 37 MHz, while at ff the lower half gives 31 MHz and the upper half 73 MHz. Fast and hot, band 5 is chosen with 2.512 GHz at mid-window, and the lower search target, half a bank step (19.6 MHz) below, lies at vti 0.54 V. Cooled to -40 C the band runs 18 MHz faster at the bottom of the window, so that target needs vti 0.25 V. Slow and cold is the mirror case in the upper half, and holds with 16 mV to spare. Widening the main varactor, or splitting it between two gate biases so that its C-V step covers both process ends, would mend both cases, but either changes Kvi and the loop. A trial on a scratch copy, not committed, with 169 units a side in place of 121 (VM of 13), coupling capacitors of 43.7 um in place of 37 um and fixed tank capacitors of 22.9 um in place of 24.37 um, gave drift_worst_v of 0.289 V at tt, 0.178 V slow and cold and 0.025 V fast and hot, with every other row met in those three cases. Kvi rose to 251 MHz/V at tt and 266 MHz/V fast and hot, and the swing fell by 3% at tt. The closed loop was not run with it. Until then the case is to be held in CI by a project row, the drift margin at the fast corner with ``at = {temp = 125, vdd = 1.71}``.
+The main varactor is split into two halves on each side, with their gates 0.2 V above and below vb (see the design failures, "Drift margin fast and hot"). Before the split the drift margin failed fast and hot with -0.103 V and held slow and cold by 16 mV, because the C-V step of a single varactor lies in the upper half of the window with ff devices and in the lower half with ss devices. The split makes the case with the least margin slow and cold, with 0.127 V. Kvi now spans 130 to 189 MHz/V over the cases, against 119 to 190 MHz/V before. The closed loop has not been run with the split varactor.
 
-The passives crossings meet every row, but range_low holds by 0.4 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 2.1 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
+The passives crossings meet every row, range_low by 6.7 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 7.4 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
 
 PFD and pumps
 -------------
