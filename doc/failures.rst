@@ -93,15 +93,17 @@ Operating point lost with bias and lpf in the oscillator deck
    With the bias and lpf cells feeding the oscillator in its bench, the deck's operating point needed gmin stepping, and at -40 C the stepping drove the varactor model out of range (cosh), which voids the run. Nodesets on bias and lpf alone were enough at 27 C and 125 C but not at -40 C, and nodesets on the bank nodes helped only when they matched the band. The bench now solves bias and lpf alone, then the oscillator cell alone for each band with its tank ports at the supply, and starts a deck for each band from those nodes. No band deck needs stepping since, at tt, slow, fast or the crossings.
 
 Drift margin fast and hot
-   With fast devices at 125 C and 1.71 V the vco bench gave drift_worst_v of -0.103 V (schematic), and the project row drift_margin_fast_hot read -0.03 V. The C-V step of the main varactor moves with process. With ff devices it lies in the upper half of the window, so band 5 tuned 31 MHz over the lower half and 73 MHz over the upper half, and the lower search target needed vti 0.25 V once the band was cooled to -40 C. With ss devices the step lies in the lower half, and slow and cold kept 16 mV. A single varactor of 169 units a side reached only 0.025 V and raised Kvi to 251 MHz/V at tt.
+   With fast devices at 125 C and 1.71 V the vco bench gave drift_worst_v of -0.103 V in the earlier run of the crossings (schematic), and -0.03 V after the tail filter and gate resistor changes, where the project row drift_margin_fast_hot asks for at least 0 V. The C-V step of the main varactor moves with process. With ff devices it lies in the upper half of the window, so band 5 tuned 31 MHz over the lower half and 73 MHz over the upper half, and the lower search target needed vti 0.25 V once the band was cooled to -40 C. With ss devices the step lies in the lower half, and slow and cold kept 16 mV. A single varactor of 169 units a side reached only 0.025 V and raised Kvi to 251 MHz/V at tt.
 
-   The main varactor is now split on each side into two halves of 81 units. One half's gate is biased at vb_high, 0.2 V above vb, and the other's at vb_low, 0.2 V below, so the sum of the two C-V steps covers the window at both process ends. Both levels are made inside the cell from vb, and the cell's ports are unchanged. M20 draws about 1 uA from vb_low through 200 kohm from vb, and the PMOS mirror M22 and M23 feeds a copy of that current from M21 into vb_high through another 200 kohm, so vb carries only their difference. NMOS cascodes with their gates at vb (M24, M25) hold the drains of the two sinks level. A 5 pF capacitor on each level filters the mirror's noise ahead of the 1.02 Mohm gate resistors. The vco bench now gives drift_worst_v of 0.156 V fast and hot, and every oscillator row holds at the corners and at the four crossings (see the crossings' Oscillator section for the figures and runs). Kvi is 173, 159 and 144 MHz/V at tt, slow and fast, against 172, 184 and 128 MHz/V before.
+   The main varactor is now split on each side into two halves of 81 units. One half's gate is biased at vb_high, 0.2 V above vb, and the other's at vb_low, 0.2 V below, so the sum of the two C-V steps covers the window at both process ends. Both levels are made inside the cell from vb, and the cell's ports are unchanged. M20 draws about 1 uA from vb_low through 200 kohm from vb, and the PMOS mirror M22 and M23 feeds a copy of that current from M21 into vb_high through another 200 kohm, so vb carries only their difference. NMOS cascodes with their gates at vb (M24, M25) hold the drains of the two sinks level. A 5 pF capacitor on each level filters the mirror's noise ahead of the 1.02 Mohm gate resistors. The vco bench now gives drift_worst_v of 0.156 V fast and hot, and every oscillator row holds at the corners and at the four crossings (see the crossings' Oscillator section for the figures and runs). Kvi is 173, 159 and 144 MHz/V at tt, slow and fast, against 173, 183 and 135 MHz/V in the sign-off run of the revision before.
 
    The steps on the way, each a signoff sim run of the vco bench on the schematic:
 
    - Halves of 64 units (128 a side, coupling capacitors of 26.9 um, fixed tank capacitors unchanged) gave drift_worst_v of 0.099 V fast and hot and 0.159 V at tt, with Kvi of 144 and 131 MHz/V. The top of the range fell by 13.5 MHz at tt (2.6955 GHz), more than the 2.1 MHz that range_high had kept with ff devices and high passives. The halves were widened to 81 units (coupling capacitors of 30.27 um) and the fixed tank capacitors reduced to 23.28 um, which widens the tuning of every band at both ends of the window. With 23.15 um range_low missed by 0.37 MHz with ss devices and low passives (2.45037 GHz).
    - The first mirror, with PMOS devices of 0.42 by 10 um, could not carry the sink's current. vb_high rose only 0.1 V above vb and the difference pulled vb down to 0.83 V fast and hot, where drift_worst_v read -0.37 V. The PMOS devices are now 16 by 4 um. In DC runs of the cell alone vb then carries 12 to 24 nA at tt, ss at -40 C, ff at 125 C and ff with high passives, which moves it by 6 to 12 mV through the 500 kohm filter in lpf.
    - Without the cascodes the sink copy's drain followed the supply through the PMOS diode, and supply pushing reached -31 MHz/V fast and hot and -34 MHz/V with ss devices and low passives. With them it is -19 and -24 MHz/V.
+
+   The phase-noise bench takes each gate of a path side at an equal share of that side's gain, since its gain runs measure only the sum, and it counts the devices on vb_high and vb_low with the gate resistors. At slow it gives -112.9 dBc/Hz at 1 MHz (signoff sim, schematic, an estimate), against -113.1 dBc/Hz before, with the gate resistors and the level network at -145.0 dBc/Hz. The lpf bench gives a settle time of 19.9 us at slow, set by the proportional gates. It follows gmp and gmn, the half at vb_high, which settle in 18.8 us. The same deck run by hand with the low half's gates added gives 11.9 us for them.
 
 Divide-by-2 and CML-to-CMOS converter
 -------------------------------------
