@@ -26,7 +26,7 @@ sheet.cap_mim_m3_1("C2", "nbias vss", W=50, L=50,
 sheet.cap_mim_m3_1("C3", "outp vss", W=23.28, L=23.28, note="fixed tank capacitance, centres the range at tt")
 sheet.cap_mim_m3_1("C4", "outn vss", W=23.28, L=23.28, note="fixed tank capacitance, centres the range at tt")
 
-# main varactors on vti, in two halves whose gates sit either side of vb
+# main varactors on vti, halves at vb_high
 sheet.cap_mim_m3_1("C5", "outp gmp", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
 sheet.cap_var_lvt("C6", "gmp vti vss", W=2, L=0.18, VM=9,
                   note="VM applies twice (VM and m), so 81 units, the half at vb_high")
@@ -37,31 +37,6 @@ sheet.cap_var_lvt("C10", "gmn vti vss", W=2, L=0.18, VM=9,
                   note="VM applies twice (VM and m), so 81 units, the half at vb_high")
 sheet.res_xhigh_po("R4", "gmn vb_high vss", W=0.35, L=138,
                    note="gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C20", "outp gmp_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C21", "gmp_low vti vss", W=2, L=0.18, VM=9,
-                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
-sheet.res_xhigh_po("R13", "gmp_low vb_low vss", W=0.35, L=138,
-                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
-sheet.cap_mim_m3_1("C22", "outn gmn_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
-sheet.cap_var_lvt("C23", "gmn_low vti vss", W=2, L=0.18, VM=9,
-                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
-sheet.res_xhigh_po("R14", "gmn_low vb_low vss", W=0.35, L=138,
-                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
-
-# gate levels either side of vb
-sheet.nfet_01v8("M20", "sink_low nbias vss vss", W=0.42, L=10, note="draws about 1 uA from vb_low, off the tail gate")
-sheet.nfet_01v8("M24", "vb_low vb sink_low vss", W=2, L=1,
-                note="cascode at vb, holds the drains of M20 and M21 level")
-sheet.nfet_01v8("M21", "sink_high nbias vss vss", W=0.42, L=10, note="copy of M20 for the source side")
-sheet.nfet_01v8("M25", "pshift vb sink_high vss", W=2, L=1,
-                note="cascode at vb, so the copy does not follow the supply through the PMOS diode")
-sheet.pfet_01v8("M22", "pshift pshift vdd vdd", W=16, L=4, note="mirror diode of the source side")
-sheet.pfet_01v8("M23", "vb_high pshift vdd vdd", W=16, L=4,
-                note="feeds vb_high the current that M20 takes from vb_low, so vb carries none")
-sheet.res_xhigh_po("R15", "vb_high vb vss", W=0.35, L=27, note="200k, 0.2 V above vb at 1 uA")
-sheet.res_xhigh_po("R16", "vb vb_low vss", W=0.35, L=27, note="200k, 0.2 V below vb at 1 uA")
-sheet.cap_mim_m3_1("C24", "vb_high vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
-sheet.cap_mim_m3_1("C25", "vb_low vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
 
 # proportional varactors on vtp
 sheet.cap_mim_m3_1("C7", "outp gpp", W=46, L=46, note="coupling, 6.2 times the varactor Cmax")
@@ -116,6 +91,35 @@ sheet.res_high_po("R10", "hold2 sp2 vss", W=0.35, L=50, note="isolates the bank 
 sheet.cap_mim_m3_1("C18", "outn sn2", W=14.06, L=14.06, note="bank MSB, four times the LSB")
 sheet.nfet_01v8("M19", "sn2 bn2 vss vss", W=80, L=0.15, nf=11, note="switch, Q about 15 with its capacitor")
 sheet.res_high_po("R11", "hold2 sn2 vss", W=0.35, L=50, note="isolates the bank node from the pull-up")
+
+# main varactors on vti, halves at vb_low
+# these and the gate levels stay below the bank, because the bank_bits_reversed fault patches the bank's
+# drawing at its place on the sheet
+sheet.cap_mim_m3_1("C20", "outp gmp_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C21", "gmp_low vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
+sheet.res_xhigh_po("R13", "gmp_low vb_low vss", W=0.35, L=138,
+                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
+sheet.cap_mim_m3_1("C22", "outn gmn_low", W=30.27, L=30.27, note="coupling, 5.6 times the half's Cmax")
+sheet.cap_var_lvt("C23", "gmn_low vti vss", W=2, L=0.18, VM=9,
+                  note="VM applies twice (VM and m), so 81 units, the half at vb_low")
+sheet.res_xhigh_po("R14", "gmn_low vb_low vss", W=0.35, L=138,
+                   note="gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners")
+
+# gate levels either side of vb
+sheet.nfet_01v8("M20", "sink_low nbias vss vss", W=0.42, L=10, note="draws about 1 uA from vb_low, off the tail gate")
+sheet.nfet_01v8("M24", "vb_low vb sink_low vss", W=2, L=1,
+                note="cascode at vb, holds the drains of M20 and M21 level")
+sheet.nfet_01v8("M21", "sink_high nbias vss vss", W=0.42, L=10, note="copy of M20 for the source side")
+sheet.nfet_01v8("M25", "pshift vb sink_high vss", W=2, L=1,
+                note="cascode at vb, so the copy does not follow the supply through the PMOS diode")
+sheet.pfet_01v8("M22", "pshift pshift vdd vdd", W=16, L=4, note="mirror diode of the source side")
+sheet.pfet_01v8("M23", "vb_high pshift vdd vdd", W=16, L=4,
+                note="feeds vb_high the current that M20 takes from vb_low, so vb carries none")
+sheet.res_xhigh_po("R15", "vb_high vb vss", W=0.35, L=27, note="200k, 0.2 V above vb at 1 uA")
+sheet.res_xhigh_po("R16", "vb vb_low vss", W=0.35, L=27, note="200k, 0.2 V below vb at 1 uA")
+sheet.cap_mim_m3_1("C24", "vb_high vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
+sheet.cap_mim_m3_1("C25", "vb_low vss", W=50, L=50, note="5 pF, filters the mirror's noise ahead of the gates")
 
 # wire loads
 sheet.wire_load("Cw1", "outp vss", "30f")
