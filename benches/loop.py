@@ -19,7 +19,7 @@ PTRIM = 16
 VP0_GUESS = 0.85
 VB_GUESS = 1.15
 VARACTOR_GATES = ("gmp", "gmn", "gpp", "gpn")
-CYCLES = 100
+CYCLES = 220
 MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
@@ -213,10 +213,18 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
 
 
 def step_figures(response):
+    """Overshoot and settling of a phase step, both about the point where the loop comes to rest.
+
+    The transistor loop rests at the integral pump's static offset, and the model at the
+    same offset through its PFD, so zero error is not the final value of either.
+    """
     times, errors = response
+    rest = measure.rest_point(errors, FINAL_CYCLES)
+    about_rest = np.asarray(errors, dtype=float) - rest
     return {
-        "peak_ps": measure.overshoot(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e12,
-        "settling_us": measure.step_settling(times, errors, SETTLING_BAND, FINAL_CYCLES) * 1e6,
+        "peak_ps": measure.overshoot(times, about_rest, SETTLING_BAND, FINAL_CYCLES) * 1e12,
+        "settling_us": measure.step_settling(times, about_rest, SETTLING_BAND, FINAL_CYCLES) * 1e6,
+        "rest_ps": rest * 1e12,
     }
 
 

@@ -51,7 +51,7 @@ NOMINAL = {
     "vtp_grid": tuple(0.85 + offset for offset in VTP_OFFSETS),
     "vtp_offsets": tuple(240e6 * offset for offset in VTP_OFFSETS),
     "vtp_frequency": TARGET_HZ,
-    "kvp": 240e6, "kvi": 150e6, "cvtp": 0.9e-12, "cvti": 1.5e-12,
+    "kvp": 240e6, "kvi": 150e6, "cvtp": 0.9e-12, "cvti": 1.5e-12, "pfd_offset": 0.0,
     "iu_p": 15.625e-6, "ii": 80e-6, "gain_p": 1.0, "gain_i": 1.0,
     "r": 3.6e3, "c3": 3e-12, "c1": 24e-12,
     "force_up": 0.85 + 3 * 15.625e-6 * 3.6e3, "force_dn": 0.85 - 3 * 15.625e-6 * 3.6e3,
@@ -188,6 +188,18 @@ def vtp_table(vtp, frequencies):
             "vtp_offsets": tuple(float(value - centre) for value in frequencies), "vtp_frequency": float(centre)}
 
 
+def pfd_offset(offsets, vti):
+    """Integral pump's static offset at vti, linear between the pump bench's levels and held beyond them.
+
+    offsets: {level in V: fb delay in s at which the pump's net charge a cycle is zero}.
+    """
+    levels = sorted(offsets)
+    values = [offsets[level] for level in levels]
+    if len(levels) < 2 or not np.all(np.isfinite(values)) or not np.isfinite(vti):
+        raise measure.MeasurementError("the static offset needs two finite levels and a finite vti")
+    return float(np.interp(vti, levels, values))
+
+
 def pump_figures(gains, level=pump.MIDDLE, delay=pump.SMALL_OFFSET):
     """Each pump's charge gain and dc current at the middle of the window, both directions averaged.
 
@@ -211,7 +223,8 @@ def fit(env, workdir, bands=None):
     taken); kvp and kvi (Hz/V, small-signal, band 4 at mid-window, from the pump
     bench's oscillator deck); cvtp and cvti (F, the oscillator's loads on its
     control ports); iu_p (A per code step) and ii (A), the pumps' dc currents;
-    gain_p and gain_i, their charge over dc gains; force_up and force_dn, vtp
+    gain_p and gain_i, their charge over dc gains; pfd_offset (s), the integral
+    pump's static offset at the chosen band's lock vti; force_up and force_dn, vtp
     forced at the trim's measurement code; r, c3 and c1 as lpf's devices give
     them at this corner; filter, lpf's R1, C3 and C1 instance lines, and models,
     the corner's header that they need.  bands limits the oscillator table
@@ -228,6 +241,7 @@ def fit(env, workdir, bands=None):
     references = pump.references(workdir)
     spice.run(pump.static_deck(env, loads), "model_charge", workdir)
     gains = pump_figures(pump.charge_gains(workdir))
+    offsets = pump.static_error(workdir)[2]
     spice.run(pump.force_deck(env, loads), "model_force", workdir)
     force_up, force_dn = pump.forced_levels(workdir)
     table, vtp = oscillator_tables(env, workdir, bands)
@@ -241,6 +255,7 @@ def fit(env, workdir, bands=None):
         "filter": filter_devices(Path(env["netlist"]).read_text()), "models": env["header"],
     }
     fits.update(filter_values(env, workdir))
+    fits["pfd_offset"] = pfd_offset(offsets, codes(fits)["vti"])
     return fits
 
 
@@ -304,6 +319,7 @@ def parameter_file(fits, run, logic_model=None):
     values = {
         "vdd": fits["vdd"], "f_ref": F_REF, "ref_delay": 0.0, "clk_delay": 0.2e-9, "ref_step": 0.0, "ref_step_time": 0.0,
         "edge_sharpness": 22.4, "edge_width": 0.02, "state_tau": 20e-12, "reset_tau": 100e-12, "compliance": 0.15,
+        "pfd_offset": fits["pfd_offset"],
         "iu_p": fits["iu_p"], "gain_p": fits["gain_p"], "ii": fits["ii"], "gain_i": fits["gain_i"],
         "vp0": fits["vp0"], "vi0": fits["vi0"], "vb0": fits["vb"], "reference_tau": 0.2e-6, "reference_start": 1,
         "preset_ohms": 1e3, "preset_current": 80e-6, "cvtp": fits["cvtp"], "cvti": fits["cvti"],
@@ -439,7 +455,8 @@ def main():
 
     fits = fit(env, workdir)
     chosen = codes(fits)
-    for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1"):
+    for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1",
+                 "pfd_offset"):
         print(f"fit_{name} = {fits[name]:.6g}")
     print(f"trim_difference = {chosen['trim_difference']}")
     # the logic's K that would meet the target gain here, with the small-signal Kvp and the charge gain

@@ -10,12 +10,16 @@ pre_osdi ../build/model/vco.osdi
 .func level(v) {high((v) - vdd/2)}
 .func conducting(state) {min(1, max(0, ((state) - 0.15)/0.7))}
 
-* reference at the pfd, and the logic clock at half its rate
+* reference, and the logic clock at half its rate
 * smooth edges, because the breakpoints of a pulse source stall the time step
 * ref_step raises the reference frequency by that fraction from ref_step_time on
 .func ref_cycles(t) {f_ref*(t - ref_delay + ref_step*max(0, t - ref_step_time))}
 Bref ref 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time))))}
 Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*ref_cycles(time - clk_delay))))}
+
+* the pfd sees the reference pfd_offset late, so the loop rests where the transistor
+* pumps' net charge is zero, with fb that much behind ref
+Bref_pfd ref_pfd 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time - pfd_offset))))}
 
 * oscillator, divided by 16, and its phase in divided cycles
 Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
@@ -30,8 +34,8 @@ Cup_master up_master 0 1p
 Cup up 0 1p
 Cdn_master dn_master 0 1p
 Cdn dn 0 1p
-Bup_master 0 up_master I={1p/state_tau*((1 - level(v(ref)))*(1 - v(up_master)) - high(v(reset) - 0.5)*v(up_master))}
-Bup 0 up I={1p/state_tau*(level(v(ref))*(1 - high(v(reset) - 0.5))*(v(up_master) - v(up)) - high(v(reset) - 0.5)*v(up))}
+Bup_master 0 up_master I={1p/state_tau*((1 - level(v(ref_pfd)))*(1 - v(up_master)) - high(v(reset) - 0.5)*v(up_master))}
+Bup 0 up I={1p/state_tau*(level(v(ref_pfd))*(1 - high(v(reset) - 0.5))*(v(up_master) - v(up)) - high(v(reset) - 0.5)*v(up))}
 Bdn_master 0 dn_master I={1p/state_tau*((1 - level(v(fb)))*(1 - v(dn_master)) - high(v(reset) - 0.5)*v(dn_master))}
 Bdn 0 dn I={1p/state_tau*(level(v(fb))*(1 - high(v(reset) - 0.5))*(v(dn_master) - v(dn)) - high(v(reset) - 0.5)*v(dn))}
 

@@ -4,7 +4,7 @@
 .param vdd=1.8
 .param f_ref=156.25e6 ref_delay=-500p clk_delay=0.2n ref_step=0 ref_step_time=0
 .param edge_sharpness=22.4 edge_width=0.02
-.param state_tau=20p reset_tau=100p compliance=0.15
+.param state_tau=20p reset_tau=100p compliance=0.15 pfd_offset=0
 
 * pumps: proportional unit current per code step, integral current, charge over dc gains
 .param iu_p=15.625u gain_p=1 ii=80u gain_i=1

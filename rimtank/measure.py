@@ -256,6 +256,16 @@ def step_settling(times, errors, band=20e-12, cycles=10):
     return settling_time(times, errors, 0.0, band)
 
 
+def rest_point(errors, cycles=10):
+    """Mean phase error over the last cycles of a response, where the loop has come to rest."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles or cycles < 1:
+        raise MeasurementError(f"{errors.size} cycles of response, fewer than the {cycles} to rest on")
+    if not np.all(np.isfinite(errors[-cycles:])):
+        raise MeasurementError("the response holds a value that is not finite")
+    return float(np.mean(errors[-cycles:]))
+
+
 def agreement_pct(value, reference):
     """Distance of value from reference, in per cent of the reference's magnitude."""
     value, reference = float(value), float(reference)

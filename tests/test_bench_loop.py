@@ -175,9 +175,13 @@ ERRORS = 1e-12 * np.concatenate([
     [3, -12, 7, 4, 4, 4, 4, 4, 4, 4],
 ])
 CYCLES = ERRORS.size
-# overshoot: -90 ps; settling: -21 ps at cycle 16 to -15 ps at cycle 17 crosses 20 ps a sixth of the way
-PEAK_PS = 90.0
-SETTLING = (16 + 1 / 6) * PERIOD
+# rest point 2.6 ps, the mean of the last ten; overshoot past it 92.6 ps; settling: -23.6 ps at cycle 16
+# to -17.6 ps at cycle 17 about the rest point crosses 20 ps 0.6 of the way
+REST_PS = 2.6
+PEAK_PS = 92.6
+SETTLING = 16.6 * PERIOD
+# the model's tail rests at zero: -21 ps at cycle 17 to -15 ps at cycle 18 crosses 20 ps a sixth of the way
+MODEL_SETTLING = (17 + 1 / 6) * PERIOD
 
 
 def vti_ramp(time, t_stop):
@@ -247,7 +251,17 @@ def test_loop_figures(tmp_path, monkeypatch):
     saved = np.loadtxt(tmp_path / "phase_error.txt")
     assert saved[:, 1] == pytest.approx(ERRORS, abs=1e-15)
     assert loop.step_figures(figures["response"]) == {
-        "peak_ps": pytest.approx(PEAK_PS, abs=1e-6), "settling_us": pytest.approx(SETTLING * 1e6, abs=1e-9)}
+        "peak_ps": pytest.approx(PEAK_PS, abs=1e-6), "settling_us": pytest.approx(SETTLING * 1e6, abs=1e-9),
+        "rest_ps": pytest.approx(REST_PS, abs=1e-6)}
+
+
+@pytest.mark.parametrize("shift", [15e-12, -15e-12])
+def test_step_figures_are_taken_about_the_rest_point(shift):
+    times = PERIOD * np.arange(CYCLES)
+    figures = loop.step_figures((times, ERRORS + shift))
+    assert figures["rest_ps"] == pytest.approx(REST_PS + shift * 1e12, abs=1e-6)
+    assert figures["peak_ps"] == pytest.approx(PEAK_PS, abs=1e-6)
+    assert figures["settling_us"] == pytest.approx(SETTLING * 1e6, abs=1e-9)
 
 
 def test_loop_that_does_not_settle_fails(tmp_path, monkeypatch):
@@ -315,9 +329,9 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
     assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
     assert figures["model_peak_ps"] == (pytest.approx(110.0, abs=1e-6), "model")
-    assert figures["model_settling_us"] == (pytest.approx((SETTLING + PERIOD) * 1e6, abs=1e-9), "model")
-    assert figures["peak_error_pct"][0] == pytest.approx(100 * 20 / PEAK_PS, abs=1e-6)
-    assert figures["settling_error_pct"][0] == pytest.approx(100 / (16 + 1 / 6), abs=1e-6)
+    assert figures["model_settling_us"] == (pytest.approx(MODEL_SETTLING * 1e6, abs=1e-9), "model")
+    assert figures["peak_error_pct"][0] == pytest.approx(100 * (110.0 - PEAK_PS) / PEAK_PS, abs=1e-6)
+    assert figures["settling_error_pct"][0] == pytest.approx(100 * (MODEL_SETTLING - SETTLING) / SETTLING, abs=1e-6)
     assert figures["band"] == (5, "model")
     assert figures["vti_start_v"] == (pytest.approx(0.9123), "model")
 
@@ -356,8 +370,9 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
 def test_unsettled_model_leaves_the_agreement_without_figures(tmp_path, monkeypatch, capsys):
     errors = model_errors()
     monkeypatch.setattr(spice, "run", LoopRuns())
-    # the model's error is still 30 ps at the end of its run
-    unsettled = Model(np.concatenate([errors, np.full(loop.MODEL_CYCLES - errors.size, 30e-12)]))
+    # the model's error still swings 30 ps either way at the end of its run
+    tail = 30e-12 * (-1.0) ** np.arange(loop.MODEL_CYCLES - errors.size)
+    unsettled = Model(np.concatenate([errors, tail]))
     monkeypatch.setattr(loop, "load_model", lambda: unsettled)
     names = {name: run for name, _, run in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)}
     assert names["residual_ps"] == names["power_mw"] == "schematic"
@@ -473,7 +488,7 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("")
     (tmp_path / "netlist.spice").write_text(NETLIST)
     fits = {name: 1.0 for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i",
-                                   "r", "c3", "c1")}
+                                   "r", "c3", "c1", "pfd_offset")}
     chosen = {"band": 5, "ptrim": 11, "vti": 0.9, "trim_difference": 40}
     calls = []
     monkeypatch.setattr(model, "fit", lambda env, workdir: fits)
@@ -491,7 +506,8 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
 def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch, capsys):
     # an overdamped step that decays from 500 ps without crossing zero has no overshoot to compare
     times = np.arange(100) * loop.REF_PERIOD
-    errors = 500e-12 * np.exp(-times / 60e-9) + 1e-12
+    # it comes to rest exactly, so it never passes its own rest point either
+    errors = np.maximum(500e-12 * np.exp(-times / 60e-9), 0.1e-12) + 1e-12
     result = {"residual_ps": 1.0, "power_mw": 12.0, "vti_drift_mv": 4.0, "first_error_ps": 500.0,
               "vtp_end_v": 0.85, "response": (times, errors)}
     monkeypatch.setattr(loop, "transistor_step", lambda *args: result)

@@ -184,6 +184,28 @@ def test_parameter_file_holds_the_fit_and_the_run():
     assert "held.spice" in text
 
 
+def test_parameter_file_carries_the_pfd_offset():
+    assert ".param pfd_offset=1.5e-11" in model.parameter_file(fits(pfd_offset=15e-12), {})
+    with pytest.raises(KeyError):
+        model.parameter_file({key: value for key, value in fits().items() if key != "pfd_offset"}, {})
+
+
+def test_pfd_offset_between_and_beyond_the_levels():
+    # levels given out of order, as the pump bench reads them: middle, then the window's ends
+    offsets = {0.85: 14e-12, 0.35: 4e-12, 1.35: 30e-12}
+    assert model.pfd_offset(offsets, 0.6) == pytest.approx(9e-12, abs=1e-18)
+    assert model.pfd_offset(offsets, 1.1) == pytest.approx(22e-12, abs=1e-18)
+    assert model.pfd_offset(offsets, 0.2) == pytest.approx(4e-12, abs=1e-18)
+    assert model.pfd_offset(offsets, 1.5) == pytest.approx(30e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, vti", [({0.85: 14e-12}, 0.85), ({0.35: 4e-12, 0.85: float("nan")}, 0.6),
+                                          ({0.35: 4e-12, 0.85: 14e-12}, float("nan"))])
+def test_pfd_offset_refuses_short_or_garbled_input(offsets, vti):
+    with pytest.raises(MeasurementError):
+        model.pfd_offset(offsets, vti)
+
+
 def test_parameter_file_refuses_an_unknown_parameter():
     with pytest.raises(ValueError):
         model.parameter_file(fits(), {"bnad": 3})

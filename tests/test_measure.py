@@ -277,3 +277,15 @@ def test_settling_counts_the_last_exit_from_the_band():
 def test_settling_refuses_an_undecided_record(values, band):
     with pytest.raises(MeasurementError):
         measure.settling_time(np.linspace(0.0, 1e-6, values.size), values, 1.0, band)
+
+
+def test_rest_point_is_the_mean_of_the_last_cycles():
+    errors = np.concatenate([[500e-12, -80e-12], np.full(8, 3e-12), [5e-12, 7e-12]])
+    assert measure.rest_point(errors, 3) == pytest.approx(5e-12, abs=1e-18)
+    assert measure.rest_point(-errors, 3) == pytest.approx(-5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors", [np.full(5, 1e-12), np.array([1e-12] * 9 + [np.nan])])
+def test_rest_point_refuses_short_or_garbled_input(errors):
+    with pytest.raises(MeasurementError):
+        measure.rest_point(errors, 10 if errors.size == 5 else 3)

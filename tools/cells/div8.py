@@ -39,17 +39,17 @@ sheet.nfet_01v8("M33", "x3 qb3 vss vss", W=0.42, L=0.15, note="x pull-down, mini
 sheet.pfet_01v8("M34", "y3 ck3 vdd vdd", W=0.84, L=0.15, note="precharges y")
 sheet.nfet_01v8("M35", "y3 x3 b3 vss", W=0.84, L=0.15, note="y evaluate stack")
 sheet.nfet_01v8("M36", "b3 ck3 vss vss", W=0.84, L=0.15, note="y evaluate stack, clocked foot")
-sheet.pfet_01v8("M37", "qb3 y3 vdd vdd", W=0.84, L=0.15, note="drives qb and its feedback")
+sheet.pfet_01v8("M37", "qb3 y3 vdd vdd", W=1.68, L=0.15, note="drives qb, its feedback and the wider buffer")
 sheet.nfet_01v8("M38", "qb3 ck3 c3 vss", W=0.84, L=0.15, note="qb discharge stack, clocked")
 sheet.nfet_01v8("M39", "c3 y3 vss vss", W=0.84, L=0.15, note="qb discharge stack")
 
 # buffer
-sheet.pfet_01v8("MPB3", "q3 qb3 vdd vdd", W=1.68, L=0.15, note="2:1")
-sheet.nfet_01v8("MNB3", "q3 qb3 vss vss", W=0.84, L=0.15, note="keeps the output stage off dynamic qb3")
+sheet.pfet_01v8("MPB3", "q3 qb3 vdd vdd", W=2.52, L=0.15, note="tapers up to the output driver")
+sheet.nfet_01v8("MNB3", "q3 qb3 vss vss", W=1.68, L=0.15, note="fast fall of q3, which sets fb's rise")
 
 # output driver
-sheet.pfet_01v8("MPO", "out q3 vdd vdd", W=4, L=0.15, note="2:1, rise matched to refo")
-sheet.nfet_01v8("MNO", "out q3 vss vss", W=2, L=0.15, note="pfd fb and 10 fF of logic, rise matched to refo")
+sheet.pfet_01v8("MPO", "out q3 vdd vdd", W=8, L=0.15, note="2:1, rise matched to refo")
+sheet.nfet_01v8("MNO", "out q3 vss vss", W=4, L=0.15, note="pfd input, 10 fF of wire and 10 fF of logic")
 
 # wire loads
 sheet.wire_load("Cw1", "ck2 vss", "2f")
