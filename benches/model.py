@@ -35,6 +35,7 @@ LOCK_CODE = 16
 GAIN_DELAYS = (0.0, -20e-12, 0.0, 20e-12, 2e-9)
 PLATEAU = (1.0e-9, 1.8e-9)
 FILTER_DEVICES = ("xr1", "xc3", "xc1")
+CONTROL_PORTS = ("vti", "vtp")
 
 PHASE_LIMIT = 20e-12
 ENABLE_TIME = 20e-9
@@ -52,6 +53,8 @@ NOMINAL = {
     "vtp_offsets": tuple(240e6 * offset for offset in VTP_OFFSETS),
     "vtp_frequency": TARGET_HZ,
     "kvp": 240e6, "kvi": 150e6, "cvtp": 0.9e-12, "cvti": 1.5e-12, "pfd_offset": 0.0,
+    "gates": {"vti": {"conductance": 2 / 1.02e6, "coupling": 5.5e-12},
+              "vtp": {"conductance": 2 / 1.02e6, "coupling": 8.5e-12}},
     "iu_p": 15.625e-6, "ii": 80e-6, "gain_p": 1.0, "gain_i": 1.0,
     "r": 3.6e3, "c3": 3e-12, "c1": 24e-12,
     "force_up": 0.85 + 3 * 15.625e-6 * 3.6e3, "force_dn": 0.85 - 3 * 15.625e-6 * 3.6e3,
@@ -71,6 +74,110 @@ def filter_devices(netlist_text):
     if missing:
         raise spice.SimulationError("lpf lacks " + ", ".join(missing))
     return [found[name] for name in FILTER_DEVICES]
+
+
+def gate_network(netlist_text):
+    """Each varactor gate of the oscillator, with its coupling capacitor and bias resistor.
+
+    Every cap_var line of the vco subcircuit has its gate first and its control port
+    (vti or vtp) second; the gate must carry exactly one cap_mim, whose other end is
+    the tank, and exactly one res_, whose other end is the gate's bias node.  Returns
+    {gate: {"port", "tank", "bias", "coupling", "resistor"}}, the last two the device lines.
+    """
+    _, lines = spice.subcircuit(netlist_text, "vco")
+    devices = [(line, line.split()) for line in lines]
+    network = {}
+    for line, words in devices:
+        if "cap_var" not in line.lower():
+            continue
+        gate, port = words[1].lower(), words[2].lower()
+        if port not in CONTROL_PORTS:
+            raise measure.MeasurementError(f"varactor {words[0]} is on {port}, not on vti or vtp")
+        couplings = [(found, parts) for found, parts in devices
+                     if "cap_mim" in found.lower() and gate in (parts[1].lower(), parts[2].lower())]
+        resistors = [(found, parts) for found, parts in devices
+                     if "res_" in found.lower() and gate in (parts[1].lower(), parts[2].lower())]
+        if len(couplings) != 1 or len(resistors) != 1:
+            raise measure.MeasurementError(f"gate {gate} has {len(couplings)} MIM capacitors and "
+                                           f"{len(resistors)} resistors, not one of each")
+        (coupling, mim), (resistor, res) = couplings[0], resistors[0]
+        tank = mim[2].lower() if mim[1].lower() == gate else mim[1].lower()
+        bias = res[2].lower() if res[1].lower() == gate else res[1].lower()
+        network[gate] = {"port": port, "tank": tank, "bias": bias, "coupling": coupling, "resistor": resistor}
+    missing = [port for port in CONTROL_PORTS if port not in {entry["port"] for entry in network.values()}]
+    if missing:
+        raise measure.MeasurementError("no varactor gate on " + ", ".join(missing))
+    return network
+
+
+def gate_deck(header, network):
+    """Gates held at 0 V and bias nodes at 1 V, with both tank sides at ac 1: each gate's current
+    at the operating point is its bias conductance, and its current at 1 MHz its coupling."""
+    gates = sorted(network)
+    biases = sorted({entry["bias"] for entry in network.values()})
+    tanks = sorted({entry["tank"] for entry in network.values()})
+    devices = [line for gate in gates for line in (network[gate]["coupling"], network[gate]["resistor"])]
+    named = set(gates) | set(biases) | set(tanks)
+    # the resistors' body terminals and anything else they name sit at ground
+    others = sorted({node.lower() for line in devices for node in line.split()[1:]
+                     if "=" not in node and not node.lower().startswith("sky130") and node.lower() not in named
+                     and node != "0"})
+    sources = [f"Vgate{index} {gate} 0 0" for index, gate in enumerate(gates)]
+    sources += [f"Vbias{index} {bias} 0 1" for index, bias in enumerate(biases)]
+    sources += [f"Vtank{index} {tank} 0 dc 0 ac 1" for index, tank in enumerate(tanks)]
+    sources += [f"Vother{index} {node} 0 0" for index, node in enumerate(others)]
+    conductance = " ".join(f"g{index}=i(vgate{index})" for index in range(len(gates)))
+    coupling = " ".join(f"c{index}=imag(i(vgate{index}))/(2*pi*1meg)" for index in range(len(gates)))
+    lets = [f"let {pair}" for pair in conductance.split()]
+    return "\n".join([
+        "model bench, varactor gate networks", f".include {header}", *devices, *sources, ".control",
+        "set num_threads=1", "op", *lets, "print " + " ".join(f"g{index}" for index in range(len(gates))),
+        "ac lin 1 1meg 1meg", *[f"let {pair}" for pair in coupling.split()],
+        "print " + " ".join(f"c{index}" for index in range(len(gates))), ".endc", ".end", ""])
+
+
+def gate_figures(network, values):
+    """Bias conductance (S) and coupling (F) of each control port, summed over its gates.
+
+    values: the gate deck's printed g0, c0, g1, ... in the gates' sorted order.
+    """
+    figures = {port: {"conductance": 0.0, "coupling": 0.0} for port in CONTROL_PORTS}
+    for index, gate in enumerate(sorted(network)):
+        if f"g{index}" not in values or f"c{index}" not in values:
+            raise measure.MeasurementError(f"the gate deck gave no figure for gate {gate}")
+        conductance, coupling = abs(values[f"g{index}"]), abs(values[f"c{index}"])
+        if not (np.isfinite(conductance) and np.isfinite(coupling) and conductance > 0 and coupling > 0):
+            raise measure.MeasurementError(f"gate {gate}: conductance {conductance:.3e} S and coupling "
+                                           f"{coupling:.3e} F must both be above zero")
+        port = figures[network[gate]["port"]]
+        port["conductance"] += conductance
+        port["coupling"] += coupling
+    return figures
+
+
+def varactor_parameters(fits):
+    """The model deck's gate networks: coupling, bias conductance and varactor of each port.
+
+    The oscillator deck's load on a port is its varactors in series with their coupling
+    capacitors, so the varactors are what that load leaves once the coupling is taken out.
+    """
+    values = {}
+    for port in CONTROL_PORTS:
+        gate = fits["gates"][port]
+        load, coupling = fits["c" + port], gate["coupling"]
+        if not 0 < load < coupling:
+            raise measure.MeasurementError(f"the load of {load:.3e} F on {port} does not fit behind "
+                                           f"{coupling:.3e} F of coupling")
+        values[f"cc_{port}"] = coupling
+        values[f"gb_{port}"] = gate["conductance"]
+        values[f"cv_{port}"] = 1 / (1 / load - 1 / coupling)
+    return values
+
+
+def gate_values(env, workdir):
+    network = gate_network(Path(env["netlist"]).read_text())
+    log = spice.run(gate_deck(env["header"], network), "model_gates", workdir)
+    return gate_figures(network, spice.measures(log))
 
 
 def interpolate(x, grid, values):
@@ -226,7 +333,8 @@ def fit(env, workdir, bands=None):
     gain_p and gain_i, their charge over dc gains; pfd_offset (s), the integral
     pump's static offset at the chosen band's lock vti; force_up and force_dn, vtp
     forced at the trim's measurement code; r, c3 and c1 as lpf's devices give
-    them at this corner; filter, lpf's R1, C3 and C1 instance lines, and models,
+    them at this corner; gates, each control port's bias conductance and coupling
+    to the tank, summed over its varactor gates; filter, lpf's R1, C3 and C1 instance lines, and models,
     the corner's header that they need.  bands limits the oscillator table
     (default every band).
     """
@@ -255,6 +363,7 @@ def fit(env, workdir, bands=None):
         "filter": filter_devices(Path(env["netlist"]).read_text()), "models": env["header"],
     }
     fits.update(filter_values(env, workdir))
+    fits["gates"] = gate_values(env, workdir)
     fits["pfd_offset"] = pfd_offset(offsets, codes(fits)["vti"])
     return fits
 
@@ -322,7 +431,7 @@ def parameter_file(fits, run, logic_model=None):
         "pfd_offset": fits["pfd_offset"],
         "iu_p": fits["iu_p"], "gain_p": fits["gain_p"], "ii": fits["ii"], "gain_i": fits["gain_i"],
         "vp0": fits["vp0"], "vi0": fits["vi0"], "vb0": fits["vb"], "reference_tau": 0.2e-6, "reference_start": 1,
-        "preset_ohms": 1e3, "preset_current": 80e-6, "cvtp": fits["cvtp"], "cvti": fits["cvti"],
+        "preset_ohms": 1e3, "preset_current": 80e-6, **varactor_parameters(fits),
         "band": 4, "ptrim": 16, "vti_start": fits["vi0"], "enable_time": ENABLE_TIME, "reset_time": 50e-9,
         "record_step": REF_PERIOD, "stop_time": 3e-6, "max_step": MAX_STEP,
     }

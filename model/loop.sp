@@ -21,8 +21,22 @@ Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*ref_cycles(time - clk_dela
 * pumps' net charge is zero, with fb that much behind ref
 Bref_pfd ref_pfd 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time - pfd_offset))))}
 
-* oscillator, divided by 16, and its phase in divided cycles
-Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
+* oscillator, divided by 16, and its phase in divided cycles; its tables hold the
+* varactors' voltage as the control voltage with the gates at vb
+Nvco b0 b1 b2 vti_varactor vtp_varactor vb fb cycles vco_fit
+
+* varactor gates, coupled to the tank (ground at loop frequencies) and biased from vb.
+* A fast step on a port divides between the varactor and its coupling capacitor, and
+* the gate returns to vb over microseconds, so the gain within the loop's bandwidth is
+* below the tables' slope.
+Cvar_vti vti gate_vti {cv_vti}
+Ccouple_vti gate_vti 0 {cc_vti}
+Rbias_vti gate_vti vb {1/gb_vti}
+Bvti_varactor vti_varactor 0 V={v(vti) - v(gate_vti) + v(vb)}
+Cvar_vtp vtp gate_vtp {cv_vtp}
+Ccouple_vtp gate_vtp 0 {cc_vtp}
+Rbias_vtp gate_vtp vb {1/gb_vtp}
+Bvtp_varactor vtp_varactor 0 V={v(vtp) - v(gate_vtp) + v(vb)}
 
 * references from zero after reset, with the buffers' low output impedance
 Bvp0 vp0 0 V={vp0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
@@ -65,10 +79,8 @@ Bprop 0 vtp I={level(v(cp_en))*v(code)*iu_p*(
 * integral pump, off while held
 Bint 0 vti I={(1 - level(v(hold)))*gain_i*ii*(conducting(v(up))*high(vdd - compliance - v(vti)) - conducting(v(dn))*high(v(vti) - compliance))}
 
-* loop filter as in lpf, and the oscillator's own loads on vtp and vti
+* loop filter as in lpf; the varactor networks above are the oscillator's loads on vtp and vti
 Xfilter vtp vti vp0 0 model_filter
-Cvtp vtp 0 {cvtp}
-Cvti vti 0 {cvti}
 
 * vti preset to vi0 through the switch, slewed by the vi0 buffer
 Bpreset 0 vti I={level(v(preset))*preset_current*tanh((v(vi0) - v(vti))/(preset_current*preset_ohms))}

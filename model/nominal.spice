@@ -12,7 +12,8 @@
 * references, their settling from zero, the vti preset path, oscillator loads
 .param vp0=0.85 vi0=0.85 vb0=1.15 reference_tau=0.2u reference_start=1
 .param preset_ohms=1k preset_current=80u
-.param cvtp=0.9p cvti=1.5p
+* varactor gates: each port's two gates, 2.8 pF (vti) and 4.3 pF (vtp) coupling and 1.02 Mohm bias each
+.param cc_vti=5.5p gb_vti=1.96u cv_vti=2.05p cc_vtp=8.5p gb_vtp=1.96u cv_vtp=1.01p
 
 * codes and run
 .param band=4 ptrim=14 vti_start=0.713 enable_time=20n

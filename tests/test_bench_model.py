@@ -218,3 +218,95 @@ def test_nominal_deck_parameters_match_the_nominal_set():
     for name in ("iu_p", "ii", "vp0", "vi0"):
         value = float(text.split(f" {name}=")[1].split()[0].rstrip("u")) * (1e-6 if name in ("iu_p", "ii") else 1)
         assert value == pytest.approx(model.NOMINAL[name])
+
+
+# varactor gate networks
+
+def vco_fixture(lines):
+    return "\n".join(["**.subckt vco outp outn vti vtp vb_high vb_low vb", *lines, "**.ends", ""])
+
+
+SPLIT_VCO = vco_fixture([
+    "XC1 outp gmph sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC2 gmph vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
+    "XR1 vb_high gmph vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC3 outn gmnh sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC4 gmnh vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
+    "XR2 gmnh vb_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC5 gmpl outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC6 gmpl vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
+    "XR3 vb_low gmpl vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC7 outn gmnl sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC8 gmnl vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
+    "XR4 gmnl vb_low vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC9 outp gpp sky130_fd_pr__cap_mim_m3_1 W=46 L=46 MF=1 m=1",
+    "XC10 gpp vtp vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=13 m=13",
+    "XR5 vb gpp vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC11 outn gpn sky130_fd_pr__cap_mim_m3_1 W=46 L=46 MF=1 m=1",
+    "XC12 gpn vtp vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=13 m=13",
+    "XR6 gpn vb vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+])
+
+
+def test_gate_network_with_two_bias_nodes_and_either_resistor_order():
+    network = model.gate_network(SPLIT_VCO)
+    assert {gate: (entry["port"], entry["tank"], entry["bias"]) for gate, entry in network.items()} == {
+        "gmph": ("vti", "outp", "vb_high"), "gmnh": ("vti", "outn", "vb_high"),
+        "gmpl": ("vti", "outp", "vb_low"), "gmnl": ("vti", "outn", "vb_low"),
+        "gpp": ("vtp", "outp", "vb"), "gpn": ("vtp", "outn", "vb")}
+    deck = model.gate_deck("header.spice", network)
+    for line in ("Vbias0 vb 0 1", "Vbias1 vb_high 0 1", "Vbias2 vb_low 0 1", "Vtank0 outn 0 dc 0 ac 1",
+                 "Vtank1 outp 0 dc 0 ac 1", "Vother0 vss 0 0", "XR2 gmnh vb_high vss"):
+        assert line in deck
+    assert sum(line.startswith("Vgate") for line in deck.splitlines()) == 6
+    assert "cap_var" not in deck
+
+
+def test_gate_figures_sum_each_port():
+    network = model.gate_network(SPLIT_VCO)
+    # gates in sorted order: gmnh gmnl gmph gmpl gpn gpp
+    values = {"g0": 1e-6, "g1": 2e-6, "g2": 3e-6, "g3": 4e-6, "g4": -5e-6, "g5": 6e-6,
+              "c0": 1e-12, "c1": 2e-12, "c2": 3e-12, "c3": 4e-12, "c4": 5e-12, "c5": -6e-12}
+    figures = model.gate_figures(network, values)
+    assert figures["vti"] == {"conductance": pytest.approx(10e-6), "coupling": pytest.approx(10e-12)}
+    assert figures["vtp"] == {"conductance": pytest.approx(11e-6), "coupling": pytest.approx(11e-12)}
+
+
+@pytest.mark.parametrize("missing", ["g3", "c5"])
+def test_gate_figures_refuse_a_missing_figure(missing):
+    network = model.gate_network(SPLIT_VCO)
+    values = {f"{kind}{index}": 1e-6 for kind in "gc" for index in range(6)}
+    del values[missing]
+    with pytest.raises(MeasurementError):
+        model.gate_figures(network, values)
+
+
+def test_gate_figures_refuse_zero_conductance():
+    network = model.gate_network(SPLIT_VCO)
+    values = {f"{kind}{index}": 1e-6 for kind in "gc" for index in range(6)}
+    values["g2"] = 0.0
+    with pytest.raises(MeasurementError, match="above zero"):
+        model.gate_figures(network, values)
+
+
+@pytest.mark.parametrize("dropped, message", [(("XR5 ",), "0 resistors"), (("XC10 ", "XC12 "), "no varactor gate on vtp"),
+                                              (("XC11 ",), "0 MIM")])
+def test_gate_network_refuses_a_missing_device_or_port(dropped, message):
+    text = "\n".join(line for line in SPLIT_VCO.splitlines() if not line.startswith(dropped))
+    with pytest.raises(MeasurementError, match=message):
+        model.gate_network(text)
+
+
+def test_gate_network_refuses_a_varactor_on_another_port():
+    with pytest.raises(MeasurementError, match="not on vti or vtp"):
+        model.gate_network(SPLIT_VCO.replace("gpp vtp vss", "gpp vb vss"))
+
+
+def test_varactor_parameters_take_the_coupling_out_of_the_load():
+    values = model.varactor_parameters(fits(cvti=1.5e-12, cvtp=0.9e-12))
+    # 1.5 pF in series with 5.5 pF of coupling leaves 2.0625 pF of varactor
+    assert values["cv_vti"] == pytest.approx(2.0625e-12)
+    assert values["cv_vtp"] == pytest.approx(1 / (1 / 0.9e-12 - 1 / 8.5e-12))
+    assert values["gb_vti"] == pytest.approx(2 / 1.02e6) and values["cc_vtp"] == pytest.approx(8.5e-12)
+    with pytest.raises(MeasurementError):
+        model.varactor_parameters(fits(cvti=6e-12))
