@@ -526,7 +526,10 @@ def code_of(record, names, vdd):
 
 def cold_start(fits, workdir, stop=COLD_START):
     """Reset with the references at zero, band search, trim, release and lock, with the logic."""
-    run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD}
+    # the lock time is taken about zero error, as the row sets it, so the pfd is ideal here; the
+    # integral pump's static offset is judged by the pump bench and by the loop bench's residual
+    run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD,
+           "pfd_offset": 0.0}
     folder, _ = run_model(fits, run, workdir, "cold_start")
     record = spice.read_wrdata(folder / "record.txt")
     # linearize runs one grid step past the stop time

@@ -30,6 +30,15 @@ Transistor step without overshoot at slow
 Behavioural oscillator started too slowly
    The behavioural oscillator's start-up kick put its resonator at 1e-4 of full amplitude, so it took about 45 ns to build up and the divider gave a single edge before the pumps were enabled at 40 ns. The kick now puts the resonator near full amplitude within 20 ps.
 
+Loop resting behind the reference from unequal PFD input edges
+   Runs of 220 reference cycles with the integral pump's revised drivers left the transistor loop resting 29.8 ps (tt), 17.5 ps (slow) and 31.4 ps (fast) behind the reference, about 13 ps more at every corner than the integral pump's static offset at the lock vti. refbuf's output inverter (1.3 um PMOS) drove refo's 10 fF of wire and the PFD input with a 10% to 90% edge of 179 ps, and div8's output inverter drove fb's 20 fF with 98 ps (tt). The PFD's input devices switch away from vdd/2, so the slower edge reached them later. A short deck of refbuf, div8 and the PFD with the top level's loads gave 202.8 ps from refo to up against 190.0 ps from fb to dn at tt, 12.8 ps apart. refbuf's input inverter is now 2.52/1.26 um and its refo inverter 5/2.5 um, and div8's third stage drives qb through 1.68 um, its buffer is 2.52/1.68 um and its output inverter 8/4 um. The same deck then gave edges of 57.1 ps on refo and 55.7 ps on fb at tt, 70.1 and 67.7 ps at slow and 47.6 and 46.5 ps at fast, with the two delays 0.1, 0.8 and 0.0 ps apart. clk still rises in 124 ps into its 20 fF at tt (147 ps at slow). The wire estimates in the top level are unchanged. In the loop bench (220 cycles, schematic) the loop now rests 23.8 ps behind the reference at tt and 4.3 ps at slow, where the pump deck run by the same bench puts the integral pump's static offset at the lock vti at 24.2 and 1.9 ps, so what remains is the pump's own offset.
+
+Residual read on the step's tail
+   With 100 reference cycles after the step, residual_ps was read while the error still moved back from the undershoot: at 100 cycles the error was still -1.4 ps at tt and -2.8 ps at slow on its way to rests of 23.8 and 4.3 ps. The transistor run now lasts 220 cycles, and over its last 30 cycles the mean of each ten cycles moves by less than 0.5 ps (tt) and 0.2 ps (slow), so residual_ps is read at rest. Each corner's loop bench took about 21 minutes on one core (1250 s at tt, 1209 s at slow). The KLU solver ran a 60 ns deck of the loop at tt 10% faster with fb edges within 0.3 fs of the default solver's, which is too little to be worth a second solver in the bench, so it is not used.
+
+Operating point lost at fast with the larger divider output
+   With div8's larger output stage, the loop deck's operating point at fast failed dynamic and true gmin stepping and logged a singular matrix at the oscillator's tail bias during source stepping, which voids the run. The tank's balanced start leaves the divide-by-8 clock at mid-rail, as in the divider bench. The deck now starts that net low, and true gmin stepping completes at fast, with dynamic gmin stepping still completing at tt and slow (prerun decks run by hand).
+
 Oscillator
 ----------
 

@@ -310,3 +310,16 @@ def test_varactor_parameters_take_the_coupling_out_of_the_load():
     assert values["gb_vti"] == pytest.approx(2 / 1.02e6) and values["cc_vtp"] == pytest.approx(8.5e-12)
     with pytest.raises(MeasurementError):
         model.varactor_parameters(fits(cvti=6e-12))
+
+
+def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path):
+    runs = []
+
+    def capture(fits, run, workdir, name):
+        runs.append(run)
+        raise spice.SimulationError("stop")
+
+    monkeypatch.setattr(model, "run_model", capture)
+    with pytest.raises(spice.SimulationError):
+        model.cold_start(fits(pfd_offset=24e-12), tmp_path)
+    assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
