@@ -52,9 +52,7 @@ Vhold hold 0 pwl(0 {vdd} {enable} {vdd} {enable + 100p} 0)
 * transistor oscillator), the operating point goes to gmin stepping, which sends the varactor
 * model out of range (cosh).
 .ic v(xcore.vti)={vti_start} v(xcore.vtp)={vtp_start}
-* The tank's balanced start leaves the divide-by-8 clock at mid-rail, from which the
-* operating point at fast failed gmin stepping, so that net starts low.
-.nodeset v(xcore.divclk)=0 v(xcore.vb)={vb_guess} v(xcore.outp)={vdd} v(xcore.outn)={vdd}
+.nodeset v(xcore.vb)={vb_guess} v(xcore.outp)={vdd} v(xcore.outn)={vdd}
 .options method=trap
 .csparam tstop={tstop}
 

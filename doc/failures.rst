@@ -37,7 +37,7 @@ Residual read on the step's tail
    With 100 reference cycles after the step, residual_ps was read while the error still moved back from the undershoot: at 100 cycles the error was still -1.4 ps at tt and -2.8 ps at slow on its way to rests of 23.8 and 4.3 ps. The transistor run now lasts 220 cycles, and over its last 30 cycles the mean of each ten cycles moves by less than 0.5 ps (tt) and 0.2 ps (slow), so residual_ps is read at rest. Each corner's loop bench took about 21 minutes on one core (1250 s at tt, 1209 s at slow). The KLU solver ran a 60 ns deck of the loop at tt 10% faster with fb edges within 0.3 fs of the default solver's, which is too little to be worth a second solver in the bench, so it is not used.
 
 Operating point lost at fast with the larger divider output
-   With div8's larger output stage, the loop deck's operating point at fast failed dynamic and true gmin stepping and logged a singular matrix at the oscillator's tail bias during source stepping, which voids the run. The tank's balanced start leaves the divide-by-8 clock at mid-rail, as in the divider bench. The deck now starts that net low, and true gmin stepping completes at fast, with dynamic gmin stepping still completing at tt and slow (prerun decks run by hand).
+   With div8's larger third stage and output inverter, the loop deck's operating point at fast fails dynamic and true gmin stepping, and source stepping logs a singular matrix at a varactor's internal node or at the oscillator's tail bias, which voids the run (loop bench at fast, and its prerun deck by hand with signoff's ngspice settings). With the former div8 and the new refbuf the same deck completes true gmin stepping. Starting the divide-by-8 clock low, guesses at fb and refo, KLU and a 1 Tohm shunt at every node each cleared some of the reference phases tried by hand and failed others. The fix is open, so the loop bench has no figures at fast with the matched edges.
 
 Oscillator
 ----------
@@ -240,6 +240,11 @@ Model PFD left a standing pump current
 
 Model references added to R1
    The model's references first rose through 1 kohm and 200 pF, so the forced trim current also dropped across that resistor, and in the cold start at tt the model's trim forced vtp 0.214 V either side of Vp0 where the transistors force 0.170 V. The logic then chose ptrim 14 in place of about 17. Vp0, Vi0 and vb are now ideal sources in the model that rise with the same time constant.
+
+Model's phase step against the transistors'
+   Attempt 1 is the sign-off run of 2026-12-21 (100 transistor cycles, both steps taken about zero error). The model's overshoot missed the transistors' by 108% at tt and 67% at fast and its settling time by 215% and 41%, and at slow the transistors' step had no figure.
+
+   Attempt 2 (loop bench at tt and slow, 220 transistor cycles, model against schematic) made three changes. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, read from the pump deck that the bench runs (24.2 ps at tt, 1.9 ps at slow, 24.8 ps at fast), so the model rests where the transistors do: 25.2 ps against 23.8 ps at tt, and 1.6 ps against 4.3 ps at slow. Each varactor gate is held behind its coupling MIM capacitor and its bias resistor, both found in the oscillator's netlist and measured by a small deck (at tt, 5.52 pF of coupling on vti and 8.52 pF on vtp, and 1.97 uS of bias conductance on each, summed over each port's two gates), with the varactors taken as what the oscillator deck's port load leaves once the coupling is removed. Both steps are now taken about their own rest point, the mean of their last ten cycles. At tt the overshoot was 37.2 ps (model) against 58.1 ps (schematic), 36% apart, and the settling time 0.627 us against 0.665 us, 5.7% apart. At slow they were 46.3 ps against 11.4 ps (306%) and 0.742 us against 0.215 us (245%). At slow the transistors close the first cycles of the step more slowly than the model (472 ps against 451 ps after three cycles) and then barely overshoot, so the model's paths are too strong there for large errors. The cause is open. The model's error at rest also jumps by about 10 ps for single cycles at tt, where its time step grows while the pumps are idle, which moves its rest point by about 1 ps.
 
 Logic
 -----

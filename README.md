@@ -48,11 +48,11 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | model | lock_us, reset to under 20 ps (model) | 52.9 | 52.7 | 52.4 | at most 60 us |
 | model | band and ptrim chosen by the logic (model) | 4, 16 | 5, 15 | 4, 19 | printed |
 | model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) | | 0.56 | | at most 1.5 ps at slow |
-| loop | residual_ps, phase error left after the step (rows lock_typical and lock) | 15.5 | 15.6 | 11.9 | at most 20 ps |
-| loop | power_mw, in lock | 13.6 | 11.1 | 16.8 | at most 40 mW at tt |
-| loop | vti_drift_mv, over the run | 8.3 | 16.8 | 10.1 | printed |
-| loop | peak_error_pct, model against schematic | 108 | not measured | 67 | at most 20%, not met |
-| loop | settling_error_pct, model against schematic | 215 | not measured | 41 | at most 20%, not met |
+| loop | residual_ps, phase error left after the step (rows lock_typical and lock) | 24.0 | 4.4 | not measured | at most 20 ps, not met at tt |
+| loop | power_mw, in lock | 13.7 | 11.1 | not measured | at most 40 mW at tt |
+| loop | vti_drift_mv, over the run | 6.1 | 16.3 | not measured | printed |
+| loop | peak_error_pct, model against schematic | 36 | 306 | not measured | at most 20%, not met |
+| loop | settling_error_pct, model against schematic | 5.7 | 245 | not measured | at most 20%, not met at slow |
 | lpf | settle_us, references and varactor gates to 12 mV (project row reference_settling) | 18.0 | 20.8 | 14.8 | at most 24 us |
 | bias | ivco_ua, oscillator tail reference at the corner | 94.4 | 82.2 | 108.6 | printed |
 | bias | ivco_ua at -40 C and 125 C, 1.71 V (project row tail_bias) | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 uA |
@@ -63,9 +63,9 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | logic | reset_unknowns, Icarus (no corners) | 0 | | | at most 0 |
 | buffer | duty_pct, clk_out | 50.4 | 52.4 | 48.8 | stretch, 45 to 55% |
 
-The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 100 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors'. The 100 cycles end on the step's tail, so residual_ps there is not read in lock. Later runs of 220 cycles (signoff sim of the loop bench on a work branch, schematic, with the integral pump's revised drivers) show the transistor loop coming to rest 29.8 ps (tt), 17.5 ps (slow) and 31.4 ps (fast) behind the reference, where the pump bench's static deck, run by the same loop benches at their lock vti, puts the integral pump's zero of net charge at 14.8, 4.0 and 16.8 ps. The lock rows are therefore not truly met at tt and fast, and the cause of the remaining 13 ps is open. The PFD's two inputs arrive with unequal edges (176 ps from refbuf against 104 ps from div8, 10 to 90%, in the tt run of those). The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
+The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. The loop is then at rest, since the mean error of each of the last three groups of ten cycles moves by less than 0.5 ps. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each taken about its own rest point. The loop figures come from `signoff sim signoff/rimtank.toml loop` of this revision at tt and slow (schematic, one run a corner). With the output stages of the reference buffer and the divide-by-8 matched, the PFD's inputs rise in 57 ps (refo) and 56 ps (fb) at tt, 10% to 90%, where they took 179 and 98 ps before. The loop then rests 23.8 ps (tt) and 4.3 ps (slow) behind the reference, against an integral pump static offset of 24.2 and 1.9 ps at the lock vti (the pump deck run by the same bench), so the lock rows miss at tt by the pump's own offset. At fast the loop deck's operating point fails with the new divide-by-8, so the loop bench gives no figure there. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps, with an ideal PFD.
 
-Four figures are not met and stand in `signoff/pending`. The model overshoots more and settles later than the transistors in the phase step, so both agreement rows miss. The pumps' charge gain, which the project holds to 0.9 to 1.1, misses at every corner, although the model takes the measured gains. With fast devices at 125 C and 1.71 V, a crossing that no corner holds, the drift margin is -0.03 V (project row drift_margin_fast_hot). The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+Four figures are not met and stand in `signoff/pending`. The model's phase step still differs from the transistors', most at slow, so both agreement rows miss. The lock rows miss at tt, where the transistor loop rests at the integral pump's static offset, and they have no figure at fast, and neither is in the pending list. The pumps' charge gain, which the project holds to 0.9 to 1.1, misses at every corner, although the model takes the measured gains. With fast devices at 125 C and 1.71 V, a crossing that no corner holds, the drift margin is -0.03 V (project row drift_margin_fast_hot). The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
