@@ -10,15 +10,33 @@ pre_osdi ../build/model/vco.osdi
 .func level(v) {high((v) - vdd/2)}
 .func conducting(state) {min(1, max(0, ((state) - 0.15)/0.7))}
 
-* reference at the pfd, and the logic clock at half its rate
+* reference, and the logic clock at half its rate
 * smooth edges, because the breakpoints of a pulse source stall the time step
 * ref_step raises the reference frequency by that fraction from ref_step_time on
 .func ref_cycles(t) {f_ref*(t - ref_delay + ref_step*max(0, t - ref_step_time))}
 Bref ref 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time))))}
 Bclk clk 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(pi*ref_cycles(time - clk_delay))))}
 
-* oscillator, divided by 16, and its phase in divided cycles
-Nvco b0 b1 b2 vti vtp vb fb cycles vco_fit
+* the pfd sees the reference pfd_offset late, so the loop rests where the transistor
+* pumps' net charge is zero, with fb that much behind ref
+Bref_pfd ref_pfd 0 V={0.5*vdd*(1 + tanh(edge_sharpness*sin(2*pi*ref_cycles(time - pfd_offset))))}
+
+* oscillator, divided by 16, and its phase in divided cycles; its tables hold the
+* varactors' voltage as the control voltage with the gates at vb
+Nvco b0 b1 b2 vti_varactor vtp_varactor vb fb cycles vco_fit
+
+* varactor gates, coupled to the tank (ground at loop frequencies) and biased from vb.
+* A fast step on a port divides between the varactor and its coupling capacitor, and
+* the gate returns to vb over microseconds, so the gain within the loop's bandwidth is
+* below the tables' slope.
+Cvar_vti vti gate_vti {cv_vti}
+Ccouple_vti gate_vti 0 {cc_vti}
+Rbias_vti gate_vti vb {1/gb_vti}
+Bvti_varactor vti_varactor 0 V={v(vti) - v(gate_vti) + v(vb)}
+Cvar_vtp vtp gate_vtp {cv_vtp}
+Ccouple_vtp gate_vtp 0 {cc_vtp}
+Rbias_vtp gate_vtp vb {1/gb_vtp}
+Bvtp_varactor vtp_varactor 0 V={v(vtp) - v(gate_vtp) + v(vb)}
 
 * references from zero after reset, with the buffers' low output impedance
 Bvp0 vp0 0 V={vp0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
@@ -30,8 +48,8 @@ Cup_master up_master 0 1p
 Cup up 0 1p
 Cdn_master dn_master 0 1p
 Cdn dn 0 1p
-Bup_master 0 up_master I={1p/state_tau*((1 - level(v(ref)))*(1 - v(up_master)) - high(v(reset) - 0.5)*v(up_master))}
-Bup 0 up I={1p/state_tau*(level(v(ref))*(1 - high(v(reset) - 0.5))*(v(up_master) - v(up)) - high(v(reset) - 0.5)*v(up))}
+Bup_master 0 up_master I={1p/state_tau*((1 - level(v(ref_pfd)))*(1 - v(up_master)) - high(v(reset) - 0.5)*v(up_master))}
+Bup 0 up I={1p/state_tau*(level(v(ref_pfd))*(1 - high(v(reset) - 0.5))*(v(up_master) - v(up)) - high(v(reset) - 0.5)*v(up))}
 Bdn_master 0 dn_master I={1p/state_tau*((1 - level(v(fb)))*(1 - v(dn_master)) - high(v(reset) - 0.5)*v(dn_master))}
 Bdn 0 dn I={1p/state_tau*(level(v(fb))*(1 - high(v(reset) - 0.5))*(v(dn_master) - v(dn)) - high(v(reset) - 0.5)*v(dn))}
 
@@ -61,10 +79,8 @@ Bprop 0 vtp I={level(v(cp_en))*v(code)*iu_p*(
 * integral pump, off while held
 Bint 0 vti I={(1 - level(v(hold)))*gain_i*ii*(conducting(v(up))*high(vdd - compliance - v(vti)) - conducting(v(dn))*high(v(vti) - compliance))}
 
-* loop filter as in lpf, and the oscillator's own loads on vtp and vti
+* loop filter as in lpf; the varactor networks above are the oscillator's loads on vtp and vti
 Xfilter vtp vti vp0 0 model_filter
-Cvtp vtp 0 {cvtp}
-Cvti vti 0 {cvti}
 
 * vti preset to vi0 through the switch, slewed by the vi0 buffer
 Bpreset 0 vti I={level(v(preset))*preset_current*tanh((v(vi0) - v(vti))/(preset_current*preset_ohms))}
