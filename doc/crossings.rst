@@ -339,7 +339,7 @@ Each case was run once on the schematic netlists (``signoff sim CONFIG vco --cor
 
 Supply pushing lies between -24 and -6 MHz/V (ss with low passives and fast), and the start-up from the bench's kick to 90% of the settled swing takes at most 6.9 ns (slow). vb reads 1.131 to 1.148 V at the oscillator.
 
-The main varactor is split into two halves on each side, with their gates 0.2 V above and below vb (see the design failures, "Drift margin fast and hot"). In the earlier run of these crossings, before the split, the drift margin failed fast and hot with -0.103 V and held slow and cold by 16 mV, because the C-V step of a single varactor lies in the upper half of the window with ff devices and in the lower half with ss devices. The split makes the case with the least margin slow and cold, with 0.127 V. Kvi now spans 130 to 189 MHz/V over the cases, against 119 to 190 MHz/V in that run. The closed loop has not been run with the split varactor.
+The main varactor is split into two halves on each side, with their gates 0.2 V above and below vb (see the design failures, "Drift margin fast and hot"). In the earlier run of these crossings, before the split, the drift margin failed fast and hot with -0.103 V and held slow and cold by 16 mV, because the C-V step of a single varactor lies in the upper half of the window with ff devices and in the lower half with ss devices. The split makes the case with the least margin slow and cold, with 0.127 V. Kvi now spans 130 to 189 MHz/V over the cases, against 119 to 190 MHz/V in that run. The closed transistor loop has not been run with the split varactor, and only the model bench at slow has.
 
 The passives crossings meet every row, range_low by 6.7 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 7.4 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
 

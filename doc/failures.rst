@@ -103,7 +103,7 @@ Drift margin fast and hot
    - The first mirror, with PMOS devices of 0.42 by 10 um, could not carry the sink's current. vb_high rose only 0.1 V above vb and the difference pulled vb down to 0.83 V fast and hot, where drift_worst_v read -0.37 V. The PMOS devices are now 16 by 4 um. In DC runs of the cell alone vb then carries 12 to 24 nA at tt, ss at -40 C, ff at 125 C and ff with high passives, which moves it by 6 to 12 mV through the 500 kohm filter in lpf.
    - Without the cascodes the sink copy's drain followed the supply through the PMOS diode, and supply pushing reached -31 MHz/V fast and hot and -34 MHz/V with ss devices and low passives. With them it is -19 and -24 MHz/V, and vb carries 8 to 14 nA in the same DC runs, with ss devices and low passives at 125 C added.
 
-   The phase-noise bench takes each gate of a path side at an equal share of that side's gain, since its gain runs measure only the sum, and it counts the devices on vb_high and vb_low with the gate resistors. At slow it gives -112.9 dBc/Hz at 1 MHz (signoff sim, schematic, an estimate), against -113.1 dBc/Hz before, with the gate resistors and the level network at -145.0 dBc/Hz. The lpf bench gives a settle time of 19.9 us at slow, set by the proportional gates. It follows gmp and gmn, the half at vb_high, which settle in 18.8 us. The same deck run by hand with the low half's gates added gives 11.9 us for them.
+   The phase-noise bench takes each gate of a path side at an equal share of that side's gain, since its gain runs measure only the sum, and it counts the devices on vb_high and vb_low with the gate resistors. At slow it gives -112.9 dBc/Hz at 1 MHz (signoff sim, schematic, an estimate), against -113.1 dBc/Hz before, with the gate resistors and the level network at -145.0 dBc/Hz. The lpf bench gives a settle time of 19.9 us at slow, set by the proportional gates. It follows gmp and gmn, the half at vb_high, which settle in 18.8 us. The same deck run by hand with the low half's gates added gives 11.9 us for them. The model bench at slow (model, with its parameters measured from the schematics) gives a bandwidth of 3.56 MHz, a phase margin of 67.7 degrees, a lock time of 53.6 us and jitter of 0.53 ps (an estimate), against 3.32 MHz, 65.9 degrees, 52.7 us and 0.56 ps in the sign-off run of the revision before. The closed transistor loop was not run.
 
 Divide-by-2 and CML-to-CMOS converter
 -------------------------------------
