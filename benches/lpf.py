@@ -7,8 +7,8 @@ from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
 
-# a node has settled once it stays this close to its value at the end of preset. 12 mV on the four gates
-# together moves the oscillator by one count of the band search (4.9 MHz at about -390 MHz/V), and every
+# a node has settled once it stays this close to its value at the end of preset. 12 mV on the varactor
+# gates together moves the oscillator by one count of the band search (4.9 MHz at about -390 MHz/V), and every
 # other node here moves it less
 BAND = 12e-3
 FINAL_WINDOW = 1e-6
@@ -23,7 +23,7 @@ NODES = {
     "vi0": "v(xlpf.vi0)",
     "vti": "v(vti)",
 }
-GATES = ("v(xvco.gmp)", "v(xvco.gmn)", "v(xvco.gpp)", "v(xvco.gpn)")
+GATES = ("v(xvco.gmp)", "v(xvco.gmn)", "v(xvco.gmp_low)", "v(xvco.gmn_low)", "v(xvco.gpp)", "v(xvco.gpn)")
 SUPPLY_POINTS = (1.71, 1.8, 1.89)
 REFERENCES = {"vb": "v(vb)", "vp0": "v(xlpf.vp0)", "vi0": "v(xlpf.vi0)"}
 

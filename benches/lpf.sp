@@ -25,6 +25,6 @@ set wr_vecnames
 * every node starts at zero with the supply, so the run skips the operating point,
 * in which the kit varactor overflows its cosh
 tran 10n 42u 0 10n uic
-wrdata lpf_start.txt v(preset) v(vb) v(xlpf.vp0) v(xlpf.vi0) v(vti) v(xvco.gmp) v(xvco.gmn) v(xvco.gpp) v(xvco.gpn) v(xlpf.ptat_gate) v(xlpf.ctat_gate) v(xlpf.ref115) v(xlpf.ref085) v(xlpf.kick) v(xlpf.rsense) v(xlpf.qa) v(xlpf.qc) v(xlpf.nbias)
+wrdata lpf_start.txt v(preset) v(vb) v(xlpf.vp0) v(xlpf.vi0) v(vti) v(xvco.gmp) v(xvco.gmn) v(xvco.gmp_low) v(xvco.gmn_low) v(xvco.gpp) v(xvco.gpn) v(xlpf.ptat_gate) v(xlpf.ctat_gate) v(xlpf.ref115) v(xlpf.ref085) v(xlpf.kick) v(xlpf.rsense) v(xlpf.qa) v(xlpf.qc) v(xlpf.nbias)
 .endc
 .end

@@ -19,6 +19,8 @@ MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
 VB_CEILING = 1.6
 VB_GUESS = MIDDLE + 0.3
+# the main varactor halves sit this far above and below vb
+GATE_SHIFT = 0.2
 LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
@@ -136,7 +138,9 @@ Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
 
 * Starting guesses for the operating point. Without them, gmin stepping drives the varactor
 * model out of range (cosh) in most mismatch samples.
-.nodeset v(vb)={VB_GUESS} v(xvco.gmp)={VB_GUESS} v(xvco.gmn)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
+.nodeset v(vb)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
+.nodeset v(xvco.gmp)={VB_GUESS + GATE_SHIFT} v(xvco.gmn)={VB_GUESS + GATE_SHIFT}
+.nodeset v(xvco.gmp_low)={VB_GUESS - GATE_SHIFT} v(xvco.gmn_low)={VB_GUESS - GATE_SHIFT}
 .nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
 
 {control(runs)}
