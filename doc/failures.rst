@@ -34,7 +34,7 @@ Loop resting behind the reference from unequal PFD input edges
    Runs of 220 reference cycles with the integral pump's revised drivers left the transistor loop resting 29.8 ps (tt), 17.5 ps (slow) and 31.4 ps (fast) behind the reference, about 13 ps more at every corner than the integral pump's static offset at the lock vti. refbuf's output inverter (1.3 um PMOS) drove refo's 10 fF of wire and the PFD input with a 10% to 90% edge of 179 ps, and div8's output inverter drove fb's 20 fF with 98 ps (tt). The PFD's input devices switch away from vdd/2, so the slower edge reached them later. A short deck of refbuf, div8 and the PFD with the top level's loads gave 202.8 ps from refo to up against 190.0 ps from fb to dn at tt, 12.8 ps apart. refbuf's input inverter is now 2.52/1.26 um and its refo inverter 5/2.5 um, and div8's third stage drives qb through 1.68 um, its buffer is 2.52/1.68 um and its output inverter 8/4 um. The same deck then gave edges of 57.1 ps on refo and 55.7 ps on fb at tt, 70.1 and 67.7 ps at slow and 47.6 and 46.5 ps at fast, with the two delays 0.1, 0.8 and 0.0 ps apart. clk still rises in 124 ps into its 20 fF at tt (147 ps at slow). The wire estimates in the top level are unchanged. In the loop bench (220 cycles, schematic) the loop now rests 23.8 ps behind the reference at tt and 4.3 ps at slow, where the pump deck run by the same bench puts the integral pump's static offset at the lock vti at 24.2 and 1.9 ps, so what remains is the pump's own offset.
 
 Residual read on the step's tail
-   With 100 reference cycles after the step, residual_ps was read while the error still moved back from the undershoot: at 100 cycles the error was still -1.4 ps at tt and -2.8 ps at slow on its way to rests of 23.8 and 4.3 ps. The transistor run now lasts 220 cycles, and over its last 30 cycles the mean of each ten cycles moves by less than 0.5 ps (tt) and 0.2 ps (slow), so residual_ps is read at rest. Each corner's loop bench took about 21 minutes on one core (1250 s at tt, 1209 s at slow). The KLU solver ran a 60 ns deck of the loop at tt 10% faster with fb edges within 0.3 fs of the default solver's, which is too little to be worth a second solver in the bench, so it is not used.
+   With 100 reference cycles after the step, residual_ps was read while the error still moved back from the undershoot: at 100 cycles the error was still -1.4 ps at tt and -2.8 ps at slow on its way to rests of 23.8 and 4.3 ps. The transistor run now lasts 220 cycles, and over its last 30 cycles the mean of each ten cycles moves by at most 0.5 ps (tt) and 0.2 ps (slow), so residual_ps is read at rest. Each corner's loop bench took about 21 minutes on one core (1250 s at tt, 1209 s at slow). The KLU solver ran a 60 ns deck of the loop at tt 10% faster with fb edges within 0.3 fs of the default solver's, which is too little to be worth a second solver in the bench, so it is not used.
 
 Operating point lost at fast with the larger divider output
    With div8's larger third stage and output inverter, the loop deck's operating point at fast fails dynamic and true gmin stepping, and source stepping logs a singular matrix at a varactor's internal node or at the oscillator's tail bias, which voids the run (loop bench at fast, and its prerun deck by hand with signoff's ngspice settings). With the former div8 and the new refbuf the same deck completes true gmin stepping. Starting the divide-by-8 clock low, guesses at fb and refo, KLU and a 1 Tohm shunt at every node each cleared some of the reference phases tried by hand and failed others. The fix is open, so the loop bench has no figures at fast with the matched edges.
@@ -245,6 +245,9 @@ Model's phase step against the transistors'
    Attempt 1 is the sign-off run of 2026-12-21 (100 transistor cycles, both steps taken about zero error). The model's overshoot missed the transistors' by 108% at tt and 67% at fast and its settling time by 215% and 41%, and at slow the transistors' step had no figure.
 
    Attempt 2 (loop bench at tt and slow, 220 transistor cycles, model against schematic) made three changes. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, read from the pump deck that the bench runs (24.2 ps at tt, 1.9 ps at slow, 24.8 ps at fast), so the model rests where the transistors do: 25.2 ps against 23.8 ps at tt, and 1.6 ps against 4.3 ps at slow. Each varactor gate is held behind its coupling MIM capacitor and its bias resistor, both found in the oscillator's netlist and measured by a small deck (at tt, 5.52 pF of coupling on vti and 8.52 pF on vtp, and 1.97 uS of bias conductance on each, summed over each port's two gates), with the varactors taken as what the oscillator deck's port load leaves once the coupling is removed. Both steps are now taken about their own rest point, the mean of their last ten cycles. At tt the overshoot was 37.2 ps (model) against 58.1 ps (schematic), 36% apart, and the settling time 0.627 us against 0.665 us, 5.7% apart. At slow they were 46.3 ps against 11.4 ps (306%) and 0.742 us against 0.215 us (245%). At slow the transistors close the first cycles of the step more slowly than the model (472 ps against 451 ps after three cycles) and then barely overshoot, so the model's paths are too strong there for large errors. The cause is open. The model's error at rest also jumps by about 10 ps for single cycles at tt, where its time step grows while the pumps are idle, which moves its rest point by about 1 ps.
+
+Trim and lock time moved by the model's varactor gates
+   With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
 
 Logic
 -----

@@ -43,11 +43,11 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | pump | charge_gain_worst (project row charge_gain) | 0.91 to 1.11 | 1.13 to 1.20 | 0.83 to 1.21 | 0.9 to 1.1, not met |
 | pump | vtp_force_up_v, ptrim 3 | 1.008 to 1.035 | 1.000 to 1.031 | 1.008 to 1.032 | inside 0.35 to 1.35 V |
 | pump | vtp_force_dn_v, ptrim 3 | 0.672 to 0.693 | 0.678 to 0.703 | 0.656 to 0.675 | inside 0.35 to 1.35 V |
-| model | bw_mhz, closed-loop bandwidth after trim (model) | 3.60 | 3.32 | 3.58 | 2 to 4.5 MHz |
-| model | pm_deg, phase margin after trim (model) | 66.7 | 65.9 | 66.5 | at least 50 deg |
-| model | lock_us, reset to under 20 ps (model) | 52.9 | 52.7 | 52.4 | at most 60 us |
-| model | band and ptrim chosen by the logic (model) | 4, 16 | 5, 15 | 4, 19 | printed |
-| model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) | | 0.56 | | at most 1.5 ps at slow |
+| model | bw_mhz, closed-loop bandwidth after trim (model) | 4.06 | 3.61 | 3.76 | 2 to 4.5 MHz |
+| model | pm_deg, phase margin after trim (model) | 66.8 | 68.6 | 66.9 | at least 50 deg |
+| model | lock_us, reset to under 20 ps (model) | 53.4 | 54.5 | 52.6 | at most 60 us |
+| model | band and ptrim chosen by the logic (model) | 4, 18 | 4, 17 | 4, 20 | printed |
+| model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) | | 0.52 | | at most 1.5 ps at slow |
 | loop | residual_ps, phase error left after the step (rows lock_typical and lock) | 24.0 | 4.4 | not measured | at most 20 ps, not met at tt |
 | loop | power_mw, in lock | 13.7 | 11.1 | not measured | at most 40 mW at tt |
 | loop | vti_drift_mv, over the run | 6.1 | 16.3 | not measured | printed |
@@ -63,7 +63,7 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 | logic | reset_unknowns, Icarus (no corners) | 0 | | | at most 0 |
 | buffer | duty_pct, clk_out | 50.4 | 52.4 | 48.8 | stretch, 45 to 55% |
 
-The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. The loop is then at rest, since the mean error of each of the last three groups of ten cycles moves by less than 0.5 ps. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each taken about its own rest point. The loop figures come from `signoff sim signoff/rimtank.toml loop` of this revision at tt and slow (schematic, one run a corner). With the output stages of the reference buffer and the divide-by-8 matched, the PFD's inputs rise in 57 ps (refo) and 56 ps (fb) at tt, 10% to 90%, where they took 179 and 98 ps before. The loop then rests 23.8 ps (tt) and 4.3 ps (slow) behind the reference, against an integral pump static offset of 24.2 and 1.9 ps at the lock vti (the pump deck run by the same bench), so the lock rows miss at tt by the pump's own offset. At fast the loop deck's operating point fails with the new divide-by-8, so the loop bench gives no figure there. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps, with an ideal PFD.
+The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. The loop is then at rest, since the mean error of each of the last three groups of ten cycles moves by at most 0.5 ps. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten reference cycles, with no mean taken out. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each taken about its own rest point. The loop figures come from `signoff sim signoff/rimtank.toml loop` of this revision at tt and slow (schematic, one run a corner), and the model figures from `signoff sim signoff/rimtank.toml model` at each corner. The model's slow figures come from the run made just before its lock time was taken with an ideal PFD, so that run's PFD carried the 1.9 ps static offset. With the output stages of the reference buffer and the divide-by-8 matched, the PFD's inputs rise in 57 ps (refo) and 56 ps (fb) at tt, 10% to 90%, where they took 179 and 98 ps before. The loop then rests 23.8 ps (tt) and 4.3 ps (slow) behind the reference, against an integral pump static offset of 24.2 and 1.9 ps at the lock vti (the pump deck run by the same bench), so the lock rows miss at tt by the pump's own offset. At fast the loop deck's operating point fails with the new divide-by-8, so the loop bench gives no figure there. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps, with an ideal PFD.
 
 Four figures are not met and stand in `signoff/pending`. The model's phase step still differs from the transistors', most at slow, so both agreement rows miss. The lock rows miss at tt, where the transistor loop rests at the integral pump's static offset, and they have no figure at fast, and neither is in the pending list. The pumps' charge gain, which the project holds to 0.9 to 1.1, misses at every corner, although the model takes the measured gains. With fast devices at 125 C and 1.71 V, a crossing that no corner holds, the drift margin is -0.03 V (project row drift_margin_fast_hot). The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
