@@ -249,6 +249,9 @@ Model's phase step against the transistors'
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
 
+Wide integral mirror fault with the varactor gates in the model
+   With the planted fault of the wide integral mirror (Ii 271 uA at tt), the model bench with the new model gave a phase margin of 52.5 degrees at tt (ptrim 18) and 48.1 degrees at fast (ptrim 20), so phase_margin still fails at fast and the fault is caught there (signoff sim of the model bench on a patched copy, model). At slow the bench stopped before any figure, because the faulty integral pump's net charge keeps one sign over the offsets the pump deck tries, so the static offset that the model's PFD takes cannot be read.
+
 Logic
 -----
 
