@@ -18,7 +18,8 @@ PRERUN_DELAY = 1e-9
 PTRIM = 16
 VP0_GUESS = 0.85
 VB_GUESS = 1.15
-VARACTOR_GATES = ("gmp", "gmn", "gpp", "gpn")
+# gate levels against vb: the main varactor halves sit 0.2 V above and below it
+VARACTOR_GATES = {"gmp": 0.2, "gmn": 0.2, "gmp_low": -0.2, "gmn_low": -0.2, "gpp": 0.0, "gpn": 0.0}
 CYCLES = 220
 MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12
@@ -79,7 +80,9 @@ def setup(includes, start, ref_delay, t_stop, gates=True):
             f"vtp_start={start.get('vtp', VP0_GUESS):.5f} vb_guess={start.get('vb', VB_GUESS):.5f}\n"
             f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
     if gates:
-        text += ".nodeset " + " ".join(f"v(xcore.xvco.{gate})={{vb_guess}}" for gate in VARACTOR_GATES) + "\n"
+        vb = start.get("vb", VB_GUESS)
+        text += ".nodeset " + " ".join(f"v(xcore.xvco.{gate})={vb + shift:.5f}"
+                                       for gate, shift in VARACTOR_GATES.items()) + "\n"
     return text
 
 
