@@ -76,7 +76,7 @@ Second review
    * - S1
      - At the worst corner the bank step is about 46 MHz and the band span about 62 MHz, so a band chosen half a step from its centre keeps about 8 MHz of reach. A drift of 25 mV in vb or in the varactor's C-V curve uses that, so a part calibrated at -40 C can lose its integral path at 125 C. Every row calibrates and measures at one temperature.
      - serious
-     - The main varactor is sized (121 units of 2 by 0.18 um) so that the vti for 2.5 GHz stays inside the window when the band is held from the corner's temperature to the other end, at either supply, with half a bank step of search error. Kvi rises to about 150 MHz/V at mid-window as a result.
+     - The main varactor is sized (two halves of 81 units of 2 by 0.18 um a side, with gates biased 0.2 V above and below vb) so that the vti for 2.5 GHz stays inside the window when the band is held from the corner's temperature to the other end, at either supply, with half a bank step of search error. Kvi is 144 to 173 MHz/V at mid-window as a result.
      - The project's own row drift_margin (vco bench, figure drift_worst_v, at least 0 V) at every corner.
    * - S2
      - residual_ps as a departure from its mean over ten cycles passes a loop with a constant 200 ps error (integral path stuck, the proportional path holding the offset) and an unsettled loop that rings about its mean.
@@ -99,8 +99,8 @@ Review of the first closed loop
    * - L1
      - The PFD's reset (104 to 192 ps) ended before the pump currents settled, so the integral pump delivered 1.65 times its 160 uA mirror per unit of phase offset at tt (1.2 to 2.0 over the corners and samples). The trim forces DC currents, so a bandwidth trimmed to 3.3 MHz landed near 5 MHz in lock.
      - serious
-     - A weak inverter, a 4 kohm res_high_po and a 3 by 3 um MIM delay the PFD's reset to 345 to 626 ps. That raised the integral pump's static error at the window's ends, so its mirrors were cascoded and its dump-switch drivers retimed, which brings the static error back under 42 ps. The charge gain is still outside 0.9 to 1.1: the proportional pump reads 1.13 to 1.20 at slow, and the integral pump at 20 ps reads 0.83 to 1.21 at fast. The model takes the measured gains.
-     - pump bench, 10 samples: static_phase_error and the project row charge_gain (still pending) at every corner. bandwidth (model, with the measured gains).
+     - A weak inverter, a 4 kohm res_high_po and a 3 by 3 um MIM delay the PFD's reset to 345 to 626 ps. That raised the integral pump's static error at the window's ends, so its mirrors were cascoded and its dump-switch drivers retimed, which brings the static error back under 42 ps. The pump bench first stepped at a fixed 10 ps, which put up to 0.14 of numerical error on the 20 ps gains, so its step is now set by truncation error, and the pumps settle for five cycles before a gain is read. The integral pump's sink cascode now runs at the reference cascode's current density, and its switch-on drivers are rebalanced. The charge gain then lies within 1.047 to 1.055 at tt, 0.941 to 1.054 at slow and 0.958 to 1.045 at fast (pump bench, 10 samples, schematic). The model takes the measured gains.
+     - pump bench, 10 samples: static_phase_error and the project row charge_gain at every corner. bandwidth (model, with the measured gains).
    * - L2
      - Forcing vtp 0.39 V either side of Vp0 (ptrim 7) read 0.71 to 0.85 of the small-signal Kvp, so the trimmed crossover landed 1.18 to 1.41 times high.
      - serious
@@ -125,4 +125,4 @@ Review of the first closed loop
      - The beta multiplier's current rose about 0.4% a degree, so the oscillator's tail mirror got 61 uA at ss, 1.71 V, -40 C and 184 uA at ff, 1.71 V, 125 C, which the corner pairing hid.
      - serious
      - ivco and idiv come from a current reference on vertical PNPs, weighted so that it holds flat over temperature. The spread left is the resistor's corner spread, within 15% of 95 uA. The oscillator and divider benches take their currents from the bias cell.
-     - The project row tail_bias (bias bench, ivco between 81 and 110 uA at -40 C and 125 C at every corner, 1.71 V). The record of Crossings, where the drift margin with fast devices at 125 C and 1.71 V is still missed and stands in the pending list.
+     - The project row tail_bias (bias bench, ivco between 81 and 110 uA at -40 C and 125 C at every corner, 1.71 V). The project row drift_margin_fast_hot (vco bench with fast devices at 125 C and 1.71 V), met once the main varactor was split between gate levels 0.2 V above and below vb (0.156 V, schematic).
