@@ -24,6 +24,7 @@ CYCLES = 220
 MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
+SOURCE_STEPPING = ".option gminsteps=0\n"
 
 BEHAVIOURAL_VCO = {"f_center": 2.5e9, "kvi": 65e6, "kvp": 245e6, "band_step": 41e6}
 
@@ -179,6 +180,23 @@ def model_response(model, env, fits, codes, workdir, cycles=MODEL_CYCLES):
     return start, measure.step_response(ref, fb, model.ENABLE_TIME)
 
 
+def open_loop_run(setup_text, workdir):
+    """The prerun, and the options that its operating point needed.
+
+    Where gmin stepping drives the kit varactor's cosh out of range, the error voids the run even
+    though source stepping then finds the point, so the deck runs again with source stepping alone.
+    """
+    workdir = Path(workdir)
+    try:
+        return run_deck(setup_text, workdir / "prerun"), ""
+    except spice.SimulationError as error:
+        if "out of range for cosh" not in str(error):
+            raise
+    print("loop: gmin stepping left the varactor model's range, so the operating point is found "
+          "by source stepping alone", file=sys.stderr)
+    return run_deck(setup_text + SOURCE_STEPPING, workdir / "prerun_source"), SOURCE_STEPPING
+
+
 def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
     """Phase step on the loop deck from the start codes, and its figures."""
     workdir = Path(workdir)
@@ -187,13 +205,13 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
     gates = "vco" not in behavioural
 
     # open-loop run up to the enable to place the reference edge
-    data = run_deck(setup(includes, start, PRERUN_DELAY, ENABLE_TIME, gates), workdir / "prerun")
+    data, options = open_loop_run(setup(includes, start, PRERUN_DELAY, ENABLE_TIME, gates), workdir)
     refo, fb = edges(data, vdd)
     ref_delay = reference_delay(fb, buffer_delay(refo, PRERUN_DELAY))
 
     # half a period past the last reference edge, so its feedback edge is in the run
     t_stop = ENABLE_TIME + (cycles + 0.5) * REF_PERIOD
-    data = run_deck(setup(includes, start, ref_delay, t_stop, gates), workdir / "step")
+    data = run_deck(setup(includes, start, ref_delay, t_stop, gates) + options, workdir / "step")
     ref, fb = edges(data, vdd)
     ref = ref[ref > ENABLE_TIME][:cycles]
     if ref.size < cycles:

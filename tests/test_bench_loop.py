@@ -518,3 +518,42 @@ def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch
     assert names["residual_ps"] == 1.0 and names["power_mw"] == 12.0
     assert not {"schematic_peak_ps", "peak_error_pct", "settling_error_pct"} & set(names)
     assert "never crosses zero" in capsys.readouterr().err
+
+
+def test_open_loop_run_falls_back_to_source_stepping_after_a_cosh_error(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(setup_text, folder):
+        decks.append((setup_text, Path(folder).name))
+        if len(decks) == 1:
+            raise spice.SimulationError("loop: Error: -1045.16 out of range for cosh")
+        return "data"
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    data, options = loop.open_loop_run("* setup\n", tmp_path)
+    assert data == "data"
+    assert options == loop.SOURCE_STEPPING
+    assert decks == [("* setup\n", "prerun"), ("* setup\n" + loop.SOURCE_STEPPING, "prerun_source")]
+
+
+def test_open_loop_run_keeps_its_options_when_the_first_run_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_deck", lambda setup_text, folder: "data")
+    assert loop.open_loop_run("* setup\n", tmp_path) == ("data", "")
+
+
+def test_open_loop_run_raises_other_errors(tmp_path, monkeypatch):
+    def fake_run(setup_text, folder):
+        raise spice.SimulationError("loop: timestep too small")
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    with pytest.raises(spice.SimulationError, match="timestep"):
+        loop.open_loop_run("* setup\n", tmp_path)
+
+
+def test_open_loop_run_fails_when_source_stepping_fails_too(tmp_path, monkeypatch):
+    def fake_run(setup_text, folder):
+        raise spice.SimulationError("loop: Error: 768.302 out of range for cosh")
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    with pytest.raises(spice.SimulationError, match="cosh"):
+        loop.open_loop_run("* setup\n", tmp_path)
