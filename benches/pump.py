@@ -141,6 +141,7 @@ Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
 .nodeset v(vb)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
 .nodeset v(xvco.gmp)={VB_GUESS + GATE_SHIFT} v(xvco.gmn)={VB_GUESS + GATE_SHIFT}
 .nodeset v(xvco.gmp_low)={VB_GUESS - GATE_SHIFT} v(xvco.gmn_low)={VB_GUESS - GATE_SHIFT}
+.nodeset v(xvco.vb_high)={VB_GUESS + GATE_SHIFT} v(xvco.vb_low)={VB_GUESS - GATE_SHIFT}
 .nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
 
 {control(runs)}

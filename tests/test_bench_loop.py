@@ -323,7 +323,8 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
 
     assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, loop.MODEL_CYCLES + 1)]
     assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["step"]
-    levels = {"gmp": 1.3711, "gmn": 1.3711, "gmp_low": 0.9711, "gmn_low": 0.9711, "gpp": 1.1711, "gpn": 1.1711}
+    levels = {"gmp": 1.3711, "gmn": 1.3711, "gmp_low": 0.9711, "gmn_low": 0.9711, "gpp": 1.1711, "gpn": 1.1711,
+              "vb_high": 1.3711, "vb_low": 0.9711}
     for gate, level in levels.items():
         assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["step"]
         assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["prerun"]
