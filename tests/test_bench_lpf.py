@@ -11,7 +11,7 @@ RELEASE = 40e-6
 FINALS = {"v(vb)": 1.15, "v(xlpf.vp0)": 0.85, "v(xlpf.vi0)": 0.848, "v(vti)": 0.848}
 
 
-def start_data(time_constants=None, gate_constants=(0.9e-6, 0.9e-6, 0.9e-6, 0.9e-6), drift=0.0):
+def start_data(time_constants=None, gate_constants=(0.9e-6,) * 6, drift=0.0):
     """References rising exponentially from zero, preset falling at 40 us."""
     time = np.round(np.arange(0.0, 42e-6 + 1e-9, 10e-9), 12)
     time_constants = {"v(vb)": 0.5e-6, "v(xlpf.vp0)": 0.3e-6, "v(xlpf.vi0)": 0.35e-6, "v(vti)": 0.4e-6} | (
@@ -37,7 +37,8 @@ def test_each_reference_settles_at_its_own_time():
     assert times["vti"] == pytest.approx(expected(0.848, 0.4e-6), rel=1e-2)
 
 
-@pytest.mark.parametrize("constants", [(0.9e-6, 0.9e-6, 0.9e-6, 2.0e-6), (2.0e-6, 0.9e-6, 0.9e-6, 0.9e-6)])
+@pytest.mark.parametrize("constants", [(0.9e-6,) * 5 + (2.0e-6,), (2.0e-6,) + (0.9e-6,) * 5,
+                                       (0.9e-6, 0.9e-6, 2.0e-6, 0.9e-6, 0.9e-6, 0.9e-6)])
 def test_gates_give_their_slowest(constants):
     assert lpf.settling(start_data(gate_constants=constants))["gates"] == pytest.approx(
         expected(1.15, 2.0e-6), rel=1e-2)
@@ -93,7 +94,7 @@ def test_supply_sweep_at_other_points_fails():
 
 def test_main_prints_the_worst_settling(monkeypatch, capsys):
     tables = {
-        "lpf_start.txt": start_data(gate_constants=(0.9e-6, 0.9e-6, 1.5e-6, 0.9e-6)),
+        "lpf_start.txt": start_data(gate_constants=(0.9e-6, 0.9e-6, 1.5e-6, 0.9e-6, 0.9e-6, 0.9e-6)),
         "lpf_supply.txt": supply_data({"v(vb)": 0.02, "v(xlpf.vp0)": 0.004, "v(xlpf.vi0)": 0.019}),
     }
     monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
