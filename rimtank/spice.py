@@ -52,11 +52,32 @@ def signoff_env():
     return env
 
 
+SOURCE_STEPPING_START = re.compile(r"starting source stepping", re.IGNORECASE)
+SOURCE_STEPPING_DONE = re.compile(r"source stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+
+
 def check_log(log, name="deck"):
+    # a singular matrix on one rung of source stepping is retried with a smaller rung, so it voids
+    # the run only when the stepping never completes
+    stepping = None
     for line in log.splitlines():
+        if SOURCE_STEPPING_START.search(line):
+            if stepping:
+                raise SimulationError(f"{name}: {stepping[0].strip()}")
+            stepping = []
+            continue
+        if stepping is not None and SOURCE_STEPPING_DONE.search(line):
+            stepping = None
+            continue
+        if stepping is not None and SINGULAR.search(line) and not line.strip().lower().startswith("error"):
+            stepping.append(line)
+            continue
         for pattern in FAILURE_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{name}: {line.strip()}")
+    if stepping:
+        raise SimulationError(f"{name}: {stepping[0].strip()}")
 
 
 def run(deck_text, name, workdir):

@@ -75,3 +75,29 @@ def test_missing_signoff_settings_fail(monkeypatch):
         monkeypatch.delenv("SIGNOFF_" + key, raising=False)
     with pytest.raises(SimulationError):
         spice.signoff_env()
+
+
+def test_a_singular_rung_of_completed_source_stepping_passes():
+    spice.check_log("Note: Starting source stepping\n"
+                    "Warning: singular matrix:  check node xcore.xvco.xc23.p2\n"
+                    "\n"
+                    "Note: Source stepping completed\n"
+                    "Initial Transient Solution\n")
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        "Warning: singular matrix:  check node x1.p2\n",
+        "Note: Starting source stepping\nWarning: singular matrix:  check node x1.p2\n"
+        "Warning: source stepping failed\n",
+        "Note: Starting source stepping\nWarning: singular matrix:  check node x1.p2\n"
+        "Note: Starting source stepping\nNote: Source stepping completed\n",
+        "Note: Starting source stepping\nNote: Source stepping completed\n"
+        "Warning: singular matrix:  check node x1.p2\n",
+        "Note: Starting source stepping\nError: 925.56 out of range for cosh\nNote: Source stepping completed\n",
+    ],
+)
+def test_a_singular_matrix_outside_completed_source_stepping_fails(log):
+    with pytest.raises(SimulationError):
+        spice.check_log(log)
