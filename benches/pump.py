@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import stimulus
+from benches import stimulus, vco
 from rimtank import measure, spice
 
 REF_PERIOD = 6.4e-9
@@ -19,8 +19,6 @@ MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
 VB_CEILING = 1.6
 VB_GUESS = MIDDLE + 0.3
-# the main varactor halves sit this far above and below vb
-GATE_SHIFT = 0.2
 LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
@@ -80,7 +78,7 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
-def vco_deck(env):
+def vco_deck(env, nodesets=""):
     vdd = env["vdd"]
     coil = Path(env["root"]) / "spice" / "coil.spice"
     runs = ["op", "wrdata references.txt v(vtp_filter) v(vti_filter) v(vb) v(ivco) v(idiv)", "destroy all"]
@@ -136,12 +134,10 @@ Vvti vti vti_filter pwl(0 0 {VCO_RUN:.6e} 0)
 * starts the tank off its balanced operating point
 Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
 
-* Starting guesses for the operating point. Without them, gmin stepping drives the varactor
-* model out of range (cosh) in most mismatch samples.
-.nodeset v(vb)={VB_GUESS} v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}
-.nodeset v(xvco.gmp)={VB_GUESS + GATE_SHIFT} v(xvco.gmn)={VB_GUESS + GATE_SHIFT}
-.nodeset v(xvco.gmp_low)={VB_GUESS - GATE_SHIFT} v(xvco.gmn_low)={VB_GUESS - GATE_SHIFT}
-.nodeset v(xvco.vb_high)={VB_GUESS + GATE_SHIFT} v(xvco.vb_low)={VB_GUESS - GATE_SHIFT}
+* Starting guesses for the operating point, from the cells' own points. Without them, gmin
+* stepping drives the varactor model out of range (cosh) in some mismatch samples.
+.nodeset v(vb)={VB_GUESS}
+{nodesets}
 .nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
 
 {control(runs)}
@@ -456,7 +452,9 @@ def main():
     env = spice.signoff_env()
     work = Path(env["dir"])
 
-    spice.run(vco_deck(env), "pump_vco", work)
+    refs = vco.reference_point(env, "pump", None, env["vdd"])
+    cell = vco.oscillator_points(env, "pump", [BAND], None, env["vdd"], refs)[BAND]
+    spice.run(vco_deck(env, vco.nodeset_lines({**refs, **cell})), "pump_vco", work)
     kvp, kvi, loads = vco_results(work)
     levels = references(work)
 

@@ -622,6 +622,9 @@ def run_main(tmp_path, monkeypatch, capsys, runs):
     env = {"dir": str(tmp_path), "vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(pump.vco, "reference_point", lambda *args: {"vb": 1.15, "vtp": 0.85, "ivco": 1.0})
+    monkeypatch.setattr(pump.vco, "oscillator_points", lambda env, name, bands, *args: {band: {} for band in bands})
+    monkeypatch.setattr(pump.vco, "nodeset_lines", lambda values: ".nodeset v(xvco.gmp)=1.35")
     pump.main()
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -698,3 +701,9 @@ def test_missing_vector_fails(tmp_path, monkeypatch, capsys, file, vector):
     del waves[file][vector]
     with pytest.raises((spice.SimulationError, MeasurementError)):
         run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves))
+
+
+def test_oscillator_deck_carries_the_cells_own_starting_point():
+    env = {"vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
+    deck = pump.vco_deck(env, ".nodeset v(xvco.gmp_low)=0.95")
+    assert ".nodeset v(xvco.gmp_low)=0.95" in deck
