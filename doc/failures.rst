@@ -37,7 +37,7 @@ Residual read on the step's tail
    With 100 reference cycles after the step, residual_ps was read while the error still moved back from the undershoot: at 100 cycles the error was still -1.4 ps at tt and -2.8 ps at slow on its way to rests of 23.8 and 4.3 ps. The transistor run now lasts 220 cycles, and over its last 30 cycles the mean of each ten cycles moves by at most 0.5 ps (tt) and 0.2 ps (slow), so residual_ps is read at rest. Each corner's loop bench took about 21 minutes on one core (1250 s at tt, 1209 s at slow). The KLU solver ran a 60 ns deck of the loop at tt 10% faster with fb edges within 0.3 fs of the default solver's, which is too little to be worth a second solver in the bench, so it is not used.
 
 Operating point lost at fast with the larger divider output
-   With div8's larger third stage and output inverter, the loop deck's operating point at fast fails dynamic and true gmin stepping, and source stepping logs a singular matrix at a varactor's internal node or at the oscillator's tail bias, which voids the run (loop bench at fast, and its prerun deck by hand with signoff's ngspice settings). With the former div8 and the new refbuf the same deck completes true gmin stepping. Starting the divide-by-8 clock low, guesses at fb and refo, KLU and a 1 Tohm shunt at every node each cleared some of the reference phases tried by hand and failed others. The fix is open, so the loop bench has no figures at fast with the matched edges.
+   With div8's larger third stage and output inverter, the loop deck's operating point at fast fails dynamic and true gmin stepping, and source stepping logs a singular matrix at a varactor's internal node or at the oscillator's tail bias, which voids the run (loop bench at fast, and its prerun deck by hand with signoff's ngspice settings). With the former div8 and the new refbuf the same deck completes true gmin stepping. Starting the divide-by-8 clock low, guesses at fb and refo, KLU and a 1 Tohm shunt at every node each cleared some of the reference phases tried by hand and failed others. With the split main varactor the same prerun at fast (loop bench, signoff sim) again left the varactor model's range in true gmin stepping (cosh of -1045), and source stepping then completed, but the error line voids the run. The same prerun deck run by hand with `.option gminsteps=0`, which skips gmin stepping, completed by source stepping with no error, while at tt that option failed and dynamic gmin stepping succeeds. The loop bench now runs its prerun as before and, only when the log shows the cosh error, runs it again with gmin stepping skipped and keeps that option for the phase step. In the clean-clone sign-off run that followed, with guesses at vb_high and vb_low added, gmin stepping at fast failed without the cosh error and source stepping completed after one singular rung (a varactor's internal node), and the project's log check voided the run on that warning. A singular matrix on a rung of source stepping is retried with a smaller rung, so the log check now passes it when the stepping completes, and still fails it anywhere else or when the stepping does not complete.
 
 Oscillator
 ----------
@@ -165,6 +165,9 @@ Time step stalled at a clock edge in the PFD bench
 Charge pumps
 ------------
 
+Operating point lost in a mismatch sample with the split varactor
+   With the main varactor split between vb_high and vb_low, the pump bench's oscillator deck hit the kit varactor's cosh limit during gmin stepping in one of ten samples at tt (sample 3) and at fast (sample 1), which voids those samples, while all ten passed at slow. The deck guessed the gates but not their bias nodes. Guesses at vb_high and vb_low, 0.2 V above and below vb, let both samples' decks, run by hand, complete dynamic gmin stepping with no error. In the clean-clone sign-off run that followed, under signoff's ngspice settings (compatibility mode hsa), the same two samples still failed. Starting the oscillator deck from the bias, lpf and oscillator cells' own operating points, as the vco bench does, cleared tt sample 3 (the whole pump bench run by hand with that sample's header and hsa mode), but not fast sample 1, whose first operating point still leaves the varactor model's range in dynamic gmin stepping. Skipping gmin stepping did not clear it either (cosh errors in source stepping). This is open.
+
 Slow dump-switch turn-off in the up pump
    The static phase error was -34 ps, because the stacked PMOS in the dump-switch driver gave 150 ps edges. The switches were widened and the drivers resized for equal up and down charge.
 
@@ -255,6 +258,9 @@ Restart read during free running
 Loop model and loop sizing
 --------------------------
 
+Wide integral mirror no longer below the phase margin limit
+   With the model's varactor gate network, the planted fault of an integral mirror four times too wide gave a phase margin of 52.4 degrees at tt (model bench, schematic fits), above the 50 degree limit, and a closed-loop bandwidth of 5.02 MHz against at most 4.5 MHz. The fault is now caught by the bandwidth row. Its patch was also rebased on the integral pump's resized sink cascode, on which the old patch no longer applied.
+
 Integral zero close to the crossover
    The main varactor was enlarged for the drift margin, so Kvi came out near 165 MHz/V at tt in place of the 65 MHz/V of the first plan. With the integral pump's 160 uA on C1 of 20 pF and the integral pump's measured charge gain of 1.71, the integral zero sat at 1.48 MHz against a crossover of 2.6 MHz, and the loop's equations with the tt block figures gave a phase margin of 52.5 degrees. C3 of 1 pF with R1 of 3.6 kohm and the 0.95 pF vtp load also put the vtp pole at 23 MHz, ten times the crossover where the plan asks for about five, so the reference ripple on vtp was filtered less than planned. Ii is now 80 uA (16 units of 5 uA), C1 23 pF (18 plates) and C3 3 pF (3 plates): the zero falls near fc/6 at 150 MHz/V and the pole near 11 MHz. With the delayed PFD reset (charge gains of 1.03 and 1.01) the model bench then gave 66.7 degrees and a closed-loop bandwidth of 3.84 MHz at tt after trim, with the integral zero at 0.35 MHz and the pole at 11.1 MHz.
 
@@ -268,6 +274,8 @@ Model's phase step against the transistors'
    Attempt 1 is the sign-off run of 2026-12-21 (100 transistor cycles, both steps taken about zero error). The model's overshoot missed the transistors' by 108% at tt and 67% at fast and its settling time by 215% and 41%, and at slow the transistors' step had no figure.
 
    Attempt 2 (loop bench at tt and slow, 220 transistor cycles, model against schematic) made three changes. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, read from the pump deck that the bench runs (24.2 ps at tt, 1.9 ps at slow, 24.8 ps at fast), so the model rests where the transistors do: 25.2 ps against 23.8 ps at tt, and 1.6 ps against 4.3 ps at slow. Each varactor gate is held behind its coupling MIM capacitor and its bias resistor, both found in the oscillator's netlist and measured by a small deck (at tt, 5.52 pF of coupling on vti and 8.52 pF on vtp, and 1.97 uS of bias conductance on each, summed over each port's two gates), with the varactors taken as what the oscillator deck's port load leaves once the coupling is removed. Both steps are now taken about their own rest point, the mean of their last ten cycles. At tt the overshoot was 37.2 ps (model) against 58.1 ps (schematic), 36% apart, and the settling time 0.627 us against 0.665 us, 5.7% apart. At slow they were 46.3 ps against 11.4 ps (306%) and 0.742 us against 0.215 us (245%). At slow the transistors close the first cycles of the step more slowly than the model (472 ps against 451 ps after three cycles) and then barely overshoot, so the model's paths are too strong there for large errors. The cause is open. The model's error at rest also jumps by about 10 ps for single cycles at tt, where its time step grows while the pumps are idle, which moves its rest point by about 1 ps.
+
+   Attempt 3 is the clean-clone sign-off run of 2026-12-22 (model against schematic), on the design with the split main varactor, the pumps' revised sink cascode and drivers, and the matched PFD input edges. The model's overshoot was 12.3% (tt), 34.7% (slow) and 12.9% (fast) away from the transistors', and its settling time 6.2%, 7.0% and 3.8% away. The settling row is met at every corner. The overshoot still misses at slow, where the transistors' step barely overshoots.
 
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
