@@ -321,7 +321,7 @@ def pump_figures(gains, level=pump.MIDDLE, delay=pump.SMALL_OFFSET):
     return figures
 
 
-def fit(env, workdir, bands=None):
+def fit(env, workdir, bands=None, offset=True):
     """Block figures at the corner, measured through the corner's header and netlist.
 
     Returns a dict: vdd; vp0, vi0, vb (V, from lpf); vti_grid and table (Hz of each
@@ -349,7 +349,8 @@ def fit(env, workdir, bands=None):
     references = pump.references(workdir)
     spice.run(pump.static_deck(env, loads), "model_charge", workdir)
     gains = pump_figures(pump.charge_gains(workdir))
-    offsets = pump.static_error(workdir)[2]
+    # only the loop comparison needs the pump's static offset; the cold start takes an ideal PFD
+    offsets = pump.static_error(workdir)[2] if offset else None
     spice.run(pump.force_deck(env, loads), "model_force", workdir)
     force_up, force_dn = pump.forced_levels(workdir)
     table, vtp = oscillator_tables(env, workdir, bands)
@@ -364,7 +365,7 @@ def fit(env, workdir, bands=None):
     }
     fits.update(filter_values(env, workdir))
     fits["gates"] = gate_values(env, workdir)
-    fits["pfd_offset"] = pfd_offset(offsets, codes(fits)["vti"])
+    fits["pfd_offset"] = pfd_offset(offsets, codes(fits)["vti"]) if offset else 0.0
     return fits
 
 
@@ -565,10 +566,10 @@ def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
 
-    fits = fit(env, workdir)
+    fits = fit(env, workdir, offset=args.loop)
     chosen = codes(fits)
-    for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1",
-                 "pfd_offset"):
+    names = ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1")
+    for name in names + (("pfd_offset",) if args.loop else ()):
         print(f"fit_{name} = {fits[name]:.6g}")
     print(f"trim_difference = {chosen['trim_difference']}")
     # the logic's K that would meet the target gain here, with the small-signal Kvp and the charge gain

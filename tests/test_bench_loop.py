@@ -493,7 +493,7 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
                                    "r", "c3", "c1", "pfd_offset")}
     chosen = {"band": 5, "ptrim": 11, "vti": 0.9, "trim_difference": 40}
     calls = []
-    monkeypatch.setattr(model, "fit", lambda env, workdir: fits)
+    monkeypatch.setattr(model, "fit", lambda env, workdir, offset=True: fits)
     monkeypatch.setattr(model, "codes", lambda given: chosen)
     monkeypatch.setattr(loop, "after_model", lambda *args: calls.append(args) or 0)
     monkeypatch.setattr(sys, "argv", ["model", "--loop"])
