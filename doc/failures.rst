@@ -259,7 +259,7 @@ Loop model and loop sizing
 --------------------------
 
 Wide integral mirror no longer below the phase margin limit
-   With the model's varactor gate network, the planted fault of an integral mirror four times too wide gave a phase margin of 52.4 degrees at tt (model bench, schematic fits), above the 50 degree limit, and a closed-loop bandwidth of 5.02 MHz against at most 4.5 MHz. The fault is now caught by the bandwidth row. Its patch was also rebased on the integral pump's resized sink cascode, on which the old patch no longer applied.
+   With the model's varactor gate network, the planted fault of an integral mirror four times too wide gave a phase margin of 52.4 degrees at tt (model bench, schematic fits), above the 50 degree limit, and a closed-loop bandwidth of 5.02 MHz against at most 4.5 MHz. The fault is now caught by the bandwidth row. Its patch was also rebased on the integral pump's resized sink cascode, on which the old patch no longer applied. In the clean-clone sign-off run the fault was not counted as caught: bandwidth failed at tt (5.02 MHz) and fast (5.14 MHz), but at slow the model bench stopped because the faulty pump's net charge kept one sign over every offset of the static deck, so its static offset could not be found. Only the loop comparison uses that offset, since the cold start takes an ideal PFD, so the model bench no longer reads it.
 
 Integral zero close to the crossover
    The main varactor was enlarged for the drift margin, so Kvi came out near 165 MHz/V at tt in place of the 65 MHz/V of the first plan. With the integral pump's 160 uA on C1 of 20 pF and the integral pump's measured charge gain of 1.71, the integral zero sat at 1.48 MHz against a crossover of 2.6 MHz, and the loop's equations with the tt block figures gave a phase margin of 52.5 degrees. C3 of 1 pF with R1 of 3.6 kohm and the 0.95 pF vtp load also put the vtp pole at 23 MHz, ten times the crossover where the plan asks for about five, so the reference ripple on vtp was filtered less than planned. Ii is now 80 uA (16 units of 5 uA), C1 23 pF (18 plates) and C3 3 pF (3 plates): the zero falls near fc/6 at 150 MHz/V and the pole near 11 MHz. With the delayed PFD reset (charge gains of 1.03 and 1.01) the model bench then gave 66.7 degrees and a closed-loop bandwidth of 3.84 MHz at tt after trim, with the integral zero at 0.35 MHz and the pole at 11.1 MHz.

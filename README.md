@@ -21,7 +21,7 @@ The bias cell and the loop filter hold their own current references on vertical 
 
 ## Results
 
-Every figure below comes from the one `signoff run signoff/rimtank.toml` that .ci/run made in a clean clone on 2026-12-22, of the revision before the pump bench's last change (its oscillator deck now starts from the cells' own operating points). Figures marked model come from the behavioural loop model, with its parameters measured from the schematics at the same corner. All others are simulated on the schematic netlists, since no layout is drawn yet. The pump figures give the range over the fixed-seed mismatch samples at each corner. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis.
+Every figure below comes from the one `signoff run signoff/rimtank.toml` that .ci/run made in a clean clone on 2026-12-22, of the revision before the last three changes: the pump bench's oscillator deck now starts from the cells' own operating points, and the model bench no longer reads the pump's static offset. Figures marked model come from the behavioural loop model, with its parameters measured from the schematics at the same corner. All others are simulated on the schematic netlists, since no layout is drawn yet. The pump figures give the range over the fixed-seed mismatch samples at each corner. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below comes from the one `signoff run signoff/rimtank.toml` that .c
 
 The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
-That run did not end in SIGNOFF OPEN. In one of the ten pump samples at tt (sample 3) and one at fast (sample 1), the oscillator deck's operating point drove the kit varactor model out of range, which voids the sample, so static_phase_error, reference_spur and charge_gain had no figure there and failed. Starting that deck from the cells' own operating points clears the tt sample (run by hand with its header) but not the fast one, which is open. The settling agreement is met at every corner and is no longer pending. The overshoot agreement misses at slow after three recorded attempts and stands in `signoff/pending` with its figures. The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+That run did not end in SIGNOFF OPEN. In one of the ten pump samples at tt (sample 3) and one at fast (sample 1), the oscillator deck's operating point drove the kit varactor model out of range, which voids the sample, so static_phase_error, reference_spur and charge_gain had no figure there and failed. Starting that deck from the cells' own operating points clears the tt sample (run by hand with its header) but not the fast one, which is open. The planted fault integral_mirror_wide failed bandwidth at tt (5.02 MHz) and fast (5.14 MHz), but was not counted as caught, because its model bench stopped at slow on the static offset that only the loop comparison needs; the model bench no longer reads it. The settling agreement is met at every corner and is no longer pending. The overshoot agreement misses at slow after three recorded attempts and stands in `signoff/pending` with its figures. The logic's OpenROAD flow, the drawn divide-by-2 and its planted fault are not built yet. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
