@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.stimulus import VARACTOR_GATES
 from rimtank import measure, spice
 
 CELLS = ("vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lpf", "bias")
@@ -18,9 +19,6 @@ PRERUN_DELAY = 1e-9
 PTRIM = 16
 VP0_GUESS = 0.85
 VB_GUESS = 1.15
-# varactor gates and their bias nodes against vb: the main halves sit 0.2 V above and below it
-VARACTOR_GATES = {"gmp": 0.2, "gmn": 0.2, "gmp_low": -0.2, "gmn_low": -0.2, "gpp": 0.0, "gpn": 0.0,
-                  "vb_high": 0.2, "vb_low": -0.2}
 CYCLES = 220
 MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12

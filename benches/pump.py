@@ -78,11 +78,8 @@ def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
 
 
-# gate levels guessed when no cell operating point is given; the main halves sit 0.2 V either side of vb
-GATE_GUESSES = (f".nodeset v(xvco.gpp)={VB_GUESS} v(xvco.gpn)={VB_GUESS}\n"
-                f".nodeset v(xvco.gmp)={VB_GUESS + 0.2:.3f} v(xvco.gmn)={VB_GUESS + 0.2:.3f}\n"
-                f".nodeset v(xvco.gmp_low)={VB_GUESS - 0.2:.3f} v(xvco.gmn_low)={VB_GUESS - 0.2:.3f}\n"
-                f".nodeset v(xvco.vb_high)={VB_GUESS + 0.2:.3f} v(xvco.vb_low)={VB_GUESS - 0.2:.3f}")
+# gate levels guessed when no cell operating point is given
+GATE_GUESSES = stimulus.gate_guesses(VB_GUESS)
 
 
 def vco_deck(env, nodesets=GATE_GUESSES):

@@ -52,32 +52,56 @@ def signoff_env():
     return env
 
 
-SOURCE_STEPPING_START = re.compile(r"starting source stepping", re.IGNORECASE)
-SOURCE_STEPPING_DONE = re.compile(r"source stepping completed", re.IGNORECASE)
-SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING_START = re.compile(r"starting (dynamic )?(gmin|source) stepping", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+# a Newton attempt that ngspice abandons and retries: a singular matrix, or a device expression
+# evaluated out of its range (the kit varactor's cosh at a wild iterate)
+RUNG_FAILURES = (
+    re.compile(r"^\s*warning:\s*singular matrix", re.IGNORECASE),
+    re.compile(r"^\s*error:\s*\S+ out of range for \w+", re.IGNORECASE),
+)
+CONTINUATION = re.compile(r"^\s*(in line\b|$)", re.IGNORECASE)
 
 
 def check_log(log, name="deck"):
-    # a singular matrix on one rung of source stepping is retried with a smaller rung, so it voids
-    # the run only when the stepping never completes
-    stepping = None
+    """Raise SimulationError on the first line of an ngspice log that voids the run.
+
+    ngspice finds an operating point by a chain of attempts: a plain Newton solve, then gmin
+    stepping, then source stepping. An attempt that fails is retried, with a smaller step, by
+    the next rung or method, so a singular matrix or an expression out of range on the way
+    voids the run only when the chain never completes. An out-of-range error before the chain
+    starts belongs to it only when the chain starts at once.
+    """
+    chain = None  # {"errors": [...], "started": bool, "failed": bool}
     for line in log.splitlines():
-        if SOURCE_STEPPING_START.search(line):
-            if stepping:
-                raise SimulationError(f"{name}: {stepping[0].strip()}")
-            stepping = []
+        if chain is not None and not chain["started"] and not CONTINUATION.search(line) \
+                and not STEPPING_START.search(line) and not any(p.search(line) for p in RUNG_FAILURES):
+            raise SimulationError(f"{name}: {chain['errors'][0].strip()}")
+        if STEPPING_START.search(line):
+            if chain is not None and chain["started"] and not chain["failed"] and chain["errors"]:
+                raise SimulationError(f"{name}: {chain['errors'][0].strip()}")
+            if chain is None or (chain["started"] and not chain["failed"]):
+                chain = {"errors": [], "started": False, "failed": False}
+            chain["started"], chain["failed"] = True, False
             continue
-        if stepping is not None and SOURCE_STEPPING_DONE.search(line):
-            stepping = None
+        if STEPPING_DONE.search(line):
+            chain = None
             continue
-        if stepping is not None and SINGULAR.search(line) and not line.strip().lower().startswith("error"):
-            stepping.append(line)
+        if STEPPING_FAILED.search(line):
+            if chain is not None:
+                chain["failed"] = True
+            continue
+        if any(pattern.search(line) for pattern in RUNG_FAILURES):
+            if chain is None:
+                chain = {"errors": [], "started": False, "failed": False}
+            chain["errors"].append(line)
             continue
         for pattern in FAILURE_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{name}: {line.strip()}")
-    if stepping:
-        raise SimulationError(f"{name}: {stepping[0].strip()}")
+    if chain is not None and chain["errors"]:
+        raise SimulationError(f"{name}: {chain['errors'][0].strip()}")
 
 
 def run(deck_text, name, workdir):

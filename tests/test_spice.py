@@ -95,9 +95,47 @@ def test_a_singular_rung_of_completed_source_stepping_passes():
         "Note: Starting source stepping\nNote: Source stepping completed\n",
         "Note: Starting source stepping\nNote: Source stepping completed\n"
         "Warning: singular matrix:  check node x1.p2\n",
-        "Note: Starting source stepping\nError: 925.56 out of range for cosh\nNote: Source stepping completed\n",
     ],
 )
 def test_a_singular_matrix_outside_completed_source_stepping_fails(log):
+    with pytest.raises(SimulationError):
+        spice.check_log(log)
+
+
+COSH = "Error: -2247.2 out of range for cosh\n    in line b.xvco.xc23.bcg\n"
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        # the plain Newton attempt leaves the range, then gmin stepping completes
+        COSH + "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+        "Initial Transient Solution\n",
+        # a rung of gmin stepping leaves the range and is retried
+        "Note: Starting dynamic gmin stepping\n" + COSH + "\nNote: Dynamic gmin stepping completed\n",
+        # gmin stepping fails, and source stepping completes
+        "Note: Starting dynamic gmin stepping\n" + COSH + "Warning: Dynamic gmin stepping failed\n"
+        "Note: Starting source stepping\nNote: Source stepping completed\n",
+        "Note: Starting source stepping\nError: 925.56 out of range for cosh\nNote: Source stepping completed\n",
+    ],
+)
+def test_an_out_of_range_rung_of_a_completed_operating_point_passes(log):
+    spice.check_log(log)
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        COSH,
+        COSH + "Reference value :  1.00000e-09\nNote: Starting dynamic gmin stepping\n"
+        "Note: Dynamic gmin stepping completed\n",
+        "Note: Starting dynamic gmin stepping\n" + COSH + "Warning: Dynamic gmin stepping failed\n",
+        "Note: Starting dynamic gmin stepping\n" + COSH,
+        "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + COSH,
+        "Note: Starting dynamic gmin stepping\n" + COSH + "Note: Starting dynamic gmin stepping\n"
+        "Note: Dynamic gmin stepping completed\n",
+    ],
+)
+def test_an_out_of_range_error_outside_a_completed_operating_point_fails(log):
     with pytest.raises(SimulationError):
         spice.check_log(log)
