@@ -166,7 +166,7 @@ Charge pumps
 ------------
 
 Operating point lost in a mismatch sample with the split varactor
-   With the main varactor split between vb_high and vb_low, the pump bench's oscillator deck hit the kit varactor's cosh limit during gmin stepping in one of ten samples at tt (sample 3) and at fast (sample 1), which voids those samples, while all ten passed at slow. The deck guessed the gates but not their bias nodes. Guesses at vb_high and vb_low, 0.2 V above and below vb, let both samples' decks, run by hand, complete dynamic gmin stepping with no error. In the clean-clone sign-off run that followed, under signoff's ngspice settings (compatibility mode hsa), the same two samples still failed. Starting the oscillator deck from the bias, lpf and oscillator cells' own operating points, as the vco bench does, cleared tt sample 3 (the whole pump bench run by hand with that sample's header and hsa mode), but not fast sample 1, whose first operating point still leaves the varactor model's range in dynamic gmin stepping. Skipping gmin stepping did not clear it either (cosh errors in source stepping). This is open.
+   With the main varactor split between vb_high and vb_low, the pump bench's oscillator deck hit the kit varactor's cosh limit during gmin stepping in one of ten samples at tt (sample 3) and at fast (sample 1), which voids those samples, while all ten passed at slow. The deck guessed the gates but not their bias nodes. Guesses at vb_high and vb_low, 0.2 V above and below vb, let both samples' decks, run by hand, complete dynamic gmin stepping with no error. In the clean-clone sign-off run that followed, under signoff's ngspice settings (compatibility mode hsa), the same two samples still failed. Starting the oscillator deck from the bias, lpf and oscillator cells' own operating points, as the vco bench does, cleared tt sample 3 (the whole pump bench run by hand with that sample's header and hsa mode), but not fast sample 1, whose first operating point still leaves the varactor model's range in dynamic gmin stepping. Skipping gmin stepping did not clear it either (cosh errors in source stepping). The next clean-clone run lost 17 of the 30 samples the same way. In each of those logs, and in tt sample 2 run again with signoff sim, the error is printed by a Newton attempt that ngspice then abandons: the plain solve before dynamic gmin stepping, or a rung within it. ngspice's operating point code (cktop.c, dynamic gmin stepping) retries any attempt that fails, with a smaller step, and prints that the stepping completed only after a converged solve at the final gmin. The project's log check now treats an expression out of range like a singular matrix. It passes when the chain of attempts it belongs to completes, and it still fails alone, in a stepping that fails or never completes, or after other output. The pump bench then measured all ten samples at tt, slow and fast (signoff sim).
 
 Slow dump-switch turn-off in the up pump
    The static phase error was -34 ps, because the stacked PMOS in the dump-switch driver gave 150 ps edges. The switches were widened and the drivers resized for equal up and down charge.
