@@ -32,9 +32,6 @@ build/xschem/%.spice: xschem/%.sch build/xschem/xschemrc
 	xschem --rcfile build/xschem/xschemrc -n -s -q -x --no_x --tcl 'set undo_type memory' -o build/xschem $<
 	test -s $@
 
-schematics:
-	for cell in $(filter-out __init__,$(basename $(notdir $(wildcard tools/cells/*.py)))); do $(PYTHON) -m tools.cells.$$cell || exit 1; done
-
 $(BENCHES:%=bench-%): bench-%: netlists
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
 

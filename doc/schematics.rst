@@ -1,0 +1,57 @@
+Leaf schematics
+===============
+
+Every leaf cell is an xschem sheet in ``xschem/``, drawn with the signal running from left to right, supplies at the top and ground at the bottom. The reason for each device's size is written beside it. Nets inside a cell that a testbench or a nodeset reaches (for example ``xvco.gmp`` or ``xlpf.vn``) are named on the wire, and every other net is named the same way so that the netlist keeps its names. xschem writes the devices in the order of the instances in the file, and that order is kept fixed because the mismatch samples are drawn in netlist order.
+
+The sheets used to be written by a Python schematic writer from one description a cell. When each sheet was redrawn by hand, the netlist that xschem wrote from the old sheet was kept and compared with the one written from the new sheet, in two ways:
+
+- a plain diff of the two netlists, which shows equal instance names, models, parameters, nets and order;
+- netgen, with the kit's setup file (``netgen -batch lvs "CELL.ref.spice CELL" "CELL.new.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl``), which matches the connectivity. The kit's devices are black boxes to it here, so it does not compare their sizes.
+
+These comparisons were run once, at the redrawing, and cannot be repeated since the writer is gone. The table gives the device and net counts of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Nets
+     - netgen
+     - Netlist diff
+   * - bias
+     - 75
+     - 35
+     - Circuits match uniquely (59 devices and 26 nets after netgen merges parallel devices and the series chain R4 to R13)
+     - empty
+   * - c2c
+     - 28
+     - 12
+     - Circuits match uniquely
+     - empty
+   * - cp_int
+     - 61
+     - 34
+     - Circuits match uniquely
+     - empty
+   * - cp_prop
+     - 116
+     - 63
+     - Circuits match uniquely
+     - empty
+   * - div8
+     - 38
+     - 25
+     - Circuits match uniquely
+     - empty
+   * - pfd
+     - 62
+     - 28
+     - Circuits match uniquely
+     - empty
+   * - refbuf
+     - 19
+     - 13
+     - Circuits match uniquely
+     - empty
+
+The test ``tests/test_sheets.py`` netlists nothing itself. It reads the netlists that ``make netlists`` writes and fails where a net reaches only one device pin and is no port, or where a port reaches no pin, which is what a wire that misses its pin leaves behind.

@@ -87,8 +87,7 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one a cell, written by `make schematics` |
-| tools/ | the schematic writer and one description a cell |
+| xschem/ | leaf schematics, one a cell, drawn in xschem (the former schematic writer is gone, see the leaf schematics page in doc/) |
 | spice/ | pll_core.spice (the cells wired), coil.spice, behavioural/ |
 | rtl/ | the logic, one module a file, and its d_cosim wrapper |
 | model/ | the behavioural loop model: vco.va, loop.sp and its includes |
