@@ -43,6 +43,11 @@ These comparisons were run once, at the redrawing, and cannot be repeated since 
      - 25
      - Circuits match uniquely
      - empty
+   * - lpf
+     - 80
+     - 35
+     - Circuits match uniquely (73 devices after netgen merges the eight parallel PNPs QR2 to QR9)
+     - empty
    * - pfd
      - 62
      - 28
@@ -51,6 +56,11 @@ These comparisons were run once, at the redrawing, and cannot be repeated since 
    * - refbuf
      - 19
      - 13
+     - Circuits match uniquely
+     - empty
+   * - vco
+     - 74
+     - 37
      - Circuits match uniquely
      - empty
 
