@@ -126,3 +126,8 @@ Review of the first closed loop
      - serious
      - ivco and idiv come from a current reference on vertical PNPs, weighted so that it holds flat over temperature. The spread left is the resistor's corner spread, within 15% of 95 uA. The oscillator and divider benches take their currents from the bias cell.
      - The project row tail_bias (bias bench, ivco between 81 and 110 uA at -40 C and 125 C at every corner, 1.71 V). The project row drift_margin_fast_hot (vco bench with fast devices at 125 C and 1.71 V), met once the main varactor was split between gate levels 0.2 V above and below vb (0.156 V, schematic).
+
+Style of the sources
+--------------------
+
+The same third review read the sources themselves. The leaf sheets were written by a Python schematic writer from one description a cell, and each sheet was a grid of devices joined by labels, so no topology could be read from it. The benches are Python programs that build their decks as strings. The sheets are now drawn in xschem and were proven equal to the writer's netlists before the writer was removed (see the leaf schematics page). The benches are still built by Python, except the loop and lpf decks, and stand as the next step.
