@@ -130,4 +130,4 @@ Review of the first closed loop
 Style of the sources
 --------------------
 
-The same third review read the sources themselves. The leaf sheets were written by a Python schematic writer from one description a cell, and each sheet was a grid of devices joined by labels, so no topology could be read from it. The benches are Python programs that build their decks as strings. The sheets are now drawn in xschem and were proven equal to the writer's netlists before the writer was removed (see the leaf schematics page). The benches are still built by Python, except the loop and lpf decks, and stand as the next step.
+The same third review read the sources themselves. The leaf sheets were written by a Python schematic writer from one description a cell, and each sheet was a grid of devices joined by labels, so no topology could be read from it. The benches are Python programs that build their decks as strings. The sheets are now drawn in xschem and were proven equal to the writer's netlists before the writer was removed (see the leaf schematics page). Most benches still build their decks in Python. Only the loop, lpf and phase-noise decks are plain decks so far.
