@@ -339,14 +339,14 @@ Each case was run once on the schematic netlists (``signoff sim CONFIG vco --cor
 
 Supply pushing lies between -24 and -6 MHz/V (ss with low passives and fast), and the start-up from the bench's kick to 90% of the settled swing takes at most 6.9 ns (slow). vb reads 1.131 to 1.148 V at the oscillator.
 
-The main varactor is split into two halves on each side, with their gates 0.2 V above and below vb (see the design failures, "Drift margin fast and hot"). In the earlier run of these crossings, before the split, the drift margin failed fast and hot with -0.103 V and held slow and cold by 16 mV, because the C-V step of a single varactor lies in the upper half of the window with ff devices and in the lower half with ss devices. The split makes the case with the least margin slow and cold, with 0.127 V. Kvi now spans 130 to 189 MHz/V over the cases, against 119 to 190 MHz/V in that run. The closed transistor loop has not been run with the split varactor, and only the model bench at slow has.
+The main varactor is split into two halves on each side, with their gates 0.2 V above and below vb (see the design failures, "Drift margin fast and hot"). In the earlier run of these crossings, before the split, the drift margin failed fast and hot with -0.103 V and held slow and cold by 16 mV, because the C-V step of a single varactor lies in the upper half of the window with ff devices and in the lower half with ss devices. The split makes the case with the least margin slow and cold, with 0.127 V. Kvi now spans 130 to 189 MHz/V over the cases, against 119 to 190 MHz/V in that run. The closed transistor loop has been run with the split varactor at the three corners only (the sign-off run given in the README), not at these crossings.
 
 The passives crossings meet every row, range_low by 6.7 MHz with ss devices and low passives (band 0 at vti 0.35 V) and range_high by 7.4 MHz with ff devices and high passives (band 7 at vti 1.35 V). The bias current follows the resistor corner there (109 and 81 uA), and the tail current and swing with it.
 
 PFD and pumps
 -------------
 
-The pfd and pump benches were run through ``signoff sim`` at slow and cold and at fast and hot, without mismatch (``--samples 0``), on the schematic netlists. The two cases with the passives crossed against the transistors were not run for them. The pump decks hold the PFD, both pumps, the loop filter and the bias cell, with the oscillator's gain and port loads measured in the same run.
+The pfd and pump benches were run through ``signoff sim`` at slow and cold and at fast and hot, without mismatch (``--samples 0``), on the schematic netlists. The pump figures below are from a second run of the pump bench, made after the integral pump's cascoded mirrors, the retimed dump switches, the split varactor and the bench's truncation-error step were in place. The pfd figures are from the first run, and the pfd cell has not changed since. The two cases with the passives crossed against the transistors were not run for either bench. The pump decks hold the PFD, both pumps, the loop filter and the bias cell, with the oscillator's gain and port loads measured in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -360,32 +360,32 @@ The pfd and pump benches were run through ``signoff sim`` at slow and cold and a
      - 412.6
      - printed
    * - pump static_error_ps (worst of the window's middle and ends)
-     - 81.7
-     - 42.6
+     - 34.0
+     - 25.3
      - at most 50 ps
    * - pump static_offset_ps at 0.35, 0.85 and 1.35 V
-     - -19.6, 39.2, 81.7
-     - -36.3, 9.2, 42.6
+     - 10.6, 32.0, 34.0
+     - -25.3, -6.9, -19.2
      - printed
    * - pump spur_dbc
-     - -64.57
-     - -71.10
+     - -69.57
+     - -66.79
      - at most -42 dBc
    * - pump charge_gain_worst
-     - 1.157
-     - 1.056
+     - 1.054
+     - 1.054
      - 0.9 to 1.1 (project row)
    * - pump vtp_force_up_v and vtp_force_dn_v, ptrim 3
-     - 1.011 and 0.694
+     - 1.011 and 0.695
      - 1.005 and 0.678
      - inside 0.35 to 1.35 V
    * - integral pump DC current up and down at 0.85 V
-     - 131.5 and 136.6 uA
-     - 162.8 and 164.1 uA
+     - 67.1 and 68.4 uA
+     - 80.7 and 81.4 uA
      - printed
    * - kvp_mhz_per_v and kvi_mhz_per_v
-     - 166.0 and 120.5
-     - 306.4 and 181.9
+     - 169.0 and 131.7
+     - 291.1 and 190.0
      - printed
 
-The PFD works at both crossings. Slow and cold misses two rows. The static error reaches 81.7 ps at the top of the window and 39.2 ps at its middle, because the integral pump's sink current exceeds its source current by 5.1 uA at 0.85 V and 6.7 uA at 1.35 V, and the 641 ps reset turns that into charge. The proportional pump's charge gain reads 1.157 at 20 ps with fb leading at 1.35 V, the case that also misses at the slow corner. Neither is mended yet (see the design failures, "Static error at the window's ends"). The case is proposed as a project row on the pump bench at the slow corner with `at = {temp = [-40]}`, holding static_error_ps to 50 ps and charge_gain_worst to 0.9 to 1.1, without mismatch samples.
+The PFD and both pumps meet every row at both crossings. In the first run, before the pump's repairs, slow and cold missed two rows: the static error reached 81.7 ps at the top of the window, because the integral pump's sink current exceeded its source current by 5.1 uA at 0.85 V, and the proportional pump's charge gain read 1.157 at 20 ps with fb leading at 1.35 V (see the design failures, "Static error at the window's ends"). The integral pump now runs near 80 uA at the nominal corners, and its sink and source differ by at most 1.4 uA at these crossings.
