@@ -388,4 +388,4 @@ The pfd and pump benches were run through ``signoff sim`` at slow and cold and a
      - 291.1 and 190.0
      - printed
 
-The PFD and both pumps meet every row at both crossings. In the first run, before the pump's repairs, slow and cold missed two rows: the static error reached 81.7 ps at the top of the window, because the integral pump's sink current exceeded its source current by 5.1 uA at 0.85 V, and the proportional pump's charge gain read 1.157 at 20 ps with fb leading at 1.35 V (see the design failures, "Static error at the window's ends"). The integral pump now runs near 80 uA at the nominal corners, and its sink and source differ by at most 1.4 uA at these crossings.
+The PFD and both pumps meet every row at both crossings. In the first run, before the pump's repairs, slow and cold missed two rows: the static error reached 81.7 ps at the top of the window, because the integral pump's sink current exceeded its source current by 5.1 uA at 0.85 V, and the proportional pump's charge gain read 1.157 at 20 ps with fb leading at 1.35 V (see the design failures, "Static error at the window's ends"). The integral pump's sink and source now differ by at most 1.4 uA at 0.85 V at these crossings.
