@@ -9,14 +9,29 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
-.PHONY: all netlists model test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
+.PHONY: all netlists layout model test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) model cosim-logic
 
 # behavioural oscillator and the logic's shared object for the loop model
 model: build/model/vco.osdi build/logic/rimtank_logic_cosim.so
+
+# drawn blocks, built headless by the kit's own device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/div2.gds
+
+# magic exits 0 whatever the script met, so the log is searched and the GDS must exist
+build/layout/div2.gds: layout/div2.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout-div2.log 2>&1
+	! grep -i -E 'error|not found|invalid' build/layout-div2.log | grep -v -F "Cell div2 couldn't be read"
+	test -s $@
+
+doc/div2_layout.png: build/layout/div2.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 build/model/vco.osdi: model/vco.va
 	mkdir -p $(dir $@)
