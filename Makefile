@@ -13,7 +13,8 @@ BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
 all: netlists layout
 
-netlists: $(NETLISTS) model cosim-logic
+# the drawn div2 is simulated as extracted from its GDS
+netlists: $(NETLISTS) model cosim-logic layout
 
 # behavioural oscillator and the logic's shared object for the loop model
 model: build/model/vco.osdi build/logic/rimtank_logic_cosim.so

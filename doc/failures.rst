@@ -135,6 +135,26 @@ Output duty at fast
 Mid-rail start of the divide-by-8 clock
    The converter's symmetric operating point left the divide-by-8 clock at mid-rail, and the TSPC stages then pushed the operating point into gmin stepping. The divider bench starts that net low.
 
+Divide-by-2 layout
+------------------
+
+These notes come from Magic's full rule deck run on the GDS that layout/div2.tcl writes, while the block was being drawn.
+
+Devices missing from the GDS
+   A second run of the layout script loaded the div2.mag that the first run had saved without its generated device cells, so the GDS held the wires and no device, and every via stood on nothing. The script now deletes its own earlier output before it draws, and writes all cells.
+
+Lone gate pads of the tail sources
+   The kit's generator gives each finger's lower poly contact of M1, M2 and M3 its own metal1 pad of 0.29 by 0.23 um, which is under the minimum metal1 area (204 met1.6 errors). A metal1 bar now joins the lower pads, as another one already joined the upper pads on ibias.
+
+Via pads square
+   Square via1 pads of 0.26 um and via2 pads of 0.32 um broke the rule that the metal must reach further past the cut on one side, wherever a pad ended a wire. Every pad is now longer by 0.06 um along one direction.
+
+Capacitor too close to other metal3
+   With the capacitors 12.5 and 13 um apart, and the vcm via3 0.9 um above C3, Magic found 108 capm.11 errors (1.34 um from a MIM's top plate to unrelated metal3). C1 and C2 now stand 13.2 um apart about the block's axis, C3 1.44 um clear of C1, and the via3 1.7 um above C3.
+
+Diode contact over a source finger
+   The via that joins the diode's drain track to the ibias bar sat 0.115 um above a source finger of M1 (4 met1.2 errors). It now lands on the bar beyond M1's last finger. With these changes the block met drc and lvs (26 devices and 7 ports) in signoff run signoff/div2.toml --only drc,lvs,pex.
+
 Divide-by-8, reference buffer and PFD
 -------------------------------------
 
