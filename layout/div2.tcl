@@ -1,9 +1,8 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/div2.tcl
-# writes build/layout/div2.mag and div2.gds; all coordinates in um
+# coordinates in um, from the project's root: make layout
 
-set out [expr {[info exists ::env(DIV2_OUT)] ? $::env(DIV2_OUT) : "build/layout"}]
-file mkdir $out
-cd $out
+# a div2.mag left by an earlier run would be loaded in place of a new cell
+file mkdir build/layout
+cd build/layout
 file delete {*}[glob -nocomplain *.mag div2.gds]
 load div2
 snap internal
@@ -42,12 +41,10 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Floorplan. The master latch sits left of x = 35 and the slave right of it, each the
-# mirror image of the other, so the feedback nets mn/mp and outp/outn see equal wiring.
-# Inside each latch the sense and hold pairs are mirrored about the latch's own axis.
-# Rows from the bottom: tail sources with the bias diode between them, clock switches,
-# latch pairs, loads, vdd rail, coupling capacitors. The bias resistors stand in a
-# column on the left.
+# the master latch sits left of x = 35 and the slave, its mirror image, right of it, so
+# mn/mp and outp/outn see equal wiring, and each latch's pairs mirror about its own axis.
+# rows from the bottom: tail sources with the bias diode between them, clock switches,
+# latch pairs, loads, vdd rail, coupling capacitors; the bias resistors stand on the left
 set xm 22.0
 set xs 48.0
 set yt 2.5
