@@ -156,7 +156,7 @@ Diode contact over a source finger
    The via that joins the diode's drain track to the ibias bar sat 0.115 um above a source finger of M1 (4 met1.2 errors). It now lands on the bar beyond M1's last finger. With these changes the block met drc and lvs (26 devices and 7 ports) in signoff run signoff/div2.toml --only drc,lvs,pex.
 
 Shaping gain under its stretch bar at tt
-   The drawn sheet drops div2's eight estimated wire loads, and the phasenoise bench at tt (signoff sim signoff/rimtank.toml phasenoise --corner tt) then gave a shaping gain of 2.89 dB on the new schematic and 2.89 dB with the extracted div2, against 3.10 dB on the generated sheet with its wire loads, run the same way. The phase noise at 1 MHz stayed at -118.8 dBc/Hz; the case without the tail capacitor moved from -115.7 to -115.9 dBc/Hz. The row is a stretch row, already under its 3 dB at slow and fast, and nothing was changed for it.
+   The drawn sheet drops div2's eight estimated wire loads, and the phasenoise bench at tt (signoff sim signoff/rimtank.toml phasenoise --corner tt, with --schematic for the sheets) then gave a shaping gain of 2.89 dB on the new schematic and 2.89 dB with the extracted div2, against 3.10 dB on the generated sheet with its wire loads, run the same way. The phase noise at 1 MHz stayed at -118.8 dBc/Hz; the case without the tail capacitor moved from -115.7 to -115.9 dBc/Hz. The row is a stretch row, already under its 3 dB at slow and fast, and nothing was changed for it.
 
 Divide-by-8, reference buffer and PFD
 -------------------------------------
