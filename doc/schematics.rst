@@ -8,7 +8,7 @@ The sheets used to be written by a Python schematic writer from one description 
 - a plain diff of the two netlists, which shows equal instance names, models, parameters, nets and order;
 - netgen, with the kit's setup file (``netgen -batch lvs "CELL.ref.spice CELL" "CELL.new.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl``), which matches the connectivity. The kit's devices are black boxes to it here, so it does not compare their sizes.
 
-These comparisons were run once, at the redrawing, and cannot be repeated since the writer is gone. The table gives the device and net counts of the netlist.
+These comparisons were run once, at the redrawing, and cannot be repeated since the writer is gone. The table gives the device and net counts of the netlist. The divide-by-2 is drawn in Magic as well, so the eight capacitors that stood for its wiring (Cw1 to Cw8, 2 to 10 fF) were left out of its drawn sheet, since the extracted layout carries that wiring. Its layout must match the sheet in signoff's lvs.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +38,11 @@ These comparisons were run once, at the redrawing, and cannot be repeated since 
      - 63
      - Circuits match uniquely
      - empty
+   * - div2
+     - 26
+     - 18
+     - Circuits match uniquely, against the old netlist without its eight wire-load capacitors
+     - the eight wire-load capacitors only
    * - div8
      - 38
      - 25
