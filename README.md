@@ -15,7 +15,7 @@ ref --> refbuf --+--> pfd ==> cp_prop --> lpf: R, C3 --> vtp --+
 bias --> ivco, idiv, iref_p, iref_i          lpf --> vb (varactor gate bias), Vp0, Vi0
 ```
 
-Every analog block is an xschem leaf schematic in `xschem/`, on kit devices only. The level above the leaves is hand-written SPICE (`spice/pll_core.spice`), and the centre-tapped coil is a pi model outside every cell (`spice/coil.spice`). `spice/behavioural/` holds a behavioural model of each leaf with the same ports. The logic is synthesisable SystemVerilog in `rtl/`, described in the logic's reference page (`doc/logic.rst`). The behavioural loop model is `model/loop.sp`, with the oscillator in Verilog-A (`model/vco.va`, compiled by OpenVAF) and the RTL co-simulated through d_cosim and Verilator.
+Every analog block is an xschem leaf schematic in `xschem/`, on kit devices only. The divide-by-2 is also drawn in Magic by a short script (`layout/div2.tcl`) from the kit's own device generators, and every bench that holds it simulates its extracted layout. The level above the leaves is hand-written SPICE (`spice/pll_core.spice`), and the centre-tapped coil is a pi model outside every cell (`spice/coil.spice`). `spice/behavioural/` holds a behavioural model of each leaf with the same ports. The logic is synthesisable SystemVerilog in `rtl/`, described in the logic's reference page (`doc/logic.rst`). The behavioural loop model is `model/loop.sp`, with the oscillator in Verilog-A (`model/vco.va`, compiled by OpenVAF) and the RTL co-simulated through d_cosim and Verilator.
 
 The bias cell and the loop filter hold their own current references on vertical PNPs, so the oscillator's tail current and the varactor bias vb do not follow mobility or the supply. The main varactor is split into two halves whose gates are biased 0.2 V above and below vb (vb_high and vb_low, made inside the oscillator cell), which flattens its tuning over the window, and the proportional varactor's gates sit at vb. Every gate is biased through 1.02 Mohm, so its noise stays well below the oscillator's own, and the sequencer waits 24 us after reset for the gates to settle before it counts.
 
@@ -70,12 +70,13 @@ The three planted faults were each caught. The overshoot agreement misses at slo
 
 ## Use
 
-The project needs ngspice, xschem, OpenVAF, Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, which turns a failing run into SIGNOFF OPEN.
+The project needs ngspice, xschem, Magic, OpenVAF, Verilator, Icarus Verilog, Yosys, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, which turns a failing run into SIGNOFF OPEN.
 
-Set-up and main run (netlists, the model's Verilog-A and the logic's co-simulation object are all built by `make netlists`):
+Set-up and main runs (netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object are all built by `make netlists`). The second run signs off the drawn divide-by-2 on its own, as an analog block:
 
     make netlists
     signoff run signoff/rimtank.toml
+    signoff run signoff/div2.toml
 
 Tests:
 
@@ -87,7 +88,8 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one a cell, drawn in xschem (the former schematic writer is gone, see the leaf schematics page in doc/) |
+| xschem/ | leaf schematics, one a cell, drawn in xschem |
+| layout/ | the div2 layout script for Magic, and the script that draws its picture (doc/div2_layout.png) with KLayout |
 | spice/ | pll_core.spice (the cells wired), coil.spice, behavioural/ |
 | rtl/ | the logic, one module a file, and its d_cosim wrapper |
 | model/ | the behavioural loop model: vco.va, loop.sp and its includes |
@@ -95,4 +97,4 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 | rimtank/ | measurement, ngspice helpers, the loop's equations and the noise budget |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, the logic's reference page |
+| doc/ | design review, design failures, crossings, the leaf schematics, the logic's reference page, the div2 layout picture |
