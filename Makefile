@@ -75,7 +75,7 @@ clean:
 LOGIC_RTL := $(wildcard rtl/rimtank_logic*.sv)
 LOGIC_COSIM := build/logic/rimtank_logic_cosim.so
 
-.PHONY: lint-logic synth-logic cosim-logic reset-logic standin-logic
+.PHONY: lint-logic synth-logic cosim-logic reset-logic standin-logic flow
 
 lint-logic:
 	verilator --lint-only -Wall --top-module rimtank_logic $(LOGIC_RTL)
@@ -115,3 +115,7 @@ noise-budget: netlists
 	mkdir -p build
 	printf 'include = "$(SIGNOFF_CONFIG)"\n\n[[bench]]\nname = "budget"\ncommand = "$(PYTHON) -m benches.noise_budget"\ncell = ["vco", "div2", "c2c", "lpf", "bias", "cp_prop", "cp_int"]\n' > build/noise-budget.toml
 	signoff sim build/noise-budget.toml budget --corner $(CORNER) -j 1 --out build/signoff/noise-budget-$(CORNER)
+
+# the stock OpenROAD flow on the logic, from a clean build/flow, figures as the flow bench prints them
+flow:
+	$(PYTHON) -m benches.flow --workdir build/flow-bench

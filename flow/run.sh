@@ -1,0 +1,11 @@
+#!/bin/sh
+set -e
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${RIMTANK_FLOW_WORK:-$root/build/flow}
+mkdir -p "$work"
+make -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  RIMTANK_ROOT="$root" \
+  WORK_HOME="$work" \
+  NUM_CORES="${NUM_CORES:-2}" \
+  "$@"
