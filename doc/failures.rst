@@ -315,6 +315,12 @@ Loss of lock missed after a reference step
 Band search ahead of the varactor gates
    With the varactor gates biased through 1.12 Mohm (res_xhigh_po, 0.35 by 152 um), the vco bench gave gate time constants of 4.3 us (main) and 6.6 us (proportional) at slow. After a supply ramp the tank couples the gates up towards vdd, and the lpf bench with those resistors, run by hand at slow, took about 29 us to bring them within 5 mV of vb. The sequencer waited 8 us, so the band search would have counted while the gates still moved the oscillator, and a plain wait of 29 us would have pushed the model's lock time (49.3 us at tt and 51.4 us at slow with the 8 us wait) close to 60 us. Moving vb through lpf by 20 mV either way moved the oscillator by -399 MHz/V (band 4, tt, a hand run of the vco bench's deck), so 12 mV on the gates is one count of the band search, and the lpf bench now judges settling to 12 mV. The gate resistors are now 0.35 by 138 um (1.02 Mohm at tt, 1.17 Mohm at slow), the settle time is 1875 cycles (24 us), and each trim window is 1024 reference cycles with K halved to 543. The lpf bench gives 20.8 us at slow, 18.0 us at tt and 14.8 us at fast, and the vco bench gives gate time constants of 3.2 and 4.8 us at tt. The model bench gives a lock time of 52.7 us at slow (band 5, ptrim 16, 3.55 MHz, 65.7 degrees) and 52.9 us at tt (band 4, ptrim 18, 4.07 MHz, 66.6 degrees).
 
+Logic flow
+----------
+
+Thin setup margin through the trim's additions
+   The first run of the stock flow, with the platform's adder map, left 0.189 ns of setup slack at slow on the routed block. The path ran from the synchronised fb count through the window count, the count difference and the division's first remainder, three 12-bit additions in a row that the map had built as ripple chains of sky130_fd_sc_hd__fa cells, about 12 ns at ss, 100 C and 1.60 V. The flow's repair can only resize or buffer such cells. With the adder map cleared, ABC builds the same additions from gates, and the slack at slow rose to 2.241 ns, with the cell area at 12406 um2 against 11962 um2 and hold at fast 0.070 ns. A run with the map cleared and SETUP_SLACK_MARGIN raised from 0.1 to 1.0 gave the same figures to the last digit, so the map alone made the difference. All three runs were made by hand with ``flow/run.sh`` and timed with ``flow/timing.tcl``, at a HOLD_SLACK_MARGIN of 0.1 ns.
+
 Phase-noise bench
 -----------------
 

@@ -1,5 +1,6 @@
 #!/bin/sh
 set -e
+: "${FLOW_HOME:?must name the OpenROAD flow scripts}"
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${RIMTANK_FLOW_WORK:-$root/build/flow}
 mkdir -p "$work"

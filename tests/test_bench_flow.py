@@ -141,3 +141,14 @@ def test_router_log_without_count_fails():
 def test_antenna_count_missing_or_repeated_fails(lines):
     with pytest.raises(MeasurementError):
         flow.antenna_violations(lines)
+
+
+# flow steps
+
+def test_step_that_exits_non_zero_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run(["false"], tmp_path / "step.log", {"PATH": "/usr/bin:/bin"})
+
+
+def test_step_output_is_kept(tmp_path):
+    assert flow.run(["echo", "done"], tmp_path / "step.log", {"PATH": "/usr/bin:/bin"}) == "done\n"

@@ -82,7 +82,7 @@ Tests:
 
     make test
 
-One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). The jitter budget alone: `make noise-budget CORNER=slow`. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
+One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints its slack, violations, area and block size, as `signoff sim signoff/rimtank.toml flow` does. The jitter budget alone: `make noise-budget CORNER=slow`. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
 
 ## Layout of the repository
 
@@ -93,8 +93,9 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 | spice/ | pll_core.spice (the cells wired), coil.spice, behavioural/ |
 | rtl/ | the logic, one module a file, and its d_cosim wrapper |
 | model/ | the behavioural loop model: vco.va, loop.sp and its includes |
+| flow/ | the logic's OpenROAD flow: its script, configuration, constraints and final timing script |
 | benches/ | benches run by signoff: plain decks (.sp) where they exist, and the Python that runs and measures them |
 | rimtank/ | measurement, ngspice helpers, the loop's equations and the noise budget |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, the leaf schematics, the logic's reference page, the div2 layout picture |
+| doc/ | design review, design failures, crossings, the leaf schematics, the logic's reference page, the logic flow's page, the div2 layout picture |
