@@ -9,7 +9,7 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
-.PHONY: all netlists layout model test signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
+.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
 
 all: netlists layout
 
@@ -59,14 +59,19 @@ loop-behavioural:
 loop-mixed: netlists
 	RIMTANK_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
-test:
+# the sheet test reads the netlists
+test: $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-signoff: netlists
-	signoff run $(SIGNOFF_CONFIG)
+packages:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# the main job: every configuration in signoff/, each to its verdict
+signoff: packages netlists
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
