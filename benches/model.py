@@ -492,7 +492,12 @@ def phase_step(env, fits, codes, workdir, step=500e-12, cycles=STEP_CYCLES):
            "ref_delay": (first_fb - step) % REF_PERIOD, "stop_time": ENABLE_TIME + cycles * REF_PERIOD,
            "waveforms": True}
     folder, _ = run_model(fits, run, workdir, "phase_step")
-    data = spice.read_wrdata(folder / "loop.txt")
+    return step_edges(folder, vdd)
+
+
+def step_edges(folder, vdd):
+    """Reference edges after the enable, feedback edges and the last vti of a phase step's run folder."""
+    data = spice.read_wrdata(Path(folder) / "loop.txt")
     time = spice.column(data, "time")
     ref = measure.crossings(time, spice.column(data, "v(ref)"), vdd / 2, "rise")
     fb = measure.crossings(time, spice.column(data, "v(fb)"), vdd / 2, "rise")

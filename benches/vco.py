@@ -346,11 +346,20 @@ def settled_mean(wave, name):
     return float(np.mean(spice.column(wave, name)[time >= SETTLED]))
 
 
+def differential_output(wave):
+    return spice.column(wave, "time"), spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
+
+
+def carrier_frequency(wave):
+    """Frequency of a run's settled part, from the rising zero crossings of the differential output."""
+    time, differential = differential_output(wave)
+    return measure.frequency(time, differential, 0.0, SETTLED)
+
+
 def analyse(path, probes):
     wave = spice.read_wrdata(path)
-    time = spice.column(wave, "time")
-    differential = spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
-    frequency = measure.frequency(time, differential, 0.0, SETTLED)
+    time, differential = differential_output(wave)
+    frequency = carrier_frequency(wave)
 
     settled = time >= SETTLED
     outp = spice.column(wave, "v(outp)")[settled]
