@@ -9,7 +9,7 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
-.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget $(BENCHES:%=bench-%)
+.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots $(BENCHES:%=bench-%)
 
 all: netlists layout
 
@@ -58,6 +58,14 @@ loop-behavioural:
 # transistor cells with the blocks named in BEHAVIOURAL swapped out, e.g. BEHAVIOURAL=vco,div2
 loop-mixed: netlists
 	RIMTANK_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# datasheet plots from a finished run, named on each plot by RUN_NAME, e.g. "sign-off run of 4a5cb2c, 2026-12-23"
+RUN ?= build/signoff/rimtank
+PLOTS := tuning lock phase_noise
+
+plots:
+	@test -n "$(RUN_NAME)" || { echo "plots: RUN_NAME must name the run, its revision and date" >&2; exit 1; }
+	for plot in $(PLOTS); do $(PYTHON) -m doc.plots.$$plot $(RUN) doc/$$plot.png --run-name "$(RUN_NAME)" || exit 1; done
 
 # the sheet test reads the netlists
 test: $(NETLISTS)
