@@ -66,7 +66,7 @@ def main():
     panels[0].set_title(f"Loop phase step of {loop.PHASE_STEP * 1e12:.0f} ps, fb edge less ref edge "
                         f"({loop.SETTLING_BAND * 1e12:.0f} ps band dotted)", fontsize=10)
     panels[-1].set_xlabel("time from the first reference edge after the enable (us)")
-    figure.subplots_adjust(bottom=0.15, top=0.94, hspace=0.08)
+    figure.subplots_adjust(bottom=0.17, top=0.94, hspace=0.08)
     common.footnote(figure, "doc/plots/lock.py", args.run_name, common.view(args.run, loop.CELLS))
     common.save(figure, args.output)
 
