@@ -298,7 +298,7 @@ Model's phase step against the transistors'
 
    Attempt 2 (loop bench at tt and slow, 220 transistor cycles, model against schematic) made three changes. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, read from the pump deck that the bench runs (24.2 ps at tt, 1.9 ps at slow, 24.8 ps at fast), so the model rests where the transistors do: 25.2 ps against 23.8 ps at tt, and 1.6 ps against 4.3 ps at slow. Each varactor gate is held behind its coupling MIM capacitor and its bias resistor, both found in the oscillator's netlist and measured by a small deck (at tt, 5.52 pF of coupling on vti and 8.52 pF on vtp, and 1.97 uS of bias conductance on each, summed over each port's two gates), with the varactors taken as what the oscillator deck's port load leaves once the coupling is removed. Both steps are now taken about their own rest point, the mean of their last ten cycles. At tt the overshoot was 37.2 ps (model) against 58.1 ps (schematic), 36% apart, and the settling time 0.627 us against 0.665 us, 5.7% apart. At slow they were 46.3 ps against 11.4 ps (306%) and 0.742 us against 0.215 us (245%). At slow the transistors close the first cycles of the step more slowly than the model (472 ps against 451 ps after three cycles) and then barely overshoot, so the model's paths are too strong there for large errors. The cause is open. The model's error at rest also jumps by about 10 ps for single cycles at tt, where its time step grows while the pumps are idle, which moves its rest point by about 1 ps.
 
-   Attempt 3 is the clean-clone sign-off run of 2026-12-22 (model against schematic), on the design with the split main varactor, the pumps' revised sink cascode and drivers, and the matched PFD input edges. The model's overshoot was 12.3% (tt), 34.7% (slow) and 12.9% (fast) away from the transistors', and its settling time 6.2%, 7.0% and 3.8% away. The settling row is met at every corner. The overshoot still misses at slow, where the transistors' step barely overshoots.
+   Attempt 3 is the clean-clone sign-off run of 2026-12-22 (model against schematic), on the design with the split main varactor, the pumps' revised sink cascode and drivers, and the matched PFD input edges. The model's overshoot was 12.3% (tt), 34.7% (slow) and 12.9% (fast) away from the transistors', and its settling time 6.2%, 7.0% and 3.8% away. The settling row is met at every corner. The overshoot still misses at slow, where the transistors' step barely overshoots. The next clean-clone runs (of 64540ec and of 4a5cb2c, both on 2026-12-22 and 2026-12-23) changed nothing in the model or the loop but the drawn div2. With the schematic div2 the overshoot was 10.7%, 34.7% and 12.9% away, and with the extracted div2 27.9%, 20.1% and 45.1% (tt, slow, fast). The transistors' overshoot itself moved from 41.3 to 53.6 ps at tt and from 68.7 to 36.4 ps at fast between those runs, while the model's moved by less than 7 ps, so the transistors' overshoot of a 500 ps step (7 to 14%) changes by a third with the divider's few femtofarads of wiring. A figure that moves that much with so small a change cannot be matched by the model within 20%, and the row stays pending.
 
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
