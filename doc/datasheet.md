@@ -1,0 +1,86 @@
+# rimtank datasheet
+
+rimtank is a 2.5 GHz integer-N clock synthesizer for SKY130 at 1.8 V. A 156.25 MHz reference is multiplied by 16 in a dual-path charge-pump loop around a tail-current-shaped NMOS LC oscillator with eight bands. A logic block clocked at 78.125 MHz searches the band, trims the proportional pump's gain and watches for lock.
+
+## Figures
+
+Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` through .ci/run) of revision 4a5cb2c on 2026-12-23, unless a row names another run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, resistors and capacitors high) and fast (ff, 1.89 V, -40 C, resistors and capacitors low).
+
+The view says what was simulated:
+
+- schematic: the xschem netlists of every cell, with the divide-by-2 as extracted from its Magic layout wherever the bench holds it (extracted div2);
+- model: the behavioural loop model, whose parameters the same bench measures from those netlists at the corner;
+- extracted: the drawn divide-by-2 alone, from its own analog configuration;
+- routed: the logic after the stock OpenROAD flow, with the flow's own extraction.
+
+Phase noise, jitter and the shaping gain are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. Pump figures are the worst of ten fixed-seed mismatch samples at each corner. Margin is the distance to the nearest bound of the limit, in the figure's unit.
+
+| Row | Figure | View | tt | slow | fast | Limit | Least margin |
+|---|---|---|---|---|---|---|---|
+| range_low | lowest frequency, GHz | schematic, extracted div2 | 2.282 | 2.237 | 2.309 | at most 2.45 | 0.141 (fast) |
+| range_high | highest frequency, GHz | schematic, extracted div2 | 2.716 | 2.708 | 2.676 | at least 2.55 | 0.126 (fast) |
+| band_overlap | least overlap of adjacent bands, % | schematic, extracted div2 | 66.3 | 58.7 | 70.7 | at least 20 | 38.7 (slow) |
+| drift_margin | control window left after 125 C of drift, V | schematic, extracted div2 | 0.240 | 0.158 | 0.302 | at least 0 | 0.158 (slow) |
+| drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.153 | at least 0 | 0.153 |
+| phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.8 | -113.0 | -113.4 | at most -108 at slow | 5.0 |
+| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.7 | 19.6 | at most 50 | 9.3 (slow) |
+| reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -64.1 | -67.7 | at most -42 | 22.1 (slow) |
+| charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.047 to 1.055 | 0.941 to 1.054 | 0.958 to 1.045 | 0.9 to 1.1 | 0.041 (slow) |
+| bandwidth | closed loop after trim, MHz | model | 4.04 | 3.76 | 3.91 | 2 to 4.5 | 0.46 (tt) |
+| phase_margin | after trim, deg | model | 66.8 | 67.3 | 66.8 | at least 50 | 16.8 |
+| lock_time | reset to under 20 ps, us | model | 53.0 | 53.6 | 52.9 | at most 60 | 6.4 (slow) |
+| jitter | 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | 0.52 | | at most 1.5 at slow | 0.98 |
+| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 9.0 | 2.7 | 11.0 | at most 20 | 9.0 (fast) |
+| agreement_settling | model against transistors, % | model and schematic | 2.8 | 1.1 | 12.8 | at most 20 | 7.2 (fast) |
+| agreement_peak | model against transistors, % | model and schematic | 27.9 | 20.1 | 45.1 | at most 20 | missed at every corner, pending |
+| power | in lock, mW | schematic, extracted div2 | 13.7 | | | at most 40 at tt | 26.3 |
+| reference_settling | references and varactor gates to 12 mV, us | schematic | 17.5 | 19.9 | 14.5 | at most 24 | 4.1 (slow) |
+| tail_bias | oscillator tail reference at -40 C and 125 C, 1.71 V, uA | schematic | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 | 1.2 (slow) |
+| logic_bench | failed cases, around the model | model | 0 | | | at most 0 | |
+| logic_reset | outputs unknown after reset, Icarus | RTL | 0 | | | at most 0 | |
+| setup_slack | worst setup slack, ns | routed | 2.191 | | | at least 0 | 2.191 |
+| hold_slack | worst hold slack, ns | routed | 0.189 | | | at least 0 | 0.189 |
+| route_violations | router and antenna | routed | 0 | | | at most 0 | |
+| div2_margin | highest input frequency halved, GHz | extracted (div2 configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 | 3.25 (slow) |
+
+The logic's rows run once, since no analog corner bears on them. The flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, as described in the logic flow's page.
+
+Stretch rows, which gate nothing:
+
+| Row | Figure | View | tt | slow | fast | Aim |
+|---|---|---|---|---|---|---|
+| shaping_gain | phase noise gained by the tail capacitor at 1 MHz, dB (estimate) | schematic, extracted div2 | 2.9 | 1.8 | -5.8 | at least 3 |
+| divider_margin | highest input the divide-by-16 chain divides, GHz | schematic, extracted div2 | 7.75 | 6.25 | 8.0 | at least 2.75 |
+| output_duty | duty cycle of clk_out, % | schematic | 50.4 | 52.4 | 48.8 | 45 to 55 |
+| pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.7 | printed |
+| bias_current | beta multiplier reference, uA | schematic | 23.6 | 20.5 | 27.3 | printed |
+
+## Tail-current shaping
+
+The same oscillator core without its tail capacitor gives -115.9, -111.1 and -119.2 dBc/Hz at 1 MHz (tt, slow, fast), against -118.8, -113.0 and -113.4 dBc/Hz with it (phasenoise bench, schematic with the extracted div2, estimates). The capacitor helps at tt and slow and costs 5.8 dB at fast. The cause at fast has not been studied. The closed loop without the capacitor (its jitter estimate and lock transient) has not been run yet.
+
+![Phase noise by source at slow, with and without the tail capacitor](phase_noise.png)
+
+## Tuning and lock
+
+![Tuning curves of every band at tt, slow and fast](tuning.png)
+
+![Phase step of 500 ps, transistors against the model](lock.png)
+
+The plots are generated by the scripts in `doc/plots/` from the run folders of the sign-off run named above (`make plots RUN=build/signoff/rimtank RUN_NAME=...`). Each names its generator and run on the figure.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| div2 | 3754.3 um2 | signoff's div2.area_um2, drawn layout |
+| logic | 12563 um2 of standard cells (1339 cells) in a 170.06 by 170.06 um die | the stock flow, routed |
+| other analog blocks | not given yet | no layout drawn |
+
+![div2 layout](div2_layout.png)
+
+The div2 layout picture is generated by `layout/png.py` from the GDS that `layout/div2.tcl` builds.
+
+## Not yet given
+
+Power by block at tt is not measured yet; the loop bench gives the total only (13.7 mW at tt). Device area of the blocks that are not drawn is not summed yet.
