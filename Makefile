@@ -9,7 +9,7 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
-.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots $(BENCHES:%=bench-%)
+.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots unshaped $(BENCHES:%=bench-%)
 
 all: netlists layout
 
@@ -132,3 +132,9 @@ noise-budget: netlists
 # the stock OpenROAD flow on the logic, from a clean build/flow, figures as the flow bench prints them
 flow:
 	$(PYTHON) -m benches.flow --workdir build/flow-bench
+
+# the loop with the oscillator's tail capacitor left out of a copy of the netlist, at one corner, outside the sign-off configuration
+unshaped: netlists
+	mkdir -p build
+	printf 'include = "$(SIGNOFF_CONFIG)"\n\n[[bench]]\nname = "unshaped"\ncommand = "$(PYTHON) -m benches.unshaped"\ncell = ["vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lpf", "bias"]\nminutes = 120\n' > build/unshaped-$(CORNER).toml
+	signoff sim build/unshaped-$(CORNER).toml unshaped --corner $(CORNER) -j 1 --out build/signoff/unshaped-$(CORNER)

@@ -551,17 +551,47 @@ def cold_start(fits, workdir, stop=COLD_START):
             "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
 
 
-def jitter(env, workdir, model, ptrim, cvtp):
-    """Integrated jitter of the trimmed loop from the noise budget, an estimate, and its table by source."""
+def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):
+    """Integrated jitter of the trimmed loop from the noise budget, an estimate, and its table by source.
+
+    oscillator: the oscillator's budget source where the caller has analysed it already, by default
+    the shaped core's from the phase-noise bench's decks run in workdir.
+    """
     from benches import noise_budget, phasenoise
 
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    oscillator, _ = phasenoise.oscillator_source(dict(env, dir=str(workdir)))
+    if oscillator is None:
+        oscillator, _ = phasenoise.oscillator_source(dict(env, dir=str(workdir)))
     sources, _ = noise.measure_sources(env, Path(workdir) / "noise_sources", ptrim, cvtp, noise_budget.ON_TIME)
     sigma = noise.switching_jitter(noise_budget.EDGE_CAPACITANCE, noise_budget.EDGE_SLEW, env["temp"])
     sources["oscillator"] = oscillator
     sources["reference path"] = ("reference", noise.reference_density([sigma] * noise_budget.EDGES, F_REF))
     return noise.budget(model, sources)
+
+
+def lock_figures(fits, started):
+    """The loop's small-signal model at the cold start's codes, and the model bench's figures."""
+    model = loop_equations(fits, started["ptrim"], started["band"], vti_for(fits, started["band"]))
+    figures = {
+        "lock_us": started["lock_us"],
+        "band": started["band"],
+        "ptrim": started["ptrim"],
+        "locked": started["locked"],
+        "cal_fail": started["cal_fail"],
+        "bw_mhz": equations.bandwidth_hz(model) / 1e6,
+        "pm_deg": equations.phase_margin_deg(model),
+        "fc_mhz": equations.crossover_hz(model) / 1e6,
+        "fz_mhz": model.zero_hz / 1e6,
+        "pole_mhz": model.pole_hz / 1e6,
+    }
+    return model, figures
+
+
+def jitter_figures(total, table):
+    figures = {"jitter_ps": total * 1e12}
+    for name, value in table.items():
+        figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15
+    return figures
 
 
 def main():
@@ -586,26 +616,12 @@ def main():
         return loop.after_model(env, fits, chosen, workdir)
 
     started = cold_start(fits, workdir)
-    model = loop_equations(fits, started["ptrim"], started["band"], vti_for(fits, started["band"]))
-    figures = {
-        "lock_us": started["lock_us"],
-        "band": started["band"],
-        "ptrim": started["ptrim"],
-        "locked": started["locked"],
-        "cal_fail": started["cal_fail"],
-        "bw_mhz": equations.bandwidth_hz(model) / 1e6,
-        "pm_deg": equations.phase_margin_deg(model),
-        "fc_mhz": equations.crossover_hz(model) / 1e6,
-        "fz_mhz": model.zero_hz / 1e6,
-        "pole_mhz": model.pole_hz / 1e6,
-    }
+    model, figures = lock_figures(fits, started)
     # the specification sets jitter at the slow corner
     if env["corner"] == "slow":
         total, table = jitter(env, workdir / "jitter", model, started["ptrim"], fits["cvtp"])
         print("jitter is an estimate from the noise budget, not from a noise simulation of the loop")
-        figures["jitter_ps"] = total * 1e12
-        for name, value in table.items():
-            figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15
+        figures.update(jitter_figures(total, table))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

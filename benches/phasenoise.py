@@ -549,8 +549,13 @@ def oscillator_source(env):
     with S_phi = 2 L(f) in rad^2/Hz from 10 kHz to 20 MHz, and the analysis itself.
     """
     core = analyse_core(env, True, tank_nodesets(env))
+    return budget_source(core), core
+
+
+def budget_source(core):
+    """A core's phase noise as the jitter budget's oscillator source, S_phi = 2 L(f) in rad^2/Hz."""
     offsets, single_sideband = core["spectrum"]
-    return ("oscillator", (offsets, 2.0 * single_sideband)), core
+    return "oscillator", (offsets, 2.0 * single_sideband)
 
 
 def total(table):

@@ -1,0 +1,125 @@
+import re
+import sys
+from pathlib import Path
+
+from benches import loop, model, phasenoise
+from rimtank import measure, noise, spice
+
+SUFFIX = "_unshaped"
+NETLIST = "netlist_unshaped.spice"
+VCO_HEAD = re.compile(r"^\**\.subckt\s+vco\s", re.IGNORECASE)
+SUBCIRCUIT_END = re.compile(r"^\**\.ends", re.IGNORECASE)
+
+
+def unshaped_netlist(netlist_text):
+    """The netlist with the vco cell's tail-shaping MIM left out, found as the phase-noise bench finds it."""
+    name = phasenoise.vco_topology(netlist_text)["tail_cap"]
+    kept, inside, dropping, dropped = [], False, False, 0
+    for line in netlist_text.splitlines():
+        stripped = line.strip()
+        if dropping and stripped.startswith("+"):
+            continue
+        dropping = inside and bool(stripped) and stripped.split()[0].lower() == name
+        if dropping:
+            dropped += 1
+            continue
+        if VCO_HEAD.match(stripped):
+            inside = True
+        elif SUBCIRCUIT_END.match(stripped):
+            inside = False
+        kept.append(line)
+    if dropped != 1:
+        raise spice.SimulationError(f"the vco cell holds {name} {dropped} times, not once")
+    return "\n".join(kept) + "\n"
+
+
+def write_netlist(env, folder):
+    """A copy of the corner's netlist without the tail capacitor, and the settings that name it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / NETLIST
+    path.write_text(unshaped_netlist(Path(env["netlist"]).read_text()))
+    return dict(env, netlist=str(path.resolve()))
+
+
+def phase_noise(env, folder):
+    """Both cores through the phase-noise bench's decks, the netlist itself left as it is."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    local = dict(env, dir=str(folder))
+    nodesets = phasenoise.tank_nodesets(local)
+    shaped = phasenoise.analyse_core(local, True, nodesets)
+    unshaped = phasenoise.analyse_core(local, False, nodesets)
+    phasenoise.write_table(folder / "phasenoise_sources.md", shaped, unshaped)
+    with_cap = noise.dbc(phasenoise.total(shaped["table"]))
+    without_cap = noise.dbc(phasenoise.total(unshaped["table"]))
+    figures = {"pn_1mhz_dbc": with_cap, "pn_unshaped_1mhz_dbc": without_cap, "shaping_gain_db": without_cap - with_cap}
+    return unshaped, figures
+
+
+def suffixed(figures):
+    return {name + SUFFIX: value for name, value in figures.items()}
+
+
+def report(figures, run):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g} ({run})")
+
+
+def main():
+    env = spice.signoff_env()
+    workdir = Path(env["dir"])
+    unshaped_env = write_netlist(env, workdir)
+    failed = []
+
+    # oscillator alone, with and without the capacitor
+    core = None
+    try:
+        core, figures = phase_noise(env, workdir / "phasenoise")
+        print("phase noise figures are estimates from the ISF and .noise (no periodic noise analysis)")
+        report(figures, "schematic oscillator")
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"unshaped: phase noise: {error}", file=sys.stderr)
+        failed.append("phase noise")
+
+    # block fits of the core without the capacitor, the model's cold start and its loop
+    fits = chosen = None
+    try:
+        fits = model.fit(unshaped_env, workdir / "model", offset=True)
+        chosen = model.codes(fits)
+        started = model.cold_start(fits, workdir / "model")
+        equations, figures = model.lock_figures(fits, started)
+        report(suffixed(figures), "model")
+        # the specification sets jitter at the slow corner
+        if env["corner"] == "slow":
+            if core is None:
+                raise measure.MeasurementError("the jitter estimate needs the phase noise of the core")
+            total, table = model.jitter(unshaped_env, workdir / "model" / "jitter", equations, started["ptrim"],
+                                        fits["cvtp"], oscillator=phasenoise.budget_source(core))
+            print("jitter is an estimate from the noise budget, not from a noise simulation of the loop")
+            report(suffixed(model.jitter_figures(total, table)), "model, estimate")
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"unshaped: model: {error}", file=sys.stderr)
+        failed.append("model")
+
+    # phase step of the transistor loop from the model's codes
+    if fits is None or chosen is None:
+        print("unshaped: the transistor loop needs the model's fits and codes", file=sys.stderr)
+        failed.append("loop")
+    else:
+        try:
+            listed = loop.bench(unshaped_env, set(), workdir / "loop", loop.CYCLES, fits, chosen)
+            for name, value, run in listed:
+                print(f"{name}{SUFFIX} = {value:.6g} ({run})")
+        except (spice.SimulationError, measure.MeasurementError) as error:
+            print(f"unshaped: loop: {error}", file=sys.stderr)
+            failed.append("loop")
+
+    if failed:
+        print("unshaped: failed: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
