@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import model, vco
-from doc.plots import common, lock, phase_noise, tuning
+from doc.plots import common, lock, phase_noise, tuning, unshaped
 from rimtank import spice
 from rimtank.measure import MeasurementError
 
@@ -129,6 +129,32 @@ def test_model_step_fails_on_too_short_a_run_or_a_missing_file(tmp_path):
     (tmp_path / "loop.txt").unlink()
     with pytest.raises(spice.SimulationError, match="loop.txt"):
         lock.model_step(tmp_path, cycles=2)
+
+
+def test_unshaped_folder_is_the_loop_inside_the_bench_folder(tmp_path):
+    folder = tmp_path / "spec" / "unshaped" / "slow" / "loop"
+    folder.mkdir(parents=True)
+    assert unshaped.unshaped_folder(tmp_path, "slow") == folder
+
+
+def test_unshaped_folder_fails_without_its_bench_or_loop(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no unshaped folder at tt"):
+        unshaped.unshaped_folder(tmp_path, "tt")
+    (tmp_path / "spec" / "unshaped" / "tt").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError, match="no loop folder"):
+        unshaped.unshaped_folder(tmp_path, "tt")
+
+
+def test_steps_read_both_loops_of_a_folder(tmp_path):
+    np.savetxt(tmp_path / "phase_error.txt", np.column_stack([[0.0, 6.4e-9], [500e-12, -40e-12]]), header="time error")
+    (tmp_path / "phase_step").mkdir()
+    model_run(tmp_path / "phase_step", [500e-12, 200e-12, -20e-12])
+    (times, errors), (model_times, model_errors) = unshaped.steps(tmp_path, cycles=3)
+    assert errors == pytest.approx([500e-12, -40e-12])
+    assert model_errors[:3] == pytest.approx([500e-12, 200e-12, -20e-12], abs=3e-12)
+    (tmp_path / "phase_error.txt").unlink()
+    with pytest.raises(spice.SimulationError, match="no phase error file"):
+        unshaped.steps(tmp_path, cycles=3)
 
 
 # phase noise by source
