@@ -9,6 +9,8 @@ SUFFIX = "_unshaped"
 NETLIST = "netlist_unshaped.spice"
 VCO_HEAD = re.compile(r"^\**\.subckt\s+vco\s", re.IGNORECASE)
 SUBCIRCUIT_END = re.compile(r"^\**\.ends", re.IGNORECASE)
+FIT_NAMES = ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1",
+             "pfd_offset")
 
 
 def unshaped_netlist(netlist_text):
@@ -66,6 +68,24 @@ def report(figures, run):
         print(f"{name} = {value:.6g} ({run})")
 
 
+def loop_names(listed, taken):
+    """The loop bench's figures, those whose names the model's figures already hold taken as loop_NAME.
+
+    The loop bench prints the model's start codes as band and ptrim, which can differ from the codes
+    that the model's cold start trims to, so one name must not carry both.
+    """
+    return [("loop_" + name if name in taken else name, value, run) for name, value, run in listed]
+
+
+def fit_figures(fits, chosen):
+    """The block fits and trim figures that the model bench prints before its loop."""
+    figures = {f"fit_{name}": fits[name] for name in FIT_NAMES}
+    figures["trim_difference"] = chosen["trim_difference"]
+    ideal_code = model.TARGET_GAIN / (fits["kvp"] * fits["r"] * fits["iu_p"] * fits["gain_p"])
+    figures["trim_k_for_target"] = chosen["trim_difference"] * ideal_code
+    return figures
+
+
 def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
@@ -84,11 +104,14 @@ def main():
 
     # block fits of the core without the capacitor, the model's cold start and its loop
     fits = chosen = None
+    taken = set()
     try:
         fits = model.fit(unshaped_env, workdir / "model", offset=True)
         chosen = model.codes(fits)
+        report(suffixed(fit_figures(fits, chosen)), "schematic blocks")
         started = model.cold_start(fits, workdir / "model")
         equations, figures = model.lock_figures(fits, started)
+        taken.update(figures)
         report(suffixed(figures), "model")
         # the specification sets jitter at the slow corner
         if env["corner"] == "slow":
@@ -109,7 +132,7 @@ def main():
     else:
         try:
             listed = loop.bench(unshaped_env, set(), workdir / "loop", loop.CYCLES, fits, chosen)
-            for name, value, run in listed:
+            for name, value, run in loop_names(listed, taken):
                 print(f"{name}{SUFFIX} = {value:.6g} ({run})")
         except (spice.SimulationError, measure.MeasurementError) as error:
             print(f"unshaped: loop: {error}", file=sys.stderr)

@@ -48,3 +48,20 @@ def test_a_missing_netlist_fails(tmp_path):
 
 def test_figures_take_the_suffix():
     assert unshaped.suffixed({"lock_us": 50.0, "pm_deg": 66.0}) == {"lock_us_unshaped": 50.0, "pm_deg_unshaped": 66.0}
+
+
+def test_loop_figures_that_the_model_holds_are_renamed():
+    listed = [("residual_ps", 4.5, "schematic"), ("band", 4, "model"), ("ptrim", 16, "model")]
+    renamed = unshaped.loop_names(listed, {"band", "ptrim", "lock_us"})
+    assert renamed == [("residual_ps", 4.5, "schematic"), ("loop_band", 4, "model"), ("loop_ptrim", 16, "model")]
+    assert unshaped.loop_names(listed, set()) == listed
+
+
+def test_fit_figures_give_the_trim_target_of_the_fitted_loop():
+    fits = {name: 1.0 for name in unshaped.FIT_NAMES}
+    fits.update(kvp=250e6, r=4e3, iu_p=15e-6, gain_p=1.0)
+    figures = unshaped.fit_figures(fits, {"trim_difference": 30})
+    assert figures["fit_kvp"] == 250e6 and figures["fit_pfd_offset"] == 1.0
+    assert figures["trim_difference"] == 30
+    # 2 pi 16 2.2 MHz over Kvp R Ip per code, times the count difference
+    assert figures["trim_k_for_target"] == pytest.approx(30 * 2.21168e8 / 1.5e7, rel=1e-4)
