@@ -59,7 +59,7 @@ First review
      - The loop filter resistor at 125 C gives 0.17 ps of jitter and the Vp0 buffer had no line in the budget. A phase-noise bench fed through the loop filter would read -107.3 dBc/Hz.
      - minor
      - The Vp0 buffer is held to 10 nV/rtHz. Both lines enter the jitter budget, and the phasenoise bench holds vti and vtp from low-impedance bench sources.
-     - The noise budget's table by source in the model bench at slow. Not built yet.
+     - The model bench's jitter budget by source at slow: 136 fs from the Vp0 buffer and 134 fs from the loop filter resistor, of 0.52 ps in all (clean-clone sign-off run of 8f2fb45, model and noise budget, an estimate).
 
 Second review
 -------------

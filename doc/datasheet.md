@@ -55,6 +55,20 @@ Stretch rows, which gate nothing:
 | pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.7 | printed |
 | bias_current | beta multiplier reference, uA | schematic | 23.6 | 20.5 | 27.3 | printed |
 
+## Jitter by source
+
+The model bench at slow gives the integrated jitter (10 kHz to 20 MHz) by source from the noise budget, each source through its own transfer function to the output. These are estimates.
+
+| Source | Jitter at slow, fs rms |
+|---|---|
+| proportional pump | 412.2 |
+| oscillator | 185.6 |
+| integral pump | 184.8 |
+| Vp0 buffer | 135.8 |
+| loop filter resistor | 134.2 |
+| reference path | 22.7 |
+| all, summed in power | 524.9 |
+
 ## Tail-current shaping
 
 The same oscillator core without its tail capacitor gives -115.9, -111.1 and -119.2 dBc/Hz at 1 MHz (tt, slow, fast), against -118.8, -113.0 and -113.4 dBc/Hz with it (phasenoise bench, schematic with the extracted div2, estimates). The capacitor helps at tt and slow and costs 5.8 dB at fast. The cause at fast has not been studied. The closed loop without the capacitor (its jitter estimate and lock transient) has not been run yet.
