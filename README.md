@@ -69,7 +69,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision 8f2fb45
 
 The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
-The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner with the extracted div2 and stands in `signoff/pending` with its figures after three recorded attempts: the transistors' overshoot of the 500 ps step moves by a third with the divider's wiring alone (see the design failures). The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner with the extracted div2 and stands in `signoff/pending` with its figures after three recorded attempts: the transistors' overshoot of the 500 ps step moves by a third with the divider's wiring alone (see the design failures). The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
