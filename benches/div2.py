@@ -4,16 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "div2.sp"
 
-# the oscillator's swing a side (vco bench, swing_v, schematic) at each corner
-SWING = {"tt": 0.437, "slow": 0.272, "fast": 0.592}
-
-# the converter and its load are simulated as drawn in xschem, the bias cell gives idiv
-SCHEMATIC_CELLS = ("c2c", "div8", "bias")
+# the converter and its load are simulated as drawn in xschem, the bias cell gives idiv, and the
+# oscillator with its lpf sets the swing at the corner
+SCHEMATIC_CELLS = ("c2c", "div8", "bias", "vco", "lpf")
 
 SETTLE = 4e-9
 SETTLE_PERIODS = 2
@@ -70,25 +69,35 @@ def mean_current(data, freq_hz, name):
     return float(np.trapezoid(spice.column(data, name)[span], time[span]) / (time[span][-1] - time[span][0]))
 
 
-def corner_file(env, swing):
-    lines = [spice.header_lines(env).rstrip()]
+def cells_file(env):
+    """The corner's netlist with the schematic cells that the bench holds beside the drawn div2."""
+    lines = [f".include {env['netlist']}"]
     for cell in SCHEMATIC_CELLS:
         path = Path(env["root"]) / "build" / "xschem" / f"{cell}.spice"
         if not path.is_file():
             raise spice.SimulationError(f"no schematic netlist {path}")
         ports, body = spice.subcircuit(path.read_text(), cell)
         lines += [f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"]
-    lines.append(f".param swing={swing}")
     return "\n".join(lines) + "\n"
+
+
+def corner_file(env, swing):
+    return f".include {env['header']}\n" + cells_file(env) + f".param swing={swing}\n"
+
+
+def oscillator_swing(env, cells):
+    """Swing a side of the oscillator loaded by the drawn div2, as the vco bench reads swing_v."""
+    point = vco.Point(vco.GAIN_BAND, vco.VTI_MIDDLE)
+    return vco.simulate({**env, "netlist": str(cells)}, [point], "swing")[0]["amplitude"]
 
 
 def main():
     env = spice.signoff_env()
-    if env["corner"] not in SWING:
-        raise measure.MeasurementError(f"no oscillator swing is known for corner {env['corner']}")
-    swing = SWING[env["corner"]]
-
     workdir = Path(env["dir"])
+    cells = workdir / "div2_cells.spice"
+    cells.write_text(cells_file(env))
+    swing = oscillator_swing(env, cells)
+
     (workdir / "div2_corner.spice").write_text(corner_file(env, swing))
     deck_text = DECK.read_text()
     spice.run(deck_text, "div2", workdir)

@@ -158,6 +158,9 @@ Diode contact over a source finger
 Shaping gain under its stretch bar at tt
    The drawn sheet drops div2's eight estimated wire loads, and the phasenoise bench at tt (signoff sim signoff/rimtank.toml phasenoise --corner tt, with --schematic for the sheets) then gave a shaping gain of 2.89 dB on the new schematic and 2.89 dB with the extracted div2, against 3.10 dB on the generated sheet with its wire loads, run the same way. The phase noise at 1 MHz stayed at -118.8 dBc/Hz; the case without the tail capacitor moved from -115.7 to -115.9 dBc/Hz. The row is a stretch row, already under its 3 dB at slow and fast, and nothing was changed for it.
 
+Drive swing typed in
+   The div2 bench first drove the divider with a swing typed in from the vco bench's swing_v of one sign-off run (0.437, 0.272 and 0.592 V), so a change in the oscillator, its bias or lpf would not have reached it. The bench now measures the swing of the oscillator cell loaded by the drawn div2, with its own lpf and bias cells at the corner, as the vco bench reads swing_v (0.435, 0.271 and 0.592 V), and then sweeps the divider at that swing. ``signoff run signoff/div2.toml`` gives the same div2_margin as before, 8.0, 6.0 and 8.0 GHz at tt, slow and fast, and ends SIGNOFF PASS.
+
 Divide-by-8, reference buffer and PFD
 -------------------------------------
 

@@ -105,6 +105,8 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     env = {"vdd": 1.8, "dir": str(tmp_path), "corner": "slow", "root": str(tmp_path),
            "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(div2, "cells_file", lambda env: "")
+    monkeypatch.setattr(div2, "oscillator_swing", lambda env, cells: 0.272)
     monkeypatch.setattr(div2, "corner_file", lambda env, swing: f".param swing={swing}\n")
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
     passes = {freq: float(freq) <= 5e9 for freq in div2.sweep(div2.DECK.read_text())}
@@ -118,11 +120,17 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert float(printed["swing_v"]) == pytest.approx(0.272)
 
 
-def test_unknown_corner_fails(monkeypatch, tmp_path):
-    env = {"vdd": 1.8, "dir": str(tmp_path), "corner": "slow_cold", "root": str(tmp_path),
+def test_a_lost_oscillator_run_fails(monkeypatch, tmp_path):
+    env = {"vdd": 1.8, "dir": str(tmp_path), "corner": "slow", "root": str(tmp_path),
            "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
-    with pytest.raises(MeasurementError):
+    monkeypatch.setattr(div2, "cells_file", lambda env: "")
+
+    def lost(env, cells):
+        raise SimulationError("swing: Error: no convergence")
+
+    monkeypatch.setattr(div2, "oscillator_swing", lost)
+    with pytest.raises(SimulationError):
         div2.main()
 
 
@@ -130,6 +138,8 @@ def test_missing_data_file_fails(monkeypatch, tmp_path):
     env = {"vdd": 1.8, "dir": str(tmp_path), "corner": "tt", "root": str(tmp_path),
            "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(div2, "cells_file", lambda env: "")
+    monkeypatch.setattr(div2, "oscillator_swing", lambda env, cells: 0.437)
     monkeypatch.setattr(div2, "corner_file", lambda env, swing: "")
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
     with pytest.raises(SimulationError):
