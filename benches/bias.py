@@ -1,16 +1,17 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from benches import stimulus
 from rimtank import measure, spice
 
-RAMP = 1e-6
+BENCHES = Path(__file__).resolve().parent
+
+# times in the ramp deck's transient
 SETTLED = (28e-6, 30e-6)
 PD_HIGH = 30e-6
 PD_LOW = 35e-6
 T_STOP = 41e-6
-STEP = 10e-9
 
 OUTPUTS = ("ivco", "idiv", "irefp", "irefi")
 NOMINAL_UA = {"ivco": 100.0, "idiv": 100.0, "irefp": 25.0, "irefi": 25.0}
@@ -23,109 +24,24 @@ COMPLIANCE = (0.6, 1.0, 1.4)
 SWEEP_TOLERANCE = 1e-6
 # an output outside this share of its nominal current is dead or runaway
 LIVE_RANGE = (0.25, 3.0)
-NOISE_FREQUENCY = 1e6
-
-PTRIM_CODE = 16
-BAND = 4
-
-CORE_DEVICE = "@m.xbias.xmr19.msky130_fd_pr__nfet_01v8[id]"
-# the sense diode carries a quarter of one ptat and one ctat leg
-SENSE_SCALE = 4
 
 
-def level(bit):
-    return "vdd_load" if bit else "0"
-
-
-def circuit(supply, pd, preset):
-    """Bias and loop filter driving the real consumers.
-
-    The tank nodes are tied to the consumer supply, so the oscillator never
-    starts and the run can take long steps. The bias inputs of vco, div2 and
-    both pumps see the same operating point as in the loop.
-    """
-    code = " ".join(level(bit) for bit in stimulus.bits(PTRIM_CODE, 5))
-    band = " ".join(level(bit) for bit in stimulus.bits(BAND, 3))
-    return f"""
-Vbias vdd_bias 0 {supply}
-Vlpf vdd_lpf 0 {supply}
-Vload vdd_load 0 {supply}
-Vpd pd 0 {pd}
-Vpreset preset 0 {preset}
-
-Xbias pd ivco idiv irefp irefi vdd_bias 0 bias
-Xlpf vtp vti vb preset vdd_lpf 0 lpf
-
-* meters
-Vm_ivco ivco ivco_in 0
-Vm_idiv idiv idiv_in 0
-Vm_irefp irefp irefp_in 0
-Vm_irefi irefi irefi_in 0
-
-* consumers, pumps idle
-Xvco vdd_load vdd_load vti vtp vb {band} ivco_in vdd_load 0 vco
-Xdiv2 vdd_load vdd_load div2p div2n idiv_in vdd_load 0 div2
-Xprop 0 vdd_load 0 vdd_load {code} 0 0 vdd_load vtp irefp_in vdd_load 0 cp_prop
-Xint 0 vdd_load 0 vdd_load vdd_load vti irefi_in vdd_load 0 cp_int
-Cdiv2p div2p 0 10f
-Cdiv2n div2n 0 10f
-"""
+def run_deck(env, name):
+    """Run one deck of benches/ in the run folder with the corner's include, and return its log."""
+    folder = Path(env["dir"])
+    (folder / "bias_corner.spice").write_text(spice.header_lines(env))
+    return spice.run_file(BENCHES / f"{name}.sp", folder)
 
 
 def ramp(env):
-    """Supply ramp, settling, pd pulse and restart in one transient."""
-    vdd = env["vdd"]
-    supply = f"pwl(0 0 {RAMP:.3e} {vdd})"
-    pd = f"pwl(0 0 {PD_HIGH:.3e} 0 {PD_HIGH + 1e-9:.4e} {vdd} {PD_LOW:.3e} {vdd} {PD_LOW + 1e-9:.4e} 0)"
-    preset = f"pwl(0 0 {RAMP:.3e} {vdd} {PD_HIGH:.3e} {vdd} {PD_HIGH + 1e-9:.4e} 0)"
-    vectors = " ".join(f"i(vm_{name})" for name in OUTPUTS)
-    vectors += " core i(vbias) i(vlpf) v(vdd_bias) v(xlpf.vp0) v(xlpf.vi0) v(vb)"
-    data = f"{env['dir']}/bias_ramp.txt"
-    deck = f"""bias start-up from a supply ramp
-{spice.header_lines(env)}
-{circuit(supply, pd, preset)}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save all {CORE_DEVICE}
-* every node starts at zero with the supplies, so the run skips the
-* operating point, in which the kit varactor overflows its cosh
-tran {STEP:.3e} {T_STOP:.3e} 0 {STEP:.3e} uic
-let core = {SENSE_SCALE} * {CORE_DEVICE}
-wrdata {data} {vectors}
-.endc
-.end
-"""
-    spice.run(deck, "bias_ramp", env["dir"])
-    return spice.read_wrdata(data)
+    run_deck(env, "bias_ramp")
+    return spice.read_wrdata(Path(env["dir"]) / "bias_ramp.txt")
 
 
 def compliance(env):
     """Worst change of an output current over the compliance range, in percent."""
-    vectors = " ".join(f"i(vm_{name})" for name in OUTPUTS)
-    data = f"{env['dir']}/bias_compliance.txt"
-    deck = f"""bias output compliance
-{spice.header_lines(env)}
-Vbias vdd_bias 0 'vdd'
-Vout out 0 1
-Xbias 0 ivco idiv irefp irefi vdd_bias 0 bias
-Vm_ivco ivco out 0
-Vm_idiv idiv out 0
-Vm_irefp irefp out 0
-Vm_irefi irefi out 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc Vout {COMPLIANCE[0]} {COMPLIANCE[-1]} 0.05
-wrdata {data} {vectors}
-.endc
-.end
-"""
-    spice.run(deck, "bias_compliance", env["dir"])
-    return compliance_spread(spice.read_wrdata(data))
+    run_deck(env, "bias_compliance")
+    return compliance_spread(spice.read_wrdata(Path(env["dir"]) / "bias_compliance.txt"))
 
 
 def compliance_spread(sweep):
@@ -150,33 +66,8 @@ def compliance_spread(sweep):
 
 
 def noise(env):
-    """Output noise of the vp0 buffer and of vb at 1 MHz, in nV/rtHz.
-
-    The vco is left out because its varactor fails the operating point, and
-    ivco and idiv are shorted to ground, which the noise at vp0 does not see.
-    """
-    code = " ".join(level(bit) for bit in stimulus.bits(PTRIM_CODE, 5))
-    deck = f"""loop filter reference noise
-{spice.header_lines(env)}
-Vbias vdd_bias 0 'vdd'
-Vload vdd_load 0 'vdd'
-Vpd pd 0 0 ac 1
-Xbias pd 0 0 irefp irefi vdd_bias 0 bias
-Xlpf vtp vti vb 0 vdd_load 0 lpf
-Xprop 0 vdd_load 0 vdd_load {code} 0 0 vdd_load vtp irefp vdd_load 0 cp_prop
-Xint 0 vdd_load 0 vdd_load vdd_load vti irefi vdd_load 0 cp_int
-.control
-set num_threads=1
-noise v(xlpf.vp0) Vpd lin 1 {NOISE_FREQUENCY:.3e} {NOISE_FREQUENCY:.3e}
-let vp0_noise_nv = onoise_spectrum * 1e9
-print vp0_noise_nv
-noise v(vb) Vpd lin 1 {NOISE_FREQUENCY:.3e} {NOISE_FREQUENCY:.3e}
-let vb_noise_nv = onoise_spectrum * 1e9
-print vb_noise_nv
-.endc
-.end
-"""
-    return noise_figures(spice.run(deck, "lpf_noise", env["dir"]))
+    """Output noise of the vp0 buffer and of vb at 1 MHz, in nV/rtHz."""
+    return noise_figures(run_deck(env, "bias_noise"))
 
 
 def noise_figures(log):

@@ -1,14 +1,13 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from benches import stimulus
 from rimtank import measure, spice
 
+DECK = Path(__file__).resolve().parent / "pfd.sp"
+
 REF_PERIOD = 6.4e-9
-DIV_PERIOD = REF_PERIOD / 8
-STEP = DIV_PERIOD / 100
-RAMP = 1e-9
 FIRST_EDGE = 2e-9
 # widths repeat to 0.02 ps from the first cycle on, so two cycles settle and two are counted
 SETTLE_CYCLES = 2
@@ -17,62 +16,19 @@ LEADS = (0.0, 50e-12, -50e-12)
 SCHEDULE = (0.0,) * SETTLE_CYCLES + tuple(lead for lead in LEADS for _ in range(BLOCK_CYCLES))
 EDGE = 100e-12
 
-CIRCUIT = """
-.subckt c2c_driver in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-.ends
 
-Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
-Vss vss 0 0
-
-Vref refsrc 0 {ref_source}
-Rref refsrc ref 50
-Xrefbuf ref refo clk vdd vss refbuf
-Cclk clk 0 20f
-
-Vdiv divsrc 0 pulse(0 {{vdd}} 1.5n 50p 50p 350p 800p)
-Rdiv divsrc divdrive 50
-Xdriver divdrive divclk vdd vss c2c_driver
-Xdiv8 divclk fb vdd vss div8
-Clogic fb 0 10f
-
-Xpfd refo fb up upb dn dnb vdd vss pfd
-* wire to both pumps
-Cw1 up 0 5f
-Cw2 upb 0 5f
-Cw3 dn 0 5f
-Cw4 dnb 0 5f
-
-* pump outputs held mid-window, since the filter is not in this bench
-Xprop up upb dn dnb vss vss vss vss vdd vss vss vdd vtp iref_p vdd vss cp_prop
-Vtp vtp 0 0.85
-Xint up upb dn dnb vss vti iref_i vdd vss cp_int
-Vti vti 0 0.85
-
-* pump references from the bias cell, whose other outputs feed copies of the vco and div2 inputs
-Xbias vss ivco idiv iref_p iref_i vdd vss bias
-{ivco}
-{idiv}
-"""
-
-
-def deck(env, title, ref_source, stop):
-    circuit = CIRCUIT.format(ramp=RAMP, ref_source=ref_source,
-                             ivco=stimulus.diode("ivco", "ivco", "nfet_01v8", 2, 0.5),
-                             idiv=stimulus.diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4))
-    return (f"* {title}\n{spice.header_lines(env)}{circuit}\n"
-            f"* at the default reltol, ngspice stops with timestep too small on an edge of the 1.25 GHz source\n"
-            f".options method=trap reltol=1e-4\n"
-            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}\n"
-            f"wrdata {title}.dat v(ref) v(refo) v(fb) v(up) v(upb) v(dn) v(dnb)\n"
-            f".endc\n.end\n")
-
-
-def simulate(env, title, ref_source, stop):
-    spice.run(deck(env, title, ref_source, stop), title, env["dir"])
-    return spice.read_wrdata(f"{env['dir']}/{title}.dat")
+def simulate(env, stage, ref_source, stop):
+    """Run the deck on one ref source and keep its data as STAGE.txt in the run folder."""
+    folder = Path(env["dir"])
+    (folder / "pfd_setup.spice").write_text(
+        f"{spice.header_lines(env)}.param stop={stop:.4g}\nVref refsrc 0 {ref_source}\n")
+    # both stages write pfd.txt, so the last one's is removed before a run that might write none
+    data = folder / "pfd.txt"
+    data.unlink(missing_ok=True)
+    spice.run_file(DECK, folder, stage)
+    result = spice.read_wrdata(data)
+    data.replace(folder / f"{stage}.txt")
+    return result
 
 
 def pulses(t, v, level):

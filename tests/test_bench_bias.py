@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,8 @@ from rimtank import spice
 from rimtank.measure import MeasurementError
 from rimtank.spice import SimulationError
 
+STEP = 10e-9
+RAMP = 1e-6
 SETTLED_UA = {"ivco": 100.7, "idiv": 101.5, "irefp": 25.2, "irefi": 25.3}
 
 
@@ -14,7 +19,7 @@ def ramp_data(starts=None, settled_ua=None, restart=None, off_ua=0.04, time_cons
     starts = {name: 2.0e-6 for name in bias.OUTPUTS} | (starts or {})
     settled_ua = SETTLED_UA | (settled_ua or {})
     restart = restart or {}
-    time = np.round(np.arange(0.0, bias.T_STOP + 1e-9, bias.STEP), 12)
+    time = np.round(np.arange(0.0, bias.T_STOP + 1e-9, STEP), 12)
     powered_down = (time > bias.PD_HIGH) & (time < bias.PD_LOW + 0.5e-6)
     data = {"time": time}
     for name in bias.OUTPUTS:
@@ -27,7 +32,7 @@ def ramp_data(starts=None, settled_ua=None, restart=None, off_ua=0.04, time_cons
     data["i(vbias)"] = np.where(powered_down, -off_ua * 1e-6, -0.36e-3)
     # preset is high until pd rises, so the lpf draws more before then
     data["i(vlpf)"] = np.where(time < bias.PD_HIGH, -0.8e-3, -0.52e-3)
-    data["v(vdd_bias)"] = np.clip(time / bias.RAMP, 0.0, 1.0) * 1.8
+    data["v(vdd_bias)"] = np.clip(time / RAMP, 0.0, 1.0) * 1.8
     data["v(xlpf.vp0)"] = np.full_like(time, 0.851)
     data["v(xlpf.vi0)"] = np.full_like(time, 0.849)
     data["v(vb)"] = np.full_like(time, 1.148)
@@ -58,7 +63,7 @@ def test_startup_is_the_slowest_output(slow, fast):
 def test_startup_ends_inside_five_percent():
     data = ramp_data(starts={name: 1.0e-6 for name in bias.OUTPUTS}, time_constant=1.0e-6)
     startup, _, failures = bias.startup_checks(data, bias.figures(data))
-    assert startup == pytest.approx(1.0e-6 + 1.0e-6 * np.log(20), abs=bias.STEP)
+    assert startup == pytest.approx(1.0e-6 + 1.0e-6 * np.log(20), abs=STEP)
     assert failures == []
 
 
@@ -219,3 +224,59 @@ def test_restart_is_judged_on_the_mean_of_a_free_running_load(offset_ua, restart
     assert (failures == []) == restarted
     if not restarted:
         assert failures[0].startswith("idiv did not restart")
+
+
+# the plain decks
+
+def deck(name):
+    return (bias.BENCHES / f"{name}.sp").read_text()
+
+
+def seconds(text):
+    return float(text.replace("u", "e-6"))
+
+
+def test_the_ramp_deck_matches_the_windows_of_its_measurement():
+    text = deck("bias_ramp")
+    pd = re.search(r"^Vpd pd 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [seconds(value) for value in pd[0::2]]
+    assert times[1] == pytest.approx(bias.PD_HIGH) and times[3] == pytest.approx(bias.PD_LOW)
+    assert pd[5] == pd[7] == "{vdd}"
+    stop = re.search(r"^tran \S+ (\S+) ", text, re.M).group(1)
+    assert seconds(stop) == pytest.approx(bias.T_STOP)
+    assert bias.SETTLED[1] <= bias.PD_HIGH
+
+
+def test_the_compliance_deck_sweeps_the_measured_points():
+    low, high, step = re.search(r"^dc Vout (\S+) (\S+) (\S+)$", deck("bias_compliance"), re.M).groups()
+    assert float(low) <= bias.COMPLIANCE[0] and float(high) >= bias.COMPLIANCE[-1]
+    assert round((bias.COMPLIANCE[1] - float(low)) / float(step), 9).is_integer()
+
+
+@pytest.mark.parametrize("name, data", [("bias_ramp", "bias_ramp.txt"), ("bias_compliance", "bias_compliance.txt"),
+                                        ("bias_noise", None)])
+def test_each_deck_names_the_corner_include_and_its_data(name, data):
+    text = deck(name)
+    assert not text.startswith("*")
+    assert re.search(r"^\.include bias_corner\.spice$", text, re.M)
+    written = re.findall(r"^wrdata (\S+) (.*)$", text, re.M)
+    if data is None:
+        assert written == []
+        return
+    assert [file for file, _ in written] == [data]
+    assert {f"i(vm_{name})" for name in bias.OUTPUTS} <= set(written[0][1].split())
+
+
+def test_run_deck_writes_the_corner_and_runs_the_plain_deck(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: calls.append((Path(deck), workdir)) or "")
+    env = {"dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
+    bias.run_deck(env, "bias_compliance")
+    assert (tmp_path / "bias_corner.spice").read_text() == ".include header.spice\n.include cells.spice\n"
+    assert calls == [(bias.BENCHES / "bias_compliance.sp", tmp_path)]
+
+
+def test_ramp_without_its_data_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
+    with pytest.raises(SimulationError, match="no data file"):
+        bias.ramp({"dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"})

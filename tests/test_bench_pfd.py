@@ -277,7 +277,10 @@ def tristate(ref_edges, fb_edges, reset):
 
 
 class PfdRuns:
-    """Stands in for spice.run: refbuf as a plain delay, fb from a fixed clock, and a tri-state pfd."""
+    """Stands in for spice.run_file: refbuf as a plain delay, fb from a fixed clock, and a tri-state pfd.
+
+    It reads the ref source and the stop time from the setup include and the vectors from the deck.
+    """
 
     def __init__(self, delays=None, reset=RESET, apart=(), drop=None, fb=True):
         self.delays = {"pfd_align": REFBUF_DELAY, "pfd_offsets": REFBUF_DELAY} | (delays or {})
@@ -285,12 +288,16 @@ class PfdRuns:
         self.apart = apart
         self.drop = drop
         self.fb = fb
-        self.decks = {}
+        self.setups = {}
 
-    def __call__(self, deck_text, name, workdir):
-        self.decks[name] = deck_text
-        source = re.search(r"^Vref refsrc 0 (.*)$", deck_text, re.M).group(1)
-        stop = float(re.search(r"^tran \S+ (\S+)", deck_text, re.M).group(1))
+    def __call__(self, deck, workdir, name=None):
+        deck_text = Path(deck).read_text()
+        setup = (Path(workdir) / "pfd_setup.spice").read_text()
+        self.setups[name] = setup
+        source = re.search(r"^Vref refsrc 0 (.*)$", setup, re.M).group(1)
+        stop_name = re.search(r"^tran \S+ \$&(\w+) ", deck_text, re.M).group(1)
+        assert re.search(rf"^\.csparam {stop_name}=\{{{stop_name}\}}$", deck_text, re.M)
+        stop = float(re.search(rf"^\.param {stop_name}=(\S+)$", setup, re.M).group(1))
         file, vectors = re.search(r"^wrdata (\S+) (.*)$", deck_text, re.M).groups()
 
         ref_t, ref_v = source_corners(source, VDD, stop)
@@ -332,7 +339,7 @@ def bench_env(tmp_path):
 
 def run_main(tmp_path, monkeypatch, capsys, runs):
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
-    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(spice, "run_file", runs)
     pfd.main()
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -347,7 +354,8 @@ def test_main_prints_reset_and_widths(tmp_path, monkeypatch, capsys):
         "up_ps_at_50": (50e-12 + RESET + UP_LATE) * 1e12,
         "dn_ps_at_50": (50e-12 + RESET) * 1e12,
     }, abs=0.051)
-    assert list(runs.decks) == ["pfd_align", "pfd_offsets"]
+    assert list(runs.setups) == ["pfd_align", "pfd_offsets"]
+    assert (tmp_path / "pfd_align.txt").is_file() and (tmp_path / "pfd_offsets.txt").is_file()
 
 
 @pytest.mark.parametrize("reset", [100e-12, 150e-12])
@@ -387,21 +395,50 @@ def test_missing_fb_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_data_file_fails(tmp_path, monkeypatch):
-    def run(deck_text, name, workdir):
-        (tmp_path / f"{name}.dat").write_text(" time v(ref) v(refo)\n 0 0 0\n 1e-9 1.8\n")
+    def run(deck, workdir, name=None):
+        (tmp_path / "pfd.txt").write_text(" time v(ref) v(refo)\n 0 0 0\n 1e-9 1.8\n")
         return ""
 
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
-    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_file", run)
     with pytest.raises(spice.SimulationError):
         pfd.main()
 
 
 def test_missing_data_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
-    monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
     with pytest.raises(spice.SimulationError):
         pfd.main()
+
+
+def test_data_left_by_an_earlier_run_is_not_read(tmp_path, monkeypatch):
+    (tmp_path / "pfd.txt").write_text(" time v(ref)\n 0 0\n 1e-9 1.8\n")
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
+    with pytest.raises(spice.SimulationError, match="no data file"):
+        pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 1.8 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 60e-9)
+
+
+def test_the_setup_holds_the_corner_the_source_and_the_stop(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_file", PfdRuns())
+    pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 {vdd} 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 59.6e-9)
+    assert (tmp_path / "pfd_setup.spice").read_text().splitlines() == [
+        ".include header.spice",
+        ".include cells.spice",
+        ".param stop=5.96e-08",
+        "Vref refsrc 0 pulse(0 {vdd} 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)",
+    ]
+    assert not (tmp_path / "pfd.txt").exists()
+    assert spice.read_wrdata(tmp_path / "pfd_align.txt")["time"][-1] == pytest.approx(59.6e-9)
+
+
+def test_the_deck_names_its_setup_and_writes_every_vector_the_bench_reads():
+    deck = pfd.DECK.read_text()
+    assert deck.splitlines()[0] and not deck.startswith("*")
+    assert re.search(r"^\.include pfd_setup\.spice$", deck, re.M)
+    vectors = re.search(r"^wrdata pfd\.txt (.*)$", deck, re.M).group(1).split()
+    assert {"v(refo)", "v(fb)", "v(up)", "v(dn)"} <= set(vectors)
+    assert not re.search(r"^Vref", deck, re.M | re.I)
 
 
 @pytest.mark.parametrize("vector", ["v(refo)", "v(fb)", "v(up)", "v(dn)"])
