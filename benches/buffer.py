@@ -6,45 +6,10 @@ import numpy as np
 from benches import stimulus
 from rimtank import measure, spice
 
-FREQUENCY = 2.5e9
-STEPS_PER_CYCLE = 200
-CYCLES = 30
+BENCHES = Path(__file__).resolve().parent
+DECK = BENCHES / "buffer.sp"
+
 MEASURED_CYCLES = 10
-
-
-def deck(env, data_file):
-    vdd = env["vdd"]
-    period = 1 / FREQUENCY
-    step = period / STEPS_PER_CYCLE
-    return f"""* output converter at 2.5 GHz
-.include {env['header']}
-.include {env['netlist']}
-
-{stimulus.tank(vdd, FREQUENCY)}
-* supplies
-Vdd vdd 0 {vdd}
-Vdd_c2c vdd_c2c 0 {vdd}
-
-Xc2c tankp tankn clk_out clk_outb vdd_c2c 0 c2c
-
-* clk_out load: wire and the receiving inverter
-Cw_clk_out clk_out 0 20f
-Cw_clk_outb clk_outb 0 5f
-XMload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-Cw_load load 0 5f
-
-.options method=trap
-.tran {step:.4e} {CYCLES * period:.4e} 0 {step:.4e}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_file} v(clk_out) i(vdd_c2c)
-.endc
-.end
-"""
 
 
 def output_figures(data, vdd):
@@ -65,11 +30,16 @@ def output_figures(data, vdd):
     return duty, current * vdd * 1e3
 
 
+def corner_file(env, swing):
+    return spice.header_lines(env) + f".param swing={swing}\n"
+
+
 def main():
     env = spice.signoff_env()
-    data_file = Path(env["dir"]) / "buffer.dat"
-    spice.run(deck(env, data_file.name), "buffer", env["dir"])
-    duty, power = output_figures(spice.read_wrdata(data_file), env["vdd"])
+    workdir = Path(env["dir"])
+    (workdir / "buffer_corner.spice").write_text(corner_file(env, stimulus.TANK_PEAK))
+    spice.run(DECK.read_text(), "buffer", workdir)
+    duty, power = output_figures(spice.read_wrdata(workdir / "buffer.txt"), env["vdd"])
 
     print(f"duty_pct = {duty:.3f}")
     print(f"c2c_power_mw = {power:.4f}")

@@ -1,10 +1,9 @@
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import vco
+from benches import drive, vco
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -18,14 +17,6 @@ SETTLE = 4e-9
 SETTLE_PERIODS = 2
 COUNT_PERIODS = 16
 NOMINAL = 2.5e9
-
-
-def sweep(deck_text):
-    """Input frequencies of the deck's sweep as written there, which also name its data files."""
-    match = re.search(r"^\s*foreach\s+f\s+(.+)$", deck_text, re.MULTILINE)
-    if not match:
-        raise measure.MeasurementError("the deck holds no frequency sweep")
-    return match.group(1).split()
 
 
 def window(freq_hz):
@@ -48,18 +39,6 @@ def divides(data, freq_hz, vdd):
     start, stop = window(freq_hz)
     edges = measure.crossings(time, spice.column(data, "v(divclk)"), vdd / 2, "rise")
     return np.count_nonzero((edges >= start) & (edges < stop)) == COUNT_PERIODS
-
-
-def highest_frequency(results):
-    """Highest input frequency below the first one that the divider fails to halve."""
-    passed = None
-    for freq_hz, ok in sorted(results):
-        if not ok:
-            break
-        passed = freq_hz
-    if passed is None:
-        raise measure.MeasurementError("the divider does not halve the lowest frequency of the sweep")
-    return passed
 
 
 def mean_current(data, freq_hz, name):
@@ -102,10 +81,10 @@ def main():
     deck_text = DECK.read_text()
     spice.run(deck_text, "div2", workdir)
 
-    runs = {float(freq): spice.read_wrdata(workdir / f"div2_{freq}.txt") for freq in sweep(deck_text)}
+    runs = {float(freq): spice.read_wrdata(workdir / f"div2_{freq}.txt") for freq in drive.frequencies(deck_text)}
     if NOMINAL not in runs:
         raise measure.MeasurementError("the sweep lacks the nominal 2.5 GHz")
-    f_max = highest_frequency([(freq, divides(data, freq, env["vdd"])) for freq, data in runs.items()])
+    f_max = drive.highest_frequency([(freq, divides(data, freq, env["vdd"])) for freq, data in runs.items()])
 
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"div2_ma = {-mean_current(runs[NOMINAL], NOMINAL, 'i(vdd_div2)') * 1e3:.4f}")

@@ -91,7 +91,7 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys):
 
     def run(deck_text, name, workdir):
         columns = np.column_stack([time, clk, supply(time, 0.68e-3)])
-        np.savetxt(tmp_path / "buffer.dat", columns, header="time v(clk_out) i(vdd_c2c)", comments=" ")
+        np.savetxt(tmp_path / "buffer.txt", columns, header="time v(clk_out) i(vdd_c2c)", comments=" ")
         return ""
 
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
@@ -100,3 +100,16 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_pct"]) == pytest.approx(47.0, abs=0.05)
     assert float(printed["c2c_power_mw"]) == pytest.approx(1.224, abs=2e-3)
+
+
+def test_corner_file_sets_the_drive():
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    assert buffer.corner_file(env, 0.437) == ".include header.spice\n.include cells.spice\n.param swing=0.437\n"
+
+
+def test_main_fails_without_its_data_file(tmp_path, monkeypatch):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
+    with pytest.raises(spice.SimulationError):
+        buffer.main()

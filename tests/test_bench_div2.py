@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import div2
+from benches import div2, drive
 from rimtank import spice
 from rimtank.measure import MeasurementError
 from rimtank.spice import SimulationError
@@ -70,27 +70,8 @@ def test_missing_vector_fails():
         div2.divides(data, 2.5e9, 1.8)
 
 
-def test_highest_frequency_stops_at_the_first_failure():
-    results = [(2.5e9, True), (3e9, True), (3.5e9, False), (4e9, True)]
-    assert div2.highest_frequency(results) == pytest.approx(3e9)
-    assert div2.highest_frequency(list(reversed(results))) == pytest.approx(3e9)
-
-
-def test_highest_frequency_is_the_top_when_all_pass():
-    assert div2.highest_frequency([(8e9, True), (2.5e9, True), (5e9, True)]) == pytest.approx(8e9)
-
-
-def test_highest_frequency_fails_at_the_lowest_frequency():
-    with pytest.raises(MeasurementError):
-        div2.highest_frequency([(2.5e9, False), (3e9, True)])
-
-
-def test_sweep_is_read_from_the_deck():
-    frequencies = div2.sweep(div2.DECK.read_text())
-    assert frequencies[0] == "2.5e9"
-    assert [float(value) for value in frequencies] == sorted(float(value) for value in frequencies)
-    with pytest.raises(MeasurementError):
-        div2.sweep("title\n.control\ntran 1n 1u\n.endc\n")
+def test_sweep_starts_at_the_nominal_frequency():
+    assert drive.frequencies(div2.DECK.read_text())[0] == "2.5e9"
 
 
 def test_currents_are_means_over_the_window():
@@ -109,7 +90,7 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(div2, "oscillator_swing", lambda env, cells: 0.272)
     monkeypatch.setattr(div2, "corner_file", lambda env, swing: f".param swing={swing}\n")
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
-    passes = {freq: float(freq) <= 5e9 for freq in div2.sweep(div2.DECK.read_text())}
+    passes = {freq: float(freq) <= 5e9 for freq in drive.frequencies(div2.DECK.read_text())}
     runs = {freq: run_data(float(freq), ratio=2 if ok else 4) for freq, ok in passes.items()}
     monkeypatch.setattr(spice, "read_wrdata", lambda path: runs[path.name[len("div2_"):-len(".txt")]])
     div2.main()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import divider
+from benches import divider, drive
 from rimtank import spice
 from rimtank.measure import MeasurementError
 from rimtank.spice import SimulationError
@@ -101,69 +101,62 @@ def test_garbled_waveform_fails():
         divider.divides(ENV, 2.5e9, data)
 
 
-class Chain:
-    """Stands in for run_chain: divides by 16 wherever good(freq_hz) holds, else by 8."""
-
-    def __init__(self, good):
-        self.good = good
-        self.runs = []
-        self.steps = []
-
-    def __call__(self, env, freq_hz, steps_per_cycle=divider.STEPS_PER_CYCLE):
-        self.runs.append(freq_hz)
-        self.steps.append(steps_per_cycle)
-        return chain_data(freq_hz, 16 if self.good(freq_hz) else 8)
+def test_sweep_is_read_from_the_deck():
+    frequencies = [float(value) for value in drive.frequencies(divider.DECK.read_text())]
+    assert frequencies == sorted(frequencies)
+    assert frequencies[0] > divider.NOMINAL
 
 
-def test_highest_frequency_bisects_the_first_failure(monkeypatch):
-    chain = Chain(lambda freq_hz: freq_hz <= 3.1e9)
-    monkeypatch.setattr(divider, "run_chain", chain)
-    # passes 3.0, fails 3.25, then 3.125 fails, 3.0625 and 3.09375 pass
-    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(3.09375e9)
-    assert 2.5e9 not in chain.runs
-    assert chain.runs[-3:] == pytest.approx([3.125e9, 3.0625e9, 3.09375e9])
-    assert set(chain.steps) == {divider.SWEEP_STEPS_PER_CYCLE}
+def run_files(good):
+    """Stands in for read_wrdata: a chain dividing by 16 wherever good(freq_hz) holds, else by 8."""
+    def read(path):
+        freq = path.name[len("divider_"):-len(".txt")]
+        freq_hz = divider.NOMINAL if freq == "nominal" else float(freq)
+        return chain_data(freq_hz, 16 if good(freq_hz) else 8)
+    return read
 
 
-def test_chain_steps_per_cycle():
-    env = dict(ENV, header="header.spice", netlist="cells.spice")
-    fine = divider.chain_deck(env, 2.5e9, "fine.dat")
-    coarse = divider.chain_deck(env, 2.5e9, "coarse.dat", divider.SWEEP_STEPS_PER_CYCLE)
-    assert f".tran {8e-12:.4e} " in fine
-    assert f".tran {1 / (2.5e9 * divider.SWEEP_STEPS_PER_CYCLE):.4e} " in coarse
+def patch_run(monkeypatch, tmp_path, good):
+    env = dict(ENV, dir=str(tmp_path))
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
+    monkeypatch.setattr(spice, "read_wrdata", run_files(good))
 
 
-def test_highest_frequency_stops_at_the_first_failure(monkeypatch):
-    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: freq_hz <= 3.1e9 or freq_hz >= 5e9))
-    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(3.09375e9)
-
-
-def test_highest_frequency_is_the_sweep_top_when_all_pass(monkeypatch):
-    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: True))
-    assert divider.highest_frequency(ENV, chain_data(2.5e9)) == pytest.approx(8e9)
-
-
-def test_highest_frequency_fails_at_the_nominal_frequency(monkeypatch):
-    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: True))
-    with pytest.raises(MeasurementError):
-        divider.highest_frequency(ENV, chain_data(2.5e9, ratio=8))
-
-
-def test_main_prints_the_signoff_figures(monkeypatch, capsys):
-    monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
-    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: freq_hz <= 3.1e9))
+def test_main_prints_the_signoff_figures(monkeypatch, tmp_path, capsys):
+    patch_run(monkeypatch, tmp_path, lambda freq_hz: freq_hz <= 3.1e9)
     divider.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["f_max_ghz"]) == pytest.approx(3.09375, abs=1e-4)
+    assert float(printed["f_max_ghz"]) == pytest.approx(3.0)
     assert float(printed["div2_ma"]) == pytest.approx(1.5, rel=2e-3)
     assert float(printed["c2c_ma"]) == pytest.approx(0.35, rel=2e-3)
     assert float(printed["idiv_ua"]) == pytest.approx(97, rel=2e-3)
+    assert (tmp_path / "divider_corner.spice").read_text().startswith(".include header.spice\n.include cells.spice\n")
 
 
-def test_main_fails_when_the_chain_does_not_divide(monkeypatch):
-    monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
-    monkeypatch.setattr(divider, "run_chain", Chain(lambda freq_hz: False))
+def test_main_stops_at_the_first_failure(monkeypatch, tmp_path, capsys):
+    patch_run(monkeypatch, tmp_path, lambda freq_hz: freq_hz <= 3.1e9 or freq_hz >= 5e9)
+    divider.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_max_ghz"]) == pytest.approx(3.0)
+
+
+def test_main_fails_when_the_chain_does_not_divide(monkeypatch, tmp_path):
+    patch_run(monkeypatch, tmp_path, lambda freq_hz: freq_hz > divider.NOMINAL)
     with pytest.raises(MeasurementError):
+        divider.main()
+
+
+def test_main_fails_without_a_sweep_file(monkeypatch, tmp_path):
+    env = dict(ENV, dir=str(tmp_path))
+    names = ["nominal"] + [freq for freq in drive.frequencies(divider.DECK.read_text()) if freq != "4e9"]
+    for name in names:
+        data = chain_data(divider.NOMINAL if name == "nominal" else float(name))
+        np.savetxt(tmp_path / f"divider_{name}.txt", np.column_stack(list(data.values())),
+                   header=" ".join(data), comments=" ")
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
+    with pytest.raises(SimulationError, match="divider_4e9.txt"):
         divider.main()
 
 

@@ -1,0 +1,33 @@
+import pytest
+
+from benches import div2, divider, drive
+from rimtank.measure import MeasurementError
+
+
+def test_highest_frequency_stops_at_the_first_failure():
+    results = [(2.5e9, True), (3e9, True), (3.5e9, False), (4e9, True)]
+    assert drive.highest_frequency(results) == pytest.approx(3e9)
+    assert drive.highest_frequency(list(reversed(results))) == pytest.approx(3e9)
+
+
+def test_highest_frequency_is_the_top_when_all_pass():
+    assert drive.highest_frequency([(8e9, True), (2.5e9, True), (5e9, True)]) == pytest.approx(8e9)
+
+
+def test_highest_frequency_fails_at_the_lowest_frequency():
+    with pytest.raises(MeasurementError):
+        drive.highest_frequency([(2.5e9, False), (3e9, True)])
+    with pytest.raises(MeasurementError):
+        drive.highest_frequency([])
+
+
+@pytest.mark.parametrize("deck", [div2.DECK, divider.DECK], ids=["div2", "divider"])
+def test_sweep_is_read_from_the_deck(deck):
+    frequencies = drive.frequencies(deck.read_text())
+    assert [float(value) for value in frequencies] == sorted(float(value) for value in frequencies)
+    assert float(frequencies[-1]) == pytest.approx(8e9)
+
+
+def test_deck_without_a_sweep_fails():
+    with pytest.raises(MeasurementError):
+        drive.frequencies("title\n.control\ntran 1n 1u\n.endc\n")
