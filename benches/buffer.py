@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import stimulus
+from benches import drive
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -30,19 +30,17 @@ def output_figures(data, vdd):
     return duty, current * vdd * 1e3
 
 
-def corner_file(env, swing):
-    return spice.header_lines(env) + f".param swing={swing}\n"
-
-
 def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
-    (workdir / "buffer_corner.spice").write_text(corner_file(env, stimulus.TANK_PEAK))
+    swing = drive.oscillator_swing(env)
+    (workdir / "buffer_corner.spice").write_text(drive.corner_file(env, swing))
     spice.run(DECK.read_text(), "buffer", workdir)
     duty, power = output_figures(spice.read_wrdata(workdir / "buffer.txt"), env["vdd"])
 
     print(f"duty_pct = {duty:.3f}")
     print(f"c2c_power_mw = {power:.4f}")
+    print(f"swing_v = {swing:.3f}")
 
 
 if __name__ == "__main__":

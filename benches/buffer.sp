@@ -1,6 +1,6 @@
 output converter at 2.5 GHz with the clk_out load as in the core
-* buffer_corner.spice holds the corner's models, the cells and .param swing (the drive a side);
-* benches/buffer.py writes it
+* buffer_corner.spice holds the corner's models, the cells and .param swing (the oscillator's
+* swing a side at the corner); benches/buffer.py writes it
 .include buffer_corner.spice
 
 * tank stand-in through a source impedance and the tank's wiring

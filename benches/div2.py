@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import drive, vco
+from benches import drive
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -64,18 +64,12 @@ def corner_file(env, swing):
     return f".include {env['header']}\n" + cells_file(env) + f".param swing={swing}\n"
 
 
-def oscillator_swing(env, cells):
-    """Swing a side of the oscillator loaded by the drawn div2, as the vco bench reads swing_v."""
-    point = vco.Point(vco.GAIN_BAND, vco.VTI_MIDDLE)
-    return vco.simulate({**env, "netlist": str(cells)}, [point], "swing")[0]["amplitude"]
-
-
 def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
     cells = workdir / "div2_cells.spice"
     cells.write_text(cells_file(env))
-    swing = oscillator_swing(env, cells)
+    swing = drive.oscillator_swing({**env, "netlist": str(cells)})
 
     (workdir / "div2_corner.spice").write_text(corner_file(env, swing))
     deck_text = DECK.read_text()

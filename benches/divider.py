@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import drive, stimulus
+from benches import drive
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
@@ -61,14 +61,11 @@ def bias_current(data):
     return float(np.mean(spice.column(data, "i(vm_idiv)")[inside]))
 
 
-def corner_file(env, swing):
-    return spice.header_lines(env) + f".param swing={swing}\n"
-
-
 def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
-    (workdir / "divider_corner.spice").write_text(corner_file(env, stimulus.TANK_PEAK))
+    swing = drive.oscillator_swing(env)
+    (workdir / "divider_corner.spice").write_text(drive.corner_file(env, swing))
     deck_text = DECK.read_text()
     spice.run(deck_text, "divider", workdir)
 
@@ -87,6 +84,7 @@ def main():
     print(f"div2_ma = {div2_amps * 1e3:.4f}")
     print(f"c2c_ma = {c2c_amps * 1e3:.4f}")
     print(f"idiv_ua = {idiv_amps * 1e6:.2f}")
+    print(f"swing_v = {swing:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 divide-by-16 chain input sweep, the extracted divide-by-2, converter, divide-by-8 and PFD as in the core
-* divider_corner.spice holds the corner's models, the cells and .param swing (the drive a side);
-* benches/divider.py writes it
+* divider_corner.spice holds the corner's models, the cells and .param swing (the oscillator's
+* swing a side at the corner); benches/divider.py writes it
 .include divider_corner.spice
 .param fin=2.5e9
 

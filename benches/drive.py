@@ -1,6 +1,7 @@
 import re
 
-from rimtank import measure
+from benches import vco
+from rimtank import measure, spice
 
 
 def frequencies(deck_text):
@@ -21,3 +22,16 @@ def highest_frequency(results):
     if passed is None:
         raise measure.MeasurementError("the lowest frequency of the sweep fails")
     return passed
+
+
+def oscillator_swing(env):
+    """Swing a side of the oscillator at the corner, as the vco bench reads swing_v.
+
+    The netlist in env must hold vco, lpf and bias, and div2 and c2c, which load the oscillator as in the core.
+    """
+    point = vco.Point(vco.GAIN_BAND, vco.VTI_MIDDLE)
+    return vco.simulate(env, [point], "swing")[0]["amplitude"]
+
+
+def corner_file(env, swing):
+    return spice.header_lines(env) + f".param swing={swing}\n"

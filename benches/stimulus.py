@@ -1,6 +1,3 @@
-TANK_PEAK = 0.45
-SOURCE_OHMS = 50
-TANK_LOAD = 50e-15
 # the oscillator's varactor gates and their bias nodes against vb: the cell makes vb_high and
 # vb_low 0.2 V either side of vb for the two halves of the main varactor
 VARACTOR_GATES = {"gmp": 0.2, "gmn": 0.2, "gmp_low": -0.2, "gmn_low": -0.2, "gpp": 0.0, "gpn": 0.0,
@@ -15,18 +12,6 @@ def gate_guesses(vb, instance="xvco"):
 def bits(value, width):
     """Code bits, least significant first."""
     return [(value >> index) & 1 for index in range(width)]
-
-
-def tank(vdd, frequency):
-    """Differential sine at the tank's common mode, through a source impedance and the tank's wiring."""
-    return f"""* tank stand-in
-Vtankp tankp_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {frequency:.6e} 0 0 0)
-Vtankn tankn_src 0 dc {vdd} sin({vdd} {TANK_PEAK} {frequency:.6e} 0 0 180)
-Rtankp tankp_src tankp {SOURCE_OHMS}
-Rtankn tankn_src tankn {SOURCE_OHMS}
-Ctankp tankp 0 {TANK_LOAD:.3e}
-Ctankn tankn 0 {TANK_LOAD:.3e}
-"""
 
 
 def diode(name, node, model, width, length, fingers=1, units=1):

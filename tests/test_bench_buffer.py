@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import buffer
+from benches import buffer, drive
 from rimtank import spice
 from rimtank.measure import MeasurementError
 
@@ -96,20 +96,31 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.592)
     buffer.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_pct"]) == pytest.approx(47.0, abs=0.05)
     assert float(printed["c2c_power_mw"]) == pytest.approx(1.224, abs=2e-3)
-
-
-def test_corner_file_sets_the_drive():
-    env = {"header": "header.spice", "netlist": "cells.spice"}
-    assert buffer.corner_file(env, 0.437) == ".include header.spice\n.include cells.spice\n.param swing=0.437\n"
+    assert float(printed["swing_v"]) == pytest.approx(0.592)
+    assert (tmp_path / "buffer_corner.spice").read_text().endswith(".param swing=0.592\n")
 
 
 def test_main_fails_without_its_data_file(tmp_path, monkeypatch):
     env = {"dir": str(tmp_path), "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.435)
+    with pytest.raises(spice.SimulationError):
+        buffer.main()
+
+
+def test_a_lost_oscillator_run_fails(tmp_path, monkeypatch):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+
+    def lost(env):
+        raise spice.SimulationError("swing: Error: no convergence")
+
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(drive, "oscillator_swing", lost)
     with pytest.raises(spice.SimulationError):
         buffer.main()

@@ -87,7 +87,7 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
            "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(div2, "cells_file", lambda env: "")
-    monkeypatch.setattr(div2, "oscillator_swing", lambda env, cells: 0.272)
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.272)
     monkeypatch.setattr(div2, "corner_file", lambda env, swing: f".param swing={swing}\n")
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
     passes = {freq: float(freq) <= 5e9 for freq in drive.frequencies(div2.DECK.read_text())}
@@ -107,10 +107,10 @@ def test_a_lost_oscillator_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(div2, "cells_file", lambda env: "")
 
-    def lost(env, cells):
+    def lost(env):
         raise SimulationError("swing: Error: no convergence")
 
-    monkeypatch.setattr(div2, "oscillator_swing", lost)
+    monkeypatch.setattr(drive, "oscillator_swing", lost)
     with pytest.raises(SimulationError):
         div2.main()
 
@@ -120,7 +120,7 @@ def test_missing_data_file_fails(monkeypatch, tmp_path):
            "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(div2, "cells_file", lambda env: "")
-    monkeypatch.setattr(div2, "oscillator_swing", lambda env, cells: 0.437)
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.437)
     monkeypatch.setattr(div2, "corner_file", lambda env, swing: "")
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
     with pytest.raises(SimulationError):

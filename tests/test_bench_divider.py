@@ -121,6 +121,7 @@ def patch_run(monkeypatch, tmp_path, good):
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
     monkeypatch.setattr(spice, "read_wrdata", run_files(good))
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.271)
 
 
 def test_main_prints_the_signoff_figures(monkeypatch, tmp_path, capsys):
@@ -131,7 +132,9 @@ def test_main_prints_the_signoff_figures(monkeypatch, tmp_path, capsys):
     assert float(printed["div2_ma"]) == pytest.approx(1.5, rel=2e-3)
     assert float(printed["c2c_ma"]) == pytest.approx(0.35, rel=2e-3)
     assert float(printed["idiv_ua"]) == pytest.approx(97, rel=2e-3)
-    assert (tmp_path / "divider_corner.spice").read_text().startswith(".include header.spice\n.include cells.spice\n")
+    assert float(printed["swing_v"]) == pytest.approx(0.271)
+    corner = (tmp_path / "divider_corner.spice").read_text()
+    assert corner == ".include header.spice\n.include cells.spice\n.param swing=0.271\n"
 
 
 def test_main_stops_at_the_first_failure(monkeypatch, tmp_path, capsys):
@@ -156,6 +159,7 @@ def test_main_fails_without_a_sweep_file(monkeypatch, tmp_path):
                    header=" ".join(data), comments=" ")
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", lambda text, name, workdir: "")
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.435)
     with pytest.raises(SimulationError, match="divider_4e9.txt"):
         divider.main()
 
@@ -175,3 +179,15 @@ def test_bias_current_needs_its_meter():
     del data["i(vm_idiv)"]
     with pytest.raises(SimulationError):
         divider.bias_current(data)
+
+
+def test_a_lost_oscillator_run_fails(monkeypatch, tmp_path):
+    patch_run(monkeypatch, tmp_path, lambda freq_hz: True)
+
+    def lost(env):
+        raise SimulationError("swing: Error: no convergence")
+
+    monkeypatch.setattr(drive, "oscillator_swing", lost)
+    with pytest.raises(SimulationError):
+        divider.main()
+    assert not (tmp_path / "divider_corner.spice").exists()

@@ -1,6 +1,6 @@
 import pytest
 
-from benches import div2, divider, drive
+from benches import div2, divider, drive, vco
 from rimtank.measure import MeasurementError
 
 
@@ -31,3 +31,21 @@ def test_sweep_is_read_from_the_deck(deck):
 def test_deck_without_a_sweep_fails():
     with pytest.raises(MeasurementError):
         drive.frequencies("title\n.control\ntran 1n 1u\n.endc\n")
+
+
+def test_swing_is_read_at_the_gain_point(monkeypatch):
+    calls = []
+
+    def simulate(env, points, name):
+        calls.append((env, points, name))
+        return [{"amplitude": 0.271, "frequency": 2.5e9}]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    env = {"netlist": "cells.spice", "vdd": 1.8}
+    assert drive.oscillator_swing(env) == pytest.approx(0.271)
+    assert calls == [(env, [vco.Point(vco.GAIN_BAND, vco.VTI_MIDDLE)], "swing")]
+
+
+def test_corner_file_sets_the_swing():
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    assert drive.corner_file(env, 0.437) == ".include header.spice\n.include cells.spice\n.param swing=0.437\n"
