@@ -135,6 +135,39 @@ Output duty at fast
 Mid-rail start of the divide-by-8 clock
    The converter's symmetric operating point left the divide-by-8 clock at mid-rail, and the TSPC stages then pushed the operating point into gmin stepping. The divider bench starts that net low.
 
+Drive swing typed in the divider and buffer benches
+   The divider and buffer benches drove the divide-by-2 and the output converter at 0.45 V a side, a figure typed into the benches, so a change in the oscillator, its bias or lpf would not have reached them. Both benches now measure the swing of the oscillator cell at the corner, with its lpf and bias cells and its loads as in the core, as the vco bench reads swing_v, and drive their input at that swing. ``signoff sim`` gave these figures on the schematic with the extracted div2:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - swing_v (V)
+        - f_max_ghz at 0.45 V
+        - f_max_ghz at swing_v
+        - duty_pct at 0.45 V
+        - duty_pct at swing_v
+      * - tt
+        - 0.435
+        - 7.75
+        - 7.75
+        - 50.42
+        - 50.43
+      * - slow
+        - 0.271
+        - 6.25
+        - 6.0
+        - 52.36
+        - 54.63
+      * - fast
+        - 0.592
+        - 8.0
+        - 8.0
+        - 48.79
+        - 48.95
+
+   The divider bench sweeps the input in 0.25 GHz steps up to 8 GHz, so 8.0 is the top of its sweep. At slow the duty cycle now lies 0.37 points inside its 55% limit.
+
 Divide-by-2 layout
 ------------------
 
