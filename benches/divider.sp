@@ -56,8 +56,8 @@ set wr_vecnames
 tran 8e-12 71.2e-9 0 8e-12
 wrdata divider_nominal.txt v(fb) v(divclk) i(vdd_div2) i(vdd_c2c) i(vm_idiv)
 
-* sweep, which only counts fb edges. the solver's own error control still places the steps
-* on the latches' edges, so a fixed step half as fine leaves each pass or fail as it was.
+* sweep at 25 steps an input cycle. it only counts fb edges, and the solver's own error control
+* still places the steps on the latches' edges, so the coarser step leaves each pass or fail as it was.
 foreach f 2.75e9 3e9 3.25e9 3.5e9 3.75e9 4e9 4.25e9 4.5e9 4.75e9 5e9 5.25e9 5.5e9 5.75e9 6e9 6.25e9 6.5e9 6.75e9 7e9 7.25e9 7.5e9 7.75e9 8e9
   alterparam fin = $f
   reset
