@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import buffer
+from benches import buffer, drive
 from rimtank import spice
 from rimtank.measure import MeasurementError
 
@@ -91,12 +91,36 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys):
 
     def run(deck_text, name, workdir):
         columns = np.column_stack([time, clk, supply(time, 0.68e-3)])
-        np.savetxt(tmp_path / "buffer.dat", columns, header="time v(clk_out) i(vdd_c2c)", comments=" ")
+        np.savetxt(tmp_path / "buffer.txt", columns, header="time v(clk_out) i(vdd_c2c)", comments=" ")
         return ""
 
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.592)
     buffer.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_pct"]) == pytest.approx(47.0, abs=0.05)
     assert float(printed["c2c_power_mw"]) == pytest.approx(1.224, abs=2e-3)
+    assert float(printed["swing_v"]) == pytest.approx(0.592)
+    assert (tmp_path / "buffer_corner.spice").read_text().endswith(".param swing=0.592\n")
+
+
+def test_main_fails_without_its_data_file(tmp_path, monkeypatch):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(spice, "run", lambda deck_text, name, workdir: "")
+    monkeypatch.setattr(drive, "oscillator_swing", lambda env: 0.435)
+    with pytest.raises(spice.SimulationError):
+        buffer.main()
+
+
+def test_a_lost_oscillator_run_fails(tmp_path, monkeypatch):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+
+    def lost(env):
+        raise spice.SimulationError("swing: Error: no convergence")
+
+    monkeypatch.setattr(spice, "signoff_env", lambda: env)
+    monkeypatch.setattr(drive, "oscillator_swing", lost)
+    with pytest.raises(spice.SimulationError):
+        buffer.main()
