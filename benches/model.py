@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from rimtank import measure, noise, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "model" / "loop.sp"
+GATE_DECK = ROOT / "benches" / "model_gates.sp"
+FILTER_DECK = ROOT / "benches" / "model_filter.sp"
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 LOGIC = ROOT / "build" / "logic" / "rimtank_logic_cosim.so"
 
@@ -110,42 +113,47 @@ def gate_network(netlist_text):
     return network
 
 
-def gate_deck(header, network):
-    """Gates held at 0 V and bias nodes at 1 V, with both tank sides at ac 1: each gate's current
-    at the operating point is its bias conductance, and its current at 1 MHz its coupling."""
-    gates = sorted(network)
-    biases = sorted({entry["bias"] for entry in network.values()})
-    tanks = sorted({entry["tank"] for entry in network.values()})
-    devices = [line for gate in gates for line in (network[gate]["coupling"], network[gate]["resistor"])]
-    named = set(gates) | set(biases) | set(tanks)
-    # the resistors' body terminals and anything else they name sit at ground
-    others = sorted({node.lower() for line in devices for node in line.split()[1:]
-                     if "=" not in node and not node.lower().startswith("sky130") and node.lower() not in named
-                     and node != "0"})
-    sources = [f"Vgate{index} {gate} 0 0" for index, gate in enumerate(gates)]
-    sources += [f"Vbias{index} {bias} 0 1" for index, bias in enumerate(biases)]
-    sources += [f"Vtank{index} {tank} 0 dc 0 ac 1" for index, tank in enumerate(tanks)]
-    sources += [f"Vother{index} {node} 0 0" for index, node in enumerate(others)]
-    conductance = " ".join(f"g{index}=i(vgate{index})" for index in range(len(gates)))
-    coupling = " ".join(f"c{index}=imag(i(vgate{index}))/(2*pi*1meg)" for index in range(len(gates)))
-    lets = [f"let {pair}" for pair in conductance.split()]
-    return "\n".join([
-        "model bench, varactor gate networks", f".include {header}", *devices, *sources, ".control",
-        "set num_threads=1", "op", *lets, "print " + " ".join(f"g{index}" for index in range(len(gates))),
-        "ac lin 1 1meg 1meg", *[f"let {pair}" for pair in coupling.split()],
-        "print " + " ".join(f"c{index}" for index in range(len(gates))), ".endc", ".end", ""])
+def device_nodes(line):
+    """Nodes of a kit device line, before its model name."""
+    nodes = []
+    for word in line.split()[1:]:
+        if "=" in word or word.lower().startswith("sky130"):
+            break
+        nodes.append(word.lower())
+    return nodes
+
+
+def driven_nodes(deck_text):
+    """Nodes that the deck's voltage sources tie to ground."""
+    return {match.group(1).lower() for match in re.finditer(r"^V\S+\s+(\S+)\s+0\s", deck_text, re.M | re.I)}
+
+
+def gate_setup(header, network, deck_text):
+    """Setup include of model_gates.sp: the corner's models and each gate's coupling capacitor and resistor.
+
+    Every node of those devices must be driven by one of the deck's sources, or the run would leave it floating.
+    """
+    devices = [line for gate in sorted(network) for line in (network[gate]["coupling"], network[gate]["resistor"])]
+    loose = sorted({node for line in devices for node in device_nodes(line)} - driven_nodes(deck_text) - {"0"})
+    if loose:
+        raise measure.MeasurementError("the gate deck drives no source on " + ", ".join(loose))
+    return "\n".join([f".include {header}", *devices, ""])
 
 
 def gate_figures(network, values):
     """Bias conductance (S) and coupling (F) of each control port, summed over its gates.
 
-    values: the gate deck's printed g0, c0, g1, ... in the gates' sorted order.
+    values: the gate deck's printed g_GATE and c_GATE of every gate.
     """
     figures = {port: {"conductance": 0.0, "coupling": 0.0} for port in CONTROL_PORTS}
-    for index, gate in enumerate(sorted(network)):
-        if f"g{index}" not in values or f"c{index}" not in values:
+    measured = {name[2:] for name in values if name.startswith(("g_", "c_"))}
+    unknown = sorted(measured - set(network))
+    if unknown:
+        raise measure.MeasurementError("the gate deck measures gates that the oscillator lacks: " + ", ".join(unknown))
+    for gate in sorted(network):
+        if f"g_{gate}" not in values or f"c_{gate}" not in values:
             raise measure.MeasurementError(f"the gate deck gave no figure for gate {gate}")
-        conductance, coupling = abs(values[f"g{index}"]), abs(values[f"c{index}"])
+        conductance, coupling = abs(values[f"g_{gate}"]), abs(values[f"c_{gate}"])
         if not (np.isfinite(conductance) and np.isfinite(coupling) and conductance > 0 and coupling > 0):
             raise measure.MeasurementError(f"gate {gate}: conductance {conductance:.3e} S and coupling "
                                            f"{coupling:.3e} F must both be above zero")
@@ -176,8 +184,9 @@ def varactor_parameters(fits):
 
 def gate_values(env, workdir):
     network = gate_network(Path(env["netlist"]).read_text())
-    log = spice.run(gate_deck(env["header"], network), "model_gates", workdir)
-    return gate_figures(network, spice.measures(log))
+    setup = gate_setup(env["header"], network, GATE_DECK.read_text())
+    (Path(workdir) / "model_gates_setup.spice").write_text(setup)
+    return gate_figures(network, spice.measures(spice.run_file(GATE_DECK, workdir)))
 
 
 def interpolate(x, grid, values):
@@ -344,14 +353,14 @@ def fit(env, workdir, bands=None, offset=True):
     if pump.TRIM_CODE != MEASURE_CODE:
         raise measure.MeasurementError(f"the pump bench forces at code {pump.TRIM_CODE}, the logic at {MEASURE_CODE}")
 
-    spice.run(pump.vco_deck(env), "model_ports", workdir)
+    pump.run_deck("pump_vco", pump.vco_setup(env), workdir, "model_ports")
     kvp, kvi, loads = pump.vco_results(workdir)
     references = pump.references(workdir)
-    spice.run(pump.static_deck(env, loads), "model_charge", workdir)
+    pump.run_deck("pump_static", pump.static_setup(env, loads), workdir, "model_charge")
     gains = pump_figures(pump.charge_gains(workdir))
     # only the loop comparison needs the pump's static offset; the cold start takes an ideal PFD
     offsets = pump.static_error(workdir)[2] if offset else None
-    spice.run(pump.force_deck(env, loads), "model_force", workdir)
+    pump.run_deck("pump_force", pump.force_setup(env, loads), workdir, "model_force")
     force_up, force_dn = pump.forced_levels(workdir)
     table, vtp = oscillator_tables(env, workdir, bands)
 
@@ -372,23 +381,8 @@ def fit(env, workdir, bands=None, offset=True):
 def filter_values(env, workdir):
     """C3 and C1 at the corner, from an ac run of lpf's own devices."""
     lines = filter_devices(Path(env["netlist"]).read_text())
-    deck = f"""model bench, loop filter capacitors
-.include {env['header']}
-Vp vp0 0 0
-{chr(10).join(lines)}
-Vvtp vtp 0 dc 0 ac 1
-Vvti vti 0 dc 0 ac 1
-Vss vss 0 0
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let c3 = -imag(i(vvtp))/(2*pi*1meg)
-let c1 = -imag(i(vvti))/(2*pi*1meg)
-print c3 c1
-.endc
-.end
-"""
-    values = spice.measures(spice.run(deck, "model_filter", workdir))
+    (Path(workdir) / "model_filter_setup.spice").write_text("\n".join([f".include {env['header']}", *lines, ""]))
+    values = spice.measures(spice.run_file(FILTER_DECK, workdir))
     if "c3" not in values or "c1" not in values:
         raise measure.MeasurementError("filter deck printed no capacitance")
     return {"c3": abs(values["c3"]), "c1": abs(values["c1"])}

@@ -6,14 +6,13 @@ import numpy as np
 from benches import stimulus, vco
 from rimtank import measure, spice
 
+BENCHES = Path(__file__).resolve().parent
+
+# the plain decks repeat the run times, levels and steps below, and the bench's tests check that they agree
 REF_PERIOD = 6.4e-9
 EDGE = 100e-12
-SOURCE_OHMS = 50
 CLOCK_START = 4e-9
 MAX_STEP = 20e-12
-# The truncation error sets the step. With the default chgtol of 1e-14 the femtofarad nodes of the
-# switches escape that control, and a fixed step of 10 ps put up to 0.14 of error on the 20 ps gains.
-STEP_OPTIONS = ".option method=trap trtol=1 chgtol=1e-16 klu"
 
 MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
@@ -47,7 +46,6 @@ SPUR_PERIODS = 8
 SPUR_STOP = CLOCK_START + SPUR_CYCLES * REF_PERIOD
 FORCE_TIME = 120e-9
 
-VCO_STEP = 7e-12
 VCO_RUN = 24e-9
 VCO_SETTLE = 10e-9
 # steps from the loop filter's own Vp0 and Vi0
@@ -55,10 +53,6 @@ VCO_POINTS = (("vtp", -0.05), ("vtp", 0.05), ("vti", -0.05), ("vti", 0.05))
 RAMPS = {"vtp": (12e-9, 15e-9), "vti": (18e-9, 21e-9)}
 RAMP_LEVELS = (-0.05, 0.05)
 RAMP_MARGIN = 2e-9
-
-
-def level_sources(net, value, width, vdd):
-    return "\n".join(f"V{net}{index} {net}{index} 0 {bit * vdd}" for index, bit in enumerate(stimulus.bits(value, width)))
 
 
 def clock_pwl(rises, vdd, t_stop):
@@ -74,171 +68,54 @@ def pwl(points):
     return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
 
 
-def control(lines):
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"])
-
-
 # gate levels guessed when no cell operating point is given
 GATE_GUESSES = stimulus.gate_guesses(VB_GUESS)
 
 
-def vco_deck(env, nodesets=GATE_GUESSES):
-    vdd = env["vdd"]
+def setup_text(env, lines):
+    return spice.header_lines(env) + "\n".join(lines) + "\n"
+
+
+def vco_setup(env, nodesets=GATE_GUESSES):
+    """Setup include of pump_vco.sp: the corner with the coil, the band, and the starting point."""
     coil = Path(env["root"]) / "spice" / "coil.spice"
-    runs = ["op", "wrdata references.txt v(vtp_filter) v(vti_filter) v(vb) v(ivco) v(idiv)", "destroy all"]
-    for index, (node, step) in enumerate(VCO_POINTS):
-        other = "vti" if node == "vtp" else "vtp"
-        # reset, or the next run starts from the last state instead of the operating point
-        runs += ["reset", f"alter @V{node}[pwl] = [ 0 {step} {VCO_RUN:.6e} {step} ]",
-                 f"alter @V{other}[pwl] = [ 0 0 {VCO_RUN:.6e} 0 ]",
-                 f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}",
-                 f"wrdata vco{index}.txt v(outp) v(outn)", "destroy all"]
-
-    # control-port loads from the charge drawn by a ramp on each port
-    low, high = RAMP_LEVELS
-    runs.append("reset")
-    for node, (start, stop) in RAMPS.items():
-        runs.append(f"alter @V{node}[pwl] = [ 0 {low} {start:.6e} {low} {stop:.6e} {high} {VCO_RUN:.6e} {high} ]")
-    runs += [f"tran {VCO_STEP:.3e} {VCO_RUN:.6e} 0 {VCO_STEP:.3e}", "wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti) v(vtp) v(vti)"]
-
-    return f"""pump bench, oscillator gains and control-port loads
-.include {env['header']}
-.include {env['netlist']}
-.include {coil}
-.option method=trap
-
-Xvco outp outn vti vtp vb b0 b1 b2 ivco vdd vss vco
-Xcoil outp outn vdd coil
-Xdiv2 outp outn div_p div_n idiv vdd vss div2
-Xdiv_buffer div_p div_n div_out div_outb vdd vss c2c
-Xout_buffer outp outn clk_out clk_outb vdd vss c2c
-Xbias vss ivco idiv iref_p iref_i vdd vss bias
-Xlpf vtp_filter vti_filter vb preset vdd vss lpf
-
-* next stages of the buffers
-Cdiv8 div_out 0 5f
-Cwire clk_out 0 20f
-Xload_p load clk_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_n load clk_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* the pumps' reference inputs
-{stimulus.diode("iref_prop", "iref_p", "nfet_01v8", 3.75, 2, 2, 8)}
-{stimulus.diode("iref_int", "iref_i", "nfet_01v8", 6, 2, 2, 5)}
-
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vpreset preset 0 {{vdd}}
-
-* Each port is forced from the filter's own reference, which carries no dc current. With
-* preset high, the vti port of the filter sits on its Vi0 buffer.
-Vvtp vtp vtp_filter pwl(0 0 {VCO_RUN:.6e} 0)
-Vvti vti vti_filter pwl(0 0 {VCO_RUN:.6e} 0)
-{level_sources("b", BAND, 3, vdd)}
-
-* starts the tank off its balanced operating point
-Ikick 0 outp pulse(0 200u 0 20p 20p 200p 1)
-
-* Starting guesses for the operating point, from the cells' own points. Without them, gmin
-* stepping drives the varactor model out of range (cosh) in some mismatch samples.
-.nodeset v(vb)={VB_GUESS}
-{nodesets}
-.nodeset v(outp)={{vdd}} v(outn)={{vdd}} v(vtp)={MIDDLE} v(vti)={MIDDLE} v(vtp_filter)={MIDDLE} v(vti_filter)={MIDDLE}
-
-{control(runs)}
-"""
+    return setup_text(env, [f".include {coil}", f".param band={BAND}", nodesets])
 
 
-def pump_deck(env, title, loads, code, fb_delays, t_stop, controls, analyses, hold=False):
-    """pfd, both pumps, loop filter and bias.
-
-    Every pump deck holds the same instances in the same order, so a mismatch
-    sample draws the same devices in each of them.
-    """
+def pump_setup(env, loads, code, fb_delays=(), t_stop=None):
+    """Setup include of a deck that holds pump_circuit.spice, with one clock edge for each fb delay."""
     vdd = env["vdd"]
-    ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
-    fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
-    held = f"Vvti vti 0 {MIDDLE}\nVvtp vtp 0 {MIDDLE}" if hold else ""
-    return f"""{title}
-.include {env['header']}
-.include {env['netlist']}
-{STEP_OPTIONS}
+    lines = [f".param ptrim={code}", f".param load_vtp={loads['vtp']:.4e} load_vti={loads['vti']:.4e}"]
+    if fb_delays:
+        ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
+        fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
+        lines += [f"Vref ref_source 0 pwl({clock_pwl(ref_rises, vdd, t_stop)})",
+                  f"Vfb fb_source 0 pwl({clock_pwl(fb_rises, vdd, t_stop)})"]
+    return setup_text(env, lines)
 
-Xbias vss ivco idiv iref_p iref_i vdd vss bias
-Xpfd ref fb up upb dn dnb vdd vss pfd
-Xprop up upb dn dnb p0 p1 p2 p3 p4 force_up force_dn en vtp_pump iref_p vdd vss cp_prop
-Xint up upb dn dnb hold vti_pump iref_i vdd vss cp_int
-Xlpf vtp vti vb preset vdd vss lpf
 
-* the vco's control ports as loads measured in the vco deck. With the vco cell itself in
-* this deck, gmin stepping drives its varactor model out of range (cosh) and the run fails.
-Cvco_vtp vtp 0 {loads['vtp']:.4e}
-Cvco_vti vti 0 {loads['vti']:.4e}
+def static_setup(env, loads):
+    return pump_setup(env, loads, LOCK_CODE, SCHEDULE, CLOCK_START + len(SCHEDULE) * REF_PERIOD)
 
-* the bias inputs of the vco and div2, which are not in this deck
-{stimulus.diode("ivco", "ivco", "nfet_01v8", 2, 0.5)}
-{stimulus.diode("idiv", "idiv", "nfet_01v8", 8, 0.3, 4)}
 
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vprop_meter vtp_pump vtp 0
-Vint_meter vti_pump vti 0
-{held}
+def spur_setup(env, loads, offset):
+    return pump_setup(env, loads, LOCK_CODE, [offset] * SPUR_CYCLES, SPUR_STOP)
 
-Vref ref_source 0 pwl({clock_pwl(ref_rises, vdd, t_stop)})
-Rref ref_source ref {SOURCE_OHMS}
-Vfb fb_source 0 pwl({clock_pwl(fb_rises, vdd, t_stop)})
-Rfb fb_source fb {SOURCE_OHMS}
 
-{level_sources("p", code, 5, vdd)}
-Ven en 0 {vdd}
-{controls}
+def force_setup(env, loads):
+    return pump_setup(env, loads, TRIM_CODE)
 
-* without a starting point for the control nodes, gmin stepping wanders and fails
-.nodeset v(vtp)={MIDDLE} v(vti)={MIDDLE}
-.option itl1=500 itl2=500
 
-{control(analyses)}
-"""
+def run_deck(deck, setup, workdir, name=None):
+    """Write the deck's setup include into workdir and run the plain deck from benches/ there."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{deck}_setup.spice").write_text(setup)
+    return spice.run_file(BENCHES / f"{deck}.sp", workdir, name or deck)
 
 
 def charge_file(index):
     return f"charge{index}.txt"
-
-
-def static_deck(env, loads):
-    t_stop = CLOCK_START + len(SCHEDULE) * REF_PERIOD
-    vdd = env["vdd"]
-    controls = f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 {vdd}\nVpreset preset 0 0"
-    analyses = [f"dc Vvti {WINDOW[0]} {WINDOW[1]} {LEAK_STEP}", "wrdata leak.txt i(vint_meter)",
-                "alter Vhold dc = 0"]
-    # both outputs held, so each pump's charge is taken at the level named
-    for index, level in enumerate(CHARGE_LEVELS):
-        analyses += [f"alter Vvti dc = {level}", f"alter Vvtp dc = {level}",
-                     f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}",
-                     f"wrdata {charge_file(index)} {' '.join(METERS.values())}", "destroy all"]
-    return pump_deck(env, "pump bench, static phase offset and charge gain", loads, LOCK_CODE, SCHEDULE, t_stop,
-                     controls, analyses, hold=True)
-
-
-def spur_deck(env, loads, offset):
-    t_stop = SPUR_STOP
-    vdd = env["vdd"]
-    controls = (f"Vforce_up force_up 0 0\nVforce_dn force_dn 0 0\nVhold hold 0 0\n"
-                f"Vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
-    analyses = [f"tran {MAX_STEP:.3e} {t_stop:.6e} 0 {MAX_STEP:.3e}", "wrdata spur.txt v(vtp) v(vti)"]
-    return pump_deck(env, "pump bench, reference spur", loads, LOCK_CODE, [offset] * SPUR_CYCLES, t_stop,
-                     controls, analyses)
-
-
-def force_deck(env, loads):
-    vdd = env["vdd"]
-    switch = FORCE_TIME
-    t_stop = 2 * FORCE_TIME
-    controls = (f"Vforce_up force_up 0 pwl({pwl([(0, vdd), (switch, vdd), (switch + EDGE, 0)])})\n"
-                f"Vforce_dn force_dn 0 pwl({pwl([(0, 0), (switch, 0), (switch + EDGE, vdd)])})\n"
-                f"Vhold hold 0 {vdd}\nVpreset preset 0 {vdd}")
-    analyses = [f"tran 100p {t_stop:.6e} 0 100p", "wrdata force.txt v(vtp)"]
-    return pump_deck(env, "pump bench, forced levels", loads, TRIM_CODE, [], t_stop, controls, analyses)
 
 
 def vco_results(work):
@@ -458,18 +335,18 @@ def main():
 
     refs = vco.reference_point(env, "pump", None, env["vdd"])
     cell = vco.oscillator_points(env, "pump", [BAND], None, env["vdd"], refs)[BAND]
-    spice.run(vco_deck(env, vco.nodeset_lines({**refs, **cell})), "pump_vco", work)
+    run_deck("pump_vco", vco_setup(env, vco.nodeset_lines({**refs, **cell})), work)
     kvp, kvi, loads = vco_results(work)
     levels = references(work)
 
-    spice.run(static_deck(env, loads), "pump_static", work)
+    run_deck("pump_static", static_setup(env, loads), work)
     offset, error, offsets, held = static_error(work)
     gains = charge_gains(work)
 
-    spice.run(spur_deck(env, loads, offset), "pump_spur", work)
+    run_deck("pump_spur", spur_setup(env, loads, offset), work)
     spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
 
-    spice.run(force_deck(env, loads), "pump_force", work)
+    run_deck("pump_force", force_setup(env, loads), work)
     force_up, force_dn = forced_levels(work)
 
     print(f"static_error_ps = {error * 1e12:.3f}")

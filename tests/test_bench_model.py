@@ -1,4 +1,5 @@
 import copy
+import re
 
 import numpy as np
 import pytest
@@ -168,6 +169,24 @@ def test_filter_devices_come_from_lpf():
     assert lines[2].endswith("W=25 L=25 MF=18 m=18")
 
 
+@pytest.mark.parametrize("log, values", [("c3 = -3.1e-12\nc1 = 2.4e-11\n", {"c3": 3.1e-12, "c1": 2.4e-11}),
+                                         ("c3 = 3.1e-12\n", None)])
+def test_filter_values_from_the_plain_deck(monkeypatch, tmp_path, log, values):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    decks = []
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: decks.append(deck) or log)
+    env = {"header": "header.spice", "netlist": str(netlist)}
+    if values is None:
+        with pytest.raises(MeasurementError, match="no capacitance"):
+            model.filter_values(env, tmp_path)
+    else:
+        assert model.filter_values(env, tmp_path) == pytest.approx(values)
+    assert decks == [model.FILTER_DECK]
+    setup = (tmp_path / "model_filter_setup.spice").read_text().splitlines()
+    assert setup[0] == ".include header.spice" and [line.split()[0] for line in setup[1:]] == ["XR1", "XC3", "XC1"]
+
+
 def test_filter_devices_fail_without_lpf_or_a_device():
     with pytest.raises(spice.SimulationError):
         model.filter_devices(NETLIST.replace("lpf", "other"))
@@ -227,18 +246,18 @@ def vco_fixture(lines):
 
 
 SPLIT_VCO = vco_fixture([
-    "XC1 outp gmph sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
-    "XC2 gmph vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
-    "XR1 vb_high gmph vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
-    "XC3 outn gmnh sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
-    "XC4 gmnh vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
-    "XR2 gmnh vb_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
-    "XC5 gmpl outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
-    "XC6 gmpl vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
-    "XR3 vb_low gmpl vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
-    "XC7 outn gmnl sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
-    "XC8 gmnl vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
-    "XR4 gmnl vb_low vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC1 outp gmp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC2 gmp vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
+    "XR1 vb_high gmp vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC3 outn gmn sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC4 gmn vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=6 m=6",
+    "XR2 gmn vb_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC5 gmp_low outp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC6 gmp_low vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
+    "XR3 vb_low gmp_low vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
+    "XC7 outn gmn_low sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1",
+    "XC8 gmn_low vti vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=5 m=5",
+    "XR4 gmn_low vb_low vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
     "XC9 outp gpp sky130_fd_pr__cap_mim_m3_1 W=46 L=46 MF=1 m=1",
     "XC10 gpp vtp vss sky130_fd_pr__cap_var_lvt W=2 L=0.18 VM=13 m=13",
     "XR5 vb gpp vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1",
@@ -251,40 +270,64 @@ SPLIT_VCO = vco_fixture([
 def test_gate_network_with_two_bias_nodes_and_either_resistor_order():
     network = model.gate_network(SPLIT_VCO)
     assert {gate: (entry["port"], entry["tank"], entry["bias"]) for gate, entry in network.items()} == {
-        "gmph": ("vti", "outp", "vb_high"), "gmnh": ("vti", "outn", "vb_high"),
-        "gmpl": ("vti", "outp", "vb_low"), "gmnl": ("vti", "outn", "vb_low"),
+        "gmp": ("vti", "outp", "vb_high"), "gmn": ("vti", "outn", "vb_high"),
+        "gmp_low": ("vti", "outp", "vb_low"), "gmn_low": ("vti", "outn", "vb_low"),
         "gpp": ("vtp", "outp", "vb"), "gpn": ("vtp", "outn", "vb")}
-    deck = model.gate_deck("header.spice", network)
-    for line in ("Vbias0 vb 0 1", "Vbias1 vb_high 0 1", "Vbias2 vb_low 0 1", "Vtank0 outn 0 dc 0 ac 1",
-                 "Vtank1 outp 0 dc 0 ac 1", "Vother0 vss 0 0", "XR2 gmnh vb_high vss"):
-        assert line in deck
-    assert sum(line.startswith("Vgate") for line in deck.splitlines()) == 6
-    assert "cap_var" not in deck
+
+
+def test_gate_setup_holds_the_networks_devices_for_the_plain_deck():
+    network = model.gate_network(SPLIT_VCO)
+    setup = model.gate_setup("header.spice", network, model.GATE_DECK.read_text()).splitlines()
+    assert setup[0] == ".include header.spice"
+    assert "XR2 gmn vb_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=138 mult=1 m=1" in setup
+    assert len(setup) == 13 and not any("cap_var" in line for line in setup)
+
+
+def test_plain_gate_deck_measures_every_gate_of_the_fixture():
+    deck = model.GATE_DECK.read_text()
+    printed = set(re.findall(r"^let ([gc]_\w+) =", deck, re.M))
+    assert printed == {f"{kind}_{gate}" for kind in "gc" for gate in model.gate_network(SPLIT_VCO)}
+
+
+@pytest.mark.parametrize("node", ["vb_mid", "vdd"])
+def test_gate_setup_refuses_a_node_that_the_deck_leaves_floating(node):
+    network = model.gate_network(SPLIT_VCO.replace("XR3 vb_low gmp_low vss", f"XR3 {node} gmp_low vss"))
+    with pytest.raises(MeasurementError, match=node):
+        model.gate_setup("header.spice", network, model.GATE_DECK.read_text())
+
+
+def figure_values(value=1e-6):
+    return {f"{kind}_{gate}": value for kind in "gc" for gate in ("gmn", "gmn_low", "gmp", "gmp_low", "gpn", "gpp")}
 
 
 def test_gate_figures_sum_each_port():
     network = model.gate_network(SPLIT_VCO)
-    # gates in sorted order: gmnh gmnl gmph gmpl gpn gpp
-    values = {"g0": 1e-6, "g1": 2e-6, "g2": 3e-6, "g3": 4e-6, "g4": -5e-6, "g5": 6e-6,
-              "c0": 1e-12, "c1": 2e-12, "c2": 3e-12, "c3": 4e-12, "c4": 5e-12, "c5": -6e-12}
+    values = {"g_gmn": 1e-6, "g_gmn_low": 2e-6, "g_gmp": 3e-6, "g_gmp_low": 4e-6, "g_gpn": -5e-6, "g_gpp": 6e-6,
+              "c_gmn": 1e-12, "c_gmn_low": 2e-12, "c_gmp": 3e-12, "c_gmp_low": 4e-12, "c_gpn": 5e-12, "c_gpp": -6e-12}
     figures = model.gate_figures(network, values)
     assert figures["vti"] == {"conductance": pytest.approx(10e-6), "coupling": pytest.approx(10e-12)}
     assert figures["vtp"] == {"conductance": pytest.approx(11e-6), "coupling": pytest.approx(11e-12)}
 
 
-@pytest.mark.parametrize("missing", ["g3", "c5"])
+@pytest.mark.parametrize("missing", ["g_gmp_low", "c_gpp"])
 def test_gate_figures_refuse_a_missing_figure(missing):
     network = model.gate_network(SPLIT_VCO)
-    values = {f"{kind}{index}": 1e-6 for kind in "gc" for index in range(6)}
+    values = figure_values()
     del values[missing]
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no figure"):
         model.gate_figures(network, values)
+
+
+def test_gate_figures_refuse_a_gate_that_the_oscillator_lacks():
+    network = model.gate_network(SPLIT_VCO)
+    with pytest.raises(MeasurementError, match="lacks: gmq"):
+        model.gate_figures(network, figure_values() | {"g_gmq": 1e-6, "c_gmq": 1e-12})
 
 
 def test_gate_figures_refuse_zero_conductance():
     network = model.gate_network(SPLIT_VCO)
-    values = {f"{kind}{index}": 1e-6 for kind in "gc" for index in range(6)}
-    values["g2"] = 0.0
+    values = figure_values()
+    values["g_gmp"] = 0.0
     with pytest.raises(MeasurementError, match="above zero"):
         model.gate_figures(network, values)
 

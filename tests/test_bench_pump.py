@@ -17,6 +17,23 @@ I_PUMP = 160e-6
 VP0 = 0.80
 RESET = 120e-12
 HELD = {0.35: 0.30e-6, 0.85: 0.05e-6, 1.35: -0.075e-6}
+ENV = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def plain_deck(name):
+    return (pump.BENCHES / f"{name}.sp").read_text()
+
+
+def number(text):
+    """A SPICE number, with its scale suffix."""
+    if text[-1].lower() in SCALE:
+        return float(text[:-1]) * SCALE[text[-1].lower()]
+    return float(text)
+
+
+def tran_stops(deck):
+    return [number(stop) for stop in re.findall(r"^tran \S+ (\S+)", deck, re.M)]
 
 
 def write_wrdata(path, columns):
@@ -275,8 +292,7 @@ def test_charge_window_before_the_run_starts_fails():
 
 
 def test_leakage_sweep_holds_the_window_ends_and_middle():
-    env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
-    deck = pump.static_deck(env, LOADS)
+    deck = plain_deck("pump_static")
     start, stop, step = (float(value) for value in re.search(r"^dc Vvti (\S+) (\S+) (\S+)$", deck, re.M).groups())
     points = np.arange(start, stop + step / 2, step)
     assert points == pytest.approx([pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]], abs=1e-9)
@@ -300,11 +316,11 @@ def test_charge_of_a_run_whose_time_runs_backwards_fails():
 
 
 def test_edges_of_the_deck_follow_the_schedule():
-    env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
-    deck = pump.static_deck(env, LOADS)
+    setup = pump.static_setup(ENV, LOADS)
+    deck = plain_deck("pump_static")
 
     def rises(source):
-        numbers = [float(item) for item in re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M).group(1).split()]
+        numbers = [float(item) for item in re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", setup, re.M).group(1).split()]
         times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
         return times[1:][(values[:-1] == 0) & (values[1:] > 0)] - pump.EDGE
 
@@ -597,14 +613,18 @@ def test_spur_of_a_garbled_run_fails(vector):
 
 
 class PumpRuns:
-    """Stands in for spice.run and writes the prepared files that each deck asks for."""
+    """Stands in for spice.run_file and writes the prepared files that each deck asks for."""
 
     def __init__(self, waves):
         self.waves = waves
         self.decks = {}
+        self.setups = {}
 
-    def __call__(self, deck_text, name, workdir):
+    def __call__(self, deck, workdir, name=None):
+        deck_text = Path(deck).read_text()
+        include = re.search(r"^\.include (\S+_setup\.spice)$", deck_text, re.M).group(1)
         self.decks[name] = deck_text
+        self.setups[name] = (Path(workdir) / include).read_text()
         for file in re.findall(r"^wrdata (\S+)", deck_text, re.M):
             if file in self.waves:
                 write_wrdata(Path(workdir) / file, self.waves[file])
@@ -621,7 +641,7 @@ def bench_waves(held=HELD):
 def run_main(tmp_path, monkeypatch, capsys, runs):
     env = {"dir": str(tmp_path), "vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
-    monkeypatch.setattr(spice, "run", runs)
+    monkeypatch.setattr(spice, "run_file", runs)
     monkeypatch.setattr(pump.vco, "reference_point", lambda *args: {"vb": 1.15, "vtp": 0.85, "ivco": 1.0})
     monkeypatch.setattr(pump.vco, "oscillator_points", lambda env, name, bands, *args: {band: {} for band in bands})
     monkeypatch.setattr(pump.vco, "nodeset_lines", lambda values: ".nodeset v(xvco.gmp)=1.35")
@@ -674,13 +694,15 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
          for level in pump.CHARGE_LEVELS for delay in pump.GAIN_OFFSETS}, rel=2e-3, abs=2e-3)
     assert list(runs.decks) == ["pump_vco", "pump_static", "pump_spur", "pump_force"]
 
-    # the measured loads reach the pump decks, and the spur run places fb at the measured offset
-    for name in ("pump_static", "pump_spur", "pump_force"):
+    # the measured loads and the codes reach the pump decks, and the spur run places fb at the measured offset
+    for name, code in (("pump_static", pump.LOCK_CODE), ("pump_spur", pump.LOCK_CODE), ("pump_force", pump.TRIM_CODE)):
         for node, load in LOADS.items():
-            value = float(re.search(rf"^Cvco_{node} {node} 0 (\S+)$", runs.decks[name], re.M).group(1))
+            value = float(re.search(rf"\bload_{node}=(\S+)", runs.setups[name]).group(1))
             assert value == pytest.approx(load, rel=1e-2, abs=0)
-    fb = re.search(r"^Vfb fb_source 0 pwl\(\S+ \S+ (\S+)", runs.decks["pump_spur"], re.M).group(1)
+        assert re.search(r"^\.param ptrim=(\d+)$", runs.setups[name], re.M).group(1) == str(code)
+    fb = re.search(r"^Vfb fb_source 0 pwl\(\S+ \S+ (\S+)", runs.setups["pump_spur"], re.M).group(1)
     assert float(fb) == pytest.approx(pump.CLOCK_START + 3e-12, abs=1e-16)
+    assert "Vfb" not in runs.setups["pump_force"]
 
 
 def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
@@ -704,6 +726,52 @@ def test_missing_vector_fails(tmp_path, monkeypatch, capsys, file, vector):
 
 
 def test_oscillator_deck_carries_the_cells_own_starting_point():
-    env = {"vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
-    deck = pump.vco_deck(env, ".nodeset v(xvco.gmp_low)=0.95")
-    assert ".nodeset v(xvco.gmp_low)=0.95" in deck
+    setup = pump.vco_setup(ENV, ".nodeset v(xvco.gmp_low)=0.95")
+    assert ".nodeset v(xvco.gmp_low)=0.95" in setup.splitlines()
+    assert f".param band={pump.BAND}" in setup.splitlines()
+    assert ".include header.spice" in setup and "coil.spice" in setup
+
+
+# plain decks against the bench's own times and levels
+
+def test_oscillator_deck_steps_and_ramps_are_the_measured_ones():
+    deck = plain_deck("pump_vco")
+    alters = re.findall(r"^alter @V(vt[pi])\[pwl\] = \[ (.*) \]$", deck, re.M)
+    runs = [dict(alters[index:index + 2]) for index in range(0, len(alters), 2)]
+    assert len(runs) == len(pump.VCO_POINTS) + 1
+    for run, (node, step) in zip(runs, pump.VCO_POINTS):
+        other = "vti" if node == "vtp" else "vtp"
+        assert [number(value) for value in run[node].split()] == pytest.approx([0, step, pump.VCO_RUN, step])
+        assert [number(value) for value in run[other].split()] == pytest.approx([0, 0, pump.VCO_RUN, 0])
+    low, high = pump.RAMP_LEVELS
+    for node, (start, stop) in pump.RAMPS.items():
+        assert [number(value) for value in runs[-1][node].split()] == pytest.approx(
+            [0, low, start, low, stop, high, pump.VCO_RUN, high])
+    assert tran_stops(deck) == pytest.approx([pump.VCO_RUN] * len(runs))
+    assert re.findall(r"^wrdata (\S+)", deck, re.M) == (
+        ["references.txt"] + [f"vco{index}.txt" for index in range(len(pump.VCO_POINTS))] + ["ramp.txt"])
+
+
+def test_charge_runs_cover_the_schedule():
+    assert tran_stops(plain_deck("pump_static")) == pytest.approx(
+        [pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD] * len(pump.CHARGE_LEVELS))
+
+
+def test_spur_run_ends_at_the_spur_stop():
+    assert tran_stops(plain_deck("pump_spur")) == pytest.approx([pump.SPUR_STOP])
+
+
+def test_force_deck_switches_at_the_force_time():
+    deck = plain_deck("pump_force")
+    up = [number(value) for value in re.search(r"^Vforce_up force_up 0 pwl\((.*)\)$", deck, re.M).group(1)
+          .replace("{vdd}", "1").split()]
+    assert up == pytest.approx([0, 1, pump.FORCE_TIME, 1, pump.FORCE_TIME + pump.EDGE, 0])
+    assert tran_stops(deck) == pytest.approx([2 * pump.FORCE_TIME])
+
+
+@pytest.mark.parametrize("name", ["pump_static", "pump_spur", "pump_force"])
+def test_pump_decks_hold_the_shared_circuit(name):
+    deck = plain_deck(name)
+    assert f".include {name}_setup.spice" in deck.splitlines()
+    assert ".include pump_circuit.spice" in deck.splitlines()
+    assert not re.search(r"^X", deck, re.M | re.I)
