@@ -9,7 +9,7 @@ BEHAVIOURAL ?= all
 
 BENCHES := vco pump divider buffer pfd bias lpf loop phasenoise
 
-.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots unshaped $(BENCHES:%=bench-%)
+.PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots unshaped area $(BENCHES:%=bench-%)
 
 all: netlists layout
 
@@ -66,6 +66,10 @@ PLOTS := tuning lock phase_noise
 plots:
 	@test -n "$(RUN_NAME)" || { echo "plots: RUN_NAME must name the run, its revision and date" >&2; exit 1; }
 	for plot in $(PLOTS); do $(PYTHON) -m doc.plots.$$plot $(RUN) doc/$$plot.png --run-name "$(RUN_NAME)" || exit 1; done
+
+# device area of the cells that have no layout
+area: $(NETLISTS)
+	$(PYTHON) -m rimtank.area
 
 # the sheet test reads the netlists
 test: $(NETLISTS)

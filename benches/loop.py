@@ -12,6 +12,14 @@ from rimtank import measure, spice
 CELLS = ("vco", "div2", "c2c", "div8", "refbuf", "pfd", "cp_prop", "cp_int", "lpf", "bias")
 DECK = Path(__file__).with_name("loop.sp")
 SETUP = "loop_setup.spice"
+METERED_CORE = "pll_core_metered.spice"
+POWER_DATA = "loop_power.dat"
+# the coil's centre tap carries the oscillator's supply current
+METERED_BLOCKS = {"coil": "vco", "vco": "vco", "div2": "div2", "c2c_div": "c2c_div", "c2c_out": "c2c_out",
+                  "div8": "div8", "refbuf": "refbuf", "pfd": "pfd", "cp_prop": "cp_prop", "cp_int": "cp_int",
+                  "lpf": "lpf", "bias": "bias"}
+POWER_BLOCKS = tuple(dict.fromkeys(METERED_BLOCKS.values()))
+POWER_TOLERANCE = 0.01
 REF_PERIOD = 6.4e-9
 PHASE_STEP = 500e-12
 ENABLE_TIME = 40e-9
@@ -48,6 +56,70 @@ def strip_subcircuits(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
+def metered_core(core_text):
+    """pll_core with each instance's vdd terminal behind a zero-volt meter of its own.
+
+    Every element of the core other than an instance must stay off vdd, so that the meters
+    carry the whole supply current of the core.
+    """
+    lines, inside, metered = [], False, []
+    for line in core_text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "pll_core":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        if not inside or not words or keyword.startswith("*") or keyword == ".subckt":
+            lines.append(line)
+            continue
+        if keyword.startswith("+"):
+            raise spice.SimulationError(f"pll_core: continuation lines are not read: {line.strip()}")
+        nodes = [word.lower() for word in words[1:]]
+        if not keyword.startswith("x"):
+            if "vdd" in nodes:
+                raise spice.SimulationError(f"pll_core: {words[0]} is on vdd outside every block")
+            lines.append(line)
+            continue
+        instance = keyword[1:]
+        if instance not in METERED_BLOCKS:
+            raise spice.SimulationError(f"pll_core: instance {words[0]} belongs to no block")
+        if "vdd" not in nodes[:-1]:
+            raise spice.SimulationError(f"pll_core: instance {words[0]} has no vdd terminal")
+        terminal = f"vdd_{instance}"
+        lines.append(" ".join([words[0]] + [terminal if node == "vdd" else word
+                                            for node, word in zip(nodes[:-1], words[1:-1])] + [words[-1]]))
+        lines.append(f"Vmeter_{instance} vdd {terminal} 0")
+        metered.append(instance)
+    missing = set(METERED_BLOCKS) - set(metered)
+    if missing:
+        raise spice.SimulationError("pll_core lacks instances " + ", ".join(sorted(missing)))
+    return "\n".join(lines) + "\n"
+
+
+def meter_vector(instance):
+    return f"i(v.xcore.vmeter_{instance})"
+
+
+def block_powers(data, window, vdd):
+    """Mean power drawn by each block over the window in mW, the coil counted with the oscillator."""
+    time = spice.column(data, "time")
+    powers = dict.fromkeys(POWER_BLOCKS, 0.0)
+    for instance, block in METERED_BLOCKS.items():
+        powers[block] += cycle_mean(time, spice.column(data, meter_vector(instance)), *window) * vdd * 1e3
+    return powers
+
+
+def check_power_sum(powers, total_mw):
+    """Fails unless the blocks' powers add up to the supply's within POWER_TOLERANCE."""
+    missing = set(POWER_BLOCKS) - set(powers)
+    if missing:
+        raise measure.MeasurementError("no power for " + ", ".join(sorted(missing)))
+    summed = sum(powers.values())
+    if not abs(summed - total_mw) <= POWER_TOLERANCE * abs(total_mw):
+        raise measure.MeasurementError(f"the blocks draw {summed:.4g} mW and the supply {total_mw:.4g} mW")
+
+
 def model_includes(env, behavioural, workdir):
     root = Path(env["root"])
     lines = []
@@ -66,7 +138,9 @@ def model_includes(env, behavioural, workdir):
         lines.append(f".include {root / 'spice/behavioural/digital.spice'}")
         lines += [f".include {root / 'spice/behavioural' / (cell + '.spice')}" for cell in sorted(behavioural)]
     lines.append(f".include {root / 'spice/coil.spice'}")
-    lines.append(f".include {root / 'spice/pll_core.spice'}")
+    core = Path(workdir).resolve() / METERED_CORE
+    core.write_text(metered_core((root / "spice/pll_core.spice").read_text()))
+    lines.append(f".include {core}")
     return "\n".join(lines)
 
 
@@ -92,6 +166,10 @@ def run_deck(setup_text, folder):
     (folder / SETUP).write_text(setup_text)
     spice.run(DECK.read_text(), "loop", folder)
     return spice.read_wrdata(folder / "loop.dat")
+
+
+def power_data(folder):
+    return spice.read_wrdata(Path(folder) / POWER_DATA)
 
 
 def edges(data, vdd):
@@ -222,10 +300,19 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
     time = spice.column(data, "time")
     vti = spice.column(data, "v(xcore.vti)")
     last = (ref[-FINAL_CYCLES - 1], ref[-1])
+    power_mw = -cycle_mean(time, spice.column(data, "i(vdd)"), *last) * vdd * 1e3
+
+    # behavioural blocks draw next to nothing from vdd, so only the transistor loop is split by block.
+    # The blocks fall short of power_mw by the bench's load inverter on clk_out, which is outside the core.
+    blocks = {}
+    if not behavioural:
+        blocks = block_powers(power_data(workdir / "step"), last, vdd)
+        check_power_sum(blocks, power_mw)
     return {
         "response": (times, errors),
         "residual_ps": measure.residual(ref, fb, FINAL_CYCLES) * 1e12,
-        "power_mw": -cycle_mean(time, spice.column(data, "i(vdd)"), *last) * vdd * 1e3,
+        "power_mw": power_mw,
+        "block_power_mw": blocks,
         "vti_drift_mv": (cycle_mean(time, vti, *last) - float(np.interp(ENABLE_TIME, time, vti))) * 1e3,
         "first_error_ps": errors[0] * 1e12,
         "vtp_end_v": cycle_mean(time, spice.column(data, "v(xcore.vtp)"), *last),
@@ -256,6 +343,7 @@ def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
     view = "behavioural" if behavioural == set(CELLS) else "mixed" if behavioural else "schematic"
     result = transistor_step(env, behavioural, start, workdir, cycles)
     listed = [(name, result[name], view) for name in ("residual_ps", "power_mw", "vti_drift_mv", "first_error_ps")]
+    listed += [(f"power_{block}_mw", value, view) for block, value in result["block_power_mw"].items()]
     listed += [(name, start[name], start["source"]) for name in ("band", "ptrim")]
     listed += [("vti_start_v", start["vti"], start["source"]), ("vtp_end_v", result["vtp_end_v"], view)]
     # a step that cannot be measured leaves the agreement rows without a figure, and the lock rows stand

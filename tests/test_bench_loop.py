@@ -99,6 +99,18 @@ def loop_columns(ref_rises, fb_rises, t_stop, vdd=1.8, edge=50e-12):
     }
 
 
+# each meter's share of the supply current, the coil's carried with the oscillator
+SHARES = {"coil": 0.30, "vco": 0.12, "div2": 0.15, "c2c_div": 0.05, "c2c_out": 0.11, "div8": 0.04, "refbuf": 0.01,
+          "pfd": 0.03, "cp_prop": 0.06, "cp_int": 0.04, "lpf": 0.02, "bias": 0.07}
+
+
+def meter_columns(time, supply):
+    """Meter currents that add up to the supply's, each its own share."""
+    columns = {"time": time}
+    columns.update({loop.meter_vector(instance): -share * supply for instance, share in SHARES.items()})
+    return columns
+
+
 def write_wrdata(path, columns):
     names = list(columns)
     np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments=" ")
@@ -211,6 +223,7 @@ class LoopRuns:
             columns["v(xcore.vti)"] = vti_ramp(columns["time"], t_stop)
             columns["v(xcore.vtp)"] = np.where(columns["time"] < T_ENABLE, 0.85, 0.8419)
         write_wrdata(workdir / f"{name}.dat", columns)
+        write_wrdata(workdir / loop.POWER_DATA, meter_columns(columns["time"], columns["i(vdd)"]))
         return ""
 
 
@@ -336,6 +349,11 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     assert figures["settling_error_pct"][0] == pytest.approx(100 * (MODEL_SETTLING - SETTLING) / SETTLING, abs=1e-6)
     assert figures["band"] == (5, "model")
     assert figures["vti_start_v"] == (pytest.approx(0.9123), "model")
+    assert figures["power_vco_mw"] == (pytest.approx(0.42 * 7.3 * 1.8, rel=1e-6), "schematic")
+    assert figures["power_bias_mw"] == (pytest.approx(0.07 * 7.3 * 1.8, rel=1e-6), "schematic")
+    blocks = [name for name in figures if re.fullmatch(r"power_\w+_mw", name) and name != "power_mw"]
+    assert blocks == [f"power_{block}_mw" for block in loop.POWER_BLOCKS]
+    assert sum(figures[name][0] for name in blocks) == pytest.approx(figures["power_mw"][0], rel=1e-9)
 
 
 def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, capsys):
@@ -366,6 +384,7 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
     names = dict(listed)
     assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["step"]
     assert names["residual_ps"] == "mixed" and "mixed_peak_ps" in names
+    assert "power_div2_mw" not in names
     assert "peak_error_pct" not in names and "model_peak_ps" not in names
 
 
@@ -389,6 +408,7 @@ def test_bench_without_a_model_prints_no_agreement(tmp_path, monkeypatch):
                                                              "source": "oscillator sweep"})
     names = [name for name, _, _ in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)]
     assert "residual_ps" in names and "schematic_settling_us" in names
+    assert "power_div2_mw" in names
     assert "peak_error_pct" not in names and "settling_error_pct" not in names
 
 
@@ -510,8 +530,8 @@ def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch
     times = np.arange(100) * loop.REF_PERIOD
     # it comes to rest exactly, so it never passes its own rest point either
     errors = np.maximum(500e-12 * np.exp(-times / 60e-9), 0.1e-12) + 1e-12
-    result = {"residual_ps": 1.0, "power_mw": 12.0, "vti_drift_mv": 4.0, "first_error_ps": 500.0,
-              "vtp_end_v": 0.85, "response": (times, errors)}
+    result = {"residual_ps": 1.0, "power_mw": 12.0, "block_power_mw": {}, "vti_drift_mv": 4.0,
+              "first_error_ps": 500.0, "vtp_end_v": 0.85, "response": (times, errors)}
     monkeypatch.setattr(loop, "transistor_step", lambda *args: result)
     start = {"band": 4, "ptrim": 16, "vti": 0.86, "source": "model"}
     listed = loop.figures(loop_env(tmp_path), set(), start, (times, errors), tmp_path, CYCLES)
@@ -558,3 +578,111 @@ def test_open_loop_run_fails_when_source_stepping_fails_too(tmp_path, monkeypatc
     monkeypatch.setattr(loop, "run_deck", fake_run)
     with pytest.raises(spice.SimulationError, match="cosh"):
         loop.open_loop_run("* setup\n", tmp_path)
+
+
+# power by block
+
+CORE = (ROOT / "spice/pll_core.spice").read_text()
+
+
+def test_metered_core_puts_each_instance_behind_its_own_meter():
+    metered = loop.metered_core(CORE)
+    body = spice.subcircuit(metered, "pll_core")[1]
+    meters = [line.split() for line in body if line.lower().startswith("vmeter_")]
+    assert sorted((name.lower(), plus, minus, value) for name, plus, minus, value in meters) == sorted(
+        (f"vmeter_{instance}", "vdd", f"vdd_{instance}", "0") for instance in loop.METERED_BLOCKS)
+    assert "Xcoil outp outn vdd_coil coil" in body
+    assert "Xdiv8 divclk fb vdd_div8 vss div8" in body
+    # nothing but the meters is left on vdd
+    assert all(line.lower().startswith("vmeter_") for line in body if "vdd" in line.split()[1:-1])
+    assert metered.splitlines()[:5] == CORE.splitlines()[:5]
+
+
+def test_metered_core_fails_on_an_element_on_vdd_outside_the_blocks():
+    text = CORE.replace("Cw_vb vb vss 10f", "Cw_vb vb vdd 10f")
+    with pytest.raises(spice.SimulationError, match="Cw_vb"):
+        loop.metered_core(text)
+
+
+def test_metered_core_fails_on_an_instance_without_vdd_or_a_missing_block():
+    with pytest.raises(spice.SimulationError, match="Xdiv8"):
+        loop.metered_core(CORE.replace("Xdiv8 divclk fb vdd vss div8", "Xdiv8 divclk fb vss vss div8"))
+    with pytest.raises(spice.SimulationError, match="pfd"):
+        loop.metered_core("\n".join(line for line in CORE.splitlines() if not line.startswith("Xpfd")))
+    with pytest.raises(spice.SimulationError, match="Xextra"):
+        loop.metered_core(CORE.replace("* bias\n", "* bias\nXextra a vdd vss inverter\n"))
+
+
+def test_deck_saves_and_writes_every_meter_of_the_copy():
+    text = loop.DECK.read_text()
+    meters = {loop.meter_vector(instance) for instance in loop.METERED_BLOCKS}
+    saved = set().union(*(line.split()[1:] for line in text.splitlines() if line.startswith("save")))
+    written = next(line.split() for line in text.splitlines() if line.startswith(f"wrdata {loop.POWER_DATA}"))
+    assert meters <= saved
+    assert set(written[2:]) == meters
+    names = {line.split()[0].lower() for line in loop.metered_core(CORE).splitlines() if line.startswith("Vmeter_")}
+    assert {vector[len("i(v.xcore."):-1] for vector in meters} == names
+
+
+def test_block_powers_over_the_window():
+    time = np.linspace(0.0, 100e-9, 1001)
+    # each meter steps from half its share to its share at 50 ns, and the window takes the second half only
+    columns = meter_columns(time, np.where(time < 50e-9, -5e-3, -10e-3))
+    powers = loop.block_powers(columns, (60e-9, 90e-9), 1.8)
+    assert list(powers) == list(loop.POWER_BLOCKS)
+    assert powers["vco"] == pytest.approx(0.42 * 10e-3 * 1.8e3, rel=1e-9)
+    assert powers["div2"] == pytest.approx(0.15 * 18.0, rel=1e-9)
+    assert powers["refbuf"] == pytest.approx(0.01 * 18.0, rel=1e-9)
+    assert sum(powers.values()) == pytest.approx(18.0, rel=1e-9)
+    early = loop.block_powers(columns, (10e-9, 40e-9), 1.8)
+    assert early["cp_prop"] == pytest.approx(0.06 * 9.0, rel=1e-9)
+
+
+def test_block_powers_from_a_written_table(tmp_path):
+    time = np.linspace(0.0, 100e-9, 101)
+    write_wrdata(tmp_path / loop.POWER_DATA, meter_columns(time, np.full(time.size, -7e-3)))
+    powers = loop.block_powers(loop.power_data(tmp_path), (20e-9, 80e-9), 1.71)
+    assert powers["c2c_out"] == pytest.approx(0.11 * 7e-3 * 1.71e3, rel=1e-9)
+    assert powers["lpf"] == pytest.approx(0.02 * 7e-3 * 1.71e3, rel=1e-9)
+
+
+def test_block_powers_without_a_meter_fail():
+    time = np.linspace(0.0, 100e-9, 101)
+    columns = meter_columns(time, np.full(time.size, -7e-3))
+    del columns[loop.meter_vector("coil")]
+    with pytest.raises(spice.SimulationError, match="vmeter_coil"):
+        loop.block_powers(columns, (20e-9, 80e-9), 1.8)
+
+
+def test_block_powers_without_their_table_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        loop.power_data(tmp_path)
+
+
+def test_power_sum_catches_a_dropped_block():
+    powers = {block: 1.0 + index for index, block in enumerate(loop.POWER_BLOCKS)}
+    total = sum(powers.values())
+    loop.check_power_sum(powers, total)
+    loop.check_power_sum(powers, total * 1.009)
+    with pytest.raises(MeasurementError):
+        loop.check_power_sum(powers, total * 1.02)
+    # refbuf draws the least, 1 mW of 66 mW, which is still more than the tolerance
+    with pytest.raises(MeasurementError):
+        loop.check_power_sum(dict(powers, refbuf=0.0), total)
+    with pytest.raises(MeasurementError, match="pfd"):
+        loop.check_power_sum({block: value for block, value in powers.items() if block != "pfd"},
+                             total - powers["pfd"])
+
+
+def test_loop_whose_blocks_do_not_add_up_fails(tmp_path, monkeypatch):
+    class ShortMeters(LoopRuns):
+        def __call__(self, deck_text, name, workdir):
+            result = super().__call__(deck_text, name, workdir)
+            data = spice.read_wrdata(Path(workdir) / loop.POWER_DATA)
+            data[loop.meter_vector("c2c_out")] = 0.0 * data[loop.meter_vector("c2c_out")]
+            write_wrdata(Path(workdir) / loop.POWER_DATA, data)
+            return result
+
+    monkeypatch.setattr(spice, "run", ShortMeters())
+    with pytest.raises(MeasurementError, match="blocks draw"):
+        loop.transistor_step(loop_env(tmp_path), set(), loop.behavioural_preset(), tmp_path, CYCLES)
