@@ -23,150 +23,19 @@ FORCE_STEP = 0.15
 # supply offsets for the pushing figure, everything on the one supply
 PUSH_STEP = 0.09
 
-STEP = 7e-12
-STOP = 20e-9
+BENCHES = Path(__file__).resolve().parent
+SETUP = "vco_setup.spice"
 SETTLED = 14e-9
-RAMP = (10e-9, 20e-9, 0.80, 0.90)
 # share of the settled swing that marks the end of the start-up
 STARTED = 0.9
-
-# vti comes through this from the bench, so that lpf's C1 holds it at the carrier as the integral pump does
-VTI_OHMS = "100k"
-# current forced into vtp for the measurement of lpf's R, which sets the currents of the vtp offsets
-R_PROBE_AMPS = 10e-6
-# AC sweep for the gate nodes' time constant
-GATE_AC = (1e3, 1e9)
 
 # a point runs band at vti, with vtp moved off Vp0 by vtp_step through lpf's R
 Point = namedtuple("Point", "band vti vtp_step", defaults=(0.0,))
 
-# lpf's vtp output reaches the oscillator, and a DC current into vtp stands in for the forced proportional pump
-VTP_FROM_LPF = """\
-ivtp 0 vtp dc 0
-"""
-
-# the oscillator's vtp port driven alone, lpf's own vtp left on its R and C3
-VTP_RAMP = """\
-vtp_src vtp 0 pwl(0 {v0} {t0} {v0} {t1} {v1})
-"""
-
 # the operating point of the whole deck fails without a starting point, because gmin and source stepping drive
-# the varactor model out of range (cosh). Bias and lpf are solved first, then the oscillator cell alone with its
-# tank ports at the supply, one band at a time, and their nodes only start the deck of that band.
-
-# bias and lpf alone, with resistors for the diodes that they feed
-REFERENCE_POINT = """\
-* rimtank oscillator, operating point of bias and lpf for {name}
-.include {header}
-.include {netlist}
-{temperature}
-vrefs vddr 0 dc {supply}
-xbias 0 ivco idiv iref_p iref_i vddr 0 bias
-riref_p iref_p 0 28k
-riref_i iref_i 0 28k
-rivco ivco 0 11k
-ridiv idiv 0 8k
-xlpf vtp vti vb 0 vddr 0 lpf
-vti_src vti_s 0 dc {vti}
-rti vti_s vti {vti_ohms}
-
-.control
-set num_threads=1
-set width=300
-op
-print all > {name}_refs.txt
-.endc
-.end
-"""
-
-# the oscillator cell alone, tank ports at the supply, fed as bias and lpf feed it
-OSCILLATOR_POINT = """\
-* rimtank oscillator, operating point of the oscillator cell for {name}
-.include {header}
-.include {netlist}
-{temperature}
-vsupply vdd 0 dc {supply}
-vb vb 0 dc {vb}
-vtp vtp 0 dc {vtp}
-vti vti 0 dc {vti}
-iosc vdd ivco dc {ivco}
-vbit0 b0 0 dc 0
-vbit1 b1 0 dc 0
-vbit2 b2 0 dc 0
-xvco vdd vdd vti vtp vb b0 b1 b2 ivco vdd 0 vco
-
-.control
-set num_threads=1
-set width=300
-{runs}
-.endc
-.end
-"""
-
-DECK = """\
-* rimtank oscillator, {name}
-.include {header}
-.include {netlist}
-.include {coil}
-{temperature}
-.option method=trap
-{nodesets}
-
-* supplies, all at one level: the oscillator core (power_mw), its loads, and lpf with bias
-vsupply vdd 0 dc {supply}
-vloads vddl 0 dc {supply}
-vrefs vddr 0 dc {supply}
-vct vdd ct dc 0
-
-* bias and loop filter as in the core: bias on, preset low
-xbias 0 ivco_bias idiv iref_p iref_i vddr 0 bias
-vm_ivco ivco_bias ivco dc 0
-riref_p iref_p 0 28k
-riref_i iref_i 0 28k
-xlpf {lpf_vtp} vti vb_lpf 0 vddr 0 lpf
-vm_vb vb_lpf vb dc 0 ac 1
-cw_vtp vtp 0 20f
-cw_vti vti 0 20f
-cw_vb vb 0 10f
-cw_ivco ivco 0 20f
-cw_idiv idiv 0 20f
-
-* vti from the bench, held at the carrier by lpf's C1
-vti_src vti_s 0 dc {vti}
-rti vti_s vti {vti_ohms}
-{vtp_circuit}
-* oscillator and its coil
-xcoil outp outn ct coil
-xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco
-{bits}
-
-* loads as in the core: wire, divide-by-2 with its buffer, output buffer
-cw_outp outp 0 20f
-cw_outn outn 0 20f
-xdiv2 outp outn div2p div2n idiv vddl 0 div2
-xc2c_div div2p div2n divclk divclkb vddl 0 c2c
-cw_div2p div2p 0 10f
-cw_div2n div2n 0 10f
-cw_divclk divclk 0 10f
-xc2c_out outp outn clk_out clk_outb vddl 0 c2c
-cw_clk_out clk_out 0 20f
-cw_clk_outb clk_outb 0 5f
-xload_p clk_in clk_out vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xload_n clk_in clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-
-* start-up kick, since a balanced tank at its operating point never starts in a noiseless run
-ikick 0 outp pulse(0 300u 0.2n 20p 20p 100p 1)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{runs}
-.endc
-.end
-"""
+# the varactor model out of range (cosh). Bias and lpf are solved first (vco_refs.sp), then the oscillator cell
+# alone with its tank ports at the supply, one band at a time (vco_cell.sp), and their nodes only start the
+# deck of that band.
 
 def vco_devices(netlist_text):
     """Terminal pairs of the oscillator's MOSFETs and varactors, as (device, net, net)."""
@@ -209,30 +78,32 @@ RUN_VECTORS = {"v(outp)", "v(outn)", "i(vct)", "i(vsupply)", "i(vm_ivco)", "v(vt
                "v(xlpf.vp0)"}
 
 
-def point_runs(name, index, point, vtp_ramp, vectors):
-    """Control lines of one transient: vti and the vtp offset."""
-    # a second tran after alter alone starts from a state that is not the operating point
-    runs = ["reset", f"alter vti_src dc = {point.vti}"]
-    if not vtp_ramp:
-        # the current that moves vtp by vtp_step through lpf's R, as the trim's forced pump does
-        runs.append(f"let ivtp_dc = {point.vtp_step} / $r_lpf")
-        runs.append("alter ivtp dc = $&ivtp_dc")
-    runs.append(f"tran {STEP} {STOP} 0 {STEP}")
-    runs.append(f"wrdata {name}_{index}.txt " + " ".join(vectors))
-    runs.append("destroy all")
-    return runs
-
-
 def temperature_line(temperature):
     return "" if temperature is None else f".temp {temperature}"
 
 
-def bit_levels(band, supply):
-    return [supply if (band >> bit) & 1 else 0 for bit in range(3)]
+def write_setup(env, folder, temperature, supply, params=None, nodesets="", lists=None, flags=()):
+    """The setup include that the plain decks name, written into their run folder."""
+    lines = [f".include {env['header']}", f".include {env['netlist']}",
+             f".include {Path(env['root']) / 'spice' / 'coil.spice'}", temperature_line(temperature),
+             ".param " + " ".join(f"{key}={value}" for key, value in ({"supply": supply} | (params or {})).items())]
+    lines = [line for line in lines if line]
+    if nodesets:
+        lines.append(nodesets)
+    control = [f"set {key} = ( {' '.join(str(value) for value in values)} )" for key, values in (lists or {}).items()]
+    control += [f"set {flag}" for flag in flags]
+    if control:
+        lines += [".control", *control, ".endc"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SETUP).write_text("\n".join(lines) + "\n")
 
 
-def bit_sources(band, supply):
-    return "\n".join(f"vbit{bit} b{bit} 0 dc {level}" for bit, level in enumerate(bit_levels(band, supply)))
+def clear(folder, *patterns):
+    """Remove the data files of an earlier run, so a deck that writes none fails."""
+    for pattern in patterns:
+        for path in Path(folder).glob(pattern):
+            path.unlink()
 
 
 def node_values(path):
@@ -244,12 +115,12 @@ def node_values(path):
 
 
 def reference_point(env, name, temperature, supply):
-    """Operating point of bias and lpf at this temperature and supply."""
-    deck = REFERENCE_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
-                                  temperature=temperature_line(temperature), supply=supply, vti=VTI_MIDDLE,
-                                  vti_ohms=VTI_OHMS)
-    spice.run(deck, f"{name}_refs", env["dir"])
-    return node_values(Path(env["dir"]) / f"{name}_refs.txt")
+    """Operating point of bias and lpf at this temperature and supply, run in the folder NAME."""
+    folder = Path(env["dir"]) / name
+    write_setup(env, folder, temperature, supply, {"vti": VTI_MIDDLE})
+    clear(folder, "refs.txt")
+    spice.run_file(BENCHES / "vco_refs.sp", folder)
+    return node_values(folder / "refs.txt")
 
 
 def oscillator_points(env, name, bands, temperature, supply, refs):
@@ -257,17 +128,14 @@ def oscillator_points(env, name, bands, temperature, supply, refs):
     for node in ("vb", "vtp", "ivco"):
         if node not in refs:
             raise spice.SimulationError(f"the operating point of bias and lpf lacks {node}")
-    runs = []
-    for band in bands:
-        runs.append("reset")
-        runs += [f"alter vbit{bit} dc = {level}" for bit, level in enumerate(bit_levels(band, supply))]
-        runs += ["op", f"print all > {name}_vco_{band}.txt", "destroy all"]
+    folder = Path(env["dir"]) / name
     # the reference point loads ivco with 11k in place of the oscillator's mirror diode
-    deck = OSCILLATOR_POINT.format(name=name, header=env["header"], netlist=env["netlist"],
-                                   temperature=temperature_line(temperature), supply=supply, vb=refs["vb"],
-                                   vtp=refs["vtp"], vti=VTI_MIDDLE, ivco=refs["ivco"] / 11e3, runs="\n".join(runs))
-    spice.run(deck, f"{name}_vco", env["dir"])
-    return {band: node_values(Path(env["dir"]) / f"{name}_vco_{band}.txt") for band in bands}
+    params = {"vti": VTI_MIDDLE, "vb_level": refs["vb"], "vtp_level": refs["vtp"],
+              "ivco_current": refs["ivco"] / 11e3}
+    write_setup(env, folder, temperature, supply, params, lists={"bands": list(bands)})
+    clear(folder, "cell_*.txt")
+    spice.run_file(BENCHES / "vco_cell.sp", folder)
+    return {band: node_values(folder / f"cell_{band}.txt") for band in bands}
 
 
 def nodeset_lines(values):
@@ -280,45 +148,31 @@ def nodeset_lines(values):
     return "\n".join(".nodeset " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
 
 
-def write_deck(env, name, points, temperature=None, supply=None, vtp_ramp=False, gate_ac=False, nodesets=""):
-    """One deck that runs every point in turn, each a Point of one band, at one temperature and supply."""
-    supply = env["vdd"] if supply is None else supply
+def band_folder(env, name, band):
+    return Path(env["dir"]) / name / f"band_{band}"
+
+
+def point_file(order):
+    """Data file of a band deck's point, counted from 1 in the order of the setup's lists."""
+    return f"point_{order}.txt"
+
+
+def write_band_setup(env, folder, points, temperature, supply, nodesets, vtp_ramp=False, gate_ac=False):
+    """Setup of one band's deck: its bits, starting point, points and the vectors that each point writes."""
     bands = {point.band for point in points}
     if len(bands) != 1:
         raise ValueError(f"a deck runs one band, not {sorted(bands)}")
-    band = bands.pop()
-    if vtp_ramp:
-        vtp_circuit = VTP_RAMP.format(t0=RAMP[0], t1=RAMP[1], v0=RAMP[2], v1=RAMP[3])
-        lpf_vtp = "vtp_lpf"
-    else:
-        vtp_circuit = VTP_FROM_LPF
-        lpf_vtp = "vtp"
-
     vectors = set(RUN_VECTORS)
     if vtp_ramp:
         vectors.add("i(vtp_src)")
     for _, a, b in stress_probes(env):
         vectors.update(node for node in (a, b) if node)
-    vectors = sorted(vectors)
-
-    runs = []
+    lists = {"vti_values": [point.vti for point in points]}
     if not vtp_ramp:
-        # lpf's R at the corner, from the step that a small forced current gives at the operating point
-        runs += [f"alter ivtp dc = {R_PROBE_AMPS}", "op",
-                 f"let r_probe = (v(vtp) - v(xlpf.vp0)) / {R_PROBE_AMPS}",
-                 'set r_lpf = "$&r_probe"', "echo r_lpf = $r_lpf", "destroy all"]
-    if gate_ac:
-        # gate nodes against vb at the operating point, for their time constant
-        runs += ["reset", f"ac dec 20 {GATE_AC[0]} {GATE_AC[1]}",
-                 "let h_main = mag(v(xvco.gmp) / v(vb))", "let h_prop = mag(v(xvco.gpp) / v(vb))",
-                 f"wrdata {name}_gate.txt h_main h_prop", "destroy all"]
-    for index, point in enumerate(points):
-        runs += point_runs(name, index, point, vtp_ramp, vectors)
-
-    return DECK.format(name=name, header=env["header"], netlist=env["netlist"],
-                       coil=Path(env["root"]) / "spice" / "coil.spice", temperature=temperature_line(temperature),
-                       nodesets=nodesets, supply=supply, vti=VTI_MIDDLE, vti_ohms=VTI_OHMS, lpf_vtp=lpf_vtp,
-                       vtp_circuit=vtp_circuit, bits=bit_sources(band, supply), runs="\n".join(runs))
+        lists["vtp_steps"] = [point.vtp_step for point in points]
+    lists["vectors"] = sorted(vectors)
+    write_setup(env, folder, temperature, supply, {"vti": VTI_MIDDLE, "band": bands.pop()}, nodesets, lists,
+                ["gate_sweep"] if gate_ac else [])
 
 
 def start_time(time, differential, share=STARTED):
@@ -387,25 +241,25 @@ def analyse(path, probes):
 def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, gate_ac=False):
     """Run the points at one temperature and supply, one deck a band, and return one result for each.
 
-    With gate_ac, the deck of the first band also writes NAME_gate.txt for the gate time constants.
+    Each band runs in its own folder, NAME/band_B. With gate_ac, the deck of the first band also
+    writes gate.txt there for the gate time constants.
     """
     supply = env["vdd"] if supply is None else supply
     bands = list(dict.fromkeys(point.band for point in points))
     refs = reference_point(env, name, temperature, supply)
     starts = oscillator_points(env, name, bands, temperature, supply, refs)
     probes = stress_probes(env)
+    deck = BENCHES / ("vco_ramp.sp" if vtp_ramp else "vco_points.sp")
     results = {}
     for band in bands:
         indices = [index for index, point in enumerate(points) if point.band == band]
-        deck_name = name if len(bands) == 1 else f"{name}_b{band}"
-        first = band == bands[0]
-        deck = write_deck(env, deck_name, [points[index] for index in indices], temperature, supply, vtp_ramp,
-                          gate_ac and first, nodeset_lines(refs | starts[band]))
-        spice.run(deck, deck_name, env["dir"])
-        if gate_ac and first and deck_name != name:
-            (Path(env["dir"]) / f"{deck_name}_gate.txt").replace(Path(env["dir"]) / f"{name}_gate.txt")
-        for order, index in enumerate(indices):
-            results[index] = analyse(Path(env["dir"]) / f"{deck_name}_{order}.txt", probes)
+        folder = band_folder(env, name, band)
+        write_band_setup(env, folder, [points[index] for index in indices], temperature, supply,
+                         nodeset_lines(refs | starts[band]), vtp_ramp, gate_ac and band == bands[0])
+        clear(folder, "point_*.txt", "gate.txt")
+        spice.run_file(deck, folder)
+        for order, index in enumerate(indices, start=1):
+            results[index] = analyse(folder / point_file(order), probes)
     return [results[index] for index in range(len(points))]
 
 
@@ -469,12 +323,30 @@ def pick(table, target_hz=TARGET_HZ):
     return band, vti_for(table, band, target_hz)
 
 
+RAMP_SOURCE = re.compile(r"^vtp_src\s+vtp\s+0\s+pwl\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def ramp(deck_text):
+    """(t0, t1, v0, v1) of the ramp deck's vtp source, which holds v0 to t0 and ramps to v1 at t1."""
+    match = RAMP_SOURCE.search(deck_text)
+    if not match:
+        raise measure.MeasurementError("the ramp deck holds no vtp_src pwl")
+    try:
+        values = [float(value) for value in match.group(1).split()]
+    except ValueError:
+        raise measure.MeasurementError(f"unreadable vtp ramp: pwl({match.group(1)})") from None
+    if len(values) != 6 or values[0] != 0.0 or values[1] != values[3] or not 0.0 < values[2] < values[4]:
+        raise measure.MeasurementError(f"the vtp ramp is not a hold then one ramp: pwl({match.group(1)})")
+    return values[2], values[4], values[1], values[5]
+
+
 def vtp_load(env):
     """Capacitance on vtp from the charge drawn while vtp ramps, with the oscillator running.
 
     The varactor gates hold their charge through the 1 Mohm bias resistors over the 10 ns ramp,
     so this is the load that the loop sees above a few tens of kHz. lpf's own R and C3 are not in it.
     """
+    start, stop, low, high = ramp((BENCHES / "vco_ramp.sp").read_text())
     result = simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], "vtp_load", vtp_ramp=True)[0]
     wave = result["wave"]
     time = spice.column(wave, "time")
@@ -482,19 +354,19 @@ def vtp_load(env):
     edges = measure.crossings(time, spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)"), 0.0, "rise")
 
     # whole carrier periods only, so the ripple at twice the carrier drops out
-    before = edges[(edges > SETTLED - 6e-9) & (edges < RAMP[0])]
-    during = edges[(edges > RAMP[0] + 1e-9) & (edges < RAMP[1])]
+    before = edges[(edges > SETTLED - 6e-9) & (edges < start)]
+    during = edges[(edges > start + 1e-9) & (edges < stop)]
     if before.size < 3 or during.size < 3:
         raise measure.MeasurementError("too few periods around the vtp ramp")
     drawn = -spice.column(wave, "i(vtp_src)")
 
-    def charge(start, stop):
-        keep = (time >= start) & (time <= stop)
+    def charge(first, last):
+        keep = (time >= first) & (time <= last)
         return float(np.trapezoid(drawn[keep], time[keep]))
 
     # the source drives vtp directly, so a step far short of the applied ramp means a broken run
     step = float(np.interp(during[-1], time, vtp) - np.interp(during[0], time, vtp))
-    applied = (RAMP[3] - RAMP[2]) / (RAMP[1] - RAMP[0]) * (during[-1] - during[0])
+    applied = (high - low) / (stop - start) * (during[-1] - during[0])
     if not step / applied > 0.5:
         raise measure.MeasurementError(f"vtp moved {step:.4g} V during the ramp, against {applied:.4g} V applied")
 
@@ -564,7 +436,7 @@ def main():
     middle = result[Point(GAIN_BAND, VTI_MIDDLE)]
     band_results = results[:len(table)]
     stress = max(each["stress"] for each in results)
-    tau_main, tau_prop = gate_time_constants(Path(env["dir"]) / "bands_gate.txt")
+    tau_main, tau_prop = gate_time_constants(band_folder(env, "bands", points[0].band) / "gate.txt")
 
     cvtp = vtp_load(env)
     band, vti = pick(table)

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,9 @@ from rimtank import spice
 from rimtank.measure import MeasurementError
 
 CARRIER = 2.5e9
+# length of each transient in the plain decks
+STOP = 20e-9
+RAMP = vco.ramp((vco.BENCHES / "vco_ramp.sp").read_text())
 
 NETLIST = """\
 * The cells of bench vco
@@ -106,7 +110,7 @@ def test_probes_name_bench_nets_for_ports(tmp_path):
 # one operating point
 
 def oscillator_run(path, drop=None):
-    time = np.linspace(0.0, vco.STOP, 5001)
+    time = np.linspace(0.0, STOP, 5001)
     columns = {"time": time} | tank_columns(time)
     ripple = 1e-3 * np.cos(2 * np.pi * 2 * CARRIER * time)
     starting = time < 12e-9
@@ -159,7 +163,7 @@ def test_stress_is_the_worst_pair_in_either_order(tmp_path, order):
 
 
 def test_stopped_oscillator_fails(tmp_path):
-    time = np.linspace(0.0, vco.STOP, 5001)
+    time = np.linspace(0.0, STOP, 5001)
     columns = {"time": time} | tank_columns(time, amplitude=0.0)
     columns |= {"i(vct)": np.full_like(time, 3e-3), "i(vsupply)": np.full_like(time, -3e-3)}
     with pytest.raises(MeasurementError):
@@ -193,7 +197,7 @@ def test_vector_that_is_not_finite_fails(tmp_path, vector):
 
 @pytest.mark.parametrize("rise", [1e-9, 3e-9])
 def test_start_time_follows_the_envelope(rise):
-    time = np.linspace(0.0, vco.STOP, 40001)
+    time = np.linspace(0.0, STOP, 40001)
     envelope = 0.9 * (1.0 - np.exp(-time / rise))
     differential = envelope * np.sin(2 * np.pi * CARRIER * time)
     # 0.9 of the settled peak is reached at rise times ln 10, within a period
@@ -201,13 +205,13 @@ def test_start_time_follows_the_envelope(rise):
 
 
 def test_start_time_without_oscillation_fails():
-    time = np.linspace(0.0, vco.STOP, 4001)
+    time = np.linspace(0.0, STOP, 4001)
     with pytest.raises(MeasurementError):
         vco.start_time(time, 1e-3 * np.ones_like(time))
 
 
 def test_start_time_of_an_oscillation_that_dies_fails():
-    time = np.linspace(0.0, vco.STOP, 40001)
+    time = np.linspace(0.0, STOP, 40001)
     differential = np.where(time < 10e-9, 0.5, 0.0) * np.sin(2 * np.pi * CARRIER * time)
     with pytest.raises(MeasurementError):
         vco.start_time(time, differential)
@@ -233,21 +237,28 @@ def test_gate_without_a_pole_in_the_sweep_fails(tmp_path):
         vco.gate_time_constants(gate_sweep(tmp_path / "gate.txt", 3.5e-6, 1e-12))
 
 
-# deck
+# decks and their setup
 
-@pytest.fixture
-def deck_env(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    return {"netlist": str(netlist), "header": "header.spice", "root": str(tmp_path), "vdd": 1.71}
+def deck(name):
+    return (vco.BENCHES / name).read_text()
 
 
-def test_deck_takes_bias_vb_and_vp0_from_the_cells(deck_env):
-    deck = vco.write_deck(deck_env, "bands", [vco.Point(4, 0.85)], supply=1.62, nodesets=".nodeset v(xbias.vn)=0.6")
-    lines = deck.splitlines()
+def deck_lines(name):
+    return [line.strip() for line in deck(name).splitlines()]
+
+
+@pytest.mark.parametrize("name", ["vco_refs.sp", "vco_cell.sp", "vco_points.sp", "vco_ramp.sp"])
+def test_plain_decks_name_the_setup_and_run_one_thread(name):
+    lines = deck_lines(name)
+    assert lines[0] and not lines[0].startswith(("*", "."))
+    assert ".include vco_setup.spice" in lines
+    assert "set num_threads=1" in lines
+
+
+def test_points_deck_takes_bias_vb_and_vp0_from_the_cells():
+    lines = deck_lines("vco_points.sp")
     # one supply level for the oscillator, its loads and the bias and lpf cells
-    assert {"vsupply vdd 0 dc 1.62", "vloads vddl 0 dc 1.62", "vrefs vddr 0 dc 1.62"} <= set(lines)
-    assert ".nodeset v(xbias.vn)=0.6" in lines
+    assert {"vsupply vdd 0 dc {supply}", "vloads vddl 0 dc {supply}", "vrefs vddr 0 dc {supply}"} <= set(lines)
     assert "xbias 0 ivco_bias idiv iref_p iref_i vddr 0 bias" in lines
     assert "xlpf vtp vti vb_lpf 0 vddr 0 lpf" in lines
     assert "xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco" in lines
@@ -255,27 +266,91 @@ def test_deck_takes_bias_vb_and_vp0_from_the_cells(deck_env):
     assert not [line for line in lines if re.match(r"^i(osc|div)\b", line)]
     assert not [line for line in lines if re.match(r"^v(b|tp)_src\b", line)]
     assert "rti vti_s vti 100k" in lines
+    assert "ivtp 0 vtp dc 0" in lines
 
 
-def test_a_deck_holds_its_band_in_the_bit_sources(deck_env):
+def test_points_deck_measures_lpf_r_before_the_points():
+    control = deck("vco_points.sp").split(".control")[1]
+    head, loop = control.split("foreach vti $vti_values")
+    commands = [line.strip() for line in head.splitlines() if not line.startswith("*")]
+    assert "op" in commands and not [line for line in commands if line.startswith("tran")]
+    assert "$?gate_sweep" in head
+    assert "let ivtp_dc = $vtp_steps[$&index] / $r_lpf" in loop
+    assert "wrdata point_{$&index}.txt $vectors" in loop
+    assert loop.index("reset") < loop.index("alter vti_src") < loop.index("tran")
+
+
+def test_ramp_deck_drives_the_vtp_port_alone():
+    lines = deck_lines("vco_ramp.sp")
+    assert "xlpf vtp_lpf vti vb_lpf 0 vddr 0 lpf" in lines
+    assert any(line.startswith("vtp_src vtp 0 pwl") for line in lines)
+    assert not [line for line in lines if line.startswith("ivtp")] and "$r_lpf" not in deck("vco_ramp.sp")
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_band_bits_follow_the_code(code):
+    # the decks' bit expressions, read as written
+    expressions = dict(re.findall(r"(bit\d)=\{([^}]*)\}", deck("vco_points.sp")))
+    assert expressions == dict(re.findall(r"(bit\d)=\{([^}]*)\}", deck("vco_cell.sp")))
+    bits = [eval(expressions[f"bit{bit}"], {"floor": np.floor, "band": code}) for bit in range(3)]
+    assert bits == [(code >> bit) & 1 for bit in range(3)]
+
+
+def test_ramp_is_read_from_the_deck():
+    assert vco.ramp("vtp_src vtp 0 pwl(0 0.8 10e-9 0.8 20e-9 0.9)\n") == pytest.approx((10e-9, 20e-9, 0.8, 0.9))
+    assert vco.ramp("VTP_SRC vtp 0 pwl(0 0.9 5e-9 0.9 15e-9 0.7)") == pytest.approx((5e-9, 15e-9, 0.9, 0.7))
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", "vtp_src vtp 0 dc 0.8", "vtp_src vtp 0 pwl(0 0.8 10n 0.8 20n 0.9)",
+     "vtp_src vtp 0 pwl(0 0.8 10e-9 0.85 20e-9 0.9)", "vtp_src vtp 0 pwl(0 0.8 20e-9 0.8 10e-9 0.9)",
+     "vtp_src vtp 0 pwl(0 0.8 10e-9 0.8)"],
+    ids=["none", "dc", "suffixes", "no_hold", "backwards", "short"],
+)
+def test_unreadable_ramp_fails(text):
+    with pytest.raises(MeasurementError):
+        vco.ramp(text)
+
+
+@pytest.fixture
+def deck_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    return {"netlist": str(netlist), "header": "header.spice", "root": str(tmp_path), "vdd": 1.71,
+            "dir": str(tmp_path / "run")}
+
+
+def setup_lines(folder):
+    return (Path(folder) / vco.SETUP).read_text().splitlines()
+
+
+def test_band_setup_holds_its_band_points_and_start(deck_env, tmp_path):
     points = [vco.Point(5, 0.35), vco.Point(5, 0.85, -0.15)]
-    deck = vco.write_deck(deck_env, "bands", points, supply=1.62)
-    assert {"vbit0 b0 0 dc 1.62", "vbit1 b1 0 dc 0", "vbit2 b2 0 dc 1.62"} <= set(deck.splitlines())
-    control = deck.split(".control")[1]
-    # lpf's R is measured once, before the points, and each point starts with a reset
-    head, first, second = control.split("reset\n")
-    assert "op" in head.splitlines() and "tran" not in head
-    assert "alter vti_src dc = 0.35" in first
-    assert "let ivtp_dc = 0.0 / $r_lpf" in first
-    assert "alter vti_src dc = 0.85" in second
-    assert "let ivtp_dc = -0.15 / $r_lpf" in second
-    assert "wrdata bands_1.txt" in second
-    assert "alter vbit" not in control
+    vco.write_band_setup(deck_env, tmp_path, points, 125.0, 1.62, ".nodeset v(xbias.vn)=0.6", gate_ac=True)
+    lines = setup_lines(tmp_path)
+    assert lines[:4] == [".include header.spice", f".include {deck_env['netlist']}",
+                         f".include {tmp_path / 'spice' / 'coil.spice'}", ".temp 125.0"]
+    assert ".param supply=1.62 vti=0.85 band=5" in lines
+    assert ".nodeset v(xbias.vn)=0.6" in lines
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[:2] == ["set vti_values = ( 0.35 0.85 )", "set vtp_steps = ( 0.0 -0.15 )"]
+    vectors = control[2]
+    assert vectors.startswith("set vectors = ( ") and "v(xvco.tail)" in vectors and "v(outp)" in vectors
+    assert "i(vtp_src)" not in vectors
+    assert control[3:] == ["set gate_sweep"]
 
 
-def test_a_deck_of_two_bands_is_refused(deck_env):
+def test_ramp_setup_lists_no_vtp_steps(deck_env, tmp_path):
+    vco.write_band_setup(deck_env, tmp_path, [vco.Point(4, 0.85)], None, 1.8, ".nodeset v(xbias.vn)=0.6",
+                         vtp_ramp=True)
+    text = "\n".join(setup_lines(tmp_path))
+    assert "vtp_steps" not in text and "i(vtp_src)" in text and "gate_sweep" not in text and ".temp" not in text
+
+
+def test_a_deck_of_two_bands_is_refused(deck_env, tmp_path):
     with pytest.raises(ValueError):
-        vco.write_deck(deck_env, "bands", [vco.Point(5, 0.35), vco.Point(4, 0.35)])
+        vco.write_band_setup(deck_env, tmp_path, [vco.Point(5, 0.35), vco.Point(4, 0.35)], None, 1.8, "")
 
 
 def test_nodesets_take_the_inner_nodes_of_bias_lpf_and_vco():
@@ -297,52 +372,75 @@ def test_nodesets_without_the_cells_fail():
 
 
 class StartingDecks:
-    """Stands in for ngspice on the starting-point decks and the band decks, and writes their files."""
+    """Stands in for ngspice on the plain decks, keeps each run's setup and writes the files it would."""
 
-    def __init__(self, directory):
-        self.directory = directory
-        self.decks = []
+    def __init__(self):
+        self.runs = []
 
-    def __call__(self, deck, name, workdir):
-        self.decks.append((name, deck))
-        if name.endswith("_refs"):
-            (self.directory / f"{name}.txt").write_text(
-                "vb = 1.15\nvtp = 0.85\nivco = 1.1\nxbias.vn = 0.6\nxlpf.vp0 = 0.85\n")
-        elif name.endswith("_vco"):
-            for band in re.findall(r"> \w+_vco_(\d)\.txt", deck):
-                (self.directory / f"{name}_{band}.txt").write_text(f"xvco.sp0 = {band}\n")
-        elif "gate" in deck:
-            (self.directory / f"{name}_gate.txt").write_text("gate")
+    def __call__(self, deck, workdir, name=None):
+        workdir = Path(workdir)
+        setup = (workdir / vco.SETUP).read_text()
+        self.runs.append((Path(deck).name, workdir, setup))
+        if Path(deck).name == "vco_refs.sp":
+            (workdir / "refs.txt").write_text("vb = 1.15\nvtp = 0.85\nivco = 1.1\nxbias.vn = 0.6\nxlpf.vp0 = 0.85\n")
+        elif Path(deck).name == "vco_cell.sp":
+            for band in re.search(r"set bands = \( (.*) \)", setup).group(1).split():
+                (workdir / f"cell_{band}.txt").write_text(f"xvco.sp0 = {band}\n")
+        elif "gate_sweep" in setup:
+            (workdir / "gate.txt").write_text("gate")
         return ""
 
 
 def test_simulate_runs_a_deck_for_each_band_from_its_own_starting_point(monkeypatch, deck_env, tmp_path):
-    runs = StartingDecks(tmp_path)
-    monkeypatch.setattr(spice, "run", runs)
-    monkeypatch.setattr(vco, "analyse", lambda path, probes: path.name)
-    env = deck_env | {"dir": str(tmp_path)}
+    runs = StartingDecks()
+    monkeypatch.setattr(spice, "run_file", runs)
+    monkeypatch.setattr(vco, "analyse", lambda path, probes: path.relative_to(tmp_path / "run").as_posix())
     points = [vco.Point(4, 0.35), vco.Point(2, 0.35), vco.Point(4, 0.85), vco.Point(4, 0.85, 0.02)]
-    results = vco.simulate(env, points, "bands", temperature=125.0, supply=1.71, gate_ac=True)
-    assert results == ["bands_b4_0.txt", "bands_b2_0.txt", "bands_b4_1.txt", "bands_b4_2.txt"]
-    assert [name for name, _ in runs.decks] == ["bands_refs", "bands_vco", "bands_b4", "bands_b2"]
-    decks = dict(runs.decks)
-    assert all(".temp 125.0" in deck for deck in decks.values())
+    results = vco.simulate(deck_env, points, "bands", temperature=125.0, supply=1.71, gate_ac=True)
+    assert results == ["bands/band_4/point_1.txt", "bands/band_2/point_1.txt", "bands/band_4/point_2.txt",
+                       "bands/band_4/point_3.txt"]
+    run = tmp_path / "run" / "bands"
+    assert [(deck, folder) for deck, folder, _ in runs.runs] == [
+        ("vco_refs.sp", run), ("vco_cell.sp", run), ("vco_points.sp", run / "band_4"),
+        ("vco_points.sp", run / "band_2")]
+    setups = [setup for _, _, setup in runs.runs]
+    assert all(".temp 125.0" in setup and ".param supply=1.71 " in setup for setup in setups)
     # each band starts from the oscillator's own operating point at that band, and only the first runs the AC
-    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=4" in decks["bands_b4"]
-    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=2" in decks["bands_b2"]
-    assert "ac dec" in decks["bands_b4"] and "ac dec" not in decks["bands_b2"]
-    assert (tmp_path / "bands_gate.txt").is_file()
-    # the oscillator alone takes the bias current that the reference point gave into its 11k
-    assert "iosc vdd ivco dc 0.0001" in decks["bands_vco"]
-    assert "vb vb 0 dc 1.15" in decks["bands_vco"]
+    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=4" in setups[2]
+    assert ".nodeset v(xbias.vn)=0.6 v(xlpf.vp0)=0.85 v(xvco.sp0)=2" in setups[3]
+    assert "set vti_values = ( 0.35 0.85 0.85 )" in setups[2] and "set vtp_steps = ( 0.0 0.0 0.02 )" in setups[2]
+    assert "set gate_sweep" in setups[2] and "gate_sweep" not in setups[3]
+    assert (run / "band_4" / "gate.txt").is_file()
+    # the oscillator alone takes the bias current that the reference point gave into its 11k, in the listed bands
+    assert "vb_level=1.15 vtp_level=0.85 ivco_current=0.0001" in setups[1]
+    assert "set bands = ( 4 2 )" in setups[1]
 
 
-def test_ramp_deck_drives_the_vtp_port_alone(deck_env):
-    deck = vco.write_deck(deck_env, "vtp_load", [vco.Point(4, 0.85)], vtp_ramp=True)
-    assert "xlpf vtp_lpf vti vb_lpf 0 vddr 0 lpf" in deck.splitlines()
-    assert "vtp_src vtp 0 pwl" in deck
-    assert "ivtp" not in deck and "$r_lpf" not in deck
-    assert "i(vtp_src)" in deck
+def test_simulate_with_the_ramp_runs_the_ramp_deck(monkeypatch, deck_env):
+    runs = StartingDecks()
+    monkeypatch.setattr(spice, "run_file", runs)
+    monkeypatch.setattr(vco, "analyse", lambda path, probes: path.name)
+    assert vco.simulate(deck_env, [vco.Point(4, 0.85)], "vtp_load", vtp_ramp=True) == ["point_1.txt"]
+    assert [deck for deck, _, _ in runs.runs] == ["vco_refs.sp", "vco_cell.sp", "vco_ramp.sp"]
+
+
+def test_operating_point_file_of_an_earlier_run_is_not_read(monkeypatch, deck_env):
+    folder = Path(deck_env["dir"]) / "bands"
+    folder.mkdir(parents=True)
+    (folder / "refs.txt").write_text("vb = 1.15\nvtp = 0.85\nivco = 1.1\n")
+    monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
+    with pytest.raises(spice.SimulationError, match="refs.txt"):
+        vco.reference_point(deck_env, "bands", None, 1.8)
+
+
+def test_point_file_of_an_earlier_run_is_not_read(monkeypatch, deck_env):
+    runs = StartingDecks()
+    monkeypatch.setattr(spice, "run_file", runs)
+    stale = vco.band_folder(deck_env, "swing", 4)
+    stale.mkdir(parents=True)
+    (stale / "point_1.txt").write_text(" time v(outp)\n 0 1.8\n")
+    with pytest.raises(spice.SimulationError, match="point_1.txt"):
+        vco.simulate(deck_env, [vco.Point(4, 0.85)], "swing")
 
 
 # bands and the choice of band
@@ -396,8 +494,8 @@ def test_pick_off_the_range_takes_the_end_band():
 # vtp load
 
 def vtp_ramp_wave(capacitance, leak=2e-6, amplitude=0.45):
-    time = np.linspace(0.0, vco.STOP, 20001)
-    t0, t1, v0, v1 = vco.RAMP
+    time = np.linspace(0.0, STOP, 20001)
+    t0, t1, v0, v1 = RAMP
     vtp = np.interp(time, [0.0, t0, t1], [v0, v0, v1])
     slope = np.where((time > t0) & (time < t1), (v1 - v0) / (t1 - t0), 0.0)
     ripple = 5e-6 * np.sin(2 * np.pi * 2 * CARRIER * time)

@@ -19,7 +19,7 @@ def write_wrdata(path, columns):
 
 
 def oscillator_run(path, frequency, vti):
-    time = np.linspace(0.0, vco.STOP, 8001)
+    time = np.linspace(0.0, 20e-9, 8001)
     carrier = 0.4 * np.sin(2 * np.pi * frequency * time)
     return write_wrdata(path, {"time": time, "v(outn)": 1.8 - carrier, "v(outp)": 1.8 + carrier,
                                "v(vti)": np.full_like(time, vti)})
@@ -27,24 +27,32 @@ def oscillator_run(path, frequency, vti):
 
 # tuning curves
 
-def test_deck_points_follow_each_transient():
-    points = tuning.deck_points((CASES / "vco_bands_deck.sp").read_text())
-    assert points == [("bands_b2_0.txt", 1.35, 0.0), ("bands_b2_1.txt", 0.35, 0.0), ("bands_b2_2.txt", 0.85, 0.15)]
+def test_setup_points_follow_the_lists():
+    points = tuning.setup_points((CASES / "vco_bands_setup.spice").read_text())
+    assert points == [("point_1.txt", 1.35, 0.0), ("point_2.txt", 0.35, 0.0), ("point_3.txt", 0.85, 0.15)]
 
 
-def test_deck_points_fail_on_a_transient_without_its_vti():
-    text = "reset\nlet ivtp_dc = 0.0 / $r_lpf\ntran 7e-12 2e-08\nwrdata bands_b0_0.txt v(outp)\n"
-    with pytest.raises(spice.SimulationError, match="bands_b0_0.txt"):
-        tuning.deck_points(text)
-    with pytest.raises(spice.SimulationError, match="no transient"):
-        tuning.deck_points("reset\nac dec 20 1e3 1e9\nwrdata gate.txt h_main\n")
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("set vti_values = ( 0.35 0.85 )\n", "no vti_values and vtp_steps"),
+        ("set vti_values = ( 0.35 0.85 )\nset vtp_steps = ( 0.0 )\n", "2 vti values for 1"),
+        ("set vti_values = ( 0.35 high )\nset vtp_steps = ( 0.0 0.0 )\n", "unreadable"),
+        ("", "no vti_values"),
+    ],
+    ids=["no_steps", "unequal", "garbled", "empty"],
+)
+def test_setup_points_fail_on_broken_lists(text, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        tuning.setup_points(text)
 
 
 def band_folder(folder, frequencies):
-    shutil.copy(CASES / "vco_bands_deck.sp", folder / "bands_b2.sp")
-    for name, frequency, vti in zip(("bands_b2_0.txt", "bands_b2_1.txt", "bands_b2_2.txt"), frequencies,
-                                    (1.35, 0.35, 0.85)):
-        oscillator_run(folder / name, frequency, vti)
+    band = vco.band_folder({"dir": folder}, "bands", 2)
+    band.mkdir(parents=True)
+    shutil.copy(CASES / "vco_bands_setup.spice", band / vco.SETUP)
+    for name, frequency, vti in zip(("point_1.txt", "point_2.txt", "point_3.txt"), frequencies, (1.35, 0.35, 0.85)):
+        oscillator_run(band / name, frequency, vti)
     return folder
 
 
@@ -57,10 +65,10 @@ def test_band_curve_pairs_each_vti_with_its_own_frequency(tmp_path):
 
 def test_band_curve_fails_on_a_missing_run(tmp_path):
     band_folder(tmp_path, (2.6e9, 2.3e9, 2.45e9))
-    (tmp_path / "bands_b2_1.txt").unlink()
-    with pytest.raises(spice.SimulationError, match="bands_b2_1.txt"):
+    (vco.band_folder({"dir": tmp_path}, "bands", 2) / "point_2.txt").unlink()
+    with pytest.raises(spice.SimulationError, match="point_2.txt"):
         tuning.band_curve(tmp_path, 2)
-    with pytest.raises(spice.SimulationError, match="bands_b3.sp"):
+    with pytest.raises(spice.SimulationError, match="band_3"):
         tuning.band_curve(tmp_path, 3)
 
 

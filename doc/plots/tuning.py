@@ -7,47 +7,35 @@ from benches import vco
 from doc.plots import common
 from rimtank import spice
 
-VTI = re.compile(r"^alter vti_src dc = (\S+)$")
-VTP_STEP = re.compile(r"^let ivtp_dc = (\S+) / \$r_lpf$")
-WRDATA = re.compile(r"^wrdata (\S+)\s")
+LIST = re.compile(r"^\s*set\s+(\w+)\s*=\s*\((.*)\)\s*$", re.MULTILINE)
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 
 
-def deck_points(text):
-    """(data file, vti, vtp offset) of every transient in a vco bench deck, in run order."""
-    points = []
-    vti = step = None
-    transient = False
-    for line in text.splitlines():
-        line = line.strip()
-        if line == "reset":
-            vti = step = None
-            transient = False
-        elif line.startswith("tran "):
-            transient = True
-        elif match := VTI.match(line):
-            vti = float(match.group(1))
-        elif match := VTP_STEP.match(line):
-            step = float(match.group(1))
-        elif (match := WRDATA.match(line)) and transient:
-            if vti is None or step is None:
-                raise spice.SimulationError(f"{match.group(1)} is written before its vti and vtp offset are set")
-            points.append((match.group(1), vti, step))
-    if not points:
-        raise spice.SimulationError("the deck writes no transient")
-    return points
+def setup_points(text):
+    """(data file, vti, vtp offset) of every transient that a band's setup include asks of vco_points.sp."""
+    lists = {name: values.split() for name, values in LIST.findall(text)}
+    if "vti_values" not in lists or "vtp_steps" not in lists:
+        raise spice.SimulationError("the setup lists no vti_values and vtp_steps")
+    vti, steps = lists["vti_values"], lists["vtp_steps"]
+    if not vti or len(vti) != len(steps):
+        raise spice.SimulationError(f"the setup lists {len(vti)} vti values for {len(steps)} vtp offsets")
+    try:
+        return [(vco.point_file(index), float(value), float(step))
+                for index, (value, step) in enumerate(zip(vti, steps), start=1)]
+    except ValueError as error:
+        raise spice.SimulationError(f"unreadable point in the setup ({error})") from None
 
 
 def band_curve(folder, band):
     """vti and frequency of one band's points with vtp at Vp0, in rising vti."""
-    deck = Path(folder) / f"bands_b{band}.sp"
-    if not deck.is_file():
-        raise spice.SimulationError(f"no deck {deck}")
-    points = sorted((vti, name) for name, vti, step in deck_points(deck.read_text()) if step == 0.0)
+    setup = vco.band_folder({"dir": folder}, "bands", band) / vco.SETUP
+    if not setup.is_file():
+        raise spice.SimulationError(f"no setup {setup}")
+    points = sorted((vti, name) for name, vti, step in setup_points(setup.read_text()) if step == 0.0)
     if len(points) < 2:
-        raise spice.SimulationError(f"{deck} holds fewer than two points at Vp0")
+        raise spice.SimulationError(f"{setup} holds fewer than two points at Vp0")
     vti = np.array([value for value, _ in points])
-    frequency = np.array([vco.carrier_frequency(spice.read_wrdata(Path(folder) / name)) for _, name in points])
+    frequency = np.array([vco.carrier_frequency(spice.read_wrdata(setup.parent / name)) for _, name in points])
     return vti, frequency
 
 
