@@ -84,10 +84,12 @@ def temperature_line(temperature):
 
 def write_setup(env, folder, temperature, supply, params=None, nodesets="", lists=None, flags=()):
     """The setup include that the plain decks name, written into their run folder."""
-    lines = [f".include {env['header']}", f".include {env['netlist']}",
-             f".include {Path(env['root']) / 'spice' / 'coil.spice'}", temperature_line(temperature),
-             ".param " + " ".join(f"{key}={value}" for key, value in ({"supply": supply} | (params or {})).items())]
-    lines = [line for line in lines if line]
+    # the decks run in a folder of their own, so every path is made absolute
+    includes = [Path(env["header"]), Path(env["netlist"]), Path(env["root"]) / "spice" / "coil.spice"]
+    lines = [f".include {path.absolute()}" for path in includes]
+    if temperature is not None:
+        lines.append(temperature_line(temperature))
+    lines.append(".param " + " ".join(f"{key}={value}" for key, value in ({"supply": supply} | (params or {})).items()))
     if nodesets:
         lines.append(nodesets)
     control = [f"set {key} = ( {' '.join(str(value) for value in values)} )" for key, values in (lists or {}).items()]

@@ -329,7 +329,7 @@ def test_band_setup_holds_its_band_points_and_start(deck_env, tmp_path):
     points = [vco.Point(5, 0.35), vco.Point(5, 0.85, -0.15)]
     vco.write_band_setup(deck_env, tmp_path, points, 125.0, 1.62, ".nodeset v(xbias.vn)=0.6", gate_ac=True)
     lines = setup_lines(tmp_path)
-    assert lines[:4] == [".include header.spice", f".include {deck_env['netlist']}",
+    assert lines[:4] == [f".include {Path('header.spice').absolute()}", f".include {deck_env['netlist']}",
                          f".include {tmp_path / 'spice' / 'coil.spice'}", ".temp 125.0"]
     assert ".param supply=1.62 vti=0.85 band=5" in lines
     assert ".nodeset v(xbias.vn)=0.6" in lines
