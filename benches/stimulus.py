@@ -8,15 +8,3 @@ def gate_guesses(vb, instance="xvco"):
     """.nodeset lines that start each varactor gate of the oscillator at its level against vb."""
     return "\n".join(f".nodeset v({instance}.{gate})={vb + shift:.3f}" for gate, shift in VARACTOR_GATES.items())
 
-
-def bits(value, width):
-    """Code bits, least significant first."""
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def diode(name, node, model, width, length, fingers=1, units=1):
-    """A copy of the input diode of a block that a bias output drives."""
-    return (f"X{name} {node} {node} 0 0 sky130_fd_pr__{model} l={length} w={width} nf={fingers} mult={units} "
-            f"m={units} ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-            f"pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            f"nrd='0.29 / W' nrs='0.29 / W'")
