@@ -445,30 +445,23 @@ def phase_noise(topology, weights, points, gate_data, negative):
     return table
 
 
-def points_deck(template, points):
-    """The noise deck with its analysis repeated at each frozen point, writing noise_point_J.txt.
+def point_params(frequency, values):
+    """Parameters of the noise deck: the carrier, the point count and each point's NAME_J, point by point.
 
-    Loading the kit's models takes most of a single point's run, so every point is run in one
-    deck, its parameters set by alterparam and the circuit rebuilt by reset before each analysis.
+    values: an array over the points for each of vp, vn, vt, hp, hn and ht.
     """
-    circuit, marker, control = template.partition(".control\n")
-    settings, keyword, rest = control.partition("\nnoise ")
-    if not marker or not keyword:
-        raise spice.SimulationError("the noise deck has no .control block with a noise analysis")
-    # the deck runs from the run folder, away from the tank beside it
-    tank = ".include phasenoise_tank.spice\n"
-    if tank not in circuit:
-        raise spice.SimulationError("the noise deck no longer includes phasenoise_tank.spice")
-    circuit = circuit.replace(tank, f".include {BENCHES / 'phasenoise_tank.spice'}\n")
-    if not points:
-        raise spice.SimulationError("no frozen points for the noise deck")
-    analysis = "noise " + rest.splitlines()[0]
-    lines = [circuit + marker + settings]
-    for index, params in enumerate(points):
-        lines += [f"alterparam {name} = {value:.9g}" for name, value in params.items()]
-        lines += ["reset", analysis, "setplot noise1", f"wrdata noise_point_{index}.txt all", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    counts = {len(column) for column in values.values()}
+    if len(counts) != 1 or not counts.pop():
+        raise spice.SimulationError("the frozen points need one value of each parameter at every point")
+    count = len(next(iter(values.values())))
+    params = {"f0": frequency, "points": count}
+    for j in range(count):
+        params.update({f"{name}_{j}": column[j] for name, column in values.items()})
+    return params
+
+
+def read_points(folder, count):
+    return [spice.read_wrdata(Path(folder) / f"noise_point_{j}.txt") for j in range(count)]
 
 
 def analyse_core(env, shaped, nodesets):
@@ -507,15 +500,13 @@ def analyse_core(env, shaped, nodesets):
         "tail": noise.periodic(tail_phase, tail_response, theta),
     }
     frozen = frozen_points(kick)
-    settings = []
+    values = {"vp": frozen["outp"], "vn": frozen["outn"], "vt": frozen["tail"],
+              "hp": weights["outp"], "hn": weights["outn"], "ht": weights["tail"]}
+    write_include(folder, env, netlist, point_params(frequency, values), "noise", nodesets)
     for j in range(POINTS):
-        params = {"f0": frequency, "vp": frozen["outp"][j], "vn": frozen["outn"][j], "vt": frozen["tail"][j],
-                  "hp": weights["outp"][j], "hn": weights["outn"][j], "ht": weights["tail"][j]}
-        write_include(folder, env, netlist, params, f"noise_{j}", nodesets)
-        settings.append(params)
         (folder / f"noise_point_{j}.txt").unlink(missing_ok=True)
-    spice.run(points_deck((BENCHES / "phasenoise_noise.sp").read_text(), settings), "phasenoise_noise", folder)
-    points = [spice.read_wrdata(folder / f"noise_point_{j}.txt") for j in range(POINTS)]
+    spice.run_file(BENCHES / "phasenoise_noise.sp", folder)
+    points = read_points(folder, POINTS)
 
     # frequency noise of the gates, each at half its control node's gain with the sign reversed
     gate_gains = {"kmain": -gains["vti"] / 2.0, "kprop": -gains["vtp"] / 2.0}

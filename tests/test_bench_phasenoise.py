@@ -224,33 +224,42 @@ def test_negative_noise_can_be_counted_at_its_magnitude_and_named():
 
 # noise deck at every frozen point
 
-TEMPLATE = (phasenoise.BENCHES / "phasenoise_noise.sp").read_text()
+DECK = (phasenoise.BENCHES / "phasenoise_noise.sp").read_text()
 
 
-def test_points_deck_sets_each_point_before_its_analysis():
-    deck = phasenoise.points_deck(TEMPLATE, [{"vp": 1.25, "ht": -2e11}, {"vp": 0.5, "ht": 3e11}])
-    control = deck.split(".control\n")[1].splitlines()
-    analyses = [index for index, line in enumerate(control) if line.startswith("noise v(phase)")]
-    assert len(analyses) == 2
-    first, second = analyses
-    assert control[first - 3:first] == ["alterparam vp = 1.25", "alterparam ht = -2e+11", "reset"]
-    assert control[second - 3:second] == ["alterparam vp = 0.5", "alterparam ht = 3e+11", "reset"]
-    assert "wrdata noise_point_0.txt all" in control[first:second]
-    assert control[second:].index("wrdata noise_point_1.txt all") > 0
-    assert f".include {phasenoise.BENCHES / 'phasenoise_tank.spice'}" in deck
-    assert deck.rstrip().endswith(".endc\n.end")
+def test_point_params_hold_every_point_in_order():
+    values = {"vp": np.array([1.25, 0.5]), "ht": np.array([-2e11, 3e11])}
+    params = phasenoise.point_params(2.5e9, values)
+    assert list(params) == ["f0", "points", "vp_0", "ht_0", "vp_1", "ht_1"]
+    assert params["points"] == 2 and params["f0"] == 2.5e9
+    assert (params["vp_0"], params["vp_1"], params["ht_0"], params["ht_1"]) == (1.25, 0.5, -2e11, 3e11)
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("noise v(phase)", "op"),
-    lambda text: text.replace(".control", "* control"),
-    lambda text: text.replace(".include phasenoise_tank.spice", ".include tank.spice"),
-], ids=["no_analysis", "no_control", "no_tank"])
-def test_points_deck_from_an_unexpected_template_fails(change):
+@pytest.mark.parametrize("values", [
+    {"vp": np.array([]), "ht": np.array([])},
+    {"vp": np.array([1.0, 0.5]), "ht": np.array([2e11])},
+], ids=["no_points", "uneven"])
+def test_point_params_without_a_value_at_every_point_fail(values):
     with pytest.raises(spice.SimulationError):
-        phasenoise.points_deck(change(TEMPLATE), [{"vp": 1.0}])
+        phasenoise.point_params(2.5e9, values)
 
 
-def test_points_deck_without_points_fails():
+def test_noise_deck_sets_each_point_before_its_analysis():
+    control = DECK.split(".control\n")[1].splitlines()
+    loop = control.index("repeat $&points")
+    body = [line.strip() for line in control[loop + 1:control.index("end")]]
+    names = ["vp", "vn", "vt", "hp", "hn", "ht"]
+    assert body[:len(names) + 1] == [f"alterparam {name} = {name}_$&point" for name in names] + ["reset"]
+    assert body[len(names) + 1].startswith("noise v(phase)")
+    assert "wrdata noise_point_{$&point}.txt all" in body
+    assert body[-1] == "let point = point + 1"
+    assert ".include phasenoise_tank.spice" in DECK
+
+
+def test_missing_point_data_fails(tmp_path):
+    for j in (0, 2):
+        (tmp_path / f"noise_point_{j}.txt").write_text("frequency onoise_spectrum\n1e6 1e-12\n2.5e9 1e-14\n")
+    first = phasenoise.read_points(tmp_path, 1)
+    assert spice.column(first[0], "frequency").tolist() == [1e6, 2.5e9]
     with pytest.raises(spice.SimulationError):
-        phasenoise.points_deck(TEMPLATE, [])
+        phasenoise.read_points(tmp_path, 3)
