@@ -130,4 +130,4 @@ Review of the first closed loop
 Style of the sources
 --------------------
 
-The same third review read the sources themselves. The leaf sheets were written by a Python schematic writer from one description a cell, and each sheet was a grid of devices joined by labels, so no topology could be read from it. The benches are Python programs that build their decks as strings. The sheets are now drawn in xschem and were proven equal to the writer's netlists before the writer was removed (see the leaf schematics page). Most benches still build their decks in Python. Only the loop, lpf and phase-noise decks are plain decks so far.
+The same third review read the sources themselves. The leaf sheets were written by a Python schematic writer from one description a cell, and each sheet was a grid of devices joined by labels, so no topology could be read from it. The benches are Python programs that build their decks as strings. The sheets are now drawn in xschem and were proven equal to the writer's netlists before the writer was removed (see the leaf schematics page). Every bench now runs plain ngspice decks from benches/. A bench's command writes a small setup include into its run folder (the corner's models and cells, .param values, start guesses and any source computed from an earlier run), runs the decks and measures what they write. The logic bench is the exception in part, because it adds the .meas lines of each of its cases to the model deck's parameter include.

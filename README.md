@@ -84,6 +84,8 @@ On a machine with the tools above, two commands do the whole set-up and run:
 
 One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints its slack, violations, area and block size, as `signoff sim signoff/rimtank.toml flow` does. The jitter budget alone: `make noise-budget CORNER=slow`. The loop with the oscillator's tail capacitor left out of a copy of the netlist runs with `make unshaped CORNER=slow`, into `build/signoff/unshaped-slow`, and prints the model and loop benches' figures with an `_unshaped` suffix beside the shaping gain. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
 
+Every bench is a set of plain ngspice decks in `benches/`, each of which names the setup include that it needs. A bench's Python command writes that include into the run folder (`build/signoff/rimtank/spec/<bench>/<corner>/` and its subfolders), so any deck can be run again by hand there with `ngspice -b`, provided the folder also holds a `.spiceinit` with the kit's `set ngbehavior=hsa`, as signoff's does (`build/signoff/rimtank/spice/.spiceinit`). Without that mode the kit's devices read their widths wrongly.
+
 The loop bench also prints the power of each block in lock (power_vco_mw, power_div2_mw and the like, the oscillator with its coil), from meters on every block's supply in a copy of the top level that it writes into its run folder. `make area` prints the summed device area of each cell that is not drawn, read from the netlists in `build/xschem/`.
 
 The datasheet plots are drawn from a finished sign-off run's own data by the scripts in `doc/plots/`, one a plot, and never retouched. `make plots RUN=build/signoff/rimtank RUN_NAME="sign-off run of <revision>, <date>"` writes `doc/tuning.png` (every band against vti at tt, slow and fast), `doc/lock.png` (the loop bench's phase step, transistors against the model, at the three corners) and `doc/phase_noise.png` (the phasenoise bench's estimate by source at slow, with and without the tail capacitor). Each plot names its script, the run and the view that the run simulated, which is read from the run's netlists. `doc/unshaped_lock.png` is drawn at one corner from a sign-off run and a run of `make unshaped` by `python3 -m doc.plots.unshaped RUN UNSHAPED_RUN doc/unshaped_lock.png --corner fast --run-name ... --unshaped-name ...`.
@@ -98,7 +100,7 @@ The datasheet plots are drawn from a finished sign-off run's own data by the scr
 | rtl/ | the logic, one module a file, and its d_cosim wrapper |
 | model/ | the behavioural loop model: vco.va, loop.sp and its includes |
 | flow/ | the logic's OpenROAD flow: its script, configuration, constraints and final timing script |
-| benches/ | benches run by signoff: plain decks (.sp) where they exist, and the Python that runs and measures them |
+| benches/ | benches run by signoff: plain decks (.sp), and the Python that writes their setup includes, runs them and measures |
 | rimtank/ | measurement, ngspice helpers, the loop's equations, the noise budget and the device area command |
 | tests/ | pytest tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
