@@ -21,7 +21,7 @@ The bias cell and the loop filter hold their own current references on vertical 
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on revision 8f2fb45 (2026-12-23), whose `signoff run signoff/rimtank.toml` ended SIGNOFF OPEN and whose `signoff run signoff/div2.toml` ended SIGNOFF PASS. The run of 4a5cb2c the same day gave the same figures to the last printed digit, and the datasheet's plots are drawn from it. Figures marked model come from the behavioural loop model, with its parameters measured from the netlists at the same corner. The others are simulated on the schematic netlists, with the divide-by-2 as extracted from its layout in every bench that holds it (vco, pump, divider, phasenoise, model and loop). The pump figures give the range over the ten fixed-seed mismatch samples at each corner. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. The datasheet (`doc/datasheet.md`) gives every row with its view, limit and margin.
+Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0 (2026-12-23), whose `signoff run signoff/rimtank.toml` ended SIGNOFF OPEN and whose `signoff run signoff/div2.toml` ended SIGNOFF PASS, and the datasheet's plots are drawn from it. It was the first run with every bench as plain ngspice decks. Against the clean-clone run of 8f2fb45, whose benches built their decks in Python, every figure of the oscillator, phase-noise, lpf, bias, pfd and logic benches and every transistor figure of the loop bench is the same to the last printed digit. The pump's worst static error and spur at slow moved in the last digit (40.7 to 40.8 ps, -89.9 to -90.0 dBc), because the pump decks now read their loads as parameters and ngspice then takes slightly different time steps. The divider and buffer benches now drive their input at the oscillator's own swing at the corner in place of a fixed 0.45 V, which moved their figures at slow and fast. The model's phase margins, lock times and codes are the same, its bandwidth at slow moved from 3.76 to 3.75 MHz and its jitter estimate at slow from 524.9 to 525.5 fs, with the pump's fits at slow. The model's phase step inside the loop bench started 4 uV of vti away from its former start and its overshoot moved by up to 1.5 ps, so the agreement figures moved as the table shows. That difference was not traced further. Figures marked model come from the behavioural loop model, with its parameters measured from the netlists at the same corner. The others are simulated on the schematic netlists, with the divide-by-2 as extracted from its layout in every bench that holds it (vco, pump, divider, buffer, phasenoise, model and loop). The pump figures give the range over the ten fixed-seed mismatch samples at each corner. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. The datasheet (`doc/datasheet.md`) gives every row with its view, limit and margin.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -39,37 +39,38 @@ Every figure below comes from the clean-clone run of .ci/run on revision 8f2fb45
 | vco | supply_pushing_mhz_per_v, DC | -10.3 | -13.7 | -6.1 | printed |
 | phasenoise | pn_1mhz_dbc (estimate) | -118.8 | -113.0 | -113.4 | at most -108 dBc/Hz at slow |
 | phasenoise | shaping_gain_db (estimate) | 2.9 | 1.8 | -5.8 | stretch, at least 3 dB |
-| pump | static_error_ps | 6.5 to 23.9 | 12.5 to 40.7 | 6.0 to 19.6 | at most 50 ps |
-| pump | spur_dbc | -85.2 to -64.7 | -89.9 to -64.1 | -82.9 to -67.7 | at most -42 dBc |
+| pump | static_error_ps | 6.5 to 23.9 | 12.5 to 40.8 | 6.0 to 19.6 | at most 50 ps |
+| pump | spur_dbc | -85.2 to -64.7 | -90.0 to -64.1 | -82.9 to -67.7 | at most -42 dBc |
 | pump | charge_gain_worst (project row charge_gain) | 1.047 to 1.055 | 0.941 to 1.054 | 0.958 to 1.045 | 0.9 to 1.1 |
 | pump | vtp_force_up_v, ptrim 3 | 1.008 to 1.035 | 1.000 to 1.031 | 1.008 to 1.032 | inside 0.35 to 1.35 V |
 | pump | vtp_force_dn_v, ptrim 3 | 0.672 to 0.693 | 0.678 to 0.703 | 0.656 to 0.675 | inside 0.35 to 1.35 V |
-| model | bw_mhz, closed-loop bandwidth after trim (model) | 4.04 | 3.76 | 3.91 | 2 to 4.5 MHz |
+| model | bw_mhz, closed-loop bandwidth after trim (model) | 4.04 | 3.75 | 3.91 | 2 to 4.5 MHz |
 | model | pm_deg, phase margin after trim (model) | 66.8 | 67.3 | 66.8 | at least 50 deg |
 | model | lock_us, reset to under 20 ps (model) | 53.0 | 53.6 | 52.9 | at most 60 us |
 | model | band and ptrim chosen by the logic (model) | 4, 18 | 4, 17 | 4, 21 | printed |
-| model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) |  | 0.52 |  | at most 1.5 ps at slow |
+| model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) |  | 0.53 |  | at most 1.5 ps at slow |
 | loop | residual_ps, phase error at rest (rows lock_typical and lock) | 9.0 | 2.7 | 11.0 | at most 20 ps |
 | loop | power_mw, in lock | 13.7 | 11.1 | 16.7 | at most 40 mW at tt |
+| loop | power by block in lock, mW (vco with its coil, div2, both c2c, the rest) | 5.09, 2.51, 1.87, 4.18 | 4.20, 1.96, 1.63, 3.28 | 6.13, 3.14, 2.12, 5.33 | printed |
 | loop | vti_drift_mv, over the run | 6.0 | 2.9 | 26.6 | printed |
-| loop | peak_error_pct, model against schematic | 27.9 | 20.1 | 45.1 | at most 20% |
-| loop | settling_error_pct, model against schematic | 2.8 | 1.1 | 12.8 | at most 20% |
+| loop | peak_error_pct, model against schematic | 28.6 | 20.2 | 40.8 | at most 20% |
+| loop | settling_error_pct, model against schematic | 2.8 | 3.2 | 10.2 | at most 20% |
 | lpf | settle_us, references and all six varactor gates to 12 mV (project row reference_settling) | 17.5 | 19.9 | 14.5 | at most 24 us |
 | bias | ivco_ua, oscillator tail reference at the corner | 94.4 | 82.2 | 108.6 | printed |
 | bias | ivco_ua at -40 C and 125 C, 1.71 V (project row tail_bias) | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 uA |
-| bias | iref_ua | 23.6 | 20.4 | 27.3 | stretch, printed |
-| divider | f_max_ghz | 7.75 | 6.25 | 8.00 | stretch, at least 2.75 GHz |
+| bias | iref_ua | 23.6 | 20.5 | 27.3 | stretch, printed |
+| divider | f_max_ghz, at the oscillator's swing_v | 7.75 | 6.00 | 8.00 | stretch, at least 2.75 GHz |
 | pfd | reset_ps | 457.8 | 625.2 | 344.7 | stretch, printed |
 | logic | failures, cases closed around the model (model, no corners) | 0 | | | at most 0 |
 | logic | reset_unknowns, Icarus (no corners) | 0 | | | at most 0 |
-| buffer | duty_pct, clk_out | 50.4 | 52.4 | 48.8 | stretch, 45 to 55% |
+| buffer | duty_pct, clk_out, at the oscillator's swing_v | 50.4 | 54.6 | 48.9 | stretch, 45 to 55% |
 | flow | setup_slack_ns and hold_slack_ns, routed logic, worst of its slow and fast corners (no analog corner) | 2.191, 0.189 | | | at least 0 ns |
 | flow | violations, router and antenna (no analog corner) | 0 | | | at most 0 |
 | div2 | f_max_ghz, drawn divide-by-2 alone, extracted (its own configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 GHz |
 
 The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
-The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner with the extracted div2 and stands in `signoff/pending` with its figures after three recorded attempts: the transistors' overshoot of the 500 ps step moves by a third with the divider's wiring alone (see the design failures). The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner and stands in `signoff/pending` with its figures after three recorded attempts (see the design failures). The design review of the calibrated loop found that the transistors' step in those attempts carried a frequency error, because the transistor run does not start at rest, so the row's count of attempts starts again once the step does. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -80,7 +81,7 @@ On a machine with the tools above, two commands do the whole set-up and run:
     make signoff
     make test
 
-`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone runs here, on 8 cores, div2 took about one minute. rimtank's benches, the OpenROAD flow among them, took 46 minutes alone and 69 minutes beside other simulations, and its planted faults about 27 minutes more. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
+`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone run of bb09dd0 here, on 8 cores with no other simulation running, the whole .ci/run took 74 minutes (325 CPU minutes): div2 about one minute, rimtank's benches, the OpenROAD flow among them, 41 minutes, and its three planted faults 31 minutes. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
 
 One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints its slack, violations, area and block size, as `signoff sim signoff/rimtank.toml flow` does. The jitter budget alone: `make noise-budget CORNER=slow`. The loop with the oscillator's tail capacitor left out of a copy of the netlist runs with `make unshaped CORNER=slow`, into `build/signoff/unshaped-slow`, and prints the model and loop benches' figures with an `_unshaped` suffix beside the shaping gain. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
 

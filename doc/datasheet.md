@@ -4,7 +4,7 @@ rimtank is a 2.5 GHz integer-N clock synthesizer for SKY130 at 1.8 V. A 156.25 M
 
 ## Figures
 
-Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision 8f2fb45 on 2026-12-23. The run of 4a5cb2c the same day gave the same figures to the last printed digit, except the logic flow's, which it did not hold, and the plots below are drawn from that run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, resistors and capacitors high) and fast (ff, 1.89 V, -40 C, resistors and capacitors low).
+Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision bb09dd0 on 2026-12-23, the first with every bench run as plain ngspice decks, and the plots below are drawn from that run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, resistors and capacitors high) and fast (ff, 1.89 V, -40 C, resistors and capacitors low).
 
 The view says what was simulated:
 
@@ -23,16 +23,16 @@ Phase noise, jitter and the shaping gain are estimates from the impulse sensitiv
 | drift_margin | control window left after 125 C of drift, V | schematic, extracted div2 | 0.240 | 0.158 | 0.302 | at least 0 | 0.158 (slow) |
 | drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.153 | at least 0 | 0.153 |
 | phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.8 | -113.0 | -113.4 | at most -108 at slow | 5.0 |
-| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.7 | 19.6 | at most 50 | 9.3 (slow) |
+| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.8 | 19.6 | at most 50 | 9.2 (slow) |
 | reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -64.1 | -67.7 | at most -42 | 22.1 (slow) |
 | charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.047 to 1.055 | 0.941 to 1.054 | 0.958 to 1.045 | 0.9 to 1.1 | 0.041 (slow) |
-| bandwidth | closed loop after trim, MHz | model | 4.04 | 3.76 | 3.91 | 2 to 4.5 | 0.46 (tt) |
+| bandwidth | closed loop after trim, MHz | model | 4.04 | 3.75 | 3.91 | 2 to 4.5 | 0.46 (tt) |
 | phase_margin | after trim, deg | model | 66.8 | 67.3 | 66.8 | at least 50 | 16.8 |
 | lock_time | reset to under 20 ps, us | model | 53.0 | 53.6 | 52.9 | at most 60 | 6.4 (slow) |
-| jitter | 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | 0.52 | | at most 1.5 at slow | 0.98 |
+| jitter | 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | 0.53 | | at most 1.5 at slow | 0.97 |
 | lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 9.0 | 2.7 | 11.0 | at most 20 | 9.0 (fast) |
-| agreement_settling | model against transistors, % | model and schematic | 2.8 | 1.1 | 12.8 | at most 20 | 7.2 (fast) |
-| agreement_peak | model against transistors, % | model and schematic | 27.9 | 20.1 | 45.1 | at most 20 | missed at every corner, pending |
+| agreement_settling | model against transistors, % | model and schematic | 2.8 | 3.2 | 10.2 | at most 20 | 9.8 (fast) |
+| agreement_peak | model against transistors, % | model and schematic | 28.6 | 20.2 | 40.8 | at most 20 | missed at every corner, pending |
 | power | in lock, mW | schematic, extracted div2 | 13.7 | | | at most 40 at tt | 26.3 |
 | reference_settling | references and varactor gates to 12 mV, us | schematic | 17.5 | 19.9 | 14.5 | at most 24 | 4.1 (slow) |
 | tail_bias | oscillator tail reference at -40 C and 125 C, 1.71 V, uA | schematic | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 | 1.2 (slow) |
@@ -50,8 +50,8 @@ Stretch rows, which gate nothing:
 | Row | Figure | View | tt | slow | fast | Aim |
 |---|---|---|---|---|---|---|
 | shaping_gain | phase noise gained by the tail capacitor at 1 MHz, dB (estimate) | schematic, extracted div2 | 2.9 | 1.8 | -5.8 | at least 3 |
-| divider_margin | highest input the divide-by-16 chain divides, GHz | schematic, extracted div2 | 7.75 | 6.25 | 8.0 | at least 2.75 |
-| output_duty | duty cycle of clk_out, % | schematic | 50.4 | 52.4 | 48.8 | 45 to 55 |
+| divider_margin | highest input the divide-by-16 chain divides at the oscillator's swing, GHz | schematic, extracted div2 | 7.75 | 6.0 | 8.0 | at least 2.75 |
+| output_duty | duty cycle of clk_out at the oscillator's swing, % | schematic, extracted div2 | 50.4 | 54.6 | 48.9 | 45 to 55 |
 | pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.7 | printed |
 | bias_current | beta multiplier reference, uA | schematic | 23.6 | 20.5 | 27.3 | printed |
 
@@ -61,13 +61,13 @@ The model bench at slow gives the integrated jitter (10 kHz to 20 MHz) by source
 
 | Source | Jitter at slow, fs rms |
 |---|---|
-| proportional pump | 412.2 |
-| oscillator | 185.6 |
-| integral pump | 184.8 |
-| Vp0 buffer | 135.8 |
-| loop filter resistor | 134.2 |
+| proportional pump | 412.7 |
+| oscillator | 185.8 |
+| integral pump | 185.2 |
+| Vp0 buffer | 135.9 |
+| loop filter resistor | 134.4 |
 | reference path | 22.7 |
-| all, summed in power | 524.9 |
+| all, summed in power | 525.5 |
 
 ## Tail-current shaping
 
@@ -85,19 +85,19 @@ The closed loop was also run with the tail capacitor left out of a copy of the o
 | shaping_gain, dB (estimate) | schematic oscillator | 2.9 | | 1.8 | | -5.8 | |
 | lock time, us | model | 53.0 | 52.9 | 53.6 | 53.5 | 52.9 | 52.1 |
 | band and ptrim after the cold start | model | 4, 18 | 4, 15 | 4, 17 | 4, 17 | 4, 21 | 4, 17 |
-| bandwidth, MHz | model | 4.04 | 3.98 | 3.76 | 3.88 | 3.91 | 3.90 |
+| bandwidth, MHz | model | 4.04 | 3.98 | 3.75 | 3.88 | 3.91 | 3.90 |
 | phase margin, deg | model | 66.8 | 66.5 | 67.3 | 67.0 | 66.8 | 67.6 |
-| jitter, 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | | 0.52 | 0.54 | | |
+| jitter, 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | | 0.53 | 0.54 | | |
 | oscillator's share of the jitter, fs (estimate) | model and noise budget | | | 186 | 225 | | |
 | band and ptrim at the phase step's start | model | 4, 16 | 4, 14 | 4, 16 | 4, 16 | 5, 18 | 4, 15 |
 | phase step peak about rest, ps | schematic, extracted div2 | 53.6 | 44.0 | 39.5 | 40.5 | 36.4 | 76.5 |
 | phase step settling to 20 ps, us | schematic, extracted div2 | 0.650 | 0.596 | 0.654 | 0.660 | 0.628 | 0.625 |
 | phase error at rest, ps | schematic, extracted div2 | 9.0 | 9.6 | 2.7 | 4.5 | 11.0 | 10.5 |
-| peak agreement, model against transistors, % | model and schematic | 27.9 | 1.0 | 20.1 | 14.5 | 45.1 | 9.7 |
-| settling agreement, model against transistors, % | model and schematic | 2.8 | 10.9 | 1.1 | 3.3 | 12.8 | 0.1 |
+| peak agreement, model against transistors, % | model and schematic | 28.6 | 1.0 | 20.2 | 14.5 | 40.8 | 9.7 |
+| settling agreement, model against transistors, % | model and schematic | 2.8 | 10.9 | 3.2 | 3.3 | 10.2 | 0.1 |
 | power in lock, mW | schematic, extracted div2 | 13.7 | 13.6 | 11.1 | 11.0 | 16.7 | 16.6 |
 
-Without the capacitor the loop still locks at every corner, within the limits of the lock time and jitter rows. The jitter estimate at slow rises by 0.02 ps. The oscillator's share grows from 186 to 225 fs with the core's higher phase noise, while the pumps carry most of the total. The loop's dynamics change through the codes more than through the core. At fast the model starts the step without the capacitor in band 4 at ptrim 15 instead of band 5 at ptrim 18, and the transistors' peak grows from 36.4 to 76.5 ps, as drawn below. At tt the start moves from ptrim 16 to 14 and the peak falls from 53.6 to 44.0 ps. At slow the codes are the same and the step's figures lie within 2 ps and 1% of the loop with the capacitor.
+Without the capacitor the loop still locks at every corner, within the limits of the lock time and jitter rows. The jitter estimate at slow rises from 0.53 to 0.54 ps. The oscillator's share grows from 186 to 225 fs with the core's higher phase noise, while the pumps carry most of the total. The loop's dynamics change through the codes more than through the core. At fast the model starts the step without the capacitor in band 4 at ptrim 15 instead of band 5 at ptrim 18, and the transistors' peak grows from 36.4 to 76.5 ps, as drawn below. At tt the start moves from ptrim 16 to 14 and the peak falls from 53.6 to 44.0 ps. At slow the codes are the same and the step's figures lie within 2 ps and 1% of the loop with the capacitor.
 
 ![Phase step of 500 ps at fast, with and without the tail capacitor](unshaped_lock.png)
 
@@ -109,29 +109,29 @@ The plot is generated by `doc/plots/unshaped.py` from the loop folder of the sig
 
 ![Phase step of 500 ps, transistors against the model](lock.png)
 
-The plots are generated by the scripts in `doc/plots/` from the run folders of the sign-off run of 4a5cb2c (`make plots RUN=build/signoff/rimtank RUN_NAME=...`). Each names its generator and run on the figure.
+The plots are generated by the scripts in `doc/plots/` from the run folders of the clean-clone sign-off run of bb09dd0 (`make plots RUN=build/signoff/rimtank RUN_NAME=...`). Each names its generator and run on the figure.
 
 ## Power by block
 
 The loop bench divides the power in lock among the blocks. It writes a copy of the top level into its run folder in which every block's vdd terminal passes through a zero-volt meter of its own, and the committed top level holds no such element. Each figure is the block's mean supply current over the last ten reference cycles of the phase step, the same window as power_mw, times vdd. The oscillator's figure includes the current of the coil's centre tap, which carries its tail current. The bench fails if the blocks' sum differs from power_mw by more than 1%. The sum falls short of power_mw by the bench's load inverter on clk_out, which draws from the same supply outside the core.
 
-View: schematic, extracted div2. Run: signoff sim of the loop bench at tt on the working tree of d4a1d9f, 2026-12-23. The meters leave the bench's other figures as they were, and this run gave the sign-off run's residual_ps (9.0) and power_mw (13.7) to the printed digit.
+View: schematic, extracted div2. Run: the clean-clone sign-off run of bb09dd0 (loop bench), 2026-12-23. The power row judges the whole supply at tt alone, and the other corners are given for the design.
 
-| Block | Figure | Power at tt, mW |
-|---|---|---|
-| vco, with the coil | power_vco_mw | 5.091 |
-| div2 | power_div2_mw | 2.511 |
-| c2c of the divider | power_c2c_div_mw | 0.632 |
-| c2c of the output | power_c2c_out_mw | 1.233 |
-| div8 | power_div8_mw | 0.115 |
-| refbuf | power_refbuf_mw | 0.033 |
-| pfd | power_pfd_mw | 0.177 |
-| cp_prop | power_cp_prop_mw | 0.901 |
-| cp_int | power_cp_int_mw | 0.925 |
-| lpf | power_lpf_mw | 1.347 |
-| bias | power_bias_mw | 0.681 |
-| sum of the blocks | | 13.647 |
-| whole supply | power_mw | 13.665 |
+| Block | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| vco, with the coil | power_vco_mw | 5.091 | 4.198 | 6.131 |
+| div2 | power_div2_mw | 2.511 | 1.959 | 3.138 |
+| c2c of the divider | power_c2c_div_mw | 0.632 | 0.579 | 0.739 |
+| c2c of the output | power_c2c_out_mw | 1.233 | 1.055 | 1.381 |
+| div8 | power_div8_mw | 0.115 | 0.108 | 0.123 |
+| refbuf | power_refbuf_mw | 0.033 | 0.031 | 0.036 |
+| pfd | power_pfd_mw | 0.177 | 0.166 | 0.191 |
+| cp_prop | power_cp_prop_mw | 0.901 | 0.711 | 1.224 |
+| cp_int | power_cp_int_mw | 0.925 | 0.716 | 1.154 |
+| lpf | power_lpf_mw | 1.347 | 1.023 | 1.745 |
+| bias | power_bias_mw | 0.681 | 0.526 | 0.857 |
+| sum of the blocks | | 13.647 | 11.071 | 16.720 |
+| whole supply | power_mw | 13.665 | 11.089 | 16.738 |
 
 ## Area
 
@@ -150,7 +150,7 @@ View: schematic, extracted div2. Run: signoff sim of the loop bench at tt on the
 | bias | 21151.8 | device area, schematic | `make area` |
 | blocks not drawn, every placement | 107195.4 | device area, schematic | `make area` |
 
-The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision d4a1d9f, 2026-12-23. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
+The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision bb09dd0, 2026-12-23. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
 
 ![div2 layout](div2_layout.png)
 
