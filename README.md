@@ -81,7 +81,7 @@ On a machine with the tools above, two commands do the whole set-up and run:
     make signoff
     make test
 
-`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone run of bb09dd0 here, on 8 cores with no other simulation running, the whole .ci/run took 74 minutes (325 CPU minutes): div2 about one minute, rimtank's benches, the OpenROAD flow among them, 41 minutes, and its three planted faults 31 minutes. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
+`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone run of bb09dd0 here, on 8 cores with no other simulation running, the whole .ci/run took 74 minutes (325 CPU minutes): div2 about one minute, rimtank's benches, the OpenROAD flow among them, 41 minutes, and its three planted faults 31 minutes. The longest benches were the loop bench (25 to 28 minutes a corner on one core), the pump bench's 30 mismatch samples (71 minutes on one core in all) and the model bench (14 to 16 minutes a corner), read from the times of the run folders' files. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
 
 One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints its slack, violations, area and block size, as `signoff sim signoff/rimtank.toml flow` does. The jitter budget alone: `make noise-budget CORNER=slow`. The loop with the oscillator's tail capacitor left out of a copy of the netlist runs with `make unshaped CORNER=slow`, into `build/signoff/unshaped-slow`, and prints the model and loop benches' figures with an `_unshaped` suffix beside the shaping gain. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
 
