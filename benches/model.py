@@ -185,8 +185,7 @@ def varactor_parameters(fits):
 def gate_values(env, workdir):
     network = gate_network(Path(env["netlist"]).read_text())
     setup = gate_setup(env["header"], network, GATE_DECK.read_text())
-    (Path(workdir) / "model_gates_setup.spice").write_text(setup)
-    return gate_figures(network, spice.measures(spice.run_file(GATE_DECK, workdir)))
+    return gate_figures(network, spice.measures(spice.run_with_setup(GATE_DECK, setup, workdir)))
 
 
 def interpolate(x, grid, values):
@@ -381,8 +380,8 @@ def fit(env, workdir, bands=None, offset=True):
 def filter_values(env, workdir):
     """C3 and C1 at the corner, from an ac run of lpf's own devices."""
     lines = filter_devices(Path(env["netlist"]).read_text())
-    (Path(workdir) / "model_filter_setup.spice").write_text("\n".join([f".include {env['header']}", *lines, ""]))
-    values = spice.measures(spice.run_file(FILTER_DECK, workdir))
+    setup = "\n".join([f".include {env['header']}", *lines, ""])
+    values = spice.measures(spice.run_with_setup(FILTER_DECK, setup, workdir))
     if "c3" not in values or "c1" not in values:
         raise measure.MeasurementError("filter deck printed no capacitance")
     return {"c3": abs(values["c3"]), "c1": abs(values["c1"])}

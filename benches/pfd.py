@@ -20,12 +20,11 @@ EDGE = 100e-12
 def simulate(env, stage, ref_source, stop):
     """Run the deck on one ref source and keep its data as STAGE.txt in the run folder."""
     folder = Path(env["dir"])
-    (folder / "pfd_setup.spice").write_text(
-        f"{spice.header_lines(env)}.param stop={stop:.4g}\nVref refsrc 0 {ref_source}\n")
     # both stages write pfd.txt, so the last one's is removed before a run that might write none
     data = folder / "pfd.txt"
     data.unlink(missing_ok=True)
-    spice.run_file(DECK, folder, stage)
+    spice.run_with_setup(DECK, f"{spice.header_lines(env)}.param stop={stop:.4g}\nVref refsrc 0 {ref_source}\n",
+                         folder, stage)
     result = spice.read_wrdata(data)
     data.replace(folder / f"{stage}.txt")
     return result

@@ -107,11 +107,8 @@ def force_setup(env, loads):
 
 
 def run_deck(deck, setup, workdir, name=None):
-    """Write the deck's setup include into workdir and run the plain deck from benches/ there."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{deck}_setup.spice").write_text(setup)
-    return spice.run_file(BENCHES / f"{deck}.sp", workdir, name or deck)
+    """Run the plain deck benches/DECK.sp in workdir with its setup include."""
+    return spice.run_with_setup(BENCHES / f"{deck}.sp", setup, workdir, name or deck)
 
 
 def charge_file(index):

@@ -135,6 +135,15 @@ def run_file(deck, workdir, name=None):
     return log
 
 
+def run_with_setup(deck, setup_text, workdir, name=None):
+    """Write the deck's setup include, DECK_setup.spice, into workdir and run the plain deck there."""
+    deck = Path(deck)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{deck.stem}_setup.spice").write_text(setup_text)
+    return run_file(deck, workdir, name)
+
+
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

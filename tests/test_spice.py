@@ -139,3 +139,18 @@ def test_an_out_of_range_rung_of_a_completed_operating_point_passes(log):
 def test_an_out_of_range_error_outside_a_completed_operating_point_fails(log):
     with pytest.raises(SimulationError):
         spice.check_log(log)
+
+
+def test_run_with_setup_writes_the_include_that_the_deck_names(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\n.include divider_setup.spice\nR2 mid 0 1k\n.control\nop\nlet mid = v(mid)\nprint mid\n.endc\n.end\n")
+    run = tmp_path / "run"
+    log = spice.run_with_setup(deck, "V1 top 0 3\nR1 top mid 2k\n", run)
+    assert spice.measures(log)["mid"] == pytest.approx(1.0)
+    assert (run / "divider_setup.spice").is_file()
+    assert (run / "divider.log").is_file()
+
+
+def test_run_with_setup_of_a_missing_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run_with_setup(tmp_path / "absent.sp", "", tmp_path / "run")
