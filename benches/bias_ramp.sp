@@ -20,7 +20,7 @@ Vm_irefi irefi irefi_in 0
 
 * consumers in band 4 and ptrim 16 with the pumps idle, the tank held at the consumer supply so
 * that the oscillator never starts and the run can take long steps
-Xvco vdd_load vdd_load vti vtp vb 0 0 vdd_load ivco_in vdd_load 0 vco
+Xvco vdd_load vdd_load vti vtp vb 0 0 vdd_load 0 ivco_in vdd_load 0 vco
 Xdiv2 vdd_load vdd_load div2p div2n idiv_in vdd_load 0 div2
 Xprop 0 vdd_load 0 vdd_load 0 0 0 0 vdd_load 0 0 vdd_load vtp irefp_in vdd_load 0 cp_prop
 Xint 0 vdd_load 0 vdd_load vdd_load vti irefi_in vdd_load 0 cp_int

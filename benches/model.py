@@ -79,16 +79,41 @@ def filter_devices(netlist_text):
     return [found[name] for name in FILTER_DEVICES]
 
 
+def preset_paths(lines, ports):
+    """Nets that join varactor gates to a switch alone: the preset bypass of the gates' bias resistors.
+
+    Such a net is not a port, holds the drain or source of a MOSFET, and carries nothing else but
+    resistors whose other end is a varactor gate.
+    """
+    gates = {device_nodes(line)[0] for line in lines if "cap_var" in line.lower()}
+    uses = {}
+    for line in lines:
+        nodes = device_nodes(line)
+        for position, node in enumerate(nodes):
+            uses.setdefault(node, []).append((line.lower(), nodes, position))
+    paths = set()
+    for net, found in uses.items():
+        switched = any("fet" in line and position in (0, 2) for line, _, position in found)
+        only_gates = all(("fet" in line and position in (0, 2))
+                         or ("res_" in line and position < 2 and nodes[1 - position] in gates)
+                         for line, nodes, position in found)
+        if net not in ports and switched and only_gates:
+            paths.add(net)
+    return paths
+
+
 def gate_network(netlist_text):
     """Each varactor gate of the oscillator, with its coupling capacitor and bias resistor.
 
     Every cap_var line of the vco subcircuit has its gate first and its control port
     (vti or vtp) second; the gate must carry exactly one cap_mim, whose other end is
-    the tank, and exactly one res_, whose other end is the gate's bias node.  Returns
+    the tank, and exactly one res_, whose other end is the gate's bias node, beside any
+    resistor to its preset bypass (preset_paths).  Returns
     {gate: {"port", "tank", "bias", "coupling", "resistor"}}, the last two the device lines.
     """
-    _, lines = spice.subcircuit(netlist_text, "vco")
+    ports, lines = spice.subcircuit(netlist_text, "vco")
     devices = [(line, line.split()) for line in lines]
+    bypass = preset_paths(lines, [port.lower() for port in ports])
     network = {}
     for line, words in devices:
         if "cap_var" not in line.lower():
@@ -99,7 +124,8 @@ def gate_network(netlist_text):
         couplings = [(found, parts) for found, parts in devices
                      if "cap_mim" in found.lower() and gate in (parts[1].lower(), parts[2].lower())]
         resistors = [(found, parts) for found, parts in devices
-                     if "res_" in found.lower() and gate in (parts[1].lower(), parts[2].lower())]
+                     if "res_" in found.lower() and gate in (parts[1].lower(), parts[2].lower())
+                     and not bypass & {parts[1].lower(), parts[2].lower()}]
         if len(couplings) != 1 or len(resistors) != 1:
             raise measure.MeasurementError(f"gate {gate} has {len(couplings)} MIM capacitors and "
                                            f"{len(resistors)} resistors, not one of each")

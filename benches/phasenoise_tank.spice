@@ -6,7 +6,7 @@
 
 * tank
 xcoil outp outn vdd coil
-xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 tail gmp gmn gpp gpn vco_probe
+xvco outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0 tail gmp gmn gpp gpn vco_probe
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 

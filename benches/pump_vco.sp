@@ -5,7 +5,7 @@ pump bench, oscillator gains and control-port loads
 .option method=trap
 .func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n + 1))}
 
-Xvco outp outn vti vtp vb b0 b1 b2 ivco vdd vss vco
+Xvco outp outn vti vtp vb b0 b1 b2 vss ivco vdd vss vco
 Xcoil outp outn vdd coil
 Xdiv2 outp outn div_p div_n idiv vdd vss div2
 Xdiv_buffer div_p div_n div_out div_outb vdd vss c2c

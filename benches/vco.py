@@ -69,7 +69,7 @@ def probe(net, ports, connections):
 
 def stress_probes(env):
     ports, pairs = vco_devices(Path(env["netlist"]).read_text())
-    connections = "outp outn vti vtp vb b0 b1 b2 ivco vdd 0".split()
+    connections = "outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0".split()
     return [(device, probe(a, ports, connections), probe(b, ports, connections)) for device, a, b in pairs]
 
 

@@ -18,7 +18,7 @@ vbit1 b1 0 dc {bit1 * supply}
 vbit2 b2 0 dc {bit2 * supply}
 
 * tank ports at the supply, so the cell alone sits at its operating point
-xvco vdd vdd vti vtp vb b0 b1 b2 ivco vdd 0 vco
+xvco vdd vdd vti vtp vb b0 b1 b2 0 ivco vdd 0 vco
 
 .control
 set num_threads=1

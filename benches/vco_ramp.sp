@@ -35,7 +35,7 @@ vtp_src vtp 0 pwl(0 0.8 10e-9 0.8 20e-9 0.9)
 
 * oscillator and its coil
 xcoil outp outn ct coil
-xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco
+xvco outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0 vco
 vbit0 b0 0 dc {bit0 * supply}
 vbit1 b1 0 dc {bit1 * supply}
 vbit2 b2 0 dc {bit2 * supply}

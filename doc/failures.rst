@@ -114,6 +114,12 @@ Drift margin fast and hot
 
    The phase-noise bench takes each gate of a path side at an equal share of that side's gain, since its gain runs measure only the sum, and it counts the devices on vb_high and vb_low with the gate resistors. At slow it gives -112.9 dBc/Hz at 1 MHz (signoff sim, schematic, an estimate), against -113.1 dBc/Hz before, with the gate resistors and the level network at -145.0 dBc/Hz. The lpf bench gives a settle time of 19.9 us at slow, set by the proportional gates. It follows gmp and gmn, the half at vb_high, which settle in 18.8 us. The same deck run by hand with the low half's gates added gives 11.9 us for them. The model bench at slow (model, with its parameters measured from the schematics) gives a bandwidth of 3.56 MHz, a phase margin of 67.7 degrees, a lock time of 53.6 us and jitter of 0.53 ps (an estimate), against 3.32 MHz, 65.9 degrees, 52.7 us and 0.56 ps in the sign-off run of the revision before. The closed transistor loop was not run.
 
+Gate bypass switch rectified the swing
+   A PMOS switch (0.42 by 0.15 um) from each varactor gate straight to its bias node, closed while preset is high, held the gates 58 mV (vb_high pair), 160 mV (vb_low pair) and 89 mV (proportional pair) below their bias nodes at tt with the oscillator running. Its conductance follows the gate through a swing of about 0.4 V, so it rectifies the swing, and once preset fell the gates would have drifted back over several microseconds, about one bank step away from the frequency that the band search had counted. These figures come from a hand run of the cell with its coil in band 4, vti and vtp at 0.85 V and no divider load. A 100 kohm resistor in series with each gate's own switch still left 15 mV on the vb_low pair. Each gate now reaches its switch through 100 kohm, and the two gates of a pair share one switch, where the carrier cancels. The gates then sat within 2 mV of their bias nodes in preset.
+
+Bias of the main varactor halves slowed by the bypass
+   With the gates bypassed to vb_high and vb_low, those two nodes carried the gates' capacitance as well as their own 5 pF behind 200 kohm and settled with about 2 us, so the lpf bench's cold start took 10.5 us at tt. Scaling the level shifter to 4 uA through 50 kohm settled it in 6.1 us, but the mismatch of its source and sink currents, which flows into vb through lpf's 500 kohm output filter once preset falls, grew with the current. vb then fell 12.6 mV in the vco bench at tt, and the DC supply pushing went from -10.3 to -26.4 MHz/V. The level shifter is kept at 1 uA, and C24 and C25 are cut from 5 pF to 1 pF, which brought the cold start to 7.5 us at tt in a hand run of the lpf deck. In lock each gate still sits behind its own 1.02 Mohm, which filters the mirror's noise ahead of the varactors.
+
 Divide-by-2 and CML-to-CMOS converter
 -------------------------------------
 

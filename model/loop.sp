@@ -38,6 +38,12 @@ Ccouple_vtp gate_vtp 0 {cc_vtp}
 Rbias_vtp gate_vtp vb {1/gb_vtp}
 Bvtp_varactor vtp_varactor 0 V={v(vtp) - v(gate_vtp) + v(vb)}
 
+* preset bypasses each bias resistor, as the cell's 100k paths and switches do at about
+* eight times its conductance for a step that both gates of a port share
+.param gate_bypass=8
+Bbypass_vti 0 gate_vti I={level(v(preset))*gate_bypass*gb_vti*(v(vb) - v(gate_vti))}
+Bbypass_vtp 0 gate_vtp I={level(v(preset))*gate_bypass*gb_vtp*(v(vb) - v(gate_vtp))}
+
 * references from zero after reset, with the buffers' low output impedance
 Bvp0 vp0 0 V={vp0*(1 - (1 - reference_start)*exp(-time/reference_tau))}
 Bvb vb 0 V={vb0*(1 - (1 - reference_start)*exp(-time/reference_tau))}

@@ -6,7 +6,7 @@
 
 * tank
 Xcoil outp outn vdd coil
-Xvco outp outn vti vtp vb b0 b1 b2 ivco vdd vss vco
+Xvco outp outn vti vtp vb b0 b1 b2 preset ivco vdd vss vco
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 

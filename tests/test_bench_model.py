@@ -366,3 +366,41 @@ def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         model.cold_start(fits(pfd_offset=24e-12), tmp_path)
     assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
+
+
+BYPASS = [
+    "XR7 bypass_high gmp vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6 mult=1 m=1",
+    "XR8 gmn bypass_high vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6 mult=1 m=1",
+    "XM1 bypass_high presetb vb_high vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1",
+]
+
+
+def bypassed_vco(extra=(), first=True):
+    lines = SPLIT_VCO.splitlines()
+    added = BYPASS + list(extra)
+    return "\n".join(lines[:1] + added + lines[1:] if first else lines[:-2] + added + lines[-2:])
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_gate_network_leaves_the_preset_bypass_out(first):
+    network = model.gate_network(bypassed_vco(first=first))
+    assert (network["gmp"]["bias"], network["gmn"]["bias"]) == ("vb_high", "vb_high")
+    assert network["gmp"]["resistor"].startswith("XR1 ") and network["gmn"]["resistor"].startswith("XR2 ")
+
+
+def test_preset_paths_are_switch_nodes_between_gates_alone():
+    ports, lines = spice.subcircuit(bypassed_vco(), "vco")
+    assert model.preset_paths(lines, ports) == {"bypass_high"}
+
+
+@pytest.mark.parametrize("extra", [["XC20 bypass_high vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1"],
+                                   ["XR9 bypass_high vb vss sky130_fd_pr__res_xhigh_po W=0.35 L=27 mult=1 m=1"]])
+def test_a_bypass_node_that_carries_more_is_a_second_bias_node(extra):
+    with pytest.raises(MeasurementError, match="2 resistors"):
+        model.gate_network(bypassed_vco(extra))
+
+
+def test_a_bypass_without_its_switch_is_a_second_bias_node():
+    text = "\n".join(line for line in bypassed_vco().splitlines() if not line.startswith("XM1 "))
+    with pytest.raises(MeasurementError, match="2 resistors"):
+        model.gate_network(text)

@@ -261,7 +261,7 @@ def test_points_deck_takes_bias_vb_and_vp0_from_the_cells():
     assert {"vsupply vdd 0 dc {supply}", "vloads vddl 0 dc {supply}", "vrefs vddr 0 dc {supply}"} <= set(lines)
     assert "xbias 0 ivco_bias idiv iref_p iref_i vddr 0 bias" in lines
     assert "xlpf vtp vti vb_lpf 0 vddr 0 lpf" in lines
-    assert "xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco" in lines
+    assert "xvco outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0 vco" in lines
     # no ideal bias current, vb or vtp source
     assert not [line for line in lines if re.match(r"^i(osc|div)\b", line)]
     assert not [line for line in lines if re.match(r"^v(b|tp)_src\b", line)]

@@ -14,15 +14,22 @@ T {R1: 20k into 25 pF, first of two sections, low so that it barely loads the se
 T {C19: 25 pF, with R1 a pole near 300 kHz at tt} -1260 330 0 0 0.2 0.2 {}
 T {R12: 100k into the 5 pF, second section, together 17 to 21 dB on bias and diode flicker at 1 MHz} -1260 350 0 0 0.2 0.2 {}
 T {C2: 5 pF holds the tail gate against the ripple of the tail through M3} -1260 370 0 0 0.2 0.2 {}
-T {C7, C11: coupling, 6.2 times the varactor Cmax} -300 -2525 0 0 0.2 0.2 {}
-T {C8, C12: VM applies twice (VM and m), so 169 units for Kvp near 245 MHz/V} -300 -2505 0 0 0.2 0.2 {}
-T {R3, R5: gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners} -300 -2485 0 0 0.2 0.2 {}
-T {C5, C9: coupling, 5.6 times the half's Cmax} -300 -2245 0 0 0.2 0.2 {}
-T {C6, C10: VM applies twice (VM and m), so 81 units, the half at vb_high} -300 -2225 0 0 0.2 0.2 {}
-T {R2, R4: gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners} -300 -2205 0 0 0.2 0.2 {}
-T {C20, C22: coupling, 5.6 times the half's Cmax} -300 -1965 0 0 0.2 0.2 {}
-T {C21, C23: VM applies twice (VM and m), so 81 units, the half at vb_low} -300 -1945 0 0 0.2 0.2 {}
-T {R13, R14: gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners} -300 -1925 0 0 0.2 0.2 {}
+T {C7, C11: coupling, 6.2 times the varactor Cmax} 760 -2525 0 0 0.2 0.2 {}
+T {C8, C12: VM applies twice (VM and m), so 169 units for Kvp near 245 MHz/V} 760 -2505 0 0 0.2 0.2 {}
+T {R3, R5: gate bias at vb, 1.02M at tt, 0.86M to 1.17M over the corners} 760 -2485 0 0 0.2 0.2 {}
+T {R17, R18: 100k, preset path of the gates, settles them in about 0.3 us} 760 -2465 0 0 0.2 0.2 {}
+T {M26: closes the path in preset where R17 and R18 meet, so the carrier cancels at the switch;
+on the gates themselves a switch rectifies the swing and holds them 60 to 160 mV off} 760 -2445 0 0 0.2 0.2 {}
+T {M26 off: gate at vdd and both ends below 1.4 V, so it leaks under 1 pA, 1 uV through R3} 760 -2405 0 0 0.2 0.2 {}
+T {C5, C9: coupling, 5.6 times the half's Cmax} 760 -2245 0 0 0.2 0.2 {}
+T {C6, C10: VM applies twice (VM and m), so 81 units, the half at vb_high} 760 -2225 0 0 0.2 0.2 {}
+T {R2, R4: gate bias at vb_high, 1.02M at tt, 0.86M to 1.17M over the corners} 760 -2205 0 0 0.2 0.2 {}
+T {R19, R20, M27: preset path to vb_high, as R17, R18 and M26} 760 -2185 0 0 0.2 0.2 {}
+T {C20, C22: coupling, 5.6 times the half's Cmax} 760 -1965 0 0 0.2 0.2 {}
+T {C21, C23: VM applies twice (VM and m), so 81 units, the half at vb_low} 760 -1945 0 0 0.2 0.2 {}
+T {R13, R14: gate bias at vb_low, 1.02M at tt, 0.86M to 1.17M over the corners} 760 -1925 0 0 0.2 0.2 {}
+T {R21, R22, M28: preset path to vb_low, as R17, R18 and M26} 760 -1905 0 0 0.2 0.2 {}
+T {M29, M30: minimum inverter, presetb for M26 to M28} -1260 -1600 0 0 0.2 0.2 {}
 T {M17: holds an open bank node at vb, off while its switch is on} 130 -1710 0 0 0.2 0.2 {}
 T {C17, C18: bank MSB, four times the LSB} -420 -1590 0 0 0.2 0.2 {}
 T {M18, M19: switch, Q about 15 with its capacitor} -420 -1570 0 0 0.2 0.2 {}
@@ -48,8 +55,8 @@ T {M21: copy of M20 for the source side} -2100 -2200 0 0 0.2 0.2 {}
 T {M23: feeds vb_high the current that M20
 takes from vb_low, so vb carries none} -1050 -2430 0 0 0.2 0.2 {}
 T {R15: 200k, 0.2 V above vb at 1 uA} -1050 -2325 0 0 0.2 0.2 {}
-T {C24, C25: 5 pF, filter the mirror's noise
-ahead of the gates} -1050 -2300 0 0 0.2 0.2 {}
+T {C24, C25: 1 pF, so that with the gates on them in preset
+they settle with 1.2 us; in lock each gate's 1.02M filters more} -1050 -2300 0 0 0.2 0.2 {}
 T {R16: 200k, 0.2 V below vb at 1 uA} -1050 -2230 0 0 0.2 0.2 {}
 T {M24: cascode at vb, holds the drains
 of M20 and M21 level} -1050 -2110 0 0 0.2 0.2 {}
@@ -101,8 +108,14 @@ N -500 -2420 -500 -2390 {}
 N -500 -2390 500 -2390 {}
 N 500 -2420 500 -2390 {}
 N 0 -2390 0 -2360 {}
-N -380 -2540 380 -2540 {}
+N -380 -2540 0 -2540 {}
+N 0 -2540 380 -2540 {}
 N 0 -2540 0 -2570 {}
+N -380 -2480 -330 -2480 {}
+N -270 -2480 0 -2480 {}
+N 0 -2480 270 -2480 {}
+N 330 -2480 380 -2480 {}
+N 0 -2510 60 -2510 {}
 N 380 -2480 620 -2480 {}
 N 680 -2480 700 -2480 {}
 N -700 -2200 -680 -2200 {}
@@ -111,8 +124,14 @@ N -500 -2140 -500 -2110 {}
 N -500 -2110 500 -2110 {}
 N 500 -2140 500 -2110 {}
 N 0 -2110 0 -2080 {}
-N -380 -2260 380 -2260 {}
+N -380 -2260 0 -2260 {}
+N 0 -2260 380 -2260 {}
 N 0 -2260 0 -2290 {}
+N -380 -2200 -330 -2200 {}
+N -270 -2200 0 -2200 {}
+N 0 -2200 270 -2200 {}
+N 330 -2200 380 -2200 {}
+N 0 -2230 60 -2230 {}
 N 380 -2200 620 -2200 {}
 N 680 -2200 700 -2200 {}
 N -700 -1920 -680 -1920 {}
@@ -121,8 +140,14 @@ N -500 -1860 -500 -1830 {}
 N -500 -1830 500 -1830 {}
 N 500 -1860 500 -1830 {}
 N 0 -1830 0 -1800 {}
-N -380 -1980 380 -1980 {}
+N -380 -1980 0 -1980 {}
+N 0 -1980 380 -1980 {}
 N 0 -1980 0 -2010 {}
+N -380 -1920 -330 -1920 {}
+N -270 -1920 0 -1920 {}
+N 0 -1920 270 -1920 {}
+N 330 -1920 380 -1920 {}
+N 0 -1950 60 -1950 {}
 N 380 -1920 620 -1920 {}
 N 680 -1920 700 -1920 {}
 N 0 -1700 0 -1720 {}
@@ -220,6 +245,16 @@ N -1460 -2100 -1350 -2100 {}
 N -1460 -2070 -1460 -2030 {}
 N -1460 -2000 -1460 -1970 {}
 N -1460 -1970 -1460 -1940 {}
+N -1100 -1810 -1100 -1790 {}
+N -1100 -1730 -1100 -1715 {}
+N -1100 -1715 -1100 -1700 {}
+N -1100 -1640 -1100 -1620 {}
+N -1140 -1760 -1140 -1715 {}
+N -1140 -1715 -1140 -1670 {}
+N -1220 -1715 -1140 -1715 {}
+N -1100 -1715 -1000 -1715 {}
+N -1100 -1760 -1040 -1760 {}
+N -1100 -1670 -1040 -1670 {}
 C {iopin.sym} -760 -2640 0 0 {name=p1 lab=outp}
 C {iopin.sym} 760 -2640 0 1 {name=p2 lab=outn}
 C {ipin.sym} -2400 -1700 0 0 {name=p3 lab=vti}
@@ -228,6 +263,7 @@ C {ipin.sym} -2400 -2280 0 0 {name=p5 lab=vb}
 C {ipin.sym} -2400 -1540 0 0 {name=p6 lab=b0}
 C {ipin.sym} -2400 -1580 0 0 {name=p7 lab=b1}
 C {ipin.sym} -2400 -1620 0 0 {name=p8 lab=b2}
+C {ipin.sym} -2400 -1400 0 0 {name=p12 lab=preset}
 C {ipin.sym} -2400 140 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -2400 -1480 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -2400 -1440 0 0 {name=p11 lab=vss}
@@ -451,9 +487,9 @@ C {lab_pin.sym} -1440 -2310 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} -1540 -2265 0 0 {name=l79 lab=vb}
 C {sky130_fd_pr/res_xhigh_po.sym} -1460 -2220 0 1 {name=R16 W=0.35 L=27 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1440 -2220 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -2310 0 0 {name=C24 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -2310 0 0 {name=C24 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1200 -2280 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -2130 0 0 {name=C25 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 -2130 0 0 {name=C25 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1200 -2100 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} -1120 -2160 0 1 {name=l83 lab=vb_low}
 C {lab_pin.sym} -1740 -1940 0 0 {name=l84 lab=vss}
@@ -465,3 +501,50 @@ C {capa.sym} -840 170 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire loa
 C {capa.sym} 240 -380 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
 C {capa.sym} 240 -920 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
 C {capa.sym} 240 -1460 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
+C {sky130_fd_pr/res_xhigh_po.sym} -300 -2480 3 0 {name=R17 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -2460 1 0 {name=l86 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 -2480 3 0 {name=R18 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -2460 1 0 {name=l87 lab=vss}
+C {lab_wire.sym} 140 -2480 0 0 {name=l88 lab=bypass_prop}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -2510 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -40 -2510 0 0 {name=l89 lab=presetb}
+C {lab_pin.sym} 60 -2510 0 1 {name=l90 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po.sym} -300 -2200 3 0 {name=R19 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -2180 1 0 {name=l91 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 -2200 3 0 {name=R20 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -2180 1 0 {name=l92 lab=vss}
+C {lab_wire.sym} 140 -2200 0 0 {name=l93 lab=bypass_high}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -2230 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -40 -2230 0 0 {name=l94 lab=presetb}
+C {lab_pin.sym} 60 -2230 0 1 {name=l95 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po.sym} -300 -1920 3 0 {name=R21 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -1900 1 0 {name=l96 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 -1920 3 0 {name=R22 W=0.35 L=13.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -1900 1 0 {name=l97 lab=vss}
+C {lab_wire.sym} 140 -1920 0 0 {name=l98 lab=bypass_low}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -1950 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -40 -1950 0 0 {name=l99 lab=presetb}
+C {lab_pin.sym} 60 -1950 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -1760 0 0 {name=M29 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1100 -1810 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} -1040 -1760 0 1 {name=l102 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1120 -1670 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1100 -1620 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} -1040 -1670 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} -1220 -1715 0 0 {name=l105 lab=preset}
+C {lab_pin.sym} -1000 -1715 0 1 {name=l106 lab=presetb}

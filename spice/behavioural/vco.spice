@@ -1,5 +1,5 @@
 * behavioural oscillator: amplitude-held quadrature resonator
-.subckt vco outp outn vti vtp vb b0 b1 b2 ibias vdd vss
+.subckt vco outp outn vti vtp vb b0 b1 b2 preset ibias vdd vss
 .param f_center=2.5g kvi=65meg kvp=245meg band_step=41meg swing=0.45
 Bfreq freq vss V={f_center + kvi*(v(vti,vss)-0.85) + kvp*(v(vtp,vss)-0.85)
 + + band_step*(u(v(b0,vss)-0.5*v(vdd,vss)) + 2*u(v(b1,vss)-0.5*v(vdd,vss)) + 4*u(v(b2,vss)-0.5*v(vdd,vss)) - 3.5)}
