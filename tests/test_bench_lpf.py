@@ -92,16 +92,121 @@ def test_supply_sweep_at_other_points_fails():
         lpf.supply_figures(supply_data({"v(vb)": 0.0, "v(xlpf.vp0)": 0.0, "v(xlpf.vi0)": 0.0}, points=(1.6, 1.8, 2.0)))
 
 
+# the oscillator deck: a 2.5 GHz carrier, preset falling at 0.6 us and the record ending at 1 us
+CARRIER = 2.5e9
+FALL = 0.6e-6
+BIAS = {"v(vb)": 1.15, "v(xvco.vb_high)": 1.35, "v(xvco.vb_low)": 0.95}
+
+
+def running_data(offsets=None, stop=1.0e-6, swing=0.4):
+    """Gates swinging with the tank about their bias nodes, each off it by offsets[gate](time)."""
+    time = np.round(np.arange(0.0, stop + 1e-12, 16e-12), 15)
+    carrier = swing * np.sin(2 * np.pi * CARRIER * time)
+    data = {"time": time, "v(preset)": np.where(time < FALL, 1.8, 0.0), "v(outp)": 1.8 + carrier,
+            "v(outn)": 1.8 - carrier}
+    data |= {vector: np.full_like(time, level) for vector, level in BIAS.items()}
+    for gate, bias in lpf.GATE_BIAS.items():
+        side = 1.0 if gate.endswith(("p)", "p_low)")) else -1.0
+        data[gate] = BIAS[bias] + 0.85 * side * carrier + (offsets or {}).get(gate, lambda t: 0.0 * t)(time)
+    return data
+
+
+def decay(amplitude, constant, start=0.0):
+    return lambda time: np.where(time >= start, amplitude * np.exp(-(time - start) / constant), 0.0)
+
+
+def test_cycle_means_take_out_the_carrier():
+    data = running_data({"v(xvco.gpn)": lambda time: 5e-3 + 0.0 * time})
+    centres, means = lpf.cycle_means(data, "v(xvco.gpn)", "v(vb)")
+    assert np.allclose(means, 5e-3, atol=2e-5)
+    # 25 cycles of 0.4 ns a mean
+    assert np.allclose(np.diff(centres), 10e-9, rtol=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_a_gate_off_at_the_start_settles_to_one_count(sign):
+    # 50 mV with 0.1 us comes within 12 mV after 0.1 ln(50 / 12) = 0.1427 us
+    time, offsets = lpf.running_settling(running_data({"v(xvco.gmp_low)": decay(sign * 50e-3, 0.1e-6)}))
+    assert time == pytest.approx(0.1427e-6, rel=2e-2)
+    assert offsets["v(xvco.gmp_low)"] < 2e-4
+
+
+@pytest.mark.parametrize("order", [("v(xvco.gmp)", "v(xvco.gpn)"), ("v(xvco.gpn)", "v(xvco.gmp)")])
+def test_running_settling_gives_the_slowest_gate(order):
+    slow, fast = order
+    time, _ = lpf.running_settling(running_data({slow: decay(50e-3, 0.2e-6), fast: decay(50e-3, 0.1e-6)}))
+    assert time == pytest.approx(0.2 * np.log(50 / 12) * 1e-6, rel=2e-2)
+
+
+def test_a_gate_kicked_by_the_release_is_read_after_it():
+    # 20 mV at the fall with 0.05 us comes within 12 mV 0.05 ln(20 / 12) = 0.0255 us after it
+    time, offsets = lpf.running_settling(running_data({"v(xvco.gpp)": decay(20e-3, 0.05e-6, FALL)}))
+    assert time == pytest.approx(FALL + 0.0255e-6, rel=1e-2)
+    assert offsets["v(xvco.gpp)"] == pytest.approx(20e-3, rel=0.2)
+
+
+def test_a_gate_left_off_its_bias_node_fails():
+    with pytest.raises(MeasurementError, match="end of the record"):
+        lpf.running_settling(running_data({"v(xvco.gmn)": decay(-20e-3, 4e-6, FALL)}))
+
+
+def test_a_record_that_ends_soon_after_release_fails():
+    with pytest.raises(MeasurementError, match="after preset falls"):
+        lpf.running_settling(running_data(stop=0.8e-6))
+
+
+def test_an_oscillator_that_never_started_fails():
+    with pytest.raises(MeasurementError, match="too few"):
+        lpf.running_settling(running_data(swing=0.0))
+
+
+def test_a_missing_bias_node_fails():
+    data = running_data()
+    del data["v(xvco.vb_low)"]
+    with pytest.raises(SimulationError):
+        lpf.running_settling(data)
+
+
+def with_state(data):
+    """The cold start's record with every node that the oscillator deck starts from."""
+    for vector in lpf.STATE:
+        data.setdefault(vector, np.full_like(data["time"], 0.5))
+    return data
+
+
+def test_settled_state_reads_before_preset_falls():
+    data = with_state(start_data())
+    data["v(vtp)"] = np.where(data["time"] < RELEASE, 0.851, 0.6)
+    state = lpf.settled_state(data)
+    assert state.startswith(".nodeset ") and "v(vtp)=0.851000" in state
+    assert all(f"{vector}=" in state for vector in lpf.STATE)
+
+
+def test_running_setup_holds_the_fall_the_stop_and_the_state():
+    setup = lpf.running_setup(ENV | {"root": "/project"}, ".nodeset v(vb)=1.15")
+    assert ".include header.spice" in setup and ".include /project/spice/coil.spice" in setup
+    assert f".param preset_fall={lpf.PRESET_FALL:.6g}" in setup
+    assert f"set stop_time = {lpf.RUNNING_STOP:.6g}" in setup
+    assert setup.rstrip().endswith(".nodeset v(vb)=1.15")
+    assert lpf.RUNNING_STOP - lpf.PRESET_FALL >= lpf.AFTER_FALL
+
+
 def test_main_prints_the_worst_settling(monkeypatch, capsys):
     tables = {
-        "lpf_start.txt": start_data(gate_constants=(0.9e-6, 0.9e-6, 1.5e-6, 0.9e-6, 0.9e-6, 0.9e-6)),
+        "lpf_start.txt": with_state(start_data(gate_constants=(0.9e-6, 0.9e-6, 1.5e-6, 0.9e-6, 0.9e-6, 0.9e-6))),
+        "lpf_running.txt": running_data({"v(xvco.gpn)": decay(50e-3, 0.1e-6)}),
         "lpf_supply.txt": supply_data({"v(vb)": 0.02, "v(xlpf.vp0)": 0.004, "v(xlpf.vi0)": 0.019}),
     }
     monkeypatch.setattr(spice, "signoff_env", lambda: ENV)
     monkeypatch.setattr(lpf, "run_deck", lambda env, name: None)
+    monkeypatch.setattr(lpf, "run_running", lambda env, state: None)
     monkeypatch.setattr(spice, "read_wrdata", lambda path: tables[path.name])
     lpf.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_us"]) == pytest.approx(expected(1.15, 1.5e-6) * 1e6, rel=1e-2)
-    assert float(printed["gates_settle_us"]) == float(printed["settle_us"])
+    cold = expected(1.15, 1.5e-6)
+    running = 0.1e-6 * np.log(50 / 12)
+    assert float(printed["gates_settle_us"]) == pytest.approx(cold * 1e6, rel=1e-2)
+    assert float(printed["gates_running_settle_us"]) == pytest.approx(running * 1e6, rel=2e-2)
+    assert float(printed["settle_us"]) == pytest.approx((cold + running) * 1e6, rel=1e-2)
+    assert float(printed["gpn_released_mv"]) < 0.2
     assert float(printed["vb_mv_per_v"]) == pytest.approx(20.0)
