@@ -123,7 +123,7 @@ RECORD_STEP = 10e-9
 BAND_CYCLES = model.BAND_CYCLES
 TRIM_CYCLES = model.TRIM_CYCLES
 GAIN_K = model.GAIN_K
-SETTLE_CYCLES = 1875
+SETTLE_CYCLES = 1094
 GAP_CYCLES = 16
 HALF_STEP_COUNTS = 6
 # one count of a band window, in Hz at the oscillator

@@ -1,5 +1,5 @@
 module rimtank_logic #(
-  parameter int unsigned SettleCycles = 1875,
+  parameter int unsigned SettleCycles = 1094,
   parameter logic [11:0] GainReset    = 12'd510
 ) (
   input  logic       clk_i,

@@ -5,7 +5,7 @@
 // out_o:  24:22 band[2:0], 21:17 ptrim[4:0], 16 hold, 15 preset, 14 force_up,
 //         13 force_dn, 12 cp_en, 11 pd, 10 locked, 9 lol, 8 cal_fail, 7:0 reg_rdata[7:0]
 module rimtank_logic_cosim #(
-  parameter int unsigned SettleCycles = 1875
+  parameter int unsigned SettleCycles = 1094
 ) (
   input  logic [15:0] in_i,
   output logic [24:0] out_o

@@ -1,5 +1,5 @@
 module rimtank_logic_seq #(
-  parameter int unsigned SettleCycles    = 1875,
+  parameter int unsigned SettleCycles    = 1094,
   parameter int unsigned GapCycles       = 16,
   parameter int unsigned BandCycles      = 256,
   parameter int unsigned TrimCycles      = 512,

@@ -17,7 +17,7 @@ bias --> ivco, idiv, iref_p, iref_i          lpf --> vb (varactor gate bias), Vp
 
 Every analog block is an xschem leaf schematic in `xschem/`, on kit devices only. The divide-by-2 is also drawn in Magic by a short script (`layout/div2.tcl`) from the kit's own device generators, and every bench that holds it simulates its extracted layout. The level above the leaves is hand-written SPICE (`spice/pll_core.spice`), and the centre-tapped coil is a pi model outside every cell (`spice/coil.spice`). `spice/behavioural/` holds a behavioural model of each leaf with the same ports. The logic is synthesisable SystemVerilog in `rtl/`, described in the logic's reference page (`doc/logic.rst`). The behavioural loop model is `model/loop.sp`, with the oscillator in Verilog-A (`model/vco.va`, compiled by OpenVAF) and the RTL co-simulated through d_cosim and Verilator.
 
-The bias cell and the loop filter hold their own current references on vertical PNPs, so the oscillator's tail current and the varactor bias vb do not follow mobility or the supply. The main varactor is split into two halves whose gates are biased 0.2 V above and below vb (vb_high and vb_low, made inside the oscillator cell), which flattens its tuning over the window, and the proportional varactor's gates sit at vb. Every gate is biased through 1.02 Mohm, so its noise stays well below the oscillator's own, and the sequencer waits 24 us after reset for the gates to settle before it counts.
+The bias cell and the loop filter hold their own current references on vertical PNPs, so the oscillator's tail current and the varactor bias vb do not follow mobility or the supply. The main varactor is split into two halves whose gates are biased 0.2 V above and below vb (vb_high and vb_low, made inside the oscillator cell), which flattens its tuning over the window, and the proportional varactor's gates sit at vb. Every gate is biased through 1.02 Mohm, so its noise stays well below the oscillator's own. While preset is high, each pair of gates also reaches its bias node through 100 kohm and a switch, so the gates follow their bias nodes within a microsecond, and the sequencer waits 14 us after reset for the references and gates to settle before it counts.
 
 ## Results
 
