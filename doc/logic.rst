@@ -105,7 +105,7 @@ The sequencer starts after reset when enable is set, which is its reset value. C
      - 3.3 us a window
      - preset and hold low, cp_en high, chosen codes
 
-The loop is released about 41.7 us after reset with the typical trim code. The settle time (``SettleCycles``, 14 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 14 us as two project rows, one at the corners and one at -40 C and 125 C with 1.71 V. A node counts as settled within 12 mV of its final value, because 12 mV on the four varactor gates together moves the oscillator by one count of the band search (about -390 MHz/V). While preset is high, each pair of gates reaches its bias node through 100 kohm and a switch, so the gates follow vb, vb_high and vb_low closely, and vb_high and vb_low are the slowest nodes because they wait for the oscillator's tail bias. The bench's worst case is 10.8 us (ss, 1.71 V, -40 C). The settle time adds 25% to it and is rounded up to a whole microsecond, because the bench runs no mismatch samples and ramps the supply in 1 us, and the tail bias's start depends on both. Preset stays high through the band search and the trim, so the gates are held at their bias nodes while the logic counts, and they are released with the loop. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
+The loop is released about 41.7 us after reset with the typical trim code. The settle time (``SettleCycles``, 14 us) must cover the settling of the references and varactor gates after a cold start, which the lpf bench holds under 14 us as two project rows, one at the corners and one at -40 C and 125 C with 1.71 V. A node counts as settled within 12 mV of its final value, because 12 mV on the four varactor gates together moves the oscillator by one count of the band search (about -390 MHz/V). While preset is high, each pair of gates reaches its bias node through 100 kohm and a switch, so the gates follow vb, vb_high and vb_low closely, and vb_high and vb_low are the slowest nodes because they wait for the oscillator's tail bias. The bench's worst case is 10.8 us (ss, 1.71 V, -40 C). The settle time adds 25% to it and is rounded up to a whole microsecond, because the bench runs no mismatch samples and ramps the supply in 1 us, and the tail bias's start depends on both. Preset stays high through the band search and the trim, so the gates are held at their bias nodes while the logic counts, and they are released with the loop. The trim therefore reads the proportional gain that the loop sees below about 40 kHz, and in the model at tt it chooses ptrim 16. Each window is preceded by 16 cycles in which the new codes take effect and the count is not used. One window of 256 cycles spans 512 reference cycles, so it counts 512 at exactly 2.5 GHz, and one count is 4.9 MHz at the oscillator.
 
 Band search
 ~~~~~~~~~~~
