@@ -20,8 +20,12 @@ KVI_STEP = 0.05
 # vtp offsets from Vp0: small-signal Kvp, and the swing that the trim forces
 KVP_STEP = 0.02
 FORCE_STEP = 0.15
-# supply offsets for the pushing figure, everything on the one supply
+# supply offsets for the pushing figure at DC, everything on the one supply
 PUSH_STEP = 0.09
+# sine on vdd for the pushing above the gates' corner, run for a count of its periods
+RIPPLE = 0.01
+RIPPLE_FREQUENCIES = (1e6, 156.25e6)
+RIPPLE_PERIODS = (1, 2)
 
 BENCHES = Path(__file__).resolve().parent
 SETUP = "vco_setup.spice"
@@ -408,6 +412,70 @@ def slope(low, high, key="vtp"):
     return (high["frequency"] - low["frequency"]) / span
 
 
+def ripple_pushing(path, frequency, start=SETTLED):
+    """Frequency deviation over the supply's tone at frequency, in Hz/V, signed by its part in phase."""
+    wave = spice.read_wrdata(path)
+    time, differential = differential_output(wave)
+    supply = spice.column(wave, "v(vdd)")
+    after = time >= start
+    angle = 2.0 * np.pi * frequency * (time[after] - start)
+    design = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    level, sine, cosine = np.linalg.lstsq(design, supply[after], rcond=None)[0]
+    tone = complex(sine, cosine)
+    residual = supply[after] - design @ np.array([level, sine, cosine])
+    if not abs(tone) > 0.1 * RIPPLE or np.max(np.abs(residual)) > 0.1 * abs(tone):
+        raise measure.MeasurementError(f"vdd carries no clean {frequency / 1e6:.6g} MHz sine after {start:.3g} s")
+    gain = measure.fm_deviation(time, differential, frequency, start) / tone
+    return abs(gain) * (1.0 if gain.real >= 0 else -1.0)
+
+
+def supply_pushing(env, name="supply"):
+    """Frequency change per volt of vdd, keyed by the supply's frequency in Hz (0 for DC).
+
+    DC comes from two static runs with the supply moved either way, the others from a small
+    sine on vdd in vco_supply.sp, band 4 at mid-window. Each folder is NAME_low, NAME_high and NAME.
+    """
+    vdd = env["vdd"]
+    low, high = (simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], f"{name}_{side}", supply=round(vdd + step, 4))[0]
+                 for side, step in (("low", -PUSH_STEP), ("high", PUSH_STEP)))
+    pushing = {0.0: (high["frequency"] - low["frequency"]) / (2 * PUSH_STEP)}
+
+    refs = reference_point(env, name, None, vdd)
+    start = oscillator_points(env, name, [GAIN_BAND], None, vdd, refs)[GAIN_BAND]
+    folder = band_folder(env, name, GAIN_BAND)
+    params = {"vti": VTI_MIDDLE, "band": GAIN_BAND, "ripple": RIPPLE, "ripple_start": SETTLED}
+    lists = {"ripple_frequencies": list(RIPPLE_FREQUENCIES), "ripple_periods": list(RIPPLE_PERIODS)}
+    write_setup(env, folder, None, vdd, params, nodeset_lines(refs | start), lists)
+    clear(folder, "supply_*.txt")
+    spice.run_file(BENCHES / "vco_supply.sp", folder)
+    for order, frequency in enumerate(RIPPLE_FREQUENCIES, start=1):
+        pushing[frequency] = ripple_pushing(folder / f"supply_{order}.txt", frequency)
+    return pushing
+
+
+def gate_corner_hz(env, name="gates"):
+    """Corner of the slower varactor gate network, band 4 at mid-window, from the gate nodes' AC sweep."""
+    simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], name, gate_ac=True)
+    taus = gate_time_constants(band_folder(env, name, GAIN_BAND) / "gate.txt")
+    return 1.0 / (2.0 * np.pi * max(taus))
+
+
+def worst_pushing(pushing):
+    """Largest magnitude of the pushing over its frequencies."""
+    if not pushing:
+        raise measure.MeasurementError("no supply pushing figures")
+    return max(abs(value) for value in pushing.values())
+
+
+def pushing_figures(pushing):
+    names = {0.0: "dc", 1e6: "1mhz", 156.25e6: "156mhz"}
+    if set(pushing) != set(names):
+        raise measure.MeasurementError(f"supply pushing at {sorted(pushing)} Hz, not at DC, 1 and 156.25 MHz")
+    figures = {f"pushing_{names[frequency]}_mhz_per_v": value / 1e6 for frequency, value in sorted(pushing.items())}
+    figures["pushing_worst_mhz_per_v"] = worst_pushing(pushing) / 1e6
+    return figures
+
+
 def main():
     env = spice.signoff_env()
     vdd = env["vdd"]
@@ -431,10 +499,8 @@ def main():
     kvi = (result[gain["kvi"][1]]["frequency"] - result[gain["kvi"][0]]["frequency"]) / (2 * KVI_STEP)
     kvp = slope(*(result[point] for point in gain["kvp"]))
     force = slope(*(result[point] for point in gain["force"]))
-    # the whole oscillator, with lpf and bias, on a supply moved either way
-    pushed_low, pushed_high = (simulate(env, [Point(GAIN_BAND, VTI_MIDDLE)], name, supply=round(vdd + step, 4))[0]
-                               for name, step in (("push_low", -PUSH_STEP), ("push_high", PUSH_STEP)))
-    pushing = (pushed_high["frequency"] - pushed_low["frequency"]) / (2 * PUSH_STEP)
+    # the whole oscillator, with lpf and bias, on a supply moved either way and with a sine on it
+    pushing = pushing_figures(supply_pushing(env))
     middle = result[Point(GAIN_BAND, VTI_MIDDLE)]
     band_results = results[:len(table)]
     stress = max(each["stress"] for each in results)
@@ -453,7 +519,7 @@ def main():
         "kvp_mhz_per_v": kvp / 1e6,
         "kvp_force_ratio": force / kvp,
         "cvtp_pf": cvtp * 1e12,
-        "supply_pushing_mhz_per_v": pushing / 1e6,
+        **pushing,
         "swing_v": middle["amplitude"],
         "stress_v": stress,
         "start_ns": max(each["start"] for each in band_results) * 1e9,

@@ -274,3 +274,32 @@ def agreement_pct(value, reference):
     if reference == 0:
         raise MeasurementError("the reference figure is zero")
     return 100.0 * abs(value - reference) / abs(reference)
+
+
+def fm_deviation(t, v, frequency_hz, start):
+    """Frequency deviation of a carrier at frequency_hz, from the rising crossings of v through zero after start.
+
+    Returns the complex peak deviation D in Hz, such that the carrier's frequency moves by
+    Im(D exp(j 2 pi frequency_hz (t - start))): a deviation in phase with a sine that starts
+    at start is real and positive. Each carrier period gives its mean frequency at its middle,
+    and a constant, a linear drift and the tone are fitted to them. The crossings must cover
+    one period of the tone.
+    """
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0):
+        raise MeasurementError(f"modulation frequency {frequency_hz!r} is not positive")
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 8:
+        raise MeasurementError(f"only {edges.size} carrier periods after {start:.4g} s")
+    if edges[-1] - start < 1.0 / frequency_hz - 2.0 * float(np.median(np.diff(edges))):
+        raise MeasurementError("the carrier's crossings cover less than one period of the modulation")
+    periods = np.diff(edges)
+    # a lost or extra crossing shows as a period far from the rest
+    if np.any(np.abs(periods / np.median(periods) - 1.0) > 0.2):
+        raise MeasurementError("the carrier's periods are uneven, a crossing is missing or extra")
+    middle = (edges[:-1] + edges[1:]) / 2.0 - start
+    angle = 2.0 * np.pi * frequency_hz * middle
+    design = np.column_stack([np.ones_like(middle), middle, np.sin(angle), np.cos(angle)])
+    solution = np.linalg.lstsq(design, 1.0 / periods, rcond=None)[0]
+    # the mean over a carrier period shrinks the tone by sinc(f T)
+    return complex(solution[2], solution[3]) / np.sinc(frequency_hz * float(np.mean(periods)))

@@ -247,7 +247,7 @@ def deck_lines(name):
     return [line.strip() for line in deck(name).splitlines()]
 
 
-@pytest.mark.parametrize("name", ["vco_refs.sp", "vco_cell.sp", "vco_points.sp", "vco_ramp.sp"])
+@pytest.mark.parametrize("name", ["vco_refs.sp", "vco_cell.sp", "vco_points.sp", "vco_ramp.sp", "vco_supply.sp"])
 def test_plain_decks_name_the_setup_and_run_one_thread(name):
     lines = deck_lines(name)
     assert lines[0] and not lines[0].startswith(("*", "."))
@@ -642,6 +642,7 @@ def test_main_prints_the_signoff_figures(monkeypatch, capsys, worst_point):
     monkeypatch.setattr(vco, "gate_time_constants", lambda path: (3.5e-6, 5.3e-6))
     monkeypatch.setattr(vco, "vtp_load", lambda env: 0.9e-12)
     monkeypatch.setattr(vco, "drift_margin", lambda env, table, band, vti: (0.3463, 0.208))
+    monkeypatch.setattr(vco, "supply_pushing", lambda env: {0.0: PUSHING, 1e6: -388e6, 156.25e6: -301e6})
     vco.main()
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -657,7 +658,10 @@ def test_main_prints_the_signoff_figures(monkeypatch, capsys, worst_point):
         "kvp_mhz_per_v": 245.0 * small,
         "kvp_force_ratio": forced / small,
         "cvtp_pf": 0.9,
-        "supply_pushing_mhz_per_v": -120.0,
+        "pushing_dc_mhz_per_v": -120.0,
+        "pushing_1mhz_mhz_per_v": -388.0,
+        "pushing_156mhz_mhz_per_v": -301.0,
+        "pushing_worst_mhz_per_v": 388.0,
         "swing_v": 0.45,
         "stress_v": 1.7,
         "start_ns": 4.0,
@@ -678,3 +682,102 @@ def test_main_prints_the_signoff_figures(monkeypatch, capsys, worst_point):
 def test_gain_points_that_do_not_move_vtp_fail():
     with pytest.raises(MeasurementError):
         vco.slope({"frequency": 2.5e9, "vtp": 0.85}, {"frequency": 2.51e9, "vtp": 0.8505})
+
+
+# supply pushing
+
+def supply_run(path, pushing, frequency, ripple=vco.RIPPLE, phase=0.0, drop=None):
+    """The supply deck's record: vdd with a sine from SETTLED, and the carrier pushed by it through pushing in Hz/V."""
+    start = vco.SETTLED
+    time = np.arange(0.0, start + 2 / frequency + 1e-9, 2e-12)
+    after = np.maximum(time - start, 0.0)
+    omega = 2 * np.pi * frequency
+    supply = 1.8 + ripple * np.sin(omega * after) * (time >= start)
+    swing = pushing * ripple / omega * (np.cos(phase) - np.cos(omega * after + phase))
+    differential = 0.9 * np.sin(2 * np.pi * (CARRIER * time + swing))
+    columns = {"time": time, "v(outp)": 1.8 + differential / 2, "v(outn)": 1.8 - differential / 2, "v(vdd)": supply}
+    if drop:
+        del columns[drop]
+    return write_wrdata(path, columns)
+
+
+@pytest.mark.parametrize("pushing", [-388e6, 25e6])
+def test_ripple_pushing_of_a_known_deviation(tmp_path, pushing):
+    path = supply_run(tmp_path / "supply.txt", pushing, 156.25e6)
+    assert vco.ripple_pushing(path, 156.25e6) == pytest.approx(pushing, rel=0.01)
+
+
+@pytest.mark.parametrize("phase, sign", [(0.3, 1), (np.pi - 0.3, -1)])
+def test_ripple_pushing_with_a_lag_keeps_its_size_and_sign(tmp_path, phase, sign):
+    path = supply_run(tmp_path / "supply.txt", 200e6, 156.25e6, phase=phase)
+    assert vco.ripple_pushing(path, 156.25e6) == pytest.approx(sign * 200e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["no_ripple", "wrong_frequency", "no_vdd", "no_outn"])
+def test_ripple_pushing_of_a_broken_record_fails(tmp_path, case):
+    ripple = 0.0 if case == "no_ripple" else vco.RIPPLE
+    drop = {"no_vdd": "v(vdd)", "no_outn": "v(outn)"}.get(case)
+    path = supply_run(tmp_path / "supply.txt", -388e6, 156.25e6, ripple=ripple, drop=drop)
+    frequency = 100e6 if case == "wrong_frequency" else 156.25e6
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        vco.ripple_pushing(path, frequency)
+
+
+PUSHING_POINTS = {0.0: -10.3e6, 1e6: -388e6, 156.25e6: 150e6}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pushing_is_the_largest_magnitude_in_either_order(order):
+    values = list(PUSHING_POINTS.values())[::order]
+    pushing = dict(zip(PUSHING_POINTS, values))
+    assert vco.worst_pushing(pushing) == pytest.approx(388e6)
+    assert vco.worst_pushing({0.0: -5e6, 1e6: 7e6}) == pytest.approx(7e6)
+    assert vco.worst_pushing({0.0: 7e6, 1e6: -5e6}) == pytest.approx(7e6)
+
+
+def test_pushing_figures_name_each_frequency():
+    figures = vco.pushing_figures(PUSHING_POINTS)
+    assert figures == {"pushing_dc_mhz_per_v": pytest.approx(-10.3), "pushing_1mhz_mhz_per_v": pytest.approx(-388),
+                       "pushing_156mhz_mhz_per_v": pytest.approx(150), "pushing_worst_mhz_per_v": pytest.approx(388)}
+
+
+def test_pushing_figures_without_a_frequency_fail():
+    with pytest.raises(MeasurementError):
+        vco.pushing_figures({0.0: -10.3e6, 1e6: -388e6})
+
+
+def test_supply_deck_puts_every_block_on_the_one_rippled_supply():
+    lines = deck_lines("vco_supply.sp")
+    sources = [line for line in lines if re.match(r"^v\w*\s+vdd\w*\s+0\b", line)]
+    assert sources == ["vsupply vdd 0 dc {supply} sin({supply} {ripple} {ripple_frequency} {ripple_start})"]
+    assert "xcoil outp outn vdd coil" in lines
+    assert "xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco" in lines
+    assert "xbias 0 ivco idiv iref_p iref_i vdd 0 bias" in lines
+    assert "xlpf vtp vti vb 0 vdd 0 lpf" in lines
+    assert not [line for line in lines if re.search(r"\bvdd[lr]\b", line)]
+
+
+def test_supply_deck_runs_each_frequency_for_its_count_of_periods():
+    control = deck("vco_supply.sp").split(".control")[1]
+    assert "foreach frequency $ripple_frequencies" in control
+    assert "let tstop = ripple_start + $ripple_periods[$&index] / $frequency" in control
+    assert "wrdata supply_{$&index}.txt v(outp) v(outn) v(vdd)" in control
+    assert control.index("alterparam ripple_frequency") < control.index("reset") < control.index("tran")
+
+
+def test_supply_pushing_runs_the_static_points_and_the_sine_deck(monkeypatch, deck_env):
+    runs = StartingDecks()
+    static = []
+    monkeypatch.setattr(spice, "run_file", runs)
+    monkeypatch.setattr(vco, "simulate", lambda env, points, name, supply=None: static.append((name, supply))
+                        or [{"frequency": 2.5e9 + 10e6 * (supply - 1.71)}])
+    monkeypatch.setattr(vco, "ripple_pushing", lambda path, frequency: (path.name, frequency))
+    pushing = vco.supply_pushing(deck_env)
+    assert static == [("supply_low", 1.62), ("supply_high", 1.8)]
+    assert pushing[0.0] == pytest.approx(10e6)
+    assert pushing[1e6] == ("supply_1.txt", 1e6) and pushing[156.25e6] == ("supply_2.txt", 156.25e6)
+    deck_name, folder, setup = runs.runs[-1]
+    assert deck_name == "vco_supply.sp" and folder == Path(deck_env["dir"]) / "supply" / "band_4"
+    assert ".param supply=1.71 vti=0.85 band=4 ripple=0.01 ripple_start=1.4e-08" in setup
+    assert "set ripple_frequencies = ( 1000000.0 156250000.0 )" in setup
+    assert "set ripple_periods = ( 1 2 )" in setup

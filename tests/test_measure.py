@@ -289,3 +289,57 @@ def test_rest_point_is_the_mean_of_the_last_cycles():
 def test_rest_point_refuses_short_or_garbled_input(errors):
     with pytest.raises(MeasurementError):
         measure.rest_point(errors, 10 if errors.size == 5 else 3)
+
+
+# frequency modulation
+
+CARRIER = 2.5e9
+
+
+def modulated(deviation, modulation, start=5e-9, periods=2, drift=0.0, phase=0.0, step=2e-12):
+    """A carrier whose frequency moves by deviation sin(2 pi modulation (t - start) + phase) after start."""
+    time = np.arange(0.0, start + periods / modulation + 1e-9, step)
+    after = np.maximum(time - start, 0.0)
+    omega = 2 * np.pi * modulation
+    swing = deviation / omega * (np.cos(phase) - np.cos(omega * after + phase))
+    return time, np.sin(2 * np.pi * (CARRIER * time + drift * after ** 2 / 2 + swing))
+
+
+@pytest.mark.parametrize("deviation", [3.9e6, -1.2e6])
+@pytest.mark.parametrize("modulation", [156.25e6, 20e6])
+def test_deviation_of_a_known_fm_signal(deviation, modulation):
+    time, value = modulated(deviation, modulation)
+    found = measure.fm_deviation(time, value, modulation, 5e-9)
+    assert found.real == pytest.approx(deviation, rel=0.01)
+    assert abs(found.imag) < 0.01 * abs(deviation)
+
+
+def test_deviation_keeps_its_phase_and_ignores_a_drift():
+    # a cosine leads the sine by a quarter period, and the carrier drifts 2 MHz over the record
+    time, value = modulated(2e6, 20e6, phase=np.pi / 2, drift=2e6 / 100e-9)
+    found = measure.fm_deviation(time, value, 20e6, 5e-9)
+    assert found.imag == pytest.approx(2e6, rel=0.01)
+    assert abs(found.real) < 0.02e6
+
+
+def test_deviation_of_an_unmodulated_carrier_is_zero():
+    time, value = modulated(0.0, 156.25e6)
+    assert abs(measure.fm_deviation(time, value, 156.25e6, 5e-9)) < 1e3
+
+
+@pytest.mark.parametrize("garble", ["short", "gap", "flat", "nan", "late_start"])
+def test_deviation_of_a_garbled_record_fails(garble):
+    time, value = modulated(3.9e6, 156.25e6)
+    modulation, start = 156.25e6, 5e-9
+    if garble == "short":
+        modulation = 20e6
+    elif garble == "gap":
+        value[(time > 9e-9) & (time < 9.6e-9)] = 0.5
+    elif garble == "flat":
+        value = np.full_like(time, 0.1)
+    elif garble == "nan":
+        value[100] = np.nan
+    else:
+        start = time[-1]
+    with pytest.raises(MeasurementError):
+        measure.fm_deviation(time, value, modulation, start)

@@ -36,7 +36,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0
 | vco | cvtp_pf, load on vtp | 0.78 | 0.66 | 1.11 | printed |
 | vco | swing_v, a side | 0.435 | 0.271 | 0.592 | printed |
 | vco | stress_v, across any oxide | 1.842 | 1.751 | 1.921 | printed (1.95 V design limit) |
-| vco | supply_pushing_mhz_per_v, DC | -10.3 | -13.7 | -6.1 | printed |
+| vco | pushing_dc_mhz_per_v, supply pushing at DC (supply_pushing_mhz_per_v in that run) | -10.3 | -13.7 | -6.1 | printed |
 | phasenoise | pn_1mhz_dbc (estimate) | -118.8 | -113.0 | -113.4 | at most -108 dBc/Hz at slow |
 | phasenoise | shaping_gain_db (estimate) | 2.9 | 1.8 | -5.8 | stretch, at least 3 dB |
 | pump | static_error_ps | 6.5 to 23.9 | 12.5 to 40.8 | 6.0 to 19.6 | at most 50 ps |
