@@ -562,6 +562,15 @@ def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):
     return noise.budget(model, sources)
 
 
+def supply_jitter(env, workdir, model):
+    """Jitter from white noise on vdd, an estimate, with the supply pushing measured in workdir for it."""
+    local = dict(env, dir=str(workdir))
+    pushing = vco.supply_pushing(local)
+    source = noise.supply_source(pushing, vco.gate_corner_hz(local))
+    total, _ = noise.budget(model, {"supply": source})
+    return total, pushing
+
+
 def lock_figures(fits, started):
     """The loop's small-signal model at the cold start's codes, and the model bench's figures."""
     model = loop_equations(fits, started["ptrim"], started["band"], vti_for(fits, started["band"]))
@@ -580,10 +589,16 @@ def lock_figures(fits, started):
     return model, figures
 
 
-def jitter_figures(total, table):
+def jitter_figures(total, table, supply=None, pushing=None):
+    """Figures of the jitter budget; the supply's share is printed beside it and is not in jitter_ps."""
     figures = {"jitter_ps": total * 1e12}
     for name, value in table.items():
         figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15
+    if supply is not None:
+        if "jitter_supply_fs" in figures:
+            raise measure.MeasurementError("the clean-supply budget already holds a source named supply")
+        figures["jitter_supply_fs"] = supply * 1e15
+        figures.update(vco.pushing_figures(pushing))
     return figures
 
 
@@ -613,8 +628,11 @@ def main():
     # the specification sets jitter at the slow corner
     if env["corner"] == "slow":
         total, table = jitter(env, workdir / "jitter", model, started["ptrim"], fits["cvtp"])
+        supply, pushing = supply_jitter(env, workdir / "supply", model)
         print("jitter is an estimate from the noise budget, not from a noise simulation of the loop")
-        figures.update(jitter_figures(total, table))
+        print(f"the supply line takes {noise.SUPPLY_DENSITY ** 0.5 * 1e9:.0f} nV/rtHz white on vdd from "
+              f"{noise.SUPPLY_BAND[0] / 1e3:.0f} kHz to {noise.SUPPLY_BAND[1] / 1e6:.0f} MHz, and jitter_ps leaves it out")
+        figures.update(jitter_figures(total, table, supply, pushing))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,15 +2,17 @@
 
 The oscillator's own phase noise comes from the phase-noise bench's decks, the pumps,
 the Vp0 buffer and R from noise_sources.sp, and the reference path from the kT/C
-noise of its switching nodes. Run by hand with `make noise-budget CORNER=slow`; the
-model bench builds its loop from its own fits and calls rimtank.noise.budget itself.
+noise of its switching nodes. White noise on vdd, through the supply pushing that the
+oscillator bench's decks measure here, is a line of its own and stays out of the total.
+Run by hand with `make noise-budget CORNER=slow`; the model bench builds its loop from
+its own fits and calls rimtank.noise.budget itself.
 """
 
 import math
 import sys
 from pathlib import Path
 
-from benches import phasenoise
+from benches import phasenoise, vco
 from rimtank import measure, noise, spice
 from rimtank.loop import Loop, bandwidth_hz, phase_margin_deg
 
@@ -65,9 +67,14 @@ def main():
     sources["reference path"] = ("reference", noise.reference_density([sigma] * EDGES, loop.f_ref))
     total, table = noise.budget(loop, sources)
 
+    supply_env = dict(env, dir=str(Path(env["dir"]) / "supply"))
+    pushing = vco.supply_pushing(supply_env)
+    supply, _ = noise.budget(loop, {"supply": noise.supply_source(pushing, vco.gate_corner_hz(supply_env))})
+
     lines = ["| Source | Jitter (fs rms) |", "|---|---|"]
     lines += [f"| {name} | {value * 1e15:.1f} |" for name, value in sorted(table.items(), key=lambda item: -item[1])]
     lines.append(f"| all | {total * 1e15:.1f} |")
+    lines.append(f"| supply, {noise.SUPPLY_DENSITY ** 0.5 * 1e9:.0f} nV/rtHz on vdd, not in all | {supply * 1e15:.1f} |")
     (Path(env["dir"]) / "jitter_budget.md").write_text("\n".join(lines) + "\n")
 
     print("jitter figures are estimates from the noise budget (no periodic noise analysis)")
@@ -84,6 +91,8 @@ def main():
     }
     for name, value in table.items():
         figures["jitter_" + name.replace(" ", "_").lower() + "_fs"] = value * 1e15
+    figures["jitter_supply_fs"] = supply * 1e15
+    figures.update(vco.pushing_figures(pushing))
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

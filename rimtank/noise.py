@@ -213,6 +213,52 @@ def jitter_from_plateau(level_dbc, band=BAND, carrier=2.5e9):
     return math.sqrt(variance) / (2.0 * math.pi * carrier)
 
 
+# supply noise as frequency modulation of the oscillator
+
+SUPPLY_DENSITY = (100e-9) ** 2
+SUPPLY_BAND = (10e3, 100e6)
+
+
+def supply_pushing(f, pushing, corner):
+    """Supply pushing in Hz/V at frequencies f, complex.
+
+    pushing: {frequency in Hz: Hz/V}, with 0 for the DC figure and one or more figures above
+    the varactor gates' corner (Hz). Below the corner the gates hold their bias and the DC
+    figure holds; above it the gates follow the tank's common mode through their coupling
+    capacitors, one pole apart. The coupled figures are interpolated in log frequency and
+    held beyond their ends.
+    """
+    f = _finite_array(f, "frequencies")
+    if 0.0 not in pushing:
+        raise MeasurementError("supply pushing has no DC figure")
+    coupled = sorted((frequency, value) for frequency, value in pushing.items() if frequency != 0.0)
+    if not coupled:
+        raise MeasurementError("supply pushing has no figure above DC")
+    if not (math.isfinite(corner) and 0 < corner < coupled[0][0]):
+        raise MeasurementError(f"gate corner {corner!r} Hz is not below the lowest pushing figure")
+    frequencies = _finite_array([frequency for frequency, _ in coupled], "pushing frequencies")
+    values = _finite_array([value for _, value in coupled], "pushing figures")
+    dc = float(_finite_array([pushing[0.0]], "DC pushing")[0])
+    if np.any(frequencies <= 0):
+        raise MeasurementError("a pushing frequency is negative")
+    above = np.interp(np.log(f), np.log(frequencies), values)
+    gate = 1j * f / corner / (1.0 + 1j * f / corner)
+    return dc + (above - dc) * gate
+
+
+def supply_source(pushing, corner, density=SUPPLY_DENSITY, band=SUPPLY_BAND, points=400):
+    """Oscillator phase noise S_phi in rad^2/Hz from white noise on vdd, as a source of kind oscillator.
+
+    density: the supply's noise in V^2/Hz, white over band and absent outside it.
+    """
+    if not (math.isfinite(density) and density >= 0):
+        raise MeasurementError(f"supply density {density!r} is negative or not a number")
+    if not 0 < band[0] < band[1]:
+        raise MeasurementError(f"supply band {band!r} is not rising")
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    return "oscillator", (f, np.abs(supply_pushing(f, pushing, corner)) ** 2 * density / f ** 2)
+
+
 # sources at the corner
 
 BOLTZMANN = 1.380649e-23

@@ -211,3 +211,65 @@ def test_chopped_noise_keeps_the_floor_times_the_share_and_flicker_times_its_squ
 def test_chopped_noise_needs_a_share(share):
     with pytest.raises(MeasurementError):
         noise.chopped([1e-22, 1e-22], share)
+
+
+# supply noise
+
+PUSHING = {0.0: -10e6, 1e6: -380e6, 156.25e6: -300e6}
+
+
+def test_supply_pushing_holds_dc_below_the_corner_and_the_coupled_figure_above():
+    f = np.array([10.0, 40e3, 1e6, 156.25e6, 1e9])
+    k = noise.supply_pushing(f, PUSHING, 40e3)
+    assert k[0].real == pytest.approx(-10e6, rel=1e-3)
+    # one pole: half way in real part at the corner, a quadrature part of the same size
+    assert k[1] == pytest.approx(-10e6 - 370e6 * (0.5 + 0.5j), rel=1e-6)
+    assert abs(k[2]) == pytest.approx(380e6, rel=1e-3)
+    assert abs(k[3]) == pytest.approx(300e6, rel=1e-3)
+    assert abs(k[4]) == pytest.approx(300e6, rel=1e-3)
+
+
+def test_supply_pushing_interpolates_in_log_frequency_in_either_order():
+    middle = math.sqrt(1e6 * 156.25e6)
+    for pushing in (PUSHING, dict(reversed(list(PUSHING.items())))):
+        assert abs(noise.supply_pushing([middle], pushing, 1e3)[0]) == pytest.approx(340e6, rel=1e-3)
+
+
+def test_supply_source_is_frequency_noise_of_the_pushed_supply():
+    flat = {0.0: 366e6, 1e6: 366e6}
+    kind, (f, phase) = noise.supply_source(flat, 40e3)
+    assert kind == "oscillator" and f[0] == pytest.approx(10e3) and f[-1] == pytest.approx(100e6)
+    # S_phi = 2 L = K^2 S_v / f^2
+    expected = [2 * noise.modulation(366e6 ** 2 * 1e-14, offset) for offset in f]
+    assert phase == pytest.approx(expected, rel=1e-9)
+
+
+def test_supply_jitter_of_an_unfiltered_oscillator_matches_the_closed_form():
+    flat = {0.0: 366e6, 1e6: 366e6}
+    total, _ = noise.budget(slow_loop(), {"supply": noise.supply_source(flat, 40e3)})
+    expected = math.sqrt(366e6 ** 2 * 1e-14 * (1 / 10e3 - 1 / 20e6)) / (2 * math.pi * 2.5e9)
+    assert total == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_jitter_falls_with_the_pushing_in_either_order():
+    small, large = {0.0: -10e6, 1e6: -40e6}, {0.0: -10e6, 1e6: -400e6}
+    for first, second in ((small, large), (large, small)):
+        one, _ = noise.budget(first_order(), {"supply": noise.supply_source(first, 40e3)})
+        two, _ = noise.budget(first_order(), {"supply": noise.supply_source(second, 40e3)})
+        assert (one < two) == (first is small)
+
+
+@pytest.mark.parametrize(
+    "pushing, corner",
+    [({1e6: -380e6}, 40e3), ({0.0: -10e6}, 40e3), (PUSHING, 2e6), (PUSHING, float("nan")),
+     ({0.0: -10e6, 1e6: float("nan")}, 40e3), ({0.0: -10e6, -1e6: -380e6}, 40e3)],
+    ids=["no_dc", "dc_only", "corner_above", "corner_nan", "figure_nan", "negative_frequency"],
+)
+def test_garbled_supply_pushing_fails(pushing, corner):
+    with pytest.raises(MeasurementError):
+        noise.supply_pushing([1e6], pushing, corner)
+
+
+def test_garbled_supply_density_fails():
+    with pytest.raises(MeasurementError):
+        noise.supply_source(PUSHING, 40e3, density=-1e-14)
