@@ -239,19 +239,66 @@ def kick_starts(period):
 
 
 def frequency_gains(folder):
-    """Frequency, differential amplitude and the gains of vti, vtp and vb in Hz/V, at the gain runs' step."""
-    def frequency(name):
+    """Frequency, differential amplitude and the gains of vti, vtp and vb in Hz/V and of the tail current in Hz/A.
+
+    The tail's gain is taken over the measured change of the centre tap's current between the runs
+    with the tail current 1% up and 1% down.
+    """
+    def run(name):
         wave = spice.read_wrdata(Path(folder) / f"gain_{name}.txt")
         time = spice.column(wave, "time")
         differential = spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
-        return measure.frequency(time, differential, 0.0, SETTLED)
+        return wave, time >= SETTLED, measure.frequency(time, differential, 0.0, SETTLED)
 
-    base = frequency("base")
-    wave = spice.read_wrdata(Path(folder) / "gain_base.txt")
-    settled = spice.column(wave, "time") >= SETTLED
+    def tail_current(wave, settled):
+        return float(np.mean(spice.column(wave, "i(v.xtank.vct)")[settled]))
+
+    wave, settled, base = run("base")
     differential = (spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)"))[settled]
-    gains = {name: (frequency(name) - base) / GAIN_STEP for name in ("vti", "vtp", "vb")}
+    gains = {name: (run(name)[2] - base) / GAIN_STEP for name in ("vti", "vtp", "vb")}
+
+    current = tail_current(wave, settled)
+    (up, up_settled, f_up), (down, down_settled, f_down) = run("tail_up"), run("tail_down")
+    step = tail_current(up, up_settled) - tail_current(down, down_settled)
+    # the deck moves the tail by 1% either way
+    if not (current > 0 and 0.01 < step / current < 0.03):
+        raise measure.MeasurementError(f"the tail runs moved the centre tap's {current:.4g} A by {step:.4g} A, "
+                                       "not by 2%")
+    gains["tail"] = (f_up - f_down) / step
     return base, float(np.ptp(differential)) / 2.0, gains
+
+
+def isf_pushing(phase, response):
+    """Frequency change per ampere of tail current that the tail's ISF predicts, in Hz/A.
+
+    response is the phase per charge kicked into the tail node (rad/C). A steady current into
+    that node takes the same current from the pair, so its dc part acts with the sign reversed.
+    """
+    _, mean = noise.isf_statistics(phase, response)
+    return -mean / (2.0 * math.pi)
+
+
+def modulation_flicker(points, gain, topology, groups=("tail", "bias")):
+    """L at 1 MHz of each group's flicker taken as frequency modulation of the tail current, linear.
+
+    points: the noise data of each frozen point with the tail alone weighted at 1 rad/C, so that each
+    device's density is its noise current into the held tail. gain: the tail's pushing in Hz/A.
+    A device's slow current is its noise times the mean over the cycle of its density's root.
+    """
+    roots = {}
+    for index, data in enumerate(points):
+        frequency = spice.column(data, "frequency")
+        if frequency.size < 1 or abs(frequency[0] / OFFSET - 1) > 0.01:
+            raise measure.MeasurementError("a frozen point's noise misses the offset")
+        for (device, component), column in noise_contributions(data, set()).items():
+            if component == "1overf" and group_of(device, topology) in groups:
+                roots.setdefault(device, np.zeros(len(points)))[index] = math.sqrt(column[0])
+    table = {group: 0.0 for group in groups}
+    for device, values in roots.items():
+        table[group_of(device, topology)] += noise.modulation(gain ** 2 * float(np.mean(values)) ** 2, OFFSET)
+    if not all(value > 0 for value in table.values()):
+        raise measure.MeasurementError(f"no flicker from {', '.join(group for group, value in table.items() if not value > 0)}")
+    return table
 
 
 def trap_corrected(frequency, step=GAIN_TIME_STEP):
@@ -530,7 +577,27 @@ def analyse_core(env, shaped, nodesets):
         "isf": {"tank_rms": tank_rms, "tank_dc": tank_dc, "tail_rms": tail_rms, "tail_dc": tail_dc},
         "kicks": kick, "charge_swing": charge_swing, "folder": folder,
         "spectrum": (offsets, single_sideband), "negative": negative,
+        "topology": topology, "netlist": netlist, "points": values,
     }
+
+
+def tail_modulation(env, core, nodesets):
+    """The tail and tail-bias flicker as frequency modulation at the tail's static pushing, an estimate.
+
+    Reruns the frozen points in the core's folder tail_fm with the tail alone weighted, and returns
+    {group: L at 1 MHz} beside the same groups' ISF figures.
+    """
+    folder = Path(core["folder"]) / "tail_fm"
+    folder.mkdir(parents=True, exist_ok=True)
+    weights = dict(core["points"])
+    weights.update({"hp": np.zeros(POINTS), "hn": np.zeros(POINTS), "ht": np.ones(POINTS)})
+    write_include(folder, env, core["netlist"], point_params(core["frequency"], weights), "noise", nodesets)
+    for j in range(POINTS):
+        (folder / f"noise_point_{j}.txt").unlink(missing_ok=True)
+    spice.run_file(BENCHES / "phasenoise_noise.sp", folder)
+    fm = modulation_flicker(read_points(folder, POINTS), core["gains"]["tail"], core["topology"])
+    isf = {group: core["table"].get((group, "flicker"), 0.0) for group in fm}
+    return fm, isf
 
 
 def oscillator_source(env):
@@ -588,6 +655,7 @@ def main():
     nodesets = tank_nodesets(env)
     shaped = analyse_core(env, True, nodesets)
     unshaped = analyse_core(env, False, nodesets)
+    modulated, through_isf = tail_modulation(env, shaped, nodesets)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
 
@@ -604,7 +672,12 @@ def main():
         "isf_dc": shaped["isf"]["tank_dc"],
         "isf_tail_rms": shaped["isf"]["tail_rms"],
         "kvb_mhz_per_v": shaped["gains"]["vb"] / 1e6,
+        "tail_pushing_mhz_per_ma": shaped["gains"]["tail"] / 1e9,
+        "tail_pushing_isf_mhz_per_ma": isf_pushing(*shaped["kicks"]["tail"]) / 1e9,
     }
+    for group in ("tail", "bias"):
+        figures[f"pn_{group}_flicker_fm_dbc"] = noise.dbc(modulated[group])
+        figures[f"pn_{group}_flicker_isf_dbc"] = noise.dbc(through_isf[group])
     groups = sorted(by_group(shaped["table"]).items(), key=lambda item: -item[1])
     for group, value in groups[:3]:
         figures[f"pn_{group}_dbc"] = noise.dbc(value)

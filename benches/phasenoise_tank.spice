@@ -4,8 +4,9 @@
 .subckt pn_tank outp outn tail gmp gmn gpp gpn vdd
 + params: vcontrol=0.85 band0=0 band1=0 band2=1 dvb=0
 
-* tank
-xcoil outp outn vdd coil
+* tank, its supply current read at the centre tap
+vct vdd ct dc 0
+xcoil outp outn ct coil
 xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 tail gmp gmn gpp gpn vco_probe
 cw_outp outp 0 20f
 cw_outn outn 0 20f

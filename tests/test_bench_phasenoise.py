@@ -263,3 +263,95 @@ def test_missing_point_data_fails(tmp_path):
     assert spice.column(first[0], "frequency").tolist() == [1e6, 2.5e9]
     with pytest.raises(spice.SimulationError):
         phasenoise.read_points(tmp_path, 3)
+
+
+# tail pushing
+
+def gain_run(path, frequency, current=None):
+    time = np.arange(0.0, 12e-9, 4e-12)
+    differential = 0.9 * np.sin(2 * np.pi * frequency * time)
+    columns = {"time": time, "v(outp)": 1.8 + differential / 2, "v(outn)": 1.8 - differential / 2}
+    if current is not None:
+        columns["i(v.xtank.vct)"] = np.full_like(time, current)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments=" ")
+
+
+def gain_runs(folder, tail_gain, current=3e-3, step=0.01):
+    gain_run(folder / "gain_base.txt", 2.5e9, current)
+    for name, gain in (("vti", 170e6), ("vtp", 250e6), ("vb", -40e6)):
+        gain_run(folder / f"gain_{name}.txt", 2.5e9 + gain * phasenoise.GAIN_STEP)
+    for name, sign in (("tail_up", 1), ("tail_down", -1)):
+        gain_run(folder / f"gain_{name}.txt", 2.5e9 + sign * step * current * tail_gain, current * (1 + sign * step))
+
+
+@pytest.mark.parametrize("tail_gain", [-2.4e12, 0.8e12])
+def test_tail_gain_over_the_measured_current(tmp_path, tail_gain):
+    gain_runs(tmp_path, tail_gain)
+    frequency, amplitude, gains = phasenoise.frequency_gains(tmp_path)
+    assert frequency == pytest.approx(2.5e9, rel=1e-5)
+    assert amplitude == pytest.approx(0.9, rel=1e-3)
+    assert gains["tail"] == pytest.approx(tail_gain, rel=0.01)
+    assert gains["vti"] == pytest.approx(170e6, rel=0.01) and gains["vb"] == pytest.approx(-40e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["no_step", "step_too_large", "no_current", "no_file"])
+def test_tail_runs_that_did_not_move_the_tail_fail(tmp_path, case):
+    gain_runs(tmp_path, -2.4e12, step={"no_step": 0.0, "step_too_large": 0.1}.get(case, 0.01))
+    if case == "no_current":
+        gain_run(tmp_path / "gain_tail_up.txt", 2.5e9)
+    if case == "no_file":
+        (tmp_path / "gain_tail_down.txt").unlink()
+    with pytest.raises((spice.SimulationError, MeasurementError)):
+        phasenoise.frequency_gains(tmp_path)
+
+
+@pytest.mark.parametrize("level", [3e11, -1e11])
+def test_isf_pushing_is_the_dc_part_with_the_sign_reversed(level):
+    phase = np.linspace(0.0, 2 * math.pi, 10, endpoint=False)
+    response = level + 5e11 * np.cos(2 * phase)
+    assert phasenoise.isf_pushing(phase, response) == pytest.approx(-level / (2 * math.pi), rel=1e-6)
+
+
+def flicker_point(tail, bias, pair=1e-18):
+    return {
+        "frequency": np.array([1e6, 2.5e9]),
+        "onoise.m.xtank.xvco.xm3.msky130_fd_pr__nfet_01v8.1overf": np.array([tail, 0.0]),
+        "onoise.m.xtank.xvco.xm4.msky130_fd_pr__nfet_01v8.1overf": np.array([bias, 0.0]),
+        "onoise.m.xtank.xvco.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([pair, 0.0]),
+        "onoise.m.xtank.xvco.xm3.msky130_fd_pr__nfet_01v8.id": np.array([1e-22, 1e-22]),
+    }
+
+
+def test_flicker_as_modulation_of_known_densities():
+    topology = phasenoise.vco_topology(NETLIST)
+    # the tail's root density is 1 and 3 pA/rtHz at the two points, so its slow current is 2 pA/rtHz
+    points = [flicker_point(1e-24, 4e-24), flicker_point(9e-24, 4e-24)]
+    table = phasenoise.modulation_flicker(points, 2e12, topology)
+    assert table["tail"] == pytest.approx((2e12 * 2e-12) ** 2 / (2 * 1e6 ** 2), rel=1e-9)
+    assert table["bias"] == pytest.approx((2e12 * 2e-12) ** 2 / (2 * 1e6 ** 2), rel=1e-9)
+    # the pair reaches the frequency through the tank, not through the tail
+    assert set(table) == {"tail", "bias"}
+
+
+def test_flicker_as_modulation_without_a_group_fails():
+    topology = phasenoise.vco_topology(NETLIST)
+    with pytest.raises(MeasurementError, match="bias"):
+        phasenoise.modulation_flicker([flicker_point(1e-24, 0.0)], 2e12, topology)
+
+
+def test_flicker_as_modulation_needs_the_offset():
+    topology = phasenoise.vco_topology(NETLIST)
+    point = flicker_point(1e-24, 4e-24) | {"frequency": np.array([2e6, 2.5e9])}
+    with pytest.raises(MeasurementError):
+        phasenoise.modulation_flicker([point], 2e12, topology)
+
+
+def test_gain_deck_moves_the_tail_either_way_by_one_percent():
+    deck = (phasenoise.BENCHES / "phasenoise_gain.sp").read_text()
+    assert "itail_step tail 0 dc 0" in deck
+    assert "let tail_step = 0.01 * tail_current" in deck
+    assert deck.index("alter itail_step dc = $tail_step") < deck.index("wrdata gain_tail_up.txt")
+    assert deck.index("alter itail_step dc = -$tail_step") < deck.index("wrdata gain_tail_down.txt")
+    tank = (phasenoise.BENCHES / "phasenoise_tank.spice").read_text()
+    assert "vct vdd ct dc 0" in tank and "xcoil outp outn ct coil" in tank
