@@ -366,3 +366,34 @@ def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         model.cold_start(fits(pfd_offset=24e-12), tmp_path)
     assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
+
+
+# jitter figures
+
+PUSHING = {0.0: -13.7e6, 1e6: -380e6, 156.25e6: -300e6}
+
+
+def test_supply_jitter_is_printed_beside_the_clean_budget():
+    figures = model.jitter_figures(525e-15, {"oscillator": 150e-15}, 1.4e-12, PUSHING)
+    assert figures["jitter_ps"] == pytest.approx(0.525)
+    assert figures["jitter_oscillator_fs"] == pytest.approx(150.0)
+    assert figures["jitter_supply_fs"] == pytest.approx(1400.0)
+    assert figures["pushing_1mhz_mhz_per_v"] == pytest.approx(-380.0)
+    assert "jitter_supply_fs" not in model.jitter_figures(525e-15, {"oscillator": 150e-15})
+
+
+def test_a_clean_budget_source_named_supply_is_refused():
+    with pytest.raises(MeasurementError):
+        model.jitter_figures(525e-15, {"supply": 1e-15}, 1.4e-12, PUSHING)
+
+
+def test_supply_jitter_runs_the_pushing_in_its_own_folder(monkeypatch, tmp_path):
+    folders = []
+    monkeypatch.setattr(model.vco, "supply_pushing", lambda env: folders.append(env["dir"]) or PUSHING)
+    monkeypatch.setattr(model.vco, "gate_corner_hz", lambda env: folders.append(env["dir"]) or 35e3)
+    loop = model.loop_equations(fits(), 16, 4, 0.85)
+    total, pushing = model.supply_jitter({"dir": "run"}, tmp_path / "supply", loop)
+    assert folders == [str(tmp_path / "supply")] * 2
+    assert pushing == PUSHING
+    # a few hundred MHz/V through a 4 MHz loop gives about a picosecond for 100 nV/rtHz
+    assert 0.3e-12 < total < 3e-12

@@ -781,3 +781,12 @@ def test_supply_pushing_runs_the_static_points_and_the_sine_deck(monkeypatch, de
     assert ".param supply=1.71 vti=0.85 band=4 ripple=0.01 ripple_start=1.4e-08" in setup
     assert "set ripple_frequencies = ( 1000000.0 156250000.0 )" in setup
     assert "set ripple_periods = ( 1 2 )" in setup
+
+
+@pytest.mark.parametrize("taus", [(3.5e-6, 4.8e-6), (4.8e-6, 3.5e-6)])
+def test_gate_corner_is_the_slower_gate_in_either_order(monkeypatch, deck_env, taus):
+    runs = []
+    monkeypatch.setattr(vco, "simulate", lambda env, points, name, **options: runs.append((points, name, options)))
+    monkeypatch.setattr(vco, "gate_time_constants", lambda path: taus)
+    assert vco.gate_corner_hz(deck_env) == pytest.approx(1 / (2 * np.pi * 4.8e-6))
+    assert runs == [([vco.Point(4, 0.85)], "gates", {"gate_ac": True})]
