@@ -377,3 +377,21 @@ Varactor model overflow in the loop's operating point
 
 Faster kick runs moved the impulse sensitivity
    To shorten the bench, the kick deck of the shaped core at slow was run by hand at a 3 ps step in place of 2 ps, with signoff's own settings. It took 55 s of CPU time against about 85 s, but the impulse sensitivity moved more than the figures allow: isf_rms 0.7618 to 0.7599, isf_dc -0.00664 to -0.00606 and isf_tail_rms 0.0762 to 0.0772 (schematic, slow, from the kick run alone). Device bypass (.option bypass=1) at 2 ps took 74 s and moved it too: isf_rms 0.7618 to 0.7647, isf_dc -0.00664 to -0.0113 and isf_tail_rms 0.0762 to 0.0788 (same run). The kick run stays at 2 ps without bypass. The bench's time was cut by running the twelve frozen points in one deck instead, which loads the kit's models once and gives the same noise data to the last digit.
+
+Tail flicker read through the impulse sensitivity at fast
+   At fast the tail capacitor costs 5.8 dB at 1 MHz (shaping_gain_db -5.8), and the tail device's and the tail bias's flicker carry 83% of the -113.4 dBc/Hz. The bench now also moves the tail current 1% up and 1% down in two static runs of the gain deck, by a current drawn from the tail node past the tail device, and takes the tail and tail-bias flicker as frequency modulation at that pushing. The frozen points are run once more with the tail alone weighted, so each device's noise current into the tail is read at the same states as the ISF figure. At fast (signoff sim of the phasenoise bench, schematic with the extracted div2, an estimate) the two agree on the mechanism: the flicker reaches the carrier as slow changes of the tail current through the dc part of the tail's sensitivity, which the tail capacitor creates (tail dc 0.379 against 0.003 without it), and a larger current lowers the frequency in both. They do not agree on its size. The static runs give -36.8 MHz/mA and the ISF's dc term -20.2 MHz/mA, so the modulation figures read 5.2 dB above the ISF's:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source at fast
+        - Through the ISF (dBc/Hz)
+        - As modulation at the static pushing (dBc/Hz)
+      * - tail device flicker
+        - -115.7
+        - -110.5
+      * - tail bias flicker
+        - -119.7
+        - -114.4
+
+   The kicks read the phase within three periods of each kick, before the swing has settled at the new tail current, so the dc term likely leaves out the part of the pushing that comes through the amplitude. With the modulation figures in place of the ISF's the shaped core would read about -108.7 dBc/Hz at fast, against the -113.4 dBc/Hz that the bench prints. The fix is the one the swing needs in any case: the tail current is to be set from the amplitude by a peak detector and a tail-current DAC, so the pair stays near the edge of the current-limited regime at every corner.

@@ -89,6 +89,8 @@ Every bench is a set of plain ngspice decks in `benches/`, each of which names t
 
 The loop bench also prints the power of each block in lock (power_vco_mw, power_div2_mw and the like, the oscillator with its coil), from meters on every block's supply in a copy of the top level that it writes into its run folder. `make area` prints the summed device area of each cell that is not drawn, read from the netlists in `build/xschem/`.
 
+The vco bench prints the supply pushing from vdd at DC, 1 MHz and 156.25 MHz (pushing_dc_mhz_per_v, pushing_1mhz_mhz_per_v and pushing_156mhz_mhz_per_v) and the largest magnitude of the three (pushing_worst_mhz_per_v). The DC figure comes from static runs with the supply 90 mV up and down. The others come from a 10 mV sine on the one supply of the coil's centre tap, the oscillator, its loads, lpf and bias (`benches/vco_supply.sp`), demodulated from the carrier's zero crossings over one period of the sine at 1 MHz and two at 156.25 MHz after the start-up. Each is signed by its part in phase with the supply. The model bench at slow measures the same figures in its own run folder and prints jitter_supply_fs beside jitter_ps: the jitter that 100 nV/rtHz of white noise on vdd, from 10 kHz to 100 MHz, gives as frequency modulation through the loop (an estimate). It takes the DC figure below the varactor gates' corner and the coupled figures above it, one pole apart, with the corner read from the gates' AC response. jitter_ps is the jitter on a clean supply and leaves the supply out. The phasenoise bench prints the tail's frequency pushing from static runs with the tail current 1% up and down (tail_pushing_mhz_per_ma), the pushing that the dc part of the tail's impulse sensitivity predicts (tail_pushing_isf_mhz_per_ma), and the tail and tail-bias flicker taken as frequency modulation at the static pushing beside their ISF figures (pn_tail_flicker_fm_dbc, pn_tail_flicker_isf_dbc and the same for bias).
+
 The datasheet plots are drawn from a finished sign-off run's own data by the scripts in `doc/plots/`, one a plot, and never retouched. `make plots RUN=build/signoff/rimtank RUN_NAME="sign-off run of <revision>, <date>"` writes `doc/tuning.png` (every band against vti at tt, slow and fast), `doc/lock.png` (the loop bench's phase step, transistors against the model, at the three corners) and `doc/phase_noise.png` (the phasenoise bench's estimate by source at slow, with and without the tail capacitor). Each plot names its script, the run and the view that the run simulated, which is read from the run's netlists. `doc/unshaped_lock.png` is drawn at one corner from a sign-off run and a run of `make unshaped` by `python3 -m doc.plots.unshaped RUN UNSHAPED_RUN doc/unshaped_lock.png --corner fast --run-name ... --unshaped-name ...`.
 
 ## Layout of the repository
