@@ -404,3 +404,34 @@ def test_a_bypass_without_its_switch_is_a_second_bias_node():
     text = "\n".join(line for line in bypassed_vco().splitlines() if not line.startswith("XM1 "))
     with pytest.raises(MeasurementError, match="2 resistors"):
         model.gate_network(text)
+
+
+# jitter figures
+
+PUSHING = {0.0: -13.7e6, 1e6: -380e6, 156.25e6: -300e6}
+
+
+def test_supply_jitter_is_printed_beside_the_clean_budget():
+    figures = model.jitter_figures(525e-15, {"oscillator": 150e-15}, 1.4e-12, PUSHING)
+    assert figures["jitter_ps"] == pytest.approx(0.525)
+    assert figures["jitter_oscillator_fs"] == pytest.approx(150.0)
+    assert figures["jitter_supply_fs"] == pytest.approx(1400.0)
+    assert figures["pushing_1mhz_mhz_per_v"] == pytest.approx(-380.0)
+    assert "jitter_supply_fs" not in model.jitter_figures(525e-15, {"oscillator": 150e-15})
+
+
+def test_a_clean_budget_source_named_supply_is_refused():
+    with pytest.raises(MeasurementError):
+        model.jitter_figures(525e-15, {"supply": 1e-15}, 1.4e-12, PUSHING)
+
+
+def test_supply_jitter_runs_the_pushing_in_its_own_folder(monkeypatch, tmp_path):
+    folders = []
+    monkeypatch.setattr(model.vco, "supply_pushing", lambda env: folders.append(env["dir"]) or PUSHING)
+    monkeypatch.setattr(model.vco, "gate_corner_hz", lambda env: folders.append(env["dir"]) or 35e3)
+    loop = model.loop_equations(fits(), 16, 4, 0.85)
+    total, pushing = model.supply_jitter({"dir": "run"}, tmp_path / "supply", loop)
+    assert folders == [str(tmp_path / "supply")] * 2
+    assert pushing == PUSHING
+    # a few hundred MHz/V through a 4 MHz loop gives about a picosecond for 100 nV/rtHz
+    assert 0.3e-12 < total < 3e-12

@@ -36,7 +36,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0
 | vco | cvtp_pf, load on vtp | 0.78 | 0.66 | 1.11 | printed |
 | vco | swing_v, a side | 0.435 | 0.271 | 0.592 | printed |
 | vco | stress_v, across any oxide | 1.842 | 1.751 | 1.921 | printed (1.95 V design limit) |
-| vco | supply_pushing_mhz_per_v, DC | -10.3 | -13.7 | -6.1 | printed |
+| vco | pushing_dc_mhz_per_v, supply pushing at DC (supply_pushing_mhz_per_v in that run) | -10.3 | -13.7 | -6.1 | printed |
 | phasenoise | pn_1mhz_dbc (estimate) | -118.8 | -113.0 | -113.4 | at most -108 dBc/Hz at slow |
 | phasenoise | shaping_gain_db (estimate) | 2.9 | 1.8 | -5.8 | stretch, at least 3 dB |
 | pump | static_error_ps | 6.5 to 23.9 | 12.5 to 40.8 | 6.0 to 19.6 | at most 50 ps |
@@ -88,6 +88,8 @@ One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise p
 Every bench is a set of plain ngspice decks in `benches/`, each of which names the setup include that it needs. A bench's Python command writes that include into the run folder (`build/signoff/rimtank/spec/<bench>/<corner>/` and its subfolders), so any deck can be run again by hand there with `ngspice -b`, provided the folder also holds a `.spiceinit` with the kit's `set ngbehavior=hsa`, as signoff's does (`build/signoff/rimtank/spice/.spiceinit`). Without that mode the kit's devices read their widths wrongly.
 
 The loop bench also prints the power of each block in lock (power_vco_mw, power_div2_mw and the like, the oscillator with its coil), from meters on every block's supply in a copy of the top level that it writes into its run folder. `make area` prints the summed device area of each cell that is not drawn, read from the netlists in `build/xschem/`.
+
+The vco bench prints the supply pushing from vdd at DC, 1 MHz and 156.25 MHz (pushing_dc_mhz_per_v, pushing_1mhz_mhz_per_v and pushing_156mhz_mhz_per_v) and the largest magnitude of the three (pushing_worst_mhz_per_v). The DC figure comes from static runs with the supply 90 mV up and down. The others come from a 10 mV sine on the one supply of the coil's centre tap, the oscillator, its loads, lpf and bias (`benches/vco_supply.sp`), demodulated from the carrier's zero crossings over one period of the sine at 1 MHz and two at 156.25 MHz after the start-up. Each is signed by its part in phase with the supply. The model bench at slow measures the same figures in its own run folder and prints jitter_supply_fs beside jitter_ps: the jitter that 100 nV/rtHz of white noise on vdd, from 10 kHz to 100 MHz, gives as frequency modulation through the loop (an estimate). It takes the DC figure below the varactor gates' corner and the coupled figures above it, one pole apart, with the corner read from the gates' AC response. jitter_ps is the jitter on a clean supply and leaves the supply out. The phasenoise bench prints the tail's frequency pushing from static runs with the tail current 1% up and down (tail_pushing_mhz_per_ma), the pushing that the dc part of the tail's impulse sensitivity predicts (tail_pushing_isf_mhz_per_ma), and the tail and tail-bias flicker taken as frequency modulation at the static pushing beside their ISF figures (pn_tail_flicker_fm_dbc, pn_tail_flicker_isf_dbc and the same for bias).
 
 The datasheet plots are drawn from a finished sign-off run's own data by the scripts in `doc/plots/`, one a plot, and never retouched. `make plots RUN=build/signoff/rimtank RUN_NAME="sign-off run of <revision>, <date>"` writes `doc/tuning.png` (every band against vti at tt, slow and fast), `doc/lock.png` (the loop bench's phase step, transistors against the model, at the three corners) and `doc/phase_noise.png` (the phasenoise bench's estimate by source at slow, with and without the tail capacitor). Each plot names its script, the run and the view that the run simulated, which is read from the run's netlists. `doc/unshaped_lock.png` is drawn at one corner from a sign-off run and a run of `make unshaped` by `python3 -m doc.plots.unshaped RUN UNSHAPED_RUN doc/unshaped_lock.png --corner fast --run-name ... --unshaped-name ...`.
 
