@@ -260,14 +260,17 @@ def codes(fits, gain_k=GAIN_K):
 
 
 def loop_equations(fits, ptrim, band, vti):
-    """The loop's small-signal model at the trimmed code and the locked vti."""
+    """The loop's small-signal model at the trimmed code and the locked vti, with the model deck's gate networks."""
     grid = np.asarray(fits["vti_grid"])
     segment = int(np.clip(np.searchsorted(grid, vti) - 1, 0, grid.size - 2))
     table = fits["table"][band]
     kvi = (table[segment + 1] - table[segment]) / (grid[segment + 1] - grid[segment])
+    varactors = varactor_parameters(fits)
+    gates = {port: equations.Gate(coupling=varactors[f"cc_{port}"], varactor=varactors[f"cv_{port}"],
+                                  conductance=varactors[f"gb_{port}"]) for port in CONTROL_PORTS}
     return equations.Loop(kvp=fits["kvp"], kvi=kvi, r=fits["r"], ip=fits["gain_p"] * fits["iu_p"] * ptrim,
                           ii=fits["gain_i"] * fits["ii"], c1=fits["c1"] + fits["cvti"],
-                          cp=fits["c3"] + fits["cvtp"], n=N, f_ref=F_REF)
+                          cp=fits["c3"] + fits["cvtp"], n=N, f_ref=F_REF, gate_p=gates["vtp"], gate_i=gates["vti"])
 
 
 # block measurements at the corner

@@ -2,21 +2,67 @@
 
 With the gains in Hz/V and the pumps' charge gains in A, the open loop is
 
-    L(s) = (Kvp R Ip / (1 + s R Cp) + Kvi Ii / (s C1)) exp(-s Td) / (N s)
+    L(s) = (Kvp Gp(s) R Ip / (1 + s R Cp) + Kvi Gi(s) Ii / (s C1)) exp(-s Td) / (N s)
 
 where Cp is C3 with the proportional varactor's load on vtp, C1 includes the
 main varactor's load on vti, and Td is the sampling delay of the phase
-detector, half a reference period unless given.
+detector, half a reference period unless given. Kvp and Kvi are the gains with
+the varactor gates held at their bias. Each varactor Cv sits behind its
+coupling capacitor Cc with its gate biased through a conductance Gb, so the
+share of a port's voltage that reaches it is
+
+    G(s) = (1 + s Cc / Gb) / (1 + s (Cc + Cv) / Gb)
+
+one at DC and Cc / (Cc + Cv) above the gates' corner, near 40 kHz. The loads in
+Cp and C1 are taken above that corner, as Cv in series with Cc.
 """
 
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
+from scipy.special import comb
 
 from rimtank.measure import MeasurementError
 
 GRID_POINTS = 4000
+# terms of the Euler inversion of the step response, good to about nine digits in double precision
+EULER_TERMS = 15
+
+
+def _positive(owner, names):
+    for name in names:
+        value = getattr(owner, name)
+        if not (np.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} must be positive and finite, not {value!r}")
+
+
+@dataclass
+class Gate:
+    """A port's varactor behind its coupling capacitor, with its gate biased through a conductance."""
+    coupling: float
+    varactor: float
+    conductance: float
+
+    def __post_init__(self):
+        _positive(self, ("coupling", "varactor", "conductance"))
+
+    @property
+    def share(self):
+        """Part of a fast step on the port that reaches the varactor."""
+        return self.coupling / (self.coupling + self.varactor)
+
+    @property
+    def corner_hz(self):
+        return self.conductance / (self.coupling + self.varactor) / (2 * np.pi)
+
+    def response(self, s):
+        return (1 + s * self.coupling / self.conductance) / (1 + s * (self.coupling + self.varactor) / self.conductance)
+
+
+def port_gain(kv, gate, s):
+    """Kv G(s), or Kv alone for a port whose varactor gates are held."""
+    return kv if gate is None else kv * gate.response(s)
 
 
 @dataclass
@@ -31,12 +77,14 @@ class Loop:
     n: int = 16
     f_ref: float = 156.25e6
     delay: float | None = None
+    gate_p: Gate | None = None
+    gate_i: Gate | None = None
 
     def __post_init__(self):
-        for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref"):
-            value = getattr(self, name)
-            if not (np.isfinite(value) and value > 0):
-                raise MeasurementError(f"loop parameter {name} must be positive and finite, not {value!r}")
+        _positive(self, ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref"))
+        for name in ("gate_p", "gate_i"):
+            if getattr(self, name) is not None and not isinstance(getattr(self, name), Gate):
+                raise MeasurementError(f"{name} must be a Gate or None")
         if self.delay is None:
             self.delay = 0.5 / self.f_ref
         elif not (np.isfinite(self.delay) and self.delay >= 0):
@@ -44,13 +92,13 @@ class Loop:
 
     @property
     def proportional(self):
-        """Kvp R Ip in 1/s."""
-        return self.kvp * self.r * self.ip
+        """Kvp R Ip in 1/s, above the gates' corner."""
+        return self.kvp * _share(self.gate_p) * self.r * self.ip
 
     @property
     def integral(self):
-        """Kvi Ii / C1 in 1/s^2."""
-        return self.kvi * self.ii / self.c1
+        """Kvi Ii / C1 in 1/s^2, above the gates' corner."""
+        return self.kvi * _share(self.gate_i) * self.ii / self.c1
 
     @property
     def pole_hz(self):
@@ -61,10 +109,20 @@ class Loop:
         return self.integral / self.proportional / (2 * np.pi)
 
 
-def open_loop(loop, frequency):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    paths = loop.proportional / (1 + s * loop.r * loop.cp) + loop.integral / s
+def _share(gate):
+    return 1.0 if gate is None else gate.share
+
+
+def loop_gain(loop, s):
+    """L(s) at complex s."""
+    kvp = port_gain(loop.kvp, loop.gate_p, s)
+    kvi = port_gain(loop.kvi, loop.gate_i, s)
+    paths = kvp * loop.r * loop.ip / (1 + s * loop.r * loop.cp) + kvi * loop.ii / (s * loop.c1)
     return paths * np.exp(-s * loop.delay) / (loop.n * s)
+
+
+def open_loop(loop, frequency):
+    return loop_gain(loop, 2j * np.pi * np.asarray(frequency, dtype=float))
 
 
 def closed_loop(loop, frequency):
@@ -104,6 +162,30 @@ def bandwidth_hz(loop):
 
 def peaking_db(loop):
     return float(20 * np.log10(np.max(np.abs(closed_loop(loop, _grid(loop))))))
+
+
+def step_response(loop, times, step=1.0):
+    """Phase error (fb behind ref) at times after the reference steps ahead by step, in the units of step.
+
+    The error is step / (s (1 + L(s))), inverted by the Euler method of Abate and Whitt, which
+    keeps to the right half-plane where the sampling delay stays bounded.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)) or np.any(times <= 0):
+        raise MeasurementError("step response times must be positive and finite")
+    terms = EULER_TERMS
+    beta = terms * np.log(10) / 3 + 1j * np.pi * np.arange(2 * terms + 1)
+    weights = np.ones(2 * terms + 1)
+    weights[0] = 0.5
+    weights[-1] = 2.0 ** -terms
+    for k in range(1, terms):
+        weights[2 * terms - k] = weights[2 * terms - k + 1] + 2.0 ** -terms * comb(terms, k)
+    weights *= (-1.0) ** np.arange(2 * terms + 1)
+
+    s = beta[None, :] / times[:, None]
+    error = 1 / (s * (1 + loop_gain(loop, s)))
+    values = 10 ** (terms / 3) / times * np.sum(weights * error.real, axis=1)
+    return step * values
 
 
 def sizing(kvp_r_ip, kvi, fc_ratio_zero=6.0, n=16):

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rimtank import spice
-from rimtank.loop import open_loop
+from rimtank.loop import loop_gain, port_gain
 from rimtank.measure import MeasurementError
 
 BAND = (10e3, 20e6)
@@ -119,18 +119,20 @@ def transfers(loop, f):
 
     oscillator: rad/rad, high-passed by the loop. reference: rad at the reference
     input, low-passed and times N. pump_p, pump_i: A of noise at each pump's output.
-    vtp: V in series with R (its thermal noise, the Vp0 buffer).
+    vtp: V in series with R (its thermal noise, the Vp0 buffer). The pumps and vtp
+    reach the oscillator through the varactor gate networks, as the loop does.
     """
     f = np.asarray(f, dtype=float)
     s = 2j * math.pi * f
-    gain = open_loop(loop, f)
+    gain = loop_gain(loop, s)
     closed = 1.0 / (1.0 + gain)
-    proportional = 2.0 * math.pi * loop.kvp / s / (1.0 + s * loop.r * loop.cp)
+    proportional = 2.0 * math.pi * port_gain(loop.kvp, loop.gate_p, s) / s / (1.0 + s * loop.r * loop.cp)
+    integral = 2.0 * math.pi * port_gain(loop.kvi, loop.gate_i, s) / (s * s * loop.c1)
     return {
         "oscillator": np.abs(closed) ** 2,
         "reference": np.abs(loop.n * gain * closed) ** 2,
         "pump_p": np.abs(proportional * loop.r * closed) ** 2,
-        "pump_i": np.abs(2.0 * math.pi * loop.kvi / (s * s * loop.c1) * closed) ** 2,
+        "pump_i": np.abs(integral * closed) ** 2,
         "vtp": np.abs(proportional * closed) ** 2,
     }
 
@@ -179,7 +181,7 @@ def budget(loop, sources, band=BAND):
     and density a number (white) or a (frequencies, values) table.
     Returns (rms jitter in s, {name: rms jitter in s}); the squares add to the total.
     """
-    missing = [name for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref", "delay")
+    missing = [name for name in ("kvp", "kvi", "r", "ip", "ii", "c1", "cp", "n", "f_ref", "delay", "gate_p", "gate_i")
                if not hasattr(loop, name)]
     if missing:
         raise MeasurementError("loop lacks " + ", ".join(missing))
