@@ -22,6 +22,7 @@ REF_PERIOD = 1 / F_REF
 TARGET_HZ = N * F_REF
 BANDS = tuple(range(8))
 VTI_GRID = (0.35, 0.6, 0.85, 1.1, 1.35)
+VTI_MIDDLE = 0.85
 VTP_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 
 # logic constants, as the RTL has them
@@ -43,6 +44,9 @@ CONTROL_PORTS = ("vti", "vtp")
 PHASE_LIMIT = 20e-12
 ENABLE_TIME = 20e-9
 STEP_CYCLES = 470
+PHASE_STEP = 500e-12
+# the equations settle within 150 cycles at every corner
+COMPARISON_CYCLES = 250
 COLD_START = 70e-6
 LOCK_HOLD = 2e-6
 MAX_STEP = 100e-12
@@ -50,7 +54,7 @@ MAX_STEP = 100e-12
 # idealised oscillator, pumps at their design currents, loop filter at its design values
 NOMINAL = {
     "vdd": 1.8, "vp0": 0.85, "vi0": 0.85, "vb": 1.15,
-    "vti_grid": VTI_GRID,
+    "vti_grid": VTI_GRID, "whole_bands": BANDS,
     "table": {band: [TARGET_HZ + 41e6 * (band - 3.5) + 150e6 * (v - 0.85) for v in VTI_GRID] for band in BANDS},
     "vtp_grid": tuple(0.85 + offset for offset in VTP_OFFSETS),
     "vtp_offsets": tuple(240e6 * offset for offset in VTP_OFFSETS),
@@ -276,21 +280,34 @@ def loop_equations(fits, ptrim, band, vti):
 # block measurements at the corner
 
 def oscillator_tables(env, workdir, bands):
-    """Frequency of every band over the vti grid with vtp at Vp0, and the vtp table near 2.5 GHz.
+    """Frequency of the bands over the vti grid with vtp at Vp0, the bands run whole, and the vtp table near 2.5 GHz.
 
+    The band search and the trim count with vti preset to Vi0, so every band is run at mid-window. The loop
+    locks in the band nearest 2.5 GHz there, or a neighbour of it, so only those are run over the whole grid.
+    Every other band takes the shape of the nearest band run whole through its own mid-window point.
     The oscillator bench's decks take vb, Vp0 and the bias currents from the bias and lpf cells,
     and move vtp off Vp0 by a dc current through lpf's R, as the trim's forced pump does.
     """
     local = dict(env, dir=str(workdir))
-    points = [vco.Point(band, vti) for band in bands for vti in VTI_GRID]
-    results = vco.simulate(local, points, "model_bands")
-    table = {band: [results[bands.index(band) * len(VTI_GRID) + index]["frequency"]
-                    for index in range(len(VTI_GRID))] for band in bands}
-    middle = {band: table[band][VTI_GRID.index(0.85)] for band in bands}
-    band = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
-    vti = float(np.clip(vti_for({"vti_grid": VTI_GRID, "table": table}, band), VTI_GRID[0], VTI_GRID[-1]))
-    results = vco.simulate(local, [vco.Point(band, vti, offset) for offset in VTP_OFFSETS], "model_vtp")
-    return table, vtp_table([result["vtp"] for result in results], [result["frequency"] for result in results])
+    middle_index = VTI_GRID.index(VTI_MIDDLE)
+    results = vco.simulate(local, [vco.Point(band, VTI_MIDDLE) for band in bands], "model_middle")
+    middle = {band: result["frequency"] for band, result in zip(bands, results)}
+    nearest = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
+    whole = [band for band in bands if abs(band - nearest) <= 1]
+
+    others = [vti for vti in VTI_GRID if vti != VTI_MIDDLE]
+    results = iter(vco.simulate(local, [vco.Point(band, vti) for band in whole for vti in others], "model_bands"))
+    table = {band: [middle[band] if vti == VTI_MIDDLE else next(results)["frequency"] for vti in VTI_GRID]
+             for band in whole}
+    for band in bands:
+        if band not in whole:
+            shape = table[min(whole, key=lambda code: abs(code - band))]
+            table[band] = [middle[band] + value - shape[middle_index] for value in shape]
+
+    vti = float(np.clip(vti_for({"vti_grid": VTI_GRID, "table": table}, nearest), VTI_GRID[0], VTI_GRID[-1]))
+    results = vco.simulate(local, [vco.Point(nearest, vti, offset) for offset in VTP_OFFSETS], "model_vtp")
+    vtp = vtp_table([result["vtp"] for result in results], [result["frequency"] for result in results])
+    return table, whole, vtp
 
 
 def vtp_table(vtp, frequencies):
@@ -336,7 +353,8 @@ def fit(env, workdir, bands=None, offset=True):
     """Block figures at the corner, measured through the corner's header and netlist.
 
     Returns a dict: vdd; vp0, vi0, vb (V, from lpf); vti_grid and table (Hz of each
-    band at each vti with vtp at Vp0); vtp_grid, vtp_offsets and vtp_frequency (the
+    band at each vti with vtp at Vp0); whole_bands, the bands simulated over the whole
+    grid, the others only at mid-window; vtp_grid, vtp_offsets and vtp_frequency (the
     frequency change against vtp near 2.5 GHz, and the frequency where it was
     taken); kvp and kvi (Hz/V, small-signal, band 4 at mid-window, from the pump
     bench's oscillator deck); cvtp and cvti (F, the oscillator's loads on its
@@ -364,11 +382,11 @@ def fit(env, workdir, bands=None, offset=True):
     offsets = pump.static_error(workdir)[2] if offset else None
     pump.run_deck("pump_force", pump.force_setup(env, loads), workdir, "model_force")
     force_up, force_dn = pump.forced_levels(workdir)
-    table, vtp = oscillator_tables(env, workdir, bands)
+    table, whole, vtp = oscillator_tables(env, workdir, bands)
 
     iu_p = gains["prop"][1] / pump.LOCK_CODE
     fits = {
-        "vdd": env["vdd"], **references, "vti_grid": VTI_GRID, "table": table, **vtp,
+        "vdd": env["vdd"], **references, "vti_grid": VTI_GRID, "table": table, "whole_bands": whole, **vtp,
         "kvp": kvp, "kvi": kvi, "cvtp": loads["vtp"], "cvti": loads["vti"],
         "iu_p": iu_p, "ii": gains["int"][1], "gain_p": gains["prop"][0], "gain_i": gains["int"][0],
         "force_up": force_up, "force_dn": force_dn, "r": (force_up - force_dn) / (2 * MEASURE_CODE * iu_p),
@@ -418,7 +436,8 @@ def parameter_file(fits, run, logic_model=None):
     fits: block figures as fit() returns them, or NOMINAL.  run: the deck's
     parameters to change (band, ptrim, vti_start, ref_delay, stop_time and the
     others listed below), with waveforms to write the full waveforms, logic to
-    close the loop through the RTL, and registers, SPICE lines that drive the
+    close the loop through the RTL, stop_at_lock to end the run where the logic
+    asserts locked, and registers, SPICE lines that drive the
     register port's nodes (reg_we, reg_addr3..0, reg_wdata7..0) in place of
     IDLE_REGISTERS.
     """
@@ -432,7 +451,7 @@ def parameter_file(fits, run, logic_model=None):
         "band": 4, "ptrim": 16, "vti_start": fits["vi0"], "enable_time": ENABLE_TIME, "reset_time": 50e-9,
         "record_step": REF_PERIOD, "stop_time": 3e-6, "max_step": MAX_STEP,
     }
-    unknown = set(run) - set(values) - {"waveforms", "logic", "registers"}
+    unknown = set(run) - set(values) - {"waveforms", "logic", "registers", "stop_at_lock"}
     if unknown:
         raise ValueError("unknown model parameters: " + ", ".join(sorted(unknown)))
     values.update({key: value for key, value in run.items() if key in values})
@@ -441,6 +460,8 @@ def parameter_file(fits, run, logic_model=None):
         lines.append(f".include {fits['models']}")
     if run.get("waveforms"):
         lines += [".control", "set waveforms", ".endc"]
+    if run.get("stop_at_lock"):
+        lines += [".control", f"set stop_at_lock = {values['vdd'] / 2:.6g}", ".endc"]
     lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     lines += ["", model_card(fits), "", ".subckt model_filter vtp vti vp0 vss", *fits["filter"], ".ends model_filter",
               ""]
@@ -527,24 +548,46 @@ def code_of(record, names, vdd):
 
 
 def cold_start(fits, workdir, stop=COLD_START):
-    """Reset with the references at zero, band search, trim, release and lock, with the logic."""
+    """Reset with the references at zero, band search, trim, release and lock, with the logic.
+
+    The run ends where the logic asserts locked, or at stop. Where the phase error has not
+    held under PHASE_LIMIT for LOCK_HOLD by the time locked is asserted, it runs again to stop.
+    """
     # the lock time is taken about zero error, as the row sets it, so the pfd is ideal here; the
     # integral pump's static offset is judged by the pump bench and by the loop bench's residual
     run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD,
-           "pfd_offset": 0.0}
+           "pfd_offset": 0.0, "stop_at_lock": True}
     folder, _ = run_model(fits, run, workdir, "cold_start")
-    record = spice.read_wrdata(folder / "record.txt")
-    # linearize runs one grid step past the stop time
-    inside = spice.column(record, "time") <= stop
-    record = {name: values[inside] for name, values in record.items()}
+    record = cold_start_record(folder, stop)
     time = spice.column(record, "time")
     errors = phase_error_record(time, spice.column(record, "v(cycles)"))
+    try:
+        settled = lock_time(time, errors)
+    except measure.MeasurementError:
+        if time[-1] > stop - REF_PERIOD:
+            raise
+        folder, _ = run_model(fits, dict(run, stop_at_lock=False), workdir, "cold_start_whole")
+        record = cold_start_record(folder, stop)
+        time = spice.column(record, "time")
+        errors = phase_error_record(time, spice.column(record, "v(cycles)"))
+        settled = lock_time(time, errors)
+
     vdd = fits["vdd"]
-    return {"lock_us": lock_time(time, errors) * 1e6,
+    return {"lock_us": settled * 1e6,
             "band": code_of(record, ("b0", "b1", "b2"), vdd),
             "ptrim": code_of(record, ("p0", "p1", "p2", "p3", "p4"), vdd),
             "locked": int(spice.column(record, "v(locked)")[-1] > vdd / 2),
-            "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
+            "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2),
+            "vti": float(spice.column(record, "v(vti)")[-1]),
+            "stop_us": float(time[-1]) * 1e6}
+
+
+def cold_start_record(folder, stop):
+    """The cold start's record up to stop."""
+    record = spice.read_wrdata(Path(folder) / "record.txt")
+    # linearize runs one grid step past the stop time
+    inside = spice.column(record, "time") <= stop
+    return {name: values[inside] for name, values in record.items()}
 
 
 def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):
@@ -567,6 +610,9 @@ def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):
 
 def lock_figures(fits, started):
     """The loop's small-signal model at the cold start's codes, and the model bench's figures."""
+    if started["band"] not in fits["whole_bands"]:
+        raise measure.MeasurementError(f"the logic chose band {started['band']}, which the oscillator tables hold "
+                                       f"at mid-window only (whole: {', '.join(map(str, fits['whole_bands']))})")
     model = loop_equations(fits, started["ptrim"], started["band"], vti_for(fits, started["band"]))
     figures = {
         "lock_us": started["lock_us"],
@@ -579,8 +625,38 @@ def lock_figures(fits, started):
         "fc_mhz": equations.crossover_hz(model) / 1e6,
         "fz_mhz": model.zero_hz / 1e6,
         "pole_mhz": model.pole_hz / 1e6,
+        "gate_share_vti": model.gate_i.share,
+        "gate_share_vtp": model.gate_p.share,
     }
     return model, figures
+
+
+def equation_step(model, cycles=COMPARISON_CYCLES, step=PHASE_STEP):
+    """The equations' phase error at each reference edge after a phase step, from the step itself."""
+    times = np.arange(cycles) * REF_PERIOD
+    return times, np.concatenate([[step], equations.step_response(model, times[1:], step)])
+
+
+def step_figures(times, errors):
+    return {"peak_ps": measure.overshoot(times, errors) * 1e12, "settling_us": measure.step_settling(times, errors) * 1e6}
+
+
+def step_comparison(env, fits, started, model, workdir, cycles=COMPARISON_CYCLES):
+    """Overshoot and settling of a phase step, the model deck's against the loop's equations.
+
+    The deck steps from the cold start's codes and final vti, with an ideal pfd as there, so both
+    responses settle about zero error.
+    """
+    figures = {f"equations_{name}": value for name, value in step_figures(*equation_step(model, cycles)).items()}
+    codes = {"band": started["band"], "ptrim": started["ptrim"], "vti": started["vti"]}
+    ref, fb, _ = phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
+    if ref.size < cycles:
+        raise measure.MeasurementError(f"the model gave {ref.size} reference edges after the enable, not {cycles}")
+    deck = step_figures(*measure.step_response(ref[:cycles], fb, ENABLE_TIME))
+    figures.update({f"model_{name}": value for name, value in deck.items()})
+    for name in deck:
+        figures[f"equations_{name.split('_')[0]}_error_pct"] = measure.agreement_pct(deck[name], figures[f"equations_{name}"])
+    return figures
 
 
 def jitter_figures(total, table):
@@ -613,6 +689,12 @@ def main():
 
     started = cold_start(fits, workdir)
     model, figures = lock_figures(fits, started)
+    figures["cold_start_stop_us"] = started["stop_us"]
+    # an unsettled step leaves the comparison without figures, and the rows stand
+    try:
+        figures.update(step_comparison(env, fits, started, model, workdir))
+    except measure.MeasurementError as error:
+        print(f"model bench: the phase step against the equations: {error}", file=sys.stderr)
     # the specification sets jitter at the slow corner
     if env["corner"] == "slow":
         total, table = jitter(env, workdir / "jitter", model, started["ptrim"], fits["cvtp"])

@@ -10,9 +10,9 @@ import math
 import sys
 from pathlib import Path
 
-from benches import phasenoise
+from benches import model, phasenoise
 from rimtank import measure, noise, spice
-from rimtank.loop import Loop, bandwidth_hz, phase_margin_deg
+from rimtank.loop import Gate, Loop, bandwidth_hz, phase_margin_deg
 
 # loop after trim: the trim target Kvp R Ip = 2 pi N fc, the lpf and cp_int cells' design
 # values, and the varactors' loads on vtp and vti as the model takes them nominally
@@ -42,9 +42,12 @@ def trimmed_code(kvp, resistance, n=16):
 
 
 def trimmed_loop(kvp, kvi, resistance, code, n=16, f_ref=156.25e6):
-    """The loop at the trimmed code, pump charge gains taken as their DC currents."""
+    """The loop at the trimmed code, pump charge gains taken as their DC currents, gate networks as the model's nominal."""
+    values = model.varactor_parameters(dict(model.NOMINAL, cvti=VTI_LOAD, cvtp=VTP_LOAD))
+    gates = {port: Gate(coupling=values[f"cc_{port}"], varactor=values[f"cv_{port}"], conductance=values[f"gb_{port}"])
+             for port in model.CONTROL_PORTS}
     return Loop(kvp=kvp, kvi=kvi, r=resistance, ip=code * PUMP_UNIT, ii=INTEGRAL_CURRENT,
-                c1=C1 + VTI_LOAD, cp=C3 + VTP_LOAD, n=n, f_ref=f_ref)
+                c1=C1 + VTI_LOAD, cp=C3 + VTP_LOAD, n=n, f_ref=f_ref, gate_p=gates["vtp"], gate_i=gates["vti"])
 
 
 def main():

@@ -96,14 +96,26 @@ save v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(l
 if $?waveforms
   save v(ref) v(fb) v(up) v(dn)
 end
+
+* a cold start ends at the first record point with locked asserted; its record is kept on the
+* grid of record_step as it runs, because linearize would pad a stopped run out to stop_time
+if $?stop_at_lock
+  option interp
+  stop when v(locked) > $stop_at_lock
+end
 run
+
 set wr_singlescale
 set wr_vecnames
 if $?waveforms
   wrdata loop.txt v(ref) v(fb) v(cycles) v(vti) v(vtp) v(up) v(dn)
 end
-linearize v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
-wrdata record.txt v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+if $?stop_at_lock
+  wrdata record.txt v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+else
+  linearize v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+  wrdata record.txt v(cycles) v(vti) v(vtp) v(b0) v(b1) v(b2) v(p0) v(p1) v(p2) v(p3) v(p4) v(locked) v(cal_fail)
+end
 * batch mode would run the analysis again, with d_cosim's state left from this run
 quit
 .endc

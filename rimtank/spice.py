@@ -62,6 +62,9 @@ RUNG_FAILURES = (
     re.compile(r"^\s*error:\s*\S+ out of range for \w+", re.IGNORECASE),
 )
 CONTINUATION = re.compile(r"^\s*(in line\b|$)", re.IGNORECASE)
+# a deck's own stop condition ends its run with the message of an interrupted one
+PLANNED_STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.IGNORECASE)
+STOP_NOTES = re.compile(r"^\s*(doAnalyses: pause requested|run simulation interrupted)?\s*$", re.IGNORECASE)
 
 
 def check_log(log, name="deck"):
@@ -71,10 +74,18 @@ def check_log(log, name="deck"):
     stepping, then source stepping. An attempt that fails is retried, with a smaller step, by
     the next rung or method, so a singular matrix or an expression out of range on the way
     voids the run only when the chain never completes. An out-of-range error before the chain
-    starts belongs to it only when the chain starts at once.
+    starts belongs to it only when the chain starts at once. A run that a stop condition of
+    the deck ends is complete, so the interruption reported right after the condition passes.
     """
     chain = None  # {"errors": [...], "started": bool, "failed": bool}
+    stopped = False
     for line in log.splitlines():
+        if PLANNED_STOP.search(line):
+            stopped = True
+            continue
+        if stopped and STOP_NOTES.search(line):
+            continue
+        stopped = False
         if chain is not None and not chain["started"] and not CONTINUATION.search(line) \
                 and not STEPPING_START.search(line) and not any(p.search(line) for p in RUNG_FAILURES):
             raise SimulationError(f"{name}: {chain['errors'][0].strip()}")

@@ -1,4 +1,5 @@
 import copy
+from pathlib import Path
 import re
 
 import numpy as np
@@ -366,3 +367,172 @@ def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         model.cold_start(fits(pfd_offset=24e-12), tmp_path)
     assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
+
+
+# oscillator tables
+
+def table_results(env, points, name, frequency):
+    return [{"frequency": frequency(point.band, point.vti, point.vtp_step), "vtp": 0.85 + point.vtp_step}
+            for point in points]
+
+
+@pytest.mark.parametrize("shift, nearest", [(-10e6, 4), (-130e6, 7), (130e6, 0)])
+def test_only_the_bands_near_the_target_at_mid_window_run_whole(monkeypatch, tmp_path, shift, nearest):
+    # bands 41 MHz apart about 2.5 GHz and shift, 150 MHz/V bent by a square term
+    def frequency(band, vti, step):
+        return 2.5e9 + shift + 41e6 * (band - 3.5) + 150e6 * (vti - 0.85) + 40e6 * (vti - 0.85) ** 2 + 240e6 * step
+
+    calls = []
+
+    def simulate(env, points, name):
+        calls.append((name, [(point.band, point.vti) for point in points]))
+        return table_results(env, points, name, frequency)
+
+    monkeypatch.setattr(model.vco, "simulate", simulate)
+    table, whole, vtp = model.oscillator_tables({"dir": str(tmp_path)}, tmp_path, list(model.BANDS))
+    assert whole == [band for band in model.BANDS if abs(band - nearest) <= 1]
+    assert calls[0] == ("model_middle", [(band, 0.85) for band in model.BANDS])
+    assert sorted(calls[1][1]) == sorted((band, vti) for band in whole for vti in model.VTI_GRID if vti != 0.85)
+    assert calls[2][0] == "model_vtp" and {band for band, _ in calls[2][1]} == {nearest}
+    for band in model.BANDS:
+        assert table[band][2] == pytest.approx(frequency(band, 0.85, 0.0))
+        # every band keeps the bend of the bands run whole, through its own mid-window point
+        assert table[band] == pytest.approx([frequency(band, vti, 0.0) for vti in model.VTI_GRID], rel=1e-12)
+    assert vtp["vtp_offsets"] == pytest.approx([240e6 * offset for offset in model.VTP_OFFSETS])
+
+
+def test_a_band_run_at_mid_window_only_takes_the_shape_of_its_nearest_whole_band(monkeypatch, tmp_path):
+    # band 6 bends twice as hard as the others; band 7 must follow it and band 0 must not
+    def frequency(band, vti, step):
+        bend = 80e6 if band == 6 else 20e6
+        return 2.5e9 + 41e6 * (band - 5) + 150e6 * (vti - 0.85) + bend * (vti - 0.85) ** 2 + 240e6 * step
+
+    monkeypatch.setattr(model.vco, "simulate", lambda env, points, name: table_results(env, points, name, frequency))
+    table, whole, _ = model.oscillator_tables({"dir": str(tmp_path)}, tmp_path, list(model.BANDS))
+    assert whole == [4, 5, 6]
+    assert table[7][0] - table[7][2] == pytest.approx(-150e6 * 0.5 + 80e6 * 0.25)
+    assert table[0][0] - table[0][2] == pytest.approx(-150e6 * 0.5 + 20e6 * 0.25)
+
+
+def test_lock_figures_refuse_a_band_held_at_mid_window_only():
+    started = {"band": 2, "ptrim": 16, "lock_us": 50.0, "locked": 1, "cal_fail": 0}
+    with pytest.raises(MeasurementError, match="band 2"):
+        model.lock_figures(fits(whole_bands=[3, 4, 5]), started)
+    _, figures = model.lock_figures(fits(whole_bands=[1, 2, 3]), started)
+    assert figures["gate_share_vti"] == pytest.approx(1 - 1.5 / 5.5)
+    assert figures["gate_share_vtp"] == pytest.approx(1 - 0.9 / 8.5)
+
+
+# cold start
+
+def write_record(folder, time, errors, locked_from):
+    """record.txt of a cold start whose phase error is errors and whose locked rises at locked_from."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles = time * model.F_REF - errors * model.F_REF
+    columns = {"time": time, "v(cycles)": cycles, "v(vti)": np.full(time.size, 0.9), "v(vtp)": np.full(time.size, 0.85)}
+    for name, level in (("b0", 0), ("b1", 0), ("b2", 1), ("p0", 0), ("p1", 1), ("p2", 0), ("p3", 0), ("p4", 1)):
+        columns[f"v({name})"] = np.full(time.size, 1.8 * level)
+    columns["v(locked)"] = np.where(time >= locked_from, 1.8, 0.0)
+    columns["v(cal_fail)"] = np.zeros(time.size)
+    lines = [" ".join(columns)] + [" ".join(f"{values[row]:.12e}" for values in columns.values())
+                                   for row in range(time.size)]
+    (folder / "record.txt").write_text("\n".join(lines) + "\n")
+
+
+def cold_start_runs(monkeypatch, records):
+    """Stand in for the model deck: each run writes the next record as it would have stopped."""
+    runs = []
+
+    def run(fits, run, workdir, name):
+        runs.append((name, run))
+        time, errors, locked_from = records[len(runs) - 1]
+        if run["stop_at_lock"] and np.any(time >= locked_from):
+            kept = time <= time[time >= locked_from][0]
+            time, errors = time[kept], errors[kept]
+        write_record(Path(workdir) / name, time, errors, locked_from)
+        return Path(workdir) / name, ""
+
+    monkeypatch.setattr(model, "run_model", run)
+    return runs
+
+
+def phase_record(lock_at, stop=model.COLD_START):
+    time = np.arange(0, stop + model.REF_PERIOD / 2, model.REF_PERIOD)
+    return time, np.where(time < lock_at, 1e-9, 5e-12)
+
+
+def test_cold_start_stops_where_locked_is_asserted_after_the_hold(monkeypatch, tmp_path):
+    time, errors = phase_record(40e-6)
+    runs = cold_start_runs(monkeypatch, [(time, errors, 50e-6)])
+    started = model.cold_start(fits(), tmp_path)
+    assert [name for name, _ in runs] == ["cold_start"] and runs[0][1]["stop_at_lock"]
+    assert started["lock_us"] == pytest.approx(40.0, abs=0.01)
+    assert started["stop_us"] == pytest.approx(50.0, abs=0.01)
+    assert (started["band"], started["ptrim"], started["locked"], started["vti"]) == (4, 18, 1, pytest.approx(0.9))
+
+
+def test_cold_start_runs_on_where_locked_comes_before_the_hold(monkeypatch, tmp_path):
+    time, errors = phase_record(49e-6)
+    runs = cold_start_runs(monkeypatch, [(time, errors, 50e-6), (time, errors, 50e-6)])
+    started = model.cold_start(fits(), tmp_path)
+    assert [(name, run["stop_at_lock"]) for name, run in runs] == [("cold_start", True), ("cold_start_whole", False)]
+    assert started["lock_us"] == pytest.approx(49.0, abs=0.01)
+    assert started["stop_us"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_cold_start_that_never_locks_fails_after_one_run(monkeypatch, tmp_path):
+    time, errors = phase_record(1.0)
+    runs = cold_start_runs(monkeypatch, [(time, errors, 1.0)])
+    with pytest.raises(MeasurementError, match="does not stay under"):
+        model.cold_start(fits(), tmp_path)
+    assert len(runs) == 1
+
+
+def test_parameter_file_sets_the_stop_at_half_the_supply():
+    assert "set stop_at_lock = 0.9" in model.parameter_file(fits(), {"stop_at_lock": True})
+    assert "stop_at_lock" not in model.parameter_file(fits(), {})
+
+
+def test_model_deck_keeps_a_stopped_record_off_linearize():
+    deck = model.DECK.read_text()
+    control = deck[deck.index("if $?stop_at_lock\n  option interp"):]
+    assert "stop when v(locked) > $stop_at_lock" in control
+    stopped, whole = control.split("else", 1)[0], control.split("else", 1)[1]
+    assert "wrdata record.txt" in stopped and "linearize" not in stopped.split("run\n", 1)[1]
+    assert "linearize" in whole.split("end", 1)[0]
+
+
+# phase step against the equations
+
+def test_step_comparison_of_a_deck_that_follows_the_equations(monkeypatch, tmp_path):
+    started = {"band": 4, "ptrim": 16, "lock_us": 50.0, "locked": 1, "cal_fail": 0, "vti": 0.72}
+    equations_model, _ = model.lock_figures(fits(), started)
+    times, errors = model.equation_step(equations_model, model.COMPARISON_CYCLES + 1)
+    ref = model.ENABLE_TIME + 1e-9 + times
+    calls = []
+
+    def phase_step(env, fits, codes, workdir, step, cycles):
+        calls.append((codes, step, cycles))
+        return ref, ref + errors, 0.72
+
+    monkeypatch.setattr(model, "phase_step", phase_step)
+    figures = model.step_comparison({}, fits(), started, equations_model, tmp_path)
+    assert calls == [({"band": 4, "ptrim": 16, "vti": 0.72}, 500e-12, model.COMPARISON_CYCLES + 1)]
+    assert figures["model_peak_ps"] == pytest.approx(figures["equations_peak_ps"], rel=1e-9)
+    assert figures["equations_peak_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert 20 < figures["equations_peak_ps"] < 80 and 0.3 < figures["equations_settling_us"] < 1.2
+
+    # a deck whose overshoot is half as large reads 50% apart
+    half = np.where(times > times[np.argmax(errors < 0)], errors / 2, errors)
+    monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: (ref, ref + half, 0.72))
+    figures = model.step_comparison({}, fits(), started, equations_model, tmp_path)
+    assert figures["equations_peak_error_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_step_comparison_fails_on_a_short_deck_run(monkeypatch, tmp_path):
+    started = {"band": 4, "ptrim": 16, "lock_us": 50.0, "locked": 1, "cal_fail": 0, "vti": 0.72}
+    equations_model, _ = model.lock_figures(fits(), started)
+    times = np.arange(20) * model.REF_PERIOD + model.ENABLE_TIME + 1e-9
+    monkeypatch.setattr(model, "phase_step", lambda *args, **kwargs: (times, times + 1e-10, 0.72))
+    with pytest.raises(MeasurementError):
+        model.step_comparison({}, fits(), started, equations_model, tmp_path)

@@ -154,3 +154,17 @@ def test_run_with_setup_writes_the_include_that_the_deck_names(tmp_path):
 def test_run_with_setup_of_a_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.run_with_setup(tmp_path / "absent.sp", "", tmp_path / "run")
+
+
+def test_a_run_ended_by_its_own_stop_condition_passes():
+    spice.check_log("Circuit: x\nNote: Stop condition has to fit the interpolated time data!\n"
+                    "1 : condition met: stop  when v(locked) > 0.9\n"
+                    "doAnalyses: pause requested\n\nrun simulation interrupted\nngspice-45 done\n")
+
+
+def test_an_interruption_without_a_stop_condition_fails():
+    with pytest.raises(SimulationError, match="interrupted"):
+        spice.check_log("Circuit: x\ndoAnalyses: pause requested\nrun simulation interrupted\n")
+    with pytest.raises(SimulationError, match="interrupted"):
+        spice.check_log("1 : condition met: stop  when v(locked) > 0.9\nrun simulation interrupted\n"
+                        "Doing analysis at TEMP = 27\nrun simulation interrupted\n")
