@@ -282,9 +282,9 @@ def loop_equations(fits, ptrim, band, vti):
 def oscillator_tables(env, workdir, bands):
     """Frequency of the bands over the vti grid with vtp at Vp0, the bands run whole, and the vtp table near 2.5 GHz.
 
-    The band search and the trim count with vti preset to Vi0, so every band is run at mid-window. The loop
-    locks in the band nearest 2.5 GHz there, or a neighbour of it, so only those are run over the whole grid.
-    Every other band takes the shape of the nearest band run whole through its own mid-window point.
+    The band search and the trim count with vti preset to Vi0, so every band is run at mid-window. The search
+    keeps one of the two bands that bracket 2.5 GHz there, so only those are run over the whole grid, and
+    every other band takes the shape of the nearest band run whole through its own mid-window point.
     The oscillator bench's decks take vb, Vp0 and the bias currents from the bias and lpf cells,
     and move vtp off Vp0 by a dc current through lpf's R, as the trim's forced pump does.
     """
@@ -292,8 +292,10 @@ def oscillator_tables(env, workdir, bands):
     middle_index = VTI_GRID.index(VTI_MIDDLE)
     results = vco.simulate(local, [vco.Point(band, VTI_MIDDLE) for band in bands], "model_middle")
     middle = {band: result["frequency"] for band, result in zip(bands, results)}
-    nearest = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
-    whole = [band for band in bands if abs(band - nearest) <= 1]
+    below = [band for band in bands if middle[band] <= TARGET_HZ]
+    above = [band for band in bands if middle[band] > TARGET_HZ]
+    whole = sorted(({max(below, key=middle.get)} if below else set()) | ({min(above, key=middle.get)} if above else set()))
+    nearest = min(whole, key=lambda code: abs(middle[code] - TARGET_HZ))
 
     others = [vti for vti in VTI_GRID if vti != VTI_MIDDLE]
     results = iter(vco.simulate(local, [vco.Point(band, vti) for band in whole for vti in others], "model_bands"))

@@ -376,8 +376,9 @@ def table_results(env, points, name, frequency):
             for point in points]
 
 
-@pytest.mark.parametrize("shift, nearest", [(-10e6, 4), (-130e6, 7), (130e6, 0)])
-def test_only_the_bands_near_the_target_at_mid_window_run_whole(monkeypatch, tmp_path, shift, nearest):
+@pytest.mark.parametrize("shift, whole, nearest", [(-10e6, [3, 4], 4), (10e6, [3, 4], 3), (-130e6, [6, 7], 7),
+                                                  (130e6, [0, 1], 0), (-200e6, [7], 7), (200e6, [0], 0)])
+def test_only_the_bands_that_bracket_the_target_at_mid_window_run_whole(monkeypatch, tmp_path, shift, whole, nearest):
     # bands 41 MHz apart about 2.5 GHz and shift, 150 MHz/V bent by a square term
     def frequency(band, vti, step):
         return 2.5e9 + shift + 41e6 * (band - 3.5) + 150e6 * (vti - 0.85) + 40e6 * (vti - 0.85) ** 2 + 240e6 * step
@@ -389,8 +390,8 @@ def test_only_the_bands_near_the_target_at_mid_window_run_whole(monkeypatch, tmp
         return table_results(env, points, name, frequency)
 
     monkeypatch.setattr(model.vco, "simulate", simulate)
-    table, whole, vtp = model.oscillator_tables({"dir": str(tmp_path)}, tmp_path, list(model.BANDS))
-    assert whole == [band for band in model.BANDS if abs(band - nearest) <= 1]
+    table, bands_run_whole, vtp = model.oscillator_tables({"dir": str(tmp_path)}, tmp_path, list(model.BANDS))
+    assert bands_run_whole == whole
     assert calls[0] == ("model_middle", [(band, 0.85) for band in model.BANDS])
     assert sorted(calls[1][1]) == sorted((band, vti) for band in whole for vti in model.VTI_GRID if vti != 0.85)
     assert calls[2][0] == "model_vtp" and {band for band, _ in calls[2][1]} == {nearest}
@@ -402,14 +403,14 @@ def test_only_the_bands_near_the_target_at_mid_window_run_whole(monkeypatch, tmp
 
 
 def test_a_band_run_at_mid_window_only_takes_the_shape_of_its_nearest_whole_band(monkeypatch, tmp_path):
-    # band 6 bends twice as hard as the others; band 7 must follow it and band 0 must not
+    # band 6 bends four times as hard as the others; band 7 must follow it and band 0 must follow band 5
     def frequency(band, vti, step):
         bend = 80e6 if band == 6 else 20e6
-        return 2.5e9 + 41e6 * (band - 5) + 150e6 * (vti - 0.85) + bend * (vti - 0.85) ** 2 + 240e6 * step
+        return 2.5e9 + 41e6 * (band - 5.5) + 150e6 * (vti - 0.85) + bend * (vti - 0.85) ** 2 + 240e6 * step
 
     monkeypatch.setattr(model.vco, "simulate", lambda env, points, name: table_results(env, points, name, frequency))
     table, whole, _ = model.oscillator_tables({"dir": str(tmp_path)}, tmp_path, list(model.BANDS))
-    assert whole == [4, 5, 6]
+    assert whole == [5, 6]
     assert table[7][0] - table[7][2] == pytest.approx(-150e6 * 0.5 + 80e6 * 0.25)
     assert table[0][0] - table[0][2] == pytest.approx(-150e6 * 0.5 + 20e6 * 0.25)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rimtank import noise, spice
-from rimtank.loop import Loop, bandwidth_hz
+from rimtank.loop import Gate, Loop, bandwidth_hz
 from rimtank.measure import MeasurementError
 
 # proportional path alone with a 2 MHz crossover: Kvp Ip R = 2 pi 16 * 2 MHz
@@ -98,6 +98,18 @@ def test_pump_noise_reads_as_a_phase_error_inside_the_bandwidth():
     loop = first_order()
     transfer = noise.transfers(loop, [1e3])
     assert transfer["pump_p"][0] == pytest.approx((2 * math.pi * 16 / 1e-4) ** 2, rel=1e-3)
+
+
+def test_pump_and_resistor_noise_reach_the_oscillator_through_the_gate_networks():
+    # far above the crossover the loop is open, so each path carries its varactor's share squared
+    gate_p = Gate(coupling=6e-12, varactor=2e-12, conductance=2e-6)
+    gate_i = Gate(coupling=1e-12, varactor=1e-12, conductance=2e-6)
+    plain = Loop(kvp=2e8, ip=1e-5, r=1e3, kvi=1.5e8, ii=1e-5, c1=2e-11, cp=1e-12, delay=0.0)
+    gated = Loop(**{**plain.__dict__, "gate_p": gate_p, "gate_i": gate_i})
+    far, near = noise.transfers(plain, [100e6]), noise.transfers(gated, [100e6])
+    for kind, share in (("pump_p", 0.75), ("vtp", 0.75), ("pump_i", 0.5)):
+        assert near[kind][0] / far[kind][0] == pytest.approx(share ** 2, rel=1e-3)
+    assert near["oscillator"][0] == pytest.approx(far["oscillator"][0], rel=1e-3)
 
 
 # jitter budget
