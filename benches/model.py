@@ -294,7 +294,7 @@ def oscillator_tables(env, workdir, bands):
     middle = {band: result["frequency"] for band, result in zip(bands, results)}
     below = [band for band in bands if middle[band] <= TARGET_HZ]
     above = [band for band in bands if middle[band] > TARGET_HZ]
-    whole = sorted(({max(below, key=middle.get)} if below else set()) | ({min(above, key=middle.get)} if above else set()))
+    whole = sorted(([max(below, key=middle.get)] if below else []) + ([min(above, key=middle.get)] if above else []))
     nearest = min(whole, key=lambda code: abs(middle[code] - TARGET_HZ))
 
     others = [vti for vti in VTI_GRID if vti != VTI_MIDDLE]
@@ -656,8 +656,8 @@ def step_comparison(env, fits, started, model, workdir, cycles=COMPARISON_CYCLES
         raise measure.MeasurementError(f"the model gave {ref.size} reference edges after the enable, not {cycles}")
     deck = step_figures(*measure.step_response(ref[:cycles], fb, ENABLE_TIME))
     figures.update({f"model_{name}": value for name, value in deck.items()})
-    for name in deck:
-        figures[f"equations_{name.split('_')[0]}_error_pct"] = measure.agreement_pct(deck[name], figures[f"equations_{name}"])
+    figures["equations_peak_error_pct"] = measure.agreement_pct(deck["peak_ps"], figures["equations_peak_ps"])
+    figures["equations_settling_error_pct"] = measure.agreement_pct(deck["settling_us"], figures["equations_settling_us"])
     return figures
 
 
