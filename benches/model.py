@@ -48,6 +48,9 @@ PHASE_STEP = 500e-12
 # the equations settle within 150 cycles at every corner
 COMPARISON_CYCLES = 250
 COLD_START = 70e-6
+# the cold start's figures are read once a reference cycle; at slow this tolerance in place of the
+# deck's 1e-4 halved its run time and moved its lock time by two cycles, with the same codes
+COLD_START_RELTOL = 1e-3
 LOCK_HOLD = 2e-6
 MAX_STEP = 100e-12
 
@@ -439,7 +442,8 @@ def parameter_file(fits, run, logic_model=None):
     parameters to change (band, ptrim, vti_start, ref_delay, stop_time and the
     others listed below), with waveforms to write the full waveforms, logic to
     close the loop through the RTL, stop_at_lock to end the run where the logic
-    asserts locked, and registers, SPICE lines that drive the
+    asserts locked, solver_reltol in place of the deck's relative tolerance, and
+    registers, SPICE lines that drive the
     register port's nodes (reg_we, reg_addr3..0, reg_wdata7..0) in place of
     IDLE_REGISTERS.
     """
@@ -453,7 +457,7 @@ def parameter_file(fits, run, logic_model=None):
         "band": 4, "ptrim": 16, "vti_start": fits["vi0"], "enable_time": ENABLE_TIME, "reset_time": 50e-9,
         "record_step": REF_PERIOD, "stop_time": 3e-6, "max_step": MAX_STEP,
     }
-    unknown = set(run) - set(values) - {"waveforms", "logic", "registers", "stop_at_lock"}
+    unknown = set(run) - set(values) - {"waveforms", "logic", "registers", "stop_at_lock", "solver_reltol"}
     if unknown:
         raise ValueError("unknown model parameters: " + ", ".join(sorted(unknown)))
     values.update({key: value for key, value in run.items() if key in values})
@@ -464,6 +468,8 @@ def parameter_file(fits, run, logic_model=None):
         lines += [".control", "set waveforms", ".endc"]
     if run.get("stop_at_lock"):
         lines += [".control", f"set stop_at_lock = {values['vdd'] / 2:.6g}", ".endc"]
+    if run.get("solver_reltol"):
+        lines += [".control", f"set solver_reltol = {run['solver_reltol']:.3g}", ".endc"]
     lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     lines += ["", model_card(fits), "", ".subckt model_filter vtp vti vp0 vss", *fits["filter"], ".ends model_filter",
               ""]
@@ -558,7 +564,7 @@ def cold_start(fits, workdir, stop=COLD_START):
     # the lock time is taken about zero error, as the row sets it, so the pfd is ideal here; the
     # integral pump's static offset is judged by the pump bench and by the loop bench's residual
     run = {"logic": True, "reference_start": 0, "vti_start": 0, "stop_time": stop, "record_step": REF_PERIOD,
-           "pfd_offset": 0.0, "stop_at_lock": True}
+           "pfd_offset": 0.0, "stop_at_lock": True, "solver_reltol": COLD_START_RELTOL}
     folder, _ = run_model(fits, run, workdir, "cold_start")
     record = cold_start_record(folder, stop)
     time = spice.column(record, "time")

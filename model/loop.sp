@@ -97,6 +97,11 @@ if $?waveforms
   save v(ref) v(fb) v(up) v(dn)
 end
 
+* a run whose figures are read once a reference cycle may ease the tolerance
+if $?solver_reltol
+  option reltol=$solver_reltol
+end
+
 * a cold start ends at the first record point with locked asserted; its record is kept on the
 * grid of record_step as it runs, because linearize would pad a stopped run out to stop_time
 if $?stop_at_lock

@@ -489,9 +489,21 @@ def test_cold_start_that_never_locks_fails_after_one_run(monkeypatch, tmp_path):
     assert len(runs) == 1
 
 
-def test_parameter_file_sets_the_stop_at_half_the_supply():
+def test_parameter_file_sets_the_stop_at_half_the_supply_and_the_tolerance():
     assert "set stop_at_lock = 0.9" in model.parameter_file(fits(), {"stop_at_lock": True})
-    assert "stop_at_lock" not in model.parameter_file(fits(), {})
+    assert "set solver_reltol = 0.001" in model.parameter_file(fits(), {"solver_reltol": 1e-3})
+    plain = model.parameter_file(fits(), {})
+    assert "stop_at_lock" not in plain and "solver_reltol" not in plain
+
+
+def test_only_the_cold_start_eases_the_tolerance(monkeypatch, tmp_path):
+    time, errors = phase_record(40e-6)
+    runs = cold_start_runs(monkeypatch, [(time, errors, 50e-6)])
+    model.cold_start(fits(), tmp_path)
+    assert runs[0][1]["solver_reltol"] == model.COLD_START_RELTOL == 1e-3
+    deck = model.DECK.read_text()
+    assert "if $?solver_reltol\n  option reltol=$solver_reltol\nend" in deck
+    assert ".options method=trap reltol=1e-4" in deck
 
 
 def test_model_deck_keeps_a_stopped_record_off_linearize():
