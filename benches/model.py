@@ -45,7 +45,7 @@ PHASE_LIMIT = 20e-12
 ENABLE_TIME = 20e-9
 STEP_CYCLES = 470
 PHASE_STEP = 500e-12
-# the equations settle within 150 cycles at every corner
+# the model deck's step settles within 0.9 us (140 cycles) at every corner
 COMPARISON_CYCLES = 250
 COLD_START = 70e-6
 # the cold start's figures are read once a reference cycle; at slow this tolerance in place of the

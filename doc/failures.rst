@@ -342,6 +342,12 @@ Trim and lock time moved by the model's varactor gates
 Wide integral mirror fault with the varactor gates in the model
    With the planted fault of the wide integral mirror (Ii 271 uA at tt), the model bench with the new model gave a phase margin of 52.5 degrees at tt (ptrim 18) and 48.1 degrees at fast (ptrim 20), so phase_margin still fails at fast and the fault is caught there (signoff sim of the model bench on a patched copy, model). At slow the bench stopped before any figure, because the faulty integral pump's net charge keeps one sign over the offsets the pump deck tries, so the static offset that the model's PFD takes cannot be read.
 
+Bandwidth and phase margin from the gains with the gates held
+   The loop's equations took Kvp from the pump deck, which steps vtp inside its operating point, and Kvi from the slope of the oscillator tables, both with the varactor gates at their bias. Above the gates' corner (33 kHz on vtp and 75 kHz on vti at tt) each gate follows its port through the coupling capacitor, and only Cc/(Cc + Cv) of a step reaches the varactor, as the model deck already had it: 0.887 on vti and 0.889 on vtp at tt, 0.919 and 0.932 at slow, 0.850 and 0.848 at fast. The equations and the noise budget's transfer functions now carry each gate network. The model bench then gave 3.53 MHz and 67.6 degrees at tt, 3.45 MHz and 68.1 degrees at slow, and 3.27 MHz and 66.9 degrees at fast, where the clean-clone run of bb09dd0, with the gates held, had 4.04, 3.75 and 3.91 MHz and 66.8, 67.3 and 66.8 degrees. The model bench of the revision before this change, run at tt, gave the same fits and 4.04 MHz and 66.8 degrees. The jitter estimate at slow went from 525.5 to 517.0 fs. The bench now also steps the model deck by 500 ps from the cold start's codes and final vti, with the ideal PFD of the cold start, and compares it with the equations' own step. The deck overshot by 57.9 ps (tt), 44.3 ps (slow) and 72.9 ps (fast) against 52.8, 40.1 and 69.6 ps from the equations, 9.6%, 10.3% and 4.7% apart, and settled in 0.75, 0.91 and 0.66 us against 0.72, 0.76 and 0.68 us, 3.6%, 19.8% and 3.6% apart (signoff sim of the model bench at each corner).
+
+Wide integral mirror fault judged with the gate networks
+   With the gate networks in the equations, the planted fault of the wide integral mirror gave 4.52 MHz and 51.3 degrees at tt, 4.13 MHz and 56.1 degrees at slow, and 4.55 MHz and 45.9 degrees at fast (model bench on a patched copy, signoff sim at each corner). It misses the bandwidth row at tt and fast by less than 1% of the limit, and the phase margin row at fast by 4.1 degrees, so its entry now names phase_margin.
+
 Logic
 -----
 
