@@ -70,7 +70,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0
 
 The loop bench runs the model's phase step and then the transistor loop from the band, ptrim and settled vti that the model reached, with 500 ps of phase error at the PFD inputs, for 220 reference cycles. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
-The model bench's bandwidth and phase margin come from the loop's equations (`rimtank/loop.py`). Each varactor sits behind its coupling capacitor with its gate biased through a conductance, as in the model deck, so below the gates' corner (near 40 kHz) the loop sees each port's gain with the gates held, and above it Cc/(Cc + Cv) of that gain (0.887 on vti and 0.889 on vtp at tt). The noise budget's transfer functions carry the same networks. The bench also steps the model deck by 500 ps from the cold start's band, ptrim and final vti, and prints the step's overshoot and settling beside the equations' own (model_peak_ps and equations_peak_ps, model_settling_us and equations_settling_us, and their distances as equations_peak_error_pct and equations_settling_error_pct). The cold start ends at the first reference cycle with locked asserted (cold_start_stop_us), and it runs again to 70 us only where the phase error has not by then stayed under 20 ps for 2 us. It runs at a relative tolerance of 1e-3, while the model's other runs keep the deck's 1e-4. The oscillator tables hold every band at mid-window, where the band search and the trim count, and only the two bands that bracket 2.5 GHz there over the whole vti grid, and the bench fails where the logic settles in another band. Run by `signoff sim` with other simulations sharing the machine, the model bench took 7.6 minutes at tt, 7.8 minutes at fast and 9.6 minutes at slow, where the noise budget runs, where it took 15.9 minutes at tt before these changes.
+The model bench's bandwidth and phase margin come from the loop's equations (`rimtank/loop.py`). Each varactor sits behind its coupling capacitor with its gate biased through a conductance, as in the model deck, so below the gates' corner (near 40 kHz) the loop sees each port's gain with the gates held, and above it Cc/(Cc + Cv) of that gain (0.887 on vti and 0.889 on vtp at tt). The noise budget's transfer functions carry the same networks. The bench also steps the model deck by 500 ps from the cold start's band, ptrim and final vti, and prints the step's overshoot and settling beside the equations' own (model_peak_ps and equations_peak_ps, model_settling_us and equations_settling_us, and their distances as equations_peak_error_pct and equations_settling_error_pct). The cold start ends at the first reference cycle with locked asserted (cold_start_stop_us), and it runs again to 70 us only where the phase error has not by then stayed under 20 ps for 2 us. It runs at a relative tolerance of 1e-3, while the model's other runs keep the deck's 1e-4. The oscillator tables hold every band at mid-window, where the band search and the trim count, and only the two bands that bracket 2.5 GHz there over the whole vti grid, and the bench fails where the logic settles in another band. Run by `signoff sim` with other simulations sharing the machine, the model bench took 7.6 minutes at tt, 7.8 minutes at fast and 9.6 minutes at slow (the noise budget included), against 15.9 minutes at tt before these changes.
 
 The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner and stands in `signoff/pending` with its figures after three recorded attempts (see the design failures). The design review of the calibrated loop found that the transistors' step in those attempts carried a frequency error, because the transistor run does not start at rest, so the row's count of attempts starts again once the step does. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
