@@ -41,18 +41,21 @@ PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
 CHARGE_LEVELS = (MIDDLE, WINDOW[0], WINDOW[1])
 METERS = {"int": "i(vint_meter)", "prop": "i(vprop_meter)"}
 
-SPUR_CYCLES = 16
-SPUR_PERIODS = 8
+# the tone over the last 4 periods of 10 reads within 0.6 dB of 8 periods of 16 at every corner
+SPUR_CYCLES = 10
+SPUR_PERIODS = 4
 SPUR_STOP = CLOCK_START + SPUR_CYCLES * REF_PERIOD
 FORCE_TIME = 120e-9
 
-VCO_RUN = 24e-9
-VCO_SETTLE = 10e-9
+# the swing settles in 4 ns, and 5 to 14 ns gives the gains within 2% of 10 to 24 ns
+VCO_RUN = 14e-9
+VCO_SETTLE = 5e-9
+TARGET = 2.5e9
 # steps from the loop filter's own Vp0 and Vi0
 VCO_POINTS = (("vtp", -0.05), ("vtp", 0.05), ("vti", -0.05), ("vti", 0.05))
-RAMPS = {"vtp": (12e-9, 15e-9), "vti": (18e-9, 21e-9)}
+RAMPS = {"vtp": (6e-9, 8e-9), "vti": (10e-9, 12e-9)}
 RAMP_LEVELS = (-0.05, 0.05)
-RAMP_MARGIN = 2e-9
+RAMP_MARGIN = 1e-9
 
 
 def clock_pwl(rises, vdd, t_stop):
@@ -115,12 +118,17 @@ def charge_file(index):
     return f"charge{index}.txt"
 
 
-def vco_results(work):
+def point_frequencies(work):
     frequencies = []
     for index in range(len(VCO_POINTS)):
-        wave = spice.read_wrdata(work / f"vco{index}.txt")
+        wave = spice.read_wrdata(Path(work) / f"vco{index}.txt")
         swing = spice.column(wave, "v(outp)") - spice.column(wave, "v(outn)")
         frequencies.append(measure.frequency(spice.column(wave, "time"), swing, 0.0, VCO_SETTLE))
+    return frequencies
+
+
+def vco_results(work):
+    frequencies = point_frequencies(work)
     kvp = (frequencies[1] - frequencies[0]) / (VCO_POINTS[1][1] - VCO_POINTS[0][1])
     kvi = (frequencies[3] - frequencies[2]) / (VCO_POINTS[3][1] - VCO_POINTS[2][1])
 
@@ -166,6 +174,31 @@ def references(work):
         if not low <= values[name] <= high:
             raise measure.MeasurementError(f"{name} of {values[name]:.3f} V is not a working reference")
     return values
+
+
+def lock_vti(work, vi0):
+    """vti at which the oscillator's band runs at TARGET, on the line through the two vti points about Vi0."""
+    frequencies = point_frequencies(work)
+    (_, low_step), (_, high_step) = VCO_POINTS[2], VCO_POINTS[3]
+    low, high = frequencies[2], frequencies[3]
+    if not high > low:
+        raise measure.MeasurementError("frequency does not rise with vti")
+    vti = vi0 + low_step + (TARGET - low) * (high_step - low_step) / (high - low)
+    if not WINDOW[0] <= vti <= WINDOW[1]:
+        raise measure.MeasurementError(f"the lock vti of {vti:.3f} V lies outside the window")
+    return float(vti)
+
+
+def offset_at(offsets, vti):
+    """Static offset at vti, linear between the charge levels and held beyond them.
+
+    offsets: {level in V: fb delay in s at which the integral pump's net charge a cycle is zero}.
+    """
+    levels = sorted(offsets)
+    values = [offsets[level] for level in levels]
+    if len(levels) < 2 or not np.all(np.isfinite(values)) or not np.isfinite(vti):
+        raise measure.MeasurementError("the static offset needs two finite levels and a finite vti")
+    return float(np.interp(vti, levels, values))
 
 
 def check_time(t, values):
@@ -326,15 +359,24 @@ def forced_levels(work):
     return value_at(t, vtp, FORCE_TIME - 1e-9), value_at(t, vtp, 2 * FORCE_TIME - 1e-9)
 
 
+def oscillator_figures(env, work, name):
+    """The oscillator deck from the cells' own operating point (found in the folder NAME).
+
+    Returns (kvp, kvi, loads, the filter's references, lock vti).
+    """
+    refs = vco.reference_point(env, name, None, env["vdd"])
+    cell = vco.oscillator_points(env, name, [BAND], None, env["vdd"], refs)[BAND]
+    run_deck("pump_vco", vco_setup(env, vco.nodeset_lines({**refs, **cell})), work)
+    kvp, kvi, loads = vco_results(work)
+    levels = references(work)
+    return kvp, kvi, loads, levels, lock_vti(work, levels["vi0"])
+
+
 def main():
     env = spice.signoff_env()
     work = Path(env["dir"])
 
-    refs = vco.reference_point(env, "pump", None, env["vdd"])
-    cell = vco.oscillator_points(env, "pump", [BAND], None, env["vdd"], refs)[BAND]
-    run_deck("pump_vco", vco_setup(env, vco.nodeset_lines({**refs, **cell})), work)
-    kvp, kvi, loads = vco_results(work)
-    levels = references(work)
+    kvp, kvi, loads, levels, lock = oscillator_figures(env, work, "pump")
 
     run_deck("pump_static", static_setup(env, loads), work)
     offset, error, offsets, held = static_error(work)
@@ -348,6 +390,8 @@ def main():
 
     print(f"static_error_ps = {error * 1e12:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.3f}")
+    print(f"lock_vti_v = {lock:.4f}")
+    print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
     for level in WINDOW:
         print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
     print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")

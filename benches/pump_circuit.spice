@@ -1,12 +1,12 @@
-* pfd, both pumps, loop filter and bias of the static, spur and force decks, kept in one file so that a
+* pfd, both pumps and bias of the static, spur and force decks, kept in one file so that a
 * mismatch sample draws the same devices in each. ptrim, load_vtp and load_vti come from the deck's
-* setup include, and the clock sources Vref and Vfb from the deck or its setup include.
+* setup include, and the clock sources Vref and Vfb from the deck or its setup include. The loop
+* filter is in pump_filter.spice, since the static deck holds both outputs and needs none.
 
 Xbias vss ivco idiv iref_p iref_i vdd vss bias
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xprop up upb dn dnb p0 p1 p2 p3 p4 force_up force_dn en vtp_pump iref_p vdd vss cp_prop
 Xint up upb dn dnb hold vti_pump iref_i vdd vss cp_int
-Xlpf vtp vti vb preset vdd vss lpf
 
 * the vco's control ports as loads measured in the vco deck. With the vco cell itself in
 * these decks, gmin stepping drives its varactor model out of range (cosh) and the run fails.

@@ -3,6 +3,7 @@ pump bench, forced levels
 * measurement code), load_vtp and load_vti (the vco deck's port loads); benches/pump.py writes it
 .include pump_force_setup.spice
 .include pump_circuit.spice
+.include pump_filter.spice
 .option method=trap trtol=1 chgtol=1e-16 klu
 
 * no clock edges, the proportional pump forced up for 120 ns and then down

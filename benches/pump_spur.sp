@@ -3,6 +3,7 @@ pump bench, reference spur
 * (the vco deck's port loads), and Vref and Vfb with fb at the static offset; benches/pump.py writes it
 .include pump_spur_setup.spice
 .include pump_circuit.spice
+.include pump_filter.spice
 * step control as in the static deck, for the switches' femtofarad nodes
 .option method=trap trtol=1 chgtol=1e-16 klu
 
@@ -16,7 +17,7 @@ Vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 106.4n 0 20p
+tran 20p 68n 0 20p
 wrdata spur.txt v(vtp) v(vti)
 .endc
 .end

@@ -29,8 +29,8 @@ Vpreset preset 0 {vdd}
 
 * Each port is forced from the filter's own reference, which carries no dc current. With
 * preset high, the vti port of the filter sits on its Vi0 buffer.
-Vvtp vtp vtp_filter pwl(0 0 24n 0)
-Vvti vti vti_filter pwl(0 0 24n 0)
+Vvtp vtp vtp_filter pwl(0 0 14n 0)
+Vvti vti vti_filter pwl(0 0 14n 0)
 Vb0 b0 0 {bit(band, 0)*vdd}
 Vb1 b1 0 {bit(band, 1)*vdd}
 Vb2 b2 0 {bit(band, 2)*vdd}
@@ -54,35 +54,35 @@ destroy all
 * 50 mV steps on each port from the filter's own Vp0 and Vi0. Each run is reset, or it
 * starts from the last state instead of the operating point.
 reset
-alter @Vvtp[pwl] = [ 0 -0.05 24n -0.05 ]
-alter @Vvti[pwl] = [ 0 0 24n 0 ]
-tran 7p 24n 0 7p
+alter @Vvtp[pwl] = [ 0 -0.05 14n -0.05 ]
+alter @Vvti[pwl] = [ 0 0 14n 0 ]
+tran 7p 14n 0 7p
 wrdata vco0.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvtp[pwl] = [ 0 0.05 24n 0.05 ]
-alter @Vvti[pwl] = [ 0 0 24n 0 ]
-tran 7p 24n 0 7p
+alter @Vvtp[pwl] = [ 0 0.05 14n 0.05 ]
+alter @Vvti[pwl] = [ 0 0 14n 0 ]
+tran 7p 14n 0 7p
 wrdata vco1.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvti[pwl] = [ 0 -0.05 24n -0.05 ]
-alter @Vvtp[pwl] = [ 0 0 24n 0 ]
-tran 7p 24n 0 7p
+alter @Vvti[pwl] = [ 0 -0.05 14n -0.05 ]
+alter @Vvtp[pwl] = [ 0 0 14n 0 ]
+tran 7p 14n 0 7p
 wrdata vco2.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvti[pwl] = [ 0 0.05 24n 0.05 ]
-alter @Vvtp[pwl] = [ 0 0 24n 0 ]
-tran 7p 24n 0 7p
+alter @Vvti[pwl] = [ 0 0.05 14n 0.05 ]
+alter @Vvtp[pwl] = [ 0 0 14n 0 ]
+tran 7p 14n 0 7p
 wrdata vco3.txt v(outp) v(outn)
 destroy all
 
 * control-port loads from the charge drawn by a ramp on each port
 reset
-alter @Vvtp[pwl] = [ 0 -0.05 12n -0.05 15n 0.05 24n 0.05 ]
-alter @Vvti[pwl] = [ 0 -0.05 18n -0.05 21n 0.05 24n 0.05 ]
-tran 7p 24n 0 7p
+alter @Vvtp[pwl] = [ 0 -0.05 6n -0.05 8n 0.05 14n 0.05 ]
+alter @Vvti[pwl] = [ 0 -0.05 10n -0.05 12n 0.05 14n 0.05 ]
+tran 7p 14n 0 7p
 wrdata ramp.txt v(outp) v(outn) i(vvtp) i(vvti) v(vtp) v(vti)
 .endc
 .end

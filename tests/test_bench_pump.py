@@ -52,7 +52,7 @@ def write_all(work, waves):
 
 def tank(time, frequency, amplitude=0.45):
     # start-up at 90 % of the frequency, over before the settling time
-    phase = np.where(time < 8e-9, 0.9 * frequency * time, frequency * time)
+    phase = np.where(time < 4e-9, 0.9 * frequency * time, frequency * time)
     swing = amplitude * np.sin(2 * np.pi * phase)
     return {"v(outp)": 1.8 + swing, "v(outn)": 1.8 - swing}
 
@@ -126,7 +126,7 @@ def test_load_that_delivers_charge_fails(tmp_path):
         pump.vco_results(tmp_path)
 
 
-@pytest.mark.parametrize("quiet_after", [0.0, 16e-9], ids=["no_oscillation", "stops_before_vti_ramp"])
+@pytest.mark.parametrize("quiet_after", [0.0, 9e-9], ids=["no_oscillation", "stops_before_vti_ramp"])
 def test_loads_without_oscillation_fail(tmp_path, quiet_after):
     write_all(tmp_path, vco_waves(quiet_after=quiet_after))
     with pytest.raises(MeasurementError, match="no oscillation"):
@@ -136,7 +136,7 @@ def test_loads_without_oscillation_fail(tmp_path, quiet_after):
 def test_stopped_oscillator_at_one_point_fails(tmp_path):
     waves = vco_waves()
     time = waves["vco2.txt"]["time"]
-    waves["vco2.txt"] |= tank(time, OSCILLATOR, np.where(time < 9e-9, 0.45, 0.0))
+    waves["vco2.txt"] |= tank(time, OSCILLATOR, np.where(time < 4e-9, 0.45, 0.0))
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
         pump.vco_results(tmp_path)
@@ -157,14 +157,14 @@ def test_garbled_or_missing_vco_file_fails(tmp_path):
                                           ("ramp.txt", "v(vtp)")])
 def test_vector_that_is_not_finite_fails(tmp_path, file, vector):
     waves = vco_waves()
-    # at 15 ns, inside the settled run and the vtp charge window
-    waves[file][vector][3000] = np.nan
+    # at 7 ns, inside the settled run and the vtp charge window
+    waves[file][vector][1400] = np.nan
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
         pump.vco_results(tmp_path)
 
 
-@pytest.mark.parametrize("quiet", [(0.0, 12.5e-9), (20e-9, pump.VCO_RUN)],
+@pytest.mark.parametrize("quiet", [(0.0, 7e-9), (11e-9, pump.VCO_RUN)],
                          ids=["starts_in_vtp_ramp", "stops_in_vti_ramp"])
 def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
     waves = vco_waves()
@@ -173,6 +173,47 @@ def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError, match="does not span"):
         pump.vco_results(tmp_path)
+
+
+# lock vti and the static offset there
+
+def test_lock_vti_on_the_line_through_the_vti_points(tmp_path):
+    waves = vco_waves()
+    # the band runs 20 MHz slow at Vi0, so the lock lies 20 MHz / Kvi above it
+    for index, (node, step) in enumerate(pump.VCO_POINTS):
+        waves[f"vco{index}.txt"] |= tank(waves[f"vco{index}.txt"]["time"], point_frequency(node, step) - 20e6)
+    write_all(tmp_path, waves)
+    assert pump.lock_vti(tmp_path, 0.80) == pytest.approx(0.80 + 20e6 / KVI, abs=1e-4)
+
+
+def test_lock_vti_with_frequency_falling_or_beyond_the_window_fails(tmp_path):
+    write_all(tmp_path, vco_waves(kvi=-KVI))
+    with pytest.raises(MeasurementError, match="does not rise"):
+        pump.lock_vti(tmp_path, 0.85)
+    write_all(tmp_path, vco_waves())
+    with pytest.raises(MeasurementError, match="outside the window"):
+        pump.lock_vti(tmp_path, 1.40)
+
+
+def test_lock_vti_without_its_points_fails(tmp_path):
+    waves = vco_waves()
+    del waves["vco3.txt"]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError):
+        pump.lock_vti(tmp_path, 0.85)
+
+
+@pytest.mark.parametrize("vti, offset", [(0.85, 8e-12), (1.10, 18e-12), (0.60, -2e-12), (1.40, 28e-12), (0.30, -12e-12)])
+def test_offset_between_the_levels(vti, offset):
+    offsets = {0.35: -12e-12, 0.85: 8e-12, 1.35: 28e-12}
+    assert pump.offset_at(offsets, vti) == pytest.approx(offset, abs=1e-16)
+
+
+@pytest.mark.parametrize("offsets, vti", [({0.85: 8e-12}, 0.85), ({0.35: np.nan, 0.85: 8e-12}, 0.85),
+                                          ({0.35: 1e-12, 0.85: 8e-12}, np.nan)])
+def test_offset_of_one_level_or_garbage_fails(offsets, vti):
+    with pytest.raises(MeasurementError):
+        pump.offset_at(offsets, vti)
 
 
 # references from the loop filter
@@ -670,6 +711,8 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
+        "lock_vti_v": 0.85,
+        "static_offset_lock_ps": 3.0,
         "static_offset_ps_0v35": 3.0,
         "static_offset_ps_1v35": 3.0,
         "held_current_pa": 0.30e6,
@@ -774,4 +817,12 @@ def test_pump_decks_hold_the_shared_circuit(name):
     deck = plain_deck(name)
     assert f".include {name}_setup.spice" in deck.splitlines()
     assert ".include pump_circuit.spice" in deck.splitlines()
+    # the static deck holds both outputs, so only the spur and force decks need the filter
+    assert (".include pump_filter.spice" in deck.splitlines()) == (name != "pump_static")
     assert not re.search(r"^X", deck, re.M | re.I)
+
+
+def test_filter_stays_out_of_the_shared_circuit():
+    circuit = (pump.BENCHES / "pump_circuit.spice").read_text()
+    assert not re.search(r"^X\w* .* lpf$", circuit, re.M)
+    assert re.search(r"^Xlpf vtp vti vb preset vdd vss lpf$", (pump.BENCHES / "pump_filter.spice").read_text(), re.M)
