@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import pump
 from rimtank import measure, spice
 
 DECK = Path(__file__).resolve().parent / "pfd.sp"
@@ -17,13 +18,17 @@ SCHEDULE = (0.0,) * SETTLE_CYCLES + tuple(lead for lead in LEADS for _ in range(
 EDGE = 100e-12
 
 
-def simulate(env, stage, ref_source, stop):
-    """Run the deck on one ref source and keep its data as STAGE.txt in the run folder."""
+def simulate(env, stage, ref_source, stop, outputs):
+    """Run the deck on one ref source and keep its data as STAGE.txt in the run folder.
+
+    outputs: the pump output levels, {"vtp": Vp0, "vti": the lock vti}.
+    """
     folder = Path(env["dir"])
     # both stages write pfd.txt, so the last one's is removed before a run that might write none
     data = folder / "pfd.txt"
     data.unlink(missing_ok=True)
-    spice.run_with_setup(DECK, f"{spice.header_lines(env)}.param stop={stop:.4g}\nVref refsrc 0 {ref_source}\n",
+    levels = f".param vtp_level={outputs['vtp']:.4f} vti_level={outputs['vti']:.4f}\n"
+    spice.run_with_setup(DECK, f"{spice.header_lines(env)}.param stop={stop:.4g}\n{levels}Vref refsrc 0 {ref_source}\n",
                          folder, stage)
     result = spice.read_wrdata(data)
     data.replace(folder / f"{stage}.txt")
@@ -136,13 +141,19 @@ def main():
     cycles = len(SCHEDULE)
     stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
 
+    # the pump outputs where the loop holds them, from the pump bench's oscillator deck
+    folder = Path(env["dir"])
+    *_, references, lock = pump.oscillator_figures(env, folder, "pump")
+    outputs = {"vtp": references["vp0"], "vti": lock}
+
     # find where fb lands and how long refbuf takes
     width = REF_PERIOD / 2 - EDGE
     source = f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {REF_PERIOD:.4g})"
-    delay, fb_edges = alignment(simulate(env, "pfd_align", source, stop), level, cycles)
+    delay, fb_edges = alignment(simulate(env, "pfd_align", source, stop, outputs), level, cycles)
 
     # place each ref edge against its fb edge
-    data = simulate(env, "pfd_offsets", ref_pwl(fb_edges, SCHEDULE, delay, vdd), fb_edges[-1] + REF_PERIOD / 2)
+    data = simulate(env, "pfd_offsets", ref_pwl(fb_edges, SCHEDULE, delay, vdd), fb_edges[-1] + REF_PERIOD / 2,
+                    outputs)
 
     results = widths(spice.column(data, "time"), data, fb_edges, SCHEDULE, level)
     for name, value in figures(results).items():

@@ -1,6 +1,7 @@
 pfd reset and pulse widths, ref placed against fb
 * pfd_setup.spice sits in the run folder and holds the corner with its cells, the ref source Vref
-* (a plain clock, or edges placed against fb by benches/pfd.py) and the parameter stop
+* (a plain clock, or edges placed against fb by benches/pfd.py), and the parameters stop, vtp_level
+* and vti_level (the pump outputs, from the pump bench's oscillator deck)
 .include pfd_setup.spice
 .csparam stop={stop}
 
@@ -32,11 +33,11 @@ Cw2 upb 0 5f
 Cw3 dn 0 5f
 Cw4 dnb 0 5f
 
-* pump outputs held mid-window, since the filter is not in this bench
+* pump outputs held where the loop holds them: vtp at the filter's Vp0, vti at the lock vti
 Xprop up upb dn dnb vss vss vss vss vdd vss vss vdd vtp iref_p vdd vss cp_prop
-Vtp vtp 0 0.85
+Vtp vtp 0 {vtp_level}
 Xint up upb dn dnb vss vti iref_i vdd vss cp_int
-Vti vti 0 0.85
+Vti vti 0 {vti_level}
 
 * pump references from the bias cell, whose other outputs feed copies of the vco and div2 inputs
 Xbias vss ivco idiv iref_p iref_i vdd vss bias

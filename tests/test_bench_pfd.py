@@ -337,9 +337,20 @@ def bench_env(tmp_path):
     return {"dir": str(tmp_path), "vdd": VDD, "header": "header.spice", "netlist": "cells.spice"}
 
 
+# unequal levels, so a swap of the two outputs shows
+OUTPUTS = {"vtp": 0.8200, "vti": 0.9100}
+
+
+def stand_in_oscillator(monkeypatch):
+    references = {"vp0": OUTPUTS["vtp"], "vi0": 0.85, "vb": 1.15}
+    monkeypatch.setattr(pfd.pump, "oscillator_figures",
+                        lambda env, work, name: (250e6, 170e6, {}, references, OUTPUTS["vti"]))
+
+
 def run_main(tmp_path, monkeypatch, capsys, runs):
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run_file", runs)
+    stand_in_oscillator(monkeypatch)
     pfd.main()
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -401,6 +412,7 @@ def test_garbled_data_file_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run_file", run)
+    stand_in_oscillator(monkeypatch)
     with pytest.raises(spice.SimulationError):
         pfd.main()
 
@@ -408,6 +420,7 @@ def test_garbled_data_file_fails(tmp_path, monkeypatch):
 def test_missing_data_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
     monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
+    stand_in_oscillator(monkeypatch)
     with pytest.raises(spice.SimulationError):
         pfd.main()
 
@@ -416,16 +429,17 @@ def test_data_left_by_an_earlier_run_is_not_read(tmp_path, monkeypatch):
     (tmp_path / "pfd.txt").write_text(" time v(ref)\n 0 0\n 1e-9 1.8\n")
     monkeypatch.setattr(spice, "run_file", lambda deck, workdir, name=None: "")
     with pytest.raises(spice.SimulationError, match="no data file"):
-        pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 1.8 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 60e-9)
+        pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 1.8 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 60e-9, OUTPUTS)
 
 
 def test_the_setup_holds_the_corner_the_source_and_the_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_file", PfdRuns())
-    pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 {vdd} 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 59.6e-9)
+    pfd.simulate(bench_env(tmp_path), "pfd_align", "pulse(0 {vdd} 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)", 59.6e-9, OUTPUTS)
     assert (tmp_path / "pfd_setup.spice").read_text().splitlines() == [
         ".include header.spice",
         ".include cells.spice",
         ".param stop=5.96e-08",
+        ".param vtp_level=0.8200 vti_level=0.9100",
         "Vref refsrc 0 pulse(0 {vdd} 2e-09 1e-10 1e-10 3.1e-09 6.4e-09)",
     ]
     assert not (tmp_path / "pfd.txt").exists()
@@ -439,6 +453,27 @@ def test_the_deck_names_its_setup_and_writes_every_vector_the_bench_reads():
     vectors = re.search(r"^wrdata pfd\.txt (.*)$", deck, re.M).group(1).split()
     assert {"v(refo)", "v(fb)", "v(up)", "v(dn)"} <= set(vectors)
     assert not re.search(r"^Vref", deck, re.M | re.I)
+    # both pump outputs come from the setup, never at a fixed level
+    assert re.search(r"^Vtp vtp 0 \{vtp_level\}$", deck, re.M)
+    assert re.search(r"^Vti vti 0 \{vti_level\}$", deck, re.M)
+
+
+def test_main_holds_the_pump_outputs_at_vp0_and_the_lock_vti(tmp_path, monkeypatch, capsys):
+    runs = PfdRuns()
+    run_main(tmp_path, monkeypatch, capsys, runs)
+    for stage in ("pfd_align", "pfd_offsets"):
+        assert ".param vtp_level=0.8200 vti_level=0.9100" in runs.setups[stage].splitlines()
+
+
+def test_main_without_the_oscillator_deck_fails(tmp_path, monkeypatch, capsys):
+    def fail(env, work, name):
+        raise spice.SimulationError("pump_vco: ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "signoff_env", lambda: bench_env(tmp_path))
+    monkeypatch.setattr(spice, "run_file", PfdRuns())
+    monkeypatch.setattr(pfd.pump, "oscillator_figures", fail)
+    with pytest.raises(spice.SimulationError):
+        pfd.main()
 
 
 @pytest.mark.parametrize("vector", ["v(refo)", "v(fb)", "v(up)", "v(dn)"])
