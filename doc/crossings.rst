@@ -389,3 +389,63 @@ The pfd and pump benches were run through ``signoff sim`` at slow and cold and a
      - printed
 
 The PFD and both pumps meet every row at both crossings. In the first run, before the pump's repairs, slow and cold missed two rows: the static error reached 81.7 ps at the top of the window, because the integral pump's sink current exceeded its source current by 5.1 uA at 0.85 V, and the proportional pump's charge gain read 1.157 at 20 ps with fb leading at 1.35 V (see the design failures, "Static error at the window's ends"). The integral pump's sink and source now differ by at most 1.4 uA at 0.85 V at these crossings.
+
+Static offset at the lock vti
+-----------------------------
+
+The pump bench prints the integral pump's static offset at the lock vti without mismatch (static_offset_lock_ps), which the rows static_offset (every corner) and static_offset_crossings (-40 C and 125 C at 1.71 V, at every corner) hold to 15 ps, so the lock rows keep 5 ps for the rest of the loop. The lock vti is where band 4 reaches 2.5 GHz on the line through the oscillator deck's two vti points about Vi0, and the offset there is interpolated between the static run's three levels, as the loop model takes it. The figures below are from ``signoff sim signoff/rimtank.toml pump --corner CORNER --samples 0`` at tt, slow and fast, which also runs the row's crossings of each corner, on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - lock_vti_v
+     - static_offset_lock_ps
+     - static_offset_ps at 0.35, 0.85 and 1.35 V
+     - static_error_ps
+     - spur_dbc
+     - charge_gain_worst
+   * - tt
+     - 0.820
+     - 11.1
+     - -0.7, 11.8, -2.4
+     - 11.8
+     - -71.03
+     - 1.051
+   * - slow (ss, 125 C, 1.71 V)
+     - 0.949
+     - 4.1
+     - -10.4, 8.9, -15.5
+     - 15.5
+     - -70.68
+     - 1.048
+   * - ss, -40 C, 1.71 V
+     - 0.855
+     - 32.0
+     - 10.5, 32.0, 34.5
+     - 34.5
+     - -69.69
+     - 1.060
+   * - fast (ff, -40 C, 1.89 V)
+     - 0.907
+     - 10.8
+     - 4.2, 11.7, 4.4
+     - 11.7
+     - -75.58
+     - 1.043
+   * - ff, -40 C, 1.71 V
+     - 0.902
+     - 19.8
+     - 8.5, 20.4, 14.6
+     - 20.4
+     - -71.21
+     - 0.952
+   * - ff, 125 C, 1.71 V
+     - 0.995
+     - 10.4
+     - -25.3, -6.9, -19.2
+     - 25.3
+     - -66.76
+     - 1.053
+
+The tt crossings were not run. The row misses at ss and at ff at -40 C and 1.71 V, and stands pending (see the design failures, "Static offset following temperature"). The line through the two vti points puts the lock at slow 0.13 V below the 1.075 V at which the loop model's cold start settles, and the offset interpolated at 1.075 V is -2.1 ps, so the row holds there either way.

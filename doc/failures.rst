@@ -269,6 +269,11 @@ Dn charge at the integral pump's switch-on
 
    This is the third attempt at the charge_gain row, and it meets the row at every corner. With 10 mismatch samples (`signoff sim signoff/rimtank.toml pump` at each corner, schematic) the worst charge gain is 1.047 to 1.055 at tt, 0.941 to 1.054 at slow and 0.958 to 1.045 at fast. static_error_ps is 6.5 to 23.9 ps at tt, 12.5 to 40.7 ps at slow and 6.0 to 19.6 ps at fast, and the spur is at most -64.7 dBc at tt, -64.0 dBc at slow and -67.7 dBc at fast. Slow keeps the least margin on the static error, since its offset at 1.35 V reaches -40.7 ps in the worst sample. At slow and -40 C without mismatch (`--at temp=-40`), the static error is 34.0 ps at 1.35 V and the worst charge gain 1.054.
 
+Static offset following temperature
+   Without mismatch the integral pump's static offset at 0.85 V is 32.0 ps at ss, -40 C and 1.71 V, 11.7 ps at fast (ff, -40 C), 11.8 ps at tt, 9.0 ps at slow (ss, 125 C) and -6.9 ps at ff, 125 C and 1.71 V (pump bench, schematic). The lock vti lies within 30 mV of 0.85 V at the cold crossing, so the loop rests about 32 ps behind the reference there. These figures were split up in short decks of the bench's static run at one level, with the net current at the output read in 100 ps slices over the zero-offset cycle. The PFD's four outputs rise and fall together within 1 ps at every case, and the dump amplifier is not the cause either (an ideal follower in its place moves every case by under 3 ps). The charge comes from the switch-over in the output stage. At switch-on the dump NMOS (M9) lets go about 45 ps before the out NMOS (M8) conducts, so the sink node dips by 0.1 V and then recovers through out, which adds about 5 fC of dn charge. At reset M8 lets go about 90 ps before the out PMOS (M6), which returns 4 to 5.6 fC of up charge. The two nearly cancel, but they follow temperature and process differently. At the cold crossing, switch-on gives -5.27 fC and the end +4.15 fC, and the plateau adds -0.88 fC, of which the DC mismatch (1.34 uA of 68 uA, the source mirror M4 sitting at 0.54 V against its diode's 1.26 V) gives -0.33 fC. At ff and 125 C the end gives +5.63 fC. With the four switch gates driven by ideal pulses of the same timing in every case, the net charge still runs from -0.28 fC (ss, -40 C) to +1.40 fC (ff, 125 C), so the output stage alone spreads the offset by about 20 ps.
+
+   Four changes of cp_int were tried in these short decks (offsets at 0.85 V, ss -40 C / ss 125 C / tt / ff 125 C). A 26 kohm res_high_po between the p diode's drain and its gate, so that M3 runs near M4's drain level, raised the up current by 1% at the cold crossing. It gave 24.6 / -1.9 / 5.4 / -15.7 ps and moved the window's ends at slow to -22.8 and -27.5 ps. M28 and M29 narrowed to 5 um on top of it gave 9.9 / -13.6 / -3.0 ps, with -32.4 and -43.1 ps at slow's ends. An extra input on the dn_off NAND, taken from dn_on so that M9 lets go only once M8 conducts, gave 2.6 / -53.1 / -42.7 / -70.5 ps with a 6 um holder, and 49.8 / -12.6 / -10.1 / -35.4 ps with M28 and M29 at 20 um as well. Half-width switches (M8 and M9 at 3 um, or M6 and M7 at 8 um) moved every case together by under 7 ps. Each of these shifts the offset or widens its spread between cold and hot, and none holds 15 ps at every case, so cp_int is unchanged. The fix must make the switch-over charge independent of the devices' thresholds, for example by holding the sink and source nodes still across the switch-over, and then be checked over the same five cases. The static_offset_crossings row stands pending meanwhile.
+
 Loop filter and bias
 --------------------
 
