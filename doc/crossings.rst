@@ -412,6 +412,20 @@ The pump bench prints the integral pump's static offset at the lock vti without 
      - 11.8
      - -71.03
      - 1.051
+   * - tt, -40 C, 1.71 V
+     - 0.798
+     - 23.0
+     - 8.5, 24.7, 23.0
+     - 24.7
+     - -69.04
+     - 1.046
+   * - tt, 125 C, 1.71 V
+     - 0.918
+     - 1.5
+     - -15.1, 1.2, -18.6
+     - 18.6
+     - -67.86
+     - 1.052
    * - slow (ss, 125 C, 1.71 V)
      - 0.949
      - 4.1
@@ -448,4 +462,4 @@ The pump bench prints the integral pump's static offset at the lock vti without 
      - -66.76
      - 1.053
 
-The tt crossings were not run. The row misses at ss and at ff at -40 C and 1.71 V, and stands pending (see the design failures, "Static offset following temperature"). The line through the two vti points puts the lock at slow 0.13 V below the 1.075 V at which the loop model's cold start settles, and the offset interpolated at 1.075 V is -2.1 ps, so the row holds there either way.
+The tt figures and its crossings come from ``signoff sim signoff/rimtank.toml pump --corner tt --samples 4 -j 1``, whose four mismatch samples gave static_offset_lock_ps of 4.3 to 20.3 ps, static_error_ps of 6.5 to 21.9 ps, spur_dbc of -72.35 to -65.06 and charge_gain_worst of 1.048 to 1.054. The row misses at -40 C and 1.71 V at every corner, and stands pending (see the design failures, "Static offset following temperature"). The line through the two vti points puts the lock at slow 0.13 V below the 1.075 V at which the loop model's cold start settles, and the offset interpolated at 1.075 V is -2.1 ps, so the row holds there either way.
