@@ -14,6 +14,7 @@ DECK = Path(__file__).with_name("loop.sp")
 SETUP = "loop_setup.spice"
 METERED_CORE = "pll_core_metered.spice"
 POWER_DATA = "loop_power.dat"
+REST_DATA = "loop_rest.dat"
 # the coil's centre tap carries the oscillator's supply current
 METERED_BLOCKS = {"coil": "vco", "vco": "vco", "div2": "div2", "c2c_div": "c2c_div", "c2c_out": "c2c_out",
                   "div8": "div8", "refbuf": "refbuf", "pfd": "pfd", "cp_prop": "cp_prop", "cp_int": "cp_int",
@@ -28,9 +29,13 @@ PTRIM = 16
 VP0_GUESS = 0.85
 VB_GUESS = 1.15
 CYCLES = 220
-MODEL_CYCLES = 470
 SETTLING_BAND = 20e-12
 FINAL_CYCLES = 10
+TARGET_HZ = 16 / REF_PERIOD
+REST_TOLERANCE = 1e-4
+GATE_TOLERANCE = 0.5e-3
+PRERUNS = 5
+DRIFT_LIMIT_MV = 2.0
 SOURCE_STEPPING = ".option gminsteps=0\n"
 
 BEHAVIOURAL_VCO = {"f_center": 2.5e9, "kvi": 65e6, "kvp": 245e6, "band_step": 41e6}
@@ -144,10 +149,12 @@ def model_includes(env, behavioural, workdir):
     return "\n".join(lines)
 
 
-def setup(includes, start, ref_delay, t_stop, gates=True):
+def setup(includes, start, ref_delay, t_stop, gates=True, rest_vectors=()):
     """The include of benches/loop.sp: corner, cells, codes, start values and the reference's delay.
 
-    gates adds guesses at the transistor oscillator's varactor gates, which the behavioural one lacks.
+    gates adds guesses at the transistor oscillator's varactor gates, which the behavioural one lacks,
+    and start["gates"], where given, holds the gates' starting levels in place of the guesses.
+    rest_vectors are the nodes that the deck writes for the start's rest.
     """
     text = (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
             f".param band={start['band']} ptrim={start['ptrim']} vti_start={start['vti']:.5f} "
@@ -155,8 +162,14 @@ def setup(includes, start, ref_delay, t_stop, gates=True):
             f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
     if gates:
         vb = start.get("vb", VB_GUESS)
-        text += ".nodeset " + " ".join(f"v(xcore.xvco.{gate})={vb + shift:.5f}"
-                                       for gate, shift in VARACTOR_GATES.items()) + "\n"
+        levels = start.get("gates", {})
+        guesses = [f"v(xcore.xvco.{gate})={vb + shift:.5f}" for gate, shift in VARACTOR_GATES.items()
+                   if gate not in levels]
+        text += ".nodeset " + " ".join(guesses) + "\n"
+        if levels:
+            text += ".ic " + " ".join(f"v(xcore.xvco.{gate})={level:.6f}" for gate, level in sorted(levels.items())) + "\n"
+    if rest_vectors:
+        text += f".control\nset rest_vectors = ( {' '.join(rest_vectors)} )\n.endc\n"
     return text
 
 
@@ -164,6 +177,8 @@ def run_deck(setup_text, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / SETUP).write_text(setup_text)
+    for stale in (REST_DATA, POWER_DATA):
+        (folder / stale).unlink(missing_ok=True)
     spice.run(DECK.read_text(), "loop", folder)
     return spice.read_wrdata(folder / "loop.dat")
 
@@ -219,7 +234,8 @@ def behavioural_preset(band=4):
     """Band and vti for 2.5 GHz on the behavioural oscillator's own equation."""
     vco = BEHAVIOURAL_VCO
     offset = vco["band_step"] * (band - 3.5) + vco["f_center"] - 2.5e9
-    return {"band": band, "vti": 0.85 - offset / vco["kvi"], "ptrim": PTRIM, "source": "behavioural preset"}
+    return {"band": band, "vti": 0.85 - offset / vco["kvi"], "ptrim": PTRIM, "kvi": vco["kvi"],
+            "source": "behavioural preset"}
 
 
 def sweep_preset(env):
@@ -227,7 +243,9 @@ def sweep_preset(env):
 
     table = vco.sweep(env)
     band, vti = vco.pick(table, 2.5e9)
-    return {"band": int(band), "vti": float(vti), "ptrim": PTRIM, "source": "oscillator sweep"}
+    low, high = vco.WINDOW
+    kvi = (table[(band, high)] - table[(band, low)]) / (high - low)
+    return {"band": int(band), "vti": float(vti), "ptrim": PTRIM, "kvi": kvi, "source": "oscillator sweep"}
 
 
 def load_model():
@@ -241,15 +259,18 @@ def load_model():
     return model if hasattr(model, "phase_step") else None
 
 
-def model_response(model, env, fits, codes, workdir, cycles=MODEL_CYCLES):
-    """Start of the transistor loop from the model's codes and settled vti, and the model's own response.
+def model_response(model, env, fits, started, workdir, cycles=CYCLES):
+    """Start of the transistor loop from the model's cold start, and the model's own phase step.
 
-    The model runs longer than the transistors because it is cheap, so its slower tail settles inside its run.
+    The transistors start from the band, ptrim and final vti of the cold start with the RTL, and
+    the model steps from rest in the same band and ptrim.
     """
+    band, vti = int(started["band"]), float(started["vti"])
     # one cycle more, so the last reference edge's feedback edge falls inside the model's run
-    ref, fb, vti = model.phase_step(env, fits, codes, workdir, step=PHASE_STEP, cycles=cycles + 1)
-    start = {"band": int(codes["band"]), "ptrim": int(codes["ptrim"]), "vti": float(vti),
-             "vtp": float(fits["vp0"]), "vb": float(fits["vb"]), "source": "model"}
+    ref, fb, _ = model.phase_step(env, fits, started, workdir, step=PHASE_STEP, cycles=cycles + 1)
+    kvi = (model.frequency(fits, band, vti + 0.01, fits["vp0"]) - model.frequency(fits, band, vti - 0.01, fits["vp0"])) / 0.02
+    start = {"band": band, "ptrim": int(started["ptrim"]), "vti": vti, "vtp": float(fits["vp0"]),
+             "vb": float(fits["vb"]), "kvi": kvi, "source": "model cold start with the RTL"}
     ref = np.asarray(ref, dtype=float)
     ref = ref[ref > model.ENABLE_TIME][:cycles]
     if ref.size < cycles:
@@ -257,38 +278,121 @@ def model_response(model, env, fits, codes, workdir, cycles=MODEL_CYCLES):
     return start, measure.step_response(ref, fb, model.ENABLE_TIME)
 
 
-def open_loop_run(setup_text, workdir):
-    """The prerun, and the options that its operating point needed.
+def vco_node(node, ports):
+    """Vector of a node of the oscillator cell as the loop deck names it."""
+    return f"v(xcore.{node})" if node in ports else f"v(xcore.xvco.{node})"
+
+
+def rest_nodes(network, ports):
+    """Each varactor gate's vector and its bias node's, from model.gate_network's map."""
+    return {gate: (vco_node(gate, ports), vco_node(entry["bias"], ports)) for gate, entry in sorted(network.items())}
+
+
+def rest_vectors(nodes):
+    vectors = ["v(xcore.xlpf.vp0)"]
+    for gate, bias in nodes.values():
+        vectors += [vector for vector in (gate, bias) if vector not in vectors]
+    return vectors
+
+
+def divided_period(fb):
+    """The prerun's last period of fb, checked against the reference's."""
+    if fb.size < 2:
+        raise measure.MeasurementError("the divider gave fewer than two edges before the enable")
+    period = float(fb[-1] - fb[-2])
+    if abs(period - REF_PERIOD) > 0.1 * REF_PERIOD:
+        raise measure.MeasurementError(f"the divider's period is {period * 1e9:.3f} ns before the enable")
+    return period
+
+
+def rest_state(data, window, nodes):
+    """Mean of Vp0, and each gate's start and mean offset from its bias node, over the window.
+
+    Over a few nanoseconds a gate keeps its charge, so the swing's rectified offset shows on its mean.
+    At rest the gate's resistor carries no current and the mean equals the bias node's.
+    """
+    time = spice.column(data, "time")
+    state = {"vp0": cycle_mean(time, spice.column(data, "v(xcore.xlpf.vp0)"), *window), "gates": {}}
+    for gate, (gate_vector, bias_vector) in nodes.items():
+        gate_wave = spice.column(data, gate_vector)
+        offset = cycle_mean(time, gate_wave - spice.column(data, bias_vector), *window)
+        state["gates"][gate] = (float(gate_wave[0]), offset)
+    return state
+
+
+def corrected_start(start, period, state):
+    """The start moved towards rest: vti by the period's error through Kvi, vtp to Vp0, each gate against its offset."""
+    corrected = dict(start)
+    corrected["vti"] = start["vti"] + (TARGET_HZ - 16 / period) / start["kvi"]
+    corrected["vtp"] = state["vp0"]
+    corrected["gates"] = {gate: level - offset for gate, (level, offset) in state["gates"].items()}
+    return corrected
+
+
+def at_rest(start, period, state):
+    return (abs(period / REF_PERIOD - 1) <= REST_TOLERANCE and abs(start.get("vtp", VP0_GUESS) - state["vp0"]) <= GATE_TOLERANCE
+            and all(abs(offset) <= GATE_TOLERANCE for _, offset in state["gates"].values()))
+
+
+def open_loop_run(setup_text, workdir, name="prerun", options=None):
+    """An open-loop run up to the enable, and the options that its operating point needed.
 
     Where gmin stepping drives the kit varactor's cosh out of range, the error voids the run even
     though source stepping then finds the point, so the deck runs again with source stepping alone.
+    Options already found are used at once.
     """
     workdir = Path(workdir)
+    if options is not None:
+        return run_deck(setup_text + options, workdir / name), options
     try:
-        return run_deck(setup_text, workdir / "prerun"), ""
+        return run_deck(setup_text, workdir / name), ""
     except spice.SimulationError as error:
         if "out of range for cosh" not in str(error):
             raise
     print("loop: gmin stepping left the varactor model's range, so the operating point is found "
           "by source stepping alone", file=sys.stderr)
-    return run_deck(setup_text + SOURCE_STEPPING, workdir / "prerun_source"), SOURCE_STEPPING
+    return run_deck(setup_text + SOURCE_STEPPING, workdir / f"{name}_source"), SOURCE_STEPPING
 
 
-def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
-    """Phase step on the loop deck from the start codes, and its figures."""
+def settle_start(includes, start, workdir, vdd, gates, nodes):
+    """Open-loop preruns that move the start to rest, with the last prerun's data, options and period."""
+    vectors = rest_vectors(nodes)
+    options = None
+    for attempt in range(1, PRERUNS + 1):
+        name = f"prerun_{attempt}"
+        data, options = open_loop_run(setup(includes, start, PRERUN_DELAY, ENABLE_TIME, gates, vectors), workdir,
+                                      name, options)
+        folder = Path(workdir) / (name + ("_source" if options else ""))
+        _, fb = edges(data, vdd)
+        period = divided_period(fb)
+        state = rest_state(spice.read_wrdata(folder / REST_DATA), (fb[-2], fb[-1]), nodes)
+        if at_rest(start, period, state):
+            return start, data, options, period, attempt
+        start = corrected_start(start, period, state)
+    raise measure.MeasurementError(f"the oscillator is still {(period / REF_PERIOD - 1) * 1e6:.0f} ppm off 2.5 GHz, "
+                                   f"or its gates off rest, after {PRERUNS} preruns")
+
+
+def transistor_step(env, behavioural, start, workdir, cycles=CYCLES, network=None):
+    """Phase step on the loop deck from rest near the start codes, and its figures.
+
+    network: model.gate_network's map of the oscillator's varactor gates, whose charge is set to rest.
+    """
     workdir = Path(workdir)
     includes = model_includes(env, behavioural, workdir)
     vdd = env["vdd"]
     gates = "vco" not in behavioural
+    ports = spice.subcircuit(Path(env["netlist"]).read_text(), "vco")[0] if gates and network else []
+    nodes = rest_nodes(network, ports) if gates and network else {}
 
-    # open-loop run up to the enable to place the reference edge
-    data, options = open_loop_run(setup(includes, start, PRERUN_DELAY, ENABLE_TIME, gates), workdir)
+    # open-loop preruns up to the enable move the start to rest and place the reference edge
+    start, data, options, period, preruns = settle_start(includes, start, workdir, vdd, gates, nodes)
     refo, fb = edges(data, vdd)
     ref_delay = reference_delay(fb, buffer_delay(refo, PRERUN_DELAY))
 
     # half a period past the last reference edge, so its feedback edge is in the run
     t_stop = ENABLE_TIME + (cycles + 0.5) * REF_PERIOD
-    data = run_deck(setup(includes, start, ref_delay, t_stop, gates) + options, workdir / "step")
+    data = run_deck(setup(includes, start, ref_delay, t_stop, gates, rest_vectors(nodes)) + options, workdir / "step")
     ref, fb = edges(data, vdd)
     ref = ref[ref > ENABLE_TIME][:cycles]
     if ref.size < cycles:
@@ -314,6 +418,9 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES):
         "power_mw": power_mw,
         "block_power_mw": blocks,
         "vti_drift_mv": (cycle_mean(time, vti, *last) - float(np.interp(ENABLE_TIME, time, vti))) * 1e3,
+        "start_offset_ppm": (period / REF_PERIOD - 1) * 1e6,
+        "preruns": preruns,
+        "vti_start_v": start["vti"],
         "first_error_ps": errors[0] * 1e12,
         "vtp_end_v": cycle_mean(time, spice.column(data, "v(xcore.vtp)"), *last),
     }
@@ -323,7 +430,8 @@ def step_figures(response):
     """Overshoot and settling of a phase step, both about the point where the loop comes to rest.
 
     The transistor loop rests at the integral pump's static offset, and the model at the
-    same offset through its PFD, so zero error is not the final value of either.
+    same offset through its PFD, so zero error is not the final value of either. Both start
+    at rest and run for the same number of cycles, so the mean of their last cycles is their rest.
     """
     times, errors = response
     rest = measure.rest_point(errors, FINAL_CYCLES)
@@ -335,17 +443,19 @@ def step_figures(response):
     }
 
 
-def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES):
+def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES, network=None):
     """Transistor loop from start, against the model's response where one is given.
 
     Returns (name, value, run) in printing order, run naming the view that gave the figure.
     """
     view = "behavioural" if behavioural == set(CELLS) else "mixed" if behavioural else "schematic"
-    result = transistor_step(env, behavioural, start, workdir, cycles)
-    listed = [(name, result[name], view) for name in ("residual_ps", "power_mw", "vti_drift_mv", "first_error_ps")]
+    result = transistor_step(env, behavioural, start, workdir, cycles, network)
+    names = ("residual_ps", "power_mw", "vti_drift_mv", "start_offset_ppm", "preruns", "first_error_ps")
+    listed = [(name, result[name], view) for name in names]
     listed += [(f"power_{block}_mw", value, view) for block, value in result["block_power_mw"].items()]
     listed += [(name, start[name], start["source"]) for name in ("band", "ptrim")]
-    listed += [("vti_start_v", start["vti"], start["source"]), ("vtp_end_v", result["vtp_end_v"], view)]
+    listed += [("vti_chosen_v", start["vti"], start["source"]), ("vti_start_v", result["vti_start_v"], view),
+               ("vtp_end_v", result["vtp_end_v"], view)]
     # a step that cannot be measured leaves the agreement rows without a figure, and the lock rows stand
     try:
         measured = step_figures(result["response"])
@@ -384,28 +494,51 @@ def behavioural_cells(text):
     return cells
 
 
-def bench(env, behavioural, workdir, cycles=CYCLES, fits=None, codes=None):
-    """Start codes from the model, or where it cannot serve from a preset, then the transistor loop."""
+def bench(env, behavioural, workdir, cycles=CYCLES, fits=None, started=None):
+    """Start codes from the model's cold start, or where it cannot serve from a preset, then the transistor loop.
+
+    started: the cold start's codes and final vti, with fits carrying the PFD offset at that vti,
+    where the caller has run it already.
+    """
     model = None if "vco" in behavioural else load_model()
     predicted = None
+    network = None
     if "vco" in behavioural:
         start = behavioural_preset()
     elif model:
         if fits is None:
             fits = model.fit(env, workdir)
-            codes = model.codes(fits)
-        start, predicted = model_response(model, env, fits, codes, workdir)
+        if started is None:
+            started, fits = model.loop_start(fits, workdir)
+        start, predicted = model_response(model, env, fits, started, workdir, cycles)
+        network = model.gate_network(Path(env["netlist"]).read_text())
     else:
         start = sweep_preset(env)
 
     # the comparison is made only on the whole transistor loop
-    return figures(env, behavioural, start, None if behavioural else predicted, workdir, cycles)
+    return figures(env, behavioural, start, None if behavioural else predicted, workdir, cycles, network)
 
 
-def after_model(env, fits, codes, workdir, cycles=CYCLES):
-    """The loop bench's part after the model's fits and codes at the same corner."""
+def pure_step(listed):
+    """Fails when vti drifted over the run, since the step then carried a frequency error."""
+    drifts = [value for name, value, _ in listed if name == "vti_drift_mv"]
+    if len(drifts) != 1:
+        raise measure.MeasurementError("the run gave no vti drift")
+    if not abs(drifts[0]) <= DRIFT_LIMIT_MV:
+        raise measure.MeasurementError(f"vti drifted {drifts[0]:.2f} mV over the run, more than "
+                                       f"{DRIFT_LIMIT_MV:g} mV, so the step did not start at rest")
+
+
+def after_model(env, fits, workdir, cycles=CYCLES):
+    """The loop bench's part after the model's fits at the same corner."""
     behavioural = behavioural_cells(os.environ.get("RIMTANK_BEHAVIOURAL", ""))
-    report(bench(env, behavioural, workdir, cycles, fits, codes))
+    listed = bench(env, behavioural, workdir, cycles, fits)
+    report(listed)
+    try:
+        pure_step(listed)
+    except measure.MeasurementError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -437,10 +570,11 @@ def main(argv=None):
 
     try:
         listed = bench(env, behavioural, workdir, args.cycles)
+        report(listed)
+        pure_step(listed)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    report(listed)
     return 0
 
 

@@ -1,7 +1,8 @@
 rimtank loop, phase step from preset codes
 * loop_setup.spice sits in the run folder and holds the corner with its cells, a copy of
-* pll_core with a zero-volt meter on each block's vdd, and the parameters band, ptrim,
-* vti_start, vtp_start, vb_guess, ref_delay and tstop
+* pll_core with a zero-volt meter on each block's vdd, the parameters band, ptrim,
+* vti_start, vtp_start, vb_guess, ref_delay and tstop, the varactor gates' starting levels,
+* and rest_vectors, the nodes that show whether the start is at rest
 .include loop_setup.spice
 
 .param period=6.4n enable=40n
@@ -60,12 +61,18 @@ Vhold hold 0 pwl(0 {vdd} {enable} {vdd} {enable + 100p} 0)
 .control
 set num_threads=1
 save v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
+if $?rest_vectors
+  save $rest_vectors
+end
 * supply of each block, through the meters of the core's copy
 save i(v.xcore.vmeter_coil) i(v.xcore.vmeter_vco) i(v.xcore.vmeter_div2) i(v.xcore.vmeter_c2c_div) i(v.xcore.vmeter_c2c_out) i(v.xcore.vmeter_div8) i(v.xcore.vmeter_refbuf) i(v.xcore.vmeter_pfd) i(v.xcore.vmeter_cp_prop) i(v.xcore.vmeter_cp_int) i(v.xcore.vmeter_lpf) i(v.xcore.vmeter_bias)
 tran 8p $&tstop 0 8p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)
+if $?rest_vectors
+  wrdata loop_rest.dat $rest_vectors
+end
 wrdata loop_power.dat i(v.xcore.vmeter_coil) i(v.xcore.vmeter_vco) i(v.xcore.vmeter_div2) i(v.xcore.vmeter_c2c_div) i(v.xcore.vmeter_c2c_out) i(v.xcore.vmeter_div8) i(v.xcore.vmeter_refbuf) i(v.xcore.vmeter_pfd) i(v.xcore.vmeter_cp_prop) i(v.xcore.vmeter_cp_int) i(v.xcore.vmeter_lpf) i(v.xcore.vmeter_bias)
 .endc
 .end

@@ -23,16 +23,15 @@ TARGET_HZ = N * F_REF
 BANDS = tuple(range(8))
 VTI_GRID = (0.35, 0.6, 0.85, 1.1, 1.35)
 VTP_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+# the transistor loop deck's time step, so the tables carry the same trap slowing
+TABLE_STEP = 8e-12
 
 # logic constants, as the RTL has them
 CLOCK_HZ = F_REF / 2
-PRESET_BAND = 4
 BAND_CYCLES = 256
 TRIM_CYCLES = 512
 MEASURE_CODE = 3
-PTRIM_MAX = 31
 GAIN_K = 510
-TARGET_GAIN = 2 * np.pi * N * 2.2e6
 
 LOCK_CODE = 16
 GAIN_DELAYS = (0.0, -20e-12, 0.0, 20e-12, 2e-9)
@@ -42,7 +41,7 @@ CONTROL_PORTS = ("vti", "vtp")
 
 PHASE_LIMIT = 20e-12
 ENABLE_TIME = 20e-9
-STEP_CYCLES = 470
+STEP_CYCLES = 220
 COLD_START = 70e-6
 LOCK_HOLD = 2e-6
 MAX_STEP = 100e-12
@@ -215,48 +214,16 @@ def vti_for(fits, band, target_hz=TARGET_HZ):
     return float(grid[segment] + (grid[segment + 1] - grid[segment]) * (target_hz - f0) / (f1 - f0))
 
 
-def window_count(fits, band, vti, vtp, clock_cycles):
-    """fb edges that the logic counts over clock_cycles of its clock."""
-    return int(round(frequency(fits, band, vti, vtp) / N * clock_cycles / CLOCK_HZ))
-
-
-def codes(fits, gain_k=GAIN_K):
-    """Band, ptrim and starting vti that the logic reaches at this corner.
-
-    The band search counts at vti = Vi0 and vtp = Vp0: band 4, then two steps
-    either way, then one, then the neighbour on the target's side, and keeps the
-    first band of least distance from the target count.  The trim forces vtp to
-    the measured levels at the measurement code, counts each for TRIM_CYCLES and
-    takes round(K / D), as the RTL does.  vti is where the chosen band's table
-    meets 2.5 GHz with vtp at Vp0, so a phase step starts in lock.
-    """
-    target = BAND_CYCLES * 2
-    band, best, best_error = PRESET_BAND, None, None
-    counts = {}
-    for step in range(4):
-        count = window_count(fits, band, fits["vi0"], fits["vp0"], BAND_CYCLES)
-        counts[band] = count
-        error = abs(count - target)
-        if best is None or error < best_error:
-            best, best_error = band, error
-        slow = count < target
-        if step == 0:
-            band = band + 2 if slow else band - 2
-        elif step == 1:
-            band = band + 1 if slow else band - 1
-        elif step == 2:
-            if slow and band == 7:
-                break
-            band = band + 1 if slow else band - 1
-    up = window_count(fits, best, fits["vi0"], fits["force_up"], TRIM_CYCLES)
-    down = window_count(fits, best, fits["vi0"], fits["force_dn"], TRIM_CYCLES)
-    difference = up - down
-    if difference <= 0:
-        ptrim = PTRIM_MAX
-    else:
-        ptrim = min((2 * gain_k + difference) // (2 * difference), PTRIM_MAX)
-    return {"band": best, "ptrim": int(ptrim), "vti": vti_for(fits, best), "counts": counts,
-            "trim_difference": difference, "band_error": best_error}
+def rest_vti(fits, band):
+    """vti at which the model runs at 2.5 GHz in band with vtp at Vp0, its gates at vb."""
+    base = TARGET_HZ
+    for _ in range(6):
+        vti = vti_for(fits, band, base)
+        error = TARGET_HZ - frequency(fits, band, vti, fits["vp0"])
+        if abs(error) < 1.0:
+            return vti
+        base += error
+    raise measure.MeasurementError(f"band {band} does not settle on 2.5 GHz with vtp at Vp0")
 
 
 def loop_equations(fits, ptrim, band, vti):
@@ -280,13 +247,14 @@ def oscillator_tables(env, workdir, bands):
     """
     local = dict(env, dir=str(workdir))
     points = [vco.Point(band, vti) for band in bands for vti in VTI_GRID]
-    results = vco.simulate(local, points, "model_bands")
+    results = vco.simulate(local, points, "model_bands", time_step=TABLE_STEP)
     table = {band: [results[bands.index(band) * len(VTI_GRID) + index]["frequency"]
                     for index in range(len(VTI_GRID))] for band in bands}
     middle = {band: table[band][VTI_GRID.index(0.85)] for band in bands}
     band = min(bands, key=lambda code: abs(middle[code] - TARGET_HZ))
     vti = float(np.clip(vti_for({"vti_grid": VTI_GRID, "table": table}, band), VTI_GRID[0], VTI_GRID[-1]))
-    results = vco.simulate(local, [vco.Point(band, vti, offset) for offset in VTP_OFFSETS], "model_vtp")
+    results = vco.simulate(local, [vco.Point(band, vti, offset) for offset in VTP_OFFSETS], "model_vtp",
+                           time_step=TABLE_STEP)
     return table, vtp_table([result["vtp"] for result in results], [result["frequency"] for result in results])
 
 
@@ -373,7 +341,9 @@ def fit(env, workdir, bands=None, offset=True):
     }
     fits.update(filter_values(env, workdir))
     fits["gates"] = gate_values(env, workdir)
-    fits["pfd_offset"] = pfd_offset(offsets, codes(fits)["vti"]) if offset else 0.0
+    # the model's PFD takes the offset at the lock vti, which only the cold start finds
+    fits["static_offsets"] = offsets
+    fits["pfd_offset"] = 0.0
     return fits
 
 
@@ -469,19 +439,20 @@ def run_model(fits, run, workdir, name):
 
 
 def phase_step(env, fits, codes, workdir, step=500e-12, cycles=STEP_CYCLES):
-    """Phase step of the model without the logic, from the given codes.
+    """Phase step of the model without the logic, from rest in the band and ptrim of codes.
 
-    The oscillator starts at the band, ptrim and vti of codes; the pumps are
+    The oscillator starts at its rest vti, where it runs at 2.5 GHz; the pumps are
     enabled at ENABLE_TIME and the first reference edge after it leads the
     feedback edge by step.  Returns (reference edge times, feedback edge times,
     settled vti), times in seconds from the start of the run; pair them with
     rimtank.measure.phase_errors.
     """
     vdd = fits["vdd"]
-    fb_period = N / frequency(fits, codes["band"], codes["vti"], fits["vp0"])
+    vti = rest_vti(fits, codes["band"])
+    fb_period = N / TARGET_HZ
     # feedback edges at whole fb periods from zero; the reference edge after the enable leads by step
     first_fb = np.ceil((ENABLE_TIME + step) / fb_period) * fb_period
-    run = {"band": codes["band"], "ptrim": codes["ptrim"], "vti_start": codes["vti"],
+    run = {"band": codes["band"], "ptrim": codes["ptrim"], "vti_start": vti,
            "ref_delay": (first_fb - step) % REF_PERIOD, "stop_time": ENABLE_TIME + cycles * REF_PERIOD,
            "waveforms": True}
     folder, _ = run_model(fits, run, workdir, "phase_step")
@@ -544,6 +515,20 @@ def cold_start(fits, workdir, stop=COLD_START):
             "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
 
 
+def loop_start(fits, workdir):
+    """Band and ptrim that the logic chose in the cold start, and vti at its end.
+
+    Also returns the fits with the model's PFD offset, the integral pump's static offset at that vti.
+    """
+    started = cold_start(fits, workdir)
+    record = spice.read_wrdata(Path(workdir) / "cold_start" / "record.txt")
+    vti = float(spice.column(record, "v(vti)")[-1])
+    offsets = fits.get("static_offsets")
+    if not offsets:
+        raise measure.MeasurementError("the fits hold no static offsets of the integral pump")
+    return dict(started, vti=vti), dict(fits, pfd_offset=pfd_offset(offsets, vti))
+
+
 def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):
     """Integrated jitter of the trimmed loop from the noise budget, an estimate, and its table by source.
 
@@ -595,18 +580,13 @@ def main():
     workdir = Path(env["dir"])
 
     fits = fit(env, workdir, offset=args.loop)
-    chosen = codes(fits)
     names = ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1")
-    for name in names + (("pfd_offset",) if args.loop else ()):
+    for name in names:
         print(f"fit_{name} = {fits[name]:.6g}")
-    print(f"trim_difference = {chosen['trim_difference']}")
-    # the logic's K that would meet the target gain here, with the small-signal Kvp and the charge gain
-    ideal_code = TARGET_GAIN / (fits["kvp"] * fits["r"] * fits["iu_p"] * fits["gain_p"])
-    print(f"trim_k_for_target = {chosen['trim_difference'] * ideal_code:.1f}")
 
     if args.loop:
         from benches import loop
-        return loop.after_model(env, fits, chosen, workdir)
+        return loop.after_model(env, fits, workdir)
 
     started = cold_start(fits, workdir)
     model, figures = lock_figures(fits, started)

@@ -77,13 +77,9 @@ def loop_names(listed, taken):
     return [("loop_" + name if name in taken else name, value, run) for name, value, run in listed]
 
 
-def fit_figures(fits, chosen):
-    """The block fits and trim figures that the model bench prints before its loop."""
-    figures = {f"fit_{name}": fits[name] for name in FIT_NAMES}
-    figures["trim_difference"] = chosen["trim_difference"]
-    ideal_code = model.TARGET_GAIN / (fits["kvp"] * fits["r"] * fits["iu_p"] * fits["gain_p"])
-    figures["trim_k_for_target"] = chosen["trim_difference"] * ideal_code
-    return figures
+def fit_figures(fits):
+    """The block fits that the model bench prints before its loop."""
+    return {f"fit_{name}": fits[name] for name in FIT_NAMES}
 
 
 def main():
@@ -103,13 +99,12 @@ def main():
         failed.append("phase noise")
 
     # block fits of the core without the capacitor, the model's cold start and its loop
-    fits = chosen = None
+    fits = started = None
     taken = set()
     try:
         fits = model.fit(unshaped_env, workdir / "model", offset=True)
-        chosen = model.codes(fits)
-        report(suffixed(fit_figures(fits, chosen)), "schematic blocks")
-        started = model.cold_start(fits, workdir / "model")
+        started, loop_fits = model.loop_start(fits, workdir / "model")
+        report(suffixed(fit_figures(loop_fits)), "schematic blocks")
         equations, figures = model.lock_figures(fits, started)
         taken.update(figures)
         report(suffixed(figures), "model")
@@ -125,15 +120,16 @@ def main():
         print(f"unshaped: model: {error}", file=sys.stderr)
         failed.append("model")
 
-    # phase step of the transistor loop from the model's codes
-    if fits is None or chosen is None:
-        print("unshaped: the transistor loop needs the model's fits and codes", file=sys.stderr)
+    # phase step of the transistor loop from the codes of the model's cold start
+    if started is None:
+        print("unshaped: the transistor loop needs the model's cold start", file=sys.stderr)
         failed.append("loop")
     else:
         try:
-            listed = loop.bench(unshaped_env, set(), workdir / "loop", loop.CYCLES, fits, chosen)
+            listed = loop.bench(unshaped_env, set(), workdir / "loop", loop.CYCLES, loop_fits, started)
             for name, value, run in loop_names(listed, taken):
                 print(f"{name}{SUFFIX} = {value:.6g} ({run})")
+            loop.pure_step(listed)
         except (spice.SimulationError, measure.MeasurementError) as error:
             print(f"unshaped: loop: {error}", file=sys.stderr)
             failed.append("loop")

@@ -26,6 +26,7 @@ PUSH_STEP = 0.09
 BENCHES = Path(__file__).resolve().parent
 SETUP = "vco_setup.spice"
 SETTLED = 14e-9
+TIME_STEP = 7e-12
 # share of the settled swing that marks the end of the start-up
 STARTED = 0.9
 
@@ -159,7 +160,8 @@ def point_file(order):
     return f"point_{order}.txt"
 
 
-def write_band_setup(env, folder, points, temperature, supply, nodesets, vtp_ramp=False, gate_ac=False):
+def write_band_setup(env, folder, points, temperature, supply, nodesets, vtp_ramp=False, gate_ac=False,
+                     time_step=TIME_STEP):
     """Setup of one band's deck: its bits, starting point, points and the vectors that each point writes."""
     bands = {point.band for point in points}
     if len(bands) != 1:
@@ -173,7 +175,8 @@ def write_band_setup(env, folder, points, temperature, supply, nodesets, vtp_ram
     if not vtp_ramp:
         lists["vtp_steps"] = [point.vtp_step for point in points]
     lists["vectors"] = sorted(vectors)
-    write_setup(env, folder, temperature, supply, {"vti": VTI_MIDDLE, "band": bands.pop()}, nodesets, lists,
+    write_setup(env, folder, temperature, supply, {"vti": VTI_MIDDLE, "band": bands.pop(), "time_step": time_step},
+                nodesets, lists,
                 ["gate_sweep"] if gate_ac else [])
 
 
@@ -240,8 +243,11 @@ def analyse(path, probes):
     }
 
 
-def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, gate_ac=False):
+def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, gate_ac=False, time_step=TIME_STEP):
     """Run the points at one temperature and supply, one deck a band, and return one result for each.
+
+    Trap integration slows the oscillator by about (2 pi f time_step)^2 / 12, so a table for another
+    deck is made at that deck's time step.
 
     Each band runs in its own folder, NAME/band_B. With gate_ac, the deck of the first band also
     writes gate.txt there for the gate time constants.
@@ -257,7 +263,7 @@ def simulate(env, points, name, temperature=None, supply=None, vtp_ramp=False, g
         indices = [index for index, point in enumerate(points) if point.band == band]
         folder = band_folder(env, name, band)
         write_band_setup(env, folder, [points[index] for index in indices], temperature, supply,
-                         nodeset_lines(refs | starts[band]), vtp_ramp, gate_ac and band == bands[0])
+                         nodeset_lines(refs | starts[band]), vtp_ramp, gate_ac and band == bands[0], time_step)
         clear(folder, "point_*.txt", "gate.txt")
         spice.run_file(deck, folder)
         for order, index in enumerate(indices, start=1):

@@ -1,9 +1,10 @@
 oscillator bench, transients of one band at a list of vti and vtp points
-* vco_setup.spice holds the corner's models, cells and coil, .temp, .param supply, vti and band, the
+* vco_setup.spice holds the corner's models, cells and coil, .temp, .param supply, vti, band and time_step, the
 * starting point of that band (.nodeset), and the control lists vti_values, vtp_steps and vectors,
 * with gate_sweep set where the gate nodes' AC sweep is wanted; benches/vco.py writes it
 .include vco_setup.spice
 .option method=trap
+.csparam time_step={time_step}
 .param bit0={band - 2 * floor(band / 2)} bit1={floor(band / 2) - 2 * floor(band / 4)}
 .param bit2={floor(band / 4) - 2 * floor(band / 8)}
 
@@ -90,7 +91,7 @@ foreach vti $vti_values
   alter vti_src dc = $vti
   let ivtp_dc = $vtp_steps[$&index] / $r_lpf
   alter ivtp dc = $&ivtp_dc
-  tran 7e-12 2e-08 0 7e-12
+  tran $&time_step 2e-08 0 $&time_step
   wrdata point_{$&index}.txt $vectors
   destroy all
   let index = index + 1

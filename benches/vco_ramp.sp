@@ -1,9 +1,10 @@
 oscillator bench, charge drawn by vtp while a source ramps it with the oscillator running
-* vco_setup.spice holds the corner's models, cells and coil, .temp, .param supply, vti and band, the
+* vco_setup.spice holds the corner's models, cells and coil, .temp, .param supply, vti, band and time_step, the
 * starting point of that band (.nodeset), and the control lists vti_values and vectors;
 * benches/vco.py writes it
 .include vco_setup.spice
 .option method=trap
+.csparam time_step={time_step}
 .param bit0={band - 2 * floor(band / 2)} bit1={floor(band / 2) - 2 * floor(band / 4)}
 .param bit2={floor(band / 4) - 2 * floor(band / 8)}
 
@@ -67,7 +68,7 @@ let index = 1
 foreach vti $vti_values
   reset
   alter vti_src dc = $vti
-  tran 7e-12 2e-08 0 7e-12
+  tran $&time_step 2e-08 0 $&time_step
   wrdata point_{$&index}.txt $vectors
   destroy all
   let index = index + 1

@@ -164,7 +164,7 @@ def test_preset_constants_match_the_behavioural_oscillator():
 
 def test_preset_values():
     assert loop.behavioural_preset() == {"band": 4, "vti": pytest.approx(0.85 - 20.5e6 / 65e6), "ptrim": 16,
-                                         "source": "behavioural preset"}
+                                         "kvi": 65e6, "source": "behavioural preset"}
     assert loop.behavioural_preset(3)["vti"] == pytest.approx(0.85 + 20.5e6 / 65e6)
 
 
@@ -196,31 +196,66 @@ SETTLING = 16.6 * PERIOD
 MODEL_SETTLING = (17 + 1 / 6) * PERIOD
 
 
-def vti_ramp(time, t_stop):
-    return 0.84 + 0.0228 * time / t_stop
+RAMP = 0.0015
+VP0 = 0.85
+BIAS = {"v(xcore.vb)": 1.1711, "v(xcore.xvco.vb_high)": 1.3711}
+GATES = {"v(xcore.xvco.gmp)": "v(xcore.xvco.vb_high)", "v(xcore.xvco.gpp)": "v(xcore.vb)"}
+# the swing's rectified offset on every gate, once the oscillator is up
+RECTIFIED = 3e-3
+RECTIFIED_FROM = 10e-9
+
+
+def vti_ramp(time, t_stop, ramp=RAMP):
+    return 0.84 + ramp * time / t_stop
+
+
+def rest_columns(setup_text, time):
+    """The rest vectors that the setup asks for: Vp0, bias nodes, and gates that start at their .ic or bias."""
+    vectors = re.search(r"set rest_vectors = \( (.*) \)", setup_text).group(1).split()
+    levels = {f"v({node})": float(level) for node, level in re.findall(r"v\((xcore\.xvco\.\w+)\)=([-0-9.]+)",
+                                                                          " ".join(line for line in setup_text.splitlines()
+                                                                                   if line.startswith(".ic")))}
+    columns = {"time": time}
+    for vector in vectors:
+        if vector == "v(xcore.xlpf.vp0)":
+            columns[vector] = np.full(time.size, VP0)
+        elif vector in BIAS:
+            columns[vector] = np.full(time.size, BIAS[vector])
+        else:
+            start = levels.get(vector, BIAS[GATES[vector]])
+            columns[vector] = start + np.where(time < RECTIFIED_FROM, 0.0, RECTIFIED)
+    return columns
 
 
 class LoopRuns:
-    """Stands in for spice.run: a prerun with fb 1.7 ns after ref, then the closed loop with the given errors."""
+    """Stands in for spice.run: preruns whose fb period follows vti, then the closed loop with the given errors.
 
-    def __init__(self, errors=ERRORS):
+    The oscillator runs at 2.5 GHz at vti_rest and moves by kvi away from it.
+    """
+
+    def __init__(self, errors=ERRORS, kvi=65e6, vti_rest=0.53, ramp=RAMP):
         self.errors = errors
+        self.kvi, self.vti_rest, self.ramp = kvi, vti_rest, ramp
         self.setups = {}
 
     def __call__(self, deck_text, name, workdir):
         workdir = Path(workdir)
         assert deck_text == loop.DECK.read_text()
-        self.setups[workdir.name] = (workdir / loop.SETUP).read_text()
-        if workdir.name == "prerun":
+        setup_text = (workdir / loop.SETUP).read_text()
+        self.setups[workdir.name] = setup_text
+        if workdir.name.startswith("prerun"):
+            vti = float(re.search(r"vti_start=(\S+)", setup_text).group(1))
+            period = 16 / (2.5e9 + self.kvi * (vti - self.vti_rest))
             ref = 1e-9 + PERIOD * np.arange(7)
-            columns = loop_columns(ref, ref + 1.7e-9, T_ENABLE)
+            columns = loop_columns(ref, 2.7e-9 + period * np.arange(7), T_ENABLE)
+            write_wrdata(workdir / loop.REST_DATA, rest_columns(setup_text, columns["time"]))
         else:
             t_stop = T_ENABLE + (self.errors.size + 0.5) * PERIOD
             ref = 2.2e-9 + PERIOD * np.arange(self.errors.size + 7)
             # six edges before the enable, and one after the last that the run leaves unpaired
             errors = np.concatenate([np.full(6, 500e-12), self.errors, [0.0]])
             columns = loop_columns(ref, ref + errors, t_stop)
-            columns["v(xcore.vti)"] = vti_ramp(columns["time"], t_stop)
+            columns["v(xcore.vti)"] = vti_ramp(columns["time"], t_stop, self.ramp)
             columns["v(xcore.vtp)"] = np.where(columns["time"] < T_ENABLE, 0.85, 0.8419)
         write_wrdata(workdir / f"{name}.dat", columns)
         write_wrdata(workdir / loop.POWER_DATA, meter_columns(columns["time"], columns["i(vdd)"]))
@@ -242,11 +277,16 @@ def test_loop_figures(tmp_path, monkeypatch):
 
     # the reference is moved so that fb lags it by the 500 ps phase step at the enable
     assert "ref_delay=2.200000e-09" in runs.setups["step"]
-    assert "ref_delay=1.000000e-09" in runs.setups["prerun"]
+    assert "ref_delay=1.000000e-09" in runs.setups["prerun_1"]
     assert f"tstop={T_ENABLE + (CYCLES + 0.5) * PERIOD:.6e}" in runs.setups["step"]
-    assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000 vb_guess=1.15000" in runs.setups["step"]
+    # the first prerun runs 4.6 mV above rest, 120 ppm fast, and the second at rest
+    assert "band=4 ptrim=16 vti_start=0.53462 vtp_start=0.85000 vb_guess=1.15000" in runs.setups["prerun_1"]
+    assert "band=4 ptrim=16 vti_start=0.53000 vtp_start=0.85000 vb_guess=1.15000" in runs.setups["step"]
+    assert sorted(runs.setups) == ["prerun_1", "prerun_2", "step"]
+    assert figures["preruns"] == 2 and figures["vti_start_v"] == pytest.approx(0.53, abs=1e-5)
+    assert figures["start_offset_ppm"] == pytest.approx(0.0, abs=1e-3)
     # the behavioural oscillator has no varactor gates to guess
-    assert "xvco" not in runs.setups["step"] and "xvco" not in runs.setups["prerun"]
+    assert "xvco" not in runs.setups["step"] and "xvco" not in runs.setups["prerun_1"]
     assert figures["first_error_ps"] == pytest.approx(500.0, abs=1e-3)
     assert figures["residual_ps"] == pytest.approx(12.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(7.3 * 1.8, rel=1e-6)
@@ -295,8 +335,12 @@ def test_loop_short_of_cycles_fails(tmp_path, monkeypatch):
         loop.transistor_step(env, set(loop.CELLS), loop.behavioural_preset(), tmp_path, CYCLES)
 
 
+FITS = {"vp0": 0.8312, "vb": 1.1711}
+CHOSEN = "model cold start with the RTL"
+
+
 class Model:
-    """Stands in for benches.model: codes, a settled vti and a phase-step response of its own."""
+    """Stands in for benches.model: fits, a cold start, the gate network and a phase-step response of its own."""
 
     ENABLE_TIME = 20e-9
 
@@ -306,49 +350,67 @@ class Model:
 
     def fit(self, env, workdir):
         self.calls.append(("fit", Path(workdir).name))
-        return {"vp0": 0.8312, "vb": 1.1711}
+        return dict(FITS)
 
-    def codes(self, fits):
-        assert fits == {"vp0": 0.8312, "vb": 1.1711}
-        return {"band": 5, "ptrim": 11}
+    def loop_start(self, fits, workdir):
+        self.calls.append(("loop_start", Path(workdir).name))
+        assert fits == FITS
+        return {"band": 5, "ptrim": 11, "vti": 0.9123, "lock_us": 50.0}, dict(fits, pfd_offset=20e-12)
+
+    def frequency(self, fits, band, vti, vtp):
+        return 2.5e9 + 150e6 * (vti - 0.9123)
+
+    def gate_network(self, netlist_text):
+        return {"gmp": {"bias": "vb_high"}, "gpp": {"bias": "vb"}}
 
     def phase_step(self, env, fits, codes, workdir, step, cycles):
-        self.calls.append(("phase_step", codes["band"], step, cycles))
+        self.calls.append(("phase_step", codes["band"], codes["ptrim"], fits["pfd_offset"], step, cycles))
         ref = 1.3e-9 + PERIOD * np.arange(cycles + 3)
         errors = np.concatenate([np.full(3, 80e-12), self.errors, np.zeros(cycles - self.errors.size)])
         return ref[ref > self.ENABLE_TIME], ref + errors, 0.9123
 
 
 def model_errors():
-    # the model settles one cycle later and overshoots to -110 ps
-    errors = np.concatenate([[500e-12], ERRORS[:-1]])
+    # the model settles one cycle later, overshoots to -110 ps and comes to rest at zero
+    errors = np.concatenate([[500e-12], ERRORS[:-11], np.zeros(10)])
     errors[14] = -110e-12
     return errors
 
 
 def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     model = Model(model_errors())
-    runs = LoopRuns()
+    runs = LoopRuns(kvi=150e6, vti_rest=0.91)
     monkeypatch.setattr(spice, "run", runs)
     monkeypatch.setattr(loop, "load_model", lambda: model)
     listed = loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)
     figures = {name: (value, run) for name, value, run in listed}
 
-    assert model.calls == [("fit", tmp_path.name), ("phase_step", 5, 500e-12, loop.MODEL_CYCLES + 1)]
-    assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["step"]
+    assert model.calls == [("fit", tmp_path.name), ("loop_start", tmp_path.name),
+                           ("phase_step", 5, 11, 20e-12, 500e-12, CYCLES + 1)]
+    # the first prerun starts from the cold start and the guesses, the step from rest
+    assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["prerun_1"]
+    assert "band=5 ptrim=11 vti_start=0.91000 vtp_start=0.85000 vb_guess=1.17110" in runs.setups["step"]
     levels = {"gmp": 1.3711, "gmn": 1.3711, "gmp_low": 0.9711, "gmn_low": 0.9711, "gpp": 1.1711, "gpn": 1.1711,
               "vb_high": 1.3711, "vb_low": 0.9711}
     for gate, level in levels.items():
-        assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["step"]
-        assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["prerun"]
+        assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["prerun_1"]
+    assert ".ic" not in runs.setups["prerun_1"]
+    # each gate starts below its bias by the 3 mV that the swing lifts it by
+    assert ".ic v(xcore.xvco.gmp)=1.368100 v(xcore.xvco.gpp)=1.168100" in runs.setups["step"]
+    assert "v(xcore.xvco.gmp)=1.37110" not in runs.setups["step"]
+    assert "v(xcore.xvco.gmn)=1.37110" in runs.setups["step"]
+    assert "set rest_vectors = ( v(xcore.xlpf.vp0) v(xcore.xvco.gmp) v(xcore.xvco.vb_high) v(xcore.xvco.gpp) " \
+           "v(xcore.vb) )" in runs.setups["step"]
+    assert figures["preruns"] == (2, "schematic")
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
     assert figures["schematic_peak_ps"] == (pytest.approx(PEAK_PS, abs=1e-6), "schematic")
     assert figures["model_peak_ps"] == (pytest.approx(110.0, abs=1e-6), "model")
     assert figures["model_settling_us"] == (pytest.approx(MODEL_SETTLING * 1e6, abs=1e-9), "model")
     assert figures["peak_error_pct"][0] == pytest.approx(100 * (110.0 - PEAK_PS) / PEAK_PS, abs=1e-6)
     assert figures["settling_error_pct"][0] == pytest.approx(100 * (MODEL_SETTLING - SETTLING) / SETTLING, abs=1e-6)
-    assert figures["band"] == (5, "model")
-    assert figures["vti_start_v"] == (pytest.approx(0.9123), "model")
+    assert figures["band"] == (5, CHOSEN) and figures["ptrim"] == (11, CHOSEN)
+    assert figures["vti_chosen_v"] == (pytest.approx(0.9123), CHOSEN)
+    assert figures["vti_start_v"] == (pytest.approx(0.91, abs=1e-5), "schematic")
     assert figures["power_vco_mw"] == (pytest.approx(0.42 * 7.3 * 1.8, rel=1e-6), "schematic")
     assert figures["power_bias_mw"] == (pytest.approx(0.07 * 7.3 * 1.8, rel=1e-6), "schematic")
     blocks = [name for name in figures if re.fullmatch(r"power_\w+_mw", name) and name != "power_mw"]
@@ -357,32 +419,95 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
 
 
 def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(spice, "run", LoopRuns())
+    monkeypatch.setattr(spice, "run", LoopRuns(kvi=150e6, vti_rest=0.91))
     monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
     monkeypatch.delenv("RIMTANK_BEHAVIOURAL", raising=False)
-    codes = {"band": 5, "ptrim": 11, "vti": 0.9}
-    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312, "vb": 1.1711}, codes, tmp_path, CYCLES) == 0
+    assert loop.after_model(loop_env(tmp_path), dict(FITS), tmp_path, CYCLES) == 0
     lines = capsys.readouterr().out.splitlines()
     runs = {}
     for line in lines:
-        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|model against schematic)\)", line)
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|model against schematic|" + CHOSEN + r")\)",
+                             line)
         assert match, line
         runs[match.group(1)] = match.group(3)
     assert runs["residual_ps"] == runs["power_mw"] == runs["vti_drift_mv"] == "schematic"
     assert runs["model_peak_ps"] == runs["model_settling_us"] == "model"
     assert runs["peak_error_pct"] == runs["settling_error_pct"] == "model against schematic"
+    assert runs["band"] == runs["ptrim"] == CHOSEN
+    assert runs["start_offset_ppm"] == "schematic"
+
+
+@pytest.mark.parametrize("ramp", [0.0228, -0.0228])
+def test_loop_whose_vti_drifts_fails_after_printing(tmp_path, monkeypatch, capsys, ramp):
+    monkeypatch.setattr(spice, "run", LoopRuns(kvi=150e6, vti_rest=0.91, ramp=ramp))
+    monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
+    monkeypatch.delenv("RIMTANK_BEHAVIOURAL", raising=False)
+    assert loop.after_model(loop_env(tmp_path), dict(FITS), tmp_path, CYCLES) == 1
+    captured = capsys.readouterr()
+    assert "residual_ps = " in captured.out
+    assert "did not start at rest" in captured.err
+
+
+@pytest.mark.parametrize("drift", [1.9, -1.9, 0.0])
+def test_pure_step_passes_a_small_drift(drift):
+    loop.pure_step([("residual_ps", 3.0, "schematic"), ("vti_drift_mv", drift, "schematic")])
+
+
+@pytest.mark.parametrize("drift", [2.1, -2.1, float("nan")])
+def test_pure_step_fails_a_drift(drift):
+    with pytest.raises(MeasurementError):
+        loop.pure_step([("vti_drift_mv", drift, "schematic")])
+
+
+def test_pure_step_without_a_drift_fails():
+    with pytest.raises(MeasurementError):
+        loop.pure_step([("residual_ps", 3.0, "schematic")])
+
+
+def test_start_that_does_not_come_to_rest_fails(tmp_path, monkeypatch):
+    # a gain of the wrong sign moves vti away from rest at every prerun
+    monkeypatch.setattr(spice, "run", LoopRuns(kvi=-65e6))
+    with pytest.raises(MeasurementError, match="preruns"):
+        loop.transistor_step(loop_env(tmp_path), set(loop.CELLS), loop.behavioural_preset(), tmp_path, CYCLES)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_moves_vti_against_the_period_error(sign):
+    start = {"vti": 0.9, "kvi": 150e6, "vtp": 0.8}
+    # 100 ppm slow needs 250 kHz more, 1.667 mV at 150 MHz/V
+    period = PERIOD * (1 + sign * 1e-4)
+    state = {"vp0": 0.83, "gates": {"gmp": (1.37, 2e-3), "gpp": (1.17, -1e-3)}}
+    corrected = loop.corrected_start(start, period, state)
+    assert corrected["vti"] == pytest.approx(0.9 + 2.5e9 * (1 - 1 / (1 + sign * 1e-4)) / 150e6, rel=1e-9)
+    assert corrected["vtp"] == 0.83
+    assert corrected["gates"] == {"gmp": pytest.approx(1.368), "gpp": pytest.approx(1.171)}
+    assert not loop.at_rest(start, period, state)
+    assert loop.at_rest(dict(start, vtp=0.83), PERIOD * (1 + sign * 0.9e-4), dict(state, gates={}))
+    assert not loop.at_rest(dict(start, vtp=0.83), PERIOD * (1 + sign * 1.1e-4), dict(state, gates={}))
+
+
+@pytest.mark.parametrize("fb", [np.array([35e-9]), np.array([30e-9, 35e-9])])
+def test_divided_period_fails_without_a_period(fb):
+    with pytest.raises(MeasurementError):
+        loop.divided_period(fb)
+
+
+def test_deck_time_step_is_the_model_tables_step():
+    from benches import model
+
+    steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", loop.DECK.read_text(), re.M)
+    assert steps and all(spice_number(step) == pytest.approx(model.TABLE_STEP) for pair in steps for step in pair)
 
 
 def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeypatch, capsys):
-    runs = LoopRuns()
+    runs = LoopRuns(kvi=150e6, vti_rest=0.91)
     monkeypatch.setattr(spice, "run", runs)
     monkeypatch.setattr(loop, "load_model", lambda: Model(model_errors()))
     monkeypatch.setenv("RIMTANK_BEHAVIOURAL", "div2")
-    codes = {"band": 5, "ptrim": 11, "vti": 0.9}
-    assert loop.after_model(loop_env(tmp_path), {"vp0": 0.8312, "vb": 1.1711}, codes, tmp_path, CYCLES) == 0
+    assert loop.after_model(loop_env(tmp_path), dict(FITS), tmp_path, CYCLES) == 0
     listed = [re.fullmatch(r"(\w+) = \S+ \((.*)\)", line).groups() for line in capsys.readouterr().out.splitlines()]
     names = dict(listed)
-    assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["step"]
+    assert "band=5 ptrim=11 vti_start=0.91230" in runs.setups["prerun_1"]
     assert names["residual_ps"] == "mixed" and "mixed_peak_ps" in names
     assert "power_div2_mw" not in names
     assert "peak_error_pct" not in names and "model_peak_ps" not in names
@@ -390,10 +515,10 @@ def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeyp
 
 def test_unsettled_model_leaves_the_agreement_without_figures(tmp_path, monkeypatch, capsys):
     errors = model_errors()
-    monkeypatch.setattr(spice, "run", LoopRuns())
+    monkeypatch.setattr(spice, "run", LoopRuns(kvi=150e6, vti_rest=0.91))
     # the model's error still swings 30 ps either way at the end of its run
-    tail = 30e-12 * (-1.0) ** np.arange(loop.MODEL_CYCLES - errors.size)
-    unsettled = Model(np.concatenate([errors, tail]))
+    errors[-10:] = 30e-12 * (-1.0) ** np.arange(10)
+    unsettled = Model(errors)
     monkeypatch.setattr(loop, "load_model", lambda: unsettled)
     names = {name: run for name, _, run in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)}
     assert names["residual_ps"] == names["power_mw"] == "schematic"
@@ -402,9 +527,9 @@ def test_unsettled_model_leaves_the_agreement_without_figures(tmp_path, monkeypa
 
 
 def test_bench_without_a_model_prints_no_agreement(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", LoopRuns())
+    monkeypatch.setattr(spice, "run", LoopRuns(vti_rest=0.77))
     monkeypatch.setattr(loop, "load_model", lambda: None)
-    monkeypatch.setattr(loop, "sweep_preset", lambda env: {"band": 3, "vti": 0.77, "ptrim": 16,
+    monkeypatch.setattr(loop, "sweep_preset", lambda env: {"band": 3, "vti": 0.77, "ptrim": 16, "kvi": 65e6,
                                                              "source": "oscillator sweep"})
     names = [name for name, _, _ in loop.bench(loop_env(tmp_path), set(), tmp_path, CYCLES)]
     assert "residual_ps" in names and "schematic_settling_us" in names
@@ -511,15 +636,13 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
     (tmp_path / "netlist.spice").write_text(NETLIST)
     fits = {name: 1.0 for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i",
                                    "r", "c3", "c1", "pfd_offset")}
-    chosen = {"band": 5, "ptrim": 11, "vti": 0.9, "trim_difference": 40}
     calls = []
     monkeypatch.setattr(model, "fit", lambda env, workdir, offset=True: fits)
-    monkeypatch.setattr(model, "codes", lambda given: chosen)
     monkeypatch.setattr(loop, "after_model", lambda *args: calls.append(args) or 0)
     monkeypatch.setattr(sys, "argv", ["model", "--loop"])
     assert model.main() == 0
-    (env, given_fits, given_codes, workdir), = calls
-    assert (given_fits, given_codes, Path(workdir)) == (fits, chosen, tmp_path)
+    (env, given_fits, workdir), = calls
+    assert (given_fits, Path(workdir)) == (fits, tmp_path)
     assert env["corner"] == "tt"
     benches = tomllib.loads((ROOT / "signoff/rimtank.toml").read_text())["bench"]
     assert next(bench for bench in benches if bench["name"] == "loop")["command"] == "python3 -m benches.model --loop"
@@ -530,8 +653,9 @@ def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch
     times = np.arange(100) * loop.REF_PERIOD
     # it comes to rest exactly, so it never passes its own rest point either
     errors = np.maximum(500e-12 * np.exp(-times / 60e-9), 0.1e-12) + 1e-12
-    result = {"residual_ps": 1.0, "power_mw": 12.0, "block_power_mw": {}, "vti_drift_mv": 4.0,
-              "first_error_ps": 500.0, "vtp_end_v": 0.85, "response": (times, errors)}
+    result = {"residual_ps": 1.0, "power_mw": 12.0, "block_power_mw": {}, "vti_drift_mv": 0.4,
+              "start_offset_ppm": 20.0, "preruns": 2, "vti_start_v": 0.861, "first_error_ps": 500.0,
+              "vtp_end_v": 0.85, "response": (times, errors)}
     monkeypatch.setattr(loop, "transistor_step", lambda *args: result)
     start = {"band": 4, "ptrim": 16, "vti": 0.86, "source": "model"}
     listed = loop.figures(loop_env(tmp_path), set(), start, (times, errors), tmp_path, CYCLES)

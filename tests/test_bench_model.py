@@ -56,43 +56,67 @@ def test_a_band_that_falls_with_vti_fails():
         model.vti_for(fits(table=table), 2)
 
 
-# logic arithmetic
+# rest of the model
 
-def test_nominal_codes():
-    chosen = model.codes(fits())
-    # band 4 at mid-window counts 516, band 3 counts 508: band 4 is met first and kept
-    assert chosen["counts"][4] == 516
-    assert chosen["counts"][3] == 508
-    assert chosen["band"] == 4
-    # forced levels at 0.85 -+ 0.169 V: 2 x 0.169 x 240 MHz/V over 16, for 512 clocks at 78.125 MHz,
-    # with the vtp slope scaled from 2.5 GHz to band 4's 2.5205 GHz as f cubed
-    expected = 2 * 0.16875 * 240e6 * (2.5205 / 2.5) ** 3 / 16 * 512 / 78.125e6
-    assert chosen["trim_difference"] == pytest.approx(expected, abs=1)
-    assert chosen["ptrim"] == (2 * model.GAIN_K + chosen["trim_difference"]) // (2 * chosen["trim_difference"])
+def test_rest_vti_with_vtp_at_the_table_centre():
+    assert model.rest_vti(fits(), 4) == pytest.approx(0.85 - 20.5 / 150, abs=1e-6)
+    assert model.rest_vti(fits(), 3) == pytest.approx(0.85 + 20.5 / 150, abs=1e-6)
 
 
-def test_band_search_goes_down_for_a_fast_oscillator():
-    table = {band: [value + 100e6 for value in values] for band, values in model.NOMINAL["table"].items()}
-    chosen = model.codes(fits(table=table))
-    assert chosen["band"] in (1, 2)
-    assert model.frequency(fits(table=table), chosen["band"], 0.85, 0.85) == pytest.approx(2.5e9, abs=25e6)
+@pytest.mark.parametrize("vp0", [0.9, 0.8])
+def test_rest_vti_allows_for_vtp_off_the_table_centre(vp0):
+    shifted = fits(vp0=vp0)
+    vti = model.rest_vti(shifted, 4)
+    assert model.frequency(shifted, 4, vti, vp0) == pytest.approx(2.5e9, abs=1.0)
+    # 240 MHz/V on vtp against 150 MHz/V on vti, scaled from 2.5 GHz as f cubed
+    assert vti - model.vti_for(shifted, 4) == pytest.approx(-(vp0 - 0.85) * 240 / 150, rel=0.02)
 
 
-def test_band_search_reaches_band_0_and_band_7():
-    low = {band: [value + 160e6 for value in values] for band, values in model.NOMINAL["table"].items()}
-    high = {band: [value - 160e6 for value in values] for band, values in model.NOMINAL["table"].items()}
-    assert model.codes(fits(table=low))["band"] == 0
-    assert model.codes(fits(table=high))["band"] == 7
+def test_phase_step_starts_at_rest(monkeypatch, tmp_path):
+    runs = []
+
+    def capture(fits, run, workdir, name):
+        runs.append(run)
+        raise spice.SimulationError("stop")
+
+    monkeypatch.setattr(model, "run_model", capture)
+    with pytest.raises(spice.SimulationError):
+        model.phase_step({}, fits(vp0=0.9), {"band": 4, "ptrim": 18, "vti": 0.5}, tmp_path, cycles=220)
+    assert runs[0]["vti_start"] == pytest.approx(model.rest_vti(fits(vp0=0.9), 4))
+    assert runs[0]["ptrim"] == 18 and runs[0]["band"] == 4
+    assert runs[0]["stop_time"] == pytest.approx(model.ENABLE_TIME + 220 * model.REF_PERIOD)
 
 
-def test_half_the_gain_doubles_the_trim_code():
-    half = fits(vtp_offsets=tuple(value / 2 for value in model.NOMINAL["vtp_offsets"]))
-    assert model.codes(half)["ptrim"] == pytest.approx(2 * model.codes(fits())["ptrim"], abs=1)
+def cold_start_record(folder, vti):
+    folder.mkdir(parents=True)
+    time = np.linspace(0.0, 70e-6, 8)
+    values = np.column_stack([time, np.linspace(0.85, vti, 8)])
+    np.savetxt(folder / "record.txt", values, header="time v(vti)", comments=" ")
 
 
-def test_no_trim_gain_ends_at_the_top_code():
-    flat = fits(vtp_offsets=(0.0,) * 5)
-    assert model.codes(flat)["ptrim"] == model.PTRIM_MAX
+@pytest.mark.parametrize("vti, offset", [(0.6, 9e-12), (1.1, 22e-12)])
+def test_loop_start_takes_the_pfd_offset_at_the_final_vti(monkeypatch, tmp_path, vti, offset):
+    started = {"band": 4, "ptrim": 18, "lock_us": 53.0}
+    monkeypatch.setattr(model, "cold_start", lambda given, workdir: cold_start_record(tmp_path / "cold_start", vti)
+                        or dict(started))
+    given = fits(static_offsets={0.35: 4e-12, 0.85: 14e-12, 1.35: 30e-12})
+    chosen, loop_fits = model.loop_start(given, tmp_path)
+    assert chosen == dict(started, vti=pytest.approx(vti))
+    assert loop_fits["pfd_offset"] == pytest.approx(offset, abs=1e-18)
+    assert given["pfd_offset"] == 0.0
+
+
+def test_loop_start_without_static_offsets_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "cold_start", lambda given, workdir: cold_start_record(tmp_path / "cold_start", 0.9)
+                        or {"band": 4, "ptrim": 18})
+    with pytest.raises(MeasurementError):
+        model.loop_start(fits(), tmp_path)
+
+
+def test_loop_start_without_a_record_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "cold_start", lambda given, workdir: {"band": 4, "ptrim": 18})
+    with pytest.raises(spice.SimulationError):
+        model.loop_start(fits(static_offsets={0.35: 4e-12, 1.35: 30e-12}), tmp_path)
 
 
 # lock time from the phase record

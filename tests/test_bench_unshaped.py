@@ -57,11 +57,10 @@ def test_loop_figures_that_the_model_holds_are_renamed():
     assert unshaped.loop_names(listed, set()) == listed
 
 
-def test_fit_figures_give_the_trim_target_of_the_fitted_loop():
-    fits = {name: 1.0 for name in unshaped.FIT_NAMES}
-    fits.update(kvp=250e6, r=4e3, iu_p=15e-6, gain_p=1.0)
-    figures = unshaped.fit_figures(fits, {"trim_difference": 30})
-    assert figures["fit_kvp"] == 250e6 and figures["fit_pfd_offset"] == 1.0
-    assert figures["trim_difference"] == 30
-    # 2 pi 16 2.2 MHz over Kvp R Ip per code, times the count difference
-    assert figures["trim_k_for_target"] == pytest.approx(30 * 2.21168e8 / 1.5e7, rel=1e-4)
+def test_fit_figures_are_the_fits_by_name():
+    fits = {name: float(index) for index, name in enumerate(unshaped.FIT_NAMES)}
+    fits["table"] = {}
+    figures = unshaped.fit_figures(fits)
+    assert figures == {f"fit_{name}": float(index) for index, name in enumerate(unshaped.FIT_NAMES)}
+    with pytest.raises(KeyError):
+        unshaped.fit_figures({name: 1.0 for name in unshaped.FIT_NAMES if name != "kvp"})

@@ -331,7 +331,7 @@ def test_band_setup_holds_its_band_points_and_start(deck_env, tmp_path):
     lines = setup_lines(tmp_path)
     assert lines[:4] == [f".include {Path('header.spice').absolute()}", f".include {deck_env['netlist']}",
                          f".include {tmp_path / 'spice' / 'coil.spice'}", ".temp 125.0"]
-    assert ".param supply=1.62 vti=0.85 band=5" in lines
+    assert f".param supply=1.62 vti=0.85 band=5 time_step={vco.TIME_STEP}" in lines
     assert ".nodeset v(xbias.vn)=0.6" in lines
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert control[:2] == ["set vti_values = ( 0.35 0.85 )", "set vtp_steps = ( 0.0 -0.15 )"]

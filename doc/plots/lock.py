@@ -36,7 +36,7 @@ def transistor_step(folder):
     return data[:, 0], data[:, 1]
 
 
-def model_step(folder, cycles=loop.MODEL_CYCLES):
+def model_step(folder, cycles=loop.CYCLES):
     """Time and phase error of the model's step, from its run folder, as the loop bench takes them."""
     folder = Path(folder)
     ref, fb, _ = model.step_edges(folder, parameter(folder / "parameters.spice", "vdd"))

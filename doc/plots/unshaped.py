@@ -18,7 +18,7 @@ def arguments():
     return parser.parse_args()
 
 
-def steps(folder, cycles=loop.MODEL_CYCLES):
+def steps(folder, cycles=loop.CYCLES):
     """The transistors' and the model's phase step from a folder laid out as the loop bench leaves it."""
     return lock.transistor_step(folder), lock.model_step(Path(folder) / "phase_step", cycles)
 
