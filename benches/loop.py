@@ -23,7 +23,7 @@ POWER_BLOCKS = tuple(dict.fromkeys(METERED_BLOCKS.values()))
 POWER_TOLERANCE = 0.01
 REF_PERIOD = 6.4e-9
 PHASE_STEP = 500e-12
-ENABLE_TIME = 40e-9
+ENABLE_TIME = 80e-9
 PRERUN_DELAY = 1e-9
 PTRIM = 16
 VP0_GUESS = 0.85
@@ -35,6 +35,7 @@ TARGET_HZ = 16 / REF_PERIOD
 REST_TOLERANCE = 1e-4
 GATE_TOLERANCE = 0.5e-3
 PRERUNS = 5
+PERIODS = 3
 DRIFT_LIMIT_MV = 2.0
 SOURCE_STEPPING = ".option gminsteps=0\n"
 
@@ -152,8 +153,8 @@ def model_includes(env, behavioural, workdir):
 def setup(includes, start, ref_delay, t_stop, gates=True, rest_vectors=()):
     """The include of benches/loop.sp: corner, cells, codes, start values and the reference's delay.
 
-    gates adds guesses at the transistor oscillator's varactor gates, which the behavioural one lacks,
-    and start["gates"], where given, holds the gates' starting levels in place of the guesses.
+    gates adds guesses at the transistor oscillator's varactor gates, which the behavioural one lacks.
+    start["rest"], where given, holds starting levels of oscillator nodes in place of the guesses.
     rest_vectors are the nodes that the deck writes for the start's rest.
     """
     text = (f"* rimtank loop, band {start['band']}, ptrim {start['ptrim']}\n{includes}\n"
@@ -162,12 +163,13 @@ def setup(includes, start, ref_delay, t_stop, gates=True, rest_vectors=()):
             f".param ref_delay={ref_delay:.6e} tstop={t_stop:.6e}\n")
     if gates:
         vb = start.get("vb", VB_GUESS)
-        levels = start.get("gates", {})
-        guesses = [f"v(xcore.xvco.{gate})={vb + shift:.5f}" for gate, shift in VARACTOR_GATES.items()
-                   if gate not in levels]
-        text += ".nodeset " + " ".join(guesses) + "\n"
+        levels = start.get("rest", {})
+        guesses = [f"{vector}={vb + shift:.5f}" for vector, shift in
+                   ((f"v(xcore.xvco.{gate})", shift) for gate, shift in VARACTOR_GATES.items()) if vector not in levels]
+        if guesses:
+            text += ".nodeset " + " ".join(guesses) + "\n"
         if levels:
-            text += ".ic " + " ".join(f"v(xcore.xvco.{gate})={level:.6f}" for gate, level in sorted(levels.items())) + "\n"
+            text += ".ic " + " ".join(f"{vector}={level:.6f}" for vector, level in levels.items()) + "\n"
     if rest_vectors:
         text += f".control\nset rest_vectors = ( {' '.join(rest_vectors)} )\n.endc\n"
     return text
@@ -284,48 +286,54 @@ def vco_node(node, ports):
 
 
 def rest_nodes(network, ports):
-    """Each varactor gate's vector and its bias node's, from model.gate_network's map."""
-    return {gate: (vco_node(gate, ports), vco_node(entry["bias"], ports)) for gate, entry in sorted(network.items())}
+    """Each varactor gate's vector with its bias node's, from model.gate_network's map."""
+    return {vco_node(gate, ports): vco_node(entry["bias"], ports) for gate, entry in sorted(network.items())}
 
 
 def rest_vectors(nodes):
-    vectors = ["v(xcore.xlpf.vp0)"]
-    for gate, bias in nodes.values():
-        vectors += [vector for vector in (gate, bias) if vector not in vectors]
-    return vectors
+    return list(dict.fromkeys(["v(xcore.xlpf.vp0)", *nodes, *nodes.values()]))
 
 
 def divided_period(fb):
-    """The prerun's last period of fb, checked against the reference's."""
-    if fb.size < 2:
-        raise measure.MeasurementError("the divider gave fewer than two edges before the enable")
-    period = float(fb[-1] - fb[-2])
+    """Mean period of fb over the prerun's last PERIODS periods, checked against the reference's."""
+    if fb.size < PERIODS + 1:
+        raise measure.MeasurementError(f"the divider gave {fb.size} edges before the enable, "
+                                       f"fewer than {PERIODS + 1}")
+    period = float(fb[-1] - fb[-1 - PERIODS]) / PERIODS
     if abs(period - REF_PERIOD) > 0.1 * REF_PERIOD:
         raise measure.MeasurementError(f"the divider's period is {period * 1e9:.3f} ns before the enable")
     return period
 
 
 def rest_state(data, window, nodes):
-    """Mean of Vp0, and each gate's start and mean offset from its bias node, over the window.
+    """Mean of Vp0, each gate's start and mean offset from its bias node over the window, and the bias nodes' starts.
 
-    Over a few nanoseconds a gate keeps its charge, so the swing's rectified offset shows on its mean.
+    Over a prerun a gate keeps most of its charge, so the swing's rectified offset shows on its mean.
     At rest the gate's resistor carries no current and the mean equals the bias node's.
     """
     time = spice.column(data, "time")
-    state = {"vp0": cycle_mean(time, spice.column(data, "v(xcore.xlpf.vp0)"), *window), "gates": {}}
-    for gate, (gate_vector, bias_vector) in nodes.items():
-        gate_wave = spice.column(data, gate_vector)
-        offset = cycle_mean(time, gate_wave - spice.column(data, bias_vector), *window)
-        state["gates"][gate] = (float(gate_wave[0]), offset)
+    state = {"vp0": cycle_mean(time, spice.column(data, "v(xcore.xlpf.vp0)"), *window), "gates": {}, "bias": {}}
+    for gate, bias in nodes.items():
+        gate_wave, bias_wave = spice.column(data, gate), spice.column(data, bias)
+        state["gates"][gate] = (float(gate_wave[0]), cycle_mean(time, gate_wave - bias_wave, *window))
+        state["bias"][bias] = float(bias_wave[0])
     return state
 
 
 def corrected_start(start, period, state):
-    """The start moved towards rest: vti by the period's error through Kvi, vtp to Vp0, each gate against its offset."""
+    """The start moved towards rest: vti by the period's error through Kvi, vtp to Vp0, each gate against its offset.
+
+    The bias nodes keep the levels of the first prerun, which had no gate held off its bias, since vb
+    is filtered through 434 kohm and would take the gates' starting currents for its own level.
+    """
     corrected = dict(start)
     corrected["vti"] = start["vti"] + (TARGET_HZ - 16 / period) / start["kvi"]
     corrected["vtp"] = state["vp0"]
-    corrected["gates"] = {gate: level - offset for gate, (level, offset) in state["gates"].items()}
+    rest = dict(start.get("rest", {}))
+    for bias, level in state["bias"].items():
+        rest.setdefault(bias, level)
+    rest.update({gate: level - offset for gate, (level, offset) in state["gates"].items()})
+    corrected["rest"] = rest
     return corrected
 
 
@@ -365,7 +373,7 @@ def settle_start(includes, start, workdir, vdd, gates, nodes):
         folder = Path(workdir) / (name + ("_source" if options else ""))
         _, fb = edges(data, vdd)
         period = divided_period(fb)
-        state = rest_state(spice.read_wrdata(folder / REST_DATA), (fb[-2], fb[-1]), nodes)
+        state = rest_state(spice.read_wrdata(folder / REST_DATA), (fb[-1 - PERIODS], fb[-1]), nodes)
         if at_rest(start, period, state):
             return start, data, options, period, attempt
         start = corrected_start(start, period, state)

@@ -5,7 +5,7 @@ rimtank loop, phase step from preset codes
 * and rest_vectors, the nodes that show whether the start is at rest
 .include loop_setup.spice
 
-.param period=6.4n enable=40n
+.param period=6.4n enable=80n
 * tanh(k sin) passes 10% to 90% of its swing in 2.2/k radians: 100 ps at 156.25 MHz
 .param sharpness=22.4
 .func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n + 1))}

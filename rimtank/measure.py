@@ -230,12 +230,12 @@ def overshoot(times, errors, band=20e-12, cycles=10):
     After the error first crosses zero, the largest error on the far side is taken.
     The overshoot follows the loop's damping (the integral zero against the crossover,
     and the C3 pole), which is what the comparison of the model with the transistors
-    tests, whereas the first error is set by the bench. It is taken about zero, the
-    lock point, and not about the mean of the last cycles: when a run starts slightly
-    off frequency the integral path is still pulling the error back at the end of a
-    short run, and that mean would stand in for a final value not yet reached. The
-    static phase error, a few ps, is judged on the pump bench. A response that never
-    crosses zero fails, since a zero would make the comparison meaningless.
+    tests, whereas the first error is set by the bench. The errors must be given about
+    the loop's rest point. A loop rests at the integral pump's static offset, not at
+    zero, so the caller subtracts that rest (rest_point), which is the final value only
+    when the run starts at rest and lasts long enough: a run that starts off frequency
+    is still pulling its error back at the end. A response that never crosses zero
+    fails, since a zero would make the comparison meaningless.
     """
     _, errors = _settled_step(times, errors, band, cycles)
     far_side = -np.sign(errors[0]) * errors
@@ -248,8 +248,8 @@ def overshoot(times, errors, band=20e-12, cycles=10):
 def step_settling(times, errors, band=20e-12, cycles=10):
     """Time after which a phase-step response stays within band of zero error, in seconds.
 
-    The band is the lock row's 20 ps, about zero for the reason given under overshoot,
-    and the last cycles must lie inside it. The time is interpolated between the last
+    The band is the lock row's 20 ps, about the rest point as under overshoot, and the
+    last cycles must lie inside it. The time is interpolated between the last
     cycle outside the band and the next, so it is not rounded to whole reference periods.
     """
     times, errors = _settled_step(times, errors, band, cycles)

@@ -246,14 +246,14 @@ class LoopRuns:
         if workdir.name.startswith("prerun"):
             vti = float(re.search(r"vti_start=(\S+)", setup_text).group(1))
             period = 16 / (2.5e9 + self.kvi * (vti - self.vti_rest))
-            ref = 1e-9 + PERIOD * np.arange(7)
-            columns = loop_columns(ref, 2.7e-9 + period * np.arange(7), T_ENABLE)
+            ref = 1e-9 + PERIOD * np.arange(13)
+            columns = loop_columns(ref, 2.7e-9 + period * np.arange(13), T_ENABLE)
             write_wrdata(workdir / loop.REST_DATA, rest_columns(setup_text, columns["time"]))
         else:
             t_stop = T_ENABLE + (self.errors.size + 0.5) * PERIOD
-            ref = 2.2e-9 + PERIOD * np.arange(self.errors.size + 7)
-            # six edges before the enable, and one after the last that the run leaves unpaired
-            errors = np.concatenate([np.full(6, 500e-12), self.errors, [0.0]])
+            ref = 2.2e-9 + PERIOD * np.arange(self.errors.size + 14)
+            # thirteen edges before the enable, and one after the last that the run leaves unpaired
+            errors = np.concatenate([np.full(13, 500e-12), self.errors, [0.0]])
             columns = loop_columns(ref, ref + errors, t_stop)
             columns["v(xcore.vti)"] = vti_ramp(columns["time"], t_stop, self.ramp)
             columns["v(xcore.vtp)"] = np.where(columns["time"] < T_ENABLE, 0.85, 0.8419)
@@ -293,7 +293,7 @@ def test_loop_figures(tmp_path, monkeypatch):
 
     # vti is a ramp, so its mean over the last ten cycles is its value at their middle
     t_stop = T_ENABLE + (CYCLES + 0.5) * PERIOD
-    last = 2.2e-9 + PERIOD * (6 + CYCLES - 6)
+    last = 2.2e-9 + PERIOD * (13 + CYCLES - 6)
     drift = vti_ramp(last, t_stop) - vti_ramp(T_ENABLE, t_stop)
     assert figures["vti_drift_mv"] == pytest.approx(drift * 1e3, rel=1e-6)
     assert figures["vtp_end_v"] == pytest.approx(0.8419, abs=1e-9)
@@ -395,11 +395,13 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     for gate, level in levels.items():
         assert f"v(xcore.xvco.{gate})={level:.5f}" in runs.setups["prerun_1"]
     assert ".ic" not in runs.setups["prerun_1"]
-    # each gate starts below its bias by the 3 mV that the swing lifts it by
-    assert ".ic v(xcore.xvco.gmp)=1.368100 v(xcore.xvco.gpp)=1.168100" in runs.setups["step"]
+    # each gate starts below its bias by the 3 mV that the swing lifts it by, and the bias nodes where they were
+    held = next(line for line in runs.setups["step"].splitlines() if line.startswith(".ic "))
+    assert sorted(held.split()[1:]) == ["v(xcore.vb)=1.171100", "v(xcore.xvco.gmp)=1.368100",
+                                        "v(xcore.xvco.gpp)=1.168100", "v(xcore.xvco.vb_high)=1.371100"]
     assert "v(xcore.xvco.gmp)=1.37110" not in runs.setups["step"]
     assert "v(xcore.xvco.gmn)=1.37110" in runs.setups["step"]
-    assert "set rest_vectors = ( v(xcore.xlpf.vp0) v(xcore.xvco.gmp) v(xcore.xvco.vb_high) v(xcore.xvco.gpp) " \
+    assert "set rest_vectors = ( v(xcore.xlpf.vp0) v(xcore.xvco.gmp) v(xcore.xvco.gpp) v(xcore.xvco.vb_high) " \
            "v(xcore.vb) )" in runs.setups["step"]
     assert figures["preruns"] == (2, "schematic")
     assert figures["residual_ps"] == (pytest.approx(12.0, abs=1e-3), "schematic")
@@ -476,17 +478,18 @@ def test_correction_moves_vti_against_the_period_error(sign):
     start = {"vti": 0.9, "kvi": 150e6, "vtp": 0.8}
     # 100 ppm slow needs 250 kHz more, 1.667 mV at 150 MHz/V
     period = PERIOD * (1 + sign * 1e-4)
-    state = {"vp0": 0.83, "gates": {"gmp": (1.37, 2e-3), "gpp": (1.17, -1e-3)}}
-    corrected = loop.corrected_start(start, period, state)
+    state = {"vp0": 0.83, "gates": {"gmp": (1.37, 2e-3), "gpp": (1.17, -1e-3)}, "bias": {"vb": 1.1705}}
+    corrected = loop.corrected_start(dict(start, rest={"vb": 1.17}), period, state)
     assert corrected["vti"] == pytest.approx(0.9 + 2.5e9 * (1 - 1 / (1 + sign * 1e-4)) / 150e6, rel=1e-9)
     assert corrected["vtp"] == 0.83
-    assert corrected["gates"] == {"gmp": pytest.approx(1.368), "gpp": pytest.approx(1.171)}
+    # the bias node keeps its first level
+    assert corrected["rest"] == {"gmp": pytest.approx(1.368), "gpp": pytest.approx(1.171), "vb": 1.17}
     assert not loop.at_rest(start, period, state)
     assert loop.at_rest(dict(start, vtp=0.83), PERIOD * (1 + sign * 0.9e-4), dict(state, gates={}))
     assert not loop.at_rest(dict(start, vtp=0.83), PERIOD * (1 + sign * 1.1e-4), dict(state, gates={}))
 
 
-@pytest.mark.parametrize("fb", [np.array([35e-9]), np.array([30e-9, 35e-9])])
+@pytest.mark.parametrize("fb", [np.array([35e-9]), 30e-9 + PERIOD * np.arange(3), 30e-9 + 5.6e-9 * np.arange(4)])
 def test_divided_period_fails_without_a_period(fb):
     with pytest.raises(MeasurementError):
         loop.divided_period(fb)
@@ -578,26 +581,26 @@ def test_deck_reads_the_setup_and_writes_what_the_bench_reads():
 # reference placement from the prerun
 
 def test_reference_delay_carries_the_divider_period_forward():
-    fb = np.array([28.7e-9, 35.0e-9])
-    # next fb at 41.3 ns, so refo's first edge after the enable sits at 40.8 ns
-    assert loop.reference_delay(fb, 0.0) == pytest.approx(40.8e-9 % PERIOD, abs=1e-15)
-    fb_slow = np.array([28.5e-9, 35.0e-9])
-    assert loop.reference_delay(fb_slow, 0.0) == pytest.approx(41.0e-9 % PERIOD, abs=1e-15)
+    fb = np.array([68.7e-9, 75.0e-9])
+    # next fb at 81.3 ns, so refo's first edge after the enable at 80 ns sits at 80.8 ns
+    assert loop.reference_delay(fb, 0.0) == pytest.approx(80.8e-9 % PERIOD, abs=1e-15)
+    fb_slow = np.array([68.5e-9, 75.0e-9])
+    assert loop.reference_delay(fb_slow, 0.0) == pytest.approx(81.0e-9 % PERIOD, abs=1e-15)
 
 
 def test_reference_delay_allows_for_the_buffer():
-    fb = np.array([28.7e-9, 35.0e-9])
+    fb = np.array([68.7e-9, 75.0e-9])
     # the source edge leads refo by the buffer's 150 ps
-    assert loop.reference_delay(fb, 150e-12) == pytest.approx(40.65e-9 % PERIOD, abs=1e-15)
+    assert loop.reference_delay(fb, 150e-12) == pytest.approx(80.65e-9 % PERIOD, abs=1e-15)
 
 
 def test_reference_delay_skips_an_edge_before_the_enable():
-    fb = np.array([27.6e-9, 34.0e-9])
-    # 39.9 ns would come before the enable at 40 ns, so the next cycle is taken
-    assert loop.reference_delay(fb, 0.0) == pytest.approx(46.3e-9 % PERIOD, abs=1e-15)
+    fb = np.array([67.6e-9, 74.0e-9])
+    # 79.9 ns would come before the enable at 80 ns, so the next cycle is taken
+    assert loop.reference_delay(fb, 0.0) == pytest.approx(86.3e-9 % PERIOD, abs=1e-15)
 
 
-@pytest.mark.parametrize("fb", [np.array([35e-9]), np.array([30e-9, 35e-9]), np.array([27e-9, 35e-9])])
+@pytest.mark.parametrize("fb", [np.array([75e-9]), np.array([70e-9, 75e-9]), np.array([67e-9, 75e-9])])
 def test_reference_delay_fails_without_a_divider_period(fb):
     with pytest.raises(MeasurementError):
         loop.reference_delay(fb, 0.0)
@@ -810,3 +813,8 @@ def test_loop_whose_blocks_do_not_add_up_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", ShortMeters())
     with pytest.raises(MeasurementError, match="blocks draw"):
         loop.transistor_step(loop_env(tmp_path), set(), loop.behavioural_preset(), tmp_path, CYCLES)
+
+
+def test_divided_period_is_the_mean_of_the_last_periods():
+    fb = 30e-9 + np.cumsum([0.0, 6.5e-9, 6.41e-9, 6.42e-9, 6.43e-9])
+    assert loop.divided_period(fb) == pytest.approx(6.42e-9, abs=1e-16)
