@@ -271,8 +271,14 @@ def model_response(model, env, fits, started, workdir, cycles=CYCLES):
     # one cycle more, so the last reference edge's feedback edge falls inside the model's run
     ref, fb, _ = model.phase_step(env, fits, started, workdir, step=PHASE_STEP, cycles=cycles + 1)
     kvi = (model.frequency(fits, band, vti + 0.01, fits["vp0"]) - model.frequency(fits, band, vti - 0.01, fits["vp0"])) / 0.02
-    start = {"band": band, "ptrim": int(started["ptrim"]), "vti": vti, "vtp": float(fits["vp0"]),
-             "vb": float(fits["vb"]), "kvi": kvi, "source": "model cold start with the RTL"}
+    # vtp leaves Vp0 for its lock level within a few ns of the enable, while its gates hold their charge
+    vp0 = fits["vp0"]
+    kvp = (model.frequency(fits, band, vti, vp0 + 0.01) - model.frequency(fits, band, vti, vp0 - 0.01)) / 0.02
+    gates = model.varactor_parameters(fits)
+    kvp_fast = kvp * gates["cc_vtp"] / (gates["cc_vtp"] + gates["cv_vtp"])
+    start = {"band": band, "ptrim": int(started["ptrim"]), "vti": vti, "vtp": float(vp0),
+             "vb": float(fits["vb"]), "kvi": kvi, "vtp_shift": float(started["vtp_shift"]),
+             "target_hz": TARGET_HZ - kvp_fast * started["vtp_shift"], "source": "model cold start with the RTL"}
     ref = np.asarray(ref, dtype=float)
     ref = ref[ref > model.ENABLE_TIME][:cycles]
     if ref.size < cycles:
@@ -327,7 +333,7 @@ def corrected_start(start, period, state):
     is filtered through 434 kohm and would take the gates' starting currents for its own level.
     """
     corrected = dict(start)
-    corrected["vti"] = start["vti"] + (TARGET_HZ - 16 / period) / start["kvi"]
+    corrected["vti"] = start["vti"] + (start.get("target_hz", TARGET_HZ) - 16 / period) / start["kvi"]
     corrected["vtp"] = state["vp0"]
     rest = dict(start.get("rest", {}))
     for bias, level in state["bias"].items():
@@ -338,7 +344,9 @@ def corrected_start(start, period, state):
 
 
 def at_rest(start, period, state):
-    return (abs(period / REF_PERIOD - 1) <= REST_TOLERANCE and abs(start.get("vtp", VP0_GUESS) - state["vp0"]) <= GATE_TOLERANCE
+    """Whether the prerun ran at the start's target, with vtp at Vp0 and every gate at its bias."""
+    target = 16 / start.get("target_hz", TARGET_HZ)
+    return (abs(period / target - 1) <= REST_TOLERANCE and abs(start.get("vtp", VP0_GUESS) - state["vp0"]) <= GATE_TOLERANCE
             and all(abs(offset) <= GATE_TOLERANCE for _, offset in state["gates"].values()))
 
 
@@ -425,8 +433,10 @@ def transistor_step(env, behavioural, start, workdir, cycles=CYCLES, network=Non
         "residual_ps": measure.residual(ref, fb, FINAL_CYCLES) * 1e12,
         "power_mw": power_mw,
         "block_power_mw": blocks,
-        "vti_drift_mv": (cycle_mean(time, vti, *last) - float(np.interp(ENABLE_TIME, time, vti))) * 1e3,
+        # vti carries the carrier's ripple, so both ends are cycle means
+        "vti_drift_mv": (cycle_mean(time, vti, *last) - cycle_mean(time, vti, ENABLE_TIME - REF_PERIOD, ENABLE_TIME)) * 1e3,
         "start_offset_ppm": (period / REF_PERIOD - 1) * 1e6,
+        "start_target_ppm": (TARGET_HZ / start.get("target_hz", TARGET_HZ) - 1) * 1e6,
         "preruns": preruns,
         "vti_start_v": start["vti"],
         "first_error_ps": errors[0] * 1e12,
@@ -458,12 +468,15 @@ def figures(env, behavioural, start, predicted, workdir, cycles=CYCLES, network=
     """
     view = "behavioural" if behavioural == set(CELLS) else "mixed" if behavioural else "schematic"
     result = transistor_step(env, behavioural, start, workdir, cycles, network)
-    names = ("residual_ps", "power_mw", "vti_drift_mv", "start_offset_ppm", "preruns", "first_error_ps")
+    names = ("residual_ps", "power_mw", "vti_drift_mv", "start_offset_ppm", "start_target_ppm", "preruns",
+             "first_error_ps")
     listed = [(name, result[name], view) for name in names]
     listed += [(f"power_{block}_mw", value, view) for block, value in result["block_power_mw"].items()]
     listed += [(name, start[name], start["source"]) for name in ("band", "ptrim")]
     listed += [("vti_chosen_v", start["vti"], start["source"]), ("vti_start_v", result["vti_start_v"], view),
                ("vtp_end_v", result["vtp_end_v"], view)]
+    if "vtp_shift" in start:
+        listed.append(("vtp_shift_mv", start["vtp_shift"] * 1e3, "pump deck"))
     # a step that cannot be measured leaves the agreement rows without a figure, and the lock rows stand
     try:
         measured = step_figures(result["response"])

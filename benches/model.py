@@ -515,9 +515,21 @@ def cold_start(fits, workdir, stop=COLD_START):
             "cal_fail": int(spice.column(record, "v(cal_fail)")[-1] > vdd / 2)}
 
 
-def loop_start(fits, workdir):
-    """Band and ptrim that the logic chose in the cold start, and vti at its end.
+def prop_charge(workdir, delay):
+    """Net charge a cycle of the proportional pump at the lock code with fb delay behind ref, from the pump deck."""
+    wave = spice.read_wrdata(Path(workdir) / pump.charge_file(pump.CHARGE_LEVELS.index(pump.MIDDLE)))
+    every = pump.cycle_charges(spice.column(wave, "time"), spice.column(wave, pump.METERS["prop"]))
+    charges = [every[pump.cycle_of(offset)] for offset in pump.OFFSETS]
+    if not np.all(np.isfinite(charges)):
+        raise measure.MeasurementError("the proportional pump's charges are not finite")
+    return float(np.interp(delay, pump.OFFSETS, charges))
 
+
+def loop_start(fits, workdir):
+    """Band and ptrim that the logic chose in the cold start, vti at its end, and vtp's shift in lock.
+
+    The loop rests with fb behind ref by the integral pump's static offset, where the proportional
+    pump's net charge a cycle is not zero, so vtp rests off Vp0 by R times that current (vtp_shift).
     Also returns the fits with the model's PFD offset, the integral pump's static offset at that vti.
     """
     started = cold_start(fits, workdir)
@@ -526,7 +538,9 @@ def loop_start(fits, workdir):
     offsets = fits.get("static_offsets")
     if not offsets:
         raise measure.MeasurementError("the fits hold no static offsets of the integral pump")
-    return dict(started, vti=vti), dict(fits, pfd_offset=pfd_offset(offsets, vti))
+    offset = pfd_offset(offsets, vti)
+    shift = fits["r"] * prop_charge(workdir, offset) / REF_PERIOD * started["ptrim"] / pump.LOCK_CODE
+    return dict(started, vti=vti, vtp_shift=shift), dict(fits, pfd_offset=offset)
 
 
 def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):

@@ -294,7 +294,7 @@ def test_loop_figures(tmp_path, monkeypatch):
     # vti is a ramp, so its mean over the last ten cycles is its value at their middle
     t_stop = T_ENABLE + (CYCLES + 0.5) * PERIOD
     last = 2.2e-9 + PERIOD * (13 + CYCLES - 6)
-    drift = vti_ramp(last, t_stop) - vti_ramp(T_ENABLE, t_stop)
+    drift = vti_ramp(last, t_stop) - vti_ramp(T_ENABLE - PERIOD / 2, t_stop)
     assert figures["vti_drift_mv"] == pytest.approx(drift * 1e3, rel=1e-6)
     assert figures["vtp_end_v"] == pytest.approx(0.8419, abs=1e-9)
 
@@ -336,6 +336,9 @@ def test_loop_short_of_cycles_fails(tmp_path, monkeypatch):
 
 
 FITS = {"vp0": 0.8312, "vb": 1.1711}
+# vtp rests 2 mV below Vp0 in lock, so the prerun aims 240 MHz/V x 0.8 x 2 mV = 384 kHz above 2.5 GHz
+VTP_SHIFT = -2e-3
+TARGET_SHIFT = 240e6 * 0.8 * 2e-3
 CHOSEN = "model cold start with the RTL"
 
 
@@ -355,10 +358,14 @@ class Model:
     def loop_start(self, fits, workdir):
         self.calls.append(("loop_start", Path(workdir).name))
         assert fits == FITS
-        return {"band": 5, "ptrim": 11, "vti": 0.9123, "lock_us": 50.0}, dict(fits, pfd_offset=20e-12)
+        return ({"band": 5, "ptrim": 11, "vti": 0.9123, "lock_us": 50.0, "vtp_shift": VTP_SHIFT},
+                dict(fits, pfd_offset=20e-12))
 
     def frequency(self, fits, band, vti, vtp):
-        return 2.5e9 + 150e6 * (vti - 0.9123)
+        return 2.5e9 + 150e6 * (vti - 0.9123) + 240e6 * (vtp - fits["vp0"])
+
+    def varactor_parameters(self, fits):
+        return {"cc_vtp": 8e-12, "cv_vtp": 2e-12}
 
     def gate_network(self, netlist_text):
         return {"gmp": {"bias": "vb_high"}, "gpp": {"bias": "vb"}}
@@ -389,7 +396,10 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
                            ("phase_step", 5, 11, 20e-12, 500e-12, CYCLES + 1)]
     # the first prerun starts from the cold start and the guesses, the step from rest
     assert "band=5 ptrim=11 vti_start=0.91230 vtp_start=0.83120 vb_guess=1.17110" in runs.setups["prerun_1"]
-    assert "band=5 ptrim=11 vti_start=0.91000 vtp_start=0.85000 vb_guess=1.17110" in runs.setups["step"]
+    assert "band=5 ptrim=11 vti_start=0.91256 vtp_start=0.85000 vb_guess=1.17110" in runs.setups["step"]
+    assert figures["start_target_ppm"][0] == pytest.approx((2.5e9 / (2.5e9 + TARGET_SHIFT) - 1) * 1e6, rel=1e-6)
+    assert figures["start_offset_ppm"][0] == pytest.approx(figures["start_target_ppm"][0], abs=1e-3)
+    assert figures["vtp_shift_mv"] == (pytest.approx(-2.0), "pump deck")
     levels = {"gmp": 1.3711, "gmn": 1.3711, "gmp_low": 0.9711, "gmn_low": 0.9711, "gpp": 1.1711, "gpn": 1.1711,
               "vb_high": 1.3711, "vb_low": 0.9711}
     for gate, level in levels.items():
@@ -412,7 +422,7 @@ def test_bench_compares_the_model_with_the_transistors(tmp_path, monkeypatch):
     assert figures["settling_error_pct"][0] == pytest.approx(100 * (MODEL_SETTLING - SETTLING) / SETTLING, abs=1e-6)
     assert figures["band"] == (5, CHOSEN) and figures["ptrim"] == (11, CHOSEN)
     assert figures["vti_chosen_v"] == (pytest.approx(0.9123), CHOSEN)
-    assert figures["vti_start_v"] == (pytest.approx(0.91, abs=1e-5), "schematic")
+    assert figures["vti_start_v"] == (pytest.approx(0.91 + TARGET_SHIFT / 150e6, abs=1e-5), "schematic")
     assert figures["power_vco_mw"] == (pytest.approx(0.42 * 7.3 * 1.8, rel=1e-6), "schematic")
     assert figures["power_bias_mw"] == (pytest.approx(0.07 * 7.3 * 1.8, rel=1e-6), "schematic")
     blocks = [name for name in figures if re.fullmatch(r"power_\w+_mw", name) and name != "power_mw"]
@@ -428,7 +438,7 @@ def test_after_model_prints_each_figure_with_its_run(tmp_path, monkeypatch, caps
     lines = capsys.readouterr().out.splitlines()
     runs = {}
     for line in lines:
-        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|model against schematic|" + CHOSEN + r")\)",
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+) \((schematic|model|model against schematic|pump deck|" + CHOSEN + r")\)",
                              line)
         assert match, line
         runs[match.group(1)] = match.group(3)
@@ -657,7 +667,7 @@ def test_unmeasured_transistor_step_keeps_the_lock_figures(tmp_path, monkeypatch
     # it comes to rest exactly, so it never passes its own rest point either
     errors = np.maximum(500e-12 * np.exp(-times / 60e-9), 0.1e-12) + 1e-12
     result = {"residual_ps": 1.0, "power_mw": 12.0, "block_power_mw": {}, "vti_drift_mv": 0.4,
-              "start_offset_ppm": 20.0, "preruns": 2, "vti_start_v": 0.861, "first_error_ps": 500.0,
+              "start_offset_ppm": 20.0, "start_target_ppm": 0.0, "preruns": 2, "vti_start_v": 0.861, "first_error_ps": 500.0,
               "vtp_end_v": 0.85, "response": (times, errors)}
     monkeypatch.setattr(loop, "transistor_step", lambda *args: result)
     start = {"band": 4, "ptrim": 16, "vti": 0.86, "source": "model"}

@@ -99,9 +99,12 @@ def test_loop_start_takes_the_pfd_offset_at_the_final_vti(monkeypatch, tmp_path,
     started = {"band": 4, "ptrim": 18, "lock_us": 53.0}
     monkeypatch.setattr(model, "cold_start", lambda given, workdir: cold_start_record(tmp_path / "cold_start", vti)
                         or dict(started))
+    # the proportional pump gives 1 fC a cycle per ps of fb delay at the lock code
+    monkeypatch.setattr(model, "prop_charge", lambda workdir, delay: delay * 1e-3)
     given = fits(static_offsets={0.35: 4e-12, 0.85: 14e-12, 1.35: 30e-12})
     chosen, loop_fits = model.loop_start(given, tmp_path)
-    assert chosen == dict(started, vti=pytest.approx(vti))
+    shift = 3.6e3 * offset * 1e-3 / model.REF_PERIOD * 18 / 16
+    assert chosen == dict(started, vti=pytest.approx(vti), vtp_shift=pytest.approx(shift))
     assert loop_fits["pfd_offset"] == pytest.approx(offset, abs=1e-18)
     assert given["pfd_offset"] == 0.0
 
@@ -390,3 +393,15 @@ def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path)
     with pytest.raises(spice.SimulationError):
         model.cold_start(fits(pfd_offset=24e-12), tmp_path)
     assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
+
+
+@pytest.mark.parametrize("delay, charge", [(-20e-12, -13e-15), (10e-12, -5.25e-15), (110e-12, 19.5e-15)])
+def test_prop_charge_between_the_deck_offsets(monkeypatch, tmp_path, delay, charge):
+    from benches import pump
+
+    charges = dict(zip(pump.OFFSETS, (-58e-15, -13e-15, -8e-15, -2.5e-15, 41.5e-15)))
+    monkeypatch.setattr(spice, "read_wrdata", lambda path: {"time": np.zeros(2), pump.METERS["prop"]: np.zeros(2)}
+                        if path.name == pump.charge_file(0) else {})
+    monkeypatch.setattr(pump, "cycle_charges", lambda time, current: {pump.cycle_of(offset): value
+                                                                     for offset, value in charges.items()})
+    assert model.prop_charge(tmp_path, delay) == pytest.approx(charge, abs=1e-20)
