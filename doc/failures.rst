@@ -18,6 +18,12 @@ Operating point lost with vtp left free
 Phase step started off frequency
    The transistor loop first started from the band and vti of its own oscillator sweep, made with vb held at 1.15 V, so at fast (vb 1.207 V from the lpf) the oscillator started about 15 MHz off, vti moved 0.11 V during the run and the error fell in a straight line while the integral path slewed. The loop now starts from the model's band, ptrim and settled vti, with vb from the lpf, and the bench prints the vti drift over the run (mean over the last ten cycles less the value at the enable). With the sweep's start the drift was 9.3 mV at tt (100 cycles, before the oscillator's 1 Mohm gate bias was merged); with the model's codes it is 7.2 mV at tt, 14.2 mV at slow and 11.6 mV at fast. After 100 cycles vti is still returning from the charge that the step put on C1 (the model's own vti sits 10 mV above its start at the same time at tt), so most of what remains is the step's tail and not a start off frequency.
 
+Transistor step started away from rest
+   With the transistors started from the model's settled vti, vti drifted upward over every run (6.0, 2.9 and 26.6 mV at tt, slow and fast with the extracted div2), so each step carried a frequency error as well. An open-loop run of 600 ns at tt, the prerun deck run by hand with the enable moved past its end, showed why. Once the swing builds, every varactor gate keeps its charge and its mean settles below its bias node by the swing's rectified offset: 4.2 mV on the vb_high half of the main varactor, 3.0 mV on the vb_low half and 6.4 mV on the proportional gates. The offsets then relax through the 1 Mohm resistors over about 1.3 us (main) and 3.5 us (proportional), and fb's period moved from -350 ppm at 40 ns to -146 ppm at 600 ns. vtp also jumps 9.2 mV at start-up and returns to Vp0 through R1 with 14 ns, which still moved the period by about 100 ppm at 40 ns. vti jumps 2.3 mV at start-up and then holds.
+   The bench now runs open-loop preruns of 80 ns before the step. Each measures fb's mean period over its last three periods and each gate's mean offset from its bias node, and the next prerun corrects vti through Kvi and starts each gate (.ic) below its bias by the offset that the swing then adds. vb, vb_high and vb_low are held at their first operating point, because vb is filtered through 434 kohm in lpf. With the gates alone held, their starting currents moved vb 3.2 mV and vb_high 3.6 mV in the operating point. At tt three preruns brought the gates within 0.1 mV of their bias nodes and fb to -48 ppm (loop bench, schematic), and at fast to 18 ppm. The vti drift was then 3.96 mV at tt and 2.96 mV at fast, read as cycle means at both ends. The bench first read the start as one sample of vti at the enable, which carries the carrier's ripple of about 2.6 mV, and printed 2.64 and 1.47 mV.
+   What remained was the lock itself. The loop rests with fb behind ref by the integral pump's static offset, and there the proportional pump's net charge is not zero (-5.2 fC a cycle at the lock code at tt, pump deck), so once the pumps run, vtp settles 3.3 mV below Vp0 at tt and 2.5 mV at fast. That slows the oscillator within a few nanoseconds of the step, and the integral path spends the run pulling vti up. The bench now takes that shift from the pump deck (R times the net current, scaled from the deck's code to ptrim: -3.4 mV at tt and -3.1 mV at fast), and the preruns aim fb at the period that gives 2.5 GHz once vtp has moved by it through the coupled part of Kvp.
+   RESULT_TT3
+
 Step figures read about an unsettled final value
    The overshoot and settling time were first taken about the mean error of the last ten cycles. The model's error after the step decays slowly and was still -15 ps there at tt, so its overshoot read 17.5 ps and its settling 0.151 us. Both are now taken about zero error, the lock point, with the last ten cycles required inside the 20 ps band: 32.9 ps and 0.515 us for the model at tt.
 
@@ -335,6 +341,10 @@ Model's phase step against the transistors'
    Attempt 2 (loop bench at tt and slow, 220 transistor cycles, model against schematic) made three changes. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, read from the pump deck that the bench runs (24.2 ps at tt, 1.9 ps at slow, 24.8 ps at fast), so the model rests where the transistors do: 25.2 ps against 23.8 ps at tt, and 1.6 ps against 4.3 ps at slow. Each varactor gate is held behind its coupling MIM capacitor and its bias resistor, both found in the oscillator's netlist and measured by a small deck (at tt, 5.52 pF of coupling on vti and 8.52 pF on vtp, and 1.97 uS of bias conductance on each, summed over each port's two gates), with the varactors taken as what the oscillator deck's port load leaves once the coupling is removed. Both steps are now taken about their own rest point, the mean of their last ten cycles. At tt the overshoot was 37.2 ps (model) against 58.1 ps (schematic), 36% apart, and the settling time 0.627 us against 0.665 us, 5.7% apart. At slow they were 46.3 ps against 11.4 ps (306%) and 0.742 us against 0.215 us (245%). At slow the transistors close the first cycles of the step more slowly than the model (472 ps against 451 ps after three cycles) and then barely overshoot, so the model's paths are too strong there for large errors. The cause is open. The model's error at rest also jumps by about 10 ps for single cycles at tt, where its time step grows while the pumps are idle, which moves its rest point by about 1 ps.
 
    Attempt 3 is the clean-clone sign-off run of 2026-12-22 (model against schematic), on the design with the split main varactor, the pumps' revised sink cascode and drivers, and the matched PFD input edges. The model's overshoot was 12.3% (tt), 34.7% (slow) and 12.9% (fast) away from the transistors', and its settling time 6.2%, 7.0% and 3.8% away. The settling row is met at every corner. The overshoot still misses at slow, where the transistors' step barely overshoots. The next clean-clone runs (of 64540ec and of 4a5cb2c, both on 2026-12-22 and 2026-12-23) changed nothing in the model or the loop but the drawn div2. With the schematic div2 the overshoot was 10.7%, 34.7% and 12.9% away, and with the extracted div2 27.9%, 20.1% and 45.1% (tt, slow, fast). The transistors' overshoot itself moved from 41.3 to 53.6 ps at tt and from 68.7 to 36.4 ps at fast between those runs, while the model's moved by less than 7 ps, so the transistors' overshoot of a 500 ps step (7 to 14%) changes by a third with the divider's few femtofarads of wiring. A figure that moves that much with so small a change cannot be matched by the model within 20%, and the row stays pending.
+
+   The three attempts above measured transistor steps that did not start at rest (design review of the calibrated loop, T2), so the count of attempts starts again with the next one.
+
+   Attempt 1 (loop bench at tt, slow and fast, model against schematic with the extracted div2) changed the comparison and not the model. The transistors now start from the band, ptrim and vti of the model's cold start with the RTL (band 4 and ptrim 18 at tt and slow, band 5 and ptrim 20 at fast) and are brought to rest by the preruns described under the loop bench's start, without the aim for vtp's lock shift, which came after these runs. The model's step starts at its own rest vti in the same codes, with its oscillator tables made at the loop deck's 8 ps time step, and both steps run for 220 cycles and are read about the mean of their last ten cycles. The overshoot was 49.2 ps (model) against 45.2 ps (schematic) at tt, 9.0% apart, and 62.3 against 66.6 ps at fast, 6.4% apart. The settling times were 0.637 against 0.609 us (4.6%) and 0.700 against 0.736 us (4.8%). At slow the overshoot was 28.8 against 16.1 ps (78.2%) and the settling time 0.490 against 0.160 us (206%), and the two steps rested at -9.7 ps (model) and -1.6 ps (schematic). These transistor runs still carried vtp's lock shift, which left vti 3.96, 8.2 and 2.96 mV (tt, slow, fast, cycle means) above its start at the end, largest at slow, where vtp rested 4.2 mV below Vp0. The design review had put the transistors near 71 ps (tt) and 100 ps (fast) once at rest and the model 45% low. With the codes of the RTL and this start, the model is within 10% at tt and fast, so nothing in the model was changed, and the miss at slow is not yet separated from the drift. Slow was not run again with the aim for vtp's lock shift.
 
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).

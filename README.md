@@ -68,9 +68,9 @@ Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0
 | flow | violations, router and antenna (no analog corner) | 0 | | | at most 0 |
 | div2 | f_max_ghz, drawn divide-by-2 alone, extracted (its own configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 GHz |
 
-The loop bench runs the model's cold start with the RTL at the same corner and starts the transistor loop from the band, ptrim and vti that the logic settled on, so the band search and the trim exist only in the RTL. The transistor loop then starts at rest. Open-loop preruns of 40 ns each measure the last period of fb and the mean offset of every varactor gate from its bias node, and the next prerun starts with vti corrected through Kvi, vtp at Vp0, and each gate's charge already where the oscillator's swing leaves it at rest. When fb is within 0.01% of 6.4 ns and every gate within 0.5 mV of rest, the reference steps by 500 ps at the PFD inputs and the loop runs for 220 reference cycles. The bench prints the last prerun's period offset (start_offset_ppm) and vti's drift over the run, and it fails when the drift exceeds 2 mV, since the step then carried a frequency error. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The model's own step starts at rest in the same band and ptrim and runs for the same 220 cycles, with its oscillator tables made at the loop deck's 8 ps time step, because trap integration slows an oscillator by about (2 pi f h)^2/12. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point, the mean of its last ten cycles. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
+The loop bench runs the model's cold start with the RTL at the same corner and starts the transistor loop from the band, ptrim and vti that the logic settled on, so the band search and the trim exist only in the RTL. The transistor loop then starts at rest. Open-loop preruns of 80 ns each measure the mean period of fb over their last three periods and the mean offset of every varactor gate from its bias node. The next prerun starts with vti corrected through Kvi, vtp at Vp0, each gate's charge already where the oscillator's swing leaves it at rest, and vb, vb_high and vb_low held at their first operating point. The preruns aim fb slightly off 6.4 ns, because once the pumps run, vtp settles within a few nanoseconds at its lock level, off Vp0 by the proportional pump's net current at the rest phase (from the pump deck) through R. When fb is within 0.01% of that aim and every gate within 0.5 mV of rest, the reference steps by 500 ps at the PFD inputs and the loop runs for 220 reference cycles. The bench prints the last prerun's period against 6.4 ns (start_offset_ppm) beside its aim (start_target_ppm) and vti's drift over the run, both ends taken as cycle means because vti carries the carrier's ripple. It fails when the drift exceeds 2 mV, since the step then carried a frequency error. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The model's own step starts at rest in the same band and ptrim and runs for the same 220 cycles, with its oscillator tables made at the loop deck's 8 ps time step, because trap integration slows an oscillator by about (2 pi f h)^2/12. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point, the mean of its last ten cycles. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 24 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
-The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The overshoot agreement misses at every corner and stands in `signoff/pending` with its figures after three recorded attempts (see the design failures). The design review of the calibrated loop found that the transistors' step in those attempts carried a frequency error, because the transistor run does not start at rest, so the row's count of attempts starts again once the step does. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The agreement rows stand in `signoff/pending`. The attempts recorded before the transistor step started at rest measured a step with a frequency error (design review of the calibrated loop, T2), so their count started again, and the first attempt since is recorded in the design failures with its figures. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
