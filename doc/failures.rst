@@ -22,7 +22,7 @@ Transistor step started away from rest
    With the transistors started from the model's settled vti, vti drifted upward over every run (6.0, 2.9 and 26.6 mV at tt, slow and fast with the extracted div2), so each step carried a frequency error as well. An open-loop run of 600 ns at tt, the prerun deck run by hand with the enable moved past its end, showed why. Once the swing builds, every varactor gate keeps its charge and its mean settles below its bias node by the swing's rectified offset: 4.2 mV on the vb_high half of the main varactor, 3.0 mV on the vb_low half and 6.4 mV on the proportional gates. The offsets then relax through the 1 Mohm resistors over about 1.3 us (main) and 3.5 us (proportional), and fb's period moved from -350 ppm at 40 ns to -146 ppm at 600 ns. vtp also jumps 9.2 mV at start-up and returns to Vp0 through R1 with 14 ns, which still moved the period by about 100 ppm at 40 ns. vti jumps 2.3 mV at start-up and then holds.
    The bench now runs open-loop preruns of 80 ns before the step. Each measures fb's mean period over its last three periods and each gate's mean offset from its bias node, and the next prerun corrects vti through Kvi and starts each gate (.ic) below its bias by the offset that the swing then adds. vb, vb_high and vb_low are held at their first operating point, because vb is filtered through 434 kohm in lpf. With the gates alone held, their starting currents moved vb 3.2 mV and vb_high 3.6 mV in the operating point. At tt three preruns brought the gates within 0.1 mV of their bias nodes and fb to -48 ppm (loop bench, schematic), and at fast to 18 ppm. The vti drift was then 3.96 mV at tt and 2.96 mV at fast, read as cycle means at both ends. The bench first read the start as one sample of vti at the enable, which carries the carrier's ripple of about 2.6 mV, and printed 2.64 and 1.47 mV.
    What remained was the lock itself. The loop rests with fb behind ref by the integral pump's static offset, and there the proportional pump's net charge is not zero (-5.2 fC a cycle at the lock code at tt, pump deck), so once the pumps run, vtp settles 3.3 mV below Vp0 at tt and 2.5 mV at fast. That slows the oscillator within a few nanoseconds of the step, and the integral path spends the run pulling vti up. The bench now takes that shift from the pump deck (R times the net current, scaled from the deck's code to ptrim: -3.4 mV at tt and -3.1 mV at fast), and the preruns aim fb at the period that gives 2.5 GHz once vtp has moved by it through the coupled part of Kvp.
-   RESULT_TT3
+   With that aim the loop bench at tt (schematic, extracted div2) took three preruns, ended them 317 ppm short of 6.4 ns against an aim of 277 ppm, and vti drifted -0.21 mV over the run, with vtp resting 3.3 mV below Vp0. The bench took 34 to 40 minutes at tt on a shared machine. Slow and fast were not run again with the aim.
 
 Step figures read about an unsettled final value
    The overshoot and settling time were first taken about the mean error of the last ten cycles. The model's error after the step decays slowly and was still -15 ps there at tt, so its overshoot read 17.5 ps and its settling 0.151 us. Both are now taken about zero error, the lock point, with the last ten cycles required inside the 20 ps band: 32.9 ps and 0.515 us for the model at tt.
@@ -344,7 +344,7 @@ Model's phase step against the transistors'
 
    The three attempts above measured transistor steps that did not start at rest (design review of the calibrated loop, T2), so the count of attempts starts again with the next one.
 
-   Attempt 1 (loop bench at tt, slow and fast, model against schematic with the extracted div2) changed the comparison and not the model. The transistors now start from the band, ptrim and vti of the model's cold start with the RTL (band 4 and ptrim 18 at tt and slow, band 5 and ptrim 20 at fast) and are brought to rest by the preruns described under the loop bench's start, without the aim for vtp's lock shift, which came after these runs. The model's step starts at its own rest vti in the same codes, with its oscillator tables made at the loop deck's 8 ps time step, and both steps run for 220 cycles and are read about the mean of their last ten cycles. The overshoot was 49.2 ps (model) against 45.2 ps (schematic) at tt, 9.0% apart, and 62.3 against 66.6 ps at fast, 6.4% apart. The settling times were 0.637 against 0.609 us (4.6%) and 0.700 against 0.736 us (4.8%). At slow the overshoot was 28.8 against 16.1 ps (78.2%) and the settling time 0.490 against 0.160 us (206%), and the two steps rested at -9.7 ps (model) and -1.6 ps (schematic). These transistor runs still carried vtp's lock shift, which left vti 3.96, 8.2 and 2.96 mV (tt, slow, fast, cycle means) above its start at the end, largest at slow, where vtp rested 4.2 mV below Vp0. The design review had put the transistors near 71 ps (tt) and 100 ps (fast) once at rest and the model 45% low. With the codes of the RTL and this start, the model is within 10% at tt and fast, so nothing in the model was changed, and the miss at slow is not yet separated from the drift. Slow was not run again with the aim for vtp's lock shift.
+   Attempt 1 (loop bench at tt, slow and fast, model against schematic with the extracted div2) changed the comparison and not the model. The transistors now start from the band, ptrim and vti of the model's cold start with the RTL (band 4 and ptrim 18 at tt and slow, band 5 and ptrim 20 at fast) and are brought to rest by the preruns described under the loop bench's start, without the aim for vtp's lock shift, which came after these runs. The model's step starts at its own rest vti in the same codes, with its oscillator tables made at the loop deck's 8 ps time step, and both steps run for 220 cycles and are read about the mean of their last ten cycles. The overshoot was 49.2 ps (model) against 45.2 ps (schematic) at tt, 9.0% apart, and 62.3 against 66.6 ps at fast, 6.4% apart. The settling times were 0.637 against 0.609 us (4.6%) and 0.700 against 0.736 us (4.8%). At slow the overshoot was 28.8 against 16.1 ps (78.2%) and the settling time 0.490 against 0.160 us (206%), and the two steps rested at -9.7 ps (model) and -1.6 ps (schematic). These transistor runs still carried vtp's lock shift, which left vti 3.96, 8.2 and 2.96 mV (tt, slow, fast, cycle means) above its start at the end, largest at slow, where vtp rested 4.2 mV below Vp0. The design review had put the transistors near 71 ps (tt) and 100 ps (fast) once at rest and the model 45% low. With the codes of the RTL and this start, the model is within 10% at tt and fast, so nothing in the model was changed, and the miss at slow is not yet separated from the drift. Slow was not run again with the aim for vtp's lock shift. At tt with the aim (vti drift -0.21 mV) the transistors' overshoot rose to 57.4 ps against the model's 49.2 ps, 14.3% apart, and the settling time was 0.673 against 0.637 us, 5.2% apart, so both rows are met at tt.
 
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
