@@ -29,7 +29,7 @@ rti vti_s vti 100k
 
 * oscillator and its coil, with the band bits driven from vdd as the logic drives them
 xcoil outp outn vdd coil
-xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco
+xvco outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0 vco
 ebit0 b0 0 vdd 0 {bit0}
 ebit1 b1 0 vdd 0 {bit1}
 ebit2 b2 0 vdd 0 {bit2}

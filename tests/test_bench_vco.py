@@ -331,7 +331,7 @@ def test_band_setup_holds_its_band_points_and_start(deck_env, tmp_path):
     lines = setup_lines(tmp_path)
     assert lines[:4] == [f".include {Path('header.spice').absolute()}", f".include {deck_env['netlist']}",
                          f".include {tmp_path / 'spice' / 'coil.spice'}", ".temp 125.0"]
-    assert ".param supply=1.62 vti=0.85 band=5" in lines
+    assert f".param supply=1.62 vti=0.85 band=5 time_step={vco.TIME_STEP}" in lines
     assert ".nodeset v(xbias.vn)=0.6" in lines
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert control[:2] == ["set vti_values = ( 0.35 0.85 )", "set vtp_steps = ( 0.0 -0.15 )"]
@@ -751,7 +751,7 @@ def test_supply_deck_puts_every_block_on_the_one_rippled_supply():
     sources = [line for line in lines if re.match(r"^v\w*\s+vdd\w*\s+0\b", line)]
     assert sources == ["vsupply vdd 0 dc {supply} sin({supply} {ripple} {ripple_frequency} {ripple_start})"]
     assert "xcoil outp outn vdd coil" in lines
-    assert "xvco outp outn vti vtp vb b0 b1 b2 ivco vdd 0 vco" in lines
+    assert "xvco outp outn vti vtp vb b0 b1 b2 0 ivco vdd 0 vco" in lines
     assert "xbias 0 ivco idiv iref_p iref_i vdd 0 bias" in lines
     assert "xlpf vtp vti vb 0 vdd 0 lpf" in lines
     assert not [line for line in lines if re.search(r"\bvdd[lr]\b", line)]
