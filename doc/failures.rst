@@ -274,6 +274,11 @@ Static offset following temperature
 
    Four changes of cp_int were tried in these short decks (offsets at 0.85 V, ss -40 C / ss 125 C / tt / ff 125 C). A 26 kohm res_high_po between the p diode's drain and its gate, so that M3 runs near M4's drain level, raised the up current by 1% at the cold crossing. It gave 24.6 / -1.9 / 5.4 / -15.7 ps and moved the window's ends at slow to -22.8 and -27.5 ps. M28 and M29 narrowed to 5 um on top of it gave 9.9 / -13.6 / -3.0 ps, with -32.4 and -43.1 ps at slow's ends. An extra input on the dn_off NAND, taken from dn_on so that M9 lets go only once M8 conducts, gave 2.6 / -53.1 / -42.7 / -70.5 ps with a 6 um holder, and 49.8 / -12.6 / -10.1 / -35.4 ps with M28 and M29 at 20 um as well. Half-width switches (M8 and M9 at 3 um, or M6 and M7 at 8 um) moved every case together by under 7 ps. Each of these shifts the offset or widens its spread between cold and hot, and none holds 15 ps at every case, so cp_int is unchanged. The fix must make the switch-over charge independent of the devices' thresholds, for example by holding the sink and source nodes still across the switch-over, and then be checked over the same five cases. The static_offset_crossings row stands pending meanwhile.
 
+Make-before-break drive of the integral pump's switches
+   This is the second attempt at the static_offset_crossings row. Each switch of cp_int's output stage was made to let go only once its partner conducts, so that the source and sink nodes always keep a path and the gap behind the switch-over charge of the previous note closes. up_on_b became an AOI21 with up_off_b as its third input, up_off_b a three-input NOR with up_on_b, dn_on an OAI21 with dn_off, and dn_off a three-input NAND with dn_on, which added eight devices. The first sizing (the new series PMOS of up_on_b at 20 um) put +22.4 fC of up charge into out at zero offset (tt, 0.85 V), because up_off_b fell 370 ps after up and up_on_b rose only 150 ps later, while the dn pair's end moved by 12 to 76 ps. With M26 at 20 um, M20 and M21 at 20 um and that PMOS at 40 um, up_off_b falls 250 ps after up and up_on_b 90 ps later, and the zero-offset charge is +8.9 fC. The source node's excursion at tt fell from 0.21 V to 0.12 V, but the sink node still moves by 0.14 V, against 0.13 V before.
+
+   These figures come from short decks of the bench's static run with the cell's netlist edited (no mismatch), at the lock vti of each case as the pump bench gave it before. The offsets at the lock vti are -117 ps at tt, -163 ps at ss, -40 C and 1.71 V, -80 ps at ss, 125 C and 1.71 V, -90 ps at ff, -40 C and 1.71 V and -53 ps at ff, 125 C and 1.71 V, against +11.1, +32.0, +4.1, +19.8 and -10.4 ps for the unchanged cell (the same decks at tt and at ss and -40 C, the pump bench at the others). The ff figures are read by the bench's own measure, and the others are straight-line fits of net charge against the five offsets run, since their charge keeps one sign over those offsets. The spread between the cases grew from 42 ps to about 110 ps, and at 0.35 V the offset reaches -168 to -254 ps. Driver sizes can move every case together but cannot take out a spread of that size, so cp_int is unchanged and the pump bench was not run with this drive. Each added gate has its own delay, which follows process and temperature, so the interlock adds to the switches' threshold dependence instead of removing it. The two attempts suggest that the switch-over must be timed by the switches' own gate crossing, for example a steering pair on complementary gates that cross where both switches conduct, or switches with more overdrive at mid-window (low-threshold devices). Neither has been tried.
+
 Loop filter and bias
 --------------------
 
