@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of rimtank was reviewed before any circuit was designed. Each case was worked from the plan's numbers and the kit's model files, and none was simulated at the time. A second reading of the plan against the specification gave two more cases, also without simulation. A third review, of the first closed loop, read the schematics, the benches and the run folders of a whole sign-off run, and its cases were worked from those runs. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
+The plan of rimtank was reviewed before any circuit was designed. Each case was worked from the plan's numbers and the kit's model files, and none was simulated at the time. A second reading of the plan against the specification gave two more cases, also without simulation. A third review, of the first closed loop, read the schematics, the benches and the run folders of a whole sign-off run, and its cases were worked from those runs. A fourth review did the same for the calibrated loop. The table keeps each failing case, the fix, and the test or run that covers it. Where the covering run belongs to a part that is not built yet, the part is named and its rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -126,6 +126,61 @@ Review of the first closed loop
      - serious
      - ivco and idiv come from a current reference on vertical PNPs, weighted so that it holds flat over temperature. The spread left is the resistor's corner spread, within 15% of 95 uA. The oscillator and divider benches take their currents from the bias cell.
      - The project row tail_bias (bias bench, ivco between 81 and 110 uA at -40 C and 125 C at every corner, 1.71 V). The project row drift_margin_fast_hot (vco bench with fast devices at 125 C and 1.71 V), met once the main varactor was split between gate levels 0.2 V above and below vb (0.156 V, schematic).
+
+Review of the calibrated loop
+-----------------------------
+
+A fourth review read the benches, the model and one whole clean-clone sign-off run of the calibrated loop, with the loop's equations and the kit's model cards for arithmetic, and ran a few benches beside that run (lpf, model and loop at ss, 1.71 V, -40 C, and a supply step on the oscillator bench's pushing deck).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Bandwidth and phase margin came from the DC gains of the control ports, while above about 40 kHz the varactor gates follow the tank through their coupling capacitors and only Cc/(Cc + Cv) of a control step reaches the varactors (0.85 on vti and 0.89 on vtp at tt). The wide integral mirror fault then passed both loop rows at tt.
+     - serious
+     - The loop's equations carry each port's gate network, Kv (1 + s Cc/Gb) / (1 + s (Cc + Cv)/Gb), with Cc, Cv and Gb measured from the oscillator's netlist. Bandwidth, phase margin and the noise budget's transfer functions come from them.
+     - The loop equations' tests (DC and high-frequency gains, the old loop with Gb large, known-answer step responses). The model bench prints the equations' phase step beside the model deck's (6.0% apart in overshoot and 1.9% in settling at tt, model bench run on the integration branch). The fault integral_mirror_wide is caught by phase_margin (45.9 deg at fast).
+   * - T2
+     - The transistor phase step did not start at rest: vti drifted 3 to 27 mV after a pure step, so the step carried a frequency error, and the agreement rows compared the model with that error.
+     - serious
+     - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's 8 ps step.
+     - loop bench: start_offset_ppm, vti_drift_mv (0.06, 1.51 and 0.20 mV at tt, slow and fast), agreement_peak and agreement_settling at every corner.
+   * - T3
+     - The transistor loop ran at codes from a Python copy of the band search and trim, not at the codes that the RTL chose.
+     - serious
+     - The Python copy is removed. The loop bench runs the model's cold start with the RTL and starts the transistors from its band, ptrim and vti.
+     - loop bench: band and ptrim, printed as chosen by the model's cold start with the RTL, at every corner.
+   * - T4
+     - The varactor gates took 14.5 to 19.9 us to settle, most of the sequencer's 24 us wait, and the settle bench held the tank at vdd, so it never saw the swing's offset on the gates.
+     - serious
+     - Preset bypasses each gate pair's bias resistor through 100 kohm and a switch to its bias node, and vb_high and vb_low have smaller filter capacitors. The lpf bench reads the gates again with the oscillator running and after preset falls. The sequencer waits 1094 cycles (14 us), the worst settle at the crossings (10.8 us at ss, 1.71 V, -40 C) with 25% margin.
+     - lpf bench: reference_settling at every corner and reference_settling_crossings at -40 C and 125 C, 1.71 V. lock_time (model), 42.9 us at tt.
+   * - T5
+     - Above the gates' corner vdd reaches the varactor gates through the coupling capacitors, so the supply pushes the oscillator at about -380 MHz/V, and no bench printed it.
+     - serious
+     - The vco bench prints the supply pushing at DC, 1 MHz and 156.25 MHz from a small sine on vdd, and the noise budget prints a supply line for 100 nV/rtHz of white noise on vdd beside the jitter on a clean supply. The regulated tank supply that answers it is the next design step.
+     - vco bench: pushing_dc_mhz_per_v, pushing_1mhz_mhz_per_v, pushing_156mhz_mhz_per_v at every corner. model bench at slow: jitter_supply_fs (2207 fs, an estimate). No row holds these yet.
+   * - T6
+     - The tail capacitor costs phase noise at fast, and one fixed tail current gives a swing of 0.27 to 0.59 V a side over the corners.
+     - serious
+     - The phasenoise bench prints the tail's frequency pushing from a static run with the tail current 1% up and down, and the tail and tail-bias flicker taken as frequency modulation beside the ISF's figure. The amplitude calibration that sets the tail current is the next design step.
+     - phasenoise bench: tail_pushing_mhz_per_ma and the flicker figures at every corner. shaping_gain stays a stretch row, missed at fast.
+   * - T7
+     - Sign-off took 97 minutes of the CI's two hours.
+     - serious
+     - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter.
+     - The README gives the clean-clone run's time and its longest benches. The loop bench still takes about 36 minutes a corner against the budget of 20.
+   * - T8
+     - At ss, 1.71 V, -40 C the transistor loop rested 27 ps behind the reference, because the integral pump's static offset at the lock vti is 32 ps there.
+     - serious
+     - Not fixed. The cause is the integral pump's switch-over charge, which follows the thresholds differently with temperature. Two changes of cp_int are recorded in the design failures, and neither meets the row.
+     - pump bench: static_offset at every corner and static_offset_crossings at -40 C and 125 C, 1.71 V, which stands in ``signoff/pending``. The loop bench at that crossing is recorded in the crossings page.
 
 Style of the sources
 --------------------
