@@ -110,7 +110,7 @@ Review of the first closed loop
      - The reference filters in lpf settled in 1.7 to 4.5 us while the sequencer waited 1 us, so the first band-search steps counted about 60 MHz wrong. Once the gate-bias resistors were raised to 1 Mohm (L5), the varactor gates took about 29 us at slow to settle within 5 mV.
      - serious
      - Preset bypasses the Vp0 and vb filter resistors. The sequencer waits 1875 cycles of clk (24 us) after reset, which covers settling of vb, Vp0, Vi0, vti and the varactor gates to 12 mV (one count of the band search at the gates' -399 MHz/V). The gate resistors are 1.02 Mohm, and the trim windows were halved to keep the lock time.
-     - lpf bench: settle_us at every corner, held by the project row reference_settling (at most 24 us). lock_time (model) from reset with the references at zero.
+     - lpf bench: settle_us at every corner, held by the project row reference_settling (at most 24 us, later 14 us, see T4). lock_time (model) from reset with the references at zero.
    * - L4
      - lpf divided vdd for vb and Vp0 while the oscillator benches held them fixed, so the drift row was not true (1.71 to 1.89 V moved the oscillator by -24 MHz at slow), and supply ripple reached the varactor gates.
      - serious
