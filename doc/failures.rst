@@ -279,6 +279,21 @@ Make-before-break drive of the integral pump's switches
 
    These figures come from short decks of the bench's static run with the cell's netlist edited (no mismatch), at the lock vti of each case as the pump bench gave it before. The offsets at the lock vti are -117 ps at tt, -163 ps at ss, -40 C and 1.71 V, -80 ps at ss, 125 C and 1.71 V, -90 ps at ff, -40 C and 1.71 V and -53 ps at ff, 125 C and 1.71 V, against +11.1, +32.0, +4.1, +19.8 and -10.4 ps for the unchanged cell (the same decks at tt and at ss and -40 C, the pump bench at the others). The ff figures are read by the bench's own measure, and the others are straight-line fits of net charge against the five offsets run, since their charge keeps one sign over those offsets. The spread between the cases grew from 42 ps to about 110 ps, and at 0.35 V the offset reaches -168 to -254 ps. Driver sizes can move every case together but cannot take out a spread of that size, so cp_int is unchanged and the pump bench was not run with this drive. Each added gate has its own delay, which follows process and temperature, so the interlock adds to the switches' threshold dependence instead of removing it. The two attempts suggest that the switch-over must be timed by the switches' own gate crossing, for example a steering pair on complementary gates that cross where both switches conduct, or switches with more overdrive at mid-window (low-threshold devices). Neither has been tried.
 
+Low-threshold switches in the integral pump
+   This is the third attempt at the static_offset_crossings row. The switch-over charge comes from the part of each gate edge in which neither switch of a pair conducts. The source and sink nodes follow out through the switches, so at mid-window they sit near 0.85 V, and with the body effect a regular switch conducts only with its gate a few hundred millivolts from the far rail. Gates that cross near mid-supply then leave both switches of a pair off for part of each edge, and the length of that gap follows the thresholds from cold to hot. Low-threshold switches (nfet_01v8_lvt and pfet_01v8_lvt) were expected to shorten the gap at every case and so take most of its temperature dependence out. The pfet_01v8_lvt needs a length of at least 0.35 um.
+
+   Three variants were run in short decks of the pump bench's static run with the cell's netlist edited (no mismatch), and the offsets are read at the lock vti of each case as before (the unchanged cell's figures are those of the previous note):
+
+   ============================================  ===========  ===========  =======  ===========  ===========
+   switches                                      ss, -40 C    ss, 125 C    tt       ff, -40 C    ff, 125 C
+   ============================================  ===========  ===========  =======  ===========  ===========
+   unchanged cell                                32.0 ps      4.1 ps       11.1 ps  19.8 ps      -10.4 ps
+   M8 and M9 lvt, 6 by 0.15 um                   27.5 ps      3.6 ps       10.6 ps  18.0 ps      -10.0 ps
+   all four lvt, M6 and M7 16 by 0.35 um         26.9 ps      -28.1 ps     -0.1 ps  -6.1 ps      -52.5 ps
+   ============================================  ===========  ===========  =======  ===========  ===========
+
+   The crossings are at 1.71 V. A first run with all four lvt and M6 and M7 at 32 by 0.35 um gave -22.2 ps at 0.85 V at tt (a straight-line fit of net charge against offset), against +13.4 ps for the unchanged cell, and its other cases were not run. With the NMOS switches alone the integral charge gains stayed within 0.978 and 1.047 at the five cases, but the spread of the offset fell only from 42.4 to 37.5 ps, so the cold crossings still fail. The gap is therefore not set by the NMOS switches' overdrive alone, and their thresholds were not measured separately. With lvt PMOS switches the spread grew to 79.4 ps and the window's upper end fails: at 1.35 V the offset is -28.2 to -98.7 ps over the five cases with 16 um switches (-77.1 ps at tt), and the zero-offset cycle carries +20.9 fC of up charge at tt with 32 um switches, against 0.2 fC for the unchanged cell. No variant holds 15 ps at the five cases, so cp_int is unchanged and the pump bench was not run with these switches. The steering pair on complementary gates that cross where both switches conduct is still untried.
+
 Loop filter and bias
 --------------------
 
