@@ -179,7 +179,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
    * - T8
      - At ss, 1.71 V, -40 C the transistor loop rested 27 ps behind the reference, because the integral pump's static offset at the lock vti is 32 ps there.
      - serious
-     - Not fixed. The cause is the integral pump's switch-over charge, which follows the thresholds differently with temperature. Two changes of cp_int are recorded in the design failures, and neither meets the row.
+     - Not fixed. The cause is the integral pump's switch-over charge, which follows the thresholds differently with temperature. Three changes of cp_int are recorded in the design failures, and none meets the row.
      - pump bench: static_offset at every corner and static_offset_crossings at -40 C and 125 C, 1.71 V, which stands in ``signoff/pending``. The loop bench at that crossing is recorded in the crossings page.
 
 Style of the sources
