@@ -463,3 +463,26 @@ The pump bench prints the integral pump's static offset at the lock vti without 
      - 1.053
 
 The tt figures and its crossings come from ``signoff sim signoff/rimtank.toml pump --corner tt --samples 4 -j 1``, whose four mismatch samples gave static_offset_lock_ps of 4.3 to 20.3 ps, static_error_ps of 6.5 to 21.9 ps, spur_dbc of -72.35 to -65.06 and charge_gain_worst of 1.048 to 1.054. The row misses at -40 C and 1.71 V at every corner, and stands pending (see the design failures, "Static offset following temperature"). The line through the two vti points puts the lock at slow 0.13 V below the 1.075 V at which the loop model's cold start settles, and the offset interpolated at 1.075 V is -2.1 ps, so the row holds there either way.
+
+Closed loop at the cold crossing
+--------------------------------
+
+The loop bench was run once at ss, -40 C and 1.71 V (``signoff sim signoff/rimtank.toml loop --corner slow --at temp=-40 --at vdd=1.71``, schematic netlists with the extracted div2, revision 9a47f9b). The model's cold start with the RTL chose band 4 and ptrim 26. The transistor loop started 499 ppm below 2.5 GHz against an aim of 509 ppm (vtp's lock shift there is -8.1 mV), and vti drifted -0.07 mV over the run, so the step started at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - residual_ps
+     - 19.96
+   * - rest of the phase error (schematic_rest_ps)
+     - 19.58
+   * - overshoot, transistors and model (ps)
+     - 33.95, 22.43
+   * - settling, transistors and model (us)
+     - 0.599, 0.403
+   * - power_mw
+     - 11.40
+
+The loop rests 19.6 ps behind the reference, close to the integral pump's static offset at the lock vti at this crossing (32.0 ps at 0.855 V in the pump bench's table above, interpolated at that bench's own lock vti), and residual_ps meets the lock rows' 20 ps by 0.04 ps. The lock rows are judged in CI at the three corners only, and static_offset_crossings, which would keep them with margin here, stands pending. The model's step differs from the transistors' by 33.9% in overshoot and 32.8% in settling at this crossing, where ptrim is 26 against 16 at the corners. The agreement rows are judged at the corners only, so this is recorded and not gated.
