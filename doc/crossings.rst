@@ -485,4 +485,4 @@ The loop bench was run once at ss, -40 C and 1.71 V (``signoff sim signoff/rimta
    * - power_mw
      - 11.40
 
-The loop rests 19.6 ps behind the reference, close to the integral pump's static offset at the lock vti at this crossing (32.0 ps at 0.855 V in the pump bench's table above, interpolated at that bench's own lock vti), and residual_ps meets the lock rows' 20 ps by 0.04 ps. The lock rows are judged in CI at the three corners only, and static_offset_crossings, which would keep them with margin here, stands pending. The model's step differs from the transistors' by 33.9% in overshoot and 32.8% in settling at this crossing, where ptrim is 26 against 16 at the corners. The agreement rows are judged at the corners only, so this is recorded and not gated.
+The loop rests 19.6 ps behind the reference. The pump bench puts the integral pump's static offset at 32.0 ps at its own estimate of the lock vti there (0.855 V), while this loop holds vti near 0.96 V, where the offset was not read. residual_ps meets the lock rows' 20 ps by 0.04 ps. The lock rows are judged in CI at the three corners only, and static_offset_crossings, which would keep them with margin here, stands pending. The model's step differs from the transistors' by 33.9% in overshoot and 32.8% in settling at this crossing, where ptrim is 26 against 16 at the corners. The agreement rows are judged at the corners only, so this is recorded and not gated.
