@@ -21,50 +21,58 @@ The bias cell and the loop filter hold their own current references on vertical 
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on revision bb09dd0 (2026-12-23), whose `signoff run signoff/rimtank.toml` ended SIGNOFF OPEN and whose `signoff run signoff/div2.toml` ended SIGNOFF PASS, and the datasheet's plots are drawn from it. It was the first run with every bench as plain ngspice decks. Against the clean-clone run of 8f2fb45, whose benches built their decks in Python, every figure of the oscillator, phase-noise, lpf, bias, pfd and logic benches and every transistor figure of the loop bench is the same to the last printed digit. The pump's worst static error and spur at slow moved in the last digit (40.7 to 40.8 ps, -89.9 to -90.0 dBc), because the pump decks now read their loads as parameters and ngspice then takes slightly different time steps. The divider and buffer benches now drive their input at the oscillator's own swing at the corner in place of a fixed 0.45 V, which moved their figures at slow and fast. The model's phase margins, lock times and codes are the same, its bandwidth at slow moved from 3.76 to 3.75 MHz and its jitter estimate at slow from 524.9 to 525.5 fs, with the pump's fits at slow. The model's phase step inside the loop bench started 4 uV of vti away from its former start and its overshoot moved by up to 1.5 ps, so the agreement figures moved as the table shows. That difference was not traced further. Figures marked model come from the behavioural loop model, with its parameters measured from the netlists at the same corner. The others are simulated on the schematic netlists, with the divide-by-2 as extracted from its layout in every bench that holds it (vco, pump, divider, buffer, phasenoise, model and loop). The pump figures give the range over the ten fixed-seed mismatch samples at each corner. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. The datasheet (`doc/datasheet.md`) gives every row with its view, limit and margin.
+Every figure below comes from the clean-clone run of .ci/run on revision 9a47f9b (2026-12-23), whose `signoff run signoff/rimtank.toml` ended SIGNOFF OPEN and whose `signoff run signoff/div2.toml` ended SIGNOFF PASS. It is the first run with the varactor gates bypassed at preset, the loop's equations carrying the varactor gate networks, the supply and tail pushing printed, the transistor phase step started at rest from the codes that the RTL chose, and the integral pump's static offset at the lock vti held by its own rows. The datasheet's plots were drawn from the earlier run of bb09dd0 and not redrawn. Figures marked model come from the behavioural loop model, with its parameters measured from the netlists at the same corner. The others are simulated on the schematic netlists, with the divide-by-2 as extracted from its layout in every bench that holds it (vco, pump, divider, buffer, phasenoise, model and loop). The pump figures give the range over the ten fixed-seed mismatch samples at each corner, except static_offset_lock_ps, which is the run without mismatch. Phase noise and jitter are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. The datasheet (`doc/datasheet.md`) gives every row with its view, limit and margin.
 
 | Bench | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | vco | f_low_ghz | 2.282 | 2.237 | 2.309 | at most 2.45 GHz |
-| vco | f_high_ghz | 2.716 | 2.708 | 2.676 | at least 2.55 GHz |
-| vco | overlap_pct | 66.3 | 58.7 | 70.7 | at least 20% |
-| vco | drift_worst_v (project row drift_margin) | 0.240 | 0.158 | 0.302 | at least 0 V |
-| vco | drift_worst_v with fast devices at 125 C and 1.71 V (project row drift_margin_fast_hot) | | | 0.153 | at least 0 V |
-| vco | kvi_mhz_per_v, band 4 at mid-window | 171.4 | 157.7 | 143.3 | printed |
-| vco | kvp_mhz_per_v | 248.8 | 260.9 | 197.7 | printed |
-| vco | kvp_force_ratio, at the trim's 0.15 V step | 0.953 | 0.938 | 0.968 | printed |
-| vco | cvtp_pf, load on vtp | 0.78 | 0.66 | 1.11 | printed |
-| vco | swing_v, a side | 0.435 | 0.271 | 0.592 | printed |
-| vco | stress_v, across any oxide | 1.842 | 1.751 | 1.921 | printed (1.95 V design limit) |
-| vco | pushing_dc_mhz_per_v, supply pushing at DC (supply_pushing_mhz_per_v in that run) | -10.3 | -13.7 | -6.1 | printed |
-| phasenoise | pn_1mhz_dbc (estimate) | -118.8 | -113.0 | -113.4 | at most -108 dBc/Hz at slow |
-| phasenoise | shaping_gain_db (estimate) | 2.9 | 1.8 | -5.8 | stretch, at least 3 dB |
-| pump | static_error_ps | 6.5 to 23.9 | 12.5 to 40.8 | 6.0 to 19.6 | at most 50 ps |
-| pump | spur_dbc | -85.2 to -64.7 | -90.0 to -64.1 | -82.9 to -67.7 | at most -42 dBc |
-| pump | charge_gain_worst (project row charge_gain) | 1.047 to 1.055 | 0.941 to 1.054 | 0.958 to 1.045 | 0.9 to 1.1 |
-| pump | vtp_force_up_v, ptrim 3 | 1.008 to 1.035 | 1.000 to 1.031 | 1.008 to 1.032 | inside 0.35 to 1.35 V |
-| pump | vtp_force_dn_v, ptrim 3 | 0.672 to 0.693 | 0.678 to 0.703 | 0.656 to 0.675 | inside 0.35 to 1.35 V |
-| model | bw_mhz, closed-loop bandwidth after trim (model) | 4.04 | 3.75 | 3.91 | 2 to 4.5 MHz |
-| model | pm_deg, phase margin after trim (model) | 66.8 | 67.3 | 66.8 | at least 50 deg |
-| model | lock_us, reset to under 20 ps (model) | 53.0 | 53.6 | 52.9 | at most 60 us |
-| model | band and ptrim chosen by the logic (model) | 4, 18 | 4, 17 | 4, 21 | printed |
-| model | jitter_ps, 10 kHz to 20 MHz (model and noise budget, estimate) |  | 0.53 |  | at most 1.5 ps at slow |
-| loop | residual_ps, phase error at rest (rows lock_typical and lock) | 9.0 | 2.7 | 11.0 | at most 20 ps |
-| loop | power_mw, in lock | 13.7 | 11.1 | 16.7 | at most 40 mW at tt |
-| loop | power by block in lock, mW (vco with its coil, div2, both c2c, the rest) | 5.09, 2.51, 1.87, 4.18 | 4.20, 1.96, 1.63, 3.28 | 6.13, 3.14, 2.12, 5.33 | printed |
-| loop | vti_drift_mv, over the run | 6.0 | 2.9 | 26.6 | printed |
-| loop | peak_error_pct, model against schematic | 28.6 | 20.2 | 40.8 | at most 20% |
-| loop | settling_error_pct, model against schematic | 2.8 | 3.2 | 10.2 | at most 20% |
-| lpf | settle_us, references and all six varactor gates to 12 mV (project row reference_settling) | 17.5 | 19.9 | 14.5 | at most 24 us |
+| vco | f_high_ghz | 2.716 | 2.708 | 2.677 | at least 2.55 GHz |
+| vco | overlap_pct | 66.4 | 58.8 | 70.7 | at least 20% |
+| vco | drift_worst_v (project row drift_margin) | 0.239 | 0.156 | 0.298 | at least 0 V |
+| vco | drift_worst_v with fast devices at 125 C and 1.71 V (project row drift_margin_fast_hot) | | | 0.146 | at least 0 V |
+| vco | kvi_mhz_per_v, band 4 at mid-window | 171.6 | 157.6 | 143.8 | printed |
+| vco | kvp_mhz_per_v | 249.9 | 261.4 | 198.7 | printed |
+| vco | kvp_force_ratio, at the trim's 0.15 V step | 0.953 | 0.937 | 0.968 | printed |
+| vco | cvtp_pf, load on vtp | 0.96 | 0.66 | 0.95 | printed |
+| vco | swing_v, a side | 0.433 | 0.270 | 0.589 | printed |
+| vco | stress_v, across any oxide | 1.842 | 1.751 | 1.920 | printed (1.95 V design limit) |
+| vco | supply pushing at DC, 1 MHz and 156.25 MHz, MHz/V | -10.3, -372.6, -305.7 | -13.7, -379.7, -307.0 | -6.1, -286.8, -256.8 | printed (20 MHz/V once the tank has its own supply) |
+| phasenoise | pn_1mhz_dbc (estimate) | -118.0 | -112.8 | -113.2 | at most -108 dBc/Hz at slow |
+| phasenoise | shaping_gain_db (estimate) | 2.5 | 1.8 | -4.9 | stretch, at least 3 dB |
+| phasenoise | tail_pushing_mhz_per_ma, static runs, and from the ISF's dc term | 0.47, 1.54 | 4.24, 3.45 | -18.1, -20.1 | printed |
+| pump | static_error_ps | 6.5 to 23.9 | 12.4 to 40.8 | 6.0 to 19.7 | at most 50 ps |
+| pump | spur_dbc | -81.3 to -64.7 | -80.3 to -63.6 | -85.4 to -67.9 | at most -42 dBc |
+| pump | charge_gain_worst (project row charge_gain) | 1.048 to 1.054 | 0.942 to 1.053 | 0.958 to 1.045 | 0.9 to 1.1 |
+| pump | static_offset_lock_ps, no mismatch (project row static_offset) | 11.1 | 4.0 | 10.9 | at most 15 ps |
+| pump | static_offset_lock_ps at -40 C and 125 C, 1.71 V (project row static_offset_crossings) | 23.0, 1.6 | 32.0, 4.0 | 19.8, 10.5 | at most 15 ps, pending |
+| pump | vtp_force_up_v, ptrim 3 | 0.987 to 1.040 | 0.982 to 1.035 | 0.984 to 1.038 | inside 0.35 to 1.35 V |
+| pump | vtp_force_dn_v, ptrim 3 | 0.650 to 0.699 | 0.660 to 0.710 | 0.633 to 0.681 | inside 0.35 to 1.35 V |
+| model | bw_mhz, closed-loop bandwidth after trim (model) | 3.18 | 3.24 | 2.95 | 2 to 4.5 MHz |
+| model | pm_deg, phase margin after trim (model) | 67.3 | 68.3 | 68.1 | at least 50 deg |
+| model | gate_share_vti and gate_share_vtp, Cc/(Cc + Cv) (model) | 0.887, 0.891 | 0.919, 0.934 | 0.849, 0.845 | printed |
+| model | lock_us, reset to under 20 ps (model) | 42.9 | 43.4 | 42.4 | at most 60 us |
+| model | band and ptrim chosen by the logic (model) | 4, 16 | 4, 16 | 5, 19 | printed |
+| model | jitter_ps, 10 kHz to 20 MHz, clean supply (model and noise budget, estimate) |  | 0.53 |  | at most 1.5 ps at slow |
+| model | jitter_supply_fs, 100 nV/rtHz white on vdd (model and noise budget, estimate) |  | 2207 |  | printed |
+| loop | residual_ps, phase error at rest (rows lock_typical and lock) | 5.1 | 6.7 | 4.7 | at most 20 ps |
+| loop | power_mw, in lock | 13.7 | 11.1 | 16.8 | at most 40 mW at tt |
+| loop | power by block in lock, mW (vco with its coil, div2, both c2c, the rest) | 5.09, 2.51, 1.87, 4.18 | 4.20, 1.96, 1.63, 3.28 | 6.13, 3.14, 2.12, 5.37 | printed |
+| loop | start_offset_ppm against its aim start_target_ppm | -274, -249 | -366, -398 | -101, -161 | printed |
+| loop | vti_drift_mv, over the run | 0.06 | 1.51 | 0.20 | at most 2 mV, or the bench fails |
+| loop | overshoot, schematic and model, ps | 65.7, 60.5 | 39.3, 35.0 | 78.1, 68.1 | printed |
+| loop | peak_error_pct, model against schematic | 7.9 | 11.1 | 12.8 | at most 20% |
+| loop | settling_error_pct, model against schematic | 0.7 | 6.8 | 7.1 | at most 20% |
+| lpf | settle_us, references and all six varactor gates to 12 mV (project row reference_settling) | 7.49 | 9.12 | 6.64 | at most 14 us |
+| lpf | settle_us at -40 C and 125 C, 1.71 V (project row reference_settling_crossings) | 8.50, 7.48 | 10.80, 9.12 | 6.51, 6.53 | at most 14 us |
 | bias | ivco_ua, oscillator tail reference at the corner | 94.4 | 82.2 | 108.6 | printed |
 | bias | ivco_ua at -40 C and 125 C, 1.71 V (project row tail_bias) | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 uA |
 | bias | iref_ua | 23.6 | 20.5 | 27.3 | stretch, printed |
 | divider | f_max_ghz, at the oscillator's swing_v | 7.75 | 6.00 | 8.00 | stretch, at least 2.75 GHz |
-| pfd | reset_ps | 457.8 | 625.2 | 344.7 | stretch, printed |
+| pfd | reset_ps, pump outputs at Vp0 and the lock vti | 457.8 | 625.2 | 344.8 | stretch, printed |
 | logic | failures, cases closed around the model (model, no corners) | 0 | | | at most 0 |
 | logic | reset_unknowns, Icarus (no corners) | 0 | | | at most 0 |
-| buffer | duty_pct, clk_out, at the oscillator's swing_v | 50.4 | 54.6 | 48.9 | stretch, 45 to 55% |
-| flow | setup_slack_ns and hold_slack_ns, routed logic, worst of its slow and fast corners (no analog corner) | 2.191, 0.189 | | | at least 0 ns |
+| buffer | duty_pct, clk_out, at the oscillator's swing_v | 50.4 | 54.7 | 48.9 | stretch, 45 to 55% |
+| flow | setup_slack_ns and hold_slack_ns, routed logic, worst of its slow and fast corners (no analog corner) | 2.663, 0.171 | | | at least 0 ns |
 | flow | violations, router and antenna (no analog corner) | 0 | | | at most 0 |
 | div2 | f_max_ghz, drawn divide-by-2 alone, extracted (its own configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 GHz |
 
@@ -72,7 +80,7 @@ The loop bench runs the model's cold start with the RTL at the same corner and s
 
 The model bench's bandwidth and phase margin come from the loop's equations (`rimtank/loop.py`). Each varactor sits behind its coupling capacitor with its gate biased through a conductance, as in the model deck, so below the gates' corner (near 40 kHz) the loop sees each port's gain with the gates held, and above it Cc/(Cc + Cv) of that gain (0.887 on vti and 0.889 on vtp at tt). The noise budget's transfer functions carry the same networks. The bench also steps the model deck by 500 ps from the cold start's band, ptrim and final vti, and prints the step's overshoot and settling beside the equations' own (model_peak_ps and equations_peak_ps, model_settling_us and equations_settling_us, and their distances as equations_peak_error_pct and equations_settling_error_pct). The cold start ends at the first reference cycle with locked asserted (cold_start_stop_us), and it runs again to 70 us only where the phase error has not by then stayed under 20 ps for 2 us. It runs at a relative tolerance of 1e-3, while the model's other runs keep the deck's 1e-4. The oscillator tables hold every band at mid-window, where the band search and the trim count, and only the two bands that bracket 2.5 GHz there over the whole vti grid, and the bench fails where the logic settles in another band. Run by `signoff sim` with other simulations sharing the machine, the model bench took 7.6 minutes at tt, 7.8 minutes at fast and 9.6 minutes at slow (the noise budget included), against 15.9 minutes at tt before these changes.
 
-The three planted faults of the rimtank configuration were each caught. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12563 um2 of standard cells in a 170 by 170 um die. The agreement rows stand in `signoff/pending`. The attempts recorded before the transistor step started at rest measured a step with a frequency error (design review of the calibrated loop, T2), so their count started again, and the first attempt since is recorded in the design failures with its figures. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
+The three planted faults of the rimtank configuration were each caught, the wide integral mirror now by phase_margin. The drawn divide-by-2 (3754.3 um2, signoff's div2.area_um2) passes drc and lvs, and its own configuration ends SIGNOFF PASS, with the planted fault of a contact left out caught by lvs. The routed logic takes 12332 um2 of standard cells in a 167.8 by 167.8 um die. Only static_offset_crossings stands in `signoff/pending`: at -40 C and 1.71 V the integral pump's static offset at the lock vti is 23.0 ps (tt), 32.0 ps (ss) and 19.8 ps (ff) against 15 ps, after three recorded attempts on the pump (see the design failures). The loop bench run once at ss, -40 C and 1.71 V rests 19.6 ps behind the reference there, and residual_ps is 19.96 ps against the lock rows' 20 ps. The supply pushing and jitter_supply_fs are printed and gate nothing yet, and jitter_ps is the jitter on a clean supply. The crossings of process, supply and temperature that were run outside CI are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -83,7 +91,7 @@ On a machine with the tools above, two commands do the whole set-up and run:
     make signoff
     make test
 
-`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone run of bb09dd0 here, on 8 cores with no other simulation running, the whole .ci/run took 74 minutes (325 CPU minutes): div2 about one minute, rimtank's benches, the OpenROAD flow among them, 41 minutes, and its three planted faults 31 minutes. The longest benches were the loop bench (25 to 28 minutes a corner on one core), the pump bench's 30 mismatch samples (71 minutes on one core in all) and the model bench (14 to 16 minutes a corner), read from the times of the run folders' files. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
+`make signoff` installs the Python packages, builds the netlists, the div2 layout, the model's Verilog-A and the logic's co-simulation object, and runs `signoff run` on every configuration in `signoff/`: div2 first, then rimtank. Each run prints its checks and ends with its verdict line. In the clean-clone run of 9a47f9b here, on 8 cores with no other simulation running, the whole .ci/run took 76 minutes (383 CPU minutes): div2 about one minute, rimtank's benches, the OpenROAD flow among them, 51 minutes, and its three planted faults 24 minutes. That is over the hour that the run is held to. The longest benches were the loop bench (30 to 33 minutes a corner on one core), the model bench at slow (16 minutes, of which the supply pushing and the noise budget take about half, also under the wide integral mirror fault) and the vco bench (12 to 14 minutes a corner, with the 1 MHz supply-pushing transient, also under the bank-bits fault), read from the times of the run folders' files. `make test` builds the netlists if they are missing and runs the tests, which take about 10 s and print the count that passed.
 
 One bench at one corner, while designing: `make bench-vco CORNER=tt` (likewise pump, divider, buffer, pfd, bias, lpf, loop and phasenoise), or `signoff sim signoff/rimtank.toml model --corner slow` for the model and `signoff sim signoff/rimtank.toml logic` for the logic bench. The logic alone: `make lint-logic`, `make synth-logic`, `make reset-logic` and `make standin-logic` (Verilator lint, Yosys synthesis with no latch, the Icarus reset test and the counter-model testbench). `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints its slack, violations, area and block size, as `signoff sim signoff/rimtank.toml flow` does. The jitter budget alone: `make noise-budget CORNER=slow`. The loop with the oscillator's tail capacitor left out of a copy of the netlist runs with `make unshaped CORNER=slow`, into `build/signoff/unshaped-slow`, and prints the model and loop benches' figures with an `_unshaped` suffix beside the shaping gain. The loop on behavioural blocks alone runs with `make loop-behavioural`, and with some blocks behavioural and the rest transistors with `make loop-mixed BEHAVIOURAL=vco,div2`.
 

@@ -4,7 +4,7 @@ rimtank is a 2.5 GHz integer-N clock synthesizer for SKY130 at 1.8 V. A 156.25 M
 
 ## Figures
 
-Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision bb09dd0 on 2026-12-23, the first with every bench run as plain ngspice decks, and the plots below are drawn from that run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.71 V, 125 C, resistors and capacitors high) and fast (ff, 1.89 V, -40 C, resistors and capacitors low).
+Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision 9a47f9b on 2026-12-23, the first with the varactor gates bypassed at preset, the loop's equations with the varactor gate networks and the transistor phase step started at rest from the RTL's codes, unless a section names another run. The plots and the table of the loop without the tail capacitor are from the earlier clean-clone run of bb09dd0 and were not redrawn or run again.
 
 The view says what was simulated:
 
@@ -18,28 +18,31 @@ Phase noise, jitter and the shaping gain are estimates from the impulse sensitiv
 | Row | Figure | View | tt | slow | fast | Limit | Least margin |
 |---|---|---|---|---|---|---|---|
 | range_low | lowest frequency, GHz | schematic, extracted div2 | 2.282 | 2.237 | 2.309 | at most 2.45 | 0.141 (fast) |
-| range_high | highest frequency, GHz | schematic, extracted div2 | 2.716 | 2.708 | 2.676 | at least 2.55 | 0.126 (fast) |
-| band_overlap | least overlap of adjacent bands, % | schematic, extracted div2 | 66.3 | 58.7 | 70.7 | at least 20 | 38.7 (slow) |
-| drift_margin | control window left after 125 C of drift, V | schematic, extracted div2 | 0.240 | 0.158 | 0.302 | at least 0 | 0.158 (slow) |
-| drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.153 | at least 0 | 0.153 |
-| phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.8 | -113.0 | -113.4 | at most -108 at slow | 5.0 |
-| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.8 | 19.6 | at most 50 | 9.2 (slow) |
-| reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -64.1 | -67.7 | at most -42 | 22.1 (slow) |
-| charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.047 to 1.055 | 0.941 to 1.054 | 0.958 to 1.045 | 0.9 to 1.1 | 0.041 (slow) |
-| bandwidth | closed loop after trim, MHz | model | 4.04 | 3.75 | 3.91 | 2 to 4.5 | 0.46 (tt) |
-| phase_margin | after trim, deg | model | 66.8 | 67.3 | 66.8 | at least 50 | 16.8 |
-| lock_time | reset to under 20 ps, us | model | 53.0 | 53.6 | 52.9 | at most 60 | 6.4 (slow) |
-| jitter | 10 kHz to 20 MHz, ps (estimate) | model and noise budget | | 0.53 | | at most 1.5 at slow | 0.97 |
-| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 9.0 | 2.7 | 11.0 | at most 20 | 9.0 (fast) |
-| agreement_settling | model against transistors, % | model and schematic | 2.8 | 3.2 | 10.2 | at most 20 | 9.8 (fast) |
-| agreement_peak | model against transistors, % | model and schematic | 28.6 | 20.2 | 40.8 | at most 20 | missed at every corner, pending |
+| range_high | highest frequency, GHz | schematic, extracted div2 | 2.716 | 2.708 | 2.677 | at least 2.55 | 0.127 (fast) |
+| band_overlap | least overlap of adjacent bands, % | schematic, extracted div2 | 66.4 | 58.8 | 70.7 | at least 20 | 38.8 (slow) |
+| drift_margin | control window left after 125 C of drift, V | schematic, extracted div2 | 0.239 | 0.156 | 0.298 | at least 0 | 0.156 (slow) |
+| drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.146 | at least 0 | 0.146 |
+| phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.0 | -112.8 | -113.2 | at most -108 at slow | 4.8 |
+| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.8 | 19.7 | at most 50 | 9.2 (slow) |
+| reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -63.6 | -67.9 | at most -42 | 21.6 (slow) |
+| charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.048 to 1.054 | 0.942 to 1.053 | 0.958 to 1.045 | 0.9 to 1.1 | 0.042 (slow) |
+| static_offset | integral pump's static offset at the lock vti, no mismatch, ps | schematic, extracted div2 | 11.1 | 4.0 | 10.9 | at most 15 | 3.9 (tt) |
+| static_offset_crossings | the same at -40 C and 125 C, 1.71 V, ps | schematic, extracted div2 | 23.0, 1.6 | 32.0, 4.0 | 19.8, 10.5 | at most 15 | missed at -40 C at every corner, pending |
+| bandwidth | closed loop after trim, MHz | model | 3.18 | 3.24 | 2.95 | 2 to 4.5 | 0.95 (fast) |
+| phase_margin | after trim, deg | model | 67.3 | 68.3 | 68.1 | at least 50 | 17.3 |
+| lock_time | reset to under 20 ps, us | model | 42.9 | 43.4 | 42.4 | at most 60 | 16.6 (slow) |
+| jitter | 10 kHz to 20 MHz, clean supply, ps (estimate) | model and noise budget | | 0.53 | | at most 1.5 at slow | 0.97 |
+| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 5.1 | 6.7 | 4.7 | at most 20 | 13.3 (slow) |
+| agreement_settling | model against transistors, % | model and schematic | 0.7 | 6.8 | 7.1 | at most 20 | 12.9 (fast) |
+| agreement_peak | model against transistors, % | model and schematic | 7.9 | 11.1 | 12.8 | at most 20 | 7.2 (fast) |
 | power | in lock, mW | schematic, extracted div2 | 13.7 | | | at most 40 at tt | 26.3 |
-| reference_settling | references and varactor gates to 12 mV, us | schematic | 17.5 | 19.9 | 14.5 | at most 24 | 4.1 (slow) |
+| reference_settling | references and varactor gates to 12 mV, us | schematic | 7.49 | 9.12 | 6.64 | at most 14 | 4.9 (slow) |
+| reference_settling_crossings | the same at -40 C and 125 C, 1.71 V, us | schematic | 8.50, 7.48 | 10.80, 9.12 | 6.51, 6.53 | at most 14 | 3.2 (slow, -40 C) |
 | tail_bias | oscillator tail reference at -40 C and 125 C, 1.71 V, uA | schematic | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 | 1.2 (slow) |
 | logic_bench | failed cases, around the model | model | 0 | | | at most 0 | |
 | logic_reset | outputs unknown after reset, Icarus | RTL | 0 | | | at most 0 | |
-| setup_slack | worst setup slack, ns | routed | 2.191 | | | at least 0 | 2.191 |
-| hold_slack | worst hold slack, ns | routed | 0.189 | | | at least 0 | 0.189 |
+| setup_slack | worst setup slack, ns | routed | 2.663 | | | at least 0 | 2.663 |
+| hold_slack | worst hold slack, ns | routed | 0.171 | | | at least 0 | 0.171 |
 | route_violations | router and antenna | routed | 0 | | | at most 0 | |
 | div2_margin | highest input frequency halved, GHz | extracted (div2 configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 | 3.25 (slow) |
 
@@ -49,10 +52,10 @@ Stretch rows, which gate nothing:
 
 | Row | Figure | View | tt | slow | fast | Aim |
 |---|---|---|---|---|---|---|
-| shaping_gain | phase noise gained by the tail capacitor at 1 MHz, dB (estimate) | schematic, extracted div2 | 2.9 | 1.8 | -5.8 | at least 3 |
+| shaping_gain | phase noise gained by the tail capacitor at 1 MHz, dB (estimate) | schematic, extracted div2 | 2.5 | 1.8 | -4.9 | at least 3 |
 | divider_margin | highest input the divide-by-16 chain divides at the oscillator's swing, GHz | schematic, extracted div2 | 7.75 | 6.0 | 8.0 | at least 2.75 |
-| output_duty | duty cycle of clk_out at the oscillator's swing, % | schematic, extracted div2 | 50.4 | 54.6 | 48.9 | 45 to 55 |
-| pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.7 | printed |
+| output_duty | duty cycle of clk_out at the oscillator's swing, % | schematic, extracted div2 | 50.4 | 54.7 | 48.9 | 45 to 55 |
+| pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.8 | printed |
 | bias_current | beta multiplier reference, uA | schematic | 23.6 | 20.5 | 27.3 | printed |
 
 ## Jitter by source
@@ -61,17 +64,19 @@ The model bench at slow gives the integrated jitter (10 kHz to 20 MHz) by source
 
 | Source | Jitter at slow, fs rms |
 |---|---|
-| proportional pump | 412.7 |
-| oscillator | 185.8 |
-| integral pump | 185.2 |
-| Vp0 buffer | 135.9 |
-| loop filter resistor | 134.4 |
-| reference path | 22.7 |
-| all, summed in power | 525.5 |
+| proportional pump | 404.9 |
+| oscillator | 201.2 |
+| integral pump | 189.8 |
+| Vp0 buffer | 135.3 |
+| loop filter resistor | 133.5 |
+| reference path | 21.4 |
+| all, summed in power | 526.3 |
+
+On a supply with 100 nV/rtHz of white noise from 10 kHz to 100 MHz, the supply's own line (jitter_supply_fs, the measured supply pushing through the loop) is 2207 fs at slow, four times the clean-supply total. It is printed beside the row's figure and is not part of it, and no row holds it yet.
 
 ## Tail-current shaping
 
-The same oscillator core without its tail capacitor gives -115.9, -111.1 and -119.2 dBc/Hz at 1 MHz (tt, slow, fast), against -118.8, -113.0 and -113.4 dBc/Hz with it (phasenoise bench, schematic with the extracted div2, estimates). The capacitor helps at tt and slow and costs 5.8 dB at fast. The cause at fast has not been studied.
+The same oscillator core without its tail capacitor gives -115.5, -111.1 and -118.0 dBc/Hz at 1 MHz (tt, slow, fast), against -118.0, -112.8 and -113.2 dBc/Hz with it (phasenoise bench, schematic with the extracted div2, clean-clone run of 9a47f9b, estimates). The capacitor helps at tt and slow and costs 4.9 dB at fast. At fast the tail's static frequency pushing (-18.1 MHz/mA) and the pushing that the ISF's dc term predicts (-20.1 MHz/mA) agree, so the tail and tail-bias flicker reach the phase through the dc part of the tail's sensitivity that the capacitor creates (see the design failures).
 
 ![Phase noise by source at slow, with and without the tail capacitor](phase_noise.png)
 
@@ -109,37 +114,37 @@ The plot is generated by `doc/plots/unshaped.py` from the loop folder of the sig
 
 ![Phase step of 500 ps, transistors against the model](lock.png)
 
-The plots are generated by the scripts in `doc/plots/` from the run folders of the clean-clone sign-off run of bb09dd0 (`make plots RUN=build/signoff/rimtank RUN_NAME=...`). Each names its generator and run on the figure.
+The plots are generated by the scripts in `doc/plots/` from the run folders of the earlier clean-clone sign-off run of bb09dd0, before the repairs of the calibrated loop, and were not redrawn (`make plots RUN=build/signoff/rimtank RUN_NAME=...`). Each names its generator and run on the figure.
 
 ## Power by block
 
 The loop bench divides the power in lock among the blocks. It writes a copy of the top level into its run folder in which every block's vdd terminal passes through a zero-volt meter of its own, and the committed top level holds no such element. Each figure is the block's mean supply current over the last ten reference cycles of the phase step, the same window as power_mw, times vdd. The oscillator's figure includes the current of the coil's centre tap, which carries its tail current. The bench fails if the blocks' sum differs from power_mw by more than 1%. The sum falls short of power_mw by the bench's load inverter on clk_out, which draws from the same supply outside the core.
 
-View: schematic, extracted div2. Run: the clean-clone sign-off run of bb09dd0 (loop bench), 2026-12-23. The power row judges the whole supply at tt alone, and the other corners are given for the design.
+View: schematic, extracted div2. Run: the clean-clone sign-off run of 9a47f9b (loop bench), 2026-12-23. The power row judges the whole supply at tt alone, and the other corners are given for the design.
 
 | Block | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | vco, with the coil | power_vco_mw | 5.091 | 4.198 | 6.131 |
-| div2 | power_div2_mw | 2.511 | 1.959 | 3.138 |
+| div2 | power_div2_mw | 2.511 | 1.958 | 3.138 |
 | c2c of the divider | power_c2c_div_mw | 0.632 | 0.579 | 0.739 |
-| c2c of the output | power_c2c_out_mw | 1.233 | 1.055 | 1.381 |
+| c2c of the output | power_c2c_out_mw | 1.233 | 1.054 | 1.381 |
 | div8 | power_div8_mw | 0.115 | 0.108 | 0.123 |
 | refbuf | power_refbuf_mw | 0.033 | 0.031 | 0.036 |
 | pfd | power_pfd_mw | 0.177 | 0.166 | 0.191 |
-| cp_prop | power_cp_prop_mw | 0.901 | 0.711 | 1.224 |
-| cp_int | power_cp_int_mw | 0.925 | 0.716 | 1.154 |
-| lpf | power_lpf_mw | 1.347 | 1.023 | 1.745 |
+| cp_prop | power_cp_prop_mw | 0.901 | 0.711 | 1.261 |
+| cp_int | power_cp_int_mw | 0.925 | 0.713 | 1.160 |
+| lpf | power_lpf_mw | 1.347 | 1.023 | 1.746 |
 | bias | power_bias_mw | 0.681 | 0.526 | 0.857 |
-| sum of the blocks | | 13.647 | 11.071 | 16.720 |
-| whole supply | power_mw | 13.665 | 11.089 | 16.738 |
+| sum of the blocks | | 13.646 | 11.066 | 16.762 |
+| whole supply | power_mw | 13.664 | 11.084 | 16.780 |
 
 ## Area
 
 | Block | Area, um2 | View | Source |
 |---|---|---|---|
 | div2 | 3754.3 | drawn layout | signoff's div2.area_um2 |
-| logic | 12563 of standard cells (1339 cells) in a 170.06 by 170.06 um die | routed | the stock flow |
-| vco | 32066.4 | device area, schematic | `make area` |
+| logic | 12331.8 of standard cells in a 167.82 by 167.82 um die | routed | the stock flow |
+| vco | 28099.1 | device area, schematic | `make area` |
 | c2c, each of two | 150.2 | device area, schematic | `make area` |
 | div8 | 7.1 | device area, schematic | `make area` |
 | refbuf | 3.6 | device area, schematic | `make area` |
@@ -148,9 +153,9 @@ View: schematic, extracted div2. Run: the clean-clone sign-off run of bb09dd0 (l
 | cp_int | 5001.7 | device area, schematic | `make area` |
 | lpf | 41948.1 | device area, schematic | `make area` |
 | bias | 21151.8 | device area, schematic | `make area` |
-| blocks not drawn, every placement | 107195.4 | device area, schematic | `make area` |
+| blocks not drawn, every placement | 103228.1 | device area, schematic | `make area` |
 
-The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision bb09dd0, 2026-12-23. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
+The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision 9a47f9b, 2026-12-23. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
 
 ![div2 layout](div2_layout.png)
 
