@@ -145,7 +145,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
      - Bandwidth and phase margin came from the DC gains of the control ports, while above about 40 kHz the varactor gates follow the tank through their coupling capacitors and only Cc/(Cc + Cv) of a control step reaches the varactors (0.85 on vti and 0.89 on vtp at tt). The wide integral mirror fault then passed both loop rows at tt.
      - serious
      - The loop's equations carry each port's gate network, Kv (1 + s Cc/Gb) / (1 + s (Cc + Cv)/Gb), with Cc, Cv and Gb measured from the oscillator's netlist. Bandwidth, phase margin and the noise budget's transfer functions come from them.
-     - The loop equations' tests (DC and high-frequency gains, the old loop with Gb large, known-answer step responses). The model bench prints the equations' phase step beside the model deck's (6.0% apart in overshoot and 1.9% in settling at tt, model bench run on the integration branch). The fault integral_mirror_wide is caught by phase_margin (45.9 deg at fast).
+     - The loop equations' tests (DC and high-frequency gains, the old loop with Gb large, known-answer step responses). The model bench prints the equations' phase step beside the model deck's (6.0% apart in overshoot and 1.9% in settling at tt, clean-clone sign-off run of 9a47f9b). The fault integral_mirror_wide is caught by phase_margin (45.9 deg at fast).
    * - T2
      - The transistor phase step did not start at rest: vti drifted 3 to 27 mV after a pure step, so the step carried a frequency error, and the agreement rows compared the model with that error.
      - serious
@@ -175,7 +175,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
      - Sign-off took 97 minutes of the CI's two hours.
      - serious
      - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter.
-     - The README gives the clean-clone run's time and its longest benches. The loop bench still takes about 36 minutes a corner against the budget of 20.
+     - The README gives the clean-clone run's time and its longest benches. Not met: the clean-clone run of 9a47f9b took 76 minutes, with the loop bench at 30 to 33 minutes a corner against its budget of 20, and the vco bench's supply-pushing transient adds about 8 minutes a corner.
    * - T8
      - At ss, 1.71 V, -40 C the transistor loop rested 27 ps behind the reference, because the integral pump's static offset at the lock vti is 32 ps there.
      - serious
