@@ -615,14 +615,15 @@ def loop_start(fits, workdir):
     Also returns the fits with the model's PFD offset, the integral pump's static offset at that vti.
     """
     started = cold_start(fits, workdir)
-    record = spice.read_wrdata(Path(workdir) / "cold_start" / "record.txt")
-    vti = float(spice.column(record, "v(vti)")[-1])
+    if "vti" not in started:
+        raise measure.MeasurementError("the cold start gave no final vti")
+    vti = started["vti"]
     offsets = fits.get("static_offsets")
     if not offsets:
         raise measure.MeasurementError("the fits hold no static offsets of the integral pump")
     offset = pfd_offset(offsets, vti)
     shift = fits["r"] * prop_charge(workdir, offset) / REF_PERIOD * started["ptrim"] / pump.LOCK_CODE
-    return dict(started, vti=vti, vtp_shift=shift), dict(fits, pfd_offset=offset)
+    return dict(started, vtp_shift=shift), dict(fits, pfd_offset=offset)
 
 
 def jitter(env, workdir, model, ptrim, cvtp, oscillator=None):

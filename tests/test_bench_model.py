@@ -73,7 +73,8 @@ def test_rest_vti_allows_for_vtp_off_the_table_centre(vp0):
     assert vti - model.vti_for(shifted, 4) == pytest.approx(-(vp0 - 0.85) * 240 / 150, rel=0.02)
 
 
-def test_phase_step_starts_at_rest(monkeypatch, tmp_path):
+def first_model_run(monkeypatch, call):
+    """The parameters of the first model run that call makes, which is stopped there."""
     runs = []
 
     def capture(fits, run, workdir, name):
@@ -82,24 +83,22 @@ def test_phase_step_starts_at_rest(monkeypatch, tmp_path):
 
     monkeypatch.setattr(model, "run_model", capture)
     with pytest.raises(spice.SimulationError):
-        model.phase_step({}, fits(vp0=0.9), {"band": 4, "ptrim": 18, "vti": 0.5}, tmp_path, cycles=220)
+        call()
+    return runs
+
+
+def test_phase_step_starts_at_rest(monkeypatch, tmp_path):
+    runs = first_model_run(monkeypatch, lambda: model.phase_step({}, fits(vp0=0.9), {"band": 4, "ptrim": 18, "vti": 0.5},
+                                                                 tmp_path, cycles=220))
     assert runs[0]["vti_start"] == pytest.approx(model.rest_vti(fits(vp0=0.9), 4))
     assert runs[0]["ptrim"] == 18 and runs[0]["band"] == 4
     assert runs[0]["stop_time"] == pytest.approx(model.ENABLE_TIME + 220 * model.REF_PERIOD)
 
 
-def cold_start_record(folder, vti):
-    folder.mkdir(parents=True)
-    time = np.linspace(0.0, 70e-6, 8)
-    values = np.column_stack([time, np.linspace(0.85, vti, 8)])
-    np.savetxt(folder / "record.txt", values, header="time v(vti)", comments=" ")
-
-
 @pytest.mark.parametrize("vti, offset", [(0.6, 9e-12), (1.1, 22e-12)])
 def test_loop_start_takes_the_pfd_offset_at_the_final_vti(monkeypatch, tmp_path, vti, offset):
-    started = {"band": 4, "ptrim": 18, "lock_us": 53.0}
-    monkeypatch.setattr(model, "cold_start", lambda given, workdir: cold_start_record(tmp_path / "cold_start", vti)
-                        or dict(started))
+    started = {"band": 4, "ptrim": 18, "lock_us": 53.0, "vti": vti}
+    monkeypatch.setattr(model, "cold_start", lambda given, workdir: dict(started))
     # the proportional pump gives 1 fC a cycle per ps of fb delay at the lock code
     monkeypatch.setattr(model, "prop_charge", lambda workdir, delay: delay * 1e-3)
     given = fits(static_offsets={0.35: 4e-12, 0.85: 14e-12, 1.35: 30e-12})
@@ -111,15 +110,14 @@ def test_loop_start_takes_the_pfd_offset_at_the_final_vti(monkeypatch, tmp_path,
 
 
 def test_loop_start_without_static_offsets_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "cold_start", lambda given, workdir: cold_start_record(tmp_path / "cold_start", 0.9)
-                        or {"band": 4, "ptrim": 18})
+    monkeypatch.setattr(model, "cold_start", lambda given, workdir: {"band": 4, "ptrim": 18, "vti": 0.9})
     with pytest.raises(MeasurementError):
         model.loop_start(fits(), tmp_path)
 
 
-def test_loop_start_without_a_record_fails(monkeypatch, tmp_path):
+def test_loop_start_without_a_final_vti_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "cold_start", lambda given, workdir: {"band": 4, "ptrim": 18})
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(MeasurementError):
         model.loop_start(fits(static_offsets={0.35: 4e-12, 1.35: 30e-12}), tmp_path)
 
 
@@ -384,15 +382,7 @@ def test_varactor_parameters_take_the_coupling_out_of_the_load():
 
 
 def test_cold_start_takes_the_lock_time_with_an_ideal_pfd(monkeypatch, tmp_path):
-    runs = []
-
-    def capture(fits, run, workdir, name):
-        runs.append(run)
-        raise spice.SimulationError("stop")
-
-    monkeypatch.setattr(model, "run_model", capture)
-    with pytest.raises(spice.SimulationError):
-        model.cold_start(fits(pfd_offset=24e-12), tmp_path)
+    runs = first_model_run(monkeypatch, lambda: model.cold_start(fits(pfd_offset=24e-12), tmp_path))
     assert runs[0]["pfd_offset"] == 0.0 and runs[0]["logic"]
 
 
