@@ -375,7 +375,7 @@ Model's phase step against the transistors'
 
    The three attempts above measured transistor steps that did not start at rest (design review of the calibrated loop, T2), so the count of attempts starts again with the next one.
 
-   Attempt 1 (loop bench at tt, slow and fast, model against schematic with the extracted div2) changed the comparison and not the model. The transistors now start from the band, ptrim and vti of the model's cold start with the RTL (band 4 and ptrim 18 at tt and slow, band 5 and ptrim 20 at fast) and are brought to rest by the preruns described under the loop bench's start, without the aim for vtp's lock shift, which came after these runs. The model's step starts at its own rest vti in the same codes, with its oscillator tables made at the loop deck's 8 ps time step, and both steps run for 220 cycles and are read about the mean of their last ten cycles. The overshoot was 49.2 ps (model) against 45.2 ps (schematic) at tt, 9.0% apart, and 62.3 against 66.6 ps at fast, 6.4% apart. The settling times were 0.637 against 0.609 us (4.6%) and 0.700 against 0.736 us (4.8%). At slow the overshoot was 28.8 against 16.1 ps (78.2%) and the settling time 0.490 against 0.160 us (206%), and the two steps rested at -9.7 ps (model) and -1.6 ps (schematic). These transistor runs still carried vtp's lock shift, which left vti 3.96, 8.2 and 2.96 mV (tt, slow, fast, cycle means) above its start at the end, largest at slow, where vtp rested 4.2 mV below Vp0. The design review had put the transistors near 71 ps (tt) and 100 ps (fast) once at rest and the model 45% low. With the codes of the RTL and this start, the model is within 10% at tt and fast, so nothing in the model was changed, and the miss at slow is not yet separated from the drift. Slow was not run again with the aim for vtp's lock shift. At tt with the aim (vti drift -0.21 mV) the transistors' overshoot rose to 57.4 ps against the model's 49.2 ps, 14.3% apart, and the settling time was 0.673 against 0.637 us, 5.2% apart, so both rows are met at tt. With the gate bypass at preset, the loop's equations with the gate networks and the shorter model bench merged in, the loop bench at all three corners (`signoff sim` of the loop bench on the merged revision d69c0b1, schematic with the extracted div2, aim for vtp's lock shift included, and the same figures to the last digit in the clean-clone sign-off run of 9a47f9b) started within 0.01% of its aim, with vti drifting 0.06, 1.51 and 0.20 mV (tt, slow, fast). The RTL chose band 4 and ptrim 16 at tt and slow, and band 5 and ptrim 19 at fast. The overshoot was 60.5 ps (model) against 65.7 ps (schematic) at tt, 35.0 against 39.3 ps at slow and 68.1 against 78.1 ps at fast, 7.9, 11.1 and 12.8% apart, and the settling times were 0.710 against 0.705 us, 0.613 against 0.658 us and 0.717 against 0.772 us, 0.7, 6.8 and 7.1% apart. Both agreement rows are met at every corner, so the miss at slow in the runs above came from the step's frequency error and not from the model.
+   Attempt 1 (loop bench at tt, slow and fast, model against schematic with the extracted div2) changed the comparison and not the model. The transistors now start from the band, ptrim and vti of the model's cold start with the RTL (band 4 and ptrim 18 at tt and slow, band 5 and ptrim 20 at fast) and are brought to rest by the preruns described under the loop bench's start, without the aim for vtp's lock shift, which came after these runs. The model's step starts at its own rest vti in the same codes, with its oscillator tables made at the loop deck's 8 ps time step, and both steps run for 220 cycles and are read about the mean of their last ten cycles. The overshoot was 49.2 ps (model) against 45.2 ps (schematic) at tt, 9.0% apart, and 62.3 against 66.6 ps at fast, 6.4% apart. The settling times were 0.637 against 0.609 us (4.6%) and 0.700 against 0.736 us (4.8%). At slow the overshoot was 28.8 against 16.1 ps (78.2%) and the settling time 0.490 against 0.160 us (206%), and the two steps rested at -9.7 ps (model) and -1.6 ps (schematic). These transistor runs still carried vtp's lock shift, which left vti 3.96, 8.2 and 2.96 mV (tt, slow, fast, cycle means) above its start at the end, largest at slow, where vtp rested 4.2 mV below Vp0. The design review had put the transistors near 71 ps (tt) and 100 ps (fast) once at rest and the model 45% low. With the codes of the RTL and this start, the model is within 10% at tt and fast, so nothing in the model was changed, and the miss at slow is not yet separated from the drift. Slow was not run again with the aim for vtp's lock shift. At tt with the aim (vti drift -0.21 mV) the transistors' overshoot rose to 57.4 ps against the model's 49.2 ps, 14.3% apart, and the settling time was 0.673 against 0.637 us, 5.2% apart, so both rows are met at tt. With the gate bypass at preset, the loop's equations with the gate networks and the shorter model bench merged in, the loop bench at all three corners (`signoff sim` of the loop bench on the merged revision 8b1ffa5, schematic with the extracted div2, aim for vtp's lock shift included, and the same figures to the last digit in the clean-clone sign-off run of 9a47f9b) started within 0.01% of its aim, with vti drifting 0.06, 1.51 and 0.20 mV (tt, slow, fast). The RTL chose band 4 and ptrim 16 at tt and slow, and band 5 and ptrim 19 at fast. The overshoot was 60.5 ps (model) against 65.7 ps (schematic) at tt, 35.0 against 39.3 ps at slow and 68.1 against 78.1 ps at fast, 7.9, 11.1 and 12.8% apart, and the settling times were 0.710 against 0.705 us, 0.613 against 0.658 us and 0.717 against 0.772 us, 0.7, 6.8 and 7.1% apart. Both agreement rows are met at every corner, so the miss at slow in the runs above came from the step's frequency error and not from the model.
 
 Trim and lock time moved by the model's varactor gates
    With each varactor gate held behind its coupling capacitor and bias resistor, the forced vtp step of each 1024-cycle trim window divides partly onto the gate and returns over the gate's time constant, so the model's logic counts a smaller difference and chooses a higher ptrim, as the transistors would. The model bench (schematic fits, model) now gives ptrim 18 at tt (16 before), 17 at slow and 20 at fast (15 and 19), bandwidths of 4.06, 3.61 and 3.76 MHz (3.60, 3.32 and 3.58), phase margins of 66.8, 68.6 and 66.9 degrees, and lock times of 53.4, 54.5 and 52.6 us. At slow the logic now chooses band 4 where it chose band 5. The model's PFD first carried the static offset in the cold start as well, and at tt, where the offset is 24.2 ps, the phase error never came under 20 ps, so the lock time could not be measured. The cold start now uses an ideal PFD, since the lock time is set about zero error and the static offset is judged by the pump bench and the loop bench's residual. The slow figures above come from the run before that change (1.9 ps of offset).
