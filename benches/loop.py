@@ -23,6 +23,8 @@ POWER_BLOCKS = tuple(dict.fromkeys(METERED_BLOCKS.values()))
 POWER_TOLERANCE = 0.01
 REF_PERIOD = 6.4e-9
 PHASE_STEP = 500e-12
+# loop.sp's time step, at which the loop bench also makes the model's oscillator tables
+TIME_STEP = 12e-12
 ENABLE_TIME = 80e-9
 PRERUN_DELAY = 1e-9
 PTRIM = 16
@@ -274,8 +276,7 @@ def model_response(model, env, fits, started, workdir, cycles=CYCLES):
     # vtp leaves Vp0 for its lock level within a few ns of the enable, while its gates hold their charge
     vp0 = fits["vp0"]
     kvp = (model.frequency(fits, band, vti, vp0 + 0.01) - model.frequency(fits, band, vti, vp0 - 0.01)) / 0.02
-    gates = model.varactor_parameters(fits)
-    kvp_fast = kvp * gates["cc_vtp"] / (gates["cc_vtp"] + gates["cv_vtp"])
+    kvp_fast = kvp * model.gate_models(fits)["vtp"].share
     start = {"band": band, "ptrim": int(started["ptrim"]), "vti": vti, "vtp": float(vp0),
              "vb": float(fits["vb"]), "kvi": kvi, "vtp_shift": float(started["vtp_shift"]),
              "target_hz": TARGET_HZ - kvp_fast * started["vtp_shift"], "source": "model cold start with the RTL"}
@@ -528,7 +529,7 @@ def bench(env, behavioural, workdir, cycles=CYCLES, fits=None, started=None):
         start = behavioural_preset()
     elif model:
         if fits is None:
-            fits = model.fit(env, workdir)
+            fits = model.fit(env, workdir, time_step=TIME_STEP)
         if started is None:
             started, fits = model.loop_start(fits, workdir)
         start, predicted = model_response(model, env, fits, started, workdir, cycles)

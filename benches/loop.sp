@@ -66,7 +66,7 @@ if $?rest_vectors
 end
 * supply of each block, through the meters of the core's copy
 save i(v.xcore.vmeter_coil) i(v.xcore.vmeter_vco) i(v.xcore.vmeter_div2) i(v.xcore.vmeter_c2c_div) i(v.xcore.vmeter_c2c_out) i(v.xcore.vmeter_div8) i(v.xcore.vmeter_refbuf) i(v.xcore.vmeter_pfd) i(v.xcore.vmeter_cp_prop) i(v.xcore.vmeter_cp_int) i(v.xcore.vmeter_lpf) i(v.xcore.vmeter_bias)
-tran 8p $&tstop 0 8p
+tran 12p $&tstop 0 12p
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(xcore.refo) v(fb) v(xcore.vti) v(xcore.vtp) i(vdd)

@@ -24,7 +24,8 @@ BANDS = tuple(range(8))
 VTI_GRID = (0.35, 0.6, 0.85, 1.1, 1.35)
 VTI_MIDDLE = 0.85
 VTP_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
-# the transistor loop deck's time step, so the tables carry the same trap slowing
+# the oscillator tables' time step. Trap slows an oscillator by (w h)^2 / 12, 0.13% at 8 ps; the loop
+# bench makes its tables at the loop deck's own step instead, so that they carry the same slowing
 TABLE_STEP = 8e-12
 
 # logic constants, as the RTL has them
@@ -214,6 +215,13 @@ def varactor_parameters(fits):
     return values
 
 
+def gate_models(fits):
+    """Each control port's gate network as the loop's equations take it, keyed by port."""
+    varactors = varactor_parameters(fits)
+    return {port: equations.Gate(coupling=varactors[f"cc_{port}"], varactor=varactors[f"cv_{port}"],
+                                 conductance=varactors[f"gb_{port}"]) for port in CONTROL_PORTS}
+
+
 def gate_values(env, workdir):
     network = gate_network(Path(env["netlist"]).read_text())
     setup = gate_setup(env["header"], network, GATE_DECK.read_text())
@@ -265,9 +273,7 @@ def loop_equations(fits, ptrim, band, vti):
     segment = int(np.clip(np.searchsorted(grid, vti) - 1, 0, grid.size - 2))
     table = fits["table"][band]
     kvi = (table[segment + 1] - table[segment]) / (grid[segment + 1] - grid[segment])
-    varactors = varactor_parameters(fits)
-    gates = {port: equations.Gate(coupling=varactors[f"cc_{port}"], varactor=varactors[f"cv_{port}"],
-                                  conductance=varactors[f"gb_{port}"]) for port in CONTROL_PORTS}
+    gates = gate_models(fits)
     return equations.Loop(kvp=fits["kvp"], kvi=kvi, r=fits["r"], ip=fits["gain_p"] * fits["iu_p"] * ptrim,
                           ii=fits["gain_i"] * fits["ii"], c1=fits["c1"] + fits["cvti"],
                           cp=fits["c3"] + fits["cvtp"], n=N, f_ref=F_REF, gate_p=gates["vtp"], gate_i=gates["vti"])
@@ -275,7 +281,7 @@ def loop_equations(fits, ptrim, band, vti):
 
 # block measurements at the corner
 
-def oscillator_tables(env, workdir, bands):
+def oscillator_tables(env, workdir, bands, time_step=TABLE_STEP):
     """Frequency of the bands over the vti grid with vtp at Vp0, the bands run whole, and the vtp table near 2.5 GHz.
 
     The band search and the trim count with vti preset to Vi0, so every band is run at mid-window. The search
@@ -287,7 +293,7 @@ def oscillator_tables(env, workdir, bands):
     local = dict(env, dir=str(workdir))
     middle_index = VTI_GRID.index(VTI_MIDDLE)
     results = vco.simulate(local, [vco.Point(band, VTI_MIDDLE) for band in bands], "model_middle",
-                           time_step=TABLE_STEP)
+                           time_step=time_step)
     middle = {band: result["frequency"] for band, result in zip(bands, results)}
     below = [band for band in bands if middle[band] <= TARGET_HZ]
     above = [band for band in bands if middle[band] > TARGET_HZ]
@@ -296,7 +302,7 @@ def oscillator_tables(env, workdir, bands):
 
     others = [vti for vti in VTI_GRID if vti != VTI_MIDDLE]
     results = iter(vco.simulate(local, [vco.Point(band, vti) for band in whole for vti in others], "model_bands",
-                                           time_step=TABLE_STEP))
+                                           time_step=time_step))
     table = {band: [middle[band] if vti == VTI_MIDDLE else next(results)["frequency"] for vti in VTI_GRID]
              for band in whole}
     for band in bands:
@@ -306,7 +312,7 @@ def oscillator_tables(env, workdir, bands):
 
     vti = float(np.clip(vti_for({"vti_grid": VTI_GRID, "table": table}, nearest), VTI_GRID[0], VTI_GRID[-1]))
     results = vco.simulate(local, [vco.Point(nearest, vti, offset) for offset in VTP_OFFSETS], "model_vtp",
-                           time_step=TABLE_STEP)
+                           time_step=time_step)
     vtp = vtp_table([result["vtp"] for result in results], [result["frequency"] for result in results])
     return table, whole, vtp
 
@@ -350,7 +356,7 @@ def pump_figures(gains, level=pump.MIDDLE, delay=pump.SMALL_OFFSET):
     return figures
 
 
-def fit(env, workdir, bands=None, offset=True):
+def fit(env, workdir, bands=None, offset=True, time_step=TABLE_STEP):
     """Block figures at the corner, measured through the corner's header and netlist.
 
     Returns a dict: vdd; vp0, vi0, vb (V, from lpf); vti_grid and table (Hz of each
@@ -366,7 +372,7 @@ def fit(env, workdir, bands=None, offset=True):
     them at this corner; gates, each control port's bias conductance and coupling
     to the tank, summed over its varactor gates; filter, lpf's R1, C3 and C1 instance lines, and models,
     the corner's header that they need.  bands limits the oscillator table
-    (default every band).
+    (default every band), and time_step is the oscillator tables' time step.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -383,7 +389,7 @@ def fit(env, workdir, bands=None, offset=True):
     offsets = pump.static_error(workdir)[2] if offset else None
     pump.run_deck("pump_force", pump.force_setup(env, loads), workdir, "model_force")
     force_up, force_dn = pump.forced_levels(workdir)
-    table, whole, vtp = oscillator_tables(env, workdir, bands)
+    table, whole, vtp = oscillator_tables(env, workdir, bands, time_step)
 
     iu_p = gains["prop"][1] / pump.LOCK_CODE
     fits = {
@@ -724,13 +730,15 @@ def main():
     env = spice.signoff_env()
     workdir = Path(env["dir"])
 
-    fits = fit(env, workdir, offset=args.loop)
+    if args.loop:
+        from benches import loop
+    # the loop bench's tables carry the trap slowing of the loop deck's step
+    fits = fit(env, workdir, offset=args.loop, time_step=loop.TIME_STEP if args.loop else TABLE_STEP)
     names = ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1")
     for name in names:
         print(f"fit_{name} = {fits[name]:.6g}")
 
     if args.loop:
-        from benches import loop
         return loop.after_model(env, fits, workdir)
 
     started = cold_start(fits, workdir)

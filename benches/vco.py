@@ -26,6 +26,8 @@ PUSH_STEP = 0.09
 RIPPLE = 0.01
 RIPPLE_FREQUENCIES = (1e6, 156.25e6)
 RIPPLE_PERIODS = (1, 2)
+# vco_supply.sp's time step, twice the other decks', since a ratio of deviations carries little of trap's slowing
+RIPPLE_STEP = 14e-12
 
 BENCHES = Path(__file__).resolve().parent
 SETUP = "vco_setup.spice"

@@ -53,7 +53,9 @@ xload_n clk_in clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 * start-up kick, since a balanced tank at its operating point never starts in a noiseless run
 ikick 0 outp pulse(0 300u 0.2n 20p 20p 100p 1)
 
-* each run lasts its count of sine periods after the ripple starts, at the other decks' step
+* each run lasts its count of sine periods after the ripple starts. The step is twice the other decks':
+* trap slows the carrier by (w h)^2 / 12 at either step, which leaves a ratio of deviation to ripple nearly
+* alone, and at tt the 1 MHz run gave -368.4 MHz/V at 14 ps against -372.6 MHz/V at 7 ps in 62% of the time
 .control
 set num_threads=1
 set wr_singlescale
@@ -64,7 +66,7 @@ foreach frequency $ripple_frequencies
   alterparam ripple_frequency = $frequency
   reset
   let tstop = ripple_start + $ripple_periods[$&index] / $frequency
-  tran 7e-12 $&tstop 0 7e-12
+  tran 14e-12 $&tstop 0 14e-12
   wrdata supply_{$&index}.txt v(outp) v(outn) v(vdd)
   destroy all
   let index = index + 1

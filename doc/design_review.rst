@@ -149,7 +149,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
    * - T2
      - The transistor phase step did not start at rest: vti drifted 3 to 27 mV after a pure step, so the step carried a frequency error, and the agreement rows compared the model with that error.
      - serious
-     - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's 8 ps step.
+     - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's step (12 ps).
      - loop bench: start_offset_ppm, vti_drift_mv (0.06, 1.51 and 0.20 mV at tt, slow and fast), agreement_peak and agreement_settling at every corner.
    * - T3
      - The transistor loop ran at codes from a Python copy of the band search and trim, not at the codes that the RTL chose.

@@ -351,7 +351,8 @@ class Model:
         self.errors = errors
         self.calls = []
 
-    def fit(self, env, workdir):
+    def fit(self, env, workdir, time_step):
+        assert time_step == loop.TIME_STEP
         self.calls.append(("fit", Path(workdir).name))
         return dict(FITS)
 
@@ -364,8 +365,10 @@ class Model:
     def frequency(self, fits, band, vti, vtp):
         return 2.5e9 + 150e6 * (vti - 0.9123) + 240e6 * (vtp - fits["vp0"])
 
-    def varactor_parameters(self, fits):
-        return {"cc_vtp": 8e-12, "cv_vtp": 2e-12}
+    def gate_models(self, fits):
+        from rimtank.loop import Gate
+        return {"vtp": Gate(coupling=8e-12, varactor=2e-12, conductance=2e-6),
+                "vti": Gate(coupling=5e-12, varactor=1e-12, conductance=2e-6)}
 
     def gate_network(self, netlist_text):
         return {"gmp": {"bias": "vb_high"}, "gpp": {"bias": "vb"}}
@@ -505,11 +508,9 @@ def test_divided_period_fails_without_a_period(fb):
         loop.divided_period(fb)
 
 
-def test_deck_time_step_is_the_model_tables_step():
-    from benches import model
-
+def test_deck_time_step_is_the_bench_tables_step():
     steps = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", loop.DECK.read_text(), re.M)
-    assert steps and all(spice_number(step) == pytest.approx(model.TABLE_STEP) for pair in steps for step in pair)
+    assert steps and all(spice_number(step) == pytest.approx(loop.TIME_STEP) for pair in steps for step in pair)
 
 
 def test_mixed_loop_starts_from_the_model_without_a_comparison(tmp_path, monkeypatch, capsys):
@@ -650,10 +651,13 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
     fits = {name: 1.0 for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i",
                                    "r", "c3", "c1", "pfd_offset")}
     calls = []
-    monkeypatch.setattr(model, "fit", lambda env, workdir, offset=True: fits)
+    steps = []
+    monkeypatch.setattr(model, "fit", lambda env, workdir, offset=True, time_step=None: steps.append(time_step) or fits)
     monkeypatch.setattr(loop, "after_model", lambda *args: calls.append(args) or 0)
     monkeypatch.setattr(sys, "argv", ["model", "--loop"])
     assert model.main() == 0
+    # the loop bench's tables carry the loop deck's trap slowing, the model bench's its own
+    assert steps == [loop.TIME_STEP] and loop.TIME_STEP != model.TABLE_STEP
     (env, given_fits, workdir), = calls
     assert (given_fits, Path(workdir)) == (fits, tmp_path)
     assert env["corner"] == "tt"

@@ -765,6 +765,13 @@ def test_supply_deck_runs_each_frequency_for_its_count_of_periods():
     assert control.index("alterparam ripple_frequency") < control.index("reset") < control.index("tran")
 
 
+def test_supply_deck_runs_at_the_ripple_step():
+    control = deck("vco_supply.sp").split(".control")[1]
+    steps = re.findall(r"^\s*tran (\S+) \S+ 0 (\S+)$", control, re.M)
+    assert len(steps) == 1 and all(float(step) == pytest.approx(vco.RIPPLE_STEP) for step in steps[0])
+    assert vco.RIPPLE_STEP == pytest.approx(2 * vco.TIME_STEP)
+
+
 def test_supply_pushing_runs_the_static_points_and_the_sine_deck(monkeypatch, deck_env):
     runs = StartingDecks()
     static = []

@@ -76,7 +76,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision 9a47f9b
 | flow | violations, router and antenna (no analog corner) | 0 | | | at most 0 |
 | div2 | f_max_ghz, drawn divide-by-2 alone, extracted (its own configuration) | 8.0 | 6.0 | 8.0 | at least 2.75 GHz |
 
-The loop bench runs the model's cold start with the RTL at the same corner and starts the transistor loop from the band, ptrim and vti that the logic settled on, so the band search and the trim exist only in the RTL. The transistor loop then starts at rest. Open-loop preruns of 80 ns each measure the mean period of fb over their last three periods and the mean offset of every varactor gate from its bias node. The next prerun starts with vti corrected through Kvi, vtp at Vp0, each gate's charge already where the oscillator's swing leaves it at rest, and vb, vb_high and vb_low held at their first operating point. The preruns aim fb slightly off 6.4 ns, because once the pumps run, vtp settles within a few nanoseconds at its lock level, off Vp0 by the proportional pump's net current at the rest phase (from the pump deck) through R. When fb is within 0.01% of that aim and every gate within 0.5 mV of rest, the reference steps by 500 ps at the PFD inputs and the loop runs for 220 reference cycles. The bench prints the last prerun's period against 6.4 ns (start_offset_ppm) beside its aim (start_target_ppm) and vti's drift over the run, both ends taken as cycle means because vti carries the carrier's ripple. It fails when the drift exceeds 2 mV, since the step then carried a frequency error. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The model's own step starts at rest in the same band and ptrim and runs for the same 220 cycles, with its oscillator tables made at the loop deck's 8 ps time step, because trap integration slows an oscillator by about (2 pi f h)^2/12. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point, the mean of its last ten cycles. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 14 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
+The loop bench runs the model's cold start with the RTL at the same corner and starts the transistor loop from the band, ptrim and vti that the logic settled on, so the band search and the trim exist only in the RTL. The transistor loop then starts at rest. Open-loop preruns of 80 ns each measure the mean period of fb over their last three periods and the mean offset of every varactor gate from its bias node. The next prerun starts with vti corrected through Kvi, vtp at Vp0, each gate's charge already where the oscillator's swing leaves it at rest, and vb, vb_high and vb_low held at their first operating point. The preruns aim fb slightly off 6.4 ns, because once the pumps run, vtp settles within a few nanoseconds at its lock level, off Vp0 by the proportional pump's net current at the rest phase (from the pump deck) through R. When fb is within 0.01% of that aim and every gate within 0.5 mV of rest, the reference steps by 500 ps at the PFD inputs and the loop runs for 220 reference cycles. The bench prints the last prerun's period against 6.4 ns (start_offset_ppm) beside its aim (start_target_ppm) and vti's drift over the run, both ends taken as cycle means because vti carries the carrier's ripple. It fails when the drift exceeds 2 mV, since the step then carried a frequency error. residual_ps is the largest magnitude of the reference-to-feedback error at the PFD inputs over the last ten cycles, with no mean taken out, and the run is long enough that the loop is at rest there. The model's own step starts at rest in the same band and ptrim and runs for the same 220 cycles, with its oscillator tables made at the loop deck's 12 ps time step, because trap integration slows an oscillator by about (2 pi f h)^2/12 (0.30% at 12 ps). The model bench's own tables stay at 8 ps (0.13%). At 12 ps the transistor step ran in about 17 minutes at tt where it took 23 at 8 ps (`signoff sim` of the loop bench here, with other simulations sharing the machine), and the loop bench at the three corners gave residual_ps of 5.74, 4.53 and 5.25 ps against 5.1, 6.7 and 4.7 ps at 8 ps in the clean-clone run of 9a47f9b, and agreement figures within the rows at every corner. The agreement figures compare the overshoot and the settling time (to within 20 ps) of the model's step with the transistors', each about its own rest point, the mean of its last ten cycles. The model's PFD sees the reference late by the integral pump's static offset at the lock vti, and the model holds each varactor gate behind its coupling capacitor and bias resistor, both measured from the oscillator's netlist. The model's lock time runs from reset with the references at zero, through the 14 us settle, the band search and the trim, to the point after which the phase error stays under 20 ps.
 
 The model bench's bandwidth and phase margin come from the loop's equations (`rimtank/loop.py`). Each varactor sits behind its coupling capacitor with its gate biased through a conductance, as in the model deck, so below the gates' corner (near 40 kHz) the loop sees each port's gain with the gates held, and above it Cc/(Cc + Cv) of that gain (0.887 on vti and 0.889 on vtp at tt). The noise budget's transfer functions carry the same networks. The bench also steps the model deck by 500 ps from the cold start's band, ptrim and final vti, and prints the step's overshoot and settling beside the equations' own (model_peak_ps and equations_peak_ps, model_settling_us and equations_settling_us, and their distances as equations_peak_error_pct and equations_settling_error_pct). The cold start ends at the first reference cycle with locked asserted (cold_start_stop_us), and it runs again to 70 us only where the phase error has not by then stayed under 20 ps for 2 us. It runs at a relative tolerance of 1e-3, while the model's other runs keep the deck's 1e-4. The oscillator tables hold every band at mid-window, where the band search and the trim count, and only the two bands that bracket 2.5 GHz there over the whole vti grid, and the bench fails where the logic settles in another band. Run by `signoff sim` with other simulations sharing the machine, the model bench took 7.6 minutes at tt, 7.8 minutes at fast and 9.6 minutes at slow (the noise budget included), against 15.9 minutes at tt before these changes.
 
