@@ -283,6 +283,25 @@ def charge_gains(work):
     return results
 
 
+def current_ratio(gains, level=MIDDLE):
+    """The integral pump's DC current over the proportional pump's unit current at level, each the mean of up and down.
+
+    The proportional pump runs at LOCK_CODE units in the charge runs. The trim sets the proportional
+    path alone, so this ratio sets the loop's zero against its bandwidth.
+    gains as charge_gains returns them.
+    """
+    means = {}
+    for pump in METERS:
+        currents = [gains[key][1] for key in gains if key[0] == pump and key[1] == level]
+        if not currents:
+            raise measure.MeasurementError(f"no {pump} pump current at {level} V")
+        if not all(np.isfinite(currents)) or min(currents) <= 0:
+            raise measure.MeasurementError(f"the {pump} pump's currents at {level} V are not all positive")
+        # up and down each appear once per delay of their sign, so the plain mean weighs them alike
+        means[pump] = float(np.mean(currents))
+    return means["int"] / (means["prop"] / LOCK_CODE)
+
+
 def farthest_from_one(gains):
     """The gain farthest from 1, with its sign of error kept."""
     gains = np.asarray(list(gains), dtype=float)
@@ -412,6 +431,7 @@ def main():
             direction = "up" if delay > 0 else "dn"
             print(f"dc_current_{pump}_{direction}_ua_{level:.2f}".replace(".", "v") + f" = {current * 1e6:.3f}")
     print(f"charge_gain_worst = {farthest_from_one(gain for gain, _ in gains.values()):.4f}")
+    print(f"int_to_unit_ratio = {current_ratio(gains):.4f}")
 
 
 if __name__ == "__main__":

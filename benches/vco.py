@@ -132,15 +132,19 @@ def reference_point(env, name, temperature, supply):
     return node_values(folder / "refs.txt")
 
 
-def oscillator_points(env, name, bands, temperature, supply, refs):
-    """Operating point of the oscillator cell for each band, fed with the bias and lpf outputs in refs."""
+def cell_params(refs):
+    """Parameters that feed the oscillator cell alone as the bias and lpf outputs in refs feed it, vti at mid-window."""
     for node in ("vb", "vtp", "ivco"):
         if node not in refs:
             raise spice.SimulationError(f"the operating point of bias and lpf lacks {node}")
-    folder = Path(env["dir"]) / name
     # the reference point loads ivco with 11k in place of the oscillator's mirror diode
-    params = {"vti": VTI_MIDDLE, "vb_level": refs["vb"], "vtp_level": refs["vtp"],
-              "ivco_current": refs["ivco"] / 11e3}
+    return {"vti": VTI_MIDDLE, "vb_level": refs["vb"], "vtp_level": refs["vtp"], "ivco_current": refs["ivco"] / 11e3}
+
+
+def oscillator_points(env, name, bands, temperature, supply, refs):
+    """Operating point of the oscillator cell for each band, fed with the bias and lpf outputs in refs."""
+    params = cell_params(refs)
+    folder = Path(env["dir"]) / name
     write_setup(env, folder, temperature, supply, params, lists={"bands": list(bands)})
     clear(folder, "cell_*.txt")
     spice.run_file(BENCHES / "vco_cell.sp", folder)

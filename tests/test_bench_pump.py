@@ -560,6 +560,44 @@ def test_farthest_from_one_of_nothing_or_garbage_fails(gains):
         pump.farthest_from_one(gains)
 
 
+def ratio_gains(prop_up, prop_dn, int_up, int_dn, level=pump.MIDDLE):
+    """Charge-run results with the given plateau currents at level, and other figures elsewhere."""
+    gains = {}
+    for name, up, dn in (("prop", prop_up, prop_dn), ("int", int_up, int_dn)):
+        for delay in pump.GAIN_OFFSETS:
+            gains[(name, level, delay)] = (1.0, up if delay > 0 else dn)
+            gains[(name, pump.WINDOW[0], delay)] = (1.0, 3 * (up if delay > 0 else dn))
+    return gains
+
+
+def test_current_ratio_of_the_design():
+    # 250 uA of the proportional pump at its lock code is 15.625 uA a unit, and 78.125 uA is five units
+    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, 78.125e-6, 78.125e-6)) == pytest.approx(5.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("up, dn", [(80e-6, 76e-6), (76e-6, 80e-6)])
+def test_current_ratio_takes_the_mean_of_up_and_down_either_way(up, dn):
+    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, up, dn)) == pytest.approx(78e-6 / 15.625e-6, rel=1e-12)
+
+
+def test_current_ratio_catches_a_mirror_four_times_wide():
+    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, 312.5e-6, 312.5e-6)) == pytest.approx(20.0, rel=1e-12)
+    # a proportional pump twice as strong halves it
+    assert pump.current_ratio(ratio_gains(500e-6, 500e-6, 78.125e-6, 78.125e-6)) == pytest.approx(2.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("gains", [
+    {key: value for key, value in ratio_gains(250e-6, 250e-6, 78e-6, 78e-6).items() if key[0] != "int"},
+    {key: value for key, value in ratio_gains(250e-6, 250e-6, 78e-6, 78e-6).items() if key[1] != pump.MIDDLE},
+    ratio_gains(250e-6, np.nan, 78e-6, 78e-6),
+    ratio_gains(250e-6, 250e-6, 78e-6, 0.0),
+    {},
+])
+def test_current_ratio_of_missing_or_garbled_currents_fails(gains):
+    with pytest.raises(MeasurementError):
+        pump.current_ratio(gains)
+
+
 def test_gain_names():
     assert pump.gain_name("int", 0.35, 20e-12) == "int_lag_20ps_0v35"
     assert pump.gain_name("prop", 1.35, -200e-12) == "prop_lead_200ps_1v35"
@@ -728,6 +766,8 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
         "vi0_v": 0.85,
         "vb_v": 1.15,
         "charge_gain_worst": 1.0,
+        # 160 uA over the proportional pump's mean of 250 and 240 uA at its lock code of 16
+        "int_to_unit_ratio": 160.0 / (245.0 / 16),
         "dc_current_int_up_ua_0v35": 160.0,
         "dc_current_int_dn_ua_0v85": 160.0,
         "dc_current_prop_up_ua_1v35": 250.0,
