@@ -398,23 +398,32 @@ def main():
     kvp, kvi, loads, levels, lock = oscillator_figures(env, work, "pump")
 
     run_deck("pump_static", static_setup(env, loads), work)
-    offset, error, offsets, held = static_error(work)
     gains = charge_gains(work)
+    # a pump whose net charge keeps one sign has no static offset, and the spur run needs one: their
+    # figures stay unprinted, so their rows fail as unmeasured, and the other figures still print
+    try:
+        offset, error, offsets, held = static_error(work)
+    except measure.MeasurementError as problem:
+        print(f"pump bench: no static offset, so neither it nor the spur is printed: {problem}", file=sys.stderr)
+        offset = None
 
-    run_deck("pump_spur", spur_setup(env, loads, offset), work)
-    spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
+    if offset is not None:
+        run_deck("pump_spur", spur_setup(env, loads, offset), work)
+        spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
 
     run_deck("pump_force", force_setup(env, loads), work)
     force_up, force_dn = forced_levels(work)
 
-    print(f"static_error_ps = {error * 1e12:.3f}")
-    print(f"static_offset_ps = {offset * 1e12:.3f}")
+    if offset is not None:
+        print(f"static_error_ps = {error * 1e12:.3f}")
+        print(f"static_offset_ps = {offset * 1e12:.3f}")
     print(f"lock_vti_v = {lock:.4f}")
-    print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
-    for level in WINDOW:
-        print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
-    print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
-    print(f"spur_dbc = {spur_dbc:.2f}")
+    if offset is not None:
+        print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
+        for level in WINDOW:
+            print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
+        print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
+        print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
     print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
     print(f"vtp_load_pf = {loads['vtp'] * 1e12:.3f}")

@@ -866,3 +866,20 @@ def test_filter_stays_out_of_the_shared_circuit():
     circuit = (pump.BENCHES / "pump_circuit.spice").read_text()
     assert not re.search(r"^X\w* .* lpf$", circuit, re.M)
     assert re.search(r"^Xlpf vtp vti vb preset vdd vss lpf$", (pump.BENCHES / "pump_filter.spice").read_text(), re.M)
+
+
+def test_main_without_a_static_offset_prints_the_rest(tmp_path, monkeypatch, capsys):
+    # an integral pump whose net charge keeps one sign has no static offset, and the spur run needs one
+    def no_offset(work):
+        raise MeasurementError("net charge keeps one sign over the offsets tried")
+
+    monkeypatch.setattr(pump, "static_error", no_offset)
+    runs = PumpRuns(bench_waves())
+    printed = run_main(tmp_path, monkeypatch, capsys, runs)
+    assert list(runs.decks) == ["pump_vco", "pump_static", "pump_force"]
+    for name in ("static_error_ps", "static_offset_ps", "static_offset_lock_ps", "static_offset_ps_0v35",
+                 "static_offset_ps_1v35", "held_current_pa", "spur_dbc"):
+        assert name not in printed
+    assert printed["int_to_unit_ratio"] == pytest.approx(160.0 / (245.0 / 16), rel=2e-3)
+    assert printed["charge_gain_worst"] == pytest.approx(1.0, abs=2e-3)
+    assert printed["vtp_force_up_v"] == pytest.approx(1.25, abs=2e-3)
