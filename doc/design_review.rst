@@ -150,7 +150,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
      - The transistor phase step did not start at rest: vti drifted 3 to 27 mV after a pure step, so the step carried a frequency error, and the agreement rows compared the model with that error.
      - serious
      - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's step (12 ps).
-     - loop bench: start_offset_ppm, vti_drift_mv (0.06, 1.51 and 0.20 mV at tt, slow and fast), agreement_peak and agreement_settling at every corner.
+     - loop bench: start_offset_ppm, vti_drift_mv (-0.13, 1.29 and -1.25 mV at tt, slow and fast in the clean-clone run of d28fcf0), agreement_peak and agreement_settling at every corner.
    * - T3
      - The transistor loop ran at codes from a Python copy of the band search and trim, not at the codes that the RTL chose.
      - serious
@@ -174,8 +174,8 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
    * - T7
      - Sign-off took 97 minutes of the CI's two hours.
      - serious
-     - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter.
-     - The README gives the clean-clone run's time and its longest benches. Not met: the clean-clone run of 9a47f9b took 76 minutes, with the loop bench at 30 to 33 minutes a corner against its budget of 20, and the vco bench's supply-pushing transient adds about 8 minutes a corner.
+     - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter. The transistor loop and the loop bench's tables run at 12 ps, and the supply-pushing sine at 14 ps. The bank-bits and wide-mirror faults aim at the short rows bank_steps (bank bench) and integral_ratio (pump bench), which guard the same parts.
+     - The README gives the clean-clone run's time and its longest benches: the run of d28fcf0 took 49.2 minutes (rows 42.3, faults 5.4), against 76 minutes for 9a47f9b. The loop bench is still the longest, at 23 to 28 minutes a corner against its budget of 20, and it ends last.
    * - T8
      - At ss, 1.71 V, -40 C the transistor loop rested 27 ps behind the reference, because the integral pump's static offset at the lock vti is 32 ps there.
      - serious

@@ -442,3 +442,9 @@ Tail flicker read through the impulse sensitivity at fast
         - -114.4
 
    The kicks read the phase within three periods of each kick, before the swing has settled at the new tail current, so the dc term likely leaves out the part of the pushing that comes through the amplitude. With the modulation figures in place of the ISF's the shaped core would read about -108.7 dBc/Hz at fast, against the -113.4 dBc/Hz that the bench prints. The fix is the one the swing needs in any case: the tail current is to be set from the amplitude by a peak detector and a tail-current DAC, so the pair stays near the edge of the current-limited regime at every corner.
+
+Sign-off
+--------
+
+Sign-off over the hour
+   The clean-clone run of 9a47f9b took 76 minutes on 8 cores (rimtank's rows 51 minutes, its three faults 24). Signoff started the benches in the order of the limits' rows, so the three loop runs began only after the vco and phasenoise runs and the pump bench's 30 mismatch samples, about 15 minutes in, and then ran 30 to 33 minutes each, about two thirds of that in the 220-cycle transistor step at 8 ps. A first change ran the loop deck and the loop bench's oscillator tables at 12 ps, and the vco bench's supply-pushing sine at 14 ps. In a `signoff sim` of the loop bench at tt with other simulations sharing the machine, the transistor step took about 17 minutes in place of 23, and hand runs of the vco bench's ripple deck at tt with signoff's own settings took 257 s in place of 415 s for the 1 MHz sine, giving -368.4 MHz/V against -372.6 MHz/V (1.1% apart). The clean-clone run of d0e9a82 still took 72.5 minutes: 49.4 for the rows, with the loop runs ending last, and 21 for the faults. In that run each fault's corners ran at most two at a time, so the bank-bits fault ran the whole vco bench (about 10.5 minutes a corner there) in two rounds, and the wide-mirror fault ran the model bench at tt and then at fast (8 and 6 minutes). The two faults now aim at short rows that guard the same parts: bank_steps on a new bank bench (an AC run of the oscillator cell in each band, under a second a corner) and integral_ratio on the pump bench (about 2 minutes a corner). With the bank bits reversed, step_least_ratio is -4.99, -4.97 and -5.01 at tt, slow and fast, against 0.95 to 1.00 without the fault. With the wide mirror, int_to_unit_ratio is 18.8 at tt and 19.4 at fast against 4.99 to 5.04; at slow the pump bench stops, because the faulty pump's net charge keeps one sign over the offsets that it tries, as the model bench did under the same fault. These fault figures come from `signoff sim` of each bench on a patched copy of the sources of 6aee54b (schematic, extracted div2 where held). The clean-clone run of 6aee54b took 50.0 minutes (rows 43.4, faults 5.0), but its faults check failed: at slow the pump bench exited before printing anything, so integral_ratio had no value there and signoff counted no item of the row as going from pass to fail. The pump bench now prints its other figures when no static offset can be read, and leaves only the offset and spur rows unmeasured; under the fault, integral_ratio is then 17.6 at slow (the same patched copy, `signoff sim` at slow). The clean-clone run of d28fcf0 took 49.2 minutes (rows 42.3, faults 5.4), with every fault caught.

@@ -4,7 +4,7 @@ rimtank is a 2.5 GHz integer-N clock synthesizer for SKY130 at 1.8 V. A 156.25 M
 
 ## Figures
 
-Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision 9a47f9b on 2026-12-23, the first with the varactor gates bypassed at preset, the loop's equations with the varactor gate networks and the transistor phase step started at rest from the RTL's codes, unless a section names another run. The plots and the table of the loop without the tail capacitor are from the earlier clean-clone run of bb09dd0 and were not redrawn or run again.
+Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision d28fcf0 on 2026-12-24, the first with the transistor loop and its tables at a 12 ps step, the supply-pushing sine at 14 ps, the bank bench and the integral_ratio row, unless a section names another run. Apart from the loop bench's figures, the supply pushing and jitter_supply_fs, every figure equals that of the earlier clean-clone run of 9a47f9b to the digits printed. The plots and the table of the loop without the tail capacitor are from the earlier clean-clone run of bb09dd0 and were not redrawn or run again.
 
 The view says what was simulated:
 
@@ -22,19 +22,21 @@ Phase noise, jitter and the shaping gain are estimates from the impulse sensitiv
 | band_overlap | least overlap of adjacent bands, % | schematic, extracted div2 | 66.4 | 58.8 | 70.7 | at least 20 | 38.8 (slow) |
 | drift_margin | control window left after 125 C of drift, V | schematic, extracted div2 | 0.239 | 0.156 | 0.298 | at least 0 | 0.156 (slow) |
 | drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.146 | at least 0 | 0.146 |
+| bank_steps | least fall of the tank capacitance between neighbouring band codes, over the mean fall | schematic | 0.975 | 0.948 | 0.997 | at least 0.5 | 0.448 (slow) |
 | phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.0 | -112.8 | -113.2 | at most -108 at slow | 4.8 |
 | static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.8 | 19.7 | at most 50 | 9.2 (slow) |
 | reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -63.6 | -67.9 | at most -42 | 21.6 (slow) |
 | charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.048 to 1.054 | 0.942 to 1.053 | 0.958 to 1.045 | 0.9 to 1.1 | 0.042 (slow) |
+| integral_ratio | integral pump's DC current over the proportional pump's unit current, no mismatch | schematic, extracted div2 | 5.03 | 4.99 | 5.04 | 4 to 6 | 0.96 (fast) |
 | static_offset | integral pump's static offset at the lock vti, no mismatch, ps | schematic, extracted div2 | 11.1 | 4.0 | 10.9 | at most 15 | 3.9 (tt) |
 | static_offset_crossings | the same at -40 C and 125 C, 1.71 V, ps | schematic, extracted div2 | 23.0, 1.6 | 32.0, 4.0 | 19.8, 10.5 | at most 15 | missed at -40 C at every corner, pending |
 | bandwidth | closed loop after trim, MHz | model | 3.18 | 3.24 | 2.95 | 2 to 4.5 | 0.95 (fast) |
 | phase_margin | after trim, deg | model | 67.3 | 68.3 | 68.1 | at least 50 | 17.3 |
 | lock_time | reset to under 20 ps, us | model | 42.9 | 43.4 | 42.4 | at most 60 | 16.6 (slow) |
 | jitter | 10 kHz to 20 MHz, clean supply, ps (estimate) | model and noise budget | | 0.53 | | at most 1.5 at slow | 0.97 |
-| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 5.1 | 6.7 | 4.7 | at most 20 | 13.3 (slow) |
-| agreement_settling | model against transistors, % | model and schematic | 0.7 | 6.8 | 7.1 | at most 20 | 12.9 (fast) |
-| agreement_peak | model against transistors, % | model and schematic | 7.9 | 11.1 | 12.8 | at most 20 | 7.2 (fast) |
+| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 5.7 | 4.5 | 5.3 | at most 20 | 14.3 (tt) |
+| agreement_settling | model against transistors, % | model and schematic | 1.5 | 1.3 | 5.0 | at most 20 | 15.0 (fast) |
+| agreement_peak | model against transistors, % | model and schematic | 7.4 | 8.3 | 13.7 | at most 20 | 6.3 (fast) |
 | power | in lock, mW | schematic, extracted div2 | 13.7 | | | at most 40 at tt | 26.3 |
 | reference_settling | references and varactor gates to 12 mV, us | schematic | 7.49 | 9.12 | 6.64 | at most 14 | 4.9 (slow) |
 | reference_settling_crossings | the same at -40 C and 125 C, 1.71 V, us | schematic | 8.50, 7.48 | 10.80, 9.12 | 6.51, 6.53 | at most 14 | 3.2 (slow, -40 C) |
@@ -72,7 +74,7 @@ The model bench at slow gives the integrated jitter (10 kHz to 20 MHz) by source
 | reference path | 21.4 |
 | all, summed in power | 526.3 |
 
-On a supply with 100 nV/rtHz of white noise from 10 kHz to 100 MHz, the supply's own line (jitter_supply_fs, the measured supply pushing through the loop) is 2207 fs at slow, four times the clean-supply total. It is printed beside the row's figure and is not part of it, and no row holds it yet.
+On a supply with 100 nV/rtHz of white noise from 10 kHz to 100 MHz, the supply's own line (jitter_supply_fs, the measured supply pushing through the loop) is 2187 fs at slow, four times the clean-supply total. It is printed beside the row's figure and is not part of it, and no row holds it yet.
 
 ## Tail-current shaping
 
@@ -120,23 +122,23 @@ The plots are generated by the scripts in `doc/plots/` from the run folders of t
 
 The loop bench divides the power in lock among the blocks. It writes a copy of the top level into its run folder in which every block's vdd terminal passes through a zero-volt meter of its own, and the committed top level holds no such element. Each figure is the block's mean supply current over the last ten reference cycles of the phase step, the same window as power_mw, times vdd. The oscillator's figure includes the current of the coil's centre tap, which carries its tail current. The bench fails if the blocks' sum differs from power_mw by more than 1%. The sum falls short of power_mw by the bench's load inverter on clk_out, which draws from the same supply outside the core.
 
-View: schematic, extracted div2. Run: the clean-clone sign-off run of 9a47f9b (loop bench), 2026-12-23. The power row judges the whole supply at tt alone, and the other corners are given for the design.
+View: schematic, extracted div2. Run: the clean-clone sign-off run of d28fcf0 (loop bench), 2026-12-24. The power row judges the whole supply at tt alone, and the other corners are given for the design.
 
 | Block | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | vco, with the coil | power_vco_mw | 5.091 | 4.198 | 6.131 |
-| div2 | power_div2_mw | 2.511 | 1.958 | 3.138 |
-| c2c of the divider | power_c2c_div_mw | 0.632 | 0.579 | 0.739 |
-| c2c of the output | power_c2c_out_mw | 1.233 | 1.054 | 1.381 |
+| div2 | power_div2_mw | 2.512 | 1.959 | 3.138 |
+| c2c of the divider | power_c2c_div_mw | 0.633 | 0.579 | 0.740 |
+| c2c of the output | power_c2c_out_mw | 1.235 | 1.055 | 1.384 |
 | div8 | power_div8_mw | 0.115 | 0.108 | 0.123 |
 | refbuf | power_refbuf_mw | 0.033 | 0.031 | 0.036 |
-| pfd | power_pfd_mw | 0.177 | 0.166 | 0.191 |
-| cp_prop | power_cp_prop_mw | 0.901 | 0.711 | 1.261 |
-| cp_int | power_cp_int_mw | 0.925 | 0.713 | 1.160 |
+| pfd | power_pfd_mw | 0.178 | 0.166 | 0.192 |
+| cp_prop | power_cp_prop_mw | 0.901 | 0.690 | 1.224 |
+| cp_int | power_cp_int_mw | 0.925 | 0.722 | 1.168 |
 | lpf | power_lpf_mw | 1.347 | 1.023 | 1.746 |
 | bias | power_bias_mw | 0.681 | 0.526 | 0.857 |
-| sum of the blocks | | 13.646 | 11.066 | 16.762 |
-| whole supply | power_mw | 13.664 | 11.084 | 16.780 |
+| sum of the blocks | | 13.650 | 11.056 | 16.737 |
+| whole supply | power_mw | 13.668 | 11.074 | 16.755 |
 
 ## Area
 
