@@ -414,11 +414,10 @@ def main():
     run_deck("pump_force", force_setup(env, loads), work)
     force_up, force_dn = forced_levels(work)
 
+    print(f"lock_vti_v = {lock:.4f}")
     if offset is not None:
         print(f"static_error_ps = {error * 1e12:.3f}")
         print(f"static_offset_ps = {offset * 1e12:.3f}")
-    print(f"lock_vti_v = {lock:.4f}")
-    if offset is not None:
         print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
         for level in WINDOW:
             print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
