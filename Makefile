@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 BEHAVIOURAL ?= all
 
-BENCHES := vco bank pump divider buffer pfd bias lpf loop phasenoise
+BENCHES := vco bank pump gain divider buffer pfd bias lpf loop phasenoise
 
 .PHONY: all netlists layout model test packages signoff lock clean loop-behavioural loop-mixed noise-budget plots unshaped area $(BENCHES:%=bench-%)
 

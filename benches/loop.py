@@ -384,6 +384,10 @@ def settle_start(includes, start, workdir, vdd, gates, nodes):
         period = divided_period(fb)
         state = rest_state(spice.read_wrdata(folder / REST_DATA), (fb[-1 - PERIODS], fb[-1]), nodes)
         if at_rest(start, period, state):
+            # The preruns end up to about 50 ppm off their aim, which the closed loop would take out of vti
+            # (about 1 mV at fast), so the step starts with vti moved by that last error through Kvi.
+            # The gates and vtp keep the prerun's start, since they alone moved the period by up to 1000 ppm.
+            start = dict(start, vti=corrected_start(start, period, state)["vti"])
             return start, data, options, period, attempt
         start = corrected_start(start, period, state)
     raise measure.MeasurementError(f"the oscillator is still {(period / REF_PERIOD - 1) * 1e6:.0f} ppm off 2.5 GHz, "

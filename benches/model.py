@@ -383,10 +383,10 @@ def fit(env, workdir, bands=None, offset=True, time_step=TABLE_STEP):
     pump.run_deck("pump_vco", pump.vco_setup(env), workdir, "model_ports")
     kvp, kvi, loads = pump.vco_results(workdir)
     references = pump.references(workdir)
-    pump.run_deck("pump_static", pump.static_setup(env, loads), workdir, "model_charge")
-    gains = pump_figures(pump.charge_gains(workdir))
+    pump.charge_runs(env, loads, workdir, "model")
+    gains = pump_figures(pump.charge_gains(workdir, env["vdd"]))
     # only the loop comparison needs the pump's static offset; the cold start takes an ideal PFD
-    offsets = pump.static_error(workdir)[2] if offset else None
+    offsets = pump.level_offsets(workdir, env["vdd"]) if offset else None
     pump.run_deck("pump_force", pump.force_setup(env, loads), workdir, "model_force")
     force_up, force_dn = pump.forced_levels(workdir)
     table, whole, vtp = oscillator_tables(env, workdir, bands, time_step)
@@ -603,14 +603,15 @@ def cold_start_record(folder, stop):
     return {name: values[inside] for name, values in record.items()}
 
 
-def prop_charge(workdir, delay):
-    """Net charge a cycle of the proportional pump at the lock code with fb delay behind ref, from the pump deck."""
-    wave = spice.read_wrdata(Path(workdir) / pump.charge_file(pump.CHARGE_LEVELS.index(pump.MIDDLE)))
-    every = pump.cycle_charges(spice.column(wave, "time"), spice.column(wave, pump.METERS["prop"]))
-    charges = [every[pump.cycle_of(offset)] for offset in pump.OFFSETS]
+def prop_charge(workdir, delay, vdd):
+    """Net charge a cycle of the proportional pump at the lock code with fb delay behind refo, from the pump deck.
+
+    Linear between the measured delays of the static run at the middle of the window, and held beyond them.
+    """
+    delays, charges = pump.charge_curve(workdir, pump.MIDDLE, "prop", vdd)
     if not np.all(np.isfinite(charges)):
         raise measure.MeasurementError("the proportional pump's charges are not finite")
-    return float(np.interp(delay, pump.OFFSETS, charges))
+    return float(np.interp(delay, delays, charges))
 
 
 def loop_start(fits, workdir):
@@ -628,7 +629,7 @@ def loop_start(fits, workdir):
     if not offsets:
         raise measure.MeasurementError("the fits hold no static offsets of the integral pump")
     offset = pfd_offset(offsets, vti)
-    shift = fits["r"] * prop_charge(workdir, offset) / REF_PERIOD * started["ptrim"] / pump.LOCK_CODE
+    shift = fits["r"] * prop_charge(workdir, offset, fits["vdd"]) / REF_PERIOD * started["ptrim"] / pump.LOCK_CODE
     return dict(started, vtp_shift=shift), dict(fits, pfd_offset=offset)
 
 

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -7,12 +8,17 @@ from benches import stimulus, vco
 from rimtank import measure, spice
 
 BENCHES = Path(__file__).resolve().parent
+STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # the plain decks repeat the run times, levels and steps below, and the bench's tests check that they agree
 REF_PERIOD = 6.4e-9
-EDGE = 100e-12
+EDGE = 80e-12
+MAX_STEP = 50e-12
+# the alignment deck's plain reference, and the divider clock of every deck that runs one
 CLOCK_START = 4e-9
-MAX_STEP = 20e-12
+ALIGN_STOP = CLOCK_START + 4 * REF_PERIOD
+DIV_START = 3e-9
+DIV_PERIOD = 800e-12
 
 MIDDLE = 0.85
 WINDOW = (0.35, 1.35)
@@ -22,29 +28,47 @@ LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
 
-# the window's ends and middle, the only points read
-LEAK_STEP = (WINDOW[1] - WINDOW[0]) / 2
+# the dc sweeps' step: short enough that each point starts from the last one's solution, which
+# takes a third off the deck's time, and only the window's ends and middle are read
+LEAK_STEP = 0.1
 LEAK_TOLERANCE = 1e-3
 
-# fb delay of each reference cycle in the charge runs
+# fb delay behind refo of each reference cycle in the charge runs
 SMALL_OFFSET = 20e-12
 LARGE_OFFSET = 200e-12
-PLATEAU_OFFSET = 2e-9
 # the proportional pump's dump node takes about five cycles to leave its operating point
 SETTLING_CYCLES = 5
-SCHEDULE = (0.0,) * SETTLING_CYCLES + (-SMALL_OFFSET, 0.0, SMALL_OFFSET, -LARGE_OFFSET, LARGE_OFFSET, -PLATEAU_OFFSET, PLATEAU_OFFSET)
-OFFSETS = (-LARGE_OFFSET, -SMALL_OFFSET, 0.0, SMALL_OFFSET, LARGE_OFFSET)
+SCHEDULE = (0.0,) * SETTLING_CYCLES + (-SMALL_OFFSET, SMALL_OFFSET, LARGE_OFFSET, -LARGE_OFFSET)
+# the last settling cycle is the zero-delay measurement
+ZERO_CYCLE = SETTLING_CYCLES - 1
 GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
-# after the leading edge of a plateau cycle, once the switching has settled
-PLATEAU_WINDOW = (1.0e-9, 1.8e-9)
+# the scheduled cycles start on fb's first edge, after DIV_START, and the next edge falls after the stop
+CHARGE_STOP = DIV_START + len(SCHEDULE) * REF_PERIOD
+# The static runs find the integral pump's zero alone, and that pump settles within one cycle of its
+# operating point, so they settle for two cycles and skip the gains' long settling.
+STATIC_SETTLING_CYCLES = 2
+STATIC_SCHEDULE = (0.0,) * STATIC_SETTLING_CYCLES + (-SMALL_OFFSET, SMALL_OFFSET, LARGE_OFFSET, -LARGE_OFFSET)
+STATIC_STOP = DIV_START + len(STATIC_SCHEDULE) * REF_PERIOD
+# each kind of held-output run: its schedule, its zero-delay cycle and its files
+RUNS = {"charge": (SCHEDULE, ZERO_CYCLE, "charge{}.txt"),
+        "static": (STATIC_SCHEDULE, STATIC_SETTLING_CYCLES - 1, "static{}.txt")}
+# The charge runs hold both outputs, so the oscillator's port loads there only close the circuit,
+# and the gain bench, which runs no oscillator deck, gives them these values.
+HELD_LOADS = {"vtp": 0.9e-12, "vti": 0.8e-12}
 # the middle level first, since the static error is taken there
 CHARGE_LEVELS = (MIDDLE, WINDOW[0], WINDOW[1])
 METERS = {"int": "i(vint_meter)", "prop": "i(vprop_meter)"}
+DIRECTIONS = {"up": 1.0, "dn": -1.0}
+
+# largest distance of a measured fb delay from its placed value
+ALIGN_LIMIT = 10e-12
+# fb's settled period against the reference period
+PERIOD_TOLERANCE = 1e-12
 
 # the tone over the last 4 periods of 10 reads within 0.6 dB of 8 periods of 16 at every corner
 SPUR_CYCLES = 10
 SPUR_PERIODS = 4
-SPUR_STOP = CLOCK_START + SPUR_CYCLES * REF_PERIOD
+SPUR_STOP = DIV_START + SPUR_CYCLES * REF_PERIOD
 FORCE_TIME = 120e-9
 
 # the swing settles in 4 ns, and 5 to 14 ns gives the gains within 2% of 10 to 24 ns
@@ -85,28 +109,59 @@ def vco_setup(env, nodesets=GATE_GUESSES):
     return setup_text(env, [f".include {coil}", f".param band={BAND}", nodesets])
 
 
-def pump_setup(env, loads, code, fb_delays=(), t_stop=None):
-    """Setup include of a deck that holds pump_circuit.spice, with one clock edge for each fb delay."""
-    vdd = env["vdd"]
-    lines = [f".param ptrim={code}", f".param load_vtp={loads['vtp']:.4e} load_vti={loads['vti']:.4e}"]
-    if fb_delays:
-        ref_rises = [CLOCK_START + index * REF_PERIOD for index in range(len(fb_delays))]
-        fb_rises = [rise + delay for rise, delay in zip(ref_rises, fb_delays)]
-        lines += [f"Vref ref_source 0 pwl({clock_pwl(ref_rises, vdd, t_stop)})",
-                  f"Vfb fb_source 0 pwl({clock_pwl(fb_rises, vdd, t_stop)})"]
+def standard_cells():
+    """The kit's standard-cell netlist, which holds the drive's clock buffers."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.SimulationError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(root) / STANDARD_CELLS
+    if not path.is_file():
+        raise spice.SimulationError(f"no standard-cell netlist at {path}")
+    return path
+
+
+def drive_setup(env, loads=None, code=LOCK_CODE, ref_rises=(), t_stop=None):
+    """Setup include of a deck that holds pump_drive.spice, with one placed reference edge for each rise.
+
+    loads, the oscillator's port loads, and the code go to the decks that also hold pump_circuit.spice.
+    """
+    lines = [f".include {standard_cells()}"]
+    if loads is not None:
+        lines += [f".param ptrim={code}", f".param load_vtp={loads['vtp']:.4e} load_vti={loads['vti']:.4e}"]
+    if len(ref_rises):
+        lines.append(f"Vref ref_source 0 pwl({clock_pwl(ref_rises, env['vdd'], t_stop)})")
     return setup_text(env, lines)
 
 
-def static_setup(env, loads):
-    return pump_setup(env, loads, LOCK_CODE, SCHEDULE, CLOCK_START + len(SCHEDULE) * REF_PERIOD)
+def placed_rises(aligned, delays):
+    """Rises of the reference source that put fb each delay behind refo, one a cycle of fb from DIV_START on.
+
+    aligned: a settled fb edge and refo's delay behind the source's crossing, as alignment returns them.
+    """
+    fb_edge, refo_delay = aligned
+    first = fb_edge - np.floor((fb_edge - DIV_START) / REF_PERIOD) * REF_PERIOD
+    fb = first + REF_PERIOD * np.arange(len(delays))
+    # the source crosses vdd/2 halfway up its edge
+    rises = fb - np.asarray(delays, dtype=float) - refo_delay - EDGE / 2
+    if not rises[0] > 0:
+        raise measure.MeasurementError(f"fb's first edge at {first * 1e9:.3f} ns leaves no time for a reference edge")
+    return rises
 
 
-def spur_setup(env, loads, offset):
-    return pump_setup(env, loads, LOCK_CODE, [offset] * SPUR_CYCLES, SPUR_STOP)
+def static_setup(env, loads, aligned):
+    return drive_setup(env, loads, LOCK_CODE, placed_rises(aligned, STATIC_SCHEDULE), STATIC_STOP)
+
+
+def charge_setup(env, loads, aligned):
+    return drive_setup(env, loads, LOCK_CODE, placed_rises(aligned, SCHEDULE), CHARGE_STOP)
+
+
+def spur_setup(env, loads, aligned, offset):
+    return drive_setup(env, loads, LOCK_CODE, placed_rises(aligned, [offset] * SPUR_CYCLES), SPUR_STOP)
 
 
 def force_setup(env, loads):
-    return pump_setup(env, loads, TRIM_CODE)
+    return drive_setup(env, loads, TRIM_CODE)
 
 
 def run_deck(deck, setup, workdir, name=None):
@@ -114,8 +169,8 @@ def run_deck(deck, setup, workdir, name=None):
     return spice.run_with_setup(BENCHES / f"{deck}.sp", setup, workdir, name or deck)
 
 
-def charge_file(index):
-    return f"charge{index}.txt"
+def charge_file(index, kind="charge"):
+    return RUNS[kind][2].format(index)
 
 
 def point_frequencies(work):
@@ -210,15 +265,35 @@ def check_time(t, values):
         raise measure.MeasurementError("time runs backwards")
 
 
-def cycle_edge(cycle):
-    return CLOCK_START + cycle * REF_PERIOD
+def check_stop(t, stop, name):
+    # a run that ends early would measure fewer edges or a shorter tone
+    if t[-1] < stop - MAX_STEP:
+        raise measure.MeasurementError(f"the {name} run ends at {t[-1] * 1e9:.2f} ns, not {stop * 1e9:.2f} ns")
 
 
-def cycle_of(delay):
-    """Last cycle of the schedule with this fb delay."""
-    if delay not in SCHEDULE:
-        raise measure.MeasurementError(f"no cycle with an fb delay of {delay * 1e12:.0f} ps")
-    return len(SCHEDULE) - 1 - SCHEDULE[::-1].index(delay)
+def alignment(work, vdd):
+    """A settled fb edge and refo's delay behind the reference source, both at vdd/2, from the alignment run."""
+    wave = spice.read_wrdata(Path(work) / "align.txt")
+    t = spice.column(wave, "time")
+    check_stop(t, ALIGN_STOP, "alignment")
+    level = vdd / 2
+    source = measure.crossings(t, spice.column(wave, "v(ref_source)"), level, "rise")
+    refo = measure.crossings(t, spice.column(wave, "v(refo)"), level, "rise")
+    fb = measure.crossings(t, spice.column(wave, "v(fb)"), level, "rise")
+
+    if fb.size < 3:
+        raise measure.MeasurementError(f"only {fb.size} fb edges in the alignment run")
+    periods = np.diff(fb[-3:])
+    if np.any(np.abs(periods - REF_PERIOD) > PERIOD_TOLERANCE):
+        raise measure.MeasurementError("fb's last periods of " + ", ".join(f"{period * 1e9:.4f}" for period in periods)
+                                       + " ns are not the reference period")
+
+    if source.size == 0:
+        raise measure.MeasurementError("the reference source has no edge in the alignment run")
+    later = refo[refo > source[-1]]
+    if later.size == 0 or later[0] - source[-1] > REF_PERIOD / 2:
+        raise measure.MeasurementError("refo does not follow the reference source's last edge")
+    return float(fb[-1]), float(later[0] - source[-1])
 
 
 def window(t, start, stop, points):
@@ -232,73 +307,168 @@ def window(t, start, stop, points):
     return inside
 
 
-def cycle_charges(t, current):
-    """Net charge of every cycle of the schedule, over a period centred on its reference edge."""
+def cycle_delays(wave, vdd, cycles):
+    """refo's rising edge of every placed cycle, and fb's delay behind it, both crossing vdd/2."""
+    t = spice.column(wave, "time")
+    refo = measure.crossings(t, spice.column(wave, "v(refo)"), vdd / 2, "rise")
+    fb = measure.crossings(t, spice.column(wave, "v(fb)"), vdd / 2, "rise")
+    if refo.size != cycles:
+        raise measure.MeasurementError(f"{refo.size} refo edges for {cycles} placed cycles")
+    return refo, measure.phase_errors(refo, fb)
+
+
+def cycle_charges(t, current, edges):
+    """Net charge of each cycle, over a reference period centred on its refo edge."""
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
     check_time(t, current)
     charges = []
-    for cycle in range(len(SCHEDULE)):
-        edge = cycle_edge(cycle)
+    for edge in edges:
         inside = window(t, edge - REF_PERIOD / 2, edge + REF_PERIOD / 2, 100)
         charges.append(np.trapezoid(current[inside], t[inside]))
     return np.array(charges)
 
 
-def plateau(t, current, delay):
-    """Mean current inside the long pulse of the plateau cycle whose fb delay is given."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    check_time(t, current)
-    cycle = cycle_of(delay)
-    leading = cycle_edge(cycle) + min(delay, 0.0)
-    inside = window(t, leading + PLATEAU_WINDOW[0], leading + PLATEAU_WINDOW[1], 10)
-    return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+def charge_cycles(work, index, vdd, kind="charge"):
+    """Measured fb delay of every cycle of one held-output run, and each pump's charge from the zero-delay cycle on.
 
-
-def charge_gains(work):
-    """Charge gain and DC current of each pump, by output level and fb delay.
-
-    The gain is the net charge per unit of fb delay, from the zero-delay cycle,
-    over the DC current in the same direction (up for fb lagging, down for fb
-    leading).  Returns {(pump, level, delay): (gain, current)}.
+    The static runs record the integral pump alone.
     """
-    results = {}
-    zero = cycle_of(0.0)
-    for index, level in enumerate(CHARGE_LEVELS):
-        wave = spice.read_wrdata(Path(work) / charge_file(index))
-        t = spice.column(wave, "time")
+    schedule, zero, _ = RUNS[kind]
+    wave = spice.read_wrdata(Path(work) / charge_file(index, kind))
+    t = spice.column(wave, "time")
+    edges, delays = cycle_delays(wave, vdd, len(schedule))
+    meters = METERS if kind == "charge" else {"int": METERS["int"]}
+    charges = {pump: cycle_charges(t, spice.column(wave, meter), edges[zero:]) for pump, meter in meters.items()}
+    return delays, charges
+
+
+def charge_curve(work, level, pump, vdd, kind="charge"):
+    """A pump's net charge a cycle against the measured fb delay at level, over the cycles from the zero-delay one on.
+
+    Returns (delays, charges), sorted by delay.
+    """
+    delays, charges = charge_cycles(work, CHARGE_LEVELS.index(level), vdd, kind)
+    measured = delays[RUNS[kind][1]:]
+    order = np.argsort(measured)
+    return measured[order], charges[pump][order]
+
+
+def alignment_error(delays, placed):
+    """Largest distance of a measured fb delay from its placed value."""
+    delays = np.asarray(delays, dtype=float)
+    placed = np.asarray(placed, dtype=float)
+    if delays.shape != placed.shape or delays.size == 0:
+        raise measure.MeasurementError(f"{delays.size} measured delays for {placed.size} placed cycles")
+    if not np.all(np.isfinite(delays)):
+        raise measure.MeasurementError("a measured delay is not finite")
+    return float(np.max(np.abs(delays - placed)))
+
+
+def check_alignment(errors):
+    for name, error in errors.items():
+        if not error <= ALIGN_LIMIT:
+            raise measure.MeasurementError(f"the {name} run's edges lie up to {error * 1e12:.1f} ps from their "
+                                           f"placed delays, beyond {ALIGN_LIMIT * 1e12:.0f} ps")
+
+
+def held_runs(env, loads, work, kind, prefix="pump"):
+    """The alignment deck and then the static or the charge deck in work, its reference edges placed from the alignment.
+
+    The charge deck comes with the dc deck, whose currents its gains take. Returns the alignment,
+    as placed_rises takes it, and each level's alignment error, which must lie within ALIGN_LIMIT.
+    The logs are named after prefix.
+    """
+    run_deck("pump_align", drive_setup(env), work, f"{prefix}_align")
+    aligned = alignment(work, env["vdd"])
+    if kind == "charge":
+        run_deck("pump_dc", drive_setup(env, loads), work, f"{prefix}_dc")
+        run_deck("pump_charge", charge_setup(env, loads, aligned), work, f"{prefix}_charge")
+    else:
+        run_deck("pump_static", static_setup(env, loads, aligned), work, f"{prefix}_static")
+    schedule = RUNS[kind][0]
+    errors = {level: alignment_error(charge_cycles(work, index, env["vdd"], kind)[0], schedule)
+              for index, level in enumerate(CHARGE_LEVELS)}
+    check_alignment({f"{level} V {kind}": error for level, error in errors.items()})
+    return aligned, errors
+
+
+def charge_runs(env, loads, work, prefix="pump"):
+    """The alignment, dc and charge decks in work, as held_runs gives them."""
+    return held_runs(env, loads, work, "charge", prefix)
+
+
+def sweep_points(work, name, vectors):
+    """Each vector at the window's ends and middle, from the dc sweep in the file name."""
+    data = spice.read_wrdata(Path(work) / name)
+    sweep = spice.column(data, "v-sweep")
+    columns = {vector: spice.column(data, vector) for vector in vectors}
+    points = {}
+    for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
+        nearest = int(np.argmin(np.abs(sweep - voltage)))
+        if abs(sweep[nearest] - voltage) > LEAK_TOLERANCE:
+            raise measure.MeasurementError(f"{name}: the sweep has no point at {voltage} V")
+        points[voltage] = {vector: float(values[nearest]) for vector, values in columns.items()}
+    return points
+
+
+def dc_currents(work):
+    """Each pump's DC current with its switches held up or down, by pump, level and direction, as a magnitude.
+
+    Returns {(pump, level, "up" or "dn"): current}.
+    """
+    points = {direction: sweep_points(work, f"dc_{direction}.txt", METERS.values()) for direction in DIRECTIONS}
+    currents = {}
+    for level in CHARGE_LEVELS:
         for pump, meter in METERS.items():
-            current = spice.column(wave, meter)
-            charges = cycle_charges(t, current)
-            up = plateau(t, current, PLATEAU_OFFSET)
-            down = -plateau(t, current, -PLATEAU_OFFSET)
-            if not (up > 0 and down > 0):
-                raise measure.MeasurementError(f"{pump} pump at {level} V: plateau currents {up:.3e} A up and "
-                                               f"{down:.3e} A down do not both flow")
+            for direction, sign in DIRECTIONS.items():
+                current = sign * points[direction][level][meter]
+                if not current > 0:
+                    raise measure.MeasurementError(f"{pump} pump held {direction} at {level} V: "
+                                                   f"{current * 1e6:.3f} uA does not flow that way")
+                currents[(pump, level, direction)] = current
+    return currents
+
+
+def charge_gains(work, vdd):
+    """Charge gain and DC current of each pump, by output level and placed fb delay.
+
+    The gain is the net charge per unit of measured fb delay, from the zero-delay cycle, over
+    the DC current in the same direction (up for fb lagging, down for fb leading).
+    Returns {(pump, level, delay): (gain, current)}.
+    """
+    currents = dc_currents(work)
+    results = {}
+    for index, level in enumerate(CHARGE_LEVELS):
+        delays, charges = charge_cycles(work, index, vdd)
+        for pump in METERS:
             for delay in GAIN_OFFSETS:
-                dc = up if delay > 0 else down
-                gain = (charges[cycle_of(delay)] - charges[zero]) / delay / dc
+                cycle = SCHEDULE.index(delay)
+                step = delays[cycle] - delays[ZERO_CYCLE]
+                if not step * delay > 0:
+                    raise measure.MeasurementError(f"the {delay * 1e12:.0f} ps cycle at {level} V lies "
+                                                   f"{step * 1e12:.1f} ps from the zero-delay cycle")
+                dc = currents[(pump, level, "up" if delay > 0 else "dn")]
+                gain = (charges[pump][cycle - ZERO_CYCLE] - charges[pump][0]) / step / dc
                 results[(pump, level, delay)] = (float(gain), dc)
     return results
 
 
-def current_ratio(gains, level=MIDDLE):
+def current_ratio(currents, level=MIDDLE):
     """The integral pump's DC current over the proportional pump's unit current at level, each the mean of up and down.
 
-    The proportional pump runs at LOCK_CODE units in the charge runs. The trim sets the proportional
+    The proportional pump runs at LOCK_CODE units in the DC runs. The trim sets the proportional
     path alone, so this ratio sets the loop's zero against its bandwidth.
-    gains as charge_gains returns them.
+    currents as dc_currents returns them.
     """
     means = {}
     for pump in METERS:
-        currents = [gains[key][1] for key in gains if key[0] == pump and key[1] == level]
-        if not currents:
-            raise measure.MeasurementError(f"no {pump} pump current at {level} V")
-        if not all(np.isfinite(currents)) or min(currents) <= 0:
+        values = [currents.get((pump, level, direction)) for direction in DIRECTIONS]
+        if None in values:
+            raise measure.MeasurementError(f"no {pump} pump current both ways at {level} V")
+        if not all(np.isfinite(values)) or min(values) <= 0:
             raise measure.MeasurementError(f"the {pump} pump's currents at {level} V are not all positive")
-        # up and down each appear once per delay of their sign, so the plain mean weighs them alike
-        means[pump] = float(np.mean(currents))
+        means[pump] = float(np.mean(values))
     return means["int"] / (means["prop"] / LOCK_CODE)
 
 
@@ -317,48 +487,48 @@ def gain_name(pump, level, delay):
     return f"{pump}_{side}_{abs(delay) * 1e12:.0f}ps_{level:.2f}".replace(".", "v")
 
 
-def static_error(work):
-    """Static offset at the window's middle, and the worst magnitude over the window.
+def level_name(name, level):
+    return f"{name}_{level:.2f}".replace(".", "v")
 
-    The offset at each level is where the integral pump's net charge a cycle
-    crosses zero, with the pump running and its output held there.  The held
-    leakage at the window's ends, shifted onto the middle's charges, is taken
-    as well.  Returns (middle offset, worst magnitude, {level: offset}, held).
+
+def level_offsets(work, vdd, kind="charge"):
+    """The integral pump's static offset at each level, as static_error takes it, from the static or charge runs."""
+    return {level: measure.static_error(*charge_curve(work, level, "int", vdd, kind)) for level in CHARGE_LEVELS}
+
+
+def static_error(work, vdd):
+    """Static offset at the window's middle, and the worst magnitude over the window, from the static runs.
+
+    The offset at each level is where the integral pump's net charge a cycle crosses zero
+    against the measured fb delay, with the pump running and its output held there. The held
+    leakage at the window's ends, shifted onto the middle's charges, is taken as well.
+    Returns (middle offset, worst magnitude, {level: offset}, held).
     """
-    leak = spice.read_wrdata(Path(work) / "leak.txt")
-    sweep = spice.column(leak, "v-sweep")
-    leakage = spice.column(leak, "i(vint_meter)")
-    held = {}
-    for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
-        nearest = int(np.argmin(np.abs(sweep - voltage)))
-        if abs(sweep[nearest] - voltage) > LEAK_TOLERANCE:
-            raise measure.MeasurementError(f"leakage sweep has no point at {voltage} V")
-        held[voltage] = float(leakage[nearest])
+    held = {level: values["i(vint_meter)"] for level, values in sweep_points(work, "leak.txt", ["i(vint_meter)"]).items()}
 
-    offsets = np.array(OFFSETS)
-    levels = {}
-    for index, level in enumerate(CHARGE_LEVELS):
-        wave = spice.read_wrdata(Path(work) / charge_file(index))
-        every = cycle_charges(spice.column(wave, "time"), spice.column(wave, METERS["int"]))
-        charges = np.array([every[cycle_of(offset)] for offset in OFFSETS])
-        levels[level] = measure.static_error(offsets, charges)
-        if level == MIDDLE:
-            middle = charges
+    curves = {level: charge_curve(work, level, "int", vdd, "static") for level in CHARGE_LEVELS}
+    levels = {level: measure.static_error(*curve) for level, curve in curves.items()}
     worst = max(abs(offset) for offset in levels.values())
 
     # held-off current at the window ends, beyond what the middle already holds
+    delays, middle = curves[MIDDLE]
     for voltage in WINDOW:
         extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
-        worst = max(worst, abs(measure.static_error(offsets, middle + extra)))
+        worst = max(worst, abs(measure.static_error(delays, middle + extra)))
     return levels[MIDDLE], worst, levels, held
+
+
+def spur_alignment(wave, vdd, offset):
+    """Largest distance of the spur run's measured fb delays from the static offset at which they were placed."""
+    _, delays = cycle_delays(wave, vdd, SPUR_CYCLES)
+    return alignment_error(delays, [offset] * SPUR_CYCLES)
 
 
 def spur(wave, kvp, kvi):
     """Reference spur in dBc from the vtp and vti ripple over the last periods of the spur run."""
     t = spice.column(wave, "time")
     # the tone is taken back from the last point, so an early end would move it into the settling
-    if t[-1] < SPUR_STOP - MAX_STEP:
-        raise measure.MeasurementError(f"the spur run ends at {t[-1] * 1e9:.2f} ns, not {SPUR_STOP * 1e9:.2f} ns")
+    check_stop(t, SPUR_STOP, "spur")
     ripple = [spice.column(wave, "v(vtp)"), spice.column(wave, "v(vti)")]
     return measure.spur_dbc(t, ripple, 1 / REF_PERIOD, [kvp, kvi], periods=SPUR_PERIODS)
 
@@ -394,34 +564,40 @@ def oscillator_figures(env, work, name):
 def main():
     env = spice.signoff_env()
     work = Path(env["dir"])
+    vdd = env["vdd"]
 
     kvp, kvi, loads, levels, lock = oscillator_figures(env, work, "pump")
 
-    run_deck("pump_static", static_setup(env, loads), work)
-    gains = charge_gains(work)
+    aligned, align_errors = held_runs(env, loads, work, "static")
     # a pump whose net charge keeps one sign has no static offset, and the spur run needs one: their
     # figures stay unprinted, so their rows fail as unmeasured, and the other figures still print
     try:
-        offset, error, offsets, held = static_error(work)
+        offset, error, offsets, held = static_error(work, vdd)
     except measure.MeasurementError as problem:
         print(f"pump bench: no static offset, so neither it nor the spur is printed: {problem}", file=sys.stderr)
         offset = None
 
     if offset is not None:
-        run_deck("pump_spur", spur_setup(env, loads, offset), work)
-        spur_dbc = spur(spice.read_wrdata(work / "spur.txt"), kvp, kvi)
+        run_deck("pump_spur", spur_setup(env, loads, aligned, offset), work)
+        wave = spice.read_wrdata(work / "spur.txt")
+        spur_error = spur_alignment(wave, vdd, offset)
+        check_alignment({"spur": spur_error})
+        spur_dbc = spur(wave, kvp, kvi)
 
     run_deck("pump_force", force_setup(env, loads), work)
     force_up, force_dn = forced_levels(work)
 
     print(f"lock_vti_v = {lock:.4f}")
+    for level, value in align_errors.items():
+        print(f"{level_name('align_error_ps', level)} = {value * 1e12:.3f}")
     if offset is not None:
         print(f"static_error_ps = {error * 1e12:.3f}")
         print(f"static_offset_ps = {offset * 1e12:.3f}")
         print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
         for level in WINDOW:
-            print(f"static_offset_ps_{level:.2f}".replace(".", "v") + f" = {offsets[level] * 1e12:.3f}")
+            print(f"{level_name('static_offset_ps', level)} = {offsets[level] * 1e12:.3f}")
         print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
+        print(f"align_error_ps_spur = {spur_error * 1e12:.3f}")
         print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
     print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
@@ -432,19 +608,30 @@ def main():
     print(f"vtp_force_up_v = {force_up:.4f}")
     print(f"vtp_force_dn_v = {force_dn:.4f}")
     print(f"vtp_force_step_v = {(force_up - force_dn) / 2:.4f}")
+
+
+def gain_main():
+    """The gain bench: each pump's charge gains and DC currents, without the oscillator."""
+    env = spice.signoff_env()
+    work = Path(env["dir"])
+
+    _, align_errors = charge_runs(env, HELD_LOADS, work)
+    currents = dc_currents(work)
+    gains = charge_gains(work, env["vdd"])
+
+    for level, value in align_errors.items():
+        print(f"{level_name('align_error_ps', level)} = {value * 1e12:.3f}")
     for (pump, level, delay), (gain, _) in gains.items():
         print(f"charge_gain_{gain_name(pump, level, delay)} = {gain:.4f}")
-    for (pump, level, delay), (_, current) in gains.items():
-        if abs(delay) == SMALL_OFFSET:
-            direction = "up" if delay > 0 else "dn"
-            print(f"dc_current_{pump}_{direction}_ua_{level:.2f}".replace(".", "v") + f" = {current * 1e6:.3f}")
+    for (pump, level, direction), current in currents.items():
+        print(f"{level_name(f'dc_current_{pump}_{direction}_ua', level)} = {current * 1e6:.3f}")
     print(f"charge_gain_worst = {farthest_from_one(gain for gain, _ in gains.values()):.4f}")
-    print(f"int_to_unit_ratio = {current_ratio(gains):.4f}")
+    print(f"int_to_unit_ratio = {current_ratio(currents):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        gain_main() if "--gains" in sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,10 +1,8 @@
-* pfd, both pumps and bias of the static, spur and force decks, kept in one file so that a
-* mismatch sample draws the same devices in each. ptrim, load_vtp and load_vti come from the deck's
-* setup include, and the clock sources Vref and Vfb from the deck or its setup include. The loop
-* filter is in pump_filter.spice, since the static deck holds both outputs and needs none.
+* bias and both pumps of the pump decks, included after pump_drive.spice so that a mismatch sample
+* draws the same devices in each. ptrim, load_vtp and load_vti come from the deck's setup include.
+* The loop filter is in pump_filter.spice, since the static, charge and dc decks hold both outputs and need none.
 
 Xbias vss ivco idiv iref_p iref_i vdd vss bias
-Xpfd ref fb up upb dn dnb vdd vss pfd
 Xprop up upb dn dnb p0 p1 p2 p3 p4 force_up force_dn en vtp_pump iref_p vdd vss cp_prop
 Xint up upb dn dnb hold vti_pump iref_i vdd vss cp_int
 
@@ -17,14 +15,8 @@ Cvco_vti vti 0 {load_vti}
 Xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 mult=1 m=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 Xidiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=8 nf=4 mult=1 m=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
 Vprop_meter vtp_pump vtp 0
 Vint_meter vti_pump vti 0
-
-* clocks through their source impedance
-Rref ref_source ref 50
-Rfb fb_source fb 50
 
 * proportional pump code
 .func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n + 1))}

@@ -1,20 +1,23 @@
-pump bench, static phase offset and charge gain
-* pump_static_setup.spice holds the corner's models and cells, .param ptrim, load_vtp and load_vti
-* (the vco deck's port loads), and Vref and Vfb on the fb-delay schedule; benches/pump.py writes it
+pump bench, static phase offset
+* pump_static_setup.spice holds the corner's models and cells with the kit's standard cells, .param
+* ptrim, load_vtp and load_vti (the vco deck's port loads), and Vref with its edges placed against
+* fb; benches/pump.py writes it
 .include pump_static_setup.spice
+.include pump_drive.spice
 .include pump_circuit.spice
-* The truncation error sets the step. With the default chgtol of 1e-14 the femtofarad nodes of the
-* switches escape that control, and a fixed step of 10 ps put up to 0.14 of error on the 20 ps gains.
-.option method=trap trtol=1 chgtol=1e-16 klu
+* The zero of the integral pump's net charge needs less than the charge gains do: at ss, -40 C and
+* 1.71 V, trtol=2 with a 50 ps limit placed it within 0.3 ps of trtol=0.5 with a 10 ps limit.
+.option method=trap trtol=2 chgtol=1e-16 klu
 
-* both outputs held, so each pump's charge is taken at the level named
+Vdiv div_source 0 pulse(0 {vdd} 3n 80p 80p 320p 800p)
+
+* both outputs held, so the pump's charge is taken at the level named
 Vvti vti 0 0.85
 Vvtp vtp 0 0.85
 
 Vforce_up force_up 0 0
 Vforce_dn force_dn 0 0
 Vhold hold 0 {vdd}
-Vpreset preset 0 0
 
 .control
 set num_threads=1
@@ -22,25 +25,25 @@ set wr_singlescale
 set wr_vecnames
 
 * leakage of the held integral pump at the window's ends and middle
-dc Vvti 0.35 1.35 0.5
+dc Vvti 0.35 1.35 0.1
 wrdata leak.txt i(vint_meter)
 
-* charge of each cycle at the middle of the window and at its ends
+* charge of each cycle at the middle of the window and at its ends, each from its own operating point
 alter Vhold dc = 0
 alter Vvti dc = 0.85
 alter Vvtp dc = 0.85
-tran 20p 80.8n 0 20p
-wrdata charge0.txt i(vint_meter) i(vprop_meter)
+tran 20p 41.4n 0 50p
+wrdata static0.txt i(vint_meter) v(refo) v(fb)
 destroy all
 alter Vvti dc = 0.35
 alter Vvtp dc = 0.35
-tran 20p 80.8n 0 20p
-wrdata charge1.txt i(vint_meter) i(vprop_meter)
+tran 20p 41.4n 0 50p
+wrdata static1.txt i(vint_meter) v(refo) v(fb)
 destroy all
 alter Vvti dc = 1.35
 alter Vvtp dc = 1.35
-tran 20p 80.8n 0 20p
-wrdata charge2.txt i(vint_meter) i(vprop_meter)
+tran 20p 41.4n 0 50p
+wrdata static2.txt i(vint_meter) v(refo) v(fb)
 destroy all
 .endc
 .end

@@ -832,3 +832,23 @@ def test_loop_whose_blocks_do_not_add_up_fails(tmp_path, monkeypatch):
 def test_divided_period_is_the_mean_of_the_last_periods():
     fb = 30e-9 + np.cumsum([0.0, 6.5e-9, 6.41e-9, 6.42e-9, 6.43e-9])
     assert loop.divided_period(fb) == pytest.approx(6.42e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("error", [50e-6, -50e-6])
+def test_step_starts_with_the_last_preruns_error_taken_out_of_vti(monkeypatch, tmp_path, error):
+    # the prerun is at rest within its tolerance, 50 ppm off its aim either way
+    start = {"vti": 0.9, "kvi": 150e6, "vtp": 0.83}
+    fb = 30e-9 + PERIOD * (1 + error) * np.arange(4)
+    state = {"vp0": 0.83, "gates": {"gmp": (1.37, 0.1e-3)}, "bias": {}}
+    monkeypatch.setattr(loop, "setup", lambda *args: "")
+    monkeypatch.setattr(loop, "open_loop_run", lambda *args: ({}, ""))
+    monkeypatch.setattr(loop, "edges", lambda data, vdd: (None, fb))
+    monkeypatch.setattr(loop, "rest_state", lambda *args: state)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path: {})
+    settled, _, _, period, attempts = loop.settle_start([], start, tmp_path, 1.8, True, {})
+    assert attempts == 1
+    assert period == pytest.approx(PERIOD * (1 + error), rel=1e-9)
+    # a period 50 ppm long means 125 kHz too slow, 0.83 mV at 150 MHz/V
+    assert settled["vti"] == pytest.approx(0.9 + 2.5e9 * (1 - 1 / (1 + error)) / 150e6, rel=1e-9)
+    assert (settled["vti"] - 0.9) * error > 0
+    assert settled["vtp"] == 0.83 and "rest" not in settled

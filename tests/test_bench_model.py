@@ -100,7 +100,7 @@ def test_loop_start_takes_the_pfd_offset_at_the_final_vti(monkeypatch, tmp_path,
     started = {"band": 4, "ptrim": 18, "lock_us": 53.0, "vti": vti}
     monkeypatch.setattr(model, "cold_start", lambda given, workdir: dict(started))
     # the proportional pump gives 1 fC a cycle per ps of fb delay at the lock code
-    monkeypatch.setattr(model, "prop_charge", lambda workdir, delay: delay * 1e-3)
+    monkeypatch.setattr(model, "prop_charge", lambda workdir, delay, vdd: delay * 1e-3 * vdd / 1.8)
     given = fits(static_offsets={0.35: 4e-12, 0.85: 14e-12, 1.35: 30e-12})
     chosen, loop_fits = model.loop_start(given, tmp_path)
     shift = 3.6e3 * offset * 1e-3 / model.REF_PERIOD * 18 / 16
@@ -639,13 +639,14 @@ def test_step_comparison_fails_on_a_short_deck_run(monkeypatch, tmp_path):
         model.step_comparison({}, fits(), started, equations_model, tmp_path)
 
 
-@pytest.mark.parametrize("delay, charge", [(-20e-12, -13e-15), (10e-12, -5.25e-15), (110e-12, 19.5e-15)])
-def test_prop_charge_between_the_deck_offsets(monkeypatch, tmp_path, delay, charge):
+@pytest.mark.parametrize("delay, charge", [(-20e-12, -13e-15), (10e-12, -5.25e-15), (110e-12, 19.5e-15),
+                                           (-300e-12, -58e-15)])
+def test_prop_charge_between_the_measured_delays(monkeypatch, tmp_path, delay, charge):
     from benches import pump
 
-    charges = dict(zip(pump.OFFSETS, (-58e-15, -13e-15, -8e-15, -2.5e-15, 41.5e-15)))
-    monkeypatch.setattr(spice, "read_wrdata", lambda path: {"time": np.zeros(2), pump.METERS["prop"]: np.zeros(2)}
-                        if path.name == pump.charge_file(0) else {})
-    monkeypatch.setattr(pump, "cycle_charges", lambda time, current: {pump.cycle_of(offset): value
-                                                                     for offset, value in charges.items()})
-    assert model.prop_charge(tmp_path, delay) == pytest.approx(charge, abs=1e-20)
+    def curve(work, level, name, vdd):
+        assert (level, name, vdd) == (pump.MIDDLE, "prop", 1.71)
+        return np.array([-200e-12, -20e-12, 0.0, 20e-12, 200e-12]), np.array([-58e-15, -13e-15, -8e-15, -2.5e-15, 41.5e-15])
+
+    monkeypatch.setattr(pump, "charge_curve", curve)
+    assert model.prop_charge(tmp_path, delay, 1.71) == pytest.approx(charge, abs=1e-20)

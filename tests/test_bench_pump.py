@@ -48,6 +48,16 @@ def write_all(work, waves):
         write_wrdata(Path(work) / name, columns)
 
 
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    """A kit named by PDK_ROOT that holds the standard-cell netlist."""
+    cells = tmp_path / "pdk" / pump.STANDARD_CELLS
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* standard cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return cells
+
+
 # oscillator gains and control-port loads
 
 def tank(time, frequency, amplitude=0.45):
@@ -241,56 +251,89 @@ def test_references_without_their_file_fail(tmp_path):
         pump.references(tmp_path)
 
 
-# static phase offset, leakage and charge gains
+# alignment, static phase offset, leakage, dc currents and charge gains
 
+VDD = ENV["vdd"]
+FB_FIRST = pump.DIV_START + 0.53e-9
+REFO_DELAY = 180e-12
 CURRENTS = {"int": (160e-6, 150e-6), "prop": (250e-6, 240e-6)}
+EQUAL = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
+CYCLES = len(pump.SCHEDULE)
+STATIC_CYCLES = len(pump.STATIC_SCHEDULE)
+STOPS = {"charge": pump.CHARGE_STOP, "static": pump.STATIC_STOP}
 
 
-def schedule_columns(centre=3e-12, step=10e-12, stop=None, gains=None, currents=CURRENTS):
-    """Each pump's current over the charge schedule.
-
-    Both pulses end RESET after the later edge, and dn's end lies centre later,
-    so with equal currents the net charge of a cycle is I (delay - centre).
-    gains maps (pump, delay) to a stretch of the leading pulse by (gain - 1)
-    times the delay, which scales that cycle's extra charge by gain.  The up
-    and dn currents of a pump are its entry in currents.
-    """
-    gains = gains or {}
-    if stop is None:
-        stop = pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD
-    columns = {}
-    grid = np.arange(0.0, stop, step)
-    for name, meter in pump.METERS.items():
-        up_current, down_current = currents[name]
-        up, dn = [], []
-        for cycle, delay in enumerate(pump.SCHEDULE):
-            ref = pump.CLOCK_START + cycle * PERIOD
-            fb = ref + delay
-            clear = max(ref, fb) + RESET
-            stretch = (gains.get((name, delay), 1.0) - 1.0) * abs(delay)
-            up.append((ref - (stretch if delay > 0 else 0.0), clear))
-            dn.append((fb - (stretch if delay < 0 else 0.0), clear + centre))
-        up_t, up_i = pulse_corners(up, up_current)
-        dn_t, dn_i = pulse_corners(dn, down_current)
-        grid = np.union1d(grid, np.concatenate([up_t, dn_t]))
-        columns[meter] = (up_t, up_i, dn_t, dn_i)
-    grid = grid[(grid >= 0.0) & (grid <= stop)]
-    result = {"time": grid}
-    for meter, (up_t, up_i, dn_t, dn_i) in columns.items():
-        result[meter] = np.interp(grid, up_t, up_i) - np.interp(grid, dn_t, dn_i)
-    return result
-
-
-def pulse_corners(pulses, current):
+def corners(edges, high, ramp):
+    """Corners of a waveform whose pulses cross half of high at each (rise, fall), with linear edges of ramp."""
     times, values = [0.0], [0.0]
-    for start, end in pulses:
-        times += [start - 2.5e-12, start + 2.5e-12, end - 2.5e-12, end + 2.5e-12]
-        values += [0.0, current, current, 0.0]
+    for rise, fall in edges:
+        times += [rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2]
+        values += [0.0, high, high, 0.0]
     return np.array(times), np.array(values)
 
 
-def charge_waves(centre=3e-12, **options):
-    return {pump.charge_file(index): schedule_columns(centre, **options) for index in range(len(pump.CHARGE_LEVELS))}
+def clock(rises, ramp=40e-12):
+    return corners([(rise, rise + PERIOD / 2) for rise in rises], VDD, ramp)
+
+
+def sampled(stop, waves, step=10e-12):
+    """Columns of piecewise-linear waves {vector: (corner times, values)}, sampled on a grid that holds every corner."""
+    grid = np.arange(0.0, stop, step)
+    for times, _ in waves.values():
+        grid = np.union1d(grid, times)
+    grid = np.append(grid[(grid >= 0.0) & (grid < stop)], stop)
+    return {"time": grid} | {vector: np.interp(grid, times, values) for vector, (times, values) in waves.items()}
+
+
+def align_columns(delay=REFO_DELAY, fb_first=FB_FIRST, fb_period=PERIOD, stop=pump.ALIGN_STOP):
+    source = pump.CLOCK_START + pump.EDGE / 2 + PERIOD * np.arange(4)
+    fb = fb_first + fb_period * np.arange(5)
+    return sampled(stop, {"v(ref_source)": clock(source, pump.EDGE), "v(refo)": clock(source + delay),
+                          "v(fb)": clock(fb[fb < stop - 100e-12])})
+
+
+def fb_edges(count, fb_first=FB_FIRST):
+    return fb_first + PERIOD * np.arange(count)
+
+
+def charge_columns(centre=3e-12, errors=None, gains=None, currents=CURRENTS, stop=None, kind="charge"):
+    """The pump currents, refo and fb of one held-output run of kind, over its schedule.
+
+    fb lies the scheduled delay plus errors[cycle] behind refo. Both pump pulses end RESET
+    after the later edge, and dn's end lies centre later, so with equal currents the net
+    charge of a cycle is I (delay - centre). gains maps (pump, delay) to a stretch of the
+    leading pulse by (gain - 1) times the delay, which scales that cycle's extra charge by gain.
+    The up and dn currents of a pump are its entry in currents. The static runs record the
+    integral pump alone.
+    """
+    schedule = pump.RUNS[kind][0]
+    meters = pump.METERS if kind == "charge" else {"int": pump.METERS["int"]}
+    errors = np.zeros(len(schedule)) if errors is None else np.asarray(errors, dtype=float)
+    gains = gains or {}
+    fb = fb_edges(len(schedule))
+    delays = np.array(schedule) + errors
+    refo = fb - delays
+    waves = {"v(refo)": clock(refo), "v(fb)": clock(fb)}
+    pulses = {}
+    for name, meter in meters.items():
+        up, dn = [], []
+        for scheduled, delay, ref_edge, fb_edge in zip(schedule, delays, refo, fb):
+            clear = max(ref_edge, fb_edge) + RESET
+            stretch = (gains.get((name, scheduled), 1.0) - 1.0) * abs(delay)
+            up.append((ref_edge - (stretch if delay > 0 else 0.0), clear))
+            dn.append((fb_edge - (stretch if delay < 0 else 0.0), clear + centre))
+        pulses[meter] = (corners(up, currents[name][0], 5e-12), corners(dn, currents[name][1], 5e-12))
+    columns = sampled(STOPS[kind] if stop is None else stop,
+                      waves | {f"{meter} {side}": wave for meter, pair in pulses.items()
+                               for side, wave in zip(("up", "dn"), pair)})
+    for meter in meters.values():
+        columns[meter] = columns.pop(f"{meter} up") - columns.pop(f"{meter} dn")
+    return columns
+
+
+def charge_waves(centre=3e-12, errors=(None, None, None), kind="charge", **options):
+    return {pump.charge_file(index, kind): charge_columns(centre, errors[index], kind=kind, **options)
+            for index in range(len(pump.CHARGE_LEVELS))}
 
 
 def leak_columns(held=HELD, top=pump.WINDOW[1]):
@@ -298,81 +341,218 @@ def leak_columns(held=HELD, top=pump.WINDOW[1]):
     return {"v-sweep": sweep, "i(vint_meter)": np.interp(sweep, list(held), list(held.values()))}
 
 
-def test_charge_of_every_cycle():
-    wave = schedule_columns(currents={"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)})
-    charges = pump.cycle_charges(wave["time"], wave["i(vint_meter)"])
-    assert charges == pytest.approx([I_PUMP * (delay - 3e-12) for delay in pump.SCHEDULE], abs=1e-20)
+def dc_waves(currents=CURRENTS, levels=None):
+    """The dc runs' files, each pump's up and dn current at every level, or scaled by level in levels."""
+    levels = levels or {}
+    sweep = np.array([pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]])
+    waves = {}
+    for index, (direction, sign) in enumerate(pump.DIRECTIONS.items()):
+        waves[f"dc_{direction}.txt"] = {"v-sweep": sweep} | {
+            meter: sign * np.array([currents[name][index] * levels.get((name, level, direction), 1.0) for level in sweep])
+            for name, meter in pump.METERS.items()}
+    return waves
 
 
-def test_charge_window_is_whole_and_centred():
+def static_waves(held=HELD, centre=3e-12, **options):
+    """The static deck's files: the held leakage and the static runs."""
+    return {"leak.txt": leak_columns(held)} | charge_waves(centre, kind="static", **options)
+
+
+def gain_waves(centre=3e-12, **options):
+    """The gain bench's files: the dc runs and the charge runs."""
+    return dc_waves(options.get("currents", CURRENTS)) | charge_waves(centre, **options)
+
+
+def test_alignment_of_a_known_drive(tmp_path):
+    write_all(tmp_path, {"align.txt": align_columns()})
+    fb, delay = pump.alignment(tmp_path, VDD)
+    assert fb == pytest.approx(FB_FIRST + 4 * PERIOD, abs=1e-15)
+    assert delay == pytest.approx(REFO_DELAY, abs=1e-15)
+
+
+def test_alignment_follows_the_drive(tmp_path):
+    write_all(tmp_path, {"align.txt": align_columns(delay=260e-12, fb_first=FB_FIRST + 1.1e-9)})
+    fb, delay = pump.alignment(tmp_path, VDD)
+    assert fb == pytest.approx(FB_FIRST + 1.1e-9 + 3 * PERIOD, abs=1e-15)
+    assert delay == pytest.approx(260e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (align_columns(fb_period=PERIOD + 5e-12), "not the reference period"),
+    (align_columns(fb_period=2 * PERIOD), "not the reference period"),
+    (align_columns(fb_period=3 * PERIOD), "only 2 fb edges"),
+    (align_columns(stop=pump.ALIGN_STOP - 3e-9), "ends at"),
+    (align_columns(delay=PERIOD), "does not follow"),
+], ids=["fb_off_period", "fb_divides_by_sixteen", "fb_divides_by_twenty_four", "short", "refo_missing"])
+def test_alignment_that_is_off_or_short_fails(tmp_path, columns, message):
+    write_all(tmp_path, {"align.txt": columns})
+    with pytest.raises(MeasurementError, match=message):
+        pump.alignment(tmp_path, VDD)
+
+
+def test_alignment_without_its_file_or_a_vector_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump.alignment(tmp_path, VDD)
+    columns = align_columns()
+    del columns["v(refo)"]
+    write_all(tmp_path, {"align.txt": columns})
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        pump.alignment(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("fb_first", [FB_FIRST, pump.DIV_START + 2.9e-9])
+def test_placed_rises_put_fb_the_scheduled_delay_behind_refo(fb_first):
+    # the settled edge is the align run's fourth fb edge, and the schedule starts on fb's first
+    rises = pump.placed_rises((fb_first + 4 * PERIOD, REFO_DELAY), pump.SCHEDULE)
+    refo = rises + pump.EDGE / 2 + REFO_DELAY
+    assert fb_edges(CYCLES, fb_first) - refo == pytest.approx(pump.SCHEDULE, abs=1e-15)
+
+
+def test_placed_rises_without_room_for_the_first_edge_fail():
+    with pytest.raises(MeasurementError, match="no time"):
+        pump.placed_rises((FB_FIRST + 4 * PERIOD, FB_FIRST), pump.SCHEDULE)
+
+
+def setup_rises(setup):
+    numbers = [float(item) for item in re.search(r"^Vref ref_source 0 pwl\((.*)\)$", setup, re.M).group(1).split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    rises = times[:-1][(values[:-1] == 0) & (values[1:] > 0)]
+    falls = times[:-1][(values[:-1] > 0) & (values[1:] == 0)]
+    assert np.all(np.diff(times) >= 0)
+    assert times[1:][(values[:-1] == 0) & (values[1:] > 0)] - rises == pytest.approx(pump.EDGE, abs=1e-16)
+    assert falls - rises == pytest.approx(PERIOD / 2, abs=1e-16)
+    return rises, times[-1]
+
+
+@pytest.mark.parametrize("write, kind", [(pump.static_setup, "static"), (pump.charge_setup, "charge")])
+def test_held_setups_place_their_schedule(kit, write, kind):
+    schedule = pump.RUNS[kind][0]
+    setup = write(ENV, LOADS, (FB_FIRST + 4 * PERIOD, REFO_DELAY))
+    rises, stop = setup_rises(setup)
+    assert fb_edges(len(schedule)) - (rises + pump.EDGE / 2 + REFO_DELAY) == pytest.approx(schedule, abs=1e-15)
+    assert stop == pytest.approx(STOPS[kind])
+    assert f".include {kit}" in setup.splitlines()
+    assert f".param ptrim={pump.LOCK_CODE}" in setup.splitlines()
+
+
+def test_setup_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        pump.drive_setup(ENV)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="no standard-cell netlist"):
+        pump.drive_setup(ENV)
+
+
+@pytest.mark.parametrize("kind, pumps", [("charge", ["int", "prop"]), ("static", ["int"])])
+def test_delays_and_charges_of_every_cycle(tmp_path, kind, pumps):
+    schedule, zero, _ = pump.RUNS[kind]
+    errors = np.linspace(-3e-12, 5e-12, len(schedule))
+    write_all(tmp_path, {pump.charge_file(0, kind): charge_columns(errors=errors, currents=EQUAL, kind=kind)})
+    delays, charges = pump.charge_cycles(tmp_path, 0, VDD, kind)
+    assert delays == pytest.approx(np.array(schedule) + errors, abs=1e-15)
+    assert sorted(charges) == pumps
+    for name in pumps:
+        assert charges[name] == pytest.approx(I_PUMP * (delays[zero:] - 3e-12), rel=1e-9, abs=1e-22)
+
+
+def test_each_kind_of_held_run_has_its_own_files():
+    assert [pump.charge_file(index) for index in range(3)] == ["charge0.txt", "charge1.txt", "charge2.txt"]
+    assert [pump.charge_file(index, "static") for index in range(3)] == ["static0.txt", "static1.txt", "static2.txt"]
+
+
+def test_charge_window_is_whole_and_centred_on_refo():
     # one pulse 3 ns before each edge and one 3 ns after it, both inside the window
-    time = np.linspace(0.0, pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD, 40001)
+    edges = fb_edges(CYCLES) + 0.7e-9
+    time = np.linspace(0.0, pump.CHARGE_STOP, 40001)
     current = np.zeros_like(time)
-    signs = np.arange(1, len(pump.SCHEDULE) + 1) * (-1.0) ** np.arange(len(pump.SCHEDULE))
-    for cycle, sign in enumerate(signs):
-        edge = pump.CLOCK_START + cycle * PERIOD
+    signs = np.arange(1, CYCLES + 1) * (-1.0) ** np.arange(CYCLES)
+    for edge, sign in zip(edges, signs):
         before = np.abs(time - edge + 3e-9) < 50e-12
         after = np.abs(time - edge - 3e-9) < 50e-12
         current += sign * 10e-6 * (before + 2.0 * after)
-    whole = 10e-6 * 100e-12 * 3.0
-    assert pump.cycle_charges(time, current) == pytest.approx(signs * whole, rel=0.05, abs=0)
+    assert pump.cycle_charges(time, current, edges) == pytest.approx(signs * 10e-6 * 100e-12 * 3.0, rel=0.05, abs=0)
 
 
 def test_charge_window_with_too_few_points_fails():
-    wave = schedule_columns(step=200e-12)
-    sparse = wave["time"][::40]
+    wave = charge_columns()
+    sparse = wave["time"][::400]
     with pytest.raises(MeasurementError, match="too few points"):
-        pump.cycle_charges(sparse, np.interp(sparse, wave["time"], wave["i(vint_meter)"]))
+        pump.cycle_charges(sparse, np.interp(sparse, wave["time"], wave["i(vint_meter)"]), fb_edges(CYCLES))
 
 
 def test_charge_window_before_the_run_starts_fails():
-    wave = schedule_columns()
-    late = wave["time"] >= pump.CLOCK_START + 2 * PERIOD
+    wave = charge_columns()
+    late = wave["time"] >= FB_FIRST + 2 * PERIOD
     with pytest.raises(MeasurementError, match="the run covers"):
-        pump.cycle_charges(wave["time"][late], wave["i(vint_meter)"][late])
+        pump.cycle_charges(wave["time"][late], wave["i(vint_meter)"][late], fb_edges(CYCLES))
 
 
-def test_leakage_sweep_holds_the_window_ends_and_middle():
-    deck = plain_deck("pump_static")
-    start, stop, step = (float(value) for value in re.search(r"^dc Vvti (\S+) (\S+) (\S+)$", deck, re.M).groups())
-    points = np.arange(start, stop + step / 2, step)
-    assert points == pytest.approx([pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]], abs=1e-9)
+def test_charge_of_a_run_whose_time_runs_backwards_fails():
+    wave = charge_columns()
+    time = wave["time"].copy()
+    time[2000], time[2001] = time[2001], time[2000]
+    with pytest.raises(MeasurementError, match="backwards"):
+        pump.cycle_charges(time, wave["i(vint_meter)"], fb_edges(CYCLES))
+
+
+@pytest.mark.parametrize("drop", ["refo", "fb"])
+def test_charge_run_with_a_missing_edge_fails(tmp_path, drop):
+    wave = charge_columns()
+    # the third cycle's pulse never reaches vdd/2
+    inside = np.abs(wave["time"] - fb_edges(CYCLES)[2] - PERIOD / 4) < PERIOD / 4 + 100e-12
+    wave[f"v({drop})"][inside] = np.minimum(wave[f"v({drop})"][inside], 0.4 * VDD)
+    write_all(tmp_path, {pump.charge_file(0): wave})
+    with pytest.raises(MeasurementError):
+        pump.charge_cycles(tmp_path, 0, VDD)
+
+
+@pytest.mark.parametrize("errors, error", [
+    ([0, 1e-12, -4e-12, 2e-12, 0, 3e-12, 0, 0, 0], 4e-12),
+    ([0, -1e-12, 4e-12, -2e-12, 0, -3e-12, 0, 0, 0], 4e-12),
+    ([0, 0, 0, 0, 0, 0, 0, 0, -9.5e-12], 9.5e-12),
+    ([12e-12, 0, 0, 0, 0, 0, 0, 0, 0], 12e-12),
+])
+def test_alignment_error_is_the_largest_distance_either_way(errors, error):
+    delays = np.array(pump.SCHEDULE) + np.array(errors)
+    assert pump.alignment_error(delays, pump.SCHEDULE) == pytest.approx(error, abs=1e-16)
+
+
+@pytest.mark.parametrize("errors, passes", [({"a": 9.9e-12, "b": 2e-12}, True), ({"a": 2e-12, "b": 10.1e-12}, False),
+                                            ({"a": 10.1e-12, "b": 2e-12}, False), ({"a": np.nan}, False)])
+def test_alignment_beyond_the_limit_fails(errors, passes):
+    if passes:
+        pump.check_alignment(errors)
+    else:
+        with pytest.raises(MeasurementError, match="placed delays"):
+            pump.check_alignment(errors)
+
+
+@pytest.mark.parametrize("delays, placed", [(np.zeros(3), pump.SCHEDULE), (np.array([0, np.nan] + [0] * (CYCLES - 2)),
+                                             pump.SCHEDULE), (np.zeros(0), ())], ids=["short", "not_finite", "none"])
+def test_alignment_error_of_garbled_delays_fails(delays, placed):
+    with pytest.raises(MeasurementError):
+        pump.alignment_error(delays, placed)
+
+
+@pytest.mark.parametrize("name, sweeps", [("pump_static", 1), ("pump_dc", 2)])
+def test_dc_sweeps_hold_the_window_ends_and_middle(name, sweeps):
+    found = re.findall(r"^dc Vvti (\S+) (\S+) (\S+)$", plain_deck(name), re.M)
+    assert len(found) == sweeps
+    for start, stop, step in found:
+        points = np.arange(float(start), float(stop) + float(step) / 2, float(step))
+        assert float(step) == pytest.approx(pump.LEAK_STEP, abs=1e-12)
+        for level in (pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]):
+            assert np.min(np.abs(points - level)) < 1e-9
 
 
 @pytest.mark.parametrize("shift", [2e-3, -2e-3])
 def test_leakage_sweep_off_its_points_fails(tmp_path, shift):
-    columns = leak_columns()
-    columns["v-sweep"] = columns["v-sweep"] + shift
-    write_all(tmp_path, {"leak.txt": columns} | charge_waves())
+    waves = static_waves()
+    waves["leak.txt"]["v-sweep"] = waves["leak.txt"]["v-sweep"] + shift
+    write_all(tmp_path, waves)
     with pytest.raises(MeasurementError, match="no point at"):
-        pump.static_error(tmp_path)
-
-
-def test_charge_of_a_run_whose_time_runs_backwards_fails():
-    wave = schedule_columns()
-    time = wave["time"].copy()
-    time[2000], time[2001] = time[2001], time[2000]
-    with pytest.raises(MeasurementError, match="backwards"):
-        pump.cycle_charges(time, wave["i(vint_meter)"])
-
-
-def test_edges_of_the_deck_follow_the_schedule():
-    setup = pump.static_setup(ENV, LOADS)
-    deck = plain_deck("pump_static")
-
-    def rises(source):
-        numbers = [float(item) for item in re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", setup, re.M).group(1).split()]
-        times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
-        return times[1:][(values[:-1] == 0) & (values[1:] > 0)] - pump.EDGE
-
-    ref, fb = rises("Vref"), rises("Vfb")
-    assert ref == pytest.approx(pump.CLOCK_START + np.arange(len(pump.SCHEDULE)) * PERIOD, abs=1e-15)
-    assert fb - ref == pytest.approx(pump.SCHEDULE, abs=1e-15)
-    # each charge run holds both outputs at its own level
-    for index, level in enumerate(pump.CHARGE_LEVELS):
-        block = deck.split(f"wrdata {pump.charge_file(index)}")[0].rsplit("tran", 1)[0]
-        assert f"alter Vvti dc = {level}" in block.rsplit("destroy all", 1)[-1]
-        assert f"alter Vvtp dc = {level}" in block.rsplit("destroy all", 1)[-1]
+        pump.static_error(tmp_path, VDD)
 
 
 # with HELD, the window ends add 1.6 fC and -0.8 fC a cycle to the centre's charge, that is -10 ps and +5 ps
@@ -389,9 +569,8 @@ def test_edges_of_the_deck_follow_the_schedule():
     ids=["low_end", "high_end", "far_side", "no_leak", "ends_inward"],
 )
 def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
-    equal = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
-    write_all(tmp_path, {"leak.txt": leak_columns(held)} | charge_waves(centre, currents=equal))
-    offset, error, levels, measured = pump.static_error(tmp_path)
+    write_all(tmp_path, static_waves(held, centre, currents=EQUAL))
+    offset, error, levels, measured = pump.static_error(tmp_path, VDD)
     assert offset == pytest.approx(centre, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
     assert measured == pytest.approx(held, abs=1e-15)
@@ -408,80 +587,162 @@ def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
     (-120e-12, 60e-12, 120e-12),
 ])
 def test_static_error_takes_the_worst_level(tmp_path, low, high, worst):
-    equal = {"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)}
     flat = {0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}
     waves = {"leak.txt": leak_columns(flat)}
     for index, centre in enumerate((3e-12, low, high)):
-        waves[pump.charge_file(index)] = schedule_columns(centre, currents=equal)
+        waves[pump.charge_file(index, "static")] = charge_columns(centre, currents=EQUAL, kind="static")
     write_all(tmp_path, waves)
-    offset, error, levels, _ = pump.static_error(tmp_path)
+    offset, error, levels, _ = pump.static_error(tmp_path, VDD)
     assert offset == pytest.approx(3e-12, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
     assert levels == pytest.approx({pump.MIDDLE: 3e-12, pump.WINDOW[0]: low, pump.WINDOW[1]: high}, abs=1e-15)
 
 
-def test_leakage_sweep_short_of_the_window_fails(tmp_path):
-    write_all(tmp_path, {"leak.txt": leak_columns(top=1.2)} | charge_waves())
-    with pytest.raises(MeasurementError, match="no point at 1.35"):
-        pump.static_error(tmp_path)
+# cycles that land off their schedule: the zero lies at the centre of the measured delays, and
+# taken against the scheduled delays it would lie elsewhere
+@pytest.mark.parametrize("centre, errors", [
+    (3e-12, [0, 6e-12, -7e-12, 4e-12, 0, 0]),
+    (-12e-12, [0, -5e-12, 8e-12, -3e-12, 0, 0]),
+    (30e-12, [0, 2e-12, 0, 9e-12, -8e-12, 5e-12]),
+])
+def test_static_offset_is_taken_against_the_measured_delays(tmp_path, centre, errors):
+    write_all(tmp_path, static_waves({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, centre,
+                                     errors=(errors,) * 3, currents=EQUAL))
+    offset, error, levels, _ = pump.static_error(tmp_path, VDD)
+    assert offset == pytest.approx(centre, abs=1e-15)
+    assert error == pytest.approx(abs(centre), abs=1e-15)
+
+
+@pytest.mark.parametrize("kind", ["charge", "static"])
+def test_settling_cycles_are_not_measured(tmp_path, kind):
+    waves = gain_waves(currents=EQUAL) if kind == "charge" else static_waves(currents=EQUAL)
+    # a dump node still drifting until the zero-delay cycle, far larger than any measured charge
+    zero = pump.RUNS[kind][1]
+    for index in range(len(pump.CHARGE_LEVELS)):
+        columns = waves[pump.charge_file(index, kind)]
+        drifting = columns["time"] < fb_edges(zero)[-1] + PERIOD / 2
+        for meter in pump.METERS.values():
+            if meter in columns:
+                columns[meter] = columns[meter] + np.where(drifting, 50e-6, 0.0)
+    write_all(tmp_path, waves)
+    if kind == "charge":
+        gains = pump.charge_gains(tmp_path, VDD)
+        assert all(gain == pytest.approx(1.0, abs=2e-3) for gain, _ in gains.values())
+    else:
+        assert pump.static_error(tmp_path, VDD)[0] == pytest.approx(3e-12, abs=1e-15)
+    assert pump.level_offsets(tmp_path, VDD, kind)[pump.MIDDLE] == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_level_offsets_come_from_the_runs_of_their_kind(tmp_path):
+    centres = {"charge": (3e-12, -10e-12, 25e-12), "static": (6e-12, 14e-12, -21e-12)}
+    waves = {}
+    for kind, values in centres.items():
+        for index, centre in enumerate(values):
+            waves[pump.charge_file(index, kind)] = charge_columns(centre, currents=EQUAL, kind=kind)
+    write_all(tmp_path, waves)
+    for kind, values in centres.items():
+        expected = dict(zip(pump.CHARGE_LEVELS, values))
+        assert pump.level_offsets(tmp_path, VDD, kind) == pytest.approx(expected, abs=1e-15)
+    # the charge runs by default, as the model takes them
+    assert pump.level_offsets(tmp_path, VDD) == pytest.approx(dict(zip(pump.CHARGE_LEVELS, centres["charge"])),
+                                                             abs=1e-15)
 
 
 def test_charge_of_one_sign_fails(tmp_path):
-    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(centre=300e-12))
+    write_all(tmp_path, static_waves(centre=300e-12) | gain_waves(centre=-300e-12))
     with pytest.raises(MeasurementError, match="one sign"):
-        pump.static_error(tmp_path)
+        pump.static_error(tmp_path, VDD)
+    with pytest.raises(MeasurementError, match="one sign"):
+        pump.level_offsets(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("name", ["leak.txt", "charge0.txt"])
+@pytest.mark.parametrize("name", ["leak.txt", "static0.txt"])
 def test_static_vector_that_is_not_finite_fails(tmp_path, name):
-    waves = {"leak.txt": leak_columns()} | charge_waves()
-    # the top of the sweep, and a point inside the window of the zero-offset cycle
-    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], pump.CLOCK_START + 2 * PERIOD)
+    waves = static_waves()
+    # the top of the sweep, and a point inside the window of the zero-delay cycle
+    zero = pump.RUNS["static"][1]
+    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], fb_edges(STATIC_CYCLES)[zero])
     waves[name]["i(vint_meter)"][index] = np.nan
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
-        pump.static_error(tmp_path)
+        pump.static_error(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("missing", ["leak.txt", "charge0.txt"])
+@pytest.mark.parametrize("missing", ["leak.txt", "static0.txt", "static2.txt"])
 def test_missing_static_file_fails(tmp_path, missing):
-    waves = {"leak.txt": leak_columns()} | charge_waves()
+    # the charge runs' files hold no static run
+    waves = static_waves() | charge_waves()
     del waves[missing]
     write_all(tmp_path, waves)
     with pytest.raises(spice.SimulationError):
-        pump.static_error(tmp_path)
+        pump.static_error(tmp_path, VDD)
 
 
 def test_static_run_that_ends_inside_the_last_window_fails(tmp_path):
-    last_edge = pump.CLOCK_START + (len(pump.SCHEDULE) - 1) * PERIOD
-    write_all(tmp_path, {"leak.txt": leak_columns()} | charge_waves(stop=last_edge + 50e-12))
-    with pytest.raises(MeasurementError):
-        pump.static_error(tmp_path)
+    waves = static_waves()
+    waves["static0.txt"] = charge_columns(stop=fb_edges(STATIC_CYCLES)[-1] + 1e-9, kind="static")
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError, match="the run covers"):
+        pump.static_error(tmp_path, VDD)
 
+
+# dc currents
+
+def test_dc_currents_of_each_pump_level_and_direction(tmp_path):
+    scaled = {("int", 0.35, "up"): 1.1, ("prop", 1.35, "dn"): 0.7, ("prop", 0.85, "up"): 1.3}
+    write_all(tmp_path, dc_waves(levels=scaled))
+    currents = pump.dc_currents(tmp_path)
+    assert len(currents) == 2 * len(pump.CHARGE_LEVELS) * 2
+    for (name, level, direction), current in currents.items():
+        expected = CURRENTS[name][0 if direction == "up" else 1] * scaled.get((name, level, direction), 1.0)
+        assert current == pytest.approx(expected, rel=1e-9), (name, level, direction)
+
+
+@pytest.mark.parametrize("change", ["swapped", "int_only_sinks", "prop_dead_down"])
+def test_dc_current_the_wrong_way_fails(tmp_path, change):
+    waves = dc_waves()
+    if change == "swapped":
+        waves = {"dc_up.txt": waves["dc_dn.txt"], "dc_dn.txt": waves["dc_up.txt"]}
+    elif change == "int_only_sinks":
+        waves["dc_up.txt"]["i(vint_meter)"][1] = -10e-6
+    else:
+        waves["dc_dn.txt"]["i(vprop_meter)"][2] = 0.0
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError, match="does not flow"):
+        pump.dc_currents(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["dc_up.txt", "dc_dn.txt"])
+def test_dc_current_without_a_run_fails(tmp_path, missing):
+    waves = dc_waves()
+    del waves[missing]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError):
+        pump.dc_currents(tmp_path)
+
+
+def test_dc_current_of_a_garbled_or_short_sweep_fails(tmp_path):
+    waves = dc_waves()
+    del waves["dc_dn.txt"]["i(vprop_meter)"]
+    write_all(tmp_path, waves)
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        pump.dc_currents(tmp_path)
+    waves = dc_waves()
+    waves["dc_up.txt"] = {name: values[:2] for name, values in waves["dc_up.txt"].items()}
+    write_all(tmp_path, waves)
+    with pytest.raises(MeasurementError, match="no point at 1.35"):
+        pump.dc_currents(tmp_path)
+
+
+# charge gains
 
 def test_charge_gains_of_settled_pumps(tmp_path):
-    write_all(tmp_path, charge_waves())
-    gains = pump.charge_gains(tmp_path)
+    write_all(tmp_path, gain_waves())
+    gains = pump.charge_gains(tmp_path, VDD)
     assert len(gains) == 2 * len(pump.CHARGE_LEVELS) * len(pump.GAIN_OFFSETS)
     for (name, level, delay), (gain, current) in gains.items():
         assert gain == pytest.approx(1.0, abs=2e-3)
-        assert current == pytest.approx(CURRENTS[name][0 if delay > 0 else 1], rel=1e-3)
-
-
-def test_settling_cycles_are_not_measured(tmp_path):
-    assert pump.SCHEDULE[:pump.SETTLING_CYCLES] == (0.0,) * pump.SETTLING_CYCLES
-    waves = charge_waves(currents={"int": (I_PUMP, I_PUMP), "prop": (I_PUMP, I_PUMP)})
-    # a dump node still drifting over the settling cycles, far larger than any measured charge
-    for columns in waves.values():
-        time = columns["time"]
-        drifting = time < pump.cycle_edge(pump.SETTLING_CYCLES - 1)
-        for meter in pump.METERS.values():
-            columns[meter] = columns[meter] + np.where(drifting, 50e-6, 0.0)
-    write_all(tmp_path, {"leak.txt": leak_columns()} | waves)
-    gains = pump.charge_gains(tmp_path)
-    assert all(gain == pytest.approx(1.0, abs=2e-3) for gain, _ in gains.values())
-    offset, _, _, _ = pump.static_error(tmp_path)
-    assert offset == pytest.approx(3e-12, abs=1e-15)
+        assert current == pytest.approx(CURRENTS[name][0 if delay > 0 else 1], rel=1e-9)
 
 
 @pytest.mark.parametrize("name, delay, gain", [
@@ -491,55 +752,72 @@ def test_settling_cycles_are_not_measured(tmp_path):
     ("prop", pump.LARGE_OFFSET, 0.5),
 ])
 def test_charge_gain_of_one_pump_and_direction(tmp_path, name, delay, gain):
-    write_all(tmp_path, charge_waves(gains={(name, delay): gain}))
-    gains = pump.charge_gains(tmp_path)
+    write_all(tmp_path, gain_waves(gains={(name, delay): gain}))
+    gains = pump.charge_gains(tmp_path, VDD)
     for key, (measured, _) in gains.items():
         expected = gain if key[0] == name and key[2] == delay else 1.0
         assert measured == pytest.approx(expected, abs=3e-3), key
 
 
-def test_charge_gain_at_one_level(tmp_path):
-    waves = charge_waves()
-    # the low end alone at half gain
-    waves[pump.charge_file(1)] = schedule_columns(gains={("int", pump.SMALL_OFFSET): 0.5})
+def test_charge_gain_is_taken_over_the_measured_delays(tmp_path):
+    # the 20 ps cycles land 6 ps off their schedule, which would read as gains of 1.3 and 0.7
+    errors = np.zeros(CYCLES)
+    errors[pump.SCHEDULE.index(pump.SMALL_OFFSET)] = 6e-12
+    errors[pump.SCHEDULE.index(-pump.SMALL_OFFSET)] = 6e-12
+    write_all(tmp_path, gain_waves(errors=(errors,) * 3))
+    assert all(gain == pytest.approx(1.0, abs=2e-3) for gain, _ in pump.charge_gains(tmp_path, VDD).values())
+
+
+@pytest.mark.parametrize("name, level, direction, scale", [
+    ("int", pump.MIDDLE, "up", 2.0), ("prop", pump.WINDOW[0], "dn", 0.5), ("int", pump.WINDOW[1], "dn", 1.25)])
+def test_charge_gain_takes_the_dc_current_of_its_direction_and_level(tmp_path, name, level, direction, scale):
+    waves = gain_waves() | dc_waves(levels={(name, level, direction): scale})
     write_all(tmp_path, waves)
-    gains = pump.charge_gains(tmp_path)
+    for (pump_name, gain_level, delay), (gain, current) in pump.charge_gains(tmp_path, VDD).items():
+        chosen = (pump_name, gain_level, "up" if delay > 0 else "dn") == (name, level, direction)
+        assert gain == pytest.approx(1.0 / scale if chosen else 1.0, abs=2e-3), (pump_name, gain_level, delay)
+        assert current == pytest.approx(CURRENTS[pump_name][0 if delay > 0 else 1] * (scale if chosen else 1.0),
+                                        rel=1e-9)
+
+
+def test_charge_gain_at_one_level(tmp_path):
+    waves = gain_waves()
+    # the low end alone at half gain
+    waves[pump.charge_file(1)] = charge_columns(gains={("int", pump.SMALL_OFFSET): 0.5})
+    write_all(tmp_path, waves)
+    gains = pump.charge_gains(tmp_path, VDD)
     assert gains[("int", pump.WINDOW[0], pump.SMALL_OFFSET)][0] == pytest.approx(0.5, abs=3e-3)
     assert gains[("int", pump.MIDDLE, pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
     assert gains[("int", pump.WINDOW[1], pump.SMALL_OFFSET)][0] == pytest.approx(1.0, abs=3e-3)
 
 
-def test_charge_gain_of_a_pump_that_only_sinks_fails(tmp_path):
-    write_all(tmp_path, charge_waves(currents={"int": (0.0, 150e-6), "prop": (250e-6, 240e-6)}))
-    with pytest.raises(MeasurementError, match="do not both flow"):
-        pump.charge_gains(tmp_path)
+def test_charge_gain_of_a_cycle_on_the_wrong_side_fails(tmp_path):
+    errors = np.zeros(CYCLES)
+    errors[pump.SCHEDULE.index(pump.SMALL_OFFSET)] = -25e-12
+    write_all(tmp_path, gain_waves(errors=(errors,) * 3))
+    with pytest.raises(MeasurementError, match="from the zero-delay cycle"):
+        pump.charge_gains(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("missing", ["charge1.txt", "charge2.txt"])
-def test_charge_gain_without_a_level_fails(tmp_path, missing):
-    waves = charge_waves()
+@pytest.mark.parametrize("missing", ["charge1.txt", "charge2.txt", "dc_up.txt"])
+def test_charge_gain_without_a_run_fails(tmp_path, missing):
+    waves = gain_waves()
     del waves[missing]
     write_all(tmp_path, waves)
     with pytest.raises(spice.SimulationError):
-        pump.charge_gains(tmp_path)
+        pump.charge_gains(tmp_path, VDD)
 
 
 def test_charge_gain_of_a_garbled_run_fails(tmp_path):
-    waves = charge_waves()
+    waves = gain_waves()
     del waves["charge2.txt"]["i(vprop_meter)"]
     write_all(tmp_path, waves)
     with pytest.raises(spice.SimulationError, match="lacks"):
-        pump.charge_gains(tmp_path)
-    (tmp_path / "charge2.txt").write_text(" time i(vint_meter) i(vprop_meter)\n 0 1e-6 1e-6\n 1e-12 oops 2e-6\n")
+        pump.charge_gains(tmp_path, VDD)
+    (tmp_path / "charge2.txt").write_text(" time i(vint_meter) i(vprop_meter) v(refo) v(fb)\n"
+                                          " 0 1e-6 1e-6 0 0\n 1e-12 oops 2e-6 0 0\n")
     with pytest.raises(spice.SimulationError):
-        pump.charge_gains(tmp_path)
-
-
-def test_charge_gain_of_a_run_that_stops_in_the_plateau_fails(tmp_path):
-    last_edge = pump.CLOCK_START + (len(pump.SCHEDULE) - 1) * PERIOD
-    write_all(tmp_path, charge_waves(stop=last_edge + 1.2e-9))
-    with pytest.raises(MeasurementError, match="the run covers"):
-        pump.charge_gains(tmp_path)
+        pump.charge_gains(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("gains, worst", [
@@ -560,47 +838,48 @@ def test_farthest_from_one_of_nothing_or_garbage_fails(gains):
         pump.farthest_from_one(gains)
 
 
-def ratio_gains(prop_up, prop_dn, int_up, int_dn, level=pump.MIDDLE):
-    """Charge-run results with the given plateau currents at level, and other figures elsewhere."""
-    gains = {}
+def ratio_currents(prop_up, prop_dn, int_up, int_dn, level=pump.MIDDLE):
+    """dc currents with the given values at level, and others elsewhere."""
+    currents = {}
     for name, up, dn in (("prop", prop_up, prop_dn), ("int", int_up, int_dn)):
-        for delay in pump.GAIN_OFFSETS:
-            gains[(name, level, delay)] = (1.0, up if delay > 0 else dn)
-            gains[(name, pump.WINDOW[0], delay)] = (1.0, 3 * (up if delay > 0 else dn))
-    return gains
+        currents |= {(name, level, "up"): up, (name, level, "dn"): dn,
+                     (name, pump.WINDOW[0], "up"): 3 * up, (name, pump.WINDOW[0], "dn"): 3 * dn}
+    return currents
 
 
 def test_current_ratio_of_the_design():
     # 250 uA of the proportional pump at its lock code is 15.625 uA a unit, and 78.125 uA is five units
-    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, 78.125e-6, 78.125e-6)) == pytest.approx(5.0, rel=1e-12)
+    assert pump.current_ratio(ratio_currents(250e-6, 250e-6, 78.125e-6, 78.125e-6)) == pytest.approx(5.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("up, dn", [(80e-6, 76e-6), (76e-6, 80e-6)])
 def test_current_ratio_takes_the_mean_of_up_and_down_either_way(up, dn):
-    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, up, dn)) == pytest.approx(78e-6 / 15.625e-6, rel=1e-12)
+    assert pump.current_ratio(ratio_currents(250e-6, 250e-6, up, dn)) == pytest.approx(78e-6 / 15.625e-6, rel=1e-12)
 
 
 def test_current_ratio_catches_a_mirror_four_times_wide():
-    assert pump.current_ratio(ratio_gains(250e-6, 250e-6, 312.5e-6, 312.5e-6)) == pytest.approx(20.0, rel=1e-12)
+    assert pump.current_ratio(ratio_currents(250e-6, 250e-6, 312.5e-6, 312.5e-6)) == pytest.approx(20.0, rel=1e-12)
     # a proportional pump twice as strong halves it
-    assert pump.current_ratio(ratio_gains(500e-6, 500e-6, 78.125e-6, 78.125e-6)) == pytest.approx(2.5, rel=1e-12)
+    assert pump.current_ratio(ratio_currents(500e-6, 500e-6, 78.125e-6, 78.125e-6)) == pytest.approx(2.5, rel=1e-12)
 
 
-@pytest.mark.parametrize("gains", [
-    {key: value for key, value in ratio_gains(250e-6, 250e-6, 78e-6, 78e-6).items() if key[0] != "int"},
-    {key: value for key, value in ratio_gains(250e-6, 250e-6, 78e-6, 78e-6).items() if key[1] != pump.MIDDLE},
-    ratio_gains(250e-6, np.nan, 78e-6, 78e-6),
-    ratio_gains(250e-6, 250e-6, 78e-6, 0.0),
+@pytest.mark.parametrize("currents", [
+    {key: value for key, value in ratio_currents(250e-6, 250e-6, 78e-6, 78e-6).items() if key[0] != "int"},
+    {key: value for key, value in ratio_currents(250e-6, 250e-6, 78e-6, 78e-6).items() if key[1] != pump.MIDDLE},
+    {key: value for key, value in ratio_currents(250e-6, 250e-6, 78e-6, 78e-6).items() if key[2] != "dn"},
+    ratio_currents(250e-6, np.nan, 78e-6, 78e-6),
+    ratio_currents(250e-6, 250e-6, 78e-6, 0.0),
     {},
 ])
-def test_current_ratio_of_missing_or_garbled_currents_fails(gains):
+def test_current_ratio_of_missing_or_garbled_currents_fails(currents):
     with pytest.raises(MeasurementError):
-        pump.current_ratio(gains)
+        pump.current_ratio(currents)
 
 
 def test_gain_names():
     assert pump.gain_name("int", 0.35, 20e-12) == "int_lag_20ps_0v35"
     assert pump.gain_name("prop", 1.35, -200e-12) == "prop_lead_200ps_1v35"
+    assert pump.level_name("dc_current_int_dn_ua", 0.85) == "dc_current_int_dn_ua_0v85"
 
 
 # forced levels
@@ -651,10 +930,12 @@ def test_force_run_that_starts_late_fails(tmp_path):
 RIPPLE = {"v(vtp)": 1e-3, "v(vti)": 0.2e-3}
 
 
-def spur_columns(ripple=RIPPLE):
-    time = np.arange(0.0, pump.CLOCK_START + pump.SPUR_CYCLES * PERIOD + 10e-12, 20e-12)
-    tone = np.cos(2 * np.pi * time / PERIOD)
-    return {"time": time} | {vector: 0.85 + size * tone for vector, size in ripple.items()}
+def spur_columns(ripple=RIPPLE, offset=3e-12, errors=None, stop=pump.SPUR_STOP):
+    fb = fb_edges(pump.SPUR_CYCLES)
+    refo = fb - offset - (np.zeros(fb.size) if errors is None else np.asarray(errors, dtype=float))
+    columns = sampled(stop, {"v(refo)": clock(refo), "v(fb)": clock(fb)}, step=20e-12)
+    tone = np.cos(2 * np.pi * columns["time"] / PERIOD)
+    return columns | {vector: 0.85 + size * tone for vector, size in ripple.items()}
 
 
 def expected_spur(ripple=RIPPLE):
@@ -673,10 +954,8 @@ def test_spur_follows_the_gains():
 
 
 def test_spur_run_that_ends_early_fails():
-    wave = spur_columns()
-    early = wave["time"] <= pump.SPUR_STOP - PERIOD
     with pytest.raises(MeasurementError, match="ends at"):
-        pump.spur({name: values[early] for name, values in wave.items()}, KVP, KVI)
+        pump.spur(spur_columns(stop=pump.SPUR_STOP - PERIOD), KVP, KVI)
 
 
 @pytest.mark.parametrize("vector", ["time", "v(vtp)", "v(vti)"])
@@ -689,6 +968,20 @@ def test_spur_of_a_garbled_run_fails(vector):
     not_finite[vector][-5] = np.inf
     with pytest.raises(MeasurementError, match="not finite"):
         pump.spur(not_finite, KVP, KVI)
+
+
+@pytest.mark.parametrize("offset, errors, error", [
+    (3e-12, None, 0.0),
+    (-14e-12, [0, 0, 2e-12, 0, 0, -5e-12, 0, 0, 0, 1e-12], 5e-12),
+    (25e-12, [0, 0, -2e-12, 0, 0, 5e-12, 0, 0, 0, 7e-12], 7e-12),
+])
+def test_spur_alignment_against_the_offset(offset, errors, error):
+    assert pump.spur_alignment(spur_columns(offset=offset, errors=errors), VDD, offset) == pytest.approx(error, abs=1e-15)
+
+
+def test_spur_alignment_of_a_short_run_fails():
+    with pytest.raises(MeasurementError, match="refo edges"):
+        pump.spur_alignment(spur_columns(stop=fb_edges(pump.SPUR_CYCLES)[-2] + 1e-9), VDD, 3e-12)
 
 
 class PumpRuns:
@@ -710,26 +1003,55 @@ class PumpRuns:
         return ""
 
 
-def bench_waves(held=HELD):
-    # equal integral currents, so the static offset is the centre's 3 ps
-    currents = {"int": (I_PUMP, I_PUMP), "prop": CURRENTS["prop"]}
-    return vco_waves() | charge_waves(currents=currents) | {"leak.txt": leak_columns(held),
-                                                          "spur.txt": spur_columns(), "force.txt": force_columns()}
+# each level's cycles off their schedule by up to 2, 4 and 6 ps, in the static and in the charge runs
+STATIC_ERRORS = tuple(np.array([0, 1, -1, 2, -2, 1]) * scale * 1e-12 for scale in (1, 2, -3))
+LEVEL_ERRORS = tuple(np.array([0, 1, -1, 0, 0, 2, -2, 1, 0]) * scale * 1e-12 for scale in (1, 2, -3))
+# the integral pump's zero at each level, the middle first
+STATIC_CENTRES = (3e-12, -2e-12, 5e-12)
 
 
-def run_main(tmp_path, monkeypatch, capsys, runs):
-    env = {"dir": str(tmp_path), "vdd": 1.8, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
+def bench_waves(held=HELD, errors=STATIC_ERRORS, spur_errors=None):
+    """The pump bench's files, with equal integral currents so that each level's offset is its centre."""
+    waves = vco_waves() | {"align.txt": align_columns(), "leak.txt": leak_columns(held)}
+    for index, centre in enumerate(STATIC_CENTRES):
+        waves[pump.charge_file(index, "static")] = charge_columns(centre, errors[index], currents=EQUAL, kind="static")
+    return waves | {"spur.txt": spur_columns(errors=spur_errors), "force.txt": force_columns()}
+
+
+def gain_bench_waves(errors=LEVEL_ERRORS, gains=None, levels=None):
+    return {"align.txt": align_columns()} | dc_waves(levels=levels) | charge_waves(errors=errors, gains=gains)
+
+
+def run_main(tmp_path, monkeypatch, capsys, runs, bench=pump.main):
+    env = {"dir": str(tmp_path), "vdd": VDD, "root": ".", "header": "header.spice", "netlist": "cells.spice"}
     monkeypatch.setattr(spice, "signoff_env", lambda: env)
     monkeypatch.setattr(spice, "run_file", runs)
     monkeypatch.setattr(pump.vco, "reference_point", lambda *args: {"vb": 1.15, "vtp": 0.85, "ivco": 1.0})
     monkeypatch.setattr(pump.vco, "oscillator_points", lambda env, name, bands, *args: {band: {} for band in bands})
     monkeypatch.setattr(pump.vco, "nodeset_lines", lambda values: ".nodeset v(xvco.gmp)=1.35")
-    pump.main()
+    bench()
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-# the largest held current is 0.30 uA, and the worst end moves the zero 5 ps or 14 ps from the centre
+def check_setup(setup, loads, code):
+    for node, load in loads.items():
+        value = float(re.search(rf"\bload_{node}=(\S+)", setup).group(1))
+        assert value == pytest.approx(load, rel=1e-2, abs=0)
+    assert re.search(r"^\.param ptrim=(\d+)$", setup, re.M).group(1) == str(code)
+
+
+def check_placed(setup, delays):
+    rises, _ = setup_rises(setup)
+    assert fb_edges(len(delays)) - (rises + pump.EDGE / 2 + REFO_DELAY) == pytest.approx(delays, abs=1e-15)
+
+
+def check_plain_alignment(setup, kit):
+    assert "Vref" not in setup and "ptrim" not in setup
+    assert f".include {kit}" in setup.splitlines()
+
+
+# the largest held current is 0.30 uA, and the worst end moves the middle's zero 5 ps or 14 ps
 @pytest.mark.parametrize(
     "held, worst",
     [
@@ -739,20 +1061,20 @@ def run_main(tmp_path, monkeypatch, capsys, runs):
     ],
     ids=["low_end", "high_end", "negative"],
 )
-def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, worst):
+def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, kit, held, worst):
     runs = PumpRuns(bench_waves(held))
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
-    printed = {name: value for name, value in printed.items() if not name.startswith("dc_current_")} | {
-        name: printed[name] for name in ("dc_current_int_up_ua_0v35", "dc_current_int_dn_ua_0v85",
-                                         "dc_current_prop_up_ua_1v35", "dc_current_prop_dn_ua_0v85")} | {
-        "dc_count": len([name for name in printed if name.startswith("dc_current_")])}
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
         "lock_vti_v": 0.85,
         "static_offset_lock_ps": 3.0,
-        "static_offset_ps_0v35": 3.0,
-        "static_offset_ps_1v35": 3.0,
+        "static_offset_ps_0v35": -2.0,
+        "static_offset_ps_1v35": 5.0,
+        "align_error_ps_0v85": 2.0,
+        "align_error_ps_0v35": 4.0,
+        "align_error_ps_1v35": 6.0,
+        "align_error_ps_spur": 0.0,
         "held_current_pa": 0.30e6,
         "spur_dbc": expected_spur(),
         "kvp_mhz_per_v": 245.0,
@@ -765,30 +1087,75 @@ def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, held, wo
         "vp0_v": 0.80,
         "vi0_v": 0.85,
         "vb_v": 1.15,
-        "charge_gain_worst": 1.0,
-        # 160 uA over the proportional pump's mean of 250 and 240 uA at its lock code of 16
-        "int_to_unit_ratio": 160.0 / (245.0 / 16),
-        "dc_current_int_up_ua_0v35": 160.0,
-        "dc_current_int_dn_ua_0v85": 160.0,
-        "dc_current_prop_up_ua_1v35": 250.0,
-        "dc_current_prop_dn_ua_0v85": 240.0,
-        "dc_count": 12,
-    } | {f"charge_gain_{pump.gain_name(name, level, delay)}": 1.0 for name in pump.METERS
-         for level in pump.CHARGE_LEVELS for delay in pump.GAIN_OFFSETS}, rel=2e-3, abs=2e-3)
-    assert list(runs.decks) == ["pump_vco", "pump_static", "pump_spur", "pump_force"]
+    }, rel=2e-3, abs=2e-3)
+    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static", "pump_spur", "pump_force"]
 
-    # the measured loads and the codes reach the pump decks, and the spur run places fb at the measured offset
+    # the measured loads and the codes reach the pump decks, and each clocked deck places its edges from the alignment
     for name, code in (("pump_static", pump.LOCK_CODE), ("pump_spur", pump.LOCK_CODE), ("pump_force", pump.TRIM_CODE)):
-        for node, load in LOADS.items():
-            value = float(re.search(rf"\bload_{node}=(\S+)", runs.setups[name]).group(1))
-            assert value == pytest.approx(load, rel=1e-2, abs=0)
-        assert re.search(r"^\.param ptrim=(\d+)$", runs.setups[name], re.M).group(1) == str(code)
-    fb = re.search(r"^Vfb fb_source 0 pwl\(\S+ \S+ (\S+)", runs.setups["pump_spur"], re.M).group(1)
-    assert float(fb) == pytest.approx(pump.CLOCK_START + 3e-12, abs=1e-16)
-    assert "Vfb" not in runs.setups["pump_force"]
+        check_setup(runs.setups[name], LOADS, code)
+    check_placed(runs.setups["pump_static"], pump.STATIC_SCHEDULE)
+    check_placed(runs.setups["pump_spur"], [3e-12] * pump.SPUR_CYCLES)
+    check_plain_alignment(runs.setups["pump_align"], kit)
+    assert "Vref" not in runs.setups["pump_force"]
 
 
-def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
+# the integral pump's 200 ps lag stretched, its dn current at 0.35 V raised, and the proportional pump's
+# dn current at 1.35 V scaled
+@pytest.mark.parametrize("stretch, scale, worst", [(1.1, 0.8, 1.25), (1.3, 1 / 0.9, 1.3), (1.1, 1.6, 0.625),
+                                                   (0.7, 0.8, 0.7)])
+def test_gain_main_prints_the_gains_and_currents(tmp_path, monkeypatch, capsys, kit, stretch, scale, worst):
+    levels = {("prop", pump.WINDOW[1], "dn"): scale, ("int", pump.WINDOW[0], "dn"): 1.2}
+    runs = PumpRuns(gain_bench_waves(gains={("int", pump.LARGE_OFFSET): stretch}, levels=levels))
+    printed = run_main(tmp_path, monkeypatch, capsys, runs, pump.gain_main)
+
+    def gain(name, level, delay):
+        scaled = levels.get((name, level, "up" if delay > 0 else "dn"), 1.0)
+        return (stretch if (name, delay) == ("int", pump.LARGE_OFFSET) else 1.0) / scaled
+
+    def current(name, level, direction):
+        return CURRENTS[name][0 if direction == "up" else 1] * levels.get((name, level, direction), 1.0)
+
+    assert printed == pytest.approx({
+        "align_error_ps_0v85": 2.0,
+        "align_error_ps_0v35": 4.0,
+        "align_error_ps_1v35": 6.0,
+        "charge_gain_worst": worst,
+        # at mid-window, the integral pump's 155 uA over the proportional pump's mean of 250 and 240 uA at its
+        # lock code of 16
+        "int_to_unit_ratio": 155.0 / (245.0 / 16),
+    } | {f"charge_gain_{pump.gain_name(name, level, delay)}": gain(name, level, delay) for name in pump.METERS
+         for level in pump.CHARGE_LEVELS for delay in pump.GAIN_OFFSETS}
+      | {pump.level_name(f"dc_current_{name}_{direction}_ua", level): current(name, level, direction) * 1e6
+         for name in pump.METERS for level in pump.CHARGE_LEVELS for direction in pump.DIRECTIONS}, rel=3e-3, abs=3e-3)
+    assert list(runs.decks) == ["pump_align", "pump_dc", "pump_charge"]
+
+    # the held runs take the bench's own loads, and no oscillator deck runs
+    for name in ("pump_dc", "pump_charge"):
+        check_setup(runs.setups[name], pump.HELD_LOADS, pump.LOCK_CODE)
+    check_placed(runs.setups["pump_charge"], pump.SCHEDULE)
+    check_plain_alignment(runs.setups["pump_align"], kit)
+    assert "Vref" not in runs.setups["pump_dc"]
+
+
+@pytest.mark.parametrize("bench", ["main", "gain_main"])
+@pytest.mark.parametrize("level", range(3))
+def test_bench_with_a_level_off_its_schedule_fails(tmp_path, monkeypatch, capsys, kit, bench, level):
+    errors = [values.copy() for values in (STATIC_ERRORS if bench == "main" else LEVEL_ERRORS)]
+    # the 20 ps lag cycle lands 11 ps off at one level
+    schedule = pump.STATIC_SCHEDULE if bench == "main" else pump.SCHEDULE
+    errors[level][schedule.index(pump.SMALL_OFFSET)] = 11e-12
+    waves = bench_waves(errors=tuple(errors)) if bench == "main" else gain_bench_waves(errors=tuple(errors))
+    with pytest.raises(MeasurementError, match="placed delays"):
+        run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves), getattr(pump, bench))
+
+
+def test_main_with_the_spur_off_its_offset_fails(tmp_path, monkeypatch, capsys, kit):
+    spur_errors = np.where(np.arange(pump.SPUR_CYCLES) == 7, -12e-12, 0.0)
+    with pytest.raises(MeasurementError, match="the spur run's edges"):
+        run_main(tmp_path, monkeypatch, capsys, PumpRuns(bench_waves(spur_errors=spur_errors)))
+
+
+def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys, kit):
     waves = bench_waves()
     waves["spur.txt"]["v(vti)"][-20] = np.nan
     with pytest.raises(MeasurementError):
@@ -796,16 +1163,56 @@ def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize(
-    "file, vector",
-    [("vco1.txt", "v(outn)"), ("ramp.txt", "i(vvti)"), ("leak.txt", "v-sweep"), ("charge0.txt", "i(vint_meter)"),
-     ("charge1.txt", "i(vprop_meter)"),
-     ("spur.txt", "v(vtp)"), ("force.txt", "v(vtp)")],
+    "bench, file, vector",
+    [("main", "vco1.txt", "v(outn)"), ("main", "ramp.txt", "i(vvti)"), ("main", "align.txt", "v(fb)"),
+     ("main", "leak.txt", "v-sweep"), ("main", "static0.txt", "i(vint_meter)"), ("main", "static1.txt", "v(fb)"),
+     ("main", "static2.txt", "v(refo)"), ("main", "spur.txt", "v(vtp)"), ("main", "spur.txt", "v(fb)"),
+     ("main", "force.txt", "v(vtp)"), ("gain_main", "align.txt", "v(ref_source)"),
+     ("gain_main", "dc_up.txt", "i(vprop_meter)"), ("gain_main", "dc_dn.txt", "i(vint_meter)"),
+     ("gain_main", "charge0.txt", "i(vint_meter)"), ("gain_main", "charge1.txt", "i(vprop_meter)"),
+     ("gain_main", "charge2.txt", "v(refo)")],
 )
-def test_missing_vector_fails(tmp_path, monkeypatch, capsys, file, vector):
-    waves = bench_waves()
+def test_missing_vector_fails(tmp_path, monkeypatch, capsys, kit, bench, file, vector):
+    waves = bench_waves() if bench == "main" else gain_bench_waves()
     del waves[file][vector]
     with pytest.raises((spice.SimulationError, MeasurementError)):
-        run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves))
+        run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves), getattr(pump, bench))
+
+
+def test_main_without_a_static_offset_prints_the_rest(tmp_path, monkeypatch, capsys, kit):
+    # an integral pump whose net charge keeps one sign has no static offset, and the spur run needs one
+    def no_offset(work, vdd):
+        raise MeasurementError("net charge keeps one sign over the offsets tried")
+
+    monkeypatch.setattr(pump, "static_error", no_offset)
+    runs = PumpRuns(bench_waves())
+    printed = run_main(tmp_path, monkeypatch, capsys, runs)
+    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static", "pump_force"]
+    for name in ("static_error_ps", "static_offset_ps", "static_offset_lock_ps", "static_offset_ps_0v35",
+                 "static_offset_ps_1v35", "held_current_pa", "align_error_ps_spur", "spur_dbc"):
+        assert name not in printed
+    assert printed["align_error_ps_1v35"] == pytest.approx(6.0, abs=1e-3)
+    assert printed["vtp_force_up_v"] == pytest.approx(1.25, abs=2e-3)
+    assert printed["kvi_mhz_per_v"] == pytest.approx(65.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("kind, decks", [("charge", ["model_align", "model_dc", "model_charge"]),
+                                         ("static", ["model_align", "model_static"])])
+def test_held_runs_name_their_logs_for_the_caller(tmp_path, monkeypatch, kit, kind, decks):
+    runs = PumpRuns(bench_waves() | gain_bench_waves())
+    monkeypatch.setattr(spice, "run_file", runs)
+    aligned, errors = pump.held_runs(dict(ENV, dir=str(tmp_path)), LOADS, tmp_path, kind, "model")
+    assert list(runs.decks) == decks
+    assert aligned == pytest.approx((FB_FIRST + 4 * PERIOD, REFO_DELAY), abs=1e-15)
+    assert errors == pytest.approx(dict(zip(pump.CHARGE_LEVELS, (2e-12, 4e-12, 6e-12))), abs=1e-15)
+
+
+def test_charge_runs_are_the_held_charge_runs(tmp_path, monkeypatch, kit):
+    runs = PumpRuns(gain_bench_waves())
+    monkeypatch.setattr(spice, "run_file", runs)
+    pump.charge_runs(dict(ENV, dir=str(tmp_path)), LOADS, tmp_path, "model")
+    assert list(runs.decks) == ["model_align", "model_dc", "model_charge"]
+    check_setup(runs.setups["model_charge"], LOADS, pump.LOCK_CODE)
 
 
 def test_oscillator_deck_carries_the_cells_own_starting_point():
@@ -815,7 +1222,27 @@ def test_oscillator_deck_carries_the_cells_own_starting_point():
     assert ".include header.spice" in setup and "coil.spice" in setup
 
 
-# plain decks against the bench's own times and levels
+# plain decks against the bench's own times, levels and shared circuit
+
+DRIVEN = ("pump_align", "pump_dc", "pump_static", "pump_charge", "pump_spur", "pump_force")
+CLOCKED = ("pump_align", "pump_static", "pump_charge", "pump_spur")
+# each held-output deck: its tolerance and the vectors of its runs
+HELD_DECKS = {"static": ("pump_static", 2, "i(vint_meter) v(refo) v(fb)"),
+              "charge": ("pump_charge", 1, "i(vint_meter) i(vprop_meter) v(refo) v(fb)")}
+
+
+def switch_state(text):
+    """Each pfd output's and hold's level, 0 or 1, after its source line and every alter in text."""
+    levels = {name: level for name, level in re.findall(r"^V(upb?|dnb?|hold) \S+ 0 (\S+)$", text, re.M)}
+    for name, level in re.findall(r"^alter V(upb?|dnb?|hold) dc = (\S+)$", text, re.M):
+        levels[name] = level
+    return {name: {"0": 0, "{vdd}": 1, "$&vdd": 1}[level] for name, level in levels.items()}
+
+
+def pulse(deck, source):
+    text = re.search(rf"^{source} \S+ 0 pulse\((.*)\)$", deck, re.M).group(1).replace("{vdd}", "1")
+    return [number(value) for value in text.split()]
+
 
 def test_oscillator_deck_steps_and_ramps_are_the_measured_ones():
     deck = plain_deck("pump_vco")
@@ -835,51 +1262,134 @@ def test_oscillator_deck_steps_and_ramps_are_the_measured_ones():
         ["references.txt"] + [f"vco{index}.txt" for index in range(len(pump.VCO_POINTS))] + ["ramp.txt"])
 
 
-def test_charge_runs_cover_the_schedule():
-    assert tran_stops(plain_deck("pump_static")) == pytest.approx(
-        [pump.CLOCK_START + len(pump.SCHEDULE) * PERIOD] * len(pump.CHARGE_LEVELS))
+def test_alignment_deck_runs_a_plain_reference_and_the_divider_clock():
+    deck = plain_deck("pump_align")
+    assert pulse(deck, "Vref") == pytest.approx(
+        [0, 1, pump.CLOCK_START, pump.EDGE, pump.EDGE, PERIOD / 2 - pump.EDGE, PERIOD])
+    assert tran_stops(deck) == pytest.approx([pump.ALIGN_STOP])
+    # default tolerances
+    assert not re.search(r"^\.option", deck, re.M | re.I)
+    assert re.findall(r"^wrdata (\S+) (.*)$", deck, re.M) == [("align.txt", "v(ref_source) v(refo) v(fb)")]
+
+
+@pytest.mark.parametrize("name", CLOCKED)
+def test_clocked_decks_share_the_divider_clock(name):
+    # fb's phase comes from the alignment run, so every deck must start the divider alike
+    period = pump.DIV_PERIOD
+    assert pulse(plain_deck(name), "Vdiv") == pytest.approx([0, 1, pump.DIV_START, pump.EDGE, pump.EDGE,
+                                                             period / 2 - pump.EDGE, period])
+    assert pump.REF_PERIOD == pytest.approx(8 * period)
+
+
+@pytest.mark.parametrize("kind", ["static", "charge"])
+def test_held_runs_cover_their_schedule(kind):
+    name, trtol, vectors = HELD_DECKS[kind]
+    deck = plain_deck(name)
+    stop = STOPS[kind]
+    assert tran_stops(deck) == pytest.approx([stop] * len(pump.CHARGE_LEVELS))
+    assert [number(step) for step in re.findall(r"^tran \S+ \S+ 0 (\S+)$", deck, re.M)] == pytest.approx(
+        [pump.MAX_STEP] * len(pump.CHARGE_LEVELS))
+    assert re.findall(r"^\.option .*$", deck, re.M) == [f".option method=trap trtol={trtol} chgtol=1e-16 klu"]
+    # the first scheduled fb edge lies after the divider starts, so the next one lies after the stop
+    assert stop == pytest.approx(pump.DIV_START + len(pump.RUNS[kind][0]) * PERIOD)
+    # the reference edges come from the setup include, and the pumps run through every transient
+    assert not re.search(r"^Vref ", deck, re.M)
+    assert switch_state(deck.split("\ntran ")[0])["hold"] == 0
+    files = [pump.charge_file(index, kind) for index in range(len(pump.CHARGE_LEVELS))]
+    assert [file for file in re.findall(r"^wrdata (\S+)", deck, re.M) if file != "leak.txt"] == files
+    for file, level in zip(files, pump.CHARGE_LEVELS):
+        block = deck.split(f"wrdata {file}")[0].rsplit("tran", 1)[0].rsplit("destroy all", 1)[-1]
+        assert f"alter Vvti dc = {level}" in block
+        assert f"alter Vvtp dc = {level}" in block
+        assert f"wrdata {file} {vectors}" in deck.splitlines()
+
+
+def test_static_deck_sweeps_the_held_leakage_first():
+    deck = plain_deck("pump_static")
+    leak = deck.split("wrdata leak.txt")[0]
+    assert re.findall(r"^wrdata (\S+)", deck, re.M)[0] == "leak.txt"
+    assert "wrdata leak.txt i(vint_meter)" in deck.splitlines()
+    assert "tran " not in leak and switch_state(leak) == {"hold": 1}
+
+
+@pytest.mark.parametrize("kind, settling", [("charge", pump.SETTLING_CYCLES), ("static", pump.STATIC_SETTLING_CYCLES)])
+def test_schedules_measure_zero_and_both_gains_either_way(kind, settling):
+    schedule, zero, _ = pump.RUNS[kind]
+    assert schedule[:settling] == (0.0,) * settling
+    assert zero == settling - 1
+    assert sorted(schedule[settling:]) == sorted(pump.GAIN_OFFSETS)
+    assert sorted(pump.GAIN_OFFSETS) == [-pump.LARGE_OFFSET, -pump.SMALL_OFFSET, pump.SMALL_OFFSET, pump.LARGE_OFFSET]
+
+
+def test_dc_deck_holds_the_pfd_outputs_in_each_state():
+    deck = plain_deck("pump_dc")
+    assert re.findall(r"^wrdata (\S+) (.*)$", deck, re.M) == [("dc_up.txt", "i(vint_meter) i(vprop_meter)"),
+                                                              ("dc_dn.txt", "i(vint_meter) i(vprop_meter)")]
+    assert re.findall(r"^\.option .*$", deck, re.M) == [".option klu"]
+    assert "tran " not in deck
+    blocks = re.split(r"^wrdata .*$", deck, flags=re.M)
+    expected = ({"up": 1, "upb": 0, "dn": 0, "dnb": 1, "hold": 0}, {"up": 0, "upb": 1, "dn": 1, "dnb": 0, "hold": 0})
+    for index, state in enumerate(expected):
+        assert switch_state("".join(blocks[:index + 1])) == state, index
+    assert re.search(r"^Vref ref_source 0 0$", deck, re.M) and re.search(r"^Vdiv div_source 0 0$", deck, re.M)
+    assert re.search(r"^Evtp vtp 0 vti 0 1$", deck, re.M)
 
 
 def test_spur_run_ends_at_the_spur_stop():
-    assert tran_stops(plain_deck("pump_spur")) == pytest.approx([pump.SPUR_STOP])
+    deck = plain_deck("pump_spur")
+    assert tran_stops(deck) == pytest.approx([pump.SPUR_STOP])
+    # default tolerances and the tran line's own step limit
+    assert re.findall(r"^\.option .*$", deck, re.M) == [".option method=trap klu"]
+    assert len(re.search(r"^tran (.*)$", deck, re.M).group(1).split()) == 2
+    assert pump.SPUR_STOP == pytest.approx(pump.DIV_START + pump.SPUR_CYCLES * PERIOD)
+    assert re.search(r"^wrdata spur.txt v\(vtp\) v\(vti\) v\(refo\) v\(fb\)$", deck, re.M)
 
 
-def test_force_deck_switches_at_the_force_time():
+def test_force_deck_switches_at_the_force_time_with_the_clocks_quiet():
     deck = plain_deck("pump_force")
     up = [number(value) for value in re.search(r"^Vforce_up force_up 0 pwl\((.*)\)$", deck, re.M).group(1)
           .replace("{vdd}", "1").split()]
-    assert up == pytest.approx([0, 1, pump.FORCE_TIME, 1, pump.FORCE_TIME + pump.EDGE, 0])
+    assert up == pytest.approx([0, 1, pump.FORCE_TIME, 1, pump.FORCE_TIME + 100e-12, 0])
     assert tran_stops(deck) == pytest.approx([2 * pump.FORCE_TIME])
+    assert re.search(r"^Vref ref_source 0 0$", deck, re.M) and re.search(r"^Vdiv div_source 0 0$", deck, re.M)
 
 
-@pytest.mark.parametrize("name", ["pump_static", "pump_spur", "pump_force"])
-def test_pump_decks_hold_the_shared_circuit(name):
+@pytest.mark.parametrize("name", DRIVEN)
+def test_pump_decks_hold_the_shared_circuit_in_one_order(name):
     deck = plain_deck(name)
-    assert f".include {name}_setup.spice" in deck.splitlines()
-    assert ".include pump_circuit.spice" in deck.splitlines()
-    # the static deck holds both outputs, so only the spur and force decks need the filter
-    assert (".include pump_filter.spice" in deck.splitlines()) == (name != "pump_static")
+    includes = re.findall(r"^\.include (\S+)$", deck, re.M)
+    expected = [f"{name}_setup.spice", "pump_drive.spice"]
+    if name != "pump_align":
+        expected.append("pump_circuit.spice")
+    # the static, charge and dc decks hold both outputs, so only the spur and force decks need the filter
+    if name in ("pump_spur", "pump_force"):
+        expected.append("pump_filter.spice")
+    assert includes == expected
     assert not re.search(r"^X", deck, re.M | re.I)
+    assert not re.search(r"^Vdd ", deck, re.M | re.I)
 
 
-def test_filter_stays_out_of_the_shared_circuit():
+def test_drive_holds_the_core_paths():
+    drive = (pump.BENCHES / "pump_drive.spice").read_text()
+    for line in ("Vdd vdd 0 {vdd}",
+                 "Xref_buffer ref_source vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+                 "Xrefbuf ref refo clk vdd vss refbuf",
+                 "Xdiv_buffer div_source vss vss vdd vdd divclk sky130_fd_sc_hd__clkbuf_4",
+                 "Xdiv8 divclk fb vdd vss div8",
+                 "Xpfd refo fb up upb dn dnb vdd vss pfd"):
+        assert line in drive.splitlines()
+    loads = {node: number(value) for node, value in re.findall(r"^C\w+ (\w+) vss (\S+)$", drive, re.M)
+             if node not in ("fb",)}
+    assert loads == pytest.approx({"refo": 10e-15, "clk": 20e-15, "divclk": 10e-15,
+                                   "up": 10e-15, "upb": 10e-15, "dn": 10e-15, "dnb": 10e-15})
+    assert sum(number(value) for value in re.findall(r"^C\w+ fb vss (\S+)$", drive, re.M)) == pytest.approx(25e-15)
+    stages = re.search(r"^\.ic (.*)$", drive, re.M).group(1).split()
+    assert sorted(stage.split("=")[0] for stage in stages) == [f"v(xdiv8.qb{index})" for index in (1, 2, 3)]
+
+
+def test_circuit_leaves_the_drive_and_filter_to_their_own_files():
     circuit = (pump.BENCHES / "pump_circuit.spice").read_text()
-    assert not re.search(r"^X\w* .* lpf$", circuit, re.M)
+    assert not re.search(r"^X\w* .* (lpf|pfd|refbuf|div8)$", circuit, re.M)
+    assert not re.search(r"^V(dd|ss|ref|fb|div) ", circuit, re.M | re.I)
+    assert not re.search(r"^R", circuit, re.M | re.I)
     assert re.search(r"^Xlpf vtp vti vb preset vdd vss lpf$", (pump.BENCHES / "pump_filter.spice").read_text(), re.M)
-
-
-def test_main_without_a_static_offset_prints_the_rest(tmp_path, monkeypatch, capsys):
-    # an integral pump whose net charge keeps one sign has no static offset, and the spur run needs one
-    def no_offset(work):
-        raise MeasurementError("net charge keeps one sign over the offsets tried")
-
-    monkeypatch.setattr(pump, "static_error", no_offset)
-    runs = PumpRuns(bench_waves())
-    printed = run_main(tmp_path, monkeypatch, capsys, runs)
-    assert list(runs.decks) == ["pump_vco", "pump_static", "pump_force"]
-    for name in ("static_error_ps", "static_offset_ps", "static_offset_lock_ps", "static_offset_ps_0v35",
-                 "static_offset_ps_1v35", "held_current_pa", "spur_dbc"):
-        assert name not in printed
-    assert printed["int_to_unit_ratio"] == pytest.approx(160.0 / (245.0 / 16), rel=2e-3)
-    assert printed["charge_gain_worst"] == pytest.approx(1.0, abs=2e-3)
-    assert printed["vtp_force_up_v"] == pytest.approx(1.25, abs=2e-3)
