@@ -29,10 +29,10 @@ These comparisons were run once, at the redrawing, and cannot be repeated since 
      - Circuits match uniquely
      - empty
    * - cp_int
-     - 61
-     - 34
-     - Circuits match uniquely
-     - empty
+     - 90
+     - 48
+     - Circuits match uniquely, against the netlist that its present circuit was simulated from
+     - not applicable, see below
    * - cp_prop
      - 116
      - 63
@@ -68,5 +68,7 @@ These comparisons were run once, at the redrawing, and cannot be repeated since 
      - 37
      - Circuits match uniquely
      - empty
+
+The integral pump was later redesigned as a SPICE netlist (symmetric switch drivers and an offset loop on the dump node), and its sheet was redrawn to that netlist. netgen matched the two uniquely, and each device's model, W, L, nf and mult (MF for the capacitors) was compared between them, paired by connectivity, with no difference. The new devices follow the old ones in the file, so the netlist order differs from that of the simulated netlist, and the mismatch samples are drawn in the sheet's order.
 
 The test ``tests/test_sheets.py`` netlists nothing itself. It reads the netlists that ``make netlists`` writes and fails where a net reaches only one device pin and is no port, or where a port reaches no pin, which is what a wire that misses its pin leaves behind.
