@@ -28,9 +28,12 @@ LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
 
-# the dc sweeps' step: short enough that each point starts from the last one's solution, which
-# takes a third off the deck's time, and only the window's ends and middle are read
-LEAK_STEP = 0.1
+# the held leakage sweep reads only the window's ends and middle, and with the PFD's state free in dc
+# every point needs gmin stepping, so it takes those three alone
+LEAK_STEP = (WINDOW[1] - WINDOW[0]) / 2
+# the dc currents' sweeps: short steps let each point start from the last one's solution, which takes
+# a third off the deck's time
+DC_STEP = 0.1
 LEAK_TOLERANCE = 1e-3
 
 # fb delay behind refo of each reference cycle in the charge runs

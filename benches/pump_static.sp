@@ -9,6 +9,9 @@ pump bench, static phase offset
 * 1.71 V, trtol=2 with a 50 ps limit placed it within 0.3 ps of trtol=0.5 with a 10 ps limit.
 .option method=trap trtol=2 chgtol=1e-16 klu
 
+* vdd for the control block
+.csparam vdd={vdd}
+
 Vdiv div_source 0 pulse(0 {vdd} 3n 80p 80p 320p 800p)
 
 * both outputs held, so the pump's charge is taken at the level named
@@ -17,19 +20,14 @@ Vvtp vtp 0 0.85
 
 Vforce_up force_up 0 0
 Vforce_dn force_dn 0 0
-Vhold hold 0 {vdd}
+Vhold hold 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* leakage of the held integral pump at the window's ends and middle
-dc Vvti 0.35 1.35 0.1
-wrdata leak.txt i(vint_meter)
-
 * charge of each cycle at the middle of the window and at its ends, each from its own operating point
-alter Vhold dc = 0
 alter Vvti dc = 0.85
 alter Vvtp dc = 0.85
 tran 20p 41.4n 0 50p
@@ -45,5 +43,11 @@ alter Vvtp dc = 1.35
 tran 20p 41.4n 0 50p
 wrdata static2.txt i(vint_meter) v(refo) v(fb)
 destroy all
+
+* leakage of the held integral pump at the window's ends and middle, last, so that no transient
+* starts its operating point from the sweep's
+alter Vhold dc = $&vdd
+dc Vvti 0.35 1.35 0.5
+wrdata leak.txt i(vint_meter)
 .endc
 .end

@@ -535,13 +535,13 @@ def test_alignment_error_of_garbled_delays_fails(delays, placed):
         pump.alignment_error(delays, placed)
 
 
-@pytest.mark.parametrize("name, sweeps", [("pump_static", 1), ("pump_dc", 2)])
-def test_dc_sweeps_hold_the_window_ends_and_middle(name, sweeps):
+@pytest.mark.parametrize("name, sweeps, step", [("pump_static", 1, pump.LEAK_STEP), ("pump_dc", 2, pump.DC_STEP)])
+def test_dc_sweeps_hold_the_window_ends_and_middle(name, sweeps, step):
     found = re.findall(r"^dc Vvti (\S+) (\S+) (\S+)$", plain_deck(name), re.M)
     assert len(found) == sweeps
-    for start, stop, step in found:
-        points = np.arange(float(start), float(stop) + float(step) / 2, float(step))
-        assert float(step) == pytest.approx(pump.LEAK_STEP, abs=1e-12)
+    for start, stop, written in found:
+        points = np.arange(float(start), float(stop) + float(written) / 2, float(written))
+        assert float(written) == pytest.approx(step, abs=1e-12)
         for level in (pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]):
             assert np.min(np.abs(points - level)) < 1e-9
 
@@ -1304,12 +1304,14 @@ def test_held_runs_cover_their_schedule(kind):
         assert f"wrdata {file} {vectors}" in deck.splitlines()
 
 
-def test_static_deck_sweeps_the_held_leakage_first():
+def test_static_deck_sweeps_the_held_leakage_last():
     deck = plain_deck("pump_static")
-    leak = deck.split("wrdata leak.txt")[0]
-    assert re.findall(r"^wrdata (\S+)", deck, re.M)[0] == "leak.txt"
+    before, after = deck.split("wrdata static2.txt")
+    # the transients run with the pump released, and the sweep after them with it held
+    assert switch_state(before) == {"hold": 0}
+    assert re.findall(r"^wrdata (\S+)", deck, re.M)[-1] == "leak.txt"
     assert "wrdata leak.txt i(vint_meter)" in deck.splitlines()
-    assert "tran " not in leak and switch_state(leak) == {"hold": 1}
+    assert "tran " not in after and switch_state(deck) == {"hold": 1}
 
 
 @pytest.mark.parametrize("kind, settling", [("charge", pump.SETTLING_CYCLES), ("static", pump.STATIC_SETTLING_CYCLES)])
