@@ -724,6 +724,14 @@ def jitter_figures(total, table, supply=None, pushing=None):
     return figures
 
 
+def forced_figures(fits):
+    """vtp forced up and down at the trim's measurement code, which must stay inside the control window, and half their distance."""
+    up, dn = fits["force_up"], fits["force_dn"]
+    if not (np.isfinite(up) and np.isfinite(dn)):
+        raise measure.MeasurementError(f"forced levels {up} and {dn} V are not finite")
+    return {"vtp_force_up_v": up, "vtp_force_dn_v": dn, "vtp_force_step_v": (up - dn) / 2}
+
+
 def main():
     parser = argparse.ArgumentParser(description="behavioural loop model at the corner")
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
@@ -738,6 +746,8 @@ def main():
     names = ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i", "r", "c3", "c1")
     for name in names:
         print(f"fit_{name} = {fits[name]:.6g}")
+    for name, value in forced_figures(fits).items():
+        print(f"{name} = {value:.4f}")
 
     if args.loop:
         return loop.after_model(env, fits, workdir)

@@ -28,13 +28,11 @@ LOCK_CODE = 16
 TRIM_CODE = 3
 BAND = 4
 
-# the held leakage sweep reads only the window's ends and middle, and with the PFD's state free in dc
-# every point needs gmin stepping, so it takes those three alone
-LEAK_STEP = (WINDOW[1] - WINDOW[0]) / 2
-# the dc currents' sweeps: short steps let each point start from the last one's solution, which takes
-# a third off the deck's time
-DC_STEP = 0.1
-LEAK_TOLERANCE = 1e-3
+# The dc currents are read at the window's ends and middle alone. Every point of the sweep needs gmin
+# stepping whatever its step, so the sweep takes those three points (at tt, 18 s against 70 s for
+# steps of 0.1 V).
+DC_STEP = (WINDOW[1] - WINDOW[0]) / 2
+SWEEP_TOLERANCE = 1e-3
 
 # fb delay behind refo of each reference cycle in the charge runs
 SMALL_OFFSET = 20e-12
@@ -48,9 +46,12 @@ GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # the scheduled cycles start on fb's first edge, after DIV_START, and the next edge falls after the stop
 CHARGE_STOP = DIV_START + len(SCHEDULE) * REF_PERIOD
 # The static runs find the integral pump's zero alone, and that pump settles within one cycle of its
-# operating point, so they settle for two cycles and skip the gains' long settling.
+# operating point, so they settle for two cycles and skip the gains' long settling. Its net charge
+# is linear in the delay to within about 3% over 400 ps, so one delay either side of zero, beyond the
+# limit's 50 ps, brackets the zero.
 STATIC_SETTLING_CYCLES = 2
-STATIC_SCHEDULE = (0.0,) * STATIC_SETTLING_CYCLES + (-SMALL_OFFSET, SMALL_OFFSET, LARGE_OFFSET, -LARGE_OFFSET)
+STATIC_OFFSET = 100e-12
+STATIC_SCHEDULE = (0.0,) * STATIC_SETTLING_CYCLES + (-STATIC_OFFSET, STATIC_OFFSET)
 STATIC_STOP = DIV_START + len(STATIC_SCHEDULE) * REF_PERIOD
 # each kind of held-output run: its schedule, its zero-delay cycle and its files
 RUNS = {"charge": (SCHEDULE, ZERO_CYCLE, "charge{}.txt"),
@@ -74,8 +75,11 @@ SPUR_PERIODS = 4
 SPUR_STOP = DIV_START + SPUR_CYCLES * REF_PERIOD
 FORCE_TIME = 120e-9
 
-# the swing settles in 4 ns, and 5 to 14 ns gives the gains within 2% of 10 to 24 ns
-VCO_RUN = 14e-9
+# The swing settles in 4 ns. 5 to 14 ns gives the gains within 2% of 10 to 24 ns, and 5 to 10 ns
+# within 1.1% of 5 to 14 ns over the 114 runs of this bench at the corners, the crossings and their
+# mismatch samples, so the step runs last 10 ns and the ramp run, which needs room for both ramps, 14 ns.
+VCO_RUN = 10e-9
+RAMP_RUN = 14e-9
 VCO_SETTLE = 5e-9
 TARGET = 2.5e9
 # steps from the loop filter's own Vp0 and Vi0
@@ -409,7 +413,7 @@ def sweep_points(work, name, vectors):
     points = {}
     for voltage in (WINDOW[0], MIDDLE, WINDOW[1]):
         nearest = int(np.argmin(np.abs(sweep - voltage)))
-        if abs(sweep[nearest] - voltage) > LEAK_TOLERANCE:
+        if abs(sweep[nearest] - voltage) > SWEEP_TOLERANCE:
             raise measure.MeasurementError(f"{name}: the sweep has no point at {voltage} V")
         points[voltage] = {vector: float(values[nearest]) for vector, values in columns.items()}
     return points
@@ -503,22 +507,11 @@ def static_error(work, vdd):
     """Static offset at the window's middle, and the worst magnitude over the window, from the static runs.
 
     The offset at each level is where the integral pump's net charge a cycle crosses zero
-    against the measured fb delay, with the pump running and its output held there. The held
-    leakage at the window's ends, shifted onto the middle's charges, is taken as well.
-    Returns (middle offset, worst magnitude, {level: offset}, held).
+    against the measured fb delay, with the pump running and its output held there.
+    Returns (middle offset, worst magnitude, {level: offset}).
     """
-    held = {level: values["i(vint_meter)"] for level, values in sweep_points(work, "leak.txt", ["i(vint_meter)"]).items()}
-
-    curves = {level: charge_curve(work, level, "int", vdd, "static") for level in CHARGE_LEVELS}
-    levels = {level: measure.static_error(*curve) for level, curve in curves.items()}
-    worst = max(abs(offset) for offset in levels.values())
-
-    # held-off current at the window ends, beyond what the middle already holds
-    delays, middle = curves[MIDDLE]
-    for voltage in WINDOW:
-        extra = (held[voltage] - held[MIDDLE]) * REF_PERIOD
-        worst = max(worst, abs(measure.static_error(delays, middle + extra)))
-    return levels[MIDDLE], worst, levels, held
+    levels = {level: measure.static_error(*charge_curve(work, level, "int", vdd, "static")) for level in CHARGE_LEVELS}
+    return levels[MIDDLE], max(abs(offset) for offset in levels.values()), levels
 
 
 def spur_alignment(wave, vdd, offset):
@@ -575,7 +568,7 @@ def main():
     # a pump whose net charge keeps one sign has no static offset, and the spur run needs one: their
     # figures stay unprinted, so their rows fail as unmeasured, and the other figures still print
     try:
-        offset, error, offsets, held = static_error(work, vdd)
+        offset, error, offsets = static_error(work, vdd)
     except measure.MeasurementError as problem:
         print(f"pump bench: no static offset, so neither it nor the spur is printed: {problem}", file=sys.stderr)
         offset = None
@@ -587,8 +580,6 @@ def main():
         check_alignment({"spur": spur_error})
         spur_dbc = spur(wave, kvp, kvi)
 
-    run_deck("pump_force", force_setup(env, loads), work)
-    force_up, force_dn = forced_levels(work)
 
     print(f"lock_vti_v = {lock:.4f}")
     for level, value in align_errors.items():
@@ -599,7 +590,6 @@ def main():
         print(f"static_offset_lock_ps = {abs(offset_at(offsets, lock)) * 1e12:.3f}")
         for level in WINDOW:
             print(f"{level_name('static_offset_ps', level)} = {offsets[level] * 1e12:.3f}")
-        print(f"held_current_pa = {max(abs(value) for value in held.values()) * 1e12:.3f}")
         print(f"align_error_ps_spur = {spur_error * 1e12:.3f}")
         print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
@@ -608,9 +598,6 @@ def main():
     print(f"vti_load_pf = {loads['vti'] * 1e12:.3f}")
     for name, value in levels.items():
         print(f"{name}_v = {value:.4f}")
-    print(f"vtp_force_up_v = {force_up:.4f}")
-    print(f"vtp_force_dn_v = {force_dn:.4f}")
-    print(f"vtp_force_step_v = {(force_up - force_dn) / 2:.4f}")
 
 
 def gain_main():

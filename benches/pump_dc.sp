@@ -31,13 +31,13 @@ set wr_vecnames
 * each pump's current with its switches held in the up state, then in the down state
 alter Vup dc = $&vdd
 alter Vupb dc = 0
-dc Vvti 0.35 1.35 0.1
+dc Vvti 0.35 1.35 0.5
 wrdata dc_up.txt i(vint_meter) i(vprop_meter)
 alter Vup dc = 0
 alter Vupb dc = $&vdd
 alter Vdn dc = $&vdd
 alter Vdnb dc = 0
-dc Vvti 0.35 1.35 0.1
+dc Vvti 0.35 1.35 0.5
 wrdata dc_dn.txt i(vint_meter) i(vprop_meter)
 .endc
 .end

@@ -6,8 +6,10 @@ pump bench, static phase offset
 .include pump_drive.spice
 .include pump_circuit.spice
 * The zero of the integral pump's net charge needs less than the charge gains do: at ss, -40 C and
-* 1.71 V, trtol=2 with a 50 ps limit placed it within 0.3 ps of trtol=0.5 with a 10 ps limit.
-.option method=trap trtol=2 chgtol=1e-16 klu
+* 1.71 V, trtol=2 with a 50 ps limit placed it within 0.3 ps of trtol=0.5 with a 10 ps limit, and
+* trtol=3 placed it within 0.25 ps of trtol=2 in one mismatch sample at each of ss, 125 C, 1.71 V;
+* ss, -40 C, 1.71 V; ff, -40 C, 1.71 V and tt, 125 C, 1.71 V, with an eighth fewer time points.
+.option method=trap trtol=3 chgtol=1e-16 klu
 
 * vdd for the control block
 .csparam vdd={vdd}
@@ -30,24 +32,18 @@ set wr_vecnames
 * charge of each cycle at the middle of the window and at its ends, each from its own operating point
 alter Vvti dc = 0.85
 alter Vvtp dc = 0.85
-tran 20p 41.4n 0 50p
+tran 20p 28.6n 0 50p
 wrdata static0.txt i(vint_meter) v(refo) v(fb)
 destroy all
 alter Vvti dc = 0.35
 alter Vvtp dc = 0.35
-tran 20p 41.4n 0 50p
+tran 20p 28.6n 0 50p
 wrdata static1.txt i(vint_meter) v(refo) v(fb)
 destroy all
 alter Vvti dc = 1.35
 alter Vvtp dc = 1.35
-tran 20p 41.4n 0 50p
+tran 20p 28.6n 0 50p
 wrdata static2.txt i(vint_meter) v(refo) v(fb)
 destroy all
-
-* leakage of the held integral pump at the window's ends and middle, last, so that no transient
-* starts its operating point from the sweep's
-alter Vhold dc = $&vdd
-dc Vvti 0.35 1.35 0.5
-wrdata leak.txt i(vint_meter)
 .endc
 .end

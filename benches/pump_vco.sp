@@ -54,27 +54,27 @@ destroy all
 * 50 mV steps on each port from the filter's own Vp0 and Vi0. Each run is reset, or it
 * starts from the last state instead of the operating point.
 reset
-alter @Vvtp[pwl] = [ 0 -0.05 14n -0.05 ]
-alter @Vvti[pwl] = [ 0 0 14n 0 ]
-tran 7p 14n 0 7p
+alter @Vvtp[pwl] = [ 0 -0.05 10n -0.05 ]
+alter @Vvti[pwl] = [ 0 0 10n 0 ]
+tran 7p 10n 0 7p
 wrdata vco0.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvtp[pwl] = [ 0 0.05 14n 0.05 ]
-alter @Vvti[pwl] = [ 0 0 14n 0 ]
-tran 7p 14n 0 7p
+alter @Vvtp[pwl] = [ 0 0.05 10n 0.05 ]
+alter @Vvti[pwl] = [ 0 0 10n 0 ]
+tran 7p 10n 0 7p
 wrdata vco1.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvti[pwl] = [ 0 -0.05 14n -0.05 ]
-alter @Vvtp[pwl] = [ 0 0 14n 0 ]
-tran 7p 14n 0 7p
+alter @Vvti[pwl] = [ 0 -0.05 10n -0.05 ]
+alter @Vvtp[pwl] = [ 0 0 10n 0 ]
+tran 7p 10n 0 7p
 wrdata vco2.txt v(outp) v(outn)
 destroy all
 reset
-alter @Vvti[pwl] = [ 0 0.05 14n 0.05 ]
-alter @Vvtp[pwl] = [ 0 0 14n 0 ]
-tran 7p 14n 0 7p
+alter @Vvti[pwl] = [ 0 0.05 10n 0.05 ]
+alter @Vvtp[pwl] = [ 0 0 10n 0 ]
+tran 7p 10n 0 7p
 wrdata vco3.txt v(outp) v(outn)
 destroy all
 

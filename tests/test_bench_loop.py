@@ -649,7 +649,7 @@ def test_model_script_goes_on_to_the_loop(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("")
     (tmp_path / "netlist.spice").write_text(NETLIST)
     fits = {name: 1.0 for name in ("vp0", "vi0", "vb", "kvp", "kvi", "cvtp", "cvti", "iu_p", "ii", "gain_p", "gain_i",
-                                   "r", "c3", "c1", "pfd_offset")}
+                                   "r", "c3", "c1", "pfd_offset", "force_up", "force_dn")}
     calls = []
     steps = []
     monkeypatch.setattr(model, "fit", lambda env, workdir, offset=True, time_step=None: steps.append(time_step) or fits)

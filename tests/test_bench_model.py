@@ -650,3 +650,22 @@ def test_prop_charge_between_the_measured_delays(monkeypatch, tmp_path, delay, c
 
     monkeypatch.setattr(pump, "charge_curve", curve)
     assert model.prop_charge(tmp_path, delay, 1.71) == pytest.approx(charge, abs=1e-20)
+
+
+# the trim's forced levels of vtp
+
+@pytest.mark.parametrize("up, dn, step", [(1.02, 0.68, 0.17), (0.68, 1.02, -0.17), (0.95, 0.70, 0.125)])
+def test_forced_figures_give_each_level_and_half_their_distance(up, dn, step):
+    figures = model.forced_figures({"force_up": up, "force_dn": dn})
+    assert figures == pytest.approx({"vtp_force_up_v": up, "vtp_force_dn_v": dn, "vtp_force_step_v": step}, abs=1e-12)
+
+
+@pytest.mark.parametrize("fits", [{"force_up": np.nan, "force_dn": 0.68}, {"force_up": 1.02, "force_dn": np.inf}])
+def test_forced_levels_that_are_not_finite_fail(fits):
+    with pytest.raises(MeasurementError):
+        model.forced_figures(fits)
+
+
+def test_missing_forced_level_fails():
+    with pytest.raises(KeyError):
+        model.forced_figures({"force_up": 1.02})

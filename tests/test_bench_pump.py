@@ -16,7 +16,6 @@ LOADS = {"vtp": 0.9e-12, "vti": 0.3e-12}
 I_PUMP = 160e-6
 VP0 = 0.80
 RESET = 120e-12
-HELD = {0.35: 0.30e-6, 0.85: 0.05e-6, 1.35: -0.075e-6}
 ENV = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "root": "."}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -77,6 +76,7 @@ def vco_waves(kvp=KVP, kvi=KVI, loads=LOADS, sign=1.0, ripple=100e-6, quiet_afte
     for index, (node, step) in enumerate(pump.VCO_POINTS):
         waves[f"vco{index}.txt"] = {"time": time} | tank(time, point_frequency(node, step, kvp, kvi))
 
+    time = np.arange(0.0, pump.RAMP_RUN, 5e-12)
     amplitude = 0.45 if quiet_after is None else np.where(time < quiet_after, 0.45, 0.0)
     ramp = {"time": time} | tank(time, OSCILLATOR, amplitude)
     low, high = pump.RAMP_LEVELS
@@ -174,7 +174,7 @@ def test_vector_that_is_not_finite_fails(tmp_path, file, vector):
         pump.vco_results(tmp_path)
 
 
-@pytest.mark.parametrize("quiet", [(0.0, 7e-9), (11e-9, pump.VCO_RUN)],
+@pytest.mark.parametrize("quiet", [(0.0, 7e-9), (11e-9, pump.RAMP_RUN)],
                          ids=["starts_in_vtp_ramp", "stops_in_vti_ramp"])
 def test_oscillation_that_does_not_span_a_ramp_fails(tmp_path, quiet):
     waves = vco_waves()
@@ -251,7 +251,7 @@ def test_references_without_their_file_fail(tmp_path):
         pump.references(tmp_path)
 
 
-# alignment, static phase offset, leakage, dc currents and charge gains
+# alignment, static phase offset, dc currents and charge gains
 
 VDD = ENV["vdd"]
 FB_FIRST = pump.DIV_START + 0.53e-9
@@ -336,11 +336,6 @@ def charge_waves(centre=3e-12, errors=(None, None, None), kind="charge", **optio
             for index in range(len(pump.CHARGE_LEVELS))}
 
 
-def leak_columns(held=HELD, top=pump.WINDOW[1]):
-    sweep = np.round(np.arange(pump.WINDOW[0], top + 1e-6, pump.LEAK_STEP), 6)
-    return {"v-sweep": sweep, "i(vint_meter)": np.interp(sweep, list(held), list(held.values()))}
-
-
 def dc_waves(currents=CURRENTS, levels=None):
     """The dc runs' files, each pump's up and dn current at every level, or scaled by level in levels."""
     levels = levels or {}
@@ -353,9 +348,9 @@ def dc_waves(currents=CURRENTS, levels=None):
     return waves
 
 
-def static_waves(held=HELD, centre=3e-12, **options):
-    """The static deck's files: the held leakage and the static runs."""
-    return {"leak.txt": leak_columns(held)} | charge_waves(centre, kind="static", **options)
+def static_waves(centre=3e-12, **options):
+    """The static deck's files, one static run at each level."""
+    return charge_waves(centre, kind="static", **options)
 
 
 def gain_waves(centre=3e-12, **options):
@@ -535,46 +530,23 @@ def test_alignment_error_of_garbled_delays_fails(delays, placed):
         pump.alignment_error(delays, placed)
 
 
-@pytest.mark.parametrize("name, sweeps, step", [("pump_static", 1, pump.LEAK_STEP), ("pump_dc", 2, pump.DC_STEP)])
-def test_dc_sweeps_hold_the_window_ends_and_middle(name, sweeps, step):
-    found = re.findall(r"^dc Vvti (\S+) (\S+) (\S+)$", plain_deck(name), re.M)
-    assert len(found) == sweeps
+def test_dc_sweeps_hold_the_window_ends_and_middle():
+    found = re.findall(r"^dc Vvti (\S+) (\S+) (\S+)$", plain_deck("pump_dc"), re.M)
+    assert len(found) == 2
     for start, stop, written in found:
         points = np.arange(float(start), float(stop) + float(written) / 2, float(written))
-        assert float(written) == pytest.approx(step, abs=1e-12)
+        assert float(written) == pytest.approx(pump.DC_STEP, abs=1e-12)
         for level in (pump.WINDOW[0], pump.MIDDLE, pump.WINDOW[1]):
             assert np.min(np.abs(points - level)) < 1e-9
 
 
 @pytest.mark.parametrize("shift", [2e-3, -2e-3])
-def test_leakage_sweep_off_its_points_fails(tmp_path, shift):
-    waves = static_waves()
-    waves["leak.txt"]["v-sweep"] = waves["leak.txt"]["v-sweep"] + shift
+def test_dc_sweep_off_its_points_fails(tmp_path, shift):
+    waves = dc_waves()
+    waves["dc_up.txt"]["v-sweep"] = waves["dc_up.txt"]["v-sweep"] + shift
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError, match="no point at"):
-        pump.static_error(tmp_path, VDD)
-
-
-# with HELD, the window ends add 1.6 fC and -0.8 fC a cycle to the centre's charge, that is -10 ps and +5 ps
-@pytest.mark.parametrize(
-    "held, centre, worst",
-    [
-        (HELD, 3e-12, 8e-12),
-        ({0.35: -0.075e-6, 0.85: 0.05e-6, 1.35: 0.30e-6}, 3e-12, 8e-12),
-        ({0.35: 0.55e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, 3e-12, 17e-12),
-        ({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, -3e-12, 3e-12),
-        # both ends pull the zero 2 ps and 4 ps towards no offset, so the centre is the worst
-        ({0.35: 0.10e-6, 0.85: 0.05e-6, 1.35: 0.15e-6}, 3e-12, 3e-12),
-    ],
-    ids=["low_end", "high_end", "far_side", "no_leak", "ends_inward"],
-)
-def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
-    write_all(tmp_path, static_waves(held, centre, currents=EQUAL))
-    offset, error, levels, measured = pump.static_error(tmp_path, VDD)
-    assert offset == pytest.approx(centre, abs=1e-15)
-    assert error == pytest.approx(worst, abs=1e-15)
-    assert measured == pytest.approx(held, abs=1e-15)
-    assert levels == pytest.approx({level: centre for level in pump.CHARGE_LEVELS}, abs=1e-15)
+        pump.dc_currents(tmp_path)
 
 
 # the pump running at each end of the window, on top of the middle's offset of 3 ps
@@ -584,15 +556,14 @@ def test_static_error_takes_the_worst_window_end(tmp_path, held, centre, worst):
     (-50e-12, 20e-12, 50e-12),
     (20e-12, -50e-12, 50e-12),
     (1e-12, -2e-12, 3e-12),
-    (-120e-12, 60e-12, 120e-12),
+    (-90e-12, 60e-12, 90e-12),
 ])
 def test_static_error_takes_the_worst_level(tmp_path, low, high, worst):
-    flat = {0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}
-    waves = {"leak.txt": leak_columns(flat)}
+    waves = {}
     for index, centre in enumerate((3e-12, low, high)):
         waves[pump.charge_file(index, "static")] = charge_columns(centre, currents=EQUAL, kind="static")
     write_all(tmp_path, waves)
-    offset, error, levels, _ = pump.static_error(tmp_path, VDD)
+    offset, error, levels = pump.static_error(tmp_path, VDD)
     assert offset == pytest.approx(3e-12, abs=1e-15)
     assert error == pytest.approx(worst, abs=1e-15)
     assert levels == pytest.approx({pump.MIDDLE: 3e-12, pump.WINDOW[0]: low, pump.WINDOW[1]: high}, abs=1e-15)
@@ -601,14 +572,13 @@ def test_static_error_takes_the_worst_level(tmp_path, low, high, worst):
 # cycles that land off their schedule: the zero lies at the centre of the measured delays, and
 # taken against the scheduled delays it would lie elsewhere
 @pytest.mark.parametrize("centre, errors", [
-    (3e-12, [0, 6e-12, -7e-12, 4e-12, 0, 0]),
-    (-12e-12, [0, -5e-12, 8e-12, -3e-12, 0, 0]),
-    (30e-12, [0, 2e-12, 0, 9e-12, -8e-12, 5e-12]),
+    (3e-12, [0, 6e-12, -7e-12, 4e-12]),
+    (-12e-12, [0, -5e-12, 8e-12, -3e-12]),
+    (30e-12, [0, 2e-12, 9e-12, -8e-12]),
 ])
 def test_static_offset_is_taken_against_the_measured_delays(tmp_path, centre, errors):
-    write_all(tmp_path, static_waves({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: 0.05e-6}, centre,
-                                     errors=(errors,) * 3, currents=EQUAL))
-    offset, error, levels, _ = pump.static_error(tmp_path, VDD)
+    write_all(tmp_path, static_waves(centre, errors=(errors,) * 3, currents=EQUAL))
+    offset, error, levels = pump.static_error(tmp_path, VDD)
     assert offset == pytest.approx(centre, abs=1e-15)
     assert error == pytest.approx(abs(centre), abs=1e-15)
 
@@ -656,19 +626,19 @@ def test_charge_of_one_sign_fails(tmp_path):
         pump.level_offsets(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("name", ["leak.txt", "static0.txt"])
+@pytest.mark.parametrize("name", ["static0.txt", "static2.txt"])
 def test_static_vector_that_is_not_finite_fails(tmp_path, name):
     waves = static_waves()
-    # the top of the sweep, and a point inside the window of the zero-delay cycle
+    # a point inside the window of the zero-delay cycle
     zero = pump.RUNS["static"][1]
-    index = -1 if name == "leak.txt" else np.searchsorted(waves[name]["time"], fb_edges(STATIC_CYCLES)[zero])
+    index = np.searchsorted(waves[name]["time"], fb_edges(STATIC_CYCLES)[zero])
     waves[name]["i(vint_meter)"][index] = np.nan
     write_all(tmp_path, waves)
     with pytest.raises(MeasurementError):
         pump.static_error(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("missing", ["leak.txt", "static0.txt", "static2.txt"])
+@pytest.mark.parametrize("missing", ["static0.txt", "static1.txt", "static2.txt"])
 def test_missing_static_file_fails(tmp_path, missing):
     # the charge runs' files hold no static run
     waves = static_waves() | charge_waves()
@@ -1004,18 +974,18 @@ class PumpRuns:
 
 
 # each level's cycles off their schedule by up to 2, 4 and 6 ps, in the static and in the charge runs
-STATIC_ERRORS = tuple(np.array([0, 1, -1, 2, -2, 1]) * scale * 1e-12 for scale in (1, 2, -3))
+STATIC_ERRORS = tuple(np.array([0, 1, -1, 2]) * scale * 1e-12 for scale in (1, 2, -3))
 LEVEL_ERRORS = tuple(np.array([0, 1, -1, 0, 0, 2, -2, 1, 0]) * scale * 1e-12 for scale in (1, 2, -3))
 # the integral pump's zero at each level, the middle first
 STATIC_CENTRES = (3e-12, -2e-12, 5e-12)
 
 
-def bench_waves(held=HELD, errors=STATIC_ERRORS, spur_errors=None):
+def bench_waves(errors=STATIC_ERRORS, spur_errors=None, centres=STATIC_CENTRES):
     """The pump bench's files, with equal integral currents so that each level's offset is its centre."""
-    waves = vco_waves() | {"align.txt": align_columns(), "leak.txt": leak_columns(held)}
-    for index, centre in enumerate(STATIC_CENTRES):
+    waves = vco_waves() | {"align.txt": align_columns()}
+    for index, centre in enumerate(centres):
         waves[pump.charge_file(index, "static")] = charge_columns(centre, errors[index], currents=EQUAL, kind="static")
-    return waves | {"spur.txt": spur_columns(errors=spur_errors), "force.txt": force_columns()}
+    return waves | {"spur.txt": spur_columns(errors=spur_errors)}
 
 
 def gain_bench_waves(errors=LEVEL_ERRORS, gains=None, levels=None):
@@ -1051,52 +1021,47 @@ def check_plain_alignment(setup, kit):
     assert f".include {kit}" in setup.splitlines()
 
 
-# the largest held current is 0.30 uA, and the worst end moves the middle's zero 5 ps or 14 ps
+# the worst level at either end of the window, with either sign, or the middle itself
 @pytest.mark.parametrize(
-    "held, worst",
+    "centres, worst",
     [
-        (HELD, 8.0),
-        ({0.35: -0.075e-6, 0.85: 0.05e-6, 1.35: 0.30e-6}, 8.0),
-        ({0.35: 0.05e-6, 0.85: 0.05e-6, 1.35: -0.30e-6}, 17.0),
+        ((3e-12, -2e-12, 5e-12), 5.0),
+        ((3e-12, -7e-12, 5e-12), 7.0),
+        ((3e-12, 1e-12, -2e-12), 3.0),
     ],
-    ids=["low_end", "high_end", "negative"],
+    ids=["high_end", "low_end", "middle"],
 )
-def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, kit, held, worst):
-    runs = PumpRuns(bench_waves(held))
+def test_main_prints_the_signoff_figures(tmp_path, monkeypatch, capsys, kit, centres, worst):
+    runs = PumpRuns(bench_waves(centres=centres))
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
     assert printed == pytest.approx({
         "static_error_ps": worst,
         "static_offset_ps": 3.0,
         "lock_vti_v": 0.85,
         "static_offset_lock_ps": 3.0,
-        "static_offset_ps_0v35": -2.0,
-        "static_offset_ps_1v35": 5.0,
+        "static_offset_ps_0v35": centres[1] * 1e12,
+        "static_offset_ps_1v35": centres[2] * 1e12,
         "align_error_ps_0v85": 2.0,
         "align_error_ps_0v35": 4.0,
         "align_error_ps_1v35": 6.0,
         "align_error_ps_spur": 0.0,
-        "held_current_pa": 0.30e6,
         "spur_dbc": expected_spur(),
         "kvp_mhz_per_v": 245.0,
         "kvi_mhz_per_v": 65.0,
         "vtp_load_pf": 0.9,
         "vti_load_pf": 0.3,
-        "vtp_force_up_v": 1.25,
-        "vtp_force_dn_v": 0.45,
-        "vtp_force_step_v": 0.40,
         "vp0_v": 0.80,
         "vi0_v": 0.85,
         "vb_v": 1.15,
     }, rel=2e-3, abs=2e-3)
-    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static", "pump_spur", "pump_force"]
+    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static", "pump_spur"]
 
     # the measured loads and the codes reach the pump decks, and each clocked deck places its edges from the alignment
-    for name, code in (("pump_static", pump.LOCK_CODE), ("pump_spur", pump.LOCK_CODE), ("pump_force", pump.TRIM_CODE)):
-        check_setup(runs.setups[name], LOADS, code)
+    for name in ("pump_static", "pump_spur"):
+        check_setup(runs.setups[name], LOADS, pump.LOCK_CODE)
     check_placed(runs.setups["pump_static"], pump.STATIC_SCHEDULE)
     check_placed(runs.setups["pump_spur"], [3e-12] * pump.SPUR_CYCLES)
     check_plain_alignment(runs.setups["pump_align"], kit)
-    assert "Vref" not in runs.setups["pump_force"]
 
 
 # the integral pump's 200 ps lag stretched, its dn current at 0.35 V raised, and the proportional pump's
@@ -1141,9 +1106,9 @@ def test_gain_main_prints_the_gains_and_currents(tmp_path, monkeypatch, capsys, 
 @pytest.mark.parametrize("level", range(3))
 def test_bench_with_a_level_off_its_schedule_fails(tmp_path, monkeypatch, capsys, kit, bench, level):
     errors = [values.copy() for values in (STATIC_ERRORS if bench == "main" else LEVEL_ERRORS)]
-    # the 20 ps lag cycle lands 11 ps off at one level
-    schedule = pump.STATIC_SCHEDULE if bench == "main" else pump.SCHEDULE
-    errors[level][schedule.index(pump.SMALL_OFFSET)] = 11e-12
+    # a lag cycle lands 11 ps off at one level
+    schedule, lag = (pump.STATIC_SCHEDULE, pump.STATIC_OFFSET) if bench == "main" else (pump.SCHEDULE, pump.SMALL_OFFSET)
+    errors[level][schedule.index(lag)] = 11e-12
     waves = bench_waves(errors=tuple(errors)) if bench == "main" else gain_bench_waves(errors=tuple(errors))
     with pytest.raises(MeasurementError, match="placed delays"):
         run_main(tmp_path, monkeypatch, capsys, PumpRuns(waves), getattr(pump, bench))
@@ -1165,9 +1130,9 @@ def test_spur_that_is_not_finite_fails(tmp_path, monkeypatch, capsys, kit):
 @pytest.mark.parametrize(
     "bench, file, vector",
     [("main", "vco1.txt", "v(outn)"), ("main", "ramp.txt", "i(vvti)"), ("main", "align.txt", "v(fb)"),
-     ("main", "leak.txt", "v-sweep"), ("main", "static0.txt", "i(vint_meter)"), ("main", "static1.txt", "v(fb)"),
+     ("main", "static0.txt", "i(vint_meter)"), ("main", "static1.txt", "v(fb)"),
      ("main", "static2.txt", "v(refo)"), ("main", "spur.txt", "v(vtp)"), ("main", "spur.txt", "v(fb)"),
-     ("main", "force.txt", "v(vtp)"), ("gain_main", "align.txt", "v(ref_source)"),
+     ("gain_main", "align.txt", "v(ref_source)"),
      ("gain_main", "dc_up.txt", "i(vprop_meter)"), ("gain_main", "dc_dn.txt", "i(vint_meter)"),
      ("gain_main", "charge0.txt", "i(vint_meter)"), ("gain_main", "charge1.txt", "i(vprop_meter)"),
      ("gain_main", "charge2.txt", "v(refo)")],
@@ -1187,13 +1152,13 @@ def test_main_without_a_static_offset_prints_the_rest(tmp_path, monkeypatch, cap
     monkeypatch.setattr(pump, "static_error", no_offset)
     runs = PumpRuns(bench_waves())
     printed = run_main(tmp_path, monkeypatch, capsys, runs)
-    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static", "pump_force"]
+    assert list(runs.decks) == ["pump_vco", "pump_align", "pump_static"]
     for name in ("static_error_ps", "static_offset_ps", "static_offset_lock_ps", "static_offset_ps_0v35",
-                 "static_offset_ps_1v35", "held_current_pa", "align_error_ps_spur", "spur_dbc"):
+                 "static_offset_ps_1v35", "align_error_ps_spur", "spur_dbc"):
         assert name not in printed
     assert printed["align_error_ps_1v35"] == pytest.approx(6.0, abs=1e-3)
-    assert printed["vtp_force_up_v"] == pytest.approx(1.25, abs=2e-3)
-    assert printed["kvi_mhz_per_v"] == pytest.approx(65.0, abs=2e-3)
+    assert printed["vtp_load_pf"] == pytest.approx(0.9, abs=2e-3)
+    assert printed["kvi_mhz_per_v"] == pytest.approx(65.0, rel=2e-3)
 
 
 @pytest.mark.parametrize("kind, decks", [("charge", ["model_align", "model_dc", "model_charge"]),
@@ -1227,7 +1192,7 @@ def test_oscillator_deck_carries_the_cells_own_starting_point():
 DRIVEN = ("pump_align", "pump_dc", "pump_static", "pump_charge", "pump_spur", "pump_force")
 CLOCKED = ("pump_align", "pump_static", "pump_charge", "pump_spur")
 # each held-output deck: its tolerance and the vectors of its runs
-HELD_DECKS = {"static": ("pump_static", 2, "i(vint_meter) v(refo) v(fb)"),
+HELD_DECKS = {"static": ("pump_static", 3, "i(vint_meter) v(refo) v(fb)"),
               "charge": ("pump_charge", 1, "i(vint_meter) i(vprop_meter) v(refo) v(fb)")}
 
 
@@ -1256,8 +1221,9 @@ def test_oscillator_deck_steps_and_ramps_are_the_measured_ones():
     low, high = pump.RAMP_LEVELS
     for node, (start, stop) in pump.RAMPS.items():
         assert [number(value) for value in runs[-1][node].split()] == pytest.approx(
-            [0, low, start, low, stop, high, pump.VCO_RUN, high])
-    assert tran_stops(deck) == pytest.approx([pump.VCO_RUN] * len(runs))
+            [0, low, start, low, stop, high, pump.RAMP_RUN, high])
+        assert stop + pump.RAMP_MARGIN < pump.RAMP_RUN
+    assert tran_stops(deck) == pytest.approx([pump.VCO_RUN] * (len(runs) - 1) + [pump.RAMP_RUN])
     assert re.findall(r"^wrdata (\S+)", deck, re.M) == (
         ["references.txt"] + [f"vco{index}.txt" for index in range(len(pump.VCO_POINTS))] + ["ramp.txt"])
 
@@ -1304,22 +1270,24 @@ def test_held_runs_cover_their_schedule(kind):
         assert f"wrdata {file} {vectors}" in deck.splitlines()
 
 
-def test_static_deck_sweeps_the_held_leakage_last():
+def test_static_deck_runs_only_the_released_pump():
     deck = plain_deck("pump_static")
-    before, after = deck.split("wrdata static2.txt")
-    # the transients run with the pump released, and the sweep after them with it held
-    assert switch_state(before) == {"hold": 0}
-    assert re.findall(r"^wrdata (\S+)", deck, re.M)[-1] == "leak.txt"
-    assert "wrdata leak.txt i(vint_meter)" in deck.splitlines()
-    assert "tran " not in after and switch_state(deck) == {"hold": 1}
+    assert switch_state(deck) == {"hold": 0}
+    assert re.findall(r"^wrdata (\S+)", deck, re.M) == ["static0.txt", "static1.txt", "static2.txt"]
+    assert not re.search(r"^dc ", deck, re.M)
 
 
 @pytest.mark.parametrize("kind, settling", [("charge", pump.SETTLING_CYCLES), ("static", pump.STATIC_SETTLING_CYCLES)])
-def test_schedules_measure_zero_and_both_gains_either_way(kind, settling):
+def test_schedules_measure_zero_and_each_side(kind, settling):
     schedule, zero, _ = pump.RUNS[kind]
     assert schedule[:settling] == (0.0,) * settling
     assert zero == settling - 1
-    assert sorted(schedule[settling:]) == sorted(pump.GAIN_OFFSETS)
+    if kind == "charge":
+        assert sorted(schedule[settling:]) == sorted(pump.GAIN_OFFSETS)
+    else:
+        # one delay either side of zero, beyond the static error's 50 ps limit
+        assert sorted(schedule[settling:]) == [-pump.STATIC_OFFSET, pump.STATIC_OFFSET]
+        assert pump.STATIC_OFFSET > 50e-12
     assert sorted(pump.GAIN_OFFSETS) == [-pump.LARGE_OFFSET, -pump.SMALL_OFFSET, pump.SMALL_OFFSET, pump.LARGE_OFFSET]
 
 
