@@ -46,9 +46,9 @@ GAIN_OFFSETS = (SMALL_OFFSET, LARGE_OFFSET, -SMALL_OFFSET, -LARGE_OFFSET)
 # the scheduled cycles start on fb's first edge, after DIV_START, and the next edge falls after the stop
 CHARGE_STOP = DIV_START + len(SCHEDULE) * REF_PERIOD
 # The static runs find the integral pump's zero alone, and that pump settles within one cycle of its
-# operating point, so they settle for two cycles and skip the gains' long settling. Its net charge
-# is linear in the delay to within about 3% over 400 ps, so one delay either side of zero, beyond the
-# limit's 50 ps, brackets the zero.
+# operating point, so they settle for two cycles and skip the gains' long settling. In a mismatch
+# sample at slow its net charge held its slope against the delay within 3% from -200 to +200 ps, so
+# one delay either side of zero, beyond the limit's 50 ps, brackets the zero.
 STATIC_SETTLING_CYCLES = 2
 STATIC_OFFSET = 100e-12
 STATIC_SCHEDULE = (0.0,) * STATIC_SETTLING_CYCLES + (-STATIC_OFFSET, STATIC_OFFSET)
@@ -579,7 +579,6 @@ def main():
         spur_error = spur_alignment(wave, vdd, offset)
         check_alignment({"spur": spur_error})
         spur_dbc = spur(wave, kvp, kvi)
-
 
     print(f"lock_vti_v = {lock:.4f}")
     for level, value in align_errors.items():

@@ -8,7 +8,7 @@ pump bench, static phase offset
 * The zero of the integral pump's net charge needs less than the charge gains do: at ss, -40 C and
 * 1.71 V, trtol=2 with a 50 ps limit placed it within 0.3 ps of trtol=0.5 with a 10 ps limit, and
 * trtol=3 placed it within 0.25 ps of trtol=2 in one mismatch sample at each of ss, 125 C, 1.71 V;
-* ss, -40 C, 1.71 V; ff, -40 C, 1.71 V and tt, 125 C, 1.71 V, with an eighth fewer time points.
+* ss, -40 C, 1.71 V; ff, -40 C, 1.71 V and tt, 125 C, 1.71 V, with 14 to 17% fewer time points.
 .option method=trap trtol=3 chgtol=1e-16 klu
 
 * vdd for the control block
