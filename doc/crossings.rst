@@ -346,54 +346,54 @@ The passives crossings meet every row, range_low by 6.7 MHz with ss devices and 
 PFD and pumps
 -------------
 
-The pfd and pump benches were run through ``signoff sim`` at slow and cold and at fast and hot, without mismatch (``--samples 0``), on the schematic netlists. The pump figures below are from a second run of the pump bench, made after the integral pump's cascoded mirrors, the retimed dump switches, the split varactor and the bench's truncation-error step were in place. The pfd figures are from the first run, and the pfd cell has not changed since. The two cases with the passives crossed against the transistors were not run for either bench. The pump decks hold the PFD, both pumps, the loop filter and the bias cell, with the oscillator's gain and port loads measured in the same run.
+The pump figures below are from the clean-clone run of 6a7b972 (2026-12-25), which runs the pump bench at both temperature ends of every corner at 1.71 V, with ten fixed-seed mismatch samples (row static_phase_error_crossings) and without mismatch (row static_offset_crossings), on the schematic netlists with the extracted div2. The pump decks drive the PFD as the core does, from refbuf and div8 under their own loads, with both pumps, the bias cell and, in the spur run, the loop filter, and the oscillator's gain and port loads are measured in the same run. The charge gains and DC currents come from the gain bench, which CI runs at the corners alone; it was run at these two crossings without mismatch by ``signoff sim signoff/rimtank.toml gain --corner slow,fast --at temp=-40,125 --at vdd=1.71 --samples 0`` on the same revision (schematic). The pfd figures are from an earlier ``signoff sim`` of the pfd bench at these crossings, before the integral pump's present cell; the pfd cell has not changed since, and at the corners its reset moved by at most 0.1 ps with the new pump in the clean-clone run. The two cases with the passives crossed against the transistors were not run for either bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow and cold
-     - fast and hot, 1.71 V
+     - ss, -40 C, 1.71 V
+     - ff, 125 C, 1.71 V
      - Limit
-   * - pfd reset_ps
+   * - pfd reset_ps (earlier run)
      - 641.3
      - 412.6
      - printed
-   * - pump static_error_ps (worst of the window's middle and ends)
-     - 34.0
-     - 25.3
+   * - pump static_error_ps, worst of the window's middle and ends, without mismatch
+     - 8.1
+     - 2.2
+     - printed
+   * - pump static_error_ps, worst of ten mismatch samples
+     - 26.4
+     - 24.9
      - at most 50 ps
-   * - pump static_offset_ps at 0.35, 0.85 and 1.35 V
-     - 10.6, 32.0, 34.0
-     - -25.3, -6.9, -19.2
+   * - pump static_offset_ps at 0.35, 0.85 and 1.35 V, without mismatch
+     - 4.6, 5.9, 8.1
+     - -2.2, 2.0, -1.9
      - printed
-   * - pump spur_dbc
-     - -69.57
-     - -66.79
+   * - pump spur_dbc, without mismatch and worst of ten samples
+     - -65.87, -61.08
+     - -70.88, -64.98
      - at most -42 dBc
-   * - pump charge_gain_worst
-     - 1.054
-     - 1.054
-     - 0.9 to 1.1 (project row)
-   * - pump vtp_force_up_v and vtp_force_dn_v, ptrim 3
-     - 1.011 and 0.695
-     - 1.005 and 0.678
-     - inside 0.35 to 1.35 V
-   * - integral pump DC current up and down at 0.85 V
-     - 67.1 and 68.4 uA
-     - 80.7 and 81.4 uA
+   * - gain charge_gain_worst, without mismatch
+     - 1.066
+     - 0.956
+     - 0.9 to 1.1 (project row at the corners)
+   * - gain, integral pump DC current up and down at 0.85 V
+     - 68.7 and 69.3 uA
+     - 84.4 and 84.2 uA
      - printed
-   * - kvp_mhz_per_v and kvi_mhz_per_v
-     - 169.0 and 131.7
-     - 291.1 and 190.0
+   * - pump kvp_mhz_per_v and kvi_mhz_per_v, without mismatch
+     - 167.8 and 131.6
+     - 295.7 and 189.7
      - printed
 
-The PFD and both pumps meet every row at both crossings. In the first run, before the pump's repairs, slow and cold missed two rows: the static error reached 81.7 ps at the top of the window, because the integral pump's sink current exceeded its source current by 5.1 uA at 0.85 V, and the proportional pump's charge gain read 1.157 at 20 ps with fb leading at 1.35 V (see the design failures, "Static error at the window's ends"). The integral pump's sink and source now differ by at most 1.4 uA at 0.85 V at these crossings.
+Without mismatch, the PFD and both pumps meet every row at both crossings. With mismatch, the static phase error is at most 26.4 ps at ss, 1.71 V and -40 C, and at most 29.6 ps over the six crossings (at ss, 125 C, 1.71 V, which is the slow corner itself), against 50 ps. The trim's forced levels of vtp are printed by the model bench, which was not run at these crossings.
 
 Static offset at the lock vti
 -----------------------------
 
-The pump bench prints the integral pump's static offset at the lock vti without mismatch (static_offset_lock_ps), which the rows static_offset (every corner) and static_offset_crossings (-40 C and 125 C at 1.71 V, at every corner) hold to 15 ps, so the lock rows keep 5 ps for the rest of the loop. The lock vti is where band 4 reaches 2.5 GHz on the line through the oscillator deck's two vti points about Vi0, and the offset there is interpolated between the static run's three levels, as the loop model takes it. The figures below are from ``signoff sim signoff/rimtank.toml pump --corner CORNER --samples 0`` at tt, slow and fast, which also runs the row's crossings of each corner, on the schematic netlists.
+The pump bench prints the integral pump's static offset at the lock vti without mismatch (static_offset_lock_ps), which the rows static_offset (every corner) and static_offset_crossings (-40 C and 125 C at 1.71 V, at every corner) hold to 15 ps, so the lock rows keep 5 ps for the rest of the loop. The lock vti is where band 4 reaches 2.5 GHz on the line through the oscillator deck's two vti points about Vi0, and the offset there is interpolated between the static run's three levels, as the loop model takes it. The figures below are from the clean-clone run of 6a7b972, without mismatch, on the schematic netlists with the extracted div2.
 
 .. list-table::
    :header-rows: 1
@@ -404,70 +404,61 @@ The pump bench prints the integral pump's static offset at the lock vti without 
      - static_offset_ps at 0.35, 0.85 and 1.35 V
      - static_error_ps
      - spur_dbc
-     - charge_gain_worst
    * - tt
      - 0.820
-     - 11.1
-     - -0.7, 11.8, -2.4
-     - 11.8
-     - -71.03
-     - 1.051
+     - 2.8
+     - 0.7, 3.0, 2.0
+     - 3.0
+     - -68.73
    * - tt, -40 C, 1.71 V
-     - 0.798
-     - 23.0
-     - 8.5, 24.7, 23.0
-     - 24.7
-     - -69.04
-     - 1.046
+     - 0.794
+     - 3.7
+     - 3.4, 3.7, 5.8
+     - 5.8
+     - -64.34
    * - tt, 125 C, 1.71 V
-     - 0.918
-     - 1.5
-     - -15.1, 1.2, -18.6
-     - 18.6
-     - -67.86
-     - 1.052
+     - 0.920
+     - 3.0
+     - -2.0, 3.3, 0.8
+     - 3.3
+     - -71.06
    * - slow (ss, 125 C, 1.71 V)
-     - 0.949
+     - 0.951
+     - 3.9
+     - -1.7, 4.1, 3.1
      - 4.1
-     - -10.4, 8.9, -15.5
-     - 15.5
-     - -70.68
-     - 1.048
+     - -70.23
    * - ss, -40 C, 1.71 V
-     - 0.855
-     - 32.0
-     - 10.5, 32.0, 34.5
-     - 34.5
-     - -69.69
-     - 1.060
+     - 0.853
+     - 6.0
+     - 4.6, 5.9, 8.1
+     - 8.1
+     - -65.87
    * - fast (ff, -40 C, 1.89 V)
-     - 0.907
-     - 10.8
-     - 4.2, 11.7, 4.4
-     - 11.7
-     - -75.58
-     - 1.043
+     - 0.900
+     - 3.2
+     - 2.2, 3.5, 0.6
+     - 3.5
+     - -72.24
    * - ff, -40 C, 1.71 V
-     - 0.902
-     - 19.8
-     - 8.5, 20.4, 14.6
-     - 20.4
-     - -71.21
-     - 0.952
+     - 0.895
+     - 3.0
+     - 2.0, 3.0, 3.2
+     - 3.2
+     - -68.07
    * - ff, 125 C, 1.71 V
-     - 0.995
-     - 10.4
-     - -25.3, -6.9, -19.2
-     - 25.3
-     - -66.76
-     - 1.053
+     - 0.996
+     - 0.8
+     - -2.2, 2.0, -1.9
+     - 2.2
+     - -70.88
 
-The tt figures and its crossings come from ``signoff sim signoff/rimtank.toml pump --corner tt --samples 4 -j 1``, whose four mismatch samples gave static_offset_lock_ps of 4.3 to 20.3 ps, static_error_ps of 6.5 to 21.9 ps, spur_dbc of -72.35 to -65.06 and charge_gain_worst of 1.048 to 1.054. The row misses at -40 C and 1.71 V at every corner, and stands pending (see the design failures, "Static offset following temperature"). The line through the two vti points puts the lock at slow 0.13 V below the 1.075 V at which the loop model's cold start settles, and the offset interpolated at 1.075 V is -2.1 ps, so the row holds there either way.
+The rows hold at every case, with at most 6.0 ps at ss, -40 C and 1.71 V. They judge the runs without mismatch. With mismatch, which no row on this figure judges, the worst of the ten samples gives static_offset_lock_ps of 16.0 ps at tt, 19.7 and 14.7 ps at its cold and hot crossings, 18.3 ps at slow, 25.0 ps at ss, -40 C, 9.9 ps at fast, and 14.1 and 15.1 ps at ff, -40 C and 125 C (same run).
 
 Closed loop at the cold crossing
 --------------------------------
 
-The loop bench was run once at ss, -40 C and 1.71 V (``signoff sim signoff/rimtank.toml loop --corner slow --at temp=-40 --at vdd=1.71``, schematic netlists with the extracted div2, revision 9a47f9b). The model's cold start with the RTL chose band 4 and ptrim 26. The transistor loop started 499 ppm below 2.5 GHz against an aim of 509 ppm (vtp's lock shift there is -8.1 mV), and vti drifted -0.07 mV over the run, so the step started at rest.
+The loop bench was run once at ss, -40 C and 1.71 V (``signoff sim signoff/rimtank.toml loop --corner slow --at temp=-40 --at vdd=1.71``, schematic netlists with the extracted div2, revision 69c5183, whose benches and cells are those of the clean-clone run of 6a7b972). The model's cold start with the RTL chose band 4 and ptrim 24. The transistor loop started 651 ppm below 2.5 GHz against an aim of 704 ppm (vtp's lock shift there is -11.3 mV), and vti drifted 0.70 mV over the run, so the step started at rest.
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +466,14 @@ The loop bench was run once at ss, -40 C and 1.71 V (``signoff sim signoff/rimta
    * - Figure
      - Value
    * - residual_ps
-     - 19.96
+     - 2.27
    * - rest of the phase error (schematic_rest_ps)
-     - 19.58
+     - -1.65
    * - overshoot, transistors and model (ps)
-     - 33.95, 22.43
+     - 35.80, 27.35
    * - settling, transistors and model (us)
-     - 0.599, 0.403
+     - 0.658, 0.563
    * - power_mw
-     - 11.40
+     - 11.60
 
-The loop rests 19.6 ps behind the reference. The pump bench puts the integral pump's static offset at 32.0 ps at its own estimate of the lock vti there (0.855 V), while this loop holds vti near 0.96 V, where the offset was not read. residual_ps meets the lock rows' 20 ps by 0.04 ps. The lock rows are judged in CI at the three corners only, and static_offset_crossings, which would keep them with margin here, stands pending. The model's step differs from the transistors' by 33.9% in overshoot and 32.8% in settling at this crossing, where ptrim is 26 against 16 at the corners. The agreement rows are judged at the corners only, so this is recorded and not gated.
+The loop rests within 2.3 ps of the reference, against 20 ps for the lock rows, which CI judges at the three corners. The model's step differs from the transistors' by 23.6% in overshoot and 14.4% in settling at this crossing, where ptrim is 24 against 15 and 16 at slow and tt. The agreement rows are judged at the corners only, so the 23.6% against their 20% is recorded here and not gated.

@@ -34,7 +34,7 @@ First review
      - At ptrim 16, forcing vtp to Vp0 plus and minus Ip R needs 1.8 V of swing in a 1.0 V window, so the trim reads 0.56 of the true gain and the bandwidth lands near 6.4 MHz.
      - serious
      - The trim measures at ptrim 7, where vtp stays within 0.4 V of Vp0, and scales the result by the DAC ratio.
-     - pump bench: vtp_force_up_v and vtp_force_dn_v. The bandwidth row, with the trim in the model, waits for the model.
+     - model bench: vtp_force_up_v and vtp_force_dn_v from its fit deck, and the bandwidth row after the trim by the RTL.
    * - R5
      - A transistor lock run preset to band 4 at every corner cannot reach 2.5 GHz at slow or fast, so vti rails.
      - serious
@@ -100,12 +100,12 @@ Review of the first closed loop
      - The PFD's reset (104 to 192 ps) ended before the pump currents settled, so the integral pump delivered 1.65 times its 160 uA mirror per unit of phase offset at tt (1.2 to 2.0 over the corners and samples). The trim forces DC currents, so a bandwidth trimmed to 3.3 MHz landed near 5 MHz in lock.
      - serious
      - A weak inverter, a 4 kohm res_high_po and a 3 by 3 um MIM delay the PFD's reset to 345 to 626 ps. That raised the integral pump's static error at the window's ends, so its mirrors were cascoded and its dump-switch drivers retimed, which brings the static error back under 42 ps. The pump bench first stepped at a fixed 10 ps, which put up to 0.14 of numerical error on the 20 ps gains, so its step is now set by truncation error, and the pumps settle for five cycles before a gain is read. The integral pump's sink cascode now runs at the reference cascode's current density, and its switch-on drivers are rebalanced. The charge gain then lies within 1.047 to 1.055 at tt, 0.941 to 1.054 at slow and 0.958 to 1.045 at fast (pump bench, 10 samples, schematic). The model takes the measured gains.
-     - pump bench, 10 samples: static_phase_error and the project row charge_gain at every corner. bandwidth (model, with the measured gains).
+     - pump bench, 10 samples: static_phase_error at every corner and static_phase_error_crossings at its six crossings. gain bench, 10 samples: the project row charge_gain at every corner. bandwidth (model, with the measured gains).
    * - L2
      - Forcing vtp 0.39 V either side of Vp0 (ptrim 7) read 0.71 to 0.85 of the small-signal Kvp, so the trimmed crossover landed 1.18 to 1.41 times high.
      - serious
      - The trim forces at ptrim 3, about 0.17 V either side of Vp0, over two windows of 1024 reference cycles. The forced step reads 0.94 to 0.97 of the small-signal gain, and K (510) takes that into account.
-     - vco bench: kvp_force_ratio at every corner. pump bench: vtp_force_up_v, vtp_force_dn_v and vtp_force_step_v at ptrim 3. bandwidth (model, after the trim by the RTL) at every corner.
+     - vco bench: kvp_force_ratio at every corner. model bench: vtp_force_up_v, vtp_force_dn_v and vtp_force_step_v at ptrim 3. bandwidth (model, after the trim by the RTL) at every corner.
    * - L3
      - The reference filters in lpf settled in 1.7 to 4.5 us while the sequencer waited 1 us, so the first band-search steps counted about 60 MHz wrong. Once the gate-bias resistors were raised to 1 Mohm (L5), the varactor gates took about 29 us at slow to settle within 5 mV.
      - serious
@@ -149,7 +149,7 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
    * - T2
      - The transistor phase step did not start at rest: vti drifted 3 to 27 mV after a pure step, so the step carried a frequency error, and the agreement rows compared the model with that error.
      - serious
-     - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's step (12 ps).
+     - The loop bench brings the transistor loop to rest over open-loop preruns (fb's period within 0.01% of its aim, each varactor gate's charge started at rest, the aim taking vtp's lock shift into account, and vti then moved by the last prerun's error) and fails when vti drifts more than 2 mV. The model's step and the transistors' run for the same 220 cycles and are read about the same rest, and the model's tables are made at the loop deck's step (12 ps).
      - loop bench: start_offset_ppm, vti_drift_mv (-0.13, 1.29 and -1.25 mV at tt, slow and fast in the clean-clone run of d28fcf0), agreement_peak and agreement_settling at every corner.
    * - T3
      - The transistor loop ran at codes from a Python copy of the band search and trim, not at the codes that the RTL chose.
@@ -174,13 +174,31 @@ A fourth review read the benches, the model and one whole clean-clone sign-off r
    * - T7
      - Sign-off took 97 minutes of the CI's two hours.
      - serious
-     - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter. The transistor loop and the loop bench's tables run at 12 ps, and the supply-pushing sine at 14 ps. The bank-bits and wide-mirror faults aim at the short rows bank_steps (bank bench) and integral_ratio (pump bench), which guard the same parts.
-     - The README gives the clean-clone run's time and its longest benches: the run of d28fcf0 took 49.2 minutes (rows 42.3, faults 5.4), against 76 minutes for 9a47f9b. The loop bench is still the longest, at 23 to 28 minutes a corner against its budget of 20, and it ends last.
+     - The model bench's tables run every band at mid-window and only the two bands about 2.5 GHz over the whole window, its cold start stops once lock has held, and the pump bench's oscillator and spur runs are shorter. The transistor loop and the loop bench's tables run at 12 ps, and the supply-pushing sine at 14 ps. The bank-bits and wide-mirror faults aim at the short rows bank_steps (bank bench) and integral_ratio (gain bench), which guard the same parts. The pump bench's static runs take four cycles at trtol=3, the charge gains at trtol=1 run on the gain bench at the corners alone, and the project's rows start with their longest runs.
+     - The README gives the clean-clone run's time and its longest benches: the run of 6a7b972 took 84.0 minutes (rows 76.3, faults 6.1), over the hour; a run of e67d3f1 did not end within the CI's two hours. The loop bench is still the longest, at 31 to 41 minutes a corner against its budget of 20, and its runs start after the pump bench's 99.
    * - T8
      - At ss, 1.71 V, -40 C the transistor loop rested 27 ps behind the reference, because the integral pump's static offset at the lock vti is 32 ps there.
      - serious
-     - Not fixed. The cause is the integral pump's switch-over charge, which follows the thresholds differently with temperature. Three changes of cp_int are recorded in the design failures, and none meets the row.
-     - pump bench: static_offset at every corner and static_offset_crossings at -40 C and 125 C, 1.71 V, which stands in ``signoff/pending``. The loop bench at that crossing is recorded in the crossings page.
+     - The integral pump's switch gates have four drivers of one form, an offset loop holds its dump node on out, and its up and down currents are centred (see the design failures).
+     - pump bench: static_offset at every corner and static_offset_crossings at -40 C and 125 C, 1.71 V (at most 6.0 ps, at ss, -40 C, in the clean-clone run of 6a7b972).
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Driven as in the core, with mismatch, the static error passed 50 ps at 1.71 V crossings; the bench's ramps had hidden it.
+     - serious
+     - Symmetric switch drivers, a dump offset loop and centred currents in cp_int.
+     - static_phase_error_crossings, pump bench.
 
 Style of the sources
 --------------------

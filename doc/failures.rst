@@ -255,7 +255,7 @@ Scattered port loads
    The measured vtp and vti loads scattered by about 30% between samples, because the charge integral ended on partial oscillator cycles. It now runs over whole periods.
 
 Dump node moved while one switch led
-   With 1 pF on the dump node, the pump whose switch leads pushes its whole current into dump until the other switch follows, so at 200 ps of offset dump moved by up to 50 mV and the charge of the source and sink nodes followed it. The proportional pump's charge gain read 0.85 at 1.35 V with fb leading (tt). Both pumps now hold dump on 4 pF, and the same case reads 0.96.
+   With 1 pF on the dump node, the pump whose switch leads pushes its whole current into dump until the other switch follows, so at 200 ps of offset dump moved by up to 50 mV and the charge of the source and sink nodes followed it. The proportional pump's charge gain read 0.85 at 1.35 V with fb leading (tt). Both pumps then held dump on 4 pF, and the same case read 0.96. The integral pump's dump capacitor is now about 8 pF (see "Integral pump's offset from its drivers, its follower and its currents").
 
 Static offset from the pumps' switch-on
    With the longer reset the static offset at tt grew from 0.2 ps to 13.2 ps (pump bench, no mismatch). The integral pump's sink node dips while its switches change over and then recovers through the output, which adds dn charge at every reset. It stays inside the budget. A slower dn_on driver (W of 7 um in place of 10) removes most of it, but moved the charge gain at fast and 1.35 V to 1.15, so the driver was left as it was.
@@ -305,6 +305,24 @@ Low-threshold switches in the integral pump
    ============================================  ===========  ===========  =======  ===========  ===========
 
    The crossings are at 1.71 V. A first run with all four lvt and M6 and M7 at 32 by 0.35 um gave -22.2 ps at 0.85 V at tt (a straight-line fit of net charge against offset), against +13.4 ps for the unchanged cell, and its other cases were not run. With the NMOS switches alone the integral charge gains stayed within 0.978 and 1.047 at the five cases, but the spread of the offset fell only from 42.4 to 37.5 ps, so the cold crossings still fail. The gap is therefore not set by the NMOS switches' overdrive alone, and their thresholds were not measured separately. With lvt PMOS switches the spread grew to 79.4 ps and the window's upper end fails: at 1.35 V the offset is -28.2 to -98.7 ps over the five cases with 16 um switches (-77.1 ps at tt), and the zero-offset cycle carries +20.9 fC of up charge at tt with 32 um switches, against 0.2 fC for the unchanged cell. No variant holds 15 ps at the five cases, so cp_int is unchanged and the pump bench was not run with these switches. The steering pair on complementary gates that cross where both switches conduct is still untried.
+
+Static offset read on ramps, not on the core's drive
+   The pump bench fed both PFD inputs with identical 100 ps ramps through 50 ohm. The PFD's input devices switch away from vdd/2, so the zero of the integral pump's net charge moves with the edges that drive them. Without mismatch at ss, -40 C and 1.71 V the offset at 0.85 V read 32.0 ps on the ramps and 20.1 ps with refo from refbuf and fb from div8 under their own loads (pump bench, schematic). The bench now drives the PFD as the core does, places the reference edges from a short alignment run, and measures every delay at the PFD's inputs. With mismatch the unchanged integral pump then missed static_phase_error_crossings: 63.6 ps at tt, 125 C, 1.71 V and 61.0 ps at ff, 125 C, 1.71 V in the worst of 10 samples, and 36.2 ps at ss, -40 C, 1.71 V (``signoff sim`` of the pump bench, schematic). The mismatch samples are drawn in netlist order, so the sample that gave the worst case at the cold crossing in a deck of another device order is not the same sample here.
+
+Integral pump's offset from its drivers, its follower and its currents
+   This is the fourth attempt at static_offset_crossings and the first at static_phase_error_crossings. Three causes were split in short decks of the pump bench's static run with the new drive and cp_int's netlist edited, without mismatch unless stated:
+
+   - The switch gates' drivers were two NANDs and two NORs, so the out and dump gates of a pair moved at different times at switch-on and at reset, and the switch-over charge followed the thresholds.
+   - The dump amplifier's two five-transistor followers left the dump node 6 to 9 mV above out at 0.35 V and 9 to 12 mV below it at 1.35 V at the six crossings, a gain error near 16 mV/V. A switch in triode carries that step into out at every switch-over. With an ideal follower in its place the offsets at 0.35 and 1.35 V moved from -2.4 and 27.9 ps to 6.4 and 8.8 ps at ss, -40 C, 1.71 V (with the new drivers).
+   - The up current ran 0.5 to 2% under the down current, with about 1% of random mismatch. With mismatch in cp_int alone, one sample moved the offset at 0.85 V by 8.9 ps at ss, -40 C, through about 1 uA more of up-down mismatch. M2 and M3, five units each, set most of that.
+
+   Each switch gate now has its own driver of one form: an inverter with a header on hold, a footer on run, a clamp for the held level and a dummy clamp, so both gates of a pair carry the same load. The out and dump gates of a pair then move as mirror images at both ends of a pulse, and the charge of a pulse is the current times the PFD's pulse width, whatever the thresholds. The drivers alone brought the offset at 0.85 V to 4.6 to 9.1 ps at five crossings, against -16.7 to 16.2 ps before, but left 15 to 28 ps at 1.35 V. A folded-cascode stage with both input pairs now integrates the dump node's error on 2 pF and trims it through a common-source output beside the followers. In DC runs at the six crossings it holds the dump node within 0.4 mV of out over the window. M2 and M3 are four times larger, with M47, M4's units are 0.8% wider, which centres the up current on the down current at mid-window, and the dump capacitor is doubled to about 8 pF.
+
+   Two versions were set aside. A two-stage follower alone, with Miller compensation and a class-A output in place of the five-transistor followers, slewed for tens of nanoseconds after any long single-pump interval, and the dump node stood 60 mV off out for 20 ns at the start of a run. Larger input pairs in the offset loop (80 by 2 um and 160 by 2 um) coupled the dump node's excursions into out through their gate capacitance and brought the integral pump's charge gains down to 0.89 at ss, -40 C, 1.71 V.
+
+   In the clean-clone run of 6a7b972 (schematic, extracted div2), the worst of ten mismatch samples gives a static error of 29.6 ps over the six crossings (26.4 ps at ss, -40 C, 1.71 V) and 29.6 ps at the corners, the offset at the lock vti without mismatch is at most 6.0 ps at the crossings, the charge gains lie within 0.944 and 1.075 and int_to_unit_ratio within 5.10 and 5.11, and the loop bench's residual is at most 6.4 ps at the corners.
+
+   The loop bench with the new cell first failed its own check at fast, with vti drifting -2.31 mV, and it did the same with the unchanged cell and the new pump bench (-2.22 mV). Its preruns end up to about 50 ppm off their aim, which the closed loop takes out of vti, about 1 mV at fast. A tighter prerun tolerance of 20 ppm was tried and not reached in five preruns, since each prerun's correction of the varactor gates moves the period by up to 1000 ppm. The step now starts with vti moved by the last prerun's error through Kvi, and the drift at fast is -1.29 mV (loop bench, schematic, clean-clone run of 6a7b972).
 
 Loop filter and bias
 --------------------
@@ -448,3 +466,8 @@ Sign-off
 
 Sign-off over the hour
    The clean-clone run of 9a47f9b took 76 minutes on 8 cores (rimtank's rows 51 minutes, its three faults 24). Signoff started the benches in the order of the limits' rows, so the three loop runs began only after the vco and phasenoise runs and the pump bench's 30 mismatch samples, about 15 minutes in, and then ran 30 to 33 minutes each, about two thirds of that in the 220-cycle transistor step at 8 ps. A first change ran the loop deck and the loop bench's oscillator tables at 12 ps, and the vco bench's supply-pushing sine at 14 ps. In a `signoff sim` of the loop bench at tt with other simulations sharing the machine, the transistor step took about 17 minutes in place of 23, and hand runs of the vco bench's ripple deck at tt with signoff's own settings took 257 s in place of 415 s for the 1 MHz sine, giving -368.4 MHz/V against -372.6 MHz/V (1.1% apart). The clean-clone run of d0e9a82 still took 72.5 minutes: 49.4 for the rows, with the loop runs ending last, and 21 for the faults. In that run each fault's corners ran at most two at a time, so the bank-bits fault ran the whole vco bench (about 10.5 minutes a corner there) in two rounds, and the wide-mirror fault ran the model bench at tt and then at fast (8 and 6 minutes). The two faults now aim at short rows that guard the same parts: bank_steps on a new bank bench (an AC run of the oscillator cell in each band, under a second a corner) and integral_ratio on the pump bench (about 2 minutes a corner). With the bank bits reversed, step_least_ratio is -4.99, -4.97 and -5.01 at tt, slow and fast, against 0.95 to 1.00 without the fault. With the wide mirror, int_to_unit_ratio is 18.8 at tt and 19.4 at fast against 4.99 to 5.04; at slow the pump bench stops, because the faulty pump's net charge keeps one sign over the offsets that it tries, as the model bench did under the same fault. These fault figures come from `signoff sim` of each bench on a patched copy of the sources of 6aee54b (schematic, extracted div2 where held). The clean-clone run of 6aee54b took 50.0 minutes (rows 43.4, faults 5.0), but its faults check failed: at slow the pump bench exited before printing anything, so integral_ratio had no value there and signoff counted no item of the row as going from pass to fail. The pump bench now prints its other figures when no static offset can be read, and leaves only the offset and spur rows unmeasured; under the fault, integral_ratio is then 17.6 at slow (the same patched copy, `signoff sim` at slow). The clean-clone run of d28fcf0 took 49.2 minutes (rows 42.3, faults 5.4), with every fault caught.
+
+Sign-off past the CI's two hours
+   The clean-clone run of e67d3f1 did not finish within the CI's two hours: its spec check alone took 6845 s. static_phase_error_crossings adds ten mismatch samples at six crossings, so the pump bench ran 99 times, each about 3.6 minutes with eight runs sharing the machine (the run folders of a clean-clone run of the same revision here, which was stopped before it ended), and signoff starts the loop bench's runs only after all of them, then the gain bench's 33 runs. Five changes followed, each checked on runs of the pump bench at tt and its crossings with seven samples each, or on four single runs of the static deck: the static deck no longer sweeps the held pump's leakage, which no row read and which the held runs already carry at their own level; the static runs place one delay 100 ps either side of zero after the two cycles at zero delay, four cycles in place of six, which moved the offsets by at most 0.54 ps; they run at trtol=3, which moved the zero by at most 0.25 ps; the dc deck sweeps only the three levels that it reads (18 s in place of 70 s at tt); and the oscillator deck's four step runs last 10 ns in place of 14, which moved Kvp and Kvi by at most 1.1% over 114 runs. The trim's forced levels are printed by the model bench, which already ran that deck, and the project's rows now start with their longest runs. The clean-clone run of 6a7b972 then took 84.0 minutes on 8 cores (rows 76.3, faults 6.1), still over the hour: the pump bench ran 99 times at about 2.1 minutes (212 CPU minutes), the gain bench 33 times at about 3.5 minutes (115 CPU minutes), and the loop runs started 31 minutes in and ran 31 to 41 minutes.
+
+   Three other cuts were tried and left out. Ten fixed gmin steps in place of ngspice's adaptive ones found the static deck's operating points in 2.6 to 4.9 s where the adaptive steps took 3.8 to 12.7 s (four samples), but in three of 21 samples at tt and its crossings both gmin and source stepping failed in the spur deck and the bench stopped. fb replayed from the waveform that div8 drove in the alignment run, with div8 idle, made a static run only about a third faster and moved the zero by up to 1.1 ps, since the alignment run's default tolerances record fb's edges with few points. Two delays alone, 100 ps either side, without the measured zero-delay cycle, moved the zero by up to 2.0 ps at tt and its crossings.

@@ -4,7 +4,7 @@ rimtank is a 2.5 GHz integer-N clock synthesizer for SKY130 at 1.8 V. A 156.25 M
 
 ## Figures
 
-Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision d28fcf0 on 2026-12-24, the first with the transistor loop and its tables at a 12 ps step, the supply-pushing sine at 14 ps, the bank bench and the integral_ratio row, unless a section names another run. Apart from the loop bench's figures, the supply pushing and jitter_supply_fs, every figure equals that of the earlier clean-clone run of 9a47f9b to the digits printed. The plots and the table of the loop without the tail capacitor are from the earlier clean-clone run of bb09dd0 and were not redrawn or run again.
+Every figure below comes from the clean-clone sign-off run (`signoff run signoff/rimtank.toml` and `signoff run signoff/div2.toml` through .ci/run) of revision 6a7b972 on 2026-12-25, which ended SIGNOFF PASS for both, unless a section names another run. It is the first with the integral pump's new switch drivers and dump offset loop, the pump bench driving the PFD as the core does, the gain bench and the row static_phase_error_crossings. The range, overlap, drift, bank, phase-noise, settling, bias, divider, duty, logic and flow figures equal those of the earlier clean-clone run of d28fcf0 to the digits printed. The plots and the table of the loop without the tail capacitor are from the earlier clean-clone run of bb09dd0 and were not redrawn or run again.
 
 The view says what was simulated:
 
@@ -13,7 +13,7 @@ The view says what was simulated:
 - extracted: the drawn divide-by-2 alone, from its own analog configuration;
 - routed: the logic after the stock OpenROAD flow, with the flow's own extraction.
 
-Phase noise, jitter and the shaping gain are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. Pump figures are the worst of ten fixed-seed mismatch samples at each corner. Margin is the distance to the nearest bound of the limit, in the figure's unit.
+Phase noise, jitter and the shaping gain are estimates from the impulse sensitivity function and .noise, because ngspice has no periodic noise analysis. Pump figures with mismatch are the worst of ten fixed-seed mismatch samples at each corner or crossing, and charge_gain gives the range over the ten samples; the rows marked no mismatch are the runs without it. Margin is the distance to the nearest bound of the limit, in the figure's unit.
 
 | Row | Figure | View | tt | slow | fast | Limit | Least margin |
 |---|---|---|---|---|---|---|---|
@@ -24,20 +24,21 @@ Phase noise, jitter and the shaping gain are estimates from the impulse sensitiv
 | drift_margin_fast_hot | the same, ff at 125 C and 1.71 V, V | schematic, extracted div2 | | | 0.146 | at least 0 | 0.146 |
 | bank_steps | least fall of the tank capacitance between neighbouring band codes, over the mean fall | schematic | 0.975 | 0.948 | 0.997 | at least 0.5 | 0.448 (slow) |
 | phase_noise | at 1 MHz, dBc/Hz (estimate) | schematic, extracted div2 | -118.0 | -112.8 | -113.2 | at most -108 at slow | 4.8 |
-| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 23.9 | 40.8 | 19.7 | at most 50 | 9.2 (slow) |
-| reference_spur | dBc, with mismatch | schematic, extracted div2 | -64.7 | -63.6 | -67.9 | at most -42 | 21.6 (slow) |
-| charge_gain | pump charge gain, farthest from 1 | schematic, extracted div2 | 1.048 to 1.054 | 0.942 to 1.053 | 0.958 to 1.045 | 0.9 to 1.1 | 0.042 (slow) |
-| integral_ratio | integral pump's DC current over the proportional pump's unit current, no mismatch | schematic, extracted div2 | 5.03 | 4.99 | 5.04 | 4 to 6 | 0.96 (fast) |
-| static_offset | integral pump's static offset at the lock vti, no mismatch, ps | schematic, extracted div2 | 11.1 | 4.0 | 10.9 | at most 15 | 3.9 (tt) |
-| static_offset_crossings | the same at -40 C and 125 C, 1.71 V, ps | schematic, extracted div2 | 23.0, 1.6 | 32.0, 4.0 | 19.8, 10.5 | at most 15 | missed at -40 C at every corner, pending |
-| bandwidth | closed loop after trim, MHz | model | 3.18 | 3.24 | 2.95 | 2 to 4.5 | 0.95 (fast) |
-| phase_margin | after trim, deg | model | 67.3 | 68.3 | 68.1 | at least 50 | 17.3 |
-| lock_time | reset to under 20 ps, us | model | 42.9 | 43.4 | 42.4 | at most 60 | 16.6 (slow) |
-| jitter | 10 kHz to 20 MHz, clean supply, ps (estimate) | model and noise budget | | 0.53 | | at most 1.5 at slow | 0.97 |
-| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 5.7 | 4.5 | 5.3 | at most 20 | 14.3 (tt) |
-| agreement_settling | model against transistors, % | model and schematic | 1.5 | 1.3 | 5.0 | at most 20 | 15.0 (fast) |
-| agreement_peak | model against transistors, % | model and schematic | 7.4 | 8.3 | 13.7 | at most 20 | 6.3 (fast) |
-| power | in lock, mW | schematic, extracted div2 | 13.7 | | | at most 40 at tt | 26.3 |
+| static_phase_error | ps, untrimmed, with mismatch | schematic, extracted div2 | 22.4 | 29.6 | 17.8 | at most 50 | 20.4 (slow) |
+| static_phase_error_crossings | the same at -40 C and 125 C, 1.71 V, ps | schematic, extracted div2 | 21.5, 26.7 | 26.4, 29.6 | 19.3, 24.9 | at most 50 | 20.4 (slow, 125 C) |
+| reference_spur | dBc, with mismatch | schematic, extracted div2 | -61.9 | -62.5 | -64.7 | at most -42 | 19.9 (tt) |
+| charge_gain | pump charge gain, farthest from 1, with mismatch | schematic | 0.955 to 1.046 | 1.050 to 1.075 | 0.944 to 0.948 | 0.9 to 1.1 | 0.025 (slow) |
+| integral_ratio | integral pump's DC current over the proportional pump's unit current, no mismatch | schematic | 5.11 | 5.10 | 5.11 | 4 to 6 | 0.89 (tt, fast) |
+| static_offset | integral pump's static offset at the lock vti, no mismatch, ps | schematic, extracted div2 | 2.8 | 3.9 | 3.2 | at most 15 | 11.1 (slow) |
+| static_offset_crossings | the same at -40 C and 125 C, 1.71 V, ps | schematic, extracted div2 | 3.7, 3.0 | 6.0, 3.9 | 3.0, 0.8 | at most 15 | 9.0 (slow, -40 C) |
+| bandwidth | closed loop after trim, MHz | model | 3.13 | 3.24 | 2.89 | 2 to 4.5 | 0.89 (fast) |
+| phase_margin | after trim, deg | model | 67.4 | 68.4 | 68.2 | at least 50 | 17.4 (tt) |
+| lock_time | reset to under 20 ps, us | model | 43.0 | 43.4 | 42.7 | at most 60 | 16.6 (slow) |
+| jitter | 10 kHz to 20 MHz, clean supply, ps (estimate) | model and noise budget | | 0.51 | | at most 1.5 at slow | 0.99 |
+| lock_typical, lock | phase error at rest, ps | schematic, extracted div2 | 2.4 | 0.5 | 6.4 | at most 20 | 13.6 (fast) |
+| agreement_settling | model against transistors, % | model and schematic | 1.3 | 8.6 | 4.9 | at most 20 | 11.4 (slow) |
+| agreement_peak | model against transistors, % | model and schematic | 9.3 | 17.0 | 16.4 | at most 20 | 3.0 (slow) |
+| power | in lock, mW | schematic, extracted div2 | 14.0 | | | at most 40 at tt | 26.0 |
 | reference_settling | references and varactor gates to 12 mV, us | schematic | 7.49 | 9.12 | 6.64 | at most 14 | 4.9 (slow) |
 | reference_settling_crossings | the same at -40 C and 125 C, 1.71 V, us | schematic | 8.50, 7.48 | 10.80, 9.12 | 6.51, 6.53 | at most 14 | 3.2 (slow, -40 C) |
 | tail_bias | oscillator tail reference at -40 C and 125 C, 1.71 V, uA | schematic | 93.8, 92.5 | 83.4, 82.2 | 108.5, 107.0 | 81 to 110 | 1.2 (slow) |
@@ -57,7 +58,7 @@ Stretch rows, which gate nothing:
 | shaping_gain | phase noise gained by the tail capacitor at 1 MHz, dB (estimate) | schematic, extracted div2 | 2.5 | 1.8 | -4.9 | at least 3 |
 | divider_margin | highest input the divide-by-16 chain divides at the oscillator's swing, GHz | schematic, extracted div2 | 7.75 | 6.0 | 8.0 | at least 2.75 |
 | output_duty | duty cycle of clk_out at the oscillator's swing, % | schematic, extracted div2 | 50.4 | 54.7 | 48.9 | 45 to 55 |
-| pfd_reset | reset pulse width, ps | schematic | 457.8 | 625.2 | 344.8 | printed |
+| pfd_reset | reset pulse width, ps | schematic | 457.7 | 625.2 | 344.9 | printed |
 | bias_current | beta multiplier reference, uA | schematic | 23.6 | 20.5 | 27.3 | printed |
 
 ## Jitter by source
@@ -66,15 +67,15 @@ The model bench at slow gives the integrated jitter (10 kHz to 20 MHz) by source
 
 | Source | Jitter at slow, fs rms |
 |---|---|
-| proportional pump | 404.9 |
-| oscillator | 201.2 |
-| integral pump | 189.8 |
-| Vp0 buffer | 135.3 |
-| loop filter resistor | 133.5 |
+| proportional pump | 401.5 |
+| oscillator | 201.0 |
+| integral pump | 163.4 |
+| Vp0 buffer | 135.4 |
+| loop filter resistor | 133.6 |
 | reference path | 21.4 |
-| all, summed in power | 526.3 |
+| all, summed in power | 514.7 |
 
-On a supply with 100 nV/rtHz of white noise from 10 kHz to 100 MHz, the supply's own line (jitter_supply_fs, the measured supply pushing through the loop) is 2187 fs at slow, four times the clean-supply total. It is printed beside the row's figure and is not part of it, and no row holds it yet.
+On a supply with 100 nV/rtHz of white noise from 10 kHz to 100 MHz, the supply's own line (jitter_supply_fs, the measured supply pushing through the loop) is 2184 fs at slow, four times the clean-supply total. It is printed beside the row's figure and is not part of it, and no row holds it yet.
 
 ## Tail-current shaping
 
@@ -122,7 +123,7 @@ The plots are generated by the scripts in `doc/plots/` from the run folders of t
 
 The loop bench divides the power in lock among the blocks. It writes a copy of the top level into its run folder in which every block's vdd terminal passes through a zero-volt meter of its own, and the committed top level holds no such element. Each figure is the block's mean supply current over the last ten reference cycles of the phase step, the same window as power_mw, times vdd. The oscillator's figure includes the current of the coil's centre tap, which carries its tail current. The bench fails if the blocks' sum differs from power_mw by more than 1%. The sum falls short of power_mw by the bench's load inverter on clk_out, which draws from the same supply outside the core.
 
-View: schematic, extracted div2. Run: the clean-clone sign-off run of d28fcf0 (loop bench), 2026-12-24. The power row judges the whole supply at tt alone, and the other corners are given for the design.
+View: schematic, extracted div2. Run: the clean-clone sign-off run of 6a7b972 (loop bench), 2026-12-25. The power row judges the whole supply at tt alone, and the other corners are given for the design.
 
 | Block | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -134,11 +135,11 @@ View: schematic, extracted div2. Run: the clean-clone sign-off run of d28fcf0 (l
 | refbuf | power_refbuf_mw | 0.033 | 0.031 | 0.036 |
 | pfd | power_pfd_mw | 0.178 | 0.166 | 0.192 |
 | cp_prop | power_cp_prop_mw | 0.901 | 0.690 | 1.224 |
-| cp_int | power_cp_int_mw | 0.925 | 0.722 | 1.168 |
+| cp_int | power_cp_int_mw | 1.263 | 0.964 | 1.618 |
 | lpf | power_lpf_mw | 1.347 | 1.023 | 1.746 |
 | bias | power_bias_mw | 0.681 | 0.526 | 0.857 |
-| sum of the blocks | | 13.650 | 11.056 | 16.737 |
-| whole supply | power_mw | 13.668 | 11.074 | 16.755 |
+| sum of the blocks | | 13.988 | 11.298 | 17.187 |
+| whole supply | power_mw | 14.006 | 11.316 | 17.206 |
 
 ## Area
 
@@ -152,12 +153,12 @@ View: schematic, extracted div2. Run: the clean-clone sign-off run of d28fcf0 (l
 | refbuf | 3.6 | device area, schematic | `make area` |
 | pfd | 25.4 | device area, schematic | `make area` |
 | cp_prop | 6690.9 | device area, schematic | `make area` |
-| cp_int | 5001.7 | device area, schematic | `make area` |
+| cp_int | 9515.0 | device area, schematic | `make area` |
 | lpf | 41948.1 | device area, schematic | `make area` |
 | bias | 21151.8 | device area, schematic | `make area` |
-| blocks not drawn, every placement | 103228.1 | device area, schematic | `make area` |
+| blocks not drawn, every placement | 107741.4 | device area, schematic | `make area` |
 
-The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision 9a47f9b, 2026-12-23. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
+The blocks that are not drawn are given as the summed area of their devices, read from the leaf netlists by `make area` (`python3 -m rimtank.area`) on revision e67d3f1, 2026-12-24. A MOSFET counts W by L, with W its total width over all fingers, and a MIM capacitor or a poly resistor counts W by L. A varactor counts W by L for each of its units, and a vertical PNP counts its emitter (3.4 by 3.4 um). Each device counts m times, the number of instances that ngspice builds, and a varactor VM times more, because the kit's varactor multiplies its own charge by VM. The kit reads mult and the capacitor's MF for mismatch alone, so neither adds area. Wire loads count nothing, and the coil has no area, because it is a model outside every cell. Device area leaves out spacing, wells, guard rings and wiring, so a drawn block will be larger. The c2c cell is placed twice, once in the feedback path and once at the output, and the last row counts both.
 
 ![div2 layout](div2_layout.png)
 
