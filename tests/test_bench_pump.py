@@ -430,6 +430,14 @@ def test_held_setups_place_their_schedule(kit, write, kind):
     assert f".param ptrim={pump.LOCK_CODE}" in setup.splitlines()
 
 
+def test_force_setup_takes_the_trim_code_and_no_reference(kit):
+    # the model bench forces vtp with this setup, at the trim's code and with the clocks quiet
+    setup = pump.force_setup(ENV, LOADS)
+    check_setup(setup, LOADS, pump.TRIM_CODE)
+    assert "Vref" not in setup
+    assert f".include {kit}" in setup.splitlines()
+
+
 def test_setup_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
